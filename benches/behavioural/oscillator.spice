@@ -1,0 +1,23 @@
+* BEHAVIOURAL ARRAY
+* Stands in for the four coupled rings in the loop's settling runs. It models the locked band at one corner
+* as a straight tuning line through (vlock, flock) with slope kv, fitted from the ring bench; band, enables
+* and nbias are ignored.
+.subckt behavioural_array vctrl band0 band1 band2 en0 en1 en2 en3 nbias tap0 tap1 tap2 tap3 fbclk vdd vss
++ params: flock=800e6 vlock=0.85 kv=240e6
+
+* phase in cycles
+* The current is held at zero in the operating point, so the phase starts at zero with no .ic.
+bfrequency vss phase i = (time > 0) * 1n * ({flock} + {kv} * (v(vctrl) - {vlock}))
+cphase phase vss 1n
+rphase phase vss 1e15
+
+* square wave from the phase
+bnode node vss v = {vdd} / 2 * (1 + tanh(12 * sin(2 * pi * v(phase))))
+
+* taps and feedback through the real buffers
+xtap0 node tap0 vdd vss tap_buffer
+xtap1 node tap1 vdd vss tap_buffer
+xtap2 node tap2 vdd vss tap_buffer
+xtap3 node tap3 vdd vss tap_buffer
+xfeedback node fbclk vdd vss tap_buffer
+.ends behavioural_array

@@ -1,0 +1,85 @@
+nepsync preset from power-up
+
+* SUPPLY RAMP
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vground vss 0 0
+
+* BIAS AND PRESET
+xbias nbias_ring nbias_pump vpreset_ref vdd vss bias
+xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
+xfilter vctrl vdd vpreset vdd vss loop_filter
+
+* PARKED PUMP
+* hold is high from the first instant, as the sequencer holds it through reset.
+xpfd vss vss up upb dn dnb vdd vss pfd
+xpump up upb dn dnb vss vss vss vdd vss vdd vdd vctrl vbuf nbias_pump vdd vss charge_pump
+xbuffer vctrl vbuf nbias_pump vdd vss pump_buffer
+
+* DISABLED RINGS
+xring0 vctrl vss vss vss vss tap0 out0 nbias_ring vdd vss ring
+xring1 vctrl vss vss vss vss tap1 out1 nbias_ring vdd vss ring
+xring2 vctrl vss vss vss vss tap2 out2 nbias_ring vdd vss ring
+xring3 vctrl vss vss vss vss tap3 out3 nbias_ring vdd vss ring
+xspine tap0 tap1 tap2 tap3 mid vss spine
+
+* BIAS CURRENT PROBE
+* A copy of the pump bias line, so the cells themselves carry no probe.
+xprobe probe nbias_pump vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vprobe vdd probe 0
+
+* ESTIMATED WIRE LOADS
+cup up vss 4f
+cupb upb vss 4f
+cdn dn vss 4f
+cdnb dnb vss 4f
+cvbuf vbuf vss 6f
+cvpreset vpreset vss 10f
+cvctrl vctrl vss 150f
+cnbias_ring nbias_ring vss 150f
+cnbias_pump nbias_pump vss 20f
+cvpreset_ref vpreset_ref vss 5f
+cout0 out0 vss 5f
+cout1 out1 vss 5f
+cout2 out2 vss 5f
+cout3 out3 vss 5f
+
+.option method=trap
+.control
+set num_threads=1
+tran 1n 2.1u
+meas tran vctrl_end find v(vctrl) at=2u
+meas tran vpreset_end find v(vpreset) at=2u
+meas tran probe_end find i(vprobe) at=2u
+
+* GUARDED FIGURES
+* A failed measure leaves its vector undefined, and the test below then fails.
+set valid = 0
+if vctrl_end > -10
+  if vpreset_end > -10
+    if probe_end > -1
+      set valid = 1
+    end
+  end
+end
+if $valid = 0
+  echo preset bench: a measure failed
+  quit 1
+end
+let error_mv = 1000 * abs(vctrl_end - vpreset_end)
+let ibias_ua = 1e6 * probe_end
+let vpreset_v = vpreset_end
+echo "error_mv = $&error_mv"
+echo "ibias_ua = $&ibias_ua"
+echo "vpreset_v = $&vpreset_v"
+
+* PRESET TIME
+* The time at which vctrl comes within 20 mV of its final value; it is printed only when found.
+let near = vctrl_end - 0.02
+meas tran reach when v(vctrl)=$&near rise=1
+if reach > 0
+  let preset_ns = 1e9 * reach
+  echo "preset_ns = $&preset_ns"
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who were given only the requirements and the
+plan. Each finding below was worked through with the plan's numbers and the kit's, and the plan carries
+its fix. The last column names the bench, row or run that covers the finding. Where that part is not
+built yet, the table says so and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The range budget missed both ends. At ss, band 0 at 1.25 V reached only 798 MHz, and at ff,
+       band 7 at 0.45 V stayed above 500 MHz. The MIM's high corner lengthens the band steps at ss,
+       which the overlap budget ignored.
+     - high
+     - The typical tuning must span 360 MHz or less to 1220 MHz or more, and each band must tune by
+       a ratio of at least 1.32 over the control window.
+     - Ring bench rows range_low, range_high and band_overlap at every corner. The crossing runs of
+       the ring bench are not run yet and are listed as pending.
+   * - DR-2
+     - A search that keeps the slowest band reaching the target at vpreset can leave the lock point
+       below the window, and band 0 was never counted.
+     - high
+     - After the binary search the logic counts band b+1 (or band 0) too and keeps the band whose
+       count is nearer the target.
+     - Logic bench, not built yet (pending). The ring bench prints the control voltage at which the
+       chosen band locks at 500 and 800 MHz.
+   * - DR-3
+     - Bandwidth and phase margin did not close, because the filter resistor moves by x0.83 to x1.21
+       over the corners while the pump current did not follow it.
+     - high
+     - The pump's unit current is set by a res_high_po of the filter's type, so Icp R tracks the
+       supply. R is 12 kOhm, C1 30 pF and C2 1.0 pF.
+     - Pump bench figure icp_r_v at every corner, with its spread in the README. The model rows for
+       bandwidth and phase margin come with the model, not built yet (pending).
+   * - DR-4
+     - A 32-cycle count within one of 32 asserted lock on a loop slipping a cycle every 400 reference
+       cycles.
+     - high
+     - Lock needs a 128-cycle count within one and 256 clean PFD samples in a row.
+     - Logic bench cases with the ring pinned off frequency, not built yet (pending).
+   * - DR-5
+     - cal_fail was judged at vpreset, and a dead fb hung the count handshake.
+     - high
+     - cal_fail is set when lock has not come 8 us after release, and every count has a time-out.
+     - Logic bench cases with fb held low and band 0 too slow, not built yet (pending).
+   * - DR-6
+     - The taps read node a2p, two uncoupled stages behind the coupled node, so a 1% current
+       difference between rings moved the taps 3.1 ps apart unseen by the model.
+     - medium
+     - The tap buffer reads the coupled node a0n itself.
+     - Array bench at every corner under mismatch (row skew), and its detuned case with one ring's
+       current raised by 2%, held at 20 ps by the project's row skew_detuned.
+   * - DR-7
+     - In the one-oscillator baseline the disabled rings' keepers still latched a0n, so the far taps
+       could stay static.
+     - medium
+     - The enable also cuts the keeper that drives a0n.
+     - Array bench baseline (ring_en = 0001), which checks that all four taps toggle before it prints
+       single_skew_ps.
+   * - DR-8
+     - The band search started before vctrl reached vpreset, because the 10 uA bias needed 2.6 us to
+       charge the filter.
+     - medium
+     - vpreset is driven by a second pump_buffer that sources at least 100 uA, and the first count
+       waits 200 reference cycles.
+     - Preset bench at every corner, held at 20 mV by the project's row preset_error.
+   * - DR-9
+     - CI missed its 30-minute aim with the whole characterisation ahead of the loop run.
+     - medium
+     - The loop bench runs only what its comparison needs, the baseline runs only without mismatch,
+       and the loop bench has a 40-minute limit.
+     - The wall time of the whole CI run, recorded in the README.
+
+Second review
+-------------
+
+These cases were found by reading the plan, with nothing simulated. Each was checked against the design
+as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - N resets to 8 and the sequence starts on its own at reset release. A later write of N = 5
+       changes the divider and the pump code but not the band, so vctrl runs to the end of the window.
+       A reset returns N to 8 and searches for the wrong band again. Recovery from cal_fail or a lost
+       lock has the same gap.
+     - high
+     - A write to N, to the band override or to a restart bit asserts hold and reruns the preset and
+       the band search with the registers kept. This rule is part of the logic's description.
+     - Logic bench cases that change N after lock and restart after cal_fail, not built yet
+       (pending).
+   * - DR-11
+     - The band is chosen once at start-up. With vctrl allowed to lock 40 mV from the window's end,
+       a chip that starts cold at high supply and then warms at low supply leaves the window, where
+       the pump is no longer matched.
+     - high
+     - The held band must absorb the drift from one temperature and supply extreme to the other,
+       through the overlap and the bias.
+     - Ring bench case that chooses the band at one extreme and requires vctrl inside the window at
+       the other, listed as pending until it runs.
+   * - DR-12
+     - All four rings take their fixed current from one bias line, whose noise is common to every
+       ring and is not reduced by the coupling. Counted as ring noise it would wrongly get the array's
+       6 dB reduction.
+     - medium
+     - The rings' bias line is low-pass filtered inside the bias cell, below the loop bandwidth, and
+       its settling counts in the start-up time. The model must carry bias noise as a term common to
+       all rings, without the array reduction.
+     - Preset bench (settling of the filtered line within the start-up budget). The model's noise
+       term comes with the model, not built yet (pending).

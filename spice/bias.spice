@@ -1,0 +1,38 @@
+.subckt bias nbias_ring nbias_pump vpreset_ref vdd vss
+
+* CORE
+* The pmos side is lvt because a standard pfet diode needs 1.48 V at ss and -40 C, which leaves no room for the nmos diode.
+xn1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low mismatch, wide for headroom
+xn2 core_p core_n source vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beta ratio of 4
+xr1 source vss vss sky130_fd_pr__res_high_po w=1.41 l=38 $ sets 10 uA at tt
+xp1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same size as every output mirror
+xp2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+c1 core_n vss 5f $ local wire
+c2 core_p vss 8f $ gate line to three mirrors
+c3 source vss 3f $ local wire
+
+* START-UP
+* The pull-up stays at l=15 because the w=0.42 l=20 bin of the pfet fails its parameter check at ss.
+xs1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, under 1 uA
+xs2 start core_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once running
+xs3 core_p start core_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks the core out of zero current
+c4 start vss 2f $ local wire
+
+* PUMP OUTPUT
+xp3 nbias_pump core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies 10 uA
+xn3 nbias_pump nbias_pump vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode of the bias lines
+
+* RING OUTPUT
+* The filter corner is about 500 kHz, below the loop bandwidth, and the line settles within 1% by 1.8 us after the supply ramp.
+xp4 ring_diode core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies 10 uA
+xn4 ring_diode ring_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode of the bias lines
+xr2 ring_diode nbias_ring vss sky130_fd_pr__res_high_po w=0.35 l=161 $ about 150 kOhm
+xc1 nbias_ring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF
+c5 ring_diode vss 3f $ local wire
+
+* PRESET REFERENCE
+xr3 vdd vpreset_ref vss sky130_fd_pr__res_high_po w=0.35 l=204 $ 0.473 of vdd with the one below, about 5 uA
+xr4 vpreset_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=183
+c6 vpreset_ref vss 3f $ local wire
+
+.ends bias
