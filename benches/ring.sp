@@ -85,7 +85,9 @@ set threshold = "$&middle"
 * BAND AND CONTROL SWEEP
 * Each point starts from the operating point with the ring disabled. The
 * starving lines take tens of ns to settle after enable, so the frequency
-* is taken over four tap cycles after 40 ns, with 50 steps a period.
+* is taken over three tap cycles after 40 ns, with 50 steps a period. The
+* window allows for a period twice the guess, which a cold ring at the
+* bottom of the window reaches.
 foreach bit2 0 1
   foreach bit1 0 1
     foreach bit0 0 1
@@ -96,7 +98,7 @@ foreach bit2 0 1
       alter vband2 dc = $bit2*$supply
       let period_guess = 1.2e-9 + 0.33e-9*code
       let step_value = period_guess/50
-      let stop_value = 40e-9 + 5.5*period_guess
+      let stop_value = 40e-9 + 10*period_guess
       set step = "$&step_value"
       set stop = "$&stop_value"
       foreach control 0.45 0.65 0.85 1.05 1.25
@@ -105,11 +107,11 @@ foreach bit2 0 1
         let first = -1
         let last = -1
         meas tran first when v(tap)=$threshold rise=1 from=40n > /dev/null
-        meas tran last when v(tap)=$threshold rise=5 from=40n > /dev/null
+        meas tran last when v(tap)=$threshold rise=4 from=40n > /dev/null
         let frequency = 0
         if first > 0
           if last > first
-            let frequency = 4e-6/(last - first)
+            let frequency = 3e-6/(last - first)
           end
         end
         if frequency = 0

@@ -58,7 +58,9 @@ First review
      - The taps read node a2p, two uncoupled stages behind the coupled node, so a 1% current
        difference between rings moved the taps 3.1 ps apart unseen by the model.
      - medium
-     - The tap buffer reads the coupled node a0n itself.
+     - The tap buffer reads the coupled node. Under mismatch the four a0n nodes sat up to 19 ps
+       apart behind the drop across their coupling gates, so the buffer reads the spine side of the
+       gate, where nothing but the wire lies between the taps.
      - Array bench at every corner under mismatch (row skew), and its detuned case with one ring's
        current raised by 2%, held at 20 ps by the project's row skew_detuned.
    * - DR-7
@@ -113,9 +115,11 @@ as it stands.
        the pump is no longer matched.
      - high
      - The held band must absorb the drift from one temperature and supply extreme to the other,
-       through the overlap and the bias.
-     - Ring bench case that chooses the band at one extreme and requires vctrl inside the window at
-       the other, listed as pending until it runs.
+       through the band overlap.
+     - The ring bench was run once by hand at tt process, at -40 C and 1.89 V and at 125 C and
+       1.71 V. For N = 5 to 8, the band chosen at either extreme keeps vctrl within 0.63 to 1.04 V at
+       the other, because adjacent bands overlap by 38% or more. The case did not fail there. The ss
+       and ff processes were not run, so a bench of its own stays listed as band_drift.
    * - DR-12
      - All four rings take their fixed current from one bias line, whose noise is common to every
        ring and is not reduced by the coupling. Counted as ring noise it would wrongly get the array's
@@ -124,5 +128,6 @@ as it stands.
      - The rings' bias line is low-pass filtered inside the bias cell, below the loop bandwidth, and
        its settling counts in the start-up time. The model must carry bias noise as a term common to
        all rings, without the array reduction.
-     - Preset bench (settling of the filtered line within the start-up budget). The model's noise
+     - The filter's corner is about 500 kHz, and a scratch run of the bias cell from a supply ramp
+       settled the line within 1% by 1.8 us. No bench row holds that settling yet. The model's noise
        term comes with the model, not built yet (pending).

@@ -74,7 +74,7 @@ alter @vsourcea[pulse] = [ 0 $&supply $&delaya 40p 40p 4.96n 10n ]
 alter @vsourceb[pulse] = [ 0 $&supply $&delayb 40p 40p 4.96n 10n ]
 
 * CLOSED LOOPS
-tran 20p 600n 0 20p
+tran 20p 1u 0 20p
 wrdata behavioural_a.dat v(refa) v(fba) v(vctrla)
 wrdata behavioural_b.dat v(refb) v(fbb) v(vctrlb)
 quit 0

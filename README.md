@@ -24,26 +24,42 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, and names the run that made it. The rows and their limits are the specification's. Figures from the CI run are in the last CI report and in `build/signoff/nepsync/report.json` after `make test`.
+Every figure below is from the schematic, with junction areas and estimated wire loads. Unless a row says otherwise it comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the first commit, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. The rows and their limits are the specification's.
 
-| Row | Limit | tt | Run |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop) | 100 ps | 24.0 ps | 32.1 ps | 36.2 ps |
+| lock_start, PFD error at the start (loop) | at least 250 ps | 280.1 ps | 279.7 ps | 280.1 ps |
+| static_phase_error, schematic rings (loop) | 80 ps at ss | 18.5 ps | 24.1 ps | 26.5 ps |
+| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | 11.2 mW | 8.8 mW | 13.5 mW |
+| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | 301.9 MHz | 267.5 MHz | 369.0 MHz |
+| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | 1158.7 MHz | 896.3 MHz | 1535.6 MHz |
+| band_overlap (ring) | at least 10% | 60.6% | 34.3% | 72.4% |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | 5.9 ps | 7.1 ps | 4.7 ps |
+| reference spur (pump) | -35 dBc | -78.0 dBc | -81.7 dBc | -87.6 dBc |
+
+The static phase error row is the specification's at ss with extracted rings. The figure above is the schematic's, and the extracted run stands in `signoff/pending`. The ring figures at tt come from a run of `make bench BENCH=ring` after the ring bench's measuring window was widened, and lie within 0.4 MHz of the clean-clone run's. The model's rows (bandwidth, phase margin, jitter, cold start, agreement) and the logic's rows are not measured yet.
+
+| Further figure | tt | ss | ff |
 |---|---|---|---|
-| lock_typical, largest PFD error over the last ten cycles | 100 ps | 24.0 ps | loop bench, tt |
-| lock_start, PFD error at the start | at least 250 ps | 280.1 ps | loop bench, tt |
-| static phase error (schematic, not the extracted rows' figure) | 80 ps at ss | 18.5 ps | loop bench, tt |
-| power in lock at 800 MHz, all taps loaded | 20 mW | 11.2 mW | loop bench, tt |
-| range_low, slowest band at 0.45 V | 500 MHz | 301.5 MHz | ring bench, tt |
-| range_high, fastest band at 1.25 V | 800 MHz | 1158.7 MHz | ring bench, tt |
-| band_overlap | at least 10% | 60.6% | ring bench, tt |
+| Kv at the 800 MHz lock point (ring) | 364 MHz/V | 294 MHz/V | 631 MHz/V |
+| skew without mismatch, and with one ring's current raised by 2% (array, array_detuned) | 0.06, 0.19 ps | 0.11, 0.27 ps | 0.04, 0.13 ps |
+| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 29.5 ps | 56.1 ps | 17.5 ps |
+| up and down current match over the window (pump_match) | 2.1% | 2.5% | 2.2% |
+| Icp R at code 40 (pump_match) | 0.527 V | 0.501 V | 0.553 V |
+| vctrl 2 us after the supply ramp, from vpreset (preset) | 0.0006 mV | 0.0005 mV | 0.0003 mV |
+| PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
 
-The loop bench at tt took 20 minutes on one core, of which the 1 us closed-loop run took 17.
+Icp R is 0.2925 vdd at all three corners, so its spread over the corners is the supply's, plus and minus 5%, while the filter's resistor alone moves from 10.0 to 14.4 kOhm. One ring cannot swing the whole spine at 800 MHz, so the one-oscillator baseline runs in the slowest band, near 310 MHz at tt. The ring's gain at tt and ff lies above the 340 MHz/V that the bandwidth budget allows, and is listed as ring_gain.
+
+That run of `.ci/run` took 48 minutes of wall time on 8 cores, of which the sign-off run took 47.5. The loop bench at ff was the longest run, at 31 minutes with the other benches beside it. The benches come to about 250 CPU-minutes, so a 2-core machine would not finish within CI's two hours.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the measurement library and its tool `build/measure/nepmeasure` |
-| `make lock` | runs the loop bench at tt: the whole transistor PLL from preset codes with the reference 300 ps off lock, and prints the lock figures |
+| `make lock` | runs the loop bench at tt: the whole transistor PLL from preset codes with the reference 300 ps off lock, and prints the lock figures (20 minutes on one core) |
 | `make test` | runs the unit tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
 | `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring and loop benches |
@@ -76,7 +92,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | preset | bias, filter, preset switch and buffer from a supply ramp |
 | divider | the divider at N = 5 to 8 and 500 MHz and 1.6 GHz, and the PFD's reset pulse and delay match |
 | loop | the whole transistor PLL: preset search on the array, then the closed loop from the found band and vctrl with the reference 300 ps ahead, for 1 us |
-| behavioural | the loop core on transistors with the behavioural oscillator and divider of `benches/behavioural/`, and with the behavioural oscillator and the transistor divider |
+| behavioural | the loop core on transistors with the behavioural oscillator and divider of `benches/behavioural/`, and with the behavioural oscillator and the transistor divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
 
 The loop was first closed on the behavioural oscillator and divider, then the divider and the array were swapped in. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
 

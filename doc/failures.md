@@ -34,6 +34,28 @@ Each entry is a design or bench failure met while building the first loop, with 
 
 **Glitch hazard on fb.** A TSPC output stage glitches briefly at a rising clock, and the PFD would take the recovery as an fb edge. The output is retimed by a static master-slave flip-flop. The glitch was not seen in a run; the fix follows from the circuit.
 
+## Ring, spine and tap buffer
+
+**Delay inverters at L = 0.30 were too slow.** The unstarved ring reached 485 MHz at tt, and a low-threshold pfet with tapered stages raised it only to about 790 MHz. The delay inverters are at L = 0.15 and the starving devices at L = 0.5, so the flicker noise now sits in the starving devices.
+
+**The ring latched at enable with every pair equal.** A weak disable line, driving about 150 fF of switch gates, let the b chain run a whole lap before stage 0 could pull up. The enable and disable lines are buffered inside the ring.
+
+**The V-to-I ran out of headroom.** It drained into the pstarve diode at 0.4 V, left saturation near 1.25 V, and band 0 stuck at 1215 MHz. It now drains into a low-threshold pfet diode near 1.05 V, which is copied into both starving lines.
+
+**The V-to-I had a dead zone.** A plain-threshold nfet conducted only above about 0.6 V, which gave 557 MHz/V at 800 MHz at tt. A low-threshold nfet fixed the dead zone but only part of the gain, and the gain's spread over the corners is still open (listed as ring_gain).
+
+**One ring could not drive the spine at 800 MHz.** With ring 0 alone the far taps swung only 0.3 to 1.0 V. Stage 0's starving devices are 2.5 times larger and the coupling gate doubled, and the one-ring baseline runs in band 7 at 0.45 V, where a single ring does swing the whole spine.
+
+**Skew read at a0n failed under mismatch.** The four a0n nodes sat up to 19 ps apart behind the drop across each coupling gate, which gave 22.9 ps of skew in one tt sample. The tap buffer now reads the spine side of the coupling gate, where the four taps agreed within 1 ps. No uncoupled stage lies between the spine and a tap.
+
+**The tap buffer's offset set the skew.** An input stage of 0.75 and 1.5 um at L = 0.15 put one tap 14.6 ps late, its threshold offset over a spine slope of about 7 mV/ps. The input stage is 2 and 6 um at L = 0.3, which brought the same sample to 4.4 ps.
+
+**Range and overlap failed with the real bias cell.** With 15 uA of fixed current and 19 kOhm of degeneration, fmin at ff was 506 MHz, and at ss band 0 tuned by only 1.18 times, leaving a gap of 0.15% to band 1. The fixed current is 10 uA and the degeneration 22 kOhm.
+
+**The ring bench read frequencies high at the slow end.** The starving lines take tens of ns to settle after enable, and cycles 2 to 4 from rest ran up to 7% fast at band 7 and 0.45 V. The bench now measures after 40 ns.
+
+**The ring bench then reported dead points.** With the 40 ns settling, a window of 5.5 guessed periods was too short where the ring runs slower than the guess. At tt, -40 C and 1.89 V the ring oscillated at 670 MHz in band 0 at 0.45 V, yet the bench read it as dead. The window now allows twice the guessed period.
+
 ## Benches
 
 **Timestep too small at clock edges.** ngspice stopped with a step of 1e-23 s where a source's breakpoint fell on an edge of the behavioural oscillator, and in the pump bench at a reference edge with a 20 ps step limit. The pump bench uses a 17 ps limit, and the replica driver's pulse starts at 5.137 ns, clear of the oscillator's grid.
@@ -43,3 +65,9 @@ Each entry is a design or bench failure met while building the first loop, with 
 **Results lost between analyses.** Vectors made with let in one plot were not visible once tran opened a new plot. The pump benches keep their results in the const plot.
 
 **A failed measure read an older value.** ngspice keeps a failed .meas result, so each measured figure starts from a sentinel and is checked before use.
+
+**The loop bench found no clkbuf_16.** A command bench gets only the project's cells in its netlist, so the lane loads were unknown subcircuits. The loop bench includes the kit's standard-cell netlist itself.
+
+**The preset search lost its variables.** The search's let vectors were made in the plot of the last analysis and vanished with the next one. The search declares them in the const plot, as the pump benches do.
+
+**The preset search skipped slow bands.** It counted ten cycles in a 16 ns window, which no band below 625 MHz could give, and read those bands as dead. It counts five cycles and stops at the first band below the target.
