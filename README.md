@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads. Unless a row says otherwise it comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the first commit, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. The rows and their limits are the specification's.
+Every figure below is from the schematic, with junction areas and estimated wire loads. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. It ended SIGNOFF OPEN, with every failed item on the pending list. The rows and their limits are the specification's.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -32,13 +32,13 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | lock_start, PFD error at the start (loop) | at least 250 ps | 280.1 ps | 279.7 ps | 280.1 ps |
 | static_phase_error, schematic rings (loop) | 80 ps at ss | 18.5 ps | 24.1 ps | 26.5 ps |
 | power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | 11.2 mW | 8.8 mW | 13.5 mW |
-| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | 301.9 MHz | 267.5 MHz | 369.0 MHz |
-| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | 1158.7 MHz | 896.3 MHz | 1535.6 MHz |
-| band_overlap (ring) | at least 10% | 60.6% | 34.3% | 72.4% |
+| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | 301.9 MHz | 267.8 MHz | 369.2 MHz |
+| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | 1158.7 MHz | 896.4 MHz | 1535.6 MHz |
+| band_overlap (ring) | at least 10% | 60.6% | 34.3% | 72.5% |
 | skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | 5.9 ps | 7.1 ps | 4.7 ps |
 | reference spur (pump) | -35 dBc | -78.0 dBc | -81.7 dBc | -87.6 dBc |
 
-The static phase error row is the specification's at ss with extracted rings. The figure above is the schematic's, and the extracted run stands in `signoff/pending`. The ring figures at tt come from a run of `make bench BENCH=ring` after the ring bench's measuring window was widened, and lie within 0.4 MHz of the clean-clone run's. The model's rows (bandwidth, phase margin, jitter, cold start, agreement) and the logic's rows are not measured yet.
+The static phase error row is the specification's at ss with extracted rings. The figure above is the schematic's, and the extracted run stands in `signoff/pending`. The model's rows (bandwidth, phase margin, jitter, cold start, agreement) and the logic's rows are not measured yet.
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The static phase error row is the specification's at ss with extracted rings. Th
 
 Icp R is 0.2925 vdd at all three corners, so its spread over the corners is the supply's, plus and minus 5%, while the filter's resistor alone moves from 10.0 to 14.4 kOhm. One ring cannot swing the whole spine at 800 MHz, so the one-oscillator baseline runs in the slowest band, near 310 MHz at tt. The ring's gain at tt and ff lies above the 340 MHz/V that the bandwidth budget allows, and is listed as ring_gain.
 
-That run of `.ci/run` took 48 minutes of wall time on 8 cores, of which the sign-off run took 47.5. The loop bench at ff was the longest run, at 31 minutes with the other benches beside it. The benches come to about 250 CPU-minutes, so a 2-core machine would not finish within CI's two hours.
+That run of `.ci/run` took 31.5 minutes of wall time on 8 cores (1893 s), nearly all of it in the sign-off run, whose longest chains are the three loop benches. The benches come to about 250 CPU-minutes, so a 2-core machine would not finish within CI's two hours.
 
 ## Commands
 

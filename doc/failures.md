@@ -2,6 +2,18 @@
 
 Each entry is a design or bench failure met while building the first loop, with its cause and the fix that went in. The runs named are scratch or `signoff sim` runs of the named bench.
 
+## Closing the loop
+
+The loop was closed first with the transistor PFD, pump, buffers, filter and bias around the behavioural oscillator and divider, then with the transistor divider, then with the transistor array. The behavioural bench at tt (`make behavioural`, 1 us) gives these figures. The loop bench at tt gives the last row.
+
+| Oscillator and divider | Start error | Largest error, last ten cycles | Static phase |
+|---|---|---|---|
+| both behavioural | 288.1 ps | 8.4 ps | 6.6 ps |
+| behavioural oscillator, transistor divider | 280.6 ps | 18.6 ps | -15.3 ps |
+| both on transistors | 280.1 ps | 24.0 ps | 18.5 ps |
+
+No swap broke the loop once the benches ran. The failures below were met on the way, in the blocks and in the benches.
+
 ## Bias
 
 **Bias stuck at zero current at ss and -40 C.** A standard pfet diode needs 1.48 V there, and the nmos diode another 0.88 V, which is more than the 1.71 V supply. The pmos side of the beta multiplier is now lvt and the nmos core is wider.
