@@ -2,19 +2,28 @@ CONFIG    := signoff/nepsync.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 BUILD     := build/measure
+MODEL     := build/model
+TABLES    := tests/cases/logic
 JOBS      ?= $(shell nproc)
 
-.PHONY: all measure unit test lock bench behavioural plots clean
+.PHONY: all measure model unit test lock bench behavioural plots tables clean
 
-all: measure
+all: measure model
 
 # MEASUREMENT LIBRARY
 measure:
 	cmake -S measure -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
-unit: measure
+# LOOP MODEL AND LOGIC BENCH
+# Verilator writes its C++ into $(MODEL), never into the sources.
+model:
+	cmake -S model -B $(MODEL) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(MODEL) -j $(JOBS)
+
+unit: measure model
 	ctest --test-dir $(BUILD) --output-on-failure
+	ctest --test-dir $(MODEL) --output-on-failure
 
 # SIGN-OFF
 test: unit
@@ -22,14 +31,31 @@ test: unit
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ONE BENCH AT ONE CORNER
-lock: measure
+lock: measure model
 	signoff sim $(CONFIG) loop --corner tt
 
-bench: measure
+bench: measure model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 behavioural: measure
 	signoff sim $(CONFIG) behavioural --corner $(CORNER)
+
+# TUNING TABLES OF THE LOGIC BENCH
+# Ring bench runs at tt, ss and ff, one at a time, and at the crossings of ff
+# with 125 C and 1.71 V and of ss with -40 C. Each run empties its folder, so
+# each table is copied before the next run.
+tables: measure
+	@for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) ring --corner $$corner || exit 1; \
+	  cp build/signoff/nepsync.sim.ring/spec/ring/$$corner/tuning.txt $(TABLES)/tuning_$$corner.txt || exit 1; \
+	done
+	signoff sim $(CONFIG) ring --corner ff --at temp=125 --at vdd=1.71 --out build/tables/ff_hot
+	signoff sim $(CONFIG) ring --corner ss --at temp=-40 --out build/tables/ss_cold
+	@for crossing in ff_hot ss_cold; do \
+	  table=$$(find build/tables/$$crossing -name tuning.txt | head -n 1); \
+	  test -n "$$table" || { echo "no tuning table from the $$crossing run"; exit 1; }; \
+	  cp "$$table" $(TABLES)/tuning_$$crossing.txt || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # Reads the tt runs left by `make bench BENCH=ring` and `make lock`.

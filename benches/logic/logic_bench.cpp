@@ -1,0 +1,363 @@
+#include "loop.hpp"
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+using namespace nepmodel;
+
+namespace {
+
+constexpr double window_low = 0.45;      // V, control window
+constexpr double window_high = 1.25;
+constexpr double count_window = 64;      // COUNT_WINDOW of the logic
+constexpr double lock_limit = 20e-6;     // the specification's cold-start lock time
+// The longest path to cal_fail with a dead fb: preset 200, enables 64, four counts of
+// 16 + 64 + 32 cycles and a few of handshake, and the 800-cycle time-out, about 15.2 us.
+constexpr double fail_limit = 20e-6;
+const std::vector<std::string> corners = {"tt", "ss", "ff", "ff_hot", "ss_cold"};
+
+struct Outcome {
+    bool passed;
+    std::string detail;
+};
+
+struct Plant {
+    std::string corner;
+    Parameters parameters;
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+// BAND RULE
+// The band that the search must keep: the slowest band still at or above the
+// target at vpreset, or the next slower one where that is nearer. Each window
+// count lies within one of its exact value, so bands within two counts of a tie
+// may go either way.
+struct BandChoice {
+    unsigned band;
+    double margin;   // Hz by which the other candidate is farther
+};
+
+BandChoice nearer_band(const TuningTable& tuning, double target, double vpreset)
+{
+    const auto at_preset = [&](unsigned band) { return tuning[band].frequency_at(vpreset); };
+    unsigned result = 0;
+    for (unsigned bit = 4; bit > 0; bit /= 2) {
+        if (at_preset(result | bit) >= target)
+            result |= bit;
+    }
+    // Band 0, where every bit was dropped, is compared with band 1 too.
+    const unsigned faster = result;
+    const unsigned slower = std::min(result + 1, 7u);
+    if (faster == slower)
+        return {faster, never};
+    const double faster_distance = std::abs(at_preset(faster) - target);
+    const double slower_distance = std::abs(at_preset(slower) - target);
+    return {faster_distance <= slower_distance ? faster : slower, std::abs(faster_distance - slower_distance)};
+}
+
+bool band_accepted(const TuningTable& tuning, unsigned chosen, double target, double vpreset, std::string& detail)
+{
+    const BandChoice choice = nearer_band(tuning, target, vpreset);
+    const double two_counts = 2 * target / count_window;
+    detail += format("band %.0f (rule %.0f", chosen, choice.band);
+    if (choice.margin < two_counts)
+        detail += ", within two counts of a tie";
+    detail += ")";
+    return chosen == choice.band || choice.margin < two_counts;
+}
+
+TuningTable scaled(const TuningTable& tuning, double factor)
+{
+    TuningTable result = tuning;
+    for (TuningCurve& curve : result) {
+        for (double& frequency : curve.frequency)
+            frequency *= factor;
+    }
+    return result;
+}
+
+// RUNS
+
+void release(Loop& loop, unsigned n)
+{
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    if (n != 8)
+        loop.write_register(0, n - 5);
+}
+
+// Runs until lock or cal_fail, or for the span; true on lock.
+bool run_to_lock(Loop& loop, double span)
+{
+    const double end = loop.time() + span;
+    while (loop.time() < end) {
+        loop.run_cycles(1);
+        if (loop.lock())
+            return true;
+        if (loop.cal_fail())
+            return false;
+    }
+    return false;
+}
+
+// Lock from the present state, with the band rule and the window checked.
+Outcome check_lock(Loop& loop, const Plant& plant, unsigned n, double span, double since)
+{
+    const bool locked = run_to_lock(loop, span);
+    std::string detail;
+    if (!locked) {
+        detail = loop.cal_fail() ? "cal_fail, " : "no lock, ";
+        band_accepted(loop.tuning(), loop.band(), n * reference_frequency, plant.parameters.vpreset, detail);
+        return {false, detail};
+    }
+    const double vctrl = loop.vctrl();
+    const bool band_ok = band_accepted(loop.tuning(), loop.band(), n * reference_frequency, plant.parameters.vpreset, detail);
+    const bool window_ok = vctrl >= window_low && vctrl <= window_high;
+    const double lock_time = loop.time() - since;
+    detail += format(", vctrl %.3f V, lock %.2f us", vctrl, lock_time * 1e6);
+    if (!window_ok)
+        detail += ", vctrl outside the window";
+    return {band_ok && window_ok && !loop.cal_fail() && loop.n() == n, detail};
+}
+
+// CASES
+
+Outcome cold_start_case(const Plant& plant, unsigned n, const TuningTable& tuning)
+{
+    Loop loop(plant.parameters);
+    loop.set_tuning(tuning);
+    release(loop, n);
+    return check_lock(loop, plant, n, 2 * lock_limit, reset_release);
+}
+
+Outcome pinned_case(const Plant& plant, unsigned n, double frequency)
+{
+    Loop loop(plant.parameters);
+    loop.disturbance().pinned_frequency = frequency;
+    release(loop, n);
+    bool lock_seen = false;
+    while (loop.time() < reset_release + 2 * lock_limit && !loop.cal_fail()) {
+        loop.run_cycles(1);
+        lock_seen = lock_seen || loop.lock();
+    }
+    const std::string detail = std::string(lock_seen ? "lock seen" : "lock low")
+                               + (loop.cal_fail() ? ", cal_fail" : ", no cal_fail")
+                               + format(" at %.2f us", (loop.time() - reset_release) * 1e6);
+    return {!lock_seen && loop.cal_fail(), detail};
+}
+
+Outcome fail_within_case(Loop& loop, const char* what)
+{
+    bool lock_seen = false;
+    while (loop.time() < reset_release + fail_limit && !loop.cal_fail()) {
+        loop.run_cycles(1);
+        lock_seen = lock_seen || loop.lock();
+    }
+    const bool failed = loop.cal_fail() && loop.hold();
+    std::string detail = std::string(what) + (failed ? ", cal_fail with hold" : ", no cal_fail")
+                         + format(" at %.2f us", (loop.time() - reset_release) * 1e6);
+    if (lock_seen)
+        detail += ", lock seen";
+    return {failed && !lock_seen, detail};
+}
+
+Outcome feedback_low_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    loop.disturbance().feedback_low = true;
+    release(loop, 8);
+    return fail_within_case(loop, "fb held low");
+}
+
+Outcome unreachable_case(const Plant& plant)
+{
+    // Every band slowed so that band 0 tops out at 790 MHz
+    const TuningCurve& fastest = plant.parameters.tuning[0];
+    const double top = *std::max_element(fastest.frequency.begin(), fastest.frequency.end());
+    Loop loop(plant.parameters);
+    loop.set_tuning(scaled(plant.parameters.tuning, 790e6 / top));
+    release(loop, 8);
+    return fail_within_case(loop, "band 0 tops out at 790 MHz");
+}
+
+Outcome reset_in_search_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    release(loop, 8);
+    loop.run_until(reset_release + 3.5e-6);
+    std::string detail = format("reset at 3.5 us in band %.0f", loop.band());
+    const bool searching = loop.hold() && loop.ring_enable() == 15;
+    loop.set_reset(true);
+    const bool cleared = loop.hold() && loop.ring_enable() == 0 && !loop.lock() && !loop.cal_fail()
+                         && loop.read_register(0) == 3;
+    loop.run_cycles(5);
+    const double again = loop.time() + 2.5e-9;
+    loop.run_until(again);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    const Outcome lock = check_lock(loop, plant, 8, 2 * lock_limit, again);
+    detail += std::string(searching ? "" : " (not searching)") + (cleared ? ", outputs cleared, " : ", outputs not cleared, ")
+              + lock.detail;
+    return {searching && cleared && lock.passed, detail};
+}
+
+Outcome change_n_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    release(loop, 8);
+    if (!run_to_lock(loop, 2 * lock_limit))
+        return {false, "no first lock at N=8"};
+    const unsigned first_band = loop.band();
+    loop.write_register(0, 1);
+    const double written = loop.time();
+    loop.run_cycles(4);
+    const bool held = loop.hold() && !loop.lock() && loop.n() == 6 && loop.read_register(0) == 1;
+    const Outcome lock = check_lock(loop, plant, 6, 2 * lock_limit, written);
+    return {held && lock.passed,
+            format("band %.0f at N=8, then N=6 ", first_band) + (held ? "held, " : "not held, ") + lock.detail};
+}
+
+Outcome restart_after_fail_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    loop.disturbance().feedback_low = true;
+    release(loop, 8);
+    const Outcome failed = fail_within_case(loop, "fb held low");
+    if (!failed.passed)
+        return {false, failed.detail};
+    loop.disturbance().feedback_low = false;
+    loop.run_cycles(2);
+    loop.write_register(3, 1);
+    const double written = loop.time();
+    loop.run_cycles(4);
+    const bool restarted = loop.hold() && !loop.cal_fail();
+    const Outcome lock = check_lock(loop, plant, 8, 2 * lock_limit, written);
+    return {restarted && lock.passed, std::string("cal_fail, then restart ") + (restarted ? "cleared it, " : "did not clear it, ")
+                                          + lock.detail};
+}
+
+Outcome loss_of_lock_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    release(loop, 8);
+    if (!run_to_lock(loop, 2 * lock_limit))
+        return {false, "no first lock"};
+    loop.run_cycles(50);
+    // The ring's frequency falls 2% below anything the band reaches.
+    loop.disturbance().pinned_frequency = 784e6;
+    const double disturbed = loop.time();
+    while (loop.lock() && loop.time() < disturbed + 10e-6)
+        loop.run_cycles(1);
+    const bool dropped = !loop.lock();
+    return {dropped, std::string("ring pinned at 784 MHz in lock, lock ") + (dropped ? "dropped" : "held")
+                         + format(" after %.2f us", (loop.time() - disturbed) * 1e6)};
+}
+
+Outcome override_case(const Plant& plant)
+{
+    const BandChoice choice = nearer_band(plant.parameters.tuning, 7 * reference_frequency, plant.parameters.vpreset);
+    Loop loop(plant.parameters);
+    release(loop, 7);
+    loop.write_register(1, 8 | choice.band);
+    const Outcome lock = check_lock(loop, plant, 7, 2 * lock_limit, reset_release);
+    const bool kept = loop.band() == choice.band;
+    return {lock.passed && kept, format("override band %.0f at N=7, ", choice.band) + lock.detail};
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fputs("usage: logic_bench CASES_DIR\n", stderr);
+        return 2;
+    }
+    const std::string folder = argv[1];
+
+    std::vector<Plant> plants;
+    try {
+        for (const std::string& corner : corners) {
+            Plant plant{corner, read_parameters({folder + "/plant_" + corner + ".txt"})};
+            plant.parameters.tuning = read_tuning_file(folder + "/tuning_" + corner + ".txt");
+            plant.parameters.keys.insert("tuning");
+            require_loop_keys(plant.parameters, folder + "/plant_" + corner + ".txt");
+            plants.push_back(plant);
+        }
+    } catch (const ModelError& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 2;
+    }
+    const Plant& typical = plants.front();
+
+    unsigned failures = 0;
+    unsigned cases = 0;
+    const auto run = [&](const std::string& name, const std::function<Outcome()>& body) {
+        Outcome outcome;
+        try {
+            outcome = body();
+        } catch (const ModelError& error) {
+            outcome = {false, std::string("error: ") + error.what()};
+        }
+        ++cases;
+        if (!outcome.passed)
+            ++failures;
+        std::printf("# %s %s: %s\n", outcome.passed ? "passed" : "FAILED", name.c_str(), outcome.detail.c_str());
+        std::fflush(stdout);
+    };
+
+    // COLD START, EVERY N AND CORNER
+    for (const Plant& plant : plants) {
+        for (unsigned n = 5; n <= 8; ++n)
+            run("cold_start " + plant.corner + " N=" + std::to_string(n),
+                [&] { return cold_start_case(plant, n, plant.parameters.tuning); });
+    }
+
+    // TARGET ACROSS ONE BAND STEP
+    // The table is scaled so that 800 MHz moves from the slower band's frequency at
+    // vpreset to the faster one's, in eight steps.
+    for (const Plant& plant : plants) {
+        const TuningTable& tuning = plant.parameters.tuning;
+        const double vpreset = plant.parameters.vpreset;
+        unsigned band = 0;
+        while (band < 6 && tuning[band + 1].frequency_at(vpreset) >= 800e6)
+            ++band;
+        const double faster = tuning[band].frequency_at(vpreset);
+        const double slower = tuning[band + 1].frequency_at(vpreset);
+        for (int step = 0; step < 8; ++step) {
+            const double target = slower + (faster - slower) * (step + 0.5) / 8;
+            const double factor = 800e6 / target;
+            run("band_step " + plant.corner + " " + format("%.0f MHz", target / 1e6) + " between bands "
+                    + std::to_string(band) + " and " + std::to_string(band + 1),
+                [&] { return cold_start_case(plant, 8, scaled(tuning, factor)); });
+        }
+    }
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    run("slipping ring at 798 MHz, N=8", [&] { return pinned_case(typical, 8, 798e6); });
+    run("slipping ring at 620 MHz, N=6", [&] { return pinned_case(typical, 6, 620e6); });
+    run("fb held low", [&] { return feedback_low_case(typical); });
+    run("band 0 short of 800 MHz", [&] { return unreachable_case(typical); });
+
+    // RESETS, RESTARTS AND MODE CHANGES
+    run("reset during the band search", [&] { return reset_in_search_case(typical); });
+    run("N written while locked", [&] { return change_n_case(typical); });
+    run("restart after cal_fail", [&] { return restart_after_fail_case(typical); });
+    run("loss of lock", [&] { return loss_of_lock_case(typical); });
+    run("band override", [&] { return override_case(typical); });
+
+    std::printf("failures = %u\n", failures);
+    std::printf("cases = %u\n", cases);
+    return 0;
+}

@@ -1,0 +1,349 @@
+#include "loop.hpp"
+#include "noise.hpp"
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+using namespace nepmodel;
+
+namespace {
+
+const char* const usage =
+    "usage:\n"
+    "  nepmodel figures PARAMS [--noise FILE]\n"
+    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n";
+
+constexpr unsigned n_lowest = 5;
+constexpr unsigned n_highest = 8;
+constexpr double cold_start_limit = 60e-6;              // three times the specification's lock time
+constexpr double divider_phases[] = {0, 0.25, 0.5, 0.75};
+constexpr double skew_detune_pct = 1;                    // assumed ring-to-ring mismatch, each way
+constexpr unsigned step_settle_cycles = 400;
+
+// OPTIONS
+
+struct Options {
+    std::string file;
+    std::map<std::string, std::string> values;
+};
+
+Options parse_options(const std::vector<std::string>& words, const std::vector<std::string>& known)
+{
+    Options options;
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        const std::string& word = words[i];
+        if (word.rfind("--", 0) != 0) {
+            if (!options.file.empty())
+                throw ModelError("unexpected argument '" + word + "'");
+            options.file = word;
+            continue;
+        }
+        if (std::find(known.begin(), known.end(), word) == known.end())
+            throw ModelError("unknown option " + word);
+        if (i + 1 >= words.size())
+            throw ModelError("option " + word + " needs a value");
+        options.values[word] = words[++i];
+    }
+    if (options.file.empty())
+        throw ModelError("no parameter file given");
+    return options;
+}
+
+double number_option(const Options& options, const std::string& name)
+{
+    const auto found = options.values.find(name);
+    if (found == options.values.end())
+        throw ModelError("option " + name + " is required");
+    char* end = nullptr;
+    const double value = std::strtod(found->second.c_str(), &end);
+    if (end == found->second.c_str() || *end != '\0' || !std::isfinite(value))
+        throw ModelError("option " + name + " needs a number, not '" + found->second + "'");
+    return value;
+}
+
+unsigned whole_option(const Options& options, const std::string& name, unsigned low, unsigned high)
+{
+    const double value = number_option(options, name);
+    if (value != std::floor(value) || value < low || value > high)
+        throw ModelError("option " + name + " must be a whole number from " + std::to_string(low) + " to "
+                         + std::to_string(high));
+    return static_cast<unsigned>(value);
+}
+
+double mean_pump(const Parameters& parameters, double code)
+{
+    const PumpPoint pump = parameters.pump_at(code);
+    return (pump.up + pump.down) / 2;
+}
+
+// FIGURES
+
+struct Lock {
+    unsigned n;
+    unsigned band;
+    bool locked;
+    double lock_time;
+    double vlock;
+    double kv;
+    double segment_kv;
+    double icp;
+    double bandwidth;
+    double margin;
+    double pump_duty;
+    NoiseEstimate noise;
+};
+
+int figures(const std::vector<std::string>& words)
+{
+    const Options options = parse_options(words, {"--noise"});
+    const Parameters parameters = read_parameters({options.file});
+    require_noise_keys(parameters, options.file);
+
+    // Pump gain k, the logic's reset value
+    unsigned k = 0;
+    {
+        Loop probe(parameters);
+        probe.run_until(reset_release);
+        probe.set_reset(false);
+        k = probe.read_register(2) & 7u;
+    }
+
+    std::vector<Lock> locks;
+    bool every_locked = true;
+    for (unsigned n = n_lowest; n <= n_highest; ++n) {
+        const double target = n * reference_frequency;
+
+        // Worst cold start over the divider's phase at the ring enable
+        ColdStart worst;
+        worst.lock_time = 0;
+        std::vector<unsigned> bands;
+        for (double phase : divider_phases) {
+            const ColdStart run = cold_start(parameters, n, phase, cold_start_limit);
+            if (std::find(bands.begin(), bands.end(), run.band) == bands.end())
+                bands.push_back(run.band);
+            if (!run.locked || run.lock_time >= worst.lock_time)
+                worst = run;
+            if (!run.locked)
+                break;
+        }
+        if (!worst.locked) {
+            every_locked = false;
+            std::printf("# N=%u: no lock within %.0f us of reset, band %u, cal_fail %d\n", n, cold_start_limit * 1e6,
+                        worst.band, worst.cal_fail ? 1 : 0);
+        }
+
+        for (unsigned band : bands) {
+            Lock lock{n, band, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0, worst.pump_duty, {}};
+            if (!lock_point(parameters.tuning[band], target, parameters.vpreset, lock.vlock)) {
+                std::printf("# N=%u: band %u does not reach %.0f MHz\n", n, band, target / 1e6);
+                every_locked = false;
+                continue;
+            }
+            lock.kv = parameters.tuning[band].gain_at(lock.vlock);
+            lock.segment_kv = parameters.tuning[band].segment_slope(lock.vlock);
+            lock.icp = mean_pump(parameters, k * n);
+            const LinearLoop linear{lock.icp,
+                                    lock.kv,
+                                    double(n),
+                                    {parameters.resistance, parameters.c1, parameters.c2},
+                                    reference_period / 2,
+                                    parameters.control_tau};
+            lock.bandwidth = linear.bandwidth();
+            lock.margin = linear.phase_margin();
+            lock.noise = estimate_noise(parameters, linear, lock.pump_duty);
+            locks.push_back(lock);
+        }
+    }
+    if (locks.empty())
+        throw ModelError(options.file + ": no N has a lock point");
+
+    // Per-N details
+    std::printf("# corner %s, pump gain k = %u, control_tau_ns %.3g%s\n", parameters.corner.c_str(), k,
+                parameters.control_tau * 1e9, parameters.keys.count("control_tau_ns") ? "" : " (no record)");
+    for (const Lock& lock : locks) {
+        std::printf("# N=%u: band %u, vlock %.3f V, Kv %.0f MHz/V (segment %.0f), Icp %.1f uA, bandwidth %.3f MHz, "
+                    "phase margin %.1f deg, cold start %.2f us, pump on %.1f%%, jitter %.2f ps (estimate)\n",
+                    lock.n, lock.band, lock.vlock, lock.kv / 1e6, lock.segment_kv / 1e6, lock.icp * 1e6,
+                    lock.bandwidth / 1e6, lock.margin,
+                    lock.lock_time * 1e6, lock.pump_duty * 100, lock.noise.jitter * 1e12);
+    }
+
+    // Worst jitter and its sources
+    const Lock* noisiest = &locks.front();
+    for (const Lock& lock : locks) {
+        if (lock.noise.jitter > noisiest->noise.jitter)
+            noisiest = &lock;
+    }
+    std::printf("# jitter is an estimate from device noise and simulated sensitivities, 10 kHz to 50 MHz, at N=%u:\n",
+                noisiest->n);
+    for (std::size_t i = 0; i < noisiest->noise.sources.size(); ++i)
+        std::printf("#   %s %.2f ps\n", noisiest->noise.sources[i].c_str(), noisiest->noise.source_jitter[i] * 1e12);
+    std::printf("# ring noise less %.1f dB for %g coupled rings, bias line common to all rings and not reduced\n"
+                "# reference %.0f dBc/Hz and divider with PFD %.0f dBc/Hz, assumed flat floors\n",
+                10 * std::log10(coupled_ring_count), coupled_ring_count, reference_floor_dbc, divider_floor_dbc);
+
+    // Skew estimate from the coupling relation
+    const CouplingFit coupling = fit_coupling(parameters.coupling);
+    const double early = coupling.offset(-skew_detune_pct);
+    const double late = coupling.offset(skew_detune_pct);
+    if (std::isfinite(early) && std::isfinite(late))
+        std::printf("# skew estimate %.2f ps between two rings detuned by %g%% each way (coupling fit, 800 MHz)\n",
+                    std::abs(late - early) * 1e12, skew_detune_pct);
+    else
+        std::printf("# skew estimate: a detune of %g%% lies outside the fitted locking range\n", skew_detune_pct);
+
+    // Noise by source
+    if (options.values.count("--noise")) {
+        const std::string path = options.values.at("--noise");
+        std::ofstream file(path);
+        if (!file)
+            throw ModelError(path + ": cannot write the file");
+        file << "# output phase noise by source at N=" << noisiest->n << ", dBc/Hz (estimate)\n# offset_hz";
+        for (const std::string& source : noisiest->noise.sources)
+            file << ' ' << source;
+        file << " total\n";
+        for (std::size_t i = 0; i < noisiest->noise.offsets.size(); i += 10) {
+            char text[64];
+            std::snprintf(text, sizeof text, "%.6e", noisiest->noise.offsets[i]);
+            file << text;
+            double total = 0;
+            for (const std::vector<double>& density : noisiest->noise.densities) {
+                std::snprintf(text, sizeof text, " %.3f", 10 * std::log10(density[i] / 2));
+                file << text;
+                total += density[i];
+            }
+            std::snprintf(text, sizeof text, " %.3f\n", 10 * std::log10(total / 2));
+            file << text;
+        }
+        if (!file)
+            throw ModelError(path + ": write failed");
+    }
+
+    // Figures
+    double bw_min = locks.front().bandwidth;
+    double bw_max = bw_min;
+    double pm_min = locks.front().margin;
+    double lock_time = 0;
+    for (const Lock& lock : locks) {
+        bw_min = std::min(bw_min, lock.bandwidth);
+        bw_max = std::max(bw_max, lock.bandwidth);
+        pm_min = std::min(pm_min, lock.margin);
+        lock_time = std::max(lock_time, lock.lock_time);
+    }
+    std::printf("bw_min_mhz = %.4f\n", bw_min / 1e6);
+    std::printf("bw_max_mhz = %.4f\n", bw_max / 1e6);
+    std::printf("pm_min_deg = %.2f\n", pm_min);
+    std::printf("jitter_ps = %.4f\n", noisiest->noise.jitter * 1e12);
+    if (every_locked)
+        std::printf("lock_time_us = %.4f\n", lock_time * 1e6);
+    else
+        std::printf("# lock_time_us is not given, since a cold start did not lock\n");
+    return 0;
+}
+
+// STEP
+
+int step(const std::vector<std::string>& words)
+{
+    const Options options = parse_options(words, {"--n", "--band", "--step-ps", "--out", "--cycles"});
+    const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
+    const unsigned band = whole_option(options, "--band", 0, band_count - 1);
+    const double shift = number_option(options, "--step-ps") * 1e-12;
+    const unsigned cycles = options.values.count("--cycles") ? whole_option(options, "--cycles", 20, 1000000) : 200;
+    if (!options.values.count("--out"))
+        throw ModelError("option --out is required");
+    const std::string out = options.values.at("--out");
+    if (std::abs(shift) >= reference_period / 2)
+        throw ModelError("option --step-ps must be smaller than half a reference period");
+
+    Parameters parameters = read_parameters({options.file});
+    require_loop_keys(parameters, options.file);
+    const TuningCurve& curve = parameters.tuning[band];
+    if (curve.control.empty())
+        throw ModelError(options.file + ": band " + std::to_string(band) + " is not in the tuning table");
+    double vlock = 0;
+    if (!lock_point(curve, n * reference_frequency, parameters.vpreset, vlock))
+        throw ModelError(options.file + ": band " + std::to_string(band) + " does not reach "
+                         + std::to_string(n * 100) + " MHz");
+
+    // Logic set to N and the band, through its preset wait
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    loop.write_register(0, n - 5);
+    loop.write_register(1, 8 | band);
+    loop.run_cycles(4);
+    while (loop.hold()) {
+        if (loop.time() > 20e-6)
+            throw ModelError("the logic did not release the loop with the band override");
+        loop.run_cycles(1);
+    }
+
+    // In lock, settled, then the step
+    std::vector<double> reference_edges;
+    std::vector<double> feedback_edges;
+    const std::uint64_t first = loop.start_in_lock(vlock);
+    const std::uint64_t record = first + step_settle_cycles;
+    loop.on_reference_edge = [&](double time) { reference_edges.push_back(time); };
+    loop.on_feedback_edge = [&](double time) { feedback_edges.push_back(time); };
+    loop.shift_reference(record + 10, shift);
+    const std::uint64_t already = loop.reference_edges();
+    while (loop.reference_edges() < record + cycles + 2) {
+        loop.run_cycles(1);
+        if (loop.hold())
+            throw ModelError("the logic held the loop during the step run");
+    }
+
+    std::ofstream file(out);
+    if (!file)
+        throw ModelError(out + ": cannot write the file");
+    file << "# cycle time_ns phase_error_ps\n";
+    const double start = reference_edges[record - already];
+    for (unsigned cycle = 0; cycle < cycles; ++cycle) {
+        const std::size_t reference = record + cycle - already;
+        const std::size_t feedback = record + cycle - first;
+        if (reference >= reference_edges.size() || feedback >= feedback_edges.size())
+            throw ModelError("the loop lost fb edges during the step run");
+        char text[96];
+        std::snprintf(text, sizeof text, "%u %.4f %.4f\n", cycle, (reference_edges[reference] - start) * 1e9,
+                      (feedback_edges[feedback] - reference_edges[reference]) * 1e12);
+        file << text;
+    }
+    if (!file)
+        throw ModelError(out + ": write failed");
+    std::printf("# N=%u, band %u, vlock %.4f V, control_tau_ns %.3g, step %.1f ps at cycle 10, %u cycles\n", n, band,
+                vlock, parameters.control_tau * 1e9, shift * 1e12, cycles);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::vector<std::string> words(argv + 1, argv + argc);
+    if (words.empty()) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    const std::vector<std::string> rest(words.begin() + 1, words.end());
+    try {
+        if (words[0] == "figures")
+            return figures(rest);
+        if (words[0] == "step")
+            return step(rest);
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const ModelError& error) {
+        std::fprintf(stderr, "nepmodel: %s\n", error.what());
+        return 2;
+    }
+}

@@ -1,0 +1,404 @@
+#include "loop.hpp"
+#include "noise.hpp"
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace nepmodel;
+
+namespace {
+
+std::string cases;
+int checks_failed = 0;
+
+void check(bool condition, const std::string& what)
+{
+    if (!condition) {
+        std::printf("failed: %s\n", what.c_str());
+        ++checks_failed;
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& what)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, " (%.9g, expected %.9g within %.3g)", value, expected, tolerance);
+    check(std::abs(value - expected) <= tolerance, what + text);
+}
+
+// Every call must throw ModelError with the fragment in its message.
+void check_throws(const std::function<void()>& body, const std::string& fragment)
+{
+    try {
+        body();
+    } catch (const ModelError& error) {
+        check(std::string(error.what()).find(fragment) != std::string::npos,
+              "message '" + std::string(error.what()) + "' lacks '" + fragment + "'");
+        return;
+    }
+    check(false, "no error for '" + fragment + "'");
+}
+
+const Filter drawn{12e3, 30e-12, 1e-12};
+
+// FILTER
+
+// 10 uA into the filter at rest: It / (C1 + C2) plus C1 / (C1 + C2) of the drop
+// I R C1 / (C1 + C2), reached with tau = 11.61 ns.
+void filter_step_closed_form()
+{
+    const FilterTrajectory step(drawn, {0, 0}, 10e-6);
+    check_near(step.vctrl(5e-9), 0.0409303, 1e-6, "vctrl 5 ns into the step");
+    check_near(step.vctrl(100e-9), 0.1446205, 1e-6, "vctrl 100 ns into the step");
+    check_near(step.state(1e-6).vctrl - step.state(1e-6).vc1, 10e-6 * 12e3 * 30.0 / 31, 1e-9, "drop across R");
+
+    // Against a fine Euler integration of the two node equations
+    double vctrl = 0;
+    double vc1 = 0;
+    const double dt = 1e-13;
+    for (int i = 0; i < 200000; ++i) {
+        const double through = (vctrl - vc1) / drawn.resistance;
+        vctrl += (10e-6 - through) / drawn.c2 * dt;
+        vc1 += through / drawn.c1 * dt;
+    }
+    check_near(step.vctrl(20e-9), vctrl, 1e-5, "vctrl against the node equations");
+    check_near(step.state(20e-9).vc1, vc1, 1e-5, "vc1 against the node equations");
+    check_near(step.vctrl_integral(20e-9), 0, 1, "integral is finite");
+}
+
+void filter_discharge_and_sign()
+{
+    // A charged C2 shares with C1 and keeps the total charge
+    const FilterTrajectory share(drawn, {1.0, 0.5}, 0);
+    const FilterState settled = share.state(1e-6);
+    check_near(settled.vctrl, (30.0 * 0.5 + 1.0) / 31, 1e-9, "shared voltage");
+    check_near(settled.vc1, settled.vctrl, 1e-9, "no drop after sharing");
+
+    // A sink current lowers vctrl as a source raises it
+    const FilterTrajectory up(drawn, {0.8, 0.8}, 20e-6);
+    const FilterTrajectory down(drawn, {0.8, 0.8}, -20e-6);
+    check_near(up.vctrl(3e-9) - 0.8, 0.8 - down.vctrl(3e-9), 1e-12, "symmetry of source and sink");
+    check(up.vctrl(3e-9) > 0.8, "a source raises vctrl");
+}
+
+// OSCILLATOR
+
+void phase_across_breakpoints()
+{
+    TuningCurve curve;
+    curve.control = {0.45, 0.65, 0.85, 1.05, 1.25};
+    curve.frequency = {500e6, 600e6, 750e6, 800e6, 820e6};
+
+    // vctrl sweeps from 0.5 V across three breakpoints in 20 ns
+    const FilterTrajectory ramp(drawn, {0.5, 0.5}, 600e-6);
+    const RingControl control(ramp, 0.5, 0);
+    const double span = 20e-9;
+    const PhaseIntegral integral(curve, control, span);
+
+    double simpson = 0;
+    const int steps = 200000;
+    const double h = span / steps;
+    for (int i = 0; i <= steps; ++i) {
+        const double weight = (i == 0 || i == steps) ? 1 : (i % 2 ? 4 : 2);
+        simpson += weight * curve.frequency_at(ramp.vctrl(i * h));
+    }
+    simpson *= h / 3;
+    check(ramp.vctrl(span) > 1.05, "the ramp crosses three breakpoints");
+    check_near(integral.phase(span), simpson, 1e-5, "phase against Simpson's rule");
+
+    // Inverse, and a target beyond the span
+    const double half = integral.phase(span) / 2;
+    check_near(integral.phase(integral.time_to(half)), half, 1e-9, "time to half the phase");
+    check(integral.time_to(2 * integral.phase(span)) == never, "phase beyond the span");
+
+    // Held at the end values beyond the table
+    check_near(curve.frequency_at(0.2), 500e6, 0, "frequency below the table");
+    check_near(curve.frequency_at(1.6), 820e6, 0, "frequency above the table");
+}
+
+// RING CONTROL
+
+// 10 uA into the filter at rest, the rings' control lagging by 30 ns. With
+// vctrl = a + b s + c exp(-s / tau), a = -c = 0.1123829 V, b = 322581 V/s and
+// tau = 11.61 ns, the closed form
+//   v = a + b (s - lag) + (b lag - a) exp(-s / lag) + c tau / (tau - lag) (exp(-s / tau) - exp(-s / lag))
+// gives 3.4446 mV at 5 ns, 53.8485 mV at 30 ns and 128.7805 mV at 100 ns.
+void lag_step_closed_form()
+{
+    const double lag = 30e-9;
+    const FilterTrajectory step(drawn, {0, 0}, 10e-6);
+    const RingControl ring(step, 0, lag);
+    check_near(ring.value(0), 0, 1e-15, "the lag starts at rest");
+    check_near(ring.value(5e-9), 0.0034446, 1e-7, "v 5 ns into the step");
+    check_near(ring.value(30e-9), 0.0538485, 1e-7, "v 30 ns into the step");
+    check_near(ring.value(100e-9), 0.1287805, 1e-7, "v 100 ns into the step");
+    check_near(step.vctrl(1e-6) - ring.value(1e-6), 10e-6 / 31e-12 * lag, 1e-9,
+               "v trails the ramp by its slope times the lag");
+
+    // Against a fine Euler integration of the two node equations and the lag
+    double vctrl = 0;
+    double vc1 = 0;
+    double v = 0;
+    double area = 0;
+    const double dt = 1e-13;
+    for (int i = 0; i < 400000; ++i) {
+        const double through = (vctrl - vc1) / drawn.resistance;
+        area += v * dt;
+        v += (vctrl - v) / lag * dt;
+        vctrl += (10e-6 - through) / drawn.c2 * dt;
+        vc1 += through / drawn.c1 * dt;
+    }
+    check_near(ring.value(40e-9), v, 2e-6, "v against the node equations");
+    check_near(ring.integral(40e-9), area, 1e-13, "integral of v against the node equations");
+    check_near(ring.slope(40e-9), (step.vctrl(40e-9) - v) / lag, 1e2, "slope from the lag equation");
+
+    // A lag equal to the filter's time constant, where the closed form has its limit
+    const double tau = drawn.resistance * drawn.c1 * drawn.c2 / (drawn.c1 + drawn.c2);
+    const RingControl equal(step, 0, tau);
+    const RingControl near(step, 0, tau * (1 + 1e-9));
+    check_near(equal.value(20e-9), near.value(20e-9), 1e-9, "continuous where the time constants meet");
+    vctrl = vc1 = v = 0;
+    for (int i = 0; i < 200000; ++i) {
+        const double through = (vctrl - vc1) / drawn.resistance;
+        v += (vctrl - v) / tau * dt;
+        vctrl += (10e-6 - through) / drawn.c2 * dt;
+        vc1 += through / drawn.c1 * dt;
+    }
+    check_near(equal.value(20e-9), v, 2e-6, "equal time constants against the node equations");
+
+    // Without a lag the rings see vctrl itself
+    const RingControl direct(step, 0, 0);
+    check_near(direct.value(7e-9), step.vctrl(7e-9), 0, "no lag");
+    check_near(direct.integral(7e-9), step.vctrl_integral(7e-9), 0, "no lag, integral");
+}
+
+// The lagged voltage starts above a rising vctrl, falls, turns and rises
+// again, crossing breakpoints on the way down and up.
+void phase_with_lag()
+{
+    TuningCurve curve;
+    curve.control = {0.45, 0.65, 0.85, 1.05, 1.25};
+    curve.frequency = {500e6, 600e6, 750e6, 800e6, 820e6};
+    const FilterTrajectory ramp(drawn, {0.5, 0.5}, 20e-6);
+    const RingControl ring(ramp, 1.1, 20e-9);
+    const double span = 600e-9;
+    const PhaseIntegral integral(curve, ring, span);
+
+    double lowest = ring.value(0);
+    double simpson = 0;
+    const int steps = 600000;
+    const double h = span / steps;
+    for (int i = 0; i <= steps; ++i) {
+        const double weight = (i == 0 || i == steps) ? 1 : (i % 2 ? 4 : 2);
+        simpson += weight * curve.frequency_at(ring.value(i * h));
+        lowest = std::min(lowest, ring.value(i * h));
+    }
+    simpson *= h / 3;
+    check(lowest < 0.85 && ring.value(span) > 1.05, "v turns below 0.85 V and ends above 1.05 V");
+    check_near(integral.phase(span), simpson, 1e-5, "phase with the lag against Simpson's rule");
+    const double third = integral.phase(span) / 3;
+    check_near(integral.phase(integral.time_to(third)), third, 1e-9, "time to a third of the phase");
+}
+
+// LINEARISED LOOP
+
+// With C2 negligible, |L| = A sqrt(1 + (w R C1)^2) / w^2 with A = Icp Kv / (N C1),
+// whose crossover solves a quadratic in w^2: 2.5584 MHz, and the margin is
+// atan(w R C1) - w T / 2 = 75.59 degrees.
+void bandwidth_hand_value()
+{
+    const LinearLoop loop{35.2e-6, 300e6, 8, {12e3, 30e-12, 1e-18}, 5e-9, 0};
+    check_near(loop.bandwidth(), 2.558378e6, 0.01 * 2.558378e6, "bandwidth within 1%");
+    check_near(loop.phase_margin(), 75.591, 0.01 * 75.591, "phase margin within 1%");
+
+    // Twice the pump current raises the bandwidth, a larger N lowers it
+    const LinearLoop stronger{70.4e-6, 300e6, 8, {12e3, 30e-12, 1e-18}, 5e-9, 0};
+    const LinearLoop divided{35.2e-6, 300e6, 16, {12e3, 30e-12, 1e-18}, 5e-9, 0};
+    check(stronger.bandwidth() > 1.5 * loop.bandwidth(), "bandwidth rises with the pump current");
+    check(divided.bandwidth() < loop.bandwidth() / 1.5, "bandwidth falls with N");
+}
+
+// The same loop with a 30 ns lag: |L| = A sqrt(1 + (w R C1)^2) / (w^2 sqrt(1 + (w lag)^2)),
+// so x = w^2 solves lag^2 x^3 + x^2 - (A R C1)^2 x - A^2 = 0 with A = 4.4e13 s^-2:
+// 2.34619 MHz, and the margin atan(w R C1) - atan(w lag) - w T / 2 is 51.248 degrees.
+void margin_with_lag_hand_value()
+{
+    const LinearLoop loop{35.2e-6, 300e6, 8, {12e3, 30e-12, 1e-18}, 5e-9, 30e-9};
+    check_near(loop.bandwidth(), 2.346185e6, 0.001 * 2.346185e6, "bandwidth with the lag within 0.1%");
+    check_near(loop.phase_margin(), 51.248, 0.5, "phase margin with the lag within 0.5 degree");
+    check_near(std::abs(loop.open_loop(loop.bandwidth())), 1, 1e-6, "unity gain of the full open loop");
+    check_near(180 + std::arg(loop.open_loop(loop.bandwidth())) * 180 / 3.14159265358979323846, 51.248, 0.5,
+               "margin from the phase of L");
+}
+
+// NOISE
+// With a loop of negligible gain every source reaches the output unshaped. One
+// ring at -92 dBc/Hz at 1 MHz falling 20 dB a decade, less 6 dB for four rings:
+// 2 x 10^(-9.802) x 10^12 x (1/10 kHz - 1/50 MHz) rad^2, 35.33 ps at 800 MHz. The
+// bias line at 100 nV/rtHz and 1 MHz/V: 0.01 x (1/10 kHz - 1/50 MHz), 0.1989 ps.
+void noise_hand_values()
+{
+    Parameters parameters;
+    parameters.temperature = 27;
+    parameters.ring_noise = {{1e5, -72}, {1e6, -92}};
+    parameters.bias_noise = {{1e4, 100e-9}, {1e6, 100e-9}};
+    parameters.kbias = 1e6;
+    parameters.pump_noise = {{1e4, 1e-30}, {1e6, 1e-30}};
+    const LinearLoop quiet{1e-12, 1e-3, 8, {12e3, 30e-12, 1e-12}, 5e-9, 0};
+    const NoiseEstimate estimate = estimate_noise(parameters, quiet, 0.02);
+    check(estimate.sources[0] == "rings" && estimate.sources[1] == "bias_line", "source order");
+    check_near(estimate.source_jitter[0] * 1e12, 35.332, 0.01 * 35.332, "rings within 1%");
+    check_near(estimate.source_jitter[1] * 1e12, 0.19892, 0.01 * 0.19892, "bias line within 1%, not reduced");
+
+    // Linear in the sensitivity
+    parameters.kbias = 4e6;
+    check_near(estimate_noise(parameters, quiet, 0.02).source_jitter[1] / estimate.source_jitter[1], 4, 1e-6,
+               "bias line scales with its sensitivity");
+}
+
+// LOOP WITH THE LOGIC
+
+void cold_start_locks()
+{
+    const Parameters parameters = read_parameters({cases + "/loop.txt"});
+    const ColdStart n8 = cold_start(parameters, 8, 0, 40e-6);
+    check(n8.locked && !n8.cal_fail, "N = 8 locks");
+    check(n8.band == 1, "N = 8 locks in band 1, whose 0.85 V point is nearest 800 MHz");
+    check(n8.lock_time > 2e-6 && n8.lock_time < 20e-6, "lock after the preset wait and within 20 us");
+    double vlock = 0;
+    check(lock_point(parameters.tuning[1], 800e6, parameters.vpreset, vlock), "band 1 reaches 800 MHz");
+    check_near(n8.vctrl_at_lock, vlock, 0.03, "vctrl at lock near the lock point");
+
+    const ColdStart n5 = cold_start(parameters, 5, 0.5, 40e-6);
+    check(n5.locked && n5.band == 4, "N = 5 locks in band 4");
+}
+
+void step_returns()
+{
+    const Parameters parameters = read_parameters({cases + "/short.txt"});
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    loop.write_register(1, 8 | 1);
+    loop.run_cycles(300);
+    check(!loop.hold() && loop.band() == 1, "band override releases the loop in band 1");
+
+    double vlock = 0;
+    lock_point(parameters.tuning[1], 800e6, parameters.vpreset, vlock);
+    std::vector<double> reference;
+    std::vector<double> feedback;
+    const std::uint64_t first = loop.start_in_lock(vlock);
+    const std::uint64_t already = loop.reference_edges();
+    loop.on_reference_edge = [&](double time) { reference.push_back(time); };
+    loop.on_feedback_edge = [&](double time) { feedback.push_back(time); };
+    loop.shift_reference(first + 100, 200e-12);
+    loop.run_cycles(400);
+
+    const auto error = [&](std::uint64_t edge) { return feedback[edge - first] - reference[edge - already]; };
+    check(std::abs(error(first + 99)) < 10e-12, "in lock before the step");
+    check_near(error(first + 100) - error(first + 99), -200e-12, 1e-12, "a later reference puts fb early");
+    check(std::abs(error(first + 390) - error(first + 99)) < 2e-12, "the error returns after the step");
+}
+
+// A band that cannot reach 800 MHz drives vctrl to the pump's top limit, where it stays.
+void compliance_holds_vctrl()
+{
+    Parameters parameters = read_parameters({cases + "/short.txt"});
+    for (TuningCurve& curve : parameters.tuning) {
+        for (double& frequency : curve.frequency)
+            frequency *= 0.6;
+    }
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    double highest = 0;
+    while (loop.time() < 14e-6) {
+        loop.run_cycles(1);
+        highest = std::max(highest, loop.vctrl());
+    }
+    const double top = parameters.vdd - pump_headroom;
+    check(!loop.lock(), "no lock");
+    check_near(highest, top, 1e-6, "vctrl held at the top limit");
+}
+
+// INPUT
+
+void garbled_and_missing_input()
+{
+    check_throws([] { read_parameters({cases + "/absent.txt"}); }, "absent.txt: cannot open the file");
+    check_throws([] { read_parameters({cases + "/garbled.txt"}); }, "garbled.txt:13: '30p' is not a finite number");
+
+    const auto parse = [](const std::string& text) {
+        std::istringstream input(text);
+        Parameters parameters;
+        parse_parameters(input, "inline", parameters);
+    };
+    check_throws([&] { parse("filter 12e3 30e-12\n"); }, "inline:1: filter takes 3 numbers, found 2");
+    check_throws([&] { parse("vdd_v 1.8\nvdd_v 1.7\n"); }, "inline:2: vdd_v is given twice");
+    check_throws([&] { parse("vdd 1.8\n"); }, "inline:1: unknown key 'vdd'");
+    check_throws([&] { parse("tuning 8 0.85 800\n"); }, "the band must be a whole number from 0 to 7");
+    check_throws([&] { parse("tuning 2 0.85 0\n"); }, "band 2 has no oscillation at 0.85 V");
+    check_throws([&] { parse("vpreset_v nan\n"); }, "'nan' is not a finite number");
+    check_throws([&] { parse("control_tau_ns -5\n"); }, "inline:1: control_tau_ns must not be negative");
+    check_throws([&] { parse("control_tau_ns 30\ncontrol_tau_ns 25\n"); }, "inline:2: control_tau_ns is given twice");
+    {
+        std::istringstream input("control_tau_ns 30\n");
+        Parameters lagged;
+        parse_parameters(input, "inline", lagged);
+        check_near(lagged.control_tau, 30e-9, 1e-21, "control_tau_ns read in ns");
+        check_near(Parameters{}.control_tau, 0, 0, "no lag without the record");
+    }
+
+    // The ring bench's own table, every band from 0.45 to 1.25 V
+    const TuningTable ring = read_tuning_file(cases + "/../logic/tuning_tt.txt");
+    for (const TuningCurve& curve : ring)
+        check(curve.control.size() == 5 && curve.control.front() == 0.45 && curve.control.back() == 1.25, "ring table");
+    check(ring[0].frequency_at(0.85) > ring[7].frequency_at(0.85), "band 0 is the fastest");
+    check_throws([] { read_tuning_file(cases + "/garbled.txt"); }, "tuning takes 3 numbers");
+
+    const Parameters short_mode = read_parameters({cases + "/short.txt"});
+    check_throws([&] { require_noise_keys(short_mode, "short.txt"); }, "short.txt: no divider_delay_ps record");
+    Parameters no_filter = short_mode;
+    no_filter.keys.erase("filter");
+    check_throws([&] { require_loop_keys(no_filter, "plant.txt"); }, "plant.txt: no filter record");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, void (*)()> tests = {
+        {"filter_step_closed_form", filter_step_closed_form},
+        {"filter_discharge_and_sign", filter_discharge_and_sign},
+        {"phase_across_breakpoints", phase_across_breakpoints},
+        {"lag_step_closed_form", lag_step_closed_form},
+        {"phase_with_lag", phase_with_lag},
+        {"bandwidth_hand_value", bandwidth_hand_value},
+        {"margin_with_lag_hand_value", margin_with_lag_hand_value},
+        {"noise_hand_values", noise_hand_values},
+        {"cold_start_locks", cold_start_locks},
+        {"step_returns", step_returns},
+        {"compliance_holds_vctrl", compliance_holds_vctrl},
+        {"garbled_and_missing_input", garbled_and_missing_input},
+    };
+    if (argc != 3 || !tests.count(argv[1])) {
+        std::fputs("usage: model_tests TEST CASES_DIR\n", stderr);
+        return 2;
+    }
+    cases = argv[2];
+    try {
+        tests.at(argv[1])();
+    } catch (const ModelError& error) {
+        std::printf("failed: unexpected error: %s\n", error.what());
+        return 1;
+    }
+    return checks_failed == 0 ? 0 : 1;
+}

@@ -1,29 +1,104 @@
 # Control logic
 
-The control logic, nepsync_ctrl, is not built yet. This note holds the rules that its design must keep, so that the logic bench can be written against them. Static codes stand in for it in the loop bench (N = 8, icp = 40, all rings enabled, band from a search in the bench).
+The control logic, nepsync_ctrl in `rtl/nepsync_ctrl.sv`, is synthesisable SystemVerilog on the 100 MHz reference clock. It presets the loop, enables the rings, finds the band, releases the loop and then watches for lock. A register block holds N, a band override and the pump gain k, and the logic drives the pump code icp = k x N. The divided clock fb is counted in its own clock domain, and the count crosses to the reference clock through a synchroniser and a request and acknowledge handshake. The loop bench still runs the transistor loop from static codes (N = 8, icp = 40, all rings enabled, band from a search in the bench), so the logic is not yet in a transistor run.
 
 ## Sequence
 
-nepsync_ctrl runs on the 100 MHz reference clock. At reset it holds the loop filter at vpreset, waits 200 reference cycles for vctrl to settle, and enables the rings one at a time, 16 cycles apart. A binary search over the band follows, most significant bit first, with band 0 the fastest. Each step sets the next bit, waits 16 cycles and counts fb edges over a 64-cycle window, and the bit is kept while the count is at least the window. The band after it (or band 0, where every bit was dropped) is counted too, and the band whose count is nearer the window is kept. The loop is then released.
+At reset, and at every restart, hold is asserted (vctrl held at vpreset, pump parked) and every ring is off. After 200 reference cycles, which vctrl needs to reach vpreset, the rings are enabled one at a time, 16 cycles apart, ring 0 first.
 
-Lock is asserted when a 128-cycle count is within one of 128 and the PFD's up and dn, sampled at the falling reference edge, have both been low for 256 consecutive cycles. It is dropped after two windows that miss or four such samples. cal_fail is set, and the loop left open, when lock has not come 8 us after release. Every count has a time-out, so a dead fb ends in cal_fail rather than a hang.
+The band search follows, most significant bit first, with band 0 the fastest. Each step sets the next bit, waits 16 cycles for the rings to settle, and counts fb rising edges over a 64-cycle window. The bit is kept while the count is at least 64, that is while the array with that bit still runs at or above the target at vpreset. The search thus ends on the slowest band b that still reaches the target.
+
+That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The band whose count is nearer 64 is kept, and a tie goes to the faster band. When b is 7 there is no slower band, and the loop is released at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset.
+
+Then hold falls and the loop runs. The logic counts fb over 128-cycle windows back to back and samples up and dn at every falling reference edge.
+
+## Lock and calibration failure
+
+Lock is asserted when the last 128-cycle count lies within one of 128 and up and dn, sampled at the falling edge, have both been low for 256 consecutive cycles. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high. A 32-cycle count alone had let a loop that slips a cycle every 400 reference cycles pass (the design review, DR-4). A falling-edge sample sees such a loop dirty for half of each slip, so its clean runs are near 200 samples.
+
+The logic judges lock once for cal_fail, 800 cycles (8 us) after release. If lock is not asserted then, cal_fail is set and hold is asserted again, so the loop is left open at vpreset. A loop that slips slowly can still qualify once, because its first clean run after release can last up to a whole slip period (up to 400 samples at one slip in 400 cycles, depending on its phase at release). Such a lock drops again after four dirty samples, and judging at the deadline rather than at the first lock turns it into cal_fail too. Once the deadline has passed with lock asserted, a later loss of lock only drops lock.
+
+Every count has a time-out. A window that gets no answer from the fb domain within 32 cycles after it closes reads as zero, so a dead fb drops every bit, chooses band 0, never locks and ends in cal_fail (the design review, DR-5).
 
 ## Restart
 
-A write to N, to the band override or to the restart bit asserts hold and reruns the preset wait and the band search, with the registers kept. Reset alone returns the registers to their defaults. A restart after cal_fail or after a lost lock takes the same path. The band found for one N can't serve another: a band that contains 800 MHz and tunes by a ratio of 1.32 can't reach 606 MHz, so a new N always needs a new search.
+A write to N, to the band override or to the restart bit asserts hold and reruns the preset wait and the band search, with the registers kept. The restart takes effect on the cycle after the write. It also clears cal_fail and lock and abandons any count in flight. Reset alone returns the registers to their defaults. A restart after cal_fail or after a lost lock takes the same path. A new N always needs a new search (the design review, DR-10), because a band that contains 800 MHz and tunes by a ratio of 1.32 can't reach 606 MHz. A write of k changes icp on the next cycle and restarts nothing.
+
+## Cold-start budget
+
+The budget below counts reference cycles from the release of rst_n, with fb near its 100 MHz target. Each count takes its window plus the handshake that brings the result back, about 6 cycles at that rate.
+
+| Step | Cycles | Time |
+|---|---|---|
+| Reset release through two flops | 2 | 0.02 us |
+| Preset wait | 200 | 2.0 us |
+| Ring enables, 4 x 16 | 64 | 0.64 us |
+| Band search, 3 x (16 + 64 + 6) | 258 | 2.58 us |
+| Second band count, 16 + 64 + 6 | 86 | 0.86 us |
+| Release of the loop | about 610 | 6.1 us |
+| Lock qualification, once the loop has settled | at least 257 | 2.57 us |
+| cal_fail deadline, after release | 800 | 8.0 us |
+
+The loop's own acquisition between release and a settled loop comes from the loop model, which is not built yet. With fb dead each count runs to its time-out (16 + 64 + 32 cycles), so the loop is released after about 720 cycles and cal_fail is set about 1520 cycles (15.2 us) after reset.
+
+## Clock-domain crossing
+
+The fb counter runs on fb and is never sampled while it counts. The reference side raises a request for the length of the window. In the fb domain the request passes two flops, the counter restarts at 1 on the first fb edge that sees it and counts every fb edge while it stays high, and a third flop returns it as the acknowledge. When the request falls, the counter stops one fb edge before the acknowledge falls. The reference side brings the acknowledge in through two flops and reads the count only after it has seen the acknowledge rise and fall again, so the count has been still for at least two reference cycles. Before it raises a new request it waits for an acknowledge still high from an earlier window to fall, so a stale answer can't be taken for a new one. That wait has the same time-out, after which the count reads as zero. Both ends of the window pass the same synchroniser, so the count is exact to one fb edge. The counter saturates at four times the longest window, so a very fast band can't wrap and look slow.
+
+The fb domain is reset asynchronously by rst_n. While the request is low each of its flops has its reset value at its input, and the request stays low from reset until the first window, so rst_n may be released on any fb edge. The reference domain leaves reset through two flops, so all of its flops leave reset on the same edge. The PFD outputs up and dn are sampled at the falling reference edge and retimed at the next rising edge, which gives a sample taken on a PFD edge half a cycle to settle.
+
+For timing, fb is a clock of its own, asynchronous to clk. The paths from the request flop into the fb domain, from the acknowledge flop into the reference domain, and from the counter to the reference-side count register cross between the two clocks. The falling-edge samples of up and dn reach the rising-edge flops in half a cycle.
+
+## Registers
+
+| Address | Write | Read | Reset |
+|---|---|---|---|
+| 0 | bits 1:0 = N - 5, restarts calibration | same | 3 (N = 8) |
+| 1 | bit 3 = band override enable, bits 2:0 = override band, restarts calibration | same | 0 |
+| 2 | bits 2:0 = pump gain k, 1 to 7 (0 is taken as 1), no restart | same | K_DEFAULT |
+| 3 | bit 0 set restarts calibration | {2'b00, band, hold, cal_fail, lock} | status |
+
+Bits not listed are ignored on write and read as zero.
 
 ## Ports
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
-| clk, rst_n | in | 1 | reference clock, asynchronous reset |
-| fb | in | 1 | divided clock |
-| up, dn | in | 1 | PFD outputs, for the lock qualifier |
-| reg_we, reg_addr, reg_wdata | in | 1, 2, 8 | register write port |
-| reg_rdata | out | 8 | status and register read |
+| clk, rst_n | in | 1 | reference clock, asynchronous active-low reset |
+| fb | in | 1 | divided clock from the divider, its own clock domain |
+| up, dn | in | 1 | PFD outputs, sampled at the falling clk edge for the lock qualifier |
+| reg_we | in | 1 | register write strobe, one clk cycle |
+| reg_addr | in | 2 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | read data of reg_addr, combinational from the registers |
 | n_sel | out | 2 | N - 5 |
-| band | out | 3 | shared band code |
+| band | out | 3 | shared band code, 0 is the fastest band |
 | icp | out | 6 | pump current code, k x N |
 | ring_en | out | 4 | ring enables |
 | hold | out | 1 | holds vctrl at vpreset and parks the pump |
-| lock, cal_fail | out | 1 | status |
+| lock | out | 1 | lock status |
+| cal_fail | out | 1 | calibration failed |
+
+Every output except reg_rdata comes straight from a flop.
+
+## Parameters
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| PRESET_CYCLES | 200 | wait for vctrl to reach vpreset |
+| ENABLE_SPACING | 16 | cycles between ring enables |
+| SETTLE_CYCLES | 16 | wait after each band change |
+| COUNT_WINDOW | 64 | search window, also the target count |
+| LOCK_WINDOW | 128 | lock window, also its target count |
+| CLEAN_SAMPLES | 256 | consecutive clean PFD samples for lock |
+| CAL_TIMEOUT | 800 | cycles from release to the lock judgement |
+| COUNT_TIMEOUT | 32 | cycles a closed window waits for its answer |
+| K_DEFAULT | 4 | pump gain at reset, held to 1 to 7 |
+
+COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshake down to an fb of about 10 MHz, far below the slowest band at vpreset divided by 8. Every count parameter must be at least 1.
+
+## Verification
+
+`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`, and copies of the logic with the reset value of band or icp removed gave 18 and 12.
+
+The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 128 flops. The self-checking bench that closes the loop around the model, and the flow, are not built yet.

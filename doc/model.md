@@ -1,0 +1,115 @@
+# Loop model
+
+The loop model, `build/model/nepmodel`, is an event-driven simulator of the PLL built around the Verilated control logic nepsync_ctrl. The logic runs cycle by cycle on the reference clock and drives the plant through its outputs (band, ring enables, hold, N and the pump code), while the plant answers with fb, up and dn. The model gives the bandwidth, phase margin, random jitter estimate and cold-start lock time, and it is the plant of the logic bench. Its parameters come from the block benches at the same corner, through the parameter file that the bench `model` writes.
+
+## Events
+
+Time advances from one event to the next. The events are the reference edges (the rising edge sets up and clocks the logic, the falling edge clocks the logic's sampling of up and dn), the divider's output edges, and the end of each pump pulse. Between two events the pump current is constant, so the filter, the rings' control voltage and the oscillator phase are advanced exactly.
+
+The PFD is tristate. A reference edge sets up and an fb edge sets dn, delayed so that up rises `pfd_delay_ps` after dn for simultaneous inputs, and once both are set they clear together `pfd_reset_ps` later. Edges that arrive while the reset is on are lost, as in the flip-flops. The pump sources the up current of the code `icp` while up is set and sinks the down current while dn is set, both taken from the `pump_ua` table and interpolated linearly in the code. While hold is asserted the pump is parked and the filter sits at `vpreset_v`. The pump's branches are taken to need 0.25 V from either rail, an assumed figure. When vctrl reaches that limit it is held there, and C1 charges towards it through R until the pump's current falls below what C1 draws.
+
+## Filter
+
+The filter is R in series with C1 from vctrl to ground, with C2 across both. For a constant current I from a state (vctrl, vc1), the charge Q = C1 vc1 + C2 vctrl grows as I t, and the drop across R, d = vctrl - vc1, relaxes to its final value with
+
+$$\tau = R \frac{C_1 C_2}{C_1 + C_2}, \qquad d(t) = d_\infty + (d_0 - d_\infty)\, e^{-t/\tau}, \qquad d_\infty = I R \frac{C_1}{C_1 + C_2},$$
+
+$$v_{ctrl}(t) = \frac{Q_0 + I t + C_1 d(t)}{C_1 + C_2}, \qquad v_{c1}(t) = \frac{Q_0 + I t - C_2 d(t)}{C_1 + C_2}.$$
+
+## Control lag
+
+The rings' starving lines do not follow vctrl at once. After a step of vctrl they settle with a time constant of some tens of nanoseconds, which puts a pole near the loop bandwidth. The model gives the rings their own control voltage v, which follows vctrl through a first-order lag with the time constant $\tau_c$ of `control_tau_ns`,
+
+$$\tau_c \frac{dv}{dt} = v_{ctrl} - v.$$
+
+With vctrl = a + b t + c e^(-t/tau) from the filter, v has the closed form
+
+$$v(t) = a + b\,(t - \tau_c) + (v_0 - a + b\,\tau_c)\, e^{-t/\tau_c} + c\, \frac{\tau}{\tau - \tau_c} \left(e^{-t/\tau} - e^{-t/\tau_c}\right),$$
+
+so it is advanced exactly between events with no sub-step. The last term is evaluated in a form that stays finite when $\tau_c$ equals the filter's tau. The integral of v over an interval follows from the lag equation as the integral of vctrl less $\tau_c$ times the change of v. Without the key $\tau_c$ is zero and v is vctrl.
+
+## Oscillator and divider
+
+The four coupled rings act as one oscillator. Its frequency f(band, v) is the `tuning` table at the rings' control voltage v, linear between the tabulated control voltages of a band and held at the end values beyond them, so a band never runs faster or slower than its bench measured. The phase in cycles is the integral of f over time. Within an interval the curvature of v is one exponential, or a sum of two with the lag, so it changes sign at most once and v has at most two extrema. The interval is cut at those extrema and where v crosses a tabulated voltage, and each piece is integrated in closed form. The time at which the phase reaches the divider's next transition is found by Newton's method inside the piece that holds it.
+
+The divider counts N cycles from one fb rising edge to the next, with fb high for the first N/2 cycles (rounded down), and each edge reaches the PFD `divider_delay_ps` after the cycle that makes it. N is read at each rising edge. The oscillator runs while any ring is enabled. The table is that of the full array, and a partly enabled array runs at the same frequency in the model, which only matters before the search, since every ring is enabled before the first count.
+
+## Linearised loop
+
+The bandwidth and phase margin come from the open-loop gain of the type-2 charge-pump loop at each N,
+
+$$L(s) = \frac{I_{cp} K_v Z(s)}{N s\,(1 + s \tau_c)} e^{-s T_{ref}/2}, \qquad Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\,(1 + s R C_1 C_2 / (C_1 + C_2))},$$
+
+with Kv in Hz/V, the control lag $\tau_c$ and half a reference period of sampling delay. Icp is the mean of the up and down currents at the code k x N, where k is the logic's reset value read from its register 2. The band is the one that the Verilated search chooses in the cold start, and Kv is the gain at the lock point in that band, where the band's curve meets N x 100 MHz nearest vpreset. The gain at a tabulated point is the centred difference of its neighbours, interpolated linearly between points, which is the gain that the ring bench reports. The simulated loop uses the slope of the segment that holds v, and both are printed. The bandwidth is the frequency where |L| = 1, lag included, and the phase margin is 180 degrees plus the phase of L there. `figures` prints the lag it used among its comment lines.
+
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate. It is integrated from 10 kHz to 50 MHz at each N, and the worst N is reported. Each source is shaped by its transfer to the output phase.
+
+| Source | Density | Transfer to the output phase |
+|---|---|---|
+| Rings | `ring_noise` of one ring, less 6 dB for four coupled rings with uncorrelated noise, scaled by 20 log(f_out / 800 MHz) | 1 / (1 + L) |
+| Bias line | (`kbias_hz_per_v` x (f_out / 800 MHz) x `bias_noise`)^2 / f^2, common to all rings and not reduced by the coupling | 1 / (1 + L) |
+| Pump | `pump_noise`^2 times the share of a reference period for which its branches are on in lock, taken from the cold start | Z(s) 2 pi Kv / (s (1 + s tau_c)) / (1 + L) |
+| Filter resistor | 4kTR at the corner's temperature, divided onto vctrl as (C1 / (C1 + C2)) / (1 + s R C1 C2 / (C1 + C2)) | 2 pi Kv / (s (1 + s tau_c)) / (1 + L) |
+| Reference | -145 dBc/Hz flat, an assumed 100 MHz crystal oscillator floor | N^2 L / (1 + L) |
+| Divider and PFD | -150 dBc/Hz flat at the PFD input, assumed | N^2 L / (1 + L) |
+
+Noise on vctrl reaches the rings through the control lag, while the bias line's noise is measured on the rings' side of it. The ring noise and the bias sensitivity are measured at the 800 MHz lock point. The bands change the rings' load and not their current, so the fractional frequency noise stays the same at other N, and both are scaled with the output frequency. `nepmodel figures PARAMS --noise FILE` writes the output phase noise by source and in total, in dBc/Hz, at the worst N.
+
+## Coupling
+
+The coupling points give the phase offset of one ring against the others for a free-running detune of that ring. The model fits Adler's relation, sin(2 pi f offset) = detune / range + sin(2 pi f offset0), by least squares at 800 MHz, and prints as a comment the skew estimate between two rings detuned by 1% each way, an assumed ring-to-ring mismatch. The skew rows themselves come from the array bench.
+
+## Cold start
+
+The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search and release, and the loop acquires the remaining frequency error until lock is asserted. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails.
+
+## Parameters
+
+| Key | How it is measured | Used for |
+|---|---|---|
+| tuning | bench `model`, the ring with its spine share at each band and control voltage, frequency from settled cycles | oscillator, band search, Kv |
+| pump_ua | bench `model`, up and down currents at vctrl 0.85 V for each code | pump current, Icp |
+| pfd_reset_ps, pfd_delay_ps | bench `model`, the PFD at zero phase difference | pump pulses |
+| filter | the filter's drawn values at the corner | filter |
+| vpreset_v | bench `model`, the preset buffer's output | hold level, cold start |
+| divider_delay_ps | bench `model`, the divider's clock-to-fb delay | loop delay |
+| coupling | bench `model`, the array with one ring detuned | skew estimate |
+| ring_noise | bench `model`, impulse sensitivity from charge kicks and device noise from .noise (estimate) | jitter |
+| bias_noise, kbias_hz_per_v | bench `model`, .noise of the rings' bias line and the ring's frequency step for a bias step | jitter |
+| pump_noise | bench `model`, .noise of the pump output with its branches on | jitter |
+| control_tau_ns | bench `model`, a small vctrl step on the ring at the lock point; optional, zero when absent | control lag, linearised loop |
+
+The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and five points in every band, and `step` needs the short mode only. A negative lag is rejected.
+
+## Step response
+
+`nepmodel step PARAMS --n N --band B --step-ps S --out FILE` writes the band override and N to the logic, waits for the release, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the logic's, k x N.
+
+## Limits of the model
+
+- The preset buffer is taken as ideal, so vctrl and C1 are at vpreset whenever hold is asserted.
+- The pump's compliance is a hard limit 0.25 V from either rail, with the full current up to it.
+- The control lag is one pole with the same time constant at every band and control voltage.
+- A band change takes effect at once, so the settling time that the logic allows before each count is not exercised.
+- The rings are one oscillator. The coupling relation gives the skew estimate only, and ring-to-ring phase does not enter the loop.
+
+## Logic bench
+
+The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, a PFD reset of 200 ps, a control lag of 30 ns). It prints each case as passed or failed in a comment line, then `failures` and `cases`.
+
+| Case | Passes when |
+|---|---|
+| Cold start, N = 5 to 8, every table | lock within 40 us, no cal_fail, the band nearer the target at vpreset, vctrl at lock within 0.45 to 1.25 V |
+| Target across one band step, eight targets at every table | the same, with the table scaled so that 800 MHz moves between two bands' frequencies at vpreset |
+| Ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6 | lock never asserted, cal_fail set |
+| fb held low | cal_fail with hold within 20 us (the longest path is about 15.2 us) |
+| Band 0 topping out at 790 MHz for N = 8 | cal_fail with hold within 20 us, no lock |
+| Reset during the band search | outputs at their reset values, then a clean lock |
+| N written while locked | hold within four cycles, then lock at the new N in its own band |
+| Restart after cal_fail | cal_fail cleared, then lock |
+| Loss of lock (ring pinned at 784 MHz after lock) | lock dropped within 10 us |
+| Band override | lock in the written band |
+
+The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way.
