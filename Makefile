@@ -58,9 +58,9 @@ tables: measure
 	done
 
 # DATASHEET PLOTS
-# Reads the tt runs left by `make bench BENCH=ring` and `make lock`.
+# Reads the tt runs left by `make bench BENCH=ring`, `make lock` and `make bench BENCH=model`.
 plots:
-	gnuplot -e 'tuning = "build/signoff/nepsync.sim.ring/spec/ring/tt/tuning.txt"; edges = "build/signoff/nepsync.sim.loop/spec/loop/tt/edges.dat"' doc/plots/plots.gp
+	gnuplot -e 'tuning = "build/signoff/nepsync.sim.ring/spec/ring/tt/tuning.txt"; settle = "build/signoff/nepsync.sim.loop/spec/loop/tt/settle.dat"; noise = "build/signoff/nepsync.sim.model/spec/model/tt/noise.txt"' doc/plots/plots.gp
 
 clean:
 	rm -rf build

@@ -1,21 +1,26 @@
-array skew at 800 MHz after a control search, with the one-ring baseline
+* array skew at 800 MHz after the band and control search, with ring 3 detuned by a parameter and the one-ring baseline
 
-.include $ROOT/spice/array.spice
+* DETUNING
+* Ring 3's free-running frequency is raised by this fraction, through a
+* control offset of detune times the frequency over the gain. The array
+* bench runs at 0, the detuned bench at 0.02.
+.param detune = 0
+.csparam array_detune = {detune}
+
+* MISMATCH FLAG
+* The baseline runs only without mismatch.
+.csparam array_mismatch = {MC_MM_SWITCH}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-
-* MISMATCH FLAG
-* Read in the control section, so the baseline runs only without mismatch.
-vmismatch mismatch_flag 0 {MC_MM_SWITCH}
-rmismatch mismatch_flag 0 1meg
 
 * BIAS
 xbias nbias_ring nbias_pump vpreset_ref vdd 0 bias
 
 * CONTROLS
 vctrl vctrl 0 0.85
+vdetune control3 vctrl 0 $ ring 3's offset, set after the search
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -34,219 +39,142 @@ ren2 others en2 sky130_fd_pr__res_generic_m4 w=0.3 l=20
 ren3 others en3 sky130_fd_pr__res_generic_m4 w=0.3 l=20
 
 * ARRAY
-xarray vctrl band0 band1 band2 en0 en1 en2 en3 nbias_ring tap0 tap1 tap2 tap3 fbclk vdd 0 array
+* Wired as in the array's own file, with ring 3 on its own control line.
+xring0 vctrl band0 band1 band2 en0 spine0 coupled0 nbias_ring vdd 0 ring
+xring1 vctrl band0 band1 band2 en1 spine1 coupled1 nbias_ring vdd 0 ring
+xring2 vctrl band0 band1 band2 en2 spine2 coupled2 nbias_ring vdd 0 ring
+xring3 control3 band0 band1 band2 en3 spine3 coupled3 nbias_ring vdd 0 ring
+xspine spine0 spine1 spine2 spine3 middle 0 spine
+xtap0 coupled0 tap0 vdd 0 tap_buffer
+xtap1 coupled1 tap1 vdd 0 tap_buffer
+xtap2 coupled2 tap2 vdd 0 tap_buffer
+xtap3 coupled3 tap3 vdd 0 tap_buffer
+xfeedback middle fbclk vdd 0 tap_buffer
+ccoupled0 coupled0 0 3f $ wire, ring to tap buffer
+ccoupled1 coupled1 0 3f $ wire, ring to tap buffer
+ccoupled2 coupled2 0 3f $ wire, ring to tap buffer
+ccoupled3 coupled3 0 3f $ wire, ring to tap buffer
+cvctrl vctrl 0 60f $ wire, control line along the 3 mm spine
+cnbias nbias_ring 0 60f $ wire, bias line along the 3 mm spine
 
 * LANE LOADS
-.subckt lane_load tap vload vss
-clane tap vss 80f $ lane wire
-xlane0 tap vss vss vload vload lane0 sky130_fd_sc_hd__clkbuf_16
-xlane1 tap vss vss vload vload lane1 sky130_fd_sc_hd__clkbuf_16
-xlane2 tap vss vss vload vload lane2 sky130_fd_sc_hd__clkbuf_16
-xlane3 tap vss vss vload vload lane3 sky130_fd_sc_hd__clkbuf_16
-xlane4 tap vss vss vload vload lane4 sky130_fd_sc_hd__clkbuf_16
-xlane5 tap vss vss vload vload lane5 sky130_fd_sc_hd__clkbuf_16
-xlane6 tap vss vss vload vload lane6 sky130_fd_sc_hd__clkbuf_16
-xlane7 tap vss vss vload vload lane7 sky130_fd_sc_hd__clkbuf_16
-.ends lane_load
-xload0 tap0 vload 0 lane_load
-xload1 tap1 vload 0 lane_load
-xload2 tap2 vload 0 lane_load
-xload3 tap3 vload 0 lane_load
+* Each tap drives one clkbuf_16 and the input capacitance of seven more,
+* as in the loop bench. Eight real buffers a tap made the loads two thirds
+* of the deck's devices.
+.include $ROOT/benches/loop/loads.spice
+xload0 tap0 vload 0 tap_load
+xload1 tap1 vload 0 tap_load
+xload2 tap2 vload 0 tap_load
+xload3 tap3 vload 0 tap_load
 
 * FEEDBACK LOAD
 * An inverter stands in for the divider's clock input.
 xdivider_input fbclk 0 0 vload vload divider_input sky130_fd_sc_hd__inv_2
 cfeedback fbclk 0 20f $ wire, feedback buffer to divider
 
-.save v(tap0) v(tap1) v(tap2) v(tap3) v(vdd) v(mismatch_flag) i(vdd)
+.save v(tap0) v(tap1) v(tap2) v(tap3) i(vdd)
 .option method=trap klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set target = 800
-
-* OPERATING POINT
-op
-let level = v(vdd)
-let middle = level/2
-set supply = "$&level"
-set threshold = "$&middle"
-let flag = v(mismatch_flag)
-set mismatch = "$&flag"
-
-* BAND SEARCH AT 0.85 V
-* As the sequencer does, bits are kept from the top while the tap still
-* reaches the target, and the next slower band is then tried as well. The
-* band whose frequency is nearer the target is kept. Search periods are
-* taken over one cycle, since the slow bands must fit in 10 ns.
-set code = 0
-set best_band = -1
-set best_frequency = 0
-set best_error = 1e9
-alter vctrl dc = 0.85
-foreach bit 4 2 1 0
-  set skip = 0
-  if $bit > 0
-    let trial_code = $code + $bit
-  else
-    let trial_code = $code + 1
-    if $code = 0
-      let trial_code = 0
-    end
-    let parity = $code - 2*floor($code/2)
-    if $code > 0
-      if parity = 0
-        set skip = 1
-      end
-    end
-  end
-  if trial_code > 7
-    set skip = 1
-  end
-  if $skip = 1
-    continue
-  end
-  set trial = "$&trial_code"
-  let bit_value = floor(trial_code/4)
-  set bit2 = "$&bit_value"
-  let bit_value = floor((trial_code - 4*$bit2)/2)
-  set bit1 = "$&bit_value"
-  let bit_value = trial_code - 4*$bit2 - 2*$bit1
-  set bit0 = "$&bit_value"
-  alter vband0 dc = $bit0*$supply
-  alter vband1 dc = $bit1*$supply
-  alter vband2 dc = $bit2*$supply
-  tran 25p 10n
-  let first = -1
-  let last = -1
-  meas tran first when v(tap0)=$threshold rise=2 > /dev/null
-  meas tran last when v(tap0)=$threshold rise=3 > /dev/null
-  if first < 0
-    echo "search transient at band $trial gave no frequency"
-    quit 1
-  end
-  if last <= first
-    echo "search transient at band $trial gave no frequency"
-    quit 1
-  end
-  let frequency = 1e-6/(last - first)
-  let error = abs(frequency - $target)
-  if error < $best_error
-    set best_error = "$&error"
-    set best_band = "$trial"
-    set best_frequency = "$&frequency"
-  end
-  if $bit > 0
-    if frequency >= $target
-      set code = "$trial"
-    end
-  end
+setplot const
+let search_target = 800
+set search_node = tap0
+set search_control = vctrl
+let search_lock = 1
+if array_detune > 0
+  let search_lock = 2
 end
-if $best_band < 0
-  echo "band search failed"
+.endc
+
+.include $ROOT/benches/search.sp
+
+.control
+* COUPLED SKEW
+* The window holds the last 20 of 25 cycles from rest, and under mismatch
+* the skew is settled from the fifth. Without detuning the search's last
+* run, from rest at the lock point, goes on. With it, ring 3 gets its
+* offset and all four rings start again. Results live in the const plot,
+* which every analysis can see.
+setplot const
+let period = 1e-6/search_frequency
+let skew_end = 25*period
+let skew_start = skew_end - 21*period
+let offset = 0
+let offset_mv = 0
+let skew_last = 0
+let power = 0
+let half = search_supply/2
+setplot $search_plot
+if array_detune > 0
+  if search_gain < 20
+    echo "array: the search gave no usable gain"
+    quit 1
+  end
+  let offset = array_detune*search_frequency/search_gain
+  alter vdetune dc = $&offset
+  tran $&search_step $&skew_end
+else
+  stop when time > $&skew_end
+  resume
+  delete all
+end
+let skew_last = time[length(time) - 1]
+if skew_last < skew_end - search_step
+  echo "array: the skew run stopped early"
   quit 1
 end
-
-* CONTROL SEARCH
-* Secant steps from 0.85 V in the chosen band, bounded to the window.
-let bit_value = floor($best_band/4)
-set bit2 = "$&bit_value"
-let bit_value = floor(($best_band - 4*$bit2)/2)
-set bit1 = "$&bit_value"
-let bit_value = $best_band - 4*$bit2 - 2*$bit1
-set bit0 = "$&bit_value"
-alter vband0 dc = $bit0*$supply
-alter vband1 dc = $bit1*$supply
-alter vband2 dc = $bit2*$supply
-set previous_control = 0.85
-set previous_frequency = $best_frequency
-let next_value = 0.85 + ($target - $best_frequency)/300
-set control = "$&next_value"
-set frequency_now = $best_frequency
-foreach step 1 2 3 4 5
-  let bounded = $control
-  if bounded < 0.45
-    let bounded = 0.45
-  end
-  if bounded > 1.25
-    let bounded = 1.25
-  end
-  set control = "$&bounded"
-  alter vctrl dc = $control
-  tran 25p 8n
-  let first = -1
-  let last = -1
-  meas tran first when v(tap0)=$threshold rise=3 > /dev/null
-  meas tran last when v(tap0)=$threshold rise=5 > /dev/null
-  if first < 0
-    echo "control search transient gave no frequency"
-    quit 1
-  end
-  if last <= first
-    echo "control search transient gave no frequency"
-    quit 1
-  end
-  let frequency = 2e-6/(last - first)
-  set frequency_now = "$&frequency"
-  let error = abs(frequency - $target)
-  if error < 0.5
-    break
-  end
-  let slope = (frequency - $previous_frequency)/($control - $previous_control)
-  if slope < 20
-    let slope = 20
-  end
-  set previous_control = $control
-  set previous_frequency = $frequency_now
-  let next_value = $control + ($target - frequency)/slope
-  set control = "$&next_value"
-end
-
-* COUPLED SKEW
-* All four rings start together from rest, and the last 20 of about 28
-* cycles are measured.
-alter vctrl dc = $control
-tran 20p 35n
 let tap0 = v(tap0)
 let tap1 = v(tap1)
 let tap2 = v(tap2)
 let tap3 = v(tap3)
 wrdata skew.txt tap0 tap1 tap2 tap3
 let supply_current = 0
-meas tran supply_current avg i(vdd) from=10n to=35n > /dev/null
-let power = -1000*supply_current*$supply
-echo "frequency_mhz = $frequency_now"
-echo "vctrl_v = $control"
-echo "band = $best_band"
+meas tran supply_current avg i(vdd) from=$&skew_start to=$&skew_end > /dev/null
+if supply_current >= 0
+  echo "array: no supply current"
+  quit 1
+end
+let power = -1000*supply_current*search_supply
+echo "frequency_mhz = $&search_frequency"
+echo "vctrl_v = $&search_vctrl"
+echo "band = $&search_band"
 echo "power_mw = $&power"
+if array_detune > 0
+  let offset_mv = 1000*offset
+  echo "detune_offset_mv = $&offset_mv"
+  echo "gain_mhz_per_v = $&search_gain"
+end
 
 * ONE-RING BASELINE
 * Ring 0 alone must swing the whole spine and the three idle rings. At the
 * search point the far taps swing only 0.3 to 1.0 V and do not switch, so
 * the baseline runs in band 7 at 0.45 V, near 310 MHz at tt and 270 MHz
 * at ss, for 100 ns so that at least 21 cycles reach the file.
-if $mismatch = 0
-  alter @vothers[pulse] = [ 0 0 0.2n 30p 30p 1 2 ]
-  alter vband0 dc = $supply
-  alter vband1 dc = $supply
-  alter vband2 dc = $supply
-  alter vctrl dc = 0.45
-  tran 55p 100n
-  foreach tap 0 1 2 3
-    let rises = -1
-    meas tran rises when v(tap$tap)=$threshold rise=21 > /dev/null
-    if rises < 0
-      echo "tap $tap does not toggle with ring 0 alone"
-      quit 1
+if array_mismatch = 0
+  if array_detune = 0
+    alter @vothers[pulse] = [ 0 0 0.2n 30p 30p 1 2 ]
+    alter vband0 dc = $&search_supply
+    alter vband1 dc = $&search_supply
+    alter vband2 dc = $&search_supply
+    alter vctrl dc = 0.45
+    tran 55p 100n
+    foreach tap 0 1 2 3
+      let rises = -1
+      meas tran rises when v(tap$tap)=$&half rise=21 > /dev/null
+      if rises < 0
+        echo "tap $tap does not toggle with ring 0 alone"
+        quit 1
+      end
     end
+    let tap0 = v(tap0)
+    let tap1 = v(tap1)
+    let tap2 = v(tap2)
+    let tap3 = v(tap3)
+    wrdata single.txt tap0 tap1 tap2 tap3
   end
-  let tap0 = v(tap0)
-  let tap1 = v(tap1)
-  let tap2 = v(tap2)
-  let tap3 = v(tap3)
-  wrdata single.txt tap0 tap1 tap2 tap3
 end
 quit 0
 .endc

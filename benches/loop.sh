@@ -1,20 +1,63 @@
 #!/usr/bin/env bash
-# Closed loop on transistors at one corner: preset search, first feedback edge, settling run.
 set -euo pipefail
 
+mode=${1:-}
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 measure=$root/build/measure/nepmeasure
-settle=${LOOP_SETTLE:-1e-6}
-offset=300e-12
-step=20p
+model=$root/build/model/nepmodel
 cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+params=$dir/params.txt
+
+target_mhz=800
+lead_ps=300
+step_ps=200
+step_cycle=5
+step_cycles=25
+settle=${LOOP_SETTLE:-3e-6}
+drift_limit_ps=2
+frequency_tolerance_mhz=4
+free_time=250e-9
 
 fail() { echo "loop bench failed: $*" >&2; exit 1; }
+case $mode in
+  model) scope=full ;;
+  loop) scope=short ;;
+  *) fail "the mode must be model or loop, not '$mode'" ;;
+esac
 [ -x "$measure" ] || fail "no $measure; run make first"
+[ -x "$model" ] || fail "no $model; run make first"
 [ -f "$cells" ] || fail "no kit cells at $cells"
 
-# DECK PIECES
+# BLOCK PARAMETERS
+bash "$root/benches/model/measure.sh" "$scope" > "$dir/measure.log" || fail "the block measurements failed, see $dir/measure.log"
+[ -s "$params" ] || fail "the block measurements wrote no $params"
+
+# MODEL
+if [ "$mode" = model ]; then
+  "$model" figures "$params" --noise "$dir/noise.txt" > "$dir/model.txt" || fail "the model failed on $params"
+  cat "$dir/model.txt"
+  exit 0
+fi
+
+# PIECES
+cpu_lines=()
+if compgen -G "$dir/model/*.cpu" > /dev/null; then
+  cpu_lines+=("# cpu: block measurements $(cat "$dir"/model/*.cpu | awk '{ total += $1 + $2 } END { print total }') s")
+fi
+
+parameter() {
+  awk -v key="$1" '{ sub(/#.*/, "") } $1 == key && NF >= 2 { print $2; found = 1; exit } END { exit !found }' "$params" \
+    || fail "$params has no $1"
+}
+
+value() {
+  local found
+  found=$(sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" "$2" | tail -n 1)
+  [ -n "$found" ] || fail "no $1 in $2"
+  echo "$found"
+}
+
 deck() {
   local title=$1
   shift
@@ -29,90 +72,203 @@ deck() {
   for line in "$@"; do echo "$line"; done
 }
 
-value() {
-  sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" "$2" | tail -n 1
-}
-
+# One ngspice run in the bench folder, with its CPU time kept for the summary.
 run() {
-  (cd "$dir" && ngspice -b "$1" > "$2" 2>&1) || fail "ngspice failed on $1, see $dir/$2"
+  local name=$1
+  local seconds
+  TIMEFORMAT='%3U %3S'
+  { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu" \
+    || fail "ngspice failed on $name.sp, see $dir/$name.log"
+  seconds=$(awk '{ print $1 + $2 }' "$dir/$name.cpu")
+  cpu_lines+=("# cpu: $name $seconds s")
 }
 
-# PRESET SEARCH
-{ deck "preset search"; cat "$root/benches/loop/search.sp"; echo ".end"; } > "$dir/search.sp"
-run search.sp search.log
-band=$(value band "$dir/search.log")
-vlock=$(value vlock "$dir/search.log")
-[ -n "$band" ] && [ -n "$vlock" ] || fail "the preset search gave no band or vctrl"
+calculate() {
+  awk "BEGIN { printf \"%.9g\", $1 }"
+}
 
-# REFERENCE DRIVER DELAY
-{ deck "reference driver"; cat "$root/benches/loop/driver.sp"; echo ".end"; } > "$dir/driver.sp"
-run driver.sp driver.log
-tdriver=$(value tdriver "$dir/driver.log")
-[ -n "$tdriver" ] || fail "no reference driver delay"
+level=$(calculate "$SIGNOFF_VDD / 2")
+vpreset=$(parameter vpreset_v)
+divider_delay=$(calculate "$(parameter divider_delay_ps) * 1e-12")
 
-# FIRST FEEDBACK EDGE
-# With no reference edge the pump stays idle until the first fb edge, so this run and the closed run
-# agree up to that edge.
+# BAND AT VPRESET
+# The band that the logic's search keeps at vpreset, from the block measurements' settled tuning of
+# every band at the control voltage nearest vpreset: a binary search, MSB first, that keeps a bit while
+# the band still counts 64 fb edges in 64 reference cycles, then the nearer of that band and the next
+# slower one, a tie going to the faster. A band or control step on a running ring takes 100 ns or more
+# to settle, so counts on the array from rest would need some 50 ns a band, and the first cycles from
+# rest run several percent off.
+awk '{ sub(/#.*/, "") } $1 == "tuning" { print $2, $3, $4 }' "$params" > "$dir/tuning.txt"
+read -r band fpreset count_control < <(awk -v preset="$vpreset" '
+  { distance = $2 - preset; if (distance < 0) distance = -distance
+    if (NR == 1 || distance < nearest - 1e-9) { nearest = distance; control = $2 } }
+  { frequency[$1, $2] = $3 }
+  END {
+    # A band left out lies beyond the first one below the target, so it is slower still.
+    if (!((0, control) in frequency)) { print "no tuning of band 0 at " control " V" > "/dev/stderr"; exit 1 }
+    for (b = 0; b < 8; b++) count[b] = ((b, control) in frequency) ? int(frequency[b, control] * 0.08) : 0
+    result = 0
+    for (bit = 4; bit >= 1; bit /= 2)
+      if (count[result + bit] >= 64) result += bit
+    choice = result
+    if (result < 7) {
+      here = count[result] - 64
+      slower = count[result + 1] - 64
+      if ((slower < 0 ? -slower : slower) < (here < 0 ? -here : here)) choice = result + 1
+    }
+    print choice, frequency[choice, control], control
+  }' "$dir/tuning.txt") || fail "$params lacks the tuning of every band near vpreset"
+
+# TUNING OF THE CHOSEN BAND
+# The behavioural oscillator follows the band's tuning points from the block measurements, joined by
+# straight lines and extended along the end segments.
+table=$(awk -v band="$band" '{ sub(/#.*/, "") } $1 == "tuning" && $2 == band { print $3, $4 }' "$params" | sort -g)
+[ "$(echo "$table" | grep -c .)" -ge 2 ] || fail "$params has fewer than two tuning points in band $band"
+tuning=$(echo "$table" | awk '{ printf ", %s, %.6f", $1, $2 / 1000 }')
+table_slope() {
+  echo "$table" | awk -v v="$1" '
+    { control[NR] = $1; frequency[NR] = $2 }
+    END {
+      k = 1
+      while (k < NR - 1 && control[k + 1] < v) k++
+      printf "%.6g", (frequency[k + 1] - frequency[k]) / (control[k + 1] - control[k]) * 1e6
+    }'
+}
+
+# SETTLING RUN
+# The loop core on transistors around the behavioural oscillator and divider, from the preset state
+# through the release of hold. The run is doubled once if the phase error has not stopped moving.
+settled=0
+for attempt in 1 2; do
+  {
+    deck "settling" ".include $root/benches/behavioural/feedback.spice" \
+      ".param trelease=1e-9 tref=0.5e-9 settle=$settle lead=${lead_ps}e-12 divider_delay=$divider_delay" \
+      ".csparam trelease=trelease" ".csparam settle=settle" ".csparam lead=lead" \
+      "btuning frequency 0 v = pwl(v(vctrl)$tuning)"
+    cat "$root/benches/loop/settle.sp"
+    echo ".end"
+  } > "$dir/settle.sp"
+  run settle
+  release=$(value release "$dir/settle.log")
+  first=$(value first_edge "$dir/settle.log")
+  tdriver=$(value tdriver "$dir/settle.log")
+  vlock=$(value vlock_v "$dir/settle.log")
+  "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$settle - 400e-9")" \
+    --last 10 --drift > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
+  drift=$(value drift_ps "$dir/settle_phase.txt")
+  if awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }'; then
+    settled=1
+    break
+  fi
+  settle=$(calculate "2 * $settle")
+done
+[ "$settled" = 1 ] || fail "the phase error still moved by $drift ps over the last ten cycles of a $settle s run"
+"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
+  --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
+awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
+  || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
+
+# LOCK POINT ON TRANSISTORS
+# The whole transistor PLL with its PFD's reference input tied to fb, so the pump only cancels its own
+# reset pulses and vctrl stays where it is started. Each run starts from rest and lasts until the
+# ring's current references have settled, which takes some 250 ns at tt (863 MHz at first, then
+# 799.9 MHz at 150 ns and 798.5 MHz at 280 ns). A second run at a corrected vctrl follows where the array
+# runs off the target, and the step run's reference then takes the array's own rate, so it starts in lock.
+control=$vlock
+for iteration in 1 2; do
+  {
+    deck "lock point" ".param band=$band control=$control free_time=$free_time" ".csparam free_time=free_time"
+    cat "$root/benches/loop/free.sp"
+    echo ".end"
+  } > "$dir/free.sp"
+  run free
+  frequency=$(value frequency_mhz "$dir/free.log")
+  echo "# lock point: vctrl $control V gives $frequency MHz (free run $iteration)" >> "$dir/free_summary.txt"
+  if awk -v f="$frequency" -v t="$target_mhz" -v tolerance="$frequency_tolerance_mhz" \
+    'BEGIN { exit !(f - t < tolerance && t - f < tolerance) }'; then
+    break
+  fi
+  [ "$iteration" = 1 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
+  control=$(calculate "$control + ($target_mhz - $frequency) * 1e6 / $(table_slope "$control")")
+done
+awk -v v="$control" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
+  || fail "the array reaches $target_mhz MHz at vctrl = $control V, outside the window of 0.45 to 1.25 V"
+"$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/state.ic" \
+  --skip vdd,vload,vdriver,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source \
+  > "$dir/state.txt" || fail "no state from the lock point run"
+rm -f "$dir/state.dat"
+static=$(value static_phase_ps "$dir/settle_phase.txt")
+next_edge=$(value next_edge_ns "$dir/state.txt")
+period=$(calculate "8 / ($frequency * 1e6)")
+
+# STEP RUN
+# The whole transistor PLL from that state: the reference edges reach the PFD the settled static
+# phase ahead of fb, and from the step cycle on they come later by the step.
+first_reference=$(calculate "$next_edge * 1e-9 - $static * 1e-12")
+step_time=$(calculate "$first_reference + $step_cycle * $period")
+step_end=$(calculate "$first_reference + ($step_cycle + $step_cycles) * $period + 3e-9")
+source=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
+  -v at="$step_cycle" -v cycles="$((step_cycle + step_cycles + 1))" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < cycles; k++) {
+      rise = first - driver + k * period + (k >= at ? step * 1e-12 : 0)
+      fall = rise + period / 2
+      printf " %.6e 0 %.6e %s %.6e %s %.6e 0", rise - 20e-12, rise + 20e-12, vdd, fall - 20e-12, vdd, fall + 20e-12
+    }
+  }')
 {
-  deck "first edge" ".param band=$band vlock=$vlock tref=1"
-  cat "$root/benches/loop/closed.sp"
-  cat <<END
-.control
-set num_threads=1
-tran $step 30n 0 $step
-let half = v(vdd)[0] / 2
-let tfirst = 0
-meas tran tfirst when v(fb)=\$&half rise=1
-if tfirst <= 0
-  echo "no feedback edge"
-  quit 1
-end
-echo "tfirst = \$&tfirst"
-quit 0
-.endc
-.end
-END
-} > "$dir/first.sp"
-run first.sp first.log
-tfirst=$(value tfirst "$dir/first.log")
-[ -n "$tfirst" ] || fail "no first feedback edge"
-tref=$(awk -v f="$tfirst" -v d="$tdriver" -v o="$offset" 'BEGIN { printf "%.6e", f - o - d }')
+  deck "step" ".param band=$band step_end=$step_end" ".csparam step_end=step_end" \
+    ".param in_lock_from=$(calculate "$first_reference + $period") in_lock_to=$step_time" \
+    ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
+    "vsource source 0 pwl($source)" ".include $dir/state.ic"
+  cat "$root/benches/loop/step.sp"
+  echo ".end"
+} > "$dir/step.sp"
+run step
+power=$(value power_mw "$dir/step.log")
 
-# CLOSED LOOP
-average_from=$(awk -v s="$settle" 'BEGIN { printf "%.6e", s - 100e-9 }')
-{
-  deck "closed loop" ".param band=$band vlock=$vlock tref=$tref"
-  cat "$root/benches/loop/closed.sp"
-  cat <<END
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran $step $settle 0 $step
-let supply = v(vdd)[0]
-let current = 0
-meas tran current avg i(vdd) from=$average_from to=$settle
-if current >= 0
-  echo "no supply current"
-  quit 1
-end
-let power = -1000 * supply * current
-echo "power_mw = \$&power"
-wrdata edges.dat v(ref) v(fb) v(vctrl)
-quit 0
-.endc
-.end
-END
-} > "$dir/closed.sp"
-run closed.sp closed.log
-power=$(value power_mw "$dir/closed.log")
-[ -n "$power" ] || fail "no power figure"
+# COUNT AND CORRECTION
+"$measure" count "$dir/step.dat" --clock 'v(xpll.fbclk)' --divided 'v(fb)' --level "$level" > "$dir/count.txt" \
+  || fail "the count of the step run failed"
+least=$(value least_cycles "$dir/count.txt")
+most=$(value most_cycles "$dir/count.txt")
+[ "$least" = 8 ] && [ "$most" = 8 ] || fail "fb came every $least to $most ring cycles, not every 8"
+"$measure" correction "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --control 'v(vctrl)' --level "$level" \
+  --from "$(calculate "$step_time - 2e-9")" --cycles 10 > "$dir/correction.txt" || fail "the correction measurement failed"
+awk -v start="$(value start_error_ps "$dir/correction.txt")" -v end="$(value end_error_ps "$dir/correction.txt")" \
+  -v change="$(value control_change_mv "$dir/correction.txt")" \
+  'BEGIN { exit !((end - start) * start < 0 && change * start > 0) }' \
+  || fail "the loop did not correct the step: $(tr '\n' ' ' < "$dir/correction.txt")"
+
+# MODEL STEP
+# The model reads every band's tuning and needs two points a band, while the short mode counts the far
+# bands at one control voltage only, so those rows are left out of the model's copy.
+awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2]++ }
+  END { for (i = 1; i <= NR; i++) if (key[i] != "tuning" || points[band[i]] >= 2) print line[i] }' \
+  "$params" > "$dir/params_step.txt"
+"$model" step "$dir/params_step.txt" --n 8 --band "$band" --step-ps "$step_ps" --out "$dir/model_step.txt" \
+  --cycles $((10 + step_cycles + 5)) > "$dir/model_step.log" || fail "the model's step run failed"
+"$measure" step "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --model "$dir/model_step.txt" \
+  --step-time "$step_time" --step-ps "$step_ps" --cycles "$step_cycles" --baseline 3 > "$dir/compare.txt" \
+  || fail "the step comparison failed"
 
 # FIGURES
-level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-"$measure" phase "$dir/edges.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --last 10 > "$dir/phase.txt" \
-  || fail "phase measurement failed"
-cat "$dir/phase.txt"
-echo "power_mw = $power"
-echo "band = $band"
+echo "# settling run: PFD, pump, buffers, filter, bias and preset on transistors, behavioural oscillator"
+echo "# and divider fitted at this corner, from the preset state through the release of hold, $settle s"
+echo "# band at vpreset $vpreset V from the tuning at $count_control V: band $band at $fpreset MHz"
+echo "# settling run: start_error_ps at the first reference edge after release; lock_error_ps and"
+echo "# static_phase_ps over the last ten cycles, which moved by $drift ps from the ten before"
+sed -n '/^start_error_ps = /p' "$dir/start_phase.txt"
+sed -n '/^\(lock_error_ps\|static_phase_ps\) = /p' "$dir/settle_phase.txt"
 echo "vlock_v = $vlock"
+echo "band = $band"
+cat "$dir/free_summary.txt"
+echo "# step run: the whole transistor PLL started in lock, $step_ps ps reference step after $step_cycle cycles,"
+echo "# $step_cycles cycles after the step; power_mw over the cycles before the step"
+echo "power_mw = $power"
+echo "# step run: fb every $least to $most ring cycles; ten cycles after the step the error went from"
+echo "# $(value start_error_ps "$dir/correction.txt") to $(value end_error_ps "$dir/correction.txt") ps and vctrl moved $(value control_change_mv "$dir/correction.txt") mV"
+echo "# step comparison with the model over $(value cycles "$dir/compare.txt") cycles: peak $(value bench_peak_ps "$dir/compare.txt") ps at cycle $(value bench_peak_cycle "$dir/compare.txt") against $(value model_peak_ps "$dir/compare.txt") ps at cycle $(value model_peak_cycle "$dir/compare.txt")"
+echo "# peak difference $(value peak_difference_pct "$dir/compare.txt") %, settling difference $(value settling_difference_pct "$dir/compare.txt") % of the step"
+echo "step_mismatch_pct = $(value mismatch_pct "$dir/compare.txt")"
+printf '%s\n' "${cpu_lines[@]}"

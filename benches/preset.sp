@@ -1,5 +1,10 @@
 nepsync preset from power-up
 
+* DESIGNED PRESET
+* vctrl is judged against 0.473 vdd, the value the band search assumes.
+* Against vpreset it would read the closed gates alone.
+.csparam preset_designed = {0.473*vdd}
+
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vground vss 0 0
@@ -65,11 +70,13 @@ if $valid = 0
   echo preset bench: a measure failed
   quit 1
 end
-let error_mv = 1000 * abs(vctrl_end - vpreset_end)
+let error_mv = 1000 * abs(vctrl_end - preset_designed)
 let ibias_ua = 1e6 * probe_end
+let vctrl_v = vctrl_end
 let vpreset_v = vpreset_end
 echo "error_mv = $&error_mv"
 echo "ibias_ua = $&ibias_ua"
+echo "vctrl_v = $&vctrl_v"
 echo "vpreset_v = $&vpreset_v"
 
 * PRESET TIME

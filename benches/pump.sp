@@ -1,4 +1,10 @@
-nepsync pump in lock at 800 MHz
+nepsync reference spur of the closed loop at 800 MHz
+.include $ROOT/benches/behavioural/feedback.spice
+
+* LOCK POINT
+* The ring's lock voltage and gain reach the behavioural oscillator by
+* alterparam once the search has measured them, and the ring is stopped.
+.param lock_voltage = 0.85 lock_gain = 300e6 ring_on = 1
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -11,25 +17,40 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bench_inverter
 
-* CLOCKS
-* ref and fb come from one pulse shape through equal inverter pairs, so fb is aligned as in lock.
-vref_source ref_source 0 pulse(0 {vdd} 40n 50p 50p 4.95n 10n)
-vfb_source fb_source 0 pulse(0 {vdd} 40n 50p 50p 4.95n 10n)
+* RING FOR THE LOCK POINT AND GAIN
+* Held disabled in the loop run. A .if around it would drop it, but any .if
+* makes ngspice evaluate the kit's parameters before they are defined.
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vtune tune 0 0.85
+venable enable_source 0 pulse(0 {vdd*ring_on} 1n 50p 50p 1 2)
+renable enable_source enable 1k
+xring tune band0 band1 band2 enable spine_share tap nbias_ring vdd vss ring
+xtap tap lane vdd vss tap_buffer
+xlane lane vss vss vload vload lane_out sky130_fd_sc_hd__clkbuf_16
+clane lane_out vss 20f
+cinputs lane vss 51.8f $ seven more clkbuf_16 inputs
+cwire lane vss 80f $ lane wire
+cspine spine_share vss 68f $ quarter of the spine
+cenable enable vss 10f
+
+* REFERENCE
+* Its first edge is placed on a feedback edge once that is known.
+vref_source ref_source 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rref ref_source ref_in 200
-rfb fb_source fb_in 200
 xref1 ref_in ref_mid vdd vss bench_inverter
 xref2 ref_mid ref vdd vss bench_inverter
-xfb1 fb_in fb_mid vdd vss bench_inverter
-xfb2 fb_mid fb vdd vss bench_inverter
 
 * HOLD
+* The loop is preset to the lock voltage and released at 60 ns.
 vhold_source hold_source 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
 rhold hold_source hold 1k
 chold hold vss 10f
 
 * PRESET REFERENCE
-* The reference is the lock voltage found by the ring search below, through a high source impedance like the bias divider's.
-vlock_source lock_source 0 0.85
+* The lock voltage through a high source impedance like the bias divider's.
+vlock_source lock_source 0 {lock_voltage}
 rlock lock_source vpreset_ref 100k
 
 * LOOP CORE
@@ -40,20 +61,11 @@ xpump up upb dn dnb vss vss vss high vss high hold vctrl vbuf nbias_pump vdd vss
 xbuffer vctrl vbuf nbias_pump vdd vss pump_buffer
 xfilter vctrl hold vpreset vdd vss loop_filter
 
-* RING FOR THE GAIN
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vtune tune 0 0.85
-venable enable_source 0 pulse(0 {vdd} 1n 50p 50p 1 2)
-renable enable_source enable 1k
-xring tune band0 band1 band2 enable spine_share tap nbias_ring vdd vss ring
-xtap tap lane vdd vss tap_buffer
-xlane lane vss vss vload vload lane_out sky130_fd_sc_hd__clkbuf_16
-clane lane_out vss 20f
-cinputs lane vss 51.8f $ seven more clkbuf_16 inputs
-cwire lane vss 80f $ lane wire
-cspine spine_share vss 68f $ quarter of the spine
+* OSCILLATOR AND DIVIDER
+* The behavioural oscillator and divider in the phase domain, driven by the
+* ring's tuning line through the lock point.
+bline frequency vss v = 1e-9*(800e6 + {lock_gain}*(v(vctrl) - {lock_voltage}))
+xfeedback vctrl frequency fb vdd vss behavioural_feedback n=8
 
 * ESTIMATED WIRE LOADS
 cref ref vss 5f
@@ -64,178 +76,84 @@ cdn dn vss 4f
 cdnb dnb vss 4f
 cvbuf vbuf vss 6f
 cvpreset vpreset vss 10f
-cvctrl vctrl vss 200f $ four rings' control gates and their wire
+cvctrl vctrl vss 20f $ wire, pump to the array; the array's gates are in its stand-in
 cnbias_ring nbias_ring vss 150f
-cenable enable vss 10f
 
+.save v(lane) v(ref) v(fb) v(vctrl)
 .option method=trap
+
 .control
 set num_threads=1
-
-* RESULTS
-* Every result lives in the const plot, which each analysis can see; a measure that fails leaves no
-* vector in its own plot, so the test on it fails rather than reading an older value.
 setplot const
-let supply = 0
-let half = 0
-let target = 800
-let best = -1
-let bestdistance = 1e12
-let band = 0
-let level0 = 0
-let level1 = 0
-let level2 = 0
-let frequency = 0
-let distance = 0
-let voltage = 0.85
-let previousvoltage = 0.85
-let previousfrequency = 0
-let slope = 250
-let step = 0
-let found = 0
-let lock_voltage = 0
-let frequencies = vector(2)
-let side = 0
-let tuned = 0
-let kv = 0
-let kv_hz = 0
-let ripple_pp_mv = 0
-let vctrl_mean = 0
-let lock_end = 0
+let search_target = 800
+set search_node = lane
+set search_control = vtune
+let search_lock = 2
+.endc
 
-op
-let supply = v(vdd)
-let half = supply / 2
+.include $ROOT/benches/search.sp
 
-* BAND SCAN AT 0.85 V
-* Band 0 is the fastest, so the scan stops at the first band below the target.
-while band < 8
-  let level0 = supply * (band % 2)
-  let level1 = supply * (floor(band / 2) % 2)
-  let level2 = supply * (floor(band / 4) % 2)
-  alter vband0 dc = $&level0
-  alter vband1 dc = $&level1
-  alter vband2 dc = $&level2
-  alter vtune dc = 0.85
-  tran 20p 26n 0 20p
-  let frequency = 0
-  meas tran scanstart when v(tap)=$&half rise=1 from=10n
-  meas tran scanend when v(tap)=$&half rise=11 from=10n
-  if scanend > scanstart
-    let frequency = 1e-5 / (scanend - scanstart)
-  end
-  let distance = abs(frequency - target)
-  if frequency > 0
-    if distance < bestdistance
-      let bestdistance = distance
-      let best = band
-    end
-  end
-  destroy
-  if frequency < target
-    break
-  end
-  let band = band + 1
-end
-if best < 0
-  echo pump bench: no band oscillates
+.control
+* LOOP FROM THE LOCK POINT
+* Results live in the const plot, which outlasts the reset.
+setplot const
+let gain_hz = 1e6*search_gain
+let half = search_supply/2
+let reference_delay = 0
+let loop_end = 0
+if search_gain < 20
+  echo "pump bench: the search gave no usable gain"
   quit 1
 end
+alterparam lock_voltage = $&search_vctrl
+alterparam lock_gain = $&gain_hz
+alterparam ring_on = 0
+reset
 
-* LOCK VOLTAGE IN THAT BAND
-let level0 = supply * (best % 2)
-let level1 = supply * (floor(best / 2) % 2)
-let level2 = supply * (floor(best / 4) % 2)
-alter vband0 dc = $&level0
-alter vband1 dc = $&level1
-alter vband2 dc = $&level2
-while step < 7
-  alter vtune dc = $&voltage
-  tran 20p 36n 0 20p
-  let frequency = 0
-  meas tran searchstart when v(tap)=$&half rise=1 from=12n
-  meas tran searchend when v(tap)=$&half rise=16 from=12n
-  if searchend > searchstart
-    let frequency = 1.5e-5 / (searchend - searchstart)
-  end
-  destroy
-  if frequency <= 0
-    echo pump bench: the ring stopped at vctrl $&voltage
-    quit 1
-  end
-  if abs(frequency - target) < 0.5
-    let found = 1
-    break
-  end
-  if step = 0
-    let slope = 250
-  else
-    let slope = (frequency - previousfrequency) / (voltage - previousvoltage)
-  end
-  let previousvoltage = voltage
-  let previousfrequency = frequency
-  let voltage = voltage + (target - frequency) / slope
-  if voltage < 0.3
-    let voltage = 0.3
-  end
-  if voltage > 1.45
-    let voltage = 1.45
-  end
-  let step = step + 1
-end
-if found = 0
-  echo pump bench: 800 MHz not reached
+* FIRST FEEDBACK EDGE
+* With hold high the pump is parked, so ref is placed on the second fb
+* edge before the loop is released.
+tran 17p 30n
+let reference_edge = -1
+let feedback_edge = -1
+meas tran reference_edge when v(ref)=$&half rise=1 > /dev/null
+meas tran feedback_edge when v(fb)=$&half rise=2 > /dev/null
+if reference_edge < 0
+  echo "pump bench: no reference edge"
   quit 1
 end
-let lock_voltage = voltage
-
-* RING GAIN
-while side < 2
-  let tuned = lock_voltage - 0.05 + 0.1 * side
-  alter vtune dc = $&tuned
-  tran 20p 36n 0 20p
-  let frequency = 0
-  meas tran gainstart when v(tap)=$&half rise=1 from=12n
-  meas tran gainend when v(tap)=$&half rise=16 from=12n
-  if gainend > gainstart
-    let frequency = 1.5e-5 / (gainend - gainstart)
-  end
-  destroy
-  if frequency <= 0
-    echo pump bench: the ring stopped at vctrl $&tuned
-    quit 1
-  end
-  let frequencies[side] = frequency
-  let side = side + 1
-end
-let kv = (frequencies[1] - frequencies[0]) / 0.1
-
-* LOCK
-* The gain ring is stopped, vctrl is preset to the lock voltage and released at 60 ns,
-* and only the last 13 reference cycles are kept. The step is 17 ps because a step of 20 ps
-* collapsed at a reference edge at ss, a breakpoint clash in ngspice rather than a circuit fault.
-alter @venable[pulse] = [ 0 0 1n 50p 50p 1 2 ]
-alter vlock_source dc = $&lock_voltage
-tran 17p 320n 190n 17p
-let lock_end = time[length(time) - 1]
-if lock_end < 319e-9
-  echo pump bench: the lock run failed
+if feedback_edge < 0
+  echo "pump bench: no feedback edge"
   quit 1
 end
-let ripple_pp_mv = 1000 * (vecmax(v(vctrl)) - vecmin(v(vctrl)))
+let reference_delay = 2e-9 + feedback_edge - reference_edge
+alter @vref_source[pulse] = [ 0 $&search_supply $&reference_delay 50p 50p 4.95n 10n ]
+destroy
+
+* SETTLED LOOP
+* Release at 60 ns kicks the phase by up to 50 ps. The fast part settles
+* by 250 ns, and the tail of the filter's zero (R C1 = 360 ns) goes on
+* lowering the spur by a few dB, so the ripple is read from 0.4 to 0.6 us
+* and, to show the trend, from 0.2 to 0.4 us. The step
+* is 17 ps: with a coarser one the pulse widths dithered from cycle to
+* cycle, and 20 ps once collapsed at a reference edge.
+tran 17p 0.6u 0.2u 17p
+let loop_end = time[length(time) - 1]
+if loop_end < 0.599e-6
+  echo "pump bench: the loop run failed"
+  quit 1
+end
 let vctrl_mean = mean(v(vctrl))
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata vctrl.txt v(vctrl)
-let kv_hz = 1e6 * kv
-echo "$&kv_hz" > kv_hz_per_v.txt
+echo "$&gain_hz" > kv_hz_per_v.txt
 
 * FIGURES
-echo "band = $&best"
-echo "vlock_v = $&lock_voltage"
-echo "kv_mhz_per_v = $&kv"
-echo "ripple_pp_mv = $&ripple_pp_mv"
+echo "band = $&search_band"
+echo "vlock_v = $&search_vctrl"
+echo "kv_mhz_per_v = $&search_gain"
 echo "vctrl_v = $&vctrl_mean"
 quit 0
 .endc

@@ -1,10 +1,10 @@
-# Makes the datasheet's plots from the tt runs of the ring and loop benches (make plots).
+# Makes the datasheet's plots from the tt runs of the ring, loop and model benches (make plots).
 set terminal pngcairo size 720,440 font ",10"
 set grid
 
 # TUNING CURVES
 set output "doc/plots/tuning_tt.png"
-set title "Ring tuning at tt, one curve a band (ring bench)"
+set title "Ring tuning at tt, one curve a band (ring bench, schematic)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"
 set key outside right
@@ -12,8 +12,20 @@ plot for [band=0:7] tuning using 2:($1 == band ? $3 : 1/0) with linespoints titl
 
 # LOCK TRANSIENT
 set output "doc/plots/lock_tt.png"
-set title "Control voltage in the closed loop at tt, reference 300 ps ahead at the start (loop bench)"
+set title "Control voltage from the release of hold at tt (loop bench, behavioural settling run)"
 set xlabel "time (us)"
 set ylabel "vctrl (V)"
 unset key
-plot edges using ($1 * 1e6):4 with lines
+plot settle using ($1 * 1e6):4 with lines
+
+# PHASE NOISE BY SOURCE
+set output "doc/plots/noise_tt.png"
+set title "Output phase noise by source at tt, worst N (model bench, estimate)"
+set xlabel "offset (Hz)"
+set ylabel "phase noise (dBc/Hz)"
+set logscale x
+set format x "10^{%L}"
+set key outside right
+set yrange [-180:-60]
+sources = "rings bias_line pump filter_resistor reference divider_pfd total"
+plot for [column=2:8] noise using 1:column with lines title word(sources, column - 1)

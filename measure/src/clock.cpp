@@ -88,6 +88,7 @@ PhaseResult measure_phase(const Trace& reference, const Trace& feedback, const T
                                + " is the nearest to two " + reference.name + " edges");
         claimed[nearest] = true;
         result.errors.push_back(error);
+        result.reference_times.push_back(reference_time);
     }
 
     for (std::size_t i = 0; i < feedback_edges.size(); ++i) {

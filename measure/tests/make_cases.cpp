@@ -131,6 +131,44 @@ std::string loop_case()
     return write_clocks({"v(ref)", "v(fb)"}, {reference, feedback}, 127e-9);
 }
 
+// STEP
+// Reference at 100 MHz stepped 200 ps later from cycle 8, the feedback settled 15 ps late before it
+// and following a damped response after it, and the ring clock at eight times the rate. The model
+// file has the same response settled at -5 ps, 6 ps apart at its overshoot peak.
+
+const double step_shape[14] = {-200, -150, -90, -30, 10, 30, 36, 30, 20, 12, 6, 3, 1, 0};
+const double model_shape[14] = {-200, -146, -92, -33, 9, 28, 30, 28, 19, 12, 7, 3, 1, 0};
+
+std::string step_case()
+{
+    Clock reference{0.0, 1.8, 80e-12, {}, {}};
+    Clock feedback{0.0, 1.8, 80e-12, {}, {}};
+    Clock ring{0.0, 1.8, 50e-12, {}, {}};
+    for (int cycle = 0; cycle < 22; ++cycle) {
+        const double step = cycle >= 8 ? 200 : 0;
+        const double error = 15 + (cycle >= 8 ? step_shape[cycle - 8] : 0);
+        reference.rises.push_back((1000 + 10000 * cycle + step) * 1e-12);
+        reference.falls.push_back((6000 + 10000 * cycle + step) * 1e-12);
+        feedback.rises.push_back((1000 + 10000 * cycle + step + error) * 1e-12);
+        feedback.falls.push_back((6000 + 10000 * cycle + step + error) * 1e-12);
+    }
+    for (int edge = 0; edge < 176; ++edge) {
+        ring.rises.push_back((400 + 1250 * edge) * 1e-12);
+        ring.falls.push_back((1025 + 1250 * edge) * 1e-12);
+    }
+    return write_clocks({"v(ref)", "v(fb)", "v(fbclk)"}, {reference, feedback, ring}, 222e-9);
+}
+
+std::string model_step_case()
+{
+    std::string text = generated_note + std::string("# cycle time_ns phase_error_ps\n");
+    for (int cycle = 0; cycle < 24; ++cycle) {
+        const double error = -5 + (cycle >= 10 && cycle < 24 ? model_shape[cycle - 10] : 0);
+        text += std::to_string(cycle) + format(" %.1f", 10.0 * cycle) + format(" %.1f", error) + "\n";
+    }
+    return text;
+}
+
 // VCTRL
 // 0.9 V with a 2 mV triangle at 100 MHz and a 1 mV triangle at 200 MHz,
 // sampled at the corners and at uneven points between them.
@@ -202,6 +240,8 @@ int main(int argc, char** argv)
     const std::map<std::string, std::string> cases{{"taps.txt", taps_case()},
                                                    {"loop.txt", loop_case()},
                                                    {"vctrl.txt", vctrl_case()},
+                                                   {"step.txt", step_case()},
+                                                   {"model_step.txt", model_step_case()},
                                                    {"tuning.txt", tuning_case(false)},
                                                    {"tuning_dead.txt", tuning_case(true)}};
 

@@ -1,6 +1,7 @@
 #include "nepmeasure/clock.hpp"
 #include "nepmeasure/edges.hpp"
 #include "nepmeasure/error.hpp"
+#include "nepmeasure/loop.hpp"
 #include "nepmeasure/spur.hpp"
 #include "nepmeasure/tuning.hpp"
 #include "nepmeasure/waveform.hpp"
@@ -611,6 +612,219 @@ void reader_accepts_and_rejects()
     CHECK_FAILS(parse_waveform(twice, "twice.txt").trace("a"), "appears more than once");
 }
 
+// LOOP
+
+void loop_count_and_drift()
+{
+    // Divided edges 200 ps after every eighth clock edge, one period of 9 and one of 7 in turn
+    const auto clock_rises = every(1 * ns, 1250 * ps, 64);
+    const auto clock_falls = every(1625 * ps, 1250 * ps, 64);
+    const Trace fast = clock("v(fbclk)", clock_rises, clock_falls, 82 * ns, 40 * ps);
+    const auto divided = [&](const std::vector<int>& periods) {
+        std::vector<double> rises, falls;
+        int edge = 0;
+        for (int period : periods) {
+            rises.push_back(clock_rises[edge] + 200 * ps);
+            falls.push_back(clock_rises[edge + period / 2] + 200 * ps);
+            edge += period;
+        }
+        rises.push_back(clock_rises[edge] + 200 * ps);
+        falls.push_back(clock_rises[edge] + 5 * ns);
+        return clock("v(fb)", rises, falls, 82 * ns, 60 * ps);
+    };
+
+    const CountResult even = measure_count(fast, divided({8, 8, 8, 8, 8, 8}), middle);
+    CHECK(even.least == 8 && even.most == 8 && even.periods == 6);
+    const CountResult nine_first = measure_count(fast, divided({8, 9, 8, 7, 8}), middle);
+    CHECK(nine_first.least == 7 && nine_first.most == 9 && nine_first.periods == 5);
+    const CountResult seven_first = measure_count(fast, divided({8, 7, 8, 9, 8}), middle);
+    CHECK(seven_first.least == 7 && seven_first.most == 9);
+    CHECK_FAILS(measure_count(fast, clock("v(fb)", {3 * ns}, {8 * ns}, 82 * ns), middle), "1 rising edges");
+
+    // Drift of the last three against the three before
+    PhaseResult phase{};
+    phase.errors = {300 * ps, 40 * ps, 30 * ps, 20 * ps, 14 * ps, 12 * ps, 10 * ps};
+    CHECK_NEAR(phase_drift(phase, 3), -18 * ps, 1e-6 * ps);
+    phase.errors = {300 * ps, 10 * ps, 12 * ps, 14 * ps, 20 * ps, 30 * ps, 40 * ps};
+    CHECK_NEAR(phase_drift(phase, 3), 18 * ps, 1e-6 * ps);
+    CHECK_FAILS(phase_drift(phase, 4), "9 are needed");
+}
+
+void loop_correction_sign_and_size()
+{
+    const Trace reference = reference_clock(14);
+    const Trace feedback = feedback_clock({60 * ps, 52 * ps, 45 * ps, 39 * ps, 34 * ps, 30 * ps, 27 * ps, 24 * ps,
+                                          22 * ps, 20 * ps, 18 * ps, 17 * ps, 16 * ps, 15 * ps});
+    const Trace control = sampled("v(vctrl)", 150 * ns, 0.7 * ns, [](double time) { return 0.8 + 2e5 * time; });
+
+    const CorrectionResult late = measure_correction(reference, feedback, control, middle, 10);
+    CHECK_NEAR(late.start_error, 60 * ps, 1e-3 * ps);
+    CHECK_NEAR(late.end_error, 18 * ps, 1e-3 * ps);
+    CHECK_NEAR(late.control_change, 2e5 * 100 * ns, 1e-6);   // ten reference periods of the ramp
+    CHECK(late.cycles == 10);
+
+    const CorrectionResult early = measure_correction(feedback, reference, control, middle, 4);
+    CHECK_NEAR(early.start_error, -60 * ps, 1e-3 * ps);
+    CHECK_NEAR(early.end_error, -34 * ps, 1e-3 * ps);
+
+    // A control that dips by 5 mV and rings back 3 mV above its start moved down first
+    const auto ringing = [](double time) {
+        const double cycles = (time - 1 * ns) / (10 * ns);
+        return 0.8 - 6e-3 * std::sin(pi * cycles / 6) * std::exp(-cycles / 20);
+    };
+    const Trace dip = sampled("v(vctrl)", 150 * ns, 0.7 * ns, ringing);
+    const CorrectionResult down = measure_correction(reference, feedback, dip, middle, 10);
+    CHECK(down.control_change < -4e-3);
+    CHECK_NEAR(down.control_change, ringing(31 * ns) - ringing(1 * ns), 1e-4);
+
+    CHECK_FAILS(measure_correction(reference, feedback, control, middle, 14), "15 are needed");
+    CHECK_FAILS(measure_correction(reference, feedback, restrict_to(control, Window{0, 60 * ns}), middle, 10),
+                "does not cover");
+}
+
+StepResponse response_of(const std::vector<double>& errors_ps, std::size_t step_index)
+{
+    StepResponse response{{}, step_index};
+    for (double error : errors_ps)
+        response.errors.push_back(error * ps);
+    return response;
+}
+
+void loop_step_worst_first_and_last()
+{
+    // Bench settled at 10 ps and model at -5 ps; the step of 200 ps comes at index 3 of each.
+    const std::vector<double> bench_shape{-200, -150, -90, -30, 10, 30, 36, 30, 20, 12, 6};
+    const std::vector<double> model_shape{-200, -140, -95, -35, 8, 26, 34, 33, 22, 10, 4};
+    const auto build = [](double settled, const std::vector<double>& shape) {
+        std::vector<double> errors{settled, settled, settled};
+        for (double value : shape)
+            errors.push_back(settled + value);
+        return response_of(errors, 3);
+    };
+
+    const StepComparison early = compare_step(build(10, bench_shape), build(-5, model_shape), 200 * ps, 0, 3);
+    CHECK_NEAR(early.mismatch, 10 * ps, 1e-6 * ps);   // largest at the second cycle, before the peaks
+    CHECK(early.peak_cycle_bench == 6 && early.peak_cycle_model == 6);
+    CHECK_NEAR(early.peak_bench, 36 * ps, 1e-6 * ps);
+    CHECK_NEAR(early.peak_model, 34 * ps, 1e-6 * ps);
+    CHECK_NEAR(early.settling_difference, 3 * ps, 1e-6 * ps);
+    CHECK(early.cycles == 11);
+
+    // Largest difference after the peaks, and the model's peak later than the bench's
+    std::vector<double> late_model = model_shape;
+    late_model[1] = -147;
+    late_model[7] = 38;
+    late_model[9] = 24;
+    const StepComparison late = compare_step(build(10, bench_shape), build(-5, late_model), 200 * ps, 0, 3);
+    CHECK_NEAR(late.mismatch, 12 * ps, 1e-6 * ps);
+    CHECK_NEAR(late.settling_difference, 12 * ps, 1e-6 * ps);
+    CHECK(late.peak_cycle_model == 7);
+
+    // Fewer cycles compared, and a negative step
+    CHECK(compare_step(build(10, bench_shape), build(-5, model_shape), 200 * ps, 9, 3).cycles == 9);
+    std::vector<double> bench_negative, model_negative;
+    for (double value : bench_shape)
+        bench_negative.push_back(-value);
+    for (double value : model_shape)
+        model_negative.push_back(-value);
+    const StepComparison negative =
+        compare_step(build(10, bench_negative), build(-5, model_negative), -200 * ps, 0, 3);
+    CHECK_NEAR(negative.mismatch, 10 * ps, 1e-6 * ps);
+    CHECK_NEAR(negative.peak_bench, 36 * ps, 1e-6 * ps);
+}
+
+void loop_step_failures()
+{
+    const std::vector<double> shape{-200, -150, -90, -30, 10, 30, 36, 30, 20, 12, 6};
+    std::vector<double> errors{0, 0, 0};
+    errors.insert(errors.end(), shape.begin(), shape.end());
+    const StepResponse good = response_of(errors, 3);
+
+    // Swapped sign of the step
+    std::vector<double> swapped;
+    for (double error : errors)
+        swapped.push_back(-error);
+    CHECK_FAILS(compare_step(good, response_of(swapped, 3), 200 * ps, 0, 3), "the model moves by 200 ps");
+    CHECK_FAILS(compare_step(response_of(swapped, 3), good, 200 * ps, 0, 3), "the bench moves by 200 ps");
+
+    // Step at the wrong cycle, too short a run, too short a baseline, no overshoot
+    CHECK_FAILS(compare_step(good, response_of(errors, 4), 200 * ps, 0, 3), "at the step");
+    CHECK_FAILS(compare_step(good, good, 200 * ps, 12, 3), "the bench has 11");
+    CHECK_FAILS(compare_step(good, good, 200 * ps, 0, 4), "3 cycles before the step, 4 are needed");
+    CHECK_FAILS(compare_step(good, good, 200 * ps, 8, 3), "no overshoot peak");
+
+    // Model file
+    std::istringstream model("# cycle time_ns phase_error_ps\n0 0 5\n1 10 5\n2 20 -195\n3 30 -150\n");
+    const StepResponse read = parse_step_response(model, "model.txt", 2);
+    CHECK(read.step_index == 2 && read.errors.size() == 4);
+    CHECK_NEAR(read.errors[2], -195 * ps, 1e-9 * ps);
+    const auto fails_with = [](const std::string& text, long cycle, const std::string& fragment) {
+        std::istringstream input(text);
+        CHECK_FAILS(parse_step_response(input, "model.txt", cycle), fragment);
+    };
+    fails_with("0 0 5\n1 10\n", 1, "model.txt:2: expected 3 fields");
+    fails_with("0 0 5\n1 10 x\n", 1, "model.txt:2: field 3 ('x')");
+    fails_with("0 0 5\n2 10 5\n", 1, "model.txt:2: cycle 2 does not follow cycle 0");
+    fails_with("0 0 5\n1 10 5\n", 10, "no row for the step cycle 10");
+    CHECK_FAILS(read_step_response("absent_model.txt", 10), "absent_model.txt: cannot open");
+}
+
+void loop_step_from_edges()
+{
+    // Reference stepped 200 ps later from its ninth edge; the feedback follows the shape above.
+    const std::vector<double> shape{-200, -150, -90, -30, 10, 30, 36, 30, 20, 12, 6};
+    std::vector<double> reference_offsets(20, 0.0), feedback_offsets(20, 0.0);
+    for (std::size_t k = 8; k < 20; ++k)
+        reference_offsets[k] = 200 * ps;
+    for (std::size_t k = 0; k < 20; ++k) {
+        const double error = k < 8 ? 15 : (k - 8 < shape.size() ? shape[k - 8] : 0) + 15;
+        feedback_offsets[k] = reference_offsets[k] + error * ps;
+    }
+    const auto rises = every(1 * ns, 10 * ns, 20);
+    const auto falls = every(6 * ns, 10 * ns, 20);
+    const Trace reference = clock("v(ref)", shifted(rises, reference_offsets), falls, 203 * ns, 80 * ps);
+    const Trace feedback = clock("v(fb)", shifted(rises, feedback_offsets), falls, 203 * ns, 80 * ps);
+
+    const PhaseResult phase = measure_phase(reference, feedback, middle, 1);
+    const StepResponse response = step_response_of(phase, 81.2 * ns);
+    CHECK(response.step_index == 8);
+    CHECK_NEAR(response.errors[8], -185 * ps, 1e-3 * ps);
+    CHECK_NEAR(response.errors[7], 15 * ps, 1e-3 * ps);
+    CHECK_FAILS(step_response_of(phase, 86 * ns), "no reference edge lies near the step");
+}
+
+void loop_state_row_and_nodes()
+{
+    // fb rises through 0.9 V at 4.5 ns and 14.5 ns; the row nearest 14.5 - 4 ns is at 10.4 ns.
+    std::istringstream text("time fb xpll.vctrl v1#branch time\n"
+                            "0 0 0.70 1e-6 0\n"
+                            "4e-9 0 0.71 1e-6 4e-9\n"
+                            "5e-9 1.8 0.72 1e-6 5e-9\n"
+                            "9e-9 1.8 0.73 1e-6 9e-9\n"
+                            "9.5e-9 0 0.74 1e-6 9.5e-9\n"
+                            "10.4e-9 0 0.75 1e-6 10.4e-9\n"
+                            "14e-9 0 0.76 1e-6 14e-9\n"
+                            "15e-9 1.8 0.77 1e-6 15e-9\n"
+                            "16e-9 1.8 0.78 1e-6 16e-9\n");
+    const Waveform waveform = parse_waveform(text, "state.txt");
+    const Trace fb = waveform.trace("fb");
+
+    const StateChoice choice = choose_state(fb, middle, 4 * ns);
+    CHECK(choice.row == 5);
+    CHECK_NEAR(choice.time, 10.4 * ns, 1e-6 * ps);
+    CHECK_NEAR(choice.next_edge, 4.1 * ns, 1e-3 * ps);
+
+    const std::vector<NodeValue> nodes = state_at(waveform, choice.row, {});
+    CHECK(nodes.size() == 2 && nodes[0].name == "fb" && nodes[1].name == "xpll.vctrl");
+    CHECK_NEAR(nodes[1].value, 0.75, 1e-12);
+    CHECK(state_at(waveform, 2, {"fb"}).size() == 1);
+
+    CHECK_FAILS(choose_state(fb, middle, 15 * ns), "the data start at 0 ns");
+    CHECK_FAILS(choose_state(restrict_to(fb, Window{0, 4.2 * ns}), middle, 1 * ns), "has no rising edge");
+    CHECK_FAILS(state_at(waveform, 9, {}), "no row 9");
+    CHECK_FAILS(state_at(waveform, 1, {"fb", "xpll.vctrl"}), "no node voltages");
+}
+
 const std::map<std::string, void (*)()> tests{
     {"edges_sine_rise_and_fall", edges_sine_rise_and_fall},
     {"edges_hysteresis_and_level", edges_hysteresis_and_level},
@@ -629,6 +843,12 @@ const std::map<std::string, void (*)()> tests{
     {"tuning_gain_and_crossing", tuning_gain_and_crossing},
     {"tuning_failures", tuning_failures},
     {"reader_accepts_and_rejects", reader_accepts_and_rejects},
+    {"loop_count_and_drift", loop_count_and_drift},
+    {"loop_correction_sign_and_size", loop_correction_sign_and_size},
+    {"loop_step_worst_first_and_last", loop_step_worst_first_and_last},
+    {"loop_step_failures", loop_step_failures},
+    {"loop_step_from_edges", loop_step_from_edges},
+    {"loop_state_row_and_nodes", loop_state_row_and_nodes},
 };
 
 }  // namespace

@@ -3,12 +3,14 @@
 #include "nepmeasure/clock.hpp"
 #include "nepmeasure/edges.hpp"
 #include "nepmeasure/error.hpp"
+#include "nepmeasure/loop.hpp"
 #include "nepmeasure/spur.hpp"
 #include "nepmeasure/tuning.hpp"
 #include "nepmeasure/waveform.hpp"
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -20,7 +22,12 @@ namespace {
 const char* const usage =
     "usage:\n"
     "  nepmeasure period FILE --signal S --level V [--hysteresis H] [--from T] [--to T] [--edge rise|fall]\n"
-    "  nepmeasure phase FILE --ref R --fb F --level V [--hysteresis H] [--from T] [--last K]\n"
+    "  nepmeasure phase FILE --ref R --fb F --level V [--hysteresis H] [--from T] [--to T] [--last K] [--drift]\n"
+    "  nepmeasure count FILE --clock C --divided D --level V [--hysteresis H] [--from T] [--to T]\n"
+    "  nepmeasure correction FILE --ref R --fb F --control C --level V [--hysteresis H] [--from T] [--cycles K]\n"
+    "  nepmeasure step FILE --ref R --fb F --level V --model MODEL --step-time T --step-ps S [--hysteresis H]"
+    " [--from T] [--model-step-cycle K] [--cycles K] [--baseline K]\n"
+    "  nepmeasure state FILE --signal S --level V --lead T --out ICFILE [--hysteresis H] [--skip A,B,...]\n"
     "  nepmeasure skew FILE --signals A,B,... --level V [--hysteresis H] [--from T] [--cycles K]"
     " [--edge rise|fall|both]\n"
     "  nepmeasure spur FILE --signal S --fref HZ --kv HZ_PER_V [--from T] [--to T]\n"
@@ -115,7 +122,8 @@ Figures period(const std::vector<std::string>& words)
 
 Figures phase(const std::vector<std::string>& words)
 {
-    const Arguments arguments("phase", words, {"--ref", "--fb", "--level", "--hysteresis", "--from", "--last"});
+    const Arguments arguments("phase", words, {"--ref", "--fb", "--level", "--hysteresis", "--from", "--to", "--last"},
+                              {"--drift"});
     const Threshold threshold = threshold_of(arguments, "phase");
     const Window window = window_of(arguments, "phase");
     const std::size_t last = arguments.count("--last", 10);
@@ -129,10 +137,124 @@ Figures phase(const std::vector<std::string>& words)
         return measure_phase(restrict_to(reference, window), restrict_to(feedback, window), threshold, last);
     });
 
+    Figures figures{{"start_error_ps", result.start_error * 1e12, 4},
+                    {"lock_error_ps", result.lock_error * 1e12, 4},
+                    {"static_phase_ps", result.static_phase * 1e12, 4},
+                    {"pairs", static_cast<double>(result.pairs), 0}};
+    if (arguments.flag("--drift")) {
+        const double drift = measure_in(arguments.file(), [&] { return phase_drift(result, last); });
+        figures.push_back({"drift_ps", drift * 1e12, 4});
+    }
+    return figures;
+}
+
+Figures count(const std::vector<std::string>& words)
+{
+    const Arguments arguments("count", words, {"--clock", "--divided", "--level", "--hysteresis", "--from", "--to"});
+    const Threshold threshold = threshold_of(arguments, "count");
+    const Window window = window_of(arguments, "count");
+
+    const Waveform waveform = read_waveform(arguments.file());
+    const Trace clock = waveform.trace(arguments.text("--clock"));
+    const Trace divided = waveform.trace(arguments.text("--divided"));
+    const CountResult result = measure_in(arguments.file(), [&] {
+        return measure_count(restrict_to(clock, window), restrict_to(divided, window), threshold);
+    });
+
+    return {{"least_cycles", static_cast<double>(result.least), 0},
+            {"most_cycles", static_cast<double>(result.most), 0},
+            {"periods", static_cast<double>(result.periods), 0}};
+}
+
+Figures correction(const std::vector<std::string>& words)
+{
+    const Arguments arguments("correction", words,
+                              {"--ref", "--fb", "--control", "--level", "--hysteresis", "--from", "--cycles"});
+    const Threshold threshold = threshold_of(arguments, "correction");
+    const Window window = window_of(arguments, "correction");
+    const std::size_t cycles = arguments.count("--cycles", 10);
+
+    const Waveform waveform = read_waveform(arguments.file());
+    const Trace reference = waveform.trace(arguments.text("--ref"));
+    const Trace feedback = waveform.trace(arguments.text("--fb"));
+    const Trace control = waveform.trace(arguments.text("--control"));
+    const CorrectionResult result = measure_in(arguments.file(), [&] {
+        return measure_correction(restrict_to(reference, window), restrict_to(feedback, window),
+                                  restrict_to(control, window), threshold, cycles);
+    });
+
     return {{"start_error_ps", result.start_error * 1e12, 4},
-            {"lock_error_ps", result.lock_error * 1e12, 4},
-            {"static_phase_ps", result.static_phase * 1e12, 4},
-            {"pairs", static_cast<double>(result.pairs), 0}};
+            {"end_error_ps", result.end_error * 1e12, 4},
+            {"control_change_mv", result.control_change * 1e3, 4},
+            {"cycles", static_cast<double>(result.cycles), 0}};
+}
+
+Figures state(const std::vector<std::string>& words)
+{
+    const Arguments arguments("state", words, {"--signal", "--level", "--hysteresis", "--lead", "--out", "--skip"});
+    const Threshold threshold = threshold_of(arguments, "state");
+    const double lead = arguments.number("--lead");
+    const std::string out = arguments.text("--out");
+    const std::vector<std::string> skip =
+        arguments.given("--skip") ? arguments.list("--skip") : std::vector<std::string>{};
+
+    const Waveform waveform = read_waveform(arguments.file());
+    const Trace signal = waveform.trace(arguments.text("--signal"));
+    const StateChoice choice = measure_in(arguments.file(), [&] { return choose_state(signal, threshold, lead); });
+    const std::vector<NodeValue> nodes = state_at(waveform, choice.row, skip);
+
+    std::ofstream file(out);
+    for (const NodeValue& node : nodes) {
+        char value[32];
+        std::snprintf(value, sizeof value, "%.9g", node.value);
+        file << ".ic v(" << node.name << ")=" << value << "\n";
+    }
+    file.close();
+    if (!file)
+        throw MeasureError("state: cannot write " + out);
+
+    return {{"state_time_ns", choice.time * 1e9, 6},
+            {"next_edge_ns", choice.next_edge * 1e9, 6},
+            {"nodes", static_cast<double>(nodes.size()), 0}};
+}
+
+Figures step(const std::vector<std::string>& words)
+{
+    const Arguments arguments("step", words,
+                              {"--ref", "--fb", "--level", "--hysteresis", "--from", "--model", "--step-time",
+                               "--step-ps", "--model-step-cycle", "--cycles", "--baseline"});
+    const Threshold threshold = threshold_of(arguments, "step");
+    const Window window = window_of(arguments, "step");
+    const double step_time = arguments.number("--step-time");
+    const double step_size = arguments.number("--step-ps") * 1e-12;
+    const double model_step_cycle = arguments.number("--model-step-cycle", 10);
+    if (model_step_cycle != std::floor(model_step_cycle))
+        throw MeasureError("step: option --model-step-cycle needs a whole number");
+    const std::size_t cycles = arguments.given("--cycles") ? arguments.count("--cycles", 1) : 0;
+    const std::size_t baseline = arguments.count("--baseline", 5);
+
+    const Waveform waveform = read_waveform(arguments.file());
+    const Trace reference = waveform.trace(arguments.text("--ref"));
+    const Trace feedback = waveform.trace(arguments.text("--fb"));
+    const StepResponse bench = measure_in(arguments.file(), [&] {
+        const PhaseResult phase =
+            measure_phase(restrict_to(reference, window), restrict_to(feedback, window), threshold, 1);
+        return step_response_of(phase, step_time);
+    });
+    const StepResponse model =
+        read_step_response(arguments.text("--model"), static_cast<long>(model_step_cycle));
+    const StepComparison result = measure_in(arguments.file() + " against " + arguments.text("--model"),
+                                             [&] { return compare_step(bench, model, step_size, cycles, baseline); });
+
+    const double share = 100 / std::abs(step_size);
+    return {{"mismatch_pct", result.mismatch * share, 4},
+            {"peak_difference_pct", (result.peak_bench - result.peak_model) * share, 4},
+            {"settling_difference_pct", result.settling_difference * share, 4},
+            {"bench_peak_ps", result.peak_bench * 1e12, 4},
+            {"model_peak_ps", result.peak_model * 1e12, 4},
+            {"bench_peak_cycle", static_cast<double>(result.peak_cycle_bench), 0},
+            {"model_peak_cycle", static_cast<double>(result.peak_cycle_model), 0},
+            {"cycles", static_cast<double>(result.cycles), 0}};
 }
 
 Figures skew(const std::vector<std::string>& words)
@@ -221,13 +343,22 @@ Figures run(const std::string& command, const std::vector<std::string>& words)
         return period(words);
     if (command == "phase")
         return phase(words);
+    if (command == "count")
+        return count(words);
+    if (command == "correction")
+        return correction(words);
+    if (command == "step")
+        return step(words);
+    if (command == "state")
+        return state(words);
     if (command == "skew")
         return skew(words);
     if (command == "spur")
         return spur(words);
     if (command == "tuning")
         return tuning(words);
-    throw MeasureError("unknown subcommand '" + command + "' (period, phase, skew, spur or tuning)");
+    throw MeasureError("unknown subcommand '" + command
+                       + "' (period, phase, count, correction, step, state, skew, spur or tuning)");
 }
 
 }  // namespace
@@ -237,7 +368,8 @@ int main(int argc, char** argv)
     const std::vector<std::string> words(argv + 1, argv + argc);
     try {
         if (words.empty())
-            throw MeasureError("no subcommand given (period, phase, skew, spur or tuning; see --help)");
+            throw MeasureError("no subcommand given (period, phase, count, correction, step, state, skew, spur or tuning;"
+                               " see --help)");
         if (words.front() == "--help" || words.front() == "help") {
             std::cerr << usage;
             return 0;

@@ -24,7 +24,8 @@ struct PhaseResult {
     double lock_error;     // largest magnitude over the last pairs
     double static_phase;   // mean over the last pairs
     std::size_t pairs;
-    std::vector<double> errors;   // t(feedback) - t(reference), one a pair
+    std::vector<double> errors;            // t(feedback) - t(reference), one a pair
+    std::vector<double> reference_times;   // reference edge of each pair
 };
 
 // Each rising reference edge is paired with the nearest rising feedback edge.

@@ -6,7 +6,7 @@ vload vload 0 {vdd}
 vdriver vdriver 0 {vdd}
 
 * STATIC CODES
-* N = 8, icp = 40, all rings on, band from the search
+* N = 8, icp = k N = 32 with the logic's reset gain k = 4, all rings on, the band from the search
 vn0 n0 0 {vdd}
 vn1 n1 0 {vdd}
 vband0 band0 0 {vdd * (band - 2 * floor(band / 2))}
@@ -15,17 +15,16 @@ vband2 band2 0 {vdd * floor(band / 4)}
 vicp0 icp0 0 0
 vicp1 icp1 0 0
 vicp2 icp2 0 0
-vicp3 icp3 0 {vdd}
+vicp3 icp3 0 0
 vicp4 icp4 0 0
 vicp5 icp5 0 {vdd}
 vhold hold 0 0
-ven enable 0 pwl(0 0 1n 0 1.05n {vdd})
+ven enable 0 {vdd}
 renable enable en 1k
 cenable en 0 10f
 
-* REFERENCE
-* A pulse source through two kit inverters gives the PFD a real edge. The first edge is placed by tref.
-vsource source 0 pulse(0 {vdd} {tref} 40p 40p 4.96n 10n)
+* REFERENCE DRIVER
+* The source's edges come from the bench script. Two kit inverters give the PFD a real edge.
 xdrive1 source 0 0 vdriver vdriver sourceb sky130_fd_sc_hd__inv_2
 xdrive2 sourceb 0 0 vdriver vdriver ref sky130_fd_sc_hd__inv_4
 
@@ -36,5 +35,25 @@ xload1 tap1 vload 0 tap_load
 xload2 tap2 vload 0 tap_load
 xload3 tap3 vload 0 tap_load
 
-.ic v(vctrl)={vlock} v(xpll.xcore.xfilter.zero)={vlock}
 .option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(vctrl) v(xpll.fbclk) v(vdd) i(vdd)
+tran 20p $&step_end 0 20p
+
+* POWER IN LOCK
+* Over the whole cycles before the step
+let supply = v(vdd)[0]
+let current = 0
+meas tran current avg i(vdd) from=$&in_lock_from to=$&in_lock_to
+if current >= 0
+  echo "no supply current"
+  quit 1
+end
+let power = -1000 * supply * current
+echo "power_mw = $&power"
+wrdata step.dat v(ref) v(fb) v(vctrl) v(xpll.fbclk)
+quit 0
+.endc

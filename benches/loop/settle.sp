@@ -1,0 +1,97 @@
+* SUPPLIES
+* The IP and the drivers of the reference and hold have their own supplies.
+vdd vdd 0 {vdd}
+vdriver vdriver 0 {vdd}
+
+* STATIC CODES
+* N = 8, and icp = k N = 32 with the logic's reset gain k = 4
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* HOLD
+* hold starts high, so the operating point is the preset state: vctrl and C1 on vpreset through the
+* preset switches, and the pump parked. It falls through two kit inverters, as from the logic's register,
+* before the first edge of either clock reaches the PFD.
+vrelease release 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 50p} 0)
+xhold1 release 0 0 vdriver vdriver releaseb sky130_fd_sc_hd__inv_1
+xhold2 releaseb 0 0 vdriver vdriver hold sky130_fd_sc_hd__inv_2
+
+* REFERENCE
+vsource source 0 pulse(0 {vdd} {tref} 40p 40p 4.96n 10n)
+xdrive1 source 0 0 vdriver vdriver sourceb sky130_fd_sc_hd__inv_2
+xdrive2 sourceb 0 0 vdriver vdriver ref sky130_fd_sc_hd__inv_4
+
+* LOOP CORE ON TRANSISTORS
+xcore ref fb low low low low low high hold vctrl up dn nbias vdd 0 pll_core
+
+* BEHAVIOURAL OSCILLATOR AND DIVIDER
+* The frequency node is driven by the tuning table of the chosen band, written above this deck. fb
+* starts low, just past a falling edge, so its first rising edge comes within half its period.
+xfeedback vctrl frequency fb vdd 0 behavioural_feedback n=8 delay={divider_delay} start=0.55
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* RESULTS
+setplot const
+let half = 0
+let tdriver = 0
+let tfeedback = 0
+let first = 0
+let delay = 0
+let vlock = 0
+
+* DRIVER DELAY
+* A short run with a reference edge at 0.5 ns
+tran 10p 2n 0 10p
+let half = v(vdd)[0] / 2
+meas tran tdriver trig v(source) val=$&half rise=1 targ v(ref) val=$&half rise=1
+destroy
+if tdriver <= 0
+  echo "no reference driver delay"
+  quit 1
+end
+
+* FIRST FEEDBACK EDGE
+* With no reference edge the PFD and pump stay idle, so the settling run repeats this run up to its
+* first reference edge.
+alterparam tref = 1
+reset
+tran 10p 12n 0 10p
+meas tran tfeedback when v(fb)=$&half rise=1
+destroy
+if tfeedback <= 0
+  echo "no feedback edge"
+  quit 1
+end
+
+* REFERENCE PHASE
+* The first reference edge reaches the PFD the lead before that fb edge, after hold has fallen.
+let first = tfeedback - lead
+let delay = first - tdriver
+if delay < trelease + 1e-9
+  echo "the first fb edge comes too soon after the release"
+  quit 1
+end
+echo "tdriver = $&tdriver"
+echo "release = $&trelease"
+echo "first_edge = $&first"
+alterparam tref = $&delay
+reset
+
+* SETTLING RUN
+* The phase-domain oscillator needs no step limit of its own, so the step follows the PFD's and pump's edges.
+tran 20p $&settle 0 100p
+let tail = settle - 100e-9
+meas tran vlock avg v(vctrl) from=$&tail to=$&settle
+if vlock <= 0
+  echo "no control voltage at the end of the settling run"
+  quit 1
+end
+echo "vlock_v = $&vlock"
+wrdata settle.dat v(ref) v(fb) v(vctrl)
+quit 0
+.endc

@@ -1,0 +1,283 @@
+* BAND AND CONTROL SEARCH
+* A deck includes this file after a control block that sets num_threads and,
+* in the const plot,
+*   let search_target = 800     target frequency in MHz
+*   set search_node = tap0      saved node whose rising crossings of vdd/2 are timed
+*   set search_control = vctrl  control voltage source
+*   let search_lock = 1         0 band only, 1 also the lock point, 2 also the gain there
+* It alters vband0, vband1, vband2 and the control source, and leaves in
+* the const plot search_band, search_vctrl (V), search_frequency (MHz),
+* search_gain (MHz/V, with search_lock = 2), search_step (the time step,
+* 1/50 of the target period) and search_time, the end of its last
+* transient, whose plot search_plot names. That transient is left paused
+* with the chosen band and vctrl applied. With search_lock = 1 it ran from
+* rest at the lock point, so a deck may go on with setplot, a stop and
+* resume; otherwise it should start a new transient. A lock point outside
+* 0.45 to 1.25 V, a dead node or a search that does not converge ends the
+* run with quit 1.
+*
+* The band search counts at vpreset, 0.473 vdd, as the logic does. The
+* ring's bias lines follow a band or control step over tens of ns, so every
+* count runs from the operating point at its band and vctrl and times the
+* third period. The first cycles run a few percent fast, alike at every
+* point, so the comparisons and the secant steps hold.
+
+.csparam search_supply = {vdd}
+
+.control
+* SEARCH STATE
+setplot const
+let search_half = search_supply/2
+let search_preset = 0.473*search_supply
+let search_period = 1e-6/search_target
+let search_step = search_period/50
+let search_tolerance = 5e-4*search_target
+let search_band = 4
+let search_vctrl = search_preset
+let search_frequency = 0
+let search_gain = 0
+let search_time = 0
+let search_phase = 1
+let search_code = 0
+let search_bit = 4
+let search_kept = 0
+let search_other = 0
+let search_other_frequency = 0
+let search_own = 0
+let search_guess = search_target
+let search_stop = 0
+let search_rises = 0
+let search_tries = 0
+let search_measured = 0
+let search_steps = 0
+let search_previous_vctrl = 0
+let search_previous_frequency = 0
+let search_slope = 0
+let search_next = 0
+let search_low_vctrl = 0
+let search_low_frequency = 0
+let search_high_vctrl = 0
+let search_level0 = 0
+let search_level1 = 0
+let search_level2 = 0
+let search_choice = 0
+let search_reuse = 0
+let search_counts = vector(8)*0
+
+* PHASES
+* 1 band bits, 2 band check, 3 control, 4 and 5 gain, 6 done
+while search_phase < 6
+  let search_steps = search_steps + 1
+  if search_steps > 24
+    echo "search: too many steps"
+    quit 1
+  end
+
+  * COUNT OR REUSE
+  * From rest a band's count at vpreset is the same each time, so each band
+  * is run once there. A count that already meets the lock point is run
+  * again, so that the last transient holds it.
+  let search_reuse = 0
+  if search_vctrl = search_preset
+    if search_counts[search_band] > 0
+      let search_reuse = 1
+      if search_phase = 3
+        if abs(search_counts[search_band] - search_target) <= search_tolerance
+          let search_reuse = 0
+        end
+      end
+    end
+  end
+
+  if search_reuse = 1
+    let search_measured = search_counts[search_band]
+  else
+    * APPLY
+    let search_level0 = search_supply*(search_band % 2)
+    let search_level1 = search_supply*(floor(search_band/2) % 2)
+    let search_level2 = search_supply*floor(search_band/4)
+    alter vband0 dc = $&search_level0
+    alter vband1 dc = $&search_level1
+    alter vband2 dc = $&search_level2
+    alter $search_control dc = $&search_vctrl
+
+    * COUNT FROM REST
+    * The first two edges are skipped and the next period is timed. Edges
+    * are counted on the samples first, so that no measure fails.
+    if search_own = 1
+      destroy
+    end
+    let search_stop = 4.3e-6/search_guess
+    let search_rises = 0
+    let search_tries = 0
+    while search_rises < 4
+      if search_tries > 60
+        echo "search: no oscillation on $search_node in band $&search_band at $&search_vctrl V"
+        quit 1
+      end
+      delete all
+      stop when time > $&search_stop
+      if search_tries = 0
+        tran $&search_step 1u
+        let search_own = 1
+      else
+        resume
+      end
+      let search_up = v($search_node) gt search_half
+      let search_length = length(time)
+      let search_edges = search_up[1,search_length-1] - search_up[0,search_length-2]
+      let search_rises = mean(search_edges gt 0)*(search_length - 1)
+      let search_stop = search_stop + 0.5*search_period
+      let search_tries = search_tries + 1
+    end
+    meas tran search_edge_a when v($search_node)=$&search_half rise=3 > /dev/null
+    meas tran search_edge_b when v($search_node)=$&search_half rise=4 > /dev/null
+    let search_measured = 1e-6/(search_edge_b - search_edge_a)
+    let search_time = time[length(time) - 1]
+    let search_guess = search_measured
+    if search_vctrl = search_preset
+      let search_counts[search_band] = search_measured
+    end
+    echo "search: band $&search_band vctrl $&search_vctrl V frequency $&search_measured MHz"
+  end
+
+  * BAND BITS
+  * A bit is kept while the band still reaches the target. After the last
+  * bit the band after the result is counted, or band 0 where every bit was
+  * dropped, and compared with the count already held.
+  if search_phase = 1
+    if search_measured >= search_target
+      let search_code = search_band
+      let search_kept = search_measured
+    end
+    if search_bit > 1
+      let search_bit = search_bit/2
+      let search_band = search_code + search_bit
+    else
+      if search_code = 7
+        let search_band = 7
+        let search_frequency = search_kept
+        let search_phase = 6
+        if search_lock > 0
+          let search_phase = 3
+        end
+      else
+        if search_code = 0
+          let search_other = 1
+          let search_other_frequency = search_measured
+          let search_band = 0
+        else
+          let search_other = search_code
+          let search_other_frequency = search_kept
+          let search_band = search_code + 1
+        end
+        let search_phase = 2
+      end
+    end
+    continue
+  end
+
+  * BAND CHECK
+  * A tie goes to the faster band.
+  if search_phase = 2
+    let search_choice = search_band
+    let search_frequency = search_measured
+    if abs(search_measured - search_target) > abs(search_other_frequency - search_target)
+      let search_choice = search_other
+      let search_frequency = search_other_frequency
+    end
+    if abs(search_measured - search_target) = abs(search_other_frequency - search_target)
+      if search_other < search_band
+        let search_choice = search_other
+        let search_frequency = search_other_frequency
+      end
+    end
+    let search_band = search_choice
+    let search_phase = 6
+    if search_lock > 0
+      let search_phase = 3
+    end
+    continue
+  end
+
+  * CONTROL
+  * Secant steps from vpreset, the first on a guessed gain of 250 MHz/V,
+  * each bounded to the window. A bound that still misses the target
+  * means the lock point lies outside it.
+  if search_phase = 3
+    if abs(search_measured - search_target) <= search_tolerance
+      let search_frequency = search_measured
+      let search_phase = 6
+      if search_lock = 2
+        let search_low_vctrl = search_vctrl - 0.02
+        if search_low_vctrl < 0.45
+          let search_low_vctrl = 0.45
+        end
+        let search_high_vctrl = search_low_vctrl + 0.04
+        if search_high_vctrl > 1.25
+          let search_high_vctrl = 1.25
+        end
+        let search_previous_vctrl = search_vctrl
+        let search_vctrl = search_low_vctrl
+        let search_phase = 4
+      end
+      continue
+    end
+    if search_vctrl <= 0.45
+      if search_measured > search_target
+        echo "search: band $&search_band is above $&search_target MHz at 0.45 V"
+        quit 1
+      end
+    end
+    if search_vctrl >= 1.25
+      if search_measured < search_target
+        echo "search: band $&search_band is below $&search_target MHz at 1.25 V"
+        quit 1
+      end
+    end
+    let search_slope = 250
+    if search_previous_frequency > 0
+      let search_slope = (search_measured - search_previous_frequency)/(search_vctrl - search_previous_vctrl)
+    end
+    if search_slope < 20
+      let search_slope = 20
+    end
+    let search_next = search_vctrl + (search_target - search_measured)/search_slope
+    if search_next < 0.45
+      let search_next = 0.45
+    end
+    if search_next > 1.25
+      let search_next = 1.25
+    end
+    let search_previous_vctrl = search_vctrl
+    let search_previous_frequency = search_measured
+    let search_vctrl = search_next
+    continue
+  end
+
+  * GAIN
+  * A chord of 40 mV about the lock point, both ends from rest.
+  if search_phase = 4
+    let search_low_frequency = search_measured
+    let search_vctrl = search_high_vctrl
+    let search_phase = 5
+    continue
+  end
+  if search_phase = 5
+    let search_gain = (search_measured - search_low_frequency)/(search_high_vctrl - search_low_vctrl)
+    let search_vctrl = search_previous_vctrl
+    let search_phase = 6
+  end
+end
+
+* RESULT APPLIED
+let search_level0 = search_supply*(search_band % 2)
+let search_level1 = search_supply*(floor(search_band/2) % 2)
+let search_level2 = search_supply*floor(search_band/4)
+alter vband0 dc = $&search_level0
+alter vband1 dc = $&search_level1
+alter vband2 dc = $&search_level2
+alter $search_control dc = $&search_vctrl
+delete all
+set search_plot = "$curplot"
+.endc
