@@ -10,14 +10,20 @@ JOBS      ?= $(shell nproc)
 
 all: measure model
 
+# A copy of the project (signoff plants its faults in one) carries build folders whose CMake caches name
+# the original tree, which CMake refuses, so such a folder is built afresh.
+fresh = if [ -f $(1)/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/$(2)' $(1)/CMakeCache.txt; then rm -rf $(1); fi
+
 # MEASUREMENT LIBRARY
 measure:
+	@$(call fresh,$(BUILD),measure)
 	cmake -S measure -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
 # LOOP MODEL AND LOGIC BENCH
 # Verilator writes its C++ into $(MODEL), never into the sources.
 model:
+	@$(call fresh,$(MODEL),model)
 	cmake -S model -B $(MODEL) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(MODEL) -j $(JOBS)
 

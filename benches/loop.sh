@@ -105,7 +105,7 @@ read -r band fpreset count_control < <(awk -v preset="$vpreset" '
   { frequency[$1, $2] = $3 }
   END {
     # A band left out lies beyond the first one below the target, so it is slower still.
-    if (!((0, control) in frequency)) { print "no tuning of band 0 at " control " V" > "/dev/stderr"; exit 1 }
+    for (b = 7; b >= 0; b--) if (!((b, control) in frequency)) frequency[b, control] = (b < 7 && frequency[b + 1, control] >= 800) ? frequency[b + 1, control] : 0
     for (b = 0; b < 8; b++) count[b] = ((b, control) in frequency) ? int(frequency[b, control] * 0.08) : 0
     result = 0
     for (bit = 4; bit >= 1; bit /= 2)

@@ -57,7 +57,7 @@ rlock lock_source vpreset_ref 100k
 xbias nbias_ring nbias_pump bias_preset vdd vss bias
 xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
 xpfd ref fb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb vss vss vss high vss high hold vctrl vbuf nbias_pump vdd vss charge_pump
+xpump up upb dn dnb vss vss vss high high vss hold vctrl vbuf nbias_pump vdd vss charge_pump
 xbuffer vctrl vbuf nbias_pump vdd vss pump_buffer
 xfilter vctrl hold vpreset vdd vss loop_filter
 

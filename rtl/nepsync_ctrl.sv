@@ -8,7 +8,7 @@ module nepsync_ctrl #(
   parameter int CLEAN_SAMPLES  = 256,
   parameter int CAL_TIMEOUT    = 800,
   parameter int COUNT_TIMEOUT  = 32,
-  parameter int K_DEFAULT      = 4
+  parameter int K_DEFAULT      = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,

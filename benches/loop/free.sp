@@ -6,7 +6,7 @@ vload vload 0 {vdd}
 vdriver vdriver 0 {vdd}
 
 * STATIC CODES
-* N = 8, icp = k N = 32 with the logic's reset gain k = 4, all rings on, the band from the search
+* N = 8, icp = k N = 24 with the logic's reset gain k = 3, all rings on, the band from the search
 vn0 n0 0 {vdd}
 vn1 n1 0 {vdd}
 vband0 band0 0 {vdd * (band - 2 * floor(band / 2))}
@@ -15,9 +15,9 @@ vband2 band2 0 {vdd * floor(band / 4)}
 vicp0 icp0 0 0
 vicp1 icp1 0 0
 vicp2 icp2 0 0
-vicp3 icp3 0 0
-vicp4 icp4 0 0
-vicp5 icp5 0 {vdd}
+vicp3 icp3 0 {vdd}
+vicp4 icp4 0 {vdd}
+vicp5 icp5 0 0
 vhold hold 0 0
 ven enable 0 pwl(0 0 1n 0 1.05n {vdd})
 renable enable en 1k

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vdriver vdriver 0 {vdd}
 
 * STATIC CODES
-* N = 8, and icp = k N = 32 with the logic's reset gain k = 4
+* N = 8, and icp = k N = 24 with the logic's reset gain k = 3
 vhigh high 0 {vdd}
 vlow low 0 0
 
@@ -22,7 +22,7 @@ xdrive1 source 0 0 vdriver vdriver sourceb sky130_fd_sc_hd__inv_2
 xdrive2 sourceb 0 0 vdriver vdriver ref sky130_fd_sc_hd__inv_4
 
 * LOOP CORE ON TRANSISTORS
-xcore ref fb low low low low low high hold vctrl up dn nbias vdd 0 pll_core
+xcore ref fb low low low high high low hold vctrl up dn nbias vdd 0 pll_core
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * The frequency node is driven by the tuning table of the chosen band, written above this deck. fb

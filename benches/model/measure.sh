@@ -1,0 +1,427 @@
+#!/usr/bin/env bash
+# Block measurements for the loop model at one corner, written to $SIGNOFF_DIR/params.txt.
+set -euo pipefail
+
+mode=${1:-}
+case $mode in
+  full|short) ;;
+  *) echo "usage: bash benches/model/measure.sh full|short" >&2; exit 2 ;;
+esac
+
+root=$(pwd)
+here=$root/benches/model
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}" "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+: "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}"
+cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+work=$dir/model
+params=$dir/params.txt
+target=800e6
+
+fail() { echo "model measurement failed: $*" >&2; exit 1; }
+[ -f "$cells" ] || fail "no kit cells at $cells"
+mkdir -p "$work"
+rm -f "$params"
+
+# DECK PIECES
+# A deck is the corner's header and netlist, the kit cells, the bench pieces and one body from this
+# folder, whose @NAME@ fields are filled in from the arguments NAME=value.
+deck() {
+  local name=$1 body=$2
+  shift 2
+  local substitute=() pair
+  for pair in "$@"; do substitute+=(-e "s|@${pair%%=*}@|${pair#*=}|g"); done
+  {
+    echo "nepsync model $name"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $cells"
+    echo ".include $root/benches/loop/loads.spice"
+    echo ".include $here/single.spice"
+    sed "${substitute[@]:--e s/^//}" "$here/$body"
+  } > "$work/$name.sp"
+  if grep -q '@[A-Z0-9_]*@' "$work/$name.sp"; then fail "unfilled field in $name.sp"; fi
+}
+
+# RUNS
+# Each run is one ngspice on one thread. At most two run at once.
+start() {
+  (cd "$work" && TIMEFORMAT="%U %S" && { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2> "$1.cpu") &
+  pids+=($!)
+  names+=("$1")
+}
+finish() {
+  local i status=0
+  for i in "${!pids[@]}"; do
+    if ! wait "${pids[$i]}"; then
+      echo "ngspice failed on ${names[$i]}.sp, see $work/${names[$i]}.log" >&2
+      status=1
+    fi
+  done
+  pids=(); names=()
+  [ $status -eq 0 ] || fail "a simulation failed"
+}
+pids=(); names=()
+
+value() {
+  sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" "$work/$2.log" | tail -n 1
+}
+need() {
+  [ -n "$1" ] || fail "no $2"
+}
+calc() {
+  awk "BEGIN { printf \"%.9g\", $1 }"
+}
+
+# TUNING
+# One ring with its share of the array stands in for the array, whose run time is six times the ring's.
+# Without mismatch the four rings switch together, and at tt, band 0 and 0.85 V the array ran 0.25%
+# slower than the ring alone, from the feedback buffer on its spine.
+# Each point starts from the operating point with the ring disabled, since a step of band or control
+# voltage on a running ring takes 100 ns or more to settle in the ring's current references. Once the
+# ring runs, its starving lines still drift by a few percent over some 30 ns, so each point runs for
+# 50 ns and its settled frequency is taken by settled.awk. Steps are 20 ps, 50 a cycle at 1 GHz.
+point_length=50e-9
+tuning_deck() {
+  local name=$1 control=$2 scan=$3
+  shift 3
+  deck "$name" tuning.sp NAME="$name" VCTRL="$control" BANDS="$*" SCAN="$scan" TARGET="$target" \
+    STEP=20p STOP="$point_length"
+}
+tuning_read() {
+  local name=$1 control=$2 level file band
+  level=$(calc "$SIGNOFF_VDD / 2")
+  for file in "$work/${name}_"[0-7]; do
+    [ -f "$file" ] || fail "tuning run $name wrote no waveform"
+    band=${file##*_}
+    awk -v level="$level" -v segments="0:$point_length:$band" -v skip=5e-9 -f "$here/settled.awk" "$file" \
+      || fail "tuning run $name gave no frequency in band $band"
+  done > "$work/$name.frequencies"
+  awk -v control="$control" '{ print "tuning", $1, control, $2 }' "$work/$name.frequencies" \
+    >> "$work/tuning.table"
+  awk -v control="$control" '$6 > 0.01 || $6 < -0.01 {
+    printf "# band %s at %s V drifted %.1f%% over its last 45 ns and may not have settled\n", $1, control, 100 * $6 }' \
+    "$work/$name.frequencies" >> "$work/unsettled.txt"
+}
+
+# RING COPY WITH ITS STAGE NODES AS PORTS
+# The impulse sensitivity and the noise currents are taken at the ring's stage nodes, which are named
+# here with the node that drives each one's inverter. The a and b halves of the ring are alike, so the
+# a nodes stand for both.
+stage_nodes="a0n a1n a2n a3n"
+stage_inputs="b3n a0n a1n a2n"
+probe_nodes="a0n a1n a2n a3n b3n"
+probe_ring() {
+  awk -v nodes="$probe_nodes" '
+    BEGIN { count = split(nodes, node, " ") }
+    inside == 0 && tolower($1) == ".subckt" && $2 == "ring" { inside = 1; header = $0; next }
+    inside == 1 && /^\+/ { header = header " " substr($0, 2); next }
+    inside == 1 { inside = 2 }
+    inside == 2 && tolower($1) == ".ends" { inside = 3; next }
+    inside == 2 {
+      body = body $0 "\n"
+      for (i = 2; i <= NF; i++) seen[$i] = 1
+    }
+    END {
+      if (inside != 3) { print "no ring subcircuit in the netlist" > "/dev/stderr"; exit 1 }
+      for (k = 1; k <= count; k++)
+        if (!(node[k] in seen)) { print "no node " node[k] " in the ring" > "/dev/stderr"; exit 1 }
+      n = split(header, word, " ")
+      line = ".subckt ring_probe"
+      placed = 0
+      for (i = 3; i <= n; i++) {
+        if (!placed && index(word[i], "=") > 0) { line = line " " nodes; placed = 1 }
+        line = line " " word[i]
+      }
+      if (!placed) line = line " " nodes
+      print line
+      printf "%s", body
+      print ".ends ring_probe"
+    }' "$SIGNOFF_NETLIST" > "$work/ring_probe.spice" || fail "cannot copy the ring with its stage nodes"
+}
+
+# RINGS WITH ONE STAGE NODE HELD
+# For a stage node and each direction of its edge, a copy of the ring with that node held and its
+# inverter's input held at the rail it has during that edge, so the stage carries the cycle's current
+# into the holding source. Holding the input also keeps the rest of the ring from amplifying its own
+# noise into the node, which a ring with only one node held does near mid-rail. Each node has its own
+# run, since every noise analysis solves the whole circuit again.
+held_rings() {
+  local held=$1 input=$2 direction key port ports level
+  for direction in rising falling; do
+    key=${held}_$direction
+    ports=""
+    for port in $probe_nodes; do
+      if [ "$port" = "$held" ]; then ports="$ports held_$key"
+      elif [ "$port" = "$input" ]; then ports="$ports input_$key"
+      else ports="$ports free_${key}_$port"; fi
+    done
+    if [ $direction = rising ]; then level=0; else level="{vdd}"; fi
+    echo "xheld_$key vctrl band0 band1 band2 vdd spine_$key coupled_$key nbias_ring vdd 0$ports ring_probe"
+    echo "cspine_$key spine_$key 0 90f"
+    echo "ccoupled_$key coupled_$key 0 10f"
+    echo "vinput_$key input_$key 0 $level"
+    echo "vheld_$key held_$key 0 {vdd / 2}"
+    echo "hcurrent_$key current_$key 0 vheld_$key 1"
+  done
+}
+
+# KICKS
+# Charges of 2 fC, alternately positive and negative so that the phase does not run away, 20 to a node,
+# each 2 + 1/20 cycles after the last so that they walk once through the cycle.
+kick_charge=2e-15
+kicks_per_node=20
+kick_start=60e-9
+kick_file() {
+  local period=$1 node j t sign line
+  local spacing
+  spacing=$(calc "$period * (2 + 1 / $kicks_per_node)")
+  local index=0
+  : > "$work/kicks.table"
+  for node in $stage_nodes; do
+    line="ikick_$node 0 kick_$node pwl(0 0"
+    for ((j = 0; j < kicks_per_node; j++)); do
+      t=$(calc "$kick_start + $index * $spacing")
+      sign=$(( index % 2 == 0 ? 1 : -1 ))
+      line="$line $(calc "$t - 10e-12") 0 $t $(calc "$sign * $kick_charge / 10e-12") $(calc "$t + 10e-12") 0"
+      echo "$node $t $(calc "$sign * $kick_charge")" >> "$work/kicks.table"
+      index=$((index + 1))
+    done
+    echo "$line)"
+  done > "$work/kicks.spice"
+  kick_stop=$(calc "$kick_start + ($index + 1) * $spacing")
+}
+
+# LOCK POINT
+# The band that the search of the logic keeps for 800 MHz, from counts of fb edges at N = 8 over its
+# count window at the control voltage nearest vpreset, and the control voltage and gain there from the
+# tuning table, between the two nearest control voltages. With an argument of "pair", the two bands
+# that the search compares instead.
+lock_point() {
+  awk -v target="$(calc "$target / 1e6")" -v preset="$vpreset" -v pair="${1:-}" '
+    { f[$2, $3] = $4; voltages[$3] = 1 }
+    END {
+      found = 0
+      for (v in voltages) {
+        distance = v - preset; if (distance < 0) distance = -distance
+        if (!found || distance < nearest - 1e-9) { nearest = distance; control = v; found = 1 }
+      }
+      if (!found || !((0, control) in f)) { print "no tuning of band 0 near vpreset" > "/dev/stderr"; exit 1 }
+      # a scan stops after the first band below the target, and the bands after it are slower still
+      for (b = 0; b < 8; b++) count[b] = ((b, control) in f) ? int(f[b, control] * 64 / target) : 0
+      result = 0
+      for (bit = 4; bit >= 1; bit /= 2) if (count[result + bit] >= 64) result += bit
+      band = result
+      if (result < 7) {
+        d1 = count[result] - 64; d2 = count[result + 1] - 64
+        if ((d2 < 0 ? -d2 : d2) < (d1 < 0 ? -d1 : d1)) band = result + 1
+      }
+      if (pair != "") { if (result < 7) print result, result + 1; else print 6, 7; exit 0 }
+      n = 0
+      for (v in voltages) if ((band, v) in f) list[++n] = v + 0
+      for (i = 2; i <= n; i++)
+        for (j = i; j > 1 && list[j] < list[j - 1]; j--) { t = list[j]; list[j] = list[j - 1]; list[j - 1] = t }
+      if (n < 2) { print "too few control voltages in band " band > "/dev/stderr"; exit 1 }
+      k = 1
+      while (k < n - 1 && f[band, list[k + 1]] < target) k++
+      low = list[k]; high = list[k + 1]
+      gain = (f[band, high] - f[band, low]) / (high - low)
+      if (gain <= 0) { print "the tuning does not rise with vctrl in band " band > "/dev/stderr"; exit 1 }
+      control = low + (target - f[band, low]) / gain
+      printf "%d %.4f %.4f\n", band, control, gain
+    }' "$work/tuning.table"
+}
+band_levels() {
+  local band=$1 bit
+  for bit in 0 1 2; do
+    printf "BAND%d=%s " "$bit" "$(calc "$SIGNOFF_VDD * (int($band / 2 ^ $bit) % 2)")"
+  done
+}
+
+# BLOCKS AND TUNING
+: > "$work/tuning.table"
+: > "$work/unsettled.txt"
+controls="0.45 0.65 0.85 1.05 1.25"
+deck pump pump.sp
+deck line line.sp
+deck detector detector.sp
+if [ "$mode" = full ]; then
+  for control in $controls; do tuning_deck "tuning_$control" "$control" 0 0 1 2 3 4 5 6 7; done
+  start tuning_0.45; start tuning_0.65; finish
+  start tuning_0.85; start tuning_1.05; finish
+  start tuning_1.25; start pump; finish
+  start line; start detector; finish
+  for control in $controls; do tuning_read "tuning_$control" "$control"; done
+  vpreset=$(value vpreset_v line)
+  need "$vpreset" "preset voltage"
+else
+  # the two bands that the search compares, from a scan at vpreset first
+  start line; start pump; finish
+  vpreset=$(value vpreset_v line)
+  need "$vpreset" "preset voltage"
+  preset_control=$(calc "int($vpreset * 1e4 + 0.5) / 1e4")
+  tuning_deck tuning_preset "$preset_control" 1 0 1 2 3 4 5 6 7
+  start tuning_preset; start detector; finish
+  tuning_read tuning_preset "$preset_control"
+  near=$(lock_point pair) || fail "no band reaches the lock point"
+  for control in 0.45 0.65 1.05 1.25; do tuning_deck "tuning_$control" "$control" 0 $near; done
+  start tuning_0.45; start tuning_0.65; finish
+  start tuning_1.05; start tuning_1.25; finish
+  for control in 0.45 0.65 1.05 1.25; do tuning_read "tuning_$control" "$control"; done
+fi
+lock=$(lock_point) || fail "no lock point in the tuning"
+set -- $lock
+lock_band=$1 lock_control=$2 lock_gain=$3
+echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_gain MHz/V"
+
+# CONTROL LAG
+# Two rings at the lock point settle from enable for 30 ns, then one has its control stepped by 20 mV
+# and both run 50 ns more. Steps are 20 ps, about 60 a cycle, which leaves some 0.2 MHz of noise on each
+# cycle's frequency. The fit starts 10 ns before the step, where the two rings still run alike.
+lag_step=0.02
+lag_onset=30e-9
+deck lag lag.sp VCTRL="$lock_control" $(band_levels "$lock_band") STEP="$lag_step" STEP_TIME="$lag_onset" \
+  STOP=80e-9 TIME_STEP=20p
+if [ "$mode" = short ]; then
+  start lag; finish
+fi
+
+# FULL MODE
+if [ "$mode" = full ]; then
+  nbias=$(value nbias_ring_v line)
+  need "$nbias" "bias line operating point"
+  level=$(calc "$SIGNOFF_VDD / 2")
+  probe_ring
+  set -- $stage_inputs
+  for node in $stage_nodes; do
+    held_rings "$node" "$1" > "$work/held_$node.spice"
+    shift
+    deck "stage_noise_$node" stage_noise.sp VCTRL="$lock_control" $(band_levels "$lock_band") \
+      WORK="$work" NODE="$node" HELD="${node}_rising ${node}_falling" NBIAS="$nbias"
+  done
+  set -- $stage_nodes
+
+  # bias gain, which also gives the ring's period at the lock point
+  shift=0.01
+  deck bias_gain bias_gain.sp VCTRL="$lock_control" $(band_levels "$lock_band") SHIFT="$shift" STOP=80n
+  start bias_gain; start "stage_noise_$1"; finish
+  for ring in reference shifted; do
+    awk -v level="$level" -v segments="0:80e-9:$ring" -v skip=5e-9 -f "$here/settled.awk" \
+      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency in the bias gain run"
+  done
+  reference=$(awk '{ print $2 * 1e6 }' "$work/reference.frequency")
+  shifted=$(awk '{ print $2 * 1e6 }' "$work/shifted.frequency")
+  kbias=$(calc "($shifted - $reference) / $shift")
+
+  # impulse sensitivity and coupling
+  kick_file "$(calc "1 / $reference")"
+  ports="" saves=""
+  for node in $probe_nodes; do ports="$ports kick_$node"; done
+  for node in $stage_nodes $stage_inputs; do saves="$saves v(xreference.$node)"; done
+  deck isf isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" PORTS="$ports" \
+    SAVES="$saves" STEP=20p STOP="$kick_stop"
+  deck coupling coupling.sp VCTRL="$lock_control" $(band_levels "$lock_band") STOP=12n \
+    DETUNES="0 1 4" FREQUENCY="$target" GAIN="$(calc "$lock_gain * 1e6")"
+  start isf; start coupling; finish
+  start "stage_noise_$2"; start "stage_noise_$3"; finish
+  start "stage_noise_$4"; start lag; finish
+
+  # figures
+  awk -v level="$level" -v nodes="$stage_nodes" -v inputs="$stage_inputs" -v kicks="$work/kicks.table" \
+    -f "$here/isf.awk" "$work/isf.txt" > "$work/isf.points" || fail "no impulse sensitivity"
+  awk -v supply="$SIGNOFF_VDD" -v offsets="1e5 1e6" -v white=1e8 -f "$here/phase_noise.awk" \
+    "$work/isf.points" "$work"/stage_noise_*.log > "$work/ring_noise.txt" || fail "no ring noise"
+  : > "$work/coupling.txt"
+  for detune in 0 1 4; do
+    offset=$(awk -v level="$level" -v from=2.5e-9 -v cycles=6 -f "$here/offset.awk" \
+      "$work/coupling$detune") || fail "no coupling offset at a detune of $detune%"
+    echo "coupling $detune ${offset%% *}" >> "$work/coupling.txt"
+  done
+fi
+
+# CONTROL LAG FIGURE
+: > "$work/lag.fit"
+lag=$(awk -v level="$(calc "$SIGNOFF_VDD / 2")" -v onset="$(calc "$lag_onset + 25e-12")" \
+  -v from="$(calc "$lag_onset - 10e-9")" -v least_step="$(calc "0.25 * $lock_gain * 1e6 * $lag_step")" \
+  -f "$here/lag.awk" "$work/lag.txt" 2> "$work/lag.fit") \
+  || { cat "$work/lag.fit" >&2; fail "no first-order fit to the control step"; }
+cat "$work/lag.fit"
+set -- $lag
+control_tau=$1 lag_frequency_step=$2 lag_rms=$3
+
+# PARAMETER FILE
+{
+  echo "# Block figures for the loop model, $mode mode, from benches/model at corner $SIGNOFF_CORNER."
+  echo "corner $SIGNOFF_CORNER"
+  echo "vdd_v $SIGNOFF_VDD"
+  echo "temp_c $SIGNOFF_TEMP"
+  echo "# tuning band vctrl_v frequency_mhz: one ring with its share of the array, settled"
+  # the model takes no band with a single point, so the scan's other bands are left out
+  awk '{ points[$2]++ }
+    END { for (b = 0; b < 8; b++) if ((b in points) && points[b] < 2) left = left " " b
+      if (left != "") print "# bands counted at vpreset alone and left out:" left }' "$work/tuning.table"
+  awk 'NR == FNR { points[$2]++; next } points[$2] >= 2' "$work/tuning.table" "$work/tuning.table" \
+    | sort -k2,2n -k3,3n
+  awk 'NR == FNR { points[$2]++; next } points[$3] >= 2' "$work/tuning.table" "$work/unsettled.txt"
+  echo "# pump currents at vctrl 0.85 V"
+  grep '^pump_ua ' "$work/pump.log" || true
+  echo "pfd_reset_ps $(value pfd_reset_ps detector)"
+  echo "pfd_delay_ps $(value pfd_delay_ps detector)"
+  grep '^filter ' "$work/pump.log" || true
+  echo "vpreset_v $(value vpreset_v line)"
+  echo "divider_delay_ps $(value divider_delay_ps detector)"
+  echo "# first-order lag of the ring frequency after a $(calc "$lag_step * 1000") mV control step at band $lock_band,"
+  echo "# vctrl $lock_control V: $lag_frequency_step MHz step, fit residual $lag_rms MHz rms"
+  echo "control_tau_ns $control_tau"
+  if [ "$mode" = full ]; then
+    echo "# ring 3 of the array detuned at the lock point, its tap against the mean of the others,"
+    echo "# negative when it leads, 4 to 12 ns after the start; detune 0 is the array's own offset"
+    cat "$work/coupling.txt"
+    echo "# estimate: one free ring's impulse sensitivity from charge kicks and its stage noise currents"
+    echo "# from .noise; devices are silent in transient, so this is no simulation of the noise itself"
+    cat "$work/ring_noise.txt"
+    echo "# the rings' bias line with the four rings' load"
+    grep '^bias_noise ' "$work/line.log" || true
+    echo "# ring frequency change per volt on its bias line at the lock point"
+    echo "kbias_hz_per_v $kbias"
+    echo "# pump at code 40 with both branches on, as during the reset pulse in lock"
+    grep '^pump_noise ' "$work/pump.log" || true
+  fi
+} > "$params.new"
+
+# CHECKS
+# Every key once with its numbers, and every point the mode asks for.
+count() { grep -c "^$1 " "$params.new" || true; }
+for key in corner vdd_v temp_c pfd_reset_ps pfd_delay_ps filter vpreset_v divider_delay_ps control_tau_ns; do
+  [ "$(count $key)" -eq 1 ] || fail "no $key"
+done
+awk '/^#/ || NF == 0 { next }
+  NF < 2 { bad = bad " " $1 }
+  $1 != "corner" { for (i = 2; i <= NF; i++) if ($i !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) bad = bad " " $1 }
+  END { if (bad != "") { print "figures missing or not numbers:" bad > "/dev/stderr"; exit 1 } }' \
+  "$params.new" || fail "a figure is missing"
+awk '$1 == "filter" && NF != 4 { exit 1 }' "$params.new" || fail "a filter value is missing"
+[ "$(count pump_ua)" -eq 6 ] || fail "pump currents missing"
+awk '$1 == "tuning" { points[$2]++ } END { for (b in points) if (points[b] < 2) exit 1 }' "$params.new" \
+  || fail "a band with a single tuning point"
+if [ "$mode" = full ]; then
+  [ "$(count tuning)" -eq 40 ] || fail "tuning points missing"
+  [ "$(count coupling)" -ge 3 ] || fail "coupling points missing"
+  [ "$(count ring_noise)" -ge 2 ] || fail "ring noise missing"
+  [ "$(count bias_noise)" -ge 5 ] || fail "bias noise missing"
+  [ "$(count pump_noise)" -ge 5 ] || fail "pump noise missing"
+  [ "$(count kbias_hz_per_v)" -eq 1 ] || fail "bias gain missing"
+else
+  [ "$(awk -v b="$lock_band" '$1 == "tuning" && $2 == b' "$params.new" | wc -l)" -eq 5 ] \
+    || fail "tuning points missing"
+fi
+mv "$params.new" "$params"
+
+# CPU TIME
+cat "$work"/*.cpu | awk -v mode="$mode" '{ total += $1 + $2 }
+  END { printf "model measurements: %s mode, %.0f CPU seconds\n", mode, total }'
+for file in "$work"/*.cpu; do
+  awk -v name="$(basename "$file" .cpu)" '{ printf "  %s %.0f s\n", name, $1 + $2 }' "$file"
+done
+echo "model parameters written to $params"

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a design or bench failure met while building the first loop, with its cause and the fix that went in. The runs named are scratch or `signoff sim` runs of the named bench.
+Each entry is a design or bench failure met while building the loop, with its cause and the fix that went in. The runs named are scratch or `signoff sim` runs of the named bench.
 
 ## Closing the loop
 
@@ -83,3 +83,65 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 **The preset search lost its variables.** The search's let vectors were made in the plot of the last analysis and vanished with the next one. The search declares them in the const plot, as the pump benches do.
 
 **The preset search skipped slow bands.** It counted ten cycles in a 16 ns window, which no band below 625 MHz could give, and read those bands as dead. It counts five cycles and stops at the first band below the target.
+
+## Second loop: ring
+
+**The starved core compressed its gain toward the top of its range.** With the drawn cell's wire loads the first core topped out near 1.1 GHz at ss even with its starving devices fully on, and a fit of 1/f = a/I + 1/F put its speed limit at 1.27 GHz at ss, 1.67 GHz at tt and 2.3 GHz at ff. The gain then falls as (1 - f/F) squared, so at ss and 800 MHz it was a seventh of its linear value. Stages 1 to 3 are three times larger and stage 0 one and a half times, which raised band 0 at 1.25 V at ss to 972 MHz. The compression is reduced, not solved.
+
+**Capacitor bands with V-to-I legs switched in proportion spread the gain 4.5 to 1.** This was the first route tried for a flat gain. With the speed limit above, the gain at ss and 800 MHz was 0.14 of its linear value against 0.61 at ff and 500 MHz, before the resistor corners. Bands set by fixed current with a constant V-to-I gave about 3 to 4 to 1. The ring now sets its band by switched resistor legs of the V-to-I, so every band tunes by the same ratio (see the datasheet).
+
+**V-to-I dead at the bottom of the window at ss and -40 C.** The low-threshold nfet needed 0.50 V at 1 uA. A native nfet follower replaced it, with a slope near 0.78 that stays within 5% over 0.48 to 1.28 V at every corner.
+
+**Follower out of headroom under a pfet diode.** The diode sat 0.75 to 0.8 V below a 1.71 V supply. A sparse low-threshold pfet now shifts the reference gate, so the follower's drain sits 0.15 to 0.6 V below vdd.
+
+**Reference copy 1.4 to 2 times its reference.** At L = 0.5 the different drain voltages of the reference and its copy gave that error through drain-induced barrier lowering. Both are now 1 um long, which gives 1.03 to 1.12.
+
+**The control path lagged vctrl by 25 to 70 ns.** A vctrl step reached the ring frequency only as fast as one-finger diodes of a few uA could charge the starving lines' 6 pF of gates, a pole near 5 MHz beside the loop's bandwidth. The transistor phase step rang at about 5 MHz where the model did not (49.7% mismatch at tt). The line diodes now run at 16 and 20 times the reference, fed side by side from a small diode node, and the lag is 3.0 to 3.8 ns at tt, ss and ff. The model carries the measured lag as control_tau_ns.
+
+**Model bin mismatch in the line sinks.** A w = 2 reference finger mirrored into one w = 32 sink fell in another model bin and put the line currents up to 1.42 times too high at ss. The sinks are units of the reference finger.
+
+**Band switch read as the old band.** A band step now changes the current on the starving lines, and a ring stepped while running drifted for tens of ns. Every search and tuning point starts from the operating point.
+
+**Spurious fast mode at ff, 125 C and 1.71 V.** In band 7 at 0.45 V the ring runs at 834.7 MHz where 0.65 V gives 501.9 MHz, with monotonic DC currents, so the ring starts in a fast mode at its lowest current. The ring bench fails at that crossing. Not fixed yet, and listed in signoff/pending.
+
+## Second loop: benches
+
+**The settling run took about 17 minutes for 3 us.** Every edge of the 800 MHz behavioural oscillator set the time step. The settling run now shapes fb from the oscillator's phase divided by N (benches/behavioural/feedback.spice), with a 100 ps step limit, and 3 us take about 2.5 CPU-minutes.
+
+**The phase measurement failed during acquisition.** With the preset band 7.5% fast, the phase error passed half a period. The start error is read from the 25 ns after release, and the lock figures from the last 400 ns.
+
+**vctrl fell 0.24 V in the 8 ns after release.** fb's first edge came before any reference edge, so the PFD held dn from the start. hold now falls at 1 ns, before either clock's first edge, and fb starts low.
+
+**A secant on vctrl from a saved state did not converge.** The ring kept moving for about 100 ns after each step. The lock-point runs start from rest, and the reference takes the array's own rate.
+
+**The drift check tripped on a 1.06 ps wander and doubled the run.** The limit on the static phase's movement over the last twenty cycles is 2 ps.
+
+**The correction check misread a ringing loop.** vctrl had swung back by the tenth cycle. The check takes vctrl's largest move within the ten cycles and asks that the error moved toward zero.
+
+**Array runs spent 86 s in subcircuit expansion,** mostly the 32 clkbuf_16 of the lane loads. Each tap now carries one real clkbuf_16 and the other inputs as capacitance, as the loop bench's load does.
+
+**The pump's closed loop at a 100 ps step** gave cycle-to-cycle kicks of 0.2 mV that flipped sign every few cycles. It runs at a 17 ps step.
+
+**Any .if in a deck** makes ngspice evaluate the kit's parameters before they are defined. The pump bench holds its search ring disabled instead of removing it.
+
+**The detuned skew run failed at ff.** The last time point of a run rounds just below its stop time, and the check allows one step.
+
+**preset_error could not fail.** With hold high vctrl hangs on vpreset through closed gates, so the distance read 0.0003 to 0.0006 mV whatever the bias did. The bench judges vctrl against its designed 0.473 vdd and prints the bias current.
+
+**Ring noise with one node held at mid-rail.** In the .noise run the rest of the ring amplified every stage's noise into the held node, 3.8 nA/rtHz at 1 MHz. The node's inverter input is held at the rail of its edge too.
+
+**Kick run at default tolerance.** The kicked and reference rings drifted apart by tenths of a ps between kicks, which moved the 100 kHz ring noise by 4 dB. That run uses reltol 1e-4.
+
+**Coupling window too short.** The 4 to 12 ns window held six edges at 4% detune. It starts at 2.5 ns.
+
+## Second loop: logic and model
+
+**The reset test never reset.** rst_n declared at 0 gave no falling edge, so every flop stayed unknown. The test drives rst_n from x to 0.
+
+**A slipping loop locked once and never failed.** Under "lock has not come" a loop slipping once in 400 cycles qualified for lock briefly and cal_fail was never set. cal_fail is judged at the deadline, 8 us after release.
+
+**Register writes lost after reset.** The logic leaves reset through two flops, so writes in the first two cycles after rst_n rises were dropped. The model and the logic bench write from the fourth cycle.
+
+**Band-rule tolerance too tight.** On a near tie the two window counts were each five from the target, and either band is a right answer. The bench accepts two counts of a tie either way.
+
+**A signoff sim run empties its folder.** The first tuning table was lost to the next corner's run. `make tables` copies each table before the next run.

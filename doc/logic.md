@@ -93,7 +93,7 @@ Every output except reg_rdata comes straight from a flop.
 | CLEAN_SAMPLES | 256 | consecutive clean PFD samples for lock |
 | CAL_TIMEOUT | 800 | cycles from release to the lock judgement |
 | COUNT_TIMEOUT | 32 | cycles a closed window waits for its answer |
-| K_DEFAULT | 4 | pump gain at reset, held to 1 to 7 |
+| K_DEFAULT | 3 | pump gain at reset, held to 1 to 7 |
 
 COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshake down to an fb of about 10 MHz, far below the slowest band at vpreset divided by 8. Every count parameter must be at least 1.
 
