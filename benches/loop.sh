@@ -104,7 +104,7 @@ read -r band fpreset count_control < <(awk -v preset="$vpreset" '
     if (NR == 1 || distance < nearest - 1e-9) { nearest = distance; control = $2 } }
   { frequency[$1, $2] = $3 }
   END {
-    # A band left out lies beyond the first one below the target, so it is slower still.
+    # The short mode leaves out bands it only scanned. One whose slower neighbour reaches the target is taken as fast as that neighbour, and any other as dead.
     for (b = 7; b >= 0; b--) if (!((b, control) in frequency)) frequency[b, control] = (b < 7 && frequency[b + 1, control] >= 800) ? frequency[b + 1, control] : 0
     for (b = 0; b < 8; b++) count[b] = ((b, control) in frequency) ? int(frequency[b, control] * 0.08) : 0
     result = 0

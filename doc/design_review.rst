@@ -33,27 +33,31 @@ First review
      - high
      - After the binary search the logic counts band b+1 (or band 0) too and keeps the band whose
        count is nearer the target.
-     - Logic bench, not built yet (pending). The ring bench prints the control voltage at which the
-       chosen band locks at 500 and 800 MHz.
+     - Logic bench cases that sweep the target across one band step at every tuning table (tt, ss,
+       ff and two crossings), checking the chosen band, lock and vctrl at lock within 0.45 to 1.25 V,
+       and the model's cold start at every N.
    * - DR-3
      - Bandwidth and phase margin did not close, because the filter resistor moves by x0.83 to x1.21
        over the corners while the pump current did not follow it.
      - high
      - The pump's unit current is set by a res_high_po of the filter's type, so Icp R tracks the
        supply. R is 12 kOhm, C1 30 pF and C2 1.0 pF.
-     - Pump bench figure icp_r_v at every corner, with its spread in the README. The model rows for
-       bandwidth and phase margin come with the model, not built yet (pending).
+     - Pump match bench figure icp_r_v at every corner and at the crossings (0.290 to 0.295 vdd), and
+       the model rows bandwidth_low, bandwidth_high and phase_margin at every corner.
    * - DR-4
      - A 32-cycle count within one of 32 asserted lock on a loop slipping a cycle every 400 reference
        cycles.
      - high
      - Lock needs a 128-cycle count within one and 256 clean PFD samples in a row.
-     - Logic bench cases with the ring pinned off frequency, not built yet (pending).
+     - Logic bench cases with the ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6: lock
+       never rises and cal_fail is set.
    * - DR-5
      - cal_fail was judged at vpreset, and a dead fb hung the count handshake.
      - high
      - cal_fail is set when lock has not come 8 us after release, and every count has a time-out.
-     - Logic bench cases with fb held low and band 0 too slow, not built yet (pending).
+     - Logic bench cases with fb held low and with band 0 topping out at 790 MHz for N = 8, both
+       ending in cal_fail within 20 us. cal_fail is judged at the deadline, so a slipping loop that
+       qualifies for lock once still fails.
    * - DR-6
      - The taps read node a2p, two uncoupled stages behind the coupled node, so a 1% current
        difference between rings moved the taps 3.1 ps apart unseen by the model.
@@ -107,8 +111,8 @@ as it stands.
      - high
      - A write to N, to the band override or to a restart bit asserts hold and reruns the preset and
        the band search with the registers kept. This rule is part of the logic's description.
-     - Logic bench cases that change N after lock and restart after cal_fail, not built yet
-       (pending).
+     - Logic bench cases that write N while locked, restart after cal_fail and reset during the
+       search.
    * - DR-11
      - The band is chosen once at start-up. With vctrl allowed to lock 40 mV from the window's end,
        a chip that starts cold at high supply and then warms at low supply leaves the window, where
@@ -128,6 +132,6 @@ as it stands.
      - The rings' bias line is low-pass filtered inside the bias cell, below the loop bandwidth, and
        its settling counts in the start-up time. The model must carry bias noise as a term common to
        all rings, without the array reduction.
-     - The filter's corner is about 500 kHz, and a scratch run of the bias cell from a supply ramp
-       settled the line within 1% by 1.8 us. No bench row holds that settling yet. The model's noise
-       term comes with the model, not built yet (pending).
+     - The model carries the bias line as one term common to all rings, with no array reduction,
+       and prints it in its jitter breakdown. Since DR-18 the ring takes no current from that line
+       (its sensitivity is zero within the model bench's numerics), so the term is nil.

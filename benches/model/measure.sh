@@ -402,7 +402,7 @@ awk '/^#/ || NF == 0 { next }
   END { if (bad != "") { print "figures missing or not numbers:" bad > "/dev/stderr"; exit 1 } }' \
   "$params.new" || fail "a figure is missing"
 awk '$1 == "filter" && NF != 4 { exit 1 }' "$params.new" || fail "a filter value is missing"
-[ "$(count pump_ua)" -eq 6 ] || fail "pump currents missing"
+[ "$(count pump_ua)" -eq 7 ] || fail "pump currents missing"
 awk '$1 == "tuning" { points[$2]++ } END { for (b in points) if (points[b] < 2) exit 1 }' "$params.new" \
   || fail "a band with a single tuning point"
 if [ "$mode" = full ]; then
