@@ -135,3 +135,90 @@ as it stands.
      - The model carries the bias line as one term common to all rings, with no array reduction,
        and prints it in its jitter breakdown. Since DR-18 the ring takes no current from that line
        (its sensitivity is zero within the model bench's numerics), so the term is nil.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read again with its netlists, benches and CI figures, with hand
+calculation and short runs. Each case below names the run that now covers it. "The sign-off run" is
+``signoff run signoff/nepsync.toml`` within ``.ci/run`` on a clean clone, whose figures the README
+lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - Kv at the lock point was 364, 294 and 631 MHz/V at tt, ss and ff, and fell from about 700 to
+       290 MHz/V across one band, so the bandwidth ran from 2.8 to 7.4 MHz and the margin fell to
+       48 degrees.
+     - high
+     - Every band now tunes by the same ratio, through switched resistor legs of a degenerated
+       native follower, and the pump gain k is 3 (icp = 3 N). The gain still grows with frequency,
+       about 1.6 times from 500 to 800 MHz within a corner, so the spread is reduced, not closed.
+       The control path's lag, which the first ring hid, was cut from 25 to 70 ns to 3.0 to 3.8 ns.
+     - Model rows bandwidth_low, bandwidth_high and phase_margin at every corner in the sign-off run,
+       with Kv from the model bench's own tuning and its measured control_tau_ns. Bandwidth 1.97 to 3.25, 1.39 to 2.55 and 1.97 to 3.66 MHz and margin 59.0, 60.3 and 58.8 degrees at tt, ss and ff. bandwidth_low misses at ss for N = 5 and stands in ``signoff/pending``.
+   * - DR-14
+     - range_high was 896 MHz at ss on the schematic, and an extracted ring runs at 0.45 to 0.8 of
+       it.
+     - high
+     - The ring's wire loads are those of a 12 um stage pitch (6 to 14 fF a node), stages 1 to 3 are
+       three times larger and stage 0 one and a half times. Band 0 at 1.25 V at ss reaches
+       972 MHz on the schematic, short of the 1000 MHz budget.
+     - Ring bench rows at every corner in the sign-off run. range_high 1140.2, 972.4 and 1406.9 MHz at tt, ss and ff, all above 800 MHz, and band 0 at ss 28 MHz short of the 1000 MHz budget for extraction.
+   * - DR-15
+     - The loop bench started at its own lock voltage with hold low and reported the settling tail of
+       the filter's zero as static phase error.
+     - high
+     - The loop bench starts in the preset state: the band chosen from counts at vpreset, vctrl and
+       C1 held at vpreset, hold released by kit inverters with the reference about 300 ps off. The
+       whole run to settled would exceed 30 minutes a corner, so the specification's two runs serve:
+       the settling run on the behavioural oscillator and divider fitted to the model bench's tuning
+       at that corner, and cycles of the whole transistor PLL started in lock, which show the count
+       and a correction of the right sign. Static phase error is read only where it moved less than
+       2 ps over twenty cycles, and the bench fails outside 0.45 to 1.25 V.
+     - Loop bench rows lock_every_corner, lock_start, static_phase_error and model_agreement in the
+       sign-off run. Static phase error 16.6, 1.9 and 16.0 ps after it settled, start error 281 to 283 ps, and the step on transistors within 8.9, 16.6 and 5.4% of the model.
+   * - DR-16
+     - preset_error compared vctrl with vpreset through closed gates and could not fail.
+     - high
+     - The bench judges vctrl against its designed 0.473 vdd and prints the bias current, held by the
+       project rows bias_current_low and bias_current_high (8.5 to 12.5 uA).
+     - Preset bench at every corner in the sign-off run, and by hand at ss and -40 C (0.29 mV,
+       6.81 uA; the current row is not held at the crossings, see the datasheet).
+   * - DR-17
+     - The spur bench aligned ref and fb by construction and read 11 dB low.
+     - medium
+     - The pump bench closes the loop around the behavioural oscillator and divider fitted to its own
+       ring search, releases hold and reads the spur from the control voltage 0.4 to 0.6 us later.
+     - Spur row at every corner in the sign-off run. -90.2, -85.4 and -86.7 dBc at tt, ss and ff.
+   * - DR-18
+     - The rings' bias line moved the frequency twice as hard as vctrl, an estimated 2.2 to 2.5 ps
+       rms common to all rings.
+     - medium
+     - The ring's current is the V-to-I's alone, and the bias line only holds an idle spine low.
+       The model still carries the line as a common term.
+     - Model jitter row with its breakdown by source in the sign-off run. The bias line adds nothing; the ring term dominates the 13.5, 13.2 and 18.7 ps estimates, and the jitter row stands in ``signoff/pending``.
+   * - DR-19
+     - The one-oscillator baseline ran near 310 MHz.
+     - medium
+     - Not done yet. The baseline still runs in band 7 at 0.45 V.
+     - Listed in ``signoff/pending``.
+   * - DR-20
+     - CI took 29 minutes on 8 cores before the model, logic and faults.
+     - high
+     - One search fragment (``benches/search.sp``) serves the array and pump benches, the detuned
+       array is the array deck with a parameter, the array's lane loads are one real clkbuf_16 and
+       capacitance, and the faults aim at the pump match, the logic and the model.
+     - The README records the sign-off run's wall and CPU time.
+   * - DR-21
+     - At ff, 125 C and 1.71 V the slowest band at 0.45 V ran at 507 MHz.
+     - high
+     - The ring has no fixed current from the bias, whose rise with temperature set that floor.
+     - The ring bench at the crossings, recorded in the datasheet. Before the control-path change the ring gave 494.3 MHz there. The present ring starts in a fast mode in band 7 at 0.45 V at that crossing (834.7 MHz), listed in ``signoff/pending``.

@@ -1,5 +1,5 @@
 # Makes the datasheet's plots from the tt runs of the ring, loop and model benches (make plots).
-set terminal pngcairo size 720,440 font ",10"
+set terminal pngcairo size 720,440 font ",10" noenhanced
 set grid
 
 # TUNING CURVES

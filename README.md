@@ -20,88 +20,112 @@ nepsync is the clock spine of a DDR PHY on SKY130 at 1.8 V. A charge-pump PLL mu
                                                midpoint
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`. The array (four rings, the spine, four tap buffers and the feedback buffer) and the whole PLL are plain files above them. The control logic, the loop model, the drawn ring cell and the logic's flow come later and stand in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`. The array (four rings, the spine, four tap buffers and the feedback buffer) and the whole PLL are plain files above them. The control logic `rtl/nepsync_ctrl.sv` holds the start-up sequence, the band search, the lock detector and the registers (doc/logic.md). The loop model `model/` is an event-driven simulator around the Verilated logic, fed by block runs at each corner (doc/model.md). The drawn ring cell and the logic's flow come later and stand in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. It ended SIGNOFF OPEN, with every failed item on the pending list. The rows and their limits are the specification's.
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. It ended SIGNOFF OPEN, with every failed item on the pending list. The rows and their limits are the specification's.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop) | 100 ps | 24.0 ps | 32.1 ps | 36.2 ps |
-| lock_start, PFD error at the start (loop) | at least 250 ps | 280.1 ps | 279.7 ps | 280.1 ps |
-| static_phase_error, schematic rings (loop) | 80 ps at ss | 18.5 ps | 24.1 ps | 26.5 ps |
-| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | 11.2 mW | 8.8 mW | 13.5 mW |
-| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | 301.9 MHz | 267.8 MHz | 369.2 MHz |
-| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | 1158.7 MHz | 896.4 MHz | 1535.6 MHz |
-| band_overlap (ring) | at least 10% | 60.6% | 34.3% | 72.5% |
-| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | 5.9 ps | 7.1 ps | 4.7 ps |
-| reference spur (pump) | -35 dBc | -78.0 dBc | -81.7 dBc | -87.6 dBc |
+| Row | Limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator | 19.1 ps | 3.2 ps | 17.3 ps |
+| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | schematic core, behavioural oscillator | 283.1 ps | 281.0 ps | 281.9 ps |
+| static_phase_error (loop, settling run) | 80 ps at ss | schematic core, behavioural oscillator | 16.6 ps | 1.9 ps | 16.0 ps |
+| model_agreement, 200 ps step (loop, step run against the model) | 20% | schematic PLL and model | 8.9% | 16.6% | 5.4% |
+| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | schematic | 19.31 mW | 18.16 mW | 20.56 mW |
+| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 1.97 to 3.25 MHz | **1.39** to 2.55 MHz | 1.97 to 3.66 MHz |
+| phase_margin (model) | at least 55 deg | model | 59.0 deg | 60.3 deg | 58.8 deg |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **13.5 ps** | **13.2 ps** | **18.7 ps** |
+| cold_start, to lock asserted (model) | 20 us | model | 8.77 us | 8.79 us | 8.77 us |
+| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | schematic | 323.7 MHz | 396.3 MHz | 337.9 MHz |
+| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | schematic | 1140.2 MHz | 972.4 MHz | 1406.9 MHz |
+| band_overlap (ring) | at least 10% | schematic | 49.0% | 43.0% | 51.3% |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | schematic | 6.33 ps | 7.56 ps | 4.60 ps |
+| reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator | -90.2 dBc | -85.4 dBc | -86.7 dBc |
+| logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 69 cases, 0 unknowns | | |
 
-The static phase error row is the specification's at ss with extracted rings. The figure above is the schematic's, and the extracted run stands in `signoff/pending`. The model's rows (bandwidth, phase margin, jitter, cold start, agreement) and the logic's rows are not measured yet.
+The two rows in bold miss and stand in `signoff/pending` with their reasons; the flow's rows are not built yet. The stretch rows print the same figures (skew 7.56 ps against 10 ps is met, jitter against 6 ps is not).
+
+The loop's lock rows come from the specification's two runs, since one transistor run from release to settled would exceed 30 minutes a corner. The settling run has the transistor PFD, pump, buffers, filter, bias and preset around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, and starts in the preset state with hold released by kit inverters. The whole transistor PLL then runs from the settled lock point through a 200 ps reference step, which shows the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function, and the static phase error row of the specification, with extracted rings, stands in `signoff/pending`.
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
-| Kv at the 800 MHz lock point (ring) | 364 MHz/V | 294 MHz/V | 631 MHz/V |
-| skew without mismatch, and with one ring's current raised by 2% (array, array_detuned) | 0.06, 0.19 ps | 0.11, 0.27 ps | 0.04, 0.13 ps |
-| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 29.5 ps | 56.1 ps | 17.5 ps |
+| band and vctrl of the 800 MHz lock point (array) | 3, 0.914 V | 1, 0.824 V | 4, 0.832 V |
+| Kv at the 800 MHz lock point (pump) | 486 MHz/V | 415 MHz/V | 610 MHz/V |
+| control lag from vctrl to the ring frequency (model) | 3.33 ns | 3.74 ns | 3.04 ns |
+| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.15 ps | 0.10, 0.28 ps | 0.04, 0.08 ps |
+| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 15.0 ps | 31.0 ps | 14.4 ps |
 | up and down current match over the window (pump_match) | 2.1% | 2.5% | 2.2% |
 | Icp R at code 40 (pump_match) | 0.527 V | 0.501 V | 0.553 V |
-| vctrl 2 us after the supply ramp, from vpreset (preset) | 0.0006 mV | 0.0005 mV | 0.0003 mV |
+| vctrl against 0.473 vdd 2 us after the supply ramp, and the bias current (preset) | 0.17 mV, 10.20 uA | 0.39 mV, 10.30 uA | 0.04 mV, 10.78 uA |
 | PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
 
-Icp R is 0.2925 vdd at all three corners, so its spread over the corners is the supply's, plus and minus 5%, while the filter's resistor alone moves from 10.0 to 14.4 kOhm. One ring cannot swing the whole spine at 800 MHz, so the one-oscillator baseline runs in the slowest band, near 310 MHz at tt. The ring's gain at tt and ff lies above the 340 MHz/V that the bandwidth budget allows, and is listed as ring_gain.
+The pump gain k is 3, so icp = 3 N. With the ring's gain growing with frequency, k = 4 put the bandwidth at 4.23 MHz and the margin at 53.9 degrees at tt and N = 8 (the model bench at tt with k = 4), while k = 3 leaves N = 5 at ss below 1.5 MHz. The datasheet gives the gain at every lock point.
 
-That run of `.ci/run` took 31.5 minutes of wall time on 8 cores (1893 s), nearly all of it in the sign-off run, whose longest chains are the three loop benches. The benches come to about 250 CPU-minutes, so a 2-core machine would not finish within CI's two hours.
+That run of `.ci/run` took @WALL@ of wall time on 8 cores, of which the sign-off's spec check took 2542 s and its three planted faults the rest, and @CPU@ CPU-minutes. That misses the aim of 30 minutes and about 200 CPU-minutes, and stands in `signoff/pending` as ci_time. The longest single runs are the ring bench (15 to 24 CPU-minutes a corner, one ngspice each), the loop bench (about 25 CPU-minutes a corner) and the model bench (about 10 a corner, once more for the filter fault).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement library and its tool `build/measure/nepmeasure` |
-| `make lock` | runs the loop bench at tt: the whole transistor PLL from preset codes with the reference 300 ps off lock, and prints the lock figures (20 minutes on one core) |
-| `make test` | runs the unit tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds the measurement library and its tool `build/measure/nepmeasure`, the loop model `build/model/nepmodel` and the logic bench, with Verilator |
+| `make test` | runs the unit tests of both, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
-| `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring and loop benches |
+| `make lock` | the loop bench at tt (about 18 CPU-minutes) |
+| `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
+| `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install) |
 
-`make test` is the project's test command, and CI (`.ci/run`) runs it after installing what it needs.
+`make test` is the project's test command, and CI (`.ci/run`) runs it after installing what it needs. Verilator, Icarus and ngspice come with the machine's image; `.ci/run` installs Debian's packages of the first two only where the image lacks them.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every bench figure against the specification's rows at the tt, ss and ff corners, with fixed-seed mismatch where matching matters. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet with its figure or reason, and every part of the specification not built yet.
 
-`signoff/nepsync.limits.toml` is the locked copy of the specification's rows and is never edited here. `signoff/nepsync.toml` includes it, lists the nine leaf cells and the benches, and adds the project's own rows.
+`signoff/nepsync.limits.toml` is the locked copy of the specification's rows and is never edited here. `signoff/nepsync.toml` includes it, lists the nine leaf cells, the benches and three planted faults, and adds the project's own rows.
 
 | Project row | Figure | Limit |
 |---|---|---|
-| preset_error | preset.error_mv, vctrl against vpreset 2 us after the supply ramp | 20 mV |
+| preset_error | preset.error_mv, vctrl against its designed 0.473 vdd 2 us after the supply ramp | 20 mV |
+| bias_current_low, bias_current_high | preset.ibias_ua, the bias cell's pump line | 8.5 to 12.5 uA |
 | pump_match | pump_match.match_pct, up and down currents over the control window | 5% |
 | skew_detuned | array_detuned.detuned_skew_ps, one ring's current raised by 2% | 20 ps |
 | divider_count, divider_cases | divider.errors, divider.cases, N = 5 to 8 at 500 MHz and 1.6 GHz | 0 errors, 8 cases |
 | pfd_reset_low, pfd_reset_high | divider.reset_ps, PFD reset pulse | 150 to 250 ps |
 | pfd_skew | divider.skew_ps, ref-to-up against fb-to-dn delay | 20 ps |
 
+| Planted fault | Patch | Caught by |
+|---|---|---|
+| filter_resistor | the filter resistor at half its length | bandwidth_low |
+| pump_mirror | the pump's sink mirror diode at seven units for eight | pump_match |
+| search_comparison | the band search's comparison turned round | logic_bench |
+
 ## Benches
 
 | Bench | What it runs |
 |---|---|
+| loop | the block measurements the comparison needs, the settling run from the preset state on the behavioural oscillator and divider, the whole transistor PLL at its lock point, and a 200 ps reference step on transistors compared with the model's step |
+| model | the block measurements of the model (tuning of every band, pump codes, PFD, filter, preset, divider delay, control lag, coupling, ring noise from charge kicks and .noise, bias-line and pump noise) and the model's figures |
+| logic | the Icarus reset test and the self-checking logic bench around the model, at no corner |
 | ring | one ring with its tap buffer and lane loads, a quarter of the spine and the feedback buffer, 8 bands by 5 control voltages, each from a static state |
-| array | four rings, spine, tap buffers and loads, a control-voltage search to 800 MHz, then skew over 20 cycles at the taps; without mismatch also the one-ring baseline |
-| array_detuned | the array with one ring's current raised by 2% |
-| pump, pump_match | PFD, pump, buffer and filter in lock at 800 MHz with the ring's gain from the same run, then the pump's match and Icp R |
+| array | four rings, spine, tap buffers and loads, the shared band and control search to 800 MHz, then skew over 20 cycles at the taps; without mismatch also the one-ring baseline |
+| array_detuned | the array deck with ring 3's control raised for 2% more frequency |
+| pump | the shared search on one ring for the lock point and gain, then the transistor PFD, pump, buffer and filter in a closed loop around the behavioural oscillator and divider fitted to it, from the release of hold; the spur from the control voltage 0.4 to 0.6 us later |
+| pump_match | the pump's match over the window and Icp R |
 | preset | bias, filter, preset switch and buffer from a supply ramp |
 | divider | the divider at N = 5 to 8 and 500 MHz and 1.6 GHz, and the PFD's reset pulse and delay match |
-| loop | the whole transistor PLL: preset search on the array, then the closed loop from the found band and vctrl with the reference 300 ps ahead, for 1 us |
-| behavioural | the loop core on transistors with the behavioural oscillator and divider of `benches/behavioural/`, and with the behavioural oscillator and the transistor divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
+| behavioural | the loop core on transistors with the behavioural oscillator and divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
 
-The loop was first closed on the behavioural oscillator and divider, then the divider and the array were swapped in. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+`benches/search.sp` is the one band and control search that the array and pump benches include, and `benches/model/measure.sh` the block measurements that the loop and model benches share. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | the nine leaf cells, `array.spice` and `pll.spice` |
-| benches/ | the benches, with the loop bench's decks in `benches/loop/` and the behavioural stand-ins in `benches/behavioural/` |
+| rtl/ | the control logic |
+| model/ | the loop model, with its tests and parameter cases in `tests/cases/model/` |
+| benches/ | the benches, with the loop's decks in `benches/loop/`, the model's in `benches/model/`, the logic's in `benches/logic/` and the behavioural stand-ins in `benches/behavioural/` |
 | measure/ | the C++ measurement library and its tool, with tests on the synthetic waveforms in `tests/cases/measure/` |
+| tests/ | the logic bench's tuning tables and plants in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review, the failures, the logic's rules and the plots |
+| doc/ | the datasheet, the design review, the failures, the logic and the model, and the plots |

@@ -1,43 +1,101 @@
 # nepsync datasheet
 
-nepsync multiplies a 100 MHz reference by N = 5 to 8 and drives four taps, 750 um apart on a 3 mm met4 spine, from four rings that injection-lock through the spine. It runs from one 1.8 V supply (plus and minus 5%) from -40 to 125 C. This sheet covers the first loop, whose blocks are schematics with junction areas and estimated wire loads. Static codes stand in for the control logic.
+nepsync multiplies a 100 MHz reference by N = 5 to 8 and drives four taps, 750 um apart on a 3 mm met4 spine, from four rings that injection-lock through the spine. It runs from one 1.8 V supply (plus and minus 5%) from -40 to 125 C. Every block is a schematic simulated with junction areas and estimated wire loads; the ring is not drawn yet, so no figure here comes from an extracted layout. The control logic nepsync_ctrl calibrates the loop at start-up, and the loop model built around it gives the bandwidth, margin, jitter and lock time.
+
+## From coupled discrete oscillators to the clock spine
+
+The technique is that of "Clock distribution using coupled oscillators" (Galton, Towne, Rosenberg and Jensen): oscillators tied by short lines lock in frequency and nearly in phase, so every point of the line switches together (sections 1 and 2), and a phase detector and loop filter steer their shared frequency control to a reference (section 3). nepsync keeps that arrangement and changes its parts for a 130 nm chip.
+
+| In the paper | In nepsync | Why |
+|---|---|---|
+| push-pull RC oscillators with hysteresis, built of discrete parts | pseudo-differential four-stage current-starved rings with keepers, each stage a number of unit fingers | a ring is the oscillator that a standard CMOS process builds well, and its control current sets the frequency over a 3 to 1 range |
+| frequency range by the RC values | a 3-bit band of switched resistor legs in the ring's V-to-I (the specification's ring has a capacitor band; see below) | a capacitor band made the gain spread 4.5 to 1 over the corners, where the bandwidth rows allow about 2 to 1 |
+| a 7.5 inch microstrip, nearly lossless at 91.8 MHz | a 3 mm, 2 um met4 wire, 70 Ohm and 272 fF end to end, an RC ladder that is electrically short at 800 MHz | the spine is a lossy RC wire, so each ring drives its own share and the coupling gate's drop, not a standing wave, sets the residual skew |
+| an analog phase detector | a tristate PFD with a 150 to 250 ps reset pulse and a charge pump of 1.1 uA units | a type-2 loop has no static phase error from its detector, and its gain follows N by the pump code |
+| sinusoidal outputs turned square by limiters | square edges taken from the rings, read on the spine side of each coupling gate by a two-stage buffer | a ring's edges are already square, and reading the spine keeps the rings' gate drops out of the skew |
 
 ## Ports of the PLL
 
 | Port | Direction | Meaning |
 |---|---|---|
 | ref | in | 100 MHz reference |
-| n0, n1 | in | divider ratio, N = 5 + n0 + 2 n1 |
+| n0, n1 | in | divider ratio, N = 5 + n0 + 2 n1 (the logic's n_sel) |
 | band0, band1, band2 | in | shared band code, 0 is the fastest band |
 | en0 .. en3 | in | ring enables |
-| icp0 .. icp5 | in | pump code, 5 x N in normal use, unit 1.1 uA |
+| icp0 .. icp5 | in | pump code, k x N, unit 1.1 uA |
 | hold | in | holds vctrl at vpreset and parks the pump |
 | tap0 .. tap3 | out | tap clocks, each into eight clkbuf_16 inputs and 80 fF of lane wire |
-| fb | out | divided clock, for the lock detector |
-| up, dn | out | PFD outputs, for the lock detector |
+| fb | out | divided clock, to the logic's counter |
+| up, dn | out | PFD outputs, to the logic's lock qualifier |
 | vctrl | analog | control voltage, for test |
 | vdd, vss | supply | 1.8 V and ground |
+
+The logic's ports and registers are in doc/logic.md.
 
 ## Blocks
 
 | Cell | Design |
 |---|---|
-| pfd | two resettable flip-flops of hand-sized transistors, a NAND reset with an RC delay of 156 to 243 ps, drivers that align each output with its complement |
+| pfd | two resettable flip-flops of hand-sized transistors, a NAND reset with an RC delay, drivers that align each output with its complement |
 | charge_pump | current-steering pump of 1.1 uA units, binary weighted to a six-bit code, whose unit is set by 0.469 vdd across res_high_po segments equal to the filter's resistor |
-| pump_buffer | folded amplifier with nmos and pmos input pairs, used as the pump's unity-gain buffer and as the preset driver |
+| pump_buffer | folded amplifier with nmos and pmos input pairs, the pump's unity-gain buffer and the preset driver |
 | loop_filter | 12 kOhm res_high_po, C1 of 30 pF and C2 of 1.0 pF in cap_mim_m3_1, with preset switches on vctrl and on C1 |
-| ring | pseudo-differential four-stage current-starved ring with keepers, a 3-bit MIM band on every node, a degenerated V-to-I on top of a fixed bias current, and an always-on coupling gate to the spine |
+| ring | pseudo-differential four-stage current-starved ring with keepers; its current is vctrl across a switched resistance through a native follower, mirrored into the starving lines at 16 and 20 times a reference; an always-on coupling gate to the spine |
 | spine | 2 um met4 wire, 3 mm in 40 segments, 70 Ohm and 272 fF end to end |
 | tap_buffer | two-stage buffer from the spine side of the coupling gate into the lane loads |
 | divider | three-bit TSPC down counter that loads N - 1 after zero, with a static retiming flip-flop on fb |
-| bias | beta multiplier with start-up, 10 uA copies for the rings and the pumps, a 500 kHz filter on the rings' line, and vpreset_ref at 0.473 vdd |
+| bias | beta multiplier with start-up, 10 uA copies for the pumps, a filtered line for the idle spine's hold, and vpreset_ref at 0.473 vdd |
 
 ## Operation
 
-The logic, once built, holds the filter at vpreset, enables the rings one at a time, searches the band at vpreset and releases the loop. In this first loop the loop bench stands in for that sequence. It searches the band and vctrl for 800 MHz on the array alone, presets the filter there, and starts the closed loop with the reference 300 ps ahead of fb.
+At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 200 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet at the falling reference edge for 256 cycles. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump code is k x N, with k = 3 at reset.
+
+## Loop gain
+
+The ring's band is set by switched resistor legs of its V-to-I, so every band tunes by about the same ratio and the gain grows with frequency. The bandwidth follows Kv alone, since icp is proportional to N and Icp R tracks the supply. The table gives the gain, bandwidth and margin at each lock point that the search picks (model bench in the sign-off run, with the measured control lag).
+
+| Corner | N = 5 | N = 6 | N = 7 | N = 8 |
+|---|---|---|---|---|
+| tt | band 6, 320 MHz/V, 1.97 MHz, 63.1 deg | band 5, 386, 2.35, 62.4 | band 4, 436, 2.64, 61.5 | band 2, 545, 3.25, 59.0 |
+| ss | band 6, 235, 1.39, 64.4 | band 4, 355, 2.04, 62.9 | band 3, 373, 2.13, 62.5 | band 1, 406, 2.31, 61.6 |
+| ff | band 7, 297, 1.97, 61.3 | band 6, 410, 2.66, 61.4 | band 5, 503, 3.21, 60.2 | band 4, 579, 3.66, 58.8 |
+
+The spread within a corner is about 1.7 to 1, from N = 5 to N = 8, and the corners add about 1.4 to 1, so no single pump gain keeps every lock point inside 1.5 to 4 MHz with the specification's margin. We chose k = 3, which meets both bandwidth limits at tt and ff and misses 1.5 MHz at ss for N = 5. The routes left are a flatter gain in the ring (a core well above 800 MHz at ss, so that the gain is not compressed near the top of the range) or a gain calibration in the logic, which counts fb at two preset levels and scales the pump code; either comes with the next revision of the ring.
+
+The specification's ring has a 3-bit capacitor band. We tried it first, with V-to-I legs switched in proportion to the capacitors, and it spread the gain 4.5 to 1 over the corners (doc/failures.md), so the band is now set by the V-to-I. The capacitor band stands in `signoff/pending` until the ring's next revision settles the choice.
+
+## Results
+
+The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone (SIGNOFF OPEN). Every figure there names its bench, and whether it comes from the model, the schematic or both; none comes from an extracted layout, since the ring is not drawn yet. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Row | tt | ss | ff | Source |
+|---|---|---|---|---|
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 6.33 ps | 7.56 ps | 4.60 ps | array bench, schematic, 800 MHz |
+| skew with ring 0 alone driving the spine | 15.0 ps | 31.0 ps | 14.4 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 300 to 400 MHz) |
+| power at 800 MHz, all taps loaded | 19.31 mW | 18.16 mW | 20.56 mW | loop bench, whole transistor PLL |
+| jitter, 10 kHz to 50 MHz | 13.5 ps | 13.2 ps | 18.7 ps | model bench, estimate |
+
+The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, by `signoff sim signoff/nepsync.toml BENCH --corner C --at temp=T --at vdd=V` for temperature and supply, and by a copy of the bench under the kit's header for the passives against the transistors. The ring figures come from the present ring except where the table says so.
+
+| Crossing | Ring: fmin, fmax, overlap | pump_match, Icp R | PFD reset, delay match | Divider | Preset error, bias current |
+|---|---|---|---|---|---|
+| ss, -40 C | 187.4 MHz, 882.3 MHz, 53.8% | 2.17%, 0.290 vdd | 224.8 ps, 1.95 ps | 0 errors of 8 | 0.29 mV, 6.81 uA |
+| ff, 125 C, 1.71 V | the bench fails: band 7 at 0.45 V starts in a fast mode at 834.7 MHz (0.65 V gives 501.9 MHz) | 2.90%, 0.295 vdd | 189.8 ps, 1.83 ps | 0 errors of 8 | 0.70 mV, 16.08 uA |
+| ff with res and cap high | 349.2 MHz, 1246.0 MHz, 47.7% (ring before the control-path change) | 2.48%, 0.293 vdd | 184.0 ps, 0.32 ps | 0 errors of 8 | 0.03 mV, 7.14 uA |
+| ss with res and cap low | 456.2 MHz, 1122.8 MHz, 45.6% (ring before the control-path change) | 2.77%, 0.292 vdd | 210.2 ps, 4.17 ps | 0 errors of 8 | 0.86 mV, 16.43 uA |
+
+The ring's fast mode at the hot, fast, low-supply crossing and the bias current's spread at the crossings stand in `signoff/pending`. Before the control-path change the same ring gave 494.3 MHz, 1289.0 MHz and 44.3% at ff, 125 C and 1.71 V, so the range there held. The passive crossings of the present ring were not run.
+
+## Plots
 
 ![Ring tuning at tt](plots/tuning_tt.png)
 
-![Closed-loop vctrl at tt](plots/lock_tt.png)
+![Control voltage from the release of hold at tt](plots/lock_tt.png)
 
-Both plots come from the tt runs of the ring and loop benches and are redrawn by `make plots`.
+![Phase noise by source at tt](plots/noise_tt.png)
+
+The plots come from the tt runs of the ring bench, the loop bench's settling run and the model bench, and `make plots` redraws them with `doc/plots/plots.gp`.
