@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. It ended SIGNOFF OPEN, with every failed item on the pending list. The rows and their limits are the specification's.
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. That run still carried the first loop's pending list, so it ended SIGNOFF FAIL on pending rows under which nothing failed any more; `signoff/pending` was then set to exactly the items it found failing, with nothing else changed that a bench reads. The rows and their limits are the specification's.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The loop's lock rows come from the specification's two runs, since one transisto
 
 The pump gain k is 3, so icp = 3 N. With the ring's gain growing with frequency, k = 4 put the bandwidth at 4.23 MHz and the margin at 53.9 degrees at tt and N = 8 (the model bench at tt with k = 4), while k = 3 leaves N = 5 at ss below 1.5 MHz. The datasheet gives the gain at every lock point.
 
-That run of `.ci/run` took @WALL@ of wall time on 8 cores, of which the sign-off's spec check took 2542 s and its three planted faults the rest, and @CPU@ CPU-minutes. That misses the aim of 30 minutes and about 200 CPU-minutes, and stands in `signoff/pending` as ci_time. The longest single runs are the ring bench (15 to 24 CPU-minutes a corner, one ngspice each), the loop bench (about 25 CPU-minutes a corner) and the model bench (about 10 a corner, once more for the filter fault).
+The sign-off run's spec check took 2542 s of wall time on 8 cores, and the whole `.ci/run` about 55 minutes with the three planted faults, whose filter fault reruns the model bench at every corner one after another. That misses the aim of 30 minutes, and the CPU time, not recorded for this run, is over the aim of about 200 CPU-minutes by the per-bench figures: the ring bench (15 to 24 CPU-minutes a corner), the loop bench (about 25 a corner), the model bench (about 10 a corner, and again for the filter fault) and the array bench (nine runs a corner). It stands in `signoff/pending` as ci_time.
 
 ## Commands
 

@@ -39,7 +39,7 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Lock qualification, once the loop has settled | at least 257 | 2.57 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The loop's own acquisition between release and a settled loop comes from the loop model, which is not built yet. With fb dead each count runs to its time-out (16 + 64 + 32 cycles), so the loop is released after about 720 cycles and cal_fail is set about 1520 cycles (15.2 us) after reset.
+The loop model's cold start, with the acquisition after release, gives lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With fb dead each count runs to its time-out (16 + 64 + 32 cycles), so the loop is released after about 720 cycles and cal_fail is set about 1520 cycles (15.2 us) after reset.
 
 ## Clock-domain crossing
 
