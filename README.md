@@ -62,7 +62,9 @@ The loop's lock rows come from the specification's two runs, since one transisto
 
 The pump gain k is 3, so icp = 3 N. With the ring's gain growing with frequency, k = 4 put the bandwidth at 4.23 MHz and the margin at 53.9 degrees at tt and N = 8 (the model bench at tt with k = 4), while k = 3 leaves N = 5 at ss below 1.5 MHz. The datasheet gives the gain at every lock point.
 
-The sign-off run's spec check took 2542 s of wall time on 8 cores, and the whole `.ci/run` about 55 minutes with the three planted faults, whose filter fault reruns the model bench at every corner one after another. That misses the aim of 30 minutes, and the CPU time, not recorded for this run, is over the aim of about 200 CPU-minutes by the per-bench figures: the ring bench (15 to 24 CPU-minutes a corner), the loop bench (about 25 a corner), the model bench (about 10 a corner, and again for the filter fault) and the array bench (nine runs a corner). It stands in `signoff/pending` as ci_time.
+The sign-off run's spec check took 2542 s and its fault check 884 s of wall time on 8 cores, and the whole `.ci/run` about 58 minutes (03:13 to 04:11 on the clock of that run). That misses the aim of 30 minutes. The run's CPU time was not recorded, since `make test` stopped on the verdict before `.ci/run` printed it; by the per-bench figures it is over the aim of about 200 CPU-minutes: the ring bench (15 to 24 CPU-minutes a corner), the loop bench (about 25 a corner), the model bench (about 10 a corner, and again at every corner, one after another, for the filter fault) and the array bench (nine runs a corner). It stands in `signoff/pending` as ci_time.
+
+The filter fault could catch nothing in that run, because bandwidth_low already misses at ss without it, so it stands in `signoff/pending` until that row passes.
 
 ## Commands
 
