@@ -13,11 +13,11 @@ target_mhz=800
 lead_ps=300
 step_ps=200
 step_cycle=5
-step_cycles=25
+step_cycles=35
 settle=${LOOP_SETTLE:-3e-6}
 drift_limit_ps=2
 frequency_tolerance_mhz=4
-free_time=250e-9
+free_time=60e-9
 
 fail() { echo "loop bench failed: $*" >&2; exit 1; }
 case $mode in
@@ -135,6 +135,29 @@ table_slope() {
     }'
 }
 
+# PUMP CODE
+# The logic's gain calibration in the chosen band: fb edges over 256 reference cycles at N = 8 with
+# vctrl held at vpreset_high_v and at vpreset_v, from the band's tuning joined by straight lines, and
+# icp = round(k 200 / difference) with k = 3, within 1 to 63, rounded as the logic's divider does.
+vpreset_high=$(parameter vpreset_high_v)
+read -r icp count_low count_high < <(echo "$table" | awk -v low="$vpreset" -v high="$vpreset_high" '
+  { control[NR] = $1; frequency[NR] = $2 }
+  function at(v,   k) {
+    k = 1
+    while (k < NR - 1 && control[k + 1] < v) k++
+    return frequency[k] + (frequency[k + 1] - frequency[k]) * (v - control[k]) / (control[k + 1] - control[k])
+  }
+  END {
+    count_low = int(at(low) * 1e6 / 8 * 256 * 10e-9)
+    count_high = int(at(high) * 1e6 / 8 * 256 * 10e-9)
+    difference = count_high - count_low
+    if (difference < 4) exit 1
+    code = int((3 * 200 + int(difference / 2)) / difference)
+    if (code < 1) code = 1
+    if (code > 63) code = 63
+    print code, count_low, count_high
+  }') || fail "the gain count in band $band differs by fewer than 4 edges, so the logic would fail calibration"
+
 # SETTLING RUN
 # The loop core on transistors around the behavioural oscillator and divider, from the preset state
 # through the release of hold. The run is doubled once if the phase error has not stopped moving.
@@ -142,7 +165,7 @@ settled=0
 for attempt in 1 2; do
   {
     deck "settling" ".include $root/benches/behavioural/feedback.spice" \
-      ".param trelease=1e-9 tref=0.5e-9 settle=$settle lead=${lead_ps}e-12 divider_delay=$divider_delay" \
+      ".param trelease=1e-9 tref=0.5e-9 settle=$settle lead=${lead_ps}e-12 divider_delay=$divider_delay icp=$icp" \
       ".csparam trelease=trelease" ".csparam settle=settle" ".csparam lead=lead" \
       "btuning frequency 0 v = pwl(v(vctrl)$tuning)"
     cat "$root/benches/loop/settle.sp"
@@ -170,14 +193,15 @@ awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
 
 # LOCK POINT ON TRANSISTORS
 # The whole transistor PLL with its PFD's reference input tied to fb, so the pump only cancels its own
-# reset pulses and vctrl stays where it is started. Each run starts from rest and lasts until the
-# ring's current references have settled, which takes some 250 ns at tt (863 MHz at first, then
-# 799.9 MHz at 150 ns and 798.5 MHz at 280 ns). A second run at a corrected vctrl follows where the array
-# runs off the target, and the step run's reference then takes the array's own rate, so it starts in lock.
+# reset pulses and vctrl stays where it is started. Each run starts from rest, and the array settles
+# within 30 ns (at tt 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give
+# the frequency over the last eight ring cycles and the state from the last fb period. A second run at
+# a corrected vctrl follows where the array runs off the target, and the step run's reference then takes
+# the array's own rate, so it starts in lock.
 control=$vlock
 for iteration in 1 2; do
   {
-    deck "lock point" ".param band=$band control=$control free_time=$free_time" ".csparam free_time=free_time"
+    deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp" ".csparam free_time=free_time"
     cat "$root/benches/loop/free.sp"
     echo ".end"
   } > "$dir/free.sp"
@@ -217,7 +241,7 @@ source=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period
     }
   }')
 {
-  deck "step" ".param band=$band step_end=$step_end" ".csparam step_end=step_end" \
+  deck "step" ".param band=$band step_end=$step_end icp=$icp" ".csparam step_end=step_end" \
     ".param in_lock_from=$(calculate "$first_reference + $period") in_lock_to=$step_time" \
     ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
     "vsource source 0 pwl($source)" ".include $dir/state.ic"
@@ -246,7 +270,7 @@ awk -v start="$(value start_error_ps "$dir/correction.txt")" -v end="$(value end
 awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2]++ }
   END { for (i = 1; i <= NR; i++) if (key[i] != "tuning" || points[band[i]] >= 2) print line[i] }' \
   "$params" > "$dir/params_step.txt"
-"$model" step "$dir/params_step.txt" --n 8 --band "$band" --step-ps "$step_ps" --out "$dir/model_step.txt" \
+"$model" step "$dir/params_step.txt" --n 8 --band "$band" --icp "$icp" --step-ps "$step_ps" --out "$dir/model_step.txt" \
   --cycles $((10 + step_cycles + 5)) > "$dir/model_step.log" || fail "the model's step run failed"
 "$measure" step "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --model "$dir/model_step.txt" \
   --step-time "$step_time" --step-ps "$step_ps" --cycles "$step_cycles" --baseline 3 > "$dir/compare.txt" \
@@ -256,12 +280,14 @@ awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2
 echo "# settling run: PFD, pump, buffers, filter, bias and preset on transistors, behavioural oscillator"
 echo "# and divider fitted at this corner, from the preset state through the release of hold, $settle s"
 echo "# band at vpreset $vpreset V from the tuning at $count_control V: band $band at $fpreset MHz"
+echo "# gain count in band $band: $count_high fb edges at $vpreset_high V, $count_low at $vpreset V, pump code $icp"
 echo "# settling run: start_error_ps at the first reference edge after release; lock_error_ps and"
 echo "# static_phase_ps over the last ten cycles, which moved by $drift ps from the ten before"
 sed -n '/^start_error_ps = /p' "$dir/start_phase.txt"
 sed -n '/^\(lock_error_ps\|static_phase_ps\) = /p' "$dir/settle_phase.txt"
 echo "vlock_v = $vlock"
 echo "band = $band"
+echo "icp = $icp"
 cat "$dir/free_summary.txt"
 echo "# step run: the whole transistor PLL started in lock, $step_ps ps reference step after $step_cycle cycles,"
 echo "# $step_cycles cycles after the step; power_mw over the cycles before the step"

@@ -4,13 +4,19 @@ nepsync preset from power-up
 * vctrl is judged against 0.473 vdd, the value the band search assumes.
 * Against vpreset it would read the closed gates alone.
 .csparam preset_designed = {0.473*vdd}
+.csparam preset_high_designed = {0.583*vdd}
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vground vss 0 0
 
+* GAIN COUNT LEVELS
+* preset_high rises after the preset reading, and each level is read after the logic's wait of
+* 64 reference cycles, 640 ns, with the high level dropped as it is read.
+vpreset_high preset_high 0 pwl(0 0 2.01u 0 2.0101u {vdd} 2.65u {vdd} 2.6501u 0)
+
 * BIAS AND PRESET
-xbias nbias_ring nbias_pump vpreset_ref vdd vss bias
+xbias nbias_ring nbias_pump vpreset_ref preset_high vdd vss bias
 xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
 xfilter vctrl vdd vpreset vdd vss loop_filter
 
@@ -43,6 +49,7 @@ cvctrl vctrl vss 150f
 cnbias_ring nbias_ring vss 150f
 cnbias_pump nbias_pump vss 20f
 cvpreset_ref vpreset_ref vss 5f
+cpreset_high preset_high vss 10f
 cout0 out0 vss 5f
 cout1 out1 vss 5f
 cout2 out2 vss 5f
@@ -51,10 +58,12 @@ cout3 out3 vss 5f
 .option method=trap
 .control
 set num_threads=1
-tran 1n 2.1u
+tran 1n 3.3u
 meas tran vctrl_end find v(vctrl) at=2u
 meas tran vpreset_end find v(vpreset) at=2u
 meas tran probe_end find i(vprobe) at=2u
+meas tran vctrl_high find v(vctrl) at=2.65u
+meas tran vctrl_return find v(vctrl) at=3.29u
 
 * GUARDED FIGURES
 * A failed measure leaves its vector undefined, and the test below then fails.
@@ -62,7 +71,11 @@ set valid = 0
 if vctrl_end > -10
   if vpreset_end > -10
     if probe_end > -1
-      set valid = 1
+      if vctrl_high > -10
+        if vctrl_return > -10
+          set valid = 1
+        end
+      end
     end
   end
 end
@@ -78,6 +91,22 @@ echo "error_mv = $&error_mv"
 echo "ibias_ua = $&ibias_ua"
 echo "vctrl_v = $&vctrl_v"
 echo "vpreset_v = $&vpreset_v"
+let high_error_mv = 1000 * abs(vctrl_high - preset_high_designed)
+let return_error_mv = 1000 * abs(vctrl_return - preset_designed)
+echo "high_error_mv = $&high_error_mv"
+echo "return_error_mv = $&return_error_mv"
+
+* SETTLING AFTER EACH EDGE
+* The last time point at which vctrl lies more than 4 mV from the level it is read against;
+* 640 ns means that it has not settled by the reading.
+let time_high = time * (time ge 2.01e-6) * (time le 2.65e-6)
+let away_high = time_high * (abs(v(vctrl) - preset_high_designed) gt 0.004)
+let high_settle_ns = 1e9 * (vecmax(away_high) - 2.01e-6)
+let time_return = time * (time ge 2.6501e-6) * (time le 3.29e-6)
+let away_return = time_return * (abs(v(vctrl) - preset_designed) gt 0.004)
+let return_settle_ns = 1e9 * (vecmax(away_return) - 2.6501e-6)
+echo "high_settle_ns = $&high_settle_ns"
+echo "return_settle_ns = $&return_settle_ns"
 
 * PRESET TIME
 * The time at which vctrl comes within 20 mV of its final value; it is printed only when found.

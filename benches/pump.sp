@@ -2,15 +2,15 @@ nepsync reference spur of the closed loop at 800 MHz
 .include $ROOT/benches/behavioural/feedback.spice
 
 * LOCK POINT
-* The ring's lock voltage and gain reach the behavioural oscillator by
-* alterparam once the search has measured them, and the ring is stopped.
-.param lock_voltage = 0.85 lock_gain = 300e6 ring_on = 1
+* The ring's lock voltage and gain reach the behavioural oscillator, and the
+* code of the logic's gain calibration the pump, by alterparam once the
+* search has measured them, and the ring is stopped.
+.param lock_voltage = 0.85 lock_gain = 300e6 ring_on = 1 icp = 24
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vload vload 0 {vdd}
-vhigh high 0 {vdd}
 
 .subckt bench_inverter in out vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,11 +53,19 @@ chold hold vss 10f
 vlock_source lock_source 0 {lock_voltage}
 rlock lock_source vpreset_ref 100k
 
+* PUMP CODE
+vicp0 icp0 0 {vdd * (icp - 2 * floor(icp / 2))}
+vicp1 icp1 0 {vdd * (floor(icp / 2) - 2 * floor(icp / 4))}
+vicp2 icp2 0 {vdd * (floor(icp / 4) - 2 * floor(icp / 8))}
+vicp3 icp3 0 {vdd * (floor(icp / 8) - 2 * floor(icp / 16))}
+vicp4 icp4 0 {vdd * (floor(icp / 16) - 2 * floor(icp / 32))}
+vicp5 icp5 0 {vdd * floor(icp / 32)}
+
 * LOOP CORE
-xbias nbias_ring nbias_pump bias_preset vdd vss bias
+xbias nbias_ring nbias_pump bias_preset vss vdd vss bias
 xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
 xpfd ref fb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb vss vss vss high high vss hold vctrl vbuf nbias_pump vdd vss charge_pump
+xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hold vctrl vbuf nbias_pump vdd vss charge_pump
 xbuffer vctrl vbuf nbias_pump vdd vss pump_buffer
 xfilter vctrl hold vpreset vdd vss loop_filter
 
@@ -80,7 +88,7 @@ cvctrl vctrl vss 20f $ wire, pump to the array; the array's gates are in its sta
 cnbias_ring nbias_ring vss 150f
 
 .save v(lane) v(ref) v(fb) v(vctrl)
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1
@@ -105,6 +113,27 @@ if search_gain < 20
   echo "pump bench: the search gave no usable gain"
   quit 1
 end
+
+* PUMP CODE
+* The logic's gain calibration on the behavioural oscillator: fb edges at
+* N = 8 over 256 reference cycles with vctrl held at 0.583 vdd and at
+* 0.473 vdd, and icp = round(k 200 / difference) with k = 3, within 1 to
+* 63, rounded as the logic's divider does.
+let count_low = floor((search_target + search_gain*(0.473*search_supply - search_vctrl))*0.32)
+let count_high = floor((search_target + search_gain*(0.583*search_supply - search_vctrl))*0.32)
+let count_difference = count_high - count_low
+if count_difference < 4
+  echo "pump bench: the gain count differs by $&count_difference edges, so the logic would fail calibration"
+  quit 1
+end
+let icp_code = floor((600 + floor(count_difference/2))/count_difference)
+if icp_code > 63
+  let icp_code = 63
+end
+if icp_code < 1
+  let icp_code = 1
+end
+alterparam icp = $&icp_code
 alterparam lock_voltage = $&search_vctrl
 alterparam lock_gain = $&gain_hz
 alterparam ring_on = 0
@@ -154,6 +183,8 @@ echo "$&gain_hz" > kv_hz_per_v.txt
 echo "band = $&search_band"
 echo "vlock_v = $&search_vctrl"
 echo "kv_mhz_per_v = $&search_gain"
+echo "# gain count $&count_high at 0.583 vdd and $&count_low at 0.473 vdd"
+echo "icp = $&icp_code"
 echo "vctrl_v = $&vctrl_mean"
 quit 0
 .endc

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * BIAS
-xbias nbias_ring nbias_pump vpreset_ref vdd 0 bias
+xbias nbias_ring nbias_pump vpreset_ref 0 vdd 0 bias
 
 * CONTROLS
 vctrl vctrl 0 0.45
@@ -49,16 +49,11 @@ cspine9 wire9 0 6.81f
 cspine10 wire10 0 3.405f
 
 * TAP AND LANE LOAD
+* One clkbuf_16 and the input capacitance of seven more, as in the array and
+* loop benches. Eight real buffers made the loads most of the deck's devices.
+.include $ROOT/benches/loop/loads.spice
 xtap out tap vdd 0 tap_buffer
-clane tap 0 80f
-xlane0 tap 0 0 vload vload lane0 sky130_fd_sc_hd__clkbuf_16
-xlane1 tap 0 0 vload vload lane1 sky130_fd_sc_hd__clkbuf_16
-xlane2 tap 0 0 vload vload lane2 sky130_fd_sc_hd__clkbuf_16
-xlane3 tap 0 0 vload vload lane3 sky130_fd_sc_hd__clkbuf_16
-xlane4 tap 0 0 vload vload lane4 sky130_fd_sc_hd__clkbuf_16
-xlane5 tap 0 0 vload vload lane5 sky130_fd_sc_hd__clkbuf_16
-xlane6 tap 0 0 vload vload lane6 sky130_fd_sc_hd__clkbuf_16
-xlane7 tap 0 0 vload vload lane7 sky130_fd_sc_hd__clkbuf_16
+xload tap vload 0 tap_load
 
 * FEEDBACK LOAD
 * The feedback buffer sits on the spine, and an inverter stands in for the
@@ -81,13 +76,22 @@ let level = v(vdd)
 let middle = level/2
 set supply = "$&level"
 set threshold = "$&middle"
+setplot const
+let window = 0
+let rises = 0
+let frequency = 0
+let first = -1
+let last = -1
 
 * BAND AND CONTROL SWEEP
 * Each point starts from the operating point with the ring disabled. The
-* starving lines take tens of ns to settle after enable, so the frequency
-* is taken over three tap cycles after 40 ns, with 50 steps a period. The
-* window allows for a period twice the guess, which a cold ring at the
-* bottom of the window reaches.
+* ring settles within 15 ns of the enable edge (band 0 at 0.45 V was 0.05%
+* off at 13 ns), so the frequency is taken over up to eight tap cycles
+* after 20 ns, with 50 steps a guessed period. Linear interpolation between
+* steps moves a tap edge by up to 30 ps in the slow bands, so the window
+* holds many cycles. The first point of a band guesses its period, which a
+* cold ring may exceed by half, and each later point, faster, takes the
+* one before.
 foreach bit2 0 1
   foreach bit1 0 1
     foreach bit0 0 1
@@ -98,20 +102,33 @@ foreach bit2 0 1
       alter vband2 dc = $bit2*$supply
       let period_guess = 1.2e-9 + 0.33e-9*code
       let step_value = period_guess/50
-      let stop_value = 40e-9 + 10*period_guess
       set step = "$&step_value"
-      set stop = "$&stop_value"
+      let window = 9*period_guess
       foreach control 0.45 0.65 0.85 1.05 1.25
         alter vctrl dc = $control
+        let stop_value = 20e-9 + window
+        set stop = "$&stop_value"
         tran $step $stop
+        let up = v(tap) gt $threshold
+        let samples = length(time)
+        let edges = (up[1,samples-1] - up[0,samples-2]) gt 0
+        let late = time[1,samples-1] gt 20e-9
+        let rises = floor(mean(edges*late)*(samples - 1) + 0.5)
+        if rises > 9
+          let rises = 9
+        end
+        let frequency = 0
         let first = -1
         let last = -1
-        meas tran first when v(tap)=$threshold rise=1 from=40n > /dev/null
-        meas tran last when v(tap)=$threshold rise=4 from=40n > /dev/null
-        let frequency = 0
-        if first > 0
-          if last > first
-            let frequency = 3e-6/(last - first)
+        if rises >= 4
+          set last_rise = "$&rises"
+          meas tran first when v(tap)=$threshold rise=1 from=20n > /dev/null
+          meas tran last when v(tap)=$threshold rise=$last_rise from=20n > /dev/null
+          if first > 0
+            if last > first
+              let frequency = (rises - 1)/(last - first)/1e6
+              let window = 9.2*(last - first)/(rises - 1)
+            end
           end
         end
         if frequency = 0
@@ -119,6 +136,7 @@ foreach bit2 0 1
           set failures = "$&count"
         end
         echo "$band $control $&frequency" >> tuning.txt
+        destroy
       end
     end
   end

@@ -201,7 +201,8 @@ while search_phase < 6
   end
 
   * CONTROL
-  * Secant steps from vpreset, the first on a guessed gain of 250 MHz/V,
+  * Secant steps from vpreset, the first on a guessed gain of 450 MHz/V,
+  * near the ring's 415 to 610 MHz/V at the lock point over the corners,
   * each bounded to the window. A bound that still misses the target
   * means the lock point lies outside it.
   if search_phase = 3
@@ -235,7 +236,7 @@ while search_phase < 6
         quit 1
       end
     end
-    let search_slope = 250
+    let search_slope = 450
     if search_previous_frequency > 0
       let search_slope = (search_measured - search_previous_frequency)/(search_vctrl - search_previous_vctrl)
     end

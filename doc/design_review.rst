@@ -48,7 +48,8 @@ First review
      - A 32-cycle count within one of 32 asserted lock on a loop slipping a cycle every 400 reference
        cycles.
      - high
-     - Lock needs a 128-cycle count within one and 256 clean PFD samples in a row.
+     - Lock needs a 128-cycle count within one and 512 clean PFD samples in a row. The plan's 256
+       let the first clean run after release through, which lasts up to a whole slip period.
      - Logic bench cases with the ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6: lock
        never rises and cal_fail is set.
    * - DR-5

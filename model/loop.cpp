@@ -2,6 +2,11 @@
 
 #include "Vnepsync_ctrl.h"
 #include "verilated.h"
+// Verilator's root header, which holds the public difference, uses anonymous structs.
+#pragma GCC diagnostic push
+#pragma GCC diagnostic ignored "-Wpedantic"
+#include "Vnepsync_ctrl___024root.h"
+#pragma GCC diagnostic pop
 
 #include <algorithm>
 #include <cmath>
@@ -320,8 +325,10 @@ unsigned Loop::ring_enable() const { return logic_->top.ring_en; }
 unsigned Loop::n() const { return logic_->top.n_sel + 5u; }
 unsigned Loop::icp() const { return logic_->top.icp; }
 bool Loop::hold() const { return logic_->top.hold; }
+bool Loop::preset_high() const { return logic_->top.preset_high; }
 bool Loop::lock() const { return logic_->top.lock; }
 bool Loop::cal_fail() const { return logic_->top.cal_fail; }
+unsigned Loop::gain_difference() const { return logic_->top.rootp->nepsync_ctrl__DOT__gain_difference; }
 
 double Loop::frequency() const
 {
@@ -396,7 +403,7 @@ double Loop::pump_current() const
 {
     if (hold() || !(up_ || down_))
         return 0;
-    const PumpPoint pump = parameters_.pump_at(icp());
+    const PumpPoint pump = parameters_.pump_at(disturbance_.pump_code ? disturbance_.pump_code : icp());
     return (up_ ? pump.up : 0) - (down_ ? pump.down : 0);
 }
 
@@ -417,8 +424,10 @@ void Loop::evaluate()
 
 void Loop::apply_outputs()
 {
-    if (hold())
-        filter_state_ = {parameters_.vpreset, parameters_.vpreset};
+    if (hold()) {
+        const double level = preset_high() ? parameters_.vpreset_high : parameters_.vpreset;
+        filter_state_ = {level, level};
+    }
 
     const bool enabled = ring_enable() != 0;
     if (enabled && !running_) {
@@ -624,12 +633,16 @@ ColdStart cold_start(const Parameters& parameters, unsigned n, double divider_ph
             result.locked = true;
             result.lock_time = loop.time() - reset_release;
             result.band = loop.band();
+            result.code = loop.icp();
+            result.difference = loop.gain_difference();
             result.vctrl_at_lock = loop.vctrl();
             break;
         }
         if (loop.cal_fail()) {
             result.cal_fail = true;
             result.band = loop.band();
+            result.code = loop.icp();
+            result.difference = loop.gain_difference();
             return result;
         }
     }

@@ -123,6 +123,7 @@ private:
 struct Disturbance {
     double pinned_frequency = 0;   // Hz; zero follows the tuning table
     bool feedback_low = false;     // divider output stuck low
+    unsigned pump_code = 0;        // a transistor bench's fixed code in place of the logic's; zero takes the logic's
 };
 
 class Loop {
@@ -158,8 +159,10 @@ public:
     unsigned n() const;
     unsigned icp() const;
     bool hold() const;
+    bool preset_high() const;
     bool lock() const;
     bool cal_fail() const;
+    unsigned gain_difference() const;   // the logic's stored difference of the two preset counts
     std::uint64_t reference_edges() const { return rising_edges_; }
     double frequency() const;   // oscillator, at the present ring control voltage
     const TuningTable& tuning() const { return tuning_; }
@@ -235,6 +238,8 @@ struct ColdStart {
     bool cal_fail = false;
     double lock_time = never;    // s after the release of rst_n
     unsigned band = 0;
+    unsigned code = 0;           // pump code at lock, or at cal_fail
+    unsigned difference = 0;     // the logic's difference of the two preset counts
     double vctrl_at_lock = 0;
     double pump_duty = 0;        // share of a reference period with a pump branch on, in lock
 };

@@ -19,7 +19,7 @@ namespace {
 const char* const usage =
     "usage:\n"
     "  nepmodel figures PARAMS [--noise FILE]\n"
-    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n";
+    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C] [--icp CODE]\n";
 
 constexpr unsigned n_lowest = 5;
 constexpr unsigned n_highest = 8;
@@ -89,6 +89,8 @@ double mean_pump(const Parameters& parameters, double code)
 struct Lock {
     unsigned n;
     unsigned band;
+    unsigned code;         // pump code that the logic's calibration chose
+    unsigned difference;   // its difference of the two preset counts
     bool locked;
     double lock_time;
     double vlock;
@@ -121,14 +123,17 @@ int figures(const std::vector<std::string>& words)
     for (unsigned n = n_lowest; n <= n_highest; ++n) {
         const double target = n * reference_frequency;
 
-        // Worst cold start over the divider's phase at the ring enable
+        // Worst cold start over the divider's phase at the ring enable, and each band and code chosen
         ColdStart worst;
         worst.lock_time = 0;
-        std::vector<unsigned> bands;
+        std::vector<ColdStart> choices;
         for (double phase : divider_phases) {
             const ColdStart run = cold_start(parameters, n, phase, cold_start_limit);
-            if (std::find(bands.begin(), bands.end(), run.band) == bands.end())
-                bands.push_back(run.band);
+            const bool seen = std::any_of(choices.begin(), choices.end(), [&](const ColdStart& choice) {
+                return choice.band == run.band && choice.code == run.code;
+            });
+            if (!seen)
+                choices.push_back(run);
             if (!run.locked || run.lock_time >= worst.lock_time)
                 worst = run;
             if (!run.locked)
@@ -140,8 +145,10 @@ int figures(const std::vector<std::string>& words)
                         worst.band, worst.cal_fail ? 1 : 0);
         }
 
-        for (unsigned band : bands) {
-            Lock lock{n, band, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0, worst.pump_duty, {}};
+        for (const ColdStart& choice : choices) {
+            const unsigned band = choice.band;
+            Lock lock{n, band, choice.code, choice.difference, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0,
+                      worst.pump_duty, {}};
             if (!lock_point(parameters.tuning[band], target, parameters.vpreset, lock.vlock)) {
                 std::printf("# N=%u: band %u does not reach %.0f MHz\n", n, band, target / 1e6);
                 every_locked = false;
@@ -149,7 +156,7 @@ int figures(const std::vector<std::string>& words)
             }
             lock.kv = parameters.tuning[band].gain_at(lock.vlock);
             lock.segment_kv = parameters.tuning[band].segment_slope(lock.vlock);
-            lock.icp = mean_pump(parameters, k * n);
+            lock.icp = mean_pump(parameters, choice.code);
             const LinearLoop linear{lock.icp,
                                     lock.kv,
                                     double(n),
@@ -168,12 +175,21 @@ int figures(const std::vector<std::string>& words)
     // Per-N details
     std::printf("# corner %s, pump gain k = %u, control_tau_ns %.3g%s\n", parameters.corner.c_str(), k,
                 parameters.control_tau * 1e9, parameters.keys.count("control_tau_ns") ? "" : " (no record)");
+    std::printf("# pump code from the logic's gain calibration, counts at vpreset_high_v %.4f V and vpreset_v %.4f V\n",
+                parameters.vpreset_high, parameters.vpreset);
     for (const Lock& lock : locks) {
-        std::printf("# N=%u: band %u, vlock %.3f V, Kv %.0f MHz/V (segment %.0f), Icp %.1f uA, bandwidth %.3f MHz, "
-                    "phase margin %.1f deg, cold start %.2f us, pump on %.1f%%, jitter %.2f ps (estimate)\n",
-                    lock.n, lock.band, lock.vlock, lock.kv / 1e6, lock.segment_kv / 1e6, lock.icp * 1e6,
-                    lock.bandwidth / 1e6, lock.margin,
-                    lock.lock_time * 1e6, lock.pump_duty * 100, lock.noise.jitter * 1e12);
+        // A stored difference of zero means that no calibration has ended, and the code is still k x N.
+        char calibration[64];
+        if (lock.difference > 0)
+            std::snprintf(calibration, sizeof calibration, "difference %u counts", lock.difference);
+        else
+            std::snprintf(calibration, sizeof calibration, "no calibration, k x N");
+        std::printf("# N=%u: band %u, code %u (%s), vlock %.3f V, Kv %.0f MHz/V (segment %.0f), "
+                    "Icp %.1f uA, bandwidth %.3f MHz, phase margin %.1f deg, cold start %.2f us, pump on %.1f%%, "
+                    "jitter %.2f ps (estimate)\n",
+                    lock.n, lock.band, lock.code, calibration, lock.vlock, lock.kv / 1e6, lock.segment_kv / 1e6,
+                    lock.icp * 1e6, lock.bandwidth / 1e6, lock.margin, lock.lock_time * 1e6, lock.pump_duty * 100,
+                    lock.noise.jitter * 1e12);
     }
 
     // Worst jitter and its sources
@@ -253,7 +269,7 @@ int figures(const std::vector<std::string>& words)
 
 int step(const std::vector<std::string>& words)
 {
-    const Options options = parse_options(words, {"--n", "--band", "--step-ps", "--out", "--cycles"});
+    const Options options = parse_options(words, {"--n", "--band", "--step-ps", "--out", "--cycles", "--icp"});
     const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
     const unsigned band = whole_option(options, "--band", 0, band_count - 1);
     const double shift = number_option(options, "--step-ps") * 1e-12;
@@ -274,7 +290,7 @@ int step(const std::vector<std::string>& words)
         throw ModelError(options.file + ": band " + std::to_string(band) + " does not reach "
                          + std::to_string(n * 100) + " MHz");
 
-    // Logic set to N and the band, through its preset wait
+    // Logic set to N and the band, through its preset wait and gain calibration
     Loop loop(parameters);
     loop.run_until(reset_release);
     loop.set_reset(false);
@@ -283,10 +299,16 @@ int step(const std::vector<std::string>& words)
     loop.write_register(1, 8 | band);
     loop.run_cycles(4);
     while (loop.hold()) {
+        if (loop.cal_fail())
+            throw ModelError("the logic's gain calibration failed in band " + std::to_string(band));
         if (loop.time() > 20e-6)
             throw ModelError("the logic did not release the loop with the band override");
         loop.run_cycles(1);
     }
+
+    // A transistor bench that ran at a fixed code is compared at that code.
+    if (options.values.count("--icp"))
+        loop.disturbance().pump_code = whole_option(options, "--icp", 1, 63);
 
     // In lock, settled, then the step
     std::vector<double> reference_edges;
@@ -320,8 +342,9 @@ int step(const std::vector<std::string>& words)
     }
     if (!file)
         throw ModelError(out + ": write failed");
-    std::printf("# N=%u, band %u, vlock %.4f V, control_tau_ns %.3g, step %.1f ps at cycle 10, %u cycles\n", n, band,
-                vlock, parameters.control_tau * 1e9, shift * 1e12, cycles);
+    std::printf("# N=%u, band %u, code %u (difference %u counts), vlock %.4f V, control_tau_ns %.3g, step %.1f ps at "
+                "cycle 10, %u cycles\n",
+                n, band, loop.disturbance().pump_code ? loop.disturbance().pump_code : loop.icp(), loop.gain_difference(), vlock, parameters.control_tau * 1e9, shift * 1e12, cycles);
     return 0;
 }
 

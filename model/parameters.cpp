@@ -1,5 +1,7 @@
 #include "parameters.hpp"
 
+#include "nepmeasure/number.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -9,6 +11,10 @@
 #include <sstream>
 
 namespace nepmodel {
+
+using nepmeasure::interpolate;
+using nepmeasure::parse_number;
+using nepmeasure::segment_of;
 
 namespace {
 
@@ -20,30 +26,11 @@ struct KeyFormat {
 const std::map<std::string, KeyFormat> key_formats = {
     {"vdd_v", {1, false}},         {"temp_c", {1, false}},          {"tuning", {3, true}},
     {"pump_ua", {3, true}},        {"pfd_reset_ps", {1, false}},    {"pfd_delay_ps", {1, false}},
-    {"filter", {3, false}},        {"vpreset_v", {1, false}},       {"divider_delay_ps", {1, false}},
-    {"coupling", {2, true}},       {"ring_noise", {2, true}},       {"bias_noise", {2, true}},
-    {"kbias_hz_per_v", {1, false}}, {"pump_noise", {2, true}},   {"control_tau_ns", {1, false}},
+    {"filter", {3, false}},        {"vpreset_v", {1, false}},       {"vpreset_high_v", {1, false}},
+    {"divider_delay_ps", {1, false}}, {"coupling", {2, true}},      {"ring_noise", {2, true}},
+    {"bias_noise", {2, true}},     {"kbias_hz_per_v", {1, false}},  {"pump_noise", {2, true}},
+    {"control_tau_ns", {1, false}},
 };
-
-bool parse_number(const std::string& text, double& value)
-{
-    const char* begin = text.c_str();
-    char* end = nullptr;
-    value = std::strtod(begin, &end);
-    return end != begin && *end == '\0' && std::isfinite(value);
-}
-
-std::size_t segment_of(const std::vector<double>& control, double vctrl)
-{
-    const auto after = std::upper_bound(control.begin(), control.end(), vctrl);
-    const auto k = static_cast<std::size_t>(after - control.begin());
-    return std::clamp<std::size_t>(k, 1, control.size() - 1) - 1;
-}
-
-double interpolate(double x0, double y0, double x1, double y1, double x)
-{
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
-}
 
 void require_positive(double value, const std::string& what, const std::string& source)
 {
@@ -194,6 +181,9 @@ void parse_parameters(std::istream& input, const std::string& source, Parameters
         } else if (key == "vpreset_v") {
             parameters.vpreset = numbers[0];
             require_positive(parameters.vpreset, where + "vpreset_v", source);
+        } else if (key == "vpreset_high_v") {
+            parameters.vpreset_high = numbers[0];
+            require_positive(parameters.vpreset_high, where + "vpreset_high_v", source);
         } else if (key == "divider_delay_ps") {
             parameters.divider_delay = numbers[0] * 1e-12;
             if (parameters.divider_delay < 0)
@@ -296,6 +286,13 @@ void require_loop_keys(const Parameters& parameters, const std::string& source)
         if (!parameters.keys.count(key))
             throw ModelError(source + ": no " + key + " record");
     }
+    // Files written before the gain calibration lack the second preset level.
+    if (!parameters.keys.count("vpreset_high_v"))
+        throw ModelError(source + ": no vpreset_high_v record, the preset level with preset_high set that the gain "
+                         "calibration needs; the file predates it and must be written again by the model bench");
+    if (!(parameters.vpreset_high > parameters.vpreset))
+        throw ModelError(source + ": vpreset_high_v " + volts(parameters.vpreset_high) + " must lie above vpreset_v "
+                         + volts(parameters.vpreset));
 }
 
 void require_noise_keys(const Parameters& parameters, const std::string& source)

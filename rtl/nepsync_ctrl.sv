@@ -1,13 +1,17 @@
-// Start-up sequencer, band search, lock detector and register block of the nepsync clock spine.
+// Start-up sequencer, band search, gain calibration, lock detector and register block of the nepsync clock spine.
 module nepsync_ctrl #(
   parameter int PRESET_CYCLES  = 200,
   parameter int ENABLE_SPACING = 16,
   parameter int SETTLE_CYCLES  = 16,
   parameter int COUNT_WINDOW   = 64,
   parameter int LOCK_WINDOW    = 128,
-  parameter int CLEAN_SAMPLES  = 256,
+  parameter int CLEAN_SAMPLES  = 512,
   parameter int CAL_TIMEOUT    = 800,
   parameter int COUNT_TIMEOUT  = 32,
+  parameter int GAIN_SETTLE    = 64,
+  parameter int GAIN_WINDOW    = 256,
+  parameter int GAIN_SCALE     = 200,
+  parameter int GAIN_MIN_DIFFERENCE = 4,
   parameter int K_DEFAULT      = 3
 ) (
   input  logic       clk,
@@ -24,46 +28,60 @@ module nepsync_ctrl #(
   output logic [5:0] icp,
   output logic [3:0] ring_en,
   output logic       hold,
+  output logic       preset_high,
   output logic       lock,
   output logic       cal_fail
 );
 
   // WIDTHS AND CONSTANTS
-  localparam int WINDOW_LONGEST = (COUNT_WINDOW > LOCK_WINDOW) ? COUNT_WINDOW : LOCK_WINDOW;
+  localparam int SEARCH_LONGEST = (COUNT_WINDOW > LOCK_WINDOW) ? COUNT_WINDOW : LOCK_WINDOW;
+  localparam int WINDOW_LONGEST = (SEARCH_LONGEST > GAIN_WINDOW) ? SEARCH_LONGEST : GAIN_WINDOW;
   localparam int WINDOW_TIMER_TOP = (WINDOW_LONGEST > COUNT_TIMEOUT) ? WINDOW_LONGEST : COUNT_TIMEOUT;
-  localparam int STEP_TOP = (PRESET_CYCLES > ENABLE_SPACING)
-                          ? ((PRESET_CYCLES > SETTLE_CYCLES) ? PRESET_CYCLES : SETTLE_CYCLES)
-                          : ((ENABLE_SPACING > SETTLE_CYCLES) ? ENABLE_SPACING : SETTLE_CYCLES);
+  localparam int WAIT_TOP = (PRESET_CYCLES > ENABLE_SPACING) ? PRESET_CYCLES : ENABLE_SPACING;
+  localparam int SETTLE_TOP = (SETTLE_CYCLES > GAIN_SETTLE) ? SETTLE_CYCLES : GAIN_SETTLE;
+  localparam int STEP_TOP = (WAIT_TOP > SETTLE_TOP) ? WAIT_TOP : SETTLE_TOP;
   localparam int SEQUENCE_TIMER_TOP = (STEP_TOP > CAL_TIMEOUT) ? STEP_TOP : CAL_TIMEOUT;
 
   localparam int COUNT_BITS = $clog2(WINDOW_LONGEST) + 2;  // saturates at four times the longest window
   localparam int WINDOW_BITS = $clog2(WINDOW_TIMER_TOP + 1);
   localparam int SEQUENCE_BITS = $clog2(SEQUENCE_TIMER_TOP + 1);
   localparam int CLEAN_BITS = $clog2(CLEAN_SAMPLES + 1);
+  // k x GAIN_SCALE plus half the largest difference, for the rounding
+  localparam int DIVIDEND_BITS = $clog2(7 * GAIN_SCALE + 2 ** (COUNT_BITS - 1) + 1);
+  localparam int DIVISION_BITS = $clog2(DIVIDEND_BITS + 1);
 
   localparam logic [SEQUENCE_BITS-1:0] PRESET_LAST = SEQUENCE_BITS'(PRESET_CYCLES - 1);
   localparam logic [SEQUENCE_BITS-1:0] SPACING_LAST = SEQUENCE_BITS'(ENABLE_SPACING - 1);
   localparam logic [SEQUENCE_BITS-1:0] SETTLE_LAST = SEQUENCE_BITS'(SETTLE_CYCLES - 1);
+  localparam logic [SEQUENCE_BITS-1:0] GAIN_SETTLE_LAST = SEQUENCE_BITS'(GAIN_SETTLE - 1);
   localparam logic [SEQUENCE_BITS-1:0] CAL_LAST = SEQUENCE_BITS'(CAL_TIMEOUT - 1);
   localparam logic [WINDOW_BITS-1:0] SEARCH_WINDOW_LAST = WINDOW_BITS'(COUNT_WINDOW - 1);
   localparam logic [WINDOW_BITS-1:0] LOCK_WINDOW_LAST = WINDOW_BITS'(LOCK_WINDOW - 1);
+  localparam logic [WINDOW_BITS-1:0] GAIN_WINDOW_LAST = WINDOW_BITS'(GAIN_WINDOW - 1);
   localparam logic [WINDOW_BITS-1:0] TIMEOUT_LAST = WINDOW_BITS'(COUNT_TIMEOUT - 1);
   localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
   localparam logic [COUNT_BITS-1:0] SEARCH_TARGET = COUNT_BITS'(COUNT_WINDOW);
   localparam logic [COUNT_BITS-1:0] LOCK_LOW = COUNT_BITS'(LOCK_WINDOW - 1);
   localparam logic [COUNT_BITS-1:0] LOCK_HIGH = COUNT_BITS'(LOCK_WINDOW + 1);
+  localparam logic [COUNT_BITS:0] DIFFERENCE_LEAST = (COUNT_BITS + 1)'(GAIN_MIN_DIFFERENCE);
   localparam logic [CLEAN_BITS-1:0] CLEAN_FULL = CLEAN_BITS'(CLEAN_SAMPLES);
+  localparam logic [DIVIDEND_BITS-1:0] SCALE = DIVIDEND_BITS'(GAIN_SCALE);
+  localparam logic [DIVISION_BITS-1:0] DIVISION_STEPS = DIVISION_BITS'(DIVIDEND_BITS);
+  localparam logic [DIVIDEND_BITS-1:0] CODE_TOP = DIVIDEND_BITS'(63);
   localparam logic [1:0] MISSED_LIMIT = 2'd2;
   localparam logic [2:0] DIRTY_LIMIT = 3'd4;
   localparam logic [2:0] K_RESET = (K_DEFAULT < 1) ? 3'd1 : (K_DEFAULT > 7) ? 3'd7 : 3'(K_DEFAULT);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     PRESET,
     ENABLE,
     SEARCH_SETTLE,
     SEARCH_COUNT,
     CHECK_SETTLE,
     CHECK_COUNT,
+    LEVEL_SETTLE,
+    LEVEL_COUNT,
+    GAIN_DIVISION,
     RUN,
     FAILED
   } phase_t;
@@ -97,7 +115,8 @@ module nepsync_ctrl #(
   logic       override_enable;
   logic [2:0] override_band;
   logic [2:0] pump_gain;
-  logic       restart;  // one cycle after a write that reruns calibration
+  logic       restart;       // one cycle after a write that reruns calibration
+  logic       gain_written;  // one cycle after a write of k
 
   // Only the low bits of each write are stored. The sink is named unused_* so that lint ignores it.
   logic unused_write_bits;
@@ -110,8 +129,10 @@ module nepsync_ctrl #(
       override_band <= 3'd0;
       pump_gain <= K_RESET;
       restart <= 1'b0;
+      gain_written <= 1'b0;
     end else begin
       restart <= reg_we && (reg_addr == 2'd0 || reg_addr == 2'd1 || (reg_addr == 2'd3 && reg_wdata[0]));
+      gain_written <= reg_we && reg_addr == 2'd2;
       if (reg_we) begin
         case (reg_addr)
           2'd0: n_sel <= reg_wdata[1:0];
@@ -121,12 +142,6 @@ module nepsync_ctrl #(
         endcase
       end
     end
-  end
-
-  // pump code, k x N
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) icp <= {K_RESET, 3'b000};
-    else icp <= {3'b000, pump_gain} * ({4'b0000, n_sel} + 6'd5);
   end
 
   always_comb begin
@@ -174,6 +189,7 @@ module nepsync_ctrl #(
   logic                   count_start;
   logic                   count_done;
   logic [COUNT_BITS-1:0]  count_value;
+  logic                   count_missed;  // the window got no answer and reads as zero
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -186,6 +202,7 @@ module nepsync_ctrl #(
   end
 
   assign count_start = (((phase == SEARCH_SETTLE || phase == CHECK_SETTLE) && sequence_timer == SETTLE_LAST)
+                        || (phase == LEVEL_SETTLE && sequence_timer == GAIN_SETTLE_LAST)
                         || phase == RUN) && count_state == COUNT_IDLE && !restart;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -197,6 +214,7 @@ module nepsync_ctrl #(
       ack_seen <= 1'b0;
       count_done <= 1'b0;
       count_value <= '0;
+      count_missed <= 1'b0;
     end else begin
       count_done <= 1'b0;
       if (restart) begin
@@ -207,7 +225,8 @@ module nepsync_ctrl #(
           COUNT_IDLE: begin
             if (count_start) begin
               window_timer <= '0;
-              window_last <= (phase == RUN) ? LOCK_WINDOW_LAST : SEARCH_WINDOW_LAST;
+              window_last <= (phase == RUN) ? LOCK_WINDOW_LAST
+                           : (phase == LEVEL_SETTLE) ? GAIN_WINDOW_LAST : SEARCH_WINDOW_LAST;
               ack_seen <= 1'b0;
               // An answer to an earlier window still high must fall first.
               if (ack_sync) begin
@@ -226,6 +245,7 @@ module nepsync_ctrl #(
               count_request <= 1'b1;
             end else if (window_timer == TIMEOUT_LAST) begin
               count_value <= '0;
+              count_missed <= 1'b1;
               count_done <= 1'b1;
               count_state <= COUNT_IDLE;
             end else begin
@@ -248,10 +268,12 @@ module nepsync_ctrl #(
             if (ack_sync) ack_seen <= 1'b1;
             if (ack_seen && !ack_sync) begin
               count_value <= fb_count;
+              count_missed <= 1'b0;
               count_done <= 1'b1;
               count_state <= COUNT_IDLE;
             end else if (window_timer == TIMEOUT_LAST) begin
               count_value <= '0;
+              count_missed <= 1'b1;
               count_done <= 1'b1;
               count_state <= COUNT_IDLE;
             end else begin
@@ -283,6 +305,20 @@ module nepsync_ctrl #(
   assign candidate_nearer = (count_distance < other_distance)
                             || (count_distance == other_distance && band < other_band);
 
+  // GAIN CALIBRATION
+  logic [COUNT_BITS-1:0] high_count;
+  logic                  high_failed;
+  logic                  count_failed;
+  logic                  gain_enough;
+  logic [COUNT_BITS-1:0] gain_difference;  // kept for later writes of k
+  logic                  gain_valid;
+  logic                  division_request;
+  logic                  division_done;
+
+  // A saturated count says nothing of the gain.
+  assign count_failed = count_missed || count_value == COUNT_FULL;
+  assign gain_enough = {1'b0, high_count} >= {1'b0, count_value} + DIFFERENCE_LEAST;
+
   // SEQUENCE
   logic cal_judged;  // lock judged at the deadline
 
@@ -292,11 +328,17 @@ module nepsync_ctrl #(
       sequence_timer <= '0;
       ring_en <= 4'b0000;
       hold <= 1'b1;
+      preset_high <= 1'b0;
       band <= 3'd0;
       search_bit <= 2'd2;
       kept_count <= '0;
       other_band <= 3'd0;
       other_count <= '0;
+      high_count <= '0;
+      high_failed <= 1'b0;
+      gain_difference <= '0;
+      gain_valid <= 1'b0;
+      division_request <= 1'b0;
       cal_judged <= 1'b0;
       cal_fail <= 1'b0;
     end else if (restart) begin
@@ -304,10 +346,13 @@ module nepsync_ctrl #(
       sequence_timer <= '0;
       ring_en <= 4'b0000;
       hold <= 1'b1;
+      preset_high <= 1'b0;
       band <= override_enable ? override_band : 3'd0;
+      division_request <= 1'b0;
       cal_judged <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
+      division_request <= 1'b0;
       case (phase)
         PRESET: begin
           if (sequence_timer == PRESET_LAST) begin
@@ -326,8 +371,8 @@ module nepsync_ctrl #(
               ring_en <= {ring_en[2:0], 1'b1};
             end else if (override_enable) begin
               band <= override_band;
-              hold <= 1'b0;
-              phase <= RUN;
+              preset_high <= 1'b1;
+              phase <= LEVEL_SETTLE;
             end else begin
               band <= 3'b100;
               search_bit <= 2'd2;
@@ -358,9 +403,8 @@ module nepsync_ctrl #(
               phase <= SEARCH_SETTLE;
             end else if (search_result == 3'd7) begin
               band <= 3'd7;
-              hold <= 1'b0;
-              phase <= RUN;
-              sequence_timer <= '0;
+              preset_high <= 1'b1;
+              phase <= LEVEL_SETTLE;
             end else if (search_result == 3'd0) begin
               // Every bit dropped, so band 0 is counted against band 1, counted last.
               band <= 3'd0;
@@ -379,6 +423,43 @@ module nepsync_ctrl #(
         CHECK_COUNT: begin
           if (count_done) begin
             if (!candidate_nearer) band <= other_band;
+            preset_high <= 1'b1;
+            phase <= LEVEL_SETTLE;
+          end
+        end
+
+        LEVEL_SETTLE: begin
+          if (sequence_timer == GAIN_SETTLE_LAST) begin
+            sequence_timer <= '0;
+            phase <= LEVEL_COUNT;
+          end else begin
+            sequence_timer <= sequence_timer + 1'b1;
+          end
+        end
+
+        // The second count is at vpreset, where the loop is released, so no wait follows it.
+        LEVEL_COUNT: begin
+          if (count_done) begin
+            if (preset_high) begin
+              high_count <= count_value;
+              high_failed <= count_failed;
+              preset_high <= 1'b0;
+              phase <= LEVEL_SETTLE;
+            end else if (high_failed || count_failed || !gain_enough) begin
+              cal_fail <= 1'b1;
+              phase <= FAILED;
+            end else begin
+              gain_difference <= high_count - count_value;
+              gain_valid <= 1'b1;
+              division_request <= 1'b1;
+              phase <= GAIN_DIVISION;
+            end
+          end
+        end
+
+        // An answer that ends in the cycle of the request belongs to an earlier division.
+        GAIN_DIVISION: begin
+          if (division_done && !division_request) begin
             hold <= 1'b0;
             phase <= RUN;
             sequence_timer <= '0;
@@ -401,8 +482,57 @@ module nepsync_ctrl #(
         end
 
         FAILED: ;
+
+        default: ;
       endcase
     end
+  end
+
+  // GAIN DIVISION
+  // round(k GAIN_SCALE / difference) within 1 to 63, one quotient bit a cycle
+  logic [DIVISION_BITS-1:0] division_step;
+  logic [DIVIDEND_BITS-1:0] quotient;   // dividend bits shift out as quotient bits shift in
+  logic [COUNT_BITS-1:0]    remainder;
+  logic [COUNT_BITS-1:0]    divisor;
+  logic [DIVIDEND_BITS-1:0] dividend;
+  logic [COUNT_BITS:0]      partial;
+  logic                     partial_fits;
+  logic [5:0]               gain_code;
+
+  assign dividend = DIVIDEND_BITS'(pump_gain) * SCALE + DIVIDEND_BITS'(gain_difference[COUNT_BITS-1:1]);
+  assign partial = {remainder, quotient[DIVIDEND_BITS-1]};
+  assign partial_fits = partial >= {1'b0, divisor};
+  assign gain_code = (quotient == '0) ? 6'd1 : (quotient > CODE_TOP) ? 6'd63 : quotient[5:0];
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      division_step <= '0;
+      quotient <= '0;
+      remainder <= '0;
+      divisor <= '0;
+      division_done <= 1'b0;
+    end else begin
+      division_done <= 1'b0;
+      if (division_request || (gain_written && gain_valid)) begin
+        division_step <= DIVISION_STEPS;
+        quotient <= dividend;
+        remainder <= '0;
+        divisor <= gain_difference;
+      end else if (division_step != '0) begin
+        quotient <= {quotient[DIVIDEND_BITS-2:0], partial_fits};
+        remainder <= partial_fits ? COUNT_BITS'(partial - {1'b0, divisor}) : partial[COUNT_BITS-1:0];
+        division_step <= division_step - 1'b1;
+        if (division_step == DIVISION_BITS'(1)) division_done <= 1'b1;
+      end
+    end
+  end
+
+  // PUMP CODE
+  // k x N until the first calibration ends
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) icp <= {K_RESET, 3'b000};
+    else if (division_done) icp <= gain_code;
+    else if (!gain_valid) icp <= {3'b000, pump_gain} * ({4'b0000, n_sel} + 6'd5);
   end
 
   // LOCK DETECTOR

@@ -1,4 +1,4 @@
-.subckt bias nbias_ring nbias_pump vpreset_ref vdd vss
+.subckt bias nbias_ring nbias_pump vpreset_ref preset_high vdd vss
 
 * CORE
 * The pmos side is lvt because a standard pfet diode needs 1.48 V at ss and -40 C, which leaves no room for the nmos diode.
@@ -31,8 +31,25 @@ xc1 nbias_ring vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF
 c5 ring_diode vss 3f $ local wire
 
 * PRESET REFERENCE
-xr3 vdd vpreset_ref vss sky130_fd_pr__res_high_po w=0.35 l=204 $ 0.473 of vdd with the one below, about 5 uA
-xr4 vpreset_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=183
+* One string of one width, so both taps keep their share of vdd over the resistor corners.
+* The upper two pieces are a micron shorter in sum than a single piece, for the head resistance of their joint.
+xr3 vdd tap_high vss sky130_fd_pr__res_high_po w=0.35 l=161.2 $ 0.583 of vdd below it, about 5 uA in all
+xr5 tap_high tap_low vss sky130_fd_pr__res_high_po w=0.35 l=41.8 $ the 0.11 vdd step of the gain count
+xr4 tap_low vss vss sky130_fd_pr__res_high_po w=0.35 l=183 $ 0.473 of vdd below it
 c6 vpreset_ref vss 3f $ local wire
+c7 tap_high vss 3f $ local wire
+c8 tap_low vss 3f $ local wire
+
+* PRESET SELECT
+* The switches carry only the preset buffer's gate charge, so their resistance sets no error.
+* They are lvt: at ss and -40 C the reference then settles in 12 ns, against 50 ns with a standard pair near 1 V.
+xinv_n preset_low preset_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinv_p preset_low preset_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_n tap_high preset_high vpreset_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only a gate load behind it
+xhigh_p tap_high preset_low vpreset_ref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shortest lvt pfet
+xlow_n tap_low preset_low vpreset_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlow_p tap_low preset_high vpreset_ref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+c9 preset_high vss 3f $ local wire
+c10 preset_low vss 3f $ local wire
 
 .ends bias

@@ -1,6 +1,6 @@
 * LOOP CORE
-.subckt pll_core ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold vctrl up dn nbias_ring vdd vss
-xbias nbias_ring nbias_pump vpreset_ref vdd vss bias
+.subckt pll_core ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold preset_high vctrl up dn nbias_ring vdd vss
+xbias nbias_ring nbias_pump vpreset_ref preset_high vdd vss bias
 xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
 xpfd ref fb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hold vctrl vbuf nbias_pump vdd vss charge_pump
@@ -17,11 +17,12 @@ cdnb dnb vss 4f
 cvbuf vbuf vss 6f
 cvpreset vpreset vss 10f
 cvctrl vctrl vss 20f
+cpreset_high preset_high vss 10f
 .ends pll_core
 
 * WHOLE PLL
-.subckt pll ref n0 n1 band0 band1 band2 en0 en1 en2 en3 icp0 icp1 icp2 icp3 icp4 icp5 hold tap0 tap1 tap2 tap3 fb up dn vctrl vdd vss
-xcore ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold vctrl up dn nbias_ring vdd vss pll_core
+.subckt pll ref n0 n1 band0 band1 band2 en0 en1 en2 en3 icp0 icp1 icp2 icp3 icp4 icp5 hold preset_high tap0 tap1 tap2 tap3 fb up dn vctrl vdd vss
+xcore ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold preset_high vctrl up dn nbias_ring vdd vss pll_core
 xarray vctrl band0 band1 band2 en0 en1 en2 en3 nbias_ring tap0 tap1 tap2 tap3 fbclk vdd vss array
 xdivider fbclk n0 n1 fb vdd vss divider
 

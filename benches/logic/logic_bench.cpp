@@ -15,10 +15,14 @@ namespace {
 constexpr double window_low = 0.45;      // V, control window
 constexpr double window_high = 1.25;
 constexpr double count_window = 64;      // COUNT_WINDOW of the logic
+constexpr double gain_window = 256;      // GAIN_WINDOW
+constexpr double gain_scale = 200;       // GAIN_SCALE
+constexpr unsigned gain_least = 4;       // GAIN_MIN_DIFFERENCE
 constexpr double lock_limit = 20e-6;     // the specification's cold-start lock time
-// The longest path to cal_fail with a dead fb: preset 200, enables 64, four counts of
-// 16 + 64 + 32 cycles and a few of handshake, and the 800-cycle time-out, about 15.2 us.
-constexpr double fail_limit = 20e-6;
+// The longest path to cal_fail: preset 200, enables 64, four search counts of 16 + 64 and
+// a few of handshake, two gain counts of 64 + 256 and a few, the division, and the 800-cycle
+// deadline after release, about 20.7 us. A dead fb fails at the gain counts, near 14.2 us.
+constexpr double fail_limit = 25e-6;
 const std::vector<std::string> corners = {"tt", "ss", "ff", "ff_hot", "ss_cold"};
 
 struct Outcome {
@@ -77,6 +81,35 @@ bool band_accepted(const TuningTable& tuning, unsigned chosen, double target, do
     return chosen == choice.band || choice.margin < two_counts;
 }
 
+// GAIN RULE
+// The counts at the two preset levels in the chosen band, each within one of its exact
+// value, so the logic's difference lies within two of the exact one. The code follows from
+// the logic's own difference exactly.
+double exact_difference(const TuningCurve& curve, unsigned n, const Parameters& parameters)
+{
+    const double span = curve.frequency_at(parameters.vpreset_high) - curve.frequency_at(parameters.vpreset);
+    return span / n * gain_window * reference_period;
+}
+
+unsigned code_rule(unsigned k, unsigned difference)
+{
+    const long code = std::lround(k * gain_scale / difference);
+    return static_cast<unsigned>(std::clamp(code, 1L, 63L));
+}
+
+bool code_accepted(const Loop& loop, unsigned k, const Parameters& parameters, std::string& detail)
+{
+    const double exact = exact_difference(loop.tuning()[loop.band()], loop.n(), parameters);
+    const unsigned difference = loop.gain_difference();
+    const bool counted = std::abs(difference - exact) <= 2;
+    const bool coded = difference >= gain_least && loop.icp() == code_rule(k, difference);
+    detail += format("code %.0f (rule %.0f), difference %.0f (exact %.1f)", loop.icp(),
+                     difference > 0 ? code_rule(k, difference) : 0, difference, exact);
+    if (!counted)
+        detail += ", difference off by more than two counts";
+    return counted && coded;
+}
+
 TuningTable scaled(const TuningTable& tuning, double factor)
 {
     TuningTable result = tuning;
@@ -96,6 +129,35 @@ void release(Loop& loop, unsigned n)
     loop.run_cycles(first_write);
     if (n != 8)
         loop.write_register(0, n - 5);
+}
+
+// Runs until hold falls, or cal_fail, or for the span; true on the release. preset_high
+// must never be set without hold.
+struct Release {
+    bool released = false;
+    bool preset_high_seen = false;
+    bool preset_high_alone = false;   // preset_high without hold
+    double calibration = 0;           // s from preset_high set to the release
+};
+
+Release run_to_release(Loop& loop, double span)
+{
+    Release release;
+    double raised = never;
+    const double end = loop.time() + span;
+    while (loop.time() < end && !loop.cal_fail()) {
+        loop.run_cycles(1);
+        if (loop.preset_high() && raised == never)
+            raised = loop.time();
+        release.preset_high_seen = release.preset_high_seen || loop.preset_high();
+        release.preset_high_alone = release.preset_high_alone || (loop.preset_high() && !loop.hold());
+        if (!loop.hold()) {
+            release.released = true;
+            release.calibration = loop.time() - raised;
+            break;
+        }
+    }
+    return release;
 }
 
 // Runs until lock or cal_fail, or for the span; true on lock.
@@ -126,7 +188,7 @@ Outcome check_lock(Loop& loop, const Plant& plant, unsigned n, double span, doub
     const bool band_ok = band_accepted(loop.tuning(), loop.band(), n * reference_frequency, plant.parameters.vpreset, detail);
     const bool window_ok = vctrl >= window_low && vctrl <= window_high;
     const double lock_time = loop.time() - since;
-    detail += format(", vctrl %.3f V, lock %.2f us", vctrl, lock_time * 1e6);
+    detail += format(", code %.0f, vctrl %.3f V, lock %.2f us", loop.icp(), vctrl, lock_time * 1e6);
     if (!window_ok)
         detail += ", vctrl outside the window";
     return {band_ok && window_ok && !loop.cal_fail() && loop.n() == n, detail};
@@ -142,20 +204,33 @@ Outcome cold_start_case(const Plant& plant, unsigned n, const TuningTable& tunin
     return check_lock(loop, plant, n, 2 * lock_limit, reset_release);
 }
 
+// The ring is pinned from the release, since a pinned ring has no gain and would fail the
+// calibration before the lock detector sees it. Lock must never rise, and cal_fail must follow
+// at the deadline.
 Outcome pinned_case(const Plant& plant, unsigned n, double frequency)
 {
     Loop loop(plant.parameters);
-    loop.disturbance().pinned_frequency = frequency;
     release(loop, n);
-    bool lock_seen = false;
+    if (!run_to_release(loop, lock_limit).released)
+        return {false, "no release"};
+    loop.disturbance().pinned_frequency = frequency;
+    const double slip_period = 1 / std::abs(n * reference_frequency - frequency) * n;
+    double locked_since = never;
+    double longest = 0;
     while (loop.time() < reset_release + 2 * lock_limit && !loop.cal_fail()) {
         loop.run_cycles(1);
-        lock_seen = lock_seen || loop.lock();
+        if (loop.lock() && locked_since == never)
+            locked_since = loop.time();
+        if (!loop.lock())
+            locked_since = never;
+        if (locked_since != never)
+            longest = std::max(longest, loop.time() - locked_since);
     }
-    const std::string detail = std::string(lock_seen ? "lock seen" : "lock low")
-                               + (loop.cal_fail() ? ", cal_fail" : ", no cal_fail")
-                               + format(" at %.2f us", (loop.time() - reset_release) * 1e6);
-    return {!lock_seen && loop.cal_fail(), detail};
+    std::string detail = longest > 0 ? format("lock held for at most %.2f us, ", longest * 1e6) : "lock low, ";
+    detail += format("slip period %.2f us, ", slip_period * 1e6);
+    detail += std::string(loop.cal_fail() && loop.hold() ? "cal_fail with hold" : "no cal_fail")
+              + format(" at %.2f us", (loop.time() - reset_release) * 1e6);
+    return {loop.cal_fail() && loop.hold() && longest == 0, detail};
 }
 
 Outcome fail_within_case(Loop& loop, const char* what)
@@ -270,10 +345,110 @@ Outcome override_case(const Plant& plant)
     const BandChoice choice = nearer_band(plant.parameters.tuning, 7 * reference_frequency, plant.parameters.vpreset);
     Loop loop(plant.parameters);
     release(loop, 7);
+    const unsigned k = loop.read_register(2) & 7u;
     loop.write_register(1, 8 | choice.band);
+    const Release calibrated = run_to_release(loop, lock_limit);
+    std::string detail = format("override band %.0f at N=7, ", choice.band);
+    const bool coded = calibrated.released && code_accepted(loop, k, plant.parameters, detail);
     const Outcome lock = check_lock(loop, plant, 7, 2 * lock_limit, reset_release);
     const bool kept = loop.band() == choice.band;
-    return {lock.passed && kept, format("override band %.0f at N=7, ", choice.band) + lock.detail};
+    const bool ordered = calibrated.preset_high_seen && !calibrated.preset_high_alone;
+    detail += std::string(ordered ? ", calibrated, " : ", not calibrated, ") + lock.detail;
+    return {coded && ordered && lock.passed && kept, detail};
+}
+
+// GAIN CALIBRATION
+
+Outcome gain_code_case(const Plant& plant, unsigned n)
+{
+    Loop loop(plant.parameters);
+    release(loop, n);
+    const unsigned k = loop.read_register(2) & 7u;
+    const Release calibrated = run_to_release(loop, lock_limit);
+    if (!calibrated.released)
+        return {false, loop.cal_fail() ? "cal_fail in the calibration" : "no release"};
+    std::string detail = format("k %.0f, band %.0f, ", k, loop.band());
+    const bool coded = code_accepted(loop, k, plant.parameters, detail);
+    const bool ordered = calibrated.preset_high_seen && !calibrated.preset_high_alone;
+    detail += format(", calibration %.2f us", calibrated.calibration * 1e6);
+    if (!ordered)
+        detail += calibrated.preset_high_seen ? ", preset_high without hold" : ", preset_high never set";
+    return {coded && ordered, detail};
+}
+
+// Every band's gain above vpreset cut to about 1.5 counts at N=8, its frequency at vpreset kept,
+// so the search is unchanged and the difference falls below GAIN_MIN_DIFFERENCE.
+TuningTable flattened(const TuningTable& tuning, const Parameters& parameters, double counts)
+{
+    const double slope = counts * 8 / (gain_window * reference_period) / (parameters.vpreset_high - parameters.vpreset);
+    TuningTable result;
+    for (std::size_t band = 0; band < band_count; ++band) {
+        const TuningCurve& curve = tuning[band];
+        const double at_preset = curve.frequency_at(parameters.vpreset);
+        TuningCurve& flat = result[band];
+        for (std::size_t i = 0; i < curve.control.size(); ++i) {
+            if (curve.control[i] < parameters.vpreset) {
+                flat.control.push_back(curve.control[i]);
+                flat.frequency.push_back(curve.frequency[i]);
+            }
+        }
+        flat.control.push_back(parameters.vpreset);
+        flat.frequency.push_back(at_preset);
+        for (std::size_t i = 0; i < curve.control.size(); ++i) {
+            if (curve.control[i] > parameters.vpreset) {
+                flat.control.push_back(curve.control[i]);
+                flat.frequency.push_back(at_preset + slope * (curve.control[i] - parameters.vpreset));
+            }
+        }
+    }
+    return result;
+}
+
+Outcome flat_gain_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    loop.set_tuning(flattened(plant.parameters.tuning, plant.parameters, 1.5));
+    release(loop, 8);
+    const Release calibrated = run_to_release(loop, fail_limit);
+    const bool failed = loop.cal_fail() && loop.hold() && !calibrated.released && calibrated.preset_high_seen;
+    std::string detail = format("band %.0f, exact difference %.1f, ", loop.band(),
+                                exact_difference(loop.tuning()[loop.band()], 8, plant.parameters));
+    detail += failed ? "cal_fail with hold, never released" : (calibrated.released ? "released" : "no cal_fail");
+    detail += format(" at %.2f us", (loop.time() - reset_release) * 1e6);
+    return {failed, detail};
+}
+
+// k written in lock: icp follows from the kept difference within 20 cycles (the write, 11
+// division steps and the flops around them), with no restart and lock kept.
+Outcome gain_write_case(const Plant& plant)
+{
+    Loop loop(plant.parameters);
+    release(loop, 8);
+    if (!run_to_lock(loop, 2 * lock_limit))
+        return {false, "no first lock"};
+    const unsigned band = loop.band();
+    const unsigned difference = loop.gain_difference();
+    const unsigned first = loop.icp();
+    std::string detail = format("band %.0f, difference %.0f, code %.0f at k %.0f", band, difference, first,
+                                loop.read_register(2) & 7u);
+    bool passed = true;
+    bool held = false;
+    for (const unsigned written : {5u, 0u, 7u}) {
+        loop.write_register(2, written);
+        const unsigned k = written == 0 ? 1 : written;
+        const unsigned expected = code_rule(k, difference);
+        for (int cycle = 0; cycle < 1000; ++cycle) {
+            loop.run_cycles(1);
+            held = held || loop.hold() || !loop.lock();
+            if (cycle == 20) {
+                detail += format(", k %.0f code %.0f (rule %.0f)", k, loop.icp(), expected);
+                passed = passed && loop.icp() == expected && (loop.read_register(2) & 7u) == k;
+            }
+        }
+    }
+    const bool kept = !held && loop.band() == band && loop.gain_difference() == difference;
+    detail += kept ? ", no restart, lock kept" : ", hold set, lock lost or difference changed";
+    return {passed && kept, detail};
 }
 
 }  // namespace
@@ -343,6 +518,14 @@ int main(int argc, char** argv)
                 [&] { return cold_start_case(plant, 8, scaled(tuning, factor)); });
         }
     }
+
+    // GAIN CALIBRATION
+    for (const Plant& plant : plants) {
+        for (unsigned n = 5; n <= 8; ++n)
+            run("gain_code " + plant.corner + " N=" + std::to_string(n), [&] { return gain_code_case(plant, n); });
+    }
+    run("flat gain", [&] { return flat_gain_case(typical); });
+    run("k written while locked", [&] { return gain_write_case(typical); });
 
     // CALIBRATION THAT CANNOT SUCCEED
     run("slipping ring at 798 MHz, N=8", [&] { return pinned_case(typical, 8, 798e6); });

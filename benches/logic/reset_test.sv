@@ -16,6 +16,7 @@ module reset_test;
   logic [5:0] icp;
   logic [3:0] ring_en;
   logic       hold;
+  logic       preset_high;
   logic       lock;
   logic       cal_fail;
 
@@ -36,9 +37,10 @@ module reset_test;
   // CLOCKS
   always #5 clk = ~clk;
 
-  // fb runs at 9.3 ns, unrelated to clk, with the PFD outputs following it.
+  // fb runs at 9.3 ns, or 8 ns while preset_high is set, unrelated to clk, with the PFD outputs following it.
+  // The gain calibration thus passes and the sequence goes on to the release and the deadline.
   always begin
-    #4.65;
+    #((preset_high === 1'b1) ? 4.0 : 4.65);
     if (fb_toggling) begin
       fb = ~fb;
       up = fb;
@@ -60,7 +62,7 @@ module reset_test;
       found += $countbits(reg_rdata, 1'bx, 1'bz);
     end
     reg_addr = 2'd3;
-    found += $countbits({n_sel, band, icp, ring_en, hold, lock, cal_fail}, 1'bx, 1'bz);
+    found += $countbits({n_sel, band, icp, ring_en, hold, preset_high, lock, cal_fail}, 1'bx, 1'bz);
     if (found != 0) $display("# %0d unknown output bits %s", found, when);
     unknowns += found;
     checks++;
@@ -94,9 +96,9 @@ module reset_test;
     foreach (address_values[index]) write(address_values[index][9:8], address_values[index][7:0]);
 
     // WHOLE SEQUENCE
-    // Long enough for the search, the release and the calibration deadline.
+    // Long enough for the search, the gain calibration, the release and the deadline.
     write(2'd3, 8'h01);
-    repeat (8) begin
+    repeat (12) begin
       repeat (250) @(negedge clk);
       check_outputs("while the sequence runs");
     end

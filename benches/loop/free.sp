@@ -6,18 +6,18 @@ vload vload 0 {vdd}
 vdriver vdriver 0 {vdd}
 
 * STATIC CODES
-* N = 8, icp = k N = 24 with the logic's reset gain k = 3, all rings on, the band from the search
+* N = 8, all rings on, the band from the search and the pump code of the gain calibration
 vn0 n0 0 {vdd}
 vn1 n1 0 {vdd}
 vband0 band0 0 {vdd * (band - 2 * floor(band / 2))}
 vband1 band1 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
 vband2 band2 0 {vdd * floor(band / 4)}
-vicp0 icp0 0 0
-vicp1 icp1 0 0
-vicp2 icp2 0 0
-vicp3 icp3 0 {vdd}
-vicp4 icp4 0 {vdd}
-vicp5 icp5 0 0
+vicp0 icp0 0 {vdd * (icp - 2 * floor(icp / 2))}
+vicp1 icp1 0 {vdd * (floor(icp / 2) - 2 * floor(icp / 4))}
+vicp2 icp2 0 {vdd * (floor(icp / 4) - 2 * floor(icp / 8))}
+vicp3 icp3 0 {vdd * (floor(icp / 8) - 2 * floor(icp / 16))}
+vicp4 icp4 0 {vdd * (floor(icp / 16) - 2 * floor(icp / 32))}
+vicp5 icp5 0 {vdd * floor(icp / 32)}
 vhold hold 0 0
 ven enable 0 pwl(0 0 1n 0 1.05n {vdd})
 renable enable en 1k
@@ -33,33 +33,35 @@ cref ref 0 5f $ stands in for the PFD input
 * PLL WITH ITS LOADS
 * The PFD's reference input is tied to fb, so up and dn rise together and the pump only cancels its
 * reset pulses.
-xpll fb n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold tap0 tap1 tap2 tap3 fb up dn vctrl vdd 0 pll
+xpll fb n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 tap0 tap1 tap2 tap3 fb up dn vctrl vdd 0 pll
 xload0 tap0 vload 0 tap_load
 xload1 tap1 vload 0 tap_load
 xload2 tap2 vload 0 tap_load
 xload3 tap3 vload 0 tap_load
 
 .ic v(vctrl)={control} v(xpll.xcore.xfilter.zero)={control}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * FREE RUN
-* Every node is kept over the last 14 ns, so that a state from its last fb period can start the step run.
-let keep = free_time - 14e-9
+* Every node is kept over the last 16 ns, so that a state from its last fb period can start the step run.
+let keep = free_time - 16e-9
 tran 20p $&free_time $&keep 20p
 wrdata state.dat all
 
 * FREQUENCY
-* Eight ring cycles make one fb period, which the pump's pulses repeat with.
+* Eight ring cycles make one fb period, which the pump's pulses repeat with. The first edge after the
+* start of the window is skipped: one that came 9 ps after it was placed 13 ps early, which read the
+* frequency 1.1 MHz low.
 let half = v(vdd)[0] / 2
 let from = keep + 0.5e-9
 let first = 0
 let ninth = 0
-meas tran first when v(xpll.fbclk)=$&half rise=1 from=$&from
-meas tran ninth when v(xpll.fbclk)=$&half rise=9 from=$&from
+meas tran first when v(xpll.fbclk)=$&half rise=2 from=$&from
+meas tran ninth when v(xpll.fbclk)=$&half rise=10 from=$&from
 if ninth <= first
   echo "no ring cycles at the end of the free run"
   quit 1

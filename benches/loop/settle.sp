@@ -3,10 +3,14 @@
 vdd vdd 0 {vdd}
 vdriver vdriver 0 {vdd}
 
-* STATIC CODES
-* N = 8, and icp = k N = 24 with the logic's reset gain k = 3
-vhigh high 0 {vdd}
-vlow low 0 0
+* PUMP CODE
+* N = 8, and the code of the logic's gain calibration in the chosen band, from the bench script
+vicp0 icp0 0 {vdd * (icp - 2 * floor(icp / 2))}
+vicp1 icp1 0 {vdd * (floor(icp / 2) - 2 * floor(icp / 4))}
+vicp2 icp2 0 {vdd * (floor(icp / 4) - 2 * floor(icp / 8))}
+vicp3 icp3 0 {vdd * (floor(icp / 8) - 2 * floor(icp / 16))}
+vicp4 icp4 0 {vdd * (floor(icp / 16) - 2 * floor(icp / 32))}
+vicp5 icp5 0 {vdd * floor(icp / 32)}
 
 * HOLD
 * hold starts high, so the operating point is the preset state: vctrl and C1 on vpreset through the
@@ -22,7 +26,7 @@ xdrive1 source 0 0 vdriver vdriver sourceb sky130_fd_sc_hd__inv_2
 xdrive2 sourceb 0 0 vdriver vdriver ref sky130_fd_sc_hd__inv_4
 
 * LOOP CORE ON TRANSISTORS
-xcore ref fb low low low high high low hold vctrl up dn nbias vdd 0 pll_core
+xcore ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold 0 vctrl up dn nbias vdd 0 pll_core
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * The frequency node is driven by the tuning table of the chosen band, written above this deck. fb
@@ -84,7 +88,8 @@ reset
 
 * SETTLING RUN
 * The phase-domain oscillator needs no step limit of its own, so the step follows the PFD's and pump's edges.
-tran 20p $&settle 0 100p
+* Against a limit of 100 ps, one of 200 ps moved lock_error_ps and static_phase_ps by under 1 ps at tt.
+tran 20p $&settle 0 200p
 let tail = settle - 100e-9
 meas tran vlock avg v(vctrl) from=$&tail to=$&settle
 if vlock <= 0

@@ -13,7 +13,7 @@ cenable en 0 10f
 
 * BIAS
 * The second ring's bias line is raised by a small step in a source of this bench alone.
-xbias nbias_ring nbias_pump vpreset_ref vdd 0 bias
+xbias nbias_ring nbias_pump vpreset_ref 0 vdd 0 bias
 vshift nbias_shifted nbias_ring @SHIFT@
 
 * RINGS

@@ -1,6 +1,10 @@
 * SUPPLIES
 vdd vdd 0 {vdd}
 
+* PRESET LEVEL SELECT
+* Low for the preset level and the noise run, raised to vdd for the upper level of the gain count.
+vselect preset_high 0 0
+
 * AC SOURCE
 * The noise analysis needs an input with an AC value; it is not used.
 vtest test 0 dc 0 ac 1
@@ -9,7 +13,7 @@ rtest test 0 1k
 * PRESET AND RING BIAS LINE
 * The bias cell feeds the preset buffer and the four rings' bias line, with the array's wire on it.
 * The rings are disabled and rest at vpreset, which the preset switches of the filter put on vctrl.
-xbias nbias_ring nbias_preset vpreset_ref vdd 0 bias
+xbias nbias_ring nbias_preset vpreset_ref preset_high vdd 0 bias
 xpreset vpreset_ref vpreset nbias_preset vdd 0 pump_buffer
 xfilter_preset vctrl vdd vpreset vdd 0 loop_filter
 xring0 vctrl 0 0 0 0 spine0 out0 nbias_ring vdd 0 ring
@@ -32,6 +36,8 @@ set num_threads=1
 setplot const
 let preset_level = -1
 let line_level = -1
+let preset_high_level = -1
+let supply = -1
 let count = 0
 let point_frequency = 0
 let point_density = 0
@@ -40,6 +46,7 @@ let point_density = 0
 op
 let preset_level = v(vpreset)
 let line_level = v(nbias_ring)
+let supply = v(vdd)
 destroy
 if preset_level <= 0
   echo "no preset operating point"
@@ -51,6 +58,18 @@ if line_level <= 0
 end
 echo "vpreset_v = $&preset_level"
 echo "nbias_ring_v = $&line_level"
+
+* UPPER PRESET LEVEL
+alter vselect dc = $&supply
+op
+let preset_high_level = v(vpreset)
+destroy
+alter vselect dc = 0
+if preset_high_level <= preset_level
+  echo "no upper preset operating point"
+  quit 1
+end
+echo "vpreset_high_v = $&preset_high_level"
 
 * BIAS LINE NOISE
 * The default sparse solver, since KLU breaks .noise.

@@ -78,11 +78,11 @@ calc() {
 # One ring with its share of the array stands in for the array, whose run time is six times the ring's.
 # Without mismatch the four rings switch together, and at tt, band 0 and 0.85 V the array ran 0.25%
 # slower than the ring alone, from the feedback buffer on its spine.
-# Each point starts from the operating point with the ring disabled, since a step of band or control
-# voltage on a running ring takes 100 ns or more to settle in the ring's current references. Once the
-# ring runs, its starving lines still drift by a few percent over some 30 ns, so each point runs for
-# 50 ns and its settled frequency is taken by settled.awk. Steps are 20 ps, 50 a cycle at 1 GHz.
-point_length=50e-9
+# Each point starts from the operating point with the ring disabled, as the logic's search starts each
+# band. The ring settles within 20 ns of enable, so each point runs for 35 ns and its settled frequency
+# is taken by settled.awk, which moved by under 0.01% from a run of 50 ns. Steps are 20 ps, 50 a cycle at
+# 1 GHz.
+point_length=35e-9
 tuning_deck() {
   local name=$1 control=$2 scan=$3
   shift 3
@@ -100,8 +100,8 @@ tuning_read() {
   done > "$work/$name.frequencies"
   awk -v control="$control" '{ print "tuning", $1, control, $2 }' "$work/$name.frequencies" \
     >> "$work/tuning.table"
-  awk -v control="$control" '$6 > 0.01 || $6 < -0.01 {
-    printf "# band %s at %s V drifted %.1f%% over its last 45 ns and may not have settled\n", $1, control, 100 * $6 }' \
+  awk -v control="$control" -v span="$(calc "($point_length - 5e-9) * 1e9")" '$6 > 0.01 || $6 < -0.01 {
+    printf "# band %s at %s V drifted %.1f%% over its last %s ns and may not have settled\n", $1, control, 100 * $6, span }' \
     "$work/$name.frequencies" >> "$work/unsettled.txt"
 }
 
@@ -169,10 +169,12 @@ held_rings() {
 
 # KICKS
 # Charges of 2 fC, alternately positive and negative so that the phase does not run away, 20 to a node,
-# each 2 + 1/20 cycles after the last so that they walk once through the cycle.
+# each 2 + 1/20 cycles after the last so that they walk once through the cycle. The two rings run alike
+# from enable, and the ring settles within 20 ns, so the kicks start at 30 ns. Ten kicks a node moved the
+# ring noise at ff by 3 dB from twenty, so twenty stay.
 kick_charge=2e-15
 kicks_per_node=20
-kick_start=60e-9
+kick_start=30e-9
 kick_file() {
   local period=$1 node j t sign line
   local spacing
@@ -370,6 +372,7 @@ control_tau=$1 lag_frequency_step=$2 lag_rms=$3
   echo "pfd_delay_ps $(value pfd_delay_ps detector)"
   grep '^filter ' "$work/pump.log" || true
   echo "vpreset_v $(value vpreset_v line)"
+  echo "vpreset_high_v $(value vpreset_high_v line)"
   echo "divider_delay_ps $(value divider_delay_ps detector)"
   echo "# first-order lag of the ring frequency after a $(calc "$lag_step * 1000") mV control step at band $lock_band,"
   echo "# vctrl $lock_control V: $lag_frequency_step MHz step, fit residual $lag_rms MHz rms"
@@ -393,7 +396,7 @@ control_tau=$1 lag_frequency_step=$2 lag_rms=$3
 # CHECKS
 # Every key once with its numbers, and every point the mode asks for.
 count() { grep -c "^$1 " "$params.new" || true; }
-for key in corner vdd_v temp_c pfd_reset_ps pfd_delay_ps filter vpreset_v divider_delay_ps control_tau_ns; do
+for key in corner vdd_v temp_c pfd_reset_ps pfd_delay_ps filter vpreset_v vpreset_high_v divider_delay_ps control_tau_ns; do
   [ "$(count $key)" -eq 1 ] || fail "no $key"
 done
 awk '/^#/ || NF == 0 { next }

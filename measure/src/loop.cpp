@@ -108,37 +108,20 @@ StepResponse parse_step_response(std::istream& input, const std::string& source,
     bool stepped = false;
     double previous_cycle = 0;
 
-    std::string line;
-    std::size_t line_number = 0;
-    while (std::getline(input, line)) {
-        ++line_number;
-        const std::vector<std::string> fields = split_fields(line.substr(0, line.find('#')));
-        if (fields.empty())
-            continue;
-        const std::string where = source + ":" + std::to_string(line_number) + ": ";
-        if (fields.size() != 3)
-            throw MeasureError(where + "expected 3 fields (cycle time_ns phase_error_ps), found "
-                               + std::to_string(fields.size()));
-        double numbers[3];
-        for (std::size_t i = 0; i < 3; ++i) {
-            if (!parse_number(fields[i], numbers[i]))
-                throw MeasureError(where + "field " + std::to_string(i + 1) + " ('" + fields[i]
-                                   + "') is not a finite number");
-        }
-        const double cycle = numbers[0];
+    for_each_record(input, source, 3, "cycle time_ns phase_error_ps", [&](const Record& record) {
+        const double cycle = record.numbers[0];
         if (cycle != std::floor(cycle))
-            throw MeasureError(where + "the cycle must be a whole number, not " + fields[0]);
+            throw MeasureError(record.where + "the cycle must be a whole number, not " + record.fields[0]);
         if (!response.errors.empty() && cycle != previous_cycle + 1)
-            throw MeasureError(where + "cycle " + fields[0] + " does not follow cycle " + format_number(previous_cycle));
+            throw MeasureError(record.where + "cycle " + record.fields[0] + " does not follow cycle "
+                               + format_number(previous_cycle));
         if (cycle == static_cast<double>(step_cycle)) {
             response.step_index = response.errors.size();
             stepped = true;
         }
         previous_cycle = cycle;
-        response.errors.push_back(numbers[2] * 1e-12);
-    }
-    if (input.bad())
-        throw MeasureError(source + ": read error after line " + std::to_string(line_number));
+        response.errors.push_back(record.numbers[2] * 1e-12);
+    });
     if (!stepped)
         throw MeasureError(source + ": no row for the step cycle " + std::to_string(step_cycle));
     return response;

@@ -1,6 +1,7 @@
 #include "nepmeasure/tuning.hpp"
 
 #include "nepmeasure/error.hpp"
+#include "nepmeasure/number.hpp"
 #include "nepmeasure/waveform.hpp"
 #include "text.hpp"
 
@@ -27,19 +28,6 @@ std::string format_megahertz(double hertz)
 std::string band_name(std::size_t band)
 {
     return "band " + std::to_string(band);
-}
-
-// Index k of the segment [control[k], control[k + 1]] that holds the voltage.
-std::size_t segment_of(const std::vector<double>& control, double volts)
-{
-    const auto after = std::upper_bound(control.begin(), control.end(), volts);
-    const auto k = static_cast<std::size_t>(after - control.begin());
-    return std::clamp<std::size_t>(k, 1, control.size() - 1) - 1;
-}
-
-double interpolate(double x0, double y0, double x1, double y1, double x)
-{
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
 }
 
 }  // namespace
@@ -86,39 +74,19 @@ TuningTable parse_tuning_table(std::istream& input, const std::string& source, b
     };
     std::array<std::vector<Point>, band_count> points;
 
-    std::string line;
-    std::size_t line_number = 0;
-    while (std::getline(input, line)) {
-        ++line_number;
-        const std::vector<std::string> fields = split_fields(line.substr(0, line.find('#')));
-        if (fields.empty())
-            continue;
-        const std::string where = source + ":" + std::to_string(line_number) + ": ";
-
-        if (fields.size() != 3)
-            throw MeasureError(where + "expected 3 fields (band vctrl_v frequency_mhz), found "
-                               + std::to_string(fields.size()));
-        double numbers[3];
-        for (std::size_t i = 0; i < 3; ++i) {
-            if (!parse_number(fields[i], numbers[i]))
-                throw MeasureError(where + "field " + std::to_string(i + 1) + " ('" + fields[i]
-                                   + "') is not a finite number");
-        }
-
-        const double band = numbers[0];
+    for_each_record(input, source, 3, "band vctrl_v frequency_mhz", [&](const Record& record) {
+        const double band = record.numbers[0];
         if (band != std::floor(band) || band < 0 || band >= static_cast<double>(band_count))
-            throw MeasureError(where + "the band must be a whole number from 0 to "
-                               + std::to_string(band_count - 1) + ", not " + fields[0]);
-        const double control = numbers[1];
-        const double frequency = numbers[2] * 1e6;
+            throw MeasureError(record.where + "the band must be a whole number from 0 to "
+                               + std::to_string(band_count - 1) + ", not " + record.fields[0]);
+        const double control = record.numbers[1];
+        const double frequency = record.numbers[2] * 1e6;
         const bool dead = !(frequency > 0);
         if (dead && !allow_dead)
-            throw MeasureError(where + band_name(static_cast<std::size_t>(band)) + " did not oscillate at "
+            throw MeasureError(record.where + band_name(static_cast<std::size_t>(band)) + " did not oscillate at "
                                + format_volts(control) + ", and dead points are not allowed");
         points[static_cast<std::size_t>(band)].push_back({control, frequency, dead});
-    }
-    if (input.bad())
-        throw MeasureError(source + ": read error after line " + std::to_string(line_number));
+    });
 
     TuningTable table;
     for (std::size_t band = 0; band < band_count; ++band) {

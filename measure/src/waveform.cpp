@@ -4,7 +4,6 @@
 #include "text.hpp"
 
 #include <algorithm>
-#include <charconv>
 #include <cmath>
 #include <fstream>
 #include <iterator>
@@ -12,16 +11,6 @@
 #include <utility>
 
 namespace nepmeasure {
-
-bool parse_number(const std::string& text, double& number)
-{
-    const char* first = text.data();
-    const char* last = text.data() + text.size();
-    if (first != last && *first == '+')
-        ++first;
-    const auto result = std::from_chars(first, last, number);
-    return result.ec == std::errc() && result.ptr == last && first != last && std::isfinite(number);
-}
 
 Trace restrict_to(const Trace& trace, const Window& window)
 {

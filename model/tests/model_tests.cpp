@@ -288,8 +288,9 @@ void step_returns()
     loop.set_reset(false);
     loop.run_cycles(first_write);
     loop.write_register(1, 8 | 1);
-    loop.run_cycles(300);
-    check(!loop.hold() && loop.band() == 1, "band override releases the loop in band 1");
+    while (loop.hold() && !loop.cal_fail() && loop.time() < 20e-6)
+        loop.run_cycles(1);
+    check(!loop.hold() && loop.band() == 1, "band override releases the loop in band 1 after the calibration");
 
     double vlock = 0;
     lock_point(parameters.tuning[1], 800e6, parameters.vpreset, vlock);
@@ -308,6 +309,34 @@ void step_returns()
     check(std::abs(error(first + 390) - error(first + 99)) < 2e-12, "the error returns after the step");
 }
 
+// The gain of every band stretched about vpreset, where the frequencies and so the search stay
+// the same. The code is round(k 200 / difference) from the logic's own difference, which lies
+// within two counts of (f(vpreset_high) - f(vpreset)) / N x 256 x 10 ns, and falls as the gain rises.
+void code_falls_with_gain()
+{
+    const Parameters synthetic = read_parameters({cases + "/loop.txt"});
+    unsigned last_code = 64;
+    for (double stretch : {0.6, 1.0, 1.5}) {
+        Parameters parameters = synthetic;
+        for (TuningCurve& curve : parameters.tuning) {
+            const double at_preset = curve.frequency_at(parameters.vpreset);
+            for (std::size_t i = 0; i < curve.control.size(); ++i)
+                curve.frequency[i] = at_preset + stretch * (curve.frequency[i] - at_preset);
+        }
+        const ColdStart run = cold_start(parameters, 8, 0, 40e-6);
+        const std::string label = "gain stretched by " + std::to_string(stretch);
+        check(run.locked && run.band == 1, label + ": lock in band 1");
+        const TuningCurve& curve = parameters.tuning[run.band];
+        const double exact = (curve.frequency_at(parameters.vpreset_high) - curve.frequency_at(parameters.vpreset)) / 8
+                             * 256 * reference_period;
+        check_near(run.difference, exact, 2, label + ": difference of the counts");
+        const double rule = std::clamp(std::round(3 * 200.0 / run.difference), 1.0, 63.0);
+        check_near(run.code, rule, 0, label + ": code from the difference");
+        check(run.code < last_code, label + ": code below that of the lower gain");
+        last_code = run.code;
+    }
+}
+
 // A band that cannot reach 800 MHz drives vctrl to the pump's top limit, where it stays.
 void compliance_holds_vctrl()
 {
@@ -320,7 +349,7 @@ void compliance_holds_vctrl()
     loop.run_until(reset_release);
     loop.set_reset(false);
     double highest = 0;
-    while (loop.time() < 14e-6) {
+    while (loop.time() < 20e-6) {
         loop.run_cycles(1);
         highest = std::max(highest, loop.vctrl());
     }
@@ -349,6 +378,7 @@ void garbled_and_missing_input()
     check_throws([&] { parse("vpreset_v nan\n"); }, "'nan' is not a finite number");
     check_throws([&] { parse("control_tau_ns -5\n"); }, "inline:1: control_tau_ns must not be negative");
     check_throws([&] { parse("control_tau_ns 30\ncontrol_tau_ns 25\n"); }, "inline:2: control_tau_ns is given twice");
+    check_throws([&] { parse("vpreset_high_v 0\n"); }, "inline:1: vpreset_high_v must be positive");
     {
         std::istringstream input("control_tau_ns 30\n");
         Parameters lagged;
@@ -369,6 +399,15 @@ void garbled_and_missing_input()
     Parameters no_filter = short_mode;
     no_filter.keys.erase("filter");
     check_throws([&] { require_loop_keys(no_filter, "plant.txt"); }, "plant.txt: no filter record");
+
+    // A file from before the gain calibration, and a second level below the first
+    check_near(short_mode.vpreset_high, 1.0494, 1e-12, "vpreset_high_v read in V");
+    Parameters old_file = short_mode;
+    old_file.keys.erase("vpreset_high_v");
+    check_throws([&] { require_loop_keys(old_file, "old.txt"); }, "old.txt: no vpreset_high_v record");
+    Parameters inverted = short_mode;
+    inverted.vpreset_high = 0.8;
+    check_throws([&] { require_loop_keys(inverted, "inverted.txt"); }, "vpreset_high_v 0.8 V must lie above vpreset_v");
 }
 
 }  // namespace
@@ -386,6 +425,7 @@ int main(int argc, char** argv)
         {"noise_hand_values", noise_hand_values},
         {"cold_start_locks", cold_start_locks},
         {"step_returns", step_returns},
+        {"code_falls_with_gain", code_falls_with_gain},
         {"compliance_holds_vctrl", compliance_holds_vctrl},
         {"garbled_and_missing_input", garbled_and_missing_input},
     };

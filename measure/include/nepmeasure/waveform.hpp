@@ -1,5 +1,7 @@
 #pragma once
 
+#include "nepmeasure/number.hpp"
+
 #include <cstddef>
 #include <iosfwd>
 #include <limits>
@@ -51,6 +53,5 @@ Waveform read_waveform(const std::string& path);
 Waveform parse_waveform(std::istream& input, const std::string& source);
 
 // Strict number parsing shared by the readers and the tool.
-bool parse_number(const std::string& text, double& number);
 
 }  // namespace nepmeasure

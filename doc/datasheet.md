@@ -39,7 +39,7 @@ The logic's ports and registers are in doc/logic.md.
 | pfd | two resettable flip-flops of hand-sized transistors, a NAND reset with an RC delay, drivers that align each output with its complement |
 | charge_pump | current-steering pump of 1.1 uA units, binary weighted to a six-bit code, whose unit is set by 0.469 vdd across res_high_po segments equal to the filter's resistor |
 | pump_buffer | folded amplifier with nmos and pmos input pairs, the pump's unity-gain buffer and the preset driver |
-| loop_filter | 12 kOhm res_high_po, C1 of 30 pF and C2 of 1.0 pF in cap_mim_m3_1, with preset switches on vctrl and on C1 |
+| loop_filter | 12 kOhm res_high_po, C1 of 30 pF and C2 of 0.5 pF in cap_mim_m3_1, with preset switches on vctrl and on C1 |
 | ring | pseudo-differential four-stage current-starved ring with keepers; its current is vctrl across a switched resistance through a native follower, mirrored into the starving lines at 16 and 20 times a reference; an always-on coupling gate to the spine |
 | spine | 2 um met4 wire, 3 mm in 40 segments, 70 Ohm and 272 fF end to end |
 | tap_buffer | two-stage buffer from the spine side of the coupling gate into the lane loads |

@@ -145,3 +145,13 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 **Band-rule tolerance too tight.** On a near tie the two window counts were each five from the target, and either band is a right answer. The bench accepts two counts of a tie either way.
 
 **A signoff sim run empties its folder.** The first tuning table was lost to the next corner's run. `make tables` copies each table before the next run.
+
+## Gain calibration
+
+**The bandwidth followed the ring's gain.** With icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz over N and the corners, since the ring's gain grows with frequency and with the process. The logic now counts the chosen band at two preset levels and scales the pump code by the measured gain.
+
+**The upper preset level crawled at ss and -40 C.** The filter's standard preset pfets barely conduct near 1 V at 1.71 V and -40 C, so vctrl was still 101 mV short 640 ns after preset_high rose and took 5.49 us to settle. The two preset pfets are now low-threshold devices of 0.35 um, and vctrl settles within 4 mV in 123 ns there.
+
+**A slipping loop qualified for lock once.** Pinned at 798 MHz for N = 8 after release, the loop's first clean run lasted up to a whole slip period of 400 samples, which 256 clean samples let through for 1.39 us. Lock now needs 512 clean samples, longer than any run of a loop that slips once in 500 cycles.
+
+**Pinned from reset, the slipping ring never reached the lock detector.** A pinned ring has no gain, so the calibration failed first. The case pins the ring at the release.

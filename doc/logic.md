@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic, nepsync_ctrl in `rtl/nepsync_ctrl.sv`, is synthesisable SystemVerilog on the 100 MHz reference clock. It presets the loop, enables the rings, finds the band, releases the loop and then watches for lock. A register block holds N, a band override and the pump gain k, and the logic drives the pump code icp = k x N. The divided clock fb is counted in its own clock domain, and the count crosses to the reference clock through a synchroniser and a request and acknowledge handshake. The loop bench still runs the transistor loop from static codes (N = 8, icp = 40, all rings enabled, band from a search in the bench), so the logic is not yet in a transistor run.
+The control logic, nepsync_ctrl in `rtl/nepsync_ctrl.sv`, is synthesisable SystemVerilog on the 100 MHz reference clock. It presets the loop, enables the rings, finds the band, measures the rings' gain in that band, releases the loop and then watches for lock. A register block holds N, a band override and the pump gain k, and the logic drives the pump code icp from k and the measured gain. The divided clock fb is counted in its own clock domain, and the count crosses to the reference clock through a synchroniser and a request and acknowledge handshake. The transistor benches do not run the logic. They set the band and the pump code from static sources chosen by the logic's rules, so the logic is not yet in a transistor run.
 
 ## Sequence
 
@@ -8,21 +8,33 @@ At reset, and at every restart, hold is asserted (vctrl held at vpreset, pump pa
 
 The band search follows, most significant bit first, with band 0 the fastest. Each step sets the next bit, waits 16 cycles for the rings to settle, and counts fb rising edges over a 64-cycle window. The bit is kept while the count is at least 64, that is while the array with that bit still runs at or above the target at vpreset. The search thus ends on the slowest band b that still reaches the target.
 
-That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The band whose count is nearer 64 is kept, and a tie goes to the faster band. When b is 7 there is no slower band, and the loop is released at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset.
+That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The band whose count is nearer 64 is kept, and a tie goes to the faster band. When b is 7 there is no slower band, and the gain calibration follows at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset.
+
+## Gain calibration
+
+The ring's gain Kv at the lock point spreads from 235 to 579 MHz/V over N = 5 to 8 and the corners, and it grows with frequency, so a pump code of k x N left the loop bandwidth at 1.39 to 3.66 MHz (model bench in the sign-off run). The logic therefore measures the gain in the chosen band, whether the search or the override chose it, and scales the pump code by it.
+
+While hold is still asserted, the logic raises preset_high, which moves the preset reference from 0.473 vdd to 0.583 vdd (about 0.85 V and 1.05 V at 1.8 V). After 64 cycles for vctrl and the rings to settle it counts fb over a 256-cycle window, the high count. It then lowers preset_high, waits 64 cycles again and counts over another 256 cycles at vpreset, the low count. The low count comes last because the loop is released from vpreset, so no further wait is needed. The difference of the two counts is Kv dV x 256 x 10 ns / N, and the code is
+
+icp = clamp(round(k x 200 / difference), 1, 63),
+
+which is k N times the ratio of a nominal gain to the measured one, the nominal gain being about 395 MHz/V for the step of 0.198 V at 1.8 V. The pump current thus stays in proportion to N, scaled by the measured gain. On the ring bench's tables the difference lies between 21 and 36 counts, which with k = 3 gives codes of 17 to 29 (logic bench, and the model's figures on those tables). A small sequential divider forms the quotient, one bit a cycle over 11 cycles, with the rounding done by adding half the difference to the dividend, and the loop is released when it ends. Before the first calibration ends, icp is k x N.
+
+A count that timed out or saturated, or a difference below 4 counts, sets cal_fail and leaves hold asserted, so the loop is never released with a code from a ring that does not tune. The difference is kept, and a later write of k recomputes icp from it.
 
 Then hold falls and the loop runs. The logic counts fb over 128-cycle windows back to back and samples up and dn at every falling reference edge.
 
 ## Lock and calibration failure
 
-Lock is asserted when the last 128-cycle count lies within one of 128 and up and dn, sampled at the falling edge, have both been low for 256 consecutive cycles. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high. A 32-cycle count alone had let a loop that slips a cycle every 400 reference cycles pass (the design review, DR-4). A falling-edge sample sees such a loop dirty for half of each slip, so its clean runs are near 200 samples.
+Lock is asserted when the last 128-cycle count lies within one of 128 and up and dn, sampled at the falling edge, have both been low for 512 consecutive cycles. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high. A 32-cycle count alone had let a loop that slips a cycle every 400 reference cycles pass (the design review, DR-4). A falling-edge sample sees such a loop dirty for half of each slip, so its clean runs are near 200 samples. Its first clean run after release is longer, up to a whole slip period of 400 samples depending on its phase at release, and with the plan's 256 samples the logic bench's loop pinned at 798 MHz for N = 8 qualified for 1.39 us. 512 samples exceed the first run of any loop that slips once in 500 cycles or faster, 0.2% off.
 
-The logic judges lock once for cal_fail, 800 cycles (8 us) after release. If lock is not asserted then, cal_fail is set and hold is asserted again, so the loop is left open at vpreset. A loop that slips slowly can still qualify once, because its first clean run after release can last up to a whole slip period (up to 400 samples at one slip in 400 cycles, depending on its phase at release). Such a lock drops again after four dirty samples, and judging at the deadline rather than at the first lock turns it into cal_fail too. Once the deadline has passed with lock asserted, a later loss of lock only drops lock.
+Besides a failed gain calibration, the logic judges lock once for cal_fail, 800 cycles (8 us) after release. If lock is not asserted then, cal_fail is set and hold is asserted again, so the loop is left open at vpreset. A loop that slips more slowly than once in 500 cycles can still qualify once. Such a lock drops again after four dirty samples, and judging at the deadline rather than at the first lock turns it into cal_fail too. Once the deadline has passed with lock asserted, a later loss of lock only drops lock.
 
-Every count has a time-out. A window that gets no answer from the fb domain within 32 cycles after it closes reads as zero, so a dead fb drops every bit, chooses band 0, never locks and ends in cal_fail (the design review, DR-5).
+Every count has a time-out. A window that gets no answer from the fb domain within 32 cycles after it closes reads as zero, so a dead fb drops every bit, chooses band 0 and ends in cal_fail at the gain counts, before any release (the design review, DR-5).
 
 ## Restart
 
-A write to N, to the band override or to the restart bit asserts hold and reruns the preset wait and the band search, with the registers kept. The restart takes effect on the cycle after the write. It also clears cal_fail and lock and abandons any count in flight. Reset alone returns the registers to their defaults. A restart after cal_fail or after a lost lock takes the same path. A new N always needs a new search (the design review, DR-10), because a band that contains 800 MHz and tunes by a ratio of 1.32 can't reach 606 MHz. A write of k changes icp on the next cycle and restarts nothing.
+A write to N, to the band override or to the restart bit asserts hold and reruns the preset wait and the band search, with the registers kept. The restart takes effect on the cycle after the write. It also clears cal_fail and lock and abandons any count in flight. Reset alone returns the registers to their defaults. A restart after cal_fail or after a lost lock takes the same path. A new N always needs a new search (the design review, DR-10), because a band that contains 800 MHz and tunes by a ratio of 1.32 can't reach 606 MHz. A write of k restarts nothing. Once a calibration has measured a difference, the divider recomputes icp from it, and the new code is out 13 cycles after the write. Before the first calibration, icp follows the new k x N on the next cycle. A restart keeps the difference and the code until its own calibration ends.
 
 ## Cold-start budget
 
@@ -35,15 +47,17 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Ring enables, 4 x 16 | 64 | 0.64 us |
 | Band search, 3 x (16 + 64 + 6) | 258 | 2.58 us |
 | Second band count, 16 + 64 + 6 | 86 | 0.86 us |
-| Release of the loop | about 610 | 6.1 us |
-| Lock qualification, once the loop has settled | at least 257 | 2.57 us |
+| Gain counts, 2 x (64 + 256 + 6) | 652 | 6.52 us |
+| Division of the code | about 13 | 0.13 us |
+| Release of the loop | about 1275 | 12.75 us |
+| Lock qualification, once the loop has settled | at least 513 | 5.13 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The loop model's cold start, with the acquisition after release, gives lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With fb dead each count runs to its time-out (16 + 64 + 32 cycles), so the loop is released after about 720 cycles and cal_fail is set about 1520 cycles (15.2 us) after reset.
+The gain calibration takes 6.64 to 6.66 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 17.07 to 18.05 us (logic bench, `signoff sim signoff/nepsync.toml logic`). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (64 + 256 + 32), so cal_fail is set about 1420 cycles (14.2 us) after reset without a release. The longest path to cal_fail is a loop that is released and never locks, at about 2075 cycles (20.75 us).
 
 ## Clock-domain crossing
 
-The fb counter runs on fb and is never sampled while it counts. The reference side raises a request for the length of the window. In the fb domain the request passes two flops, the counter restarts at 1 on the first fb edge that sees it and counts every fb edge while it stays high, and a third flop returns it as the acknowledge. When the request falls, the counter stops one fb edge before the acknowledge falls. The reference side brings the acknowledge in through two flops and reads the count only after it has seen the acknowledge rise and fall again, so the count has been still for at least two reference cycles. Before it raises a new request it waits for an acknowledge still high from an earlier window to fall, so a stale answer can't be taken for a new one. That wait has the same time-out, after which the count reads as zero. Both ends of the window pass the same synchroniser, so the count is exact to one fb edge. The counter saturates at four times the longest window, so a very fast band can't wrap and look slow.
+The fb counter runs on fb and is never sampled while it counts. The reference side raises a request for the length of the window. In the fb domain the request passes two flops, the counter restarts at 1 on the first fb edge that sees it and counts every fb edge while it stays high, and a third flop returns it as the acknowledge. When the request falls, the counter stops one fb edge before the acknowledge falls. The reference side brings the acknowledge in through two flops and reads the count only after it has seen the acknowledge rise and fall again, so the count has been still for at least two reference cycles. Before it raises a new request it waits for an acknowledge still high from an earlier window to fall, so a stale answer can't be taken for a new one. That wait has the same time-out, after which the count reads as zero. Both ends of the window pass the same synchroniser, so the count is exact to one fb edge. The counter saturates at four times the longest window, 1023 for the 256-cycle gain window, so a very fast band can't wrap and look slow. At 220 MHz of fb a gain window counts about 563.
 
 The fb domain is reset asynchronously by rst_n. While the request is low each of its flops has its reset value at its input, and the request stays low from reset until the first window, so rst_n may be released on any fb edge. The reference domain leaves reset through two flops, so all of its flops leave reset on the same edge. The PFD outputs up and dn are sampled at the falling reference edge and retimed at the next rising edge, which gives a sample taken on a PFD edge half a cycle to settle.
 
@@ -55,7 +69,7 @@ For timing, fb is a clock of its own, asynchronous to clk. The paths from the re
 |---|---|---|---|
 | 0 | bits 1:0 = N - 5, restarts calibration | same | 3 (N = 8) |
 | 1 | bit 3 = band override enable, bits 2:0 = override band, restarts calibration | same | 0 |
-| 2 | bits 2:0 = pump gain k, 1 to 7 (0 is taken as 1), no restart | same | K_DEFAULT |
+| 2 | bits 2:0 = pump gain k, 1 to 7 (0 is taken as 1), no restart, recomputes icp | same | K_DEFAULT |
 | 3 | bit 0 set restarts calibration | {2'b00, band, hold, cal_fail, lock} | status |
 
 Bits not listed are ignored on write and read as zero.
@@ -73,9 +87,10 @@ Bits not listed are ignored on write and read as zero.
 | reg_rdata | out | 8 | read data of reg_addr, combinational from the registers |
 | n_sel | out | 2 | N - 5 |
 | band | out | 3 | shared band code, 0 is the fastest band |
-| icp | out | 6 | pump current code, k x N |
+| icp | out | 6 | pump current code, round(k x 200 / difference) after the gain calibration, k x N before the first |
 | ring_en | out | 4 | ring enables |
-| hold | out | 1 | holds vctrl at vpreset and parks the pump |
+| hold | out | 1 | holds vctrl at vpreset, or at the high level with preset_high, and parks the pump |
+| preset_high | out | 1 | moves the preset reference to 0.583 vdd, only while hold is asserted |
 | lock | out | 1 | lock status |
 | cal_fail | out | 1 | calibration failed |
 
@@ -90,15 +105,19 @@ Every output except reg_rdata comes straight from a flop.
 | SETTLE_CYCLES | 16 | wait after each band change |
 | COUNT_WINDOW | 64 | search window, also the target count |
 | LOCK_WINDOW | 128 | lock window, also its target count |
-| CLEAN_SAMPLES | 256 | consecutive clean PFD samples for lock |
+| CLEAN_SAMPLES | 512 | consecutive clean PFD samples for lock |
 | CAL_TIMEOUT | 800 | cycles from release to the lock judgement |
 | COUNT_TIMEOUT | 32 | cycles a closed window waits for its answer |
+| GAIN_SETTLE | 64 | wait after each change of the preset level |
+| GAIN_WINDOW | 256 | window of each gain count |
+| GAIN_SCALE | 200 | the code is k x N where the difference is GAIN_SCALE / N |
+| GAIN_MIN_DIFFERENCE | 4 | smallest difference taken as a tuning ring |
 | K_DEFAULT | 3 | pump gain at reset, held to 1 to 7 |
 
 COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshake down to an fb of about 10 MHz, far below the slowest band at vpreset divided by 8. Every count parameter must be at least 1.
 
 ## Verification
 
-`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`, and copies of the logic with the reset value of band or icp removed gave 18 and 12.
+`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. While they toggle, fb runs faster with preset_high set, so the gain calibration passes and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`, and copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3.
 
-The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 128 flops. The self-checking bench that closes the loop around the model, and the flow, are not built yet.
+The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 199 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its run by `bash benches/logic.sh` gave 0 failures in 91 cases, and the same run on a copy with the planted fault search_comparison, the search's comparison turned round, gave 62 failures. The flow is not built yet.

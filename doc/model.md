@@ -1,12 +1,12 @@
 # Loop model
 
-The loop model, `build/model/nepmodel`, is an event-driven simulator of the PLL built around the Verilated control logic nepsync_ctrl. The logic runs cycle by cycle on the reference clock and drives the plant through its outputs (band, ring enables, hold, N and the pump code), while the plant answers with fb, up and dn. The model gives the bandwidth, phase margin, random jitter estimate and cold-start lock time, and it is the plant of the logic bench. Its parameters come from the block benches at the same corner, through the parameter file that the bench `model` writes.
+The loop model, `build/model/nepmodel`, is an event-driven simulator of the PLL built around the Verilated control logic nepsync_ctrl. The logic runs cycle by cycle on the reference clock and drives the plant through its outputs (band, ring enables, hold, preset_high, N and the pump code), while the plant answers with fb, up and dn. The model also reads the difference of the two gain counts that the logic keeps, which no port carries, through a Verilator configuration file (`model/public.vlt`) that makes that one register public. The model gives the bandwidth, phase margin, random jitter estimate and cold-start lock time, and it is the plant of the logic bench. Its parameters come from the block benches at the same corner, through the parameter file that the bench `model` writes.
 
 ## Events
 
 Time advances from one event to the next. The events are the reference edges (the rising edge sets up and clocks the logic, the falling edge clocks the logic's sampling of up and dn), the divider's output edges, and the end of each pump pulse. Between two events the pump current is constant, so the filter, the rings' control voltage and the oscillator phase are advanced exactly.
 
-The PFD is tristate. A reference edge sets up and an fb edge sets dn, delayed so that up rises `pfd_delay_ps` after dn for simultaneous inputs, and once both are set they clear together `pfd_reset_ps` later. Edges that arrive while the reset is on are lost, as in the flip-flops. The pump sources the up current of the code `icp` while up is set and sinks the down current while dn is set, both taken from the `pump_ua` table and interpolated linearly in the code. While hold is asserted the pump is parked and the filter sits at `vpreset_v`. The pump's branches are taken to need 0.25 V from either rail, an assumed figure. When vctrl reaches that limit it is held there, and C1 charges towards it through R until the pump's current falls below what C1 draws.
+The PFD is tristate. A reference edge sets up and an fb edge sets dn, delayed so that up rises `pfd_delay_ps` after dn for simultaneous inputs, and once both are set they clear together `pfd_reset_ps` later. Edges that arrive while the reset is on are lost, as in the flip-flops. The pump sources the up current of the code `icp` while up is set and sinks the down current while dn is set, both taken from the `pump_ua` table and interpolated linearly in the code. While hold is asserted the pump is parked and the filter sits at `vpreset_v`, or at `vpreset_high_v` while preset_high is set as well. The pump's branches are taken to need 0.25 V from either rail, an assumed figure. When vctrl reaches that limit it is held there, and C1 charges towards it through R until the pump's current falls below what C1 draws.
 
 ## Filter
 
@@ -40,7 +40,7 @@ The bandwidth and phase margin come from the open-loop gain of the type-2 charge
 
 $$L(s) = \frac{I_{cp} K_v Z(s)}{N s\,(1 + s \tau_c)} e^{-s T_{ref}/2}, \qquad Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\,(1 + s R C_1 C_2 / (C_1 + C_2))},$$
 
-with Kv in Hz/V, the control lag $\tau_c$ and half a reference period of sampling delay. Icp is the mean of the up and down currents at the code k x N, where k is the logic's reset value read from its register 2. The band is the one that the Verilated search chooses in the cold start, and Kv is the gain at the lock point in that band, where the band's curve meets N x 100 MHz nearest vpreset. The gain at a tabulated point is the centred difference of its neighbours, interpolated linearly between points, which is the gain that the ring bench reports. The simulated loop uses the slope of the segment that holds v, and both are printed. The bandwidth is the frequency where |L| = 1, lag included, and the phase margin is 180 degrees plus the phase of L there. `figures` prints the lag it used among its comment lines.
+with Kv in Hz/V, the control lag $\tau_c$ and half a reference period of sampling delay. Icp is the mean of the up and down currents at the pump code that the Verilated logic's gain calibration chose in the cold start at that N, with the logic's reset value of k. The four cold starts of an N can differ by a count in the band search or the gain counts, so each band and code that they chose is evaluated, and its comment line gives the code and the logic's count difference. The band is the one that the Verilated search chooses in the cold start, and Kv is the gain at the lock point in that band, where the band's curve meets N x 100 MHz nearest vpreset. The gain at a tabulated point is the centred difference of its neighbours, interpolated linearly between points, which is the gain that the ring bench reports. The simulated loop uses the slope of the segment that holds v, and both are printed. The bandwidth is the frequency where |L| = 1, lag included, and the phase margin is 180 degrees plus the phase of L there. `figures` prints the lag it used among its comment lines.
 
 ## Random jitter
 
@@ -63,7 +63,7 @@ The coupling points give the phase offset of one ring against the others for a f
 
 ## Cold start
 
-The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search and release, and the loop acquires the remaining frequency error until lock is asserted. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails.
+The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search, gain calibration and release, and the loop acquires the remaining frequency error until lock is asserted. The gain calibration holds vctrl at `vpreset_high_v` and then at `vpreset_v` for a count at each and adds 6.65 us before the release. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails. Such an N's comment line says "no calibration, k x N" where the calibration failed before a difference was kept.
 
 ## Parameters
 
@@ -73,7 +73,8 @@ The cold start begins with rst_n low and the filter at vpreset, as the preset bu
 | pump_ua | bench `model`, up and down currents at vctrl 0.85 V for each code | pump current, Icp |
 | pfd_reset_ps, pfd_delay_ps | bench `model`, the PFD at zero phase difference | pump pulses |
 | filter | the filter's drawn values at the corner | filter |
-| vpreset_v | bench `model`, the preset buffer's output | hold level, cold start |
+| vpreset_v | bench `model`, the preset buffer's output | hold level, cold start, the low gain count |
+| vpreset_high_v | bench `model`, the preset buffer's output with preset_high set | hold level while preset_high is set, the high gain count |
 | divider_delay_ps | bench `model`, the divider's clock-to-fb delay | loop delay |
 | coupling | bench `model`, the array with one ring detuned | skew estimate |
 | ring_noise | bench `model`, impulse sensitivity from charge kicks and device noise from .noise (estimate) | jitter |
@@ -81,15 +82,15 @@ The cold start begins with rst_n low and the filter at vpreset, as the preset bu
 | pump_noise | bench `model`, .noise of the pump output with its branches on | jitter |
 | control_tau_ns | bench `model`, a small vctrl step on the ring at the lock point; optional, zero when absent | control lag, linearised loop |
 
-The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and five points in every band, and `step` needs the short mode only. A negative lag is rejected.
+The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and five points in every band, and `step` needs the short mode only. Both need `vpreset_high_v` above `vpreset_v`, and a file written before the gain calibration, which lacks it, is rejected with a message that names the key and says that the model bench must write the file again. A negative lag is rejected.
 
 ## Step response
 
-`nepmodel step PARAMS --n N --band B --step-ps S --out FILE` writes the band override and N to the logic, waits for the release, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the logic's, k x N.
+`nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--icp CODE]` writes the band override and N to the logic, waits for the release after the gain calibration in band B, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the one that the logic's gain calibration chose in band B, or with `--icp CODE` the code that a transistor bench ran with, and the comment line gives it with the count difference. The calibration counts at `vpreset_high_v` in band B, so the short mode's tuning of that band must reach that voltage, or the table's end value holds the frequency there and the code comes out too high. A calibration that fails stops the command with a message.
 
 ## Limits of the model
 
-- The preset buffer is taken as ideal, so vctrl and C1 are at vpreset whenever hold is asserted.
+- The preset buffer is taken as ideal, so vctrl and C1 are at vpreset, or at vpreset_high while preset_high is set, whenever hold is asserted. The rings' control voltage follows through the lag, so the settling before each gain count is exercised only as far as the lag reaches.
 - The pump's compliance is a hard limit 0.25 V from either rail, with the full current up to it.
 - The control lag is one pole with the same time constant at every band and control voltage.
 - A band change takes effect at once, so the settling time that the logic allows before each count is not exercised.
@@ -97,19 +98,24 @@ The reader rejects a key it does not know, a wrong count of numbers, a number th
 
 ## Logic bench
 
-The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, a PFD reset of 200 ps, a control lag of 30 ns). It prints each case as passed or failed in a comment line, then `failures` and `cases`.
+The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high at the designed 0.583 vdd until the model bench's figure is copied in, a PFD reset of 200 ps, a control lag of 30 ns). It prints each case as passed or failed in a comment line, then `failures` and `cases`.
 
 | Case | Passes when |
 |---|---|
 | Cold start, N = 5 to 8, every table | lock within 40 us, no cal_fail, the band nearer the target at vpreset, vctrl at lock within 0.45 to 1.25 V |
 | Target across one band step, eight targets at every table | the same, with the table scaled so that 800 MHz moves between two bands' frequencies at vpreset |
-| Ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6 | lock never asserted, cal_fail set |
-| fb held low | cal_fail with hold within 20 us (the longest path is about 15.2 us) |
-| Band 0 topping out at 790 MHz for N = 8 | cal_fail with hold within 20 us, no lock |
+| Gain code, N = 5 to 8, every table | release with preset_high set only while hold is, the logic's difference within two counts of the table's, and icp = clamp(round(k x 200 / difference), 1, 63) from the logic's difference |
+| Flat gain, every band's gain above vpreset cut to about 1.5 counts at N = 8 | cal_fail with hold, the loop never released |
+| k written while locked, 5, 0 and 7 in turn | icp by the rule from the kept difference 20 cycles after each write, no hold, lock kept, difference and band unchanged |
+| Ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6, from the release | cal_fail with hold at the deadline, lock held for less than one slip period |
+| fb held low | cal_fail with hold within 25 us, no lock (it comes at about 14.2 us, at the gain counts) |
+| Band 0 topping out at 790 MHz for N = 8 | cal_fail with hold within 25 us, no lock (the longest path is about 20.75 us) |
 | Reset during the band search | outputs at their reset values, then a clean lock |
 | N written while locked | hold within four cycles, then lock at the new N in its own band |
 | Restart after cal_fail | cal_fail cleared, then lock |
 | Loss of lock (ring pinned at 784 MHz after lock) | lock dropped within 10 us |
-| Band override | lock in the written band |
+| Band override | gain code by the rule in the written band after a calibration, then lock in that band |
 
-The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way.
+The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way. The gain rule is checked the same way. The exact difference is (f(vpreset_high) - f(vpreset)) / N x 256 x 10 ns in the chosen band, the logic's difference must lie within two counts of it, and the code must follow from the logic's own difference exactly.
+
+A ring pinned from reset has no gain and fails the calibration, so the pinned rings are pinned at the release, where the lock detector meets them. A ring at 798 MHz slips one cycle in 4 us, and its first clean run after the release can last up to a whole slip period, so it may qualify once. In the run of `bash benches/logic.sh` it held lock for 1.39 us and dropped it, and cal_fail followed at the deadline, 20.75 us after reset.
