@@ -160,18 +160,23 @@ lists.
        48 degrees.
      - high
      - Every band now tunes by the same ratio, through switched resistor legs of a degenerated
-       native follower, and the pump gain k is 3 (icp = 3 N). The gain still grows with frequency,
-       about 1.6 times from 500 to 800 MHz within a corner, so the spread is reduced, not closed.
-       The control path's lag, which the first ring hid, was cut from 25 to 70 ns to 3.0 to 3.8 ns.
+       native follower, and the control path's lag was cut from 25 to 70 ns to 3.0 to 3.8 ns. The
+       gain still grows with frequency, so the logic measures it. With hold high it counts the chosen
+       band over 256 cycles at 0.583 vdd and at 0.473 vdd and sets icp = round(3 x 200 / difference),
+       which is k N scaled by the nominal over the measured gain. C2 fell from 1.0 to 0.5 pF, since
+       the ring's lag and the sampling delay took the margin to 58.8 degrees at the old pole.
      - Model rows bandwidth_low, bandwidth_high and phase_margin at every corner in the sign-off run,
-       with Kv from the model bench's own tuning and its measured control_tau_ns. Bandwidth 1.97 to 3.25, 1.39 to 2.55 and 1.97 to 3.66 MHz and margin 59.0, 60.3 and 58.8 degrees at tt, ss and ff. bandwidth_low misses at ss for N = 5 and stands in ``signoff/pending``.
+       with the code that the Verilated logic chose in each cold start. Bandwidth 2.46 to 2.69, 2.40
+       to 2.68 and 2.50 to 2.71 MHz and margin 66.6, 66.6 and 65.1 degrees at tt, ss and ff, each
+       more than 10% inside its limits. Logic bench cases for the code at every table and N.
    * - DR-14
      - range_high was 896 MHz at ss on the schematic, and an extracted ring runs at 0.45 to 0.8 of
        it.
      - high
      - The ring's wire loads are those of a 12 um stage pitch (6 to 14 fF a node), stages 1 to 3 are
        three times larger and stage 0 one and a half times. Band 0 at 1.25 V at ss reaches
-       972 MHz on the schematic, short of the 1000 MHz budget.
+       972 MHz on the schematic, short of the 1000 MHz budget, which stands in ``signoff/pending`` as
+       ring_range_budget until the drawn ring's extraction.
      - Ring bench rows at every corner in the sign-off run. range_high 1140.2, 972.4 and 1406.9 MHz at tt, ss and ff, all above 800 MHz, and band 0 at ss 28 MHz short of the 1000 MHz budget for extraction.
    * - DR-15
      - The loop bench started at its own lock voltage with hold low and reported the settling tail of

@@ -148,9 +148,27 @@ SkewResult measure_skew(const std::vector<Trace>& taps, const Threshold& thresho
     }
 
     // Spread per cycle
+    // A lead edge within a quarter period of the record's end may have its partners cut off, so such an
+    // edge without a partner on every tap is left out and the cycles end before it.
     std::vector<double> spreads;
     const std::vector<Edge>& lead_edges = edges.front();
-    for (std::size_t k = lead_edges.size() - cycles; k < lead_edges.size(); ++k) {
+    const auto partnered = [&](const Edge& lead_edge) {
+        for (std::size_t tap = 1; tap < taps.size(); ++tap) {
+            const std::vector<double>& times =
+                lead_edge.direction == Direction::rise ? others[tap].rise : others[tap].fall;
+            if (times.empty() || std::abs(times[nearest_index(times, lead_edge.time)] - lead_edge.time) > reach)
+                return false;
+        }
+        return true;
+    };
+    std::size_t usable = lead_edges.size();
+    while (usable > 0 && lead_edges[usable - 1].time + reach > lead.time.back() && !partnered(lead_edges[usable - 1]))
+        --usable;
+    if (usable < cycles)
+        throw MeasureError(lead.name + " has " + std::to_string(usable) + " " + kind
+                           + " edges with room before the end of the record, " + std::to_string(cycles)
+                           + " are needed");
+    for (std::size_t k = usable - cycles; k < usable; ++k) {
         const Edge& lead_edge = lead_edges[k];
         double earliest = lead_edge.time;
         double latest = lead_edge.time;

@@ -24,27 +24,29 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. That run still carried the first loop's pending list, so it ended SIGNOFF FAIL on pending rows under which nothing failed any more; `signoff/pending` was then set to exactly the items it found failing, with nothing else changed that a bench reads. The rows and their limits are the specification's.
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that brought the gain calibration, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. That run ended SIGNOFF FAIL, because the skew post-processing of one tt sample stopped on a tap0 edge 7 ps before the end of its record, whose partners the record had cut off. The measurement now leaves such an edge out; the skew of that sample, 4.09 ps, comes from the mended measurement run by hand on that run's waveform, and the whole run has not been repeated. The rows and their limits are the specification's.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator | 19.1 ps | 3.2 ps | 17.3 ps |
-| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | schematic core, behavioural oscillator | 283.1 ps | 281.0 ps | 281.9 ps |
-| static_phase_error (loop, settling run) | 80 ps at ss | schematic core, behavioural oscillator | 16.6 ps | 1.9 ps | 16.0 ps |
-| model_agreement, 200 ps step (loop, step run against the model) | 20% | schematic PLL and model | 8.9% | 16.6% | 5.4% |
-| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | schematic | 19.31 mW | 18.16 mW | 20.56 mW |
-| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 1.97 to 3.25 MHz | **1.39** to 2.55 MHz | 1.97 to 3.66 MHz |
-| phase_margin (model) | at least 55 deg | model | 59.0 deg | 60.3 deg | 58.8 deg |
-| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **13.5 ps** | **13.2 ps** | **18.7 ps** |
-| cold_start, to lock asserted (model) | 20 us | model | 8.77 us | 8.79 us | 8.77 us |
-| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | schematic | 323.7 MHz | 396.3 MHz | 337.9 MHz |
-| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | schematic | 1140.2 MHz | 972.4 MHz | 1406.9 MHz |
-| band_overlap (ring) | at least 10% | schematic | 49.0% | 43.0% | 51.3% |
-| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | schematic | 6.33 ps | 7.56 ps | 4.60 ps |
-| reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator | -90.2 dBc | -85.4 dBc | -86.7 dBc |
-| logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 69 cases, 0 unknowns | | |
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator | 17.9 ps | 20.8 ps | 18.2 ps |
+| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | schematic core, behavioural oscillator | 283.1 ps | 279.6 ps | 281.9 ps |
+| static_phase_error (loop, settling run) | 80 ps at ss | schematic core, behavioural oscillator | 17.3 ps | 0.4 ps | 17.1 ps |
+| model_agreement, 200 ps step (loop, step run against the model) | 20% | schematic PLL and model | 6.5% | 14.8% | 6.0% |
+| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | schematic | 19.30 mW | 18.16 mW | 20.55 mW |
+| pump code at N = 8 from the gain count (loop) | | schematic tuning, logic's rule | 19 | 26 | 17 |
+| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.46 to 2.69 MHz | 2.40 to 2.68 MHz | 2.50 to 2.71 MHz |
+| phase_margin (model) | at least 55 deg | model | 66.6 deg | 66.6 deg | 65.1 deg |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **11.4 ps** | **9.6 ps** | **15.3 ps** |
+| cold_start, to lock asserted (model) | 20 us | model | 17.98 us | 17.99 us | 17.99 us |
+| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | schematic | 324.8 MHz | 396.5 MHz | 339.3 MHz |
+| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | schematic | 1140.3 MHz | 972.7 MHz | 1405.8 MHz |
+| band_overlap (ring) | at least 10% | schematic | 49.3% | 43.3% | 50.6% |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | schematic | 4.85 ps | 6.20 ps | 3.85 ps |
+| reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator | -87.2 dBc | -82.1 dBc | -83.2 dBc |
+| preset_high_error and preset_return_error, 640 ns after each edge (preset) | 4 mV | schematic | 0.20, 0.12 mV | 0.35, 0.23 mV | 0.11, 0.06 mV |
+| logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 91 cases, 0 unknowns | | |
 
-The two rows in bold miss and stand in `signoff/pending` with their reasons; the flow's rows are not built yet. The stretch rows print the same figures (skew 7.56 ps against 10 ps is met, jitter against 6 ps is not).
+The jitter row misses and stands in `signoff/pending` with its reason; the flow's rows are not built yet. The stretch rows print the same figures (skew 6.20 ps against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C, 0.44 mV.
 
 The loop's lock rows come from the specification's two runs, since one transistor run from release to settled would exceed 30 minutes a corner. The settling run has the transistor PFD, pump, buffers, filter, bias and preset around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, and starts in the preset state with hold released by kit inverters. The whole transistor PLL then runs from the settled lock point through a 200 ps reference step, which shows the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function, and the static phase error row of the specification, with extracted rings, stands in `signoff/pending`.
 
@@ -60,9 +62,9 @@ The loop's lock rows come from the specification's two runs, since one transisto
 | vctrl against 0.473 vdd 2 us after the supply ramp, and the bias current (preset) | 0.17 mV, 10.20 uA | 0.39 mV, 10.30 uA | 0.04 mV, 10.78 uA |
 | PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
 
-The pump gain k is 3, so icp = 3 N. With the ring's gain growing with frequency, k = 4 put the bandwidth at 4.23 MHz and the margin at 53.9 degrees at tt and N = 8 (the model bench at tt with k = 4), while k = 3 leaves N = 5 at ss below 1.5 MHz. The datasheet gives the gain at every lock point.
+The ring's gain grows with frequency and with the process, so with icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz. The logic now counts the chosen band at two preset levels, 0.473 and 0.583 vdd, and sets the pump code to round(3 x 200 / difference), which holds the bandwidth at 2.40 to 2.71 MHz over N and the corners. C2 fell from 1.0 to 0.5 pF, which raised the least phase margin from 58.8 to 65.1 degrees. The datasheet gives the gain and code at every lock point.
 
-The sign-off run's spec check took 2542 s and its fault check 884 s of wall time on 8 cores, and the whole `.ci/run` about 58 minutes (03:13 to 04:11 on the clock of that run). That misses the aim of 30 minutes. The run's CPU time was not recorded, since `make test` stopped on the verdict before `.ci/run` printed it; by the per-bench figures it is over the aim of about 200 CPU-minutes: the ring bench (15 to 24 CPU-minutes a corner), the loop bench (about 25 a corner), the model bench (about 10 a corner, and again at every corner, one after another, for the filter fault) and the array bench (nine runs a corner). It stands in `signoff/pending` as ci_time.
+The whole `.ci/run` of the results above took 2554 s of wall time on 8 cores, with the spec check at 1687 s and the fault check at 821 s, and 241 CPU-minutes of user time (the shell's `times` at its end). That misses both the aim of 30 minutes and that of about 200 CPU-minutes. The largest items are the loop bench (about 11 CPU-minutes a corner), the model bench (7 to 10 a corner, and again at every corner for the filter fault, two at a time) and the 24 array samples. It stands in `signoff/pending` as ci_time.
 
 The filter fault could catch nothing in that run, because bandwidth_low already misses at ss without it, so it stands in `signoff/pending` until that row passes.
 
@@ -73,7 +75,7 @@ The filter fault could catch nothing in that run, because bandwidth_low already 
 | `make` | builds the measurement library and its tool `build/measure/nepmeasure`, the loop model `build/model/nepmodel` and the logic bench, with Verilator |
 | `make test` | runs the unit tests of both, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
-| `make lock` | the loop bench at tt (about 18 CPU-minutes) |
+| `make lock` | the loop bench at tt (about 11 CPU-minutes) |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
 | `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install) |
 

@@ -22,8 +22,9 @@ The technique is that of "Clock distribution using coupled oscillators" (Galton,
 | n0, n1 | in | divider ratio, N = 5 + n0 + 2 n1 (the logic's n_sel) |
 | band0, band1, band2 | in | shared band code, 0 is the fastest band |
 | en0 .. en3 | in | ring enables |
-| icp0 .. icp5 | in | pump code, k x N, unit 1.1 uA |
+| icp0 .. icp5 | in | pump code from the logic's gain calibration, unit 1.1 uA |
 | hold | in | holds vctrl at vpreset and parks the pump |
+| preset_high | in | with hold, moves the preset from 0.473 vdd to 0.583 vdd for the gain count |
 | tap0 .. tap3 | out | tap clocks, each into eight clkbuf_16 inputs and 80 fF of lane wire |
 | fb | out | divided clock, to the logic's counter |
 | up, dn | out | PFD outputs, to the logic's lock qualifier |
@@ -48,19 +49,19 @@ The logic's ports and registers are in doc/logic.md.
 
 ## Operation
 
-At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 200 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet at the falling reference edge for 256 cycles. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump code is k x N, with k = 3 at reset.
+At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 200 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 64, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet at the falling reference edge for 512 cycles. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 3 at reset, and a write of k recomputes the code from the kept difference.
 
 ## Loop gain
 
-The ring's band is set by switched resistor legs of its V-to-I, so every band tunes by about the same ratio and the gain grows with frequency. The bandwidth follows Kv alone, since icp is proportional to N and Icp R tracks the supply. The table gives the gain, bandwidth and margin at each lock point that the search picks (model bench in the sign-off run, with the measured control lag).
+The ring's band is set by switched resistor legs of its V-to-I, so every band tunes by about the same ratio, but the gain still grows with frequency and with the process, from 235 MHz/V at ss and 500 MHz to 579 MHz/V at ff and 800 MHz. With icp = 3 N the bandwidth followed it from 1.39 to 3.66 MHz. The logic therefore measures the gain in the chosen band by counting fb over 256 cycles at 0.583 vdd and at 0.473 vdd. The difference of the counts is Kv dV x 256 x 10 ns / N, so the code round(k x 200 / difference) is k N scaled by the nominal over the measured gain, and the bandwidth no longer follows Kv. The table gives the gain, code, bandwidth and margin at each lock point that the search picks (model bench in the sign-off run, with the measured control lag and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs both codes and the table gives the first.
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
-| tt | band 6, 320 MHz/V, 1.97 MHz, 63.1 deg | band 5, 386, 2.35, 62.4 | band 4, 436, 2.64, 61.5 | band 2, 545, 3.25, 59.0 |
-| ss | band 6, 235, 1.39, 64.4 | band 4, 355, 2.04, 62.9 | band 3, 373, 2.13, 62.5 | band 1, 406, 2.31, 61.6 |
-| ff | band 7, 297, 1.97, 61.3 | band 6, 410, 2.66, 61.4 | band 5, 503, 3.21, 60.2 | band 4, 579, 3.66, 58.8 |
+| tt | band 6, 320 MHz/V, code 20, 2.66 MHz, 66.6 deg | band 5, 386 MHz/V, code 19, 2.54 MHz, 66.8 deg | band 4, 436 MHz/V, code 19, 2.46 MHz, 66.9 deg | band 2, 545 MHz/V, code 18, 2.55 MHz, 66.8 deg |
+| ss | band 6, 236 MHz/V, code 26, 2.40 MHz, 67.5 deg | band 4, 355 MHz/V, code 22, 2.55 MHz, 67.0 deg | band 3, 373 MHz/V, code 25, 2.60 MHz, 66.9 deg | band 1, 406 MHz/V, code 25, 2.49 MHz, 67.2 deg |
+| ff | band 7, 297 MHz/V, code 19, 2.50 MHz, 65.1 deg | band 6, 410 MHz/V, code 17, 2.57 MHz, 65.2 deg | band 5, 503 MHz/V, code 17, 2.69 MHz, 65.2 deg | band 4, 579 MHz/V, code 16, 2.56 MHz, 65.1 deg |
 
-The spread within a corner is about 1.7 to 1, from N = 5 to N = 8, and the corners add about 1.4 to 1, so no single pump gain keeps every lock point inside 1.5 to 4 MHz with the specification's margin. We chose k = 3, which meets both bandwidth limits at tt and ff and misses 1.5 MHz at ss for N = 5. The routes left are a flatter gain in the ring (a core well above 800 MHz at ss, so that the gain is not compressed near the top of the range) or a gain calibration in the logic, which counts fb at two preset levels and scales the pump code; either comes with the next revision of the ring.
+The spread over N and the corners is now 1.13 to 1, and the least margin 65.1 degrees at ff. With icp = k N, k = 4 had put the bandwidth at 4.23 MHz at tt and N = 8 while k = 3 left ss and N = 5 below 1.5 MHz; the gain count removes that trade.
 
 The specification's ring has a 3-bit capacitor band. We tried it first, with V-to-I legs switched in proportion to the capacitors, and it spread the gain 4.5 to 1 over the corners (doc/failures.md), so the band is now set by the V-to-I. The capacitor band stands in `signoff/pending` until the ring's next revision settles the choice.
 
@@ -70,10 +71,10 @@ The README's results table is the datasheet's, from the sign-off run within `.ci
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 6.33 ps | 7.56 ps | 4.60 ps | array bench, schematic, 800 MHz |
-| skew with ring 0 alone driving the spine | 15.0 ps | 31.0 ps | 14.4 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 300 to 400 MHz) |
-| power at 800 MHz, all taps loaded | 19.31 mW | 18.16 mW | 20.56 mW | loop bench, whole transistor PLL |
-| jitter, 10 kHz to 50 MHz | 13.5 ps | 13.2 ps | 18.7 ps | model bench, estimate |
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 4.85 ps | 6.20 ps | 3.85 ps | array bench, schematic, 800 MHz |
+| skew with ring 0 alone driving the spine | 15.0 ps | 31.0 ps | 14.3 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 300 to 400 MHz) |
+| power at 800 MHz, all taps loaded | 19.30 mW | 18.16 mW | 20.55 mW | loop bench, whole transistor PLL |
+| jitter, 10 kHz to 50 MHz | 11.4 ps | 9.6 ps | 15.3 ps | model bench, estimate |
 
 The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`.
 

@@ -64,7 +64,7 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **Range and overlap failed with the real bias cell.** With 15 uA of fixed current and 19 kOhm of degeneration, fmin at ff was 506 MHz, and at ss band 0 tuned by only 1.18 times, leaving a gap of 0.15% to band 1. The fixed current is 10 uA and the degeneration 22 kOhm.
 
-**The ring bench read frequencies high at the slow end.** The starving lines take tens of ns to settle after enable, and cycles 2 to 4 from rest ran up to 7% fast at band 7 and 0.45 V. The bench now measures after 40 ns.
+**The ring bench read frequencies high at the slow end.** The starving lines take tens of ns to settle after enable, and cycles 2 to 4 from rest ran up to 7% fast at band 7 and 0.45 V. The bench measured after 40 ns. With the fast control path the lines settle within 15 ns, and the bench now settles 20 ns and averages up to eight tap cycles.
 
 **The ring bench then reported dead points.** With the 40 ns settling, a window of 5.5 guessed periods was too short where the ring runs slower than the guess. At tt, -40 C and 1.89 V the ring oscillated at 670 MHz in band 0 at 0.45 V, yet the bench read it as dead. The window now allows twice the guessed period.
 
@@ -155,3 +155,19 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 **A slipping loop qualified for lock once.** Pinned at 798 MHz for N = 8 after release, the loop's first clean run lasted up to a whole slip period of 400 samples, which 256 clean samples let through for 1.39 us. Lock now needs 512 clean samples, longer than any run of a loop that slips once in 500 cycles.
 
 **Pinned from reset, the slipping ring never reached the lock detector.** A pinned ring has no gain, so the calibration failed first. The case pins the ring at the release.
+
+## Run time
+
+**The free run read the frequency 1.1 MHz low.** A tap edge that fell 9 ps after the measurement's start was placed 13 ps early by ngspice's `meas ... from=`, and the step run then started off frequency and its comparison failed. The run skips the first edge and averages rises 2 to 10.
+
+**The settling run failed under KLU** with "timestep too small" at 1.3 us on one tuning table. That deck keeps the default solver. KLU is 1.87 times faster on the whole PLL and 16 to 20% slower on decks of one or two rings, so only the free, step and pump decks use it.
+
+**The ring noise estimate depends on the kicks.** At ff the ring noise at 100 kHz read -50.1 dBc/Hz with 20 kicks a node from 60 ns, -51.4 from 30 ns and -48.1 with 10 kicks from 30 ns. The bench keeps 20 kicks a node.
+
+**The step comparison lost its peak at the calibrated code.** At code 19 in place of 24 the phase error peaks 18 to 24 cycles after the step, beyond the 25-cycle window, so the comparison found no overshoot. The window is 35 cycles.
+
+**Band 7 at 0.45 V creeps at ss.** From rest it climbs from 313 MHz to about 451 MHz over 60 ns, above its own 0.65 V point of 396 MHz, so a point read at 20 or 40 ns does not hold the settled value. range_low takes the band's least frequency over the window, 396 MHz at 0.65 V, so the row does not move, and the creep stands with the ring's other start-up modes.
+
+**Array operating points at ff need source stepping,** about 14 s each, since gmin stepping fails there. Turning gmin stepping off fails at ss, so both stay.
+
+**Skew stopped on an edge at the end of the record.** In one tt mismatch sample the last tap0 edge fell 7 ps before the run's end, and tap1's edge after it was cut off, so the measurement found no partner and the sample gave no figure. A lead edge within a quarter period of the end that lacks a partner on any tap is now left out, and the cycles end before it.

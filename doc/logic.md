@@ -53,7 +53,7 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Lock qualification, once the loop has settled | at least 513 | 5.13 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The gain calibration takes 6.64 to 6.66 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 17.07 to 18.05 us (logic bench, `signoff sim signoff/nepsync.toml logic`). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (64 + 256 + 32), so cal_fail is set about 1420 cycles (14.2 us) after reset without a release. The longest path to cal_fail is a loop that is released and never locks, at about 2075 cycles (20.75 us).
+The gain calibration takes 6.64 to 6.66 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 17.07 to 18.05 us (logic bench, `signoff sim signoff/nepsync.toml logic`), and the model bench gives 17.98, 17.99 and 17.99 us at tt, ss and ff (sign-off run). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (64 + 256 + 32), so cal_fail is set about 1420 cycles (14.2 us) after reset without a release. The longest path to cal_fail is a loop that is released and never locks, at about 2075 cycles (20.75 us).
 
 ## Clock-domain crossing
 
