@@ -135,28 +135,17 @@ table_slope() {
     }'
 }
 
-# PUMP CODE
-# The logic's gain calibration in the chosen band: fb edges over 256 reference cycles at N = 8 with
-# vctrl held at vpreset_high_v and at vpreset_v, from the band's tuning joined by straight lines, and
-# icp = round(k 200 / difference) with k = 3, within 1 to 63, rounded as the logic's divider does.
-vpreset_high=$(parameter vpreset_high_v)
-read -r icp count_low count_high < <(echo "$table" | awk -v low="$vpreset" -v high="$vpreset_high" '
-  { control[NR] = $1; frequency[NR] = $2 }
-  function at(v,   k) {
-    k = 1
-    while (k < NR - 1 && control[k + 1] < v) k++
-    return frequency[k] + (frequency[k + 1] - frequency[k]) * (v - control[k]) / (control[k + 1] - control[k])
-  }
-  END {
-    count_low = int(at(low) * 1e6 / 8 * 256 * 10e-9)
-    count_high = int(at(high) * 1e6 / 8 * 256 * 10e-9)
-    difference = count_high - count_low
-    if (difference < 4) exit 1
-    code = int((3 * 200 + int(difference / 2)) / difference)
-    if (code < 1) code = 1
-    if (code > 63) code = 63
-    print code, count_low, count_high
-  }') || fail "the gain count in band $band differs by fewer than 4 edges, so the logic would fail calibration"
+# PUMP CODE AND MODEL STEP
+# The Verilated logic's own gain calibration in the chosen band gives the pump code that every
+# transistor deck runs with, and the same model run gives the step response to compare with. The model
+# reads every band's tuning and needs two points a band, while the short mode counts the far bands at one
+# control voltage only, so those rows are left out of the model's copy.
+awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2]++ }
+  END { for (i = 1; i <= NR; i++) if (key[i] != "tuning" || points[band[i]] >= 2) print line[i] }' \
+  "$params" > "$dir/params_step.txt"
+"$model" step "$dir/params_step.txt" --n 8 --band "$band" --step-ps "$step_ps" --out "$dir/model_step.txt" \
+  --cycles $((10 + step_cycles + 5)) > "$dir/model_step.log" || fail "the model's step run failed, see $dir/model_step.log"
+icp=$(value icp "$dir/model_step.log")
 
 # SETTLING RUN
 # The loop core on transistors around the behavioural oscillator and divider, from the preset state
@@ -264,14 +253,7 @@ awk -v start="$(value start_error_ps "$dir/correction.txt")" -v end="$(value end
   'BEGIN { exit !((end - start) * start < 0 && change * start > 0) }' \
   || fail "the loop did not correct the step: $(tr '\n' ' ' < "$dir/correction.txt")"
 
-# MODEL STEP
-# The model reads every band's tuning and needs two points a band, while the short mode counts the far
-# bands at one control voltage only, so those rows are left out of the model's copy.
-awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2]++ }
-  END { for (i = 1; i <= NR; i++) if (key[i] != "tuning" || points[band[i]] >= 2) print line[i] }' \
-  "$params" > "$dir/params_step.txt"
-"$model" step "$dir/params_step.txt" --n 8 --band "$band" --icp "$icp" --step-ps "$step_ps" --out "$dir/model_step.txt" \
-  --cycles $((10 + step_cycles + 5)) > "$dir/model_step.log" || fail "the model's step run failed"
+# STEP AGAINST THE MODEL
 "$measure" step "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --model "$dir/model_step.txt" \
   --step-time "$step_time" --step-ps "$step_ps" --cycles "$step_cycles" --baseline 3 > "$dir/compare.txt" \
   || fail "the step comparison failed"
@@ -280,7 +262,7 @@ awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2
 echo "# settling run: PFD, pump, buffers, filter, bias and preset on transistors, behavioural oscillator"
 echo "# and divider fitted at this corner, from the preset state through the release of hold, $settle s"
 echo "# band at vpreset $vpreset V from the tuning at $count_control V: band $band at $fpreset MHz"
-echo "# gain count in band $band: $count_high fb edges at $vpreset_high V, $count_low at $vpreset V, pump code $icp"
+echo "# pump code $icp from the Verilated logic's gain calibration in band $band (model step run)"
 echo "# settling run: start_error_ps at the first reference edge after release; lock_error_ps and"
 echo "# static_phase_ps over the last ten cycles, which moved by $drift ps from the ten before"
 sed -n '/^start_error_ps = /p' "$dir/start_phase.txt"

@@ -12,8 +12,8 @@ vground vss 0 0
 
 * GAIN COUNT LEVELS
 * preset_high rises after the preset reading, and each level is read after the logic's wait of
-* 64 reference cycles, 640 ns, with the high level dropped as it is read.
-vpreset_high preset_high 0 pwl(0 0 2.01u 0 2.0101u {vdd} 2.65u {vdd} 2.6501u 0)
+* 32 reference cycles, 320 ns, with the high level dropped as it is read.
+vpreset_high preset_high 0 pwl(0 0 2.01u 0 2.0101u {vdd} 2.33u {vdd} 2.3301u 0)
 
 * BIAS AND PRESET
 xbias nbias_ring nbias_pump vpreset_ref preset_high vdd vss bias
@@ -58,12 +58,12 @@ cout3 out3 vss 5f
 .option method=trap
 .control
 set num_threads=1
-tran 1n 3.3u
+tran 1n 2.7u
 meas tran vctrl_end find v(vctrl) at=2u
 meas tran vpreset_end find v(vpreset) at=2u
 meas tran probe_end find i(vprobe) at=2u
-meas tran vctrl_high find v(vctrl) at=2.65u
-meas tran vctrl_return find v(vctrl) at=3.29u
+meas tran vctrl_high find v(vctrl) at=2.33u
+meas tran vctrl_return find v(vctrl) at=2.65u
 
 * GUARDED FIGURES
 * A failed measure leaves its vector undefined, and the test below then fails.
@@ -98,13 +98,13 @@ echo "return_error_mv = $&return_error_mv"
 
 * SETTLING AFTER EACH EDGE
 * The last time point at which vctrl lies more than 4 mV from the level it is read against;
-* 640 ns means that it has not settled by the reading.
-let time_high = time * (time ge 2.01e-6) * (time le 2.65e-6)
+* 320 ns means that it has not settled by the reading.
+let time_high = time * (time ge 2.01e-6) * (time le 2.33e-6)
 let away_high = time_high * (abs(v(vctrl) - preset_high_designed) gt 0.004)
 let high_settle_ns = 1e9 * (vecmax(away_high) - 2.01e-6)
-let time_return = time * (time ge 2.6501e-6) * (time le 3.29e-6)
+let time_return = time * (time ge 2.3301e-6) * (time le 2.65e-6)
 let away_return = time_return * (abs(v(vctrl) - preset_designed) gt 0.004)
-let return_settle_ns = 1e9 * (vecmax(away_return) - 2.6501e-6)
+let return_settle_ns = 1e9 * (vecmax(away_return) - 2.3301e-6)
 echo "high_settle_ns = $&high_settle_ns"
 echo "return_settle_ns = $&return_settle_ns"
 

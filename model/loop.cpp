@@ -403,7 +403,7 @@ double Loop::pump_current() const
 {
     if (hold() || !(up_ || down_))
         return 0;
-    const PumpPoint pump = parameters_.pump_at(disturbance_.pump_code ? disturbance_.pump_code : icp());
+    const PumpPoint pump = parameters_.pump_at(icp());
     return (up_ ? pump.up : 0) - (down_ ? pump.down : 0);
 }
 

@@ -123,7 +123,6 @@ private:
 struct Disturbance {
     double pinned_frequency = 0;   // Hz; zero follows the tuning table
     bool feedback_low = false;     // divider output stuck low
-    unsigned pump_code = 0;        // a transistor bench's fixed code in place of the logic's; zero takes the logic's
 };
 
 class Loop {

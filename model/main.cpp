@@ -19,7 +19,7 @@ namespace {
 const char* const usage =
     "usage:\n"
     "  nepmodel figures PARAMS [--noise FILE]\n"
-    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C] [--icp CODE]\n";
+    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n";
 
 constexpr unsigned n_lowest = 5;
 constexpr unsigned n_highest = 8;
@@ -269,7 +269,7 @@ int figures(const std::vector<std::string>& words)
 
 int step(const std::vector<std::string>& words)
 {
-    const Options options = parse_options(words, {"--n", "--band", "--step-ps", "--out", "--cycles", "--icp"});
+    const Options options = parse_options(words, {"--n", "--band", "--step-ps", "--out", "--cycles"});
     const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
     const unsigned band = whole_option(options, "--band", 0, band_count - 1);
     const double shift = number_option(options, "--step-ps") * 1e-12;
@@ -306,10 +306,6 @@ int step(const std::vector<std::string>& words)
         loop.run_cycles(1);
     }
 
-    // A transistor bench that ran at a fixed code is compared at that code.
-    if (options.values.count("--icp"))
-        loop.disturbance().pump_code = whole_option(options, "--icp", 1, 63);
-
     // In lock, settled, then the step
     std::vector<double> reference_edges;
     std::vector<double> feedback_edges;
@@ -344,7 +340,8 @@ int step(const std::vector<std::string>& words)
         throw ModelError(out + ": write failed");
     std::printf("# N=%u, band %u, code %u (difference %u counts), vlock %.4f V, control_tau_ns %.3g, step %.1f ps at "
                 "cycle 10, %u cycles\n",
-                n, band, loop.disturbance().pump_code ? loop.disturbance().pump_code : loop.icp(), loop.gain_difference(), vlock, parameters.control_tau * 1e9, shift * 1e12, cycles);
+                n, band, loop.icp(), loop.gain_difference(), vlock, parameters.control_tau * 1e9, shift * 1e12, cycles);
+    std::printf("icp = %u\n", loop.icp());
     return 0;
 }
 

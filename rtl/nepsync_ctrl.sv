@@ -1,6 +1,6 @@
 // Start-up sequencer, band search, gain calibration, lock detector and register block of the nepsync clock spine.
 module nepsync_ctrl #(
-  parameter int PRESET_CYCLES  = 200,
+  parameter int PRESET_CYCLES  = 120,
   parameter int ENABLE_SPACING = 16,
   parameter int SETTLE_CYCLES  = 16,
   parameter int COUNT_WINDOW   = 64,
@@ -8,7 +8,7 @@ module nepsync_ctrl #(
   parameter int CLEAN_SAMPLES  = 512,
   parameter int CAL_TIMEOUT    = 800,
   parameter int COUNT_TIMEOUT  = 32,
-  parameter int GAIN_SETTLE    = 64,
+  parameter int GAIN_SETTLE    = 32,
   parameter int GAIN_WINDOW    = 256,
   parameter int GAIN_SCALE     = 200,
   parameter int GAIN_MIN_DIFFERENCE = 4,

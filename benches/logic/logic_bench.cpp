@@ -19,10 +19,11 @@ constexpr double gain_window = 256;      // GAIN_WINDOW
 constexpr double gain_scale = 200;       // GAIN_SCALE
 constexpr unsigned gain_least = 4;       // GAIN_MIN_DIFFERENCE
 constexpr double lock_limit = 20e-6;     // the specification's cold-start lock time
-// The longest path to cal_fail: preset 200, enables 64, four search counts of 16 + 64 and
-// a few of handshake, two gain counts of 64 + 256 and a few, the division, and the 800-cycle
-// deadline after release, about 20.7 us. A dead fb fails at the gain counts, near 14.2 us.
-constexpr double fail_limit = 25e-6;
+// cal_fail must come within 20 us of reset, the cold-start time that a user waits for lock.
+// The longest path, a loop released and never locked, is preset 120, enables 64, four search
+// counts of 16 + 64 and a few of handshake, two gain counts of 32 + 256 and a few, the division,
+// and the 800-cycle deadline after release. A dead fb fails at the gain counts, near 14.2 us.
+constexpr double fail_limit = 20e-6;
 const std::vector<std::string> corners = {"tt", "ss", "ff", "ff_hot", "ss_cold"};
 
 struct Outcome {

@@ -148,19 +148,27 @@ SkewResult measure_skew(const std::vector<Trace>& taps, const Threshold& thresho
     }
 
     // Spread per cycle
-    // A lead edge within a quarter period of the record's end may have its partners cut off, so such an
-    // edge without a partner on every tap is left out and the cycles end before it.
     std::vector<double> spreads;
     const std::vector<Edge>& lead_edges = edges.front();
+    // The edge of a tap in the lead edge's direction nearest to it, where it lies within reach.
+    const auto partner = [&](std::size_t tap, const Edge& lead_edge) -> std::optional<std::size_t> {
+        const std::vector<double>& times = lead_edge.direction == Direction::rise ? others[tap].rise : others[tap].fall;
+        if (times.empty())
+            return std::nullopt;
+        const std::size_t nearest = nearest_index(times, lead_edge.time);
+        if (std::abs(times[nearest] - lead_edge.time) > reach)
+            return std::nullopt;
+        return nearest;
+    };
     const auto partnered = [&](const Edge& lead_edge) {
         for (std::size_t tap = 1; tap < taps.size(); ++tap) {
-            const std::vector<double>& times =
-                lead_edge.direction == Direction::rise ? others[tap].rise : others[tap].fall;
-            if (times.empty() || std::abs(times[nearest_index(times, lead_edge.time)] - lead_edge.time) > reach)
+            if (!partner(tap, lead_edge))
                 return false;
         }
         return true;
     };
+    // A lead edge within a quarter period of the record's end may have its partners cut off, so such an
+    // edge without a partner on every tap is left out and the cycles end before it.
     std::size_t usable = lead_edges.size();
     while (usable > 0 && lead_edges[usable - 1].time + reach > lead.time.back() && !partnered(lead_edges[usable - 1]))
         --usable;
@@ -177,11 +185,12 @@ SkewResult measure_skew(const std::vector<Trace>& taps, const Threshold& thresho
             const bool rise = lead_edge.direction == Direction::rise;
             const std::vector<double>& times = rise ? others[tap].rise : others[tap].fall;
             std::optional<std::size_t>& previous = rise ? others[tap].last_rise : others[tap].last_fall;
-            const std::size_t nearest = times.empty() ? 0 : nearest_index(times, lead_edge.time);
-            if (times.empty() || std::abs(times[nearest] - lead_edge.time) > reach)
+            const std::optional<std::size_t> found = partner(tap, lead_edge);
+            if (!found)
                 throw MeasureError(taps[tap].name + " has no " + direction_name(lead_edge.direction)
                                    + " edge within a quarter period of the " + lead.name + " edge at "
                                    + format_seconds(lead_edge.time));
+            const std::size_t nearest = *found;
 
             // A tap at twice the rate still finds a near edge, and only the skipped index shows it.
             if (previous && nearest != *previous + 1)

@@ -73,6 +73,7 @@ std::string write_clocks(const std::vector<std::string>& names, const std::vecto
     for (const Clock& clock : clocks)
         clock.add_corners(times);
     times = sorted_unique(times);
+    times.erase(std::upper_bound(times.begin(), times.end(), end), times.end());
 
     std::string text = generated_note + std::string("time");
     for (const std::string& name : names)
@@ -89,9 +90,10 @@ std::string write_clocks(const std::vector<std::string>& names, const std::vecto
 
 // TAPS
 // Four taps at 800 MHz with tap-to-tap offsets in ps for each of six cycles,
-// and an idle tap that never toggles.
+// and an idle tap that never toggles. A record that ends at 7.398 ns cuts off
+// tap3's last falling edge, which crosses mid-rail at 7.401 ns.
 
-std::string taps_case()
+std::string taps_case(double end)
 {
     const double rise_offsets[6][4] = {
         {0, 3, -2, 5}, {0, 2, 4, -1}, {0, 8, -3, 2}, {0, -2, 1, 3}, {0, 4, 6, 1}, {0, 1, -1, 2}};
@@ -110,7 +112,7 @@ std::string taps_case()
     clocks.push_back({0.012, 0.012, 50e-12, {}, {}});
 
     return write_clocks({"v(xdut.tap0)", "v(xdut.tap1)", "v(xdut.tap2)", "v(xdut.tap3)", "v(xdut.idle)"}, clocks,
-                        7.5e-9);
+                        end);
 }
 
 // LOOP
@@ -237,7 +239,8 @@ int main(int argc, char** argv)
     }
     const std::string directory = argv[argc - 1];
 
-    const std::map<std::string, std::string> cases{{"taps.txt", taps_case()},
+    const std::map<std::string, std::string> cases{{"taps.txt", taps_case(7.5e-9)},
+                                                   {"taps_cut.txt", taps_case(7.398e-9)},
                                                    {"loop.txt", loop_case()},
                                                    {"vctrl.txt", vctrl_case()},
                                                    {"step.txt", step_case()},

@@ -49,7 +49,7 @@ The logic's ports and registers are in doc/logic.md.
 
 ## Operation
 
-At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 200 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 64, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet at the falling reference edge for 512 cycles. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 3 at reset, and a write of k recomputes the code from the kept difference.
+At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 32, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet at the falling reference edge for 512 cycles. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 3 at reset, and a write of k recomputes the code from the kept difference.
 
 ## Loop gain
 

@@ -171,3 +171,5 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 **Array operating points at ff need source stepping,** about 14 s each, since gmin stepping fails there. Turning gmin stepping off fails at ss, so both stay.
 
 **Skew stopped on an edge at the end of the record.** In one tt mismatch sample the last tap0 edge fell 7 ps before the run's end, and tap1's edge after it was cut off, so the measurement found no partner and the sample gave no figure. A lead edge within a quarter period of the end that lacks a partner on any tap is now left out, and the cycles end before it.
+
+**cal_fail came late once the gain calibration was added.** The calibration lengthened the start by about 6.6 us, so a loop released and never locked reached cal_fail 20.75 us after reset, past the 20 us in which a user waits for lock. The preset wait is now 120 reference cycles, since vctrl reaches vpreset within 250 ns at every corner, and the wait after each change of the preset level is 32 cycles, since vctrl settles within 4 mV of each level in 260 ns. The longest path to cal_fail now ends at 19.33 us.

@@ -4,7 +4,7 @@ The control logic, nepsync_ctrl in `rtl/nepsync_ctrl.sv`, is synthesisable Syste
 
 ## Sequence
 
-At reset, and at every restart, hold is asserted (vctrl held at vpreset, pump parked) and every ring is off. After 200 reference cycles, which vctrl needs to reach vpreset, the rings are enabled one at a time, 16 cycles apart, ring 0 first.
+At reset, and at every restart, hold is asserted (vctrl held at vpreset, pump parked) and every ring is off. After 120 reference cycles, in which vctrl reaches vpreset with a fivefold margin at every corner, the rings are enabled one at a time, 16 cycles apart, ring 0 first.
 
 The band search follows, most significant bit first, with band 0 the fastest. Each step sets the next bit, waits 16 cycles for the rings to settle, and counts fb rising edges over a 64-cycle window. The bit is kept while the count is at least 64, that is while the array with that bit still runs at or above the target at vpreset. The search thus ends on the slowest band b that still reaches the target.
 
@@ -43,17 +43,17 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Step | Cycles | Time |
 |---|---|---|
 | Reset release through two flops | 2 | 0.02 us |
-| Preset wait | 200 | 2.0 us |
+| Preset wait | 120 | 1.2 us |
 | Ring enables, 4 x 16 | 64 | 0.64 us |
 | Band search, 3 x (16 + 64 + 6) | 258 | 2.58 us |
 | Second band count, 16 + 64 + 6 | 86 | 0.86 us |
-| Gain counts, 2 x (64 + 256 + 6) | 652 | 6.52 us |
+| Gain counts, 2 x (32 + 256 + 6) | 588 | 5.88 us |
 | Division of the code | about 13 | 0.13 us |
-| Release of the loop | about 1275 | 12.75 us |
+| Release of the loop | about 1131 | 11.31 us |
 | Lock qualification, once the loop has settled | at least 513 | 5.13 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The gain calibration takes 6.64 to 6.66 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 17.07 to 18.05 us (logic bench, `signoff sim signoff/nepsync.toml logic`), and the model bench gives 17.98, 17.99 and 17.99 us at tt, ss and ff (sign-off run). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (64 + 256 + 32), so cal_fail is set about 1420 cycles (14.2 us) after reset without a release. The longest path to cal_fail is a loop that is released and never locks, at about 2075 cycles (20.75 us).
+The gain calibration takes 6.00 to 6.02 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 15.96 to 16.61 us (logic bench, `signoff sim signoff/nepsync.toml logic`), and the model bench gives MODEL_COLD at tt, ss and ff (sign-off run). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
 
 ## Clock-domain crossing
 
@@ -100,7 +100,7 @@ Every output except reg_rdata comes straight from a flop.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| PRESET_CYCLES | 200 | wait for vctrl to reach vpreset |
+| PRESET_CYCLES | 120 | wait for vctrl to reach vpreset |
 | ENABLE_SPACING | 16 | cycles between ring enables |
 | SETTLE_CYCLES | 16 | wait after each band change |
 | COUNT_WINDOW | 64 | search window, also the target count |
@@ -108,7 +108,7 @@ Every output except reg_rdata comes straight from a flop.
 | CLEAN_SAMPLES | 512 | consecutive clean PFD samples for lock |
 | CAL_TIMEOUT | 800 | cycles from release to the lock judgement |
 | COUNT_TIMEOUT | 32 | cycles a closed window waits for its answer |
-| GAIN_SETTLE | 64 | wait after each change of the preset level |
+| GAIN_SETTLE | 32 | wait after each change of the preset level |
 | GAIN_WINDOW | 256 | window of each gain count |
 | GAIN_SCALE | 200 | the code is k x N where the difference is GAIN_SCALE / N |
 | GAIN_MIN_DIFFERENCE | 4 | smallest difference taken as a tuning ring |

@@ -63,7 +63,7 @@ The coupling points give the phase offset of one ring against the others for a f
 
 ## Cold start
 
-The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search, gain calibration and release, and the loop acquires the remaining frequency error until lock is asserted. The gain calibration holds vctrl at `vpreset_high_v` and then at `vpreset_v` for a count at each and adds 6.65 us before the release. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails. Such an N's comment line says "no calibration, k x N" where the calibration failed before a difference was kept.
+The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search, gain calibration and release, and the loop acquires the remaining frequency error until lock is asserted. The gain calibration holds vctrl at `vpreset_high_v` and then at `vpreset_v` for a count at each and adds about 6.0 us before the release. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails. Such an N's comment line says "no calibration, k x N" where the calibration failed before a difference was kept.
 
 ## Parameters
 
@@ -86,7 +86,7 @@ The reader rejects a key it does not know, a wrong count of numbers, a number th
 
 ## Step response
 
-`nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--icp CODE]` writes the band override and N to the logic, waits for the release after the gain calibration in band B, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the one that the logic's gain calibration chose in band B, or with `--icp CODE` the code that a transistor bench ran with, and the comment line gives it with the count difference. The calibration counts at `vpreset_high_v` in band B, so the short mode's tuning of that band must reach that voltage, or the table's end value holds the frequency there and the code comes out too high. A calibration that fails stops the command with a message.
+`nepmodel step PARAMS --n N --band B --step-ps S --out FILE` writes the band override and N to the logic, waits for the release after the gain calibration in band B, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the one that the logic's gain calibration chose in band B. The comment line gives it with the count difference, and a line `icp = CODE` gives it alone, so that the loop bench runs its transistor decks at the logic's own code. The calibration counts at `vpreset_high_v` in band B, so the short mode's tuning of that band must reach that voltage, or the table's end value holds the frequency there and the code comes out too high. A calibration that fails stops the command with a message.
 
 ## Limits of the model
 
@@ -108,8 +108,8 @@ The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as t
 | Flat gain, every band's gain above vpreset cut to about 1.5 counts at N = 8 | cal_fail with hold, the loop never released |
 | k written while locked, 5, 0 and 7 in turn | icp by the rule from the kept difference 20 cycles after each write, no hold, lock kept, difference and band unchanged |
 | Ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6, from the release | cal_fail with hold at the deadline, lock held for less than one slip period |
-| fb held low | cal_fail with hold within 25 us, no lock (it comes at about 14.2 us, at the gain counts) |
-| Band 0 topping out at 790 MHz for N = 8 | cal_fail with hold within 25 us, no lock (the longest path is about 20.75 us) |
+| fb held low | cal_fail with hold within 20 us, no lock (it comes at about 12.8 us, at the gain counts) |
+| Band 0 topping out at 790 MHz for N = 8 | cal_fail with hold within 20 us, no lock (the longest path is about 19.3 us) |
 | Reset during the band search | outputs at their reset values, then a clean lock |
 | N written while locked | hold within four cycles, then lock at the new N in its own band |
 | Restart after cal_fail | cal_fail cleared, then lock |
@@ -118,4 +118,4 @@ The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as t
 
 The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way. The gain rule is checked the same way. The exact difference is (f(vpreset_high) - f(vpreset)) / N x 256 x 10 ns in the chosen band, the logic's difference must lie within two counts of it, and the code must follow from the logic's own difference exactly.
 
-A ring pinned from reset has no gain and fails the calibration, so the pinned rings are pinned at the release, where the lock detector meets them. A ring at 798 MHz slips one cycle in 4 us, and its first clean run after the release can last up to a whole slip period, so it may qualify once. In the run of `bash benches/logic.sh` it held lock for 1.39 us and dropped it, and cal_fail followed at the deadline, 20.75 us after reset.
+A ring pinned from reset has no gain and fails the calibration, so the pinned rings are pinned at the release, where the lock detector meets them. A ring at 798 MHz slips one cycle in 4 us, and its first clean run after the release can last up to a whole slip period, so with 256 clean samples it qualified once for 1.39 us. With 512 it never raised lock in the logic bench run of `signoff sim signoff/nepsync.toml logic`, and cal_fail followed at the deadline, 19.31 us after reset.
