@@ -45,24 +45,28 @@ deck() {
 }
 
 # RUNS
-# Each run is one ngspice on one thread. At most two run at once.
+# Each run is one ngspice on one thread, and at most four run at once. finish waits for them all.
+slots=4
 start() {
-  (cd "$work" && TIMEFORMAT="%U %S" && { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2> "$1.cpu") &
-  pids+=($!)
+  while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
+  rm -f "$work/$1.status"
+  (cd "$work" && TIMEFORMAT="%U %S" && { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2> "$1.cpu"
+    echo $? > "$1.status") &
   names+=("$1")
 }
 finish() {
-  local i status=0
-  for i in "${!pids[@]}"; do
-    if ! wait "${pids[$i]}"; then
-      echo "ngspice failed on ${names[$i]}.sp, see $work/${names[$i]}.log" >&2
+  local name status=0
+  wait
+  for name in "${names[@]}"; do
+    if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
+      echo "ngspice failed on $name.sp, see $work/$name.log" >&2
       status=1
     fi
   done
-  pids=(); names=()
+  names=()
   [ $status -eq 0 ] || fail "a simulation failed"
 }
-pids=(); names=()
+names=()
 
 value() {
   sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" "$work/$2.log" | tail -n 1
@@ -250,26 +254,23 @@ deck line line.sp
 deck detector detector.sp
 if [ "$mode" = full ]; then
   for control in $controls; do tuning_deck "tuning_$control" "$control" 0 0 1 2 3 4 5 6 7; done
-  start tuning_0.45; start tuning_0.65; finish
-  start tuning_0.85; start tuning_1.05; finish
-  start tuning_1.25; start pump; finish
-  start line; start detector; finish
+  start tuning_0.45; start tuning_0.65; start tuning_0.85; start tuning_1.05
+  start tuning_1.25; start pump; start line; start detector; finish
   for control in $controls; do tuning_read "tuning_$control" "$control"; done
   vpreset=$(value vpreset_v line)
   need "$vpreset" "preset voltage"
 else
   # the two bands that the search compares, from a scan at vpreset first
-  start line; start pump; finish
+  start line; start pump; start detector; finish
   vpreset=$(value vpreset_v line)
   need "$vpreset" "preset voltage"
   preset_control=$(calc "int($vpreset * 1e4 + 0.5) / 1e4")
   tuning_deck tuning_preset "$preset_control" 1 0 1 2 3 4 5 6 7
-  start tuning_preset; start detector; finish
+  start tuning_preset; finish
   tuning_read tuning_preset "$preset_control"
   near=$(lock_point pair) || fail "no band reaches the lock point"
   for control in 0.45 0.65 1.05 1.25; do tuning_deck "tuning_$control" "$control" 0 $near; done
-  start tuning_0.45; start tuning_0.65; finish
-  start tuning_1.05; start tuning_1.25; finish
+  start tuning_0.45; start tuning_0.65; start tuning_1.05; start tuning_1.25; finish
   for control in 0.45 0.65 1.05 1.25; do tuning_read "tuning_$control" "$control"; done
 fi
 lock=$(lock_point) || fail "no lock point in the tuning"
@@ -302,22 +303,14 @@ if [ "$mode" = full ]; then
     deck "stage_noise_$node" stage_noise.sp VCTRL="$lock_control" $(band_levels "$lock_band") \
       WORK="$work" NODE="$node" HELD="${node}_rising ${node}_falling" NBIAS="$nbias"
   done
-  set -- $stage_nodes
 
-  # bias gain, which also gives the ring's period at the lock point
+  # bias gain, impulse sensitivity and coupling
+  # The lock point runs at the target by construction, so the kicks are spaced from the target's period.
+  # isf.awk reads each kick's phase from the waveforms, so a ring a little off the target only shifts
+  # the walk through the cycle.
   shift=0.01
   deck bias_gain bias_gain.sp VCTRL="$lock_control" $(band_levels "$lock_band") SHIFT="$shift" STOP=80n
-  start bias_gain; start "stage_noise_$1"; finish
-  for ring in reference shifted; do
-    awk -v level="$level" -v segments="0:80e-9:$ring" -v skip=5e-9 -f "$here/settled.awk" \
-      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency in the bias gain run"
-  done
-  reference=$(awk '{ print $2 * 1e6 }' "$work/reference.frequency")
-  shifted=$(awk '{ print $2 * 1e6 }' "$work/shifted.frequency")
-  kbias=$(calc "($shifted - $reference) / $shift")
-
-  # impulse sensitivity and coupling
-  kick_file "$(calc "1 / $reference")"
+  kick_file "$(calc "1 / $target")"
   ports="" saves=""
   for node in $probe_nodes; do ports="$ports kick_$node"; done
   for node in $stage_nodes $stage_inputs; do saves="$saves v(xreference.$node)"; done
@@ -325,9 +318,16 @@ if [ "$mode" = full ]; then
     SAVES="$saves" STEP=20p STOP="$kick_stop"
   deck coupling coupling.sp VCTRL="$lock_control" $(band_levels "$lock_band") STOP=12n \
     DETUNES="0 1 4" FREQUENCY="$target" GAIN="$(calc "$lock_gain * 1e6")"
-  start isf; start coupling; finish
-  start "stage_noise_$2"; start "stage_noise_$3"; finish
-  start "stage_noise_$4"; start lag; finish
+  start isf; start bias_gain; start coupling; start lag
+  for node in $stage_nodes; do start "stage_noise_$node"; done
+  finish
+  for ring in reference shifted; do
+    awk -v level="$level" -v segments="0:80e-9:$ring" -v skip=5e-9 -f "$here/settled.awk" \
+      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency in the bias gain run"
+  done
+  reference=$(awk '{ print $2 * 1e6 }' "$work/reference.frequency")
+  shifted=$(awk '{ print $2 * 1e6 }' "$work/shifted.frequency")
+  kbias=$(calc "($shifted - $reference) / $shift")
 
   # figures
   awk -v level="$level" -v nodes="$stage_nodes" -v inputs="$stage_inputs" -v kicks="$work/kicks.table" \
