@@ -177,7 +177,7 @@ lists.
        three times larger and stage 0 one and a half times. Band 0 at 1.25 V at ss reaches
        972 MHz on the schematic, short of the 1000 MHz budget, which stands in ``signoff/pending`` as
        ring_range_budget until the drawn ring's extraction.
-     - Ring bench rows at every corner in the sign-off run. range_high 1140.2, 972.4 and 1406.9 MHz at tt, ss and ff, all above 800 MHz, and band 0 at ss 28 MHz short of the 1000 MHz budget for extraction.
+     - Ring bench rows at every corner in the sign-off run. range_high 1140.3, 972.7 and 1405.8 MHz at tt, ss and ff, all above 800 MHz, and band 0 at ss 27 MHz short of the 1000 MHz budget for extraction.
    * - DR-15
      - The loop bench started at its own lock voltage with hold low and reported the settling tail of
        the filter's zero as static phase error.
@@ -190,7 +190,7 @@ lists.
        and a correction of the right sign. Static phase error is read only where it moved less than
        2 ps over twenty cycles, and the bench fails outside 0.45 to 1.25 V.
      - Loop bench rows lock_every_corner, lock_start, static_phase_error and model_agreement in the
-       sign-off run. Static phase error 16.6, 1.9 and 16.0 ps after it settled, start error 281 to 283 ps, and the step on transistors within 8.9, 16.6 and 5.4% of the model.
+       sign-off run. Static phase error 16.7, 0.4 and 17.1 ps after it settled, start error 280 to 283 ps, and the step on transistors within 8.4, 14.8 and 6.0% of the model.
    * - DR-16
      - preset_error compared vctrl with vpreset through closed gates and could not fail.
      - high
@@ -203,14 +203,14 @@ lists.
      - medium
      - The pump bench closes the loop around the behavioural oscillator and divider fitted to its own
        ring search, releases hold and reads the spur from the control voltage 0.4 to 0.6 us later.
-     - Spur row at every corner in the sign-off run. -90.2, -85.4 and -86.7 dBc at tt, ss and ff.
+     - Spur row at every corner in the sign-off run. -87.2, -82.1 and -83.2 dBc at tt, ss and ff.
    * - DR-18
      - The rings' bias line moved the frequency twice as hard as vctrl, an estimated 2.2 to 2.5 ps
        rms common to all rings.
      - medium
      - The ring's current is the V-to-I's alone, and the bias line only holds an idle spine low.
        The model still carries the line as a common term.
-     - Model jitter row with its breakdown by source in the sign-off run. The bias line adds nothing; the ring term dominates the 13.5, 13.2 and 18.7 ps estimates, and the jitter row stands in ``signoff/pending``.
+     - Model jitter row with its breakdown by source in the sign-off run. The bias line adds nothing; the ring term dominates the 11.8, 9.6 and 15.7 ps estimates, and the jitter row stands in ``signoff/pending``.
    * - DR-19
      - The one-oscillator baseline ran near 310 MHz.
      - medium
@@ -221,8 +221,9 @@ lists.
      - high
      - One search fragment (``benches/search.sp``) serves the array and pump benches, the detuned
        array is the array deck with a parameter, the array's lane loads are one real clkbuf_16 and
-       capacitance, and the faults aim at the pump match, the logic and the model.
-     - The README records the sign-off run's wall and CPU time.
+       capacitance, and the faults aim at the pump match, the logic and the model. The block
+       measurements run four at a time.
+     - The README records the sign-off run's wall and CPU time, 685 s and 66 CPU-minutes on 8 cores.
    * - DR-21
      - At ff, 125 C and 1.71 V the slowest band at 0.45 V ran at 507 MHz.
      - high

@@ -24,49 +24,47 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that brought the gain calibration, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. That run ended SIGNOFF FAIL, because the skew post-processing of one tt sample stopped on a tap0 edge 7 ps before the end of its record, whose partners the record had cut off. The measurement now leaves such an edge out; the skew of that sample, 4.09 ps, comes from the mended measurement run by hand on that run's waveform, and the whole run has not been repeated. The rows and their limits are the specification's.
+Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that ran the block measurements four at a time, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. That run ended SIGNOFF OPEN, with every failing item on the pending list. The rows and their limits are the specification's.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator | 17.9 ps | 20.8 ps | 18.2 ps |
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator | 23.3 ps | 20.8 ps | 18.2 ps |
 | lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | schematic core, behavioural oscillator | 283.1 ps | 279.6 ps | 281.9 ps |
-| static_phase_error (loop, settling run) | 80 ps at ss | schematic core, behavioural oscillator | 17.3 ps | 0.4 ps | 17.1 ps |
-| model_agreement, 200 ps step (loop, step run against the model) | 20% | schematic PLL and model | 6.5% | 14.8% | 6.0% |
+| static_phase_error (loop, settling run) | 80 ps at ss | schematic core, behavioural oscillator | 16.7 ps | 0.4 ps | 17.1 ps |
+| model_agreement, 200 ps step (loop, step run against the model) | 20% | schematic PLL and model | 8.4% | 14.8% | 6.0% |
 | power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | schematic | 19.30 mW | 18.16 mW | 20.55 mW |
-| pump code at N = 8 from the gain count (loop) | | schematic tuning, logic's rule | 19 | 26 | 17 |
+| pump code at N = 8 from the logic's gain calibration (loop, model step run) | | schematic tuning, Verilated logic | 18 | 26 | 17 |
 | bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.46 to 2.69 MHz | 2.40 to 2.68 MHz | 2.50 to 2.71 MHz |
 | phase_margin (model) | at least 55 deg | model | 66.6 deg | 66.6 deg | 65.1 deg |
-| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **11.4 ps** | **9.6 ps** | **15.3 ps** |
-| cold_start, to lock asserted (model) | 20 us | model | 17.98 us | 17.99 us | 17.99 us |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **11.8 ps** | **9.6 ps** | **15.7 ps** |
+| cold_start, to lock asserted (model) | 20 us | model | 16.54 us | 16.56 us | 16.54 us |
 | range_low, slowest band at 0.45 V (ring) | at most 500 MHz | schematic | 324.8 MHz | 396.5 MHz | 339.3 MHz |
 | range_high, fastest band at 1.25 V (ring) | at least 800 MHz | schematic | 1140.3 MHz | 972.7 MHz | 1405.8 MHz |
 | band_overlap (ring) | at least 10% | schematic | 49.3% | 43.3% | 50.6% |
 | skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | schematic | 4.85 ps | 6.20 ps | 3.85 ps |
 | reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator | -87.2 dBc | -82.1 dBc | -83.2 dBc |
-| preset_high_error and preset_return_error, 640 ns after each edge (preset) | 4 mV | schematic | 0.20, 0.12 mV | 0.35, 0.23 mV | 0.11, 0.06 mV |
+| preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.86 mV | 0.44, 0.69 mV | 0.14, 0.41 mV |
 | logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 91 cases, 0 unknowns | | |
 
-The jitter row misses and stands in `signoff/pending` with its reason; the flow's rows are not built yet. The stretch rows print the same figures (skew 6.20 ps against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C, 0.44 mV.
+The jitter row misses and stands in `signoff/pending` with its reason; the flow's rows are not built yet. The stretch rows print the same figures (skew 6.20 ps against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C, 0.21 mV.
 
 The loop's lock rows come from the specification's two runs, since one transistor run from release to settled would exceed 30 minutes a corner. The settling run has the transistor PFD, pump, buffers, filter, bias and preset around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, and starts in the preset state with hold released by kit inverters. The whole transistor PLL then runs from the settled lock point through a 200 ps reference step, which shows the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function, and the static phase error row of the specification, with extracted rings, stands in `signoff/pending`.
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
 | band and vctrl of the 800 MHz lock point (array) | 3, 0.914 V | 1, 0.824 V | 4, 0.832 V |
-| Kv at the 800 MHz lock point (pump) | 486 MHz/V | 415 MHz/V | 610 MHz/V |
-| control lag from vctrl to the ring frequency (model) | 3.33 ns | 3.74 ns | 3.04 ns |
+| Kv at the 800 MHz lock point (pump) | 484 MHz/V | 412 MHz/V | 611 MHz/V |
+| control lag from vctrl to the ring frequency (model) | 3.43 ns | 3.74 ns | 3.23 ns |
 | skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.15 ps | 0.10, 0.28 ps | 0.04, 0.08 ps |
 | skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 15.0 ps | 31.0 ps | 14.4 ps |
 | up and down current match over the window (pump_match) | 2.1% | 2.5% | 2.2% |
 | Icp R at code 40 (pump_match) | 0.527 V | 0.501 V | 0.553 V |
-| vctrl against 0.473 vdd 2 us after the supply ramp, and the bias current (preset) | 0.17 mV, 10.20 uA | 0.39 mV, 10.30 uA | 0.04 mV, 10.78 uA |
+| vctrl against 0.473 vdd 2 us after the supply ramp, and the bias current (preset) | 0.10 mV, 10.20 uA | 0.24 mV, 10.30 uA | 0.04 mV, 10.78 uA |
 | PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
 
 The ring's gain grows with frequency and with the process, so with icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz. The logic now counts the chosen band at two preset levels, 0.473 and 0.583 vdd, and sets the pump code to round(3 x 200 / difference), which holds the bandwidth at 2.40 to 2.71 MHz over N and the corners. C2 fell from 1.0 to 0.5 pF, which raised the least phase margin from 58.8 to 65.1 degrees. The datasheet gives the gain and code at every lock point.
 
-The whole `.ci/run` of the results above took 2554 s of wall time on 8 cores, with the spec check at 1687 s and the fault check at 821 s, and 241 CPU-minutes of user time (the shell's `times` at its end). That misses both the aim of 30 minutes and that of about 200 CPU-minutes. The largest items are the loop bench (about 11 CPU-minutes a corner), the model bench (7 to 10 a corner, and again at every corner for the filter fault, two at a time) and the 24 array samples. It stands in `signoff/pending` as ci_time.
-
-The filter fault could catch nothing in that run, because bandwidth_low already misses at ss without it, so it stands in `signoff/pending` until that row passes.
+The whole `.ci/run` of the results above took 685 s of wall time on 8 cores, with the spec check at 449 s and the fault check at 215 s, and 66 CPU-minutes of user time (the shell's `times` at its end), within the aims of 30 minutes and about 200 CPU-minutes. The run before it took 2554 s and 241 CPU-minutes. Since then the block measurements run four at a time, which cut the model bench at tt from 156 to 108 s of wall time when run alone, and the fault check reruns that bench at every corner. That explains only part of the difference, and we have not found the rest. From the CPU time, a machine of two cores would need about 35 minutes.
 
 ## Commands
 

@@ -57,9 +57,9 @@ The ring's band is set by switched resistor legs of its V-to-I, so every band tu
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
-| tt | band 6, 320 MHz/V, code 20, 2.66 MHz, 66.6 deg | band 5, 386 MHz/V, code 19, 2.54 MHz, 66.8 deg | band 4, 436 MHz/V, code 19, 2.46 MHz, 66.9 deg | band 2, 545 MHz/V, code 18, 2.55 MHz, 66.8 deg |
-| ss | band 6, 236 MHz/V, code 26, 2.40 MHz, 67.5 deg | band 4, 355 MHz/V, code 22, 2.55 MHz, 67.0 deg | band 3, 373 MHz/V, code 25, 2.60 MHz, 66.9 deg | band 1, 406 MHz/V, code 25, 2.49 MHz, 67.2 deg |
-| ff | band 7, 297 MHz/V, code 19, 2.50 MHz, 65.1 deg | band 6, 410 MHz/V, code 17, 2.57 MHz, 65.2 deg | band 5, 503 MHz/V, code 17, 2.69 MHz, 65.2 deg | band 4, 579 MHz/V, code 16, 2.56 MHz, 65.1 deg |
+| tt | band 6, 320 MHz/V, code 19, 2.53 MHz, 66.8 deg | band 5, 386 MHz/V, code 19, 2.54 MHz, 66.8 deg | band 4, 436 MHz/V, code 19, 2.46 MHz, 66.9 deg | band 2, 545 MHz/V, code 18, 2.55 MHz, 66.8 deg |
+| ss | band 6, 236 MHz/V, code 26, 2.40 MHz, 67.5 deg | band 4, 355 MHz/V, code 21, 2.44 MHz, 67.4 deg | band 3, 373 MHz/V, code 24, 2.50 MHz, 67.2 deg | band 1, 406 MHz/V, code 26, 2.58 MHz, 66.9 deg |
+| ff | band 7, 297 MHz/V, code 19, 2.50 MHz, 65.1 deg | band 6, 410 MHz/V, code 17, 2.57 MHz, 65.2 deg | band 5, 503 MHz/V, code 17, 2.69 MHz, 65.2 deg | band 4, 579 MHz/V, code 17, 2.71 MHz, 65.2 deg |
 
 The spread over N and the corners is now 1.13 to 1, and the least margin 65.1 degrees at ff. With icp = k N, k = 4 had put the bandwidth at 4.23 MHz at tt and N = 8 while k = 3 left ss and N = 5 below 1.5 MHz; the gain count removes that trade.
 
@@ -74,7 +74,7 @@ The README's results table is the datasheet's, from the sign-off run within `.ci
 | skew at 800 MHz, coupled rings, worst of eight mismatch samples | 4.85 ps | 6.20 ps | 3.85 ps | array bench, schematic, 800 MHz |
 | skew with ring 0 alone driving the spine | 15.0 ps | 31.0 ps | 14.3 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 300 to 400 MHz) |
 | power at 800 MHz, all taps loaded | 19.30 mW | 18.16 mW | 20.55 mW | loop bench, whole transistor PLL |
-| jitter, 10 kHz to 50 MHz | 11.4 ps | 9.6 ps | 15.3 ps | model bench, estimate |
+| jitter, 10 kHz to 50 MHz | 11.8 ps | 9.6 ps | 15.7 ps | model bench, estimate |
 
 The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`.
 
@@ -99,4 +99,4 @@ The ring's fast mode at the hot, fast, low-supply crossing and the bias current'
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-The plots come from the tt runs of the ring bench, the loop bench's settling run and the model bench, and `make plots` redraws them with `doc/plots/plots.gp`.
+The plots come from the tt runs of the ring bench, the loop bench's settling run and the model bench (`signoff sim signoff/nepsync.toml BENCH --corner tt` on the commit of the results above), and `make plots` redraws them with `doc/plots/plots.gp`.

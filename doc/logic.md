@@ -53,7 +53,7 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Lock qualification, once the loop has settled | at least 513 | 5.13 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The gain calibration takes 6.00 to 6.02 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 15.96 to 16.61 us (logic bench, `signoff sim signoff/nepsync.toml logic`), and the model bench gives MODEL_COLD at tt, ss and ff (sign-off run). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
+The gain calibration takes 6.00 to 6.02 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples, the logic bench's cold starts on the ring bench's tables lock at 15.96 to 16.61 us (logic bench, `signoff sim signoff/nepsync.toml logic`), and the model bench gives 16.54, 16.56 and 16.54 us at tt, ss and ff (sign-off run). With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
 
 ## Clock-domain crossing
 
