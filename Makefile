@@ -5,10 +5,11 @@ BUILD     := build/measure
 MODEL     := build/model
 TABLES    := tests/cases/logic
 JOBS      ?= $(shell nproc)
+PDK_ROOT  ?= /opt/pdk
 
-.PHONY: all measure model unit test lock bench behavioural plots tables clean
+.PHONY: all measure model unit test lock bench behavioural plots tables layout extracted clean
 
-all: measure model
+all: measure model extracted
 
 # A copy of the project (signoff plants its faults in one) carries build folders whose CMake caches name
 # the original tree, which CMake refuses, so such a folder is built afresh.
@@ -30,6 +31,21 @@ model:
 unit: measure model
 	ctest --test-dir $(BUILD) --output-on-failure
 	ctest --test-dir $(MODEL) --output-on-failure
+
+# RING LAYOUT
+# Magic runs the drawing script in build/layout, where it writes every cell.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/ring.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/ring.gds || { tail -n 5 build/layout/magic.log; exit 1; }
+
+# EXTRACTED RING
+# signoff's extraction matches the layout against spice/ring.spice first, then its fingers are joined
+# for the benches of signoff/nepsync.toml.
+extracted: layout
+	signoff extract signoff/ring.toml ring --out build/extract --to build/extracted > build/layout/extract.log
+	python3 layout/merge_fingers.py build/extracted/ring.spice build/extracted/ring_joined.spice
 
 # SIGN-OFF
 test: unit

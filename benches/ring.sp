@@ -112,7 +112,9 @@ foreach bit2 0 1
         let up = v(tap) gt $threshold
         let samples = length(time)
         let edges = (up[1,samples-1] - up[0,samples-2]) gt 0
-        let late = time[1,samples-1] gt 20e-9
+        * An edge is counted only where the sample before it is past 20 ns, since
+        * one that straddles 20 ns is not seen by the measure's from=20n.
+        let late = time[0,samples-2] gt 20e-9
         let rises = floor(mean(edges*late)*(samples - 1) + 0.5)
         if rises > 9
           let rises = 9

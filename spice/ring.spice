@@ -6,8 +6,6 @@ xstarve_p top pstarve vdd vdd sky130_fd_pr__pfet_01v8 w={4*starve_p} l=0.5 ad={1
 xpull out in top vdd sky130_fd_pr__pfet_01v8 w={2.5*fingers} l=0.15 ad={0.725*fingers} as={0.725*fingers} pd={2*(2.5*fingers+0.29)} ps={2*(2.5*fingers+0.29)} $ 2.5 times the nfet for equal edges
 xpush out in bottom vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.15 ad={0.29*fingers} as={0.29*fingers} pd={2*(fingers+0.29)} ps={2*(fingers+0.29)}
 xstarve_n bottom nstarve vss vss sky130_fd_pr__nfet_01v8 w={4*starve_n} l=0.5 ad={1.16*starve_n} as={1.16*starve_n} pd={2*(4*starve_n+0.29)} ps={2*(4*starve_n+0.29)}
-ctop top vss 1f $ wire, li1 between starving and inverter fingers
-cbottom bottom vss 1f $ wire, li1 between starving and inverter fingers
 .ends ring_driver
 
 * GATED STARVED DRIVER
@@ -20,10 +18,6 @@ xpull out in source_p vdd sky130_fd_pr__pfet_01v8 w={2.5*fingers} l=0.15 ad={0.7
 xpush out in source_n vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.15 ad={0.29*fingers} as={0.29*fingers} pd={2*(fingers+0.29)} ps={2*(fingers+0.29)}
 xswitch_n source_n enable bottom vss sky130_fd_pr__nfet_01v8 w={1.5*fingers} l=0.15 ad={0.435*fingers} as={0.435*fingers} pd={2*(1.5*fingers+0.29)} ps={2*(1.5*fingers+0.29)} $ 1.5 nfet fingers per inverter finger
 xstarve_n bottom nstarve vss vss sky130_fd_pr__nfet_01v8 w={4*starve_n} l=0.5 ad={1.16*starve_n} as={1.16*starve_n} pd={2*(4*starve_n+0.29)} ps={2*(4*starve_n+0.29)}
-ctop top vss 1f $ wire, li1 stub
-csource_p source_p vss 1f $ wire, li1 stub
-csource_n source_n vss 1f $ wire, li1 stub
-cbottom bottom vss 1f $ wire, li1 stub
 .ends ring_gated_driver
 
 .subckt ring vctrl band0 band1 band2 en spine out nbias vdd vss
@@ -37,39 +31,35 @@ xband_p1 bandn1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xband_n1 bandn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xband_p2 bandn2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xband_n2 bandn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cbandn0 bandn0 vss 2f $ wire, 20 um met1 to the leg switch
-cbandn1 bandn1 vss 2f $ wire, 20 um met1 to the leg switch
-cbandn2 bandn2 vss 2f $ wire, 20 um met1 to the leg switch
 
 * CONTROL CURRENT
 * The whole ring current is vctrl over a switched resistance, so each band
 * tunes by the same ratio and there is no fixed current from the bias line.
 * The native follower conducts from the bottom of the window at every corner
-* and its slope is near 0.78 across it. Unit resistor 30 kOhm, res_high_po
-* 0.35 by 32.3 um.
+* and its slope is near 0.78 across it. Unit resistor 26 kOhm, res_high_po
+* 0.35 by 28 um, shortened from 32.3 um when the drawn cell ran 21% slow at ss.
 xvtoi pin vctrl control_source vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, two fingers of 10 um
-xbase0 control_source base_1 vss sky130_fd_pr__res_high_po w=0.35 l=32.3 $ four units, band 7
-xbase1 base_1 base_2 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xbase2 base_2 base_3 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xbase3 base_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r0 control_source leg0_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=32.3 $ eight units, one step
-xleg0_r1 leg0_r_1 leg0_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r2 leg0_r_2 leg0_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r3 leg0_r_3 leg0_r_4 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r4 leg0_r_4 leg0_r_5 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r5 leg0_r_5 leg0_r_6 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r6 leg0_r_6 leg0_r_7 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg0_r7 leg0_r_7 leg0 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg1_r0 control_source leg1_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=32.3 $ four units, two steps
-xleg1_r1 leg1_r_1 leg1_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg1_r2 leg1_r_2 leg1_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg1_r3 leg1_r_3 leg1 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
-xleg2_r0 control_source leg2_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=32.3 $ two units, four steps
-xleg2_r1 leg2_r_1 leg2 vss sky130_fd_pr__res_high_po w=0.35 l=32.3
+xbase0 control_source base_1 vss sky130_fd_pr__res_high_po w=0.35 l=28 $ four units, band 7
+xbase1 base_1 base_2 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xbase2 base_2 base_3 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xbase3 base_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r0 control_source leg0_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=28 $ eight units, one step
+xleg0_r1 leg0_r_1 leg0_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r2 leg0_r_2 leg0_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r3 leg0_r_3 leg0_r_4 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r4 leg0_r_4 leg0_r_5 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r5 leg0_r_5 leg0_r_6 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r6 leg0_r_6 leg0_r_7 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg0_r7 leg0_r_7 leg0 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg1_r0 control_source leg1_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=28 $ four units, two steps
+xleg1_r1 leg1_r_1 leg1_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg1_r2 leg1_r_2 leg1_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg1_r3 leg1_r_3 leg1 vss sky130_fd_pr__res_high_po w=0.35 l=28
+xleg2_r0 control_source leg2_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=28 $ two units, four steps
+xleg2_r1 leg2_r_1 leg2 vss sky130_fd_pr__res_high_po w=0.35 l=28
 xleg0 leg0 bandn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches scale with their legs
 xleg1 leg1 bandn1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleg2 leg2 bandn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ccontrol control_source vss 4f $ wire, 40 um met1 along the resistor units
 
 * REFERENCE
 * The follower's source reaches 1.15 V, so its drain must stay near the
@@ -82,8 +72,6 @@ xreference pin pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xshift pgate pgate pin pin sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own well, a fortieth of the reference's density
 xshift_sink pgate vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 $ about 1.5 uA
 xshift_cap pin pgate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ties pin to the gate above the loop's bandwidth
-cpin pin vss 5f $ wire, 50 um met1 to both followers
-cpgate pgate vss 5f $ wire, 50 um met1 to the copy
 
 * STARVING REFERENCES
 * Each starving line carries 6 pF or more of gates, and a vctrl step moves
@@ -103,10 +91,6 @@ xbridge_sink bridge nreference vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=4 ad
 xbridge bridge bridge vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 pfet fingers, a quarter of the source it drives
 xnsource nstarve bridge vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 ad=37.1 as=37.1 pd=256.6 ps=256.6 $ 32 fingers, nstarve at 16 times the reference
 xndiode nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ 16 starving nfet fingers, so stage 1 runs at 9 times the reference
-cnreference nreference vss 3f $ wire, 30 um met1 to both sinks
-cbridge bridge vss 3f $ wire, 30 um met1 to the nstarve source
-cpstarve pstarve vss 20f $ wire, 200 um met2 along all sixteen drivers
-cnstarve nstarve vss 20f $ wire, 200 um met2 along all sixteen drivers
 
 * ENABLE
 * Both switch lines are buffered here. A slow disable line once let the b
@@ -117,9 +101,6 @@ xenable_p enable enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74
 xenable_n enable enable_early vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdisable_p disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives 105 um of pfet switches and the spine hold
 xdisable_n disable enable vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-cenable_early enable_early vss 1f $ wire
-cenable enable vss 8f $ wire, 60 um met1 to the stage 0 switches
-cdisable disable vss 8f $ wire, 60 um met1 to the stage 0 switches
 
 * STAGE 0
 * Stage 0 drives the coupling gate, the spine share and the balance load.
@@ -168,18 +149,4 @@ rtap spine out sky130_fd_pr__res_generic_m4 w=2 l=10 $ spine to tap buffer
 * nothing else in the ring.
 xhold spine disable hold_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
 xhold_sink hold_source nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.05 of the reference
-chold hold_source vss 0.5f $ wire
-
-* NODE WIRES
-* Estimated for a row of drivers at a 12 um pitch: met1 at 0.1 fF/um with
-* fringe, li1 gate and drain stubs at 0.15 fF/um, and the neighbouring node
-* of the pair running alongside.
-ca0n a0n vss 14f $ wire, 60 um met1 to stage 1, keeper and coupling gate, 5 fF of stubs
-cb0n b0n vss 12f $ wire, 60 um met1 to stage 1, keeper and balance load, 3 fF of stubs
-ca1n a1n vss 6f $ wire, 40 um met1 to stage 2 and keeper, 2 fF of stubs
-cb1n b1n vss 6f $ wire, 40 um met1 to stage 2 and keeper, 2 fF of stubs
-ca2n a2n vss 7f $ wire, 40 um met1 to stage 3 and keeper, 3 fF of stubs
-cb2n b2n vss 7f $ wire, 40 um met1 to stage 3 and keeper, 3 fF of stubs
-ca3n a3n vss 11f $ wire, 80 um met1 crossing back to b0, 3 fF of stubs
-cb3n b3n vss 11f $ wire, 80 um met1 crossing back to a0, 3 fF of stubs
 .ends ring

@@ -1,0 +1,1229 @@
+# The ring cell of spice/ring.spice, drawn from the kit's device generators.
+
+# PAINT
+# Coordinates are in um and land on the 5 nm grid.
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc mcon {x y} { square mcon $x $y 0.17 }
+proc via1 {x y} { square via1 $x $y 0.26 }
+proc via2 {x y} { square via2 $x $y 0.28 }
+proc via3 {x y} {
+    square m3 $x $y 0.4
+    square m4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# Via 1 on a contact column, whose metal 1 is narrower than the via, or
+# missing where the column is li only.
+proc column_via {x y {from m1}} {
+    if {$from eq "li"} {
+        mcon $x $y
+    }
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    via1 $x $y
+}
+
+# Via 2 with the metal 2 and metal 3 around it.
+proc via2_pad {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
+# A port: metal drawn in the top cell and labelled there.
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make
+}
+
+# DEVICES
+# Each device is a cell drawn once by the kit's generator, placed by the
+# lower left corner of its diffusion. Magic's own idea of the cell being
+# drawn follows the last selection, so the script keeps its own. A cell is
+# created afresh in memory, so that a .mag file left by an earlier run is
+# never read in its place.
+array set diffusion {}
+set editing {}
+set drawn {}
+
+proc edit {name} {
+    global editing drawn
+    if {$name ni $drawn} {
+        cellname create $name
+        lappend drawn $name
+    }
+    set editing $name
+    load $name -silent
+    select clear
+}
+
+proc device {type parameters diffusion_type} {
+    global diffusion editing
+    set name [string map {. p} "${type}_[join $parameters _]"]
+    if {![info exists diffusion($name)]} {
+        set here $editing
+        edit $name
+        sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters]
+        box values -1000um -1000um 1000um 1000um
+        select clear
+        select area $diffusion_type
+        set diffusion($name) [lmap value [select bbox] {expr {$value * 0.005}}]
+        edit $here
+    }
+    return $name
+}
+
+proc place {cell x y} {
+    global diffusion
+    lassign $diffusion($cell) x1 y1
+    box values 0 0 0 0
+    getcell $cell child ${x1}um ${y1}um parent [grid $x]um [grid $y]um
+    select clear
+}
+
+# A cell of this script, its origin at (x, y), upright or flipped.
+proc instance {cell x y {flip {}}} {
+    box values 0 0 0 0
+    getcell $cell {*}$flip child 0 0 parent [grid $x]um [grid $y]um
+    select clear
+}
+
+# ROWS OF FINGERS
+# A row is one generated device with its diffusion's lower left corner at
+# (x, y). Contact column j is at x + 0.145 + j * pitch, gate i halfway
+# between columns i and i + 1. The poly contacts go on the side given,
+# except at L = 0.15, where the kit alternates them. Rows at L = 0.15 keep
+# their contact columns on li, which couples less to the neighbouring
+# columns than metal 1 would; metal 1 meets them only at straps and links.
+proc row_cell {type w l count side} {
+    if {$side eq "below"} {
+        set sides {topc 0 botc 1}
+    } else {
+        set sides {topc 1 botc 0}
+    }
+    if {$l < 0.2} {
+        lappend sides viasrc 0 viadrn 0
+    }
+    return [device $type [list w $w l $l nf $count guard 0 viagate 0 {*}$sides] [string index $type 0]diff]
+}
+
+proc row_pitch {type w l count} {
+    global diffusion
+    lassign $diffusion([row_cell $type $w $l $count below]) x1 y1 x2 y2
+    return [expr {($x2 - $x1 - 0.29) / $count}]
+}
+
+proc row_width {type w l count} {
+    return [expr {0.29 + $count * [row_pitch $type $w $l $count]}]
+}
+
+# Places a row and returns {pitch right_edge}.
+proc fingers {type w l count x y {side below}} {
+    place [row_cell $type $w $l $count $side] $x $y
+    set step [row_pitch $type $w $l $count]
+    return [list $step [expr {$x + 0.29 + $count * $step}]]
+}
+
+proc column {x step j} { return [expr {$x + 0.145 + $j * $step}] }
+proc gate {x step i} { return [expr {$x + 0.145 + ($i + 0.5) * $step}] }
+
+# Poly and li across the poly contacts on one side of a row, so that every
+# finger is joined whichever side the kit put its contact on, and metal 1
+# over them unless the bar is li only. Returns the height of the contacts.
+proc gate_bar {type w l count step x y side {metal 1}} {
+    set pad [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set half [expr {max($l, 0.33) / 2.0}]
+    set first [expr {[gate $x $step 0] - $half}]
+    set last [expr {[gate $x $step [expr {$count - 1}]] + $half}]
+    if {$side eq "below"} {
+        set level [expr {$y - $pad}]
+        rect poly $first [expr {$level - 0.165}] $last [expr {$y - 0.075}]
+    } else {
+        set level [expr {$y + $w + $pad}]
+        rect poly $first [expr {$y + $w + 0.075}] $last [expr {$level + 0.165}]
+    }
+    rect li $first [expr {$level - 0.085}] $last [expr {$level + 0.085}]
+    if {$metal} {
+        rect m1 $first [expr {$level - 0.115}] $last [expr {$level + 0.115}]
+        for {set i 0} {$i < $count} {incr i} {
+            mcon [gate $x $step $i] $level
+        }
+    }
+    return $level
+}
+
+# Vias from a metal 1 gate bar to a metal 2 line at its height.
+proc gate_taps {count step x level} {
+    set taps {}
+    for {set i 0} {$i < $count} {incr i 2} {
+        lappend taps $i
+    }
+    if {$count % 2 == 0} {
+        lappend taps [expr {$count - 1}]
+    }
+    foreach i $taps {
+        set g [gate $x $step $i]
+        rect m1 [expr {$g - 0.16}] [expr {$level - 0.13}] [expr {$g + 0.16}] [expr {$level + 0.13}]
+        via1 $g $level
+    }
+}
+
+# Metal 2 strap across the columns of one parity at height level.
+proc strap {count step x parity level height left right {from m1}} {
+    for {set j $parity} {$j <= $count} {incr j 2} {
+        set c [column $x $step $j]
+        column_via $c $level $from
+        set left [expr {min($left, $c - 0.16)}]
+        set right [expr {max($right, $c + 0.16)}]
+    }
+    set half [expr {$height / 2.0}]
+    rect m2 $left [expr {$level - $half}] $right [expr {$level + $half}]
+}
+
+# Shares fingers among rows, larger shares first.
+proc share {total rows} {
+    set shares {}
+    for {set k 0} {$k < $rows} {incr k} {
+        lappend shares [expr {($total + $rows - 1 - $k) / $rows}]
+    }
+    return $shares
+}
+
+# Metal 3 riser through the metal 2 of one node, with via 2 at each height.
+proc riser {x levels} {
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    rect m3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {max($high + 0.25, $low + 0.75)}]
+    foreach y $levels { via2 $x $y }
+}
+
+# A tap rail across the cell, contacted up to metal 1 or metal 2.
+proc tap {diffusion contact y left right top} {
+    rect $diffusion $left [expr {$y - 0.235}] $right [expr {$y + 0.235}]
+    rect $contact [expr {$left + 0.1}] [expr {$y - 0.085}] [expr {$right - 0.1}] [expr {$y + 0.085}]
+    rect li $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
+    rect mcon [expr {$left + 0.1}] [expr {$y - 0.085}] [expr {$right - 0.1}] [expr {$y + 0.085}]
+    rect m1 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    if {$top eq "m2"} {
+        rect via1 [expr {$left + 0.1}] [expr {$y - 0.13}] [expr {$right - 0.1}] [expr {$y + 0.13}]
+        rect m2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+}
+
+# ROW TEMPLATE
+# Every cell of the two driver rows has these heights, from the channel side:
+# substrate tap, push and pull rows of the inverter, three starving pfet rows
+# with a well tap between the second and third, two starving nfet rows and a
+# far substrate tap. Supplies and starving gates run the full width on metal
+# 2, so that the cells abut into a row; the near tap has metal 1 only, since
+# the stubs of in and out cross it.
+array set level {
+    ptap 0.5  push 1.7  pull 3.9  p3 7.6  ntap 12.15  p2 13.05  p1 17.95
+    n1 22.85  n2 27.75  ptap_far 32.35  height 32.9
+}
+set left_edge 1.2
+
+proc template {width gated {pstarve 1}} {
+    global level
+    set lines {}
+    if {$pstarve} {
+        foreach row {p1 p2 p3} { lappend lines [expr {$level($row) - 0.32}] }
+    }
+    foreach row {n1 n2} { lappend lines [expr {$level($row) - 0.275}] }
+    if {$gated} {
+        lappend lines [expr {$level(pull) - 0.32}] [expr {$level(push) + 1.275}]
+    }
+    foreach y $lines { rect m2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}] }
+    foreach row {p1 p2 p3 n1 n2} {
+        rect m2 0 [expr {$level($row) + 2.75}] $width [expr {$level($row) + 3.25}]
+    }
+    tap nsd nsc $level(ntap) 0 $width m2
+    tap psd psc $level(ptap_far) 0 $width m2
+    tap psd psc $level(ptap) 0 $width m1
+    rect nwell 0 [expr {$level(pull) - 0.5}] $width [expr {$level(p1) + 4.5}]
+}
+
+# STARVED DRIVER
+# The top node rises on metal 3 at the left, the bottom node at the right.
+# The inverter sits at the channel, so that in and out leave on short stubs.
+# Returns the cell's width, at least minimum; pins() keeps the stubs.
+proc driver {name fingers starve_n starve_p gated {minimum 0}} {
+    global level left_edge editing pins
+    set here $editing
+    edit $name
+    set x $left_edge
+    set top_x 0.65
+    set pull_y $level(pull)
+    set push_y $level(push)
+
+    # WIDTH
+    set right $x
+    foreach count [share $starve_p 3] {
+        set right [expr {max($right, $x + [row_width pfet_01v8 4 0.5 $count])}]
+    }
+    foreach count [share $starve_n 2] {
+        set right [expr {max($right, $x + [row_width nfet_01v8 4 0.5 $count])}]
+    }
+    # A gated driver's inverter sits at its right end, nearer the next stage.
+    set inverter_x $x
+    set block [row_width pfet_01v8 2.5 0.15 $fingers]
+    if {$gated} {
+        set switches [expr {$fingers * 3 / 2}]
+        set switch_x [expr {max($x, $right - $block - 0.5 - [row_width pfet_01v8 2.5 0.15 $switches])}]
+        set inverter_x [expr {$switch_x + [row_width pfet_01v8 2.5 0.15 $switches] + 0.5}]
+    }
+    set edge [expr {$inverter_x + $block}]
+    set in_x [expr {$edge + 0.5}]
+    set bottom_x [expr {max($right, $edge, $in_x) + 0.6}]
+    set width [expr {max(ceil(($bottom_x + 0.2) * 10) / 10.0, $minimum)}]
+
+    # STARVING PFET ROWS
+    set top_levels {}
+    foreach row {p1 p2 p3} count [share $starve_p 3] {
+        set y $level($row)
+        lassign [fingers pfet_01v8 4 0.5 $count $x $y below] step row_edge
+        gate_taps $count $step $x [gate_bar pfet 4 0.5 $count $step $x $y below]
+        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $row_edge
+        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$top_x - 0.25}] $row_edge
+        lappend top_levels [expr {$y + 1}]
+    }
+
+    # STARVING NFET ROWS
+    set bottom_levels {}
+    foreach row {n1 n2} count [share $starve_n 2] {
+        set y $level($row)
+        lassign [fingers nfet_01v8 4 0.5 $count $x $y below] step row_edge
+        gate_taps $count $step $x [gate_bar nfet 4 0.5 $count $step $x $y below]
+        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $row_edge
+        strap $count $step $x 1 [expr {$y + 1}] 0.5 $x [expr {$bottom_x + 0.25}]
+        lappend bottom_levels [expr {$y + 1}]
+    }
+
+    # SWITCHES
+    # Their gate bars face each other in the inverter's gap, where the
+    # enable and disable lines cross the row.
+    if {$gated} {
+        set x $switch_x
+        lassign [fingers pfet_01v8 2.5 0.15 $switches $x $pull_y] step switch_edge
+        gate_taps $switches $step $x [gate_bar pfet 2.5 0.15 $switches $step $x $pull_y below]
+        strap $switches $step $x 0 [expr {$pull_y + 0.75}] 0.3 [expr {$top_x - 0.25}] $switch_edge li
+        lappend top_levels [expr {$pull_y + 0.75}]
+        fingers nfet_01v8 1 0.15 $switches $x $push_y
+        gate_taps $switches $step $x [gate_bar nfet 1 0.15 $switches $step $x $push_y above]
+        strap $switches $step $x 0 [expr {$push_y + 0.19}] 0.3 $x [expr {$bottom_x + 0.25}] li
+        lappend bottom_levels [expr {$push_y + 0.19}]
+        set source_left [expr {[column $x $step 1] - 0.16}]
+        foreach y [list [expr {$pull_y + 1.75}] [expr {$push_y + 0.81}]] {
+            strap $switches $step $x 1 $y 0.3 $source_left $edge li
+        }
+    }
+
+    # INVERTER
+    # Pull and push fingers line up, so that one poly sheet between them
+    # takes the input and metal 1 links join the drains.
+    set x $inverter_x
+    set step [lindex [fingers pfet_01v8 2.5 0.15 $fingers $x $pull_y] 0]
+    fingers nfet_01v8 1 0.15 $fingers $x $push_y above
+    set first [expr {[gate $x $step 0] - 0.165}]
+    set last [expr {[gate $x $step [expr {$fingers - 1}]] + 0.165}]
+    rect poly $first [expr {$push_y + 1.075}] $last [expr {$pull_y - 0.075}]
+    if {$gated} {
+        strap $fingers $step $x 1 [expr {$pull_y + 1.75}] 0.3 $x $edge li
+        strap $fingers $step $x 1 [expr {$push_y + 0.81}] 0.3 $x $edge li
+    } else {
+        strap $fingers $step $x 1 [expr {$pull_y + 1.75}] 0.3 [expr {$top_x - 0.25}] $edge li
+        lappend top_levels [expr {$pull_y + 1.75}]
+        strap $fingers $step $x 1 [expr {$push_y + 0.81}] 0.3 $x [expr {$bottom_x + 0.25}] li
+        lappend bottom_levels [expr {$push_y + 0.81}]
+    }
+    set pins($name,out) [drains $fingers $step $x]
+    set pins($name,in) [input $first $in_x]
+    set pins($name,width) $width
+
+    # INTERNAL NODES
+    riser $top_x $top_levels
+    riser $bottom_x $bottom_levels
+    template $width $gated
+    edit $here
+    return $width
+}
+
+# OUTPUT
+# Drain links run from the pull row through the push row to a bar below
+# it, where the stub leaves on metal 2. Returns the stub's x.
+proc drains {count step x} {
+    global level
+    set y [expr {$level(push) - 0.66}]
+    for {set j 0} {$j <= $count} {incr j 2} {
+        set drain [column $x $step $j]
+        rect m1 [expr {$drain - 0.115}] [expr {$y - 0.14}] [expr {$drain + 0.115}] [expr {$level(pull) + 0.4}]
+        mcon $drain [expr {$level(pull) + 0.2}]
+        mcon $drain [expr {$level(push) + 0.5}]
+    }
+    rect m1 [expr {[column $x $step 0] - 0.115}] [expr {$y - 0.14}] [expr {$drain + 0.115}] [expr {$y + 0.14}]
+    column_via $drain $y
+    rect m2 [expr {$drain - 0.15}] 0 [expr {$drain + 0.15}] [expr {$y + 0.16}]
+    return $drain
+}
+
+# INPUT
+# A li bar over the push row's contacts on the poly sheet leaves to the
+# right and turns down on metal 1 past the push row. Returns the stub's x.
+proc input {left x} {
+    global level
+    set y [expr {$level(push) - 0.66}]
+    set bar [expr {$level(push) + 1.275}]
+    rect li $left [expr {$bar - 0.085}] [expr {$x + 0.2}] [expr {$bar + 0.085}]
+    mcon $x $bar
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$bar + 0.16}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y + 0.16}]
+    return $x
+}
+
+# Contact stack from li, or from metal 1, up to metal 2 and via 2.
+proc stack {x y {from li}} {
+    if {$from eq "li"} {
+        mcon $x $y
+        square m1 $x $y 0.32
+    }
+    via1 $x $y
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    via2 $x $y
+}
+
+# Bounding box of one layer of a cell, in um.
+proc extent {cell layer} {
+    global editing
+    set here $editing
+    load $cell -silent
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layer
+    set bounds [lmap value [select bbox] {expr {$value * 0.005}}]
+    edit $here
+    return $bounds
+}
+
+# COUPLING GATE
+# The always-on pass gate from a0n to the spine, with the tap resistor on
+# metal 4 above it. The gate bars are li in the inverter's gap: the pfet's
+# leaves left and down to the near tap, the nfet's right and up to a supply
+# strap.
+proc coupling {name} {
+    global level left_edge editing pins
+    set here $editing
+    edit $name
+    set x $left_edge
+    set pull_y $level(pull)
+    set push_y $level(push)
+    lassign [fingers pfet_01v8 2 0.15 8 $x $pull_y] step edge
+    fingers nfet_01v8 1 0.15 8 $x $push_y
+    set vdd_x [expr {$edge + 0.5}]
+    set spine_x [expr {$edge + 1.3}]
+    # Wide enough for the balance load's MIM in the slot below, clear of the
+    # neighbours' metal 3.
+    set width [expr {max(ceil(($spine_x + 0.45) * 10) / 10.0, 10.5)}]
+
+    # GATES
+    set y [gate_bar pfet 2 0.15 8 $step $x $pull_y below 0]
+    rect li 0.5 [expr {$y - 0.085}] [expr {$x + 0.5}] [expr {$y + 0.085}]
+    stack 0.65 $y
+    riser 0.65 [list $y $level(ptap)]
+    stack 0.65 $level(ptap) m1
+    set y [gate_bar nfet 1 0.15 8 $step $x $push_y above 0]
+    rect li [expr {$edge - 0.5}] [expr {$y - 0.085}] [expr {$vdd_x + 0.2}] [expr {$y + 0.085}]
+    stack $vdd_x $y
+    riser $vdd_x [list $y [expr {$level(p3) + 3}]]
+
+    # A0N AND SPINE
+    set pins($name,out) [drains 8 $step $x]
+    strap 8 $step $x 1 [expr {$pull_y + 1.5}] 0.3 $x [expr {$spine_x + 0.25}] li
+    strap 8 $step $x 1 [expr {$push_y + 0.81}] 0.3 $x [expr {$spine_x + 0.25}] li
+    set spine_y [expr {$level(p3) + 1}]
+    riser $spine_x [list [expr {$push_y + 0.81}] [expr {$pull_y + 1.5}]]
+    rect m3 [expr {$spine_x - 0.25}] [expr {$pull_y + 1.5}] [expr {$spine_x + 0.25}] $spine_y
+    via3 $spine_x $spine_y
+
+    # TAP RESISTOR
+    # The spine's port and the tap's output leave on metal 4 at the far edge.
+    set resistor [device res_generic_m4 {w 2 l 10} m4]
+    set center [expr {$spine_y + 6}]
+    instance $resistor 2.4 $center
+    rect m4 1.4 [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$center - 5}]
+    rect m4 1.4 [expr {$center + 5}] 3.4 $level(height)
+    rect m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] $level(height)
+    set pins($name,spine) $spine_x
+    set pins($name,tap) 2.4
+    set pins($name,width) $width
+    template $width 0
+    edit $here
+    return $width
+}
+
+# BALANCE LOAD
+# The MIM on b0n sits over the starving nfet rows, its bottom plate on their
+# ground straps. Its top plate comes down on metal 4 to the channel.
+proc balance {name width} {
+    global level editing pins
+    set here $editing
+    edit $name
+    set capacitor [device cap_mim_m3_1 {w 5.9 l 5.9} mimcap]
+    lassign [extent $capacitor m3] x1 y1 x2 y2
+    set x [expr {1.5 - $x1}]
+    set y [expr {($level(n1) + $level(n2) + 4) / 2.0 + 0.6}]
+    instance $capacitor $x $y
+    set plate [expr {$x + ([lindex [extent $capacitor mimcap] 2] + [lindex [extent $capacitor via3] 0]) / 2.0}]
+    foreach row {n1 n2} {
+        via2 $plate [expr {$level($row) + 3}]
+    }
+    lassign [extent $capacitor m4] x1 y1 x2 y2
+    set top_x [expr {$x + $x1 + 1.0}]
+    rect m4 [expr {$top_x - 0.5}] 0 [expr {$top_x + 0.5}] [expr {$y + $y1 + 0.5}]
+    set pins($name,top) $top_x
+    set pins($name,width) $width
+    template $width 0
+    edit $here
+}
+
+# PSTARVE SOURCE
+# The last cell of row a: the pstarve diode in the starving pfet rows, its
+# sinks and the nreference diode in the nfet rows, and the reference and
+# its copy in the pull row. nreference, pin and pgate leave on metal 2 to
+# the right.
+proc pstarve_source {name minimum} {
+    global level left_edge editing pins
+    set here $editing
+    edit $name
+    set x $left_edge
+    set riser_x 0.65
+    set pstarve_levels {}
+
+    # DIODE
+    foreach row {p1 p2 p3} count [share 40 3] {
+        set y $level($row)
+        lassign [fingers pfet_01v8 4 0.5 $count $x $y below] step edge
+        set bar [gate_bar pfet 4 0.5 $count $step $x $y below]
+        gate_taps $count $step $x $bar
+        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
+        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+        lappend pstarve_levels $bar [expr {$y + 1}]
+    }
+
+    # SINKS AND NREFERENCE
+    # Twenty units of the nreference diode's own finger, in two rows.
+    set right_edge [expr {$minimum - 0.6}]
+    foreach row {n1 n2} {
+        set y [expr {$level($row) + 1.5}]
+        lassign [fingers nfet_01v8 2 0.25 10 $x $y below] step edge
+        set bar [gate_bar nfet 2 0.25 10 $step $x $y below]
+        gate_taps 10 $step $x $bar
+        strap 10 $step $x 0 [expr {$y + 1.5}] 0.5 $x $edge
+        strap 10 $step $x 1 [expr {$y + 0.5}] 0.3 [expr {$riser_x - 0.25}] $edge
+        lappend pstarve_levels [expr {$y + 0.5}]
+        if {$row eq "n1"} {
+            set diode_x [expr {$edge + 0.6}]
+            lassign [fingers nfet_01v8 2 0.25 1 $diode_x $y below] step diode_edge
+            gate_bar nfet 2 0.25 1 $step $diode_x $y below
+            strap 1 $step $diode_x 0 [expr {$y + 1.5}] 0.5 $diode_x $diode_edge
+            strap 1 $step $diode_x 1 [expr {$y + 0.5}] 0.3 $diode_x $right_edge
+            set pins($name,nreference_drain) [expr {$y + 0.5}]
+        }
+        rect m1 [gate $x $step 0] [expr {$bar - 0.115}] [expr {$diode_x + 0.5}] [expr {$bar + 0.115}]
+        rect m2 [expr {[gate $x $step 0] - 0.16}] [expr {$bar - 0.15}] $right_edge [expr {$bar + 0.15}]
+        lappend nreference_levels $bar
+    }
+    riser $riser_x $pstarve_levels
+
+    # REFERENCE AND COPY
+    # Four fingers of 2.5 um each at L = 1, side by side; their gates share
+    # one bar in the inverter's gap.
+    set y $level(pull)
+    set copy_x $x
+    lassign [fingers pfet_01v8_lvt 2.5 1 4 $copy_x $y below] step copy_edge
+    set reference_x [expr {$copy_x + 6.0}]
+    lassign [fingers pfet_01v8_lvt 2.5 1 4 $reference_x $y below] step reference_edge
+    set gate_level [gate_bar pfet 2.5 1 4 $step $copy_x $y below]
+    gate_bar pfet 2.5 1 4 $step $reference_x $y below
+    rect m1 [gate $copy_x $step 0] [expr {$gate_level - 0.115}] [gate $reference_x $step 3] [expr {$gate_level + 0.115}]
+    gate_taps 4 $step $reference_x $gate_level
+    rect m2 [expr {[gate $reference_x $step 0] - 0.16}] [expr {$gate_level - 0.15}] $right_edge [expr {$gate_level + 0.15}]
+    set vdd_x [expr {$reference_edge + 0.6}]
+    strap 4 $step $copy_x 0 [expr {$y + 1.75}] 0.3 $copy_x [expr {$vdd_x + 0.25}]
+    strap 4 $step $reference_x 0 [expr {$y + 1.75}] 0.3 $reference_x [expr {$vdd_x + 0.25}]
+    riser $vdd_x [list [expr {$y + 1.75}] [expr {$level(p3) + 3}]]
+    strap 4 $step $copy_x 1 [expr {$y + 1.25}] 0.3 $copy_x $right_edge
+    strap 4 $step $reference_x 1 [expr {$y + 0.6}] 0.3 $reference_x $right_edge
+    set pins($name,nreference) [concat $nreference_levels [expr {$y + 1.25}]]
+    set pins($name,pin) [expr {$y + 0.6}]
+    set pins($name,pgate) $gate_level
+    set pins($name,width) $minimum
+    template $minimum 0
+    edit $here
+}
+
+# NSTARVE SOURCE
+# The last cell of row b: the nstarve diode in the starving nfet rows with
+# the bridge's sink beside it, and the nstarve source and the bridge in the
+# starving pfet rows, whose gates take the place of the pstarve lines.
+proc nstarve_source {name minimum} {
+    global level left_edge editing pins
+    set here $editing
+    edit $name
+    set x $left_edge
+    set riser_x 0.65
+    set nstarve_levels {}
+    set right_edge [expr {$minimum - 0.6}]
+
+    # DIODE AND BRIDGE SINK
+    foreach row {n1 n2} count [share 16 2] {
+        set y $level($row)
+        lassign [fingers nfet_01v8 4 0.5 $count $x $y below] step edge
+        set bar [gate_bar nfet 4 0.5 $count $step $x $y below]
+        gate_taps $count $step $x $bar
+        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
+        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+        lappend nstarve_levels $bar [expr {$y + 1}]
+        if {$row eq "n1"} {
+            set sink_x [expr {$edge + 0.6}]
+            set sink_y [expr {$y + 1.5}]
+            lassign [fingers nfet_01v8 2 0.25 4 $sink_x $sink_y below] step sink_edge
+            set sink_bar [gate_bar nfet 2 0.25 4 $step $sink_x $sink_y below]
+            gate_taps 4 $step $sink_x $sink_bar
+            rect m2 [expr {[gate $sink_x $step 0] - 0.16}] [expr {$sink_bar - 0.15}] $right_edge [expr {$sink_bar + 0.15}]
+            strap 4 $step $sink_x 0 [expr {$sink_y + 1.5}] 0.5 $sink_x $sink_edge
+            set bridge_x [expr {$right_edge - 1.4}]
+            strap 4 $step $sink_x 1 [expr {$sink_y + 0.5}] 0.3 $sink_x [expr {$bridge_x + 0.25}]
+            set bridge_levels [list [expr {$sink_y + 0.5}]]
+            set pins($name,nreference) $sink_bar
+        }
+    }
+
+    # SOURCE AND BRIDGE
+    foreach row {p1 p2 p3} count [share 32 3] bridge [share 8 3] {
+        set y $level($row)
+        lassign [fingers pfet_01v8 4 0.5 $count $x $y below] step edge
+        set level_bar [gate_bar pfet 4 0.5 $count $step $x $y below]
+        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
+        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+        lappend nstarve_levels [expr {$y + 1}]
+        set second [expr {$edge + 0.6}]
+        lassign [fingers pfet_01v8 4 0.5 $bridge $second $y below] step second_edge
+        gate_bar pfet 4 0.5 $bridge $step $second $y below
+        strap $bridge $step $second 0 [expr {$y + 3}] 0.5 $second $second_edge
+        strap $bridge $step $second 1 [expr {$y + 1}] 0.5 $second [expr {$bridge_x + 0.25}]
+        rect m1 [gate $x $step 0] [expr {$level_bar - 0.115}] [expr {$bridge_x + 0.16}] [expr {$level_bar + 0.115}]
+        rect m1 [expr {$bridge_x - 0.16}] [expr {$level_bar - 0.13}] [expr {$bridge_x + 0.16}] [expr {$level_bar + 0.13}]
+        via1 $bridge_x $level_bar
+        rect m2 [expr {$bridge_x - 0.19}] [expr {$level_bar - 0.16}] [expr {$bridge_x + 0.19}] [expr {$level_bar + 0.16}]
+        lappend bridge_levels [expr {$y + 1}] $level_bar
+    }
+    riser $riser_x $nstarve_levels
+    riser $bridge_x $bridge_levels
+    set pins($name,width) $minimum
+    template $minimum 0 0
+    edit $here
+}
+
+# CONTROL
+# The V-to-I, its resistor legs and band switches, the band decode and the
+# pgate shift with its sink and MIM. Every terminal leaves on a metal 2
+# strap to the left, to its net's metal 3 column in a bus at the cell's
+# left edge; the straps of the source cells come into the same bus.
+set bus_nets {nreference pgate pin vss vdd control_source leg0 leg1 leg2
+    bandn0 bandn1 bandn2 vctrl band0 band1 band2}
+array set columns {}
+array set bus_levels {}
+set bus_straps {}
+
+proc bus_x {net} {
+    global bus_nets
+    return [expr {0.55 + 0.8 * [lsearch $bus_nets $net]}]
+}
+
+# A metal 2 strap from x to the net's column at height y, with via 2 there.
+# Straps of different nets may not cross.
+proc bus_strap {net x y} {
+    global columns bus_levels bus_straps
+    set column $columns($net)
+    if {$column < $x} {
+        set left [expr {$column - 0.25}]
+        set right $x
+    } else {
+        set left $x
+        set right [expr {$column + 0.25}]
+    }
+    foreach {other_net other_left other_right other_y} $bus_straps {
+        set apart [expr {abs($other_y - $y)}]
+        if {($other_net ne $net || $apart > 0.001) && $apart < 0.435 && $left < $other_right + 0.14 && $right > $other_left - 0.14} {
+            error "bus straps of $net and $other_net cross at $y"
+        }
+    }
+    lappend bus_straps $net $left $right $y
+    rect m2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    via2 $column $y
+    lappend bus_levels($net) $y
+}
+
+# A guarded device from the kit, its ring's lower left corner at (x, y), or
+# its lower right corner. Returns {diffusion pitch fingers ring pad type w
+# l}, boxes in the caller's um.
+proc part {type parameters x y {align left}} {
+    set diffusion_type [expr {[string match p* $type] ? "pdiff" : ([string match *nvt $type] ? "mvndiff" : "ndiff")}]
+    set cell [device $type [concat $parameters guard 1] $diffusion_type]
+    lassign [extent $cell li] r1 r2 r3 r4
+    lassign [extent $cell $diffusion_type] d1 d2 d3 d4
+    if {$align eq "right"} {
+        set x [expr {$x - ($r3 - $r1)}]
+    }
+    set dx [expr {$x - $r1}]
+    set dy [expr {$y - $r2}]
+    instance $cell $dx $dy
+    set count [dict get $parameters nf]
+    set diffusion [list [expr {$d1 + $dx}] [expr {$d2 + $dy}] [expr {$d3 + $dx}] [expr {$d4 + $dy}]]
+    set ring [list $x $y [expr {$r3 + $dx}] [expr {$r4 + $dy}]]
+    set pad [expr {[string match p* $type] ? 0.32 : 0.275}]
+    return [list $diffusion [expr {($d3 - $d1 - 0.29) / $count}] $count $ring $pad \
+        $type [dict get $parameters w] [dict get $parameters l]]
+}
+
+# Columns of one parity of a part to a bus net at height y.
+proc part_strap {part parity y net} {
+    global columns
+    lassign $part diffusion step count
+    set x [lindex $diffusion 0]
+    set vias {}
+    for {set j $parity} {$j <= $count} {incr j 2} {
+        lappend vias [column $x $step $j]
+        column_via [lindex $vias end] $y
+    }
+    if {$columns($net) < [lindex $vias 0]} {
+        bus_strap $net [expr {[lindex $vias end] + 0.16}] $y
+    } else {
+        bus_strap $net [expr {[lindex $vias 0] - 0.16}] $y
+    }
+}
+
+# The part's gate contacts on one side to a bus net. The kit draws them in
+# metal 1 on every finger, except at L = 0.15 with several fingers, where a
+# gate bar joins its alternating contacts.
+proc part_gate {part side net} {
+    global columns
+    lassign $part diffusion step count ring pad type w l
+    lassign $diffusion x1 y1 x2 y2
+    if {$count > 1 && $l < 0.26} {
+        gate_bar $type $w $l $count $step $x1 $y1 $side
+    }
+    set y [expr {$side eq "above" ? $y2 + $pad : $y1 - $pad}]
+    set first [gate $x1 $step 0]
+    set last [gate $x1 $step [expr {$count - 1}]]
+    rect m1 [expr {$first - 0.16}] [expr {$y - 0.13}] [expr {$last + 0.16}] [expr {$y + 0.13}]
+    if {$columns($net) < $first} {
+        via1 $first $y
+        bus_strap $net [expr {$first + 0.16}] $y
+    } else {
+        via1 $last $y
+        bus_strap $net [expr {$last - 0.16}] $y
+    }
+}
+
+# The part's ring, li, to a bus net at height y, on the side facing the bus.
+proc part_ring {part y net} {
+    global columns
+    lassign [lindex $part 3] x1 y1 x2 y2
+    if {$columns($net) < $x1} {
+        mcon [expr {$x1 + 0.085}] $y
+        rect m1 [expr {$x1 - 0.03}] [expr {$y - 0.16}] [expr {$x1 + 0.29}] [expr {$y + 0.16}]
+        via1 [expr {$x1 + 0.13}] $y
+        bus_strap $net [expr {$x1 + 0.29}] $y
+    } else {
+        mcon [expr {$x2 - 0.085}] $y
+        rect m1 [expr {$x2 - 0.29}] [expr {$y - 0.16}] [expr {$x2 + 0.03}] [expr {$y + 0.16}]
+        via1 [expr {$x2 - 0.13}] $y
+        bus_strap $net [expr {$x2 - 0.29}] $y
+    }
+}
+
+# Li from a part's first contact column to its ring, where the source is
+# the ring's own net.
+proc part_source {part} {
+    lassign $part diffusion step count ring
+    lassign $diffusion x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect li [lindex $ring 0] [expr {$y - 0.085}] [expr {[column $x1 $step 0] + 0.085}] [expr {$y + 0.085}]
+}
+
+# Height of a part's diffusion centre.
+proc part_middle {part} {
+    lassign [lindex $part 0] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Resistor units of the kit, nx side by side in one ring; returns the x of
+# each unit, the heights of the lower and upper contact heads' centres and
+# the ring.
+proc units {type length count x y} {
+    set cell [device $type [list l $length nx $count] xpolycontact]
+    lassign [extent $cell li] r1 r2 r3 r4
+    lassign [extent $cell xpolycontact] c1 c2 c3 c4
+    set dx [expr {$x - $r1}]
+    set dy [expr {$y - $r2}]
+    instance $cell $dx $dy
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend xs [expr {$dx + $c1 + 0.175 + $i * 0.83}]
+    }
+    return [list $xs [expr {$dy + $c2 + 1.08}] [expr {$dy + $c4 - 1.08}] [list $x $y [expr {$r3 + $dx}] [expr {$r4 + $dy}]]]
+}
+
+# Metal 1 link between two heads at height y.
+proc head_link {x1 x2 y} {
+    rect m1 [expr {min($x1, $x2) - 0.125}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.125}] [expr {$y + 0.15}]
+}
+
+proc control {name reach} {
+    global editing pins bus_levels bus_straps bus_nets columns
+    set here $editing
+    edit $name
+    array unset bus_levels
+    array unset columns
+    array set reaches {}
+    set bus_straps {}
+    foreach net $bus_nets { set columns($net) [bus_x $net] }
+
+    # RESISTOR LEGS
+    # Units from the left: leg 2 (two), leg 1 (four), leg 0 (eight), base
+    # (four). Every chain starts and ends at the lower heads.
+    lassign [units res_high_po_0p35 28 18 22.3 0.3] xs low high ring
+    set y [expr {$low - 0.88}]
+    foreach i {0 2 6 14} {
+        column_via [lindex $xs $i] $y
+    }
+    bus_strap control_source [expr {[lindex $xs 14] + 0.16}] $y
+    foreach i {1 5 13 17} net {leg2 leg1 leg0 vss} step {-0.44 0 0.44 0.88} {
+        column_via [lindex $xs $i] [expr {$low + $step}]
+        bus_strap $net [expr {[lindex $xs $i] + 0.16}] [expr {$low + $step}]
+    }
+    foreach {i j} {3 4 7 8 9 10 11 12 15 16} {
+        head_link [lindex $xs $i] [lindex $xs $j] [expr {$low + 0.66}]
+    }
+    foreach {i j} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
+        head_link [lindex $xs $i] [lindex $xs $j] $high
+    }
+    part_ring [list {} {} {} $ring] [expr {$low + 1.45}] vss
+    set resistor_ring $ring
+
+    # SHIFT SINK
+    # 140 um of res_xhigh_po as four units, pgate to ground.
+    lassign [units res_xhigh_po_0p35 35 4 [expr {[lindex $ring 2] + 0.5}] 3.0] xs low high ring
+    column_via [lindex $xs 0] [expr {$low - 0.2}]
+    bus_strap pgate [expr {[lindex $xs 0] + 0.16}] [expr {$low - 0.2}]
+    column_via [lindex $xs 3] [expr {$low + 0.3}]
+    bus_strap vss [expr {[lindex $xs 3] + 0.16}] [expr {$low + 0.3}]
+    head_link [lindex $xs 1] [lindex $xs 2] [expr {$low + 0.8}]
+    head_link [lindex $xs 0] [lindex $xs 1] $high
+    head_link [lindex $xs 2] [lindex $xs 3] $high
+    part_ring [list {} {} {} $ring] [expr {$low + 0.9}] vss
+    set width [expr {ceil(([lindex $ring 2] + 0.3) * 10) / 10.0}]
+
+    # SHIFT CAPACITOR
+    # Over the resistor legs. Both plates reach their columns on metal 4,
+    # the bottom plate from an island of metal 3 left of the plate.
+    set capacitor [device cap_mim_m3_1 {w 16 l 16} mimcap]
+    lassign [extent $capacitor m3] c1 c2 c3 c4
+    set cx [expr {[lindex $resistor_ring 0] - $c1}]
+    set cy [expr {18.0 - $c2}]
+    instance $capacitor $cx $cy
+    set plate [expr {$cx + $c1}]
+    rect m3 [expr {$plate - 0.8}] 18.6 [expr {$plate + 0.1}] 19.4
+    via3 [expr {$plate - 0.5}] 19.0
+    rect m4 [bus_x pgate] 18.7 [expr {$plate - 0.3}] 19.3
+    via3 [bus_x pgate] 19.0
+    lappend reaches(pgate) 19.0
+    lassign [extent $capacitor m4] t1 t2 t3 t4
+    rect m4 [bus_x pin] 23.7 [expr {$cx + $t1 + 0.3}] 24.3
+    via3 [bus_x pin] 24.0
+    lappend reaches(pin) 24.0
+
+    # PGATE SHIFT
+    # In its own well, whose ring is pin.
+    set x 13.8
+    set part [part pfet_01v8_lvt {w 4 l 0.5 nf 8} $x 6.0]
+    part_source $part
+    part_ring $part [expr {[part_middle $part] - 2.3}] pin
+    part_strap $part 0 [expr {[part_middle $part] - 1.0}] pin
+    part_strap $part 1 [expr {[part_middle $part] + 1.0}] pgate
+    part_gate $part above pgate
+    set y [expr {[lindex [lindex $part 3] 3] + 0.8}]
+
+    # BAND DECODE
+    foreach bit {2 1 0} {
+        foreach {type width supply} {nfet_01v8 0.42 vss pfet_01v8 0.84 vdd} {
+            set part [part $type [list w $width l 0.15 nf 1 botc 0] $x $y]
+            part_source $part
+            set middle [part_middle $part]
+            part_ring $part [expr {$middle - 0.5}] $supply
+            part_strap $part 1 $middle bandn$bit
+            part_gate $part above band$bit
+            set y [expr {[lindex [lindex $part 3] 3] + 0.8}]
+        }
+    }
+
+    # LEG SWITCHES
+    foreach bit {0 1 2} width {1 2 4} {
+        set part [part nfet_01v8 [list w $width l 0.15 nf 1 botc 0] $x $y]
+        part_source $part
+        set middle [part_middle $part]
+        part_ring $part [expr {$middle - 0.5}] vss
+        part_strap $part 1 $middle leg$bit
+        part_gate $part above bandn$bit
+        set y [expr {[lindex [lindex $part 3] 3] + 0.7}]
+    }
+
+    # V-TO-I
+    # The native follower, two fingers of 10 um in its thick-oxide ring.
+    set part [part nfet_03v3_nvt {w 10 l 0.9 nf 2} $x $y]
+    lassign [lindex $part 0] x1 y1 x2 y2
+    part_strap $part 0 [expr {$y1 + 1.0}] control_source
+    part_strap $part 1 [expr {$y1 + 2.0}] pin
+    part_gate $part above vctrl
+    part_ring $part [expr {$y1 + 5.0}] vss
+
+    # BUS
+    # A column runs through its straps and the heights that others reach;
+    # the ports' columns run down to the cell's edge.
+    dict for {net levels} $reach {
+        foreach y $levels { lappend reaches($net) $y }
+    }
+    foreach net $bus_nets {
+        set levels {}
+        if {[info exists bus_levels($net)]} { set levels $bus_levels($net) }
+        if {[info exists reaches($net)]} { set levels [concat $levels $reaches($net)] }
+        if {$levels eq {}} continue
+        set x [bus_x $net]
+        set low [tcl::mathfunc::min {*}$levels]
+        if {$net in {vctrl band0 band1 band2}} { set low 0.25 }
+        rect m3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$levels] + 0.25}]
+        if {[info exists bus_levels($net)]} {
+            foreach y $bus_levels($net) { via2 $x $y }
+        }
+    }
+    set pins($name,width) $width
+    edit $here
+}
+
+# RING
+edit ring
+
+# DRIVER ROWS
+# Row a lies above the channel and row b, flipped, below it. Stages run 0, 1,
+# 3, 2 from the left, so that no node crosses more than one stage. Row b is
+# offset so that its stubs never share an x with row a's.
+set channel 8.4
+set offset 2.0
+set slots {
+    {a0 gated_driver 10 75 125  b0 gated_driver 10 75 125}
+    {ka0 gated_driver 4 30 50  kb0 driver 4 30 50}
+    {couple coupling  balance balance}
+    {a1 driver 3 9 15  b1 driver 3 9 15}
+    {ka1 driver 1 3 5  kb1 driver 1 3 5}
+    {a3 driver 8 24 40  b3 driver 8 24 40}
+    {ka3 driver 3 9 15  kb3 driver 3 9 15}
+    {a2 driver 5 15 25  b2 driver 5 15 25}
+    {ka2 driver 2 6 10  kb2 driver 2 6 10}
+}
+set top [expr {$channel / 2.0}]
+set x_a 0
+set x_b $offset
+foreach slot $slots {
+    if {[lindex $slot 1] eq "coupling"} {
+        set width [coupling coupling]
+        balance balance $width
+        set cells [list [lindex $slot 0] coupling [lindex $slot 2] balance]
+    } else {
+        lassign $slot name_a kind_a fingers_a n_a p_a name_b kind_b fingers_b n_b p_b
+        set cell_a ${kind_a}_${fingers_a}_${n_a}_${p_a}
+        set cell_b ${kind_b}_${fingers_b}_${n_b}_${p_b}
+        if {![info exists pins($cell_a,width)]} {
+            driver $cell_a $fingers_a $n_a $p_a [expr {$kind_a eq "gated_driver"}]
+        }
+        set width $pins($cell_a,width)
+        if {![info exists pins($cell_b,width)]} {
+            driver $cell_b $fingers_b $n_b $p_b [expr {$kind_b eq "gated_driver"}] $width
+        }
+        if {$pins($cell_b,width) != $width} {
+            error "cells $cell_a and $cell_b of one slot differ in width"
+        }
+        set cells [list $name_a $cell_a $name_b $cell_b]
+    }
+    lassign $cells name_a cell_a name_b cell_b
+    instance $cell_a $x_a $top
+    instance $cell_b $x_b [expr {-$top}] v
+    set place($name_a) [list $x_a $cell_a 1]
+    set place($name_b) [list $x_b $cell_b -1]
+    set x_a [expr {$x_a + $width}]
+    set x_b [expr {$x_b + $width}]
+}
+
+# SOURCES
+# The cells of the starving references close both rows at the right.
+set width 15.0
+pstarve_source pstarve_source $width
+nstarve_source nstarve_source $width
+instance pstarve_source $x_a $top
+instance nstarve_source $x_b [expr {-$top}] v
+set place(pstarve_source) [list $x_a pstarve_source 1]
+set place(nstarve_source) [list $x_b nstarve_source -1]
+set x_a [expr {$x_a + $width}]
+set x_b [expr {$x_b + $width}]
+
+# Heights of each net's lines along a row.
+proc row_lines {gated} {
+    global level
+    set lines [dict create \
+        pstarve [list [expr {$level(p1) - 0.32}] [expr {$level(p2) - 0.32}] [expr {$level(p3) - 0.32}]] \
+        vdd [list [expr {$level(p1) + 3}] [expr {$level(p2) + 3}] $level(ntap) [expr {$level(p3) + 3}]] \
+        nstarve [list [expr {$level(n1) - 0.275}] [expr {$level(n2) - 0.275}]] \
+        vss [list [expr {$level(n1) + 3}] [expr {$level(n2) + 3}] $level(ptap_far) $level(ptap)]]
+    if {$gated} {
+        dict set lines disable [list [expr {$level(pull) - 0.32}]]
+        dict set lines enable [list [expr {$level(push) + 1.275}]]
+    }
+    return $lines
+}
+
+# CHANNEL
+# Each ring node runs on its own metal 3 track. Stubs come down from row a
+# and up from row b on metal 2; the balance load comes down on metal 4.
+# The tracks go in order of the nodes' phase, 45 degrees apart, so that no
+# track runs beside one that swings against it.
+set tracks {a0n b1n a2n b3n b0n a1n b2n a3n}
+set track_pitch 1.0
+set nodes {
+    a0n {a0 out ka0 out couple out a1 in kb0 in}
+    a1n {a1 out ka1 out a2 in kb1 in}
+    a2n {a2 out ka2 out a3 in kb2 in}
+    a3n {a3 out ka3 out b0 in kb3 in}
+    b0n {b0 out kb0 out balance top b1 in ka0 in}
+    b1n {b1 out kb1 out b2 in ka1 in}
+    b2n {b2 out kb2 out b3 in ka2 in}
+    b3n {b3 out kb3 out a0 in ka3 in}
+}
+set stubs {}
+foreach node $tracks {
+    set y [expr {$track_pitch * (3.5 - [lsearch $tracks $node])}]
+    set xs {}
+    foreach {name key} [dict get $nodes $node] {
+        lassign $place($name) x0 cell side
+        set x [expr {$x0 + $pins($cell,$key)}]
+        lappend xs $x
+        if {$key eq "top"} {
+            rect m4 [expr {$x - 0.5}] [expr {-$top}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+            via3 $x $y
+            continue
+        }
+        foreach {other_x other_y other_side} $stubs {
+            if {$side != $other_side && abs($x - $other_x) < 0.45 && ($side > 0 ? $other_y > $y : $y > $other_y)} {
+                error "stubs of $node at $x and of another node at $other_x cross"
+            }
+        }
+        lappend stubs $x $y $side
+        if {$side > 0} {
+            rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+        } else {
+            rect m2 [expr {$x - 0.15}] [expr {-$top}] [expr {$x + 0.15}] $y
+        }
+        via2_pad $x $y
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+}
+
+# ROW ENDS
+# Metal 3 trunks left of the rows join each net's lines of both rows. The
+# well and the taps end half a micron past the rows.
+set trunk_x -0.6
+set trunks {}
+dict for {net levels} [row_lines 1] {
+    set ys {}
+    foreach y $levels {
+        foreach {y_row start} [list [expr {$top + $y}] 0 [expr {-$top - $y}] $offset] {
+            if {$y == $level(ptap)} {
+                rect m1 -0.5 [expr {$y_row - 0.15}] $start [expr {$y_row + 0.15}]
+                via1 -0.3 $y_row
+            }
+            rect m2 [expr {$trunk_x - 0.25}] [expr {$y_row - 0.15}] $start [expr {$y_row + 0.15}]
+            lappend ys $y_row
+        }
+    }
+    riser $trunk_x $ys
+    dict set trunks $net $trunk_x
+    set trunk_x [expr {$trunk_x - 0.8}]
+}
+foreach {sign start} [list 1 0 -1 $offset] {
+    set low [expr {$sign * ($top + $level(pull) - 0.5)}]
+    set high [expr {$sign * ($top + $level(p1) + 4.5)}]
+    rect nwell -0.5 [expr {min($low, $high)}] $start [expr {max($low, $high)}]
+    set end [expr {$sign > 0 ? $x_a : $x_b}]
+    rect nwell $end [expr {min($low, $high)}] [expr {$end + 0.5}] [expr {max($low, $high)}]
+}
+
+# CONTROL AND ITS BUS
+# The source cells' nreference, pin and pgate and the rows' supplies at
+# their far taps come across to the control cell's bus.
+set bottom [expr {-$top - $level(height)}]
+set control_x [expr {max($x_a, $x_b) + 0.3}]
+lassign $place(pstarve_source) x0
+set edge_a [expr {$x0 + $width - 0.9}]
+lassign $place(nstarve_source) x0
+set edge_b [expr {$x0 + $width - 0.9}]
+set crossings {}
+foreach y [concat $pins(pstarve_source,nreference) $pins(pstarve_source,nreference_drain)] {
+    lappend crossings nreference $edge_a [expr {$top + $y}]
+}
+lappend crossings pin $edge_a [expr {$top + $pins(pstarve_source,pin)}]
+lappend crossings pgate $edge_a [expr {$top + $pins(pstarve_source,pgate)}]
+lappend crossings nreference $edge_b [expr {-$top - $pins(nstarve_source,nreference)}]
+foreach {sign edge} [list 1 [expr {$x_a - 0.5}] -1 [expr {$x_b - 0.5}]] {
+    lappend crossings vss $edge [expr {$sign * ($top + $level(ptap_far))}]
+    lappend crossings vdd $edge [expr {$sign * ($top + $level(ntap))}]
+}
+set reach {}
+foreach {net x y} $crossings {
+    dict lappend reach $net [expr {$y - $bottom}]
+}
+control control $reach
+edit ring
+instance control $control_x $bottom
+set shifted {}
+foreach {net left right y} $bus_straps {
+    lappend shifted $net [expr {$left + $control_x}] [expr {$right + $control_x}] [expr {$y + $bottom}]
+}
+set bus_straps $shifted
+foreach net $bus_nets { set columns($net) [expr {$control_x + [bus_x $net]}] }
+foreach {net x y} $crossings {
+    bus_strap $net $x $y
+}
+
+# ENABLE AND SPINE HOLD
+# Left of the trunks: the enable buffers drive the switch lines, and the
+# hold sink reaches the spine on metal 4 from the coupling gate. The block
+# has its own columns; those of the trunks' nets join the trunks across the
+# channel's height, where no row line runs.
+set bus_straps {}
+array unset columns
+array unset bus_levels
+set x -5.4
+foreach net {vdd vss enable disable spine hold_source nbias enable_early en} {
+    set columns($net) $x
+    set x [expr {$x - 0.8}]
+}
+set x [expr {$x - 0.6}]
+set y -34.0
+foreach {type parameters input output supply} {
+    nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} en enable_early vss
+    pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} en enable_early vdd
+    nfet_01v8 {w 3 l 0.15 nf 1 botc 0} enable_early enable vss
+    pfet_01v8 {w 3 l 0.15 nf 2 viagate 0} enable_early enable vdd
+    nfet_01v8 {w 3 l 0.15 nf 3 viagate 0} enable disable vss
+    pfet_01v8 {w 3 l 0.15 nf 6 viagate 0} enable disable vdd
+} {
+    set part [part $type $parameters $x $y right]
+    set middle [part_middle $part]
+    if {[dict get $parameters nf] == 1} {
+        part_source $part
+        part_strap $part 1 $middle $output
+        part_ring $part [expr {$middle - 0.5}] $supply
+    } else {
+        part_strap $part 0 [expr {$middle - 0.9}] $supply
+        part_strap $part 1 [expr {$middle + 0.6}] $output
+        part_ring $part [expr {$middle - 0.4}] $supply
+    }
+    part_gate $part above $input
+    set y [expr {[lindex [lindex $part 3] 3] + 0.8}]
+}
+set part [part nfet_01v8 {w 0.42 l 8 nf 1 botc 0} $x $y right]
+part_source $part
+part_strap $part 1 [part_middle $part] hold_source
+part_gate $part above nbias
+part_ring $part [expr {[part_middle $part] - 0.5}] vss
+set sink_ring [lindex $part 3]
+set y [expr {[lindex $sink_ring 3] + 0.8}]
+# The switch's gate contact is below, its drain strap above the diffusion,
+# and its ring joins the sink's in li.
+set part [part nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0} $x $y right]
+set middle [part_middle $part]
+lassign $part box step
+set drain [column [lindex $box 0] $step 1]
+rect m1 [expr {$drain - 0.115}] $middle [expr {$drain + 0.115}] [expr {$middle + 0.6}]
+part_strap $part 0 $middle hold_source
+part_strap $part 1 [expr {$middle + 0.6}] spine
+part_gate $part below disable
+lassign [lindex $part 3] x1 y1
+rect li $x1 [lindex $sink_ring 3] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+
+# Ties to the trunks.
+foreach net {vdd vss enable disable} y {-1.5 -0.5 0.5 1.5} {
+    set trunk [dict get $trunks $net]
+    rect m2 [expr {$columns($net) - 0.25}] [expr {$y - 0.15}] [expr {$trunk + 0.25}] [expr {$y + 0.15}]
+    via2 $trunk $y
+    via2 $columns($net) $y
+    lappend bus_levels($net) $y
+}
+
+# The spine comes from the coupling gate on metal 4 below its tap resistor.
+lassign $place(couple) x0
+set spine_x [expr {$x0 + $pins(coupling,spine)}]
+set spine_y [expr {$top + $level(p3) + 0.1}]
+rect m4 [expr {$columns(spine) - 0.3}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
+rect m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$top + $level(p3) + 1.3}]
+via3 $columns(spine) $spine_y
+rect m3 [expr {$columns(spine) - 0.25}] [tcl::mathfunc::max {*}$bus_levels(spine)] [expr {$columns(spine) + 0.25}] $spine_y
+foreach net {vdd vss enable disable spine hold_source nbias enable_early en} {
+    riser $columns($net) $bus_levels($net)
+}
+foreach net {nbias en} {
+    rect m3 [expr {$columns($net) - 0.25}] $bottom [expr {$columns($net) + 0.25}] [tcl::mathfunc::min {*}$bus_levels($net)]
+}
+
+# PORTS
+# In the order of spice/ring.spice: vctrl band0 band1 band2 en spine out
+# nbias vdd vss.
+foreach net {vctrl band0 band1 band2} {
+    set x [expr {$control_x + [bus_x $net]}]
+    pin $net m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
+}
+set x $columns(en)
+pin en m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
+set height [expr {$top + $level(height)}]
+pin spine m4 [expr {$spine_x - 0.5}] [expr {$height - 0.5}] [expr {$spine_x + 0.2}] $height
+lassign $place(couple) x0
+set x [expr {$x0 + $pins(coupling,tap)}]
+pin out m4 [expr {$x - 1}] [expr {$height - 0.5}] [expr {$x + 1}] $height
+set x $columns(nbias)
+pin nbias m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
+foreach net {vdd vss} {
+    set x [dict get $trunks $net]
+    set y [expr {-$top - [tcl::mathfunc::max {*}[dict get [row_lines 1] $net]]}]
+    pin $net m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# OUTPUT
+# Run from build/layout, where every cell is written.
+edit ring
+writeall force
+gds write ring.gds
+quit -noprompt

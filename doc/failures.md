@@ -173,3 +173,27 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 **Skew stopped on an edge at the end of the record.** In one tt mismatch sample the last tap0 edge fell 7 ps before the run's end, and tap1's edge after it was cut off, so the measurement found no partner and the sample gave no figure. A lead edge within a quarter period of the end that lacks a partner on any tap is now left out, and the cycles end before it.
 
 **cal_fail came late once the gain calibration was added.** The calibration lengthened the start by about 6.6 us, so a loop released and never locked reached cal_fail 20.75 us after reset, past the 20 us in which a user waits for lock. The preset wait is now 120 reference cycles, since vctrl reaches vpreset within 250 ns at every corner, and the wait after each change of the preset level is 32 cycles, since vctrl settles within 4 mV of each level in 260 ns. The longest path to cal_fail now ends at 19.33 us.
+
+## Ring layout
+
+The failures below were met while drawing the ring cell in Magic (doc/layout.md). The delays are those of one stage 1 driver driving a copy of itself at tt with band 0's starving levels at 1.25 V, against 38.7 ps for the schematic driver.
+
+**The first drawn stage was twice as slow as its schematic.** The inverter sat in the middle of the cell, and in and out ran down 13 um of metal 3 side by side to the channel, which put 5 to 6 fF on each and 1.8 fF between them; the stage took 80.5 ps. The inverter now sits at the channel edge and in and out leave on stubs of about 1 um, which gave 55.6 ps.
+
+**Metal 1 over the inverter's contact columns coupled out to top.** The kit draws metal 1 over every source and drain column, 0.25 um from its neighbour, which put 1.3 fF from out to top. The L = 0.15 rows keep their columns on li, with metal 1 only at straps and drain links, and the input's li bar covers one row of poly contacts instead of two. Out and in now carry 2.1 fF each, and the stage takes 51.5 ps.
+
+**The single-finger keepers' inputs were open.** The kit alternates poly contacts only where a row has several fingers; a lone finger gets its contact on the side asked, and the push row asked for the side away from the poly sheet, so the li bar met no contact. The push row asks for the sheet's side.
+
+**Complementary nodes ran on neighbouring tracks.** With the tracks in node order, a3n beside b3n coupled 5.5 fF between nodes that swing against each other. The tracks go in order of phase, 45 degrees apart, at a 1 um pitch. With the fixes above, the extracted rows with the schematic's references went from 718 to 767 MHz at ss in band 0 at 1.25 V.
+
+**The balance MIM was too close to the next cell's metal 3.** A MIM needs 1.34 um to unrelated metal 3, and the riser of the keeper beside it was 1 um away. The coupling and balance slot is 10.5 um wide and the MIM stands 1.5 um from its edge.
+
+**Two pfets in one row left a notch of well between them.** The kit draws each pfet's well 0.5 um past its diffusion, over its poly contacts, and the row's own well stopped at 0.18 um, which left a gap narrower than the well spacing. The row's well covers the contact rows.
+
+**The planted layout fault was not caught.** Magic loads a cell by name from the working folder, so each run read the .mag files of the run before and drew over them, and the patched script still gave a layout with the via. The script creates every cell afresh in memory and `make layout` clears build/layout first.
+
+**The extracted ring missed the top of its range at ss.** Band 0 at 1.25 V reached 767.1 MHz at ss against 800 MHz, since the ring nodes carry 14 to 28 fF of wiring against the schematic's estimate of 6 to 14 fF. The V-to-I's resistor units went from 32.3 to 28 um, which gave 805.6 MHz. That clears the row by 0.7% only, and the ring's next revision must shorten the node wiring.
+
+**The ring bench counted an edge that its measure could not see.** On the extracted ring at ss, band 3 at 0.45 V oscillated at 423 MHz but was reported dead. The bench counted rising edges whose later sample was past 20 ns, so an edge straddling 20 ns was counted, and the measure from 20 ns then asked for one rise more than the record held. An edge now counts only where the sample before it is past 20 ns, in the ring bench and the ring's range bench.
+
+**The extracted ring simulated four times slower.** Magic extracts each 4 um starving finger as its own transistor, 1308 against the schematic's 100. The fingers that share every node and size are joined into one device with m (layout/merge_fingers.py).
