@@ -177,7 +177,11 @@ lists.
        three times larger and stage 0 one and a half times. Band 0 at 1.25 V at ss reaches
        972 MHz on the schematic, short of the 1000 MHz budget, which stands in ``signoff/pending`` as
        ring_range_budget until the drawn ring's extraction.
-     - Ring bench rows at every corner in the sign-off run. range_high 1140.3, 972.7 and 1405.8 MHz at tt, ss and ff, all above 800 MHz, and band 0 at ss 27 MHz short of the 1000 MHz budget for extraction.
+     - Ring bench rows at every corner in the sign-off run. On the schematic range_high was 1140.3, 972.7
+       and 1405.8 MHz at tt, ss and ff, and band 0 at ss 27 MHz short of the 1000 MHz budget. The drawn
+       ring, with resistor units shortened from 32.3 to 28 um, gives 982.7, 805.5 and 1188.3 MHz
+       extracted, so the budget proved right and ss keeps only 0.7% (ring_range_budget in
+       ``signoff/pending``).
    * - DR-15
      - The loop bench started at its own lock voltage with hold low and reported the settling tail of
        the filter's zero as static phase error.

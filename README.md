@@ -20,70 +20,72 @@ nepsync is the clock spine of a DDR PHY on SKY130 at 1.8 V. A charge-pump PLL mu
                                                midpoint
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`. The array (four rings, the spine, four tap buffers and the feedback buffer) and the whole PLL are plain files above them. The control logic `rtl/nepsync_ctrl.sv` holds the start-up sequence, the band search, the lock detector and the registers (doc/logic.md). The loop model `model/` is an event-driven simulator around the Verilated logic, fed by block runs at each corner (doc/model.md). The drawn ring cell and the logic's flow come later and stand in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`. The array (four rings, the spine, four tap buffers and the feedback buffer) and the whole PLL are plain files above them. The control logic `rtl/nepsync_ctrl.sv` holds the start-up sequence, the band search, the lock detector and the registers (doc/logic.md). The loop model `model/` is an event-driven simulator around the Verilated logic, fed by block runs at each corner (doc/model.md). The ring cell is drawn by a Magic script and extracted (doc/layout.md); the logic's flow comes later and stands in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, or from the model where the row says so; none is from an extracted layout. Each comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that ran the block measurements four at a time, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. That run ended SIGNOFF OPEN, with every failing item on the pending list. The rows and their limits are the specification's.
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that brought the drawn ring, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. A second run with the pending rows below ended SIGNOFF OPEN. The rows and their limits are the specification's. The drawn ring nodes carry about twice the wiring that the schematic estimated, which cost range at ss and power (doc/layout.md, and the datasheet's comparison with the schematic ring).
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator | 23.3 ps | 20.8 ps | 18.2 ps |
-| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | schematic core, behavioural oscillator | 283.1 ps | 279.6 ps | 281.9 ps |
-| static_phase_error (loop, settling run) | 80 ps at ss | schematic core, behavioural oscillator | 16.7 ps | 0.4 ps | 17.1 ps |
-| model_agreement, 200 ps step (loop, step run against the model) | 20% | schematic PLL and model | 8.4% | 14.8% | 6.0% |
-| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | schematic | 19.30 mW | 18.16 mW | 20.55 mW |
-| pump code at N = 8 from the logic's gain calibration (loop, model step run) | | schematic tuning, Verilated logic | 18 | 26 | 17 |
-| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.46 to 2.69 MHz | 2.40 to 2.68 MHz | 2.50 to 2.71 MHz |
-| phase_margin (model) | at least 55 deg | model | 66.6 deg | 66.6 deg | 65.1 deg |
-| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **11.8 ps** | **9.6 ps** | **15.7 ps** |
-| cold_start, to lock asserted (model) | 20 us | model | 16.54 us | 16.56 us | 16.54 us |
-| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | schematic | 324.8 MHz | 396.5 MHz | 339.3 MHz |
-| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | schematic | 1140.3 MHz | 972.7 MHz | 1405.8 MHz |
-| band_overlap (ring) | at least 10% | schematic | 49.3% | 43.3% | 50.6% |
-| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | schematic | 4.85 ps | 6.20 ps | 3.85 ps |
-| reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator | -87.2 dBc | -82.1 dBc | -83.2 dBc |
-| preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.86 mV | 0.44, 0.69 mV | 0.14, 0.41 mV |
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator fitted to the extracted ring | 16.0 ps | **not settled** | 15.6 ps |
+| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 283.0 ps | **no figure** | 282.1 ps |
+| static_phase_error (loop, settling run) | 80 ps at ss | same | 15.8 ps | **no figure** | 15.3 ps |
+| model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 6.7% | **no run** | 9.2% |
+| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | transistor PLL with extracted rings | **22.80 mW** | no run | 24.25 mW |
+| pump code at N = 8 from the logic's gain calibration (model) | | extracted tuning, Verilated logic | 20 | 29 | 17 |
+| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.49 to 2.74 MHz | 1.76 to 2.81 MHz | 2.52 to 2.67 MHz |
+| phase_margin (model) | at least 55 deg | model | 66.6 deg | 65.7 deg | 65.7 deg |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **8.07 ps** | 7.10 ps | **9.63 ps** |
+| cold_start, to lock asserted (model) | 20 us | model | 16.54 us | 17.09 us | 16.54 us |
+| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | extracted | 246.1 MHz | 236.8 MHz | 268.0 MHz |
+| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | extracted | 982.7 MHz | 805.5 MHz | 1188.3 MHz |
+| band_overlap (ring) | at least 10% | extracted | 50.2% | 47.8% | 51.4% |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | extracted rings | 7.93 ps | 7.38 ps, **one sample with no band at 800 MHz** | 6.13 ps |
+| reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -81.4 dBc | -84.8 dBc | -87.1 dBc |
+| preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.87 mV | 0.44, 0.70 mV | 0.14, 0.42 mV |
 | logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 91 cases, 0 unknowns | | |
 
-The jitter row misses and stands in `signoff/pending` with its reason; the flow's rows are not built yet. The stretch rows print the same figures (skew 6.20 ps against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C, 0.21 mV.
+The rows in bold miss and stand in `signoff/pending` with their figures and reasons; the flow's rows are not built yet. At ss the extracted ring's band 0 reaches 800 MHz only at 1.21 V, where its gain has fallen to 237 MHz/V, and the settling run there still moved 7.0 ps over its last ten cycles of 12 us, so the loop bench stopped before its figures. The stretch rows print the same figures (skew against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C, 0.21 mV. The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the run below.
 
 The loop's lock rows come from the specification's two runs, since one transistor run from release to settled would exceed 30 minutes a corner. The settling run has the transistor PFD, pump, buffers, filter, bias and preset around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, and starts in the preset state with hold released by kit inverters. The whole transistor PLL then runs from the settled lock point through a 200 ps reference step, which shows the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function, and the static phase error row of the specification, with extracted rings, stands in `signoff/pending`.
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
-| band and vctrl of the 800 MHz lock point (array) | 3, 0.914 V | 1, 0.824 V | 4, 0.832 V |
-| Kv at the 800 MHz lock point (pump) | 484 MHz/V | 412 MHz/V | 611 MHz/V |
-| control lag from vctrl to the ring frequency (model) | 3.43 ns | 3.74 ns | 3.23 ns |
-| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.15 ps | 0.10, 0.28 ps | 0.04, 0.08 ps |
-| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 15.0 ps | 31.0 ps | 14.4 ps |
+| band and vctrl of the 800 MHz lock point (array) | 0, 0.816 V | 0, 1.191 V | 3, 0.923 V |
+| Kv at the 800 MHz lock point (pump) | 538 MHz/V | 226 MHz/V | 553 MHz/V |
+| control lag from vctrl to the ring frequency (model) | 3.33 ns | 4.21 ns | 2.63 ns |
+| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.19 ps | 0.10, 0.31 ps | 0.04, 0.12 ps |
+| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 25.5 ps | 46.5 ps | 16.0 ps |
 | up and down current match over the window (pump_match) | 2.1% | 2.5% | 2.2% |
 | Icp R at code 40 (pump_match) | 0.527 V | 0.501 V | 0.553 V |
 | vctrl against 0.473 vdd 2 us after the supply ramp, and the bias current (preset) | 0.10 mV, 10.20 uA | 0.24 mV, 10.30 uA | 0.04 mV, 10.78 uA |
 | PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
 
-The ring's gain grows with frequency and with the process, so with icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz. The logic now counts the chosen band at two preset levels, 0.473 and 0.583 vdd, and sets the pump code to round(3 x 200 / difference), which holds the bandwidth at 2.40 to 2.71 MHz over N and the corners. C2 fell from 1.0 to 0.5 pF, which raised the least phase margin from 58.8 to 65.1 degrees. The datasheet gives the gain and code at every lock point.
+The ring's gain grows with frequency and with the process, so with icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz. The logic now counts the chosen band at two preset levels, 0.473 and 0.583 vdd, and sets the pump code to round(3 x 200 / difference), which held the bandwidth at 2.40 to 2.71 MHz over N and the corners on the schematic ring. On the extracted ring it spans 1.76 to 2.81 MHz; the low end is ss, where the lock point sits at 1.21 V, above the two count levels, and the gain there is lower than the counts measured. C2 fell from 1.0 to 0.5 pF, which raised the least phase margin from 58.8 to 65.1 degrees. The datasheet gives the gain and code at every lock point.
 
-The whole `.ci/run` of the results above took 685 s of wall time on 8 cores, with the spec check at 449 s and the fault check at 215 s, and 66 CPU-minutes of user time (the shell's `times` at its end), within the aims of 30 minutes and about 200 CPU-minutes. The run before it took 2554 s and 241 CPU-minutes. Since then the block measurements run four at a time, which cut the model bench at tt from 156 to 108 s of wall time when run alone, and the fault check reruns that bench at every corner. That explains only part of the difference, and we have not found the rest. From the CPU time, a machine of two cores would need about 35 minutes.
+The whole `.ci/run` of the drawn ring's pending rows took 1043 s of wall time on 8 cores, with the nepsync spec check at 640 s and its fault check at 299 s, and 93 CPU-minutes of user time (the shell's `times` at its end), within the aims of 30 minutes and about 200 CPU-minutes; a separate design study used up to three of the cores during part of it. The run before the drawing took 685 s and 66 CPU-minutes. The extracted ring carries 1308 transistor fingers, and the benches run it with its parallel fingers joined into 100 devices (doc/layout.md), which keeps the ring bench near its schematic time. From the CPU time, a machine of two cores would need about 50 minutes.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement library and its tool `build/measure/nepmeasure`, the loop model `build/model/nepmodel` and the logic bench, with Verilator |
+| `make` | builds the measurement library and its tool `build/measure/nepmeasure`, the loop model `build/model/nepmodel` and the logic bench, with Verilator, and the extracted ring |
+| `make layout` | draws the ring cell with Magic into `build/layout/ring.gds` |
+| `make extracted` | extracts the ring (`signoff extract signoff/ring.toml ring`) into `build/extracted/ring.spice` and joins its parallel fingers into `build/extracted/ring_joined.spice`, which the benches simulate |
 | `make test` | runs the unit tests of both, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
 | `make lock` | the loop bench at tt (about 11 CPU-minutes) |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
-| `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install) |
+| `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install); `$PYTHON_EXE doc/plots/layout.py` draws the ring cell's picture from its GDS with KLayout |
 
-`make test` is the project's test command, and CI (`.ci/run`) runs it after installing what it needs. Verilator, Icarus and ngspice come with the machine's image; `.ci/run` installs Debian's packages of the first two only where the image lacks them.
+`make test` is the project's test command, and CI (`.ci/run`) runs it after installing what it needs. Verilator, Icarus, ngspice, Magic, Netgen and KLayout come with the machine's image; `.ci/run` installs Debian's packages of the first two only where the image lacks them.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every bench figure against the specification's rows at the tt, ss and ff corners, with fixed-seed mismatch where matching matters. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet with its figure or reason, and every part of the specification not built yet.
 
-`signoff/nepsync.limits.toml` is the locked copy of the specification's rows and is never edited here. `signoff/nepsync.toml` includes it, lists the nine leaf cells, the benches and three planted faults, and adds the project's own rows.
+`signoff/nepsync.limits.toml` is the locked copy of the specification's rows and is never edited here. `signoff/nepsync.toml` includes it, lists the nine leaf cells, the benches and three planted faults, and adds the project's own rows. Its ring cell names the drawn layout and the joined extraction. `signoff/ring.toml` signs off the ring cell alone: DRC on the kit's full rules, LVS against `spice/ring.spice`, the extraction, range_high on the extracted ring at tt, ss and ff, and the layout fault.
 
 | Project row | Figure | Limit |
 |---|---|---|
@@ -100,6 +102,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | filter_resistor | the filter resistor at half its length | bandwidth_low |
 | pump_mirror | the pump's sink mirror diode at seven units for eight | pump_match |
 | search_comparison | the band search's comparison turned round | logic_bench |
+| ring_contact (signoff/ring.toml) | the band 0 leg switch's drain via left out of the drawing | lvs |
 
 ## Benches
 
@@ -113,6 +116,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | array_detuned | the array deck with ring 3's control raised for 2% more frequency |
 | pump | the shared search on one ring for the lock point and gain, then the transistor PFD, pump, buffer and filter in a closed loop around the behavioural oscillator and divider fitted to it, from the release of hold; the spur from the control voltage 0.4 to 0.6 us later |
 | pump_match | the pump's match over the window and Icp R |
+| ring_range (signoff/ring.toml) | the extracted ring alone with its loads, band 0 at 1.25 V and band 7 at 0.45 V |
 | preset | bias, filter, preset switch and buffer from a supply ramp |
 | divider | the divider at N = 5 to 8 and 500 MHz and 1.6 GHz, and the PFD's reset pulse and delay match |
 | behavioural | the loop core on transistors with the behavioural oscillator and divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
@@ -124,10 +128,11 @@ The project needs the `signoff` command, which judges every bench figure against
 | Folder | Contents |
 |---|---|
 | spice/ | the nine leaf cells, `array.spice` and `pll.spice` |
+| layout/ | the ring cell's Magic script and the finger-joining script for its extraction |
 | rtl/ | the control logic |
 | model/ | the loop model, with its tests and parameter cases in `tests/cases/model/` |
 | benches/ | the benches, with the loop's decks in `benches/loop/`, the model's in `benches/model/`, the logic's in `benches/logic/` and the behavioural stand-ins in `benches/behavioural/` |
 | measure/ | the C++ measurement library and its tool, with tests on the synthetic waveforms in `tests/cases/measure/` |
 | tests/ | the logic bench's tuning tables and plants in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configuration, the ring cell's own configuration and the pending list |
 | doc/ | the datasheet, the design review, the failures, the logic and the model, and the plots |

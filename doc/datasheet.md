@@ -1,6 +1,6 @@
 # nepsync datasheet
 
-nepsync multiplies a 100 MHz reference by N = 5 to 8 and drives four taps, 750 um apart on a 3 mm met4 spine, from four rings that injection-lock through the spine. It runs from one 1.8 V supply (plus and minus 5%) from -40 to 125 C. Every block is a schematic simulated with junction areas and estimated wire loads; the ring is not drawn yet, so no figure here comes from an extracted layout. The control logic nepsync_ctrl calibrates the loop at start-up, and the loop model built around it gives the bandwidth, margin, jitter and lock time.
+nepsync multiplies a 100 MHz reference by N = 5 to 8 and drives four taps, 750 um apart on a 3 mm met4 spine, from four rings that injection-lock through the spine. It runs from one 1.8 V supply (plus and minus 5%) from -40 to 125 C. The ring is drawn and every bench that holds it simulates its extraction; every other block is a schematic simulated with junction areas and estimated wire loads. The control logic nepsync_ctrl calibrates the loop at start-up, and the loop model built around it gives the bandwidth, margin, jitter and lock time.
 
 ## From coupled discrete oscillators to the clock spine
 
@@ -47,6 +47,33 @@ The logic's ports and registers are in doc/logic.md.
 | divider | three-bit TSPC down counter that loads N - 1 after zero, with a static retiming flip-flop on fb |
 | bias | beta multiplier with start-up, 10 uA copies for the pumps, a filtered line for the idle spine's hold, and vpreset_ref at 0.473 vdd |
 
+## Ring cell
+
+The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 190.7 by 74.2 um, 14146 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`). Four rings take 0.057 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes; the spine is 3 mm of 2 um met4 above the array. The spine stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
+
+![Ring cell layout](plots/layout_ring.png)
+
+Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`). The drawing also shortened the V-to-I's resistor units from 32.3 to 28 um, so the table compares the schematic ring with its estimated loads and 32.3 um units (sign-off run before the drawing) with the extracted ring and 28 um units (sign-off run of the drawn ring).
+
+| Figure | Schematic tt | Schematic ss | Schematic ff | Extracted tt | Extracted ss | Extracted ff |
+|---|---|---|---|---|---|---|
+| band 7 at 0.45 V (ring bench) | 324.8 MHz | 396.5 MHz | 339.3 MHz | 246.1 MHz | 236.8 MHz | 268.0 MHz |
+| band 0 at 1.25 V (ring bench) | 1140.3 MHz | 972.7 MHz | 1405.8 MHz | 982.7 MHz | 805.5 MHz | 1188.3 MHz |
+| band overlap (ring bench) | 49.3% | 43.3% | 50.6% | 50.2% | 47.8% | 51.4% |
+| band and Kv at the 800 MHz lock point (array, pump) | 3, 484 MHz/V | 1, 412 MHz/V | 4, 611 MHz/V | 0, 538 MHz/V | 0, 226 MHz/V | 3, 553 MHz/V |
+| skew, worst of eight mismatch samples (array) | 4.85 ps | 6.20 ps | 3.85 ps | 7.93 ps | 7.38 ps of seven | 6.13 ps |
+| power at 800 MHz (loop) | 19.30 mW | 18.16 mW | 20.55 mW | 22.80 mW | no run | 24.25 mW |
+| control lag (model) | 3.43 ns | 3.74 ns | 3.23 ns | 3.33 ns | 4.21 ns | 2.63 ns |
+
+The drawn ring nodes carry about twice the wiring that the schematic estimated, so the ring is slower and draws more power at 800 MHz. At ss band 0 tops out just above 800 MHz, the loop locks at 1.21 V where the gain has fallen to 237 MHz/V, its settling run had not settled after 12 us, and one mismatch sample found no band at 800 MHz. Those rows and the power stand in `signoff/pending` with their figures.
+
+| Node | a0n | a1n | a2n | a3n | b0n | b1n | b2n | b3n |
+|---|---|---|---|---|---|---|---|---|
+| Estimated wire load, fF | 14 | 6 | 7 | 11 | 12 | 6 | 7 | 11 |
+| Extracted wiring, fF | 24.4 | 13.8 | 17.0 | 23.2 | 28.1 | 14.0 | 16.3 | 24.1 |
+
+The extracted cell holds 2350 fF of wiring in all (signoff's figure ring.wiring_fF).
+
 ## Operation
 
 At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 32, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet at the falling reference edge for 512 cycles. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 3 at reset, and a write of k recomputes the code from the kept difference.
@@ -67,16 +94,16 @@ The specification's ring has a 3-bit capacitor band. We tried it first, with V-t
 
 ## Results
 
-The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone (SIGNOFF OPEN). Every figure there names its bench, and whether it comes from the model, the schematic or both; none comes from an extracted layout, since the ring is not drawn yet. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of the drawn ring (SIGNOFF OPEN). Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring; every bench that holds a ring runs the extracted cell, and every other block is still its schematic with estimated wire loads. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 4.85 ps | 6.20 ps | 3.85 ps | array bench, schematic, 800 MHz |
-| skew with ring 0 alone driving the spine | 15.0 ps | 31.0 ps | 14.3 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 300 to 400 MHz) |
-| power at 800 MHz, all taps loaded | 19.30 mW | 18.16 mW | 20.55 mW | loop bench, whole transistor PLL |
-| jitter, 10 kHz to 50 MHz | 11.8 ps | 9.6 ps | 15.7 ps | model bench, estimate |
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 7.93 ps | 7.38 ps of seven | 6.13 ps | array bench, extracted rings, 800 MHz |
+| skew with ring 0 alone driving the spine | 25.5 ps | 46.5 ps | 16.0 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 240 to 270 MHz) |
+| power at 800 MHz, all taps loaded | 22.80 mW | no run | 24.25 mW | loop bench, whole transistor PLL with extracted rings |
+| jitter, 10 kHz to 50 MHz | 8.07 ps | 7.10 ps | 9.63 ps | model bench, estimate on the extracted ring |
 
-The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`.
+The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`. The crossings below were run on the schematic ring before the drawing, except where the table names the extracted ring.
 
 ## Crossings
 
@@ -86,10 +113,12 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 |---|---|---|---|---|---|
 | ss, -40 C | 187.4 MHz, 882.3 MHz, 53.8% | 2.17%, 0.290 vdd | 224.8 ps, 1.95 ps | 0 errors of 8 | 0.29 mV, 6.81 uA |
 | ff, 125 C, 1.71 V | the bench fails: band 7 at 0.45 V starts in a fast mode at 834.7 MHz (0.65 V gives 501.9 MHz) | 2.90%, 0.295 vdd | 189.8 ps, 1.83 ps | 0 errors of 8 | 0.70 mV, 16.08 uA |
+| ss, -40 C, extracted ring | 159.4 MHz, 765.6 MHz; no band reaches 800 MHz | | | | |
+| ff, 125 C, 1.71 V, extracted ring | band 7 does not start at 0.45 and 0.65 V, band 6 gives 394.9 MHz at 0.45 V; 1100.9 MHz | | | | |
 | ff with res and cap high | 349.2 MHz, 1246.0 MHz, 47.7% (ring before the control-path change) | 2.48%, 0.293 vdd | 184.0 ps, 0.32 ps | 0 errors of 8 | 0.03 mV, 7.14 uA |
 | ss with res and cap low | 456.2 MHz, 1122.8 MHz, 45.6% (ring before the control-path change) | 2.77%, 0.292 vdd | 210.2 ps, 4.17 ps | 0 errors of 8 | 0.86 mV, 16.43 uA |
 
-The ring's fast mode at the hot, fast, low-supply crossing and the bias current's spread at the crossings stand in `signoff/pending`. Before the control-path change the same ring gave 494.3 MHz, 1289.0 MHz and 44.3% at ff, 125 C and 1.71 V, so the range there held. The passive crossings of the present ring were not run.
+The ring's fast mode at the hot, fast, low-supply crossing and the bias current's spread at the crossings stand in `signoff/pending`. Before the control-path change the same ring gave 494.3 MHz, 1289.0 MHz and 44.3% at ff, 125 C and 1.71 V, so the range there held. The passive crossings of the present ring were not run. The extracted ring's rows come from `signoff sim signoff/nepsync.toml ring` at those crossings after the drawing, and both of its failures stand in `signoff/pending`.
 
 ## Plots
 

@@ -196,4 +196,6 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 
 **The ring bench counted an edge that its measure could not see.** On the extracted ring at ss, band 3 at 0.45 V oscillated at 423 MHz but was reported dead. The bench counted rising edges whose later sample was past 20 ns, so an edge straddling 20 ns was counted, and the measure from 20 ns then asked for one rise more than the record held. An edge now counts only where the sample before it is past 20 ns, in the ring bench and the ring's range bench.
 
-**The extracted ring simulated four times slower.** Magic extracts each 4 um starving finger as its own transistor, 1308 against the schematic's 100. The fingers that share every node and size are joined into one device with m (layout/merge_fingers.py).
+**The extracted ring simulated far slower.** Magic extracts each 4 um starving finger as its own transistor, 1308 against the schematic's 100, and a ring bench run at ss had reached only its sixth band of eight after about ten minutes. The fingers that share every node and size are joined into one device with m (layout/merge_fingers.py), and the whole run takes 92 s.
+
+**The ring's noise came from its starving references.** A per-device .noise of the model bench's stage-noise decks at the tt lock point put 91% of the ring noise at 100 kHz and 83% at 1 MHz in the starving references, chiefly the flicker noise of the single nreference diode unit (38% and 47%) and of the four bridge sink units (36% and 23%), both 2 by 0.25 um and mirrored up to twentyfold into the lines. Three sizings were tried on the schematic ring before the drawing, each with the model bench at tt, ss and ff. Source resistors of 6 kOhm under the three unit devices gave 7.39, 6.85 and 9.03 ps, with the control lag at ss 4.21 ns. Two diode units fed by a copy of twice the reference, 8 kOhm, units 3 um wide and a reference pair 0.75 um long gave 6.48, 5.86 and 8.00 ps. With the reference narrowed to 3.75 um, the copy at 8.25 um and 9 kOhm units it gave 6.02, 5.73 and 7.80 ps, a lag of at most 3.86 ns, bandwidth 2.33 to 2.79 MHz and margin at least 65.4 degrees, with the ring's current at 800 MHz unchanged. That sizing is not in the drawn ring yet, and the jitter row stands in `signoff/pending` with the drawn ring's figures.

@@ -41,7 +41,7 @@ About 2 fF of each node's load sits inside each driver it touches, in the contac
 
 ## Simulation netlist
 
-Magic extracts each 4 um starving finger as its own transistor, 1308 in all against the schematic's 100, and a ring bench run took four times as long. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back. `make layout` writes the extraction (`signoff extract signoff/ring.toml ring`) to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
+Magic extracts each 4 um starving finger as its own transistor, 1308 in all against the schematic's 100. A ring bench run at ss on that netlist had reached only its sixth band of eight after about ten minutes and was stopped; with the fingers joined the whole run took 92 s. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back. `make layout` writes the extraction (`signoff extract signoff/ring.toml ring`) to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
 
 ## One stage
 

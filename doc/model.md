@@ -98,7 +98,7 @@ The reader rejects a key it does not know, a wrong count of numbers, a number th
 
 ## Logic bench
 
-The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high at the designed 0.583 vdd until the model bench's figure is copied in, a PFD reset of 200 ps, a control lag of 30 ns). It prints each case as passed or failed in a comment line, then `failures` and `cases`.
+The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them; the committed tables come from the schematic ring before it was drawn, since on the extracted ring `make tables` stops at the ss and -40 C crossing, where no band reaches 800 MHz), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high at the designed 0.583 vdd until the model bench's figure is copied in, a PFD reset of 200 ps, a control lag of 30 ns). It prints each case as passed or failed in a comment line, then `failures` and `cases`.
 
 | Case | Passes when |
 |---|---|
