@@ -4,7 +4,7 @@ set grid
 
 # TUNING CURVES
 set output "doc/plots/tuning_tt.png"
-set title "Ring tuning at tt, one curve a band (ring bench, schematic)"
+set title "Ring tuning at tt, one curve a band (ring bench, extracted ring)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"
 set key outside right

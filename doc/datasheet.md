@@ -80,7 +80,7 @@ At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 referenc
 
 ## Loop gain
 
-The ring's band is set by switched resistor legs of its V-to-I, so every band tunes by about the same ratio, but the gain still grows with frequency and with the process, from 235 MHz/V at ss and 500 MHz to 579 MHz/V at ff and 800 MHz. With icp = 3 N the bandwidth followed it from 1.39 to 3.66 MHz. The logic therefore measures the gain in the chosen band by counting fb over 256 cycles at 0.583 vdd and at 0.473 vdd. The difference of the counts is Kv dV x 256 x 10 ns / N, so the code round(k x 200 / difference) is k N scaled by the nominal over the measured gain, and the bandwidth no longer follows Kv. The table gives the gain, code, bandwidth and margin at each lock point that the search picks (model bench in the sign-off run, with the measured control lag and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs both codes and the table gives the first.
+The ring's band is set by switched resistor legs of its V-to-I, so every band tunes by about the same ratio, but the gain still grows with frequency and with the process, from 235 MHz/V at ss and 500 MHz to 579 MHz/V at ff and 800 MHz. With icp = 3 N the bandwidth followed it from 1.39 to 3.66 MHz. The logic therefore measures the gain in the chosen band by counting fb over 256 cycles at 0.583 vdd and at 0.473 vdd. The difference of the counts is Kv dV x 256 x 10 ns / N, so the code round(k x 200 / difference) is k N scaled by the nominal over the measured gain, and the bandwidth no longer follows Kv. The table gives the gain, code, bandwidth and margin at each lock point that the search picks (model bench in the sign-off run before the ring was drawn, on the schematic ring, with the measured control lag and C2 of 0.5 pF; on the extracted ring the bandwidth spans 1.76 to 2.81 MHz and the margin is at least 65.7 degrees, see the README). Where the divider's phase at the start moves the difference by a count, the model runs both codes and the table gives the first.
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
@@ -128,4 +128,4 @@ The ring's fast mode at the hot, fast, low-supply crossing and the bias current'
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-The plots come from the tt runs of the ring bench, the loop bench's settling run and the model bench (`signoff sim signoff/nepsync.toml BENCH --corner tt` on the commit of the results above), and `make plots` redraws them with `doc/plots/plots.gp`.
+The plots come from the tt runs of the extracted ring: the ring bench (`signoff sim signoff/nepsync.toml ring --corner tt`), and the loop bench's settling run and the model bench of the sign-off run of the results above. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
