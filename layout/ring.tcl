@@ -500,6 +500,19 @@ proc balance {name width} {
     edit $here
 }
 
+# DIODE ROW
+# One row of a starving line's diode, 4 um fingers at L = 0.5 with gates and
+# drains strapped to the line's riser; returns the gate bar's height and the
+# row's right edge.
+proc diode_row {type count x y riser_x} {
+    lassign [fingers ${type}_01v8 4 0.5 $count $x $y below] step edge
+    set bar [gate_bar $type 4 0.5 $count $step $x $y below]
+    gate_taps $count $step $x $bar
+    strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
+    strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+    return [list $bar $edge]
+}
+
 # PSTARVE SOURCE
 # The last cell of row a: the pstarve diode in the starving pfet rows, its
 # sinks and the nreference diode in the nfet rows, and the reference and
@@ -516,11 +529,7 @@ proc pstarve_source {name minimum} {
     # DIODE
     foreach row {p1 p2 p3} count [share 40 3] {
         set y $level($row)
-        lassign [fingers pfet_01v8 4 0.5 $count $x $y below] step edge
-        set bar [gate_bar pfet 4 0.5 $count $step $x $y below]
-        gate_taps $count $step $x $bar
-        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
-        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+        lassign [diode_row pfet $count $x $y $riser_x] bar
         lappend pstarve_levels $bar [expr {$y + 1}]
     }
 
@@ -592,11 +601,7 @@ proc nstarve_source {name minimum} {
     # DIODE AND BRIDGE SINK
     foreach row {n1 n2} count [share 16 2] {
         set y $level($row)
-        lassign [fingers nfet_01v8 4 0.5 $count $x $y below] step edge
-        set bar [gate_bar nfet 4 0.5 $count $step $x $y below]
-        gate_taps $count $step $x $bar
-        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
-        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+        lassign [diode_row nfet $count $x $y $riser_x] bar edge
         lappend nstarve_levels $bar [expr {$y + 1}]
         if {$row eq "n1"} {
             set sink_x [expr {$edge + 0.6}]

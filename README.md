@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that brought the drawn ring, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. A second run with the pending rows below ended SIGNOFF OPEN. The rows and their limits are the specification's. The drawn ring nodes carry about twice the wiring that the schematic estimated, which cost range at ss and power (doc/layout.md, and the datasheet's comparison with the schematic ring).
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that brought the drawn ring, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. A second run with the pending rows below ended SIGNOFF OPEN. The rows and their limits are the specification's. signoff prints the rows of those benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project". The drawn ring nodes carry about twice the wiring that the schematic estimated, which cost range at ss and power (doc/layout.md, and the datasheet's comparison with the schematic ring).
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | divider | the divider at N = 5 to 8 and 500 MHz and 1.6 GHz, and the PFD's reset pulse and delay match |
 | behavioural | the loop core on transistors with the behavioural oscillator and divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
 
-`benches/search.sp` is the one band and control search that the array and pump benches include, and `benches/model/measure.sh` the block measurements that the loop and model benches share. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+`benches/ring_fixture.spice` is the ring with its loads that the ring and ring_range benches share, and `benches/search.sp` is the one band and control search that the array and pump benches include, and `benches/model/measure.sh` the block measurements that the loop and model benches share. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
 
 ## Layout of the repository
 
