@@ -199,3 +199,9 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 **The extracted ring simulated far slower.** Magic extracts each 4 um starving finger as its own transistor, 1308 against the schematic's 100, and a ring bench run at ss had reached only its sixth band of eight after about ten minutes. The fingers that share every node and size are joined into one device with m (layout/merge_fingers.py), and the whole run takes 92 s.
 
 **The ring's noise came from its starving references.** A per-device .noise of the model bench's stage-noise decks at the tt lock point put 91% of the ring noise at 100 kHz and 83% at 1 MHz in the starving references, chiefly the flicker noise of the single nreference diode unit (38% and 47%) and of the four bridge sink units (36% and 23%), both 2 by 0.25 um and mirrored up to twentyfold into the lines. Three sizings were tried on the schematic ring before the drawing, each with the model bench at tt, ss and ff. Source resistors of 6 kOhm under the three unit devices gave 7.39, 6.85 and 9.03 ps, with the control lag at ss 4.21 ns. Two diode units fed by a copy of twice the reference, 8 kOhm, units 3 um wide and a reference pair 0.75 um long gave 6.48, 5.86 and 8.00 ps. With the reference narrowed to 3.75 um, the copy at 8.25 um and 9 kOhm units it gave 6.02, 5.73 and 7.80 ps, a lag of at most 3.86 ns, bandwidth 2.33 to 2.79 MHz and margin at least 65.4 degrees, with the ring's current at 800 MHz unchanged. That sizing is not in the drawn ring yet, and the jitter row stands in `signoff/pending` with the drawn ring's figures.
+
+**The layout fault's build failed instead of being caught.** `make layout` first also ran the extraction, whose LVS match refused the patched drawing, so signoff saw a failed build and no catch. The extraction and the finger joining moved to their own target, `make extracted`, and the fault builds with `make layout` alone, so LVS catches it.
+
+**The extracted ring leaves the loop short of range and over its power.** With band 0 reaching 805.6 MHz at ss, the loop locks at 1.21 V, where the gain is 237 MHz/V; the settling run there still moved 7.0 ps over its last ten cycles of 12 us, one mismatch sample found no band at 800 MHz, and at ss and -40 C no band reaches it. The drawn wiring also raised the power at tt from 19.30 to 22.80 mW. The cause is the ring nodes' wiring, about twice the estimate. The fix is open: the next drawing must shorten the node wiring, and the rows stand in `signoff/pending` with their figures.
+
+**Band 7 of the extracted ring does not start when hot and fast.** At ff, 125 C and 1.71 V band 7 gives no oscillation at 0.45 and 0.65 V, where its current is least. Band 6 still covers 500 MHz there, so the row holds; the cause is not yet found, and the case stands in `signoff/pending`.
