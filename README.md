@@ -64,7 +64,7 @@ The loop's lock rows come from the specification's two runs, since one transisto
 
 The ring's gain grows with frequency and with the process, so with icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz. The logic now counts the chosen band at two preset levels, 0.473 and 0.583 vdd, and sets the pump code to round(3 x 200 / difference), which held the bandwidth at 2.40 to 2.71 MHz over N and the corners on the schematic ring. On the extracted ring it spans 1.76 to 2.81 MHz; the low end is ss, where the lock point sits at 1.21 V, above the two count levels, and the gain there is lower than the counts measured. C2 fell from 1.0 to 0.5 pF, which raised the least phase margin from 58.8 to 65.1 degrees. The datasheet gives the gain and code at every lock point.
 
-The whole `.ci/run` of the drawn ring's pending rows took 1043 s of wall time on 8 cores, with the nepsync spec check at 640 s and its fault check at 299 s, and 93 CPU-minutes of user time (the shell's `times` at its end), within the aims of 30 minutes and about 200 CPU-minutes; a separate design study used up to three of the cores during part of it. The run before the drawing took 685 s and 66 CPU-minutes. The extracted ring carries 1308 transistor fingers, and the benches run it with its parallel fingers joined into 100 devices (doc/layout.md), which keeps the ring bench near its schematic time. From the CPU time, a machine of two cores would need about 50 minutes.
+The whole `.ci/run` of the drawn ring with its shared bench fixture took 1125 s of wall time on 8 cores, with the nepsync spec check at 722 s and its fault check at 298 s, and 104 CPU-minutes of user time (the shell's `times` at its end), within the aims of 30 minutes and about 200 CPU-minutes, with the same figures as the run before it. The run before the drawing took 685 s and 66 CPU-minutes. The extracted ring carries 1308 transistor fingers, and the benches run it with its parallel fingers joined into 100 devices (doc/layout.md), which keeps the ring bench near its schematic time. From the CPU time, a machine of two cores would need about 55 minutes.
 
 ## Commands
 
