@@ -81,8 +81,9 @@ let supply = 0
 meas tran supply avg i(vdelay) from=20n to=30n > /dev/null
 
 * FIGURES
-* The window is the time from the later of up and dn falling to the sampling edge.
+* The PFD's outputs are clear once the later of up and dn has fallen, and the window runs from there to the sampling edge.
 let last_fall = (up_fall + dn_fall)/2 + abs(up_fall - dn_fall)/2
+let clear_ps = 1e12*(last_fall - in_rise)
 let delay_ps = 1e12*(out_rise - in_rise)
 let fall_delay_ps = 1e12*(out_fall - in_fall)
 let rise_ps = 1e12*(out_high_rise - out_low_rise)
@@ -93,6 +94,7 @@ echo "delay_ps = $&delay_ps"
 echo "fall_delay_ps = $&fall_delay_ps"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
+echo "clear_ps = $&clear_ps"
 echo "window_ps = $&window_ps"
 echo "power_uw = $&power_uw"
 .endc

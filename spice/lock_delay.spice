@@ -10,7 +10,7 @@ xinput_p slow in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xinput_n slow_drive in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm, small beside the resistor
 
 * resistor delay
-xdelay slow_drive slow vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kOhm, tuned for 760 ps at tt
+xdelay slow_drive slow vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm, tuned for 790 ps at tt
 
 * threshold inverter
 * Its pfet is about five times as strong as its nfet, as in the PFD's reset inverter, so the falling delay node
