@@ -9,7 +9,7 @@ vhalf half 0 {vdd/2}
 
 * REFERENCE
 * ref and fb come from one 100 MHz source through equal chains of kit inverters, so their edges coincide
-* and the PFD's pulses are those of zero phase error, where the window is narrowest.
+* and the PFD's pulses are those of a locked loop. The window is then the phase by which fb may lag and still read clean.
 vsource source 0 pulse(0 {vdd} 1n 30p 30p 4.97n 10n)
 xref_first source vss vss vdd vdd ref_bar sky130_fd_sc_hd__inv_2
 xref_second ref_bar vss vss vdd vdd reference sky130_fd_sc_hd__inv_4

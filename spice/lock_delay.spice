@@ -13,8 +13,8 @@ xinput_n slow_drive in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xdelay slow_drive slow vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm, tuned for 790 ps at tt
 
 * threshold inverter
-* Its pfet is about five times as strong as its nfet, as in the PFD's reset inverter, so the falling delay node
-* crosses it near 1.1 V at every corner, and its gate is most of the capacitance behind the resistor.
+* Its pfet has five times the nfet's width over length, as in the PFD's reset inverter, so the falling delay node
+* crosses it at 1.05 to 1.1 V at every corner, and its gate is most of the capacitance behind the resistor.
 xsense_p sense slow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the PFD's reset pfet
 xsense_n sense slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the PFD's reset nfet, minimum
 
