@@ -18,11 +18,13 @@ unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' <<< "$reset_output
 # SELF-CHECKING BENCH
 bench_output=$("$bench" "$cases") || fail "the bench did not run"
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' <<< "$bench_output" | tail -n 1)
+misses=$(sed -n 's/^misses = \([0-9][0-9]*\)$/\1/p' <<< "$bench_output" | tail -n 1)
 count=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' <<< "$bench_output" | tail -n 1)
-[ -n "$failures" ] && [ -n "$count" ] || fail "the bench printed no failures or cases"
+[ -n "$failures" ] && [ -n "$misses" ] && [ -n "$count" ] || fail "the bench printed no failures, misses or cases"
 
 # FIGURES
 grep '^#' <<< "$bench_output" || true
 echo "reset_unknowns = $unknowns"
 echo "failures = $failures"
+echo "misses = $misses"
 echo "cases = $count"

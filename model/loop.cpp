@@ -272,18 +272,24 @@ struct Loop::Logic {
 
 // LOOP
 
-Loop::Loop(const Parameters& parameters, double divider_phase)
+Loop::Loop(const Parameters& parameters, double divider_phase, const Reference& reference)
     : parameters_(parameters),
       filter_{parameters.resistance, parameters.c1, parameters.c2},
       tuning_(parameters.tuning),
+      reference_(reference),
       logic_(std::make_unique<Logic>()),
       filter_state_{parameters.vpreset, parameters.vpreset},
       lag_(parameters.control_tau),
       ring_voltage_(parameters.vpreset),
       divider_phase_(divider_phase)
 {
+    if (!(reference.duty > 0 && reference.duty < 1))
+        throw ModelError("reference duty must lie between 0 and 1");
+    if (!(reference.delay >= 0 && reference.delay < reference.duty * reference_period))
+        throw ModelError("reference_delayed must rise before the reference falls");
     Vnepsync_ctrl& top = logic_->top;
     top.clk = 0;
+    top.reference_delayed = 0;
     top.fb = 0;
     top.up = 0;
     top.dn = 0;
@@ -295,10 +301,17 @@ Loop::Loop(const Parameters& parameters, double divider_phase)
 
 Loop::~Loop() = default;
 
+// Even edges rise, odd ones fall a duty later.
 double Loop::clock_edge_time(std::uint64_t edge) const
 {
-    const double time = static_cast<double>(edge) * reference_period / 2;
+    const double high = edge % 2 == 1 ? reference_.duty * reference_period : 0;
+    const double time = static_cast<double>(edge / 2) * reference_period + high;
     return edge / 2 >= shift_from_ ? time + shift_ : time;
+}
+
+double Loop::delayed_edge_time() const
+{
+    return clock_edge_time(delayed_edges_) + reference_.delay;
 }
 
 const TuningCurve& Loop::band_curve() const
@@ -409,7 +422,7 @@ double Loop::pump_current() const
 
 double Loop::next_event() const
 {
-    double next = std::min({clock_edge_time(clock_edges_), up_set_, down_set_, pfd_reset_});
+    double next = std::min({clock_edge_time(clock_edges_), delayed_edge_time(), up_set_, down_set_, pfd_reset_});
     if (!feedback_.empty())
         next = std::min(next, feedback_.front().first);
     return next;
@@ -473,6 +486,18 @@ void Loop::clock_edge()
         writes_.pop_front();
         strobe_ = true;
     }
+    evaluate();
+}
+
+// The logic samples up and dn at the rise of reference_delayed.
+void Loop::delayed_edge()
+{
+    Vnepsync_ctrl& top = logic_->top;
+    const bool rising = delayed_edges_ % 2 == 0;
+    ++delayed_edges_;
+    top.up = up_;
+    top.dn = down_;
+    top.reference_delayed = rising;
     evaluate();
 }
 
@@ -608,6 +633,8 @@ void Loop::run_until(double time)
             pfd_events();
             if (clock_edge_time(clock_edges_) <= time_)
                 clock_edge();
+            else if (delayed_edge_time() <= time_)
+                delayed_edge();
             continue;
         }
         // Stops early at a divider transition, which schedules an fb edge.

@@ -125,10 +125,17 @@ struct Disturbance {
     bool feedback_low = false;     // divider output stuck low
 };
 
+// REFERENCE
+// The reference's duty, and the lock detector's delay cell that makes reference_delayed from it.
+struct Reference {
+    double duty = 0.5;             // high share of a period
+    double delay = 550e-12;        // s, the delay cell's nominal
+};
+
 class Loop {
 public:
     // divider_phase is the divider's count, as a share of N, when the rings start.
-    explicit Loop(const Parameters& parameters, double divider_phase = 0);
+    explicit Loop(const Parameters& parameters, double divider_phase = 0, const Reference& reference = {});
     ~Loop();
     Loop(const Loop&) = delete;
     Loop& operator=(const Loop&) = delete;
@@ -175,12 +182,14 @@ private:
     struct Logic;
 
     double clock_edge_time(std::uint64_t edge) const;
+    double delayed_edge_time() const;
     double pump_current() const;
     double next_event() const;
     void advance(double until);
     void apply_outputs();
     void evaluate();
     void clock_edge();
+    void delayed_edge();
     void pfd_events();
     void feedback_events();
     void divider_crossing();
@@ -190,6 +199,7 @@ private:
     Filter filter_;
     TuningTable tuning_;
     Disturbance disturbance_;
+    Reference reference_;
     std::unique_ptr<Logic> logic_;
 
     double time_ = 0;
@@ -201,6 +211,7 @@ private:
     // clock
     std::uint64_t clock_edges_ = 0;   // half periods done
     std::uint64_t rising_edges_ = 0;
+    std::uint64_t delayed_edges_ = 0;  // half periods of reference_delayed done
     std::uint64_t shift_from_ = std::numeric_limits<std::uint64_t>::max();
     double shift_ = 0;
     std::deque<std::pair<unsigned, unsigned>> writes_;

@@ -17,6 +17,7 @@ module nepsync_ctrl #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       fb,
+  input  logic       reference_delayed,
   input  logic       up,
   input  logic       dn,
   input  logic       reg_we,
@@ -466,18 +467,20 @@ module nepsync_ctrl #(
           end
         end
 
-        // Lock is judged once, at the deadline, because a loop that slips slowly can qualify once and drop again.
+        // Lock is judged at the deadline, because a loop that slips slowly can qualify once and drop again.
+        // After it, a lock lost and not regained within CAL_TIMEOUT cycles fails in the same way.
         RUN: begin
-          if (!cal_judged) begin
-            if (sequence_timer != CAL_LAST) begin
-              sequence_timer <= sequence_timer + 1'b1;
-            end else if (lock) begin
-              cal_judged <= 1'b1;
-            end else begin
-              hold <= 1'b1;
-              cal_fail <= 1'b1;
-              phase <= FAILED;
-            end
+          if (cal_judged && lock) begin
+            sequence_timer <= '0;
+          end else if (sequence_timer != CAL_LAST) begin
+            sequence_timer <= sequence_timer + 1'b1;
+          end else if (lock) begin
+            cal_judged <= 1'b1;
+            sequence_timer <= '0;
+          end else begin
+            hold <= 1'b1;
+            cal_fail <= 1'b1;
+            phase <= FAILED;
           end
         end
 
@@ -536,10 +539,12 @@ module nepsync_ctrl #(
   end
 
   // LOCK DETECTOR
-  // up and dn are sampled at the falling edge and retimed at the rising edge, so a sample taken on a PFD edge
-  // has half a cycle to settle.
-  logic                  up_fall;
-  logic                  dn_fall;
+  // up and dn are captured at the rise of reference_delayed, so a sample is clean only while fb lags the
+  // reference by less than the delay less the PFD's reset pulse.
+  logic                  up_captured;
+  logic                  dn_captured;
+  logic                  up_retimed;
+  logic                  dn_retimed;
   logic                  pfd_dirty;
   logic [CLEAN_BITS-1:0] clean_run;
   logic [2:0]            dirty_run;
@@ -547,13 +552,25 @@ module nepsync_ctrl #(
   logic                  window_good;
   logic                  count_in_range;
 
+  always_ff @(posedge reference_delayed or negedge reset_n) begin
+    if (!reset_n) begin
+      up_captured <= 1'b0;
+      dn_captured <= 1'b0;
+    end else begin
+      up_captured <= up;
+      dn_captured <= dn;
+    end
+  end
+
+  // A capture can go metastable when a PFD edge meets reference_delayed, so it is retimed at the falling clk
+  // edge, which leaves it 3.5 ns or more to settle at any delay and duty in range and is far from the next capture.
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      up_fall <= 1'b0;
-      dn_fall <= 1'b0;
+      up_retimed <= 1'b0;
+      dn_retimed <= 1'b0;
     end else begin
-      up_fall <= up;
-      dn_fall <= dn;
+      up_retimed <= up_captured;
+      dn_retimed <= dn_captured;
     end
   end
 
@@ -568,7 +585,7 @@ module nepsync_ctrl #(
       window_good <= 1'b0;
       lock <= 1'b0;
     end else begin
-      pfd_dirty <= up_fall | dn_fall;
+      pfd_dirty <= up_retimed | dn_retimed;
       if (restart || phase != RUN) begin
         clean_run <= '0;
         dirty_run <= 3'd0;

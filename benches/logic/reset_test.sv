@@ -4,6 +4,7 @@ module reset_test;
 
   logic       clk = 1'b0;
   logic       rst_n;  // unknown until the reset is driven, so that its first edge is a real negedge
+  logic       reference_delayed = 1'b0;
   logic       fb = 1'b0;
   logic       up = 1'b0;
   logic       dn = 1'b0;
@@ -36,6 +37,7 @@ module reset_test;
 
   // CLOCKS
   always #5 clk = ~clk;
+  always @(clk) reference_delayed <= #0.55 clk;  // the delay cell's nominal
 
   // fb runs at 9.3 ns, or 8 ns while preset_high is set, unrelated to clk, with the PFD outputs following it.
   // The gain calibration thus passes and the sequence goes on to the release and the deadline.
