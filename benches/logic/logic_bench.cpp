@@ -429,21 +429,58 @@ Outcome restart_after_fail_case(const Plant& plant)
                                           + lock.detail};
 }
 
+// The loss of lock comes after the deadline, so cal_fail with hold must follow CAL_TIMEOUT cycles later.
 Outcome loss_of_lock_case(const Plant& plant)
 {
     Loop loop(plant.parameters);
     release(loop, 8);
     if (!run_to_lock(loop, 2 * lock_limit))
         return {false, "no first lock"};
-    loop.run_cycles(50);
+    loop.run_cycles(cal_timeout + 50);
     // The ring's frequency falls 2% below anything the band reaches.
     loop.disturbance().pinned_frequency = 784e6;
     const double disturbed = loop.time();
     while (loop.lock() && loop.time() < disturbed + 10e-6)
         loop.run_cycles(1);
     const bool dropped = !loop.lock();
-    return {dropped, std::string("ring pinned at 784 MHz in lock, lock ") + (dropped ? "dropped" : "held")
-                         + format(" after %.2f us", (loop.time() - disturbed) * 1e6)};
+    const double lost = loop.time();
+    while (!loop.cal_fail() && loop.time() < lost + 2 * cal_timeout * reference_period)
+        loop.run_cycles(1);
+    const bool failed = loop.cal_fail() && loop.hold() && !loop.lock()
+                        && loop.time() - lost <= (cal_timeout + 2) * reference_period;
+    std::string detail = std::string("ring pinned at 784 MHz in lock, lock ") + (dropped ? "dropped" : "held")
+                         + format(" after %.2f us, ", (lost - disturbed) * 1e6);
+    detail += (loop.cal_fail() ? "cal_fail" : "no cal_fail") + std::string(loop.hold() ? " with hold" : "")
+              + format(" %.2f us after the loss", (loop.time() - lost) * 1e6);
+    return {dropped && failed, detail};
+}
+
+// A reference phase step in lock drops lock; the loop pulls in and locks again within CAL_TIMEOUT
+// cycles, so neither cal_fail nor hold may follow.
+Outcome lock_regained_case(const Plant& plant, double step)
+{
+    Loop loop(plant.parameters);
+    release(loop, 8);
+    if (!run_to_lock(loop, 2 * lock_limit))
+        return {false, "no first lock"};
+    loop.run_cycles(cal_timeout + 50);
+    loop.shift_reference(loop.reference_edges() + 1, step);
+    const double stepped = loop.time();
+    while (loop.lock() && loop.time() < stepped + 1e-6)
+        loop.run_cycles(1);
+    const bool dropped = !loop.lock();
+    const double lost = loop.time();
+    while (!loop.lock() && !loop.cal_fail() && loop.time() < lost + 2 * cal_timeout * reference_period)
+        loop.run_cycles(1);
+    const bool regained = loop.lock();
+    const double back = loop.time();
+    loop.run_cycles(2 * cal_timeout);
+    const bool kept = loop.lock() && !loop.cal_fail() && !loop.hold();
+    std::string detail = format("reference stepped by %.1f ns in lock, lock ", step * 1e9);
+    detail += dropped ? format("dropped after %.2f us, ", (lost - stepped) * 1e6) : "held, ";
+    detail += regained ? format("regained %.2f us after the loss, ", (back - lost) * 1e6) : "not regained, ";
+    detail += kept ? "no cal_fail" : "cal_fail or hold followed";
+    return {dropped && regained && kept, detail};
 }
 
 Outcome override_case(const Plant& plant)
@@ -718,6 +755,7 @@ int main(int argc, char** argv)
     run("N written while locked", [&] { return change_n_case(typical); });
     run("restart after cal_fail", [&] { return restart_after_fail_case(typical); });
     run("loss of lock", [&] { return loss_of_lock_case(typical); });
+    run("lock regained after a phase step", [&] { return lock_regained_case(typical, 2e-9); });
     run("band override", [&] { return override_case(typical); });
 
     std::printf("failures = %u\n", failures);
