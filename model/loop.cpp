@@ -285,6 +285,7 @@ Loop::Loop(const Parameters& parameters, double divider_phase, const Reference& 
 {
     if (!(reference.duty > 0 && reference.duty < 1))
         throw ModelError("reference duty must lie between 0 and 1");
+    // The logic retimes each capture at the falling edge, which must come after it.
     if (!(reference.delay >= 0 && reference.delay < reference.duty * reference_period))
         throw ModelError("reference_delayed must rise before the reference falls");
     Vnepsync_ctrl& top = logic_->top;
