@@ -5,6 +5,8 @@
 *   set search_node = tap0      saved node whose rising crossings of vdd/2 are timed
 *   set search_control = vctrl  control voltage source
 *   let search_lock = 1         0 band only, 1 also the lock point, 2 also the gain there
+* and, where the band is already chosen,
+*   set search_given_band = 3   band whose lock point is sought, with no band search
 * It alters vband0, vband1, vband2 and the control source, and leaves in
 * the const plot search_band, search_vctrl (V), search_frequency (MHz),
 * search_gain (MHz/V, with search_lock = 2), search_step (the time step,
@@ -63,6 +65,15 @@ let search_level2 = 0
 let search_choice = 0
 let search_reuse = 0
 let search_counts = vector(8)*0
+
+* GIVEN BAND
+if $?search_given_band
+  let search_band = $search_given_band
+  let search_phase = 3
+  if search_lock = 0
+    let search_phase = 6
+  end
+end
 
 * PHASES
 * 1 band bits, 2 band check, 3 control, 4 and 5 gain, 6 done

@@ -19,7 +19,8 @@ namespace {
 const char* const usage =
     "usage:\n"
     "  nepmodel figures PARAMS [--noise FILE]\n"
-    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n";
+    "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n"
+    "  nepmodel start PARAMS --n N\n";
 
 constexpr unsigned n_lowest = 5;
 constexpr unsigned n_highest = 8;
@@ -345,6 +346,54 @@ int step(const std::vector<std::string>& words)
     return 0;
 }
 
+// START-UP
+// The logic from reset through its preset wait, band search and gain calibration on a plant of the
+// ring's tuning, up to the clock edge at which it releases hold. The pump stays parked until then, so
+// the plant needs no pump, PFD or divider records; the filter only carries the preset levels.
+
+int start_up(const std::vector<std::string>& words)
+{
+    const Options options = parse_options(words, {"--n"});
+    const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
+    const Parameters parameters = read_parameters({options.file});
+    for (const char* key : {"corner", "vdd_v", "tuning", "filter", "vpreset_v", "vpreset_high_v"}) {
+        if (!parameters.keys.count(key))
+            throw ModelError(options.file + ": no " + key + " record");
+    }
+    if (!(parameters.vpreset_high > parameters.vpreset))
+        throw ModelError(options.file + ": vpreset_high_v must lie above vpreset_v");
+
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    if (n != n_highest)
+        loop.write_register(0, n - 5);
+
+    // Each step ends on a rising clock edge, computed as the loop computes it, so the run stops at the
+    // edge that drops hold and the pump never runs.
+    std::uint64_t cycle = static_cast<std::uint64_t>(std::ceil(loop.time() / reference_period));
+    while (loop.hold()) {
+        if (loop.cal_fail())
+            throw ModelError("the logic's gain calibration failed in band " + std::to_string(loop.band())
+                             + " (cal_fail)");
+        if (loop.time() > reset_release + cold_start_limit)
+            throw ModelError("the logic did not release the loop within "
+                             + std::to_string(static_cast<int>(cold_start_limit * 1e6)) + " us of reset");
+        ++cycle;
+        loop.run_until(static_cast<double>(2 * cycle) * reference_period / 2);
+    }
+
+    std::printf("# corner %s, N=%u: hold released %.2f us after reset, band %u, counts differ by %u between "
+                "vpreset_high_v %.4f V and vpreset_v %.4f V\n",
+                parameters.corner.c_str(), n, (loop.time() - reset_release) * 1e6, loop.band(),
+                loop.gain_difference(), parameters.vpreset_high, parameters.vpreset);
+    std::printf("band = %u\n", loop.band());
+    std::printf("difference = %u\n", loop.gain_difference());
+    std::printf("icp = %u\n", loop.icp());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -360,6 +409,8 @@ int main(int argc, char** argv)
             return figures(rest);
         if (words[0] == "step")
             return step(rest);
+        if (words[0] == "start")
+            return start_up(rest);
         std::fputs(usage, stderr);
         return 2;
     } catch (const ModelError& error) {
