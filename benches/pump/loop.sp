@@ -1,13 +1,8 @@
-nepsync reference spur of the closed loop at 800 MHz
-.include $ROOT/benches/behavioural/feedback.spice
-
-* LOCK POINT
-* The ring's lock voltage and gain reach the behavioural oscillator, and the
-* code of the logic's gain calibration the pump, by alterparam once the
-* search has measured them, and the ring is stopped.
-.param lock_voltage = 0.85 lock_gain = 300e6 ring_on = 1 icp = 24
+* LOCK POINT AND PUMP CODE
+.param lock_voltage = @VLOCK@ lock_gain = @GAIN@ icp = @ICP@
 
 * SUPPLIES
+.csparam lock_supply = {vdd}
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vload vload 0 {vdd}
@@ -16,24 +11,6 @@ vload vload 0 {vdd}
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bench_inverter
-
-* RING FOR THE LOCK POINT AND GAIN
-* Held disabled in the loop run. A .if around it would drop it, but any .if
-* makes ngspice evaluate the kit's parameters before they are defined.
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vtune tune 0 0.85
-venable enable_source 0 pulse(0 {vdd*ring_on} 1n 50p 50p 1 2)
-renable enable_source enable 1k
-xring tune band0 band1 band2 enable spine_share tap nbias_ring vdd vss ring
-xtap tap lane vdd vss tap_buffer
-xlane lane vss vss vload vload lane_out sky130_fd_sc_hd__clkbuf_16
-clane lane_out vss 20f
-cinputs lane vss 51.8f $ seven more clkbuf_16 inputs
-cwire lane vss 80f $ lane wire
-cspine spine_share vss 68f $ quarter of the spine
-cenable enable vss 10f
 
 * REFERENCE
 * Its first edge is placed on a feedback edge once that is known.
@@ -87,57 +64,14 @@ cvpreset vpreset vss 10f
 cvctrl vctrl vss 20f $ wire, pump to the array; the array's gates are in its stand-in
 cnbias_ring nbias_ring vss 150f
 
-.save v(lane) v(ref) v(fb) v(vctrl)
+.save v(ref) v(fb) v(vctrl)
 .option method=trap klu
 
 .control
 set num_threads=1
-setplot const
-let search_target = 800
-set search_node = lane
-set search_control = vtune
-let search_lock = 2
-.endc
-
-.include $ROOT/benches/search.sp
-
-.control
-* LOOP FROM THE LOCK POINT
-* Results live in the const plot, which outlasts the reset.
-setplot const
-let gain_hz = 1e6*search_gain
-let half = search_supply/2
+let half = lock_supply/2
 let reference_delay = 0
 let loop_end = 0
-if search_gain < 20
-  echo "pump bench: the search gave no usable gain"
-  quit 1
-end
-
-* PUMP CODE
-* The logic's gain calibration on the behavioural oscillator: fb edges at
-* N = 8 over 256 reference cycles with vctrl held at 0.583 vdd and at
-* 0.473 vdd, and icp = round(k 200 / difference) with k = 3, within 1 to
-* 63, rounded as the logic's divider does.
-let count_low = floor((search_target + search_gain*(0.473*search_supply - search_vctrl))*0.32)
-let count_high = floor((search_target + search_gain*(0.583*search_supply - search_vctrl))*0.32)
-let count_difference = count_high - count_low
-if count_difference < 4
-  echo "pump bench: the gain count differs by $&count_difference edges, so the logic would fail calibration"
-  quit 1
-end
-let icp_code = floor((600 + floor(count_difference/2))/count_difference)
-if icp_code > 63
-  let icp_code = 63
-end
-if icp_code < 1
-  let icp_code = 1
-end
-alterparam icp = $&icp_code
-alterparam lock_voltage = $&search_vctrl
-alterparam lock_gain = $&gain_hz
-alterparam ring_on = 0
-reset
 
 * FIRST FEEDBACK EDGE
 * With hold high the pump is parked, so ref is placed on the second fb
@@ -156,7 +90,7 @@ if feedback_edge < 0
   quit 1
 end
 let reference_delay = 2e-9 + feedback_edge - reference_edge
-alter @vref_source[pulse] = [ 0 $&search_supply $&reference_delay 50p 50p 4.95n 10n ]
+alter @vref_source[pulse] = [ 0 $&lock_supply $&reference_delay 50p 50p 4.95n 10n ]
 destroy
 
 * SETTLED LOOP
@@ -177,15 +111,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata vctrl.txt v(vctrl)
-echo "$&gain_hz" > kv_hz_per_v.txt
-
-* FIGURES
-echo "band = $&search_band"
-echo "vlock_v = $&search_vctrl"
-echo "kv_mhz_per_v = $&search_gain"
-echo "# gain count $&count_high at 0.583 vdd and $&count_low at 0.473 vdd"
-echo "icp = $&icp_code"
 echo "vctrl_v = $&vctrl_mean"
 quit 0
 .endc
-.end
