@@ -62,7 +62,7 @@ cdnb dnb vss 4f
 cvbuf vbuf vss 6f
 cvpreset vpreset vss 10f
 cvctrl vctrl vss 20f $ wire, pump to the array; the array's gates are in its stand-in
-cnbias_ring nbias_ring vss 150f
+cnbias_ring nbias_ring vss 150f $ wire, bias line along the spine, with no ring on it
 
 .save v(ref) v(fb) v(vctrl)
 .option method=trap klu
