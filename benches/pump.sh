@@ -82,8 +82,8 @@ for share in 0.473 0.583; do
   done
 done
 {
-  echo "# Plant of the logic's start-up at corner $SIGNOFF_CORNER: one ring with its loads, settled 30 ns after"
-  echo "# enable in each band at 0.473 and 0.583 vdd, and the loop filter."
+  echo "# Plant of the logic's start-up at corner $SIGNOFF_CORNER: the settled frequency of one ring with its loads"
+  echo "# in each band at 0.473 and 0.583 vdd, and the loop filter."
   echo "corner $SIGNOFF_CORNER"
   echo "vdd_v $SIGNOFF_VDD"
   echo "temp_c $SIGNOFF_TEMP"
