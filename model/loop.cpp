@@ -288,9 +288,12 @@ Loop::Loop(const Parameters& parameters, double divider_phase, const Reference& 
     // The logic retimes each capture at the falling edge, which must come after it.
     if (!(reference.delay >= 0 && reference.delay < reference.duty * reference_period))
         throw ModelError("reference_delayed must rise before the reference falls");
+    if (!(reference.latency >= 0 && reference.latency < reference.delay))
+        throw ModelError("the PFD's latency must be shorter than the delay cell's");
     Vnepsync_ctrl& top = logic_->top;
     top.clk = 0;
     top.reference_delayed = 0;
+    top.feedback_delayed = 0;
     top.fb = 0;
     top.up = 0;
     top.dn = 0;
@@ -390,8 +393,10 @@ std::uint64_t Loop::start_in_lock(double vctrl)
     up_ = down_ = false;
     up_set_ = down_set_ = pfd_reset_ = never;
     feedback_.clear();
+    feedback_delayed_.clear();
     fb_ = false;
     logic_->top.fb = 0;
+    logic_->top.feedback_delayed = 0;
     logic_->top.up = 0;
     logic_->top.dn = 0;
     evaluate();
@@ -426,6 +431,8 @@ double Loop::next_event() const
     double next = std::min({clock_edge_time(clock_edges_), delayed_edge_time(), up_set_, down_set_, pfd_reset_});
     if (!feedback_.empty())
         next = std::min(next, feedback_.front().first);
+    if (!feedback_delayed_.empty())
+        next = std::min(next, feedback_delayed_.front().first);
     return next;
 }
 
@@ -466,7 +473,7 @@ void Loop::clock_edge()
         if (on_reference_edge)
             on_reference_edge(time_);
         if (up_set_ == never)
-            up_set_ = time_ + std::max(parameters_.pfd_delay, 0.0);
+            up_set_ = time_ + reference_.latency + std::max(parameters_.pfd_delay, 0.0);
         top.clk = 1;
         evaluate();
         return;
@@ -499,6 +506,18 @@ void Loop::delayed_edge()
     top.up = up_;
     top.dn = down_;
     top.reference_delayed = rising;
+    evaluate();
+}
+
+// The logic samples dn at the rise of feedback_delayed, fb through a second delay cell.
+void Loop::feedback_delayed_edge()
+{
+    Vnepsync_ctrl& top = logic_->top;
+    const bool level = feedback_delayed_.front().second;
+    feedback_delayed_.pop_front();
+    top.up = up_;
+    top.dn = down_;
+    top.feedback_delayed = level;
     evaluate();
 }
 
@@ -541,11 +560,12 @@ void Loop::feedback_events()
         fb_ = level;
         logic_->top.fb = level;
         evaluate();
+        feedback_delayed_.emplace_back(time_ + reference_.delay, level);
         if (level) {
             if (on_feedback_edge)
                 on_feedback_edge(time_);
             if (down_set_ == never)
-                down_set_ = time_ + std::max(-parameters_.pfd_delay, 0.0);
+                down_set_ = time_ + reference_.latency + std::max(-parameters_.pfd_delay, 0.0);
         }
     }
 }
@@ -636,6 +656,8 @@ void Loop::run_until(double time)
                 clock_edge();
             else if (delayed_edge_time() <= time_)
                 delayed_edge();
+            else if (!feedback_delayed_.empty() && feedback_delayed_.front().first <= time_)
+                feedback_delayed_edge();
             continue;
         }
         // Stops early at a divider transition, which schedules an fb edge.

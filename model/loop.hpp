@@ -126,10 +126,13 @@ struct Disturbance {
 };
 
 // REFERENCE
-// The reference's duty, and the lock detector's delay cell that makes reference_delayed from it.
+// The reference's duty, the lock detector's delay cell that makes reference_delayed and feedback_delayed, and
+// the PFD's latency from an input edge to up or dn, which comes before its reset pulse. The defaults are the
+// delay cell's bench at tt, where up and dn clear 458 ps after the edges, less the plant's 200 ps reset pulse.
 struct Reference {
     double duty = 0.5;             // high share of a period
-    double delay = 550e-12;        // s, the delay cell's nominal
+    double delay = 787e-12;        // s, the delay cell's rising delay
+    double latency = 258e-12;      // s, PFD input edge to up or dn
 };
 
 class Loop {
@@ -190,6 +193,7 @@ private:
     void evaluate();
     void clock_edge();
     void delayed_edge();
+    void feedback_delayed_edge();
     void pfd_events();
     void feedback_events();
     void divider_crossing();
@@ -235,6 +239,7 @@ private:
     unsigned divide_by_ = 8;
     std::deque<std::pair<double, bool>> feedback_;   // pending fb transitions
     bool fb_ = false;
+    std::deque<std::pair<double, bool>> feedback_delayed_;   // pending transitions out of the delay cell
 };
 
 // COLD START

@@ -18,6 +18,7 @@ module nepsync_ctrl #(
   input  logic       rst_n,
   input  logic       fb,
   input  logic       reference_delayed,
+  input  logic       feedback_delayed,
   input  logic       up,
   input  logic       dn,
   input  logic       reg_we,
@@ -539,12 +540,13 @@ module nepsync_ctrl #(
   end
 
   // LOCK DETECTOR
-  // up and dn are captured at the rise of reference_delayed, so a sample is clean only while fb lags the
-  // reference by less than the delay less the PFD's reset pulse.
+  // up is captured at the rise of reference_delayed and dn at the rise of feedback_delayed, so a sample is clean
+  // only while fb lags or leads the reference by less than the delay less the PFD's latency and reset pulse.
   logic                  up_captured;
   logic                  dn_captured;
   logic                  up_retimed;
-  logic                  dn_retimed;
+  logic                  dn_meta;
+  logic                  dn_synced;
   logic                  pfd_dirty;
   logic [CLEAN_BITS-1:0] clean_run;
   logic [2:0]            dirty_run;
@@ -553,24 +555,32 @@ module nepsync_ctrl #(
   logic                  count_in_range;
 
   always_ff @(posedge reference_delayed or negedge reset_n) begin
-    if (!reset_n) begin
-      up_captured <= 1'b0;
-      dn_captured <= 1'b0;
-    end else begin
-      up_captured <= up;
-      dn_captured <= dn;
-    end
+    if (!reset_n) up_captured <= 1'b0;
+    else up_captured <= up;
   end
 
   // A capture can go metastable when a PFD edge meets reference_delayed, so it is retimed at the falling clk
   // edge, which leaves it 3.5 ns or more to settle at any delay and duty in range and is far from the next capture.
   always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) up_retimed <= 1'b0;
+    else up_retimed <= up_captured;
+  end
+
+  always_ff @(posedge feedback_delayed or negedge reset_n) begin
+    if (!reset_n) dn_captured <= 1'b0;
+    else dn_captured <= dn;
+  end
+
+  // feedback_delayed drifts across the whole clk cycle while the loop slips, so dn's capture may change at any
+  // clk edge and passes two flops. The first has a whole cycle to settle, and whichever value it settles to,
+  // a dirty sample is at worst seen one cycle late, which costs nothing against a run of CLEAN_SAMPLES.
+  always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      up_retimed <= 1'b0;
-      dn_retimed <= 1'b0;
+      dn_meta <= 1'b0;
+      dn_synced <= 1'b0;
     end else begin
-      up_retimed <= up_captured;
-      dn_retimed <= dn_captured;
+      dn_meta <= dn_captured;
+      dn_synced <= dn_meta;
     end
   end
 
@@ -585,7 +595,7 @@ module nepsync_ctrl #(
       window_good <= 1'b0;
       lock <= 1'b0;
     end else begin
-      pfd_dirty <= up_retimed | dn_retimed;
+      pfd_dirty <= up_retimed | dn_synced;
       if (restart || phase != RUN) begin
         clean_run <= '0;
         dirty_run <= 3'd0;

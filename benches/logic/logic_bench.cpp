@@ -27,17 +27,26 @@ constexpr double lock_limit = 20e-6;     // the specification's cold-start lock 
 constexpr double fail_limit = 20e-6;
 constexpr double cal_timeout = 800;      // CAL_TIMEOUT, cycles
 const std::vector<std::string> corners = {"tt", "ss", "ff", "ff_hot", "ss_cold"};
-constexpr double delay_short = 350e-12;  // the delay cell's range over the corners
-constexpr double delay_long = 1000e-12;
+
+// DELAY CELL AT THE CORNERS
+// The delay cell's rising delay at ff, tt and ss, and the PFD's latency that makes up and dn clear when
+// the cell's bench found them clear, 359, 458 and 585 ps after the edges, with the plant's 200 ps reset pulse.
+// The window from their fall to the sampling edge is then 295, 329 and 346 ps, as in that bench.
+struct Hardware {
+    const char* corner;
+    double delay;
+    double latency;
+};
+const std::vector<Hardware> hardware = {{"ff", 654e-12, 159e-12}, {"tt", 787e-12, 258e-12}, {"ss", 931e-12, 385e-12}};
+
+Reference at(const Hardware& cell, double duty = 0.5)
+{
+    return {duty, cell.delay, cell.latency};
+}
 
 // LISTED MISSES
 // Cases that fail and stay in. They print as misses and count neither as failures nor as passes.
-// A ring too fast leaves fb leading, and a lead shows at reference_delayed only once it passes the
-// whole cycle less the window, so a fast ring that slips once in 1,000 cycles still qualifies.
-const std::set<std::string> listed_misses = {
-    "slip 1 in 1000, N=8, duty 45%, delay 550 ps, ring fast",
-    "slip 1 in 1000, N=8, duty 55%, delay 550 ps, ring fast",
-};
+const std::set<std::string> listed_misses = {};
 
 struct Outcome {
     bool passed;
@@ -601,10 +610,11 @@ Outcome gain_write_case(const Plant& plant)
 int scan_detector(const Plant& plant)
 {
     for (const bool fast : {false, true}) {
-        for (const double delay : {delay_short, Reference{}.delay, delay_long}) {
+        for (const Hardware& cell : hardware) {
+            const double delay = cell.delay;
             double resolved = 100;     // lock never rises
             double missed = 1e6;       // lock rises
-            Slip slip{8, missed, fast, {0.5, delay}, true};
+            Slip slip{8, missed, fast, at(cell), true};
             if (run_slip(plant, slip).rises == 0) {
                 std::printf("# scan ring %s, delay %.0f ps: lock low up to 1 in %.0f\n", fast ? "fast" : "slow",
                             delay * 1e12, missed);
@@ -622,13 +632,17 @@ int scan_detector(const Plant& plant)
         }
     }
     for (int percent = 10; percent <= 90; percent += 5) {
-        const Reference reference{percent / 100.0, Reference{}.delay};
+        const Reference reference = at(hardware[1], percent / 100.0);
         const Outcome locked = cold_start_case(plant, 8, plant.parameters.tuning, reference);
-        const Outcome thousand = slip_case(plant, {8, 1000, false, reference, false});
-        const Outcome ten_thousand = slip_case(plant, {8, 10000, false, reference, true});
-        std::printf("# scan duty %d%%: cold start %s, 1 in 1000 %s, 1 in 10000 %s\n", percent,
-                    locked.passed ? "passed" : "FAILED", thousand.passed ? "passed" : "FAILED",
-                    ten_thousand.passed ? "passed" : "FAILED");
+        std::string slips;
+        for (const bool fast : {false, true}) {
+            const Outcome thousand = slip_case(plant, {8, 1000, fast, reference, false});
+            const Outcome ten_thousand = slip_case(plant, {8, 10000, fast, reference, true});
+            slips += std::string(", ring ") + (fast ? "fast" : "slow") + " 1 in 1000 "
+                     + (thousand.passed ? "passed" : "FAILED") + ", 1 in 10000 "
+                     + (ten_thousand.passed ? "passed" : "FAILED");
+        }
+        std::printf("# scan duty %d%%: cold start %s%s\n", percent, locked.passed ? "passed" : "FAILED", slips.c_str());
     }
     return 0;
 }
@@ -692,12 +706,12 @@ int main(int argc, char** argv)
 
     // COLD START AT THE DELAY'S ENDS AND THE DUTY'S ENDS
     for (const Plant& plant : plants) {
-        for (const double delay : {delay_short, delay_long}) {
+        for (const Hardware& cell : {hardware.front(), hardware.back()}) {
             for (const double duty : {0.45, 0.55}) {
                 for (unsigned n = 5; n <= 8; ++n)
                     run("cold_start " + plant.corner + " N=" + std::to_string(n)
-                            + format(", duty %.0f%%, delay %.0f ps", duty * 100, delay * 1e12),
-                        [&] { return cold_start_case(plant, n, plant.parameters.tuning, {duty, delay}); });
+                            + format(", duty %.0f%%, delay %.0f ps", duty * 100, cell.delay * 1e12),
+                        [&] { return cold_start_case(plant, n, plant.parameters.tuning, at(cell, duty)); });
             }
         }
     }
@@ -733,18 +747,14 @@ int main(int argc, char** argv)
     // CALIBRATION THAT CANNOT SUCCEED
     run("slipping ring at 798 MHz, N=8", [&] { return pinned_case(typical, 8, 798e6); });
     run("slipping ring at 620 MHz, N=6", [&] { return pinned_case(typical, 6, 620e6); });
-    for (const double delay : {delay_short, Reference{}.delay, delay_long}) {
-        for (const double duty : {0.45, 0.55}) {
-            for (const double period : {1000.0, 10000.0}) {
-                const Slip slip{8, period, false, {duty, delay}, period > 1000};
-                run(slip_name(slip), [&] { return slip_case(typical, slip); });
+    for (const bool fast : {false, true}) {
+        for (const Hardware& cell : hardware) {
+            for (const double duty : {0.45, 0.55}) {
+                for (const double period : {1000.0, 10000.0}) {
+                    const Slip slip{8, period, fast, at(cell, duty), period > 1000};
+                    run(slip_name(slip), [&] { return slip_case(typical, slip); });
+                }
             }
-        }
-    }
-    for (const double duty : {0.45, 0.55}) {
-        for (const double period : {1000.0, 10000.0}) {
-            const Slip slip{8, period, true, {duty, Reference{}.delay}, period > 1000};
-            run(slip_name(slip), [&] { return slip_case(typical, slip); });
         }
     }
     run("fb held low", [&] { return feedback_low_case(typical); });

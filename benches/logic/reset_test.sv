@@ -6,6 +6,7 @@ module reset_test;
   logic       rst_n;  // unknown until the reset is driven, so that its first edge is a real negedge
   logic       reference_delayed = 1'b0;
   logic       fb = 1'b0;
+  logic       feedback_delayed = 1'b0;
   logic       up = 1'b0;
   logic       dn = 1'b0;
   logic       reg_we = 1'b0;
@@ -37,7 +38,8 @@ module reset_test;
 
   // CLOCKS
   always #5 clk = ~clk;
-  always @(clk) reference_delayed <= #0.55 clk;  // the delay cell's nominal
+  always @(clk) reference_delayed <= #0.787 clk;  // the delay cell at tt
+  always @(fb) feedback_delayed <= #0.787 fb;
 
   // fb runs at 9.3 ns, or 8 ns while preset_high is set, unrelated to clk, with the PFD outputs following it.
   // The gain calibration thus passes and the sequence goes on to the release and the deadline.
