@@ -22,19 +22,19 @@ which is k N times the ratio of a nominal gain to the measured one, the nominal 
 
 A count that timed out or saturated, or a difference below 4 counts, sets cal_fail and leaves hold asserted, so the loop is never released with a code from a ring that does not tune. The difference is kept, and a later write of k recomputes icp from it.
 
-Then hold falls and the loop runs. The logic counts fb over 128-cycle windows back to back and samples up and dn at every rise of reference_delayed.
+Then hold falls and the loop runs. The logic counts fb over 128-cycle windows back to back and samples up at every rise of reference_delayed and dn at every rise of feedback_delayed.
 
 ## Lock and calibration failure
 
-Lock is asserted when the last 128-cycle count lies within one of 128 and up and dn have both been low at 512 consecutive rises of reference_delayed. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high.
+Lock is asserted when the last 128-cycle count lies within one of 128 and 512 consecutive samples have been clean, a sample being clean when up was low at a rise of reference_delayed and dn low at the rise of feedback_delayed that followed it. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high.
 
-reference_delayed is the reference passed through the lock detector's delay cell, 350 to 1000 ps later over tt, ss and ff and about 550 ps at nominal. The PFD's up pulse runs from the reference edge to the fb edge plus the PFD's reset pulse of 150 to 250 ps, so a sample is clean only while fb lags the reference by less than the delay less the reset pulse, 350 ps at nominal and 100 to 850 ps at the ends of the two ranges. A ring too slow, the way a loop fails when its band can't reach the target, is dirty for all but that window of each slip, so its clean runs last that share of the slip period, 3.5% at nominal. A loop that slips once in 1,000 reference cycles never shows more than 35 clean samples in a row, and 512 are needed. The count of 512 keeps a slow ring that slips once in 14,460 cycles or faster from lock at the nominal delay, and once in 6,321 at 1000 ps (Detector resolution below). A slower slip can raise lock for part of a slip period, and the watch after the deadline then turns its loss into cal_fail.
+reference_delayed is the reference and feedback_delayed is fb, each passed through its own instance of the lock detector's delay cell, 654, 787 and 931 ps later at ff, tt and ss (the cell's bench). The PFD raises up about 270 ps after the reference edge and dn as long after the fb edge, and clears both a reset pulse after the later of the two, so at zero phase error they are clear 359, 458 and 585 ps after the edges. A sample at the delayed edge then has a window of 295, 329 and 346 ps. With fb lagging, up is still high at reference_delayed once the lag passes the window. With fb leading, dn is still high at feedback_delayed once the lead passes it. A sample is therefore clean only while fb lags or leads by less than the window, and a ring too slow or too fast is dirty for all but that window of each slip. Its clean runs last the window's share of the slip period, 3.3% at tt. A loop that slips once in 1,000 reference cycles never shows more than 33 clean samples in a row, and 512 are needed. The count of 512 keeps a ring of either sign that slips once in 15,399 cycles or faster from lock at tt, once in 17,309 at ff and once in 14,722 at ss (Detector resolution below). A slower slip can raise lock for part of a slip period, and the watch after the deadline then turns its loss into cal_fail.
 
 A 32-cycle count alone had let a loop that slips a cycle every 400 reference cycles pass (the design review, DR-4). A sample at the falling reference edge, a window of about 4.8 ns, let a loop slipping once in 1,000 cycles raise lock for up to 1.19 us and one slipping once in 10,000 hold it through the deadline (the design review, DR-28).
 
-The window is narrow for a lagging fb only. A leading fb raises dn before the reference edge, and the reset pulse ends it before reference_delayed rises, so a lead reads clean until it comes within the window of a whole cycle. A ring too fast is therefore dirty for only the window's share of each slip, and one that slips more slowly than once in about 540 cycles qualifies for lock between slips. Seeing a lead as narrowly needs a second capture a delay after the fb edge. That is not built, and the logic bench lists the fast ring slipping once in 1,000 cycles as a miss.
+The window was first narrow for a lagging fb only, with both outputs captured at reference_delayed. A leading fb raises dn before the reference edge, and the reset pulse ended it before reference_delayed rose, so a lead read clean until it came within the window of a whole cycle. A ring too fast slipping once in 1,000 cycles raised lock 4 times for up to 4.57 us in the logic bench. The capture of dn at feedback_delayed mends this, and the same cases now keep lock low.
 
-A capture can go metastable when a PFD edge meets reference_delayed, so it is taken again at the falling clk edge, 3.5 ns or more later at any delay of 350 to 1000 ps and any duty of 45 to 55%, and then at the rising edge as before. The window itself does not depend on the duty.
+up is captured at reference_delayed and taken again at the falling clk edge, 3.5 ns or more later at any delay in range and any duty of 45 to 55%, and then at the rising edge. dn is captured at feedback_delayed, whose rise comes about the cell's delay after the reference edge in lock but drifts across the whole cycle while the loop slips, so its capture passes a two-flop synchroniser on the rising clk edge. The first flop has a whole cycle to settle, and whichever way it settles a dirty sample is at worst seen one cycle late, which costs nothing against a run of 512. The window itself does not depend on the duty.
 
 Besides a failed gain calibration, the logic judges lock for cal_fail at a deadline 800 cycles (8 us) after release. If lock is not asserted then, cal_fail is set and hold is asserted again, so the loop is left open at vpreset. After the deadline a lock that is lost and not regained within the same 800 cycles sets cal_fail with hold in the same way. We chose cal_fail rather than an automatic restart. A loop that has lost lock for 8 us is not a clock a DDR PHY can use, and cal_fail says so once and leaves the loop parked at a known frequency, where a restart would show lock coming and going on a loop that keeps slipping. A restart is one register write away, and it also recovers a loop whose band has drifted away from the target. A lock that returns within the 800 cycles, as after a phase step on the reference, sets nothing. The loss itself shows at once on lock.
 
@@ -61,15 +61,15 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Lock qualification, once the phase error is inside the window | at least 513 | 5.13 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The gain calibration takes 6.00 to 6.02 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples at the falling reference edge, the logic bench's cold starts on the ring bench's tables locked at 15.96 to 16.61 us, and the model bench gave 16.54, 16.56 and 16.54 us at tt, ss and ff (sign-off run). The narrow window waits for the phase error to fall inside it before the 512 samples count. With it the logic bench's cold starts lock at 15.67 to 17.48 us at 50% duty and a delay of 550 ps, and at 15.67 to 17.61 us at 45 and 55% duty with delays of 350 and 1000 ps, the slowest being 350 ps, where the window is narrowest (logic bench, `signoff sim signoff/nepsync.toml logic`). `build/model/nepmodel figures` on the model bench's parameter files of the sign-off run gives 17.03, 17.98 and 17.02 us at tt, ss and ff, worst over N = 5 to 8, inside the 20 us of the cold_start row. The model bench itself was not rerun. With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
+The gain calibration takes 6.00 to 6.02 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples at the falling reference edge, the logic bench's cold starts on the ring bench's tables locked at 15.96 to 16.61 us, and the model bench gave 16.54, 16.56 and 16.54 us at tt, ss and ff (sign-off run). The narrow window waits for the phase error to fall inside it before the 512 samples count. With both captures and the cell's delays the logic bench's cold starts lock at 16.64 to 17.50 us at 50% duty and the tt delay of 787 ps, and at 16.63 to 17.52 us at 45 and 55% duty with the ff and ss delays of 654 and 931 ps (logic bench, `signoff sim signoff/nepsync.toml logic`). `build/model/nepmodel figures` on the model bench's parameter files of the sign-off run gives 17.08, 18.00 and 17.03 us at tt, ss and ff, worst over N = 5 to 8, inside the 20 us of the cold_start row. The model takes the cell's tt delay and latency at every corner. The model bench itself was not rerun. With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
 
 ## Clock-domain crossing
 
 The fb counter runs on fb and is never sampled while it counts. The reference side raises a request for the length of the window. In the fb domain the request passes two flops, the counter restarts at 1 on the first fb edge that sees it and counts every fb edge while it stays high, and a third flop returns it as the acknowledge. When the request falls, the counter stops one fb edge before the acknowledge falls. The reference side brings the acknowledge in through two flops and reads the count only after it has seen the acknowledge rise and fall again, so the count has been still for at least two reference cycles. Before it raises a new request it waits for an acknowledge still high from an earlier window to fall, so a stale answer can't be taken for a new one. That wait has the same time-out, after which the count reads as zero. Both ends of the window pass the same synchroniser, so the count is exact to one fb edge. The counter saturates at four times the longest window, 1023 for the 256-cycle gain window, so a very fast band can't wrap and look slow. At 220 MHz of fb a gain window counts about 563.
 
-The fb domain is reset asynchronously by rst_n. While the request is low each of its flops has its reset value at its input, and the request stays low from reset until the first window, so rst_n may be released on any fb edge. The reference domain leaves reset through two flops, so all of its flops leave reset on the same edge. The PFD outputs up and dn are captured at the rise of reference_delayed, taken again at the falling clk edge and then at the rising edge. The capture flops are reset by the reference domain's reset. Their state at the release does not matter, since the lock qualifier counts nothing before the release of the loop.
+The fb domain is reset asynchronously by rst_n. While the request is low each of its flops has its reset value at its input, and the request stays low from reset until the first window, so rst_n may be released on any fb edge. The reference domain leaves reset through two flops, so all of its flops leave reset on the same edge. The PFD output up is captured at the rise of reference_delayed, taken again at the falling clk edge and then at the rising edge. dn is captured at the rise of feedback_delayed and passes two flops on the rising clk edge. The capture flops are reset by the reference domain's reset. Their state at the release does not matter, since the lock qualifier counts nothing before the release of the loop.
 
-For timing, fb is a clock of its own, asynchronous to clk. The paths from the request flop into the fb domain, from the acknowledge flop into the reference domain, and from the counter to the reference-side count register cross between the two clocks. reference_delayed is a clock derived from clk by the delay cell, 350 to 1000 ps later. The capture flops launch on it and the falling-edge flops take their outputs 3.5 ns or more later at 45 to 55% duty, and those reach the rising-edge flops in half a cycle. up and dn are asynchronous to every clock of the logic.
+For timing, fb is a clock of its own, asynchronous to clk. The paths from the request flop into the fb domain, from the acknowledge flop into the reference domain, and from the counter to the reference-side count register cross between the two clocks. reference_delayed is a clock derived from clk by the delay cell, 654 to 931 ps later. Its capture flop launches on it and the falling-edge flop takes its output 3.5 ns or more later at 45 to 55% duty, and that reaches the rising-edge flop in half a cycle. feedback_delayed is a clock derived from fb by the second delay cell, asynchronous to clk, and the path from its capture flop to the first synchroniser flop crosses between the two. up and dn are asynchronous to every clock of the logic.
 
 ## Registers
 
@@ -88,8 +88,10 @@ Bits not listed are ignored on write and read as zero.
 |---|---|---|---|
 | clk, rst_n | in | 1 | reference clock, asynchronous active-low reset |
 | fb | in | 1 | divided clock from the divider, its own clock domain |
-| reference_delayed | in | 1 | clk passed through the lock detector's delay cell, 350 to 1000 ps later (550 ps nominal), rising edges used |
-| up, dn | in | 1 | PFD outputs, captured at the rise of reference_delayed for the lock qualifier |
+| reference_delayed | in | 1 | clk passed through the lock detector's delay cell, 654 to 931 ps later (787 ps at tt), rising edges used |
+| feedback_delayed | in | 1 | fb at the PFD's input passed through a second instance of the same cell, rising edges used, its own clock domain |
+| up | in | 1 | PFD output, captured at the rise of reference_delayed for the lock qualifier |
+| dn | in | 1 | PFD output, captured at the rise of feedback_delayed for the lock qualifier |
 | reg_we | in | 1 | register write strobe, one clk cycle |
 | reg_addr | in | 2 | register address |
 | reg_wdata | in | 8 | write data |
@@ -127,44 +129,42 @@ COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshak
 
 ## Detector resolution
 
-`build/model/logic/logic_bench tests/cases/logic --scan` runs the logic bench's plant at tt with the ring pinned at the release and the divider placed so that fb meets the next reference edge, the start of the clean stretch and so the worst phase for the detector. It finds by bisection, within 1%, the slowest slip at N = 8 and 50% duty at which lock never rises.
+`build/model/logic/logic_bench tests/cases/logic --scan` runs the logic bench's plant at tt with the ring pinned at the release and the divider placed so that fb meets the next reference edge, the start of the clean stretch and so the worst phase for the detector. It finds by bisection, within 1%, the slowest slip at N = 8 and 50% duty at which lock never rises. Each delay is the cell's at one corner, run with the PFD latency that makes up and dn clear when the cell's bench found them clear at that corner.
 
-| Ring | Delay 350 ps | Delay 550 ps | Delay 1000 ps |
+| Ring | Delay 654 ps (ff) | Delay 787 ps (tt) | Delay 931 ps (ss) |
 |---|---|---|---|
-| slow, fb lagging | 1 in 33,678 | 1 in 14,460 | 1 in 6,321 |
-| fast, fb leading | 1 in 523 | 1 in 538 | 1 in 562 |
+| window | 295 ps | 329 ps | 346 ps |
+| slow, fb lagging | 1 in 17,309 | 1 in 15,538 | 1 in 14,722 |
+| fast, fb leading | 1 in 17,309 | 1 in 15,399 | 1 in 14,722 |
 
-A slow ring slipping once in 33,982, 14,590 and 6,378 cycles raised lock at the three delays. The figures follow 512 samples divided by the window's share of a cycle, with a PFD reset pulse of 200 ps in the plant. The fast ring's figures are the weakness described under Lock and calibration failure.
+A ring slipping once in 17,466, 15,679 (slow) or 15,538 (fast) and 14,855 cycles raised lock at the three delays. The figures follow 512 samples divided by the window's share of a cycle, and the two signs now agree within the 1% of the bisection.
 
-The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 550 ps, the cold start at N = 8 locks with the band rule met, and the slow rings slipping once in 1,000 and 10,000 cycles meet their bench cases. The plant's logic has no flop delays, so the run shows that the window does not depend on the duty. In the circuit the duty is bounded by the retiming instead. The falling clk edge must follow reference_delayed's rise by the capture flop's clock-to-output and the retiming flop's setup, and the rising edge must follow the falling one by a flop's delay and setup. The flow's timing checks must hold both once the flow is built, and at 45 to 55% duty the first leaves 3.5 ns or more.
+The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 ps, the cold start at N = 8 locks with the band rule met, and the slow and fast rings slipping once in 1,000 and 10,000 cycles meet their bench cases. The plant's logic has no flop delays, so the run shows that the window does not depend on the duty. In the circuit the duty is bounded by the retiming of up instead. The falling clk edge must follow reference_delayed's rise by the capture flop's clock-to-output and the retiming flop's setup, and the rising edge must follow the falling one by a flop's delay and setup. The flow's timing checks must hold both once the flow is built, and at 45 to 55% duty the first leaves 3.5 ns or more. The capture of dn passes a synchroniser and sets no bound on the duty.
 
 ## Verification
 
-`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. reference_delayed follows clk 0.55 ns later throughout. While they toggle, fb runs faster with preset_high set, so the gain calibration passes and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`. Copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3 before reference_delayed was added, and they were not made again.
+`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. reference_delayed follows clk and feedback_delayed follows fb 0.787 ns later throughout. While they toggle, fb runs faster with preset_high set, so the gain calibration passes and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`. Copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3 before reference_delayed was added, and they were not made again.
 
-The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 202 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference delayed by the cell's delay, 550 ps unless a case sets 350 or 1000 ps, at a reference duty of 50% unless a case sets another.
+The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 203 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference and feedback_delayed as fb at the PFD's input, each delayed by the cell's delay, at a reference duty of 50% unless a case sets another. The PFD raises up and dn a latency after their input edges and clears them the plant's reset pulse of 200 ps after the later one. The delay and the latency are 787 and 258 ps, the cell's tt figures, unless a case sets the ff pair of 654 and 159 ps or the ss pair of 931 and 385 ps. The latency is the clear time of the cell's bench less that reset pulse, so the plant's window is the circuit's at each corner. The cell's bench puts the PFD's own latency near 270 ps at tt, and the plant's pulse is 12 ps longer than the circuit's there.
 
 The lock detector's cases are these, all at N = 8 on the tt plant.
 
 | Case | Pass when |
 |---|---|
-| cold start at every N and tuning table, at 45 and 55% duty and 350 and 1000 ps | lock with the band rule met and vctrl in the window |
-| slow ring slipping once in 1,000 cycles, 45 and 55% duty, 350, 550 and 1000 ps | lock never rises, cal_fail with hold within 800 cycles of the release |
+| cold start at every N and tuning table, at 45 and 55% duty and the ff and ss delays | lock with the band rule met and vctrl in the window |
+| slow ring slipping once in 1,000 cycles, 45 and 55% duty, the ff, tt and ss delays | lock never rises, cal_fail with hold within 800 cycles of the release |
 | slow ring slipping once in 10,000 cycles, the same duties and delays | lock may rise, and cal_fail with hold follows within 800 cycles of the release or of the last loss |
-| fast ring slipping once in 1,000 and in 10,000 cycles, 45 and 55% duty, 550 ps | as for the slow ring at the same slip |
+| fast ring slipping once in 1,000 and in 10,000 cycles, the same duties and delays | as for the slow ring at the same slip |
 | ring pinned at 784 MHz after the deadline | lock drops and cal_fail with hold follows 800 cycles later |
 | reference stepped by 2 ns after the deadline | lock drops, returns within 800 cycles, and neither cal_fail nor hold follows |
 
-The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. The run by `signoff sim signoff/nepsync.toml logic` (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 2 misses and 188 cases, with `reset_unknowns = 0`.
+The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. The list is empty now. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. The run by `signoff sim signoff/nepsync.toml logic` (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 0 misses and 196 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
 
 | Case | Result |
 |---|---|
-| slow ring, 1 in 1,000, every duty and delay | lock low, cal_fail 8.00 us after the release |
-| slow ring, 1 in 10,000, 350 and 550 ps | lock low, cal_fail 8.00 us after the release |
-| slow ring, 1 in 10,000, 1000 ps | lock held for 2.94 us, cal_fail 16.07 us after the release and 8.00 us after the loss |
-| fast ring, 1 in 1,000, 45 and 55% (listed misses) | lock rose 4 times for up to 4.57 us and returned within 800 cycles each time, no cal_fail |
-| fast ring, 1 in 10,000, 45 and 55% | lock held for 89.44 us, cal_fail 102.57 us after the release and 8.00 us after the loss |
+| slow ring, 1 in 1,000 and 1 in 10,000, every duty and delay | lock low, cal_fail 8.00 us after the release |
+| fast ring, 1 in 1,000 and 1 in 10,000, every duty and delay | lock low, cal_fail 8.00 us after the release |
 | ring pinned at 784 MHz after the deadline | lock dropped after 0.08 us, cal_fail 8.00 us after the loss |
-| reference stepped by 2 ns | lock dropped after 0.22 us and returned 5.20 us later, no cal_fail |
+| reference stepped by 2 ns | lock dropped after 0.09 us and returned 5.34 us later, no cal_fail |
 
 The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures. The flow is not built yet.
