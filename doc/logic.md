@@ -28,7 +28,7 @@ Then hold falls and the loop runs. The logic counts fb over 128-cycle windows ba
 
 Lock is asserted when the last 128-cycle count lies within one of 128 and 512 consecutive samples have been clean, a sample being clean when up was low at a rise of reference_delayed and dn low at the rise of feedback_delayed that followed it. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high.
 
-reference_delayed is the reference and feedback_delayed is fb, each passed through its own instance of the lock detector's delay cell, 654, 787 and 931 ps later at ff, tt and ss (the cell's bench). The PFD raises up about 270 ps after the reference edge and dn as long after the fb edge, and clears both a reset pulse after the later of the two, so at zero phase error they are clear 359, 458 and 585 ps after the edges. A sample at the delayed edge then has a window of 295, 329 and 346 ps. With fb lagging, up is still high at reference_delayed once the lag passes the window. With fb leading, dn is still high at feedback_delayed once the lead passes it. A sample is therefore clean only while fb lags or leads by less than the window, and a ring too slow or too fast is dirty for all but that window of each slip. Its clean runs last the window's share of the slip period, 3.3% at tt. A loop that slips once in 1,000 reference cycles never shows more than 33 clean samples in a row, and 512 are needed. The count of 512 keeps a ring of either sign that slips once in 15,399 cycles or faster from lock at tt, once in 17,309 at ff and once in 14,722 at ss (Detector resolution below). A slower slip can raise lock for part of a slip period, and the watch after the deadline then turns its loss into cal_fail.
+reference_delayed is the reference and feedback_delayed is fb, each passed through its own instance of the lock detector's delay cell, 654, 787 and 931 ps later at ff, tt and ss (the cell's bench). The PFD raises up about 260 ps after the reference edge at tt and dn as long after the fb edge, and clears both a reset pulse after the later of the two, so at zero phase error they are clear 359, 458 and 585 ps after the edges. A sample at the delayed edge then has a window of 295, 329 and 346 ps. With fb lagging, up is still high at reference_delayed once the lag passes the window. With fb leading, dn is still high at feedback_delayed once the lead passes it. A sample is therefore clean only while fb lags or leads by less than the window, and a ring too slow or too fast is dirty for all but that window of each slip. Its clean runs last the window's share of the slip period, 3.3% at tt. A loop that slips once in 1,000 reference cycles never shows more than 33 clean samples in a row, and 512 are needed. The count of 512 keeps a ring of either sign that slips once in 15,399 cycles or faster from lock at tt, once in 17,309 at ff and once in 14,722 at ss (Detector resolution below). A slower slip can raise lock for part of a slip period, and the watch after the deadline then turns its loss into cal_fail.
 
 A 32-cycle count alone had let a loop that slips a cycle every 400 reference cycles pass (the design review, DR-4). A sample at the falling reference edge, a window of about 4.8 ns, let a loop slipping once in 1,000 cycles raise lock for up to 1.19 us and one slipping once in 10,000 hold it through the deadline (the design review, DR-28).
 
@@ -145,7 +145,7 @@ The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 
 
 `bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. reference_delayed follows clk and feedback_delayed follows fb 0.787 ns later throughout. While they toggle, fb runs faster with preset_high set, so the gain calibration passes and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`. Copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3 before reference_delayed was added, and they were not made again.
 
-The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 203 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference and feedback_delayed as fb at the PFD's input, each delayed by the cell's delay, at a reference duty of 50% unless a case sets another. The PFD raises up and dn a latency after their input edges and clears them the plant's reset pulse of 200 ps after the later one. The delay and the latency are 787 and 258 ps, the cell's tt figures, unless a case sets the ff pair of 654 and 159 ps or the ss pair of 931 and 385 ps. The latency is the clear time of the cell's bench less that reset pulse, so the plant's window is the circuit's at each corner. The cell's bench puts the PFD's own latency near 270 ps at tt, and the plant's pulse is 12 ps longer than the circuit's there.
+The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 203 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference and feedback_delayed as fb at the PFD's input, each delayed by the cell's delay, at a reference duty of 50% unless a case sets another. The PFD raises up and dn a latency after their input edges and clears them the plant's reset pulse of 200 ps after the later one. The delay and the latency are 787 and 258 ps, the cell's tt figures, unless a case sets the ff pair of 654 and 159 ps or the ss pair of 931 and 385 ps. The latency is the clear time of the cell's bench less that reset pulse, so the plant's window is the circuit's at each corner. The divider bench at tt gives a reset pulse of 195.25 ps (`signoff sim signoff/nepsync.toml divider --corner tt`, run folder `build/signoff/nepsync.sim.divider/spec`), so the PFD's own latency there is about 263 ps, and the plant's is 5 ps shorter because its pulse is 5 ps longer. ss and ff were not run for this.
 
 The lock detector's cases are these, all at N = 8 on the tt plant.
 
