@@ -26,13 +26,13 @@ Then hold falls and the loop runs. The logic counts fb over 128-cycle windows ba
 
 ## Lock and calibration failure
 
-Lock is asserted when the last 128-cycle count lies within one of 128 and 512 consecutive samples have been clean, a sample being clean when up was low at a rise of reference_delayed and dn low at the rise of feedback_delayed that followed it. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high.
+Lock is asserted when the last 128-cycle count lies within one of 128 and 512 consecutive samples have been clean. Each sample joins up at a rise of reference_delayed and dn at a rise of feedback_delayed, and it is clean when both were low. It is dropped after two consecutive windows that miss or after four consecutive samples with up or dn high.
 
-reference_delayed is the reference and feedback_delayed is fb, each passed through its own instance of the lock detector's delay cell, 654, 787 and 931 ps later at ff, tt and ss (the cell's bench). The PFD raises up about 260 ps after the reference edge at tt and dn as long after the fb edge, and clears both a reset pulse after the later of the two, so at zero phase error they are clear 359, 458 and 585 ps after the edges. A sample at the delayed edge then has a window of 295, 329 and 346 ps. With fb lagging, up is still high at reference_delayed once the lag passes the window. With fb leading, dn is still high at feedback_delayed once the lead passes it. A sample is therefore clean only while fb lags or leads by less than the window, and a ring too slow or too fast is dirty for all but that window of each slip. Its clean runs last the window's share of the slip period, 3.3% at tt. A loop that slips once in 1,000 reference cycles never shows more than 33 clean samples in a row, and 512 are needed. The count of 512 keeps a ring of either sign that slips once in 15,399 cycles or faster from lock at tt, once in 17,309 at ff and once in 14,722 at ss (Detector resolution below). A slower slip can raise lock for part of a slip period, and the watch after the deadline then turns its loss into cal_fail.
+reference_delayed is the reference and feedback_delayed is fb, each passed through its own instance of the lock detector's delay cell, 654, 787 and 931 ps later at ff, tt and ss (the cell's bench). The PFD raises up about 260 ps after the reference edge at tt and dn as long after the fb edge, and clears both a reset pulse after the later of the two, so at zero phase error they are clear 359, 458 and 585 ps after the edges. A sample at the delayed edge then has a window of 295, 329 and 346 ps. With fb lagging, up is still high at reference_delayed once the lag passes the window. With fb leading, dn is still high at feedback_delayed once the lead passes it. A sample is therefore clean only while fb lags or leads by less than the window, and a ring too slow or too fast is dirty for all but that window of each slip. Its clean runs last the window's share of the slip period, 3.3% at tt. A loop that slips once in 1,000 reference cycles never shows more than 33 clean samples in a row, and 512 are needed. The count of 512 keeps a ring too slow or too fast that slips once in 15,399 cycles or faster from lock at tt, once in 17,309 at ff and once in 14,722 at ss (Detector resolution below). A slower slip can raise lock for part of a slip period, and the watch after the deadline then turns its loss into cal_fail.
 
 A 32-cycle count alone had let a loop that slips a cycle every 400 reference cycles pass (the design review, DR-4). A sample at the falling reference edge, a window of about 4.8 ns, let a loop slipping once in 1,000 cycles raise lock for up to 1.19 us and one slipping once in 10,000 hold it through the deadline (the design review, DR-28).
 
-The window was first narrow for a lagging fb only, with both outputs captured at reference_delayed. A leading fb raises dn before the reference edge, and the reset pulse ended it before reference_delayed rose, so a lead read clean until it came within the window of a whole cycle. A ring too fast slipping once in 1,000 cycles raised lock 4 times for up to 4.57 us in the logic bench. The capture of dn at feedback_delayed mends this, and the same cases now keep lock low.
+The window was first narrow for a lagging fb only, with both outputs captured at reference_delayed. A leading fb raises dn before the reference edge, and the reset pulse ended it before reference_delayed rose, so a lead read clean until it came within the window of a whole cycle. A ring too fast slipping once in 1,000 cycles raised lock 4 times for up to 4.57 us in the logic bench's run of `signoff sim signoff/nepsync.toml logic` before the change, at a delay of 550 ps and with no PFD latency in the plant. The capture of dn at feedback_delayed mends this, and the same cases now keep lock low.
 
 up is captured at reference_delayed and taken again at the falling clk edge, 3.5 ns or more later at any delay in range and any duty of 45 to 55%, and then at the rising edge. dn is captured at feedback_delayed, whose rise comes about the cell's delay after the reference edge in lock but drifts across the whole cycle while the loop slips, so its capture passes a two-flop synchroniser on the rising clk edge. The first flop has a whole cycle to settle, and whichever way it settles a dirty sample is at worst seen one cycle late, which costs nothing against a run of 512. The window itself does not depend on the duty.
 
