@@ -100,6 +100,8 @@ struct Lock {
     double bandwidth;
     double margin;
     double pump_duty;
+    double ring_power;      // W, one ring's own at the lock point
+    double ring_shift_db;   // its noise against where the noise is measured
     NoiseEstimate noise;
 };
 
@@ -148,7 +150,7 @@ int figures(const std::vector<std::string>& words)
         for (const ColdStart& choice : choices) {
             const unsigned band = choice.band;
             Lock lock{n, band, choice.code, choice.difference, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0,
-                      worst.pump_duty, {}};
+                      worst.pump_duty, 0, 0, {}};
             if (!lock_point(parameters.tuning[band], target, parameters.vpreset, lock.vlock)) {
                 std::printf("# N=%u: band %u does not reach %.0f MHz\n", n, band, target / 1e6);
                 every_locked = false;
@@ -165,7 +167,10 @@ int figures(const std::vector<std::string>& words)
                                     parameters.control_tau};
             lock.bandwidth = linear.bandwidth();
             lock.margin = linear.phase_margin();
-            lock.noise = estimate_noise(parameters, linear, lock.pump_duty);
+            // The ring at its own power and frequency there, at the figure of merit where its noise is measured
+            lock.ring_power = parameters.ring_power[band].power_at(lock.vlock);
+            lock.ring_shift_db = ring_noise_shift_db(parameters, target, lock.ring_power);
+            lock.noise = estimate_noise(parameters, linear, lock.pump_duty, lock.ring_shift_db);
             locks.push_back(lock);
         }
     }
@@ -186,10 +191,10 @@ int figures(const std::vector<std::string>& words)
             std::snprintf(calibration, sizeof calibration, "no calibration, k x N");
         std::printf("# N=%u: band %u, code %u (%s), vlock %.3f V, Kv %.0f MHz/V (segment %.0f), "
                     "Icp %.1f uA, bandwidth %.3f MHz, phase margin %.1f deg, cold start %.2f us, pump on %.1f%%, "
-                    "jitter %.2f ps (estimate)\n",
+                    "ring %.2f mW and noise %+.2f dB, jitter %.2f ps (estimate)\n",
                     lock.n, lock.band, lock.code, calibration, lock.vlock, lock.kv / 1e6, lock.segment_kv / 1e6,
                     lock.icp * 1e6, lock.bandwidth / 1e6, lock.margin, lock.lock_time * 1e6, lock.pump_duty * 100,
-                    lock.noise.jitter * 1e12);
+                    lock.ring_power * 1e3, lock.ring_shift_db, lock.noise.jitter * 1e12);
     }
 
     // Worst jitter and its sources
@@ -205,6 +210,15 @@ int figures(const std::vector<std::string>& words)
     std::printf("# ring noise less %.1f dB for %g coupled rings, bias line common to all rings and not reduced\n"
                 "# reference %.0f dBc/Hz and divider with PFD %.0f dBc/Hz, assumed flat floors\n",
                 10 * std::log10(coupled_ring_count), coupled_ring_count, reference_floor_dbc, divider_floor_dbc);
+
+    // One ring where its noise is measured
+    const RingPoint& ring = parameters.ring_noise_point;
+    std::printf("# one ring at %.1f MHz and %.2f mW of its own, dBc/Hz (estimate):", ring.frequency / 1e6,
+                ring.power * 1e3);
+    for (const CurvePoint& point : parameters.ring_noise)
+        std::printf(" %.2f at %g MHz,", point.y, point.x / 1e6);
+    std::printf(" then %.0f dB/dec\n", ring_far_slope_db);
+    std::printf("# ring noise at other lock points at its figure of merit, 20 log(f / f0) - 10 log(P / P0)\n");
 
     // Skew estimate from the coupling relation
     const CouplingFit coupling = fit_coupling(parameters.coupling);
@@ -258,6 +272,7 @@ int figures(const std::vector<std::string>& words)
     std::printf("bw_max_mhz = %.4f\n", bw_max / 1e6);
     std::printf("pm_min_deg = %.2f\n", pm_min);
     std::printf("jitter_ps = %.4f\n", noisiest->noise.jitter * 1e12);
+    std::printf("ring_fom_dbc = %.2f\n", ring_figure_of_merit(parameters));
     if (every_locked)
         std::printf("lock_time_us = %.4f\n", lock_time * 1e6);
     else

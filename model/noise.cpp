@@ -15,9 +15,15 @@ double from_dbc(double dbc)
     return 2 * std::pow(10.0, dbc / 10);   // S_phi = 2 L
 }
 
-// Ring noise in dBc/Hz, linear in log offset, extended with the end slopes.
+}  // namespace
+
+// RING
+
 double ring_dbc(const std::vector<CurvePoint>& curve, double offset)
 {
+    const CurvePoint& last = curve.back();
+    if (offset >= last.x)
+        return last.y + ring_far_slope_db * std::log10(offset / last.x);
     std::size_t k = 0;
     while (k + 2 < curve.size() && curve[k + 1].x < offset)
         ++k;
@@ -26,7 +32,18 @@ double ring_dbc(const std::vector<CurvePoint>& curve, double offset)
     return a.y + (b.y - a.y) * std::log10(offset / a.x) / std::log10(b.x / a.x);
 }
 
-}  // namespace
+double ring_figure_of_merit(const Parameters& parameters)
+{
+    const RingPoint& ring = parameters.ring_noise_point;
+    return ring_dbc(parameters.ring_noise, 1e6) - 20 * std::log10(ring.frequency / 1e6)
+           + 10 * std::log10(ring.power / 1e-3);
+}
+
+double ring_noise_shift_db(const Parameters& parameters, double frequency, double power)
+{
+    const RingPoint& ring = parameters.ring_noise_point;
+    return 20 * std::log10(frequency / ring.frequency) - 10 * std::log10(power / ring.power);
+}
 
 // LINEARISED LOOP
 
@@ -76,7 +93,8 @@ double LinearLoop::phase_margin() const
 
 // NOISE
 
-NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loop, double pump_duty)
+NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loop, double pump_duty,
+                             double ring_shift_db)
 {
     NoiseEstimate estimate;
     estimate.sources = {"rings", "bias_line", "pump", "filter_resistor", "reference", "divider_pfd"};
@@ -84,7 +102,6 @@ NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loo
 
     const double output = loop.n * reference_frequency;
     const double carrier_ratio = output / bench_frequency;
-    const double carrier_db = 20 * std::log10(carrier_ratio);
     const double array_db = 10 * std::log10(coupled_ring_count);
     const double kelvin = parameters.temperature + 273.15;
     const double total_c = loop.filter.c1 + loop.filter.c2;
@@ -100,7 +117,7 @@ NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loo
         const double oscillator = std::norm(loop.oscillator(f));   // rad per V of vctrl, through the lag, squared
 
         // Rings, uncorrelated, and the bias line common to all of them
-        const double rings = from_dbc(ring_dbc(parameters.ring_noise, f) + carrier_db - array_db) * high_pass;
+        const double rings = from_dbc(ring_dbc(parameters.ring_noise, f) + ring_shift_db - array_db) * high_pass;
         const double bias_volts = log_interpolate(parameters.bias_noise, f);
         const double bias = std::pow(parameters.kbias * carrier_ratio * bias_volts / f, 2) * high_pass;
 

@@ -32,9 +32,12 @@ constexpr double jitter_from = 10e3;                    // Hz
 constexpr double jitter_to = 50e6;                      // Hz
 constexpr double coupled_ring_count = 4;                // uncorrelated ring noise falls by 10 log 4
 // ring_noise, kbias and the coupling are measured at the 800 MHz lock point.
-// The noise scales with the output frequency, since the bands change the
-// rings' load and not their current.
+// The bands switch legs of the control current and not the load, so at
+// another lock point the ring keeps its figure of merit: its noise moves by
+// 20 log(f / f0) - 10 log(P / P0) from the point where it was measured.
+// Past the last measured offset it falls at 20 dB a decade.
 constexpr double bench_frequency = 800e6;
+constexpr double ring_far_slope_db = -20;               // per decade, past the last ring_noise offset
 constexpr double reference_floor_dbc = -145;            // 100 MHz reference, flat
 constexpr double divider_floor_dbc = -150;              // divider and PFD, at the PFD input, flat
 
@@ -46,9 +49,24 @@ struct NoiseEstimate {
     double jitter;                                  // s rms, every source
 };
 
+// One ring's phase noise in dBc/Hz at an offset where it was measured, joined
+// log-log between the offsets, extended below the first with the first slope
+// and past the last at ring_far_slope_db.
+double ring_dbc(const std::vector<CurvePoint>& curve, double offset);
+
+// FOM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), in dBc/Hz, of the
+// ring where its noise is measured.
+double ring_figure_of_merit(const Parameters& parameters);
+
+// Change of the ring's noise in dB from where it is measured to a lock point
+// where the ring runs at frequency with power, at a constant figure of merit.
+double ring_noise_shift_db(const Parameters& parameters, double frequency, double power);
+
 // Output phase noise of the loop at a lock point. pump_duty is the share of a
-// reference period for which the pump's branches are on in lock.
-NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loop, double pump_duty);
+// reference period for which the pump's branches are on in lock, and
+// ring_shift_db the ring noise's change from where it is measured.
+NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loop, double pump_duty,
+                             double ring_shift_db);
 
 // COUPLING
 // Adler's relation sin(2 pi f offset) = detune / locking range + sin(2 pi f offset0),

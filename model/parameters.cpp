@@ -29,7 +29,7 @@ const std::map<std::string, KeyFormat> key_formats = {
     {"filter", {3, false}},        {"vpreset_v", {1, false}},       {"vpreset_high_v", {1, false}},
     {"divider_delay_ps", {1, false}}, {"coupling", {2, true}},      {"ring_noise", {2, true}},
     {"bias_noise", {2, true}},     {"kbias_hz_per_v", {1, false}},  {"pump_noise", {2, true}},
-    {"control_tau_ns", {1, false}},
+    {"control_tau_ns", {1, false}}, {"ring_noise_point", {4, false}}, {"ring_power", {3, true}},
 };
 
 void require_positive(double value, const std::string& what, const std::string& source)
@@ -83,6 +83,16 @@ double TuningCurve::gain_at(double vctrl) const
     const double clamped = std::clamp(vctrl, control.front(), control.back());
     const std::size_t k = segment_of(control, clamped);
     return interpolate(control[k], point_gain(k), control[k + 1], point_gain(k + 1), clamped);
+}
+
+double PowerCurve::power_at(double vctrl) const
+{
+    if (vctrl <= control.front())
+        return power.front();
+    if (vctrl >= control.back())
+        return power.back();
+    const std::size_t k = segment_of(control, vctrl);
+    return interpolate(control[k], power[k], control[k + 1], power[k + 1], vctrl);
 }
 
 // PUMP
@@ -197,6 +207,18 @@ void parse_parameters(std::istream& input, const std::string& source, Parameters
         } else if (key == "ring_noise") {
             require_positive(numbers[0], where + "ring_noise offset", source);
             parameters.ring_noise.push_back({numbers[0], numbers[1]});
+        } else if (key == "ring_noise_point") {
+            require_positive(numbers[2], where + "ring_noise_point frequency", source);
+            require_positive(numbers[3], where + "ring_noise_point power", source);
+            parameters.ring_noise_point = {numbers[2] * 1e6, numbers[3] * 1e-3};
+        } else if (key == "ring_power") {
+            const double band = numbers[0];
+            if (band != std::floor(band) || band < 0 || band >= static_cast<double>(band_count))
+                throw ModelError(where + "the band must be a whole number from 0 to 7");
+            require_positive(numbers[2], where + "ring_power", source);
+            PowerCurve& curve = parameters.ring_power[static_cast<std::size_t>(band)];
+            curve.control.push_back(numbers[1]);
+            curve.power.push_back(numbers[2] * 1e-3);
         } else if (key == "bias_noise") {
             require_positive(numbers[0], where + "bias_noise frequency", source);
             require_positive(numbers[1], where + "bias_noise density", source);
@@ -234,6 +256,22 @@ void order_tables(Parameters& parameters, const std::string& source)
         curve = sorted;
         if (curve.control.size() == 1)
             throw ModelError(source + ": band " + std::to_string(band) + " has one tuning point, two are needed");
+    }
+    for (std::size_t band = 0; band < band_count; ++band) {
+        PowerCurve& curve = parameters.ring_power[band];
+        std::vector<std::size_t> order(curve.control.size());
+        for (std::size_t i = 0; i < order.size(); ++i)
+            order[i] = i;
+        std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return curve.control[a] < curve.control[b]; });
+        PowerCurve sorted;
+        for (std::size_t i : order) {
+            if (!sorted.control.empty() && sorted.control.back() == curve.control[i])
+                throw ModelError(source + ": the ring's power in band " + std::to_string(band) + " lists "
+                                 + volts(curve.control[i]) + " twice");
+            sorted.control.push_back(curve.control[i]);
+            sorted.power.push_back(curve.power[i]);
+        }
+        curve = sorted;
     }
     std::sort(parameters.pump.begin(), parameters.pump.end(),
               [](const PumpPoint& a, const PumpPoint& b) { return a.code < b.code; });
@@ -298,7 +336,8 @@ void require_loop_keys(const Parameters& parameters, const std::string& source)
 void require_noise_keys(const Parameters& parameters, const std::string& source)
 {
     require_loop_keys(parameters, source);
-    for (const char* key : {"divider_delay_ps", "coupling", "ring_noise", "bias_noise", "kbias_hz_per_v", "pump_noise"}) {
+    for (const char* key : {"divider_delay_ps", "coupling", "ring_noise", "ring_noise_point", "ring_power", "bias_noise",
+                            "kbias_hz_per_v", "pump_noise"}) {
         if (!parameters.keys.count(key))
             throw ModelError(source + ": no " + key + " record");
     }
@@ -310,11 +349,17 @@ void require_noise_keys(const Parameters& parameters, const std::string& source)
         if (curve.control.front() > 0.45 + 1e-9 || curve.control.back() < 1.25 - 1e-9)
             throw ModelError(source + ": band " + std::to_string(band) + " is tabulated from " + volts(curve.control.front())
                              + " to " + volts(curve.control.back()) + ", short of the window from 0.45 to 1.25 V");
+        const PowerCurve& power = parameters.ring_power[band];
+        if (power.control.size() < 2 || power.control.front() > curve.control.front() + 1e-9
+            || power.control.back() < curve.control.back() - 1e-9)
+            throw ModelError(source + ": band " + std::to_string(band) + " lacks the ring's power over its tuning");
     }
-    if (parameters.coupling.size() < 3)
-        throw ModelError(source + ": three coupling points are needed");
+    if (parameters.coupling.size() < 2)
+        throw ModelError(source + ": two coupling points are needed");
     if (parameters.ring_noise.size() < 2)
         throw ModelError(source + ": two ring_noise offsets are needed");
+    if (parameters.ring_noise.front().x > 1e6 || parameters.ring_noise.back().x < 1e6)
+        throw ModelError(source + ": the ring_noise offsets must span 1 MHz, where the figure of merit is read");
 }
 
 // CURVES

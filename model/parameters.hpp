@@ -37,6 +37,21 @@ struct TuningCurve {
 
 using TuningTable = std::array<TuningCurve, band_count>;
 
+// The ring's own power against vctrl in one band, piecewise linear and held at
+// its end values beyond the tabulated span.
+struct PowerCurve {
+    std::vector<double> control;   // V, increasing
+    std::vector<double> power;     // W
+
+    double power_at(double vctrl) const;
+};
+
+// The ring where its noise is measured, its own frequency and power there.
+struct RingPoint {
+    double frequency = 0;   // Hz
+    double power = 0;       // W
+};
+
 struct PumpPoint {
     double code;
     double up;   // A
@@ -65,6 +80,8 @@ struct Parameters {
     double control_tau = 0;      // s, lag from vctrl to the ring frequency, zero without a record
     std::vector<CurvePoint> coupling;      // detune %, offset s
     std::vector<CurvePoint> ring_noise;    // offset Hz, dBc/Hz
+    RingPoint ring_noise_point;            // where ring_noise is measured
+    std::array<PowerCurve, band_count> ring_power;
     std::vector<CurvePoint> bias_noise;    // Hz, V/rtHz
     double kbias = 0;                      // Hz/V
     std::vector<CurvePoint> pump_noise;    // Hz, A/rtHz

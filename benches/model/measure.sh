@@ -46,7 +46,7 @@ deck() {
 
 # RUNS
 # Each run is one ngspice on one thread, and at most four run at once. finish waits for them all.
-slots=4
+slots=${MODEL_SLOTS:-4}
 start() {
   while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
   rm -f "$work/$1.status"
@@ -83,10 +83,11 @@ calc() {
 # Without mismatch the four rings switch together, and at tt, band 0 and 0.85 V the array ran 0.25%
 # slower than the ring alone, from the feedback buffer on its spine.
 # Each point starts from the operating point with the ring disabled, as the logic's search starts each
-# band. The ring settles within 20 ns of enable, so each point runs for 35 ns and its settled frequency
-# is taken by settled.awk, which moved by under 0.01% from a run of 50 ns. Steps are 20 ps, 50 a cycle at
-# 1 GHz.
-point_length=35e-9
+# band. The first band of a run has 20 ps steps and 20 ns, and each later band takes a sixtieth and
+# sixteen times the period of the band before it (see the deck). Its settled frequency is taken by
+# settled.awk, which moved by under 0.013% at tt and 0.85 V from runs of 35 ns in every band. The
+# ring's own supply current over the same cycles gives its power.
+point_length=20e-9
 tuning_deck() {
   local name=$1 control=$2 scan=$3
   shift 3
@@ -99,13 +100,16 @@ tuning_read() {
   for file in "$work/${name}_"[0-7]; do
     [ -f "$file" ] || fail "tuning run $name wrote no waveform"
     band=${file##*_}
-    awk -v level="$level" -v segments="0:$point_length:$band" -v skip=5e-9 -f "$here/settled.awk" "$file" \
+    awk -v level="$level" -v segments="0:1:$band" -v skip=5e-9 -f "$here/settled.awk" "$file" \
       || fail "tuning run $name gave no frequency in band $band"
   done > "$work/$name.frequencies"
   awk -v control="$control" '{ print "tuning", $1, control, $2 }' "$work/$name.frequencies" \
     >> "$work/tuning.table"
-  awk -v control="$control" -v span="$(calc "($point_length - 5e-9) * 1e9")" '$6 > 0.01 || $6 < -0.01 {
-    printf "# band %s at %s V drifted %.1f%% over its last %s ns and may not have settled\n", $1, control, 100 * $6, span }' \
+  awk -v control="$control" -v supply="$SIGNOFF_VDD" 'NF < 7 || $7 >= 0 { exit 1 }
+    { printf "ring_power %s %s %.4f\n", $1, control, -$7 * supply * 1e3 }' "$work/$name.frequencies" \
+    >> "$work/power.table" || fail "tuning run $name gave no supply current of the ring"
+  awk -v control="$control" '$6 > 0.01 || $6 < -0.01 {
+    printf "# band %s at %s V drifted %.1f%% over its last cycles and may not have settled\n", $1, control, 100 * $6 }' \
     "$work/$name.frequencies" >> "$work/unsettled.txt"
 }
 
@@ -173,30 +177,44 @@ held_rings() {
 
 # KICKS
 # Charges of 2 fC, alternately positive and negative so that the phase does not run away, 20 to a node,
-# each 2 + 1/20 cycles after the last so that they walk once through the cycle. The two rings run alike
-# from enable, and the ring settles within 20 ns, so the kicks start at 30 ns. Ten kicks a node moved the
-# ring noise at ff by 3 dB from twenty, so twenty stay.
+# each 2 + 1/20 cycles after the last so that they walk once through the cycle. Each stage node has a
+# kicked ring of its own, and all are kicked at the same times. The rings run alike from enable, so what
+# is left of their settling cancels between them, and the kicks start at 15 ns. Ten kicks a node moved
+# the ring noise at ff by 3 dB from twenty, so twenty stay.
 kick_charge=2e-15
 kicks_per_node=20
-kick_start=30e-9
+kick_start=15e-9
 kick_file() {
-  local period=$1 node j t sign line
-  local spacing
+  local period=$1 node j t sign line spacing
   spacing=$(calc "$period * (2 + 1 / $kicks_per_node)")
-  local index=0
   : > "$work/kicks.table"
   for node in $stage_nodes; do
     line="ikick_$node 0 kick_$node pwl(0 0"
     for ((j = 0; j < kicks_per_node; j++)); do
-      t=$(calc "$kick_start + $index * $spacing")
-      sign=$(( index % 2 == 0 ? 1 : -1 ))
+      t=$(calc "$kick_start + $j * $spacing")
+      sign=$(( j % 2 == 0 ? 1 : -1 ))
       line="$line $(calc "$t - 10e-12") 0 $t $(calc "$sign * $kick_charge / 10e-12") $(calc "$t + 10e-12") 0"
       echo "$node $t $(calc "$sign * $kick_charge")" >> "$work/kicks.table"
-      index=$((index + 1))
     done
     echo "$line)"
   done > "$work/kicks.spice"
-  kick_stop=$(calc "$kick_start + ($index + 1) * $spacing")
+  kick_stop=$(calc "$kick_start + ($kicks_per_node + 1) * $spacing")
+}
+
+# KICKED RINGS
+# A copy of the ring for each stage node, with that node on its kick source and the other nodes left
+# free, and a bias cell of its own, so that no kick reaches another ring.
+kicked_rings() {
+  local node port ports
+  for node in $stage_nodes; do
+    ports=""
+    for port in $probe_nodes; do
+      if [ "$port" = "$node" ]; then ports="$ports kick_$node"; else ports="$ports free_${node}_$port"; fi
+    done
+    echo "xbias_$node nbias_$node nbias_pump_$node vpreset_$node 0 vdd 0 bias"
+    echo "xkicked_$node vctrl band0 band1 band2 en spine_kicked_$node coupled_$node nbias_$node vdd 0$ports ring_probe"
+    echo "xshare_$node spine_kicked_$node coupled_$node tap_$node vdd vload 0 ring_share"
+  done
 }
 
 # LOCK POINT
@@ -247,6 +265,7 @@ band_levels() {
 
 # BLOCKS AND TUNING
 : > "$work/tuning.table"
+: > "$work/power.table"
 : > "$work/unsettled.txt"
 controls="0.45 0.65 0.85 1.05 1.25"
 deck pump pump.sp
@@ -279,18 +298,23 @@ lock_band=$1 lock_control=$2 lock_gain=$3
 echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_gain MHz/V"
 
 # CONTROL LAG
-# Two rings at the lock point settle from enable for 30 ns, then one has its control stepped by 20 mV
-# and both run 50 ns more. Steps are 20 ps, about 60 a cycle, which leaves some 0.2 MHz of noise on each
-# cycle's frequency. The fit starts 10 ns before the step, where the two rings still run alike.
+# Two rings at the lock point settle from enable for 20 ns, then one has its control stepped by 20 mV
+# and both run 30 ns more, eight lags of 3.8 ns, the longest at tt, ss and ff. Steps are 20 ps, about
+# 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The fit starts 10 ns before
+# the step, where the two rings still run alike, and their difference carries no settling from enable.
 lag_step=0.02
-lag_onset=30e-9
+lag_onset=20e-9
 deck lag lag.sp VCTRL="$lock_control" $(band_levels "$lock_band") STEP="$lag_step" STEP_TIME="$lag_onset" \
-  STOP=80e-9 TIME_STEP=20p
+  STOP=50e-9 TIME_STEP=20p
 if [ "$mode" = short ]; then
   start lag; finish
 fi
 
 # FULL MODE
+# Ring noise at four offsets, out to where the ring's own slope is -20 dB/dec. The coupling at a detune
+# of 1% either way, the mismatch that the model's skew estimate assumes.
+noise_offsets="1e5 1e6 1e7 5e7"
+detunes="-1 1"
 if [ "$mode" = full ]; then
   nbias=$(value nbias_ring_v line)
   need "$nbias" "bias line operating point"
@@ -304,38 +328,41 @@ if [ "$mode" = full ]; then
       WORK="$work" NODE="$node" HELD="${node}_rising ${node}_falling" NBIAS="$nbias"
   done
 
-  # bias gain, impulse sensitivity and coupling
+  # impulse sensitivity, bias gain, the ring's power and coupling
   # The lock point runs at the target by construction, so the kicks are spaced from the target's period.
   # isf.awk reads each kick's phase from the waveforms, so a ring a little off the target only shifts
   # the walk through the cycle.
   shift=0.01
-  deck bias_gain bias_gain.sp VCTRL="$lock_control" $(band_levels "$lock_band") SHIFT="$shift" STOP=80n
   kick_file "$(calc "1 / $target")"
-  ports="" saves=""
-  for node in $probe_nodes; do ports="$ports kick_$node"; done
+  kicked_rings > "$work/kicked.spice"
+  kicked="" saves=""
+  for node in $stage_nodes; do kicked="$kicked v(spine_kicked_$node)"; done
   for node in $stage_nodes $stage_inputs; do saves="$saves v(xreference.$node)"; done
-  deck isf isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" PORTS="$ports" \
-    SAVES="$saves" STEP=20p STOP="$kick_stop"
+  deck isf isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" KICKED="$kicked" \
+    SAVES="$saves" SHIFT="$shift" STEP=20p STOP="$kick_stop"
   deck coupling coupling.sp VCTRL="$lock_control" $(band_levels "$lock_band") STOP=12n \
-    DETUNES="0 1 4" FREQUENCY="$target" GAIN="$(calc "$lock_gain * 1e6")"
-  start isf; start bias_gain; start coupling; start lag
+    DETUNES="$detunes" FREQUENCY="$target" GAIN="$(calc "$lock_gain * 1e6")"
+  start isf; start coupling; start lag
   for node in $stage_nodes; do start "stage_noise_$node"; done
   finish
   for ring in reference shifted; do
-    awk -v level="$level" -v segments="0:80e-9:$ring" -v skip=5e-9 -f "$here/settled.awk" \
-      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency in the bias gain run"
+    awk -v level="$level" -v segments="0:1:$ring" -v skip=5e-9 -f "$here/settled.awk" \
+      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency of the $ring ring in the kick run"
   done
   reference=$(awk '{ print $2 * 1e6 }' "$work/reference.frequency")
   shifted=$(awk '{ print $2 * 1e6 }' "$work/shifted.frequency")
   kbias=$(calc "($shifted - $reference) / $shift")
+  noise_point=$(awk -v band="$lock_band" -v control="$lock_control" -v supply="$SIGNOFF_VDD" \
+    'NF >= 7 && $7 < 0 { printf "%s %s %.4f %.4f\n", band, control, $2, -$7 * supply * 1e3; found = 1 }
+    END { exit !found }' "$work/reference.frequency") || fail "no supply current of the reference ring"
 
   # figures
   awk -v level="$level" -v nodes="$stage_nodes" -v inputs="$stage_inputs" -v kicks="$work/kicks.table" \
     -f "$here/isf.awk" "$work/isf.txt" > "$work/isf.points" || fail "no impulse sensitivity"
-  awk -v supply="$SIGNOFF_VDD" -v offsets="1e5 1e6" -v white=1e8 -f "$here/phase_noise.awk" \
+  awk -v supply="$SIGNOFF_VDD" -v offsets="$noise_offsets" -v white=1e8 -f "$here/phase_noise.awk" \
     "$work/isf.points" "$work"/stage_noise_*.log > "$work/ring_noise.txt" || fail "no ring noise"
   : > "$work/coupling.txt"
-  for detune in 0 1 4; do
+  for detune in $detunes; do
     offset=$(awk -v level="$level" -v from=2.5e-9 -v cycles=6 -f "$here/offset.awk" \
       "$work/coupling$detune") || fail "no coupling offset at a detune of $detune%"
     echo "coupling $detune ${offset%% *}" >> "$work/coupling.txt"
@@ -379,11 +406,15 @@ control_tau=$1 lag_frequency_step=$2 lag_rms=$3
   echo "control_tau_ns $control_tau"
   if [ "$mode" = full ]; then
     echo "# ring 3 of the array detuned at the lock point, its tap against the mean of the others,"
-    echo "# negative when it leads, 4 to 12 ns after the start; detune 0 is the array's own offset"
+    echo "# negative when it leads, 4 to 12 ns after the start"
     cat "$work/coupling.txt"
     echo "# estimate: one free ring's impulse sensitivity from charge kicks and its stage noise currents"
     echo "# from .noise; devices are silent in transient, so this is no simulation of the noise itself"
     cat "$work/ring_noise.txt"
+    echo "# the ring where its noise is measured: band, vctrl, its own frequency (MHz) and power (mW)"
+    echo "ring_noise_point $noise_point"
+    echo "# the ring's own power at each tuning point, in mW"
+    sort -k2,2n -k3,3n "$work/power.table"
     echo "# the rings' bias line with the four rings' load"
     grep '^bias_noise ' "$work/line.log" || true
     echo "# ring frequency change per volt on its bias line at the lock point"
@@ -410,8 +441,10 @@ awk '$1 == "tuning" { points[$2]++ } END { for (b in points) if (points[b] < 2) 
   || fail "a band with a single tuning point"
 if [ "$mode" = full ]; then
   [ "$(count tuning)" -eq 40 ] || fail "tuning points missing"
-  [ "$(count coupling)" -ge 3 ] || fail "coupling points missing"
-  [ "$(count ring_noise)" -ge 2 ] || fail "ring noise missing"
+  [ "$(count coupling)" -eq 2 ] || fail "coupling points missing"
+  [ "$(count ring_noise)" -eq 4 ] || fail "ring noise missing"
+  [ "$(count ring_noise_point)" -eq 1 ] || fail "ring noise point missing"
+  [ "$(count ring_power)" -eq 40 ] || fail "ring power missing"
   [ "$(count bias_noise)" -ge 5 ] || fail "bias noise missing"
   [ "$(count pump_noise)" -ge 5 ] || fail "pump noise missing"
   [ "$(count kbias_hz_per_v)" -eq 1 ] || fail "bias gain missing"

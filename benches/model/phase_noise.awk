@@ -1,7 +1,8 @@
 # Phase noise of one ring from its impulse sensitivity and its stage noise currents (estimate).
 # Input files: the kick points (node, phase, rad/C, node voltage, edge) and the stage noise lines
 # (stage_noise node_edge level frequency A/rtHz, level a fraction of the supply). Variables: supply,
-# offsets (Hz), white (frequency taken as the white floor).
+# offsets (Hz), white (frequency taken as the white floor). A density between the analysed frequencies
+# is joined log-log, so that one analysis a decade serves any offset.
 # The noise of each stage node is cyclostationary: at each kick phase it is read at the node's voltage
 # and edge there, between the held levels. Following Hajimiri and Lee (A general theory of phase noise in
 # electrical oscillators, sections on cyclostationary and 1/f noise), the white floor is weighted by the
@@ -17,24 +18,40 @@ $1 == "stage_noise" {
   key = $2 SUBSEP $3
   if (!(key in seen)) { seen[key] = 1; levels[$2]++; level[$2, levels[$2]] = $3 }
   density[$2, $3, $4 + 0] = $5
+  if (!(($4 + 0) in analysed)) { analysed[$4 + 0] = 1; frequencies++; frequency[frequencies] = $4 + 0 }
+}
+# density of a node and level at a frequency, log-log between the analysed ones and held beyond them
+function density_at(node, level, f,   k, low, high) {
+  if (f <= frequency[1]) return density[node, level, frequency[1]]
+  for (k = 2; k <= frequencies; k++) {
+    low = frequency[k - 1]; high = frequency[k]
+    if (f <= high)
+      return exp(log(density[node, level, low]) + log(density[node, level, high] / density[node, level, low]) \
+        * log(f / low) / log(high / low))
+  }
+  return density[node, level, frequency[frequencies]]
 }
 # density of a node at a voltage and a frequency, between the held levels and flat beyond them
 function noise_at(node, v, f,   x, k, a, b, low, high) {
   x = v / supply
   f = f + 0
-  if (x <= level[node, 1]) return density[node, level[node, 1], f] ^ 2
+  if (x <= level[node, 1]) return density_at(node, level[node, 1], f) ^ 2
   for (k = 2; k <= levels[node]; k++) {
     low = level[node, k - 1]; high = level[node, k]
     if (x <= high) {
-      a = density[node, low, f] ^ 2; b = density[node, high, f] ^ 2
+      a = density_at(node, low, f) ^ 2; b = density_at(node, high, f) ^ 2
       return a + (b - a) * (x - low) / (high - low)
     }
   }
-  return density[node, level[node, levels[node]], f] ^ 2
+  return density_at(node, level[node, levels[node]], f) ^ 2
 }
 END {
   pi = 3.14159265358979
   count = split(offsets, offset, " ")
+  # analysed frequencies in order
+  for (i = 2; i <= frequencies; i++)
+    for (j = i; j > 1 && frequency[j] < frequency[j - 1]; j--) { swap = frequency[j]; frequency[j] = frequency[j - 1]; frequency[j - 1] = swap }
+  if (frequencies < 2) { print "too few analysed frequencies" > "/dev/stderr"; exit 1 }
   for (node in points) {
     if (!((node "_rising") in levels) || !((node "_falling") in levels)) {
       print "no stage noise for " node > "/dev/stderr"

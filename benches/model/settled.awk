@@ -1,6 +1,6 @@
 # Settled frequency of each segment of a run, from its rising crossings of the level.
-# Input: time value pairs. Variables: level, segments ("start:end:label start:end:label ...") in seconds,
-# skip (seconds after each segment start that are left out).
+# Input: time value pairs, or time, value and current. Variables: level, segments ("start:end:label
+# start:end:label ...") in seconds, skip (seconds after each segment start that are left out).
 # A ring started from rest drifts by a few percent while its starving lines settle, with about 35 ns,
 # so the last three equal groups of whole cycles give three frequencies, and when they approach a limit
 # geometrically the limit is taken (Aitken's step).
@@ -17,6 +17,7 @@ BEGIN {
 }
 {
   t = $1; v = $2
+  if (NF >= 3) { samples++; sample_time[samples] = t; current[samples] = $3 }
   if (previous_time >= 0 && previous_value < level && v >= level) {
     tc = previous_time + (level - previous_value) / (v - previous_value) * (t - previous_time)
     for (s = 1; s <= count; s++) {
@@ -49,7 +50,23 @@ END {
       limit = f3 + d2 * d2 / (d1 - d2)
     # the last column is the drift over the three groups, to flag a point that has not settled
     drift = (f3 - f1) / f3
-    printf "%s %.4f %.4f %.4f %.4f %.4f\n", label[s], limit / 1e6, f1 / 1e6, f2 / 1e6, f3 / 1e6, drift
+    # with a current, its mean over the last group, after the drift column
+    mean = ""
+    if (samples > 0) mean = sprintf(" %.6e", average(edge[s, k + 2 * group], edge[s, k + 3 * group]))
+    printf "%s %.4f %.4f %.4f %.4f %.4f%s\n", label[s], limit / 1e6, f1 / 1e6, f2 / 1e6, f3 / 1e6, drift, mean
   }
   if (failed) exit 1
+}
+# mean of the current from a to b, trapezoidal between the samples
+function average(a, b,   i, area, t0, t1, i0, i1) {
+  area = 0
+  for (i = 2; i <= samples; i++) {
+    t0 = sample_time[i - 1]; t1 = sample_time[i]
+    if (t1 <= a || t0 >= b) continue
+    i0 = current[i - 1]; i1 = current[i]
+    if (t0 < a) { i0 += (i1 - i0) * (a - t0) / (t1 - t0); t0 = a }
+    if (t1 > b) { i1 = i0 + (i1 - i0) * (b - t0) / (t1 - t0); t1 = b }
+    area += (i0 + i1) / 2 * (t1 - t0)
+  }
+  return area / (b - a)
 }

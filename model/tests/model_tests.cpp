@@ -252,15 +252,50 @@ void noise_hand_values()
     parameters.kbias = 1e6;
     parameters.pump_noise = {{1e4, 1e-30}, {1e6, 1e-30}};
     const LinearLoop quiet{1e-12, 1e-3, 8, {12e3, 30e-12, 1e-12}, 5e-9, 0};
-    const NoiseEstimate estimate = estimate_noise(parameters, quiet, 0.02);
+    const NoiseEstimate estimate = estimate_noise(parameters, quiet, 0.02, 0);
     check(estimate.sources[0] == "rings" && estimate.sources[1] == "bias_line", "source order");
     check_near(estimate.source_jitter[0] * 1e12, 35.332, 0.01 * 35.332, "rings within 1%");
     check_near(estimate.source_jitter[1] * 1e12, 0.19892, 0.01 * 0.19892, "bias line within 1%, not reduced");
 
     // Linear in the sensitivity
     parameters.kbias = 4e6;
-    check_near(estimate_noise(parameters, quiet, 0.02).source_jitter[1] / estimate.source_jitter[1], 4, 1e-6,
+    check_near(estimate_noise(parameters, quiet, 0.02, 0).source_jitter[1] / estimate.source_jitter[1], 4, 1e-6,
                "bias line scales with its sensitivity");
+
+    // 3.0103 dB more ring noise doubles its variance
+    check_near(estimate_noise(parameters, quiet, 0.02, 10 * std::log10(2.0)).source_jitter[0] / estimate.source_jitter[0],
+               std::sqrt(2.0), 1e-6, "ring noise shift");
+}
+
+// A ring measured at 100 kHz, 1, 10 and 50 MHz is joined log-log and falls at
+// 20 dB a decade past 50 MHz; below 100 kHz it keeps its first slope.
+void ring_noise_curve()
+{
+    const std::vector<CurvePoint> curve = {{1e5, -60}, {1e6, -83}, {1e7, -104}, {5e7, -118}};
+    check_near(ring_dbc(curve, 1e6), -83, 1e-9, "at a measured offset");
+    check_near(ring_dbc(curve, std::sqrt(10.0) * 1e6), -93.5, 1e-9, "log-log between offsets");
+    check_near(ring_dbc(curve, 5e8), -138, 1e-9, "-20 dB a decade past the last offset");
+    check_near(ring_dbc(curve, 1e4), -37, 1e-9, "first slope below the first offset");
+
+    // FOM = -83 - 20 log 800 + 10 log 5 = -134.072 dBc/Hz
+    Parameters parameters;
+    parameters.ring_noise = curve;
+    parameters.ring_noise_point = {800e6, 5e-3};
+    check_near(ring_figure_of_merit(parameters), -83 - 20 * std::log10(800.0) + 10 * std::log10(5.0), 1e-9, "FOM");
+    check_near(ring_noise_shift_db(parameters, 800e6, 5e-3), 0, 1e-12, "no shift where measured");
+    // Half the frequency from half the current: 3 dB lower, not 6
+    check_near(ring_noise_shift_db(parameters, 400e6, 2.5e-3), -10 * std::log10(2.0), 1e-9, "shift at half current");
+    // Half the frequency from twice the load at the same current: 6 dB lower
+    check_near(ring_noise_shift_db(parameters, 400e6, 5e-3), -20 * std::log10(2.0), 1e-9, "shift at the same current");
+
+    // Power in a band, linear and held at the ends
+    const Parameters loop = read_parameters({cases + "/loop.txt"});
+    const PowerCurve& band0 = loop.ring_power[0];
+    check(band0.control.size() == loop.tuning[0].control.size(), "a power for every tuning point");
+    check_near(band0.power_at(0.5), (band0.power_at(0.45) + band0.power_at(0.55)) / 2, 1e-12, "linear in vctrl");
+    check_near(band0.power_at(0), band0.power.front(), 0, "held below the table");
+    check_near(loop.ring_noise_point.power, 5e-3, 1e-15, "noise point power in W");
+    check_near(loop.ring_noise_point.frequency, 800e6, 1e-3, "noise point frequency in Hz");
 }
 
 // LOOP WITH THE LOGIC
@@ -379,6 +414,8 @@ void garbled_and_missing_input()
     check_throws([&] { parse("control_tau_ns -5\n"); }, "inline:1: control_tau_ns must not be negative");
     check_throws([&] { parse("control_tau_ns 30\ncontrol_tau_ns 25\n"); }, "inline:2: control_tau_ns is given twice");
     check_throws([&] { parse("vpreset_high_v 0\n"); }, "inline:1: vpreset_high_v must be positive");
+    check_throws([&] { parse("ring_noise_point 0 0.83 800 0\n"); }, "inline:1: ring_noise_point power must be positive");
+    check_throws([&] { parse("ring_power 8 0.85 5\n"); }, "the band must be a whole number from 0 to 7");
     {
         std::istringstream input("control_tau_ns 30\n");
         Parameters lagged;
@@ -396,6 +433,13 @@ void garbled_and_missing_input()
 
     const Parameters short_mode = read_parameters({cases + "/short.txt"});
     check_throws([&] { require_noise_keys(short_mode, "short.txt"); }, "short.txt: no divider_delay_ps record");
+    Parameters no_power = read_parameters({cases + "/loop.txt"});
+    no_power.keys.erase("ring_power");
+    check_throws([&] { require_noise_keys(no_power, "loop.txt"); }, "loop.txt: no ring_power record");
+    Parameters short_power = read_parameters({cases + "/loop.txt"});
+    short_power.ring_power[3].control.pop_back();
+    short_power.ring_power[3].power.pop_back();
+    check_throws([&] { require_noise_keys(short_power, "loop.txt"); }, "band 3 lacks the ring's power over its tuning");
     Parameters no_filter = short_mode;
     no_filter.keys.erase("filter");
     check_throws([&] { require_loop_keys(no_filter, "plant.txt"); }, "plant.txt: no filter record");
@@ -423,6 +467,7 @@ int main(int argc, char** argv)
         {"bandwidth_hand_value", bandwidth_hand_value},
         {"margin_with_lag_hand_value", margin_with_lag_hand_value},
         {"noise_hand_values", noise_hand_values},
+        {"ring_noise_curve", ring_noise_curve},
         {"cold_start_locks", cold_start_locks},
         {"step_returns", step_returns},
         {"code_falls_with_gain", code_falls_with_gain},
