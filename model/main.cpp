@@ -220,15 +220,17 @@ int figures(const std::vector<std::string>& words)
     std::printf(" then %.0f dB/dec\n", ring_far_slope_db);
     std::printf("# ring noise at other lock points at its figure of merit, 20 log(f / f0) - 10 log(P / P0)\n");
 
-    // Skew estimate from the coupling relation
-    const CouplingFit coupling = fit_coupling(parameters.coupling);
-    const double early = coupling.offset(-skew_detune_pct);
-    const double late = coupling.offset(skew_detune_pct);
-    if (std::isfinite(early) && std::isfinite(late))
-        std::printf("# skew estimate %.2f ps between two rings detuned by %g%% each way (coupling fit, 800 MHz)\n",
-                    std::abs(late - early) * 1e12, skew_detune_pct);
-    else
-        std::printf("# skew estimate: a detune of %g%% lies outside the fitted locking range\n", skew_detune_pct);
+    // Skew estimate from the coupling relation, where the file has coupling points
+    if (parameters.coupling.size() >= 2) {
+        const CouplingFit coupling = fit_coupling(parameters.coupling);
+        const double early = coupling.offset(-skew_detune_pct);
+        const double late = coupling.offset(skew_detune_pct);
+        if (std::isfinite(early) && std::isfinite(late))
+            std::printf("# skew estimate %.2f ps between two rings detuned by %g%% each way (coupling fit, 800 MHz)\n",
+                        std::abs(late - early) * 1e12, skew_detune_pct);
+        else
+            std::printf("# skew estimate: a detune of %g%% lies outside the fitted locking range\n", skew_detune_pct);
+    }
 
     // Noise by source
     if (options.values.count("--noise")) {

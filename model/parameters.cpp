@@ -336,7 +336,7 @@ void require_loop_keys(const Parameters& parameters, const std::string& source)
 void require_noise_keys(const Parameters& parameters, const std::string& source)
 {
     require_loop_keys(parameters, source);
-    for (const char* key : {"divider_delay_ps", "coupling", "ring_noise", "ring_noise_point", "ring_power", "bias_noise",
+    for (const char* key : {"divider_delay_ps", "ring_noise", "ring_noise_point", "ring_power", "bias_noise",
                             "kbias_hz_per_v", "pump_noise"}) {
         if (!parameters.keys.count(key))
             throw ModelError(source + ": no " + key + " record");
@@ -354,8 +354,6 @@ void require_noise_keys(const Parameters& parameters, const std::string& source)
             || power.control.back() < curve.control.back() - 1e-9)
             throw ModelError(source + ": band " + std::to_string(band) + " lacks the ring's power over its tuning");
     }
-    if (parameters.coupling.size() < 2)
-        throw ModelError(source + ": two coupling points are needed");
     if (parameters.ring_noise.size() < 2)
         throw ModelError(source + ": two ring_noise offsets are needed");
     if (parameters.ring_noise.front().x > 1e6 || parameters.ring_noise.back().x < 1e6)

@@ -1,7 +1,5 @@
 * SUPPLIES
-* The reference ring has a supply of its own, so that its power can be read.
 vdd vdd 0 {vdd}
-vring_reference vdd_reference 0 {vdd}
 vload vload 0 {vdd}
 
 * CONTROLS
@@ -15,23 +13,18 @@ cenable en 0 10f
 
 * REFERENCE RING
 xbias_reference nbias_reference nbias_pump_reference vpreset_reference 0 vdd 0 bias
-xreference vctrl band0 band1 band2 en spine_reference coupled_reference nbias_reference vdd_reference 0 ring
+xreference vctrl band0 band1 band2 en spine_reference coupled_reference nbias_reference vdd 0 ring
 xshare_reference spine_reference coupled_reference tap_reference vdd vload 0 ring_share
 
-* KICKED RINGS
-* One copy of the ring for each stage node, with its stage nodes brought out and that node kicked by the
-* charges of the kick file. The copies are kicked at the same times, each against the reference ring.
+* KICKED RING
+* The same ring with its stage nodes brought out, each kicked in turn by the charges of the kick file.
 .include @WORK@/ring_probe.spice
-.include @WORK@/kicked.spice
+xbias_kicked nbias_kicked nbias_pump_kicked vpreset_kicked 0 vdd 0 bias
+xkicked vctrl band0 band1 band2 en spine_kicked coupled_kicked nbias_kicked vdd 0 @PORTS@ ring_probe
+xshare_kicked spine_kicked coupled_kicked tap_kicked vdd vload 0 ring_share
 .include @WORK@/kicks.spice
 
-* RING WITH ITS BIAS LINE SHIFTED
-* The same ring with its bias line raised by a small step in a source of this bench alone.
-vshift nbias_shifted nbias_reference @SHIFT@
-xshifted vctrl band0 band1 band2 en spine_shifted coupled_shifted nbias_shifted vdd 0 ring
-xshare_shifted spine_shifted coupled_shifted tap_shifted vdd vload 0 ring_share
-
-.save v(spine_reference) @KICKED@ @SAVES@ v(tap_reference) v(tap_shifted) i(vring_reference)
+.save v(spine_reference) v(spine_kicked) @SAVES@
 * A kick moves an edge by a few ps, and the default tolerance let the two rings drift apart by tenths of
 * a ps between kicks, which moved the ring noise at 100 kHz by 4 dB.
 .option method=trap reltol=1e-4
@@ -45,9 +38,7 @@ if reached < 0.999 * stop
   echo "kick run stopped at $&reached"
   quit 1
 end
-wrdata isf.txt v(spine_reference) @KICKED@ @SAVES@
-wrdata reference.txt v(tap_reference) i(vring_reference)
-wrdata shifted.txt v(tap_shifted)
+wrdata isf.txt v(spine_reference) v(spine_kicked) @SAVES@
 quit 0
 .endc
 .end

@@ -176,45 +176,33 @@ held_rings() {
 }
 
 # KICKS
-# Charges of 2 fC, alternately positive and negative so that the phase does not run away, 20 to a node,
-# each 2 + 1/20 cycles after the last so that they walk once through the cycle. Each stage node has a
-# kicked ring of its own, and all are kicked at the same times. The rings run alike from enable, so what
-# is left of their settling cancels between them, and the kicks start at 15 ns. Ten kicks a node moved
-# the ring noise at ff by 3 dB from twenty, so twenty stay.
+# Charges of 2 fC, alternately positive and negative so that the phase does not run away, 16 to a node,
+# each 2 + 1/16 cycles after the last so that they walk once through the cycle. The two rings run alike
+# from enable, so what is left of their settling cancels between them, and the kicks start at 15 ns.
+# Ten kicks a node moved the ring noise at ff by 3 dB from twenty. At tt, sixteen kicks from 15 ns gave
+# -59.66, -82.91, -103.67 and -117.76 dBc/Hz at 0.1, 1, 10 and 50 MHz, twenty kicks from 30 ns -59.75,
+# -82.93, -103.66 and -117.74, and twenty from 15 ns -57.68, -82.17, -103.49 and -117.68. The figure at
+# 100 kHz carries some 2 dB of numerical scatter, those at 10 and 50 MHz, which carry the jitter, under
+# 0.3 dB. Four kicked rings side by side, one for each node, cost more than one ring kicked in turn.
 kick_charge=2e-15
-kicks_per_node=20
+kicks_per_node=16
 kick_start=15e-9
 kick_file() {
-  local period=$1 node j t sign line spacing
+  local period=$1 node j t sign line spacing index=0
   spacing=$(calc "$period * (2 + 1 / $kicks_per_node)")
   : > "$work/kicks.table"
   for node in $stage_nodes; do
     line="ikick_$node 0 kick_$node pwl(0 0"
     for ((j = 0; j < kicks_per_node; j++)); do
-      t=$(calc "$kick_start + $j * $spacing")
-      sign=$(( j % 2 == 0 ? 1 : -1 ))
+      t=$(calc "$kick_start + $index * $spacing")
+      sign=$(( index % 2 == 0 ? 1 : -1 ))
       line="$line $(calc "$t - 10e-12") 0 $t $(calc "$sign * $kick_charge / 10e-12") $(calc "$t + 10e-12") 0"
       echo "$node $t $(calc "$sign * $kick_charge")" >> "$work/kicks.table"
+      index=$((index + 1))
     done
     echo "$line)"
   done > "$work/kicks.spice"
-  kick_stop=$(calc "$kick_start + ($kicks_per_node + 1) * $spacing")
-}
-
-# KICKED RINGS
-# A copy of the ring for each stage node, with that node on its kick source and the other nodes left
-# free, and a bias cell of its own, so that no kick reaches another ring.
-kicked_rings() {
-  local node port ports
-  for node in $stage_nodes; do
-    ports=""
-    for port in $probe_nodes; do
-      if [ "$port" = "$node" ]; then ports="$ports kick_$node"; else ports="$ports free_${node}_$port"; fi
-    done
-    echo "xbias_$node nbias_$node nbias_pump_$node vpreset_$node 0 vdd 0 bias"
-    echo "xkicked_$node vctrl band0 band1 band2 en spine_kicked_$node coupled_$node nbias_$node vdd 0$ports ring_probe"
-    echo "xshare_$node spine_kicked_$node coupled_$node tap_$node vdd vload 0 ring_share"
-  done
+  kick_stop=$(calc "$kick_start + ($index + 1) * $spacing")
 }
 
 # LOCK POINT
@@ -297,24 +285,26 @@ set -- $lock
 lock_band=$1 lock_control=$2 lock_gain=$3
 echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_gain MHz/V"
 
-# CONTROL LAG
+# CONTROL LAG, BIAS GAIN AND THE RING'S POWER
 # Two rings at the lock point settle from enable for 20 ns, then one has its control stepped by 20 mV
 # and both run 30 ns more, eight lags of 3.8 ns, the longest at tt, ss and ff. Steps are 20 ps, about
 # 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The fit starts 10 ns before
 # the step, where the two rings still run alike, and their difference carries no settling from enable.
+# A third ring has its bias line raised by 10 mV, and the reference ring has a supply of its own.
+# Neither is stepped, so their settled cycles give the bias gain and the ring's frequency and power at
+# the lock point. The short mode uses the lag alone.
 lag_step=0.02
 lag_onset=20e-9
+bias_shift=0.01
 deck lag lag.sp VCTRL="$lock_control" $(band_levels "$lock_band") STEP="$lag_step" STEP_TIME="$lag_onset" \
-  STOP=50e-9 TIME_STEP=20p
+  STOP=50e-9 TIME_STEP=20p SHIFT="$bias_shift"
 if [ "$mode" = short ]; then
   start lag; finish
 fi
 
 # FULL MODE
-# Ring noise at four offsets, out to where the ring's own slope is -20 dB/dec. The coupling at a detune
-# of 1% either way, the mismatch that the model's skew estimate assumes.
+# Ring noise at four offsets, out to where the ring's own slope is -20 dB/dec.
 noise_offsets="1e5 1e6 1e7 5e7"
-detunes="-1 1"
 if [ "$mode" = full ]; then
   nbias=$(value nbias_ring_v line)
   need "$nbias" "bias line operating point"
@@ -328,30 +318,28 @@ if [ "$mode" = full ]; then
       WORK="$work" NODE="$node" HELD="${node}_rising ${node}_falling" NBIAS="$nbias"
   done
 
-  # impulse sensitivity, bias gain, the ring's power and coupling
+  # impulse sensitivity
   # The lock point runs at the target by construction, so the kicks are spaced from the target's period.
   # isf.awk reads each kick's phase from the waveforms, so a ring a little off the target only shifts
   # the walk through the cycle.
-  shift=0.01
   kick_file "$(calc "1 / $target")"
-  kicked_rings > "$work/kicked.spice"
-  kicked="" saves=""
-  for node in $stage_nodes; do kicked="$kicked v(spine_kicked_$node)"; done
+  ports="" saves=""
+  for node in $probe_nodes; do ports="$ports kick_$node"; done
   for node in $stage_nodes $stage_inputs; do saves="$saves v(xreference.$node)"; done
-  deck isf isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" KICKED="$kicked" \
-    SAVES="$saves" SHIFT="$shift" STEP=20p STOP="$kick_stop"
-  deck coupling coupling.sp VCTRL="$lock_control" $(band_levels "$lock_band") STOP=12n \
-    DETUNES="$detunes" FREQUENCY="$target" GAIN="$(calc "$lock_gain * 1e6")"
-  start isf; start coupling; start lag
+  deck isf isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" PORTS="$ports" \
+    SAVES="$saves" STEP=20p STOP="$kick_stop"
+  start isf; start lag
   for node in $stage_nodes; do start "stage_noise_$node"; done
   finish
+
+  # bias gain and the ring's power, from the lag run's rings
   for ring in reference shifted; do
     awk -v level="$level" -v segments="0:1:$ring" -v skip=5e-9 -f "$here/settled.awk" \
-      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency of the $ring ring in the kick run"
+      "$work/$ring.txt" > "$work/$ring.frequency" || fail "no frequency of the $ring ring in the lag run"
   done
   reference=$(awk '{ print $2 * 1e6 }' "$work/reference.frequency")
   shifted=$(awk '{ print $2 * 1e6 }' "$work/shifted.frequency")
-  kbias=$(calc "($shifted - $reference) / $shift")
+  kbias=$(calc "($shifted - $reference) / $bias_shift")
   noise_point=$(awk -v band="$lock_band" -v control="$lock_control" -v supply="$SIGNOFF_VDD" \
     'NF >= 7 && $7 < 0 { printf "%s %s %.4f %.4f\n", band, control, $2, -$7 * supply * 1e3; found = 1 }
     END { exit !found }' "$work/reference.frequency") || fail "no supply current of the reference ring"
@@ -361,12 +349,6 @@ if [ "$mode" = full ]; then
     -f "$here/isf.awk" "$work/isf.txt" > "$work/isf.points" || fail "no impulse sensitivity"
   awk -v supply="$SIGNOFF_VDD" -v offsets="$noise_offsets" -v white=1e8 -f "$here/phase_noise.awk" \
     "$work/isf.points" "$work"/stage_noise_*.log > "$work/ring_noise.txt" || fail "no ring noise"
-  : > "$work/coupling.txt"
-  for detune in $detunes; do
-    offset=$(awk -v level="$level" -v from=2.5e-9 -v cycles=6 -f "$here/offset.awk" \
-      "$work/coupling$detune") || fail "no coupling offset at a detune of $detune%"
-    echo "coupling $detune ${offset%% *}" >> "$work/coupling.txt"
-  done
 fi
 
 # CONTROL LAG FIGURE
@@ -405,9 +387,6 @@ control_tau=$1 lag_frequency_step=$2 lag_rms=$3
   echo "# vctrl $lock_control V: $lag_frequency_step MHz step, fit residual $lag_rms MHz rms"
   echo "control_tau_ns $control_tau"
   if [ "$mode" = full ]; then
-    echo "# ring 3 of the array detuned at the lock point, its tap against the mean of the others,"
-    echo "# negative when it leads, 4 to 12 ns after the start"
-    cat "$work/coupling.txt"
     echo "# estimate: one free ring's impulse sensitivity from charge kicks and its stage noise currents"
     echo "# from .noise; devices are silent in transient, so this is no simulation of the noise itself"
     cat "$work/ring_noise.txt"
@@ -441,7 +420,6 @@ awk '$1 == "tuning" { points[$2]++ } END { for (b in points) if (points[b] < 2) 
   || fail "a band with a single tuning point"
 if [ "$mode" = full ]; then
   [ "$(count tuning)" -eq 40 ] || fail "tuning points missing"
-  [ "$(count coupling)" -eq 2 ] || fail "coupling points missing"
   [ "$(count ring_noise)" -eq 4 ] || fail "ring noise missing"
   [ "$(count ring_noise_point)" -eq 1 ] || fail "ring noise point missing"
   [ "$(count ring_power)" -eq 40 ] || fail "ring power missing"
