@@ -108,8 +108,10 @@ tuning_read() {
   awk -v control="$control" -v supply="$SIGNOFF_VDD" 'NF < 7 || $7 >= 0 { exit 1 }
     { printf "ring_power %s %s %.4f\n", $1, control, -$7 * supply * 1e3 }' "$work/$name.frequencies" \
     >> "$work/power.table" || fail "tuning run $name gave no supply current of the ring"
-  awk -v control="$control" '$6 > 0.01 || $6 < -0.01 {
-    printf "# band %s at %s V drifted %.1f%% over its last cycles and may not have settled\n", $1, control, 100 * $6 }' \
+  # a point is flagged where its last two groups of cycles differ by more than 0.1%, since a slow band
+  # starts some percent fast and its first group may still carry that
+  awk -v control="$control" '{ drift = ($5 - $4) / $5 } drift > 0.001 || drift < -0.001 {
+    printf "# band %s at %s V drifted %.2f%% over its last cycles and may not have settled\n", $1, control, 100 * drift }' \
     "$work/$name.frequencies" >> "$work/unsettled.txt"
 }
 

@@ -48,18 +48,28 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Source | Density | Transfer to the output phase |
 |---|---|---|
-| Rings | `ring_noise` of one ring, less 6 dB for four coupled rings with uncorrelated noise, scaled by 20 log(f_out / 800 MHz) | 1 / (1 + L) |
+| Rings | `ring_noise` of one ring, less 6 dB for four coupled rings with uncorrelated noise, moved to the lock point at the ring's figure of merit (below) | 1 / (1 + L) |
 | Bias line | (`kbias_hz_per_v` x (f_out / 800 MHz) x `bias_noise`)^2 / f^2, common to all rings and not reduced by the coupling | 1 / (1 + L) |
 | Pump | `pump_noise`^2 times the share of a reference period for which its branches are on in lock, taken from the cold start | Z(s) 2 pi Kv / (s (1 + s tau_c)) / (1 + L) |
 | Filter resistor | 4kTR at the corner's temperature, divided onto vctrl as (C1 / (C1 + C2)) / (1 + s R C1 C2 / (C1 + C2)) | 2 pi Kv / (s (1 + s tau_c)) / (1 + L) |
 | Reference | -145 dBc/Hz flat, an assumed 100 MHz crystal oscillator floor | N^2 L / (1 + L) |
 | Divider and PFD | -150 dBc/Hz flat at the PFD input, assumed | N^2 L / (1 + L) |
 
-Noise on vctrl reaches the rings through the control lag, while the bias line's noise is measured on the rings' side of it. The ring noise and the bias sensitivity are measured at the 800 MHz lock point. The bands change the rings' load and not their current, so the fractional frequency noise stays the same at other N, and both are scaled with the output frequency. `nepmodel figures PARAMS --noise FILE` writes the output phase noise by source and in total, in dBc/Hz, at the worst N.
+Noise on vctrl reaches the rings through the control lag, while the bias line's noise is measured on the rings' side of it. `nepmodel figures PARAMS --noise FILE` writes the output phase noise by source and in total, in dBc/Hz, at the worst N.
+
+The model bench measures one ring's noise at offsets of 100 kHz, 1, 10 and 50 MHz. The model joins them in dB against log offset, keeps the first slope below 100 kHz and falls at 20 dB a decade past 50 MHz, where the ring's noise is white. With two offsets alone, the slope between 100 kHz and 1 MHz, -23.2 dB a decade at tt, ran on to 50 MHz and put the jitter about 1 ps low.
+
+The ring noise is measured at the 800 MHz lock point, and the other N lock in other bands at other control voltages. The bands switch legs of the V-to-I resistor, so a band changes the ring's current and not its load. The flicker noise of the starving references and the thermal noise of the resistor legs grow in power with the current they carry, so for them the ring's fractional frequency noise falls as 1/I while f0 grows as I, and its phase noise grows as f0^2 / I. That is a ring at a constant figure of merit, FOM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), and the model moves the noise to each lock point by
+
+$$\Delta L = 20 \log \frac{f}{f_0} - 10 \log \frac{P}{P_0},$$
+
+with f0 and P0 the ring's own frequency and power where its noise is measured (`ring_noise_point`) and P its power at the lock point, linear in vctrl between the tuning points (`ring_power`). Where the ring's power follows its frequency this is 10 log(f / f0), half the 20 log(f / f0) of a ring whose band changes its load, and the lower N carry more jitter than before. We scale rather than measure the noise at each N's band, since the noise runs are the model bench's largest cost and the references' flicker noise is most of the ring's noise (91% at 100 kHz at tt, see the failure notes). The channel noise of the starving devices grows only as the square root of the current, so for that part the rule puts the lower N slightly low. A band that changed the load, as the capacitor band of the specification does, gives the same rule with P = P0. The bias sensitivity is measured at the 800 MHz lock point and scaled with the output frequency.
+
+`figures` prints the ring's figure of merit at 1 MHz as `ring_fom_dbc`, from its own frequency and power at the lock point of 800 MHz, and one comment line with its noise at each offset.
 
 ## Coupling
 
-The coupling points give the phase offset of one ring against the others for a free-running detune of that ring. The model fits Adler's relation, sin(2 pi f offset) = detune / range + sin(2 pi f offset0), by least squares at 800 MHz, and prints as a comment the skew estimate between two rings detuned by 1% each way, an assumed ring-to-ring mismatch. The skew rows themselves come from the array bench.
+Coupling points, where a parameter file has them, give the phase offset of one ring against the others for a free-running detune of that ring. The model fits Adler's relation, sin(2 pi f offset) = detune / range + sin(2 pi f offset0), by least squares at 800 MHz, and prints as a comment the skew estimate between two rings detuned by 1% each way, an assumed ring-to-ring mismatch. No row reads the estimate, and the skew rows come from the array benches, which simulate the array with mismatch, so the model bench no longer measures the coupling.
 
 ## Cold start
 
@@ -76,13 +86,15 @@ The cold start begins with rst_n low and the filter at vpreset, as the preset bu
 | vpreset_v | bench `model`, the preset buffer's output | hold level, cold start, the low gain count |
 | vpreset_high_v | bench `model`, the preset buffer's output with preset_high set | hold level while preset_high is set, the high gain count |
 | divider_delay_ps | bench `model`, the divider's clock-to-fb delay | loop delay |
-| coupling | bench `model`, the array with one ring detuned | skew estimate |
-| ring_noise | bench `model`, impulse sensitivity from charge kicks and device noise from .noise (estimate) | jitter |
+| coupling | the array with one ring detuned; optional, not written by the model bench | skew estimate |
+| ring_noise | bench `model`, at 100 kHz, 1, 10 and 50 MHz, impulse sensitivity from charge kicks and device noise from .noise (estimate) | jitter, figure of merit |
+| ring_noise_point | bench `model`, the band and vctrl of the lock point where the ring noise is measured, and the ring's own frequency and power there | ring noise at other lock points, figure of merit |
+| ring_power | bench `model`, the ring's own power at each tuning point | ring noise at other lock points |
 | bias_noise, kbias_hz_per_v | bench `model`, .noise of the rings' bias line and the ring's frequency step for a bias step | jitter |
 | pump_noise | bench `model`, .noise of the pump output with its branches on | jitter |
 | control_tau_ns | bench `model`, a small vctrl step on the ring at the lock point; optional, zero when absent | control lag, linearised loop |
 
-The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and five points in every band, and `step` needs the short mode only. Both need `vpreset_high_v` above `vpreset_v`, and a file written before the gain calibration, which lacks it, is rejected with a message that names the key and says that the model bench must write the file again. A negative lag is rejected.
+The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and `coupling`, five points in every band, the ring's power over each band's tuning and ring noise offsets on either side of 1 MHz, and `step` needs the short mode only. Both need `vpreset_high_v` above `vpreset_v`, and a file written before the gain calibration, which lacks it, is rejected with a message that names the key and says that the model bench must write the file again. A negative lag is rejected.
 
 ## Step response
 
