@@ -45,7 +45,8 @@ deck() {
 }
 
 # RUNS
-# Each run is one ngspice on one thread, and at most four run at once. finish waits for them all.
+# Each run is one ngspice on one thread, and at most four run at once, or MODEL_SLOTS where it is set
+# for a machine shared with other work. finish waits for them all.
 slots=${MODEL_SLOTS:-4}
 start() {
   while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
@@ -289,7 +290,7 @@ echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_
 
 # CONTROL LAG, BIAS GAIN AND THE RING'S POWER
 # Two rings at the lock point settle from enable for 20 ns, then one has its control stepped by 20 mV
-# and both run 30 ns more, eight lags of 3.8 ns, the longest at tt, ss and ff. Steps are 20 ps, about
+# and both run 30 ns more, seven lags of 4.3 ns, the extracted ring's longest, at ss. Steps are 20 ps, about
 # 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The fit starts 10 ns before
 # the step, where the two rings still run alike, and their difference carries no settling from enable.
 # A third ring has its bias line raised by 10 mV, and the reference ring has a supply of its own.

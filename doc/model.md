@@ -96,6 +96,22 @@ The cold start begins with rst_n low and the filter at vpreset, as the preset bu
 
 The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and `coupling`, five points in every band, the ring's power over each band's tuning and ring noise offsets on either side of 1 MHz, and `step` needs the short mode only. Both need `vpreset_high_v` above `vpreset_v`, and a file written before the gain calibration, which lacks it, is rejected with a message that names the key and says that the model bench must write the file again. A negative lag is rejected.
 
+## Model bench runs
+
+`benches/model/measure.sh` runs the block measurements of the model at one corner, the full mode for the bench `model` and the short mode for the bench `loop`. Each run of the full mode gives what the model needs and no more. The CPU seconds are those of `signoff sim signoff/nepsync.toml model --corner tt` on the extracted ring, before and after the runs were cut, two runs at a time on a shared 8-core machine.
+
+| Run | Gives | Why this long | CPU at tt, before | after |
+|---|---|---|---|---|
+| tuning, five decks | 40 tuning points, the ring's power at each | 20 ns at 20 ps for the first band of a deck, then 16 periods at 60 steps a period of the band before; within 0.1% of 35 ns runs at 20 ps | 120 s | 71 s |
+| isf | impulse sensitivity | one ring kicked 16 times at each of four nodes from 15 ns, reltol 1e-4 | 91 s | 63 s |
+| lag | control lag, bias gain, the ring's frequency and power at the lock point | three rings, 20 ns before the step and 30 ns after | 22 s, and 16 s for a bias gain run of its own | 17 s |
+| stage_noise, four decks | stage noise currents at 10 kHz to 100 MHz, a point a decade | one .noise a held level and edge | 9 s | 7 s |
+| pump, line, detector | pump currents and noise, preset levels and bias noise, PFD and divider delays | unchanged | 12 s | 9 s |
+| coupling | skew estimate, a comment that no row reads | dropped | 19 s | none |
+| whole bench | | | 290 s | 168 s |
+
+The tuning runs, the lag and the kicks were cut at tt against the longer runs, and the failure notes give the figures that the cuts moved. The planted fault filter_resistor reruns this bench at three corners, so each CPU second saved here counts six times in CI.
+
 ## Step response
 
 `nepmodel step PARAMS --n N --band B --step-ps S --out FILE` writes the band override and N to the logic, waits for the release after the gain calibration in band B, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the one that the logic's gain calibration chose in band B. The comment line gives it with the count difference, and a line `icp = CODE` gives it alone, so that the loop bench runs its transistor decks at the logic's own code. The calibration counts at `vpreset_high_v` in band B, so the short mode's tuning of that band must reach that voltage, or the table's end value holds the frequency there and the code comes out too high. A calibration that fails stops the command with a message.
