@@ -290,9 +290,10 @@ echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_
 
 # CONTROL LAG, BIAS GAIN AND THE RING'S POWER
 # Two rings at the lock point settle from enable for 20 ns, then one has its control stepped by 20 mV
-# and both run 30 ns more, seven lags of 4.3 ns, the extracted ring's longest, at ss. Steps are 20 ps, about
-# 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The fit starts 10 ns before
-# the step, where the two rings still run alike, and their difference carries no settling from enable.
+# and both run 30 ns more, seven lags of 4.3 ns, the longest of tt, ss and ff on the extracted ring.
+# Steps are 20 ps, about 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The
+# fit starts 10 ns before the step, where the two rings still run alike, and their difference carries
+# no settling from enable.
 # A third ring has its bias line raised by 10 mV, and the reference ring has a supply of its own.
 # Neither is stepped, so their settled cycles give the bias gain and the ring's frequency and power at
 # the lock point. The short mode uses the lag alone.
