@@ -110,6 +110,8 @@ The reader rejects a key it does not know, a wrong count of numbers, a number th
 | coupling | skew estimate, a comment that no row reads | dropped | 19 s | none |
 | whole bench | | | 290 s | 168 s |
 
+The same bench took 157 CPU seconds at ss and 219 at ff after the cut, where the faster bands give more periods to each tuning point.
+
 The tuning runs, the lag and the kicks were cut at tt against the longer runs, and the failure notes give the figures that the cuts moved. The planted fault filter_resistor reruns this bench at three corners, so each CPU second saved here counts six times in CI.
 
 ## Step response
