@@ -208,5 +208,5 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 
 **The jitter estimate ran low.** The model bench measured the ring's noise at 100 kHz and 1 MHz only, and the model carried their slope, -23.2 dB a decade at tt, out to 50 MHz, where the ring's noise is white and falls at 20 dB a decade. It also scaled the ring's noise at the lower N by 20 log(f / 800 MHz), which holds for a band that changes the load, while the ring's bands change its current. The bench now gives the ring's noise at 100 kHz, 1, 10 and 50 MHz from the same .noise runs, read log-log between their decades, and the ring's own power at each tuning point and at the lock point. The model joins the offsets log-log, falls at 20 dB a decade past 50 MHz and moves the noise to each lock point at the ring's figure of merit. In `signoff sim signoff/nepsync.toml model` at tt, ss and ff the jitter rose from the sign-off run's 8.07, 7.10 and 9.63 ps to 11.45, 8.79 and 14.04 ps, and the worst N is 5 at every corner, where the ring runs at 3.0, 2.8 and 3.3 mW against about 5 mW at 800 MHz. The ring's figure of merit at 1 MHz is -134.0, -136.8 and -131.4 dBc/Hz. The jitter row stands in `signoff/pending`.
 
-**The model bench cost 290 CPU seconds a corner at tt.** It ran each of 40 tuning points for 35 ns at 20 ps steps, however slow the band, ran the kicked ring from 30 ns, gave the bias gain a run of its own, ran the array at three detunes for a skew estimate that no row reads, and ran the lag for 80 ns. The runs now are those in the table of the loop model notes, 168 CPU seconds at tt. Four kicked rings side by side, one for each stage node, were tried first. With the bias-gain ring beside them they cost 117 CPU seconds against 74 for one ring kicked at each node in turn, at twenty kicks a node in both, since the larger circuit took more time a step than its size. At tt the cuts moved the tuning points by at most 0.10%, the ring's noise by under 0.1 dB at every offset (sixteen kicks from 15 ns against twenty from 30 ns, while twenty kicks from 15 ns read 2.1 dB higher at 100 kHz and 0.8 dB at 1 MHz, which is the scatter of the estimate there), and the control lag from 3.33 to 3.43 ns, fitted to 23 cycles after the step in place of 39. The bandwidth went from 2.485 to 2.487 MHz at its least and from 2.737 to 2.736 MHz at its most, the margin from 66.60 to 66.50 degrees, and the cold start stayed at 16.54 us.
+**The model bench cost 290 CPU seconds a corner at tt.** It ran each of 40 tuning points for 35 ns at 20 ps steps, however slow the band, ran the kicked ring from 30 ns, gave the bias gain a run of its own, ran the array at three detunes for a skew estimate that no row reads, and ran the lag for 80 ns. The runs now are those in the table of the loop model notes, 168 and 183 CPU seconds in two runs at tt. Four kicked rings side by side, one for each stage node, were tried first. With the bias-gain ring beside them they cost 117 CPU seconds against 74 for one ring kicked at each node in turn, at twenty kicks a node in both, since the larger circuit took more time a step than its size. At tt the cuts moved the tuning points by at most 0.10%, the ring's noise by under 0.1 dB at every offset (sixteen kicks from 15 ns against twenty from 30 ns, while twenty kicks from 15 ns read 2.1 dB higher at 100 kHz and 0.8 dB at 1 MHz, which is the scatter of the estimate there), and the control lag from 3.33 to 3.43 ns, fitted to 23 cycles after the step in place of 39. The bandwidth went from 2.485 to 2.487 MHz at its least and from 2.737 to 2.736 MHz at its most, the margin from 66.60 to 66.50 degrees, and the cold start stayed at 16.54 us.
 

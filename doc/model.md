@@ -108,7 +108,7 @@ The reader rejects a key it does not know, a wrong count of numbers, a number th
 | stage_noise, four decks | stage noise currents at 10 kHz to 100 MHz, a point a decade | one .noise a held level and edge | 9 s | 7 s |
 | pump, line, detector | pump currents and noise, preset levels and bias noise, PFD and divider delays | unchanged | 12 s | 9 s |
 | coupling | skew estimate, a comment that no row reads | dropped | 19 s | none |
-| whole bench | | | 290 s | 168 s |
+| whole bench | | | 290 s | 168 s, and 183 s in a second run on the same code with the machine busier |
 
 The same bench took 157 CPU seconds at ss and 219 at ff after the cut, where the faster bands give more periods to each tuning point.
 
