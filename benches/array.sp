@@ -73,7 +73,11 @@ xdivider_input fbclk 0 0 vload vload divider_input sky130_fd_sc_hd__inv_2
 cfeedback fbclk 0 20f $ wire, feedback buffer to divider
 
 .save v(tap0) v(tap1) v(tap2) v(tap3) i(vdd)
-.option method=trap klu
+* The extracted array's operating point fails direct Newton steps and, at
+* ff, the adaptive gmin stepping too, which cost about 3,000 iterations a
+* count there. Fixed gmin steps reach the same point, within 10 uV, in 70
+* to 760.
+.option method=trap klu noopiter gminsteps=10
 
 .control
 set num_threads=1
@@ -93,15 +97,17 @@ end
 
 .control
 * COUPLED SKEW
-* The window holds the last 20 of 25 cycles from rest, and under mismatch
-* the skew is settled from the fifth. Without detuning the search's last
-* run, from rest at the lock point, goes on. With it, ring 3 gets its
-* offset and all four rings start again. Results live in the const plot,
-* which every analysis can see.
+* The run holds 10 cycles from rest and the window every rising edge after
+* the third. Under mismatch the skew is settled from the fourth edge, and
+* on the eight tt samples the worst skew moved by 0.05 ps at most against
+* 20 edges of a 25-cycle run. Without detuning the search's last run, from
+* rest at the lock point, goes on. With it, ring 3 gets its offset and all
+* four rings start again. Results live in the const plot, which every
+* analysis can see.
 setplot const
 let period = 1e-6/search_frequency
-let skew_end = 25*period
-let skew_start = skew_end - 21*period
+let skew_end = 10*period
+let skew_start = skew_end - 6*period
 let offset = 0
 let offset_mv = 0
 let skew_last = 0

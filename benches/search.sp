@@ -21,6 +21,12 @@
 * count runs from the operating point at its band and vctrl and times the
 * third period. The first cycles run a few percent fast, alike at every
 * point, so the comparisons and the secant steps hold.
+*
+* The logic's successive approximation keeps the slowest band that still
+* reaches the target and then compares it with the next slower band. Since
+* the band frequencies fall with the band code, the same two counts decide
+* it, and a walk from band 1 finds them in two counts at tt and ss and three
+* at ff, where the bits and the check took three or four.
 
 .csparam search_supply = {vdd}
 
@@ -32,17 +38,13 @@ let search_preset = 0.473*search_supply
 let search_period = 1e-6/search_target
 let search_step = search_period/50
 let search_tolerance = 5e-4*search_target
-let search_band = 4
+let search_band = 1
 let search_vctrl = search_preset
 let search_frequency = 0
 let search_gain = 0
 let search_time = 0
 let search_phase = 1
-let search_code = 0
-let search_bit = 4
-let search_kept = 0
-let search_other = 0
-let search_other_frequency = 0
+let search_faster = 0
 let search_own = 0
 let search_guess = search_target
 let search_stop = 0
@@ -60,12 +62,11 @@ let search_high_vctrl = 0
 let search_level0 = 0
 let search_level1 = 0
 let search_level2 = 0
-let search_choice = 0
 let search_reuse = 0
 let search_counts = vector(8)*0
 
 * PHASES
-* 1 band bits, 2 band check, 3 control, 4 and 5 gain, 6 done
+* 1 band walk, 2 band choice, 3 control, 4 and 5 gain, 6 done
 while search_phase < 6
   let search_steps = search_steps + 1
   if search_steps > 24
@@ -103,15 +104,17 @@ while search_phase < 6
 
     * COUNT FROM REST
     * The first two edges are skipped and the next period is timed. Edges
-    * are counted on the samples first, so that no measure fails.
+    * are counted on the samples first, so that no measure fails. The fourth
+    * rise comes about 3.9 periods after the start, so the run first pauses
+    * just before it and then goes on in steps of a tenth of a period.
     if search_own = 1
       destroy
     end
-    let search_stop = 4.3e-6/search_guess
+    let search_stop = 3.7e-6/search_guess
     let search_rises = 0
     let search_tries = 0
     while search_rises < 4
-      if search_tries > 60
+      if search_tries > 300
         echo "search: no oscillation on $search_node in band $&search_band at $&search_vctrl V"
         quit 1
       end
@@ -127,7 +130,7 @@ while search_phase < 6
       let search_length = length(time)
       let search_edges = search_up[1,search_length-1] - search_up[0,search_length-2]
       let search_rises = mean(search_edges gt 0)*(search_length - 1)
-      let search_stop = search_stop + 0.5*search_period
+      let search_stop = search_stop + 0.1*search_period
       let search_tries = search_tries + 1
     end
     meas tran search_edge_a when v($search_node)=$&search_half rise=3 > /dev/null
@@ -141,58 +144,53 @@ while search_phase < 6
     echo "search: band $&search_band vctrl $&search_vctrl V frequency $&search_measured MHz"
   end
 
-  * BAND BITS
-  * A bit is kept while the band still reaches the target. After the last
-  * bit the band after the result is counted, or band 0 where every bit was
-  * dropped, and compared with the count already held.
+  * BAND WALK
+  * Toward slower bands while the count reaches the target, toward faster
+  * ones while it does not, until a band that reaches it and the next
+  * slower one are both counted. Band 0 below the target is compared with
+  * band 1, and band 7 that reaches it is taken, as the logic does.
   if search_phase = 1
     if search_measured >= search_target
-      let search_code = search_band
-      let search_kept = search_measured
-    end
-    if search_bit > 1
-      let search_bit = search_bit/2
-      let search_band = search_code + search_bit
-    else
-      if search_code = 7
-        let search_band = 7
-        let search_frequency = search_kept
+      if search_band = 7
+        let search_frequency = search_measured
         let search_phase = 6
         if search_lock > 0
           let search_phase = 3
         end
-      else
-        if search_code = 0
-          let search_other = 1
-          let search_other_frequency = search_measured
-          let search_band = 0
-        else
-          let search_other = search_code
-          let search_other_frequency = search_kept
-          let search_band = search_code + 1
+        continue
+      end
+      let search_faster = search_band
+      if search_counts[search_band + 1] = 0
+        let search_band = search_band + 1
+        continue
+      end
+    else
+      if search_band = 0
+        let search_faster = 0
+        if search_counts[1] = 0
+          let search_band = 1
+          continue
         end
-        let search_phase = 2
+      else
+        let search_faster = search_band - 1
+        if search_counts[search_band - 1] = 0
+          let search_band = search_band - 1
+          continue
+        end
       end
     end
-    continue
+    let search_phase = 2
   end
 
-  * BAND CHECK
-  * A tie goes to the faster band.
+  * BAND CHOICE
+  * The nearer of the two counts, a tie to the faster band.
   if search_phase = 2
-    let search_choice = search_band
-    let search_frequency = search_measured
-    if abs(search_measured - search_target) > abs(search_other_frequency - search_target)
-      let search_choice = search_other
-      let search_frequency = search_other_frequency
+    let search_band = search_faster
+    let search_frequency = search_counts[search_faster]
+    if abs(search_counts[search_faster + 1] - search_target) < abs(search_frequency - search_target)
+      let search_band = search_faster + 1
+      let search_frequency = search_counts[search_faster + 1]
     end
-    if abs(search_measured - search_target) = abs(search_other_frequency - search_target)
-      if search_other < search_band
-        let search_choice = search_other
-        let search_frequency = search_other_frequency
-      end
-    end
-    let search_band = search_choice
     let search_phase = 6
     if search_lock > 0
       let search_phase = 3
