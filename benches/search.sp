@@ -53,7 +53,10 @@ let search_tries = 0
 let search_measured = 0
 let search_steps = 0
 let search_previous_vctrl = 0
-let search_previous_frequency = 0
+let search_points = 0
+let search_index = 0
+let search_history_vctrl = vector(24)*0
+let search_history_frequency = vector(24)*0
 let search_slope = 0
 let search_next = 0
 let search_low_vctrl = 0
@@ -234,10 +237,22 @@ while search_phase < 6
         quit 1
       end
     end
+    * SLOPE
+    * From the latest earlier point at least 20 mV away. Counts scatter by
+    * about 0.3 MHz, so a chord of a few mV near the lock point at ss gave
+    * half the slope and an extra step.
     let search_slope = 450
-    if search_previous_frequency > 0
-      let search_slope = (search_measured - search_previous_frequency)/(search_vctrl - search_previous_vctrl)
+    let search_index = search_points - 1
+    while search_index >= 0
+      if abs(search_vctrl - search_history_vctrl[search_index]) >= 0.02
+        let search_slope = (search_measured - search_history_frequency[search_index])/(search_vctrl - search_history_vctrl[search_index])
+        break
+      end
+      let search_index = search_index - 1
     end
+    let search_history_vctrl[search_points] = search_vctrl
+    let search_history_frequency[search_points] = search_measured
+    let search_points = search_points + 1
     if search_slope < 20
       let search_slope = 20
     end
@@ -248,8 +263,6 @@ while search_phase < 6
     if search_next > 1.25
       let search_next = 1.25
     end
-    let search_previous_vctrl = search_vctrl
-    let search_previous_frequency = search_measured
     let search_vctrl = search_next
     continue
   end
