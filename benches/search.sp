@@ -45,6 +45,8 @@ let search_gain = 0
 let search_time = 0
 let search_phase = 1
 let search_faster = 0
+let search_high = -1
+let search_low = 8
 let search_own = 0
 let search_guess = search_target
 let search_stop = 0
@@ -148,41 +150,57 @@ while search_phase < 6
   end
 
   * BAND WALK
-  * Toward slower bands while the count reaches the target, toward faster
-  * ones while it does not, until a band that reaches it and the next
-  * slower one are both counted. Band 0 below the target is compared with
+  * Each count bounds the answer, the slowest band that still reaches the
+  * target, between the slowest band counted above the target and the
+  * fastest counted below it. The next band is guessed from the count and
+  * a band ratio of 1.08, the middle of the drawn ring's 1.05 to 1.11, and
+  * kept inside those bounds. Band 0 below the target is compared with
   * band 1, and band 7 that reaches it is taken, as the logic does.
   if search_phase = 1
     if search_measured >= search_target
-      if search_band = 7
-        let search_frequency = search_measured
-        let search_phase = 6
-        if search_lock > 0
-          let search_phase = 3
-        end
-        continue
-      end
-      let search_faster = search_band
-      if search_counts[search_band + 1] = 0
-        let search_band = search_band + 1
-        continue
+      if search_band > search_high
+        let search_high = search_band
       end
     else
-      if search_band = 0
-        let search_faster = 0
-        if search_counts[1] = 0
-          let search_band = 1
-          continue
-        end
-      else
-        let search_faster = search_band - 1
-        if search_counts[search_band - 1] = 0
-          let search_band = search_band - 1
-          continue
-        end
+      if search_band < search_low
+        let search_low = search_band
       end
     end
-    let search_phase = 2
+    if search_high = 7
+      let search_frequency = search_counts[7]
+      let search_band = 7
+      let search_phase = 6
+      if search_lock > 0
+        let search_phase = 3
+      end
+      continue
+    end
+    if search_low = 0
+      let search_faster = 0
+      if search_counts[1] = 0
+        let search_band = 1
+        continue
+      end
+      let search_phase = 2
+    else
+      if search_low = search_high + 1
+        let search_faster = search_high
+        let search_phase = 2
+      else
+        let search_next = search_band + ceil(ln(search_measured/search_target)/ln(1.08))
+        if search_measured < search_target
+          let search_next = search_next - 1
+        end
+        if search_next < search_high + 1
+          let search_next = search_high + 1
+        end
+        if search_next > search_low - 1
+          let search_next = search_low - 1
+        end
+        let search_band = search_next
+        continue
+      end
+    end
   end
 
   * BAND CHOICE
