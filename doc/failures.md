@@ -122,7 +122,7 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **The pump's closed loop at a 100 ps step** gave cycle-to-cycle kicks of 0.2 mV that flipped sign every few cycles. It runs at a 17 ps step.
 
-**Any .if in a deck** makes ngspice evaluate the kit's parameters before they are defined. The pump bench holds its search ring disabled instead of removing it.
+**Any .if in a deck** makes ngspice evaluate the kit's parameters before they are defined. The pump bench held its search ring disabled instead of removing it, until the bench split its ring and loop into separate decks.
 
 **The detuned skew run failed at ff.** The last time point of a run rounds just below its stop time, and the check allows one step.
 
@@ -139,6 +139,12 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 **The reset test never reset.** rst_n declared at 0 gave no falling edge, so every flop stayed unknown. The test drives rst_n from x to 0.
 
 **A slipping loop locked once and never failed.** Under "lock has not come" a loop slipping once in 400 cycles qualified for lock briefly and cal_fail was never set. cal_fail is judged at the deadline, 8 us after release.
+
+**Slipping loop held lock past the deadline.** Samples of up and dn at the falling reference edge counted a phase error within about 4.8 ns as clean, so a ring slipping once in 10,000 cycles held lock through the deadline and cal_fail never came. up is now captured a delay after the reference edge, and a lock lost after the deadline and not regained within 800 cycles sets cal_fail.
+
+**A leading fb read clean.** With up and dn both captured at reference_delayed, dn from a leading fb had already been reset, so a ring too fast slipping once in 1,000 cycles raised lock four times for up to 4.57 us in the logic bench. dn is now captured a delay after fb through a second delay cell, and both signs resolve alike.
+
+**The lock detector's delay sampled inside the PFD's pulse.** The first delay cell was sized to the reset pulse alone and gave 380, 461 and 314 ps at tt, ss and ff. up and dn fall only 458, 585 and 359 ps after the reference, because the PFD's latency of about 270 ps at tt comes before the pulse, so every sample fell 45 to 123 ps inside it. The cell's resistor went from 40 to 100 um, which puts the sampling edge 295 to 346 ps after up and dn clear. The cell's bench prints that window, and a row holds it. The first cut also sent both edges of the delay node through the resistor, which gave a falling delay of 1.1 to 1.4 ns. The node now recharges through the input pfet directly, which also makes the rising delay independent of the reference duty.
 
 **Register writes lost after reset.** The logic leaves reset through two flops, so writes in the first two cycles after rst_n rises were dropped. The model and the logic bench write from the fourth cycle.
 
@@ -168,7 +174,9 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **Band 7 at 0.45 V creeps at ss.** From rest it climbs from 313 MHz to about 451 MHz over 60 ns, above its own 0.65 V point of 396 MHz, so a point read at 20 or 40 ns does not hold the settled value. range_low takes the band's least frequency over the window, 396 MHz at 0.65 V, so the row does not move, and the creep stands with the ring's other start-up modes.
 
-**Array operating points at ff need source stepping,** about 14 s each, since gmin stepping fails there. Turning gmin stepping off fails at ss, so both stay.
+**Array operating points cost most of a count at ff.** Direct Newton steps failed at every count, and at ff the adaptive gmin stepping failed too before true gmin or source stepping, about 3,000 iterations a count. The array deck runs noopiter with ten fixed gmin steps, which reach the same point within 10 uV in 70 to 760 iterations at tt, ss and ff.
+
+**Secant steps near the ss lock point misread the slope.** Counts scatter by about 0.3 MHz, so a chord of 4 mV read 116 MHz/V against about 220 and cost a step. The slope now comes from the latest point at least 20 mV away.
 
 **Skew stopped on an edge at the end of the record.** In one tt mismatch sample the last tap0 edge fell 7 ps before the run's end, and tap1's edge after it was cut off, so the measurement found no partner and the sample gave no figure. A lead edge within a quarter period of the end that lacks a partner on any tap is now left out, and the cycles end before it.
 
@@ -210,3 +218,4 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 
 **The model bench cost 290 CPU seconds a corner at tt.** It ran each of 40 tuning points for 35 ns at 20 ps steps, however slow the band, ran the kicked ring from 30 ns, gave the bias gain a run of its own, ran the array at three detunes for a skew estimate that no row reads, and ran the lag for 80 ns. The runs now are those in the table of the loop model notes, 168 and 183 CPU seconds in two runs at tt. Four kicked rings side by side, one for each stage node, were tried first. With the bias-gain ring beside them they cost 117 CPU seconds against 74 for one ring kicked at each node in turn, at twenty kicks a node in both, since the larger circuit took more time a step than its size. At tt the cuts moved the tuning points by at most 0.10%, the ring's noise by under 0.1 dB at every offset (sixteen kicks from 15 ns against twenty from 30 ns, while twenty kicks from 15 ns read 2.1 dB higher at 100 kHz and 0.8 dB at 1 MHz, which is the scatter of the estimate there), and the control lag from 3.33 to 3.43 ns, fitted to 23 cycles after the step in place of 39. The bandwidth went from 2.485 to 2.487 MHz at its least and from 2.737 to 2.736 MHz at its most, the margin from 66.60 to 66.50 degrees, and the cold start stayed at 16.54 us.
 
+**The spur was judged on a code the logic never sets.** The pump bench computed its pump code from the search's straight-line gain at the lock point, 46 at ss where the logic's calibration chooses about 30, since at ss the lock point lies above both count levels. The bench now runs the logic's start-up in the model on the ring's settled tuning at the two levels and uses its code.
