@@ -85,7 +85,7 @@ The whole `.ci/run` of the drawn ring with its shared bench fixture took 1125 s 
 
 The project needs the `signoff` command, which judges every bench figure against the specification's rows at the tt, ss and ff corners, with fixed-seed mismatch where matching matters. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet with its figure or reason, and every part of the specification not built yet.
 
-`signoff/nepsync.limits.toml` is the locked copy of the specification's rows and is never edited here. `signoff/nepsync.toml` includes it, lists the nine leaf cells, the benches and three planted faults, and adds the project's own rows. Its ring cell names the drawn layout and the joined extraction. `signoff/ring.toml` signs off the ring cell alone: DRC on the kit's full rules, LVS against `spice/ring.spice`, the extraction, range_high on the extracted ring at tt, ss and ff, and the layout fault.
+`signoff/nepsync.limits.toml` is the locked copy of the specification's rows and is never edited here. `signoff/nepsync.toml` includes it, lists the ten leaf cells, the benches and three planted faults, and adds the project's own rows. Its ring cell names the drawn layout and the joined extraction. `signoff/ring.toml` signs off the ring cell alone: DRC on the kit's full rules, LVS against `spice/ring.spice`, the extraction, range_high on the extracted ring at tt, ss and ff, and the layout fault.
 
 | Project row | Figure | Limit |
 |---|---|---|
@@ -96,6 +96,8 @@ The project needs the `signoff` command, which judges every bench figure against
 | divider_count, divider_cases | divider.errors, divider.cases, N = 5 to 8 at 500 MHz and 1.6 GHz | 0 errors, 8 cases |
 | pfd_reset_low, pfd_reset_high | divider.reset_ps, PFD reset pulse | 150 to 250 ps |
 | pfd_skew | divider.skew_ps, ref-to-up against fb-to-dn delay | 20 ps |
+| lock_delay_low, lock_delay_high | lock_delay.delay_ps, reference to reference_delayed, rising | 350 to 1000 ps |
+| lock_delay_window | lock_delay.window_ps, later of up and dn falling to the sampling edge | at least 270 ps |
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
@@ -109,16 +111,17 @@ The project needs the `signoff` command, which judges every bench figure against
 | Bench | What it runs |
 |---|---|
 | loop | the block measurements the comparison needs, the settling run from the preset state on the behavioural oscillator and divider, the whole transistor PLL at its lock point, and a 200 ps reference step on transistors compared with the model's step |
-| model | the block measurements of the model (tuning of every band, pump codes, PFD, filter, preset, divider delay, control lag, coupling, ring noise from charge kicks and .noise, bias-line and pump noise) and the model's figures |
+| model | the block measurements of the model (tuning of every band, pump codes, PFD, filter, preset, divider delay, control lag, bias gain and the ring's own power, ring noise at 0.1, 1, 10 and 50 MHz from charge kicks and .noise, bias-line and pump noise) and the model's figures |
 | logic | the Icarus reset test and the self-checking logic bench around the model, at no corner |
 | ring | one ring with its tap buffer and lane loads, a quarter of the spine and the feedback buffer, 8 bands by 5 control voltages, each from a static state |
-| array | four rings, spine, tap buffers and loads, the shared band and control search to 800 MHz, then skew over 20 cycles at the taps; without mismatch also the one-ring baseline |
+| array | four rings, spine, tap buffers and loads, the shared band and control search to 800 MHz, then skew over 10 cycles at the taps, every edge after the third; without mismatch also the one-ring baseline |
 | array_detuned | the array deck with ring 3's control raised for 2% more frequency |
-| pump | the shared search on one ring for the lock point and gain, then the transistor PFD, pump, buffer and filter in a closed loop around the behavioural oscillator and divider fitted to it, from the release of hold; the spur from the control voltage 0.4 to 0.6 us later |
+| pump | one ring's settled tuning in every band at the two preset levels, on which the model's Verilated logic runs its start-up for the band and pump code (`nepmodel start`); the shared search in that band for the lock point and gain; then the transistor PFD, pump, buffer and filter in a closed loop around the behavioural oscillator and divider fitted to it, from the release of hold; the spur from the control voltage 0.4 to 0.6 us later |
 | pump_match | the pump's match over the window and Icp R |
 | ring_range (signoff/ring.toml) | the extracted ring alone with its loads, band 0 at 1.25 V and band 7 at 0.45 V |
 | preset | bias, filter, preset switch and buffer from a supply ramp |
 | divider | the divider at N = 5 to 8 and 500 MHz and 1.6 GHz, and the PFD's reset pulse and delay match |
+| lock_delay | the lock detector's delay cell driven from the reference through kit inverters into a dfrtp_1 clock pin and 20 fF of wire, beside the PFD at zero phase error; the rising and falling delays, the output edges, when up and dn clear, the window to the sampling edge and the cell's power |
 | behavioural | the loop core on transistors with the behavioural oscillator and divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
 
 `benches/ring_fixture.spice` is the ring with its loads that the ring and ring_range benches share, and `benches/search.sp` is the one band and control search that the array and pump benches include, and `benches/model/measure.sh` the block measurements that the loop and model benches share. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
@@ -127,7 +130,7 @@ The project needs the `signoff` command, which judges every bench figure against
 
 | Folder | Contents |
 |---|---|
-| spice/ | the nine leaf cells, `array.spice` and `pll.spice` |
+| spice/ | the ten leaf cells, `array.spice` and `pll.spice` |
 | layout/ | the ring cell's Magic script and the finger-joining script for its extraction |
 | rtl/ | the control logic |
 | model/ | the loop model, with its tests and parameter cases in `tests/cases/model/` |
