@@ -40,6 +40,21 @@ double phase_drift(const PhaseResult& phase, std::size_t last_pairs)
     return mean_of(last, errors.end()) - mean_of(before, last);
 }
 
+// SPREAD
+
+double phase_spread(const PhaseResult& phase, std::size_t last_pairs)
+{
+    if (last_pairs == 0)
+        throw MeasureError("the number of last pairs must be at least 1");
+    const std::vector<double>& errors = phase.errors;
+    if (errors.size() < last_pairs + 1)
+        throw MeasureError(std::to_string(errors.size()) + " edge pairs were found, "
+                           + std::to_string(last_pairs + 1) + " are needed for the spread of the last "
+                           + std::to_string(last_pairs));
+    const auto [least, most] = std::minmax_element(errors.end() - static_cast<std::ptrdiff_t>(last_pairs), errors.end());
+    return *most - *least;
+}
+
 // COUNT
 
 CountResult measure_count(const Trace& clock, const Trace& divided, const Threshold& threshold)

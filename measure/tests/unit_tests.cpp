@@ -650,6 +650,19 @@ void loop_count_and_drift()
     CHECK_FAILS(phase_drift(phase, 4), "9 are needed");
 }
 
+void loop_spread_worst_first_and_last()
+{
+    // The extreme at either end of the last pairs, and a larger one just before them that must not count
+    PhaseResult phase{};
+    phase.errors = {300 * ps, -40 * ps, 9 * ps, 3 * ps, 4 * ps, 1 * ps};
+    CHECK_NEAR(phase_spread(phase, 4), 8 * ps, 1e-6 * ps);
+    phase.errors = {300 * ps, -40 * ps, 1 * ps, 3 * ps, 4 * ps, 9 * ps};
+    CHECK_NEAR(phase_spread(phase, 4), 8 * ps, 1e-6 * ps);
+    CHECK_NEAR(phase_spread(phase, 5), 49 * ps, 1e-6 * ps);
+    CHECK_FAILS(phase_spread(phase, 6), "7 are needed");
+    CHECK_FAILS(phase_spread(phase, 0), "at least 1");
+}
+
 void loop_correction_sign_and_size()
 {
     const Trace reference = reference_clock(14);
@@ -844,6 +857,7 @@ const std::map<std::string, void (*)()> tests{
     {"tuning_failures", tuning_failures},
     {"reader_accepts_and_rejects", reader_accepts_and_rejects},
     {"loop_count_and_drift", loop_count_and_drift},
+    {"loop_spread_worst_first_and_last", loop_spread_worst_first_and_last},
     {"loop_correction_sign_and_size", loop_correction_sign_and_size},
     {"loop_step_worst_first_and_last", loop_step_worst_first_and_last},
     {"loop_step_failures", loop_step_failures},

@@ -22,7 +22,7 @@ namespace {
 const char* const usage =
     "usage:\n"
     "  nepmeasure period FILE --signal S --level V [--hysteresis H] [--from T] [--to T] [--edge rise|fall]\n"
-    "  nepmeasure phase FILE --ref R --fb F --level V [--hysteresis H] [--from T] [--to T] [--last K] [--drift]\n"
+    "  nepmeasure phase FILE --ref R --fb F --level V [--hysteresis H] [--from T] [--to T] [--last K] [--drift] [--spread]\n"
     "  nepmeasure count FILE --clock C --divided D --level V [--hysteresis H] [--from T] [--to T]\n"
     "  nepmeasure correction FILE --ref R --fb F --control C --level V [--hysteresis H] [--from T] [--cycles K]\n"
     "  nepmeasure step FILE --ref R --fb F --level V --model MODEL --step-time T --step-ps S [--hysteresis H]"
@@ -123,7 +123,7 @@ Figures period(const std::vector<std::string>& words)
 Figures phase(const std::vector<std::string>& words)
 {
     const Arguments arguments("phase", words, {"--ref", "--fb", "--level", "--hysteresis", "--from", "--to", "--last"},
-                              {"--drift"});
+                              {"--drift", "--spread"});
     const Threshold threshold = threshold_of(arguments, "phase");
     const Window window = window_of(arguments, "phase");
     const std::size_t last = arguments.count("--last", 10);
@@ -144,6 +144,10 @@ Figures phase(const std::vector<std::string>& words)
     if (arguments.flag("--drift")) {
         const double drift = measure_in(arguments.file(), [&] { return phase_drift(result, last); });
         figures.push_back({"drift_ps", drift * 1e12, 4});
+    }
+    if (arguments.flag("--spread")) {
+        const double spread = measure_in(arguments.file(), [&] { return phase_spread(result, last); });
+        figures.push_back({"spread_ps", spread * 1e12, 4});
     }
     return figures;
 }

@@ -16,6 +16,9 @@ namespace nepmeasure {
 // Mean of the last pairs' errors less the mean of as many pairs just before them.
 double phase_drift(const PhaseResult& phase, std::size_t last_pairs);
 
+// Largest less smallest error over the last pairs, the cycle-to-cycle dither of a settled loop.
+double phase_spread(const PhaseResult& phase, std::size_t last_pairs);
+
 struct CountResult {
     std::size_t least;     // fewest clock cycles in one divided period
     std::size_t most;      // most clock cycles in one divided period

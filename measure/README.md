@@ -25,7 +25,7 @@ An edge is found with hysteresis around a level. A rising edge is counted when t
 | Subcommand | Options | Figures |
 |---|---|---|
 | period | `--signal S --level V [--hysteresis H] [--from T] [--to T] [--edge rise\|fall]` | period_ps, frequency_mhz, cycles |
-| phase | `--ref R --fb F --level V [--hysteresis H] [--from T] [--last K]` | start_error_ps, lock_error_ps, static_phase_ps, pairs |
+| phase | `--ref R --fb F --level V [--hysteresis H] [--from T] [--to T] [--last K] [--drift] [--spread]` | start_error_ps, lock_error_ps, static_phase_ps, pairs, and drift_ps and spread_ps when asked |
 | skew | `--signals A,B,C,D --level V [--hysteresis H] [--from T] [--cycles K] [--edge rise\|fall\|both]` | skew_ps, mean_skew_ps, cycles |
 | spur | `--signal S --fref HZ --kv HZ_PER_V [--from T] [--to T]` | ripple_mv, spur_dbc |
 | tuning | `[--window LOW,HIGH] [--targets MHZ,...] [--preset V] [--allow-dead]` | fmin_mhz, fmax_mhz, overlap_pct, kvT_mhz_per_v and vlockT_v for each target T |
@@ -38,6 +38,8 @@ Every subcommand takes the input file as its one positional argument, for exampl
 | start_error_ps | t(fb) - t(ref) of the first pair, positive when fb lags |
 | lock_error_ps | largest magnitude of the error over the last K pairs (default 10) |
 | static_phase_ps | mean error over the last K pairs |
+| drift_ps | mean error over the last K pairs less the mean over the K pairs before them |
+| spread_ps | largest less smallest error over the last K pairs, the dither of a settled loop |
 | skew_ps, mean_skew_ps | largest and mean spread (latest minus earliest edge) over the last K edges of the first signal (default 20) |
 | ripple_mv | peak amplitude of the reference component of the signal |
 | spur_dbc | 20 log10(Kv A / (2 fref)), the narrow-band FM sideband |
