@@ -12,9 +12,9 @@ params=$dir/params.txt
 target_mhz=800
 lead_ps=300
 step_ps=200
-step_cycle=5
 step_cycles=35
 settle=${LOOP_SETTLE:-3e-6}
+longest=6e-6
 drift_limit_ps=2
 frequency_tolerance_mhz=4
 free_time=60e-9
@@ -149,32 +149,34 @@ icp=$(value icp "$dir/model_step.log")
 
 # SETTLING RUN
 # The loop core on transistors around the behavioural oscillator and divider, from the preset state
-# through the release of hold. The run is doubled once if the phase error has not stopped moving.
-settled=0
-for attempt in 1 2; do
-  {
-    deck "settling" ".include $root/benches/behavioural/feedback.spice" \
-      ".param trelease=1e-9 tref=0.5e-9 settle=$settle lead=${lead_ps}e-12 divider_delay=$divider_delay icp=$icp" \
-      ".csparam trelease=trelease" ".csparam settle=settle" ".csparam lead=lead" \
-      "btuning frequency 0 v = pwl(v(vctrl)$tuning)"
-    cat "$root/benches/loop/settle.sp"
-    echo ".end"
-  } > "$dir/settle.sp"
-  run settle
-  release=$(value release "$dir/settle.log")
-  first=$(value first_edge "$dir/settle.log")
-  tdriver=$(value tdriver "$dir/settle.log")
-  vlock=$(value vlock_v "$dir/settle.log")
-  "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$settle - 400e-9")" \
-    --last 10 --drift > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
-  drift=$(value drift_ps "$dir/settle_phase.txt")
-  if awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }'; then
-    settled=1
-    break
-  fi
-  settle=$(calculate "2 * $settle")
-done
-[ "$settled" = 1 ] || fail "the phase error still moved by $drift ps over the last ten cycles of a $settle s run"
+# through the release of hold. The run judges its own settling every 50 cycles from $settle on and stops
+# once settled (settle.sp), so it is never run again. The bench then judges it on the edges.
+{
+  deck "settling" ".include $root/benches/behavioural/feedback.spice" \
+    ".param trelease=1e-9 tref=0.5e-9 settle=$settle longest=$longest drift_limit=${drift_limit_ps}e-12" \
+    ".param lead=${lead_ps}e-12 divider_delay=$divider_delay icp=$icp" \
+    ".csparam trelease=trelease" ".csparam settle=settle" ".csparam longest=longest" \
+    ".csparam drift_limit=drift_limit" ".csparam lead=lead" \
+    "btuning frequency 0 v = pwl(v(vctrl)$tuning)"
+  cat "$root/benches/loop/settle.sp"
+  echo ".end"
+} > "$dir/settle.sp"
+run settle
+release=$(value release "$dir/settle.log")
+tdriver=$(value tdriver "$dir/settle.log")
+vlock=$(value vlock_v "$dir/settle.log")
+simulated=$(value settle_length "$dir/settle.log")
+settle_us=$(calculate "$simulated * 1e6")
+
+# 100-CYCLE MEANS
+# The last 100 cycles against the 100 before, their spread, and the last ten for the lock row
+"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 2.05e-6")" \
+  --last 100 --drift --spread > "$dir/settle_means.txt" || fail "the 100-cycle means of the settling run failed"
+drift=$(value drift_ps "$dir/settle_means.txt")
+awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }' \
+  || fail "the 100-cycle mean of the phase error still moved by $drift ps in a settling run of $settle_us us"
+"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 400e-9")" \
+  --last 10 > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
 "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
   --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
 awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
@@ -207,16 +209,23 @@ done
 awk -v v="$control" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
   || fail "the array reaches $target_mhz MHz at vctrl = $control V, outside the window of 0.45 to 1.25 V"
 "$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/state.ic" \
-  --skip vdd,vload,vdriver,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source \
+  --skip vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source \
   > "$dir/state.txt" || fail "no state from the lock point run"
 rm -f "$dir/state.dat"
-static=$(value static_phase_ps "$dir/settle_phase.txt")
+static=$(value static_phase_ps "$dir/settle_means.txt")
 next_edge=$(value next_edge_ns "$dir/state.txt")
 period=$(calculate "8 / ($frequency * 1e6)")
 
 # STEP RUN
 # The whole transistor PLL from that state: the reference edges reach the PFD the settled static
-# phase ahead of fb, and from the step cycle on they come later by the step.
+# phase ahead of fb, and from the step cycle on they come later by the step. static_phase_error is held
+# at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
+# the other corners the mean is taken over the few cycles that the power and the comparison's baseline need.
+case $SIGNOFF_CORNER in
+  ss) lock_cycles=100 ;;
+  *) lock_cycles=4 ;;
+esac
+step_cycle=$((lock_cycles + 1))
 first_reference=$(calculate "$next_edge * 1e-9 - $static * 1e-12")
 step_time=$(calculate "$first_reference + $step_cycle * $period")
 step_end=$(calculate "$first_reference + ($step_cycle + $step_cycles) * $period + 3e-9")
@@ -240,6 +249,26 @@ source=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period
 run step
 power=$(value power_mw "$dir/step.log")
 
+# STATIC PHASE IN LOCK
+# The cycles between the first reference edge and the step
+"$measure" phase "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference - 2e-9")" \
+  --to "$(calculate "$step_time - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
+  || fail "the phase measurement of the step run before the step failed"
+
+# POWER BY BLOCK
+# Each supply pin's power from the step run's cycles in lock. The spine has no supply of its own: the
+# rings charge it through their coupling gates, so its share of the rings' power is vdd f C V for its
+# wire capacitance C and the mean swing V of its ring ports and midpoint.
+spine_ff=$(awk '{ sub(/\*.*/, ""); sub(/\$.*/, "") } tolower($1) ~ /^c/ && $4 ~ /f$/ { total += $4 + 0 } END { print total }' \
+  "$root/spice/spine.spice")
+awk -v c="$spine_ff" 'BEGIN { exit !(c > 0) }' || fail "no wire capacitance in spice/spine.spice"
+spine_swing=$(value spine_swing_v "$dir/step.log")
+power_spine=$(calculate "$SIGNOFF_VDD * $frequency * 1e6 * $spine_ff * 1e-15 * $spine_swing * 1e3")
+for block in ring0 ring1 ring2 ring3 buffer divider loop bias; do
+  value "power_${block}_mw" "$dir/step.log" > /dev/null
+done
+blocks_total=$(awk '/^power_(ring[0-3]|buffer|divider|loop|bias)_mw = / { total += $3 } END { printf "%.4f", total }' "$dir/step.log")
+
 # COUNT AND CORRECTION
 "$measure" count "$dir/step.dat" --clock 'v(xpll.fbclk)' --divided 'v(fb)' --level "$level" > "$dir/count.txt" \
   || fail "the count of the step run failed"
@@ -260,20 +289,35 @@ awk -v start="$(value start_error_ps "$dir/correction.txt")" -v end="$(value end
 
 # FIGURES
 echo "# settling run: PFD, pump, buffers, filter, bias and preset on transistors, behavioural oscillator"
-echo "# and divider fitted at this corner, from the preset state through the release of hold, $settle s"
+echo "# and divider fitted at this corner, from the preset state through the release of hold"
 echo "# band at vpreset $vpreset V from the tuning at $count_control V: band $band at $fpreset MHz"
 echo "# pump code $icp from the Verilated logic's gain calibration in band $band (model step run)"
-echo "# settling run: start_error_ps at the first reference edge after release; lock_error_ps and"
-echo "# static_phase_ps over the last ten cycles, which moved by $drift ps from the ten before"
+echo "# settling run of $settle_us us, steps of at most 20 ps: start_error_ps at the first reference edge after"
+echo "# release, lock_error_ps over the last ten cycles, settle_static_phase_ps and dither_ps (largest less"
+echo "# smallest PFD error) over the last 100, whose mean moved by settle_drift_ps from the 100 before"
+echo "settle_length_us = $settle_us"
 sed -n '/^start_error_ps = /p' "$dir/start_phase.txt"
-sed -n '/^\(lock_error_ps\|static_phase_ps\) = /p' "$dir/settle_phase.txt"
+sed -n '/^lock_error_ps = /p' "$dir/settle_phase.txt"
+echo "settle_static_phase_ps = $(value static_phase_ps "$dir/settle_means.txt")"
+echo "dither_ps = $(value spread_ps "$dir/settle_means.txt")"
+echo "settle_drift_ps = $drift"
 echo "vlock_v = $vlock"
 echo "band = $band"
 echo "icp = $icp"
 cat "$dir/free_summary.txt"
-echo "# step run: the whole transistor PLL started in lock, $step_ps ps reference step after $step_cycle cycles,"
-echo "# $step_cycles cycles after the step; power_mw over the cycles before the step"
+echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $lock_cycles cycles in lock,"
+echo "# then a $step_ps ps reference step and $step_cycles cycles after it"
+echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock before the step, which spread over"
+echo "# $(value spread_ps "$dir/lock_phase.txt") ps"
+echo "static_phase_ps = $(value static_phase_ps "$dir/lock_phase.txt")"
+echo "static_phase_cycles = $lock_cycles"
+echo "# power over the $lock_cycles cycles in lock, by supply pin; the pins sum to $blocks_total mW."
+echo "# power_spine_mw is the part of the four rings' power that swings the spine's wire ($spine_ff fF, $spine_swing V)"
 echo "power_mw = $power"
+for block in ring0 ring1 ring2 ring3 buffer divider loop bias; do
+  echo "power_${block}_mw = $(value "power_${block}_mw" "$dir/step.log")"
+done
+echo "power_spine_mw = $power_spine"
 echo "# step run: fb every $least to $most ring cycles; ten cycles after the step the error went from"
 echo "# $(value start_error_ps "$dir/correction.txt") to $(value end_error_ps "$dir/correction.txt") ps and vctrl moved $(value control_change_mv "$dir/correction.txt") mV"
 echo "# step comparison with the model over $(value cycles "$dir/compare.txt") cycles: peak $(value bench_peak_ps "$dir/compare.txt") ps at cycle $(value bench_peak_cycle "$dir/compare.txt") against $(value model_peak_ps "$dir/compare.txt") ps at cycle $(value model_peak_cycle "$dir/compare.txt")"

@@ -1,7 +1,16 @@
 * SUPPLIES
 * The IP, the tap loads and the reference driver each have their own supply, so that the IP's power
-* is read from vdd alone.
+* is read from vdd alone. Each supply pin of the IP draws from vdd through a 0 V source that reads
+* its current and changes nothing in the circuit.
 vdd vdd 0 {vdd}
+vring0 vdd vdd_ring0 0
+vring1 vdd vdd_ring1 0
+vring2 vdd vdd_ring2 0
+vring3 vdd vdd_ring3 0
+vbuffer vdd vdd_buffer 0
+vdivider vdd vdd_divider 0
+vloop vdd vdd_loop 0
+vbias vdd vdd_bias 0
 vload vload 0 {vdd}
 vdriver vdriver 0 {vdd}
 
@@ -33,7 +42,8 @@ cref ref 0 5f $ stands in for the PFD input
 * PLL WITH ITS LOADS
 * The PFD's reference input is tied to fb, so up and dn rise together and the pump only cancels its
 * reset pulses.
-xpll fb n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 tap0 tap1 tap2 tap3 fb up dn vctrl vdd 0 pll
+xpll fb n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 tap0 tap1 tap2 tap3 fb up dn vctrl
++ vdd_ring0 vdd_ring1 vdd_ring2 vdd_ring3 vdd_buffer vdd_divider vdd_loop vdd_bias 0 pll_supplies
 xload0 tap0 vload 0 tap_load
 xload1 tap1 vload 0 tap_load
 xload2 tap2 vload 0 tap_load
