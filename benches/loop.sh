@@ -12,7 +12,7 @@ params=$dir/params.txt
 target_mhz=800
 lead_ps=300
 step_ps=200
-step_cycles=35
+model_cycles=100
 settle=${LOOP_SETTLE:-3e-6}
 longest=6e-6
 drift_limit_ps=2
@@ -144,12 +144,22 @@ awk '{ line[NR] = $0; key[NR] = $1; band[NR] = $2; if ($1 == "tuning") points[$2
   END { for (i = 1; i <= NR; i++) if (key[i] != "tuning" || points[band[i]] >= 2) print line[i] }' \
   "$params" > "$dir/params_step.txt"
 "$model" step "$dir/params_step.txt" --n 8 --band "$band" --step-ps "$step_ps" --out "$dir/model_step.txt" \
-  --cycles $((10 + step_cycles + 5)) > "$dir/model_step.log" || fail "the model's step run failed, see $dir/model_step.log"
+  --cycles "$model_cycles" > "$dir/model_step.log" || fail "the model's step run failed, see $dir/model_step.log"
 icp=$(value icp "$dir/model_step.log")
+
+# CYCLES OF THE COMPARISON
+# The comparison needs the overshoot peak and the settling after it, so the transistor step run goes on
+# ten cycles past the model's peak: 32 cycles at tt, where the peak is at cycle 22, and 44 at ss.
+model_peak=$(awk -v step="$step_ps" '!/^#/ && $1 > 10 {
+    value = step > 0 ? $3 : -$3
+    if (best == "" || value > best) { best = value; at = $1 - 10 }
+  } END { if (at == "") exit 1; print at }' "$dir/model_step.txt") || fail "no overshoot peak in the model's step response"
+step_cycles=$((model_peak + 10))
+[ $((10 + step_cycles)) -le "$model_cycles" ] || fail "the model's peak at cycle $model_peak leaves too few of its $model_cycles cycles"
 
 # SETTLING RUN
 # The loop core on transistors around the behavioural oscillator and divider, from the preset state
-# through the release of hold. The run judges its own settling every 50 cycles from $settle on and stops
+# through the release of hold. The run judges its own settling every 25 cycles from $settle on and stops
 # once settled (settle.sp), so it is never run again. The bench then judges it on the edges.
 {
   deck "settling" ".include $root/benches/behavioural/feedback.spice" \
@@ -221,11 +231,14 @@ period=$(calculate "8 / ($frequency * 1e6)")
 # phase ahead of fb, and from the step cycle on they come later by the step. static_phase_error is held
 # at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
 # the other corners the mean is taken over the few cycles that the power and the comparison's baseline need.
+# There the run first settles for 20 cycles, since it starts about 30 ps from the settling run's
+# static phase, from the restart of the array from its state; at ss it came within 5 ps of its later
+# course by cycle 25.
 case $SIGNOFF_CORNER in
-  ss) lock_cycles=100 ;;
-  *) lock_cycles=4 ;;
+  ss) settle_cycles=20; lock_cycles=100 ;;
+  *) settle_cycles=0; lock_cycles=4 ;;
 esac
-step_cycle=$((lock_cycles + 1))
+step_cycle=$((settle_cycles + lock_cycles + 1))
 first_reference=$(calculate "$next_edge * 1e-9 - $static * 1e-12")
 step_time=$(calculate "$first_reference + $step_cycle * $period")
 step_end=$(calculate "$first_reference + ($step_cycle + $step_cycles) * $period + 3e-9")
@@ -240,7 +253,7 @@ source=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period
   }')
 {
   deck "step" ".param band=$band step_end=$step_end icp=$icp" ".csparam step_end=step_end" \
-    ".param in_lock_from=$(calculate "$first_reference + $period") in_lock_to=$step_time" \
+    ".param in_lock_from=$(calculate "$first_reference + ($settle_cycles + 1) * $period") in_lock_to=$step_time" \
     ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
     "vsource source 0 pwl($source)" ".include $dir/state.ic"
   cat "$root/benches/loop/step.sp"
@@ -251,7 +264,7 @@ power=$(value power_mw "$dir/step.log")
 
 # STATIC PHASE IN LOCK
 # The cycles between the first reference edge and the step
-"$measure" phase "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference - 2e-9")" \
+"$measure" phase "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference + $settle_cycles * $period - 2e-9")" \
   --to "$(calculate "$step_time - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
   || fail "the phase measurement of the step run before the step failed"
 
@@ -298,18 +311,22 @@ echo "# smallest PFD error) over the last 100, whose mean moved by settle_drift_
 echo "settle_length_us = $settle_us"
 sed -n '/^start_error_ps = /p' "$dir/start_phase.txt"
 sed -n '/^lock_error_ps = /p' "$dir/settle_phase.txt"
-echo "settle_static_phase_ps = $(value static_phase_ps "$dir/settle_means.txt")"
+settle_mean=$(value static_phase_ps "$dir/settle_means.txt")
+echo "# the settling run's mean PFD error over its last 100 cycles is $settle_mean ps, positive where fb lags"
+echo "settle_static_phase_ps = $(calculate "($settle_mean < 0 ? 0 - ($settle_mean) : $settle_mean)")"
 echo "dither_ps = $(value spread_ps "$dir/settle_means.txt")"
 echo "settle_drift_ps = $drift"
 echo "vlock_v = $vlock"
 echo "band = $band"
 echo "icp = $icp"
 cat "$dir/free_summary.txt"
-echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $lock_cycles cycles in lock,"
-echo "# then a $step_ps ps reference step and $step_cycles cycles after it"
+echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $settle_cycles cycles to settle and"
+echo "# $lock_cycles cycles in lock, then a $step_ps ps reference step and $step_cycles cycles after it, ten past the model's peak"
 echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock before the step, which spread over"
 echo "# $(value spread_ps "$dir/lock_phase.txt") ps"
-echo "static_phase_ps = $(value static_phase_ps "$dir/lock_phase.txt")"
+lock_mean=$(value static_phase_ps "$dir/lock_phase.txt")
+echo "# the mean PFD error over them is $lock_mean ps, positive where fb lags, and static_phase_ps its size"
+echo "static_phase_ps = $(calculate "($lock_mean < 0 ? 0 - ($lock_mean) : $lock_mean)")"
 echo "static_phase_cycles = $lock_cycles"
 echo "# power over the $lock_cycles cycles in lock, by supply pin; the pins sum to $blocks_total mW."
 echo "# power_spine_mw is the part of the four rings' power that swings the spine's wire ($spine_ff fF, $spine_swing V)"

@@ -90,7 +90,7 @@ reset
 * Steps are held to 20 ps, as in the transistor runs. With steps of up to 200 ps each pump pulse left a
 * different charge from cycle to cycle, so at ss the PFD error jumped by up to 20 ps between cycles, and
 * at tt it sat 15 ps off. With 100 ps it sat 7 ps off at ss. Runs with 20 ps and 10 ps agreed within 0.1 ps.
-* The run stops every 50 reference cycles from settle on, mid-cycle. Over whole cycles the time up is high
+* The run stops every 25 reference cycles from settle on, mid-cycle. Over whole cycles the time up is high
 * less the time dn is high is the PFD error plus the PFD's own skew, so the run ends once its mean over the
 * last 100 cycles has moved less than the drift limit from the 100 before, or at the longest length.
 save v(ref) v(fb) v(vctrl) v(up) v(dn)
@@ -116,10 +116,10 @@ while settled = 0
   if abs(drift) < drift_limit
     let settled = 1
   else
-    if check + 50 * period > last_check
+    if check + 25 * period > last_check
       let settled = 2
     else
-      let check = check + 50 * period
+      let check = check + 25 * period
       delete all
       stop when time > $&check
       resume
