@@ -219,3 +219,5 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 **The model bench cost 290 CPU seconds a corner at tt.** It ran each of 40 tuning points for 35 ns at 20 ps steps, however slow the band, ran the kicked ring from 30 ns, gave the bias gain a run of its own, ran the array at three detunes for a skew estimate that no row reads, and ran the lag for 80 ns. The runs now are those in the table of the loop model notes, 168 and 183 CPU seconds in two runs at tt. Four kicked rings side by side, one for each stage node, were tried first. With the bias-gain ring beside them they cost 117 CPU seconds against 74 for one ring kicked at each node in turn, at twenty kicks a node in both, since the larger circuit took more time a step than its size. At tt the cuts moved the tuning points by at most 0.10%, the ring's noise by under 0.1 dB at every offset (sixteen kicks from 15 ns against twenty from 30 ns, while twenty kicks from 15 ns read 2.1 dB higher at 100 kHz and 0.8 dB at 1 MHz, which is the scatter of the estimate there), and the control lag from 3.33 to 3.43 ns, fitted to 23 cycles after the step in place of 39. The bandwidth went from 2.485 to 2.487 MHz at its least and from 2.737 to 2.736 MHz at its most, the margin from 66.60 to 66.50 degrees, and the cold start stayed at 16.54 us.
 
 **The spur was judged on a code the logic never sets.** The pump bench computed its pump code from the search's straight-line gain at the lock point, 46 at ss where the logic's calibration chooses about 30, since at ss the lock point lies above both count levels. The bench now runs the logic's start-up in the model on the ring's settled tuning at the two levels and uses its code.
+
+**The settling run dithered from the simulator's step, not from the loop.** At ss the settling run's PFD error jumped by up to 20 ps from one cycle to the next, which no vctrl movement could cause, and at tt it sat 15 ps off after a jump near 2 us. The fb period itself moved by up to 22 ps between cycles while the behavioural phase followed the integral of its frequency to 1e-5 cycles, and the mean of vctrl over each cycle moved by 1 to 3 mV, so each pump pulse left a different charge. Runs of 4 us at ss from the same start settled the question: steps of up to 200 ps dithered by about 30 ps peak to peak, 20 ps steps forced only over 800 ps after each reference edge still did, trtol = 1 cut it to about 4 ps, Gear integration left it, 100 ps steps dithered by 1 to 3 ps but sat 7 ps off, 50 ps steps jumped between two offsets, and 20 ps and 10 ps steps agreed within 0.1 ps with no dither. The settling run now holds its steps to 20 ps, as the transistor runs do, and judges settling on 100-cycle means instead of ten cycles, so it stops itself once settled: at 3.76 us at tt and 5.01 us at ss in the loop bench by `signoff sim`, with a dither of 0.10 and 0.31 ps.
