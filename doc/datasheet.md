@@ -28,6 +28,7 @@ The technique is that of "Clock distribution using coupled oscillators" (Galton,
 | tap0 .. tap3 | out | tap clocks, each into eight clkbuf_16 inputs and 80 fF of lane wire |
 | fb | out | divided clock, to the logic's counter |
 | up, dn | out | PFD outputs, to the logic's lock qualifier |
+| reference_delayed, feedback_delayed | out | ref and fb at the PFD's inputs, each delayed 654 to 931 ps by a lock_delay cell, to the logic's lock detector, which samples up and dn at their rising edges |
 | vctrl | analog | control voltage, for test |
 | vdd, vss | supply | 1.8 V and ground |
 
@@ -46,6 +47,7 @@ The logic's ports and registers are in doc/logic.md.
 | tap_buffer | two-stage buffer from the spine side of the coupling gate into the lane loads |
 | divider | three-bit TSPC down counter that loads N - 1 after zero, with a static retiming flip-flop on fb |
 | bias | beta multiplier with start-up, 10 uA copies for the pumps, a filtered line for the idle spine's hold, and vpreset_ref at 0.473 vdd |
+| lock_delay | a poly resistor into a half-size copy of the PFD's reset inverter, then two inverters, so its rising delay tracks the PFD's latency and reset pulse over the corners; two instances delay ref and fb for the lock detector |
 
 ## Ring cell
 
