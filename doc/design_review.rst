@@ -233,3 +233,118 @@ lists.
      - high
      - The ring has no fixed current from the bias, whose rise with temperature set that floor.
      - The ring bench at the crossings, recorded in the datasheet. Before the control-path change the ring gave 494.3 MHz there. The present ring starts in a fast mode in band 7 at 0.45 V at that crossing (834.7 MHz), listed in ``signoff/pending``.
+
+Review of the drawn ring
+------------------------
+
+The landed project with the drawn ring was read again with its netlists, benches, logic and model
+code, CI's figures from a clean clone, and the loop's waveform at ss. Each case below names the run
+that now covers it, or the ring's second revision where that is the covering work. "signoff sim" is
+one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/nepsync.toml`` within
+``.ci/run`` on a clean clone, whose figures the README lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - The extracted ring tops out at 805.6 MHz at ss and at 765.6 MHz at ss, -40 C and 1.71 V, where
+       N = 8 cannot lock. On a fresh mismatch seed 4 of 8 samples at ss found no band at 800 MHz. The
+       drawn nodes carry 14 to 28 fF of wiring against 6 to 14 fF estimated, in a cell of 190.7 by
+       74.2 um that is mostly starving devices.
+     - high
+     - A compact second ring whose band 0 at 1.25 V reaches at least 880 MHz on the extracted cell at
+       ss at 125 C and at -40 C, and whose lowest band at 0.45 V stays at or below 450 MHz at ff at
+       -40 C and at 125 C and 1.71 V, with every band oscillating over the whole window there.
+     - The ring's second revision, not built yet. Until then range_high at ss, the skew sample short
+       of 800 MHz and the crossings stand in ``signoff/pending``.
+   * - DR-23
+     - The specification's ring has a 3-bit capacitor band, and the drawn ring bands by V-to-I
+       resistor legs. The reason for that departure, the capacitor band's 4.5 to 1 gain spread, went
+       when the logic began to calibrate the pump code by counting. At ff, 125 C and 1.71 V band 7 does
+       not start at 0.45 and 0.65 V, since its current falls with the band.
+     - high
+     - A 3-bit switched capacitor band on the ring nodes with the control current kept high in every
+       band, the gain calibration carrying the gain spread.
+     - The ring's second revision, not built yet (ring_band_capacitors and crossing_ring_hot_fast in
+       ``signoff/pending``).
+   * - DR-24
+     - One ring's estimated phase noise is -82.9 dBc/Hz at 1 MHz at tt from about 5 mW at 800 MHz, a
+       figure of merit near -135 dBc/Hz and about 31 dB above the thermal limit of a ring of that
+       power. 91% of it is the starving references, small diode units mirrored up to 20 times onto
+       lines that move every stage at once.
+     - high
+     - Starve lightly, set the range by the capacitor band, enlarge and degenerate the references,
+       keep mirror ratios low and use twice the minimum length where speed allows.
+     - The ring's second revision, not built yet. The model bench now prints the ring's figure of merit
+       (DR-25), and the jitter row stands in ``signoff/pending`` with its figure.
+   * - DR-25
+     - The jitter estimate ran low. The model bench measured ring noise at 100 kHz and 1 MHz only and
+       carried their slope, -23.2 dB/dec at tt, to 50 MHz, where a ring falls at 20 dB/dec. It also
+       scaled ring noise by 20 log(f / 800 MHz), which holds only where a band changes the load and
+       not the current.
+     - high
+     - The model bench gives the ring's noise at 100 kHz, 1, 10 and 50 MHz from the same .noise runs
+       and the ring's own power at every tuning point. The model joins the offsets log-log, falls at
+       20 dB/dec past 50 MHz and moves the noise to each N's lock point at the ring's figure of merit,
+       since the bands switch the current. It prints the figure of merit at 1 MHz as ring_fom_dbc.
+     - Model bench at every corner, with the noise-by-source output. By ``signoff sim`` the jitter
+       rose from 8.07, 7.10 and 9.63 ps to 11.45, 8.79 and 14.04 ps at tt, ss and ff, worst at N = 5,
+       with a figure of merit of -134.0, -136.8 and -131.4 dBc/Hz. The row stands in
+       ``signoff/pending`` until the ring's second revision (DR-24).
+   * - DR-26
+     - Power in lock at 800 MHz was 22.80 mW at tt against 20 mW, with no breakdown by block.
+     - high
+     - Each ring, the tap and feedback buffers, the divider, the PFD, pump and filter with the lock
+       detector's delays, and the bias have their own supply pin in ``pll_supplies``, which ``pll``
+       ties to one vdd. The loop bench reads each through its own bench supply and gives the spine's
+       share as vdd f C V. The cut to 18 mW is the ring's second revision.
+     - The power row with its breakdown beside it in the loop bench (figures in the README). The
+       row stands in ``signoff/pending`` until the ring's second revision.
+   * - DR-27
+     - At ss the loop dithered from cycle to cycle between about +12 and -28 ps and never met its
+       ten-cycle settling test, whose message reported 12 us for a run of 6 us. The spur bench took
+       its pump code from a straight-line gain, 46 at ss where the logic chooses about 30.
+     - high
+     - The dither came from the simulator's steps of up to 200 ps in the settling run, which left
+       each pump pulse a different charge on vctrl. Runs of the same 4 us at ss with steps of 100,
+       50, 20 and 10 ps gave 1 to 3 ps, 33 ps, none and none, and the 20 and 10 ps runs agreed
+       within 0.1 ps. The settling run holds its steps to 20 ps, judges settling on 100-cycle means,
+       stops once settled, and prints its length and its dither, the spread of the PFD error over
+       the last 100 cycles. The pump bench runs the logic's start-up in the model on one ring's
+       settled tuning at the two preset levels (``nepmodel start``) and uses that code.
+     - Loop bench at ss with the project row loop_dither (4 ps) and the pump bench at every corner,
+       both in the sign-off run (README). By ``signoff sim`` at ss the settling run stopped at
+       5.01 us with a dither of 0.31 ps, and the pump bench chose code 32 with a spur of -84.0 dBc.
+   * - DR-28
+     - The lock detector counted a sample clean when up and dn were both low at the falling
+       reference edge, a window of about 4.8 ns. A loop slipping one cycle in 1,000 raised lock for
+       up to 1.19 us, and one slipping one in 10,000 held it through the deadline, so cal_fail never
+       came. With up and dn both sampled a delay after the reference, a leading fb still read clean,
+       and a ring too fast slipping once in 1,000 raised lock four times for up to 4.57 us.
+     - high
+     - up is sampled at reference_delayed and dn at feedback_delayed, the reference and fb each
+       through an instance of the leaf cell lock_delay (787, 931 and 654 ps at tt, ss and ff), dn
+       through a two-flop synchroniser. The cell's delay is a poly resistor into a half-size copy of
+       the PFD's reset inverter, so the window from up and dn clearing to the sampling edge stays at
+       295 to 346 ps over the corners. After the deadline a lock lost for 800 cycles sets cal_fail
+       with hold.
+     - The lock_delay bench at every corner with the rows lock_delay_low, lock_delay_high and
+       lock_delay_window. Logic bench cases of a slow and a fast ring slipping one cycle in 1,000 and
+       in 10,000 at 45 and 55% duty and at the cell's ff, tt and ss delays, all with lock low and
+       cal_fail at the deadline. The bench's scan gives the slowest slip that never raises lock,
+       one in 17,309, 15,399 and 14,722 cycles at those delays, and holds from 10 to 90% duty.
+   * - DR-29
+     - Static phase error came from the settling run on the behavioural oscillator.
+     - medium
+     - static_phase_error is the size of the mean PFD error over 100 cycles of the transistor run
+       with the four extracted rings, started in lock, before the step, after 20 cycles to settle at
+       ss. At the other corners it is taken over the cycles before the step and says so. The
+       settling run's figure is settle_static_phase_ps.
+     - static_phase_error at ss in the sign-off run (README). By ``signoff sim`` at ss it read
+       10.30 ps, against 1.25 ps from the settling run.
