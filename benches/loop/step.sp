@@ -45,7 +45,9 @@ xload1 tap1 vload 0 tap_load
 xload2 tap2 vload 0 tap_load
 xload3 tap3 vload 0 tap_load
 
-.option method=trap klu
+* The whole PLL's operating point at ff failed in adaptive gmin and source stepping once each block had
+* its own supply pin. Ten fixed gmin steps reach it, as in the array deck.
+.option method=trap klu noopiter gminsteps=10
 .control
 set num_threads=1
 set wr_singlescale
