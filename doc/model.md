@@ -4,7 +4,7 @@ The loop model, `build/model/nepmodel`, is an event-driven simulator of the PLL 
 
 ## Events
 
-Time advances from one event to the next. The events are the reference edges (the rising edge sets up and clocks the logic, the falling edge clocks the logic's sampling of up and dn), the divider's output edges, and the end of each pump pulse. Between two events the pump current is constant, so the filter, the rings' control voltage and the oscillator phase are advanced exactly.
+Time advances from one event to the next. The events are the reference edges (the rising edge sets up and clocks the logic, the delayed reference and fb edges clock the logic's capture of up and dn), the divider's output edges, and the end of each pump pulse. Between two events the pump current is constant, so the filter, the rings' control voltage and the oscillator phase are advanced exactly.
 
 The PFD is tristate. A reference edge sets up and an fb edge sets dn, delayed so that up rises `pfd_delay_ps` after dn for simultaneous inputs, and once both are set they clear together `pfd_reset_ps` later. Edges that arrive while the reset is on are lost, as in the flip-flops. The pump sources the up current of the code `icp` while up is set and sinks the down current while dn is set, both taken from the `pump_ua` table and interpolated linearly in the code. While hold is asserted the pump is parked and the filter sits at `vpreset_v`, or at `vpreset_high_v` while preset_high is set as well. The pump's branches are taken to need 0.25 V from either rail, an assumed figure. When vctrl reaches that limit it is held there, and C1 charges towards it through R until the pump's current falls below what C1 draws.
 
@@ -128,7 +128,7 @@ The tuning runs, the lag and the kicks were cut at tt against the longer runs, a
 
 ## Logic bench
 
-The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them; the committed tables come from the schematic ring before it was drawn, since on the extracted ring `make tables` stops at the ss and -40 C crossing, where no band reaches 800 MHz), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high at the designed 0.583 vdd until the model bench's figure is copied in, a PFD reset of 200 ps, a control lag of 30 ns). It prints each case as passed or failed in a comment line, then `failures` and `cases`.
+The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them; the committed tables come from the schematic ring before it was drawn, since on the extracted ring `make tables` stops at the ss and -40 C crossing, where no band reaches 800 MHz), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high at the designed 0.583 vdd until the model bench's figure is copied in, a PFD reset of 200 ps, the delay cell's delay and the PFD's latency before its reset, 787 and 258 ps at tt, or 654 and 159 ps and 931 and 385 ps in the cases at the ff and ss delays, a control lag of 30 ns). It prints each case as passed, failed or MISSED (a listed miss) in a comment line, then `failures`, `misses` and `cases`.
 
 | Case | Passes when |
 |---|---|
@@ -143,7 +143,7 @@ The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as t
 | Reset during the band search | outputs at their reset values, then a clean lock |
 | N written while locked | hold within four cycles, then lock at the new N in its own band |
 | Restart after cal_fail | cal_fail cleared, then lock |
-| Loss of lock (ring pinned at 784 MHz after lock) | lock dropped within 10 us |
+| Loss of lock (ring pinned at 784 MHz after lock) | lock dropped within 10 us, then cal_fail with hold 800 cycles later |
 | Band override | gain code by the rule in the written band after a calibration, then lock in that band |
 
 The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way. The gain rule is checked the same way. The exact difference is (f(vpreset_high) - f(vpreset)) / N x 256 x 10 ns in the chosen band, the logic's difference must lie within two counts of it, and the code must follow from the logic's own difference exactly.
