@@ -73,14 +73,32 @@ deck() {
 }
 
 # One ngspice run in the bench folder, with its CPU time kept for the summary.
+# The whole PLL's operating point at ss and ff is found or missed by small changes of the control
+# voltage, and a missed one leaves the rings stopped. A deck with the solver line of the whole PLL is run
+# again with the next settings only where ngspice reported failed stepping, and the bench prints each
+# setting it tried.
+operating_point_settings=("" "noopiter gminsteps=10" "noopiter gminsteps=20" "gminsteps=20 srcsteps=20")
+
 run() {
   local name=$1
-  local seconds
+  local seconds=0
+  local settings
+  local tried=0
   TIMEFORMAT='%3U %3S'
-  { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu" \
-    || fail "ngspice failed on $name.sp, see $dir/$name.log"
-  seconds=$(awk '{ print $1 + $2 }' "$dir/$name.cpu")
-  cpu_lines+=("# cpu: $name $seconds s")
+  for settings in "${operating_point_settings[@]}"; do
+    sed -i "s/^\.option method=trap klu.*\$/.option method=trap klu $settings/" "$dir/$name.sp"
+    tried=$((tried + 1))
+    if { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu"; then
+      seconds=$(awk -v before="$seconds" '{ print before + $1 + $2 }' "$dir/$name.cpu")
+      cpu_lines+=("# cpu: $name $seconds s")
+      return 0
+    fi
+    seconds=$(awk -v before="$seconds" '{ print before + $1 + $2 }' "$dir/$name.cpu")
+    grep -q 'stepping failed' "$dir/$name.log" && grep -q '^\.option method=trap klu' "$dir/$name.sp" \
+      && [ "$tried" -lt "${#operating_point_settings[@]}" ] \
+      || fail "ngspice failed on $name.sp, see $dir/$name.log"
+    cpu_lines+=("# $name: no operating point with the settings '${settings:-default}', run again with the next")
+  done
 }
 
 calculate() {

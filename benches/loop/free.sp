@@ -50,9 +50,8 @@ xload2 tap2 vload 0 tap_load
 xload3 tap3 vload 0 tap_load
 
 .ic v(vctrl)={control} v(xpll.xcore.xfilter.zero)={control}
-* The whole PLL's operating point at ff failed in adaptive gmin and source stepping once each block had
-* its own supply pin. Ten fixed gmin steps reach it, as in the array deck.
-.option method=trap klu noopiter gminsteps=10
+* The bench script sets the operating point's settings on this line.
+.option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
