@@ -293,7 +293,7 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        and the ring's own power at every tuning point. The model joins the offsets log-log, falls at
        20 dB/dec past 50 MHz and moves the noise to each N's lock point at the ring's figure of merit,
        since the bands switch the current. It prints the figure of merit at 1 MHz as ring_fom_dbc.
-     - Model bench at every corner, with the noise-by-source output. By ``signoff sim`` the jitter
+     - Model bench at every corner, with the noise-by-source output. In the sign-off run the jitter
        rose from 8.07, 7.10 and 9.63 ps to 11.45, 8.79 and 14.04 ps at tt, ss and ff, worst at N = 5,
        with a figure of merit of -134.0, -136.8 and -131.4 dBc/Hz. The row stands in
        ``signoff/pending`` until the ring's second revision (DR-24).
@@ -304,8 +304,10 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        detector's delays, and the bias have their own supply pin in ``pll_supplies``, which ``pll``
        ties to one vdd. The loop bench reads each through its own bench supply and gives the spine's
        share as vdd f C V. The cut to 18 mW is the ring's second revision.
-     - The power row with its breakdown beside it in the loop bench (figures in the README). The
-       row stands in ``signoff/pending`` until the ring's second revision.
+     - The power row with its breakdown beside it in the loop bench. In the sign-off run 22.85 mW
+       at tt, four rings of 4.99 mW (0.71 mW of it on the spine), buffers 1.96 mW, divider 0.17 mW,
+       PFD, pump, filter and delays 0.45 mW, bias 0.29 mW. The row stands in ``signoff/pending``
+       until the ring's second revision.
    * - DR-27
      - At ss the loop dithered from cycle to cycle between about +12 and -28 ps and never met its
        ten-cycle settling test, whose message reported 12 us for a run of 6 us. The spur bench took
@@ -318,9 +320,10 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        stops once settled, and prints its length and its dither, the spread of the PFD error over
        the last 100 cycles. The pump bench runs the logic's start-up in the model on one ring's
        settled tuning at the two preset levels (``nepmodel start``) and uses that code.
-     - Loop bench at ss with the project row loop_dither (4 ps) and the pump bench at every corner,
-       both in the sign-off run (README). By ``signoff sim`` at ss the settling run stopped at
-       5.01 us with a dither of 0.31 ps, and the pump bench chose code 32 with a spur of -84.0 dBc.
+     - Loop bench at every corner with the project row loop_dither (4 ps), and the pump bench at
+       every corner. In the sign-off run the settling run at ss stopped at 5.26 us with a dither of
+       0.25 ps and a lock error of 0.2 ps, and the pump bench chose code 32 there with a spur of
+       -83.7 dBc.
    * - DR-28
      - The lock detector counted a sample clean when up and dn were both low at the falling
        reference edge, a window of about 4.8 ns. A loop slipping one cycle in 1,000 raised lock for
@@ -346,5 +349,21 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        with the four extracted rings, started in lock, before the step, after 20 cycles to settle at
        ss. At the other corners it is taken over the cycles before the step and says so. The
        settling run's figure is settle_static_phase_ps.
-     - static_phase_error at ss in the sign-off run (README). By ``signoff sim`` at ss it read
-       10.30 ps, against 1.25 ps from the settling run.
+     - static_phase_error at ss, 9.5 ps in the sign-off run, against 0.14 ps from the settling
+       run.
+   * - DR-30
+     - A clean clone of the landed project ran CI in 43 minutes and 270 CPU-minutes on another 8-core
+       machine, against the README's 1125 s and 104 CPU-minutes, with the loop bench at tt taking 27
+       minutes, the model bench about 14 minutes a corner, and the filter fault rerunning the model
+       bench at three corners.
+     - high
+     - The model bench runs what the model needs (tuning runs sized by each band's period, one ring
+       kicked 16 times a node from 15 ns, the bias gain and the ring's power in a shorter lag run, no
+       coupling run). The array's search counts only the two bands that decide the logic's choice,
+       pauses each count before its fourth rise, reaches its operating point by fixed gmin steps and
+       reads skew over 10 cycles. The pump bench's loop deck no longer carries a disabled ring. The
+       settling run is never doubled, and the step run ends ten cycles past the model's peak.
+     - Not met. On this project's machine the last landing ran CI in 1080 s and 98.9 CPU-minutes, and
+       commit 32ea6b3 in 2076 s and 111.3 CPU-minutes, since the loop bench now runs to its end at ss
+       with 20 ps steps in the settling run and 120 cycles of the whole transistor PLL before the
+       step (1680 CPU seconds at ss). The cost stands in ``signoff/pending`` as ci_time.

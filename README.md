@@ -24,47 +24,65 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure comes from the sign-off run (`signoff run signoff/nepsync.toml`) within a run of `.ci/run` on a clean clone of the commit that brought the drawn ring, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew. A second run with the pending rows below ended SIGNOFF OPEN. The rows and their limits are the specification's. signoff prints the rows of those benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project". The drawn ring nodes carry about twice the wiring that the schematic estimated, which cost range at ss and power (doc/layout.md, and the datasheet's comparison with the schematic ring).
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit 32ea6b3 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with every failed item in `signoff/pending`. The rows and their limits are the specification's, and the last three rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator fitted to the extracted ring | 16.0 ps | **not settled** | 15.6 ps |
-| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 283.0 ps | **no figure** | 282.1 ps |
-| static_phase_error (loop, settling run) | 80 ps at ss | same | 15.8 ps | **no figure** | 15.3 ps |
-| model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 6.7% | **no run** | 9.2% |
-| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | transistor PLL with extracted rings | **22.80 mW** | no run | 24.25 mW |
-| pump code at N = 8 from the logic's gain calibration (model) | | extracted tuning, Verilated logic | 20 | 29 | 17 |
-| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.49 to 2.74 MHz | 1.76 to 2.81 MHz | 2.52 to 2.67 MHz |
-| phase_margin (model) | at least 55 deg | model | 66.6 deg | 65.7 deg | 65.7 deg |
-| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **8.07 ps** | 7.10 ps | **9.63 ps** |
-| cold_start, to lock asserted (model) | 20 us | model | 16.54 us | 17.09 us | 16.54 us |
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator fitted to the extracted ring | 12.1 ps | 0.2 ps | 17.3 ps |
+| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 280.9 ps | 280.7 ps | 280.3 ps |
+| static_phase_error, size of the 100-cycle mean before the step (loop, step run) | 80 ps at ss | transistor PLL with four extracted rings, started in lock | | 9.5 ps | |
+| model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 9.4% | 4.3% | 10.4% |
+| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | transistor PLL with extracted rings | **22.85 mW** | 22.86 mW | 24.31 mW |
+| pump code at N = 8 from the logic's gain calibration (loop, pump) | | extracted tuning, Verilated logic | 20 | 32 | 17 |
+| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.49 to 2.74 MHz | 1.76 to 2.81 MHz | 2.53 to 2.67 MHz |
+| phase_margin (model) | at least 55 deg | model | 66.5 deg | 65.5 deg | 65.7 deg |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **11.45 ps** | **8.79 ps** | **14.04 ps** |
+| cold_start, to lock asserted (model) | 20 us | model around the Verilated logic | 17.09 us | 17.93 us | 17.02 us |
 | range_low, slowest band at 0.45 V (ring) | at most 500 MHz | extracted | 246.1 MHz | 236.8 MHz | 268.0 MHz |
 | range_high, fastest band at 1.25 V (ring) | at least 800 MHz | extracted | 982.7 MHz | 805.5 MHz | 1188.3 MHz |
 | band_overlap (ring) | at least 10% | extracted | 50.2% | 47.8% | 51.4% |
-| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | extracted rings | 7.93 ps | 7.38 ps, **one sample with no band at 800 MHz** | 6.13 ps |
-| reference spur, settled closed loop (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -81.4 dBc | -84.8 dBc | -87.1 dBc |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | extracted rings | 7.94 ps | 7.27 ps of seven, **one sample with no band at 800 MHz** | 6.09 ps |
+| reference spur, settled closed loop at the logic's code (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -81.3 dBc | -83.7 dBc | -87.0 dBc |
 | preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.87 mV | 0.44, 0.70 mV | 0.14, 0.42 mV |
-| logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 91 cases, 0 unknowns | | |
+| logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 196 cases, 0 unknowns | | |
+| loop_dither, spread of the PFD error over the last 100 cycles (loop, settling run) | 4 ps | schematic core, behavioural oscillator | 0.10 ps | 0.25 ps | 0.08 ps |
+| lock_delay_low and lock_delay_high, rising delay (lock_delay) | 350 to 1000 ps | schematic | 786.9 ps | 930.6 ps | 653.5 ps |
+| lock_delay_window, up and dn clear to the sampling edge (lock_delay) | at least 270 ps | schematic | 328.7 ps | 346.0 ps | 295.0 ps |
 
-The rows in bold miss and stand in `signoff/pending` with their figures and reasons; the flow's rows are not built yet. At ss the extracted ring's band 0 reaches 800 MHz only at 1.21 V, where its gain has fallen to 237 MHz/V, and the settling run there still moved 7.0 ps over its last ten cycles of 12 us, so the loop bench stopped before its figures. The stretch rows print the same figures (skew against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C, 0.21 mV. The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the run below.
+The rows in bold miss and stand in `signoff/pending` with their figures and reasons; the flow's rows are not built yet. The jitter estimate rose from the last landing's 8.07, 7.10 and 9.63 ps because the model bench now measures the ring's noise at 100 kHz, 1, 10 and 50 MHz and moves it to each N's lock point at the ring's figure of merit, -134.0, -136.8 and -131.4 dBc/Hz at 1 MHz; N = 5 is the worst at every corner. The stretch rows print the same figures (skew against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C. The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run.
 
-The loop's lock rows come from the specification's two runs, since one transistor run from release to settled would exceed 30 minutes a corner. The settling run has the transistor PFD, pump, buffers, filter, bias and preset around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, and starts in the preset state with hold released by kit inverters. The whole transistor PLL then runs from the settled lock point through a 200 ps reference step, which shows the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function, and the static phase error row of the specification, with extracted rings, stands in `signoff/pending`.
+The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before (3.76, 5.26 and 3.01 us at tt, ss and ff). The whole transistor PLL with four extracted rings then runs from the settled lock point. At ss it runs 20 cycles to settle and 100 cycles in lock, whose mean gives static_phase_error, before a 200 ps reference step; at tt and ff it steps after 4 cycles, whose mean the bench prints as static_phase_ps over 4 cycles (14.0 and 5.4 ps). The settling run's own static phase is 12.05, 0.14 and 17.28 ps. The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
+
+| Power by block in lock at 800 MHz (loop, step run) | tt | ss | ff |
+|---|---|---|---|
+| each of the four rings | 4.99 mW | 5.05 mW | 5.29 mW |
+| of the rings' power, the spine's swing through the coupling gates | 0.71 mW | 0.64 mW | 0.79 mW |
+| tap and feedback buffers | 1.96 mW | 1.79 mW | 2.15 mW |
+| divider | 0.17 mW | 0.16 mW | 0.18 mW |
+| PFD, pump, filter and the lock detector's delays | 0.45 mW | 0.43 mW | 0.52 mW |
+| bias and preset buffer | 0.29 mW | 0.28 mW | 0.32 mW |
+| whole PLL | 22.85 mW | 22.86 mW | 24.31 mW |
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
-| band and vctrl of the 800 MHz lock point (array) | 0, 0.816 V | 0, 1.191 V | 3, 0.923 V |
-| Kv at the 800 MHz lock point (pump) | 538 MHz/V | 226 MHz/V | 553 MHz/V |
-| control lag from vctrl to the ring frequency (model) | 3.33 ns | 4.21 ns | 2.63 ns |
-| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.19 ps | 0.10, 0.31 ps | 0.04, 0.12 ps |
-| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 25.5 ps | 46.5 ps | 16.0 ps |
+| band and vctrl of the 800 MHz lock point (settling run) | 0, 0.829 V | 0, 1.212 V | 3, 0.939 V |
+| Kv at the 800 MHz lock point (pump) | 545 MHz/V | 246 MHz/V | 566 MHz/V |
+| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.19 ps | 0.10, 0.29 ps | 0.04, 0.11 ps |
+| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 25.5 ps | 46.5 ps | 16.1 ps |
 | up and down current match over the window (pump_match) | 2.1% | 2.5% | 2.2% |
-| Icp R at code 40 (pump_match) | 0.527 V | 0.501 V | 0.553 V |
-| vctrl against 0.473 vdd 2 us after the supply ramp, and the bias current (preset) | 0.10 mV, 10.20 uA | 0.24 mV, 10.30 uA | 0.04 mV, 10.78 uA |
 | PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
+| bias current (preset) | 10.20 uA | 10.30 uA | 10.78 uA |
 
-The ring's gain grows with frequency and with the process, so with icp = 3 N the bandwidth ran from 1.39 to 3.66 MHz. The logic now counts the chosen band at two preset levels, 0.473 and 0.583 vdd, and sets the pump code to round(3 x 200 / difference), which held the bandwidth at 2.40 to 2.71 MHz over N and the corners on the schematic ring. On the extracted ring it spans 1.76 to 2.81 MHz; the low end is ss, where the lock point sits at 1.21 V, above the two count levels, and the gain there is lower than the counts measured. C2 fell from 1.0 to 0.5 pF, which raised the least phase margin from 58.8 to 65.1 degrees. The datasheet gives the gain and code at every lock point.
+### Cost of CI
 
-The whole `.ci/run` of the drawn ring with its shared bench fixture took 1125 s of wall time on 8 cores, with the nepsync spec check at 722 s and its fault check at 298 s, and 104 CPU-minutes of user time (the shell's `times` at its end), within the aims of 30 minutes and about 200 CPU-minutes, with the same figures as the run before it. The run before the drawing took 685 s and 66 CPU-minutes. The extracted ring carries 1308 transistor fingers, and the benches run it with its parallel fingers joined into 100 devices (doc/layout.md), which keeps the ring bench near its schematic time. From the CPU time, a machine of two cores would need about 55 minutes.
+Both runs below are `.ci/run` on a clean clone with an empty HOME on this project's machine of 8 cores (AMD EPYC, one thread a core), with the shell's `times` at the end for the CPU time.
+
+| Commit | Wall time | CPU time | Verdict |
+|---|---|---|---|
+| 11a71c5, the last landing | 1080 s | 98.9 CPU-minutes | SIGNOFF OPEN, the loop bench at ss stopping after its settling run |
+| 32ea6b3 | 2076 s | 111.3 CPU-minutes | SIGNOFF OPEN, every bench run to its end |
+
+CI's CPU time rose by 13% against the last landing on the same machine, where the aim was to halve it, and its wall time of 35 minutes is over the aim of 30. The model bench, the array bench and the pump bench were cut (in `signoff sim` runs at tt on this machine, the model bench from 290 to 168 and 183 CPU seconds in two runs, the array bench from 277 to 140, the pump bench from 105.5 to 97.7), but the loop bench now runs to its end at ss. There its settling run at 20 ps steps took 436 CPU seconds and the step run, with 120 cycles of the whole transistor PLL before the step and 44 after, 1151, and at ff the free run needed four operating-point settings (248 s). The loop bench at ss is the longest single job and sets the wall time. From the CPU time, a machine of two cores would need about an hour. The cost stands in `signoff/pending` as ci_time.
 
 ## Commands
 

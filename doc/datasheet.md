@@ -55,19 +55,19 @@ The ring is drawn by layout/ring.tcl from the kit's device generators and hand-d
 
 ![Ring cell layout](plots/layout_ring.png)
 
-Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`). The drawing also shortened the V-to-I's resistor units from 32.3 to 28 um, so the table compares the schematic ring with its estimated loads and 32.3 um units (sign-off run before the drawing) with the extracted ring and 28 um units (sign-off run of the drawn ring).
+Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`). The drawing also shortened the V-to-I's resistor units from 32.3 to 28 um, so the table compares the schematic ring with its estimated loads and 32.3 um units (sign-off run before the drawing) with the extracted ring and 28 um units (sign-off run of the drawn ring, with the power and Kv of the extracted ring from the sign-off run of commit 32ea6b3).
 
 | Figure | Schematic tt | Schematic ss | Schematic ff | Extracted tt | Extracted ss | Extracted ff |
 |---|---|---|---|---|---|---|
 | band 7 at 0.45 V (ring bench) | 324.8 MHz | 396.5 MHz | 339.3 MHz | 246.1 MHz | 236.8 MHz | 268.0 MHz |
 | band 0 at 1.25 V (ring bench) | 1140.3 MHz | 972.7 MHz | 1405.8 MHz | 982.7 MHz | 805.5 MHz | 1188.3 MHz |
 | band overlap (ring bench) | 49.3% | 43.3% | 50.6% | 50.2% | 47.8% | 51.4% |
-| band and Kv at the 800 MHz lock point (array, pump) | 3, 484 MHz/V | 1, 412 MHz/V | 4, 611 MHz/V | 0, 538 MHz/V | 0, 226 MHz/V | 3, 553 MHz/V |
+| band and Kv at the 800 MHz lock point (array, pump) | 3, 484 MHz/V | 1, 412 MHz/V | 4, 611 MHz/V | 0, 545 MHz/V | 0, 246 MHz/V | 3, 566 MHz/V |
 | skew, worst of eight mismatch samples (array) | 4.85 ps | 6.20 ps | 3.85 ps | 7.93 ps | 7.38 ps of seven | 6.13 ps |
-| power at 800 MHz (loop) | 19.30 mW | 18.16 mW | 20.55 mW | 22.80 mW | no run | 24.25 mW |
+| power at 800 MHz (loop) | 19.30 mW | 18.16 mW | 20.55 mW | 22.85 mW | 22.86 mW | 24.31 mW |
 | control lag (model) | 3.43 ns | 3.74 ns | 3.23 ns | 3.33 ns | 4.21 ns | 2.63 ns |
 
-The drawn ring nodes carry about twice the wiring that the schematic estimated, so the ring is slower and draws more power at 800 MHz. At ss band 0 tops out just above 800 MHz, the loop locks at 1.21 V where the gain has fallen to 237 MHz/V, its settling run had not settled after 12 us, and one mismatch sample found no band at 800 MHz. Those rows and the power stand in `signoff/pending` with their figures.
+The drawn ring nodes carry about twice the wiring that the schematic estimated, so the ring is slower and draws more power at 800 MHz. At ss band 0 tops out just above 800 MHz, the loop locks at 1.21 V where the gain has fallen to 246 MHz/V, and one mismatch sample found no band at 800 MHz. The loop now settles there (its earlier dither came from the simulator's step, doc/failures.md). The skew sample and the power stand in `signoff/pending` with their figures.
 
 | Node | a0n | a1n | a2n | a3n | b0n | b1n | b2n | b3n |
 |---|---|---|---|---|---|---|---|---|
@@ -96,14 +96,16 @@ The specification's ring has a 3-bit capacitor band. We tried it first, with V-t
 
 ## Results
 
-The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of the drawn ring (SIGNOFF OPEN). Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring; every bench that holds a ring runs the extracted cell, and every other block is still its schematic with estimated wire loads. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit 32ea6b3 (SIGNOFF OPEN), with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring; every bench that holds a ring runs the extracted cell, and every other block is still its schematic with estimated wire loads. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 7.93 ps | 7.38 ps of seven | 6.13 ps | array bench, extracted rings, 800 MHz |
-| skew with ring 0 alone driving the spine | 25.5 ps | 46.5 ps | 16.0 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 240 to 270 MHz) |
-| power at 800 MHz, all taps loaded | 22.80 mW | no run | 24.25 mW | loop bench, whole transistor PLL with extracted rings |
-| jitter, 10 kHz to 50 MHz | 8.07 ps | 7.10 ps | 9.63 ps | model bench, estimate on the extracted ring |
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 7.94 ps | 7.27 ps of seven | 6.09 ps | array bench, extracted rings, 800 MHz |
+| skew with ring 0 alone driving the spine | 25.5 ps | 46.5 ps | 16.1 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 240 to 270 MHz) |
+| power at 800 MHz, all taps loaded | 22.85 mW | 22.86 mW | 24.31 mW | loop bench, whole transistor PLL with extracted rings |
+| jitter, 10 kHz to 50 MHz | 11.45 ps | 8.79 ps | 14.04 ps | model bench, estimate on the extracted ring, ring noise at 0.1, 1, 10 and 50 MHz |
+| ring figure of merit at 1 MHz | -134.0 dBc/Hz | -136.8 dBc/Hz | -131.4 dBc/Hz | model bench, one ring at its lock point |
+| lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench |
 
 The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`. The crossings below were run on the schematic ring before the drawing, except where the table names the extracted ring.
 
@@ -130,4 +132,4 @@ The ring's fast mode at the hot, fast, low-supply crossing and the bias current'
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-The plots come from the tt runs of the extracted ring: the ring bench (`signoff sim signoff/nepsync.toml ring --corner tt`), and the loop bench's settling run and the model bench of the sign-off run of the results above. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
+The plots come from the tt runs of the extracted ring: the ring bench (`signoff sim signoff/nepsync.toml ring --corner tt`), and the loop bench's settling run and the model bench of the sign-off run of the drawn ring; they were not redrawn after the model bench's noise offsets changed, so the phase-noise plot shows the earlier two-offset estimate. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
