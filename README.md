@@ -93,7 +93,7 @@ CI's CPU time rose by 13% against the last landing on the same machine, where th
 | `make extracted` | extracts the ring (`signoff extract signoff/ring.toml ring`) into `build/extracted/ring.spice` and joins its parallel fingers into `build/extracted/ring_joined.spice`, which the benches simulate |
 | `make test` | runs the unit tests of both, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
-| `make lock` | the loop bench at tt (about 11 CPU-minutes) |
+| `make lock` | the loop bench at tt (about 12 CPU-minutes in the sign-off run) |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
 | `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install); `$PYTHON_EXE doc/plots/layout.py` draws the ring cell's picture from its GDS with KLayout |
 
