@@ -20,6 +20,7 @@ frequency_tolerance_mhz=4
 free_time=60e-9
 
 fail() { echo "loop bench failed: $*" >&2; exit 1; }
+source "$root/benches/figures.sh"
 case $mode in
   model) scope=full ;;
   loop) scope=short ;;
@@ -49,13 +50,6 @@ fi
 parameter() {
   awk -v key="$1" '{ sub(/#.*/, "") } $1 == key && NF >= 2 { print $2; found = 1; exit } END { exit !found }' "$params" \
     || fail "$params has no $1"
-}
-
-value() {
-  local found
-  found=$(sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" "$2" | tail -n 1)
-  [ -n "$found" ] || fail "no $1 in $2"
-  echo "$found"
 }
 
 deck() {
@@ -99,10 +93,6 @@ run() {
       || fail "ngspice failed on $name.sp, see $dir/$name.log"
     cpu_lines+=("# $name: no operating point with the settings '${settings:-default}', run again with the next")
   done
-}
-
-calculate() {
-  awk "BEGIN { printf \"%.9g\", $1 }"
 }
 
 level=$(calculate "$SIGNOFF_VDD / 2")

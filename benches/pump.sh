@@ -13,6 +13,7 @@ cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_
 plant=$dir/plant.txt
 
 fail() { echo "pump bench failed: $*" >&2; exit 1; }
+source "$root/benches/figures.sh"
 [ -x "$measure" ] || fail "no $measure; run make first"
 [ -x "$model" ] || fail "no $model; run make first"
 [ -f "$cells" ] || fail "no kit cells at $cells"
@@ -45,17 +46,6 @@ run() {
   { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu" \
     || fail "ngspice failed on $name.sp, see $dir/$name.log"
   cpu_lines+=("# cpu: $name $(awk '{ print $1 + $2 }' "$dir/$name.cpu") s")
-}
-
-value() {
-  local found
-  found=$(sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" "$2" | tail -n 1)
-  [ -n "$found" ] || fail "no $1 in $2"
-  echo "$found"
-}
-
-calculate() {
-  awk "BEGIN { printf \"%.9g\", $1 }"
 }
 
 level=$(calculate "$SIGNOFF_VDD / 2")
