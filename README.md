@@ -142,7 +142,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | lock_delay | the lock detector's delay cell driven from the reference through kit inverters into a dfrtp_1 clock pin and 20 fF of wire, beside the PFD at zero phase error; the rising and falling delays, the output edges, when up and dn clear, the window to the sampling edge and the cell's power |
 | behavioural | the loop core on transistors with the behavioural oscillator and divider; it has no rows, so `signoff run` leaves it out, and `make behavioural` runs it |
 
-`benches/ring_fixture.spice` is the ring with its loads that the ring and ring_range benches share, and `benches/search.sp` is the one band and control search that the array and pump benches include, and `benches/model/measure.sh` the block measurements that the loop and model benches share. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+`benches/ring_fixture.spice` is the ring with its loads that the ring and ring_range benches share, and `benches/search.sp` is the one band and control search that the array and pump benches include, `benches/model/measure.sh` the block measurements that the loop and model benches share, and `benches/figures.sh` the figure and arithmetic helpers of the loop and pump benches' scripts. `doc/failures.md` keeps each failure met on the way, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
 
 ## Layout of the repository
 

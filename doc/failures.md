@@ -222,4 +222,4 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 
 **The settling run dithered from the simulator's step, not from the loop.** At ss the settling run's PFD error jumped by up to 20 ps from one cycle to the next, which no vctrl movement could cause, and at tt it sat 15 ps off after a jump near 2 us. The fb period itself moved by up to 22 ps between cycles while the behavioural phase followed the integral of its frequency to 1e-5 cycles, and the mean of vctrl over each cycle moved by 1 to 3 mV, so each pump pulse left a different charge. Runs of 4 us at ss from the same start settled the question: steps of up to 200 ps dithered by about 30 ps peak to peak, 20 ps steps forced only over 800 ps after each reference edge still did, trtol = 1 cut it to about 4 ps, Gear integration left it, 100 ps steps dithered by 1 to 3 ps but sat 7 ps off, 50 ps steps jumped between two offsets, and 20 ps and 10 ps steps agreed within 0.1 ps with no dither. The settling run now holds its steps to 20 ps, as the transistor runs do, and judges settling on 100-cycle means instead of ten cycles, so it stops itself once settled: at 3.76 us at tt and 5.01 us at ss in the loop bench by `signoff sim`, with a dither of 0.10 and 0.31 ps.
 
-**The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as in the array deck, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried.
+**The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as in the array deck, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried. In the sign-off run of commit 32ea6b3 the free run at ff needed the fourth, gminsteps=20 with srcsteps=20, and tt and ss the first.
