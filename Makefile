@@ -7,7 +7,7 @@ TABLES    := tests/cases/logic
 JOBS      ?= $(shell nproc)
 PDK_ROOT  ?= /opt/pdk
 
-.PHONY: all measure model unit test lock bench behavioural plots tables layout extracted clean
+.PHONY: all measure model unit test lock bench behavioural plots tables layout extracted flow clean
 
 all: measure model extracted
 
@@ -46,6 +46,11 @@ layout:
 extracted: layout
 	signoff extract signoff/ring.toml ring --out build/extract --to build/extracted > build/layout/extract.log
 	python3 layout/merge_fingers.py build/extracted/ring.spice build/extracted/ring_joined.spice
+
+# CONTROL LOGIC FLOW
+# OpenROAD-flow-scripts writes everything under build/flow and prints the figures of the flow bench.
+flow:
+	bash flow/run.sh
 
 # SIGN-OFF
 test: unit

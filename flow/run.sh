@@ -1,0 +1,83 @@
+#!/usr/bin/env bash
+# The control logic through OpenROAD-flow-scripts on sky130hd, then its figures from the flow's reports.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+fail() { echo "flow failed: $*" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "no OpenROAD-flow-scripts at FLOW_HOME"
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || fail "no sky130A under PDK_ROOT"
+
+work=${FLOW_WORK:-build/flow}
+cores=${FLOW_CORES:-2}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+
+# FLOW
+# Every run starts empty, so no result of an earlier RTL or SDC is reused.
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+orfs() {
+  make -C "$FLOW_HOME" --no-print-directory \
+    DESIGN_CONFIG="$PWD/flow/config.mk" PROJECT_HOME="$PWD" WORK_HOME="$work" NUM_CORES="$cores" "$@"
+}
+orfs > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "the flow stopped, see $work/flow.log"; }
+
+# DRC
+# The platform's KLayout deck on the final GDS.
+orfs drc > "$work/drc.log" 2>&1 || { tail -n 20 "$work/drc.log" >&2; fail "the DRC stopped, see $work/drc.log"; }
+
+# REPORTS
+logs=$work/logs/sky130hd/nepsync_ctrl/base
+reports=$work/reports/sky130hd/nepsync_ctrl/base
+results=$work/results/sky130hd/nepsync_ctrl/base
+for file in "$logs/5_2_route.log" "$logs/6_report.log" "$logs/6_report.json" "$reports/5_route_drc.rpt" \
+            "$reports/6_finish.rpt" "$reports/6_drc.lyrdb" "$reports/6_drc_count.rpt" "$results/6_final.gds"; do
+  [ -f "$file" ] || fail "no $file"
+done
+
+# Both corners must be in the final timing, or the slack is one corner's.
+for corner in slow fast; do
+  grep -q "^read_liberty -corner $corner " "$logs/6_report.log" || fail "the final report did not read the $corner corner"
+done
+
+# ROUTING VIOLATIONS
+# The router's count after its last iteration, and the entries of its report, which is empty when clean.
+route_count=$(sed -n 's/^\[INFO DRT-0199\] *Number of violations = \([0-9][0-9]*\)\.$/\1/p' "$logs/5_2_route.log" | tail -n 1)
+[ -n "$route_count" ] || fail "no count of violations in $logs/5_2_route.log"
+route_entries=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
+antenna_count=$(sed -n 's/^\[INFO ANT-0002\] Found \([0-9][0-9]*\) net violations\.$/\1/p' "$logs/5_2_route.log" | tail -n 1)
+[ -n "$antenna_count" ] || fail "no antenna check in $logs/5_2_route.log"
+
+# DRC
+grep -q '<report-database>' "$reports/6_drc.lyrdb" || fail "$reports/6_drc.lyrdb is no KLayout report"
+drc_count=$(sed -n '1s/^\([0-9][0-9]*\)$/\1/p' "$reports/6_drc_count.rpt")
+[ -n "$drc_count" ] || fail "no count in $reports/6_drc_count.rpt"
+
+# SLACK
+# Worst over both corners, as the final report's timer gives it with both loaded.
+slack() {
+  python3 - "$logs/6_report.json" "$1" <<'PYTHON'
+import json, math, sys
+value = json.load(open(sys.argv[1])).get(sys.argv[2])
+if not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) > 1e20:
+    sys.exit(1)
+print(f"{value:.4f}")
+PYTHON
+}
+setup=$(slack finish__timing__setup__ws) || fail "no finite finish__timing__setup__ws in $logs/6_report.json"
+hold=$(slack finish__timing__hold__ws) || fail "no finite finish__timing__hold__ws in $logs/6_report.json"
+report_setup=$(sed -n 's/^worst slack max \([-0-9.]*\)$/\1/p' "$reports/6_finish.rpt" | tail -n 1)
+[ -n "$report_setup" ] || fail "no worst slack in $reports/6_finish.rpt"
+
+# AREA AND CELLS
+area=$(sed -n 's/^Design area \([0-9.]*\) um^2 .*/\1/p' "$logs/6_report.log" | tail -n 1)
+[ -n "$area" ] || fail "no design area in $logs/6_report.log"
+
+# FIGURES
+echo "route_violations = $(( route_count > route_entries ? route_count : route_entries ))"
+echo "antenna_violations = $antenna_count"
+echo "drc_violations = $drc_count"
+echo "violations = $(( (route_count > route_entries ? route_count : route_entries) + antenna_count + drc_count ))"
+echo "setup_slack_ns = $setup"
+echo "setup_slack_report_ns = $report_setup"
+echo "hold_slack_ns = $hold"
+echo "area_um2 = $area"
