@@ -54,23 +54,27 @@ drc_count=$(sed -n '1s/^\([0-9][0-9]*\)$/\1/p' "$reports/6_drc_count.rpt")
 
 # SLACK
 # Worst over both corners, as the final report's timer gives it with both loaded.
-slack() {
+metric() {
   python3 - "$logs/6_report.json" "$1" <<'PYTHON'
 import json, math, sys
 value = json.load(open(sys.argv[1])).get(sys.argv[2])
-if not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) > 1e20:
+if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) > 1e20:
     sys.exit(1)
-print(f"{value:.4f}")
+print(f"{value:.4f}".rstrip("0").rstrip("."))
 PYTHON
 }
-setup=$(slack finish__timing__setup__ws) || fail "no finite finish__timing__setup__ws in $logs/6_report.json"
-hold=$(slack finish__timing__hold__ws) || fail "no finite finish__timing__hold__ws in $logs/6_report.json"
+setup=$(metric finish__timing__setup__ws) || fail "no finite finish__timing__setup__ws in $logs/6_report.json"
+hold=$(metric finish__timing__hold__ws) || fail "no finite finish__timing__hold__ws in $logs/6_report.json"
 report_setup=$(sed -n 's/^worst slack max \([-0-9.]*\)$/\1/p' "$reports/6_finish.rpt" | tail -n 1)
 [ -n "$report_setup" ] || fail "no worst slack in $reports/6_finish.rpt"
 
 # AREA AND CELLS
-area=$(sed -n 's/^Design area \([0-9.]*\) um^2 .*/\1/p' "$logs/6_report.log" | tail -n 1)
-[ -n "$area" ] || fail "no design area in $logs/6_report.log"
+# Cells count without fill and tap cells, area without fill.
+die_area=$(metric finish__design__die__area) || fail "no die area in $logs/6_report.json"
+cell_area=$(metric finish__design__instance__area) || fail "no cell area in $logs/6_report.json"
+instances=$(metric finish__design__instance__count) || fail "no instance count in $logs/6_report.json"
+taps=$(metric finish__design__instance__count__class:tap_cell) || fail "no tap count in $logs/6_report.json"
+flops=$(metric finish__design__instance__count__class:sequential_cell) || fail "no flop count in $logs/6_report.json"
 
 # FIGURES
 echo "route_violations = $(( route_count > route_entries ? route_count : route_entries ))"
@@ -80,4 +84,7 @@ echo "violations = $(( (route_count > route_entries ? route_count : route_entrie
 echo "setup_slack_ns = $setup"
 echo "setup_slack_report_ns = $report_setup"
 echo "hold_slack_ns = $hold"
-echo "area_um2 = $area"
+echo "die_area_um2 = $die_area"
+echo "cell_area_um2 = $cell_area"
+echo "cells = $(( instances - taps ))"
+echo "flops = $flops"

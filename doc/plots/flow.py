@@ -16,9 +16,13 @@ for path in (gds, layers):
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 view.load_layer_props(layers)
-view.max_hier()
+
+# Only the top cell's wiring and the cells' outlines, so that the routing shows at this size.
+view.min_hier_levels = 0
+view.max_hier_levels = 1
 view.zoom_fit()
 
 # PICTURE

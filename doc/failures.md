@@ -223,3 +223,15 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 **The settling run dithered from the simulator's step, not from the loop.** At ss the settling run's PFD error jumped by up to 20 ps from one cycle to the next, which no vctrl movement could cause, and at tt it sat 15 ps off after a jump near 2 us. The fb period itself moved by up to 22 ps between cycles while the behavioural phase followed the integral of its frequency to 1e-5 cycles, and the mean of vctrl over each cycle moved by 1 to 3 mV, so each pump pulse left a different charge. Runs of 4 us at ss from the same start settled the question: steps of up to 200 ps dithered by about 30 ps peak to peak, 20 ps steps forced only over 800 ps after each reference edge still did, trtol = 1 cut it to about 4 ps, Gear integration left it, 100 ps steps dithered by 1 to 3 ps but sat 7 ps off, 50 ps steps jumped between two offsets, and 20 ps and 10 ps steps agreed within 0.1 ps with no dither. The settling run now holds its steps to 20 ps, as the transistor runs do, and judges settling on 100-cycle means instead of ten cycles, so it stops itself once settled: at 3.76 us at tt and 5.01 us at ss in the loop bench by `signoff sim`, with a dither of 0.10 and 0.31 ps.
 
 **The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as in the array deck, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried. In the sign-off run of commit 32ea6b3 the free run at ff needed the fourth, gminsteps=20 with srcsteps=20, and tt and ss the first.
+
+## Control logic flow
+
+The control logic was taken through OpenROAD-flow-scripts on sky130hd (`bash flow/run.sh`, work folder `build/flow`). The first run routed clean and ended with a worst setup slack of -0.53 ns at the slow corner (`6_finish.rpt`). The misses below were each found by timing that run's `6_final.odb` with its SPEF at both corners in an OpenROAD session of our own, and each was mended at its cause.
+
+**Lock window lost to the port buffer and to the delay cell's spread.** up missed its capture at reference_delayed by 0.53 ns. The flow had put a buf_6 of 0.18 ns on the port, the clock's jitter margin took 0.10 ns, and the input delay was stated against reference_delayed, so the launch took the cell's late delay of 931 ps and the capture its early 654 ps, 277 ps that a real edge never sees. up and reference_delayed follow the same reference edge, so they share its jitter, and the delayed clocks now carry no margin for it. The window of 295 ps leaves only 25 ps beyond the slow library's 0.27 ns setup, so the ports are no longer buffered (DONT_BUFFER_PORTS) and up and dn are stated against a virtual clock at the edge that enters the delay cell, where the launch and the capture count from the same edge. The capture then met by 31 ps at clock tree synthesis.
+
+**Lock window lost again between steps.** A first mend stated the input delay with -source_latency_included. The capture met by 31 ps after clock tree synthesis, but the SDC that OpenROAD writes between steps (`4_cts.sdc`) lost the option, and the next step's repair saw -0.89 ns. The virtual clock above replaced it.
+
+**fb counter too slow for fb.** The count of fb missed by 0.33 ns at 250 MHz at the slow corner. The platform maps adders onto the kit's half adders, and the counter's increment became a ripple of six ha_4 cells. With no adder map, as the flow's own gcd example does, Yosys and ABC build it from gates, and the fb domain met.
+
+**Reset counted against the crossing bound.** rst_n carried an input delay of 4 ns on clk, and the bound of 4 ns on paths from clk to fb then left nothing for its wire into the fb counter, a miss of 40 ps at the fast corner. rst_n is asynchronous to both clocks, so it now has no input delay and a bound of its own on the wire.
