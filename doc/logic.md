@@ -139,7 +139,7 @@ COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshak
 
 A ring slipping once in 17,466, 15,679 (slow) or 15,538 (fast) and 14,855 cycles raised lock at the three delays. The figures follow 512 samples divided by the window's share of a cycle, and the two signs now agree within the 1% of the bisection.
 
-The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 ps, the cold start at N = 8 locks with the band rule met, and the slow and fast rings slipping once in 1,000 and 10,000 cycles meet their bench cases. The plant's logic has no flop delays, so the run shows that the window does not depend on the duty. In the circuit the duty is bounded by the retiming of up instead. The falling clk edge must follow reference_delayed's rise by the capture flop's clock-to-output and the retiming flop's setup, and the rising edge must follow the falling one by a flop's delay and setup. The flow's timing checks must hold both once the flow is built, and at 45 to 55% duty the first leaves 3.5 ns or more. The capture of dn passes a synchroniser and sets no bound on the duty.
+The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 ps, the cold start at N = 8 locks with the band rule met, and the slow and fast rings slipping once in 1,000 and 10,000 cycles meet their bench cases. The plant's logic has no flop delays, so the run shows that the window does not depend on the duty. In the circuit the duty is bounded by the retiming of up instead. The falling clk edge must follow reference_delayed's rise by the capture flop's clock-to-output and the retiming flop's setup, and the rising edge must follow the falling one by a flop's delay and setup. The flow's timing checks hold both at 45 to 55% duty, with 3.15 ns and 2.88 ns to spare at the slow corner (Control logic flow, section Results). The capture of dn passes a synchroniser and sets no bound on the duty.
 
 ## Verification
 
@@ -167,4 +167,4 @@ The bench keeps a list of cases that fail and stay in. It prints them as MISSED 
 | ring pinned at 784 MHz after the deadline | lock dropped after 0.08 us, cal_fail 8.00 us after the loss |
 | reference stepped by 2 ns | lock dropped after 0.09 us and returned 5.34 us later, no cal_fail |
 
-The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures. The flow is not built yet.
+The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures. The logic's place and route, its constraints and its timing are in the notes on the control logic flow (doc/flow.md).
