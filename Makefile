@@ -31,6 +31,7 @@ model:
 unit: measure model
 	ctest --test-dir $(BUILD) --output-on-failure
 	ctest --test-dir $(MODEL) --output-on-failure
+	bash tests/flow_figures.sh
 
 # RING LAYOUT
 # Magic runs the drawing script in build/layout, where it writes every cell.
