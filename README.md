@@ -91,7 +91,7 @@ CI's CPU time rose by 13% against the last landing on the same machine, where th
 | `make` | builds the measurement library and its tool `build/measure/nepmeasure`, the loop model `build/model/nepmodel` and the logic bench, with Verilator, and the extracted ring |
 | `make layout` | draws the ring cell with Magic into `build/layout/ring.gds` |
 | `make extracted` | extracts the ring (`signoff extract signoff/ring.toml ring`) into `build/extracted/ring.spice` and joins its parallel fingers into `build/extracted/ring_joined.spice`, which the benches simulate |
-| `make test` | runs the unit tests of both, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests of both and the cases of the flow figures, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
 | `make lock` | the loop bench at tt (about 12 CPU-minutes in the sign-off run) |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |

@@ -1,6 +1,6 @@
 # Control logic flow
 
-The control logic `rtl/nepsync_ctrl.sv` is taken to a routed block on sky130hd by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, driven by `bash flow/run.sh` (`make flow`). The design's settings are in `flow/config.mk`, its constraints in `flow/nepsync_ctrl.sdc`, and the repair after the clock tree in `flow/post_cts.tcl`. Yosys reads the SystemVerilog with its built-in read_slang. Everything the flow writes goes under `build/flow`, and each run empties it first. After the flow the script runs the platform's KLayout DRC deck on the final GDS, then prints the figures of the flow bench from the flow's own reports.
+The control logic `rtl/nepsync_ctrl.sv` is taken to a routed block on sky130hd by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, driven by `bash flow/run.sh` (`make flow`). The design's settings are in `flow/config.mk`, its constraints in `flow/nepsync_ctrl.sdc`, and the repair after the clock tree in `flow/post_cts.tcl`. Yosys reads the SystemVerilog with its built-in read_slang. Everything the flow writes goes under `build/flow`, and each run empties it first. After the flow the script runs the platform's KLayout DRC deck on the final GDS, and `flow/figures.sh` prints the figures of the flow bench from the flow's own reports. A report that is missing, a line that is not found or a slack that is not a finite number stops it with an error. `bash tests/flow_figures.sh`, part of `make unit`, runs it on trimmed copies of one run's reports in `tests/cases/flow/clean` and on 14 changed copies, each of which must give its count or fail.
 
 ## Corners and repair
 
