@@ -226,7 +226,7 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 
 ## Control logic flow
 
-The control logic was taken through OpenROAD-flow-scripts on sky130hd (`bash flow/run.sh`, work folder `build/flow`). The first run routed clean and ended with a worst setup slack of -0.53 ns at the slow corner (`6_finish.rpt`). The misses below were each found by timing that run's `6_final.odb` with its SPEF at both corners in an OpenROAD session of our own, and each was mended at its cause.
+The control logic was taken through OpenROAD-flow-scripts on sky130hd (`bash flow/run.sh`, work folder `build/flow`). The first run routed clean and ended with a worst setup slack of -0.53 ns at the slow corner (`6_finish.rpt`). The first, third and fourth misses below were found by timing that run's `6_final.odb` with its SPEF at both corners in an OpenROAD session of our own, and the second in the repair log of the global routing step of a later run. Each was mended at its cause.
 
 **Lock window lost to the port buffer and to the delay cell's spread.** up missed its capture at reference_delayed by 0.53 ns. The flow had put a buf_6 of 0.18 ns on the port, the clock's jitter margin took 0.10 ns, and the input delay was stated against reference_delayed, so the launch took the cell's late delay of 931 ps and the capture its early 654 ps, 277 ps that a real edge never sees. up and reference_delayed follow the same reference edge, so they share its jitter, and the delayed clocks now carry no margin for it. The window of 295 ps leaves only 25 ps beyond the slow library's 0.27 ns setup, so the ports are no longer buffered (DONT_BUFFER_PORTS) and up and dn are stated against a virtual clock at the edge that enters the delay cell, where the launch and the capture count from the same edge. The capture then met by 31 ps at clock tree synthesis.
 

@@ -6,7 +6,7 @@ The control logic `rtl/nepsync_ctrl.sv` is taken to a routed block on sky130hd b
 
 The flow times and repairs two corners together, CORNERS = slow fast, with the kit's `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95` Liberty. The kit has no slow library at the IP's lowest supply of 1.71 V and 125 C, so the slow corner is taken at 1.60 V and 100 C, and the fast one at 1.95 V and -40 C, above the IP's 1.89 V. Synthesis maps onto the typical library as the platform sets it. The SDC sets a derate of 5% early and late on cells and on nets.
 
-Repair keeps a margin of 50 ps for setup and hold. The stock flow repairs timing inside clock tree synthesis before the SDC's propagated clocks are set, so that repair is skipped (SKIP_CTS_REPAIR_TIMING) and `flow/post_cts.tcl` reads the SDC again on the built tree, repairs and legalises. The platform's adder map is left out, as in the flow's own gcd example (doc/failures.md, Control logic flow), and ports are not buffered, so up and dn reach their capture flops on a bare wire and every other output comes straight from its flop.
+Repair keeps a margin of 50 ps for setup and hold. The stock flow repairs timing inside clock tree synthesis before the SDC's propagated clocks are set, so that repair is skipped (SKIP_CTS_REPAIR_TIMING) and `flow/post_cts.tcl` reads the SDC again on the built tree, repairs and legalises. The platform's adder map is left out, as in the flow's own gcd example (Design failures, section Control logic flow), and ports are not buffered, so up and dn reach their capture flops on a bare wire and every other output comes straight from its flop.
 
 ## Clocks
 
@@ -35,7 +35,7 @@ Each input from the analog blocks is driven as by a kit inv_2 and each register 
 
 ## Results
 
-The figures come from `signoff sim signoff/nepsync.toml flow` on commit c145a7b, run folder `build/signoff/nepsync.sim.flow/spec`, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command.
+The figures come from `signoff sim signoff/nepsync.toml flow` on commit d4db397, run folder `build/signoff/nepsync.sim.flow/spec`, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command.
 
 | Figure | Value |
 |---|---|
@@ -47,8 +47,8 @@ The figures come from `signoff sim signoff/nepsync.toml flow` on commit c145a7b,
 | die | 171.1 by 171.1 um, 29,260 um² |
 | cell area without fill | 12,660 um², 45% of the core |
 | cells without fill and taps | 1,311, of which 203 flops |
-| wall time on 2 cores | 5 min 25 s |
-| CPU time | 7.8 CPU-minutes of user time and 0.3 of system time |
+| wall time on 2 cores | 5 min 3 s |
+| CPU time | 7.3 CPU-minutes of user time and 0.3 of system time |
 
 The setup slack is that of the lock window at up and dn. Timing the same final database and SPEF at each corner alone in an OpenROAD session gave the following. That session is not part of the bench.
 
@@ -61,7 +61,7 @@ The setup slack is that of the lock window at up and dn. Timing the same final d
 | falling clk edge to the rising one | 2.88 ns | |
 | worst hold | 0.22 ns | 0.07 ns, the release of reset at up's capture flop |
 
-Of the time, pin access takes about 2 CPU-minutes in global routing and again in detailed routing, and detailed routing itself about 2. The aim of 5 CPU-minutes is not met.
+Of the time, pin access takes about 2 CPU-minutes in global routing and again in detailed routing, and detailed routing itself about 2. The aim of 5 CPU-minutes is not met. The same flow with one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh` on commit 44fa15b's flow) gave the same figures in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU and saves almost 3 minutes.
 
 ## Special cases
 

@@ -167,4 +167,4 @@ The bench keeps a list of cases that fail and stay in. It prints them as MISSED 
 | ring pinned at 784 MHz after the deadline | lock dropped after 0.08 us, cal_fail 8.00 us after the loss |
 | reference stepped by 2 ns | lock dropped after 0.09 us and returned 5.34 us later, no cal_fail |
 
-The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures. The logic's place and route, its constraints and its timing are in the notes on the control logic flow (doc/flow.md).
+The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures. The logic's place and route, its constraints and its timing are in the notes Control logic flow.
