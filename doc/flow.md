@@ -61,7 +61,7 @@ The setup slack is that of the lock window at up and dn. Timing the same final d
 | falling clk edge to the rising one | 2.88 ns | |
 | worst hold | 0.22 ns | 0.07 ns, the release of reset at up's capture flop |
 
-Of the time, pin access takes about 2 CPU-minutes in global routing and again in detailed routing, and detailed routing itself about 2. The aim of 5 CPU-minutes is not met. The same flow with one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh` on commit 44fa15b's flow) gave the same figures in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU and saves almost 3 minutes.
+Of the time, pin access takes about 2 CPU-minutes in global routing and again in detailed routing, and detailed routing itself about 2. The aim of 5 CPU-minutes is not met. The same flow settings and constraints with one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh`, run by hand) gave the same figures in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU and saves almost 3 minutes.
 
 ## Special cases
 
