@@ -49,7 +49,7 @@ Every bench that holds a ring simulates the drawn ring cell, extracted with capa
 | lock_delay_low and lock_delay_high, rising delay (lock_delay) | 350 to 1000 ps | schematic | 786.9 ps | 930.6 ps | 653.5 ps |
 | lock_delay_window, up and dn clear to the sampling edge (lock_delay) | at least 270 ps | schematic | 328.7 ps | 346.0 ps | 295.0 ps |
 
-The rows in bold miss and stand in `signoff/pending` with their figures and reasons. The flow's rows were not in that run. `signoff sim signoff/nepsync.toml flow` on commit d4db397 met all three, with no routing, antenna or DRC violation, a worst setup slack of 0.032 ns and a worst hold slack of 0.073 ns over the slow and fast corners at a 5% derate (Control logic flow, section Results). The jitter estimate rose from the last landing's 8.07, 7.10 and 9.63 ps because the model bench now measures the ring's noise at 100 kHz, 1, 10 and 50 MHz and moves it to each N's lock point at the ring's figure of merit, -134.0, -136.8 and -131.4 dBc/Hz at 1 MHz; N = 5 is the worst at every corner. The stretch rows print the same figures (skew against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C. The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run.
+The rows in bold miss and stand in `signoff/pending` with their figures and reasons. The flow's rows were not in that run. `signoff sim signoff/nepsync.toml flow` on commit 3694edb met all three, with no routing, antenna or DRC violation, a worst setup slack of 0.033 ns and a worst hold slack of 0.042 ns over the slow and fast corners at a 5% derate (Control logic flow, section Results). The jitter estimate rose from the last landing's 8.07, 7.10 and 9.63 ps because the model bench now measures the ring's noise at 100 kHz, 1, 10 and 50 MHz and moves it to each N's lock point at the ring's figure of merit, -134.0, -136.8 and -131.4 dBc/Hz at 1 MHz; N = 5 is the worst at every corner. The stretch rows print the same figures (skew against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C. The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run.
 
 The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before (3.76, 5.26 and 3.01 us at tt, ss and ff). The whole transistor PLL with four extracted rings then runs from the settled lock point. At ss it runs 20 cycles to settle and 100 cycles in lock, whose mean gives static_phase_error, before a 200 ps reference step; at tt and ff it steps after 4 cycles, whose mean the bench prints as static_phase_ps over 4 cycles (14.0 and 5.4 ps). The settling run's own static phase is 12.05, 0.14 and 17.28 ps. The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
 
@@ -95,7 +95,7 @@ CI's CPU time rose by 13% against the last landing on the same machine, where th
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
 | `make lock` | the loop bench at tt (about 12 CPU-minutes in the sign-off run) |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
-| `make flow` | takes the control logic through OpenROAD-flow-scripts on sky130hd into `build/flow`, runs the platform's KLayout DRC on it and prints the flow bench's figures (7.6 CPU-minutes and 5 minutes on two cores); `$PYTHON_EXE doc/plots/flow.py` draws the routed block's picture |
+| `make flow` | takes the control logic through OpenROAD-flow-scripts on sky130hd into `build/flow`, runs the platform's KLayout DRC on it and prints the flow bench's figures (6.0 CPU-minutes and about 4 minutes on two cores); `$PYTHON_EXE doc/plots/flow.py` draws the routed block's picture |
 | `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install); `$PYTHON_EXE doc/plots/layout.py` draws the ring cell's picture from its GDS with KLayout |
 
 `make test` is the project's test command, and CI (`.ci/run`) runs it after installing what it needs. Verilator, Icarus, ngspice, Magic, Netgen and KLayout come with the machine's image; `.ci/run` installs Debian's packages of the first two only where the image lacks them.

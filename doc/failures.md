@@ -235,3 +235,5 @@ The control logic was taken through OpenROAD-flow-scripts on sky130hd (`bash flo
 **fb counter too slow for fb.** The count of fb missed by 0.33 ns at 250 MHz at the slow corner. The platform maps adders onto the kit's half adders, and the counter's increment became a ripple of six ha_4 cells. With no adder map, as the flow's own gcd example does, Yosys and ABC build it from gates, and the fb domain met.
 
 **Reset counted against the crossing bound.** rst_n carried an input delay of 4 ns on clk, and the bound of 4 ns on paths from clk to fb then left nothing for its wire into the fb counter, a miss of 40 ps at the fast corner. rst_n is asynchronous to both clocks, so it now has no input delay and a bound of its own on the wire.
+
+**Flow over its CPU aim.** The first clean flow took 7.6 CPU-minutes against an aim of 5, about half of it in pin access, which the global and the detailed router each run for every cell type and placement pattern. Mapping for area left 62 cell types where mapping for speed left 103, and the flow took 6.0 CPU-minutes with timing still met. The aim is still missed by a fifth.

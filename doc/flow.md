@@ -35,33 +35,33 @@ Each input from the analog blocks is driven as by a kit inv_2 and each register 
 
 ## Results
 
-The figures come from `signoff sim signoff/nepsync.toml flow` on commit d4db397, run folder `build/signoff/nepsync.sim.flow/spec`, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command.
+The figures come from `signoff sim signoff/nepsync.toml flow` on commit 3694edb, run folder `build/signoff/nepsync.sim.flow/spec`, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command.
 
 | Figure | Value |
 |---|---|
 | routing violations after detailed routing | 0 |
 | antenna violations after detailed routing | 0 |
 | KLayout DRC errors on the final GDS | 0 |
-| worst setup slack, both corners, 5% derate | 0.032 ns |
-| worst hold slack, both corners, 5% derate | 0.073 ns |
-| die | 171.1 by 171.1 um, 29,260 um² |
-| cell area without fill | 12,660 um², 45% of the core |
-| cells without fill and taps | 1,311, of which 203 flops |
-| wall time on 2 cores | 5 min 3 s |
-| CPU time | 7.3 CPU-minutes of user time and 0.3 of system time |
+| worst setup slack, both corners, 5% derate | 0.033 ns |
+| worst hold slack, both corners, 5% derate | 0.042 ns |
+| die | 166.8 by 166.8 um, 27,817 um² |
+| cell area without fill | 12,060 um² |
+| cells without fill and taps | 1,446, of which 203 flops |
+| wall time on 2 cores | 4 min 8 s |
+| CPU time | 5.8 CPU-minutes of user time and 0.3 of system time |
 
 The setup slack is that of the lock window at up and dn. Timing the same final database and SPEF at each corner alone in an OpenROAD session gave the following. That session is not part of the bench.
 
 | Path | slow | fast |
 |---|---|---|
 | up to its capture, and dn to its capture (lock window) | 0.03 ns | 0.23 ns |
-| reg_addr to reg_rdata | 0.19 ns | 1.40 ns |
-| fb counter at 250 MHz | 0.41 ns | 2.78 ns |
-| up capture to the falling clk edge | 3.15 ns | |
+| reg_addr to reg_rdata | 0.28 ns | 1.34 ns |
+| fb counter at 250 MHz | 0.30 ns | 2.73 ns |
+| up capture to the falling clk edge | 3.17 ns | |
 | falling clk edge to the rising one | 2.88 ns | |
-| worst hold | 0.22 ns | 0.07 ns, the release of reset at up's capture flop |
+| worst hold | 0.18 ns | 0.04 ns, the release of reset at a flop of the clean-sample count |
 
-Of the time, pin access takes about 2 CPU-minutes in global routing and again in detailed routing, and detailed routing itself about 2. The aim of 5 CPU-minutes is not met. The same flow settings and constraints with one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh`, run by hand) gave the same figures in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU and saves almost 3 minutes.
+Mapping for area (ABC_AREA) leaves 62 cell types in the block where mapping for speed left 103. Pin access in both routers works per type and placement pattern, so the flow took 6.0 CPU-minutes against 7.6 with mapping for speed (`signoff sim signoff/nepsync.toml flow` on commit d4db397, which gave a setup slack of 0.032 ns, a hold slack of 0.073 ns and 1,311 cells on a die of 171.1 um square). Detailed routing still takes 3.4 CPU-minutes, of which pin access is 51 s, and global routing 1.1, most of it pin access. The aim of 5 CPU-minutes is not met. The flow with mapping for speed and one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh`, run by hand) gave the same figures as with two in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU time.
 
 ## Special cases
 

@@ -139,7 +139,7 @@ COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshak
 
 A ring slipping once in 17,466, 15,679 (slow) or 15,538 (fast) and 14,855 cycles raised lock at the three delays. The figures follow 512 samples divided by the window's share of a cycle, and the two signs now agree within the 1% of the bisection.
 
-The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 ps, the cold start at N = 8 locks with the band rule met, and the slow and fast rings slipping once in 1,000 and 10,000 cycles meet their bench cases. The plant's logic has no flop delays, so the run shows that the window does not depend on the duty. In the circuit the duty is bounded by the retiming of up instead. The falling clk edge must follow reference_delayed's rise by the capture flop's clock-to-output and the retiming flop's setup, and the rising edge must follow the falling one by a flop's delay and setup. The flow's timing checks hold both at 45 to 55% duty, with 3.15 ns and 2.88 ns to spare at the slow corner (Control logic flow, section Results). The capture of dn passes a synchroniser and sets no bound on the duty.
+The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 ps, the cold start at N = 8 locks with the band rule met, and the slow and fast rings slipping once in 1,000 and 10,000 cycles meet their bench cases. The plant's logic has no flop delays, so the run shows that the window does not depend on the duty. In the circuit the duty is bounded by the retiming of up instead. The falling clk edge must follow reference_delayed's rise by the capture flop's clock-to-output and the retiming flop's setup, and the rising edge must follow the falling one by a flop's delay and setup. The flow's timing checks hold both at 45 to 55% duty, with 3.17 ns and 2.88 ns to spare at the slow corner (Control logic flow, section Results). The capture of dn passes a synchroniser and sets no bound on the duty.
 
 ## Verification
 
