@@ -65,7 +65,7 @@ Mapping for area (ABC_AREA) leaves 62 cell types in the block where mapping for 
 
 ## Special cases
 
-The lock window leaves 25 ps for the wire from the port to the flop beyond the slow library's setup time of 0.27 ns, because the lock_delay_window row holds the window to that setup and no more. The flow meets it with 31 ps on a bare wire. A port buffer of 0.18 ns, or a buffer that the repair might put on up or dn, misses it, and so would a clock buffer on reference_delayed beyond the one clock pin that the lock_delay bench loads. The window is timed with ff's window against the slow library, as the row pairs them.
+The lock window leaves about 25 ps for the wire from the port to the flop beyond the slow library's setup time of 0.27 ns, because the lock_delay_window row holds the window to that setup and no more. The flow meets it with 33 ps of slack on a bare wire. A port buffer of 0.18 ns, or a buffer that the repair might put on up or dn, misses it, and so would a clock buffer on reference_delayed beyond the one clock pin that the lock_delay bench loads. The window is timed with ff's window against the slow library, as the row pairs them.
 
 The virtual clocks stand in for `set_input_delay -source_latency_included`, which OpenROAD's write_sdc drops from the SDC that each step hands to the next.
 
