@@ -13,8 +13,9 @@ target_mhz=800
 lead_ps=300
 step_ps=200
 model_cycles=100
-settle=${LOOP_SETTLE:-3e-6}
-longest=6e-6
+approach=${LOOP_APPROACH:-3e-6}
+settle=2e-6
+longest=8e-6
 drift_limit_ps=2
 frequency_tolerance_mhz=4
 free_time=60e-9
@@ -167,27 +168,52 @@ step_cycles=$((model_peak + 10))
 
 # SETTLING RUN
 # The loop core on transistors around the behavioural oscillator and divider, from the preset state
-# through the release of hold. The run judges its own settling every 25 cycles from $settle on and stops
-# once settled (settle.sp), so it is never run again. The bench then judges it on the edges.
-{
-  deck "settling" ".include $root/benches/behavioural/feedback.spice" \
-    ".param trelease=1e-9 tref=0.5e-9 settle=$settle longest=$longest drift_limit=${drift_limit_ps}e-12" \
-    ".param lead=${lead_ps}e-12 divider_delay=$divider_delay icp=$icp" \
-    ".csparam trelease=trelease" ".csparam settle=settle" ".csparam longest=longest" \
-    ".csparam drift_limit=drift_limit" ".csparam lead=lead" \
+# through the release of hold. The approach runs for $approach with steps of up to 100 ps (approach.sp),
+# and a run held to 20 ps steps goes on from its state. That run judges its own settling every 25 cycles
+# once it holds 200 cycles and stops once settled (settle.sp), so it is never run again. The bench then
+# judges it on the edges.
+settling_deck() {
+  local title=$1 body=$2
+  shift 2
+  deck "$title" ".include $root/benches/behavioural/feedback.spice" \
+    ".param lead=${lead_ps}e-12 divider_delay=$divider_delay icp=$icp" "$@" \
     "btuning frequency 0 v = pwl(v(vctrl)$tuning)"
-  cat "$root/benches/loop/settle.sp"
+  cat "$root/benches/loop/settling.spice" "$root/benches/loop/$body"
   echo ".end"
-} > "$dir/settle.sp"
+}
+settling_deck "approach" approach.sp \
+  ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
+  ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
+run approach
+release=$(value release "$dir/approach.log")
+tdriver=$(value tdriver "$dir/approach.log")
+reference_delay=$(value reference_delay "$dir/approach.log")
+
+# STATE AT THE END OF THE APPROACH
+# Every node 4 ns before the approach's last fb edge, but those that sources drive. The 20 ps run starts
+# there, with its reference edges where the approach's would have come.
+"$measure" state "$dir/approach.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/handover.ic" \
+  --skip vdd,vdriver,icp0,icp1,icp2,icp3,icp4,icp5,release,source,frequency,xfeedback.divided \
+  > "$dir/handover.txt" || fail "no state at the end of the approach"
+rm -f "$dir/approach.dat"
+handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
+continued_reference=$(awk -v delay="$reference_delay" -v at="$handed" \
+  'BEGIN { k = int((at - delay) / 10e-9) + 1; printf "%.9g", delay + k * 10e-9 - at }')
+settling_deck "settling" settle.sp \
+  ".param trelease=1e-9 tref=$continued_reference holding=0 settle=$settle longest=$(calculate "$longest - $handed")" \
+  ".param half=$level drift_limit=${drift_limit_ps}e-12" \
+  ".csparam tref=tref" ".csparam settle=settle" ".csparam longest=longest" ".csparam half=half" \
+  ".csparam drift_limit=drift_limit" ".include $dir/handover.ic" > "$dir/settle.sp"
 run settle
-release=$(value release "$dir/settle.log")
-tdriver=$(value tdriver "$dir/settle.log")
 vlock=$(value vlock_v "$dir/settle.log")
 simulated=$(value settle_length "$dir/settle.log")
-settle_us=$(calculate "$simulated * 1e6")
+settle_us=$(calculate "($handed + $simulated) * 1e6")
+fine_us=$(calculate "$simulated * 1e6")
 
 # 100-CYCLE MEANS
-# The last 100 cycles against the 100 before, their spread, and the last ten for the lock row
+# The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from
+# the 20 ps run. The PFD error at the first edges comes from the approach deck's own 20 ps run from the
+# release.
 "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 2.05e-6")" \
   --last 100 --drift --spread > "$dir/settle_means.txt" || fail "the 100-cycle means of the settling run failed"
 drift=$(value drift_ps "$dir/settle_means.txt")
@@ -195,7 +221,7 @@ awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -l
   || fail "the 100-cycle mean of the phase error still moved by $drift ps in a settling run of $settle_us us"
 "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 400e-9")" \
   --last 10 > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
-"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
+"$measure" phase "$dir/start.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
   --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
 awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
   || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
@@ -313,10 +339,12 @@ echo "# settling run: PFD, pump, buffers, filter, bias and preset on transistors
 echo "# and divider fitted at this corner, from the preset state through the release of hold"
 echo "# band at vpreset $vpreset V from the tuning at $count_control V: band $band at $fpreset MHz"
 echo "# pump code $icp from the Verilated logic's gain calibration in band $band (model step run)"
-echo "# settling run of $settle_us us, steps of at most 20 ps: start_error_ps at the first reference edge after"
-echo "# release, lock_error_ps over the last ten cycles, settle_static_phase_ps and dither_ps (largest less"
-echo "# smallest PFD error) over the last 100, whose mean moved by settle_drift_ps from the 100 before"
+echo "# settling run of $settle_us us, the last $fine_us us of it with steps of at most 20 ps and the approach"
+echo "# before them of at most 100 ps: start_error_ps at the first reference edge after release (20 ps steps),"
+echo "# lock_error_ps over the last ten cycles, settle_static_phase_ps and dither_ps (largest less smallest PFD"
+echo "# error) over the last 100, whose mean moved by settle_drift_ps from the 100 before"
 echo "settle_length_us = $settle_us"
+echo "settle_fine_length_us = $fine_us"
 sed -n '/^start_error_ps = /p' "$dir/start_phase.txt"
 sed -n '/^lock_error_ps = /p' "$dir/settle_phase.txt"
 settle_mean=$(value static_phase_ps "$dir/settle_means.txt")
