@@ -54,7 +54,7 @@ vpreset_high=$(calculate "0.583 * $SIGNOFF_VDD")
 
 # PLANT
 # The ring's settled tuning in every band at the two levels the logic counts at, and the filter.
-deck plant plant.sp "$here/ring.spice"
+deck plant plant.sp "$root/benches/loop/loads.spice $here/ring.spice"
 run plant
 filter=$(sed -n 's/^filter \([-+0-9.eE]* [-+0-9.eE]* [-+0-9.eE]*\)$/\1/p' "$dir/plant.log")
 [ -n "$filter" ] || fail "no filter values in $dir/plant.log"
@@ -92,7 +92,7 @@ icp=$(value icp "$dir/start.log")
 
 # LOCK POINT
 # The shared search on the same ring, from vpreset in the logic's band, for the lock voltage and gain.
-deck lock lock.sp "$here/ring.spice" BAND="$band"
+deck lock lock.sp "$root/benches/loop/loads.spice $here/ring.spice" BAND="$band"
 run lock
 vlock=$(value vlock_v "$dir/lock.log")
 kv_mhz=$(value kv_mhz_per_v "$dir/lock.log")

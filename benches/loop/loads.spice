@@ -7,3 +7,22 @@ clane lane vss 20f
 cinputs tap vss 51.8f
 cwire tap vss 80f
 .ends tap_load
+
+* JOINED TAP LOADS
+* The same load with the kit's clkbuf_16 written as its four kinds of finger, each joined into one
+* device with m, 4 devices for 40. The whole-PLL decks carry four of them, and the fingers were a fifth
+* of those decks' transistors. Decks under mismatch keep tap_load, since joining the fingers changes
+* the draws of every device after them.
+.subckt joined_tap_load tap vload vss
+xlane tap vss vload lane joined_clkbuf_16
+clane lane vss 20f
+cinputs tap vss 51.8f
+cwire tap vss 80f
+.ends joined_tap_load
+
+.subckt joined_clkbuf_16 input vss vdd output
+xinput_up middle input vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
+xinput_down middle input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
+xoutput_up output middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16
+xoutput_down output middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
+.ends joined_clkbuf_16

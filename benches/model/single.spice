@@ -5,7 +5,7 @@
 .subckt ring_share spine coupled tap vdd vload vss
 xtap coupled tap vdd vss tap_buffer
 ccoupled coupled vss 3f $ wire, ring to tap buffer
-xload tap vload vss tap_load
+xload tap vload vss joined_tap_load
 
 * SPINE QUARTER
 r0 wire0 wire1 sky130_fd_pr__res_generic_m4 w=2 l=75

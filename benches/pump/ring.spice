@@ -20,7 +20,7 @@ cenable enable vss 10f
 * RING AND LOADS
 xring tune band0 band1 band2 enable spine_share tap nbias_ring vdd vss ring
 xtap tap lane vdd vss tap_buffer
-xlane lane vss vss vload vload lane_out sky130_fd_sc_hd__clkbuf_16
+xlane lane vss vload lane_out joined_clkbuf_16
 clane lane_out vss 20f
 cinputs lane vss 51.8f $ seven more clkbuf_16 inputs
 cwire lane vss 80f $ lane wire
