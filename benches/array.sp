@@ -60,12 +60,14 @@ cnbias nbias_ring 0 60f $ wire, bias line along the 3 mm spine
 * LANE LOADS
 * Each tap drives one clkbuf_16 and the input capacitance of seven more,
 * as in the loop bench. Eight real buffers a tap made the loads two thirds
-* of the deck's devices.
+* of the deck's devices. The clkbuf_16 has its fingers joined. The loads
+* come after every other block under mismatch, so the draws of the rings,
+* spine, bias and tap buffers do not change.
 .include $ROOT/benches/loop/loads.spice
-xload0 tap0 vload 0 tap_load
-xload1 tap1 vload 0 tap_load
-xload2 tap2 vload 0 tap_load
-xload3 tap3 vload 0 tap_load
+xload0 tap0 vload 0 joined_tap_load
+xload1 tap1 vload 0 joined_tap_load
+xload2 tap2 vload 0 joined_tap_load
+xload3 tap3 vload 0 joined_tap_load
 
 * FEEDBACK LOAD
 * An inverter stands in for the divider's clock input.
