@@ -10,9 +10,9 @@ cwire tap vss 80f
 
 * JOINED TAP LOADS
 * The same load with the kit's clkbuf_16 written as its four kinds of finger, each joined into one
-* device with m, 4 devices for 40. The whole-PLL decks carry four of them, and the fingers were a fifth
-* of those decks' transistors. Decks under mismatch keep tap_load, since joining the fingers changes
-* the draws of every device after them.
+* device with m, 4 devices for 40. The four loads of a whole-PLL deck were 160 of its transistors.
+* Under mismatch the joined load draws fewer numbers, which moves the draws of every device after it,
+* so a deck under mismatch places these loads after its other blocks.
 .subckt joined_tap_load tap vload vss
 xlane tap vss vload lane joined_clkbuf_16
 clane lane vss 20f
@@ -21,8 +21,8 @@ cwire tap vss 80f
 .ends joined_tap_load
 
 .subckt joined_clkbuf_16 input vss vdd output
-xinput_up middle input vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
-xinput_down middle input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-xoutput_up output middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16
-xoutput_down output middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
+xinput_up middle input vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 $ the cell's 4 input pull-up fingers
+xinput_down middle input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 $ its 4 input pull-down fingers
+xoutput_up output middle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16 $ its 16 output pull-up fingers
+xoutput_down output middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 $ its 16 output pull-down fingers
 .ends joined_clkbuf_16

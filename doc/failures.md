@@ -182,6 +182,12 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **cal_fail came late once the gain calibration was added.** The calibration lengthened the start by about 6.6 us, so a loop released and never locked reached cal_fail 20.75 us after reset, past the 20 us in which a user waits for lock. The preset wait is now 120 reference cycles, since vctrl reaches vpreset within 250 ns at every corner, and the wait after each change of the preset level is 32 cycles, since vctrl settles within 4 mV of each level in 260 ns. The longest path to cal_fail now ends at 19.33 us.
 
+**The step run's figures moved with longer steps.** On the step deck and state of the tt loop bench from the clean-clone CI run of commit 76a194e, steps of up to 100 and 50 ps in place of 20 ps cut the run from 365 to 219 and 214 CPU seconds, with 10,020 and 10,656 time points against 19,618, since the ring edges then set most steps. The rings no longer ran at the rate that the free run had found with 20 ps steps, so the run did not start in lock. The mean PFD error over the four cycles before the step went from 14.0 to 100.5 and 75.4 ps, its spread from 4.2 to 99.8 and 82.6 ps, and the step comparison from 9.4 to 27.6 and 40.3%, while the power moved by 0.2%. The free and step runs keep 20 ps steps.
+
+**The settling run spent its 20 ps steps on the approach to lock.** It held 20 ps steps from the release of hold, so at ss 5.26 us cost 456 CPU seconds in the CI run of commit 76a194e. The run now comes in two decks. The approach runs 3 us from the release with steps of up to 100 ps, which cost 97 to 102 CPU seconds at tt and ss, and keeps every node over its last 16 ns. The bench takes the state 4 ns before its last fb edge, and the settling run goes on from there with 20 ps steps and its reference edges where the approach's would have come, judges its own settling once it holds 200 cycles and stops once settled. The PFD error at the first edges after the release comes from 26 ns of the approach deck run again with 20 ps steps. In `signoff sim` at tt the approach and the 20 ps run took 97 and 191 CPU seconds against 341 for the old run, and the 20 ps run settled at its first check after 2.01 us. The lock error went from 12.08 to 12.09 ps, the settling run's static phase from 12.05 to 12.08 ps, the dither from 0.10 to 0.02 ps, and the start error (280.90 ps), vlock (0.829303 V), the free run's 799.633 MHz and the power (22.846 mW) did not move. At ss they took 102 and 208 CPU seconds against 456, with 2.26 us at 20 ps. The lock error went from 0.21 to 0.22 ps, the static phase from 0.14 to 0.17 ps and the dither from 0.25 to 0.17 ps, and vlock (1.21163 V) and the free run's 800.886 MHz did not move. The 20 ps run needs 200 cycles for its two 100-cycle means, about 190 CPU seconds at every corner, so the cut is largest where the loop settles late.
+
+**Most of a whole-PLL step went into the lane loads.** Each tap's load holds the kit's clkbuf_16, whose 40 fingers are 40 kit devices, so the four loads were 160 of the step deck's transistors and 720 of its 5,237 equations. The loads now write the cell as its four kinds of finger, each joined with m (joined_tap_load in `benches/loop/loads.spice`), in the free, step, model and pump decks. On the tt step deck and state of one `signoff sim` run, run twice alongside one other simulation, the run went from 303 to 208 CPU seconds and its device evaluation from 226 to 148 seconds, with the same 19,615 time points to within two. The power (22.846 mW) and every block's power agreed to five digits, the mean PFD error before the step went from 13.990 to 13.988 ps, the count stayed at 8, the error ten cycles after the step went from 0.83 to 0.01 ps of a 210 ps start, and the step comparison from 9.43 to 9.18%. In `signoff sim` at tt the model bench's tuning runs took 11 to 12 CPU seconds against 18 to 20 in the CI run of commit 76a194e, its kicked ring 52 against 73, and the bandwidth went from 2.4865 to 2.4864 MHz at its least, the jitter estimate from 11.453 to 11.433 ps and the ring's figure of merit from -134.00 to -134.02 dBc/Hz, with the margin (66.5 degrees) and the cold start (17.09 us) unchanged. The pump bench took 92 against 121 CPU seconds, with Kv from 545.29 to 545.28 MHz/V, the spur from -81.3306 to -81.3308 dBc and the same code. The array deck carries the joined loads too. Under mismatch they draw fewer numbers, which moves the draws of every device after them, so they stand after the rings, spine, bias and tap buffers, and only the loads and the divider's input inverter draw anew. In `signoff sim` at tt with one run at a time the array bench went from 171 to 125 CPU seconds for its nine runs. Without mismatch the skew stayed at 0.0635 ps and the one-ring baseline went from 25.50 to 25.56 ps. The eight samples moved by at most 0.10 ps, the worst from 7.94 to 7.99 ps, and vctrl by at most 0.4 mV, which shows that the rings kept their draws.
+
 ## Ring layout
 
 The failures below were met while drawing the ring cell in Magic (doc/layout.md). The delays are those of one stage 1 driver driving a copy of itself at tt with band 0's starving levels at 1.25 V, against 38.7 ps for the schematic driver.
