@@ -11,8 +11,9 @@ set key outside right
 plot for [band=0:7] tuning using 2:($1 == band ? $3 : 1/0) with linespoints title sprintf("band %d", band)
 
 # LOCK TRANSIENT
+# The approach before the 20 ps run keeps no waveform but its last 16 ns, so the plot shows the settled end.
 set output "doc/plots/lock_tt.png"
-set title "Control voltage from the release of hold at tt (loop bench, behavioural settling run)"
+set title "Control voltage over the 20 ps settling run at tt, from the approach's state (loop bench, behavioural oscillator)"
 set xlabel "time (us)"
 set ylabel "vctrl (V)"
 unset key
