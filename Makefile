@@ -7,7 +7,8 @@ TABLES    := tests/cases/logic
 JOBS      ?= $(shell nproc)
 PDK_ROOT  ?= /opt/pdk
 
-.PHONY: all measure model unit test lock bench behavioural plots tables layout extracted clean
+.PHONY: all measure model unit test lock bench behavioural plots tables layout extracted clean \
+        sweeps sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine sweep-single
 
 all: measure model extracted
 
@@ -78,6 +79,33 @@ tables: measure
 	  test -n "$$table" || { echo "no tuning table from the $$crossing run"; exit 1; }; \
 	  cp "$$table" $(TABLES)/tuning_$$crossing.txt || exit 1; \
 	done
+
+# SWEEPS
+# Recorded runs outside CI, each under build/sweeps with a summary of its own. They run one
+# signoff sim after another, each on SWEEP_JOBS cores, and the model bench's block runs take as
+# many slots. A sweep goes on past a failed run and records it.
+SWEEPS        := build/sweeps
+CROSSINGS     := benches/sweeps/crossings.toml
+SWEEP_JOBS    ?= 1
+SWEEP_CORNERS ?= tt ss ff
+TUNING_CASES  ?= tt ss ff ss_cold ff_hot ff_passives_high ss_passives_low
+
+# Settings of each tuning case
+case_tt               := --corner tt
+case_ss               := --corner ss
+case_ff               := --corner ff
+case_ss_cold          := --corner ss --at temp=-40
+case_ff_hot           := --corner ff --at temp=125 --at vdd=1.71
+case_ff_passives_high := --corner ff_passives_high
+case_ss_passives_low  := --corner ss_passives_low
+
+sweeps: sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine
+
+sweep-tuning: measure
+	@mkdir -p $(SWEEPS)/tuning
+	@rm -f $(SWEEPS)/tuning/rows.txt
+	@status=0; $(foreach case,$(TUNING_CASES),bash benches/sweeps/tuning.sh $(case) $(case_$(case)) -j $(SWEEP_JOBS) || status=1;) \
+	  bash benches/sweeps/summary.sh tuning > $(SWEEPS)/tuning.txt && cat $(SWEEPS)/tuning.txt && exit $$status
 
 # DATASHEET PLOTS
 # Reads the tt runs left by `make bench BENCH=ring`, `make lock` and `make bench BENCH=model`.

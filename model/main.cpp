@@ -1,3 +1,4 @@
+#include "drift.hpp"
 #include "loop.hpp"
 #include "noise.hpp"
 #include "parameters.hpp"
@@ -9,6 +10,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -20,7 +22,8 @@ const char* const usage =
     "usage:\n"
     "  nepmodel figures PARAMS [--noise FILE]\n"
     "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n"
-    "  nepmodel start PARAMS --n N\n";
+    "  nepmodel start PARAMS --n N\n"
+    "  nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate C_PER_US [--out FILE]\n";
 
 constexpr unsigned n_lowest = 5;
 constexpr unsigned n_highest = 8;
@@ -411,6 +414,79 @@ int start_up(const std::vector<std::string>& words)
     return 0;
 }
 
+// DRIFT
+// The band chosen in a cold start at the ramp's first temperature is held while the die's temperature
+// runs through the turning points, the tuning interpolated between the ring bench's tables.
+
+std::vector<double> number_list(const Options& options, const std::string& name)
+{
+    const auto found = options.values.find(name);
+    if (found == options.values.end())
+        throw ModelError("option " + name + " is required");
+    std::vector<double> numbers;
+    std::istringstream items(found->second);
+    for (std::string item; std::getline(items, item, ',');) {
+        char* end = nullptr;
+        const double value = std::strtod(item.c_str(), &end);
+        if (item.empty() || *end != '\0' || !std::isfinite(value))
+            throw ModelError("option " + name + " needs numbers with commas between them, not '" + found->second + "'");
+        numbers.push_back(value);
+    }
+    return numbers;
+}
+
+int drift_run(const std::vector<std::string>& words)
+{
+    const Options options = parse_options(words, {"--n", "--tables", "--ramp", "--rate", "--out"});
+    const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
+    const TemperatureRamp ramp(number_list(options, "--ramp"), number_option(options, "--rate") * 1e6);
+    if (!options.values.count("--tables"))
+        throw ModelError("option --tables is required");
+    const TemperatureTuning tuning = read_temperature_tuning(options.values.at("--tables"));
+    const Parameters parameters = read_parameters({options.file});
+    require_loop_keys(parameters, options.file);
+
+    const unsigned trace_cycles = options.values.count("--out") ? 100 : 0;
+    const Drift result = drift(parameters, tuning, ramp, n, trace_cycles);
+    std::printf("# corner %s, N=%u, tables from %g to %g C, ramp %s C at %s C/us\n", parameters.corner.c_str(), n,
+                tuning.lowest(), tuning.highest(), options.values.at("--ramp").c_str(),
+                options.values.at("--rate").c_str());
+    if (!result.started) {
+        std::printf("# no lock within 60 us of reset at %g C, band %u, cal_fail %d\n", ramp.start(), result.band,
+                    result.cal_fail ? 1 : 0);
+        std::printf("started = 0\nheld = 0\n");
+        return 0;
+    }
+    const bool in_window = result.vctrl_low >= result.window_low && result.vctrl_high <= result.window_high;
+    const bool held = in_window && result.unlocked_cycles == 0 && result.other_band_cycles == 0 && !result.cal_fail
+                      && !result.hold;
+    std::printf("# band %u chosen at %g C, lock %.2f us after reset; window %.3f to %.3f V, the band's tabulated span\n",
+                result.band, ramp.start(), result.lock_time * 1e6, result.window_low, result.window_high);
+    std::printf("# during the ramp: %u cycles without lock, %u in another band, hold %d, cal_fail %d\n",
+                result.unlocked_cycles, result.other_band_cycles, result.hold ? 1 : 0, result.cal_fail ? 1 : 0);
+    std::printf("started = 1\nband = %u\nvctrl_low_v = %.4f\nvctrl_high_v = %.4f\nunlocked_cycles = %u\n"
+                "in_window = %d\nheld = %d\n",
+                result.band, result.vctrl_low, result.vctrl_high, result.unlocked_cycles, in_window ? 1 : 0,
+                held ? 1 : 0);
+
+    if (options.values.count("--out")) {
+        const std::string path = options.values.at("--out");
+        std::ofstream file(path);
+        if (!file)
+            throw ModelError(path + ": cannot write the file");
+        file << "# time_us temperature_c vctrl_v frequency_mhz lock band\n";
+        for (const DriftSample& sample : result.trace) {
+            char text[128];
+            std::snprintf(text, sizeof text, "%.3f %.2f %.4f %.3f %d %u\n", sample.time * 1e6, sample.temperature,
+                          sample.vctrl, sample.frequency / 1e6, sample.lock ? 1 : 0, sample.band);
+            file << text;
+        }
+        if (!file)
+            throw ModelError(path + ": write failed");
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -428,6 +504,8 @@ int main(int argc, char** argv)
             return step(rest);
         if (words[0] == "start")
             return start_up(rest);
+        if (words[0] == "drift")
+            return drift_run(rest);
         std::fputs(usage, stderr);
         return 2;
     } catch (const ModelError& error) {

@@ -1,3 +1,4 @@
+#include "drift.hpp"
 #include "loop.hpp"
 #include "noise.hpp"
 #include "parameters.hpp"
@@ -454,6 +455,32 @@ void garbled_and_missing_input()
     check_throws([&] { require_loop_keys(inverted, "inverted.txt"); }, "vpreset_high_v 0.8 V must lie above vpreset_v");
 }
 
+
+// DRIFT
+
+// Halfway between tables at 0 and 100 C each point lies halfway, and the ramp
+// -40, 125, -40 at 1 C/us turns at 165 us.
+void temperature_tuning_and_ramp()
+{
+    const TuningTable cold = read_tuning_file(cases + "/../logic/tuning_ff.txt");
+    const TuningTable hot = read_tuning_file(cases + "/../logic/tuning_ss.txt");
+    TemperatureTuning tuning;
+    tuning.add(100, hot, "hot");
+    tuning.add(0, cold, "cold");
+    const TuningTable middle = tuning.at(50);
+    check_near(middle[3].frequency[2], (cold[3].frequency[2] + hot[3].frequency[2]) / 2, 1e-3, "band 3 at 50 C");
+    check_near(tuning.at(0)[7].frequency[0], cold[7].frequency[0], 1e-3, "band 7 at the cold table");
+    check_throws([&] { tuning.at(101); }, "no tuning table reaches");
+    check_throws([&] { tuning.add(50, read_tuning_file(cases + "/drift_points.txt"), "other"); },
+                 "other control voltages");
+
+    const TemperatureRamp ramp({-40, 125, -40}, 1e6);
+    check_near(ramp.duration(), 330e-6, 1e-12, "ramp length");
+    check_near(ramp.temperature(65e-6), 25, 1e-9, "rising");
+    check_near(ramp.temperature(200e-6), 90, 1e-9, "falling");
+    check_throws([] { TemperatureRamp({25}, 1e6); }, "two temperatures");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -473,6 +500,7 @@ int main(int argc, char** argv)
         {"code_falls_with_gain", code_falls_with_gain},
         {"compliance_holds_vctrl", compliance_holds_vctrl},
         {"garbled_and_missing_input", garbled_and_missing_input},
+        {"temperature_tuning_and_ramp", temperature_tuning_and_ramp},
     };
     if (argc != 3 || !tests.count(argv[1])) {
         std::fputs("usage: model_tests TEST CASES_DIR\n", stderr);
