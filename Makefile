@@ -99,6 +99,11 @@ case_ff_hot           := --corner ff --at temp=125 --at vdd=1.71
 case_ff_passives_high := --corner ff_passives_high
 case_ss_passives_low  := --corner ss_passives_low
 
+SKEW_SAMPLES  ?= 50
+SKEW_SEED     ?= 20261
+DRIFT_RATE    ?= 0.1
+MODEL_RUNS    := $(foreach corner,$(SWEEP_CORNERS),$(SWEEPS)/model/$(corner)/params.txt)
+
 sweeps: sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine
 
 sweep-tuning: measure
@@ -106,6 +111,41 @@ sweep-tuning: measure
 	@rm -f $(SWEEPS)/tuning/rows.txt
 	@status=0; $(foreach case,$(TUNING_CASES),bash benches/sweeps/tuning.sh $(case) $(case_$(case)) -j $(SWEEP_JOBS) || status=1;) \
 	  bash benches/sweeps/summary.sh tuning > $(SWEEPS)/tuning.txt && cat $(SWEEPS)/tuning.txt && exit $$status
+
+sweep-skew: measure
+	@mkdir -p $(SWEEPS)/skew
+	@$(foreach corner,$(SWEEP_CORNERS),bash benches/sweeps/skew.sh $(corner) $(SKEW_SAMPLES) $(SKEW_SEED) $(SWEEP_JOBS);) \
+	  cat $(foreach corner,$(SWEEP_CORNERS),$(SWEEPS)/skew/$(corner).txt) > $(SWEEPS)/skew.txt
+
+# Model bench runs
+# The start and drift sweeps take the model's parameters from the model bench at each corner, run
+# again when a cell, the ring or a bench of the model is newer.
+$(SWEEPS)/model/%/params.txt: build/extracted/ring_joined.spice $(wildcard spice/*.spice benches/model/*) benches/loop.sh
+	@mkdir -p $(@D)
+	MODEL_SLOTS=$(SWEEP_JOBS) signoff sim $(CONFIG) model --corner $* -j $(SWEEP_JOBS) --out $(@D)/run > $(@D)/run.log 2>&1; \
+	  found=$$(find $(@D)/run -name params.txt | head -n 1); \
+	  test -n "$$found" || { echo "model bench at $* wrote no parameters, see $(@D)/run.log"; exit 1; }; \
+	  cp "$$found" $@
+
+sweep-start: measure model
+	@mkdir -p $(SWEEPS)/start
+	@rm -f $(SWEEPS)/start/rows.txt $(SWEEPS)/start/commands.txt
+	@status=0; $(foreach corner,$(SWEEP_CORNERS),$(MAKE) --no-print-directory $(SWEEPS)/model/$(corner)/params.txt || status=1; \
+	  bash benches/sweeps/start.sh $(corner) || status=1;) \
+	  bash benches/sweeps/summary.sh start > $(SWEEPS)/start.txt && cat $(SWEEPS)/start.txt && exit $$status
+
+sweep-drift: measure model
+	@mkdir -p $(SWEEPS)/drift
+	@rm -f $(SWEEPS)/drift/rows.txt $(SWEEPS)/drift/commands.txt
+	@status=0; $(foreach corner,$(SWEEP_CORNERS),$(MAKE) --no-print-directory $(SWEEPS)/model/$(corner)/params.txt || status=1; \
+	  bash benches/sweeps/drift.sh $(corner) $(SWEEP_JOBS) $(DRIFT_RATE) || status=1;) \
+	  bash benches/sweeps/summary.sh drift > $(SWEEPS)/drift.txt && cat $(SWEEPS)/drift.txt && exit $$status
+
+sweep-spine: measure
+	@mkdir -p $(SWEEPS)/spine
+	@rm -f $(SWEEPS)/spine/rows.txt $(SWEEPS)/spine/commands.txt
+	@status=0; $(foreach corner,$(SWEEP_CORNERS),bash benches/sweeps/spine.sh $(corner) $(SWEEP_JOBS) || status=1;) \
+	  bash benches/sweeps/summary.sh spine > $(SWEEPS)/spine.txt && cat $(SWEEPS)/spine.txt && exit $$status
 
 # DATASHEET PLOTS
 # Reads the tt runs left by `make bench BENCH=ring`, `make lock` and `make bench BENCH=model`.

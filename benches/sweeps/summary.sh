@@ -10,5 +10,19 @@ case $sweep in
     echo "# each case is its command; the bands that reach a target do so between 0.45 and 1.25 V"
     printf '# case\tstatus\tfmin_mhz\tfmax_mhz\toverlap_pct\tdead_points\tbands_500\tbands_600\tbands_700\tbands_800\tcommand\n'
     ;;
+  start)
+    echo "# the model's cold start, worst of four divider phases, on the model bench's parameters at each corner"
+    printf '# corner\tN\tlocked\tband\tlock_time_us\n'
+    ;;
+  drift)
+    echo "# the band chosen in a cold start at the ramp's first temperature, held over the ramp at 1.71 V"
+    echo "# held: lock every reference cycle, vctrl inside the band's tabulated span, no hold, no cal_fail"
+    printf '# corner\tN\tramp_c\tband\tvctrl_low_v\tvctrl_high_v\tunlocked_cycles\tverdict\n'
+    ;;
+  spine)
+    echo "# the array bench without mismatch on the drawn spine and on the loaded copy"
+    printf '# corner\tspine\tband\tvctrl_v\tskew_ps\tsingle_skew_ps\tpower_mw\tspine\tband\tvctrl_v\tskew_ps\tsingle_skew_ps\tpower_mw\tstatus\n'
+    ;;
 esac
+[ ! -f build/sweeps/$sweep/commands.txt ] || cat build/sweeps/$sweep/commands.txt
 cat "$rows"
