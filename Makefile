@@ -85,7 +85,7 @@ tables: measure
 # signoff sim after another, each on SWEEP_JOBS cores, and the model bench's block runs take as
 # many slots. A sweep goes on past a failed run and records it.
 SWEEPS        := build/sweeps
-CROSSINGS     := benches/sweeps/crossings.toml
+CROSSINGS     := benches/sweeps/sweeps.toml
 SWEEP_JOBS    ?= 1
 SWEEP_CORNERS ?= tt ss ff
 TUNING_CASES  ?= tt ss ff ss_cold ff_hot ff_passives_high ss_passives_low
@@ -104,7 +104,7 @@ SKEW_SEED     ?= 20261
 DRIFT_RATE    ?= 0.1
 MODEL_RUNS    := $(foreach corner,$(SWEEP_CORNERS),$(SWEEPS)/model/$(corner)/params.txt)
 
-sweeps: sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine
+sweeps: sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine sweep-single
 
 sweep-tuning: measure
 	@mkdir -p $(SWEEPS)/tuning
@@ -140,6 +140,12 @@ sweep-drift: measure model
 	@status=0; $(foreach corner,$(SWEEP_CORNERS),$(MAKE) --no-print-directory $(SWEEPS)/model/$(corner)/params.txt || status=1; \
 	  bash benches/sweeps/drift.sh $(corner) $(SWEEP_JOBS) $(DRIFT_RATE) || status=1;) \
 	  bash benches/sweeps/summary.sh drift > $(SWEEPS)/drift.txt && cat $(SWEEPS)/drift.txt && exit $$status
+
+sweep-single: measure
+	@mkdir -p $(SWEEPS)/single
+	@rm -f $(SWEEPS)/single/rows.txt $(SWEEPS)/single/commands.txt
+	@status=0; $(foreach corner,$(SWEEP_CORNERS),bash benches/sweeps/single.sh $(corner) $(SWEEP_JOBS) || status=1;) \
+	  bash benches/sweeps/summary.sh single > $(SWEEPS)/single.txt && cat $(SWEEPS)/single.txt && exit $$status
 
 sweep-spine: measure
 	@mkdir -p $(SWEEPS)/spine

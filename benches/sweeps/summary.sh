@@ -23,6 +23,10 @@ case $sweep in
     echo "# the array bench without mismatch on the drawn spine and on the loaded copy"
     printf '# corner\tspine\tband\tvctrl_v\tskew_ps\tsingle_skew_ps\tpower_mw\tspine\tband\tvctrl_v\tskew_ps\tsingle_skew_ps\tpower_mw\tstatus\n'
     ;;
+  single)
+    echo "# one ring driving the whole spine through a driver of the four coupling paths' total drive, no mismatch"
+    printf '# corner\tfrequency_mhz\tband\tvctrl_v\tsingle_skew_ps\tpower_mw\tstatus\n'
+    ;;
 esac
 [ ! -f build/sweeps/$sweep/commands.txt ] || cat build/sweeps/$sweep/commands.txt
 cat "$rows"

@@ -75,6 +75,22 @@ Coupling points, where a parameter file has them, give the phase offset of one r
 
 The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search, gain calibration and release, and the loop acquires the remaining frequency error until lock is asserted. The gain calibration holds vctrl at `vpreset_high_v` and then at `vpreset_v` for a count at each and adds about 6.0 us before the release. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails. Such an N's comment line says "no calibration, k x N" where the calibration failed before a difference was kept.
 
+## Temperature drift
+
+`nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate R [--out FILE]` holds the band that a cold start chooses at one temperature while the die's temperature runs to the other end of the range and back. LIST names the ring bench's tuning tables at several temperatures and one supply, a line `temperature_c path` each, and every table must hold the same control voltages in every band. The rest of PARAMS, the pump, filter, preset levels, PFD and divider, stays at the model bench's corner.
+
+The temperature runs straight between the turning points at R degrees a microsecond,
+
+$$T(t) = T_k \pm R\,(t - t_k), \qquad t_{k+1} = t_k + \frac{|T_{k+1} - T_k|}{R},$$
+
+and between the tables at $T_i$ and $T_{i+1}$ each tuning point moves linearly with temperature,
+
+$$f(b, v, T) = f_i(b, v) + \frac{T - T_i}{T_{i+1} - T_i} \left(f_{i+1}(b, v) - f_i(b, v)\right).$$
+
+The cold start runs on the table at $T_0$ until lock, as in the cold start above. The ramp then starts, and the oscillator's table is moved to $f(b, v, T(t))$ at every reference edge. The run reports the band, the lowest and highest vctrl over the ramp and the reference cycles without lock. It is `held` when lock stays asserted on every cycle, vctrl stays within the held band's tabulated span (0.45 to 1.25 V from the ring bench), the band never changes, and the logic neither holds the loop nor sets cal_fail. A table with a point where the ring did not oscillate is refused, and so is a ramp beyond the tables' temperatures. With `--out` every hundredth cycle is written as time, temperature, vctrl, frequency, lock and band.
+
+The sweep runs at 0.1 C/us, 1.65 ms for the whole range, which is faster than a die heats and still slow for the loop. A type-2 loop follows a frequency ramp with a steady phase error of the ramp over the square of its natural frequency. A drift of 0.1 to 0.2 MHz/us at the output, divided by N, against a natural frequency near 1 MHz gives a few picoseconds at the PFD.
+
 ## Parameters
 
 | Key | How it is measured | Used for |
