@@ -13,31 +13,39 @@ mkdir -p "$sweeps"
 # ARRAY BENCH
 # A sample whose run fails, say with no band at 800 MHz, stays in the count as a miss.
 command="signoff sim signoff/nepsync.toml array --corner $corner --samples $samples --seed $seed -j $jobs --out $run"
-$command > "$sweeps/$corner.log" 2>&1
-status=$?
+# A fifth argument "collect" reads the runs already made.
+status="read again"
+if [ "${5:-}" != collect ]; then
+  $command > "$sweeps/$corner.log" 2>&1
+  status="exit $?"
+fi
 
 # SKEW OF EACH SAMPLE
+# signoff names each sample's folder by its seed.
 : > "$sweeps/${corner}_samples.txt"
-for sample in $(seq 1 "$samples"); do
-  folder=$(find "$run" -type d -name "${corner}_sample_$sample" | head -n 1)
-  skew=""
-  [ -n "$folder" ] && skew=$(awk '$1 == "skew_ps" { print $3 }' "$folder/post.log" 2>/dev/null)
+folders=$(find "$run" -type d -name "${corner}_sample_*" 2>/dev/null | sort -V)
+for folder in $folders; do
+  sample=${folder##*_sample_}
+  skew=$(awk '$1 == "skew_ps" { print $3 }' "$folder/post.log" 2>/dev/null)
   if [ -n "$skew" ]; then
     echo "$sample $skew" >> "$sweeps/${corner}_samples.txt"
   else
-    reason="no run folder"
-    [ -n "$folder" ] && reason=$(grep -h -m 1 -E '^(array|search|tap)' "$folder/run.log" 2>/dev/null || true)
-    [ -n "$reason" ] || reason="no skew figure, see $folder/run.log"
-    echo "$sample miss $reason" >> "$sweeps/${corner}_samples.txt"
+    reason=$(grep -h -m 1 -E '^(array|search|tap)' "$folder/run.log" 2>/dev/null || true)
+    echo "$sample miss ${reason:-no skew figure, see $folder/run.log}" >> "$sweeps/${corner}_samples.txt"
   fi
 done
+for missing in $(seq $(( $(echo "$folders" | grep -c .) + 1 )) "$samples"); do
+  echo "absent miss no run folder" >> "$sweeps/${corner}_samples.txt"
+done
+nominal=$(awk '$1 == "skew_ps" { print $3 }' "$run/spec/array/$corner/post.log" 2>/dev/null)
 
 # DISTRIBUTION
 {
-  echo "# skew at $corner over $samples mismatch samples from seed $seed, exit $status"
+  echo "# skew at $corner over $samples mismatch samples from seed $seed, $status"
   echo "# $command"
+  echo "# without mismatch ${nominal:-no figure} ps"
   sort -k 2 -g "$sweeps/${corner}_samples.txt" | awk -v samples="$samples" '
-    $2 == "miss" { misses = misses "#   sample " $1 ", " substr($0, index($0, $3)) "\n"; next }
+    $2 == "miss" { misses = misses "#   seed " $1 ", " substr($0, index($0, $3)) "\n"; next }
     { value[++count] = $2; total += $2 }
     function rank(share) { return value[int(share * count + 0.999999) > 0 ? int(share * count + 0.999999) : 1] }
     END {
