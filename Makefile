@@ -8,7 +8,7 @@ JOBS      ?= $(shell nproc)
 PDK_ROOT  ?= /opt/pdk
 
 .PHONY: all measure model unit test lock bench behavioural plots tables layout extracted clean \
-        sweeps sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine sweep-single
+        sweeps sweep-options sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine sweep-single
 
 all: measure model extracted
 
@@ -83,10 +83,13 @@ tables: measure
 # SWEEPS
 # Recorded runs outside CI, each under build/sweeps with a summary of its own. They run one
 # signoff sim after another, each on SWEEP_JOBS cores, and the model bench's block runs take as
-# many slots. A sweep goes on past a failed run and records it.
+# many slots. A sweep goes on past a failed run and records it. SWEEP_OPTIONS are added to every
+# signoff sim, say --schematic for a ring not drawn yet.
 SWEEPS        := build/sweeps
 CROSSINGS     := benches/sweeps/sweeps.toml
 SWEEP_JOBS    ?= 1
+SWEEP_OPTIONS ?=
+export SWEEP_OPTIONS
 SWEEP_CORNERS ?= tt ss ff
 TUNING_CASES  ?= tt ss ff ss_cold ff_hot ff_passives_high ss_passives_low
 
@@ -106,6 +109,12 @@ MODEL_RUNS    := $(foreach corner,$(SWEEP_CORNERS),$(SWEEPS)/model/$(corner)/par
 
 sweeps: sweep-tuning sweep-skew sweep-start sweep-drift sweep-spine sweep-single
 
+# The options of the last sweep, rewritten only when they change, so that the model bench's runs and
+# the drift's tables are made again under other options.
+sweep-options:
+	@mkdir -p $(SWEEPS)
+	@echo '$(SWEEP_OPTIONS)' | cmp -s - $(SWEEPS)/options.txt || echo '$(SWEEP_OPTIONS)' > $(SWEEPS)/options.txt
+
 sweep-tuning: measure
 	@mkdir -p $(SWEEPS)/tuning
 	@rm -f $(SWEEPS)/tuning/rows.txt
@@ -120,21 +129,22 @@ sweep-skew: measure
 # Model bench runs
 # The start and drift sweeps take the model's parameters from the model bench at each corner, run
 # again when a cell, the ring or a bench of the model is newer.
-$(SWEEPS)/model/%/params.txt: build/extracted/ring_joined.spice $(wildcard spice/*.spice benches/model/*) benches/loop.sh
+$(SWEEPS)/model/%/params.txt: build/extracted/ring_joined.spice $(wildcard spice/*.spice benches/model/*) benches/loop.sh \
+                               $(SWEEPS)/options.txt
 	@mkdir -p $(@D)
-	MODEL_SLOTS=$(SWEEP_JOBS) signoff sim $(CONFIG) model --corner $* -j $(SWEEP_JOBS) --out $(@D)/run > $(@D)/run.log 2>&1; \
+	MODEL_SLOTS=$(SWEEP_JOBS) signoff sim $(CONFIG) model --corner $* -j $(SWEEP_JOBS) $(SWEEP_OPTIONS) --out $(@D)/run > $(@D)/run.log 2>&1; \
 	  found=$$(find $(@D)/run -name params.txt | head -n 1); \
 	  test -n "$$found" || { echo "model bench at $* wrote no parameters, see $(@D)/run.log"; exit 1; }; \
 	  cp "$$found" $@
 
-sweep-start: measure model
+sweep-start: measure model sweep-options
 	@mkdir -p $(SWEEPS)/start
 	@rm -f $(SWEEPS)/start/rows.txt $(SWEEPS)/start/commands.txt
 	@status=0; $(foreach corner,$(SWEEP_CORNERS),$(MAKE) --no-print-directory $(SWEEPS)/model/$(corner)/params.txt || status=1; \
 	  bash benches/sweeps/start.sh $(corner) || status=1;) \
 	  bash benches/sweeps/summary.sh start > $(SWEEPS)/start.txt && cat $(SWEEPS)/start.txt && exit $$status
 
-sweep-drift: measure model
+sweep-drift: measure model sweep-options
 	@mkdir -p $(SWEEPS)/drift
 	@rm -f $(SWEEPS)/drift/rows.txt $(SWEEPS)/drift/commands.txt
 	@status=0; $(foreach corner,$(SWEEP_CORNERS),$(MAKE) --no-print-directory $(SWEEPS)/model/$(corner)/params.txt || status=1; \

@@ -12,12 +12,12 @@ mkdir -p "$here"
 [ -s "$params" ] || { printf '%s\tno parameters from the model bench\n' "$corner" >> "$sweeps/rows.txt"; exit 1; }
 
 # TUNING TABLES
-# A table is run again when the ring or any cell is newer than it.
+# A table is run again when the ring, any cell or the sweep's signoff options are newer than it.
 : > "$here/tables.txt"
 for temperature in -40 0 40 85 125; do
   table=$here/tuning_$temperature.txt
-  if [ ! -s "$table" ] || [ -n "$(find build/extracted/ring_joined.spice spice -newer "$table" 2>/dev/null)" ]; then
-    command="signoff sim signoff/nepsync.toml ring --corner $corner --at temp=$temperature --at vdd=1.71 -j $jobs --out $here/ring_$temperature"
+  if [ ! -s "$table" ] || [ -n "$(find build/extracted/ring_joined.spice spice build/sweeps/options.txt -newer "$table" 2>/dev/null)" ]; then
+    command="signoff sim signoff/nepsync.toml ring --corner $corner --at temp=$temperature --at vdd=1.71 -j $jobs ${SWEEP_OPTIONS:+$SWEEP_OPTIONS }--out $here/ring_$temperature"
     echo "# $command" >> "$sweeps/commands.txt"
     $command > "$here/ring_$temperature.log" 2>&1
     found=$(find "$here/ring_$temperature" -name tuning.txt | head -n 1)

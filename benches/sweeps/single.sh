@@ -5,7 +5,7 @@ corner=$1
 jobs=$2
 sweeps=build/sweeps/single
 mkdir -p "$sweeps"
-command="signoff sim benches/sweeps/sweeps.toml single_driver --corner $corner -j $jobs --out $sweeps/$corner"
+command="signoff sim benches/sweeps/sweeps.toml single_driver --corner $corner -j $jobs ${SWEEP_OPTIONS:+$SWEEP_OPTIONS }--out $sweeps/$corner"
 echo "# $command" >> "$sweeps/commands.txt"
 $command > "$sweeps/$corner.log" 2>&1
 status=$?

@@ -12,7 +12,7 @@ mkdir -p "$sweeps"
 
 # ARRAY BENCH
 # A sample whose run fails, say with no band at 800 MHz, stays in the count as a miss.
-command="signoff sim signoff/nepsync.toml array --corner $corner --samples $samples --seed $seed -j $jobs --out $run"
+command="signoff sim signoff/nepsync.toml array --corner $corner --samples $samples --seed $seed -j $jobs ${SWEEP_OPTIONS:+$SWEEP_OPTIONS }--out $run"
 # A fifth argument "collect" reads the runs already made.
 status="read again"
 if [ "${5:-}" != collect ]; then

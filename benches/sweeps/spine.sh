@@ -31,7 +31,7 @@ status=0
 for spine in drawn loaded; do
   config=signoff/nepsync.toml
   [ $spine = loaded ] && config=$sweeps/nepsync.toml
-  command="signoff sim $config array --corner $corner --samples 0 -j $jobs --out $sweeps/${corner}_$spine"
+  command="signoff sim $config array --corner $corner --samples 0 -j $jobs ${SWEEP_OPTIONS:+$SWEEP_OPTIONS }--out $sweeps/${corner}_$spine"
   $command > "$sweeps/${corner}_$spine.log" 2>&1 || status=1
   figures=$(awk '$2 == "=" { value[$1] = $3 }
     END { printf "%s\t%s\t%s\t%s\t%s", value["band"], value["vctrl_v"], value["skew_ps"], value["single_skew_ps"], value["power_mw"] }' \

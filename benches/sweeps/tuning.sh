@@ -9,7 +9,7 @@ mkdir -p "$sweeps"
 
 # RING BENCH
 # A failed run still leaves its table, with zero at each point that did not oscillate.
-command="signoff sim benches/sweeps/sweeps.toml ring $* --out $run"
+command="signoff sim benches/sweeps/sweeps.toml ring $* ${SWEEP_OPTIONS:+$SWEEP_OPTIONS }--out $run"
 $command > "$sweeps/$case.log" 2>&1
 status=$?
 table=$(find "$run" -name tuning.txt 2>/dev/null | head -n 1)
