@@ -126,14 +126,14 @@ The ring's fast mode at the hot, fast, low-supply crossing and the bias current'
 
 ## Sweeps
 
-The sweeps that CI has no room for are make targets. Each writes a summary with the command of every run under `build/sweeps/`, failures as well as passes, and simulates the ring that the sign-off configuration names through its ports alone, so each runs unchanged on a new ring. `SWEEP_CORNERS` (tt ss ff), `TUNING_CASES`, `SKEW_SAMPLES` (50), `SKEW_SEED` (20261) and `DRIFT_RATE` (0.1 C/us) narrow or widen a sweep, and `SWEEP_JOBS` (1) sets the cores of each `signoff sim`. Every figure below comes from a short run on the present ring, one corner or crossing each, which shows that the target works; none of the sweeps has been run whole, and each must be run again on the second ring.
+The sweeps that CI has no room for are make targets. Each writes a summary with the command of every run under `build/sweeps/`, failures as well as passes, and simulates the ring that the sign-off configuration names through its ports alone, so each runs unchanged on a new ring. `SWEEP_CORNERS` (tt ss ff), `TUNING_CASES`, `SKEW_SAMPLES` (50), `SKEW_SEED` (20261) and `DRIFT_RATE` (0.1 C/us) narrow or widen a sweep, and `SWEEP_JOBS` (1) sets the cores of each `signoff sim`. Every figure below comes from a short run on the present ring, one corner or crossing each (two for the drift), which shows that the target works; none of the sweeps has been run whole, and each must be run again on the second ring.
 
 | Target | What it runs | Run on the present ring | Figures |
 |---|---|---|---|
 | `make sweep-tuning` | the ring bench at tt, ss and ff and at ss with -40 C, ff with 125 C and 1.71 V, ff with res and cap high and ss with res and cap low; the tables in `build/sweeps/tuning/` | `make sweep-tuning TUNING_CASES=ff_passives_high` | with res and cap high at ff, 207.7 MHz in band 7 at 0.45 V and 996.5 MHz in band 0 at 1.25 V, 51.6% overlap, every point oscillating, 800 MHz reached by bands 0 to 2 |
 | `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SKEW_SAMPLES=3` | at tt 3.40, 3.71 and 6.89 ps, no sample short of 800 MHz, and 0.06 ps without mismatch |
 | `make sweep-start` | the model's cold start at N = 5 to 8, worst of four divider phases, on the model bench's parameters at each corner | `make sweep-start SWEEP_CORNERS=tt` | at tt every N locked, in 16.81 to 17.09 us |
-| `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift SWEEP_CORNERS=tt` | at tt all eight cases held lock, with vctrl from 0.570 to 1.078 V |
+| `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift SWEEP_CORNERS=tt`, then `ss` | at tt all eight cases held lock, with vctrl from 0.570 to 1.078 V. At ss N = 5 to 7 held, with vctrl from 0.543 to 1.064 V, and N = 8 missed both ways (see below) |
 | `make sweep-spine` | the array bench without mismatch on the drawn spine and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine SWEEP_CORNERS=tt` | at tt the skew went from 0.06 ps on the drawn spine to 0.10 ps on the loaded one, the lock point from 0.816 to 0.844 V in band 0, and the one-ring baseline in band 7 from 25.5 to 49.9 ps |
 | `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single SWEEP_CORNERS=tt` | at tt 26.70 ps at 800.2 MHz in band 1 at 0.858 V, against 0.06 ps for the coupled rings without mismatch |
 
@@ -141,7 +141,7 @@ The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the
 
 The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, about 2.5 hours on one core.
 
-The drift sweep is the case of DR-11. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (doc/model.md, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
+The drift sweep is the case of DR-11. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (doc/model.md, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. At ss N = 8 misses. A cold start at -40 C finds no band at 800 MHz and ends in cal_fail, and the band 0 chosen at 125 C at 1.23 V leaves the window as the die cools, losing lock near 67 C at 1.34 V, since band 0 at 1.25 V falls from 805.5 MHz at 125 C to 765.6 MHz at -40 C (doc/failures.md). The ff corner was not run. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
 
 The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with each segment's length in squares raised by half and each capacitor doubled, run through a copy of the sign-off configuration that names it. It stands for a routed neighbour on each side, taken as capacitance to ground.
 
