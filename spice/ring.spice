@@ -1,7 +1,7 @@
 * STARVED DRIVER
 * Unit fingers: inverter nfet 1 um and pfet 2.5 um at L = 0.15, starving nfet
 * and pfet 2 um at L = 0.5. A driver has the given number of each.
-.subckt ring_driver in out pstarve nstarve vdd vss fingers=3 starve_n=9 starve_p=18
+.subckt ring_driver in out pstarve nstarve vdd vss fingers=5 starve_n=15 starve_p=30
 xstarve_p top pstarve vdd vdd sky130_fd_pr__pfet_01v8 w={2*starve_p} l=0.5 ad={0.58*starve_p} as={0.58*starve_p} pd={2*(2*starve_p+0.29)} ps={2*(2*starve_p+0.29)}
 xpull out in top vdd sky130_fd_pr__pfet_01v8 w={2.5*fingers} l=0.15 ad={0.725*fingers} as={0.725*fingers} pd={2*(2.5*fingers+0.29)} ps={2*(2.5*fingers+0.29)} $ 2.5 times the nfet for equal edges
 xpush out in bottom vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.15 ad={0.29*fingers} as={0.29*fingers} pd={2*(fingers+0.29)} ps={2*(fingers+0.29)}
@@ -13,7 +13,7 @@ cbottom bottom vss 2f $ wire
 * GATED STARVED DRIVER
 * The switches sit between the starving devices and the inverter, so a
 * disabled driver leaves its output floating rather than pulled to a rail.
-.subckt ring_gated_driver in out pstarve nstarve enable disable vdd vss fingers=8 starve_n=24 starve_p=48
+.subckt ring_gated_driver in out pstarve nstarve enable disable vdd vss fingers=12 starve_n=36 starve_p=72
 xstarve_p top pstarve vdd vdd sky130_fd_pr__pfet_01v8 w={2*starve_p} l=0.5 ad={0.58*starve_p} as={0.58*starve_p} pd={2*(2*starve_p+0.29)} ps={2*(2*starve_p+0.29)}
 xswitch_p source_p disable top vdd sky130_fd_pr__pfet_01v8 w={3.75*fingers} l=0.15 ad={1.09*fingers} as={1.09*fingers} pd={2*(3.75*fingers+0.29)} ps={2*(3.75*fingers+0.29)} $ 1.5 pfet fingers per inverter finger
 xpull out in source_p vdd sky130_fd_pr__pfet_01v8 w={2.5*fingers} l=0.15 ad={0.725*fingers} as={0.725*fingers} pd={2*(2.5*fingers+0.29)} ps={2*(2.5*fingers+0.29)}
@@ -25,18 +25,19 @@ cbottom bottom vss 3f $ wire
 .ends ring_gated_driver
 
 * BAND CELL
-* One node's capacitors. Unit MIM 2 by 2 um, about 8 fF, its bottom plate on
-* the switch side. A set bit closes its switches and adds its units. An open
-* switch leaves its plate to follow the node, so the units stay small.
+* One node's capacitors. Unit MIM 3.5 by 3.5 um, about 25 fF, its bottom
+* plate on the switch side. A set bit closes its switches and adds its units.
+* An open switch leaves its plate to follow the node, clamped near ground by
+* the switch itself, so the open units still cost band 0 a few percent.
 .subckt ring_band node select0 select1 select2 vss
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit
-xcap1a node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ two units
-xcap1b node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcap2a node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ four units
-xcap2b node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcap2c node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcap2d node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xswitch0 plate0 select0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 kOhm, 4 ps with its unit
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ one unit
+xcap1a node plate1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ two units
+xcap1b node plate1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcap2a node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ four units
+xcap2b node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcap2c node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcap2d node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xswitch0 plate0 select0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 kOhm, 12 ps with its unit
 xswitch1 plate1 select1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches scale with their units
 xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cplate0 plate0 vss 0.5f $ wire and bottom plate, a unit
@@ -52,8 +53,9 @@ cplate2 plate2 vss 2f $ wire and bottom plate, four units
 * conducts from the bottom of the window at every corner and its slope is
 * near 0.78 across it.
 xvtoi pin vctrl control_source vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, two fingers of 10 um
-xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ two resistor units, 26 kOhm
+xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ one unit and two in parallel, 19.5 kOhm
 xcontrol1 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
+xcontrol2 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 
 * REFERENCE
 * The follower's source reaches 1.15 V, so its drain must stay near the
@@ -69,9 +71,12 @@ xshift_sink pgate vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 $ about 1.5 uA
 xshift_cap pin pgate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ties pin to the gate above the loop's bandwidth
 
 * NSTARVE LINE
-* Two pfet units copy the reference into the nstarve diode. The diode units
-* are four times the starving finger's length at the same ratio of width to
-* length, so the line's flicker noise falls with their area.
+* Two pfet units copy the reference into the nstarve diode. The line units
+* are four times the starving finger's length, so their flicker noise falls
+* with their area. The ring is starved lightly. At the top of the window the
+* stages run near their own speed, the nstarve line sets the tuning within a
+* band and the band sets the range. With one line unit each band tuned by only
+* 1.18 at ss, and with three the top fell to 720 MHz.
 xncopy0 ncopy_source0 pgate nstarve vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two reference units, line at twice the reference
 xncopy1 ncopy_source1 pgate nstarve vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncopy0_r0 vdd ncopy_source0 vss sky130_fd_pr__res_high_po w=0.35 l=14
@@ -82,7 +87,7 @@ xncopy1_r0 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
 xncopy1_r1 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
 xncopy1_r2 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
 xncopy1_r3 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xndiode nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four line units, one starving finger's ratio
+xndiode nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two line units, the nfet side starved at the bottom of the window
 
 * PSTARVE LINE
 * A third reference unit feeds an nfet diode, mirrored one to two into the
@@ -98,17 +103,17 @@ xpsink0 pstarve nmirror psink_source0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.1
 xpsink1 pstarve nmirror psink_source1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsink0_r psink_source0 vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 xpsink1_r psink_source1 vss vss sky130_fd_pr__res_high_po w=0.35 l=14
-xpdiode pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight line units, one pfet starving finger's ratio twice over
+xpdiode pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one line unit, the pfet side nearly unstarved
 
 * ENABLE
 * Both switch lines are buffered here. A slow disable line once let the b
 * chain run a lap before stage 0 could pull up, and the ring latched.
 xenable_in_p enable_early en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on the port
 xenable_in_n enable_early en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xenable_p enable enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 24 um of nfet switches
-xenable_n enable enable_early vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdisable_p disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ drives 60 um of pfet switches and the spine hold
-xdisable_n disable enable vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xenable_p enable enable_early vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 41 um of nfet switches
+xenable_n enable enable_early vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdisable_p disable enable vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives 101 um of pfet switches and the spine hold
+xdisable_n disable enable vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * BAND SELECT
 * Each bit is buffered twice, so the port sees one small gate and the
@@ -128,24 +133,28 @@ xselect_n2 select2 select_early2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0
 
 * STAGE 0
 * Stage 0 drives the coupling gate, the spine share and the balance load,
-* twice the other stages. Both stage 0 drivers and the keeper into a0n are
-* gated. The keeper into b0n stays on, so a disabled ring rests with every
-* pair complementary and starts at once when enabled.
-xa0 b3n a0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=8 starve_n=24 starve_p=48
-xb0 a3n b0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=8 starve_n=24 starve_p=48
-xka0 b0n a0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=3 starve_n=9 starve_p=18 $ a third of stage 0
+* about 150 fF more than the other nodes, so it has 12 fingers. Both stage 0
+* drivers and the keeper into a0n are gated. The keeper into b0n stays on,
+* so a disabled ring rests with every pair complementary and starts at once
+* when enabled.
+xa0 b3n a0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=12 starve_n=36 starve_p=72
+xb0 a3n b0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=12 starve_n=36 starve_p=72
+xka0 b0n a0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=3 starve_n=9 starve_p=18 $ a quarter of stage 0
 xkb0 a0n b0n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
 
 * STAGES 1 TO 3
-xa1 a0n a1n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
-xb1 b0n b1n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
-xa2 a1n a2n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
-xb2 b1n b2n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
-xa3 a2n a3n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
-xb3 b2n b3n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
+* Five fingers, where the node's own devices match its 20 fF of wire. Stage 3
+* has seven, since it drives stage 0.
+xa1 a0n a1n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xb1 b0n b1n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xa2 a1n a2n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xb2 b1n b2n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xa3 a2n a3n pstarve nstarve vdd vss ring_driver fingers=7 starve_n=21 starve_p=42 $ tapered into stage 0
+xb3 b2n b3n pstarve nstarve vdd vss ring_driver fingers=7 starve_n=21 starve_p=42
 
 * KEEPERS
-* A third of the delay inverter they sit beside.
+* One finger, a fifth of stages 1 and 2. Weaker keepers gave a faster ring,
+* and every pair still starts complementary from enable.
 xka1 b1n a1n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
 xkb1 a1n b1n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
 xka2 b2n a2n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
