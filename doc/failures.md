@@ -223,3 +223,80 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 **The settling run dithered from the simulator's step, not from the loop.** At ss the settling run's PFD error jumped by up to 20 ps from one cycle to the next, which no vctrl movement could cause, and at tt it sat 15 ps off after a jump near 2 us. The fb period itself moved by up to 22 ps between cycles while the behavioural phase followed the integral of its frequency to 1e-5 cycles, and the mean of vctrl over each cycle moved by 1 to 3 mV, so each pump pulse left a different charge. Runs of 4 us at ss from the same start settled the question: steps of up to 200 ps dithered by about 30 ps peak to peak, 20 ps steps forced only over 800 ps after each reference edge still did, trtol = 1 cut it to about 4 ps, Gear integration left it, 100 ps steps dithered by 1 to 3 ps but sat 7 ps off, 50 ps steps jumped between two offsets, and 20 ps and 10 ps steps agreed within 0.1 ps with no dither. The settling run now holds its steps to 20 ps, as the transistor runs do, and judges settling on 100-cycle means instead of ten cycles, so it stops itself once settled: at 3.76 us at tt and 5.01 us at ss in the loop bench by `signoff sim`, with a dither of 0.10 and 0.31 ps.
 
 **The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as in the array deck, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried. In the sign-off run of commit 32ea6b3 the free run at ff needed the fourth, gminsteps=20 with srcsteps=20, and tt and ss the first.
+
+## Second ring
+
+### The first ring, as drawn
+
+The first drawn ring (commit 32ea6b3) was a pseudo-differential four-stage ring of starved drivers with cross-coupled keepers, banded by switched resistor legs of its V-to-I. Its stages were three, five and eight inverter fingers of 1 and 2.5 um at L = 0.15, with heavily starved devices of 4 um fingers at L = 0.5 (nine nfet and fifteen pfet fingers for every three inverter fingers), and stage 0 was ten fingers with starving devices of 300 and 500 um. A native follower drove a shifted low-threshold pfet reference, copied once into a small nfet diode of 2 by 0.25 um, and that diode was mirrored 20 times onto the pstarve line and 16 times onto the nstarve line through a bridge. In the sign-off run of 32ea6b3 the extracted ring reached 805.6 MHz in band 0 at 1.25 V at ss and 765.6 MHz at ss, -40 C and 1.71 V, took 4.99 mW a ring at 800 MHz at tt, and had a figure of merit of -134.0, -136.8 and -131.4 dBc/Hz at 1 MHz at tt, ss and ff. It was replaced because the drawn nodes carried about twice their estimated wiring, so it missed the range at ss and -40 C, its four rings took about 20 mW, and 91% of its noise came from the small reference diode and the bridge sinks mirrored up to twentyfold.
+
+### Failures of the second ring
+
+**Open band units dragged the node.** With a switch open, its plate follows the node through the MIM, and the switch conducts in reverse once the plate falls below ground, so the plate swung from -0.46 to 1.2 V in band 0. With units of 3 by 3 um, band 0 ran 641 MHz at tt against 785 MHz with the band cells removed. The units are kept small enough that the open units cost band 0 a few percent.
+
+**The first core was too slow for its loads.** Stages of three fingers with one starving nfet finger of 4 um and two pfet fingers per inverter finger, fed from lines of about 88 uA through four nstarve line units, gave 265 MHz in band 0 at 1.25 V at tt. Three 2 um starving nfet and six pfet units per inverter finger and one nstarve unit gave 641 MHz, and 679 MHz (567 MHz at ss) with 2 by 2 um capacitor units, the netlist of 8401c97. A stage 1 node carried about 80 fF against a peak starving current of 266 uA. The stages now have five fingers (seven in stage 3, twelve in stage 0), one-finger keepers and a pstarve line of one unit, so the lines sit far from threshold at the top of the window. Band 0 at 1.25 V at ss went from 567 to 810, 881, 1013 and 1067 MHz over those steps (probe runs p4_ss, v4_ss, v5_ss, v10_ss and v11_ss).
+
+**Lines far from threshold at every control voltage.** With one nstarve and two pstarve line units the ring reached 1064 MHz at ss, but each band tuned by only 1.18 there, and band 7 at 0.45 V ran 511, 634 and 820 MHz at ss, tt and ff (runs b1). With 3 by 3 um units bands 0 and 1 no longer overlapped at ss, band 1 ending at 881 MHz below band 0's 897 MHz (c2). The nstarve line has two units, so that the bottom of the window is starved while the top is not, and the bands then tune by 1.4 to 1.9.
+
+**Too many line units starved the top.** Three nstarve and six pstarve units put band 0 at 1.25 V at ss to 720 MHz (d1), two and four to 890 MHz (d2). The pstarve line sets little of the tuning, so it has one unit.
+
+**Band 7 at ff, 125 C and 1.71 V ran above 450 MHz.** With 3 by 3 um units and a V-to-I of 19.5 kOhm, band 7 at 0.45 V gave about 470 MHz there (h1), while 26 kOhm put band 0 at ss and -40 C at only 890 MHz (g1). The units are 3.5 by 3.5 um with 19.5 kOhm, which gives 392 MHz there and 982 MHz at ss and -40 C (h2).
+
+**The drawn wiring is larger than the estimate.** The first drawing of this ring (8401c97, on the layout branch) carried 22 to 35 fF on the ring nodes against 20 and 26 fF estimated, 10 to 31 fF on the starving nodes inside the drivers against 2 and 3 fF, and 2.2, 4.4 and 11.6 fF on the band plates against 0.5, 1 and 2 fF. With those loads scaled to the present drivers and units (ring nodes 25 to 36 fF, starving nodes 6 + 3 fF and 5 + 2.5 fF a finger, plates 3.3, 6.6 and 17 fF), band 0 at 1.25 V at ss gives 784 MHz and at ss and -40 C 764 MHz (runs w1), under the 880 MHz that the extracted cell must reach. Open. The plates' wiring, which an open unit puts on its node, is the largest part that the drawing can still cut.
+
+**Power over its share.** At tt and 800 MHz the ring takes 3.66 mW in band 1 at 0.70 V and 4.22 mW in band 2 at 1.0 V, against about 2.5 mW. The stages that reach about 1000 MHz at ss with the estimated wiring carry about 130 fF a node on average, and the references take about 0.3 mW. Open.
+
+### Hand runs of the second ring
+
+Each run is the ring bench (benches/ring.sp with its fixture) on the schematic, run as `ngspice -b run.sp` with one thread in build/ring2/RUN. The deck is the sign-off decks' model header for the stated process, supply, temperature and passive corners, then spice/ring.spice of the named netlist with the bias, tap buffer and kit cells, then the bench's body. Frequencies are in MHz, and the overlap is the least between adjacent bands from `nepmeasure tuning`, which fails where 500 to 800 MHz is not covered. Every point of every run oscillated.
+
+| Run | Netlist | Corner | Band 0, 0.45 V | Band 0, 1.25 V | Band 7, 0.45 V | Overlap |
+|---|---|---|---|---|---|---|
+| b1_tt | b1 | tt, 1.8 V, 27 C | 1058.9 | 1370.2 | 633.6 | 500 MHz not reached |
+| b1_ss_hot | b1 | ss, 1.71 V, 125 C, res and cap high | 902.2 | 1064.5 | 510.9 | 500 MHz not reached |
+| b1_ff_cold | b1 | ff, 1.89 V, -40 C, res and cap low | 1285.5 | 1881.9 | 820.3 | 500 MHz not reached |
+| c1_ff_cold | c1 | ff, 1.89 V, -40 C | 1279.6 | 1874.4 | 672.3 | 500 MHz not reached |
+| c2_ss_hot | c2 | ss, 1.71 V, 125 C | 896.8 | 1058.6 | 340.8 | -9.7% |
+| c2_ff_cold | c2 | ff, 1.89 V, -40 C | 1276.4 | 1869.2 | 552.1 | 500 MHz not reached |
+| d1_ss_hot | d1 | ss, 1.71 V, 125 C | 405.5 | 720.1 | 167.9 | 800 MHz not reached |
+| d1_ff_cold | d1 | ff, 1.89 V, -40 C | 475.2 | 1072.5 | 237.6 | 78.4% |
+| d2_ss_hot | d2 | ss, 1.71 V, 125 C | 577.3 | 889.8 | 248.4 | 60.1% |
+| e1_ss_hot | e1 | ss, 1.71 V, 125 C | 599.6 | 923.8 | 260.0 | 61.3% |
+| e1_ff_cold | e1 | ff, 1.89 V, -40 C | 734.3 | 1477.1 | 378.4 | 77.8% |
+| e1_ff_hot | e1 | ff, 1.71 V, 125 C, res and cap low | 889.6 | 1237.7 | 473.1 | 63.6% |
+| e2_ss_hot | e2 | ss, 1.71 V, 125 C | 870.7 | 1036.4 | 395.8 | 16.5% |
+| e3_ss_hot | e3 | ss, 1.71 V, 125 C | 588.8 | 906.3 | 254.4 | 60.7% |
+| f1_ss_hot | f1 | ss, 1.71 V, 125 C | 610.5 | 943.8 | 264.7 | 62.0% |
+| g1_tt | g1 | tt, 1.8 V, 27 C | 652.7 | 1177.4 | 251.5 | 63.4% |
+| g1_ss_cold | g1 | ss, 1.71 V, -40 C, res and cap high | 420.7 | 890.3 | 146.4 | 64.3% |
+| g1_ff_hot | g1 | ff, 1.71 V, 125 C | 903.0 | 1258.4 | 398.7 | 51.8% |
+| h1_ss_cold | h1 | ss, 1.71 V, -40 C | 521.4 | 983.2 | 184.7 | 60.5% |
+| h1_ff_hot | h1 | ff, 1.71 V, 125 C | 1039.7 | 1318.1 | 469.6 | 36.8% |
+| h2_tt | d7b6861 | tt, 1.8 V, 27 C | 784.1 | 1282.4 | 255.1 | 49.3% |
+| h2_ss_hot | d7b6861 | ss, 1.71 V, 125 C, res and cap high | 715.5 | 998.1 | 215.4 | 27.9% |
+| h2_ss_cold | d7b6861 | ss, 1.71 V, -40 C, res and cap high | 520.9 | 981.9 | 151.3 | 51.2% |
+| h2_ff_cold | d7b6861 | ff, 1.89 V, -40 C, res and cap low | 905.6 | 1693.8 | 322.4 | 60.6% |
+| h2_ff_hot | d7b6861 | ff, 1.71 V, 125 C, res and cap low | 1037.9 | 1316.0 | 392.3 | 20.2% |
+| h2_ss_hot_lowrc | d7b6861 | ss, 1.71 V, 125 C, res and cap low | 851.9 | 1074.7 | 326.6 | 21.8% |
+| w1_ss_hot | w1 | ss, 1.71 V, 125 C | 564.3 | 784.4 | 213.1 | 800 MHz not reached |
+| w1_ss_cold | w1 | ss, 1.71 V, -40 C | 409.4 | 764.2 | 149.4 | 800 MHz not reached |
+
+The netlists differ from d7b6861 as follows. b1 has MIM units of 2 by 2 um, one nstarve and two pstarve line units, a V-to-I of 26 kOhm and enable buffers of half the width. c1 and c2 are b1 with units of 2.5 and 3 um and the present enable buffers. d1, d2, e1, e2 and e3 have 2.5 um units, 26 kOhm and nstarve and pstarve line units of 3 and 6, 2 and 4, 2 and 2, 1 and 3, and 2 and 3. f1 is e1 with one pstarve unit, g1 is f1 with 3 um units, and h1 is g1 with 19.5 kOhm. w1 is d7b6861 with the drawn wiring of the first drawing, scaled as in the note above.
+
+Probe runs hold one band and control voltage for 30 ns and read the period between the third and fourth tap rises after 15 ns and the ring's own supply current over that period (build/ring2/probe/run.sp on the same header and fixture, with the ring on its own supply).
+
+| Run | Netlist | Point | Frequency | Ring supply |
+|---|---|---|---|---|
+| probe | first cut, 4 um starving units, four nstarve units | tt, band 0, 1.25 V | 265.1 MHz | 0.67 mA |
+| probe, band cells removed | same | tt, band 0, 1.25 V | 319.1 MHz | 0.69 mA |
+| p3_tt | 8401c97 with 3 by 3 um units | tt, band 0, 1.25 V | 641.2 MHz | 1.36 mA |
+| p3_tt, band cells removed | same | tt, band 0, 1.25 V | 785.3 MHz | 1.43 mA |
+| p2_tt | p3 with three nstarve units | tt, band 0, 1.25 V | 489.6 MHz | 1.09 mA |
+| p4_tt | 8401c97 | tt, band 0, 1.25 V | 679.3 MHz | 1.38 mA |
+| p4_ss | 8401c97 | ss, band 0, 1.25 V | 567.1 MHz | 1.12 mA |
+| v4_ss | 8401c97 with four-finger stages and two pstarve units | ss, band 0, 1.25 V | 809.5 MHz | 1.57 mA |
+| v5_ss | v4 with a stage 0 of twelve fingers | ss, band 0, 1.25 V | 880.9 MHz | 1.76 mA |
+| v10_ss | v5 with five-finger stages and stage 0 keepers of three | ss, band 0, 1.25 V | 1012.6 MHz | 1.96 mA |
+| v11_ss | b1 (v10 with a stage 3 of seven fingers) | ss, band 0, 1.25 V | 1067.0 MHz | 2.09 mA |
+| h2_power_tt_b1 | d7b6861 | tt, band 1, 0.70 V | 806.4 MHz | 2.03 mA, 3.66 mW |
+| h2_power_tt_b2 | d7b6861 | tt, band 2, 1.00 V | 794.3 MHz | 2.34 mA, 4.22 mW |
