@@ -300,6 +300,7 @@ Probe runs hold one band and control voltage for 30 ns and read the period betwe
 | v11_ss | b1 (v10 with a stage 3 of seven fingers) | ss, band 0, 1.25 V | 1067.0 MHz | 2.09 mA |
 | h2_power_tt_b1 | d7b6861 | tt, band 1, 0.70 V | 806.4 MHz | 2.03 mA, 3.66 mW |
 | h2_power_tt_b2 | d7b6861 | tt, band 2, 1.00 V | 794.3 MHz | 2.34 mA, 4.22 mW |
+
 ## Sweeps
 
 **The held band leaves the window at ss for N = 8.** In the drift sweep at ss on the present ring (`make sweep-drift SWEEP_CORNERS=ss`), a cold start at -40 C and 1.71 V found no band at 800 MHz and ended in cal_fail, and the band 0 that a start at 125 C chose at 1.23 V left the window as the die cooled. vctrl reached 1.34 V near 67 C, where lock was lost, and the logic held the loop with cal_fail. Band 0 at 1.25 V gives 805.5 MHz at 125 C and 765.6 MHz at -40 C at ss, so no band spans 800 MHz over the temperature range. The cause is the ring's range, and the fix is the second ring's target of at least 880 MHz in band 0 at 1.25 V at ss at either temperature. N = 5 to 7 held at ss, and every case held at tt.
