@@ -141,7 +141,7 @@ The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the
 
 The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, about 2.5 hours on one core.
 
-The drift sweep is the case of DR-11. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (doc/model.md, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. At ss N = 8 misses. A cold start at -40 C finds no band at 800 MHz and ends in cal_fail, and the band 0 chosen at 125 C at 1.23 V leaves the window as the die cools, losing lock near 67 C at 1.34 V, since band 0 at 1.25 V falls from 805.5 MHz at 125 C to 765.6 MHz at -40 C (doc/failures.md). The ff corner was not run. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
+The drift sweep is the design review's case of band drift. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (Loop model, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. At ss N = 8 misses. A cold start at -40 C finds no band at 800 MHz and ends in cal_fail, and the band 0 chosen at 125 C at 1.23 V leaves the window as the die cools, losing lock near 67 C at 1.34 V, since band 0 at 1.25 V falls from 805.5 MHz at 125 C to 765.6 MHz at -40 C (Design failures, section "Sweeps"). The ff corner was not run. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
 
 The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with each segment's length in squares raised by half and each capacitor doubled, run through a copy of the sign-off configuration that names it. It stands for a routed neighbour on each side, taken as capacitance to ground.
 
