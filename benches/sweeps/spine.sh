@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The spine sweep at one corner: the array bench on the drawn spine and on a copy loaded by a routed
+# The spine sweep at one corner: the array bench on the spine as designed and on a copy loaded by a routed
 # neighbour on each side, twice the capacitance and half as much resistance again.
 set -uo pipefail
 corner=$1
@@ -28,7 +28,7 @@ awk -v schematic="$sweeps/spine.spice" '
 # ARRAY BENCH ON BOTH SPINES
 row="$corner"
 status=0
-for spine in drawn loaded; do
+for spine in designed loaded; do
   config=signoff/nepsync.toml
   [ $spine = loaded ] && config=$sweeps/nepsync.toml
   command="signoff sim $config array --corner $corner --samples 0 -j $jobs ${SWEEP_OPTIONS:+$SWEEP_OPTIONS }--out $sweeps/${corner}_$spine"

@@ -20,7 +20,7 @@ case $sweep in
     printf '# corner\tN\tramp_c\tband\tvctrl_low_v\tvctrl_high_v\tunlocked_cycles\tverdict\n'
     ;;
   spine)
-    echo "# the array bench without mismatch on the drawn spine and on the loaded copy"
+    echo "# the array bench without mismatch on the spine as designed and on the loaded copy"
     printf '# corner\tspine\tband\tvctrl_v\tskew_ps\tsingle_skew_ps\tpower_mw\tspine\tband\tvctrl_v\tskew_ps\tsingle_skew_ps\tpower_mw\tstatus\n'
     ;;
   single)
