@@ -134,7 +134,7 @@ The sweeps that CI has no room for are make targets. Each writes a summary with 
 | `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SKEW_SAMPLES=3` | at tt 3.40, 3.71 and 6.89 ps, no sample short of 800 MHz, and 0.06 ps without mismatch |
 | `make sweep-start` | the model's cold start at N = 5 to 8, worst of four divider phases, on the model bench's parameters at each corner | `make sweep-start SWEEP_CORNERS=tt` | at tt every N locked, in 16.81 to 17.09 us |
 | `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift SWEEP_CORNERS=tt`, then `ss` | at tt all eight cases held lock, with vctrl from 0.570 to 1.078 V. At ss N = 5 to 7 held, with vctrl from 0.543 to 1.064 V, and N = 8 missed both ways (see below) |
-| `make sweep-spine` | the array bench without mismatch on the drawn spine and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine SWEEP_CORNERS=tt` | at tt the skew went from 0.06 ps on the drawn spine to 0.10 ps on the loaded one, the lock point from 0.816 to 0.844 V in band 0, and the one-ring baseline in band 7 from 25.5 to 49.9 ps |
+| `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine SWEEP_CORNERS=tt` | at tt the skew went from 0.06 ps on the spine as designed to 0.10 ps on the loaded one, the lock point from 0.816 to 0.844 V in band 0, and the one-ring baseline in band 7 from 25.5 to 49.9 ps |
 | `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single SWEEP_CORNERS=tt` | at tt 26.70 ps at 800.2 MHz in band 1 at 0.858 V, against 0.06 ps for the coupled rings without mismatch |
 
 The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the sign-off configuration and adds the two corners with the kit's res and cap headers turned against the transistors. It lies outside `signoff/`, so `make test` and CI never run it.
