@@ -107,7 +107,7 @@ The README's results table is the datasheet's, from the sign-off run within `.ci
 | ring figure of merit at 1 MHz | -134.0 dBc/Hz | -136.8 dBc/Hz | -131.4 dBc/Hz | model bench, one ring at its lock point |
 | lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench |
 
-The baseline compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz. A baseline at 800 MHz needs a driver of the four coupling paths' total drive and stands in `signoff/pending`. The crossings below were run on the schematic ring before the drawing, except where the table names the extracted ring.
+The baseline in this table compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz through its own coupling gate. The baseline at 800 MHz, with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (section "Sweeps"), and CI's row still reads the one in band 7. The crossings below were run on the schematic ring before the drawing, except where the table names the extracted ring.
 
 ## Crossings
 
@@ -134,8 +134,19 @@ The sweeps that CI has no room for are make targets. Each writes a summary with 
 | `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SKEW_SAMPLES=3` | at tt 3.40, 3.71 and 6.89 ps, no sample short of 800 MHz, and 0.06 ps without mismatch |
 | `make sweep-start` | the model's cold start at N = 5 to 8, worst of four divider phases, on the model bench's parameters at each corner | `make sweep-start SWEEP_CORNERS=tt` | at tt every N locked, in 16.81 to 17.09 us |
 | `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift SWEEP_CORNERS=tt`, then `ss` | at tt all eight cases held lock, with vctrl from 0.570 to 1.078 V. At ss N = 5 to 7 held, with vctrl from 0.543 to 1.064 V, and N = 8 missed both ways (see below) |
-| `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine SWEEP_CORNERS=tt` | at tt the skew went from 0.06 ps on the spine as designed to 0.10 ps on the loaded one, the lock point from 0.816 to 0.844 V in band 0, and the one-ring baseline in band 7 from 25.5 to 49.9 ps |
-| `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single SWEEP_CORNERS=tt` | at tt 26.70 ps at 800.2 MHz in band 1 at 0.858 V, against 0.06 ps for the coupled rings without mismatch |
+| `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine SWEEP_CORNERS=tt`, and on the second ring's schematic `SWEEP_OPTIONS=--schematic` at tt, ss and ff | at tt the skew went from 0.06 ps on the spine as designed to 0.10 ps on the loaded one, the lock point from 0.816 to 0.844 V in band 0, and the one-ring baseline in band 7 from 25.5 to 49.9 ps. On the second ring's schematic the skew went from 0.06 to 0.10 ps at tt and from 0.04 to 0.06 ps at ff, and at ss the loaded spine's search missed 800 MHz (see below) |
+| `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single SWEEP_CORNERS=tt`, and on the second ring's schematic `SWEEP_OPTIONS=--schematic` at tt, ss and ff | at tt 26.70 ps at 800.2 MHz in band 1 at 0.858 V, against 0.06 ps for the coupled rings without mismatch. On the second ring's schematic 31.18, 52.45 and 19.70 ps at tt, ss and ff, against 0.06, 0.11 and 0.04 ps for its coupled rings without mismatch |
+
+The runs marked as on the second ring's schematic simulate spice/ring.spice at commit 28e82a8 of its revision, with its estimated wire loads, before it was drawn, through `SWEEP_OPTIONS=--schematic`, which puts every block on its schematic. They show how the sweeps read the new ring, and they must be run again on its extracted cell.
+
+| One oscillator at 800 MHz against the coupled rings, second ring's schematic | tt | ss | ff |
+|---|---|---|---|
+| lock point of the single ring (band, vctrl) | 2, 0.894 V | 1, 0.923 V | 4, 0.928 V |
+| skew, one oscillator driving the spine (`make sweep-single`) | 31.18 ps | 52.45 ps | 19.70 ps |
+| skew, coupled rings without mismatch (`make sweep-spine`, spine as designed) | 0.06 ps | 0.11 ps | 0.04 ps |
+| skew, coupled rings without mismatch on the loaded spine | 0.10 ps | no lock point | 0.06 ps |
+
+At ss on the loaded spine the array's search chose band 1, whose frequency at vpreset, 728.8 MHz, lay nearer 800 MHz than band 0's 928.2 MHz, and band 1 then topped out at 792.4 MHz at 1.25 V, so the run ended with no lock point (Design failures, section "Sweeps").
 
 The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the sign-off configuration and adds the two corners with the kit's res and cap headers turned against the transistors. It lies outside `signoff/`, so `make test` and CI never run it.
 
@@ -145,7 +156,7 @@ The drift sweep is the design review's case of band drift. The model takes its p
 
 The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with each segment's length in squares raised by half and each capacitor doubled, run through a copy of the sign-off configuration that names it. It stands for a routed neighbour on each side, taken as capacitance to ground.
 
-The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 with its coupling gate on its own output wire, through a tap buffer into a driver on the spine at tap 0's place, with rings 1 to 3 disabled on the spine as idle loads and every tap read as in the array bench. The band and control search sets tap 0 to 800 MHz. The driver has the same total drive as the four coupling paths of the present ring, each an nfet of 8 um and a pfet of 16 um at 0.15 um, so its last stage has an nfet of 32 um and a pfet of 64 um and the stage before it a quarter of those. The driver is sized from the present ring and must be sized again from the second ring's coupling path. The run's supply power of 21.46 mW counts the whole deck, with the three idle rings, and is not a figure of the baseline.
+The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 with its coupling gate on its own output wire, through a tap buffer into a driver on the spine at tap 0's place, with rings 1 to 3 disabled on the spine as idle loads and every tap read as in the array bench. The band and control search sets tap 0 to 800 MHz. The driver has the same total drive as the four coupling paths of the present ring, each an nfet of 8 um and a pfet of 16 um at 0.15 um, so its last stage has an nfet of 32 um and a pfet of 64 um and the stage before it a quarter of those. The second ring keeps the first ring's coupling gate, so the same driver serves both. It is an inverter of the gates' summed widths, not starved as a ring's stage 0 is, so if anything it favours the baseline. The run's supply power counts the whole deck, with the three idle rings, and is not a figure of the baseline.
 
 ## Plots
 
