@@ -4,7 +4,9 @@ set -euo pipefail
 sweep=$1
 rows=build/sweeps/$sweep/rows.txt
 [ -s "$rows" ] || { echo "$sweep sweep: no rows in $rows" >&2; exit 1; }
-echo "# $sweep sweep on $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- spice layout benches model || echo ' with changes'), ring $(sha1sum build/extracted/ring_joined.spice | cut -c 1-10)"
+echo "# $sweep sweep on $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- spice layout benches model || echo ' with changes')," \
+  "ring schematic $(sha1sum spice/ring.spice | cut -c 1-10), extracted ring $(sha1sum build/extracted/ring_joined.spice | cut -c 1-10)"
+echo "# a command with --schematic simulated the ring's schematic, any other the extracted ring"
 case $sweep in
   tuning)
     echo "# each case is its command; the bands that reach a target do so between 0.45 and 1.25 V"
