@@ -243,3 +243,141 @@ The control logic was taken through OpenROAD-flow-scripts on sky130hd (`bash flo
 **Reset counted against the crossing bound.** rst_n carried an input delay of 4 ns on clk, and the bound of 4 ns on paths from clk to fb then left nothing for its wire into the fb counter, a miss of 40 ps at the fast corner. rst_n is asynchronous to both clocks, so it now has no input delay and a bound of its own on the wire.
 
 **Flow over its CPU aim.** The first clean flow took 7.6 CPU-minutes against an aim of 5, about half of it in pin access, which the global and the detailed router each run for every cell type and placement pattern. Mapping for area left 62 cell types where mapping for speed left 103, and the flow took 6.0 CPU-minutes with timing still met. The aim is still missed by a fifth.
+
+## Second ring
+
+### The first ring, as drawn
+
+The first drawn ring (commit 32ea6b3) was a pseudo-differential four-stage ring of starved drivers with cross-coupled keepers, banded by switched resistor legs of its V-to-I. Its stages were three, five and eight inverter fingers of 1 and 2.5 um at L = 0.15, with heavily starved devices of 4 um fingers at L = 0.5 (nine nfet and fifteen pfet fingers for every three inverter fingers), and stage 0 was ten fingers with starving devices of 300 and 500 um. A native follower drove a shifted low-threshold pfet reference, copied once into a small nfet diode of 2 by 0.25 um, and that diode was mirrored 20 times onto the pstarve line and 16 times onto the nstarve line through a bridge. In the sign-off run of 32ea6b3 the extracted ring reached 805.6 MHz in band 0 at 1.25 V at ss and 765.6 MHz at ss, -40 C and 1.71 V, took 4.99 mW a ring at 800 MHz at tt, and had a figure of merit of -134.0, -136.8 and -131.4 dBc/Hz at 1 MHz at tt, ss and ff. It was replaced because the drawn nodes carried about twice their estimated wiring, so it missed the range at ss and -40 C, its four rings took about 20 mW, and 91% of its noise came from the small reference diode and the bridge sinks mirrored up to twentyfold.
+
+### Failures of the second ring
+
+**Open band units dragged the node.** With a switch open, its plate follows the node through the MIM, and the switch conducts in reverse once the plate falls below ground, so the plate swung from -0.46 to 1.2 V in band 0. With units of 3 by 3 um, band 0 ran 641 MHz at tt against 785 MHz with the band cells removed. The units are kept small enough that the open units cost band 0 a few percent.
+
+**The first core was too slow for its loads.** Stages of three fingers with one starving nfet finger of 4 um and two pfet fingers per inverter finger, fed from lines of about 88 uA through four nstarve line units, gave 265 MHz in band 0 at 1.25 V at tt. Three 2 um starving nfet and six pfet units per inverter finger and one nstarve unit gave 641 MHz, and 679 MHz (567 MHz at ss) with 2 by 2 um capacitor units, the netlist of 8401c97. A stage 1 node carried about 80 fF against a peak starving current of 266 uA. The stages now have five fingers (seven in stage 3, twelve in stage 0), one-finger keepers and a pstarve line of one unit, so the lines sit far from threshold at the top of the window. Band 0 at 1.25 V at ss went from 567 to 810, 881, 1013 and 1067 MHz over those steps (probe runs p4_ss, v4_ss, v5_ss, v10_ss and v11_ss).
+
+**Lines far from threshold at every control voltage.** With one nstarve and two pstarve line units the ring reached 1064 MHz at ss, but each band tuned by only 1.18 there, and band 7 at 0.45 V ran 511, 634 and 820 MHz at ss, tt and ff (runs b1). With 3 by 3 um units bands 0 and 1 no longer overlapped at ss, band 1 ending at 881 MHz below band 0's 897 MHz (c2). The nstarve line has two units, so that the bottom of the window is starved while the top is not, and the bands then tune by 1.4 to 1.9.
+
+**Too many line units starved the top.** Three nstarve and six pstarve units put band 0 at 1.25 V at ss to 720 MHz (d1), two and four to 890 MHz (d2). The pstarve line sets little of the tuning, so it has one unit.
+
+**Band 7 at ff, 125 C and 1.71 V ran above 450 MHz.** With 3 by 3 um units and a V-to-I of 19.5 kOhm, band 7 at 0.45 V gave about 470 MHz there (h1), while 26 kOhm put band 0 at ss and -40 C at only 890 MHz (g1). The units are 3.5 by 3.5 um with 19.5 kOhm, which gives 392 MHz there and 982 MHz at ss and -40 C (h2).
+
+**The drawn wiring is larger than the estimate.** The first drawing of this ring (8401c97, on the layout branch) carried 22 to 35 fF on the ring nodes against 20 and 26 fF estimated, 10 to 31 fF on the starving nodes inside the drivers against 2 and 3 fF, and 2.2, 4.4 and 11.6 fF on the band plates against 0.5, 1 and 2 fF. With those loads scaled to the present drivers and units (ring nodes 25 to 36 fF, starving nodes 6 + 3 fF and 5 + 2.5 fF a finger, plates 3.3, 6.6 and 17 fF), band 0 at 1.25 V at ss gives 784 MHz and at ss and -40 C 764 MHz (runs w1), under the 880 MHz that the extracted cell must reach. Open. The plates' wiring, which an open unit puts on its node, is the largest part that the drawing can still cut.
+
+**The nstarve diode's flicker noise sets most of the ring's noise.** At the tt lock point the ring's figure of merit is -146.1 dBc/Hz at 1 MHz against -150 (noise by source below). The nstarve diode alone gives about 56% of it, two thirds of that its flicker noise, since its two line units are only 16 um2 and the nstarve line carries the tuning. Four stacks of two line units in place of two units, the same ratio of width to length at four times the area, raised the line and cut the tuning within a band, so bands overlapped by only 6.0% at ff, 125 C and 1.71 V (h3). Five stacks kept the overlap but put band 0 at 1.25 V at ss to 958.3 MHz and at ss and -40 C to 921.6 MHz, and moved the lock point to band 1 at 0.82 V, where the figure of merit was -146.5 dBc/Hz (h4). Neither is taken, and the noise row stays open.
+
+**Power over its share.** At tt and 800 MHz the ring takes 3.66 mW in band 1 at 0.70 V and 4.22 mW in band 2 at 1.0 V, against about 2.5 mW. The stages that reach about 1000 MHz at ss with the estimated wiring carry about 130 fF a node on average, and the references take about 0.3 mW. Open.
+
+### Hand runs of the second ring
+
+Each run is the ring bench (benches/ring.sp with its fixture) on the schematic, run as `ngspice -b run.sp` with one thread in build/ring2/RUN. The deck is the sign-off decks' model header for the stated process, supply, temperature and passive corners, then spice/ring.spice of the named netlist with the bias, tap buffer and kit cells, then the bench's body. Frequencies are in MHz, and the overlap is the least between adjacent bands from `nepmeasure tuning`, which fails where 500 to 800 MHz is not covered. Every point of every run oscillated.
+
+| Run | Netlist | Corner | Band 0, 0.45 V | Band 0, 1.25 V | Band 7, 0.45 V | Overlap |
+|---|---|---|---|---|---|---|
+| b1_tt | b1 | tt, 1.8 V, 27 C | 1058.9 | 1370.2 | 633.6 | 500 MHz not reached |
+| b1_ss_hot | b1 | ss, 1.71 V, 125 C, res and cap high | 902.2 | 1064.5 | 510.9 | 500 MHz not reached |
+| b1_ff_cold | b1 | ff, 1.89 V, -40 C, res and cap low | 1285.5 | 1881.9 | 820.3 | 500 MHz not reached |
+| c1_ff_cold | c1 | ff, 1.89 V, -40 C | 1279.6 | 1874.4 | 672.3 | 500 MHz not reached |
+| c2_ss_hot | c2 | ss, 1.71 V, 125 C | 896.8 | 1058.6 | 340.8 | -9.7% |
+| c2_ff_cold | c2 | ff, 1.89 V, -40 C | 1276.4 | 1869.2 | 552.1 | 500 MHz not reached |
+| d1_ss_hot | d1 | ss, 1.71 V, 125 C | 405.5 | 720.1 | 167.9 | 800 MHz not reached |
+| d1_ff_cold | d1 | ff, 1.89 V, -40 C | 475.2 | 1072.5 | 237.6 | 78.4% |
+| d2_ss_hot | d2 | ss, 1.71 V, 125 C | 577.3 | 889.8 | 248.4 | 60.1% |
+| e1_ss_hot | e1 | ss, 1.71 V, 125 C | 599.6 | 923.8 | 260.0 | 61.3% |
+| e1_ff_cold | e1 | ff, 1.89 V, -40 C | 734.3 | 1477.1 | 378.4 | 77.8% |
+| e1_ff_hot | e1 | ff, 1.71 V, 125 C, res and cap low | 889.6 | 1237.7 | 473.1 | 63.6% |
+| e2_ss_hot | e2 | ss, 1.71 V, 125 C | 870.7 | 1036.4 | 395.8 | 16.5% |
+| e3_ss_hot | e3 | ss, 1.71 V, 125 C | 588.8 | 906.3 | 254.4 | 60.7% |
+| f1_ss_hot | f1 | ss, 1.71 V, 125 C | 610.5 | 943.8 | 264.7 | 62.0% |
+| g1_tt | g1 | tt, 1.8 V, 27 C | 652.7 | 1177.4 | 251.5 | 63.4% |
+| g1_ss_cold | g1 | ss, 1.71 V, -40 C, res and cap high | 420.7 | 890.3 | 146.4 | 64.3% |
+| g1_ff_hot | g1 | ff, 1.71 V, 125 C | 903.0 | 1258.4 | 398.7 | 51.8% |
+| h1_ss_cold | h1 | ss, 1.71 V, -40 C | 521.4 | 983.2 | 184.7 | 60.5% |
+| h1_ff_hot | h1 | ff, 1.71 V, 125 C | 1039.7 | 1318.1 | 469.6 | 36.8% |
+| h2_tt | d7b6861 | tt, 1.8 V, 27 C | 784.1 | 1282.4 | 255.1 | 49.3% |
+| h2_ss_hot | d7b6861 | ss, 1.71 V, 125 C, res and cap high | 715.5 | 998.1 | 215.4 | 27.9% |
+| h2_ss_cold | d7b6861 | ss, 1.71 V, -40 C, res and cap high | 520.9 | 981.9 | 151.3 | 51.2% |
+| h2_ff_cold | d7b6861 | ff, 1.89 V, -40 C, res and cap low | 905.6 | 1693.8 | 322.4 | 60.6% |
+| h2_ff_hot | d7b6861 | ff, 1.71 V, 125 C, res and cap low | 1037.9 | 1316.0 | 392.3 | 20.2% |
+| h2_ss_hot_lowrc | d7b6861 | ss, 1.71 V, 125 C, res and cap low | 851.9 | 1074.7 | 326.6 | 21.8% |
+| h3_ss_cold | h3 | ss, 1.71 V, -40 C | 557.4 | 994.4 | 162.7 | 48.0% |
+| h3_ss_hot | h3 | ss, 1.71 V, 125 C | 766.7 | 1012.6 | 234.5 | 16.4% |
+| h3_ff_hot | h3 | ff, 1.71 V, 125 C | 1092.1 | 1328.8 | 416.6 | 6.0% |
+| h4_ss_cold | h4 | ss, 1.71 V, -40 C | 455.5 | 921.6 | 130.7 | 54.3% |
+| h4_ss_hot | h4 | ss, 1.71 V, 125 C | 662.4 | 958.3 | 196.2 | 32.7% |
+| h4_ff_hot | h4 | ff, 1.71 V, 125 C | 965.0 | 1269.6 | 359.7 | 29.0% |
+| w1_ss_hot | w1 | ss, 1.71 V, 125 C | 564.3 | 784.4 | 213.1 | 800 MHz not reached |
+| w1_ss_cold | w1 | ss, 1.71 V, -40 C | 409.4 | 764.2 | 149.4 | 800 MHz not reached |
+
+The netlists differ from d7b6861 as follows. b1 has MIM units of 2 by 2 um, one nstarve and two pstarve line units, a V-to-I of 26 kOhm and enable buffers of half the width. c1 and c2 are b1 with units of 2.5 and 3 um and the present enable buffers. d1, d2, e1, e2 and e3 have 2.5 um units, 26 kOhm and nstarve and pstarve line units of 3 and 6, 2 and 4, 2 and 2, 1 and 3, and 2 and 3. f1 is e1 with one pstarve unit, g1 is f1 with 3 um units, and h1 is g1 with 19.5 kOhm. h3 and h4 are d7b6861 with the nstarve diode as four and five stacks of two line units. w1 is d7b6861 with the drawn wiring of the first drawing, scaled as in the note above.
+
+Probe runs hold one band and control voltage for 30 ns and read the period between the third and fourth tap rises after 15 ns and the ring's own supply current over that period (build/ring2/probe/run.sp on the same header and fixture, with the ring on its own supply).
+
+| Run | Netlist | Point | Frequency | Ring supply |
+|---|---|---|---|---|
+| probe | first cut, 4 um starving units, four nstarve units | tt, band 0, 1.25 V | 265.1 MHz | 0.67 mA |
+| probe, band cells removed | same | tt, band 0, 1.25 V | 319.1 MHz | 0.69 mA |
+| p3_tt | 8401c97 with 3 by 3 um units | tt, band 0, 1.25 V | 641.2 MHz | 1.36 mA |
+| p3_tt, band cells removed | same | tt, band 0, 1.25 V | 785.3 MHz | 1.43 mA |
+| p2_tt | p3 with three nstarve units | tt, band 0, 1.25 V | 489.6 MHz | 1.09 mA |
+| p4_tt | 8401c97 | tt, band 0, 1.25 V | 679.3 MHz | 1.38 mA |
+| p4_ss | 8401c97 | ss, band 0, 1.25 V | 567.1 MHz | 1.12 mA |
+| v4_ss | 8401c97 with four-finger stages and two pstarve units | ss, band 0, 1.25 V | 809.5 MHz | 1.57 mA |
+| v5_ss | v4 with a stage 0 of twelve fingers | ss, band 0, 1.25 V | 880.9 MHz | 1.76 mA |
+| v10_ss | v5 with five-finger stages and stage 0 keepers of three | ss, band 0, 1.25 V | 1012.6 MHz | 1.96 mA |
+| v11_ss | b1 (v10 with a stage 3 of seven fingers) | ss, band 0, 1.25 V | 1067.0 MHz | 2.09 mA |
+| h2_power_tt_b1 | d7b6861 | tt, band 1, 0.70 V | 806.4 MHz | 2.03 mA, 3.66 mW |
+| h2_power_tt_b2 | d7b6861 | tt, band 2, 1.00 V | 794.3 MHz | 2.34 mA, 4.22 mW |
+
+The figure of merit comes from the model bench's block measurements, `bash benches/model/measure.sh full` run by hand at tt with the corner's header, spice/ring.spice of d7b6861 and the other cells of spice/ as SIGNOFF_NETLIST, SIGNOFF_DIR=build/ring2/fom_h2_tt and MODEL_SLOTS=3. The search's lock point for 800 MHz is band 2 at 1.017 V, where the ring runs at 801.4 MHz from 4.21 mW. It is an estimate from .noise and the impulse sensitivity, as every figure of the bench.
+
+| Offset | Ring noise | Figure of merit |
+|---|---|---|
+| 100 kHz | -67.99 dBc/Hz | -139.8 dBc/Hz |
+| 1 MHz | -94.23 dBc/Hz | -146.1 dBc/Hz |
+| 10 MHz | -117.00 dBc/Hz | -148.8 dBc/Hz |
+| 50 MHz | -134.14 dBc/Hz | -152.0 dBc/Hz |
+
+For the noise by source, the bench's four stage noise decks were run again with one summary point a decade, so that ngspice writes each device's noise (build/ring2/sources/fom_h2_tt). The devices' noise was summed by group and each group passed alone through benches/model/phase_noise.awk with the same impulse sensitivity. The groups' shares are of their power sum, which lies 0.6 dB above the bench's total since the bench adds the flicker terms before squaring.
+
+| Source | At 1 MHz | Share |
+|---|---|---|
+| nstarve diode (of which its flicker noise) | -96.12 dBc/Hz (-97.98) | 55.9% (36.5%) |
+| starving devices of the stages (of which flicker) | -100.27 dBc/Hz (-101.27) | 21.5% (17.1%) |
+| reference pfet and shift | -103.34 dBc/Hz | 10.6% |
+| nstarve copy pfets | -107.96 dBc/Hz | 3.7% |
+| V-to-I follower and resistors | -107.98 dBc/Hz | 3.6% |
+| degeneration resistors of the nstarve copy | -108.50 dBc/Hz | 3.2% |
+| inverters and gate switches of the stages | -114.50 dBc/Hz | 0.8% |
+| pstarve copy, mirror, sinks and diode | -115.92 dBc/Hz | 0.6% |
+| band switches, enable, select and coupling | below -140 dBc/Hz | under 0.1% |
+
+The same measurement of h4 gave -94.07 dBc/Hz at 1 MHz in band 1 at 0.82 V, 801.3 MHz from 3.63 mW, a figure of merit of -146.5 dBc/Hz (build/ring2/fom_h4_tt).
+
+## Second ring layout
+
+The failures below were met while drawing the second ring's cell (doc/layout.md) and checking it with `signoff run signoff/ring.toml` and Magic's DRC on the kit's full rules.
+
+**The disable switch's upper contacts met the first starving row.** A unit switch of 3.75 um stands 1.25 um taller than the pull row, and at L = 0.15 the kit alternates its poly contacts above and below, so those above sat on the first starving row's gate bar (poly and contact spacing). The starving rows start 5.2 um above the pull row.
+
+**Starving rows of 2 um fingers were packed too close.** At a pitch of 2.6 um the next row's gate contacts stood 0.2 um from the diffusion below (0.235 needed) and its gate bar 0.03 um from the poly ends. The rows keep a pitch of 2.9 um.
+
+**Band units of different bits were too close.** A MIM keeps 1.34 um from metal 3 of another net, and units of bits 1 and 2 side by side or a row apart stood 0.6 and 1.2 um off. Bit 1's units sit 1.34 um from bit 2's plate, bit 0's unit apart in the upper row, and neighbouring blocks keep the same distance.
+
+**Stubs of one node from both rows touched.** Where a node's stubs from row a and row b land 0.4 um apart on one track, their metal 2 pads left a gap under the spacing rule. Stubs of one node closer than 0.6 um share their metal 2.
+
+**The band switches' sources were open.** The unit switches came from the kit with their guard ring, and the ring alone does not reach the source column, so LVS found 24 switch sources off vss. A li strap joins each source column to its ring.
+
+**The schematic's wire loads failed LVS.** `signoff extract` matched the cell, but `signoff run signoff/ring.toml` refused the schematic while it held the estimated wire capacitors, which can't be drawn. The netlist drops them now that the cell is drawn.
+
+**The switch lines stopped at the coupling slot.** With the coupling gate between stage 0's driver and its keeper, the enable and disable lines of the keeper ended at the coupling cell, which carried no switch lines, and LVS found them apart from the buffers. The coupling and balance cells carry both lines, and the coupling pfet's gate reaches the near tap in li under them.
+
+**Band units of 3.5 um needed wider spacing of metal 4.** A top plate over 3 um wide asks 0.4 um of the metal 4 beside it, and the bar joining the top plates stood 0.3 um from the bottom plates' via 3 columns. The bar and the upper row moved out by 0.1 and 0.2 um.
+
+**The first netlist of the second ring missed the range drawn and as a schematic.** Band 0 at 1.25 V gave 513.8 MHz at ss on the extracted cell against 565.7 MHz on the schematic with its estimated wire loads (ring bench, `signoff sim`). The schematic's stages grew, and the present cell gives 805.1 MHz at ss against the schematic's 998.2 MHz (doc/layout.md).
+
+## Sweeps
+
+**The held band leaves the window at ss for N = 8.** In the drift sweep at ss on the present ring (`make sweep-drift SWEEP_CORNERS=ss`), a cold start at -40 C and 1.71 V found no band at 800 MHz and ended in cal_fail, and the band 0 that a start at 125 C chose at 1.23 V left the window as the die cooled. vctrl reached 1.34 V near 67 C, where lock was lost, and the logic held the loop with cal_fail. Band 0 at 1.25 V gives 805.5 MHz at 125 C and 765.6 MHz at -40 C at ss, so no band spans 800 MHz over the temperature range. The cause is the ring's range, and the fix is the second ring's target of at least 880 MHz in band 0 at 1.25 V at ss at either temperature. N = 5 to 7 held at ss, and every case held at tt.
+
+**The nearer band cannot reach 800 MHz on a loaded spine at ss.** In the spine sweep on the second ring's schematic at ss (`make sweep-spine SWEEP_CORNERS=ss SWEEP_OPTIONS=--schematic`, commit 28e82a8 of the ring), the array's search compared band 0, 928.2 MHz at vpreset, with band 1, 728.8 MHz, and kept band 1 as the nearer, as the logic does. Band 1 then reached only 792.4 MHz at 1.25 V, so no lock point was found. The band step at vpreset is about 200 MHz there while a band tunes by about 64 MHz above vpreset, so the nearer band can lie out of reach. The fix is open: either each band must tune above and below vpreset by at least half the step to its neighbour at every corner, or the search must keep the faster band when the nearer one does not reach the target at the top of the window. The spine as designed gave band 1 at 1.094 V at the same corner.
