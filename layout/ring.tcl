@@ -224,37 +224,39 @@ proc tap {diffusion contact y left right top} {
     }
 }
 
+
 # ROW TEMPLATE
 # Every cell of the two driver rows has these heights, from the channel side:
-# substrate tap, push and pull rows of the inverter, three starving pfet rows
-# with a well tap between the second and third, two starving nfet rows and a
-# far substrate tap. Supplies and starving gates run the full width on metal
-# 2, so that the cells abut into a row; the near tap has metal 1 only, since
+# substrate tap, push and pull rows of the inverter and its switches, three
+# starving pfet rows, the well tap, two starving nfet rows and a far
+# substrate tap. Supplies and starving gates run the full width on metal 2,
+# so that the cells abut into a row; the near tap has metal 1 only, since
 # the stubs of in and out cross it.
+# The switch rows' kit contacts alternate above and below, so the first
+# starving row keeps clear of the tall pfet switch's upper contacts.
 array set level {
-    ptap 0.5  push 1.7  pull 3.9  p3 7.6  ntap 12.15  p2 13.05  p1 17.95
-    n1 22.85  n2 27.75  ptap_far 32.35  height 32.9
+    ptap 0.5  push 1.7  pull 4.4  ntap 18.55  ptap_far 25.45  height 26.0
 }
+set p_rows {9.6 12.5 15.4}
+set n_rows {19.45 22.35}
 set left_edge 1.2
 
-proc template {width gated {pstarve 1}} {
-    global level
+proc template {width gated} {
+    global level p_rows n_rows
     set lines {}
-    if {$pstarve} {
-        foreach row {p1 p2 p3} { lappend lines [expr {$level($row) - 0.32}] }
-    }
-    foreach row {n1 n2} { lappend lines [expr {$level($row) - 0.275}] }
+    foreach y $p_rows { lappend lines [expr {$y - 0.32}] }
+    foreach y $n_rows { lappend lines [expr {$y - 0.275}] }
     if {$gated} {
-        lappend lines [expr {$level(pull) - 0.32}] [expr {$level(push) + 1.275}]
+        lappend lines [expr {$level(pull) - 0.32}] [expr {$level(push) + 1.775}]
     }
     foreach y $lines { rect m2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}] }
-    foreach row {p1 p2 p3 n1 n2} {
-        rect m2 0 [expr {$level($row) + 2.75}] $width [expr {$level($row) + 3.25}]
+    foreach y [concat $p_rows $n_rows] {
+        rect m2 0 [expr {$y + 1.3}] $width [expr {$y + 1.8}]
     }
     tap nsd nsc $level(ntap) 0 $width m2
     tap psd psc $level(ptap_far) 0 $width m2
     tap psd psc $level(ptap) 0 $width m1
-    rect nwell 0 [expr {$level(pull) - 0.5}] $width [expr {$level(p1) + 4.5}]
+    rect nwell 0 [expr {$level(pull) - 0.5}] $width [expr {$level(ntap) + 0.45}]
 }
 
 # STARVED DRIVER
@@ -262,7 +264,7 @@ proc template {width gated {pstarve 1}} {
 # The inverter sits at the channel, so that in and out leave on short stubs.
 # Returns the cell's width, at least minimum; pins() keeps the stubs.
 proc driver {name fingers starve_n starve_p gated {minimum 0}} {
-    global level left_edge editing pins
+    global level left_edge editing pins p_rows n_rows
     set here $editing
     edit $name
     set x $left_edge
@@ -273,44 +275,40 @@ proc driver {name fingers starve_n starve_p gated {minimum 0}} {
     # WIDTH
     set right $x
     foreach count [share $starve_p 3] {
-        set right [expr {max($right, $x + [row_width pfet_01v8 4 0.5 $count])}]
+        set right [expr {max($right, $x + [row_width pfet_01v8 2 0.5 $count])}]
     }
     foreach count [share $starve_n 2] {
-        set right [expr {max($right, $x + [row_width nfet_01v8 4 0.5 $count])}]
+        set right [expr {max($right, $x + [row_width nfet_01v8 2 0.5 $count])}]
     }
     # A gated driver's inverter sits at its right end, nearer the next stage.
     set inverter_x $x
     set block [row_width pfet_01v8 2.5 0.15 $fingers]
     if {$gated} {
-        set switches [expr {$fingers * 3 / 2}]
-        set switch_x [expr {max($x, $right - $block - 0.5 - [row_width pfet_01v8 2.5 0.15 $switches])}]
-        set inverter_x [expr {$switch_x + [row_width pfet_01v8 2.5 0.15 $switches] + 0.5}]
+        set switches $fingers
+        set switch_x [expr {max($x, $right - $block - 0.5 - [row_width pfet_01v8 3.75 0.15 $switches])}]
+        set inverter_x [expr {$switch_x + [row_width pfet_01v8 3.75 0.15 $switches] + 0.5}]
     }
     set edge [expr {$inverter_x + $block}]
     set in_x [expr {$edge + 0.5}]
     set bottom_x [expr {max($right, $edge, $in_x) + 0.6}]
     set width [expr {max(ceil(($bottom_x + 0.2) * 10) / 10.0, $minimum)}]
 
-    # STARVING PFET ROWS
+    # STARVING ROWS
     set top_levels {}
-    foreach row {p1 p2 p3} count [share $starve_p 3] {
-        set y $level($row)
-        lassign [fingers pfet_01v8 4 0.5 $count $x $y below] step row_edge
-        gate_taps $count $step $x [gate_bar pfet 4 0.5 $count $step $x $y below]
-        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $row_edge
-        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$top_x - 0.25}] $row_edge
-        lappend top_levels [expr {$y + 1}]
+    foreach y $p_rows count [share $starve_p 3] {
+        lassign [fingers pfet_01v8 2 0.5 $count $x $y below] step row_edge
+        gate_taps $count $step $x [gate_bar pfet 2 0.5 $count $step $x $y below]
+        strap $count $step $x 0 [expr {$y + 1.55}] 0.5 $x $row_edge
+        strap $count $step $x 1 [expr {$y + 0.45}] 0.5 [expr {$top_x - 0.25}] $row_edge
+        lappend top_levels [expr {$y + 0.45}]
     }
-
-    # STARVING NFET ROWS
     set bottom_levels {}
-    foreach row {n1 n2} count [share $starve_n 2] {
-        set y $level($row)
-        lassign [fingers nfet_01v8 4 0.5 $count $x $y below] step row_edge
-        gate_taps $count $step $x [gate_bar nfet 4 0.5 $count $step $x $y below]
-        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $row_edge
-        strap $count $step $x 1 [expr {$y + 1}] 0.5 $x [expr {$bottom_x + 0.25}]
-        lappend bottom_levels [expr {$y + 1}]
+    foreach y $n_rows count [share $starve_n 2] {
+        lassign [fingers nfet_01v8 2 0.5 $count $x $y below] step row_edge
+        gate_taps $count $step $x [gate_bar nfet 2 0.5 $count $step $x $y below]
+        strap $count $step $x 0 [expr {$y + 1.55}] 0.5 $x $row_edge
+        strap $count $step $x 1 [expr {$y + 0.45}] 0.5 $x [expr {$bottom_x + 0.25}]
+        lappend bottom_levels [expr {$y + 0.45}]
     }
 
     # SWITCHES
@@ -318,12 +316,12 @@ proc driver {name fingers starve_n starve_p gated {minimum 0}} {
     # enable and disable lines cross the row.
     if {$gated} {
         set x $switch_x
-        lassign [fingers pfet_01v8 2.5 0.15 $switches $x $pull_y] step switch_edge
-        gate_taps $switches $step $x [gate_bar pfet 2.5 0.15 $switches $step $x $pull_y below]
+        lassign [fingers pfet_01v8 3.75 0.15 $switches $x $pull_y] step switch_edge
+        gate_taps $switches $step $x [gate_bar pfet 3.75 0.15 $switches $step $x $pull_y below]
         strap $switches $step $x 0 [expr {$pull_y + 0.75}] 0.3 [expr {$top_x - 0.25}] $switch_edge li
         lappend top_levels [expr {$pull_y + 0.75}]
-        fingers nfet_01v8 1 0.15 $switches $x $push_y
-        gate_taps $switches $step $x [gate_bar nfet 1 0.15 $switches $step $x $push_y above]
+        fingers nfet_01v8 1.5 0.15 $switches $x $push_y
+        gate_taps $switches $step $x [gate_bar nfet 1.5 0.15 $switches $step $x $push_y above]
         strap $switches $step $x 0 [expr {$push_y + 0.19}] 0.3 $x [expr {$bottom_x + 0.25}] li
         lappend bottom_levels [expr {$push_y + 0.19}]
         set source_left [expr {[column $x $step 1] - 0.16}]
@@ -361,7 +359,6 @@ proc driver {name fingers starve_n starve_p gated {minimum 0}} {
     edit $here
     return $width
 }
-
 # OUTPUT
 # Drain links run from the pull row through the push row to a bar below
 # it, where the stub leaves on metal 2. Returns the stub's x.
@@ -424,8 +421,8 @@ proc extent {cell layer} {
 # metal 4 above it. The gate bars are li in the inverter's gap: the pfet's
 # leaves left and down to the near tap, the nfet's right and up to a supply
 # strap.
-proc coupling {name} {
-    global level left_edge editing pins
+proc coupling {name reach} {
+    global level left_edge editing pins p_rows
     set here $editing
     edit $name
     set x $left_edge
@@ -448,25 +445,26 @@ proc coupling {name} {
     set y [gate_bar nfet 1 0.15 8 $step $x $push_y above 0]
     rect li [expr {$edge - 0.5}] [expr {$y - 0.085}] [expr {$vdd_x + 0.2}] [expr {$y + 0.085}]
     stack $vdd_x $y
-    riser $vdd_x [list $y [expr {$level(p3) + 3}]]
+    riser $vdd_x [list $y [expr {[lindex $p_rows 0] + 1.55}]]
 
     # A0N AND SPINE
     set pins($name,out) [drains 8 $step $x]
     strap 8 $step $x 1 [expr {$pull_y + 1.5}] 0.3 $x [expr {$spine_x + 0.25}] li
     strap 8 $step $x 1 [expr {$push_y + 0.81}] 0.3 $x [expr {$spine_x + 0.25}] li
-    set spine_y [expr {$level(p3) + 1}]
+    set spine_y [expr {[lindex $p_rows 0] + 1}]
     riser $spine_x [list [expr {$push_y + 0.81}] [expr {$pull_y + 1.5}]]
     rect m3 [expr {$spine_x - 0.25}] [expr {$pull_y + 1.5}] [expr {$spine_x + 0.25}] $spine_y
     via3 $spine_x $spine_y
 
     # TAP RESISTOR
-    # The spine's port and the tap's output leave on metal 4 at the far edge.
+    # It reaches past the row into the gap left in the band capacitors above,
+    # where the spine's port and the tap's output leave on metal 4.
     set resistor [device res_generic_m4 {w 2 l 10} m4]
     set center [expr {$spine_y + 6}]
     instance $resistor 2.4 $center
     rect m4 1.4 [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$center - 5}]
-    rect m4 1.4 [expr {$center + 5}] 3.4 $level(height)
-    rect m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] $level(height)
+    rect m4 1.4 [expr {$center + 5}] 3.4 $reach
+    rect m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] $reach
     set pins($name,spine) $spine_x
     set pins($name,tap) 2.4
     set pins($name,width) $width
@@ -479,18 +477,16 @@ proc coupling {name} {
 # The MIM on b0n sits over the starving nfet rows, its bottom plate on their
 # ground straps. Its top plate comes down on metal 4 to the channel.
 proc balance {name width} {
-    global level editing pins
+    global level editing pins n_rows
     set here $editing
     edit $name
     set capacitor [device cap_mim_m3_1 {w 5.9 l 5.9} mimcap]
     lassign [extent $capacitor m3] x1 y1 x2 y2
     set x [expr {1.5 - $x1}]
-    set y [expr {($level(n1) + $level(n2) + 4) / 2.0 + 0.6}]
+    set y [expr {[lindex $n_rows 0] + 2.3}]
     instance $capacitor $x $y
     set plate [expr {$x + ([lindex [extent $capacitor mimcap] 2] + [lindex [extent $capacitor via3] 0]) / 2.0}]
-    foreach row {n1 n2} {
-        via2 $plate [expr {$level($row) + 3}]
-    }
+    foreach row $n_rows { via2 $plate [expr {$row + 1.55}] }
     lassign [extent $capacitor m4] x1 y1 x2 y2
     set top_x [expr {$x + $x1 + 1.0}]
     rect m4 [expr {$top_x - 0.5}] 0 [expr {$top_x + 0.5}] [expr {$y + $y1 + 0.5}]
@@ -501,167 +497,107 @@ proc balance {name width} {
 }
 
 # DIODE ROW
-# One row of a starving line's diode, 4 um fingers at L = 0.5 with gates and
-# drains strapped to the line's riser; returns the gate bar's height and the
-# row's right edge.
-proc diode_row {type count x y riser_x} {
-    lassign [fingers ${type}_01v8 4 0.5 $count $x $y below] step edge
-    set bar [gate_bar $type 4 0.5 $count $step $x $y below]
+# One row of a starving line's diode, 4 um fingers with gates and drains
+# strapped to the line's riser and sources on the supply line of the
+# template row they start in; returns the gate bar's height and the row's
+# right edge.
+proc diode_row {type count length x y riser_x} {
+    lassign [fingers ${type}_01v8 4 $length $count $x $y below] step edge
+    set bar [gate_bar $type 4 $length $count $step $x $y below]
     gate_taps $count $step $x $bar
-    strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
-    strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
+    strap $count $step $x 0 [expr {$y + 1.55}] 0.5 $x $edge
+    strap $count $step $x 1 [expr {$y + 0.45}] 0.5 [expr {$riser_x - 0.25}] $edge
     return [list $bar $edge]
 }
 
-# PSTARVE SOURCE
-# The last cell of row a: the pstarve diode in the starving pfet rows, its
-# sinks and the nreference diode in the nfet rows, and the reference and
-# its copy in the pull row. nreference, pin and pgate leave on metal 2 to
-# the right.
-proc pstarve_source {name minimum} {
-    global level left_edge editing pins
+# BAND CAPACITORS
+# One node's seven MIM units over its seven unit switches, in the strip
+# beyond the row's far tap. The lower row holds the four units of bit 2,
+# the upper row the two of bit 1 and, apart, the one of bit 0, since a MIM
+# keeps 1.34 um from metal 3 of another net. Each bit's bottom plates share
+# their metal 3 and come down at one via to the switch drains; the top
+# plates are the node, joined by a metal 4 bar between the rows. The
+# switches' rings reach the row's far tap in li, and their gates drop on
+# metal 1 to the three select lines, which the ring draws across the strip.
+set select_levels {0.3 0.75 1.2}
+set band_width 16.6
+set band_height 6.5
+# Centres of the node's top plates in the lower row, where the riser from
+# the channel may land.
+set band_columns {1.2 5.06 8.92 12.78}
+
+proc band {name} {
+    global editing select_levels
     set here $editing
     edit $name
-    set x $left_edge
-    set riser_x 0.65
-    set pstarve_levels {}
 
-    # DIODE
-    foreach row {p1 p2 p3} count [share 40 3] {
-        set y $level($row)
-        lassign [diode_row pfet $count $x $y $riser_x] bar
-        lappend pstarve_levels $bar [expr {$y + 1}]
+    # SWITCHES
+    # Two for bit 1, four for bit 2, one for bit 0, from the left.
+    set switch [device nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1} ndiff]
+    lassign [extent $switch li] r1 r2 r3 r4
+    foreach bit {1 1 2 2 2 2 0} i {0 1 2 3 4 5 6} {
+        set x [expr {0.3 - $r1 + $i * 2.05}]
+        set y [expr {1.65 - $r2}]
+        instance $switch $x $y
+        rect li [expr {$x + $r1}] -0.635 [expr {$x + $r1 + 0.17}] [expr {$y + $r2 + 0.17}]
+        rect li [expr {$x + $r1}] [expr {$y + 0.07}] [expr {$x - 0.135}] [expr {$y + 0.24}]
+        rect m1 [expr {$x - 0.13}] [expr {[lindex $select_levels $bit] - 0.16}] [expr {$x + 0.13}] [expr {$y - 0.6}]
+        via1 $x [lindex $select_levels $bit]
+        set drain [expr {$x + 0.22}]
+        column_via $drain 3.2
+        lappend drains($bit) $drain
     }
 
-    # SINKS AND NREFERENCE
-    # Twenty units of the nreference diode's own finger, in two rows.
-    set right_edge [expr {$minimum - 0.6}]
-    foreach row {n1 n2} {
-        set y [expr {$level($row) + 1.5}]
-        lassign [fingers nfet_01v8 2 0.25 10 $x $y below] step edge
-        set bar [gate_bar nfet 2 0.25 10 $step $x $y below]
-        gate_taps 10 $step $x $bar
-        strap 10 $step $x 0 [expr {$y + 1.5}] 0.5 $x $edge
-        strap 10 $step $x 1 [expr {$y + 0.5}] 0.3 [expr {$riser_x - 0.25}] $edge
-        lappend pstarve_levels [expr {$y + 0.5}]
-        if {$row eq "n1"} {
-            set diode_x [expr {$edge + 0.6}]
-            lassign [fingers nfet_01v8 2 0.25 1 $diode_x $y below] step diode_edge
-            gate_bar nfet 2 0.25 1 $step $diode_x $y below
-            strap 1 $step $diode_x 0 [expr {$y + 1.5}] 0.5 $diode_x $diode_edge
-            strap 1 $step $diode_x 1 [expr {$y + 0.5}] 0.3 $diode_x $right_edge
-            set pins($name,nreference_drain) [expr {$y + 0.5}]
+    # CAPACITORS
+    # A top plate reaches the bar on metal 4 clear of its bottom plate's
+    # via 3 column at the right.
+    set unit [device cap_mim_m3_1 {w 2 l 2} mimcap]
+    foreach {cx cy} {1.93 1.3 5.79 1.3 9.65 1.3 13.51 1.3 1.93 4.85 5.79 4.85 12.6 4.85} {
+        instance $unit $cx $cy
+        if {$cy < 3} {
+            rect m4 [expr {$cx - 1.535}] [expr {$cy + 0.8}] [expr {$cx + 0.075}] 2.8
+        } else {
+            rect m4 [expr {$cx - 1.535}] 3.35 [expr {$cx + 0.075}] [expr {$cy - 0.8}]
         }
-        rect m1 [gate $x $step 0] [expr {$bar - 0.115}] [expr {$diode_x + 0.5}] [expr {$bar + 0.115}]
-        rect m2 [expr {[gate $x $step 0] - 0.16}] [expr {$bar - 0.15}] $right_edge [expr {$bar + 0.15}]
-        lappend nreference_levels $bar
     }
-    riser $riser_x $pstarve_levels
+    rect m4 0 2.8 15.44 3.35
 
-    # REFERENCE AND COPY
-    # Four fingers of 2.5 um each at L = 1, side by side; their gates share
-    # one bar in the inverter's gap.
-    set y $level(pull)
-    set copy_x $x
-    lassign [fingers pfet_01v8_lvt 2.5 1 4 $copy_x $y below] step copy_edge
-    set reference_x [expr {$copy_x + 6.0}]
-    lassign [fingers pfet_01v8_lvt 2.5 1 4 $reference_x $y below] step reference_edge
-    set gate_level [gate_bar pfet 2.5 1 4 $step $copy_x $y below]
-    gate_bar pfet 2.5 1 4 $step $reference_x $y below
-    rect m1 [gate $copy_x $step 0] [expr {$gate_level - 0.115}] [gate $reference_x $step 3] [expr {$gate_level + 0.115}]
-    gate_taps 4 $step $reference_x $gate_level
-    rect m2 [expr {[gate $reference_x $step 0] - 0.16}] [expr {$gate_level - 0.15}] $right_edge [expr {$gate_level + 0.15}]
-    set vdd_x [expr {$reference_edge + 0.6}]
-    strap 4 $step $copy_x 0 [expr {$y + 1.75}] 0.3 $copy_x [expr {$vdd_x + 0.25}]
-    strap 4 $step $reference_x 0 [expr {$y + 1.75}] 0.3 $reference_x [expr {$vdd_x + 0.25}]
-    riser $vdd_x [list [expr {$y + 1.75}] [expr {$level(p3) + 3}]]
-    strap 4 $step $copy_x 1 [expr {$y + 1.25}] 0.3 $copy_x $right_edge
-    strap 4 $step $reference_x 1 [expr {$y + 0.6}] 0.3 $reference_x $right_edge
-    set pins($name,nreference) [concat $nreference_levels [expr {$y + 1.25}]]
-    set pins($name,pin) [expr {$y + 0.6}]
-    set pins($name,pgate) $gate_level
-    set pins($name,width) $minimum
-    template $minimum 0
+    # PLATES
+    # Each bit's via 2 sits on its plate between the MIM and its via 3.
+    foreach bit {1 2 0} spot_x {2.82 6.68 13.49} spot_y {4.0 2.2 4.0} {
+        set xs [concat $drains($bit) $spot_x]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] 3.05 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] 3.35
+        rect m2 [expr {$spot_x - 0.15}] [expr {min($spot_y, 3.2) - 0.19}] [expr {$spot_x + 0.15}] [expr {max($spot_y, 3.2) + 0.19}]
+        via2 $spot_x $spot_y
+    }
     edit $here
 }
 
-# NSTARVE SOURCE
-# The last cell of row b: the nstarve diode in the starving nfet rows with
-# the bridge's sink beside it, and the nstarve source and the bridge in the
-# starving pfet rows, whose gates take the place of the pstarve lines.
-proc nstarve_source {name minimum} {
-    global level left_edge editing pins
+# LINE DIODES
+# The last cell of each row holds half of the pstarve diode, four units at
+# L = 2 over two template rows, and row a's also the nstarve diode's unit.
+# Gates and drains meet on a riser.
+proc diodes {name n_count minimum} {
+    global level left_edge editing pins p_rows n_rows
     set here $editing
     edit $name
     set x $left_edge
-    set riser_x 0.65
-    set nstarve_levels {}
-    set right_edge [expr {$minimum - 0.6}]
-
-    # DIODE AND BRIDGE SINK
-    foreach row {n1 n2} count [share 16 2] {
-        set y $level($row)
-        lassign [diode_row nfet $count $x $y $riser_x] bar edge
-        lappend nstarve_levels $bar [expr {$y + 1}]
-        if {$row eq "n1"} {
-            set sink_x [expr {$edge + 0.6}]
-            set sink_y [expr {$y + 1.5}]
-            lassign [fingers nfet_01v8 2 0.25 4 $sink_x $sink_y below] step sink_edge
-            set sink_bar [gate_bar nfet 2 0.25 4 $step $sink_x $sink_y below]
-            gate_taps 4 $step $sink_x $sink_bar
-            rect m2 [expr {[gate $sink_x $step 0] - 0.16}] [expr {$sink_bar - 0.15}] $right_edge [expr {$sink_bar + 0.15}]
-            strap 4 $step $sink_x 0 [expr {$sink_y + 1.5}] 0.5 $sink_x $sink_edge
-            set bridge_x [expr {$right_edge - 1.4}]
-            strap 4 $step $sink_x 1 [expr {$sink_y + 0.5}] 0.3 $sink_x [expr {$bridge_x + 0.25}]
-            set bridge_levels [list [expr {$sink_y + 0.5}]]
-            set pins($name,nreference) $sink_bar
-        }
+    set y [lindex $p_rows 0]
+    lassign [diode_row pfet 4 2 $x $y 0.65] bar width
+    riser 0.65 [list $bar [expr {$y + 0.45}]]
+    if {$n_count > 0} {
+        set y [lindex $n_rows 0]
+        lassign [diode_row nfet $n_count 2 $x $y 0.65] bar edge
+        riser 0.65 [list $bar [expr {$y + 0.45}]]
+        set width [expr {max($width, $edge)}]
     }
-
-    # SOURCE AND BRIDGE
-    foreach row {p1 p2 p3} count [share 32 3] bridge [share 8 3] {
-        set y $level($row)
-        lassign [fingers pfet_01v8 4 0.5 $count $x $y below] step edge
-        set level_bar [gate_bar pfet 4 0.5 $count $step $x $y below]
-        strap $count $step $x 0 [expr {$y + 3}] 0.5 $x $edge
-        strap $count $step $x 1 [expr {$y + 1}] 0.5 [expr {$riser_x - 0.25}] $edge
-        lappend nstarve_levels [expr {$y + 1}]
-        set second [expr {$edge + 0.6}]
-        lassign [fingers pfet_01v8 4 0.5 $bridge $second $y below] step second_edge
-        gate_bar pfet 4 0.5 $bridge $step $second $y below
-        strap $bridge $step $second 0 [expr {$y + 3}] 0.5 $second $second_edge
-        strap $bridge $step $second 1 [expr {$y + 1}] 0.5 $second [expr {$bridge_x + 0.25}]
-        rect m1 [gate $x $step 0] [expr {$level_bar - 0.115}] [expr {$bridge_x + 0.16}] [expr {$level_bar + 0.115}]
-        rect m1 [expr {$bridge_x - 0.16}] [expr {$level_bar - 0.13}] [expr {$bridge_x + 0.16}] [expr {$level_bar + 0.13}]
-        via1 $bridge_x $level_bar
-        rect m2 [expr {$bridge_x - 0.19}] [expr {$level_bar - 0.16}] [expr {$bridge_x + 0.19}] [expr {$level_bar + 0.16}]
-        lappend bridge_levels [expr {$y + 1}] $level_bar
-    }
-    riser $riser_x $nstarve_levels
-    riser $bridge_x $bridge_levels
-    set pins($name,width) $minimum
-    template $minimum 0 0
+    set width [expr {max(ceil(($width + 0.6) * 10) / 10.0, $minimum)}]
+    set pins($name,width) $width
+    template $width 0
     edit $here
+    return $width
 }
 
-# CONTROL
-# The V-to-I, its resistor legs and band switches, the band decode and the
-# pgate shift with its sink and MIM. Every terminal leaves on a metal 2
-# strap to the left, to its net's metal 3 column in a bus at the cell's
-# left edge; the straps of the source cells come into the same bus.
-set bus_nets {nreference pgate pin vss vdd control_source leg0 leg1 leg2
-    bandn0 bandn1 bandn2 vctrl band0 band1 band2}
-array set columns {}
-array set bus_levels {}
-set bus_straps {}
-
-proc bus_x {net} {
-    global bus_nets
-    return [expr {0.55 + 0.8 * [lsearch $bus_nets $net]}]
-}
-
-# A metal 2 strap from x to the net's column at height y, with via 2 there.
-# Straps of different nets may not cross.
 proc bus_strap {net x y} {
     global columns bus_levels bus_straps
     set column $columns($net)
@@ -800,34 +736,58 @@ proc head_link {x1 x2 y} {
     rect m1 [expr {min($x1, $x2) - 0.125}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.125}] [expr {$y + 0.15}]
 }
 
-proc control {name reach} {
-    global editing pins bus_levels bus_straps bus_nets columns
+# REFERENCES
+# The V-to-I, the reference and its three copies with their resistor units,
+# the line mirror and sinks, and the pgate shift with its sink and MIM. Every
+# terminal leaves on a metal 2 strap to the left, to its net's metal 3
+# column in a bus at the cell's left edge; the rows' lines come into the same
+# bus from the left.
+set reference_nets {vdd vss vctrl pin pgate control_source reference_source ncopy_source0
+    ncopy_source1 pcopy_source nmirror nmirror_source psink_source0 psink_source1 pstarve nstarve}
+array set columns {}
+array set bus_levels {}
+set bus_straps {}
+
+# Straps of one resistor unit's head to a net, or li to the ring for vss.
+proc head {x y net ring} {
+    if {$net eq "vss"} {
+        lassign $ring r1 r2 r3 r4
+        set edge [expr {$y > ($r2 + $r4) / 2.0 ? $r4 - 0.17 : $r2 + 0.17}]
+        rect li [expr {$x - 0.085}] [expr {min($y, $edge)}] [expr {$x + 0.085}] [expr {max($y, $edge)}]
+    } else {
+        column_via $x $y
+        bus_strap $net [expr {$x + 0.16}] $y
+    }
+}
+
+proc references {name reach} {
+    global editing pins bus_levels bus_straps reference_nets columns
     set here $editing
     edit $name
     array unset bus_levels
     array unset columns
-    array set reaches {}
     set bus_straps {}
-    foreach net $bus_nets { set columns($net) [bus_x $net] }
+    foreach net $reference_nets { set columns($net) [expr {0.55 + 0.8 * [lsearch $reference_nets $net]}] }
+    set x [expr {$columns(nstarve) + 0.85}]
 
-    # RESISTOR LEGS
-    # Units from the left: leg 2 (two), leg 1 (four), leg 0 (eight), base
-    # (four). Every chain starts and ends at the lower heads.
-    lassign [units res_high_po_0p35 28 18 22.3 0.3] xs low high ring
-    set y [expr {$low - 0.88}]
-    foreach i {0 2 6 14} {
-        column_via [lindex $xs $i] $y
+    # RESISTOR UNITS
+    # From the left: four units under each of the reference and its three
+    # copies, vdd on their upper heads; then the control pair, the mirror's
+    # unit and the two sinks' units.
+    lassign [units res_high_po_0p35 14 21 $x 0.3] xs low high ring
+    foreach group {0 1 2 3} net {reference_source ncopy_source0 ncopy_source1 pcopy_source} step {-0.88 -0.44 0 0.44} {
+        set first [expr {4 * $group}]
+        head_link [lindex $xs $first] [lindex $xs [expr {$first + 3}]] [expr {$low + 0.66}]
+        head [lindex $xs [expr {$first + 3}]] [expr {$low + $step}] $net $ring
     }
-    bus_strap control_source [expr {[lindex $xs 14] + 0.16}] $y
-    foreach i {1 5 13 17} net {leg2 leg1 leg0 vss} step {-0.44 0 0.44 0.88} {
-        column_via [lindex $xs $i] [expr {$low + $step}]
-        bus_strap $net [expr {[lindex $xs $i] + 0.16}] [expr {$low + $step}]
-    }
-    foreach {i j} {3 4 7 8 9 10 11 12 15 16} {
-        head_link [lindex $xs $i] [lindex $xs $j] [expr {$low + 0.66}]
-    }
-    foreach {i j} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
-        head_link [lindex $xs $i] [lindex $xs $j] $high
+    head_link [lindex $xs 0] [lindex $xs 15] [expr {$high - 0.66}]
+    head [lindex $xs 0] [expr {$high - 0.44}] vdd $ring
+    head_link [lindex $xs 16] [lindex $xs 17] [expr {$low + 0.66}]
+    head [lindex $xs 16] $high control_source $ring
+    head [lindex $xs 17] $high vss $ring
+    foreach i {18 19 20} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {
+        head [lindex $xs $i] $low vss $ring
+        head [lindex $xs $i] [expr {$high + $step}] $net $ring
     }
     part_ring [list {} {} {} $ring] [expr {$low + 1.45}] vss
     set resistor_ring $ring
@@ -846,85 +806,67 @@ proc control {name reach} {
     set width [expr {ceil(([lindex $ring 2] + 0.3) * 10) / 10.0}]
 
     # SHIFT CAPACITOR
-    # Over the resistor legs. Both plates reach their columns on metal 4,
+    # Over the resistor units. Both plates reach their columns on metal 4,
     # the bottom plate from an island of metal 3 left of the plate.
     set capacitor [device cap_mim_m3_1 {w 16 l 16} mimcap]
     lassign [extent $capacitor m3] c1 c2 c3 c4
     set cx [expr {[lindex $resistor_ring 0] - $c1}]
-    set cy [expr {18.0 - $c2}]
+    set cy [expr {0.6 - $c2}]
     instance $capacitor $cx $cy
     set plate [expr {$cx + $c1}]
-    rect m3 [expr {$plate - 0.8}] 18.6 [expr {$plate + 0.1}] 19.4
-    via3 [expr {$plate - 0.5}] 19.0
-    rect m4 [bus_x pgate] 18.7 [expr {$plate - 0.3}] 19.3
-    via3 [bus_x pgate] 19.0
-    lappend reaches(pgate) 19.0
+    rect m3 [expr {$plate - 0.8}] 1.6 [expr {$plate + 0.1}] 2.4
+    via3 [expr {$plate - 0.5}] 2.0
+    rect m4 [expr {$columns(pgate) - 0.3}] 1.7 [expr {$plate - 0.3}] 2.3
+    via3 $columns(pgate) 2.0
+    set reaches(pgate) 2.0
     lassign [extent $capacitor m4] t1 t2 t3 t4
-    rect m4 [bus_x pin] 23.7 [expr {$cx + $t1 + 0.3}] 24.3
-    via3 [bus_x pin] 24.0
-    lappend reaches(pin) 24.0
+    rect m4 $columns(pin) 6.7 [expr {$cx + $t1 + 0.3}] 7.3
+    via3 $columns(pin) 7.0
+    set reaches(pin) 7.0
 
-    # PGATE SHIFT
-    # In its own well, whose ring is pin.
-    set x 13.8
-    set part [part pfet_01v8_lvt {w 4 l 0.5 nf 8} $x 6.0]
-    part_source $part
-    part_ring $part [expr {[part_middle $part] - 2.3}] pin
-    part_strap $part 0 [expr {[part_middle $part] - 1.0}] pin
-    part_strap $part 1 [expr {[part_middle $part] + 1.0}] pgate
-    part_gate $part above pgate
-    set y [expr {[lindex [lindex $part 3] 3] + 0.8}]
-
-    # BAND DECODE
-    foreach bit {2 1 0} {
-        foreach {type width supply} {nfet_01v8 0.42 vss pfet_01v8 0.84 vdd} {
-            set part [part $type [list w $width l 0.15 nf 1 botc 0] $x $y]
-            part_source $part
-            set middle [part_middle $part]
-            part_ring $part [expr {$middle - 0.5}] $supply
-            part_strap $part 1 $middle bandn$bit
-            part_gate $part above band$bit
-            set y [expr {[lindex [lindex $part 3] 3] + 0.8}]
-        }
-    }
-
-    # LEG SWITCHES
-    foreach bit {0 1 2} width {1 2 4} {
-        set part [part nfet_01v8 [list w $width l 0.15 nf 1 botc 0] $x $y]
-        part_source $part
+    # TRANSISTORS
+    # Stacked above the resistor units; each ring goes to its supply.
+    set y [expr {[lindex $resistor_ring 3] + 0.8}]
+    foreach {type parameters even odd gate ring} {
+        pfet_01v8_lvt {w 2.5 l 1 nf 4} reference_source pin pgate vdd
+        pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source0 nstarve pgate vdd
+        pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source1 nstarve pgate vdd
+        pfet_01v8_lvt {w 2.5 l 1 nf 4} pcopy_source nmirror pgate vdd
+        pfet_01v8_lvt {w 4 l 0.5 nf 8} pin pgate pgate pin
+        nfet_03v3_nvt {w 5 l 0.9 nf 4} control_source pin vctrl vss
+        nfet_01v8 {w 4 l 1 nf 1} nmirror_source nmirror nmirror vss
+        nfet_01v8 {w 4 l 1 nf 1} psink_source0 pstarve nmirror vss
+        nfet_01v8 {w 4 l 1 nf 1} psink_source1 pstarve nmirror vss
+    } {
+        set part [part $type $parameters $x $y]
         set middle [part_middle $part]
-        part_ring $part [expr {$middle - 0.5}] vss
-        part_strap $part 1 $middle leg$bit
-        part_gate $part above bandn$bit
-        set y [expr {[lindex [lindex $part 3] 3] + 0.7}]
+        part_ring $part [expr {$middle - 1.5}] $ring
+        part_strap $part 0 [expr {$middle - 0.6}] $even
+        part_strap $part 1 [expr {$middle + 0.6}] $odd
+        part_gate $part above $gate
+        # Wells of separate parts keep the well spacing.
+        set y [expr {[lindex [lindex $part 3] 3] + ([string match p* $type] ? 1.8 : 0.7)}]
     }
-
-    # V-TO-I
-    # The native follower, two fingers of 10 um in its thick-oxide ring.
-    set part [part nfet_03v3_nvt {w 10 l 0.9 nf 2} $x $y]
-    lassign [lindex $part 0] x1 y1 x2 y2
-    part_strap $part 0 [expr {$y1 + 1.0}] control_source
-    part_strap $part 1 [expr {$y1 + 2.0}] pin
-    part_gate $part above vctrl
-    part_ring $part [expr {$y1 + 5.0}] vss
+    set pins($name,height) $y
+    puts "REFERENCES HEIGHT $y WIDTH $width"
 
     # BUS
     # A column runs through its straps and the heights that others reach;
-    # the ports' columns run down to the cell's edge.
+    # vctrl runs down to the cell's edge.
     dict for {net levels} $reach {
-        foreach y $levels { lappend reaches($net) $y }
+        foreach level $levels { lappend reaches($net) $level }
     }
-    foreach net $bus_nets {
+    foreach net $reference_nets {
         set levels {}
         if {[info exists bus_levels($net)]} { set levels $bus_levels($net) }
         if {[info exists reaches($net)]} { set levels [concat $levels $reaches($net)] }
         if {$levels eq {}} continue
-        set x [bus_x $net]
+        set x $columns($net)
         set low [tcl::mathfunc::min {*}$levels]
-        if {$net in {vctrl band0 band1 band2}} { set low 0.25 }
+        if {$net eq "vctrl"} { set low 0.25 }
         rect m3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$levels] + 0.25}]
         if {[info exists bus_levels($net)]} {
-            foreach y $bus_levels($net) { via2 $x $y }
+            foreach level $bus_levels($net) { via2 $x $level }
         }
     }
     set pins($name,width) $width
@@ -939,24 +881,26 @@ edit ring
 # 3, 2 from the left, so that no node crosses more than one stage. Row b is
 # offset so that its stubs never share an x with row a's.
 set channel 8.4
-set offset 2.0
+set offset 1.5
 set slots {
-    {a0 gated_driver 10 75 125  b0 gated_driver 10 75 125}
-    {ka0 gated_driver 4 30 50  kb0 driver 4 30 50}
+    {a0 gated_driver 8 24 48  b0 gated_driver 8 24 48}
+    {ka0 gated_driver 3 9 18  kb0 driver 3 9 18}
     {couple coupling  balance balance}
-    {a1 driver 3 9 15  b1 driver 3 9 15}
-    {ka1 driver 1 3 5  kb1 driver 1 3 5}
-    {a3 driver 8 24 40  b3 driver 8 24 40}
-    {ka3 driver 3 9 15  kb3 driver 3 9 15}
-    {a2 driver 5 15 25  b2 driver 5 15 25}
-    {ka2 driver 2 6 10  kb2 driver 2 6 10}
+    {a1 driver 3 9 18  b1 driver 3 9 18}
+    {ka1 driver 1 3 6  kb1 driver 1 3 6}
+    {a3 driver 3 9 18  b3 driver 3 9 18}
+    {ka3 driver 1 3 6  kb3 driver 1 3 6}
+    {a2 driver 3 9 18  b2 driver 3 9 18}
+    {ka2 driver 1 3 6  kb2 driver 1 3 6}
 }
 set top [expr {$channel / 2.0}]
+set band_y [expr {$top + $level(height)}]
+set height [expr {$band_y + $band_height + 1.0}]
 set x_a 0
 set x_b $offset
 foreach slot $slots {
     if {[lindex $slot 1] eq "coupling"} {
-        set width [coupling coupling]
+        set width [coupling coupling [expr {$height - $top}]]
         balance balance $width
         set cells [list [lindex $slot 0] coupling [lindex $slot 2] balance]
     } else {
@@ -984,38 +928,57 @@ foreach slot $slots {
     set x_b [expr {$x_b + $width}]
 }
 
-# SOURCES
-# The cells of the starving references close both rows at the right.
-set width 15.0
-pstarve_source pstarve_source $width
-nstarve_source nstarve_source $width
-instance pstarve_source $x_a $top
-instance nstarve_source $x_b [expr {-$top}] v
-set place(pstarve_source) [list $x_a pstarve_source 1]
-set place(nstarve_source) [list $x_b nstarve_source -1]
-set x_a [expr {$x_a + $width}]
-set x_b [expr {$x_b + $width}]
+# BAND STRIPS
+# Stage 0's node sits left of the gap that the tap resistor needs, the
+# others right of it. The rows' last cells reach past the last switch, whose
+# ring needs the far tap.
+band band
+lassign $place(couple) couple_x cell
+set band_xs [list 0 [expr {$couple_x + $pins(coupling,width) + 0.1}]]
+lappend band_xs [expr {[lindex $band_xs 1] + $band_width}] [expr {[lindex $band_xs 1] + 2 * $band_width}]
+set band_end [expr {[lindex $band_xs 3] + $band_width}]
+set minimum [expr {$band_end - $x_a + 0.5}]
+diodes diodes_a 1 $minimum
+diodes diodes_b 0 $pins(diodes_a,width)
+instance diodes_a $x_a $top
+instance diodes_b $x_b [expr {-$top}] v
+set x_a [expr {$x_a + $pins(diodes_a,width)}]
+set x_b [expr {$x_b + $pins(diodes_a,width)}]
+foreach node {a0n a1n a3n a2n} x $band_xs {
+    instance band $x $band_y
+    set strip($node) $x
+}
+foreach node {b0n b1n b3n b2n} x $band_xs {
+    instance band [expr {$x + $offset}] [expr {-$band_y}] v
+    set strip($node) [expr {$x + $offset}]
+}
 
 # Heights of each net's lines along a row.
 proc row_lines {gated} {
     global level
-    set lines [dict create \
-        pstarve [list [expr {$level(p1) - 0.32}] [expr {$level(p2) - 0.32}] [expr {$level(p3) - 0.32}]] \
-        vdd [list [expr {$level(p1) + 3}] [expr {$level(p2) + 3}] $level(ntap) [expr {$level(p3) + 3}]] \
-        nstarve [list [expr {$level(n1) - 0.275}] [expr {$level(n2) - 0.275}]] \
-        vss [list [expr {$level(n1) + 3}] [expr {$level(n2) + 3}] $level(ptap_far) $level(ptap)]]
+    global p_rows n_rows
+    set lines [dict create pstarve {} vdd [list $level(ntap)] nstarve {} vss [list $level(ptap_far) $level(ptap)]]
+    foreach y $p_rows {
+        dict lappend lines pstarve [expr {$y - 0.32}]
+        dict lappend lines vdd [expr {$y + 1.55}]
+    }
+    foreach y $n_rows {
+        dict lappend lines nstarve [expr {$y - 0.275}]
+        dict lappend lines vss [expr {$y + 1.55}]
+    }
     if {$gated} {
         dict set lines disable [list [expr {$level(pull) - 0.32}]]
-        dict set lines enable [list [expr {$level(push) + 1.275}]]
+        dict set lines enable [list [expr {$level(push) + 1.775}]]
     }
     return $lines
 }
 
 # CHANNEL
 # Each ring node runs on its own metal 3 track. Stubs come down from row a
-# and up from row b on metal 2; the balance load comes down on metal 4.
-# The tracks go in order of the nodes' phase, 45 degrees apart, so that no
-# track runs beside one that swings against it.
+# and up from row b on metal 2; the balance load comes down on metal 4, and
+# each node's band strip on a metal 4 riser over its row. The tracks go in
+# order of the nodes' phase, 45 degrees apart, so that no track runs beside
+# one that swings against it.
 set tracks {a0n b1n a2n b3n b0n a1n b2n a3n}
 set track_pitch 1.0
 set nodes {
@@ -1054,6 +1017,32 @@ foreach node $tracks {
         }
         via2_pad $x $y
     }
+    # Close stubs of one node from both rows share their metal 2.
+    set sorted [lsort -real $xs]
+    foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
+        if {$right - $left < 0.6} {
+            rect m2 $left [expr {$y - 0.19}] $right [expr {$y + 0.19}]
+        }
+    }
+
+    # BAND RISER
+    # At the top plate column of the strip's lower units nearest the
+    # track's middle, clear of the balance load's metal 4.
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set best {}
+    foreach column $band_columns {
+        set x [expr {$strip($node) + $column}]
+        if {[string index $node 0] eq "b" && abs($x - ([lindex $place(balance) 0] + $pins(balance,top))) < 1.5} continue
+        if {$best eq {} || abs($x - $middle) < abs($best - $middle)} { set best $x }
+    }
+    lappend xs $best
+    via3 $best $y
+    if {[string index $node 0] eq "a"} {
+        rect m4 [expr {$best - 0.25}] [expr {$y - 0.2}] [expr {$best + 0.25}] [expr {$band_y + 2.9}]
+    } else {
+        rect m4 [expr {$best - 0.25}] [expr {-$band_y - 2.9}] [expr {$best + 0.25}] [expr {$y + 0.2}]
+    }
+    set riser($node) $best
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
 }
 
@@ -1080,72 +1069,95 @@ dict for {net levels} [row_lines 1] {
 }
 foreach {sign start} [list 1 0 -1 $offset] {
     set low [expr {$sign * ($top + $level(pull) - 0.5)}]
-    set high [expr {$sign * ($top + $level(p1) + 4.5)}]
+    set high [expr {$sign * ($top + $level(ntap) + 0.45)}]
     rect nwell -0.5 [expr {min($low, $high)}] $start [expr {max($low, $high)}]
     set end [expr {$sign > 0 ? $x_a : $x_b}]
     rect nwell $end [expr {min($low, $high)}] [expr {$end + 0.5}] [expr {max($low, $high)}]
 }
 
-# CONTROL AND ITS BUS
-# The source cells' nreference, pin and pgate and the rows' supplies at
-# their far taps come across to the control cell's bus.
-set bottom [expr {-$top - $level(height)}]
-set control_x [expr {max($x_a, $x_b) + 0.3}]
-lassign $place(pstarve_source) x0
-set edge_a [expr {$x0 + $width - 0.9}]
-lassign $place(nstarve_source) x0
-set edge_b [expr {$x0 + $width - 0.9}]
-set crossings {}
-foreach y [concat $pins(pstarve_source,nreference) $pins(pstarve_source,nreference_drain)] {
-    lappend crossings nreference $edge_a [expr {$top + $y}]
-}
-lappend crossings pin $edge_a [expr {$top + $pins(pstarve_source,pin)}]
-lappend crossings pgate $edge_a [expr {$top + $pins(pstarve_source,pgate)}]
-lappend crossings nreference $edge_b [expr {-$top - $pins(nstarve_source,nreference)}]
-foreach {sign edge} [list 1 [expr {$x_a - 0.5}] -1 [expr {$x_b - 0.5}]] {
-    lappend crossings vss $edge [expr {$sign * ($top + $level(ptap_far))}]
-    lappend crossings vdd $edge [expr {$sign * ($top + $level(ntap))}]
-}
+# REFERENCES AND THEIR BUS
+# Row a's lines and supplies at its far end come across to the bus; row b's
+# meet them at the trunks.
+set bottom [expr {-$height}]
+set control_x [expr {max($x_a, $x_b, $band_end + $offset) + 0.8}]
+# Each net crosses on the first of its row lines whose strap meets no other.
+set edge [expr {$x_a - 0.5}]
 set reach {}
-foreach {net x y} $crossings {
-    dict lappend reach $net [expr {$y - $bottom}]
+dict for {net levels} [row_lines 0] {
+    foreach y $levels { dict lappend reach $net [expr {$top + $y - $bottom}] }
 }
-control control $reach
+references references $reach
 edit ring
-instance control $control_x $bottom
+instance references $control_x $bottom
 set shifted {}
 foreach {net left right y} $bus_straps {
     lappend shifted $net [expr {$left + $control_x}] [expr {$right + $control_x}] [expr {$y + $bottom}]
 }
 set bus_straps $shifted
-foreach net $bus_nets { set columns($net) [expr {$control_x + [bus_x $net]}] }
-foreach {net x y} $crossings {
-    bus_strap $net $x $y
+foreach net $reference_nets { set columns($net) [expr {$control_x + 0.55 + 0.8 * [lsearch $reference_nets $net]}] }
+dict for {net levels} [row_lines 0] {
+    set crossed 0
+    foreach y $levels {
+        if {![catch {bus_strap $net $edge [expr {$top + $y}]}]} {
+            set crossed 1
+            break
+        }
+    }
+    if {!$crossed} { error "no row line of $net reaches the bus" }
 }
 
-# ENABLE AND SPINE HOLD
-# Left of the trunks: the enable buffers drive the switch lines, and the
-# hold sink reaches the spine on metal 4 from the coupling gate. The block
-# has its own columns; those of the trunks' nets join the trunks across the
-# channel's height, where no row line runs.
+# ENABLE, SELECT AND SPINE HOLD
+# Left of the trunks: the enable buffers drive the switch lines, the select
+# buffers the band strips, and the hold sink reaches the spine on metal 4
+# above the band strips. The block has its own columns; those of the trunks'
+# nets join the trunks across the channel's height, where no row line runs.
 set bus_straps {}
 array unset columns
 array unset bus_levels
 set x -5.4
-foreach net {vdd vss enable disable spine hold_source nbias enable_early en} {
+foreach net {select0 select1 select2 vdd vss enable disable spine hold_source nbias enable_early en
+    band0 band1 band2 select_early0 select_early1 select_early2} {
     set columns($net) $x
     set x [expr {$x - 0.8}]
 }
 set x [expr {$x - 0.6}]
-set y -34.0
-foreach {type parameters input output supply} {
+
+# SELECT LINES
+# Across both band strips from their columns; no part sits at their heights.
+set keep_out {}
+foreach sign {1 -1} {
+    foreach y $select_levels bit {0 1 2} {
+        set line [expr {$sign * ($band_y + $y)}]
+        bus_strap select$bit [expr {$band_end + $offset}] $line
+    }
+    lappend keep_out [expr {$sign * $band_y - 1.0}] [expr {$sign * $band_y + $sign * 2.0}]
+}
+
+set y [expr {$bottom + 0.5}]
+set buffers {
     nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} en enable_early vss
     pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} en enable_early vdd
-    nfet_01v8 {w 3 l 0.15 nf 1 botc 0} enable_early enable vss
-    pfet_01v8 {w 3 l 0.15 nf 2 viagate 0} enable_early enable vdd
-    nfet_01v8 {w 3 l 0.15 nf 3 viagate 0} enable disable vss
-    pfet_01v8 {w 3 l 0.15 nf 6 viagate 0} enable disable vdd
-} {
+    nfet_01v8 {w 1.5 l 0.15 nf 1 botc 0} enable_early enable vss
+    pfet_01v8 {w 3 l 0.15 nf 1 botc 0} enable_early enable vdd
+    nfet_01v8 {w 1.5 l 0.15 nf 3 viagate 0} enable disable vss
+    pfet_01v8 {w 3 l 0.15 nf 3 viagate 0} enable disable vdd
+}
+foreach bit {0 1 2} {
+    lappend buffers nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} band$bit select_early$bit vss
+    lappend buffers pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} band$bit select_early$bit vdd
+    lappend buffers nfet_01v8 {w 1 l 0.15 nf 1 botc 0} select_early$bit select$bit vss
+    lappend buffers pfet_01v8 {w 2 l 0.15 nf 1 botc 0} select_early$bit select$bit vdd
+}
+proc clear_of {y size keep_out} {
+    foreach {a b} $keep_out {
+        set low [expr {min($a, $b)}]
+        set high [expr {max($a, $b)}]
+        if {$y < $high && $y + $size > $low} { return [expr {$high + 0.5}] }
+    }
+    return $y
+}
+foreach {type parameters input output supply} $buffers {
+    set y [clear_of $y 6.0 $keep_out]
     set part [part $type $parameters $x $y right]
     set middle [part_middle $part]
     if {[dict get $parameters nf] == 1} {
@@ -1153,13 +1165,14 @@ foreach {type parameters input output supply} {
         part_strap $part 1 $middle $output
         part_ring $part [expr {$middle - 0.5}] $supply
     } else {
-        part_strap $part 0 [expr {$middle - 0.9}] $supply
-        part_strap $part 1 [expr {$middle + 0.6}] $output
-        part_ring $part [expr {$middle - 0.4}] $supply
+        part_strap $part 0 [expr {$middle - 0.55}] $supply
+        part_strap $part 1 [expr {$middle + 0.3}] $output
+        part_ring $part [expr {$middle - 1.0}] $supply
     }
     part_gate $part above $input
-    set y [expr {[lindex [lindex $part 3] 3] + 0.8}]
+    set y [expr {[lindex [lindex $part 3] 3] + ([string match p* $type] ? 1.8 : 0.8)}]
 }
+set y [clear_of $y 6.0 $keep_out]
 set part [part nfet_01v8 {w 0.42 l 8 nf 1 botc 0} $x $y right]
 part_source $part
 part_strap $part 1 [part_middle $part] hold_source
@@ -1189,33 +1202,37 @@ foreach net {vdd vss enable disable} y {-1.5 -0.5 0.5 1.5} {
     lappend bus_levels($net) $y
 }
 
-# The spine comes from the coupling gate on metal 4 below its tap resistor.
+# SPINE
+# From the coupling gate up through the gap in the band strip and back
+# over the strips on metal 4, above the tap's output.
 lassign $place(couple) x0
 set spine_x [expr {$x0 + $pins(coupling,spine)}]
-set spine_y [expr {$top + $level(p3) + 0.1}]
+set spine_y [expr {$height + 0.6}]
+rect m4 [expr {$spine_x - 0.5}] [expr {$height - 1.0}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 rect m4 [expr {$columns(spine) - 0.3}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
-rect m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$top + $level(p3) + 1.3}]
 via3 $columns(spine) $spine_y
-rect m3 [expr {$columns(spine) - 0.25}] [tcl::mathfunc::max {*}$bus_levels(spine)] [expr {$columns(spine) + 0.25}] $spine_y
-foreach net {vdd vss enable disable spine hold_source nbias enable_early en} {
+rect m3 [expr {$columns(spine) - 0.25}] [tcl::mathfunc::max {*}$bus_levels(spine)] [expr {$columns(spine) + 0.25}] [expr {$spine_y + 0.25}]
+foreach net {select0 select1 select2 vdd vss enable disable spine hold_source nbias enable_early en
+    band0 band1 band2 select_early0 select_early1 select_early2} {
+    if {![info exists bus_levels($net)]} { error "no straps on the column of $net" }
     riser $columns($net) $bus_levels($net)
 }
-foreach net {nbias en} {
+puts "LEFT BLOCK TOP $y"
+
+foreach net {nbias en band0 band1 band2} {
     rect m3 [expr {$columns($net) - 0.25}] $bottom [expr {$columns($net) + 0.25}] [tcl::mathfunc::min {*}$bus_levels($net)]
 }
 
 # PORTS
 # In the order of spice/ring.spice: vctrl band0 band1 band2 en spine out
 # nbias vdd vss.
-foreach net {vctrl band0 band1 band2} {
-    set x [expr {$control_x + [bus_x $net]}]
+set x [expr {$control_x + 0.55 + 0.8 * [lsearch $reference_nets vctrl]}]
+pin vctrl m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
+foreach net {band0 band1 band2 en} {
+    set x $columns($net)
     pin $net m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
 }
-set x $columns(en)
-pin en m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
-set height [expr {$top + $level(height)}]
-pin spine m4 [expr {$spine_x - 0.5}] [expr {$height - 0.5}] [expr {$spine_x + 0.2}] $height
-lassign $place(couple) x0
+pin spine m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 set x [expr {$x0 + $pins(coupling,tap)}]
 pin out m4 [expr {$x - 1}] [expr {$height - 0.5}] [expr {$x + 1}] $height
 set x $columns(nbias)
