@@ -1079,6 +1079,7 @@ foreach {sign start} [list 1 0 -1 $offset] {
 # Row a's lines and supplies at its far end come across to the bus; row b's
 # meet them at the trunks.
 set bottom [expr {-$height}]
+puts "ROWS $x_a $x_b BAND END $band_end HEIGHT $height"
 set control_x [expr {max($x_a, $x_b, $band_end + $offset) + 0.8}]
 # Each net crosses on the first of its row lines whose strap meets no other.
 set edge [expr {$x_a - 0.5}]
@@ -1132,6 +1133,7 @@ foreach sign {1 -1} {
     }
     lappend keep_out [expr {$sign * $band_y - 1.0}] [expr {$sign * $band_y + $sign * 2.0}]
 }
+lappend keep_out -2.2 2.2
 
 set y [expr {$bottom + 0.5}]
 set buffers {
@@ -1140,7 +1142,7 @@ set buffers {
     nfet_01v8 {w 1.5 l 0.15 nf 1 botc 0} enable_early enable vss
     pfet_01v8 {w 3 l 0.15 nf 1 botc 0} enable_early enable vdd
     nfet_01v8 {w 1.5 l 0.15 nf 3 viagate 0} enable disable vss
-    pfet_01v8 {w 3 l 0.15 nf 3 viagate 0} enable disable vdd
+    pfet_01v8 {w 1.5 l 0.15 nf 6 viagate 0} enable disable vdd
 }
 foreach bit {0 1 2} {
     lappend buffers nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} band$bit select_early$bit vss
@@ -1170,7 +1172,7 @@ foreach {type parameters input output supply} $buffers {
         part_ring $part [expr {$middle - 1.0}] $supply
     }
     part_gate $part above $input
-    set y [expr {[lindex [lindex $part 3] 3] + ([string match p* $type] ? 1.8 : 0.8)}]
+    set y [expr {[lindex [lindex $part 3] 3] + 0.5}]
 }
 set y [clear_of $y 6.0 $keep_out]
 set part [part nfet_01v8 {w 0.42 l 8 nf 1 botc 0} $x $y right]
@@ -1211,7 +1213,8 @@ set spine_y [expr {$height + 0.6}]
 rect m4 [expr {$spine_x - 0.5}] [expr {$height - 1.0}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 rect m4 [expr {$columns(spine) - 0.3}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 via3 $columns(spine) $spine_y
-rect m3 [expr {$columns(spine) - 0.25}] [tcl::mathfunc::max {*}$bus_levels(spine)] [expr {$columns(spine) + 0.25}] [expr {$spine_y + 0.25}]
+set levels [concat $bus_levels(spine) $spine_y]
+rect m3 [expr {$columns(spine) - 0.25}] [expr {[tcl::mathfunc::min {*}$levels] - 0.25}] [expr {$columns(spine) + 0.25}] [expr {[tcl::mathfunc::max {*}$levels] + 0.25}]
 foreach net {select0 select1 select2 vdd vss enable disable spine hold_source nbias enable_early en
     band0 band1 band2 select_early0 select_early1 select_early2} {
     if {![info exists bus_levels($net)]} { error "no straps on the column of $net" }
