@@ -827,7 +827,7 @@ proc references {name reach} {
     # TRANSISTORS
     # Stacked above the resistor units; each ring goes to its supply.
     set y [expr {[lindex $resistor_ring 3] + 0.8}]
-    foreach {type parameters even odd gate ring} {
+    set stack {
         pfet_01v8_lvt {w 2.5 l 1 nf 4} reference_source pin pgate vdd
         pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source0 nstarve pgate vdd
         pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source1 nstarve pgate vdd
@@ -837,18 +837,29 @@ proc references {name reach} {
         nfet_01v8 {w 4 l 1 nf 1} nmirror_source nmirror nmirror vss
         nfet_01v8 {w 4 l 1 nf 1} psink_source0 pstarve nmirror vss
         nfet_01v8 {w 4 l 1 nf 1} psink_source1 pstarve nmirror vss
-    } {
+    }
+    set index 0
+    foreach {type parameters even odd gate ring} $stack {
+        set next_ring [lindex $stack [expr {$index + 11}]]
+        incr index 6
         set part [part $type $parameters $x $y]
         set middle [part_middle $part]
         part_ring $part [expr {$middle - 1.5}] $ring
         part_strap $part 0 [expr {$middle - 0.6}] $even
         part_strap $part 1 [expr {$middle + 0.6}] $odd
         part_gate $part above $gate
-        # Wells of separate parts keep the well spacing.
-        set y [expr {[lindex [lindex $part 3] 3] + ([string match p* $type] ? 1.8 : 0.7)}]
+        # The reference and its copies share one well; other wells keep
+        # the well spacing.
+        lassign [lindex $part 3] r1 r2 r3 r4
+        set shared [expr {$ring eq "vdd" && $next_ring eq "vdd"}]
+        if {$shared} {
+            lassign [extent [device $type [concat $parameters guard 1] pdiff] nwell] w1 w2 w3 w4
+            lassign [extent [device $type [concat $parameters guard 1] pdiff] li] l1 l2 l3 l4
+            rect nwell [expr {$r1 + $w1 - $l1}] [expr {$r4 - 0.5}] [expr {$r3 + $w3 - $l3}] [expr {$r4 + 1.1}]
+        }
+        set y [expr {$r4 + ([string match p* $type] && !$shared ? 1.8 : 0.6)}]
     }
     set pins($name,height) $y
-    puts "REFERENCES HEIGHT $y WIDTH $width"
 
     # BUS
     # A column runs through its straps and the heights that others reach;
@@ -1079,7 +1090,6 @@ foreach {sign start} [list 1 0 -1 $offset] {
 # Row a's lines and supplies at its far end come across to the bus; row b's
 # meet them at the trunks.
 set bottom [expr {-$height}]
-puts "ROWS $x_a $x_b BAND END $band_end HEIGHT $height"
 set control_x [expr {max($x_a, $x_b, $band_end + $offset) + 0.8}]
 # Each net crosses on the first of its row lines whose strap meets no other.
 set edge [expr {$x_a - 0.5}]
@@ -1124,23 +1134,24 @@ foreach net {select0 select1 select2 vdd vss enable disable spine hold_source nb
 set x [expr {$x - 0.6}]
 
 # SELECT LINES
-# Across both band strips from their columns; no part sits at their heights.
-set keep_out {}
+# Across both band strips from their columns.
 foreach sign {1 -1} {
     foreach y $select_levels bit {0 1 2} {
         set line [expr {$sign * ($band_y + $y)}]
         bus_strap select$bit [expr {$band_end + $offset}] $line
     }
-    lappend keep_out [expr {$sign * $band_y - 1.0}] [expr {$sign * $band_y + $sign * 2.0}]
 }
-lappend keep_out -2.2 2.2
 
+# BUFFERS
+# Stacked from the bottom edge; no part sits where the ties below cross to
+# the trunks.
+set keep_out {-1.9 1.9}
 set y [expr {$bottom + 0.5}]
 set buffers {
     nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} en enable_early vss
     pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} en enable_early vdd
     nfet_01v8 {w 1.5 l 0.15 nf 1 botc 0} enable_early enable vss
-    pfet_01v8 {w 3 l 0.15 nf 1 botc 0} enable_early enable vdd
+    pfet_01v8 {w 1.5 l 0.15 nf 2 viagate 0} enable_early enable vdd
     nfet_01v8 {w 1.5 l 0.15 nf 3 viagate 0} enable disable vss
     pfet_01v8 {w 1.5 l 0.15 nf 6 viagate 0} enable disable vdd
 }
@@ -1159,7 +1170,7 @@ proc clear_of {y size keep_out} {
     return $y
 }
 foreach {type parameters input output supply} $buffers {
-    set y [clear_of $y 6.0 $keep_out]
+    set y [clear_of $y [expr {[dict get $parameters w] + 1.9}] $keep_out]
     set part [part $type $parameters $x $y right]
     set middle [part_middle $part]
     if {[dict get $parameters nf] == 1} {
@@ -1174,7 +1185,7 @@ foreach {type parameters input output supply} $buffers {
     part_gate $part above $input
     set y [expr {[lindex [lindex $part 3] 3] + 0.5}]
 }
-set y [clear_of $y 6.0 $keep_out]
+set y [clear_of $y 2.0 $keep_out]
 set part [part nfet_01v8 {w 0.42 l 8 nf 1 botc 0} $x $y right]
 part_source $part
 part_strap $part 1 [part_middle $part] hold_source
@@ -1220,7 +1231,6 @@ foreach net {select0 select1 select2 vdd vss enable disable spine hold_source nb
     if {![info exists bus_levels($net)]} { error "no straps on the column of $net" }
     riser $columns($net) $bus_levels($net)
 }
-puts "LEFT BLOCK TOP $y"
 
 foreach net {nbias en band0 band1 band2} {
     rect m3 [expr {$columns($net) - 0.25}] $bottom [expr {$columns($net) + 0.25}] [tcl::mathfunc::min {*}$bus_levels($net)]
