@@ -6,8 +6,6 @@ xstarve_p top pstarve vdd vdd sky130_fd_pr__pfet_01v8 w={2*starve_p} l=0.5 ad={0
 xpull out in top vdd sky130_fd_pr__pfet_01v8 w={2.5*fingers} l=0.15 ad={0.725*fingers} as={0.725*fingers} pd={2*(2.5*fingers+0.29)} ps={2*(2.5*fingers+0.29)} $ 2.5 times the nfet for equal edges
 xpush out in bottom vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.15 ad={0.29*fingers} as={0.29*fingers} pd={2*(fingers+0.29)} ps={2*(fingers+0.29)}
 xstarve_n bottom nstarve vss vss sky130_fd_pr__nfet_01v8 w={2*starve_n} l=0.5 ad={0.58*starve_n} as={0.58*starve_n} pd={2*(2*starve_n+0.29)} ps={2*(2*starve_n+0.29)}
-ctop top vss 2f $ wire
-cbottom bottom vss 2f $ wire
 .ends ring_driver
 
 * GATED STARVED DRIVER
@@ -20,8 +18,6 @@ xpull out in source_p vdd sky130_fd_pr__pfet_01v8 w={2.5*fingers} l=0.15 ad={0.7
 xpush out in source_n vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.15 ad={0.29*fingers} as={0.29*fingers} pd={2*(fingers+0.29)} ps={2*(fingers+0.29)}
 xswitch_n source_n enable bottom vss sky130_fd_pr__nfet_01v8 w={1.5*fingers} l=0.15 ad={0.435*fingers} as={0.435*fingers} pd={2*(1.5*fingers+0.29)} ps={2*(1.5*fingers+0.29)} $ 1.5 nfet fingers per inverter finger
 xstarve_n bottom nstarve vss vss sky130_fd_pr__nfet_01v8 w={2*starve_n} l=0.5 ad={0.58*starve_n} as={0.58*starve_n} pd={2*(2*starve_n+0.29)} ps={2*(2*starve_n+0.29)}
-ctop top vss 3f $ wire
-cbottom bottom vss 3f $ wire
 .ends ring_gated_driver
 
 * BAND CELL
@@ -39,9 +35,6 @@ xcap2d node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xswitch0 plate0 select0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 kOhm, 4 ps with its unit
 xswitch1 plate1 select1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches scale with their units
 xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cplate0 plate0 vss 0.5f $ wire and bottom plate, a unit
-cplate1 plate1 vss 1f $ wire and bottom plate, two units
-cplate2 plate2 vss 2f $ wire and bottom plate, four units
 .ends ring_band
 
 .subckt ring vctrl band0 band1 band2 en spine out nbias vdd vss
@@ -181,12 +174,4 @@ xhold spine disable hold_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xhold_sink hold_source nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.05 of the reference
 
 * NODE WIRES
-ca0n a0n vss 26f $ wire
-cb0n b0n vss 26f $ wire
-ca1n a1n vss 20f $ wire
-cb1n b1n vss 20f $ wire
-ca2n a2n vss 20f $ wire
-cb2n b2n vss 20f $ wire
-ca3n a3n vss 20f $ wire
-cb3n b3n vss 20f $ wire
 .ends ring
