@@ -223,3 +223,21 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 **The settling run dithered from the simulator's step, not from the loop.** At ss the settling run's PFD error jumped by up to 20 ps from one cycle to the next, which no vctrl movement could cause, and at tt it sat 15 ps off after a jump near 2 us. The fb period itself moved by up to 22 ps between cycles while the behavioural phase followed the integral of its frequency to 1e-5 cycles, and the mean of vctrl over each cycle moved by 1 to 3 mV, so each pump pulse left a different charge. Runs of 4 us at ss from the same start settled the question: steps of up to 200 ps dithered by about 30 ps peak to peak, 20 ps steps forced only over 800 ps after each reference edge still did, trtol = 1 cut it to about 4 ps, Gear integration left it, 100 ps steps dithered by 1 to 3 ps but sat 7 ps off, 50 ps steps jumped between two offsets, and 20 ps and 10 ps steps agreed within 0.1 ps with no dither. The settling run now holds its steps to 20 ps, as the transistor runs do, and judges settling on 100-cycle means instead of ten cycles, so it stops itself once settled: at 3.76 us at tt and 5.01 us at ss in the loop bench by `signoff sim`, with a dither of 0.10 and 0.31 ps.
 
 **The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as in the array deck, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried. In the sign-off run of commit 32ea6b3 the free run at ff needed the fourth, gminsteps=20 with srcsteps=20, and tt and ss the first.
+
+## Second ring layout
+
+The failures below were met while drawing the second ring's cell (doc/layout.md) and checking it with `signoff run signoff/ring.toml` and Magic's DRC on the kit's full rules.
+
+**The disable switch's upper contacts met the first starving row.** A unit switch of 3.75 um stands 1.25 um taller than the pull row, and at L = 0.15 the kit alternates its poly contacts above and below, so those above sat on the first starving row's gate bar (poly and contact spacing). The starving rows start 5.2 um above the pull row.
+
+**Starving rows of 2 um fingers were packed too close.** At a pitch of 2.6 um the next row's gate contacts stood 0.2 um from the diffusion below (0.235 needed) and its gate bar 0.03 um from the poly ends. The rows keep a pitch of 2.9 um.
+
+**Band units of different bits were too close.** A MIM keeps 1.34 um from metal 3 of another net, and units of bits 1 and 2 side by side or a row apart stood 0.6 and 1.2 um off. Bit 1's units sit 1.34 um from bit 2's plate, bit 0's unit apart in the upper row, and the blocks 16.9 um apart.
+
+**Stubs of one node from both rows touched.** Where a node's stubs from row a and row b land 0.4 um apart on one track, their metal 2 pads left a gap under the spacing rule. Stubs of one node closer than 0.6 um share their metal 2.
+
+**The band switches' sources were open.** The unit switches came from the kit with their guard ring, and the ring alone does not reach the source column, so LVS found 24 switch sources off vss. A li strap joins each source column to its ring.
+
+**The schematic's wire loads failed LVS.** `signoff extract` matched the cell, but `signoff run signoff/ring.toml` refused the schematic while it held the estimated wire capacitors, which can't be drawn. The netlist drops them now that the cell is drawn.
+
+**The drawn ring misses the range at ss, and so does its schematic.** Band 0 at 1.25 V gives 513.8 MHz at ss on the extracted cell against 565.7 MHz on the schematic with its estimated wire loads (ring bench, `signoff sim`), 0.91 of it, where the first cell ran at 0.79. The shortfall against 800 MHz lies in the schematic's sizes, and the case stands with the ring's design.

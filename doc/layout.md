@@ -1,60 +1,85 @@
 # Ring layout
 
-The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The cell is 190.7 by 74.2 um, 14146 um², with 2350 fF of extracted wiring.
+The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The second cell is 152.9 by 76.3 um, 11662 um², which is 0.82 of the first cell's 14146 um² against an aim of one half.
 
 ## Floorplan
 
-Two rows of drivers lie along a channel 8.4 um high. Row a holds the a drivers, their keepers and the coupling gate; row b, flipped below the channel, holds the b drivers, their keepers and the balance load. The stages run 0, 1, 3, 2 from the left, so that no ring node crosses more than one stage, and row b sits 2 um to the right of row a, so that no stub of one row meets a stub of the other.
+Two rows of drivers lie along a channel 8.4 um high, row a above it and row b flipped below it and 1.5 um to the right, so that no stub of one row meets a stub of the other. The stages run 0, 1, 3, 2 from the left, so that no ring node crosses more than one stage. Beyond each row's far tap lies a strip of band capacitors, one block for each of its four nodes.
 
-Every cell of the rows has the same heights. From the channel outwards they are a substrate tap, the push and pull rows of the inverter, three rows of starving pfet fingers with a well tap between the second and the third, two rows of starving nfet fingers and a far substrate tap. A driver's starving fingers are shared among its three pfet rows and its two nfet rows, which sets its width. The inverter sits at the channel, so that in and out leave the cell on stubs of about 1 um; the top and bottom nodes rise on metal 3 at the cell's sides, where their length costs no speed. In a gated driver the switches stand beside the inverter and their gate bars face each other in its gap, where the enable and disable lines cross the row. Supplies and starving gates run the full width on metal 2, so the cells abut into rows.
+Every cell of the rows has the same heights. From the channel outwards they are a substrate tap, the push row of the inverter and its enable switch, the pull row of the inverter and its disable switch, three rows of starving pfet fingers, the well tap, two rows of starving nfet fingers and a far substrate tap, 26 um in all. A driver's starving fingers are shared among its rows, which sets its width. The inverter sits at the channel, so that in and out leave the cell on stubs of about 1 um, and the top and bottom nodes rise on metal 3 at the cell's sides. The first starving row stands 5.2 um above the pull row, since the kit alternates the contacts of the 3.75 um disable switch above and below it. Supplies and starving gates run the full width on metal 2, so the cells abut into rows.
 
-The channel carries one metal 3 track for each ring node, in the order a0n, b1n, a2n, b3n, b0n, a1n, b2n, a3n. Neighbouring tracks are 45 degrees apart in phase, so no track runs beside a node that swings against it. The stubs come down on metal 2, and the balance load's top plate comes down on metal 4.
+The channel carries one metal 3 track for each ring node, in the order a0n, b1n, a2n, b3n, b0n, a1n, b2n, a3n, so that neighbouring tracks are 45 degrees apart in phase. The stubs come down on metal 2. Each node's band block is reached by a metal 4 riser over its row, which lands on the top plates of the block's lower units at the column nearest the middle of the node's track.
 
 | Place | What sits there | Why |
 |---|---|---|
-| Rows, slot after ka0 and kb0 | coupling gate, tap resistor on metal 4 above it; balance MIM over the starving nfet rows below | next to stage 0's outputs; spine and out leave on metal 4 at the top edge |
-| Right end of row a | pstarve diode, its twenty sinks, the nreference diode, the reference and its copy | the diode's gates and drains are the row's own pstarve lines |
-| Right end of row b | nstarve diode, the bridge and its sink, the nstarve source | as for pstarve; the bridge's gates take the place of the pstarve lines |
-| Right of the rows | V-to-I, the 18 resistor units with the 0.5 pF MIM over them, the shift sink, the shift pfet in its own well, band decode and leg switches | every terminal reaches its net's metal 3 column in one bus on a metal 2 strap |
-| Left of the rows | metal 3 trunks joining the lines of both rows, the enable buffers and the spine hold | the switch lines and the supplies meet the rows' lines there |
+| Band strips, above row a and below row b | per node seven 2 by 2 um MIM units over their seven unit switches | the lower row holds bit 2's four units, the upper row bit 1's two and, apart, bit 0's one, since a MIM keeps 1.34 um from metal 3 of another net |
+| Row slot after ka0 and kb0 | coupling gate, tap resistor on metal 4 above it, reaching into a gap of the band strip; balance MIM over the starving nfet rows below | next to stage 0's outputs; spine and out leave on metal 4 at the top edge |
+| Last cell of each row | half of the pstarve diode, four units at L = 2 over two starving rows, and in row a the nstarve diode's unit | the diodes' gates and drains are the rows' own line |
+| Right of the rows | resistor units under the 16 by 16 um shift MIM, the shift sink, then the reference, its three copies in one well, the shift pfet in its own well, the V-to-I follower, the mirror and the two pstarve sinks | every terminal reaches its net's metal 3 column in a bus on a metal 2 strap; row a's lines cross to the same bus |
+| Left of the rows | metal 3 trunks joining the lines of both rows, the enable and band select buffers and the spine hold | the switch lines, select lines and supplies meet there; the spine comes round over the top of the band strip on metal 4 |
 
-Where the schematic gives one device, the drawing uses fingers of the same total width and length. The reference and its copy are four fingers of 2.5 um at L = 1, the coupling pfet eight of 2 um and its nfet eight of 1 um, the enable buffers fingers of 3 um, and the shift sink four units of 35 um in series.
+In a band block the switches' rings reach the row's far tap in li, their gates drop on metal 1 to the three select lines, and each bit's bottom plates share their metal 3 and come down at one via 2 to the switch drains. Where the schematic gives one device, the drawing uses fingers of the same total width and length: the V-to-I is four fingers of 5 um, the disable buffer six of 1.5 um, and a unit switch of 3.75 or 1.5 um stands for each inverter finger of a gated driver.
+
+## Node wiring
+
+The estimates are the wire loads that the schematic carried before the cell was drawn. The extracted figure is the sum of every capacitance that `signoff extract signoff/ring.toml ring` gives on the node, to ground and to other nets. About 6.4 fF of each ring node couples to its own band plates through the top plates' metal 4, so the table gives it apart.
+
+| Node | Estimate, fF | Extracted, fF | Ratio | To its own band plates, fF | Rest, fF |
+|---|---|---|---|---|---|
+| a0n | 26 | 31.9 | 1.23 | 6.4 | 25.4 |
+| b0n | 26 | 34.9 | 1.34 | 6.4 | 28.5 |
+| a1n | 20 | 24.1 | 1.21 | 6.4 | 17.7 |
+| b1n | 20 | 24.4 | 1.22 | 6.4 | 18.0 |
+| a2n | 20 | 22.7 | 1.14 | 6.4 | 16.3 |
+| b2n | 20 | 22.2 | 1.11 | 6.4 | 15.8 |
+| a3n | 20 | 29.0 | 1.45 | 6.4 | 22.6 |
+| b3n | 20 | 29.2 | 1.46 | 6.4 | 22.8 |
+
+b0n, a3n and b3n exceed 1.3 times their estimate. a3n and b3n run from stage 3 across stage 1, the coupling slot and the keeper of stage 0 to stage 0's inputs, and b0n carries the balance load's metal 4. Inside the drivers the nodes carry far more than the 2 to 3 fF estimated, since each top and bottom strap runs beside a supply strap and a starving line over the row's width.
+
+| Internal node | Estimate, fF | Extracted, fF |
+|---|---|---|
+| stage 0 top, bottom | 3 | 31.2, 20.6 |
+| stage 1 to 3 top, bottom | 2 | 12.3 to 13.6, 9.7 to 11.0 |
+| stage 0 keeper top, bottom | 3 or 2 | 13.0 to 13.6, 9.6 to 10.3 |
+| stage 1 to 3 keeper top, bottom | 2 | 6.0, 6.3 to 7.0 |
+| band plate0, plate1, plate2 | 0.5, 1, 2 | 2.2, 4.4, 11.6 |
+
+The cell was drawn and extracted whole. A single stage was not extracted alone before it, so the estimate was checked against the floorplan only on paper, and the table above is the first comparison.
 
 ## Extracted ring
 
-`signoff run signoff/ring.toml` simulates the extracted ring with its tap buffer, spine share and lane loads (benches/ring_range.sp). Band 0 at 1.25 V gives the top of the range and band 7 at 0.45 V the bottom.
+`signoff run signoff/ring.toml` on the drawn cell, with the schematic's wire loads taken out, passed DRC on the kit's full rules, LVS, the extraction and the planted fault, and failed range_high. It simulates the extracted ring with its tap buffer, spine share and lane loads (benches/ring_range.sp).
 
 | Corner | Band 0, 1.25 V | Band 7, 0.45 V |
 |---|---|---|
-| tt | 982.6 MHz | 245.7 MHz |
-| ss | 805.6 MHz | 236.4 MHz |
-| ff | 1187.9 MHz | 269.4 MHz |
+| tt | 650.8 MHz | 232.6 MHz |
+| ss | 514.1 MHz | 195.2 MHz |
+| ff | 827.3 MHz | 288.5 MHz |
 
-The first drawing, with resistor units of 32.3 um, reached only 767.1 MHz at ss (922.4 and 1106.5 MHz at tt and ff). The schematic with its estimated wire loads gave 972.7 MHz there, so the drawn ring ran at 0.79 of it, and the extracted wiring on the ring nodes is the cause.
+The ring bench (`signoff sim signoff/nepsync.toml ring --corner ss`, 117 s) ran the joined extraction over eight bands and five control levels, and the same bench on the schematic with its wire estimates ran with the ring's layout left out of a copy of the configuration. No band reaches 800 MHz at ss in either, so the bench's post stops and gives no range rows.
 
-| Node | a0n | a1n | a2n | a3n | b0n | b1n | b2n | b3n |
-|---|---|---|---|---|---|---|---|---|
-| Wiring, fF | 24.4 | 13.8 | 17.0 | 23.2 | 28.1 | 14.0 | 16.3 | 24.1 |
-| Estimate, fF | 14 | 6 | 7 | 11 | 12 | 6 | 7 | 11 |
+| Band | Schematic, 0.45 V | Extracted, 0.45 V | Schematic, 1.25 V | Extracted, 1.25 V | Ratio at 1.25 V |
+|---|---|---|---|---|---|
+| 0 | 412.0 MHz | 390.1 MHz | 565.7 MHz | 513.8 MHz | 0.91 |
+| 1 | 356.5 MHz | 340.2 MHz | 494.2 MHz | 452.3 MHz | 0.92 |
+| 2 | 313.8 MHz | 300.5 MHz | 439.1 MHz | 402.2 MHz | 0.92 |
+| 3 | 280.9 MHz | 269.9 MHz | 395.1 MHz | 363.8 MHz | 0.92 |
+| 4 | 254.4 MHz | 249.1 MHz | 359.2 MHz | 336.8 MHz | 0.94 |
+| 5 | 232.2 MHz | 228.3 MHz | 329.2 MHz | 310.2 MHz | 0.94 |
+| 6 | 213.6 MHz | 210.5 MHz | 304.0 MHz | 286.6 MHz | 0.94 |
+| 7 | 198.0 MHz | 195.7 MHz | 282.5 MHz | 267.4 MHz | 0.95 |
 
-About 2 fF of each node's load sits inside each driver it touches, in the contact columns beside the other terminals, the poly sheet and the stubs; the tracks add the rest. Halving the ring nodes' wiring in the extracted netlist gave 910 MHz at ss, and removing it 1113 MHz. The V-to-I's resistor units are now 28 um long, 13% less resistance, which raised every band by about 5%; the ring's own stages, not its current, set most of the top of the range. Band 0 at ss now clears 800 MHz by 0.7%, short of the budget that the design review asks of the schematic, and the next revision of the ring must shorten the node wiring.
+The drawn ring runs at 0.91 to 0.99 of its schematic, where the first cell ran at 0.79. The range's shortfall lies in the schematic, which reaches 565.7 MHz at ss against 800. The ring bench was not run at tt or ff on this cell.
 
 ## Simulation netlist
 
-Magic extracts each 4 um starving finger as its own transistor, 1308 in all against the schematic's 100. A ring bench run at ss on that netlist had reached only its sixth band of eight after about ten minutes and was stopped; with the fingers joined the whole run took 92 s. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back. `make layout` writes the extraction (`signoff extract signoff/ring.toml ring`) to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
+Magic extracts each starving finger as its own transistor. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back; on this cell it joins 684 fingers into 127 devices and passes the MIM units and resistors through. `make extracted` writes the extraction to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
 
-## One stage
+## Area
 
-A driver of stage 1 (three fingers, starving 9 and 15) was drawn alone with a port on each net and extracted. Four copies of each version in a chain, each driving the next, were run at tt with the starving lines held at the schematic ring's levels. The delay is the mean of the rising and falling delays of the second stage.
-
-| Starving levels | Schematic with ctop and cbottom | Extracted | Extracted without wiring |
-|---|---|---|---|
-| band 0 at 1.25 V (pstarve 0.580 V, nstarve 0.789 V) | 38.7 ps | 51.5 ps | 41.4 ps |
-| band 0 at 0.45 V (0.672 V, 0.722 V) | 52.3 ps | 72.7 ps | 61.2 ps |
-| band 7 at 0.45 V (0.753 V, 0.660 V) | 83.9 ps | 127.0 ps | 122.8 ps |
-
-At the fast end the wiring makes most of the difference; at the slow end the 4 um starving fingers carry less current than the schematic's single wide device. The extracted in and out carry 2.1 fF of wiring each. The stage was drawn by the driver procedure of layout/ring.tcl, extracted with `signoff extract signoff/stage.toml stage` on a configuration of that cell alone, and compared with `ngspice -b compare.sp` (and `compare_bare.sp` for the last column), in a scratch run folder whose decks are not committed.
+The rows take 79.4 um of width with the line diodes, the band strips about as much, the references block 36.4 um and the left block 25 um, over the cell's 76.3 um of height. The bus columns of the two side blocks hold about a fifth of the cell, and the strip above row a leaves a 13 um gap for the tap resistor. A cell of half the first one's area would need the references and buffers under the band strips or the rows' spare metal, and the tap resistor off the strip.
 
 ## Build and check
 
-`make layout` runs the script in build/layout and writes ring.mag, the cells it places and ring.gds. `signoff run signoff/ring.toml` checks DRC on the kit's full rules, LVS against spice/ring.spice, the extraction, the range row at tt, ss and ff, and the planted fault tests/faults/ring_contact.patch, which drops the via on the band 0 leg switch's drain and must fail LVS. `signoff extract signoff/ring.toml ring` writes the extracted netlist in seconds.
+`make layout` runs the script in build/layout and writes ring.mag, the cells it places and ring.gds. `signoff run signoff/ring.toml` checks DRC on the kit's full rules, LVS against spice/ring.spice, the extraction, the range row at tt, ss and ff, and the planted fault tests/faults/ring_contact.patch, which drops the via on the drain of the bit 0 band switch and must fail LVS. `signoff extract signoff/ring.toml ring` writes the extracted netlist in seconds.
