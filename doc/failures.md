@@ -232,7 +232,7 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 
 **Starving rows of 2 um fingers were packed too close.** At a pitch of 2.6 um the next row's gate contacts stood 0.2 um from the diffusion below (0.235 needed) and its gate bar 0.03 um from the poly ends. The rows keep a pitch of 2.9 um.
 
-**Band units of different bits were too close.** A MIM keeps 1.34 um from metal 3 of another net, and units of bits 1 and 2 side by side or a row apart stood 0.6 and 1.2 um off. Bit 1's units sit 1.34 um from bit 2's plate, bit 0's unit apart in the upper row, and the blocks 16.9 um apart.
+**Band units of different bits were too close.** A MIM keeps 1.34 um from metal 3 of another net, and units of bits 1 and 2 side by side or a row apart stood 0.6 and 1.2 um off. Bit 1's units sit 1.34 um from bit 2's plate, bit 0's unit apart in the upper row, and the blocks 16.6 um apart.
 
 **Stubs of one node from both rows touched.** Where a node's stubs from row a and row b land 0.4 um apart on one track, their metal 2 pads left a gap under the spacing rule. Stubs of one node closer than 0.6 um share their metal 2.
 

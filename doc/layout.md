@@ -78,7 +78,7 @@ Magic extracts each starving finger as its own transistor. layout/merge_fingers.
 
 ## Area
 
-The rows take 79.4 um of width with the line diodes, the band strips about as much, the references block 36.4 um and the left block 25 um, over the cell's 76.3 um of height. The bus columns of the two side blocks hold about a fifth of the cell, and the strip above row a leaves a 13 um gap for the tap resistor. A cell of half the first one's area would need the references and buffers under the band strips or the rows' spare metal, and the tap resistor off the strip.
+The rows take 79.4 um of width with the line diodes, the band strips about as much, the references block 36.4 um and the left block 25 um, over the cell's 76.3 um of height. The bus columns of the two side blocks hold about a fifth of the cell, and the strip above row a leaves its blocks clear of the coupling slot, where the tap resistor and the spine rise on metal 4. A cell of half the first one's area would need the references and buffers under the band strips or the rows' spare metal, and the tap resistor off the strip.
 
 ## Build and check
 
