@@ -22,20 +22,20 @@ In a band block the switches' rings reach the row's far tap in li, their gates d
 
 ## Node wiring
 
-The estimates are the wire loads that the schematic carried before the cell was drawn. The extracted figure is the sum of every capacitance that `signoff extract signoff/ring.toml ring` gives on the node, to ground and to other nets. About 6.4 fF of each ring node couples to its own band plates through the top plates' metal 4, so the table gives it apart.
+The estimates are the wire loads that the schematic carried before the cell was drawn. The extracted figure is the sum of every capacitance that `signoff extract signoff/ring.toml ring` gives on the node, to ground and to other nets. Part of it belongs to the kit's MIM units themselves: a lone 2 by 2 um unit extracted in Magic carries, beside its MIM device, 0.51 fF from its top plate to its bottom plate and 0.17 fF to the substrate, and the balance MIM 3.54 and 0.58 fF. The table gives that part apart and takes the rest as the drawn wiring.
 
-| Node | Estimate, fF | Extracted, fF | Ratio | To its own band plates, fF | Rest, fF |
-|---|---|---|---|---|---|
-| a0n | 26 | 31.9 | 1.23 | 6.4 | 25.4 |
-| b0n | 26 | 34.9 | 1.34 | 6.4 | 28.5 |
-| a1n | 20 | 24.1 | 1.21 | 6.4 | 17.7 |
-| b1n | 20 | 24.4 | 1.22 | 6.4 | 18.0 |
-| a2n | 20 | 22.7 | 1.14 | 6.4 | 16.3 |
-| b2n | 20 | 22.2 | 1.11 | 6.4 | 15.8 |
-| a3n | 20 | 29.0 | 1.45 | 6.4 | 22.6 |
-| b3n | 20 | 29.2 | 1.46 | 6.4 | 22.8 |
+| Node | Estimate, fF | Extracted, fF | Ratio | Of the MIM units, fF | Drawn wiring, fF | Wiring ratio |
+|---|---|---|---|---|---|---|
+| a0n | 26 | 31.9 | 1.23 | 4.7 | 27.1 | 1.04 |
+| b0n | 26 | 34.9 | 1.34 | 8.9 | 26.1 | 1.00 |
+| a1n | 20 | 24.1 | 1.21 | 4.7 | 19.4 | 0.97 |
+| b1n | 20 | 24.4 | 1.22 | 4.7 | 19.7 | 0.98 |
+| a2n | 20 | 22.7 | 1.14 | 4.7 | 18.0 | 0.90 |
+| b2n | 20 | 22.2 | 1.11 | 4.7 | 17.4 | 0.87 |
+| a3n | 20 | 29.0 | 1.45 | 4.7 | 24.3 | 1.21 |
+| b3n | 20 | 29.2 | 1.46 | 4.7 | 24.5 | 1.22 |
 
-b0n, a3n and b3n exceed 1.3 times their estimate. a3n and b3n run from stage 3 across stage 1, the coupling slot and the keeper of stage 0 to stage 0's inputs, and b0n carries the balance load's metal 4. Inside the drivers the nodes carry far more than the 2 to 3 fF estimated, since each top and bottom strap runs beside a supply strap and a starving line over the row's width.
+Every node's drawn wiring is within 1.22 times its estimate, but the total on b0n, a3n and b3n exceeds 1.3 times it, and the ring simulates the total. a3n and b3n run from stage 3 across stage 1, the coupling slot and the keeper of stage 0 to stage 0's inputs, and b0n carries the balance load's metal 4. Inside the drivers the nodes carry far more than the 2 to 3 fF estimated, since each top and bottom strap runs beside a supply strap and a starving line over the row's width.
 
 | Internal node | Estimate, fF | Extracted, fF |
 |---|---|---|
