@@ -1186,15 +1186,7 @@ foreach {type parameters input output supply} $buffers {
     set y [expr {[lindex [lindex $part 3] 3] + 0.5}]
 }
 set y [clear_of $y 2.0 $keep_out]
-set part [part nfet_01v8 {w 0.42 l 8 nf 1 botc 0} $x $y right]
-part_source $part
-part_strap $part 1 [part_middle $part] hold_source
-part_gate $part above nbias
-part_ring $part [expr {[part_middle $part] - 0.5}] vss
-set sink_ring [lindex $part 3]
-set y [expr {[lindex $sink_ring 3] + 0.8}]
-# The switch's gate contact is below, its drain strap above the diffusion,
-# and its ring joins the sink's in li.
+# The switch's gate contact is below, its drain strap above the diffusion.
 set part [part nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0} $x $y right]
 set middle [part_middle $part]
 lassign $part box step
@@ -1203,8 +1195,17 @@ rect m1 [expr {$drain - 0.115}] $middle [expr {$drain + 0.115}] [expr {$middle +
 part_strap $part 0 $middle hold_source
 part_strap $part 1 [expr {$middle + 0.6}] spine
 part_gate $part below disable
-lassign [lindex $part 3] x1 y1
-rect li $x1 [lindex $sink_ring 3] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+part_ring $part [expr {$middle - 0.95}] vss
+
+# HOLD SINK
+# Its 8 um channel lies under the columns at the channel's height, where no
+# other strap crosses, so that it does not widen the block.
+set part [part nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {$columns(disable) - 0.5}] -1.08 right]
+part_source $part
+part_strap $part 1 [part_middle $part] hold_source
+part_gate $part above nbias
+# On the height of the vss tie, which it meets at the column.
+part_ring $part -0.5 vss
 
 # Ties to the trunks.
 foreach net {vdd vss enable disable} y {-1.5 -0.5 0.5 1.5} {
