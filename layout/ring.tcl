@@ -793,17 +793,19 @@ proc references {name reach} {
     set resistor_ring $ring
 
     # SHIFT SINK
-    # 140 um of res_xhigh_po as four units, pgate to ground.
-    lassign [units res_xhigh_po_0p35 35 4 [expr {[lindex $ring 2] + 0.5}] 3.0] xs low high ring
-    column_via [lindex $xs 0] [expr {$low - 0.2}]
-    bus_strap pgate [expr {[lindex $xs 0] + 0.16}] [expr {$low - 0.2}]
-    column_via [lindex $xs 3] [expr {$low + 0.3}]
-    bus_strap vss [expr {[lindex $xs 3] + 0.16}] [expr {$low + 0.3}]
+    # 140 um of res_xhigh_po as four units, pgate to ground, right of the
+    # transistors above the resistor units, whose ring its own joins in li.
+    # Its one strap crosses below the transistors' straps.
+    set resistor_top [lindex $ring 3]
+    set width [expr {ceil(([lindex $ring 2] + 0.3) * 10) / 10.0}]
+    lassign [units res_xhigh_po_0p35 35 4 [expr {$x + 8.2}] [expr {$resistor_top + 0.4}]] xs low high ring
+    rect li [lindex $ring 0] [expr {$resistor_top - 0.17}] [expr {[lindex $ring 0] + 0.17}] [expr {[lindex $ring 1] + 0.17}]
+    column_via [lindex $xs 0] [expr {$low - 0.88}]
+    bus_strap pgate [expr {[lindex $xs 0] + 0.16}] [expr {$low - 0.88}]
+    head [lindex $xs 3] $low vss $ring
     head_link [lindex $xs 1] [lindex $xs 2] [expr {$low + 0.8}]
     head_link [lindex $xs 0] [lindex $xs 1] $high
     head_link [lindex $xs 2] [lindex $xs 3] $high
-    part_ring [list {} {} {} $ring] [expr {$low + 0.9}] vss
-    set width [expr {ceil(([lindex $ring 2] + 0.3) * 10) / 10.0}]
 
     # SHIFT CAPACITOR
     # Over the resistor units. Both plates reach their columns on metal 4,
@@ -825,8 +827,9 @@ proc references {name reach} {
     set reaches(pin) 7.0
 
     # TRANSISTORS
-    # Stacked above the resistor units; each ring goes to its supply.
-    set y [expr {[lindex $resistor_ring 3] + 0.8}]
+    # Stacked above the resistor units and the sink's strap; each ring goes
+    # to its supply.
+    set y [expr {[lindex $resistor_ring 3] + 1.3}]
     set stack {
         pfet_01v8_lvt {w 2.5 l 1 nf 4} reference_source pin pgate vdd
         pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source0 nstarve pgate vdd
