@@ -808,11 +808,12 @@ proc references {name reach} {
     head_link [lindex $xs 2] [lindex $xs 3] $high
 
     # SHIFT CAPACITOR
-    # Over the resistor units. Both plates reach their columns on metal 4,
-    # the bottom plate from an island of metal 3 left of the plate.
+    # Over the resistor units, 1.34 um clear of the bus. Both plates reach
+    # their columns on metal 4, the bottom plate from an island of metal 3
+    # left of the plate.
     set capacitor [device cap_mim_m3_1 {w 16 l 16} mimcap]
     lassign [extent $capacitor m3] c1 c2 c3 c4
-    set cx [expr {[lindex $resistor_ring 0] - $c1}]
+    set cx [expr {[lindex $resistor_ring 0] + 0.6 - $c1}]
     set cy [expr {0.6 - $c2}]
     instance $capacitor $cx $cy
     set plate [expr {$cx + $c1}]
@@ -836,13 +837,14 @@ proc references {name reach} {
         pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source1 nstarve pgate vdd
         pfet_01v8_lvt {w 2.5 l 1 nf 4} pcopy_source nmirror pgate vdd
         pfet_01v8_lvt {w 4 l 0.5 nf 8} pin pgate pgate pin
-        nfet_03v3_nvt {w 5 l 0.9 nf 4} control_source pin vctrl vss
+        nfet_03v3_nvt {w 4 l 0.9 nf 5} control_source pin vctrl vss
         nfet_01v8 {w 4 l 1 nf 1} nmirror_source nmirror nmirror vss
         nfet_01v8 {w 4 l 1 nf 1} psink_source0 pstarve nmirror vss
         nfet_01v8 {w 4 l 1 nf 1} psink_source1 pstarve nmirror vss
     }
     set index 0
     foreach {type parameters even odd gate ring} $stack {
+        set next_type [lindex $stack [expr {$index + 6}]]
         set next_ring [lindex $stack [expr {$index + 11}]]
         incr index 6
         set part [part $type $parameters $x $y]
@@ -860,7 +862,7 @@ proc references {name reach} {
             lassign [extent [device $type [concat $parameters guard 1] pdiff] li] l1 l2 l3 l4
             rect nwell [expr {$r1 + $w1 - $l1}] [expr {$r4 - 0.5}] [expr {$r3 + $w3 - $l3}] [expr {$r4 + 1.1}]
         }
-        set y [expr {$r4 + ([string match p* $type] && !$shared ? 1.8 : 0.6)}]
+        set y [expr {$r4 + ([string match p* $type] && !$shared ? ([string match p* $next_type] ? 1.8 : 1.3) : 0.5)}]
     }
     set pins($name,height) $y
 
@@ -909,12 +911,14 @@ set slots {
 }
 set top [expr {$channel / 2.0}]
 set band_y [expr {$top + $level(height)}]
-set height [expr {$band_y + $band_height + 1.0}]
+# The spine comes back over row a's band strip on metal 4 at the top edge,
+# above the tap's output.
+set height [expr {$band_y + $band_height}]
 set x_a 0
 set x_b $offset
 foreach slot $slots {
     if {[lindex $slot 1] eq "coupling"} {
-        set width [coupling coupling [expr {$height - $top}]]
+        set width [coupling coupling [expr {$height - 0.3 - $top}]]
         balance balance $width
         set cells [list [lindex $slot 0] coupling [lindex $slot 2] balance]
     } else {
@@ -1090,15 +1094,19 @@ foreach {sign start} [list 1 0 -1 $offset] {
 }
 
 # REFERENCES AND THEIR BUS
-# Row a's lines and supplies at its far end come across to the bus; row b's
-# meet them at the trunks.
+# Each row's lines and supplies at its far end may come across to the bus;
+# the rows meet each other at the trunks. Each net crosses on the first of
+# its lines, row a's before row b's, whose strap meets no other.
 set bottom [expr {-$height}]
 set control_x [expr {max($x_a, $x_b, $band_end + $offset) + 0.8}]
-# Each net crosses on the first of its row lines whose strap meets no other.
-set edge [expr {$x_a - 0.5}]
-set reach {}
+set crossings {}
 dict for {net levels} [row_lines 0] {
-    foreach y $levels { dict lappend reach $net [expr {$top + $y - $bottom}] }
+    foreach y $levels { lappend crossings $net [expr {$x_a - 0.5}] [expr {$top + $y}] }
+    foreach y $levels { lappend crossings $net [expr {$x_b - 0.5}] [expr {-$top - $y}] }
+}
+set reach {}
+foreach {net x y} $crossings {
+    dict lappend reach $net [expr {$y - $bottom}]
 }
 references references $reach
 edit ring
@@ -1109,10 +1117,10 @@ foreach {net left right y} $bus_straps {
 }
 set bus_straps $shifted
 foreach net $reference_nets { set columns($net) [expr {$control_x + 0.55 + 0.8 * [lsearch $reference_nets $net]}] }
-dict for {net levels} [row_lines 0] {
+foreach net [dict keys [row_lines 0]] {
     set crossed 0
-    foreach y $levels {
-        if {![catch {bus_strap $net $edge [expr {$top + $y}]}]} {
+    foreach {name x y} $crossings {
+        if {$name eq $net && ![catch {bus_strap $net $x $y}]} {
             set crossed 1
             break
         }
@@ -1224,7 +1232,7 @@ foreach net {vdd vss enable disable} y {-1.5 -0.5 0.5 1.5} {
 # over the strips on metal 4, above the tap's output.
 lassign $place(couple) x0
 set spine_x [expr {$x0 + $pins(coupling,spine)}]
-set spine_y [expr {$height + 0.6}]
+set spine_y [expr {$height + 0.3}]
 rect m4 [expr {$spine_x - 0.5}] [expr {$height - 1.0}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 rect m4 [expr {$columns(spine) - 0.3}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 via3 $columns(spine) $spine_y
@@ -1251,7 +1259,7 @@ foreach net {band0 band1 band2 en} {
 }
 pin spine m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 set x [expr {$x0 + $pins(coupling,tap)}]
-pin out m4 [expr {$x - 1}] [expr {$height - 0.5}] [expr {$x + 1}] $height
+pin out m4 [expr {$x - 1}] [expr {$height - 0.8}] [expr {$x + 1}] [expr {$height - 0.3}]
 set x $columns(nbias)
 pin nbias m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
 foreach net {vdd vss} {
