@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The second cell is 152.9 by 76.3 um, 11662 um², which is 0.82 of the first cell's 14146 um² against an aim of one half.
+The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The second cell is 142.9 by 74.0 um, 10577 um², which is 0.75 of the first cell's 14146 um² against an aim of one half.
 
 ## Floorplan
 
@@ -26,7 +26,7 @@ The estimates are the wire loads that the schematic carried before the cell was 
 
 | Node | Estimate, fF | Extracted, fF | Ratio | Of the MIM units, fF | Drawn wiring, fF | Wiring ratio |
 |---|---|---|---|---|---|---|
-| a0n | 26 | 31.9 | 1.23 | 4.7 | 27.1 | 1.04 |
+| a0n | 26 | 32.0 | 1.23 | 4.7 | 27.3 | 1.05 |
 | b0n | 26 | 34.9 | 1.34 | 8.9 | 26.1 | 1.00 |
 | a1n | 20 | 24.1 | 1.21 | 4.7 | 19.4 | 0.97 |
 | b1n | 20 | 24.4 | 1.22 | 4.7 | 19.7 | 0.98 |
@@ -39,11 +39,11 @@ Every node's drawn wiring is within 1.22 times its estimate, but the total on b0
 
 | Internal node | Estimate, fF | Extracted, fF |
 |---|---|---|
-| stage 0 top, bottom | 3 | 31.2, 20.6 |
+| stage 0 top, bottom | 3 | 30.9 to 31.2, 20.5 to 20.6 |
 | stage 1 to 3 top, bottom | 2 | 12.3 to 13.6, 9.7 to 11.0 |
 | stage 0 keeper top, bottom | 3 or 2 | 13.0 to 13.6, 9.6 to 10.3 |
 | stage 1 to 3 keeper top, bottom | 2 | 6.0, 6.3 to 7.0 |
-| band plate0, plate1, plate2 | 0.5, 1, 2 | 2.2, 4.4, 11.6 |
+| band plate0, plate1, plate2 | 0.5, 1, 2 | 2.2 to 2.4, 4.4 to 4.7, 11.5 to 11.6 |
 
 The cell was drawn and extracted whole. A single stage was not extracted alone before it, so the estimate was checked against the floorplan only on paper, and the table above is the first comparison.
 
@@ -53,32 +53,32 @@ The cell was drawn and extracted whole. A single stage was not extracted alone b
 
 | Corner | Band 0, 1.25 V | Band 7, 0.45 V |
 |---|---|---|
-| tt | 650.8 MHz | 232.6 MHz |
-| ss | 514.1 MHz | 195.2 MHz |
-| ff | 827.3 MHz | 288.5 MHz |
+| tt | 650.9 MHz | 232.7 MHz |
+| ss | 514.2 MHz | 195.1 MHz |
+| ff | 827.5 MHz | 288.7 MHz |
 
-The ring bench (`signoff sim signoff/nepsync.toml ring --corner ss`, 117 s) ran the joined extraction over eight bands and five control levels, and the same bench on the schematic with its wire estimates ran with the ring's layout left out of a copy of the configuration. No band reaches 800 MHz at ss in either, so the bench's post stops and gives no range rows.
+The ring bench (`signoff sim signoff/nepsync.toml ring --corner ss`, 114 s) ran the joined extraction over eight bands and five control levels, and the same bench on the schematic with its wire estimates ran with the ring's layout left out of a copy of the configuration. No band reaches 800 MHz at ss in either, so the bench's post stops and gives no range rows.
 
 | Band | Schematic, 0.45 V | Extracted, 0.45 V | Schematic, 1.25 V | Extracted, 1.25 V | Ratio at 1.25 V |
 |---|---|---|---|---|---|
-| 0 | 412.0 MHz | 390.1 MHz | 565.7 MHz | 513.8 MHz | 0.91 |
-| 1 | 356.5 MHz | 340.2 MHz | 494.2 MHz | 452.3 MHz | 0.92 |
-| 2 | 313.8 MHz | 300.5 MHz | 439.1 MHz | 402.2 MHz | 0.92 |
-| 3 | 280.9 MHz | 269.9 MHz | 395.1 MHz | 363.8 MHz | 0.92 |
-| 4 | 254.4 MHz | 249.1 MHz | 359.2 MHz | 336.8 MHz | 0.94 |
-| 5 | 232.2 MHz | 228.3 MHz | 329.2 MHz | 310.2 MHz | 0.94 |
-| 6 | 213.6 MHz | 210.5 MHz | 304.0 MHz | 286.6 MHz | 0.94 |
-| 7 | 198.0 MHz | 195.7 MHz | 282.5 MHz | 267.4 MHz | 0.95 |
+| 0 | 412.0 MHz | 390.0 MHz | 565.7 MHz | 513.9 MHz | 0.91 |
+| 1 | 356.5 MHz | 340.0 MHz | 494.2 MHz | 452.3 MHz | 0.92 |
+| 2 | 313.8 MHz | 300.3 MHz | 439.1 MHz | 402.2 MHz | 0.92 |
+| 3 | 280.9 MHz | 269.8 MHz | 395.1 MHz | 363.8 MHz | 0.92 |
+| 4 | 254.4 MHz | 249.0 MHz | 359.2 MHz | 336.8 MHz | 0.94 |
+| 5 | 232.2 MHz | 228.2 MHz | 329.2 MHz | 310.2 MHz | 0.94 |
+| 6 | 213.6 MHz | 210.4 MHz | 304.0 MHz | 286.7 MHz | 0.94 |
+| 7 | 198.0 MHz | 195.5 MHz | 282.5 MHz | 267.4 MHz | 0.95 |
 
 The drawn ring runs at 0.91 to 0.99 of its schematic, where the first cell ran at 0.79. The range's shortfall lies in the schematic, which reaches 565.7 MHz at ss against 800. The ring bench was not run at tt or ff on this cell.
 
 ## Simulation netlist
 
-Magic extracts each starving finger as its own transistor. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back; on this cell it joins 684 fingers into 127 devices and passes the MIM units and resistors through. `make extracted` writes the extraction to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
+Magic extracts each starving finger as its own transistor. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back; on this cell it joins 685 fingers into 127 devices and passes the MIM units and resistors through. `make extracted` writes the extraction to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
 
 ## Area
 
-The rows take 79.4 um of width with the line diodes, the band strips about as much, the references block 36.4 um and the left block 25 um, over the cell's 76.3 um of height. The bus columns of the two side blocks hold about a fifth of the cell, and the strip above row a leaves its blocks clear of the coupling slot, where the tap resistor and the spine rise on metal 4. A cell of half the first one's area would need the references and buffers under the band strips or the rows' spare metal, and the tap resistor off the strip.
+The rows take 79.4 um of width with the line diodes and the band strips 83.5 um, the references block 32.4 um and the trunks with the left block 24.8 um, over the cell's 74.0 um of height. The bus columns of the two side blocks hold about a sixth of the cell, and the strip above row a leaves its blocks clear of the coupling slot, where the tap resistor and the spine rise on metal 4. The spine hold's 8 um sink lies under the left block's columns at the channel's height, and the shift sink stands beside the reference transistors. A cell of half the first one's area would need the references and buffers under the band strips or in the rows' spare room, where the keepers' slots leave most of their starving rows empty.
 
 ## Build and check
 
