@@ -520,14 +520,15 @@ proc diode_row {type count length x y riser_x} {
 # switches' rings reach the row's far tap in li, and their gates drop on
 # metal 1 to the three select lines, which the ring draws across the strip.
 set select_levels {0.3 0.75 1.2}
-set band_width 16.6
-set band_height 6.5
+set band_unit 3.5
+set band_width 22.6
+set band_height 9.6
 # Centres of the node's top plates in the lower row, where the riser from
 # the channel may land.
-set band_columns {1.2 5.06 8.92 12.78}
+set band_columns {1.95 7.31 12.67 18.03}
 
 proc band {name} {
-    global editing select_levels
+    global editing select_levels band_unit
     set here $editing
     edit $name
 
@@ -536,7 +537,7 @@ proc band {name} {
     set switch [device nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1} ndiff]
     lassign [extent $switch li] r1 r2 r3 r4
     foreach bit {1 1 2 2 2 2 0} i {0 1 2 3 4 5 6} {
-        set x [expr {0.3 - $r1 + $i * 2.05}]
+        set x [expr {0.3 - $r1 + $i * 3.0}]
         set y [expr {1.65 - $r2}]
         instance $switch $x $y
         rect li [expr {$x + $r1}] -0.635 [expr {$x + $r1 + 0.17}] [expr {$y + $r2 + 0.17}]
@@ -549,22 +550,35 @@ proc band {name} {
     }
 
     # CAPACITORS
-    # A top plate reaches the bar on metal 4 clear of its bottom plate's
-    # via 3 column at the right.
-    set unit [device cap_mim_m3_1 {w 2 l 2} mimcap]
-    foreach {cx cy} {1.93 1.3 5.79 1.3 9.65 1.3 13.51 1.3 1.93 4.85 5.79 4.85 12.6 4.85} {
+    # The kit's unit is its metal 3 plate, 2 * half wide, centred. A top
+    # plate reaches the bar on metal 4 clear of its bottom plate's via 3
+    # column at the right. Bit 0's unit sits over its switch at the right.
+    set unit [device cap_mim_m3_1 [list w $band_unit l $band_unit] mimcap]
+    set half [expr {$band_unit / 2.0 + 0.93}]
+    set lower [expr {$band_unit / 2.0 + 0.3}]
+    # Metal 4 beside a plate over 3 um wide keeps 0.4 um.
+    set upper [expr {$lower + $band_unit + 1.75}]
+    set bar [expr {$lower + $band_unit / 2.0 + 0.54}]
+    set reach [expr {$band_unit / 2.0 - 0.195}]
+    foreach {bit cx cy} [list 2 $half $lower 2 [expr {3 * $half}] $lower 2 [expr {5 * $half}] $lower \
+            2 [expr {7 * $half}] $lower 1 $half $upper 1 [expr {3 * $half}] $upper 0 18.0 $upper] {
         instance $unit $cx $cy
-        if {$cy < 3} {
-            rect m4 [expr {$cx - 1.535}] [expr {$cy + 0.8}] [expr {$cx + 0.075}] 2.8
+        set left [expr {$cx - $half + 0.395}]
+        set right [expr {$cx - $half + 0.2 + $band_unit - 0.195}]
+        if {$cy < $upper} {
+            rect m4 $left [expr {$cy + $reach}] $right $bar
         } else {
-            rect m4 [expr {$cx - 1.535}] 3.35 [expr {$cx + 0.075}] [expr {$cy - 0.8}]
+            rect m4 $left [expr {$bar + 0.55}] $right [expr {$cy - $reach}]
         }
+        # Via 2 spot between the MIM and its via 3.
+        set spot($bit) [expr {$cx + ($band_unit - 0.22) / 2.0}]
+        set height($bit) [expr {$cy < $upper ? $lower + 0.15 : $upper - 1.5}]
     }
-    rect m4 0 2.8 15.44 3.35
+    rect m4 0 $bar [expr {8 * $half}] [expr {$bar + 0.55}]
 
     # PLATES
-    # Each bit's via 2 sits on its plate between the MIM and its via 3.
-    foreach bit {1 2 0} spot_x {2.82 6.68 13.49} spot_y {4.0 2.2 4.0} {
+    foreach bit {1 2 0} spot_x [list [expr {$half + ($band_unit - 0.22) / 2.0}] [expr {3 * $half + ($band_unit - 0.22) / 2.0}] $spot(0)] {
+        set spot_y $height($bit)
         set xs [concat $drains($bit) $spot_x]
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] 3.05 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] 3.35
         rect m2 [expr {$spot_x - 0.15}] [expr {min($spot_y, 3.2) - 0.19}] [expr {$spot_x + 0.15}] [expr {max($spot_y, 3.2) + 0.19}]
@@ -574,22 +588,21 @@ proc band {name} {
 }
 
 # LINE DIODES
-# The last cell of each row holds half of the pstarve diode, four units at
-# L = 2 over two template rows, and row a's also the nstarve diode's unit.
-# Gates and drains meet on a riser.
-proc diodes {name n_count minimum} {
+# The last cell of each row: in row a the pstarve diode's unit at L = 2 over
+# two template rows and the nstarve diode's two units, in row b the rows'
+# lines alone. Gates and drains meet on a riser.
+proc diodes {name p_count n_count minimum} {
     global level left_edge editing pins p_rows n_rows
     set here $editing
     edit $name
     set x $left_edge
-    set y [lindex $p_rows 0]
-    lassign [diode_row pfet 4 2 $x $y 0.65] bar width
-    riser 0.65 [list $bar [expr {$y + 0.45}]]
-    if {$n_count > 0} {
-        set y [lindex $n_rows 0]
-        lassign [diode_row nfet $n_count 2 $x $y 0.65] bar edge
-        riser 0.65 [list $bar [expr {$y + 0.45}]]
-        set width [expr {max($width, $edge)}]
+    set width 0
+    foreach type {pfet nfet} count [list $p_count $n_count] y [list [lindex $p_rows 0] [lindex $n_rows 0]] {
+        if {$count > 0} {
+            lassign [diode_row $type $count 2 $x $y 0.65] bar edge
+            riser 0.65 [list $bar [expr {$y + 0.45}]]
+            set width [expr {max($width, $edge)}]
+        }
     }
     set width [expr {max(ceil(($width + 0.6) * 10) / 10.0, $minimum)}]
     set pins($name,width) $width
@@ -772,9 +785,10 @@ proc references {name reach} {
 
     # RESISTOR UNITS
     # From the left: four units under each of the reference and its three
-    # copies, vdd on their upper heads; then the control pair, the mirror's
-    # unit and the two sinks' units.
-    lassign [units res_high_po_0p35 14 21 $x 0.3] xs low high ring
+    # copies, vdd on their upper heads; then the control resistor, one unit
+    # in series with two in parallel, the mirror's unit and the two sinks'
+    # units.
+    lassign [units res_high_po_0p35 14 22 $x 0.3] xs low high ring
     foreach group {0 1 2 3} net {reference_source ncopy_source0 ncopy_source1 pcopy_source} step {-0.88 -0.44 0 0.44} {
         set first [expr {4 * $group}]
         head_link [lindex $xs $first] [lindex $xs [expr {$first + 3}]] [expr {$low + 0.66}]
@@ -782,10 +796,11 @@ proc references {name reach} {
     }
     head_link [lindex $xs 0] [lindex $xs 15] [expr {$high - 0.66}]
     head [lindex $xs 0] [expr {$high - 0.44}] vdd $ring
-    head_link [lindex $xs 16] [lindex $xs 17] [expr {$low + 0.66}]
+    head_link [lindex $xs 16] [lindex $xs 18] [expr {$low + 0.66}]
     head [lindex $xs 16] $high control_source $ring
     head [lindex $xs 17] $high vss $ring
-    foreach i {18 19 20} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {
+    head [lindex $xs 18] $high vss $ring
+    foreach i {19 20 21} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {
         head [lindex $xs $i] $low vss $ring
         head [lindex $xs $i] [expr {$high + $step}] $net $ring
     }
@@ -899,14 +914,14 @@ edit ring
 set channel 8.4
 set offset 1.5
 set slots {
-    {a0 gated_driver 8 24 48  b0 gated_driver 8 24 48}
+    {a0 gated_driver 12 36 72  b0 gated_driver 12 36 72}
     {ka0 gated_driver 3 9 18  kb0 driver 3 9 18}
     {couple coupling  balance balance}
-    {a1 driver 3 9 18  b1 driver 3 9 18}
+    {a1 driver 5 15 30  b1 driver 5 15 30}
     {ka1 driver 1 3 6  kb1 driver 1 3 6}
-    {a3 driver 3 9 18  b3 driver 3 9 18}
+    {a3 driver 7 21 42  b3 driver 7 21 42}
     {ka3 driver 1 3 6  kb3 driver 1 3 6}
-    {a2 driver 3 9 18  b2 driver 3 9 18}
+    {a2 driver 5 15 30  b2 driver 5 15 30}
     {ka2 driver 1 3 6  kb2 driver 1 3 6}
 }
 set top [expr {$channel / 2.0}]
@@ -956,8 +971,8 @@ set band_xs [list 0 [expr {$couple_x + $pins(coupling,width) + 0.1}]]
 lappend band_xs [expr {[lindex $band_xs 1] + $band_width}] [expr {[lindex $band_xs 1] + 2 * $band_width}]
 set band_end [expr {[lindex $band_xs 3] + $band_width}]
 set minimum [expr {$band_end - $x_a + 0.5}]
-diodes diodes_a 1 $minimum
-diodes diodes_b 0 $pins(diodes_a,width)
+diodes diodes_a 1 2 $minimum
+diodes diodes_b 0 0 $pins(diodes_a,width)
 instance diodes_a $x_a $top
 instance diodes_b $x_b [expr {-$top}] v
 set x_a [expr {$x_a + $pins(diodes_a,width)}]
@@ -1161,10 +1176,10 @@ set y [expr {$bottom + 0.5}]
 set buffers {
     nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} en enable_early vss
     pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} en enable_early vdd
-    nfet_01v8 {w 1.5 l 0.15 nf 1 botc 0} enable_early enable vss
-    pfet_01v8 {w 1.5 l 0.15 nf 2 viagate 0} enable_early enable vdd
-    nfet_01v8 {w 1.5 l 0.15 nf 3 viagate 0} enable disable vss
-    pfet_01v8 {w 1.5 l 0.15 nf 6 viagate 0} enable disable vdd
+    nfet_01v8 {w 1.5 l 0.15 nf 2 viagate 0} enable_early enable vss
+    pfet_01v8 {w 1.5 l 0.15 nf 4 viagate 0} enable_early enable vdd
+    nfet_01v8 {w 1.5 l 0.15 nf 6 viagate 0} enable disable vss
+    pfet_01v8 {w 3 l 0.15 nf 6 viagate 0} enable disable vdd
 }
 foreach bit {0 1 2} {
     lappend buffers nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} band$bit select_early$bit vss
