@@ -420,7 +420,8 @@ proc extent {cell layer} {
 # The always-on pass gate from a0n to the spine, with the tap resistor on
 # metal 4 above it. The gate bars are li in the inverter's gap: the pfet's
 # leaves left and down to the near tap, the nfet's right and up to a supply
-# strap.
+# strap. The cell carries the switch lines, since it stands between stage
+# 0's gated drivers.
 proc coupling {name reach} {
     global level left_edge editing pins p_rows
     set here $editing
@@ -437,11 +438,11 @@ proc coupling {name reach} {
     set width [expr {max(ceil(($spine_x + 0.45) * 10) / 10.0, 10.5)}]
 
     # GATES
+    # The pfet's bar drops in li to the near tap, under the enable and
+    # disable lines that cross the cell to stage 0's keeper.
     set y [gate_bar pfet 2 0.15 8 $step $x $pull_y below 0]
     rect li 0.5 [expr {$y - 0.085}] [expr {$x + 0.5}] [expr {$y + 0.085}]
-    stack 0.65 $y
-    riser 0.65 [list $y $level(ptap)]
-    stack 0.65 $level(ptap) m1
+    rect li 0.565 $level(ptap) 0.735 $y
     set y [gate_bar nfet 1 0.15 8 $step $x $push_y above 0]
     rect li [expr {$edge - 0.5}] [expr {$y - 0.085}] [expr {$vdd_x + 0.2}] [expr {$y + 0.085}]
     stack $vdd_x $y
@@ -451,24 +452,28 @@ proc coupling {name reach} {
     set pins($name,out) [drains 8 $step $x]
     strap 8 $step $x 1 [expr {$pull_y + 1.5}] 0.3 $x [expr {$spine_x + 0.25}] li
     strap 8 $step $x 1 [expr {$push_y + 0.81}] 0.3 $x [expr {$spine_x + 0.25}] li
-    set spine_y [expr {[lindex $p_rows 0] + 1}]
+    # The spine turns on metal 3 above the supply riser to the resistor's
+    # side, so that the spine and the tap leave together in a narrow gap.
+    set spine_y [expr {[lindex $p_rows 0] + 2.65}]
+    set turn_x 4.15
     riser $spine_x [list [expr {$push_y + 0.81}] [expr {$pull_y + 1.5}]]
-    rect m3 [expr {$spine_x - 0.25}] [expr {$pull_y + 1.5}] [expr {$spine_x + 0.25}] $spine_y
-    via3 $spine_x $spine_y
+    rect m3 [expr {$spine_x - 0.25}] [expr {$pull_y + 1.5}] [expr {$spine_x + 0.25}] [expr {$spine_y + 0.25}]
+    rect m3 [expr {$turn_x - 0.25}] [expr {$spine_y - 0.25}] [expr {$spine_x + 0.25}] [expr {$spine_y + 0.25}]
+    via3 $turn_x $spine_y
 
     # TAP RESISTOR
     # It reaches past the row into the gap left in the band capacitors above,
     # where the spine's port and the tap's output leave on metal 4.
     set resistor [device res_generic_m4 {w 2 l 10} m4]
-    set center [expr {$spine_y + 6}]
+    set center [expr {$spine_y + 5.35}]
     instance $resistor 2.4 $center
-    rect m4 1.4 [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] [expr {$center - 5}]
+    rect m4 1.4 [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] [expr {$center - 5}]
     rect m4 1.4 [expr {$center + 5}] 3.4 $reach
-    rect m4 [expr {$spine_x - 0.5}] [expr {$spine_y - 0.3}] [expr {$spine_x + 0.2}] $reach
-    set pins($name,spine) $spine_x
+    rect m4 [expr {$turn_x - 0.35}] [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] $reach
+    set pins($name,spine) [expr {$turn_x + 0.15}]
     set pins($name,tap) 2.4
     set pins($name,width) $width
-    template $width 0
+    template $width 1
     edit $here
     return $width
 }
@@ -915,8 +920,8 @@ set channel 8.4
 set offset 1.5
 set slots {
     {a0 gated_driver 12 36 72  b0 gated_driver 12 36 72}
-    {ka0 gated_driver 3 9 18  kb0 driver 3 9 18}
     {couple coupling  balance balance}
+    {ka0 gated_driver 3 9 18  kb0 driver 3 9 18}
     {a1 driver 5 15 30  b1 driver 5 15 30}
     {ka1 driver 1 3 6  kb1 driver 1 3 6}
     {a3 driver 7 21 42  b3 driver 7 21 42}
@@ -962,13 +967,15 @@ foreach slot $slots {
 }
 
 # BAND STRIPS
-# Stage 0's node sits left of the gap that the tap resistor needs, the
-# others right of it. The rows' last cells reach past the last switch, whose
-# ring needs the far tap.
+# Stage 0's node sits left of the gap where the tap resistor and the spine
+# rise, the others right of it, 0.4 um clear of their wide metal 4. The
+# rows' last cells reach past the last switch, whose ring needs the far tap.
 band band
 lassign $place(couple) couple_x cell
-set band_xs [list 0 [expr {$couple_x + $pins(coupling,width) + 0.1}]]
-lappend band_xs [expr {[lindex $band_xs 1] + $band_width}] [expr {[lindex $band_xs 1] + 2 * $band_width}]
+set gap_left [expr {$couple_x + 1.0}]
+set gap_right [expr {$couple_x + $pins(coupling,spine) + 0.6}]
+set band_xs [list [expr {max(0, $gap_left - 8 * ($band_unit / 2.0 + 0.93))}] $gap_right]
+lappend band_xs [expr {$gap_right + $band_width}] [expr {$gap_right + 2 * $band_width}]
 set band_end [expr {[lindex $band_xs 3] + $band_width}]
 set minimum [expr {$band_end - $x_a + 0.5}]
 diodes diodes_a 1 2 $minimum
