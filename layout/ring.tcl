@@ -480,7 +480,7 @@ proc coupling {name reach} {
 
 # BALANCE LOAD
 # The MIM on b0n sits over the starving nfet rows, its bottom plate on their
-# ground straps. Its top plate comes down on metal 4 to the channel.
+# ground straps. The cell carries the switch lines to stage 0's driver. Its top plate comes down on metal 4 to the channel.
 proc balance {name width} {
     global level editing pins n_rows
     set here $editing
@@ -497,7 +497,7 @@ proc balance {name width} {
     rect m4 [expr {$top_x - 0.5}] 0 [expr {$top_x + 0.5}] [expr {$y + $y1 + 0.5}]
     set pins($name,top) $top_x
     set pins($name,width) $width
-    template $width 0
+    template $width 1
     edit $here
 }
 
@@ -919,8 +919,8 @@ edit ring
 set channel 8.4
 set offset 1.5
 set slots {
-    {a0 gated_driver 12 36 72  b0 gated_driver 12 36 72}
     {couple coupling  balance balance}
+    {a0 gated_driver 12 36 72  b0 gated_driver 12 36 72}
     {ka0 gated_driver 3 9 18  kb0 driver 3 9 18}
     {a1 driver 5 15 30  b1 driver 5 15 30}
     {ka1 driver 1 3 6  kb1 driver 1 3 6}
@@ -967,15 +967,23 @@ foreach slot $slots {
 }
 
 # BAND STRIPS
-# Stage 0's node sits left of the gap where the tap resistor and the spine
-# rise, the others right of it, 0.4 um clear of their wide metal 4. The
-# rows' last cells reach past the last switch, whose ring needs the far tap.
+# The strips leave a gap where the tap resistor and the spine rise, 0.4 um
+# clear of their wide metal 4; stage 0's node sits left of it where there is
+# room. The rows' last cells reach past the last switch, whose ring needs
+# the far tap.
 band band
 lassign $place(couple) couple_x cell
 set gap_left [expr {$couple_x + 1.0}]
 set gap_right [expr {$couple_x + $pins(coupling,spine) + 0.6}]
-set band_xs [list [expr {max(0, $gap_left - 8 * ($band_unit / 2.0 + 0.93))}] $gap_right]
-lappend band_xs [expr {$gap_right + $band_width}] [expr {$gap_right + 2 * $band_width}]
+set band_xs {}
+if {$gap_left > 8 * ($band_unit / 2.0 + 0.93)} {
+    lappend band_xs [expr {$gap_left - 8 * ($band_unit / 2.0 + 0.93)}]
+}
+set x $gap_right
+while {[llength $band_xs] < 4} {
+    lappend band_xs $x
+    set x [expr {$x + $band_width}]
+}
 set band_end [expr {[lindex $band_xs 3] + $band_width}]
 set minimum [expr {$band_end - $x_a + 0.5}]
 diodes diodes_a 1 2 $minimum
