@@ -308,7 +308,7 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 
 **Starving rows of 2 um fingers were packed too close.** At a pitch of 2.6 um the next row's gate contacts stood 0.2 um from the diffusion below (0.235 needed) and its gate bar 0.03 um from the poly ends. The rows keep a pitch of 2.9 um.
 
-**Band units of different bits were too close.** A MIM keeps 1.34 um from metal 3 of another net, and units of bits 1 and 2 side by side or a row apart stood 0.6 and 1.2 um off. Bit 1's units sit 1.34 um from bit 2's plate, bit 0's unit apart in the upper row, and the blocks 16.6 um apart.
+**Band units of different bits were too close.** A MIM keeps 1.34 um from metal 3 of another net, and units of bits 1 and 2 side by side or a row apart stood 0.6 and 1.2 um off. Bit 1's units sit 1.34 um from bit 2's plate, bit 0's unit apart in the upper row, and neighbouring blocks keep the same distance.
 
 **Stubs of one node from both rows touched.** Where a node's stubs from row a and row b land 0.4 um apart on one track, their metal 2 pads left a gap under the spacing rule. Stubs of one node closer than 0.6 um share their metal 2.
 
@@ -316,4 +316,8 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 
 **The schematic's wire loads failed LVS.** `signoff extract` matched the cell, but `signoff run signoff/ring.toml` refused the schematic while it held the estimated wire capacitors, which can't be drawn. The netlist drops them now that the cell is drawn.
 
-**The drawn ring misses the range at ss, and so does its schematic.** Band 0 at 1.25 V gives 513.8 MHz at ss on the extracted cell against 565.7 MHz on the schematic with its estimated wire loads (ring bench, `signoff sim`), 0.91 of it, where the first cell ran at 0.79. The shortfall against 800 MHz lies in the schematic's sizes, and the case stands with the ring's design.
+**The switch lines stopped at the coupling slot.** With the coupling gate between stage 0's driver and its keeper, the enable and disable lines of the keeper ended at the coupling cell, which carried no switch lines, and LVS found them apart from the buffers. The coupling and balance cells carry both lines, and the coupling pfet's gate reaches the near tap in li under them.
+
+**Band units of 3.5 um needed wider spacing of metal 4.** A top plate over 3 um wide asks 0.4 um of the metal 4 beside it, and the bar joining the top plates stood 0.3 um from the bottom plates' via 3 columns. The bar and the upper row moved out by 0.1 and 0.2 um.
+
+**The first netlist of the second ring missed the range drawn and as a schematic.** Band 0 at 1.25 V gave 513.8 MHz at ss on the extracted cell against 565.7 MHz on the schematic with its estimated wire loads (ring bench, `signoff sim`). The schematic's stages grew, and the present cell gives 805.1 MHz at ss against the schematic's 998.2 MHz (doc/layout.md).
