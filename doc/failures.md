@@ -244,6 +244,8 @@ The first drawn ring (commit 32ea6b3) was a pseudo-differential four-stage ring 
 
 **The drawn wiring is larger than the estimate.** The first drawing of this ring (8401c97, on the layout branch) carried 22 to 35 fF on the ring nodes against 20 and 26 fF estimated, 10 to 31 fF on the starving nodes inside the drivers against 2 and 3 fF, and 2.2, 4.4 and 11.6 fF on the band plates against 0.5, 1 and 2 fF. With those loads scaled to the present drivers and units (ring nodes 25 to 36 fF, starving nodes 6 + 3 fF and 5 + 2.5 fF a finger, plates 3.3, 6.6 and 17 fF), band 0 at 1.25 V at ss gives 784 MHz and at ss and -40 C 764 MHz (runs w1), under the 880 MHz that the extracted cell must reach. Open. The plates' wiring, which an open unit puts on its node, is the largest part that the drawing can still cut.
 
+**The nstarve diode's flicker noise sets most of the ring's noise.** At the tt lock point the ring's figure of merit is -146.1 dBc/Hz at 1 MHz against -150 (noise by source below). The nstarve diode alone gives about 56% of it, two thirds of that its flicker noise, since its two line units are only 16 um2 and the nstarve line carries the tuning. Four stacks of two line units in place of two units, the same ratio of width to length at four times the area, raised the line and cut the tuning within a band, so bands overlapped by only 6.0% at ff, 125 C and 1.71 V (h3). Five stacks kept the overlap but put band 0 at 1.25 V at ss to 958.3 MHz and at ss and -40 C to 921.6 MHz, and moved the lock point to band 1 at 0.82 V, where the figure of merit was -146.5 dBc/Hz (h4). Neither is taken, and the noise row stays open.
+
 **Power over its share.** At tt and 800 MHz the ring takes 3.66 mW in band 1 at 0.70 V and 4.22 mW in band 2 at 1.0 V, against about 2.5 mW. The stages that reach about 1000 MHz at ss with the estimated wiring carry about 130 fF a node on average, and the references take about 0.3 mW. Open.
 
 ### Hand runs of the second ring
@@ -278,10 +280,16 @@ Each run is the ring bench (benches/ring.sp with its fixture) on the schematic, 
 | h2_ff_cold | d7b6861 | ff, 1.89 V, -40 C, res and cap low | 905.6 | 1693.8 | 322.4 | 60.6% |
 | h2_ff_hot | d7b6861 | ff, 1.71 V, 125 C, res and cap low | 1037.9 | 1316.0 | 392.3 | 20.2% |
 | h2_ss_hot_lowrc | d7b6861 | ss, 1.71 V, 125 C, res and cap low | 851.9 | 1074.7 | 326.6 | 21.8% |
+| h3_ss_cold | h3 | ss, 1.71 V, -40 C | 557.4 | 994.4 | 162.7 | 48.0% |
+| h3_ss_hot | h3 | ss, 1.71 V, 125 C | 766.7 | 1012.6 | 234.5 | 16.4% |
+| h3_ff_hot | h3 | ff, 1.71 V, 125 C | 1092.1 | 1328.8 | 416.6 | 6.0% |
+| h4_ss_cold | h4 | ss, 1.71 V, -40 C | 455.5 | 921.6 | 130.7 | 54.3% |
+| h4_ss_hot | h4 | ss, 1.71 V, 125 C | 662.4 | 958.3 | 196.2 | 32.7% |
+| h4_ff_hot | h4 | ff, 1.71 V, 125 C | 965.0 | 1269.6 | 359.7 | 29.0% |
 | w1_ss_hot | w1 | ss, 1.71 V, 125 C | 564.3 | 784.4 | 213.1 | 800 MHz not reached |
 | w1_ss_cold | w1 | ss, 1.71 V, -40 C | 409.4 | 764.2 | 149.4 | 800 MHz not reached |
 
-The netlists differ from d7b6861 as follows. b1 has MIM units of 2 by 2 um, one nstarve and two pstarve line units, a V-to-I of 26 kOhm and enable buffers of half the width. c1 and c2 are b1 with units of 2.5 and 3 um and the present enable buffers. d1, d2, e1, e2 and e3 have 2.5 um units, 26 kOhm and nstarve and pstarve line units of 3 and 6, 2 and 4, 2 and 2, 1 and 3, and 2 and 3. f1 is e1 with one pstarve unit, g1 is f1 with 3 um units, and h1 is g1 with 19.5 kOhm. w1 is d7b6861 with the drawn wiring of the first drawing, scaled as in the note above.
+The netlists differ from d7b6861 as follows. b1 has MIM units of 2 by 2 um, one nstarve and two pstarve line units, a V-to-I of 26 kOhm and enable buffers of half the width. c1 and c2 are b1 with units of 2.5 and 3 um and the present enable buffers. d1, d2, e1, e2 and e3 have 2.5 um units, 26 kOhm and nstarve and pstarve line units of 3 and 6, 2 and 4, 2 and 2, 1 and 3, and 2 and 3. f1 is e1 with one pstarve unit, g1 is f1 with 3 um units, and h1 is g1 with 19.5 kOhm. h3 and h4 are d7b6861 with the nstarve diode as four and five stacks of two line units. w1 is d7b6861 with the drawn wiring of the first drawing, scaled as in the note above.
 
 Probe runs hold one band and control voltage for 30 ns and read the period between the third and fourth tap rises after 15 ns and the ring's own supply current over that period (build/ring2/probe/run.sp on the same header and fixture, with the ring on its own supply).
 
@@ -300,3 +308,28 @@ Probe runs hold one band and control voltage for 30 ns and read the period betwe
 | v11_ss | b1 (v10 with a stage 3 of seven fingers) | ss, band 0, 1.25 V | 1067.0 MHz | 2.09 mA |
 | h2_power_tt_b1 | d7b6861 | tt, band 1, 0.70 V | 806.4 MHz | 2.03 mA, 3.66 mW |
 | h2_power_tt_b2 | d7b6861 | tt, band 2, 1.00 V | 794.3 MHz | 2.34 mA, 4.22 mW |
+
+The figure of merit comes from the model bench's block measurements, `bash benches/model/measure.sh full` run by hand at tt with the corner's header, spice/ring.spice of d7b6861 and the other cells of spice/ as SIGNOFF_NETLIST, SIGNOFF_DIR=build/ring2/fom_h2_tt and MODEL_SLOTS=3. The search's lock point for 800 MHz is band 2 at 1.017 V, where the ring runs at 801.4 MHz from 4.21 mW. It is an estimate from .noise and the impulse sensitivity, as every figure of the bench.
+
+| Offset | Ring noise | Figure of merit |
+|---|---|---|
+| 100 kHz | -67.99 dBc/Hz | -139.8 dBc/Hz |
+| 1 MHz | -94.23 dBc/Hz | -146.1 dBc/Hz |
+| 10 MHz | -117.00 dBc/Hz | -148.8 dBc/Hz |
+| 50 MHz | -134.14 dBc/Hz | -152.0 dBc/Hz |
+
+For the noise by source, the bench's four stage noise decks were run again with one summary point a decade, so that ngspice writes each device's noise (build/ring2/sources/fom_h2_tt). The devices' noise was summed by group and each group passed alone through benches/model/phase_noise.awk with the same impulse sensitivity. The groups' shares are of their power sum, which lies 0.6 dB above the bench's total since the bench adds the flicker terms before squaring.
+
+| Source | At 1 MHz | Share |
+|---|---|---|
+| nstarve diode (of which its flicker noise) | -96.12 dBc/Hz (-97.98) | 55.9% (36.5%) |
+| starving devices of the stages (of which flicker) | -100.27 dBc/Hz (-101.27) | 21.5% (17.1%) |
+| reference pfet and shift | -103.34 dBc/Hz | 10.6% |
+| nstarve copy pfets | -107.96 dBc/Hz | 3.7% |
+| V-to-I follower and resistors | -107.98 dBc/Hz | 3.6% |
+| degeneration resistors of the nstarve copy | -108.50 dBc/Hz | 3.2% |
+| inverters and gate switches of the stages | -114.50 dBc/Hz | 0.8% |
+| pstarve copy, mirror, sinks and diode | -115.92 dBc/Hz | 0.6% |
+| band switches, enable, select and coupling | below -140 dBc/Hz | under 0.1% |
+
+The same measurement of h4 gave -94.07 dBc/Hz at 1 MHz in band 1 at 0.82 V, 801.3 MHz from 3.63 mW, a figure of merit of -146.5 dBc/Hz (build/ring2/fom_h4_tt).
