@@ -159,15 +159,16 @@ end
 * ONE-RING BASELINE
 * Ring 0 alone must swing the whole spine and the three idle rings. At the
 * search point the far taps swing only 0.3 to 1.0 V and do not switch, so
-* the baseline runs in band 7 at 0.45 V, near 310 MHz at tt and 270 MHz
-* at ss, for 100 ns so that at least 21 cycles reach the file.
+* the baseline runs in band 7 at 0.85 V, near 260 MHz at ss, for 100 ns so
+* that at least 21 cycles reach the file. At 0.45 V the second ring alone
+* left tap 0 still at ss.
 if array_mismatch = 0
   if array_detune = 0
     alter @vothers[pulse] = [ 0 0 0.2n 30p 30p 1 2 ]
     alter vband0 dc = $&search_supply
     alter vband1 dc = $&search_supply
     alter vband2 dc = $&search_supply
-    alter vctrl dc = 0.45
+    alter vctrl dc = 0.85
     tran 55p 100n
     foreach tap 0 1 2 3
       let rises = -1

@@ -290,7 +290,8 @@ echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_
 
 # CONTROL LAG, BIAS GAIN AND THE RING'S POWER
 # Two rings at the lock point settle from enable for 20 ns, then one has its control stepped by 20 mV
-# and both run 30 ns more, seven lags of 4.3 ns, the longest of tt, ss and ff on the extracted ring.
+# and both run 60 ns more, four lags of the second ring's 15 ns at ss. With 30 ns after the step the fit
+# took the unfinished rise for a lag of 35 ns and a step twice the ring's gain.
 # Steps are 20 ps, about 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The
 # fit starts 10 ns before the step, where the two rings still run alike, and their difference carries
 # no settling from enable.
@@ -301,7 +302,7 @@ lag_step=0.02
 lag_onset=20e-9
 bias_shift=0.01
 deck lag lag.sp VCTRL="$lock_control" $(band_levels "$lock_band") STEP="$lag_step" STEP_TIME="$lag_onset" \
-  STOP=50e-9 TIME_STEP=20p SHIFT="$bias_shift"
+  STOP=80e-9 TIME_STEP=20p SHIFT="$bias_shift"
 if [ "$mode" = short ]; then
   start lag; finish
 fi

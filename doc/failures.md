@@ -381,3 +381,11 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 **The held band leaves the window at ss for N = 8.** In the drift sweep at ss on the present ring (`make sweep-drift SWEEP_CORNERS=ss`), a cold start at -40 C and 1.71 V found no band at 800 MHz and ended in cal_fail, and the band 0 that a start at 125 C chose at 1.23 V left the window as the die cooled. vctrl reached 1.34 V near 67 C, where lock was lost, and the logic held the loop with cal_fail. Band 0 at 1.25 V gives 805.5 MHz at 125 C and 765.6 MHz at -40 C at ss, so no band spans 800 MHz over the temperature range. The cause is the ring's range, and the fix is the second ring's target of at least 880 MHz in band 0 at 1.25 V at ss at either temperature. N = 5 to 7 held at ss, and every case held at tt.
 
 **The nearer band cannot reach 800 MHz on a loaded spine at ss.** In the spine sweep on the second ring's schematic at ss (`make sweep-spine SWEEP_CORNERS=ss SWEEP_OPTIONS=--schematic`, commit 28e82a8 of the ring), the array's search compared band 0, 928.2 MHz at vpreset, with band 1, 728.8 MHz, and kept band 1 as the nearer, as the logic does. Band 1 then reached only 792.4 MHz at 1.25 V, so no lock point was found. The band step at vpreset is about 200 MHz there while a band tunes by about 64 MHz above vpreset, so the nearer band can lie out of reach. The fix is open: either each band must tune above and below vpreset by at least half the step to its neighbour at every corner, or the search must keep the faster band when the nearer one does not reach the target at the top of the window. The spine as designed gave band 1 at 1.094 V at the same corner.
+
+## Second ring in the benches
+
+The failures below were met when the benches first ran the extracted second ring (commit 4a6c2a5, `signoff sim` at ss, one bench at a time).
+
+**The lag run ended before the second ring had answered.** The model bench stepped the control by 20 mV for 30 ns, sized for the first ring's lag of 4.3 ns. The second ring answers after about 4 ns and rises over some 15 ns more, so the fit took the unfinished rise for a lag of 35.4 ns and a step of 2.28 MHz, about twice what the tuning's gain gives, and the model put the margin at 30.9 degrees at N = 7. The same deck run by hand for 60 ns after the step gives 15.0 ns and 1.37 MHz, and the lag run now lasts 80 ns.
+
+**One second ring alone left tap 0 still in band 7 at 0.45 V at ss.** The array bench's one-ring baseline found no 21st rise on tap 0 and gave no figure. The run by hand at 0.85 V in band 7 toggled every tap, 26 rises of tap 0 in 100 ns, and gave a skew of 67.8 ps, so the baseline now runs at 0.85 V.
