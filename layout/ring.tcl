@@ -516,8 +516,9 @@ proc diode_row {type count length x y riser_x} {
 }
 
 # BAND CAPACITORS
-# One node's seven MIM units over its seven unit switches, in the strip
-# beyond the row's far tap. The lower row holds the four units of bit 2,
+# One node's seven MIM units above its seven unit switches, in the strip
+# beyond the row's far tap. The units stand clear of the switches and the
+# select lines, whose coupling an open unit would put on its node. The lower row holds the four units of bit 2,
 # the upper row the two of bit 1 and, apart, the one of bit 0, since a MIM
 # keeps 1.34 um from metal 3 of another net. Each bit's bottom plates share
 # their metal 3 and come down at one via to the switch drains; the top
@@ -527,31 +528,39 @@ proc diode_row {type count length x y riser_x} {
 set select_levels {0.3 0.75 1.2}
 set band_unit 3.5
 set band_width 22.6
-set band_height 9.6
+# Height of the units above the switch row.
+set band_lift 4.2
+set band_height [expr {9.6 + $band_lift}]
 # Centres of the node's top plates in the lower row, where the riser from
 # the channel may land.
 set band_columns {1.95 7.31 12.67 18.03}
 
 proc band {name} {
-    global editing select_levels band_unit
+    global editing select_levels band_unit band_lift
     set here $editing
     edit $name
 
     # SWITCHES
-    # Two for bit 1, four for bit 2, one for bit 0, from the left.
-    set switch [device nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1} ndiff]
+    # Two for bit 1, four for bit 2, one for bit 0, from the left. Each is
+    # two fingers of 0.5 um with the plate on their shared middle column,
+    # which halves the junction that an open unit puts on its node. A gate
+    # bar below joins the kit's alternating gate contacts.
+    set switch [device nfet_01v8 {w 0.5 l 0.15 nf 2 guard 1 topc 0 botc 1} ndiff]
     lassign [extent $switch li] r1 r2 r3 r4
+    set centre [expr {1.65 - $r2}]
     foreach bit {1 1 2 2 2 2 0} i {0 1 2 3 4 5 6} {
         set x [expr {0.3 - $r1 + $i * 3.0}]
-        set y [expr {1.65 - $r2}]
-        instance $switch $x $y
-        rect li [expr {$x + $r1}] -0.635 [expr {$x + $r1 + 0.17}] [expr {$y + $r2 + 0.17}]
-        rect li [expr {$x + $r1}] [expr {$y + 0.07}] [expr {$x - 0.135}] [expr {$y + 0.24}]
-        rect m1 [expr {$x - 0.13}] [expr {[lindex $select_levels $bit] - 0.16}] [expr {$x + 0.13}] [expr {$y - 0.6}]
+        instance $switch $x $centre
+        rect li [expr {$x + $r1}] -0.635 [expr {$x + $r1 + 0.17}] [expr {$centre + $r2 + 0.17}]
+        # The kit's upper gate contact alone is under metal 1's least area.
+        rect m1 [expr {$x + 0.095}] [expr {$centre + 0.41}] [expr {$x + 0.425}] [expr {$centre + 0.7}]
+        rect li [expr {$x + $r1}] [expr {$centre - 0.085}] [expr {$x - 0.395}] [expr {$centre + 0.085}]
+        rect li [expr {$x + 0.395}] [expr {$centre - 0.085}] [expr {$x + $r3}] [expr {$centre + 0.085}]
+        set level [gate_bar nfet_01v8 0.5 0.15 2 0.48 [expr {$x - 0.625}] [expr {$centre - 0.25}] below]
+        rect m1 [expr {$x - 0.13}] [expr {[lindex $select_levels $bit] - 0.16}] [expr {$x + 0.13}] $level
         via1 $x [lindex $select_levels $bit]
-        set drain [expr {$x + 0.22}]
-        column_via $drain 3.2
-        lappend drains($bit) $drain
+        column_via $x $centre
+        lappend drains($bit) $x
     }
 
     # CAPACITORS
@@ -560,7 +569,7 @@ proc band {name} {
     # column at the right. Bit 0's unit sits over its switch at the right.
     set unit [device cap_mim_m3_1 [list w $band_unit l $band_unit] mimcap]
     set half [expr {$band_unit / 2.0 + 0.93}]
-    set lower [expr {$band_unit / 2.0 + 0.3}]
+    set lower [expr {$band_unit / 2.0 + 0.3 + $band_lift}]
     # Metal 4 beside a plate over 3 um wide keeps 0.4 um.
     set upper [expr {$lower + $band_unit + 1.75}]
     set bar [expr {$lower + $band_unit / 2.0 + 0.54}]
@@ -577,7 +586,7 @@ proc band {name} {
         }
         # Via 2 spot between the MIM and its via 3.
         set spot($bit) [expr {$cx + ($band_unit - 0.22) / 2.0}]
-        set height($bit) [expr {$cy < $upper ? $lower + 0.15 : $upper - 1.5}]
+        set height($bit) [expr {$cy < $upper ? $lower - 1.5 : $upper - 1.5}]
     }
     rect m4 0 $bar [expr {8 * $half}] [expr {$bar + 0.55}]
 
@@ -585,8 +594,8 @@ proc band {name} {
     foreach bit {1 2 0} spot_x [list [expr {$half + ($band_unit - 0.22) / 2.0}] [expr {3 * $half + ($band_unit - 0.22) / 2.0}] $spot(0)] {
         set spot_y $height($bit)
         set xs [concat $drains($bit) $spot_x]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] 3.05 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] 3.35
-        rect m2 [expr {$spot_x - 0.15}] [expr {min($spot_y, 3.2) - 0.19}] [expr {$spot_x + 0.15}] [expr {max($spot_y, 3.2) + 0.19}]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$centre - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$centre + 0.15}]
+        rect m2 [expr {$spot_x - 0.15}] [expr {min($spot_y, $centre) - 0.19}] [expr {$spot_x + 0.15}] [expr {max($spot_y, $centre) + 0.19}]
         via2 $spot_x $spot_y
     }
     edit $here
@@ -790,10 +799,10 @@ proc references {name reach} {
 
     # RESISTOR UNITS
     # From the left: four units under each of the reference and its three
-    # copies, vdd on their upper heads; then the control resistor, one unit
-    # in series with two in parallel, the mirror's unit and the two sinks'
-    # units.
-    lassign [units res_high_po_0p35 14 22 $x 0.3] xs low high ring
+    # copies, vdd on their upper heads; then the control resistor, two units
+    # in parallel in series with two in parallel, the mirror's unit and the
+    # two sinks' units.
+    lassign [units res_high_po_0p35 14 23 $x 0.3] xs low high ring
     foreach group {0 1 2 3} net {reference_source ncopy_source0 ncopy_source1 pcopy_source} step {-0.88 -0.44 0 0.44} {
         set first [expr {4 * $group}]
         head_link [lindex $xs $first] [lindex $xs [expr {$first + 3}]] [expr {$low + 0.66}]
@@ -801,11 +810,12 @@ proc references {name reach} {
     }
     head_link [lindex $xs 0] [lindex $xs 15] [expr {$high - 0.66}]
     head [lindex $xs 0] [expr {$high - 0.44}] vdd $ring
-    head_link [lindex $xs 16] [lindex $xs 18] [expr {$low + 0.66}]
+    head_link [lindex $xs 16] [lindex $xs 19] [expr {$low + 0.66}]
+    head_link [lindex $xs 16] [lindex $xs 17] [expr {$high - 0.66}]
     head [lindex $xs 16] $high control_source $ring
-    head [lindex $xs 17] $high vss $ring
     head [lindex $xs 18] $high vss $ring
-    foreach i {19 20 21} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {
+    head [lindex $xs 19] $high vss $ring
+    foreach i {20 21 22} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {
         head [lindex $xs $i] $low vss $ring
         head [lindex $xs $i] [expr {$high + $step}] $net $ring
     }
@@ -1086,9 +1096,9 @@ foreach node $tracks {
     lappend xs $best
     via3 $best $y
     if {[string index $node 0] eq "a"} {
-        rect m4 [expr {$best - 0.25}] [expr {$y - 0.2}] [expr {$best + 0.25}] [expr {$band_y + 2.9}]
+        rect m4 [expr {$best - 0.25}] [expr {$y - 0.2}] [expr {$best + 0.25}] [expr {$band_y + 2.9 + $band_lift}]
     } else {
-        rect m4 [expr {$best - 0.25}] [expr {-$band_y - 2.9}] [expr {$best + 0.25}] [expr {$y + 0.2}]
+        rect m4 [expr {$best - 0.25}] [expr {-$band_y - 2.9 - $band_lift}] [expr {$best + 0.25}] [expr {$y + 0.2}]
     }
     set riser($node) $best
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]

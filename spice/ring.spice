@@ -33,9 +33,9 @@ xcap2a node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ four units
 xcap2b node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcap2c node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcap2d node plate2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xswitch0 plate0 select0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 kOhm, 12 ps with its unit
-xswitch1 plate1 select1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches scale with their units
-xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch0 plate0 select0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.0725 as=0.145 pd=0.29 ps=1.58 $ about 0.5 kOhm, 12 ps with its unit, two fingers about a shared plate column
+xswitch1 plate1 select1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.0725 as=0.145 pd=0.29 ps=1.58 $ switches scale with their units
+xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.0725 as=0.145 pd=0.29 ps=1.58
 .ends ring_band
 
 .subckt ring vctrl band0 band1 band2 en spine out nbias vdd vss
@@ -46,9 +46,10 @@ xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 a
 * conducts from the bottom of the window at every corner and its slope is
 * near 0.78 across it.
 xvtoi pin vctrl control_source vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, two fingers of 10 um
-xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ one unit and two in parallel, 19.5 kOhm
-xcontrol1 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
+xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ two units and two in parallel, 13 kOhm
+xcontrol1 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14
 xcontrol2 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
+xcontrol3 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 
 * REFERENCE
 * The follower's source reaches 1.15 V, so its drain must stay near the
