@@ -799,9 +799,9 @@ proc references {name reach} {
 
     # RESISTOR UNITS
     # From the left: four units under each of the reference and its three
-    # copies, vdd on their upper heads; then the control resistor, two units
-    # in parallel in series with two in parallel, the mirror's unit and the
-    # two sinks' units.
+    # copies, vdd on their upper heads; then the control resistor, one unit
+    # in series with three in parallel, the mirror's unit and the two sinks'
+    # units.
     lassign [units res_high_po_0p35 14 23 $x 0.3] xs low high ring
     foreach group {0 1 2 3} net {reference_source ncopy_source0 ncopy_source1 pcopy_source} step {-0.88 -0.44 0 0.44} {
         set first [expr {4 * $group}]
@@ -811,8 +811,8 @@ proc references {name reach} {
     head_link [lindex $xs 0] [lindex $xs 15] [expr {$high - 0.66}]
     head [lindex $xs 0] [expr {$high - 0.44}] vdd $ring
     head_link [lindex $xs 16] [lindex $xs 19] [expr {$low + 0.66}]
-    head_link [lindex $xs 16] [lindex $xs 17] [expr {$high - 0.66}]
     head [lindex $xs 16] $high control_source $ring
+    head [lindex $xs 17] $high vss $ring
     head [lindex $xs 18] $high vss $ring
     head [lindex $xs 19] $high vss $ring
     foreach i {20 21 22} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {

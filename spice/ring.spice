@@ -46,8 +46,8 @@ xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.07
 * conducts from the bottom of the window at every corner and its slope is
 * near 0.78 across it.
 xvtoi pin vctrl control_source vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, two fingers of 10 um
-xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ two units and two in parallel, 13 kOhm
-xcontrol1 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14
+xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ one unit and three in parallel, 17.3 kOhm; 13 kOhm left bands 0 and 1 apart at ss
+xcontrol1 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 xcontrol2 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 xcontrol3 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
 
