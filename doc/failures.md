@@ -355,3 +355,5 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 **Band units of 3.5 um needed wider spacing of metal 4.** A top plate over 3 um wide asks 0.4 um of the metal 4 beside it, and the bar joining the top plates stood 0.3 um from the bottom plates' via 3 columns. The bar and the upper row moved out by 0.1 and 0.2 um.
 
 **The first netlist of the second ring missed the range drawn and as a schematic.** Band 0 at 1.25 V gave 513.8 MHz at ss on the extracted cell against 565.7 MHz on the schematic with its estimated wire loads (ring bench, `signoff sim`). The schematic's stages grew, and the present cell gives 805.1 MHz at ss against the schematic's 998.2 MHz (doc/layout.md).
+
+**The third attempt at the top range fell short at ss.** After the first drawing at 513.8 MHz and the resized one at 805.1 MHz, band 0 at 1.25 V on the extracted cell was aimed at 880 MHz at ss and at ss and -40 C. The open band units were the largest load that only band 0 carries, through each plate's capacitance to everything but its node, 11.1 to 11.4 fF on plate2 with the select lines and switches under it, and the switches' drain junctions. The units now stand clear of the switches and select lines, and each switch is two fingers about a shared plate column (Ring layout, section Band plates). A V-to-I of 13 kOhm with those plates gave 883.0 MHz at ss and 893.9 MHz at ss and -40 C as single points, with band 7 at ff, 125 C and 0.45 V at 430.5 MHz, but the ring bench at ss (commit 66c1197) gave band_overlap -5.6%. With that current the stages run near their own speed over most of the window, band 0 tuned only from 724.8 to 880.9 MHz and band 1 ended at 716.0 MHz. The resistor is 17.3 kOhm, one unit in series with three in parallel, and the cell of f790990 gives 853.8 MHz at ss (ring bench, overlap 25.4%), 847.0 MHz at ss and -40 C (hand run x_ss_cold), 380.2 MHz for band 7 at ff and 125 C with the least overlap 14.6% (x_ff_hot), at 3.88 mW a ring at 800 MHz at tt against 3.98 mW before. The cell grew from 155.5 by 80.2 um to 156.3 by 88.6 um. 880 MHz stays open. The top of band 0 now needs more speed from the stages themselves at the same current, not more current, since the window's top already sits where the lines barely starve them.
