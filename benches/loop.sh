@@ -268,39 +268,69 @@ period=$(calculate "8 / ($frequency * 1e6)")
 # There the run first settles for 20 cycles, since it starts about 30 ps from the settling run's
 # static phase, from the restart of the array from its state; at ss it came within 5 ps of its later
 # course by cycle 25.
+# At ss the 100 cycles in lock are a run of their own beside the step run, both from the same state, so
+# the bench's wall time is that of the longer. The step run there keeps the 20 cycles to settle and four
+# in lock for the comparison's baseline.
 case $SIGNOFF_CORNER in
-  ss) settle_cycles=20; lock_cycles=100 ;;
-  *) settle_cycles=0; lock_cycles=4 ;;
+  ss) settle_cycles=20; lock_cycles=100; step_lock_cycles=4 ;;
+  *) settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
 esac
-step_cycle=$((settle_cycles + lock_cycles + 1))
 first_reference=$(calculate "$next_edge * 1e-9 - $static * 1e-12")
+
+# One run from the state: its name, the cycles in lock before the step, and whether it steps.
+write_run() {
+  local name=$1 in_lock=$2 stepping=$3
+  local at=$((settle_cycles + in_lock + 1))
+  local after=$step_cycles
+  [ "$stepping" = yes ] || after=0
+  local end_time
+  end_time=$(calculate "$first_reference + ($at + $after) * $period + 3e-9")
+  local edges
+  edges=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
+    -v at="$at" -v stepping="$stepping" -v cycles="$((at + after + 1))" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+      printf "0 0"
+      for (k = 0; k < cycles; k++) {
+        rise = first - driver + k * period + (stepping == "yes" && k >= at ? step * 1e-12 : 0)
+        fall = rise + period / 2
+        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", rise - 20e-12, rise + 20e-12, vdd, fall - 20e-12, vdd, fall + 20e-12
+      }
+    }')
+  {
+    deck "$name" ".param band=$band step_end=$end_time icp=$icp" ".csparam step_end=step_end" \
+      ".param in_lock_from=$(calculate "$first_reference + ($settle_cycles + 1) * $period") in_lock_to=$(calculate "$first_reference + $at * $period")" \
+      ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
+      "vsource source 0 pwl($edges)" ".include $dir/state.ic"
+    sed "s/step\.dat/$name.dat/" "$root/benches/loop/step.sp"
+    echo ".end"
+  } > "$dir/$name.sp"
+}
+
+step_cycle=$((settle_cycles + step_lock_cycles + 1))
 step_time=$(calculate "$first_reference + $step_cycle * $period")
-step_end=$(calculate "$first_reference + ($step_cycle + $step_cycles) * $period + 3e-9")
-source=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
-  -v at="$step_cycle" -v cycles="$((step_cycle + step_cycles + 1))" -v vdd="$SIGNOFF_VDD" 'BEGIN {
-    printf "0 0"
-    for (k = 0; k < cycles; k++) {
-      rise = first - driver + k * period + (k >= at ? step * 1e-12 : 0)
-      fall = rise + period / 2
-      printf " %.6e 0 %.6e %s %.6e %s %.6e 0", rise - 20e-12, rise + 20e-12, vdd, fall - 20e-12, vdd, fall + 20e-12
-    }
-  }')
-{
-  deck "step" ".param band=$band step_end=$step_end icp=$icp" ".csparam step_end=step_end" \
-    ".param in_lock_from=$(calculate "$first_reference + ($settle_cycles + 1) * $period") in_lock_to=$step_time" \
-    ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
-    "vsource source 0 pwl($source)" ".include $dir/state.ic"
-  cat "$root/benches/loop/step.sp"
-  echo ".end"
-} > "$dir/step.sp"
-run step
-power=$(value power_mw "$dir/step.log")
+write_run step "$step_lock_cycles" yes
+if [ "$lock_cycles" = "$step_lock_cycles" ]; then
+  lock_run=step
+  run step
+else
+  lock_run=lock
+  write_run lock "$lock_cycles" no
+  # Each run keeps its CPU time in its own file, since a background run's summary line stays in its subshell.
+  (run lock) & lock_job=$!
+  (run step) & step_job=$!
+  wait "$lock_job" || fail "the lock run failed, see $dir/lock.log"
+  wait "$step_job" || fail "the step run failed, see $dir/step.log"
+  for name in lock step; do
+    cpu_lines+=("# cpu: $name $(awk '{ print $1 + $2 }' "$dir/$name.cpu") s")
+  done
+fi
+lock_end=$(calculate "$first_reference + ($settle_cycles + $lock_cycles + 1) * $period")
+power=$(value power_mw "$dir/$lock_run.log")
 
 # STATIC PHASE IN LOCK
-# The cycles between the first reference edge and the step
-"$measure" phase "$dir/step.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference + $settle_cycles * $period - 2e-9")" \
-  --to "$(calculate "$step_time - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
-  || fail "the phase measurement of the step run before the step failed"
+# The cycles between the first reference edge and the step, or the end of the lock run
+"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference + $settle_cycles * $period - 2e-9")" \
+  --to "$(calculate "$lock_end - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
+  || fail "the phase measurement of the run in lock failed"
 
 # POWER BY BLOCK
 # Each supply pin's power from the step run's cycles in lock. The spine has no supply of its own: the
@@ -309,12 +339,12 @@ power=$(value power_mw "$dir/step.log")
 spine_ff=$(awk '{ sub(/\*.*/, ""); sub(/\$.*/, "") } tolower($1) ~ /^c/ && $4 ~ /f$/ { total += $4 + 0 } END { print total }' \
   "$root/spice/spine.spice")
 awk -v c="$spine_ff" 'BEGIN { exit !(c > 0) }' || fail "no wire capacitance in spice/spine.spice"
-spine_swing=$(value spine_swing_v "$dir/step.log")
+spine_swing=$(value spine_swing_v "$dir/$lock_run.log")
 power_spine=$(calculate "$SIGNOFF_VDD * $frequency * 1e6 * $spine_ff * 1e-15 * $spine_swing * 1e3")
 for block in ring0 ring1 ring2 ring3 buffer divider loop bias; do
-  value "power_${block}_mw" "$dir/step.log" > /dev/null
+  value "power_${block}_mw" "$dir/$lock_run.log" > /dev/null
 done
-blocks_total=$(awk '/^power_(ring[0-3]|buffer|divider|loop|bias)_mw = / { total += $3 } END { printf "%.4f", total }' "$dir/step.log")
+blocks_total=$(awk '/^power_(ring[0-3]|buffer|divider|loop|bias)_mw = / { total += $3 } END { printf "%.4f", total }' "$dir/$lock_run.log")
 
 # COUNT AND CORRECTION
 "$measure" count "$dir/step.dat" --clock 'v(xpll.fbclk)' --divided 'v(fb)' --level "$level" > "$dir/count.txt" \
@@ -357,8 +387,9 @@ echo "band = $band"
 echo "icp = $icp"
 cat "$dir/free_summary.txt"
 echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $settle_cycles cycles to settle and"
-echo "# $lock_cycles cycles in lock, then a $step_ps ps reference step and $step_cycles cycles after it, ten past the model's peak"
-echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock before the step, which spread over"
+echo "# $step_lock_cycles cycles in lock, then a $step_ps ps reference step and $step_cycles cycles after it, ten past the model's peak"
+[ "$lock_run" = step ] || echo "# lock run: the same from the same state, $settle_cycles cycles to settle and $lock_cycles in lock, with no step"
+echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock of the $lock_run run, which spread over"
 echo "# $(value spread_ps "$dir/lock_phase.txt") ps"
 lock_mean=$(value static_phase_ps "$dir/lock_phase.txt")
 echo "# the mean PFD error over them is $lock_mean ps, positive where fb lags, and static_phase_ps its size"
@@ -368,7 +399,7 @@ echo "# power over the $lock_cycles cycles in lock, by supply pin; the pins sum 
 echo "# power_spine_mw is the part of the four rings' power that swings the spine's wire ($spine_ff fF, $spine_swing V)"
 echo "power_mw = $power"
 for block in ring0 ring1 ring2 ring3 buffer divider loop bias; do
-  echo "power_${block}_mw = $(value "power_${block}_mw" "$dir/step.log")"
+  echo "power_${block}_mw = $(value "power_${block}_mw" "$dir/$lock_run.log")"
 done
 echo "power_spine_mw = $power_spine"
 echo "# step run: fb every $least to $most ring cycles; ten cycles after the step the error went from"

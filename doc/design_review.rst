@@ -342,6 +342,8 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        in 10,000 at 45 and 55% duty and at the cell's ff, tt and ss delays, all with lock low and
        cal_fail at the deadline. The bench's scan gives the slowest slip that never raises lock,
        one in 17,309, 15,399 and 14,722 cycles at those delays, and holds from 10 to 90% duty.
+       The routed logic captures up and dn inside the narrowest window of 295 ps with 0.033 ns of
+       setup slack at the slow corner (flow bench, ``signoff sim`` on commit 3694edb).
    * - DR-29
      - Static phase error came from the settling run on the behavioural oscillator.
      - medium

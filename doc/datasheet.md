@@ -9,7 +9,7 @@ The technique is that of "Clock distribution using coupled oscillators" (Galton,
 | In the paper | In nepsync | Why |
 |---|---|---|
 | push-pull RC oscillators with hysteresis, built of discrete parts | pseudo-differential four-stage current-starved rings with keepers, each stage a number of unit fingers | a ring is the oscillator that a standard CMOS process builds well, and its control current sets the frequency over a 3 to 1 range |
-| frequency range by the RC values | a 3-bit band of switched resistor legs in the ring's V-to-I (the specification's ring has a capacitor band; see below) | a capacitor band made the gain spread 4.5 to 1 over the corners, where the bandwidth rows allow about 2 to 1 |
+| frequency range by the RC values | a 3-bit band of MIM units switched onto the eight ring nodes, with the control current kept high in every band | the band sets the range while vctrl tunes within it, and the logic's gain count takes up the gain's spread over bands and corners |
 | a 7.5 inch microstrip, nearly lossless at 91.8 MHz | a 3 mm, 2 um met4 wire, 70 Ohm and 272 fF end to end, an RC ladder that is electrically short at 800 MHz | the spine is a lossy RC wire, so each ring drives its own share and the coupling gate's drop, not a standing wave, sets the residual skew |
 | an analog phase detector | a tristate PFD with a 150 to 250 ps reset pulse and a charge pump of 1.1 uA units | a type-2 loop has no static phase error from its detector, and its gain follows N by the pump code |
 | sinusoidal outputs turned square by limiters | square edges taken from the rings, read on the spine side of each coupling gate by a two-stage buffer | a ring's edges are already square, and reading the spine keeps the rings' gate drops out of the skew |
@@ -42,7 +42,7 @@ The logic's ports and registers are in doc/logic.md.
 | charge_pump | current-steering pump of 1.1 uA units, binary weighted to a six-bit code, whose unit is set by 0.469 vdd across res_high_po segments equal to the filter's resistor |
 | pump_buffer | folded amplifier with nmos and pmos input pairs, the pump's unity-gain buffer and the preset driver |
 | loop_filter | 12 kOhm res_high_po, C1 of 30 pF and C2 of 0.5 pF in cap_mim_m3_1, with preset switches on vctrl and on C1 |
-| ring | pseudo-differential four-stage current-starved ring with keepers; its current is vctrl across a switched resistance through a native follower, mirrored into the starving lines at 16 and 20 times a reference; an always-on coupling gate to the spine |
+| ring | pseudo-differential four-stage current-starved ring with keepers, lightly starved, with a 3-bit band of 3.5 um MIM units (one, two and four a node) switched to ground at their bottom plates; its current is vctrl across one resistor through a native follower, copied at low ratios from degenerated references into the starving lines; an always-on coupling gate to the spine |
 | spine | 2 um met4 wire, 3 mm in 40 segments, 70 Ohm and 272 fF end to end |
 | tap_buffer | two-stage buffer from the spine side of the coupling gate into the lane loads |
 | divider | three-bit TSPC down counter that loads N - 1 after zero, with a static retiming flip-flop on fb |
