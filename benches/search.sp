@@ -215,11 +215,12 @@ while search_phase < 6
   end
 
   * BAND CHOICE
-  * The nearer of the two counts, a tie to the faster band.
+  * The nearer of the two counts as the logic weighs them, the slower band's
+  * distance four times, a tie to the faster band.
   if search_phase = 2
     let search_band = search_faster
     let search_frequency = search_counts[search_faster]
-    if abs(search_counts[search_faster + 1] - search_target) < abs(search_frequency - search_target)
+    if 4*abs(search_counts[search_faster + 1] - search_target) < abs(search_frequency - search_target)
       let search_band = search_faster + 1
       let search_frequency = search_counts[search_faster + 1]
     end

@@ -12,7 +12,7 @@ export ADDER_MAP_FILE :=
 
 # Mapping for area uses 62 cell types where mapping for speed used 103, and pin access in both routers
 # works per type, so the flow takes a quarter less CPU time. Timing still closes at both corners.
-export ABC_AREA = 1
+export ABC_AREA = 0
 
 # CORNERS
 # The stock flow repairs one corner unless it is given both.

@@ -4,9 +4,10 @@
 # The 100 MHz reference, at a duty of 45 to 55%.
 create_clock -name clk -period 10.0 -waveform {0 5.0} [get_ports clk]
 
-# fb runs fastest in band 0 at the top of the control window at ff with N = 5, 1188.3 MHz / 5 = 238 MHz
-# (ring bench in the sign-off run), so its domain is timed at 250 MHz.
-create_clock -name fb -period 4.0 -waveform {0 2.0} [get_ports fb]
+# fb runs fastest in band 0 at the top of the control window at ff with N = 5, 1452.8 MHz / 5 = 291 MHz
+# (ring bench on the extracted ring at ff, commit f790990), so its domain is timed at 294 MHz.
+set fb_period 3.4
+create_clock -name fb -period $fb_period -waveform [list 0 [expr {$fb_period / 2}]] [get_ports fb]
 
 # reference_delayed is the reference through the lock detector's delay cell, 654 ps later at ff and 931 ps
 # at ss (lock_delay bench in the sign-off run). Being a clock of the same period, it is timed against clk.
@@ -15,7 +16,7 @@ set_clock_latency -source -early 0.654 [get_clocks reference_delayed]
 set_clock_latency -source -late 0.931 [get_clocks reference_delayed]
 
 # feedback_delayed is fb at the PFD through a second instance of the same cell.
-create_clock -name feedback_delayed -period 4.0 -waveform {0 2.0} [get_ports feedback_delayed]
+create_clock -name feedback_delayed -period $fb_period -waveform [list 0 [expr {$fb_period / 2}]] [get_ports feedback_delayed]
 set_clock_latency -source -early 0.654 [get_clocks feedback_delayed]
 set_clock_latency -source -late 0.931 [get_clocks feedback_delayed]
 
@@ -65,9 +66,9 @@ create_clock -name reference_edge -period 10.0 -waveform {0 5.0}
 set_input_delay -clock reference_edge -max [expr {10.0 + 0.359}] [get_ports up]
 set_input_delay -clock reference_edge -min [expr {10.0 + 0.159}] [get_ports up]
 
-create_clock -name feedback_edge -period 4.0 -waveform {0 2.0}
-set_input_delay -clock feedback_edge -max [expr {4.0 + 0.359}] [get_ports dn]
-set_input_delay -clock feedback_edge -min [expr {4.0 + 0.159}] [get_ports dn]
+create_clock -name feedback_edge -period $fb_period -waveform [list 0 [expr {$fb_period / 2}]]
+set_input_delay -clock feedback_edge -max [expr {$fb_period + 0.359}] [get_ports dn]
+set_input_delay -clock feedback_edge -min [expr {$fb_period + 0.159}] [get_ports dn]
 
 # REGISTER PORT
 # The PHY's register block runs on the same reference and leaves 60% of the cycle to this side.
@@ -79,7 +80,7 @@ set_output_delay -clock clk -min 0.0 $register_outputs
 # rst_n is asynchronous to both clocks. It is released through two flops in the reference domain, and in
 # the fb domain while every flop there holds its reset value at its input, so only its wire is bounded.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay 4.0 -from [get_ports rst_n]
+set_max_delay $fb_period -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # ANALOG CONTROLS
@@ -91,13 +92,13 @@ set_output_delay -clock clk -min 0.0 $analog_outputs
 # CROSSINGS
 # The count handshake and the capture of dn cross between unrelated clocks through two-flop synchronisers.
 # Each keeps a bound of fb's fastest period on its wire and has no hold check.
-set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks fb]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks fb]
-set_max_delay 4.0 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk]
-set_max_delay 4.0 -ignore_clock_latency -from [get_clocks feedback_delayed] -to [get_clocks clk]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks feedback_delayed] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks feedback_delayed] -to [get_clocks clk]
 
 # The reference domain's reset reaches the capture of dn, whose state at the release does not matter.
-set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks feedback_delayed]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk] -to [get_clocks feedback_delayed]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks feedback_delayed]

@@ -303,9 +303,17 @@ module nepsync_ctrl #(
   assign count_distance = reaches_target ? count_value - SEARCH_TARGET : SEARCH_TARGET - count_value;
   assign other_distance = (other_count >= SEARCH_TARGET) ? other_count - SEARCH_TARGET
                                                          : SEARCH_TARGET - other_count;
+  // The slower band counts four times its distance, since the ring tunes about three times as far below
+  // vpreset as above it. A nearer slower band that its top could not reach left N = 7 without lock at ss.
   // A tie goes to the faster band.
-  assign candidate_nearer = (count_distance < other_distance)
-                            || (count_distance == other_distance && band < other_band);
+  logic                  candidate_slower;
+  logic [COUNT_BITS+1:0] count_weighted;
+  logic [COUNT_BITS+1:0] other_weighted;
+  assign candidate_slower = band > other_band;
+  assign count_weighted = candidate_slower ? {count_distance, 2'b00} : {2'b00, count_distance};
+  assign other_weighted = candidate_slower ? {2'b00, other_distance} : {other_distance, 2'b00};
+  assign candidate_nearer = (count_weighted < other_weighted)
+                            || (count_weighted == other_weighted && !candidate_slower);
 
   // GAIN CALIBRATION
   logic [COUNT_BITS-1:0] high_count;

@@ -67,9 +67,9 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
 
 // BAND RULE
 // The band that the search must keep: the slowest band still at or above the
-// target at vpreset, or the next slower one where that is nearer. Each window
-// count lies within one of its exact value, so bands within two counts of a tie
-// may go either way.
+// target at vpreset, or the next slower one where four times its distance is
+// still nearer. Each window count lies within one of its exact value, so bands
+// within five counts of a tie on that scale may go either way.
 struct BandChoice {
     unsigned band;
     double margin;   // Hz by which the other candidate is farther
@@ -90,18 +90,18 @@ BandChoice nearer_band(const TuningTable& tuning, double target, double vpreset)
         return {faster, never};
     const double faster_distance = std::abs(at_preset(faster) - target);
     const double slower_distance = std::abs(at_preset(slower) - target);
-    return {faster_distance <= slower_distance ? faster : slower, std::abs(faster_distance - slower_distance)};
+    return {faster_distance <= 4 * slower_distance ? faster : slower, std::abs(faster_distance - 4 * slower_distance)};
 }
 
 bool band_accepted(const TuningTable& tuning, unsigned chosen, double target, double vpreset, std::string& detail)
 {
     const BandChoice choice = nearer_band(tuning, target, vpreset);
-    const double two_counts = 2 * target / count_window;
+    const double five_counts = 5 * target / count_window;
     detail += format("band %.0f (rule %.0f", chosen, choice.band);
-    if (choice.margin < two_counts)
-        detail += ", within two counts of a tie";
+    if (choice.margin < five_counts)
+        detail += ", within five counts of a tie";
     detail += ")";
-    return chosen == choice.band || choice.margin < two_counts;
+    return chosen == choice.band || choice.margin < five_counts;
 }
 
 // GAIN RULE

@@ -60,7 +60,9 @@ let keep = approach_end - 16e-9
 tran 100p $&approach_end $&keep 100p
 wrdata approach.dat all
 let reached = time[length(time) - 1]
-if reached < approach_end - 1e-12
+* ngspice may end a few picoseconds short of a stop time that lies off its breakpoints, as at ss on the
+* second ring, 3.0045e-6 for 3.0045023e-6. Half a step short is still the whole run.
+if reached < approach_end - 50e-12
   echo "the approach stopped at $&reached"
   quit 1
 end
