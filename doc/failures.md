@@ -391,3 +391,9 @@ The failures below were met when the benches first ran the extracted second ring
 **The lag run ended before the second ring had answered.** The model bench stepped the control by 20 mV for 30 ns, sized for the first ring's lag of 4.3 ns. The second ring answers after about 4 ns and rises over some 15 ns more, so the fit took the unfinished rise for a lag of 35.4 ns and a step of 2.28 MHz, about twice what the tuning's gain gives, and the model put the margin at 30.9 degrees at N = 7. The same deck run by hand for 60 ns after the step gives 15.0 ns and 1.37 MHz, and the lag run now lasts 80 ns.
 
 **One second ring alone left tap 0 still in band 7 at 0.45 V at ss.** The array bench's one-ring baseline found no 21st rise on tap 0 and gave no figure. The run by hand at 0.85 V in band 7 toggled every tap, 26 rises of tap 0 in 100 ns, and gave a skew of 67.8 ps, so the baseline now runs at 0.85 V.
+
+**The nearer band topped out short of the target at ss.** On the third cell at ss the search kept band 1 for N = 7, whose count at vpreset lay nearer 700 MHz than band 0's, and band 1 then ended at 692.0 MHz at 1.25 V, so the model's cold start ended in cal_fail (model bench by `signoff sim` at ss, commit e73daa0). The second ring tunes from vpreset about three times as far down as up, 640 to 498 MHz against 640 to 692 MHz in band 1 at ss. The logic, the search of the array and pump benches, the loop bench's band and the logic bench's rule now weigh the slower band's distance four times.
+
+**The approach run ended two picoseconds short at ss.** ngspice ended the approach at 3.0045e-6 s for a stop time of 3.0045023e-6 s, and the bench, which asked for the stop within 1 ps, failed the loop at ss. It now asks for half a step.
+
+**The fb counter missed its period on the fastest ring.** With fb timed at the third cell's fastest band, 1452.8 MHz at ff over N = 5, the counter's ripple missed by 0.10 ns at the slow corner, mapped for area.

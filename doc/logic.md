@@ -8,7 +8,7 @@ At reset, and at every restart, hold is asserted (vctrl held at vpreset, pump pa
 
 The band search follows, most significant bit first, with band 0 the fastest. Each step sets the next bit, waits 16 cycles for the rings to settle, and counts fb rising edges over a 64-cycle window. The bit is kept while the count is at least 64, that is while the array with that bit still runs at or above the target at vpreset. The search thus ends on the slowest band b that still reaches the target.
 
-That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The band whose count is nearer 64 is kept, and a tie goes to the faster band. When b is 7 there is no slower band, and the gain calibration follows at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset.
+That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The slower band's distance from 64 is weighed four times, and the band whose weighed distance is smaller is kept, a tie going to the faster band. The ring tunes about three times as far below vpreset as above it, so a slower band only a little nearer could top out short of the target, as band 1 did for N = 7 at ss on the second ring, where the model's cold start ended in cal_fail. When b is 7 there is no slower band, and the gain calibration follows at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset.
 
 ## Gain calibration
 

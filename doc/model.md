@@ -148,7 +148,7 @@ The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as t
 
 | Case | Passes when |
 |---|---|
-| Cold start, N = 5 to 8, every table | lock within 40 us, no cal_fail, the band nearer the target at vpreset, vctrl at lock within 0.45 to 1.25 V |
+| Cold start, N = 5 to 8, every table | lock within 40 us, no cal_fail, the band that the weighed search keeps at vpreset, vctrl at lock within 0.45 to 1.25 V |
 | Target across one band step, eight targets at every table | the same, with the table scaled so that 800 MHz moves between two bands' frequencies at vpreset |
 | Gain code, N = 5 to 8, every table | release with preset_high set only while hold is, the logic's difference within two counts of the table's, and icp = clamp(round(k x 200 / difference), 1, 63) from the logic's difference |
 | Flat gain, every band's gain above vpreset cut to about 1.5 counts at N = 8 | cal_fail with hold, the loop never released |
