@@ -10,8 +10,8 @@ export SDC_FILE           = $(PROJECT_HOME)/flow/nepsync_ctrl.sdc
 # The kit's half adders made the fb counter a ripple chain too slow for fb.
 export ADDER_MAP_FILE :=
 
-# Mapping for area uses 62 cell types where mapping for speed used 103, and pin access in both routers
-# works per type, so the flow takes a quarter less CPU time. Timing still closes at both corners.
+# Mapping for speed. Mapping for area took a quarter less CPU time, but its fb counter missed the
+# 294 MHz of the third ring cell's fastest fb by 0.10 ns at the slow corner.
 export ABC_AREA = 0
 
 # CORNERS

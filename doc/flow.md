@@ -13,7 +13,7 @@ Repair keeps a margin of 50 ps for setup and hold. The stock flow repairs timing
 | Clock | Period | Source | Reason |
 |---|---|---|---|
 | clk | 10 ns | port clk | the 100 MHz reference |
-| fb | 4 ns | port fb | the fastest fb, band 0 at 1.25 V at ff (1188.3 MHz, ring bench in the sign-off run) divided by 5 |
+| fb | 3.4 ns | port fb | the fastest fb, band 0 at 1.25 V at ff (1452.8 MHz, ring bench on the extracted ring, commit f790990) divided by 5 |
 | reference_delayed | 10 ns | port reference_delayed | the reference through the lock detector's delay cell, source latency 0.654 ns early and 0.931 ns late (lock_delay bench at ff and ss) |
 | feedback_delayed | 4 ns | port feedback_delayed | fb through the second delay cell, with the same latency |
 | reference_edge, feedback_edge | 10 ns, 4 ns | virtual | the edges that enter the two delay cells, against which up and dn are stated |
@@ -35,7 +35,7 @@ Each input from the analog blocks is driven as by a kit inv_2 and each register 
 
 ## Results
 
-The figures come from `signoff sim signoff/nepsync.toml flow` on commit 3694edb, run folder `build/signoff/nepsync.sim.flow/spec`, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command.
+The figures come from `signoff sim signoff/nepsync.toml flow` on commit ea55333, mapped for speed with fb at 3.4 ns, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command, on a machine of 8 cores that ran six simulations beside it.
 
 | Figure | Value |
 |---|---|
@@ -43,14 +43,14 @@ The figures come from `signoff sim signoff/nepsync.toml flow` on commit 3694edb,
 | antenna violations after detailed routing | 0 |
 | KLayout DRC errors on the final GDS | 0 |
 | worst setup slack, both corners, 5% derate | 0.033 ns |
-| worst hold slack, both corners, 5% derate | 0.042 ns |
-| die | 166.8 by 166.8 um, 27,817 um² |
-| cell area without fill | 12,060 um² |
-| cells without fill and taps | 1,446, of which 203 flops |
-| wall time on 2 cores | 4 min 8 s |
-| CPU time | 5.8 CPU-minutes of user time and 0.3 of system time |
+| worst hold slack, both corners, 5% derate | 0.089 ns |
+| die | 173.8 by 173.8 um, 30,194 um² |
+| cell area without fill | 13,201 um² |
+| cells without fill and taps | 1,387, of which 203 flops |
+| wall time on 2 cores | 5 min 6 s |
+| CPU time | 6.2 CPU-minutes of user time and 0.2 of system time |
 
-The setup slack is that of the lock window at up and dn. Timing the same final database and SPEF at each corner alone in an OpenROAD session gave the following. That session is not part of the bench.
+The setup slack is that of the lock window at up and dn. The table below comes from the earlier run of commit 3694edb, mapped for area with fb at 4 ns, whose final database and SPEF were timed at each corner alone in an OpenROAD session. That session is not part of the bench.
 
 | Path | slow | fast |
 |---|---|---|
@@ -61,7 +61,7 @@ The setup slack is that of the lock window at up and dn. Timing the same final d
 | falling clk edge to the rising one | 2.88 ns | |
 | worst hold | 0.18 ns | 0.04 ns, the release of reset at a flop of the clean-sample count |
 
-Mapping for area (ABC_AREA) leaves 62 cell types in the block where mapping for speed left 103. Pin access in both routers works per type and placement pattern, so the flow took 6.0 CPU-minutes against 7.6 with mapping for speed (`signoff sim signoff/nepsync.toml flow` on commit d4db397, which gave a setup slack of 0.032 ns, a hold slack of 0.073 ns and 1,311 cells on a die of 171.1 um square). Detailed routing still takes 3.4 CPU-minutes, of which pin access is 51 s, and global routing 1.1, most of it pin access. The aim of 5 CPU-minutes is not met. The flow with mapping for speed and one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh`, run by hand) gave the same figures as with two in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU time.
+Mapping for area (ABC_AREA) left 62 cell types in the block where mapping for speed left 103. Pin access in both routers works per type and placement pattern, so the flow took 6.0 CPU-minutes against 7.6 with mapping for speed. Mapped for area, the fb counter missed fb's present period of 3.4 ns by 0.10 ns at the slow corner (commit e73daa0 with that period), so the block is mapped for speed again (`signoff sim signoff/nepsync.toml flow` on commit d4db397, which gave a setup slack of 0.032 ns, a hold slack of 0.073 ns and 1,311 cells on a die of 171.1 um square). Detailed routing still takes 3.4 CPU-minutes, of which pin access is 51 s, and global routing 1.1, most of it pin access. The aim of 5 CPU-minutes is not met. The flow with mapping for speed and one thread (`FLOW_CORES=1 FLOW_WORK=build/flow/trial bash flow/run.sh`, run by hand) gave the same figures as with two in 7 min 51 s and 7.6 CPU-minutes, so the second thread costs little CPU time.
 
 ## Special cases
 
