@@ -366,7 +366,7 @@ void code_falls_with_gain()
         const double exact = (curve.frequency_at(parameters.vpreset_high) - curve.frequency_at(parameters.vpreset)) / 8
                              * 256 * reference_period;
         check_near(run.difference, exact, 2, label + ": difference of the counts");
-        const double rule = std::clamp(std::round(3 * 200.0 / run.difference), 1.0, 63.0);
+        const double rule = std::clamp(std::round(2 * 200.0 / run.difference), 1.0, 63.0);
         check_near(run.code, rule, 0, label + ": code from the difference");
         check(run.code < last_code, label + ": code below that of the lower gain");
         last_code = run.code;

@@ -78,7 +78,7 @@ The extracted cell holds 2350 fF of wiring in all (signoff's figure ring.wiring_
 
 ## Operation
 
-At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer, the slower band's distance weighed four times, since the ring tunes about three times as far below vpreset as above it. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 32, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet for 512 cycles. up is sampled at the reference delayed by the lock detector's delay cell and dn at fb delayed by a second instance of it (654, 787 and 931 ps at ff, tt and ss), so a sample is clean only while fb lags or leads by less than 295 to 346 ps. In the logic bench's scan a ring slipping once in 14,722 reference cycles or faster, in either direction, never raises lock at any corner's delay, at any reference duty from 10 to 90%. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release, or when a lock lost after that is not regained within 800 cycles. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 3 at reset, and a write of k recomputes the code from the kept difference.
+At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer, the slower band's distance weighed four times, since the ring tunes about three times as far below vpreset as above it. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 32, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet for 512 cycles. up is sampled at the reference delayed by the lock detector's delay cell and dn at fb delayed by a second instance of it (654, 787 and 931 ps at ff, tt and ss), so a sample is clean only while fb lags or leads by less than 295 to 346 ps. In the logic bench's scan a ring slipping once in 14,722 reference cycles or faster, in either direction, never raises lock at any corner's delay, at any reference duty from 10 to 90%. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release, or when a lock lost after that is not regained within 800 cycles. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 2 at reset, and a write of k recomputes the code from the kept difference.
 
 ## Loop gain
 

@@ -397,3 +397,5 @@ The failures below were met when the benches first ran the extracted second ring
 **The approach run ended two picoseconds short at ss.** ngspice ended the approach at 3.0045e-6 s for a stop time of 3.0045023e-6 s, and the bench, which asked for the stop within 1 ps, failed the loop at ss. It now asks for half a step.
 
 **The fb counter missed its period on the fastest ring.** With fb timed at the third cell's fastest band, 1452.8 MHz at ff over N = 5, the counter's ripple missed by 0.10 ns at the slow corner, mapped for area.
+
+**The bandwidth rose to 5.3 MHz at ss with the pump gain of 3.** The gain count measures the ring between vpreset and 0.583 vdd, where the second ring's tuning flattens, and the weighed search puts most lock points below vpreset, where it is steeper. At ss for N = 7 the lock point in band 0 at 0.567 V had a gain of 485 MHz/V while the counts differed by 14 to 15, so code 40 to 43 gave 4.9 to 5.3 MHz and a margin of 40.3 degrees, and at tt 4.11 MHz and 54.3 degrees (model bench by `signoff sim`, commit ea55333). The bandwidth spanned 2.53 to 5.25 MHz over N and the corners, so the pump gain at reset is now 2, which scales every code by two thirds.
