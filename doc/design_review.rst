@@ -261,8 +261,11 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
      - A compact second ring whose band 0 at 1.25 V reaches at least 880 MHz on the extracted cell at
        ss at 125 C and at -40 C, and whose lowest band at 0.45 V stays at or below 450 MHz at ff at
        -40 C and at 125 C and 1.71 V, with every band oscillating over the whole window there.
-     - The ring's second revision, not built yet. Until then range_high at ss, the skew sample short
-       of 800 MHz and the crossings stand in ``signoff/pending``.
+     - The second ring, drawn as its third cell (commit f790990). Band 0 at 1.25 V reaches 853.8 MHz
+       at ss and 847.0 MHz at ss and -40 C on the extracted cell, short of 880 MHz after three drawn
+       attempts (ring_range_budget in ``signoff/pending``), and band 7 at 0.45 V gives 380.2 MHz at ff,
+       125 C and 1.71 V with every band oscillating. Every mismatch sample finds a band at 800 MHz, the
+       worst skew being 6.12, 7.50 and 4.99 ps at tt, ss and ff (array bench by ``signoff sim``).
    * - DR-23
      - The specification's ring has a 3-bit capacitor band, and the drawn ring bands by V-to-I
        resistor legs. The reason for that departure, the capacitor band's 4.5 to 1 gain spread, went
@@ -271,8 +274,10 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
      - high
      - A 3-bit switched capacitor band on the ring nodes with the control current kept high in every
        band, the gain calibration carrying the gain spread.
-     - The ring's second revision, not built yet (ring_band_capacitors and crossing_ring_hot_fast in
-       ``signoff/pending``).
+     - The second ring's 3-bit band of MIM units on every ring node, with the logic's gain count and a
+       pump gain of 2 carrying the spread (bandwidth 1.73 to 3.74 MHz over N and the corners, model bench
+       by ``signoff sim`` on commit 0c1ea11). Every band starts at every crossing (Datasheet, section
+       Crossings). The margin at ss stands in ``signoff/pending`` (DR-31).
    * - DR-24
      - One ring's estimated phase noise is -82.9 dBc/Hz at 1 MHz at tt from about 5 mW at 800 MHz, a
        figure of merit near -135 dBc/Hz and about 31 dB above the thermal limit of a ring of that
@@ -281,8 +286,10 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
      - high
      - Starve lightly, set the range by the capacitor band, enlarge and degenerate the references,
        keep mirror ratios low and use twice the minimum length where speed allows.
-     - The ring's second revision, not built yet. The model bench now prints the ring's figure of merit
-       (DR-25), and the jitter row stands in ``signoff/pending`` with its figure.
+     - The second ring's figure of merit is -145.25, -148.19 and -142.87 dBc/Hz at 1 MHz at tt, ss and
+       ff, and the jitter estimate 4.10, 3.34 and 4.09 ps, within 8 ps and the 6 ps stretch (model bench
+       by ``signoff sim`` on commit 0c1ea11). The aim of -150 dBc/Hz is not reached; the nstarve diode's
+       flicker noise leads (Design failures, section Second ring).
    * - DR-25
      - The jitter estimate ran low. The model bench measured ring noise at 100 kHz and 1 MHz only and
        carried their slope, -23.2 dB/dec at tt, to 50 MHz, where a ring falls at 20 dB/dec. It also
@@ -295,8 +302,8 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        since the bands switch the current. It prints the figure of merit at 1 MHz as ring_fom_dbc.
      - Model bench at every corner, with the noise-by-source output. In the sign-off run the jitter
        rose from 8.07, 7.10 and 9.63 ps to 11.45, 8.79 and 14.04 ps at tt, ss and ff, worst at N = 5,
-       with a figure of merit of -134.0, -136.8 and -131.4 dBc/Hz. The row stands in
-       ``signoff/pending`` until the ring's second revision (DR-24).
+       with a figure of merit of -134.0, -136.8 and -131.4 dBc/Hz. On the second ring the row is met
+       (DR-24).
    * - DR-26
      - Power in lock at 800 MHz was 22.80 mW at tt against 20 mW, with no breakdown by block.
      - high
@@ -306,8 +313,8 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        share as vdd f C V. The cut to 18 mW is the ring's second revision.
      - The power row with its breakdown beside it in the loop bench. In the sign-off run 22.85 mW
        at tt, four rings of 4.99 mW (0.71 mW of it on the spine), buffers 1.96 mW, divider 0.17 mW,
-       PFD, pump, filter and delays 0.45 mW, bias 0.29 mW. The row stands in ``signoff/pending``
-       until the ring's second revision.
+       PFD, pump, filter and delays 0.45 mW, bias 0.29 mW. On the second ring 18.26 mW at tt, four
+       rings of 3.85 mW, buffers 1.95 mW (loop bench by ``signoff sim`` on commit 0c1ea11).
    * - DR-27
      - At ss the loop dithered from cycle to cycle between about +12 and -28 ps and never met its
        ten-cycle settling test, whose message reported 12 us for a run of 6 us. The spur bench took
@@ -369,3 +376,33 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        commit 32ea6b3 in 2076 s and 111.3 CPU-minutes, since the loop bench now runs to its end at ss
        with 20 ps steps in the settling run and 120 cycles of the whole transistor PLL before the
        step (1680 CPU seconds at ss). The cost stands in ``signoff/pending`` as ci_time.
+   * - DR-31
+     - On the second ring the model's lag run ended 30 ns after the control step, before the ring had
+       answered, and took the unfinished rise for a lag of 35.4 ns at ss. Run for 60 ns the ring answers
+       after about 4 ns and settles with 9.1, 11.9 and 7.4 ns at tt, ss and ff, against 3 to 4 ns for
+       the first ring, and the gain below vpreset is steeper than between the two preset levels that the
+       gain count measures. With a pump gain of 3 the bandwidth reached 5.25 MHz at ss with a margin of
+       40.3 degrees.
+     - high
+     - The lag run lasts 80 ns. The pump gain at reset is 2. A gain count below vpreset, or an nstarve
+       line that settles faster, is the next step.
+     - Model bench at every corner by ``signoff sim`` on commit 0c1ea11: bandwidth 1.73 to 3.74 MHz,
+       margin 60.4, 51.6 and 61.0 degrees at tt, ss and ff. The margin at ss stands in
+       ``signoff/pending``.
+   * - DR-32
+     - The search kept the nearer of two bands at vpreset, and at ss for N = 7 the nearer, band 1, topped
+       out at 692.0 MHz, so the model's cold start ended in cal_fail. The second ring tunes about three
+       times as far below vpreset as above it.
+     - high
+     - The logic weighs the slower band's distance four times, and the array, pump and loop benches and
+       the logic bench's rule do the same.
+     - Model bench cold start at N = 5 to 8 at every corner (17.20 to 18.01 us, commit 0c1ea11), the
+       logic bench (196 cases) and the search_comparison fault.
+   * - DR-33
+     - The flow timed fb at 250 MHz, from the first ring's fastest band, while the second ring's band 0
+       at 1.25 V at ff gives 1452.8 MHz, 291 MHz over N = 5.
+     - medium
+     - fb and its delayed copy are timed at 3.4 ns. The fb counter, mapped for area, missed that by
+       0.10 ns at the slow corner, so the block is mapped for speed.
+     - Flow bench by ``signoff sim`` on commit ea55333: no violation, setup slack 0.033 ns, hold slack
+       0.089 ns.

@@ -24,54 +24,55 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit 32ea6b3 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with every failed item in `signoff/pending`. The rows and their limits are the specification's, and the last three rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from `signoff sim signoff/nepsync.toml BENCH --corner C`, one bench at one corner, on commit 0c1ea11 (the model, pump and loop benches; the loop bench at ff and ss on commit c3a8fda, which changed only the loop bench's tolerance for its free run) or on commits e73daa0 to 0c1ea11 (the array, array_detuned, ring, preset and logic benches, which neither the pump gain nor the loop bench reaches), with eight fixed-seed mismatch samples at each corner for skew. The sign-off run within `.ci/run` on a clean clone (section Cost of CI) runs the same benches on the same seeds. The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator fitted to the extracted ring | 12.1 ps | 0.2 ps | 17.3 ps |
-| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 280.9 ps | 280.7 ps | 280.3 ps |
-| static_phase_error, size of the 100-cycle mean before the step (loop, step run) | 80 ps at ss | transistor PLL with four extracted rings, started in lock | | 9.5 ps | |
-| model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 9.4% | 4.3% | 10.4% |
-| power in lock at 800 MHz, all taps loaded (loop, step run) | 20 mW at tt | transistor PLL with extracted rings | **22.85 mW** | 22.86 mW | 24.31 mW |
-| pump code at N = 8 from the logic's gain calibration (loop, pump) | | extracted tuning, Verilated logic | 20 | 32 | 17 |
-| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.49 to 2.74 MHz | 1.76 to 2.81 MHz | 2.53 to 2.67 MHz |
-| phase_margin (model) | at least 55 deg | model | 66.5 deg | 65.5 deg | 65.7 deg |
-| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps | model estimate | **11.45 ps** | **8.79 ps** | **14.04 ps** |
-| cold_start, to lock asserted (model) | 20 us | model around the Verilated logic | 17.09 us | 17.93 us | 17.02 us |
-| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | extracted | 246.1 MHz | 236.8 MHz | 268.0 MHz |
-| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | extracted | 982.7 MHz | 805.5 MHz | 1188.3 MHz |
-| band_overlap (ring) | at least 10% | extracted | 50.2% | 47.8% | 51.4% |
-| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps | extracted rings | 7.94 ps | 7.27 ps of seven, **one sample with no band at 800 MHz** | 6.09 ps |
-| reference spur, settled closed loop at the logic's code (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -81.3 dBc | -83.7 dBc | -87.0 dBc |
-| preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.87 mV | 0.44, 0.70 mV | 0.14, 0.42 mV |
+| lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator fitted to the extracted ring | 12.0 ps | 10.8 ps | 20.3 ps |
+| lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 280.9 ps | 280.8 ps | 280.2 ps |
+| static_phase_error, size of the 100-cycle mean in lock (loop, lock run) | 80 ps at ss | transistor PLL with four extracted rings, started in lock | | 16.8 ps | |
+| model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 5.6% | 10.3% | 4.6% |
+| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | transistor PLL with extracted rings | 18.26 mW | 14.52 mW | 22.38 mW |
+| pump code at N = 8 from the logic's gain calibration (loop, pump) | | extracted tuning, Verilated logic | 17, 17 | 36, 31 | 13, 13 |
+| bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 1.73 to 2.88 MHz | 2.04 to 3.74 MHz | 1.87 to 2.40 MHz |
+| phase_margin (model) | at least 55 deg | model | 60.4 deg | **51.6 deg** | 61.0 deg |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps, stretch 6 ps | model estimate | 4.10 ps | 3.34 ps | 4.09 ps |
+| cold_start, to lock asserted, worst N (model) | 20 us | model around the Verilated logic | 17.72 us | 18.01 us | 17.20 us |
+| range_low, slowest band at 0.45 V (ring) | at most 500 MHz | extracted | 233.2 MHz | 200.2 MHz | 287.9 MHz |
+| range_high, fastest band at 1.25 V (ring) | at least 800 MHz | extracted | 1125.1 MHz | 853.8 MHz | 1452.8 MHz |
+| band_overlap (ring) | at least 10% | extracted | 51.5% | 25.4% | 62.4% |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps, stretch 10 ps | extracted rings | 6.12 ps | 7.50 ps | 4.99 ps |
+| reference spur, settled closed loop at the logic's code (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -80.4 dBc | -80.7 dBc | -74.9 dBc |
+| flow_violations, flow_setup, flow_hold (flow, no corner) | 0, at least 0 ns, at least 0 ns | routed logic at its slow and fast corners | 0, 0.033 ns, 0.089 ns | | |
+| preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.88 mV | 0.44, 0.71 mV | 0.14, 0.43 mV |
 | logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 196 cases, 0 unknowns | | |
-| loop_dither, spread of the PFD error over the last 100 cycles (loop, settling run) | 4 ps | schematic core, behavioural oscillator | 0.10 ps | 0.25 ps | 0.08 ps |
+| loop_dither, spread of the PFD error over the last 100 cycles (loop, settling run) | 4 ps | schematic core, behavioural oscillator | 0.02 ps | 0.03 ps | 0.01 ps |
 | lock_delay_low and lock_delay_high, rising delay (lock_delay) | 350 to 1000 ps | schematic | 786.9 ps | 930.6 ps | 653.5 ps |
 | lock_delay_window, up and dn clear to the sampling edge (lock_delay) | at least 270 ps | schematic | 328.7 ps | 346.0 ps | 295.0 ps |
 
-The rows in bold miss and stand in `signoff/pending` with their figures and reasons. The flow's rows were not in that run. `signoff sim signoff/nepsync.toml flow` on commit 3694edb met all three, with no routing, antenna or DRC violation, a worst setup slack of 0.033 ns and a worst hold slack of 0.042 ns over the slow and fast corners at a 5% derate (Control logic flow, section Results). The jitter estimate rose from the last landing's 8.07, 7.10 and 9.63 ps because the model bench now measures the ring's noise at 100 kHz, 1, 10 and 50 MHz and moves it to each N's lock point at the ring's figure of merit, -134.0, -136.8 and -131.4 dBc/Hz at 1 MHz; N = 5 is the worst at every corner. The stretch rows print the same figures (skew against 10 ps is met, jitter against 6 ps is not). preset_high_error also holds at ss and -40 C. The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run.
+The row in bold misses and stands in `signoff/pending` with its figure and reason. The lock_delay rows come from the sign-off run of commit 32ea6b3, since that cell has not changed. The flow's rows come from `signoff sim signoff/nepsync.toml flow` on commit ea55333 (Control logic flow, section Results). The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS on commit f790990. The ring's figure of merit at 1 MHz is -145.25, -148.19 and -142.87 dBc/Hz at tt, ss and ff (model bench), against the aim of -150.
 
-The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before (3.76, 5.26 and 3.01 us at tt, ss and ff). The whole transistor PLL with four extracted rings then runs from the settled lock point. At ss it runs 20 cycles to settle and 100 cycles in lock, whose mean gives static_phase_error, before a 200 ps reference step; at tt and ff it steps after 4 cycles, whose mean the bench prints as static_phase_ps over 4 cycles (14.0 and 5.4 ps). The settling run's own static phase is 12.05, 0.14 and 17.28 ps. The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign, the power and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
+The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before. The whole transistor PLL with four extracted rings then runs from the settled lock point. At ss one run from that state has 20 cycles to settle and 100 cycles in lock, whose mean gives static_phase_error, and a second run beside it from the same state steps the reference by 200 ps after 20 cycles to settle and four in lock. At tt and ff a single run steps after four cycles in lock, whose mean the bench prints as static_phase_ps (14.0 ps at tt, 2.6 ps at ff). The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
 
-| Power by block in lock at 800 MHz (loop, step run) | tt | ss | ff |
+| Power by block in lock at 800 MHz (loop) | tt | ss | ff |
 |---|---|---|---|
-| each of the four rings | 4.99 mW | 5.05 mW | 5.29 mW |
-| of the rings' power, the spine's swing through the coupling gates | 0.71 mW | 0.64 mW | 0.79 mW |
-| tap and feedback buffers | 1.96 mW | 1.79 mW | 2.15 mW |
+| each of the four rings | 3.85 mW | 2.97 mW | 4.80 mW |
+| of the rings' power, the spine's swing through the coupling gates | 0.71 mW | 0.63 mW | 0.79 mW |
+| tap and feedback buffers | 1.95 mW | 1.78 mW | 2.15 mW |
 | divider | 0.17 mW | 0.16 mW | 0.18 mW |
-| PFD, pump, filter and the lock detector's delays | 0.45 mW | 0.43 mW | 0.52 mW |
+| PFD, pump, filter and the lock detector's delays | 0.45 mW | 0.44 mW | 0.50 mW |
 | bias and preset buffer | 0.29 mW | 0.28 mW | 0.32 mW |
-| whole PLL | 22.85 mW | 22.86 mW | 24.31 mW |
+| whole PLL | 18.26 mW | 14.52 mW | 22.38 mW |
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
-| band and vctrl of the 800 MHz lock point (settling run) | 0, 0.829 V | 0, 1.212 V | 3, 0.939 V |
-| Kv at the 800 MHz lock point (pump) | 545 MHz/V | 246 MHz/V | 566 MHz/V |
-| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.19 ps | 0.10, 0.29 ps | 0.04, 0.11 ps |
-| skew with ring 0 alone driving the spine, band 7 at 0.45 V (array baseline) | 25.5 ps | 46.5 ps | 16.1 ps |
-| up and down current match over the window (pump_match) | 2.1% | 2.5% | 2.2% |
-| PFD reset pulse (divider) | 195 ps | 243 ps | 156 ps |
+| band and vctrl of the 800 MHz lock point (loop, settling run) | 1, 0.830 V | 0, 0.806 V | 2, 0.793 V |
+| Kv at the 800 MHz lock point (pump) | 479 MHz/V | 287 MHz/V | 665 MHz/V |
+| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.23 ps | 0.11, 0.33 ps | 0.05, 0.17 ps |
+| skew with ring 0 alone driving the spine, band 7 at 0.85 V (array baseline) | 35.7 ps | 67.8 ps | 22.2 ps |
 | bias current (preset) | 10.20 uA | 10.30 uA | 10.78 uA |
+
+The one-ring baseline runs in band 7, where ring 0 alone can still swing the whole spine, so it compares skews at different frequencies. The baseline at 800 MHz, one oscillator with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (Datasheet, section Sweeps).
 
 ### Cost of CI
 
@@ -93,9 +94,10 @@ CI's CPU time rose by 13% against the last landing on the same machine, where th
 | `make extracted` | extracts the ring (`signoff extract signoff/ring.toml ring`) into `build/extracted/ring.spice` and joins its parallel fingers into `build/extracted/ring_joined.spice`, which the benches simulate |
 | `make test` | runs the unit tests of both and the cases of the flow figures, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
-| `make lock` | the loop bench at tt (about 12 CPU-minutes in the sign-off run) |
+| `make lock` | the loop bench at tt (about 15 CPU-minutes) |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
-| `make flow` | takes the control logic through OpenROAD-flow-scripts on sky130hd into `build/flow`, runs the platform's KLayout DRC on it and prints the flow bench's figures (6.0 CPU-minutes and about 4 minutes on two cores); `$PYTHON_EXE doc/plots/flow.py` draws the routed block's picture |
+| `make flow` | takes the control logic through OpenROAD-flow-scripts on sky130hd into `build/flow`, runs the platform's KLayout DRC on it and prints the flow bench's figures (6.4 CPU-minutes and about 5 minutes on two cores); `$PYTHON_EXE doc/plots/flow.py` draws the routed block's picture |
+| `make sweeps` | the recorded sweeps outside CI, each also a target of its own (`make sweep-tuning`, `sweep-skew`, `sweep-start`, `sweep-drift`, `sweep-spine`, `sweep-single`), with their summaries under `build/sweeps/` (Datasheet, section Sweeps) |
 | `make plots` | redraws the plots in `doc/plots/` from the tt runs of the ring, loop and model benches (needs gnuplot, Debian's gnuplot-nox, which CI does not install); `$PYTHON_EXE doc/plots/layout.py` draws the ring cell's picture from its GDS with KLayout |
 
 `make test` is the project's test command, and CI (`.ci/run`) runs it after installing what it needs. Verilator, Icarus, ngspice, Magic, Netgen and KLayout come with the machine's image; `.ci/run` installs Debian's packages of the first two only where the image lacks them.
@@ -123,7 +125,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | filter_resistor | the filter resistor at half its length | bandwidth_low |
 | pump_mirror | the pump's sink mirror diode at seven units for eight | pump_match |
 | search_comparison | the band search's comparison turned round | logic_bench |
-| ring_contact (signoff/ring.toml) | the band 0 leg switch's drain via left out of the drawing | lvs |
+| ring_contact (signoff/ring.toml) | a via on the drain of a bit 0 band switch left out of the drawing | lvs |
 
 ## Benches
 

@@ -51,30 +51,42 @@ The logic's ports and registers are in doc/logic.md.
 
 ## Ring cell
 
-The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 190.7 by 74.2 um, 14146 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`). Four rings take 0.057 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes; the spine is 3 mm of 2 um met4 above the array. The spine stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
+The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 156.3 by 88.6 um, 13849 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`, SIGNOFF PASS on commit f790990). Four rings take 0.055 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes. The spine is 3 mm of 2 um met4 above the array, and it stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
 
 ![Ring cell layout](plots/layout_ring.png)
 
-Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`). The drawing also shortened the V-to-I's resistor units from 32.3 to 28 um, so the table compares the schematic ring with its estimated loads and 32.3 um units (sign-off run before the drawing) with the extracted ring and 28 um units (sign-off run of the drawn ring, with the power and Kv of the extracted ring from the sign-off run of commit 32ea6b3).
+The ring is a pseudo-differential four-stage current-starved ring with keepers. Each ring node carries a 3-bit band of 3.5 um MIM units, one, two and four of them, whose bottom plates a set bit pulls to ground through split nfet switches, so the band sets the range while vctrl tunes within it. The starving devices are twice the minimum length or more and starve lightly, the references are degenerated units copied at ratios of one and two, and the ring's current is vctrl across one resistor of 17.3 kOhm through a native follower in every band. Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`).
+
+The table compares the schematic, which since the drawing carries no wire loads, with the extracted cell. Without its wiring the schematic runs about 1.7 times as fast at the top of band 0, and at ss its bands no longer overlap. The ring rows come from the ring bench by `signoff sim` on commit 0c1ea11, the schematic with `--schematic`. The lock point, skew and power come from the array, pump, loop and model benches by `signoff sim` on the extracted cell at commits ea55333 (array) and 0c1ea11 (pump, loop, model). They were not run on the schematic.
 
 | Figure | Schematic tt | Schematic ss | Schematic ff | Extracted tt | Extracted ss | Extracted ff |
 |---|---|---|---|---|---|---|
-| band 7 at 0.45 V (ring bench) | 324.8 MHz | 396.5 MHz | 339.3 MHz | 246.1 MHz | 236.8 MHz | 268.0 MHz |
-| band 0 at 1.25 V (ring bench) | 1140.3 MHz | 972.7 MHz | 1405.8 MHz | 982.7 MHz | 805.5 MHz | 1188.3 MHz |
-| band overlap (ring bench) | 49.3% | 43.3% | 50.6% | 50.2% | 47.8% | 51.4% |
-| band and Kv at the 800 MHz lock point (array, pump) | 3, 484 MHz/V | 1, 412 MHz/V | 4, 611 MHz/V | 0, 545 MHz/V | 0, 246 MHz/V | 3, 566 MHz/V |
-| skew, worst of eight mismatch samples (array) | 4.85 ps | 6.20 ps | 3.85 ps | 7.93 ps | 7.38 ps of seven | 6.13 ps |
-| power at 800 MHz (loop) | 19.30 mW | 18.16 mW | 20.55 mW | 22.85 mW | 22.86 mW | 24.31 mW |
-| control lag (model) | 3.43 ns | 3.74 ns | 3.23 ns | 3.33 ns | 4.21 ns | 2.63 ns |
+| band 7 at 0.45 V (ring bench) | 303.2 MHz | 253.8 MHz | 387.9 MHz | 233.2 MHz | 200.2 MHz | 287.9 MHz |
+| band 0 at 1.25 V (ring bench) | 1863.4 MHz | 1430.6 MHz | 2539.3 MHz | 1125.1 MHz | 853.8 MHz | 1452.8 MHz |
+| band overlap (ring bench) | 25.8% | -8.5% | 45.0% | 51.5% | 25.4% | 62.4% |
+| band, vctrl and Kv at the 800 MHz lock point (pump) | | | | 1, 0.774 V, 479 MHz/V | 0, 0.742 V, 287 MHz/V | 2, 0.733 V, 665 MHz/V |
+| skew, worst of eight mismatch samples (array) | | | | 6.12 ps | 7.50 ps | 4.99 ps |
+| one ring's power at 800 MHz (model) | | | | 3.84 mW | 2.97 mW | 4.79 mW |
+| one ring's noise at 1 MHz (model, estimate) | | | | -93.02 dBc/Hz | -94.84 dBc/Hz | -91.57 dBc/Hz |
+| figure of merit at 1 MHz (model) | | | | -145.25 dBc/Hz | -148.19 dBc/Hz | -142.87 dBc/Hz |
+| control lag (model) | | | | 9.1 ns | 11.9 ns | 7.4 ns |
 
-The drawn ring nodes carry about twice the wiring that the schematic estimated, so the ring is slower and draws more power at 800 MHz. At ss band 0 tops out just above 800 MHz, the loop locks at 1.21 V where the gain has fallen to 246 MHz/V, and one mismatch sample found no band at 800 MHz. The loop now settles there (its earlier dither came from the simulator's step, doc/failures.md). The skew sample and the power stand in `signoff/pending` with their figures.
+Band by band at ss the extracted cell gives the following (ring bench, commit 0c1ea11).
 
-| Node | a0n | a1n | a2n | a3n | b0n | b1n | b2n | b3n |
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Estimated wire load, fF | 14 | 6 | 7 | 11 | 12 | 6 | 7 | 11 |
-| Extracted wiring, fF | 24.4 | 13.8 | 17.0 | 23.2 | 28.1 | 14.0 | 16.3 | 24.1 |
+| 0.45 V | 636.7 MHz | 497.7 MHz | 400.3 MHz | 334.8 MHz | 285.2 MHz | 250.5 MHz | 221.9 MHz | 200.2 MHz |
+| 1.25 V | 853.8 MHz | 692.0 MHz | 566.6 MHz | 479.2 MHz | 411.2 MHz | 363.1 MHz | 323.0 MHz | 292.3 MHz |
 
-The extracted cell holds 2350 fF of wiring in all (signoff's figure ring.wiring_fF).
+The drawn ring nodes carry 1.6 to 2.0 times the wire loads that the schematic estimated before the drawing, and the band plates 7.5 to 8.6 times, so band 0 at 1.25 V reaches 853.8 MHz at ss and 847.0 MHz at ss and -40 C against the 880 MHz that the design review asks of the extracted cell. That shortfall stands in `signoff/pending` as ring_range_budget after three drawn attempts (Design failures, section Second ring layout). Every mismatch sample still finds a band at 800 MHz at every corner. The second ring answers a control step after about 4 ns and settles over some 10 ns more, against 3 to 4 ns for the first, which costs phase margin at ss (section Loop gain).
+
+| Node | Estimated, fF | Extracted, fF | Of the MIM units, fF | Drawn wiring, fF |
+|---|---|---|---|---|
+| a0n, b0n | 26 | 45.1, 47.0 | 11.9, 16.0 | 33.2, 31.0 |
+| a1n, b1n | 20 | 34.7, 35.0 | 11.9 | 22.8, 23.1 |
+| a2n, b2n | 20 | 33.3, 32.5 | 11.9 | 21.4, 20.6 |
+| a3n, b3n | 20 | 39.8, 40.0 | 11.9 | 27.9, 28.1 |
+| band plates 0, 1, 2 | 0.5, 1, 2 | 4.3, 7.8, 15.0 | | |
 
 ## Operation
 
@@ -82,17 +94,15 @@ At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 referenc
 
 ## Loop gain
 
-The ring's band is set by switched resistor legs of its V-to-I, so every band tunes by about the same ratio, but the gain still grows with frequency and with the process, from 235 MHz/V at ss and 500 MHz to 579 MHz/V at ff and 800 MHz. With icp = 3 N the bandwidth followed it from 1.39 to 3.66 MHz. The logic therefore measures the gain in the chosen band by counting fb over 256 cycles at 0.583 vdd and at 0.473 vdd. The difference of the counts is Kv dV x 256 x 10 ns / N, so the code round(k x 200 / difference) is k N scaled by the nominal over the measured gain, and the bandwidth no longer follows Kv. The table gives the gain, code, bandwidth and margin at each lock point that the search picks (model bench in the sign-off run before the ring was drawn, on the schematic ring, with the measured control lag and C2 of 0.5 pF; on the extracted ring the bandwidth spans 1.76 to 2.81 MHz and the margin is at least 65.7 degrees, see the README). Where the divider's phase at the start moves the difference by a count, the model runs both codes and the table gives the first.
+The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits. The second ring tunes about three times as far below vpreset as above it, and the search keeps lock points mostly below vpreset (section Operation), where the gain is steeper than between the two preset levels that the logic counts. The code round(k x 200 / difference) then puts the bandwidth at 1.7 to 3.7 MHz with the pump gain k = 2 at reset. The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N and corner (model bench by `signoff sim` on commit 0c1ea11, extracted ring, with the measured control lag and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs both codes, and the table gives the worse margin.
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
-| tt | band 6, 320 MHz/V, code 19, 2.53 MHz, 66.8 deg | band 5, 386 MHz/V, code 19, 2.54 MHz, 66.8 deg | band 4, 436 MHz/V, code 19, 2.46 MHz, 66.9 deg | band 2, 545 MHz/V, code 18, 2.55 MHz, 66.8 deg |
-| ss | band 6, 236 MHz/V, code 26, 2.40 MHz, 67.5 deg | band 4, 355 MHz/V, code 21, 2.44 MHz, 67.4 deg | band 3, 373 MHz/V, code 24, 2.50 MHz, 67.2 deg | band 1, 406 MHz/V, code 26, 2.58 MHz, 66.9 deg |
-| ff | band 7, 297 MHz/V, code 19, 2.50 MHz, 65.1 deg | band 6, 410 MHz/V, code 17, 2.57 MHz, 65.2 deg | band 5, 503 MHz/V, code 17, 2.69 MHz, 65.2 deg | band 4, 579 MHz/V, code 17, 2.71 MHz, 65.2 deg |
+| tt | band 4, 283 MHz/V, code 17, 2.01 MHz, 63.0 deg | band 2, 511 MHz/V, code 15, 2.63 MHz, 61.4 deg | band 1, 656 MHz/V, code 15, 2.88 MHz, 60.4 deg | band 1, 480 MHz/V, code 17, 2.13 MHz, 62.8 deg |
+| ss | band 2, 293 MHz/V, code 27, 3.01 MHz, 56.8 deg | band 1, 384 MHz/V, code 29, 3.48 MHz, 53.5 deg | band 0, 485 MHz/V, code 29, 3.74 MHz, 51.6 deg | band 0, 288 MHz/V, code 31, 2.17 MHz, 61.8 deg |
+| ff | band 6, 403 MHz/V, code 12, 2.16 MHz, 61.4 deg | band 5, 382 MHz/V, code 13, 1.87 MHz, 61.0 deg | band 3, 574 MHz/V, code 12, 2.19 MHz, 61.5 deg | band 2, 668 MHz/V, code 13, 2.40 MHz, 61.5 deg |
 
-The spread over N and the corners is now 1.13 to 1, and the least margin 65.1 degrees at ff. With icp = k N, k = 4 had put the bandwidth at 4.23 MHz at tt and N = 8 while k = 3 left ss and N = 5 below 1.5 MHz; the gain count removes that trade.
-
-The specification's ring has a 3-bit capacitor band. We tried it first, with V-to-I legs switched in proportion to the capacitors, and it spread the gain 4.5 to 1 over the corners (doc/failures.md), so the band is now set by the V-to-I. The capacitor band stands in `signoff/pending` until the ring's next revision settles the choice.
+At tt N = 7 the search keeps band 2 (1.73 MHz, 63.1 degrees) or band 1 as the divider's phase moves a count, and at ff N = 6 band 5 or band 4, and each locks. The margin misses 55 degrees at ss for N = 6 and 7, at 51.6 degrees, where the bandwidth is highest and the control lag of 11.9 ns takes about 15 degrees, and it stands in `signoff/pending`. With k = 3 the same ring reached 5.25 MHz and 40.3 degrees there (Design failures, section Second ring in the benches).
 
 ## Results
 
@@ -111,18 +121,16 @@ The baseline in this table compares skews at different frequencies, because one 
 
 ## Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, by `signoff sim signoff/nepsync.toml BENCH --corner C --at temp=T --at vdd=V` for temperature and supply, and by a copy of the bench under the kit's header for the passives against the transistors. The ring figures come from the present ring except where the table says so.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges. The ring bench ran on the extracted third cell by hand at the two temperature and supply crossings and, at its two band ends only, at the passive crossings (doc/layout.md, runs x_ss_cold, x_ff_hot, p_ss_lowrc and p_ff_highrc on commit f790990). The preset bench ran by `signoff sim signoff/nepsync.toml preset --corner C --at temp=T --at vdd=V`, and at the passive crossings by `signoff sim benches/sweeps/sweeps.toml preset` with the corners that turn the kit's res and cap headers against the transistors, on commit 0c1ea11. The pump_match, PFD and divider figures come from the first ring's runs, since those blocks did not change.
 
-| Crossing | Ring: fmin, fmax, overlap | pump_match, Icp R | PFD reset, delay match | Divider | Preset error, bias current |
+| Crossing | Ring: band 7 at 0.45 V, band 0 at 1.25 V, least overlap | Preset return error, bias current | pump_match, Icp R | PFD reset, delay match | Divider |
 |---|---|---|---|---|---|
-| ss, -40 C | 187.4 MHz, 882.3 MHz, 53.8% | 2.17%, 0.290 vdd | 224.8 ps, 1.95 ps | 0 errors of 8 | 0.29 mV, 6.81 uA |
-| ff, 125 C, 1.71 V | the bench fails: band 7 at 0.45 V starts in a fast mode at 834.7 MHz (0.65 V gives 501.9 MHz) | 2.90%, 0.295 vdd | 189.8 ps, 1.83 ps | 0 errors of 8 | 0.70 mV, 16.08 uA |
-| ss, -40 C, extracted ring | 159.4 MHz, 765.6 MHz; no band reaches 800 MHz | | | | |
-| ff, 125 C, 1.71 V, extracted ring | band 7 does not start at 0.45 and 0.65 V, band 6 gives 394.9 MHz at 0.45 V; 1100.9 MHz | | | | |
-| ff with res and cap high | 349.2 MHz, 1246.0 MHz, 47.7% (ring before the control-path change) | 2.48%, 0.293 vdd | 184.0 ps, 0.32 ps | 0 errors of 8 | 0.03 mV, 7.14 uA |
-| ss with res and cap low | 456.2 MHz, 1122.8 MHz, 45.6% (ring before the control-path change) | 2.77%, 0.292 vdd | 210.2 ps, 4.17 ps | 0 errors of 8 | 0.86 mV, 16.43 uA |
+| ss, -40 C, 1.71 V | 124.5 MHz, 847.0 MHz, 57.0% | 1.22 mV, **6.81 uA** | 2.17%, 0.290 vdd | 224.8 ps, 1.95 ps | 0 errors of 8 |
+| ff, 125 C, 1.71 V | 380.2 MHz, 1193.9 MHz, 14.6% | 0.51 mV, **16.08 uA** | 2.90%, 0.295 vdd | 189.8 ps, 1.83 ps | 0 errors of 8 |
+| ss with res and cap low, 125 C, 1.71 V | 296.6 MHz, 914.7 MHz, 15.1% (band ends) | 0.79 mV, **16.43 uA** | 2.77%, 0.292 vdd | 210.2 ps, 4.17 ps | 0 errors of 8 |
+| ff with res and cap high, -40 C, 1.89 V | 178.8 MHz, 1260.4 MHz, 56.6% (band ends) | **20.45 mV**, **7.14 uA** | 2.48%, 0.293 vdd | 184.0 ps, 0.32 ps | 0 errors of 8 |
 
-The ring's fast mode at the hot, fast, low-supply crossing and the bias current's spread at the crossings stand in `signoff/pending`. Before the control-path change the same ring gave 494.3 MHz, 1289.0 MHz and 44.3% at ff, 125 C and 1.71 V, so the range there held. The passive crossings of the present ring were not run. The extracted ring's rows come from `signoff sim signoff/nepsync.toml ring` at those crossings after the drawing, and both of its failures stand in `signoff/pending`.
+Every ring point oscillated at every crossing, band 7 stays under 450 MHz at the hot fast crossing, and band 0 passes 800 MHz at the cold slow one. The bias current leaves the 8.5 to 12.5 uA of the project's rows at all four crossings, and vctrl returns from the high preset level 20.45 mV above vpreset at ff with the passives high. Both stand in `signoff/pending` as crossing_bias_current and crossing_preset_return. No block stopped working at a crossing.
 
 ## Sweeps
 
