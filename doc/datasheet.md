@@ -106,18 +106,19 @@ At tt N = 7 the search keeps band 2 (1.73 MHz, 63.1 degrees) or band 1 as the di
 
 ## Results
 
-The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit 32ea6b3 (SIGNOFF OPEN), with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring; every bench that holds a ring runs the extracted cell, and every other block is still its schematic with estimated wire loads. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The README's results table is the datasheet's, from `signoff sim` runs of one bench at one corner on the extracted third cell (commits e73daa0 to c3a8fda), with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 7.94 ps | 7.27 ps of seven | 6.09 ps | array bench, extracted rings, 800 MHz |
-| skew with ring 0 alone driving the spine | 25.5 ps | 46.5 ps | 16.1 ps | array bench baseline without mismatch, band 7 at 0.45 V (about 240 to 270 MHz) |
-| power at 800 MHz, all taps loaded | 22.85 mW | 22.86 mW | 24.31 mW | loop bench, whole transistor PLL with extracted rings |
-| jitter, 10 kHz to 50 MHz | 11.45 ps | 8.79 ps | 14.04 ps | model bench, estimate on the extracted ring, ring noise at 0.1, 1, 10 and 50 MHz |
-| ring figure of merit at 1 MHz | -134.0 dBc/Hz | -136.8 dBc/Hz | -131.4 dBc/Hz | model bench, one ring at its lock point |
-| lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench |
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 6.12 ps | 7.50 ps | 4.99 ps | array bench, extracted rings, 800 MHz |
+| skew with ring 0 alone driving the spine | 35.7 ps | 67.8 ps | 22.2 ps | array bench baseline without mismatch, band 7 at 0.85 V |
+| power at 800 MHz, all taps loaded | 18.26 mW | 14.52 mW | 22.38 mW | loop bench, whole transistor PLL with extracted rings |
+| static phase error, mean over the cycles in lock | 14.0 ps over 4 | 16.8 ps over 100 | 2.6 ps over 4 | loop bench, whole transistor PLL with extracted rings |
+| jitter, 10 kHz to 50 MHz | 4.10 ps | 3.34 ps | 4.09 ps | model bench, estimate on the extracted ring |
+| ring figure of merit at 1 MHz | -145.25 dBc/Hz | -148.19 dBc/Hz | -142.87 dBc/Hz | model bench, one ring at its lock point |
+| lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench, sign-off run of commit 32ea6b3 |
 
-The baseline in this table compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz through its own coupling gate. The baseline at 800 MHz, with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (section "Sweeps"), and CI's row still reads the one in band 7. The crossings below were run on the schematic ring before the drawing, except where the table names the extracted ring.
+The baseline in this table compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz through its own coupling gate. The baseline at 800 MHz, with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (section Sweeps), and CI's row reads the one in band 7.
 
 ## Crossings
 
@@ -166,6 +167,23 @@ The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with ea
 
 The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 with its coupling gate on its own output wire, through a tap buffer into a driver on the spine at tap 0's place, with rings 1 to 3 disabled on the spine as idle loads and every tap read as in the array bench. The band and control search sets tap 0 to 800 MHz. The driver has the same total drive as the four coupling paths of the present ring, each an nfet of 8 um and a pfet of 16 um at 0.15 um, so its last stage has an nfet of 32 um and a pfet of 64 um and the stage before it a quarter of those. The second ring keeps the first ring's coupling gate, so the same driver serves both. It is an inverter of the gates' summed widths, not starved as a ring's stage 0 is, so if anything it favours the baseline. The run's supply power counts the whole deck, with the three idle rings, and is not a figure of the baseline.
 
+## Control logic
+
+The control logic nepsync_ctrl is placed and routed on sky130hd by the stock OpenROAD flow at its slow and fast corners (Control logic flow). The routed block is 173.8 by 173.8 um, 30,194 um², with 1,387 cells of 13,201 um², 203 of them flops, no routing, antenna or DRC violation, and a worst setup slack of 0.033 ns and hold slack of 0.089 ns at a 5% derate (`signoff sim signoff/nepsync.toml flow` on commit ea55333).
+
+![Routed control logic](plots/flow_ctrl.png)
+
+## Views
+
+| View | Files | How it is built |
+|---|---|---|
+| SPICE netlists of the ten leaf cells, the array and the PLL | `spice/` | hand-written, simulated as they stand |
+| drawn ring cell | `layout/ring.tcl` | `make layout`, Magic with the kit's device generators, into `build/layout/ring.gds` |
+| extracted ring | none committed | `make extracted`, capacitance only, joined by `layout/merge_fingers.py` into `build/extracted/ring_joined.spice` |
+| RTL of the control logic | `rtl/nepsync_ctrl.sv` | synthesisable SystemVerilog, Verilated for the model and the logic bench |
+| routed control logic | `flow/` | `make flow`, OpenROAD-flow-scripts into `build/flow` |
+| loop model | `model/` | `make`, CMake with the Verilated logic, into `build/model/nepmodel` |
+
 ## Plots
 
 ![Ring tuning at tt](plots/tuning_tt.png)
@@ -174,4 +192,4 @@ The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-The plots come from the tt runs of the extracted ring: the ring bench (`signoff sim signoff/nepsync.toml ring --corner tt`), and the loop bench's settling run and the model bench of the sign-off run of the drawn ring; they were not redrawn after the model bench's noise offsets changed, so the phase-noise plot shows the earlier two-offset estimate. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
+The plots come from the tt runs of the extracted third cell: the ring bench's tuning table in `tests/cases/logic/tuning_tt.txt` (`make tables` on commit e73daa0), and the loop bench's settling run and the model bench by `signoff sim` on commit 0c1ea11. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
