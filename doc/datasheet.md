@@ -126,37 +126,102 @@ The ring's fast mode at the hot, fast, low-supply crossing and the bias current'
 
 ## Sweeps
 
-The sweeps that CI has no room for are make targets. Each writes a summary with the command of every run under `build/sweeps/`, failures as well as passes, and simulates the ring that the sign-off configuration names through its ports alone, so each runs unchanged on a new ring. `SWEEP_CORNERS` (tt ss ff), `TUNING_CASES`, `SKEW_SAMPLES` (50), `SKEW_SEED` (20261) and `DRIFT_RATE` (0.1 C/us) narrow or widen a sweep, and `SWEEP_JOBS` (1) sets the cores of each `signoff sim`. Every figure below comes from a short run on the present ring, one corner or crossing each (two for the drift), which shows that the target works; none of the sweeps has been run whole, and each must be run again on the second ring.
+The sweeps that CI has no room for are make targets. Each writes a summary with the command of every run under `build/sweeps/`, failures as well as passes, and simulates the ring that the sign-off configuration names through its ports alone, so each runs unchanged on a new ring. `SWEEP_CORNERS` (tt ss ff), `TUNING_CASES`, `SKEW_SAMPLES` (50), `SKEW_SEED` (20261) and `DRIFT_RATE` (0.1 C/us) narrow or widen a sweep, and `SWEEP_JOBS` (1) sets the cores of each `signoff sim`. `SWEEP_OPTIONS` adds options to every `signoff sim`, say `--schematic` for a ring not drawn yet.
 
-| Target | What it runs | Run on the present ring | Figures |
+Every figure below comes from a run of each target at these defaults on commit 0c1ea11, after `make all`, with no `SWEEP_OPTIONS`, so every run simulated the extracted third cell of the second ring (Ring layout, section "Extracted ring"). Each target ran whole, except the skew at ff, which was still running when these notes were written. Each summary names the joined extraction by the hash 57c6f62024. The skew sweep ran on two cores in two calls, tt and then ss with ff, which together are the default run. The times are the shell's `time` on this project's machine of 8 cores, with other simulations running beside the sweeps.
+
+| Target | What it runs | Command | Wall time | CPU time |
+|---|---|---|---|---|
+| `make sweep-tuning` | the ring bench at tt, ss and ff and at ss with -40 C, ff with 125 C and 1.71 V, ff with res and cap high and ss with res and cap low; the tables in `build/sweeps/tuning/` | `make sweep-tuning` | 14.6 min | 13.7 min |
+| `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SWEEP_JOBS=2`, then `make sweep-skew SWEEP_CORNERS="ss ff" SWEEP_JOBS=2` | 9.4 min at tt and 10.9 min at ss; ff unfinished, see below | 17.1 min at tt |
+| `make sweep-start` | the model bench at each corner, then the model's cold start at N = 5 to 8, worst of four divider phases, on its parameters | `make sweep-start` | 13.1 min | 12.4 min |
+| `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift`, after the start sweep, whose model bench runs it takes | 30.5 min | 30.0 min |
+| `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine` | 8.2 min | 7.8 min |
+| `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single` | 4.1 min | 4.1 min |
+
+| Tuning case (`make sweep-tuning`) | Band 0 at 1.25 V | Band 7 at 0.45 V | Least overlap | Points oscillating | Bands reaching 500, 600, 700, 800 MHz |
+|---|---|---|---|---|---|
+| tt | 1125.1 MHz | 233.2 MHz | 51.5% | 40 of 40 | 2 to 5, 1 to 3, 0 to 2, 0 and 1 |
+| ss | 853.8 MHz | 200.2 MHz | 25.4% | 40 of 40 | 1 and 2, 1, 0, 0 |
+| ff | 1452.8 MHz | 287.9 MHz | 62.4% | 40 of 40 | 3 to 7, 2 to 6, 1 to 4, 0 to 3 |
+| ss, -40 C | 846.8 MHz | 126.2 MHz | 56.6% | 40 of 40 | 0 to 2, 0 and 1, 0, 0 |
+| ff, 125 C, 1.71 V | 1194.9 MHz | 378.6 MHz | 16.1% | 40 of 40 | 5 and 6, 3 and 4, 2 and 3, 2 |
+| ff, -40 C, 1.89 V, res and cap high | 1255.8 MHz | 176.0 MHz | 57.1% | 40 of 40 | 1 to 4, 1 to 3, 0 to 2, 0 and 1 |
+| ss, 125 C, 1.71 V, res and cap low | 912.4 MHz | 297.0 MHz | 13.9% | 40 of 40 | 3 and 4, 2, 1, 0 |
+
+Every point of every case oscillates, and range_low, range_high and band_overlap hold in each. The least overlap, 13.9%, is at ss with res and cap low. At ss and its two crossings only band 0 reaches 800 MHz, and at ss its 853.8 MHz at 1.25 V is 26.2 MHz short of the 880 MHz that the design review asks of the extracted cell.
+
+| Skew at 800 MHz over 50 mismatch samples from seed 20261 (`make sweep-skew`) | tt | ss | ff |
 |---|---|---|---|
-| `make sweep-tuning` | the ring bench at tt, ss and ff and at ss with -40 C, ff with 125 C and 1.71 V, ff with res and cap high and ss with res and cap low; the tables in `build/sweeps/tuning/` | `make sweep-tuning TUNING_CASES=ff_passives_high` | with res and cap high at ff, 207.7 MHz in band 7 at 0.45 V and 996.5 MHz in band 0 at 1.25 V, 51.6% overlap, every point oscillating, 800 MHz reached by bands 0 to 2 |
-| `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SKEW_SAMPLES=3` | at tt 3.40, 3.71 and 6.89 ps, no sample short of 800 MHz, and 0.06 ps without mismatch |
-| `make sweep-start` | the model's cold start at N = 5 to 8, worst of four divider phases, on the model bench's parameters at each corner | `make sweep-start SWEEP_CORNERS=tt` | at tt every N locked, in 16.81 to 17.09 us |
-| `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift SWEEP_CORNERS=tt`, then `ss` | at tt all eight cases held lock, with vctrl from 0.570 to 1.078 V. At ss N = 5 to 7 held, with vctrl from 0.543 to 1.064 V, and N = 8 missed both ways (see below) |
-| `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine SWEEP_CORNERS=tt`, and on the second ring's schematic `SWEEP_OPTIONS=--schematic` at tt, ss and ff | at tt the skew went from 0.06 ps on the spine as designed to 0.10 ps on the loaded one, the lock point from 0.816 to 0.844 V in band 0, and the one-ring baseline in band 7 from 25.5 to 49.9 ps. On the second ring's schematic the skew went from 0.06 to 0.10 ps at tt and from 0.04 to 0.06 ps at ff, and at ss the loaded spine's search missed 800 MHz (see below) |
-| `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single SWEEP_CORNERS=tt`, and on the second ring's schematic `SWEEP_OPTIONS=--schematic` at tt, ss and ff | at tt 26.70 ps at 800.2 MHz in band 1 at 0.858 V, against 0.06 ps for the coupled rings without mismatch. On the second ring's schematic 31.18, 52.45 and 19.70 ps at tt, ss and ff, against 0.06, 0.11 and 0.04 ps for its coupled rings without mismatch |
+| samples with a skew figure | 50 | 50 | 35 of the 50, run unfinished |
+| samples short of 800 MHz | none | none | none of the 35 |
+| 10th percentile | 1.49 ps | 1.84 ps | 1.45 ps |
+| median | 3.31 ps | 4.07 ps | 2.80 ps |
+| 90th percentile | 5.47 ps | 7.09 ps | 3.90 ps |
+| worst | 7.20 ps | 9.26 ps | 5.29 ps |
+| mean | 3.45 ps | 4.36 ps | 2.71 ps |
+| without mismatch | 0.06 ps | 0.11 ps | 0.05 ps |
 
-The runs marked as on the second ring's schematic simulate spice/ring.spice at commit 28e82a8 of its revision, with its estimated wire loads, before it was drawn, through `SWEEP_OPTIONS=--schematic`, which puts every block on its schematic. They show how the sweeps read the new ring, and they must be run again on its extracted cell.
+No sample fell short of 800 MHz. The worst, 9.26 ps at ss, is under the limit of 20 ps and the stretch of 10 ps. The ff column holds the first 35 seeds, 202610001 to 202610035, of a run still going when these notes were written, and its percentiles will move.
 
-| One oscillator at 800 MHz against the coupled rings, second ring's schematic | tt | ss | ff |
+| Cold start to lock (`make sweep-start`), worst of four divider phases | tt | ss | ff |
 |---|---|---|---|
-| lock point of the single ring (band, vctrl) | 2, 0.894 V | 1, 0.923 V | 4, 0.928 V |
-| skew, one oscillator driving the spine (`make sweep-single`) | 31.18 ps | 52.45 ps | 19.70 ps |
-| skew, coupled rings without mismatch (`make sweep-spine`, spine as designed) | 0.06 ps | 0.11 ps | 0.04 ps |
-| skew, coupled rings without mismatch on the loaded spine | 0.10 ps | no lock point | 0.06 ps |
+| N = 5 | band 4, 17.20 us | band 2, 17.60 us | band 6, 17.07 us |
+| N = 6 | band 2, 17.54 us | band 1, 17.82 us | band 5, 17.20 us |
+| N = 7 | band 2, 17.72 us | band 0, 18.01 us | band 3, 17.15 us |
+| N = 8 | band 1, 16.75 us | band 0, 17.21 us | band 2, 17.14 us |
+| bandwidth over N = 5 to 8 (model bench of the sweep) | 1.73 to 2.88 MHz | 2.04 to 3.74 MHz | 1.87 to 2.40 MHz |
+| least phase margin (model bench of the sweep) | 60.4 deg | **51.6 deg** | 61.0 deg |
 
-At ss on the loaded spine the array's search chose band 1, whose frequency at vpreset, 728.8 MHz, lay nearer 800 MHz than band 0's 928.2 MHz, and band 1 then topped out at 792.4 MHz at 1.25 V, so the run ended with no lock point (Design failures, section "Sweeps").
+Every N locked at every corner within the 20 us of cold_start. The model bench runs that the start sweep makes also judge the loop, and at ss the phase margin misses its 55 degrees at N = 6 and 7, where the lock points lie below vpreset and the gain count reads the ring's gain low (Design failures, section "Sweeps").
+
+| Drift at 1.71 V and 0.1 C/us (`make sweep-drift`) | Band chosen at -40 C, vctrl over the ramp to 125 C and back | Band chosen at 125 C, vctrl over the ramp to -40 C and back |
+|---|---|---|
+| tt, N = 5 | 3, 0.595 to 0.881 V, held | 4, 0.905 to 1.239 V, held |
+| tt, N = 6 | 2, 0.627 to 0.919 V, held | 2, 0.627 to 0.919 V, held |
+| tt, N = 7 | 1, 0.579 to 0.843 V, held | 1, 0.579 to 0.843 V, held |
+| tt, N = 8 | 0, 0.474 to 0.729 V, held | 1, 0.860 to 1.135 V, held |
+| ss, N = 5 | 1, 0.455 to 0.743 V, held | 2, 0.721 to 1.047 V, held |
+| ss, N = 6 | **0, down to 0.250 V, lost near 89 C** | 1, 0.671 to 0.986 V, held |
+| ss, N = 7 | 0, 0.567 to 0.829 V, held | 0, 0.567 to 0.829 V, held |
+| ss, N = 8 | 0, 0.820 to 1.067 V, held | 0, 0.820 to 1.067 V, held |
+| ff, N = 5 | 5, 0.567 to 0.821 V, held | 6, 0.776 to 1.030 V, held |
+| ff, N = 6 | 3, 0.482 to 0.739 V, held | 4, 0.704 to 0.961 V, held |
+| ff, N = 7 | 2, 0.498 to 0.749 V, held | 3, 0.768 to 1.003 V, held |
+| ff, N = 8 | 2, 0.752 to 0.979 V, held | 2, 0.752 to 0.979 V, held |
+
+23 of the 24 cases held. At ss the cold start at -40 C for N = 6 kept band 0, whose lock point at 0.664 V left the bottom of the window near 89 C as the die warmed, so lock was lost and the logic set cal_fail, while the start at 125 C chose band 1, which spans 600 MHz over the whole range (Design failures, section "Sweeps"). N = 8 at ss, which missed both ways on the first ring, holds in band 0. The cases nearest the window's ends are tt with N = 5 from 125 C, up to 1.239 V, and tt with N = 8 from -40 C, down to 0.474 V.
+
+| Spine (`make sweep-spine`), array bench without mismatch | tt | ss | ff |
+|---|---|---|---|
+| lock point as designed (band, vctrl) | 1, 0.779 V | 0, 0.749 V | 2, 0.734 V |
+| lock point on the loaded spine | 1, 0.810 V | 0, 0.789 V | 2, 0.760 V |
+| skew as designed | 0.06 ps | 0.11 ps | 0.05 ps |
+| skew on the loaded spine | 0.10 ps | 0.16 ps | 0.06 ps |
+| one-ring baseline in band 7 at 0.85 V, as designed | 35.7 ps | 67.8 ps | 22.2 ps |
+| one-ring baseline in band 7 at 0.85 V, loaded spine | 65.0 ps | 118.1 ps | 40.7 ps |
+| power of the array bench, as designed and loaded | 17.08, 17.74 mW | 13.58, 14.03 mW | 20.85, 21.58 mW |
+
+The loaded spine raises the coupled rings' skew by half at each corner and moves the lock point up by 26 to 40 mV in the same band, while one ring alone on it nearly doubles its skew. At ss the loaded spine now locks in band 0, where the earlier ring's schematic found no lock point (Design failures, section "Sweeps").
+
+| One oscillator at 800 MHz against the coupled rings | tt | ss | ff |
+|---|---|---|---|
+| lock point of the single ring (band, vctrl, frequency) | 1, 0.728 V, 799.9 MHz | 0, 0.667 V, 799.7 MHz | 3, 0.908 V, 799.9 MHz |
+| skew, one oscillator driving the spine (`make sweep-single`) | 30.25 ps | 50.95 ps | 19.36 ps |
+| skew, coupled rings without mismatch (`make sweep-spine`, spine as designed) | 0.06 ps | 0.11 ps | 0.05 ps |
+| skew, coupled rings, worst of 50 mismatch samples (`make sweep-skew`) | 7.20 ps | 9.26 ps | 5.29 ps |
+
+One oscillator driving the spine at 800 MHz leaves 19.36 to 50.95 ps of skew, 420 to 480 times the coupled rings' skew without mismatch and 3.7 to 5.5 times their worst with mismatch.
 
 The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the sign-off configuration and adds the two corners with the kit's res and cap headers turned against the transistors. It lies outside `signoff/`, so `make test` and CI never run it.
 
-The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, about 2.5 hours on one core.
+The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, each about 20 CPU seconds on the extracted ring.
 
-The drift sweep is the design review's case of band drift. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (Loop model, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. At ss N = 8 misses. A cold start at -40 C finds no band at 800 MHz and ends in cal_fail, and the band 0 chosen at 125 C at 1.23 V leaves the window as the die cools, losing lock near 67 C at 1.34 V, since band 0 at 1.25 V falls from 805.5 MHz at 125 C to 765.6 MHz at -40 C (Design failures, section "Sweeps"). The ff corner was not run. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
+The drift sweep is the design review's case of band drift. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (Loop model, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
 
-The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with each segment's length in squares raised by half and each capacitor doubled, run through a copy of the sign-off configuration that names it. It stands for a routed neighbour on each side, taken as capacitance to ground.
+The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with each segment's length in squares raised by half and each capacitor doubled, run through a copy of the sign-off configuration that names it. It stands for a routed neighbour on each side, taken as capacitance to ground. The array bench's own one-ring baseline runs ring 0 alone through its coupling gate in band 7 at 0.85 V, well below 800 MHz.
 
-The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 with its coupling gate on its own output wire, through a tap buffer into a driver on the spine at tap 0's place, with rings 1 to 3 disabled on the spine as idle loads and every tap read as in the array bench. The band and control search sets tap 0 to 800 MHz. The driver has the same total drive as the four coupling paths of the present ring, each an nfet of 8 um and a pfet of 16 um at 0.15 um, so its last stage has an nfet of 32 um and a pfet of 64 um and the stage before it a quarter of those. The second ring keeps the first ring's coupling gate, so the same driver serves both. It is an inverter of the gates' summed widths, not starved as a ring's stage 0 is, so if anything it favours the baseline. The run's supply power counts the whole deck, with the three idle rings, and is not a figure of the baseline.
+The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 with its coupling gate on its own output wire, through a tap buffer into a driver on the spine at tap 0's place, with rings 1 to 3 disabled on the spine as idle loads and every tap read as in the array bench. The band and control search sets tap 0 to 800 MHz. The driver has the same total drive as the four coupling paths of the ring, each an nfet of 8 um and a pfet of 16 um at 0.15 um, so its last stage has an nfet of 32 um and a pfet of 64 um and the stage before it a quarter of those. It is an inverter of the gates' summed widths, not starved as a ring's stage 0 is, so if anything it favours the baseline. The run's supply power counts the whole deck, with the three idle rings, and is not a figure of the baseline.
 
 ## Plots
 

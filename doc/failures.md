@@ -380,9 +380,13 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 
 ## Sweeps
 
-**The held band leaves the window at ss for N = 8.** In the drift sweep at ss on the present ring (`make sweep-drift SWEEP_CORNERS=ss`), a cold start at -40 C and 1.71 V found no band at 800 MHz and ended in cal_fail, and the band 0 that a start at 125 C chose at 1.23 V left the window as the die cooled. vctrl reached 1.34 V near 67 C, where lock was lost, and the logic held the loop with cal_fail. Band 0 at 1.25 V gives 805.5 MHz at 125 C and 765.6 MHz at -40 C at ss, so no band spans 800 MHz over the temperature range. The cause is the ring's range, and the fix is the second ring's target of at least 880 MHz in band 0 at 1.25 V at ss at either temperature. N = 5 to 7 held at ss, and every case held at tt.
+**The held band leaves the window at ss for N = 8.** In the drift sweep at ss on the first ring (`make sweep-drift SWEEP_CORNERS=ss`), a cold start at -40 C and 1.71 V found no band at 800 MHz and ended in cal_fail, and the band 0 that a start at 125 C chose at 1.23 V left the window as the die cooled. vctrl reached 1.34 V near 67 C, where lock was lost, and the logic held the loop with cal_fail. Band 0 at 1.25 V gives 805.5 MHz at 125 C and 765.6 MHz at -40 C at ss, so no band spans 800 MHz over the temperature range. The cause is the ring's range, and the fix is the second ring's target of at least 880 MHz in band 0 at 1.25 V at ss at either temperature. N = 5 to 7 held at ss, and every case held at tt. On the extracted third cell of the second ring both cases of N = 8 at ss held in band 0, with vctrl from 0.820 to 1.067 V, since band 0 at 1.25 V now gives 846.8 MHz at -40 C and 853.8 MHz at 125 C (`make sweep-drift`, commit 0c1ea11).
 
-**The nearer band cannot reach 800 MHz on a loaded spine at ss.** In the spine sweep on the second ring's schematic at ss (`make sweep-spine SWEEP_CORNERS=ss SWEEP_OPTIONS=--schematic`, commit 28e82a8 of the ring), the array's search compared band 0, 928.2 MHz at vpreset, with band 1, 728.8 MHz, and kept band 1 as the nearer, as the logic does. Band 1 then reached only 792.4 MHz at 1.25 V, so no lock point was found. The band step at vpreset is about 200 MHz there while a band tunes by about 64 MHz above vpreset, so the nearer band can lie out of reach. The fix is open: either each band must tune above and below vpreset by at least half the step to its neighbour at every corner, or the search must keep the faster band when the nearer one does not reach the target at the top of the window. The spine as designed gave band 1 at 1.094 V at the same corner.
+**The nearer band cannot reach 800 MHz on a loaded spine at ss.** In the spine sweep on the second ring's schematic at ss (`make sweep-spine SWEEP_CORNERS=ss SWEEP_OPTIONS=--schematic`, commit 28e82a8 of the ring), the array's search compared band 0, 928.2 MHz at vpreset, with band 1, 728.8 MHz, and kept band 1 as the nearer, as the logic does. Band 1 then reached only 792.4 MHz at 1.25 V, so no lock point was found. The band step at vpreset is about 200 MHz there while a band tunes by about 64 MHz above vpreset, so the nearer band can lie out of reach. The fix is open: either each band must tune above and below vpreset by at least half the step to its neighbour at every corner, or the search must keep the faster band when the nearer one does not reach the target at the top of the window. The spine as designed gave band 1 at 1.094 V at the same corner. On the extracted third cell, with the search that weighs the slower band's distance four times, the loaded spine at ss locks in band 0 at 0.789 V against 0.749 V as designed (`make sweep-spine`, commit 0c1ea11).
+
+**A band chosen cold leaves the bottom of the window as the die warms at ss for N = 6.** In the drift sweep on the extracted third cell (`make sweep-drift`, commit 0c1ea11), a cold start at ss, -40 C and 1.71 V chose band 0 for 600 MHz and locked at 0.664 V. Band 0 at 0.45 V rises from 426.9 MHz at -40 C to 596.3 MHz at 85 C and 636.7 MHz at 125 C, so vctrl fell below 0.45 V near 88.7 C and lock was lost near 88.9 C. vctrl ran down to the pump's floor of 0.25 V, the logic set cal_fail 800 cycles later and held the loop at vpreset, and 201160 cycles of the ramp passed without lock. Band 1 spans 600 MHz over the whole range, from 321.0 to 664.4 MHz at -40 C and from 497.7 to 692.0 MHz at 125 C, and the start at 125 C chose it and held. At vpreset and -40 C band 0 runs at 687.9 MHz and band 1 at 532.7 MHz on the tables, 87.9 against 67.3 MHz from the target, and the search weighs the slower band's distance four times, so it kept band 0. The fix is open. Every other case at tt, ss and ff held.
+
+**The phase margin at ss is 51.6 degrees with the pump gain of 2.** The model bench runs of the start sweep (`make sweep-start`, commit 0c1ea11, `signoff sim signoff/nepsync.toml model --corner ss`) gave a bandwidth of 2.04 to 3.74 MHz at ss and a least margin of 51.6 degrees, against at least 55. At N = 7 the lock point in band 0 at 0.567 V has a gain of 485 MHz/V, while the counts differ by 14 to 15, about 200 MHz/V over the step from vpreset to 0.583 vdd, so codes 27 and 29 give 3.51 and 3.74 MHz and 53.3 and 51.6 degrees. N = 6 in band 1 at 0.665 V gives 53.5 degrees at code 29. This is the cause of the pump gain's cut from 3, which reduced the bandwidth but not enough at ss. tt and ff keep 60.4 and 61.0 degrees.
 
 ## Second ring in the benches
 
