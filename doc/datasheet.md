@@ -128,12 +128,12 @@ The ring's fast mode at the hot, fast, low-supply crossing and the bias current'
 
 The sweeps that CI has no room for are make targets. Each writes a summary with the command of every run under `build/sweeps/`, failures as well as passes, and simulates the ring that the sign-off configuration names through its ports alone, so each runs unchanged on a new ring. `SWEEP_CORNERS` (tt ss ff), `TUNING_CASES`, `SKEW_SAMPLES` (50), `SKEW_SEED` (20261) and `DRIFT_RATE` (0.1 C/us) narrow or widen a sweep, and `SWEEP_JOBS` (1) sets the cores of each `signoff sim`. `SWEEP_OPTIONS` adds options to every `signoff sim`, say `--schematic` for a ring not drawn yet.
 
-Every figure below comes from a run of each target at these defaults on commit 0c1ea11, after `make all`, with no `SWEEP_OPTIONS`, so every run simulated the extracted third cell of the second ring (Ring layout, section "Extracted ring"). Each target ran whole, except the skew at ff, which was still running when these notes were written. Each summary names the joined extraction by the hash 57c6f62024. The skew sweep ran on two cores in two calls, tt and then ss with ff, which together are the default run. The times are the shell's `time` on this project's machine of 8 cores, with other simulations running beside the sweeps.
+Every figure below comes from a run of each target at these defaults on commit 0c1ea11, after `make all`, with no `SWEEP_OPTIONS`, so every run simulated the extracted third cell of the second ring (Ring layout, section "Extracted ring"). Each summary names the joined extraction by the hash 57c6f62024. The skew sweep ran on two cores in two calls, tt and then ss with ff, which together are the default run. The times are the shell's `time` on this project's machine of 8 cores, with other simulations running beside the sweeps.
 
 | Target | What it runs | Command | Wall time | CPU time |
 |---|---|---|---|---|
 | `make sweep-tuning` | the ring bench at tt, ss and ff and at ss with -40 C, ff with 125 C and 1.71 V, ff with res and cap high and ss with res and cap low; the tables in `build/sweeps/tuning/` | `make sweep-tuning` | 14.6 min | 13.7 min |
-| `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SWEEP_JOBS=2`, then `make sweep-skew SWEEP_CORNERS="ss ff" SWEEP_JOBS=2` | 9.4 min at tt and 10.9 min at ss; ff unfinished, see below | 17.1 min at tt |
+| `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SWEEP_JOBS=2`, then `make sweep-skew SWEEP_CORNERS="ss ff" SWEEP_JOBS=2` | 9.4 min at tt, 71.3 min at ss and ff | 17.1 min at tt, 137.8 min at ss and ff |
 | `make sweep-start` | the model bench at each corner, then the model's cold start at N = 5 to 8, worst of four divider phases, on its parameters | `make sweep-start` | 13.1 min | 12.4 min |
 | `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift`, after the start sweep, whose model bench runs it takes | 30.5 min | 30.0 min |
 | `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine` | 8.2 min | 7.8 min |
@@ -153,16 +153,16 @@ Every point of every case oscillates, and range_low, range_high and band_overlap
 
 | Skew at 800 MHz over 50 mismatch samples from seed 20261 (`make sweep-skew`) | tt | ss | ff |
 |---|---|---|---|
-| samples with a skew figure | 50 | 50 | 35 of the 50, run unfinished |
-| samples short of 800 MHz | none | none | none of the 35 |
-| 10th percentile | 1.49 ps | 1.84 ps | 1.45 ps |
-| median | 3.31 ps | 4.07 ps | 2.80 ps |
-| 90th percentile | 5.47 ps | 7.09 ps | 3.90 ps |
-| worst | 7.20 ps | 9.26 ps | 5.29 ps |
-| mean | 3.45 ps | 4.36 ps | 2.71 ps |
+| samples with a skew figure | 50 | 50 | 50 |
+| samples short of 800 MHz | none | none | none |
+| 10th percentile | 1.49 ps | 1.84 ps | 1.13 ps |
+| median | 3.31 ps | 4.07 ps | 2.74 ps |
+| 90th percentile | 5.47 ps | 7.09 ps | 4.18 ps |
+| worst | 7.20 ps | 9.26 ps | 5.81 ps |
+| mean | 3.45 ps | 4.36 ps | 2.78 ps |
 | without mismatch | 0.06 ps | 0.11 ps | 0.05 ps |
 
-No sample fell short of 800 MHz. The worst, 9.26 ps at ss, is under the limit of 20 ps and the stretch of 10 ps. The ff column holds the first 35 seeds, 202610001 to 202610035, of a run still going when these notes were written, and its percentiles will move.
+No sample fell short of 800 MHz. The worst, 9.26 ps at ss, is under the limit of 20 ps and the stretch of 10 ps. At ff the runs took about six times as long as at tt and ss, 60.4 min of wall time against 9.4 and 10.9 min.
 
 | Cold start to lock (`make sweep-start`), worst of four divider phases | tt | ss | ff |
 |---|---|---|---|
@@ -202,20 +202,20 @@ Every N locked at every corner within the 20 us of cold_start. The model bench r
 | one-ring baseline in band 7 at 0.85 V, loaded spine | 65.0 ps | 118.1 ps | 40.7 ps |
 | power of the array bench, as designed and loaded | 17.08, 17.74 mW | 13.58, 14.03 mW | 20.85, 21.58 mW |
 
-The loaded spine raises the coupled rings' skew by half at each corner and moves the lock point up by 26 to 40 mV in the same band, while one ring alone on it nearly doubles its skew. At ss the loaded spine now locks in band 0, where the earlier ring's schematic found no lock point (Design failures, section "Sweeps").
+The loaded spine raises the coupled rings' skew by 30 to 56% and moves the lock point up by 26 to 39 mV in the same band, while one ring alone on it nearly doubles its skew. At ss the loaded spine now locks in band 0, where the earlier ring's schematic found no lock point (Design failures, section "Sweeps").
 
 | One oscillator at 800 MHz against the coupled rings | tt | ss | ff |
 |---|---|---|---|
 | lock point of the single ring (band, vctrl, frequency) | 1, 0.728 V, 799.9 MHz | 0, 0.667 V, 799.7 MHz | 3, 0.908 V, 799.9 MHz |
 | skew, one oscillator driving the spine (`make sweep-single`) | 30.25 ps | 50.95 ps | 19.36 ps |
 | skew, coupled rings without mismatch (`make sweep-spine`, spine as designed) | 0.06 ps | 0.11 ps | 0.05 ps |
-| skew, coupled rings, worst of 50 mismatch samples (`make sweep-skew`) | 7.20 ps | 9.26 ps | 5.29 ps |
+| skew, coupled rings, worst of 50 mismatch samples (`make sweep-skew`) | 7.20 ps | 9.26 ps | 5.81 ps |
 
-One oscillator driving the spine at 800 MHz leaves 19.36 to 50.95 ps of skew, 420 to 480 times the coupled rings' skew without mismatch and 3.7 to 5.5 times their worst with mismatch.
+One oscillator driving the spine at 800 MHz leaves 19.36 to 50.95 ps of skew, 420 to 480 times the coupled rings' skew without mismatch and 3.3 to 5.5 times their worst with mismatch.
 
 The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the sign-off configuration and adds the two corners with the kit's res and cap headers turned against the transistors. It lies outside `signoff/`, so `make test` and CI never run it.
 
-The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, each about 20 CPU seconds on the extracted ring.
+The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, 50 samples and the run without mismatch at each corner, and took 155 CPU minutes in all, 17.1 of them at tt.
 
 The drift sweep is the design review's case of band drift. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (Loop model, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
 
