@@ -218,8 +218,12 @@ lists.
    * - DR-19
      - The one-oscillator baseline ran near 310 MHz.
      - medium
-     - Not done yet. The baseline still runs in band 7 at 0.45 V.
-     - Listed in ``signoff/pending``.
+     - One oscillator at 800 MHz drives the whole spine through a driver of the four coupling paths'
+       total drive, an inverter of 32 and 64 um at its last stage (``benches/sweeps/single.sp``). CI's
+       baseline row runs ring 0 alone in band 7 at 0.85 V, where it still swings the spine.
+     - ``make sweep-single`` on commit 0c1ea11: 30.25, 50.95 and 19.36 ps at tt, ss and ff against
+       0.06, 0.11 and 0.05 ps for the coupled rings without mismatch and a worst of 7.20, 9.26 and 5.81 ps
+       over 50 mismatch samples (Datasheet, section Sweeps).
    * - DR-20
      - CI took 29 minutes on 8 cores before the model, logic and faults.
      - high
