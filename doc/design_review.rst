@@ -376,10 +376,12 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        pauses each count before its fourth rise, reaches its operating point by fixed gmin steps and
        reads skew over 10 cycles. The pump bench's loop deck no longer carries a disabled ring. The
        settling run is never doubled, and the step run ends ten cycles past the model's peak.
-     - Not met. On this project's machine the last landing ran CI in 1080 s and 98.9 CPU-minutes, and
-       commit 32ea6b3 in 2076 s and 111.3 CPU-minutes, since the loop bench now runs to its end at ss
-       with 20 ps steps in the settling run and 120 cycles of the whole transistor PLL before the
-       step (1680 CPU seconds at ss). The cost stands in ``signoff/pending`` as ci_time.
+     - Not met. On this project's machine the last landing ran CI in 1080 s and 98.9 CPU-minutes,
+       commit 32ea6b3 in 2076 s and 111.3 CPU-minutes, and commit bdb7c75, with the second ring, the
+       flow bench, the settling run's approach, the joined lane loads and the lock run at ss beside the
+       step run, in 2484 s and 177.4 CPU-minutes. The loop bench at ss sets the wall time with 120 cycles
+       of the whole transistor PLL in lock (1341 CPU seconds). The cost stands in ``signoff/pending`` as
+       ci_time.
    * - DR-31
      - On the second ring the model's lag run ended 30 ns after the control step, before the ring had
        answered, and took the unfinished rise for a lag of 35.4 ns at ss. Run for 60 ns the ring answers

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from `signoff sim signoff/nepsync.toml BENCH --corner C`, one bench at one corner, on commit 0c1ea11 (the model, pump and loop benches; the loop bench at ff and ss on commit c3a8fda, which changed only the loop bench's tolerance for its free run) or on commits e73daa0 to 0c1ea11 (the array, array_detuned, ring, preset and logic benches, which neither the pump gain nor the loop bench reaches), with eight fixed-seed mismatch samples at each corner for skew. The sign-off run within `.ci/run` on a clean clone (section Cost of CI) runs the same benches on the same seeds. The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit bdb7c75 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with the one failed row in `signoff/pending`. The `signoff sim` runs of one bench at one corner on commits e73daa0 to c3a8fda, which the datasheet and the design review cite, gave the same figures, except the flow's hold slack (0.089 ns there). The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -43,14 +43,14 @@ Every bench that holds a ring simulates the drawn ring cell, extracted with capa
 | band_overlap (ring) | at least 10% | extracted | 51.5% | 25.4% | 62.4% |
 | skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps, stretch 10 ps | extracted rings | 6.12 ps | 7.50 ps | 4.99 ps |
 | reference spur, settled closed loop at the logic's code (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -80.4 dBc | -80.7 dBc | -74.9 dBc |
-| flow_violations, flow_setup, flow_hold (flow, no corner) | 0, at least 0 ns, at least 0 ns | routed logic at its slow and fast corners | 0, 0.033 ns, 0.089 ns | | |
+| flow_violations, flow_setup, flow_hold (flow, no corner) | 0, at least 0 ns, at least 0 ns | routed logic at its slow and fast corners | 0, 0.033 ns, 0.101 ns | | |
 | preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.88 mV | 0.44, 0.71 mV | 0.14, 0.43 mV |
 | logic_bench, logic_cases, logic_reset (logic, no corner) | 0 failures, 5 cases, 0 unknowns | RTL | 0 failures of 196 cases, 0 unknowns | | |
 | loop_dither, spread of the PFD error over the last 100 cycles (loop, settling run) | 4 ps | schematic core, behavioural oscillator | 0.02 ps | 0.03 ps | 0.01 ps |
 | lock_delay_low and lock_delay_high, rising delay (lock_delay) | 350 to 1000 ps | schematic | 786.9 ps | 930.6 ps | 653.5 ps |
 | lock_delay_window, up and dn clear to the sampling edge (lock_delay) | at least 270 ps | schematic | 328.7 ps | 346.0 ps | 295.0 ps |
 
-The row in bold misses and stands in `signoff/pending` with its figure and reason. The lock_delay rows come from the sign-off run of commit 32ea6b3, since that cell has not changed. The flow's rows come from `signoff sim signoff/nepsync.toml flow` on commit ea55333 (Control logic flow, section Results). The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS on commit f790990. The ring's figure of merit at 1 MHz is -145.25, -148.19 and -142.87 dBc/Hz at tt, ss and ff (model bench), against the aim of -150.
+The row in bold misses and stands in `signoff/pending` with its figure and reason. The lock_delay rows come from the sign-off run of commit 32ea6b3, since that cell has not changed. The flow's area and times are those of `signoff sim signoff/nepsync.toml flow` on commit ea55333 (Control logic flow, section Results). The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run, with a cell of 13849 um². The ring's figure of merit at 1 MHz is -145.25, -148.19 and -142.87 dBc/Hz at tt, ss and ff (model bench), against the aim of -150.
 
 The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before. The whole transistor PLL with four extracted rings then runs from the settled lock point. At ss one run from that state has 20 cycles to settle and 100 cycles in lock, whose mean gives static_phase_error, and a second run beside it from the same state steps the reference by 200 ps after 20 cycles to settle and four in lock. At tt and ff a single run steps after four cycles in lock, whose mean the bench prints as static_phase_ps (14.0 ps at tt, 2.6 ps at ff). The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
 
@@ -76,14 +76,15 @@ The one-ring baseline runs in band 7, where ring 0 alone can still swing the who
 
 ### Cost of CI
 
-Both runs below are `.ci/run` on a clean clone with an empty HOME on this project's machine of 8 cores (AMD EPYC, one thread a core), with the shell's `times` at the end for the CPU time.
+The runs below are `.ci/run` on a clean clone with an empty HOME on this project's machine of 8 cores (AMD EPYC, one thread a core), with the shell's `times` at the end for the CPU time.
 
 | Commit | Wall time | CPU time | Verdict |
 |---|---|---|---|
 | 11a71c5, the last landing | 1080 s | 98.9 CPU-minutes | SIGNOFF OPEN, the loop bench at ss stopping after its settling run |
 | 32ea6b3 | 2076 s | 111.3 CPU-minutes | SIGNOFF OPEN, every bench run to its end |
+| bdb7c75 | 2484 s | 177.4 CPU-minutes | SIGNOFF OPEN on nepsync (phase_margin at ss), SIGNOFF PASS on the ring cell |
 
-CI's CPU time rose by 13% against the last landing on the same machine, where the aim was to halve it, and its wall time of 35 minutes is over the aim of 30. The model bench, the array bench and the pump bench were cut (in `signoff sim` runs at tt on this machine, the model bench from 290 to 168 and 183 CPU seconds in two runs, the array bench from 277 to 140, the pump bench from 105.5 to 97.7), but the loop bench now runs to its end at ss. There its settling run at 20 ps steps took 436 CPU seconds and the step run, with 120 cycles of the whole transistor PLL before the step and 44 after, 1151, and at ff the free run needed four operating-point settings (248 s). The loop bench at ss is the longest single job and sets the wall time. From the CPU time, a machine of two cores would need about an hour. The cost stands in `signoff/pending` as ci_time.
+Against the last landing on the same machine CI now takes 1.79 times the CPU time and 2.3 times the wall time, where the aim was half the CPU time, and its 41 minutes are over the aim of 30. The sign-off run's spec check took 2054 s of it, the planted faults 316 s. The loop bench at ss sets the wall time: after the block measurements, the approach, the settling run and the free run (492 CPU seconds together), its 120 cycles in lock of the whole transistor PLL with four extracted rings took 1341 CPU seconds, with the step run (550) beside it. The second ring's extraction is larger than the first ring's, the loop bench runs at every corner to its end, the flow bench adds 6.4 CPU-minutes, and the array bench's control search at ff needs up to 15 steps. The cuts to the settling run, the lane loads and the step run at ss (Design failures, section Run time) did not offset them. From the CPU time, a machine of two cores would need about an hour and a half. The cost stands in `signoff/pending` as ci_time.
 
 ## Commands
 
