@@ -86,6 +86,10 @@ The runs below are `.ci/run` on a clean clone with an empty HOME on this project
 
 Against the last landing on the same machine CI now takes 1.79 times the CPU time and 2.3 times the wall time, where the aim was half the CPU time, and its 41 minutes are over the aim of 30. The sign-off run's spec check took 2054 s of it, the planted faults 316 s. The loop bench at ss sets the wall time: after the block measurements, the approach, the settling run and the free run (492 CPU seconds together), its 120 cycles in lock of the whole transistor PLL with four extracted rings took 1341 CPU seconds, with the step run (550) beside it. The second ring's extraction is larger than the first ring's, the loop bench runs at every corner to its end, the flow bench adds 6.4 CPU-minutes, and the array bench's control search at ff needs up to 15 steps. The cuts to the settling run, the lane loads and the step run at ss (Design failures, section Run time) did not offset them. From the CPU time, a machine of two cores would need about an hour and a half. The cost stands in `signoff/pending` as ci_time.
 
+### Release check
+
+`signoff run signoff/ring.toml --release` and `signoff run signoff/nepsync.toml --release`, run by hand in the clean clone of commit bdb7c75 after its CI run, printed `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF FAIL nepsync (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 38 of 39 items in 2215 s and failed phase_margin, 51.65 degrees at ss against 55, the one row in `signoff/pending`, which the release bars do not leave open. The three planted faults were caught.
+
 ## Commands
 
 | Command | What it does |
