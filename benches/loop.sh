@@ -107,9 +107,9 @@ divider_delay=$(calculate "$(parameter divider_delay_ps) * 1e-12")
 # The band that the logic's search keeps at vpreset, from the block measurements' settled tuning of
 # every band at the control voltage nearest vpreset: a binary search, MSB first, that keeps a bit while
 # the band still counts 64 fb edges in 64 reference cycles, then the nearer of that band and the next
-# slower one with the slower one's distance weighed four times, a tie going to the faster. A band or control step on a running ring takes 100 ns or more
-# to settle, so counts on the array from rest would need some 50 ns a band, and the first cycles from
-# rest run several percent off.
+# slower one with the slower one's distance weighed four times, a tie going to the faster. A band or
+# control step on a running ring takes 100 ns or more to settle, so counts on the array from rest would
+# need some 50 ns a band, and the first cycles from rest run several percent off.
 awk '{ sub(/#.*/, "") } $1 == "tuning" { print $2, $3, $4 }' "$params" > "$dir/tuning.txt"
 read -r band fpreset count_control < <(awk -v preset="$vpreset" '
   { distance = $2 - preset; if (distance < 0) distance = -distance

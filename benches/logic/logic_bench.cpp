@@ -72,7 +72,7 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
 // within five counts of a tie on that scale may go either way.
 struct BandChoice {
     unsigned band;
-    double margin;   // Hz by which the other candidate is farther
+    double margin;   // Hz by which the other candidate is farther, the slower one's distance weighed four times
 };
 
 BandChoice nearer_band(const TuningTable& tuning, double target, double vpreset)

@@ -290,8 +290,8 @@ echo "lock point at 800 MHz: band $lock_band, vctrl $lock_control V, gain $lock_
 
 # CONTROL LAG, BIAS GAIN AND THE RING'S POWER
 # Two rings at the lock point settle from enable for 20 ns, then one has its control stepped by 20 mV
-# and both run 60 ns more, four lags of the second ring's 15 ns at ss. With 30 ns after the step the fit
-# took the unfinished rise for a lag of 35 ns and a step twice the ring's gain.
+# and both run 60 ns more, five lags of the second ring's 11.9 ns at ss. With 30 ns after the step the
+# fit took the unfinished rise for a lag of 35 ns and a step twice the ring's gain.
 # Steps are 20 ps, about 60 a cycle, which leaves some 0.2 MHz of noise on each cycle's frequency. The
 # fit starts 10 ns before the step, where the two rings still run alike, and their difference carries
 # no settling from enable.
