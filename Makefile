@@ -57,7 +57,14 @@ flow:
 # SIGN-OFF
 test: unit
 	@test -f signoff/pending && { echo "Pending rows:"; grep -v '^[[:space:]]*$$' signoff/pending; } || true
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@# every configuration runs at once, and their reports follow in order
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # ONE BENCH AT ONE CORNER
 lock: measure model
