@@ -22,7 +22,7 @@
 * ring's bias lines follow a band or control step over tens of ns, so every
 * count runs from the operating point at its band and vctrl and times the
 * third period. The first cycles run a few percent fast, alike at every
-* point, so the comparisons and the secant steps hold.
+* point, so the comparisons and the chords of the control steps hold.
 *
 * The logic's successive approximation keeps the slowest band that still
 * reaches the target and then compares it with the next slower band. Since
@@ -62,6 +62,8 @@ let search_index = 0
 let search_history_vctrl = vector(24)*0
 let search_history_frequency = vector(24)*0
 let search_slope = 0
+let search_error = 0
+let search_root = 0
 let search_next = 0
 let search_low_vctrl = 0
 let search_low_frequency = 0
@@ -71,6 +73,8 @@ let search_level1 = 0
 let search_level2 = 0
 let search_reuse = 0
 let search_counts = vector(8)*0
+let search_held_band = -1
+let search_held_vctrl = 0
 
 * GIVEN BAND
 if $?search_given_band
@@ -92,15 +96,23 @@ while search_phase < 6
 
   * COUNT OR REUSE
   * From rest a band's count at vpreset is the same each time, so each band
-  * is run once there. A count that already meets the lock point is run
-  * again, so that the last transient holds it.
+  * is run once there. With search_lock = 1 a count that already meets the
+  * lock point is run again, so that the last transient holds it, unless
+  * the last transient is that count.
   let search_reuse = 0
   if search_vctrl = search_preset
     if search_counts[search_band] > 0
       let search_reuse = 1
       if search_phase = 3
-        if abs(search_counts[search_band] - search_target) <= search_tolerance
-          let search_reuse = 0
+        if search_lock = 1
+          if abs(search_counts[search_band] - search_target) <= search_tolerance
+            if search_held_band <> search_band
+              let search_reuse = 0
+            end
+            if search_held_vctrl <> search_preset
+              let search_reuse = 0
+            end
+          end
         end
       end
     end
@@ -154,6 +166,8 @@ while search_phase < 6
     let search_measured = 1e-6/(search_edge_b - search_edge_a)
     let search_time = time[length(time) - 1]
     let search_guess = search_measured
+    let search_held_band = search_band
+    let search_held_vctrl = search_vctrl
     if search_vctrl = search_preset
       let search_counts[search_band] = search_measured
     end
@@ -164,9 +178,11 @@ while search_phase < 6
   * Each count bounds the answer, the slowest band that still reaches the
   * target, between the slowest band counted above the target and the
   * fastest counted below it. The next band is guessed from the count and
-  * a band ratio of 1.08, the middle of the drawn ring's 1.05 to 1.11, and
-  * kept inside those bounds. Band 0 below the target is compared with
-  * band 1, and band 7 that reaches it is taken, as the logic does.
+  * a band ratio of 1.2, and kept inside those bounds. On the second ring
+  * the bands 0 to 3, between which 800 MHz lies at every corner, are 1.16
+  * to 1.24 apart at 0.85 V, and the slower bands down to 1.09 (ring bench
+  * at tt, ss and ff). Band 0 below the target is compared with band 1, and
+  * band 7 that reaches it is taken, as the logic does.
   if search_phase = 1
     if search_measured >= search_target
       if search_band > search_high
@@ -198,7 +214,7 @@ while search_phase < 6
         let search_faster = search_high
         let search_phase = 2
       else
-        let search_next = search_band + ceil(ln(search_measured/search_target)/ln(1.08))
+        let search_next = search_band + ceil(ln(search_measured/search_target)/ln(1.2))
         if search_measured < search_target
           let search_next = search_next - 1
         end
@@ -232,10 +248,14 @@ while search_phase < 6
   end
 
   * CONTROL
-  * Secant steps from vpreset, the first on a guessed gain of 450 MHz/V,
-  * near the ring's 415 to 610 MHz/V at the lock point over the corners,
-  * each bounded to the window. A bound that still misses the target
-  * means the lock point lies outside it.
+  * Steps from vpreset along a parabola through the latest count, each
+  * bounded to the window. The second ring's tuning bends by about
+  * -950 MHz/V^2 between vpreset and the lock point at every corner, and
+  * its gain at vpreset is 226, 410 and 520 MHz/V at ss, tt and ff (the
+  * array's counts from rest without mismatch). The first step takes
+  * 500 MHz/V, for ff, where the lock point lies furthest from vpreset and
+  * each count costs most. A bound that still misses the target means the
+  * lock point lies outside it.
   if search_phase = 3
     if abs(search_measured - search_target) <= search_tolerance
       let search_frequency = search_measured
@@ -269,13 +289,16 @@ while search_phase < 6
     end
     * SLOPE
     * From the latest earlier point at least 20 mV away. Counts scatter by
-    * about 0.3 MHz, so a chord of a few mV near the lock point at ss gave
-    * half the slope and an extra step.
-    let search_slope = 450
+    * about 0.3 MHz at tt and ss and 1 MHz at ff, so a chord of a few mV
+    * near the lock point at ss gave half the slope and an extra step. The
+    * chord gives the slope halfway to that point, and the bend carries it
+    * here.
+    let search_slope = 500
     let search_index = search_points - 1
     while search_index >= 0
       if abs(search_vctrl - search_history_vctrl[search_index]) >= 0.02
         let search_slope = (search_measured - search_history_frequency[search_index])/(search_vctrl - search_history_vctrl[search_index])
+        let search_slope = search_slope - 475*(search_vctrl - search_history_vctrl[search_index])
         break
       end
       let search_index = search_index - 1
@@ -286,7 +309,15 @@ while search_phase < 6
     if search_slope < 20
       let search_slope = 20
     end
-    let search_next = search_vctrl + (search_target - search_measured)/search_slope
+    * STEP
+    * The parabola's root nearer this point, or a straight step where the
+    * target lies beyond its top.
+    let search_error = search_target - search_measured
+    let search_root = search_slope^2 - 1900*search_error
+    let search_next = search_vctrl + search_error/search_slope
+    if search_root > 0
+      let search_next = search_vctrl + 2*search_error/(search_slope + sqrt(search_root))
+    end
     if search_next < 0.45
       let search_next = 0.45
     end
