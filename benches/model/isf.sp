@@ -17,12 +17,13 @@ xreference vctrl band0 band1 band2 en spine_reference coupled_reference nbias_re
 xshare_reference spine_reference coupled_reference tap_reference vdd vload 0 ring_share
 
 * KICKED RING
-* The same ring with its stage nodes brought out, each kicked in turn by the charges of the kick file.
+* The same ring with its stage nodes brought out, each of the run's nodes kicked in turn by the charges
+* of its kick file.
 .include @WORK@/ring_probe.spice
 xbias_kicked nbias_kicked nbias_pump_kicked vpreset_kicked 0 vdd 0 bias
 xkicked vctrl band0 band1 band2 en spine_kicked coupled_kicked nbias_kicked vdd 0 @PORTS@ ring_probe
 xshare_kicked spine_kicked coupled_kicked tap_kicked vdd vload 0 ring_share
-.include @WORK@/kicks.spice
+.include @WORK@/kicks_@PART@.spice
 
 .save v(spine_reference) v(spine_kicked) @SAVES@
 * A kick moves an edge by a few ps, and the default tolerance let the two rings drift apart by tenths of
@@ -38,7 +39,7 @@ if reached < 0.999 * stop
   echo "kick run stopped at $&reached"
   quit 1
 end
-wrdata isf.txt v(spine_reference) v(spine_kicked) @SAVES@
+wrdata isf_@PART@.txt v(spine_reference) v(spine_kicked) @SAVES@
 quit 0
 .endc
 .end

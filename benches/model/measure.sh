@@ -187,24 +187,26 @@ held_rings() {
 # -82.93, -103.66 and -117.74, and twenty from 15 ns -57.68, -82.17, -103.49 and -117.68. The figure at
 # 100 kHz carries some 2 dB of numerical scatter, those at 10 and 50 MHz, which carry the jitter, under
 # 0.3 dB. Four kicked rings side by side, one for each node, cost more than one ring kicked in turn.
+# The nodes are kicked in two runs of two nodes each, which run side by side.
 kick_charge=2e-15
 kicks_per_node=16
 kick_start=15e-9
 kick_file() {
-  local period=$1 node j t sign line spacing index=0
+  local period=$1 part=$2 node j t sign line spacing index=0
+  shift 2
   spacing=$(calc "$period * (2 + 1 / $kicks_per_node)")
-  : > "$work/kicks.table"
-  for node in $stage_nodes; do
+  : > "$work/kicks_$part.table"
+  for node in "$@"; do
     line="ikick_$node 0 kick_$node pwl(0 0"
     for ((j = 0; j < kicks_per_node; j++)); do
       t=$(calc "$kick_start + $index * $spacing")
       sign=$(( index % 2 == 0 ? 1 : -1 ))
       line="$line $(calc "$t - 10e-12") 0 $t $(calc "$sign * $kick_charge / 10e-12") $(calc "$t + 10e-12") 0"
-      echo "$node $t $(calc "$sign * $kick_charge")" >> "$work/kicks.table"
+      echo "$node $t $(calc "$sign * $kick_charge")" >> "$work/kicks_$part.table"
       index=$((index + 1))
     done
     echo "$line)"
-  done > "$work/kicks.spice"
+  done > "$work/kicks_$part.spice"
   kick_stop=$(calc "$kick_start + ($index + 1) * $spacing")
 }
 
@@ -327,13 +329,17 @@ if [ "$mode" = full ]; then
   # The lock point runs at the target by construction, so the kicks are spaced from the target's period.
   # isf.awk reads each kick's phase from the waveforms, so a ring a little off the target only shifts
   # the walk through the cycle.
-  kick_file "$(calc "1 / $target")"
   ports="" saves=""
   for node in $probe_nodes; do ports="$ports kick_$node"; done
   for node in $stage_nodes $stage_inputs; do saves="$saves v(xreference.$node)"; done
-  deck isf isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" PORTS="$ports" \
-    SAVES="$saves" STEP=20p STOP="$kick_stop"
-  start isf; start lag
+  set -- $stage_nodes
+  kick_file "$(calc "1 / $target")" first "$1" "$2"
+  deck isf_first isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" PORTS="$ports" \
+    SAVES="$saves" STEP=20p STOP="$kick_stop" PART=first
+  kick_file "$(calc "1 / $target")" second "$3" "$4"
+  deck isf_second isf.sp VCTRL="$lock_control" $(band_levels "$lock_band") WORK="$work" PORTS="$ports" \
+    SAVES="$saves" STEP=20p STOP="$kick_stop" PART=second
+  start isf_first; start isf_second; start lag
   for node in $stage_nodes; do start "stage_noise_$node"; done
   finish
 
@@ -350,8 +356,10 @@ if [ "$mode" = full ]; then
     END { exit !found }' "$work/reference.frequency") || fail "no supply current of the reference ring"
 
   # figures
-  awk -v level="$level" -v nodes="$stage_nodes" -v inputs="$stage_inputs" -v kicks="$work/kicks.table" \
-    -f "$here/isf.awk" "$work/isf.txt" > "$work/isf.points" || fail "no impulse sensitivity"
+  for part in first second; do
+    awk -v level="$level" -v nodes="$stage_nodes" -v inputs="$stage_inputs" -v kicks="$work/kicks_$part.table" \
+      -f "$here/isf.awk" "$work/isf_$part.txt" || fail "no impulse sensitivity from the $part kick run"
+  done > "$work/isf.points"
   awk -v supply="$SIGNOFF_VDD" -v offsets="$noise_offsets" -v white=1e8 -f "$here/phase_noise.awk" \
     "$work/isf.points" "$work"/stage_noise_*.log > "$work/ring_noise.txt" || fail "no ring noise"
 fi
