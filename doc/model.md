@@ -128,7 +128,7 @@ The reader rejects a key it does not know, a wrong count of numbers, a number th
 
 The same bench took 157 CPU seconds at ss and 219 at ff after the cut, where the faster bands give more periods to each tuning point.
 
-On the second ring the kick run was the longest of the bench, 110 CPU seconds at tt in the CI run of commit bdb7c75, and it ran alone after the tuning, so the bench took 256 s from start to end there. The kicks now come in two runs of two stage nodes each, side by side with the lag run. In `signoff sim signoff/nepsync.toml model --corner tt` on commit 82641cd, with other runs sharing the machine, the two kick runs took 99 CPU seconds each and the bench 179 s from start to end. The jitter estimate went from 4.10 to 4.11 ps and the ring's figure of merit from -145.25 to -145.16 dBc/Hz, within the scatter that the kick comments give, and the bandwidth, phase margin and cold start did not move.
+On the second ring the kick run was the longest of the bench, 110 CPU seconds at tt in a CI run of commit 71b36aa on a clean clone (stopped before its end, after this bench had finished), and it ran alone after the tuning, so the bench took 256 s from start to end there. The kicks now come in two runs of two stage nodes each, side by side with the lag run. In `signoff sim signoff/nepsync.toml model --corner tt` on commit 82641cd, with other runs sharing the machine, the two kick runs took 99 CPU seconds each and the bench 179 s from start to end. The jitter estimate went from 4.10 to 4.11 ps and the ring's figure of merit from -145.25 to -145.16 dBc/Hz, within the scatter that the kick comments give, and the bandwidth, phase margin and cold start did not move.
 
 The tuning runs, the lag and the kicks were cut at tt against the longer runs, and the failure notes give the figures that the cuts moved. The planted fault filter_resistor reruns this bench at three corners, so each CPU second saved here counts six times in CI.
 
