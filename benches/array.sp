@@ -75,11 +75,19 @@ xdivider_input fbclk 0 0 vload vload divider_input sky130_fd_sc_hd__inv_2
 cfeedback fbclk 0 20f $ wire, feedback buffer to divider
 
 .save v(tap0) v(tap1) v(tap2) v(tap3) i(vdd)
-* The extracted array's operating point fails direct Newton steps and, at
-* ff, the adaptive gmin stepping too, which cost about 3,000 iterations a
-* count there. Fixed gmin steps reach the same point, within 10 uV, in 70
-* to 760.
-.option method=trap klu noopiter gminsteps=10
+* The extracted array's operating point fails direct Newton steps. A
+* disabled ring leaves the bottom plates behind its open band switches and
+* the inner nodes of its gated stage 0 drivers to leakage alone, which at
+* ff and -40 C fixed gmin steps never resolve and adaptive steps of a
+* decade fail on some samples. The transient fallback left those nodes
+* where the supply ramp had coupled them, plates up to 1.9 V, and a count
+* from there ran 2 MHz fast. Adaptive steps of at most a factor of 2 find
+* the point directly at every count of the array bench at tt, ss and ff,
+* nominal and eight samples. A single count takes 380 to 510 iterations
+* at ff and about 150 at tt and ss. At tt and ss the point agrees with the
+* fixed steps' within 2 uV, but for the inner node of the stage 0 keeper,
+* which the default tolerances set only to about 0.1 mV.
+.option method=trap klu noopiter gminsteps=1 gminfactor=2
 
 .control
 set num_threads=1

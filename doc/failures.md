@@ -174,7 +174,9 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **Band 7 at 0.45 V creeps at ss.** From rest it climbs from 313 MHz to about 451 MHz over 60 ns, above its own 0.65 V point of 396 MHz, so a point read at 20 or 40 ns does not hold the settled value. range_low takes the band's least frequency over the window, 396 MHz at 0.65 V, so the row does not move, and the creep stands with the ring's other start-up modes.
 
-**Array operating points cost most of a count at ff.** Direct Newton steps failed at every count, and at ff the adaptive gmin stepping failed too before true gmin or source stepping, about 3,000 iterations a count. The array deck runs noopiter with ten fixed gmin steps, which reach the same point within 10 uV in 70 to 760 iterations at tt, ss and ff.
+**Array operating points cost most of a count at ff.** Direct Newton steps failed at every count, and at ff the adaptive gmin stepping failed too before true gmin or source stepping, about 3,000 iterations a count. The array deck then ran noopiter with ten fixed gmin steps, which found the point in about 80 iterations at tt and ss but failed at every count at ff.
+
+**Array counts at ff ran from a fallback's operating point.** After the ten fixed gmin steps failed, ngspice fell back to source stepping or to its transient operating point, at 4 to 10 s a count. A disabled ring leaves the bottom plates behind its open band switches and the inner nodes of its gated stage 0 drivers to leakage alone, femtoamps at ff and -40 C. The transient fallback left them where the supply ramp had coupled them, plates at up to 1.9 V and one driver's inner node at 2.12 V, above the 1.89 V supply, where the DC point holds both near 0 V. A count from there ran fast, 797.70 MHz against 795.65 MHz in band 2 at 0.73042 V in the nominal run. Adaptive gmin steps of at most a factor of 2 find the DC point directly at every count, where the default factor of 10 failed at seven of ten counts in one ff sample and at one count in another. At ff the nominal lock point moved from 0.733862 V in five counts to 0.737565 V in six and each sample's by 2.3 to 3.7 mV in the same band, and the bench took 351 CPU seconds against 890. The figures at tt and ss stayed the same but for 0.2 fs of skew in one sample (array bench by `signoff sim` at tt, ss and ff with eight samples, on commit b9b8624 and with the new setting).
 
 **Secant steps near the ss lock point misread the slope.** Counts scatter by about 0.3 MHz, so a chord of 4 mV read 116 MHz/V against about 220 and cost a step. The slope now comes from the latest point at least 20 mV away.
 
@@ -228,7 +230,7 @@ The failures below were met while drawing the ring cell in Magic (doc/layout.md)
 
 **The settling run dithered from the simulator's step, not from the loop.** At ss the settling run's PFD error jumped by up to 20 ps from one cycle to the next, which no vctrl movement could cause, and at tt it sat 15 ps off after a jump near 2 us. The fb period itself moved by up to 22 ps between cycles while the behavioural phase followed the integral of its frequency to 1e-5 cycles, and the mean of vctrl over each cycle moved by 1 to 3 mV, so each pump pulse left a different charge. Runs of 4 us at ss from the same start settled the question: steps of up to 200 ps dithered by about 30 ps peak to peak, 20 ps steps forced only over 800 ps after each reference edge still did, trtol = 1 cut it to about 4 ps, Gear integration left it, 100 ps steps dithered by 1 to 3 ps but sat 7 ps off, 50 ps steps jumped between two offsets, and 20 ps and 10 ps steps agreed within 0.1 ps with no dither. The settling run now holds its steps to 20 ps, as the transistor runs do, and judges settling on 100-cycle means instead of ten cycles, so it stops itself once settled: at 3.76 us at tt and 5.01 us at ss in the loop bench by `signoff sim`, with a dither of 0.10 and 0.31 ps.
 
-**The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as in the array deck, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried. In the sign-off run of commit 32ea6b3 the free run at ff needed the fourth, gminsteps=20 with srcsteps=20, and tt and ss the first.
+**The whole PLL found no operating point at ff.** Once each block had its own supply pin, the free run at ff failed in adaptive gmin stepping, true gmin stepping and source stepping, and the ring did not start. The same deck without the lock detector's delays failed alike. Ten fixed gmin steps, as the array deck then used, gave 799.76 MHz in a run at ff but stopped the rings at ss and, in the next sign-off run, at ff, while the default settings ran at ss on the same deck. The operating point is found or missed by control voltages 10 uV apart. The loop bench now runs a free or step deck again with the next of four settings only where ngspice reports failed stepping, and prints each setting it tried. In the sign-off run of commit 32ea6b3 the free run at ff needed the fourth, gminsteps=20 with srcsteps=20, and tt and ss the first.
 
 ## Control logic flow
 
