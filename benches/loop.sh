@@ -17,10 +17,9 @@ approach=${LOOP_APPROACH:-3e-6}
 settle=2e-6
 longest=8e-6
 drift_limit_ps=2
-# The step run's reference takes the array's own rate, so the free run need only come within 1% of the
-# target. At ff on the second ring the first free run gave 804.7 MHz, and a second one 7 mV lower, whose
-# operating point only source stepping found, 772.3 MHz, so a second run does not always come nearer.
-frequency_tolerance_mhz=8
+# The step run's reference takes the array's own rate, so the free run need only come within 0.5% of
+# the target.
+frequency_tolerance_mhz=4
 free_time=60e-9
 
 fail() { echo "loop bench failed: $*" >&2; exit 1; }
@@ -184,12 +183,134 @@ settling_deck() {
   cat "$root/benches/loop/settling.spice" "$root/benches/loop/$body"
   echo ".end"
 }
+# REFERENCE DRIVER DELAY
+# The kit inverters' delay from the source to the PFD's reference input, from the start of the approach
+# deck alone, so that the runs in lock can place their reference edges before the approach has run.
+# It runs beside the free runs.
+settling_deck "driver delay" driver.sp \
+  ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" > "$dir/driver.sp"
+(run driver) & driver_job=$!
+
+# LOCK POINT ON TRANSISTORS
+# The whole transistor PLL with its PFD's reference input tied to fb, so the pump only cancels its own
+# reset pulses and vctrl stays where it is started. The first run starts from rest at the control
+# voltage where the band's tuning meets the target, and the array settles within 30 ns (at tt
+# 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give the frequency over
+# the last eight ring cycles and the state from the last fb period. Where the array runs off the
+# target, a second run goes on from the first run's state at a corrected vctrl. Started from rest
+# instead, it found another operating point at ff, 772.3 MHz for a vctrl 7 mV lower. The step run's
+# reference then takes the array's own rate, so it starts in lock.
+control=$(echo "$table" | awk -v target="$target_mhz" '
+  { control[NR] = $1; frequency[NR] = $2 }
+  END {
+    k = 1
+    while (k < NR - 1 && frequency[k + 1] < target) k++
+    printf "%.6f", control[k] + (target - frequency[k]) * (control[k + 1] - control[k]) / (frequency[k + 1] - frequency[k])
+  }')
+state_skip=vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source
+for iteration in 1 2; do
+  {
+    if [ "$iteration" = 1 ]; then
+      deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp enabled=0" ".csparam free_time=free_time"
+    else
+      deck "lock point, continued" ".param band=$band control=$control free_time=$free_time icp=$icp enabled={vdd}" \
+        ".csparam free_time=free_time" ".include $dir/free_start.ic"
+    fi
+    cat "$root/benches/loop/free.sp"
+    echo ".end"
+  } > "$dir/free.sp"
+  run free
+  frequency=$(value frequency_mhz "$dir/free.log")
+  echo "# lock point: vctrl $control V gives $frequency MHz (free run $iteration)" >> "$dir/free_summary.txt"
+  if awk -v f="$frequency" -v t="$target_mhz" -v tolerance="$frequency_tolerance_mhz" \
+    'BEGIN { exit !(f - t < tolerance && t - f < tolerance) }'; then
+    break
+  fi
+  [ "$iteration" = 1 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
+  # the filter's nodes take the corrected vctrl from free.sp
+  "$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/free_start.ic" \
+    --skip "$state_skip" > "$dir/free_start.txt" || fail "no state from the first free run"
+  sed -i -e '/^\.ic v(vctrl)=/d' -e '/^\.ic v(xpll\.xcore\.xfilter\./d' "$dir/free_start.ic"
+  control=$(calculate "$control + ($target_mhz - $frequency) * 1e6 / $(table_slope "$control")")
+done
+awk -v v="$control" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
+  || fail "the array reaches $target_mhz MHz at vctrl = $control V, outside the window of 0.45 to 1.25 V"
+"$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/state.ic" \
+  --skip "$state_skip" > "$dir/state.txt" || fail "no state from the lock point run"
+rm -f "$dir/state.dat"
+next_edge=$(value next_edge_ns "$dir/state.txt")
+period=$(calculate "8 / ($frequency * 1e6)")
+wait "$driver_job" || fail "the driver delay run failed, see $dir/driver.log"
+cpu_lines+=("# cpu: driver $(awk '{ print $1 + $2 }' "$dir/driver.cpu") s")
+tdriver=$(value tdriver "$dir/driver.log")
+
+# RUNS IN LOCK
+# The whole transistor PLL from the lock point's state: the reference edges reach the PFD a given phase
+# ahead of fb, and from the step cycle on a step run's come later by the step. static_phase_error is
+# held at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
+# the other corners the mean is taken over the few cycles that the power and the comparison's baseline
+# need. At ss a run first settles for 20 cycles, since from the restart of the array from its state it
+# starts about 30 ps from its later course, and came within 5 ps of it by cycle 25.
+# At ss the 100 cycles in lock are a run of their own, started as soon as the lock point is known and
+# beside the settling run, so the bench's wall time is that run's. Its reference edges come in phase
+# with fb, since the settling run's static phase is not known yet. Its 20 cycles to settle take up the
+# difference, and lock_drift_ps shows what is left of it. The step run takes the settling run's static
+# phase, 20 cycles to settle and four in lock for the comparison's baseline.
+case $SIGNOFF_CORNER in
+  ss) settle_cycles=20; lock_cycles=100; step_lock_cycles=4 ;;
+  *) settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
+esac
+
+# One run from the state: its name, the cycles in lock before the step, whether it steps, and the time
+# of its first reference edge at the PFD.
+write_run() {
+  local name=$1 in_lock=$2 stepping=$3 first=$4
+  local at=$((settle_cycles + in_lock + 1))
+  local after=$step_cycles
+  [ "$stepping" = yes ] || after=0
+  local end_time
+  end_time=$(calculate "$first + ($at + $after) * $period + 3e-9")
+  local edges
+  edges=$(awk -v first="$first" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
+    -v at="$at" -v stepping="$stepping" -v cycles="$((at + after + 1))" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+      printf "0 0"
+      for (k = 0; k < cycles; k++) {
+        rise = first - driver + k * period + (stepping == "yes" && k >= at ? step * 1e-12 : 0)
+        fall = rise + period / 2
+        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", rise - 20e-12, rise + 20e-12, vdd, fall - 20e-12, vdd, fall + 20e-12
+      }
+    }')
+  {
+    deck "$name" ".param band=$band step_end=$end_time icp=$icp" ".csparam step_end=step_end" \
+      ".param in_lock_from=$(calculate "$first + ($settle_cycles + 1) * $period") in_lock_to=$(calculate "$first + $at * $period")" \
+      ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
+      "vsource source 0 pwl($edges)" ".include $dir/state.ic"
+    sed "s/step\.dat/$name.dat/" "$root/benches/loop/step.sp"
+    echo ".end"
+  } > "$dir/$name.sp"
+}
+
+# LOCK RUN AT SS
+# Each background run keeps its CPU time in its own file, since its summary line stays in its subshell.
+# A failure of the bench stops the run with it.
+kill_tree() {
+  local child
+  for child in $(pgrep -P "$1"); do kill_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+if [ "$lock_cycles" != "$step_lock_cycles" ]; then
+  lock_run=lock
+  lock_reference=$(calculate "$next_edge * 1e-9")
+  write_run lock "$lock_cycles" no "$lock_reference"
+  (run lock) & lock_job=$!
+  trap 'kill_tree "$lock_job"' EXIT
+fi
+
 settling_deck "approach" approach.sp \
   ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
   ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
 run approach
 release=$(value release "$dir/approach.log")
-tdriver=$(value tdriver "$dir/approach.log")
 reference_delay=$(value reference_delay "$dir/approach.log")
 
 # STATE AT THE END OF THE APPROACH
@@ -229,111 +350,34 @@ awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -l
 awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
   || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
 
-# LOCK POINT ON TRANSISTORS
-# The whole transistor PLL with its PFD's reference input tied to fb, so the pump only cancels its own
-# reset pulses and vctrl stays where it is started. Each run starts from rest, and the array settles
-# within 30 ns (at tt 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give
-# the frequency over the last eight ring cycles and the state from the last fb period. A second run at
-# a corrected vctrl follows where the array runs off the target, and the step run's reference then takes
-# the array's own rate, so it starts in lock.
-control=$vlock
-for iteration in 1 2; do
-  {
-    deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp" ".csparam free_time=free_time"
-    cat "$root/benches/loop/free.sp"
-    echo ".end"
-  } > "$dir/free.sp"
-  run free
-  frequency=$(value frequency_mhz "$dir/free.log")
-  echo "# lock point: vctrl $control V gives $frequency MHz (free run $iteration)" >> "$dir/free_summary.txt"
-  if awk -v f="$frequency" -v t="$target_mhz" -v tolerance="$frequency_tolerance_mhz" \
-    'BEGIN { exit !(f - t < tolerance && t - f < tolerance) }'; then
-    break
-  fi
-  [ "$iteration" = 1 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
-  control=$(calculate "$control + ($target_mhz - $frequency) * 1e6 / $(table_slope "$control")")
-done
-awk -v v="$control" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
-  || fail "the array reaches $target_mhz MHz at vctrl = $control V, outside the window of 0.45 to 1.25 V"
-"$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/state.ic" \
-  --skip vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source \
-  > "$dir/state.txt" || fail "no state from the lock point run"
-rm -f "$dir/state.dat"
-static=$(value static_phase_ps "$dir/settle_means.txt")
-next_edge=$(value next_edge_ns "$dir/state.txt")
-period=$(calculate "8 / ($frequency * 1e6)")
-
 # STEP RUN
-# The whole transistor PLL from that state: the reference edges reach the PFD the settled static
-# phase ahead of fb, and from the step cycle on they come later by the step. static_phase_error is held
-# at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
-# the other corners the mean is taken over the few cycles that the power and the comparison's baseline need.
-# There the run first settles for 20 cycles, since it starts about 30 ps from the settling run's
-# static phase, from the restart of the array from its state; at ss it came within 5 ps of its later
-# course by cycle 25.
-# At ss the 100 cycles in lock are a run of their own beside the step run, both from the same state, so
-# the bench's wall time is that of the longer. The step run there keeps the 20 cycles to settle and four
-# in lock for the comparison's baseline.
-case $SIGNOFF_CORNER in
-  ss) settle_cycles=20; lock_cycles=100; step_lock_cycles=4 ;;
-  *) settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
-esac
-first_reference=$(calculate "$next_edge * 1e-9 - $static * 1e-12")
-
-# One run from the state: its name, the cycles in lock before the step, and whether it steps.
-write_run() {
-  local name=$1 in_lock=$2 stepping=$3
-  local at=$((settle_cycles + in_lock + 1))
-  local after=$step_cycles
-  [ "$stepping" = yes ] || after=0
-  local end_time
-  end_time=$(calculate "$first_reference + ($at + $after) * $period + 3e-9")
-  local edges
-  edges=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
-    -v at="$at" -v stepping="$stepping" -v cycles="$((at + after + 1))" -v vdd="$SIGNOFF_VDD" 'BEGIN {
-      printf "0 0"
-      for (k = 0; k < cycles; k++) {
-        rise = first - driver + k * period + (stepping == "yes" && k >= at ? step * 1e-12 : 0)
-        fall = rise + period / 2
-        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", rise - 20e-12, rise + 20e-12, vdd, fall - 20e-12, vdd, fall + 20e-12
-      }
-    }')
-  {
-    deck "$name" ".param band=$band step_end=$end_time icp=$icp" ".csparam step_end=step_end" \
-      ".param in_lock_from=$(calculate "$first_reference + ($settle_cycles + 1) * $period") in_lock_to=$(calculate "$first_reference + $at * $period")" \
-      ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
-      "vsource source 0 pwl($edges)" ".include $dir/state.ic"
-    sed "s/step\.dat/$name.dat/" "$root/benches/loop/step.sp"
-    echo ".end"
-  } > "$dir/$name.sp"
-}
-
+step_reference=$(calculate "$next_edge * 1e-9 - $(value static_phase_ps "$dir/settle_means.txt") * 1e-12")
 step_cycle=$((settle_cycles + step_lock_cycles + 1))
-step_time=$(calculate "$first_reference + $step_cycle * $period")
-write_run step "$step_lock_cycles" yes
+step_time=$(calculate "$step_reference + $step_cycle * $period")
+write_run step "$step_lock_cycles" yes "$step_reference"
+run step
 if [ "$lock_cycles" = "$step_lock_cycles" ]; then
   lock_run=step
-  run step
+  lock_reference=$step_reference
 else
-  lock_run=lock
-  write_run lock "$lock_cycles" no
-  # Each run keeps its CPU time in its own file, since a background run's summary line stays in its subshell.
-  (run lock) & lock_job=$!
-  (run step) & step_job=$!
   wait "$lock_job" || fail "the lock run failed, see $dir/lock.log"
-  wait "$step_job" || fail "the step run failed, see $dir/step.log"
-  for name in lock step; do
-    cpu_lines+=("# cpu: $name $(awk '{ print $1 + $2 }' "$dir/$name.cpu") s")
-  done
+  trap - EXIT
+  cpu_lines+=("# cpu: lock $(awk '{ print $1 + $2 }' "$dir/lock.cpu") s")
 fi
-lock_end=$(calculate "$first_reference + ($settle_cycles + $lock_cycles + 1) * $period")
+lock_end=$(calculate "$lock_reference + ($settle_cycles + $lock_cycles + 1) * $period")
 power=$(value power_mw "$dir/$lock_run.log")
 
 # STATIC PHASE IN LOCK
 # The cycles between the first reference edge and the step, or the end of the lock run
-"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference + $settle_cycles * $period - 2e-9")" \
+"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $settle_cycles * $period - 2e-9")" \
   --to "$(calculate "$lock_end - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
   || fail "the phase measurement of the run in lock failed"
+if [ "$lock_run" = lock ]; then
+  half_cycles=$((lock_cycles / 2))
+  "$measure" phase "$dir/lock.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $settle_cycles * $period - 2e-9")" \
+    --to "$(calculate "$lock_end - 2e-9")" --last "$half_cycles" --drift > "$dir/lock_halves.txt" \
+    || fail "the halves of the lock run's cycles in lock failed"
+fi
 
 # POWER BY BLOCK
 # Each supply pin's power from the step run's cycles in lock. The spine has no supply of its own: the
@@ -391,13 +435,17 @@ echo "icp = $icp"
 cat "$dir/free_summary.txt"
 echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $settle_cycles cycles to settle and"
 echo "# $step_lock_cycles cycles in lock, then a $step_ps ps reference step and $step_cycles cycles after it, ten past the model's peak"
-[ "$lock_run" = step ] || echo "# lock run: the same from the same state, $settle_cycles cycles to settle and $lock_cycles in lock, with no step"
+[ "$lock_run" = step ] || echo "# lock run: the same from the same state with its reference in phase with fb, $settle_cycles cycles to settle and $lock_cycles in lock, with no step"
 echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock of the $lock_run run, which spread over"
 echo "# $(value spread_ps "$dir/lock_phase.txt") ps"
 lock_mean=$(value static_phase_ps "$dir/lock_phase.txt")
 echo "# the mean PFD error over them is $lock_mean ps, positive where fb lags, and static_phase_ps its size"
 echo "static_phase_ps = $(calculate "($lock_mean < 0 ? 0 - ($lock_mean) : $lock_mean)")"
 echo "static_phase_cycles = $lock_cycles"
+if [ "$lock_run" = lock ]; then
+  echo "# the mean over the last $half_cycles of them less the mean over the $half_cycles before"
+  echo "lock_drift_ps = $(value drift_ps "$dir/lock_halves.txt")"
+fi
 echo "# power over the $lock_cycles cycles in lock, by supply pin; the pins sum to $blocks_total mW."
 echo "# power_spine_mw is the part of the four rings' power that swings the spine's wire ($spine_ff fF, $spine_swing V)"
 echo "power_mw = $power"

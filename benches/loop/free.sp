@@ -28,7 +28,7 @@ vicp3 icp3 0 {vdd * (floor(icp / 8) - 2 * floor(icp / 16))}
 vicp4 icp4 0 {vdd * (floor(icp / 16) - 2 * floor(icp / 32))}
 vicp5 icp5 0 {vdd * floor(icp / 32)}
 vhold hold 0 0
-ven enable 0 pwl(0 0 1n 0 1.05n {vdd})
+ven enable 0 pwl(0 {enabled} 1n {enabled} 1.05n {vdd}) $ from rest the rings start at 1 ns, a continued run keeps them on
 renable enable en 1k
 cenable en 0 10f
 
