@@ -197,9 +197,12 @@ settling_deck "driver delay" driver.sp \
 # voltage where the band's tuning meets the target, and the array settles within 30 ns (at tt
 # 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give the frequency over
 # the last eight ring cycles and the state from the last fb period. Where the array runs off the
-# target, a second run goes on from the first run's state at a corrected vctrl. Started from rest
-# instead, it found another operating point at ff, 772.3 MHz for a vctrl 7 mV lower. The step run's
-# reference then takes the array's own rate, so it starts in lock.
+# target, up to two more runs go on, each from the state of the run before at a vctrl corrected along
+# the band's tuning. Started from rest instead, a second run at ff found another operating point,
+# 772.3 MHz for a vctrl 7 mV lower, and the rings did not start at all from rest at 0.786 V. Continued
+# there from a run from rest at 0.793 V, they ran at 804.7 MHz as before, 4.5 MHz faster than a run
+# from rest had, so the third run is needed. The step run's reference then takes the array's own rate,
+# so it starts in lock.
 control=$(echo "$table" | awk -v target="$target_mhz" '
   { control[NR] = $1; frequency[NR] = $2 }
   END {
@@ -208,7 +211,7 @@ control=$(echo "$table" | awk -v target="$target_mhz" '
     printf "%.6f", control[k] + (target - frequency[k]) * (control[k + 1] - control[k]) / (frequency[k + 1] - frequency[k])
   }')
 state_skip=vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source
-for iteration in 1 2; do
+for iteration in 1 2 3; do
   {
     if [ "$iteration" = 1 ]; then
       deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp enabled=0" ".csparam free_time=free_time"
@@ -226,10 +229,10 @@ for iteration in 1 2; do
     'BEGIN { exit !(f - t < tolerance && t - f < tolerance) }'; then
     break
   fi
-  [ "$iteration" = 1 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
+  [ "$iteration" != 3 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
   # the filter's nodes take the corrected vctrl from free.sp
   "$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/free_start.ic" \
-    --skip "$state_skip" > "$dir/free_start.txt" || fail "no state from the first free run"
+    --skip "$state_skip" > "$dir/free_start.txt" || fail "no state from free run $iteration"
   sed -i -e '/^\.ic v(vctrl)=/d' -e '/^\.ic v(xpll\.xcore\.xfilter\./d' "$dir/free_start.ic"
   control=$(calculate "$control + ($target_mhz - $frequency) * 1e6 / $(table_slope "$control")")
 done
