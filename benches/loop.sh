@@ -183,6 +183,68 @@ settling_deck() {
   cat "$root/benches/loop/settling.spice" "$root/benches/loop/$body"
   echo ".end"
 }
+
+# BACKGROUND RUNS
+# Each background run keeps its CPU time in its own file, since its summary line stays in its subshell.
+# A failure of the bench stops the run with it.
+kill_tree() {
+  local child
+  for child in $(pgrep -P "$1"); do kill_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+background=""
+trap 'for job in $background; do kill_tree "$job"; done' EXIT
+
+# The approach and settling run go on in the background beside the runs on the whole PLL, and the
+# bench reads their figures from their files once they are done.
+settling() {
+  settling_deck "approach" approach.sp \
+    ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
+    ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
+  run approach
+  release=$(value release "$dir/approach.log")
+  reference_delay=$(value reference_delay "$dir/approach.log")
+
+  # STATE AT THE END OF THE APPROACH
+  # Every node 4 ns before the approach's last fb edge, but those that sources drive. The 20 ps run starts
+  # there, with its reference edges where the approach's would have come.
+  "$measure" state "$dir/approach.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/handover.ic" \
+    --skip vdd,vdriver,icp0,icp1,icp2,icp3,icp4,icp5,release,source,frequency,xfeedback.divided \
+    > "$dir/handover.txt" || fail "no state at the end of the approach"
+  rm -f "$dir/approach.dat"
+  handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
+  continued_reference=$(awk -v delay="$reference_delay" -v at="$handed" \
+    'BEGIN { k = int((at - delay) / 10e-9) + 1; printf "%.9g", delay + k * 10e-9 - at }')
+  settling_deck "settling" settle.sp \
+    ".param trelease=1e-9 tref=$continued_reference holding=0 settle=$settle longest=$(calculate "$longest - $handed")" \
+    ".param half=$level drift_limit=${drift_limit_ps}e-12" \
+    ".csparam tref=tref" ".csparam settle=settle" ".csparam longest=longest" ".csparam half=half" \
+    ".csparam drift_limit=drift_limit" ".include $dir/handover.ic" > "$dir/settle.sp"
+  run settle
+  vlock=$(value vlock_v "$dir/settle.log")
+  simulated=$(value settle_length "$dir/settle.log")
+  settle_us=$(calculate "($handed + $simulated) * 1e6")
+  fine_us=$(calculate "$simulated * 1e6")
+
+  # 100-CYCLE MEANS
+  # The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from
+  # the 20 ps run. The PFD error at the first edges comes from the approach deck's own 20 ps run from the
+  # release.
+  "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 2.05e-6")" \
+    --last 100 --drift --spread > "$dir/settle_means.txt" || fail "the 100-cycle means of the settling run failed"
+  drift=$(value drift_ps "$dir/settle_means.txt")
+  awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }' \
+    || fail "the 100-cycle mean of the phase error still moved by $drift ps in a settling run of $settle_us us"
+  "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 400e-9")" \
+    --last 10 > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
+  "$measure" phase "$dir/start.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
+    --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
+  awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
+    || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
+}
+(settling) & settling_job=$!
+background="$background $settling_job"
+
 # REFERENCE DRIVER DELAY
 # The kit inverters' delay from the source to the PFD's reference input, from the start of the approach
 # deck alone, so that the runs in lock can place their reference edges before the approach has run.
@@ -294,64 +356,26 @@ write_run() {
 }
 
 # LOCK RUN AT SS
-# Each background run keeps its CPU time in its own file, since its summary line stays in its subshell.
-# A failure of the bench stops the run with it.
-kill_tree() {
-  local child
-  for child in $(pgrep -P "$1"); do kill_tree "$child"; done
-  kill "$1" 2> /dev/null || true
-}
 if [ "$lock_cycles" != "$step_lock_cycles" ]; then
   lock_run=lock
   lock_reference=$(calculate "$next_edge * 1e-9")
   write_run lock "$lock_cycles" no "$lock_reference"
   (run lock) & lock_job=$!
-  trap 'kill_tree "$lock_job"' EXIT
+  background="$background $lock_job"
 fi
 
-settling_deck "approach" approach.sp \
-  ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
-  ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
-run approach
+# SETTLING FIGURES
+wait "$settling_job" || fail "the settling run failed, see $dir/approach.log and $dir/settle.log"
+for name in approach settle; do
+  cpu_lines+=("# cpu: $name $(awk '{ print $1 + $2 }' "$dir/$name.cpu") s")
+done
 release=$(value release "$dir/approach.log")
-reference_delay=$(value reference_delay "$dir/approach.log")
-
-# STATE AT THE END OF THE APPROACH
-# Every node 4 ns before the approach's last fb edge, but those that sources drive. The 20 ps run starts
-# there, with its reference edges where the approach's would have come.
-"$measure" state "$dir/approach.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/handover.ic" \
-  --skip vdd,vdriver,icp0,icp1,icp2,icp3,icp4,icp5,release,source,frequency,xfeedback.divided \
-  > "$dir/handover.txt" || fail "no state at the end of the approach"
-rm -f "$dir/approach.dat"
 handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
-continued_reference=$(awk -v delay="$reference_delay" -v at="$handed" \
-  'BEGIN { k = int((at - delay) / 10e-9) + 1; printf "%.9g", delay + k * 10e-9 - at }')
-settling_deck "settling" settle.sp \
-  ".param trelease=1e-9 tref=$continued_reference holding=0 settle=$settle longest=$(calculate "$longest - $handed")" \
-  ".param half=$level drift_limit=${drift_limit_ps}e-12" \
-  ".csparam tref=tref" ".csparam settle=settle" ".csparam longest=longest" ".csparam half=half" \
-  ".csparam drift_limit=drift_limit" ".include $dir/handover.ic" > "$dir/settle.sp"
-run settle
 vlock=$(value vlock_v "$dir/settle.log")
 simulated=$(value settle_length "$dir/settle.log")
 settle_us=$(calculate "($handed + $simulated) * 1e6")
 fine_us=$(calculate "$simulated * 1e6")
-
-# 100-CYCLE MEANS
-# The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from
-# the 20 ps run. The PFD error at the first edges comes from the approach deck's own 20 ps run from the
-# release.
-"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 2.05e-6")" \
-  --last 100 --drift --spread > "$dir/settle_means.txt" || fail "the 100-cycle means of the settling run failed"
 drift=$(value drift_ps "$dir/settle_means.txt")
-awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }' \
-  || fail "the 100-cycle mean of the phase error still moved by $drift ps in a settling run of $settle_us us"
-"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 400e-9")" \
-  --last 10 > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
-"$measure" phase "$dir/start.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
-  --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
-awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
-  || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
 
 # STEP RUN
 step_reference=$(calculate "$next_edge * 1e-9 - $(value static_phase_ps "$dir/settle_means.txt") * 1e-12")
