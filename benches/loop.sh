@@ -33,8 +33,20 @@ esac
 [ -x "$model" ] || fail "no $model; run make first"
 [ -f "$cells" ] || fail "no kit cells at $cells"
 
+# PRIORITY
+# The loop bench at ss sets the wall time of a sign-off run, so its block measurements, free runs and
+# lock run keep the normal priority, and every other ngspice run of the loop and model benches starts
+# at a lower one. The figures do not depend on it.
+if [ "$mode" = loop ] && [ "$SIGNOFF_CORNER" = ss ]; then leading=0; else leading=10; fi
+priority() {
+  case $1 in
+    free | driver | lock) echo "$leading" ;;
+    *) echo 10 ;;
+  esac
+}
+
 # BLOCK PARAMETERS
-bash "$root/benches/model/measure.sh" "$scope" > "$dir/measure.log" || fail "the block measurements failed, see $dir/measure.log"
+MODEL_PRIORITY=$leading bash "$root/benches/model/measure.sh" "$scope" > "$dir/measure.log" || fail "the block measurements failed, see $dir/measure.log"
 [ -s "$params" ] || fail "the block measurements wrote no $params"
 
 # MODEL
@@ -85,7 +97,7 @@ run() {
   for settings in "${operating_point_settings[@]}"; do
     sed -i "s/^\.option method=trap klu.*\$/.option method=trap klu $settings/" "$dir/$name.sp"
     tried=$((tried + 1))
-    if { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu"; then
+    if { time (cd "$dir" && nice -n "$(priority "$name")" ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu"; then
       seconds=$(awk -v before="$seconds" '{ print before + $1 + $2 }' "$dir/$name.cpu")
       cpu_lines+=("# cpu: $name $seconds s")
       return 0
@@ -314,23 +326,26 @@ tdriver=$(value tdriver "$dir/driver.log")
 # ahead of fb, and from the step cycle on a step run's come later by the step. static_phase_error is
 # held at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
 # the other corners the mean is taken over the few cycles that the power and the comparison's baseline
-# need. At ss a run first settles for 20 cycles, since from the restart of the array from its state it
-# starts about 30 ps from its later course, and came within 5 ps of it by cycle 25.
+# need. At ss the step run first settles for 20 cycles, since from the restart of the array from its
+# state it starts about 30 ps from its later course, and came within 5 ps of it by cycle 25.
 # At ss the 100 cycles in lock are a run of their own, started as soon as the lock point is known and
 # beside the settling run, so the bench's wall time is that run's. Its reference edges come in phase
-# with fb, since the settling run's static phase is not known yet. Its 20 cycles to settle take up the
-# difference, and lock_drift_ps shows what is left of it. The step run takes the settling run's static
-# phase, 20 cycles to settle and four in lock for the comparison's baseline.
+# with fb, since the settling run's static phase is not known yet, and it settles for 10 cycles. In the
+# bench at ss by signoff sim on commit c40b87a, such a run started 34 ps off, came within 3 ps of fb by
+# cycle 11, and then swung out to 19 ps and back to 10 ps over the next 110 cycles, about three times
+# the 36 cycles of the filter's zero. Its 100-cycle mean from cycle 11 differed from that from cycle 21
+# by 0.5 ps, and lock_drift_ps prints what the swing leaves between the two halves of the 100 cycles.
+# The step run takes the settling run's static phase.
 case $SIGNOFF_CORNER in
-  ss) settle_cycles=20; lock_cycles=100; step_lock_cycles=4 ;;
-  *) settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
+  ss) settle_cycles=20; lock_settle_cycles=10; lock_cycles=100; step_lock_cycles=4 ;;
+  *) settle_cycles=0; lock_settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
 esac
 
-# One run from the state: its name, the cycles in lock before the step, whether it steps, and the time
-# of its first reference edge at the PFD.
+# One run from the state: its name, the cycles in lock before the step, whether it steps, the time of
+# its first reference edge at the PFD, and the cycles it settles for.
 write_run() {
-  local name=$1 in_lock=$2 stepping=$3 first=$4
-  local at=$((settle_cycles + in_lock + 1))
+  local name=$1 in_lock=$2 stepping=$3 first=$4 settle_count=$5
+  local at=$((settle_count + in_lock + 1))
   local after=$step_cycles
   [ "$stepping" = yes ] || after=0
   local end_time
@@ -347,7 +362,7 @@ write_run() {
     }')
   {
     deck "$name" ".param band=$band step_end=$end_time icp=$icp" ".csparam step_end=step_end" \
-      ".param in_lock_from=$(calculate "$first + ($settle_cycles + 1) * $period") in_lock_to=$(calculate "$first + $at * $period")" \
+      ".param in_lock_from=$(calculate "$first + ($settle_count + 1) * $period") in_lock_to=$(calculate "$first + $at * $period")" \
       ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
       "vsource source 0 pwl($edges)" ".include $dir/state.ic"
     sed "s/step\.dat/$name.dat/" "$root/benches/loop/step.sp"
@@ -359,7 +374,7 @@ write_run() {
 if [ "$lock_cycles" != "$step_lock_cycles" ]; then
   lock_run=lock
   lock_reference=$(calculate "$next_edge * 1e-9")
-  write_run lock "$lock_cycles" no "$lock_reference"
+  write_run lock "$lock_cycles" no "$lock_reference" "$lock_settle_cycles"
   (run lock) & lock_job=$!
   background="$background $lock_job"
 fi
@@ -381,27 +396,28 @@ drift=$(value drift_ps "$dir/settle_means.txt")
 step_reference=$(calculate "$next_edge * 1e-9 - $(value static_phase_ps "$dir/settle_means.txt") * 1e-12")
 step_cycle=$((settle_cycles + step_lock_cycles + 1))
 step_time=$(calculate "$step_reference + $step_cycle * $period")
-write_run step "$step_lock_cycles" yes "$step_reference"
+write_run step "$step_lock_cycles" yes "$step_reference" "$settle_cycles"
 run step
 if [ "$lock_cycles" = "$step_lock_cycles" ]; then
   lock_run=step
   lock_reference=$step_reference
+  lock_settle_cycles=$settle_cycles
 else
   wait "$lock_job" || fail "the lock run failed, see $dir/lock.log"
   trap - EXIT
   cpu_lines+=("# cpu: lock $(awk '{ print $1 + $2 }' "$dir/lock.cpu") s")
 fi
-lock_end=$(calculate "$lock_reference + ($settle_cycles + $lock_cycles + 1) * $period")
+lock_end=$(calculate "$lock_reference + ($lock_settle_cycles + $lock_cycles + 1) * $period")
 power=$(value power_mw "$dir/$lock_run.log")
 
 # STATIC PHASE IN LOCK
 # The cycles between the first reference edge and the step, or the end of the lock run
-"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $settle_cycles * $period - 2e-9")" \
+"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $lock_settle_cycles * $period - 2e-9")" \
   --to "$(calculate "$lock_end - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
   || fail "the phase measurement of the run in lock failed"
 if [ "$lock_run" = lock ]; then
   half_cycles=$((lock_cycles / 2))
-  "$measure" phase "$dir/lock.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $settle_cycles * $period - 2e-9")" \
+  "$measure" phase "$dir/lock.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $lock_settle_cycles * $period - 2e-9")" \
     --to "$(calculate "$lock_end - 2e-9")" --last "$half_cycles" --drift > "$dir/lock_halves.txt" \
     || fail "the halves of the lock run's cycles in lock failed"
 fi
@@ -462,7 +478,7 @@ echo "icp = $icp"
 cat "$dir/free_summary.txt"
 echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $settle_cycles cycles to settle and"
 echo "# $step_lock_cycles cycles in lock, then a $step_ps ps reference step and $step_cycles cycles after it, ten past the model's peak"
-[ "$lock_run" = step ] || echo "# lock run: the same from the same state with its reference in phase with fb, $settle_cycles cycles to settle and $lock_cycles in lock, with no step"
+[ "$lock_run" = step ] || echo "# lock run: the same from the same state with its reference in phase with fb, $lock_settle_cycles cycles to settle and $lock_cycles in lock, with no step"
 echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock of the $lock_run run, which spread over"
 echo "# $(value spread_ps "$dir/lock_phase.txt") ps"
 lock_mean=$(value static_phase_ps "$dir/lock_phase.txt")

@@ -46,12 +46,13 @@ deck() {
 
 # RUNS
 # Each run is one ngspice on one thread, and at most four run at once, or MODEL_SLOTS where it is set
-# for a machine shared with other work. finish waits for them all.
+# for a machine shared with other work, at the niceness MODEL_PRIORITY. finish waits for them all.
 slots=${MODEL_SLOTS:-4}
+priority=${MODEL_PRIORITY:-0}
 start() {
   while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do wait -n || true; done
   rm -f "$work/$1.status"
-  (cd "$work" && TIMEFORMAT="%U %S" && { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2> "$1.cpu"
+  (cd "$work" && TIMEFORMAT="%U %S" && { time nice -n "$priority" ngspice -b "$1.sp" > "$1.log" 2>&1; } 2> "$1.cpu"
     echo $? > "$1.status") &
   names+=("$1")
 }
