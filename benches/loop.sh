@@ -17,10 +17,9 @@ approach=${LOOP_APPROACH:-3e-6}
 settle=2e-6
 longest=8e-6
 drift_limit_ps=2
-# The step run's reference takes the array's own rate, so the free run need only come within 1% of the
-# target. At ff on the second ring the first free run gave 804.7 MHz, and a second one 7 mV lower, whose
-# operating point only source stepping found, 772.3 MHz, so a second run does not always come nearer.
-frequency_tolerance_mhz=8
+# The step run's reference takes the array's own rate, so the free run need only come within 0.5% of
+# the target.
+frequency_tolerance_mhz=4
 free_time=60e-9
 
 fail() { echo "loop bench failed: $*" >&2; exit 1; }
@@ -34,8 +33,20 @@ esac
 [ -x "$model" ] || fail "no $model; run make first"
 [ -f "$cells" ] || fail "no kit cells at $cells"
 
+# PRIORITY
+# The loop bench at ss sets the wall time of a sign-off run, so its block measurements, free runs and
+# lock run keep the normal priority, and every other ngspice run of the loop and model benches starts
+# at a lower one. The figures do not depend on it.
+if [ "$mode" = loop ] && [ "$SIGNOFF_CORNER" = ss ]; then leading=0; else leading=10; fi
+priority() {
+  case $1 in
+    free | driver | lock) echo "$leading" ;;
+    *) echo 10 ;;
+  esac
+}
+
 # BLOCK PARAMETERS
-bash "$root/benches/model/measure.sh" "$scope" > "$dir/measure.log" || fail "the block measurements failed, see $dir/measure.log"
+MODEL_PRIORITY=$leading bash "$root/benches/model/measure.sh" "$scope" > "$dir/measure.log" || fail "the block measurements failed, see $dir/measure.log"
 [ -s "$params" ] || fail "the block measurements wrote no $params"
 
 # MODEL
@@ -86,7 +97,7 @@ run() {
   for settings in "${operating_point_settings[@]}"; do
     sed -i "s/^\.option method=trap klu.*\$/.option method=trap klu $settings/" "$dir/$name.sp"
     tried=$((tried + 1))
-    if { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu"; then
+    if { time (cd "$dir" && nice -n "$(priority "$name")" ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.cpu"; then
       seconds=$(awk -v before="$seconds" '{ print before + $1 + $2 }' "$dir/$name.cpu")
       cpu_lines+=("# cpu: $name $seconds s")
       return 0
@@ -184,62 +195,104 @@ settling_deck() {
   cat "$root/benches/loop/settling.spice" "$root/benches/loop/$body"
   echo ".end"
 }
-settling_deck "approach" approach.sp \
-  ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
-  ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
-run approach
-release=$(value release "$dir/approach.log")
-tdriver=$(value tdriver "$dir/approach.log")
-reference_delay=$(value reference_delay "$dir/approach.log")
 
-# STATE AT THE END OF THE APPROACH
-# Every node 4 ns before the approach's last fb edge, but those that sources drive. The 20 ps run starts
-# there, with its reference edges where the approach's would have come.
-"$measure" state "$dir/approach.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/handover.ic" \
-  --skip vdd,vdriver,icp0,icp1,icp2,icp3,icp4,icp5,release,source,frequency,xfeedback.divided \
-  > "$dir/handover.txt" || fail "no state at the end of the approach"
-rm -f "$dir/approach.dat"
-handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
-continued_reference=$(awk -v delay="$reference_delay" -v at="$handed" \
-  'BEGIN { k = int((at - delay) / 10e-9) + 1; printf "%.9g", delay + k * 10e-9 - at }')
-settling_deck "settling" settle.sp \
-  ".param trelease=1e-9 tref=$continued_reference holding=0 settle=$settle longest=$(calculate "$longest - $handed")" \
-  ".param half=$level drift_limit=${drift_limit_ps}e-12" \
-  ".csparam tref=tref" ".csparam settle=settle" ".csparam longest=longest" ".csparam half=half" \
-  ".csparam drift_limit=drift_limit" ".include $dir/handover.ic" > "$dir/settle.sp"
-run settle
-vlock=$(value vlock_v "$dir/settle.log")
-simulated=$(value settle_length "$dir/settle.log")
-settle_us=$(calculate "($handed + $simulated) * 1e6")
-fine_us=$(calculate "$simulated * 1e6")
+# BACKGROUND RUNS
+# Each background run keeps its CPU time in its own file, since its summary line stays in its subshell.
+# A failure of the bench stops the run with it.
+kill_tree() {
+  local child
+  for child in $(pgrep -P "$1"); do kill_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+background=""
+trap 'for job in $background; do kill_tree "$job"; done' EXIT
 
-# 100-CYCLE MEANS
-# The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from
-# the 20 ps run. The PFD error at the first edges comes from the approach deck's own 20 ps run from the
-# release.
-"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 2.05e-6")" \
-  --last 100 --drift --spread > "$dir/settle_means.txt" || fail "the 100-cycle means of the settling run failed"
-drift=$(value drift_ps "$dir/settle_means.txt")
-awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }' \
-  || fail "the 100-cycle mean of the phase error still moved by $drift ps in a settling run of $settle_us us"
-"$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 400e-9")" \
-  --last 10 > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
-"$measure" phase "$dir/start.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
-  --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
-awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
-  || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
+# The approach and settling run go on in the background beside the runs on the whole PLL, and the
+# bench reads their figures from their files once they are done.
+settling() {
+  settling_deck "approach" approach.sp \
+    ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
+    ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
+  run approach
+  release=$(value release "$dir/approach.log")
+  reference_delay=$(value reference_delay "$dir/approach.log")
+
+  # STATE AT THE END OF THE APPROACH
+  # Every node 4 ns before the approach's last fb edge, but those that sources drive. The 20 ps run starts
+  # there, with its reference edges where the approach's would have come.
+  "$measure" state "$dir/approach.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/handover.ic" \
+    --skip vdd,vdriver,icp0,icp1,icp2,icp3,icp4,icp5,release,source,frequency,xfeedback.divided \
+    > "$dir/handover.txt" || fail "no state at the end of the approach"
+  rm -f "$dir/approach.dat"
+  handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
+  continued_reference=$(awk -v delay="$reference_delay" -v at="$handed" \
+    'BEGIN { k = int((at - delay) / 10e-9) + 1; printf "%.9g", delay + k * 10e-9 - at }')
+  settling_deck "settling" settle.sp \
+    ".param trelease=1e-9 tref=$continued_reference holding=0 settle=$settle longest=$(calculate "$longest - $handed")" \
+    ".param half=$level drift_limit=${drift_limit_ps}e-12" \
+    ".csparam tref=tref" ".csparam settle=settle" ".csparam longest=longest" ".csparam half=half" \
+    ".csparam drift_limit=drift_limit" ".include $dir/handover.ic" > "$dir/settle.sp"
+  run settle
+  vlock=$(value vlock_v "$dir/settle.log")
+  simulated=$(value settle_length "$dir/settle.log")
+  settle_us=$(calculate "($handed + $simulated) * 1e6")
+  fine_us=$(calculate "$simulated * 1e6")
+
+  # 100-CYCLE MEANS
+  # The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from
+  # the 20 ps run. The PFD error at the first edges comes from the approach deck's own 20 ps run from the
+  # release.
+  "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 2.05e-6")" \
+    --last 100 --drift --spread > "$dir/settle_means.txt" || fail "the 100-cycle means of the settling run failed"
+  drift=$(value drift_ps "$dir/settle_means.txt")
+  awk -v d="$drift" -v limit="$drift_limit_ps" 'BEGIN { exit !(d < limit && d > -limit) }' \
+    || fail "the 100-cycle mean of the phase error still moved by $drift ps in a settling run of $settle_us us"
+  "$measure" phase "$dir/settle.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$simulated - 400e-9")" \
+    --last 10 > "$dir/settle_phase.txt" || fail "the phase measurement of the settling run failed"
+  "$measure" phase "$dir/start.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$release" \
+    --to "$(calculate "$release + 25e-9")" --last 1 > "$dir/start_phase.txt" || fail "no phase error after the release"
+  awk -v v="$vlock" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
+    || fail "the loop settled at vctrl = $vlock V, outside the window of 0.45 to 1.25 V"
+}
+(settling) & settling_job=$!
+background="$background $settling_job"
+
+# REFERENCE DRIVER DELAY
+# The kit inverters' delay from the source to the PFD's reference input, from the start of the approach
+# deck alone, so that the runs in lock can place their reference edges before the approach has run.
+# It runs beside the free runs.
+settling_deck "driver delay" driver.sp \
+  ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" > "$dir/driver.sp"
+(run driver) & driver_job=$!
 
 # LOCK POINT ON TRANSISTORS
 # The whole transistor PLL with its PFD's reference input tied to fb, so the pump only cancels its own
-# reset pulses and vctrl stays where it is started. Each run starts from rest, and the array settles
-# within 30 ns (at tt 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give
-# the frequency over the last eight ring cycles and the state from the last fb period. A second run at
-# a corrected vctrl follows where the array runs off the target, and the step run's reference then takes
-# the array's own rate, so it starts in lock.
-control=$vlock
-for iteration in 1 2; do
+# reset pulses and vctrl stays where it is started. The first run starts from rest at the control
+# voltage where the band's tuning meets the target, and the array settles within 30 ns (at tt
+# 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give the frequency over
+# the last eight ring cycles and the state from the last fb period. Where the array runs off the
+# target, up to two more runs go on, each from the state of the run before at a vctrl corrected along
+# the band's tuning. Started from rest instead, a second run at ff found another operating point,
+# 772.3 MHz for a vctrl 7 mV lower, and the rings did not start at all from rest at 0.786 V. Continued
+# there from a run from rest at 0.793 V, they ran at 804.7 MHz as before, 4.5 MHz faster than a run
+# from rest had, so the third run is needed. The step run's reference then takes the array's own rate,
+# so it starts in lock.
+control=$(echo "$table" | awk -v target="$target_mhz" '
+  { control[NR] = $1; frequency[NR] = $2 }
+  END {
+    k = 1
+    while (k < NR - 1 && frequency[k + 1] < target) k++
+    printf "%.6f", control[k] + (target - frequency[k]) * (control[k + 1] - control[k]) / (frequency[k + 1] - frequency[k])
+  }')
+state_skip=vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source
+for iteration in 1 2 3; do
   {
-    deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp" ".csparam free_time=free_time"
+    if [ "$iteration" = 1 ]; then
+      deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp enabled=0" ".csparam free_time=free_time"
+    else
+      deck "lock point, continued" ".param band=$band control=$control free_time=$free_time icp=$icp enabled={vdd}" \
+        ".csparam free_time=free_time" ".include $dir/free_start.ic"
+    fi
     cat "$root/benches/loop/free.sp"
     echo ".end"
   } > "$dir/free.sp"
@@ -250,46 +303,55 @@ for iteration in 1 2; do
     'BEGIN { exit !(f - t < tolerance && t - f < tolerance) }'; then
     break
   fi
-  [ "$iteration" = 1 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
+  [ "$iteration" != 3 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
+  # the filter's nodes take the corrected vctrl from free.sp
+  "$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/free_start.ic" \
+    --skip "$state_skip" > "$dir/free_start.txt" || fail "no state from free run $iteration"
+  sed -i -e '/^\.ic v(vctrl)=/d' -e '/^\.ic v(xpll\.xcore\.xfilter\./d' "$dir/free_start.ic"
   control=$(calculate "$control + ($target_mhz - $frequency) * 1e6 / $(table_slope "$control")")
 done
 awk -v v="$control" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
   || fail "the array reaches $target_mhz MHz at vctrl = $control V, outside the window of 0.45 to 1.25 V"
 "$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/state.ic" \
-  --skip vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source \
-  > "$dir/state.txt" || fail "no state from the lock point run"
+  --skip "$state_skip" > "$dir/state.txt" || fail "no state from the lock point run"
 rm -f "$dir/state.dat"
-static=$(value static_phase_ps "$dir/settle_means.txt")
 next_edge=$(value next_edge_ns "$dir/state.txt")
 period=$(calculate "8 / ($frequency * 1e6)")
+wait "$driver_job" || fail "the driver delay run failed, see $dir/driver.log"
+cpu_lines+=("# cpu: driver $(awk '{ print $1 + $2 }' "$dir/driver.cpu") s")
+tdriver=$(value tdriver "$dir/driver.log")
 
-# STEP RUN
-# The whole transistor PLL from that state: the reference edges reach the PFD the settled static
-# phase ahead of fb, and from the step cycle on they come later by the step. static_phase_error is held
-# at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
-# the other corners the mean is taken over the few cycles that the power and the comparison's baseline need.
-# There the run first settles for 20 cycles, since it starts about 30 ps from the settling run's
-# static phase, from the restart of the array from its state; at ss it came within 5 ps of its later
-# course by cycle 25.
-# At ss the 100 cycles in lock are a run of their own beside the step run, both from the same state, so
-# the bench's wall time is that of the longer. The step run there keeps the 20 cycles to settle and four
-# in lock for the comparison's baseline.
+# RUNS IN LOCK
+# The whole transistor PLL from the lock point's state: the reference edges reach the PFD a given phase
+# ahead of fb, and from the step cycle on a step run's come later by the step. static_phase_error is
+# held at ss alone, so only there do 100 cycles in lock come before the step, for its 100-cycle mean; at
+# the other corners the mean is taken over the few cycles that the power and the comparison's baseline
+# need. At ss the step run first settles for 20 cycles, since from the restart of the array from its
+# state it starts about 30 ps from its later course, and came within 5 ps of it by cycle 25.
+# At ss the 100 cycles in lock are a run of their own, started as soon as the lock point is known and
+# beside the settling run, so the bench's wall time is that run's. Its reference edges come in phase
+# with fb, since the settling run's static phase is not known yet, and it settles for 10 cycles. In the
+# bench at ss by signoff sim on commit c40b87a, such a run started 34 ps off, came within 3 ps of fb by
+# cycle 11, and then swung out to 19 ps and back to 10 ps over the next 110 cycles, about three times
+# the 36 cycles of the filter's zero. Its 100-cycle mean from cycle 11 differed from that from cycle 21
+# by 0.5 ps, and lock_drift_ps prints what the swing leaves between the two halves of the 100 cycles.
+# The step run takes the settling run's static phase.
 case $SIGNOFF_CORNER in
-  ss) settle_cycles=20; lock_cycles=100; step_lock_cycles=4 ;;
-  *) settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
+  ss) settle_cycles=20; lock_settle_cycles=10; lock_cycles=100; step_lock_cycles=4 ;;
+  *) settle_cycles=0; lock_settle_cycles=0; lock_cycles=4; step_lock_cycles=4 ;;
 esac
-first_reference=$(calculate "$next_edge * 1e-9 - $static * 1e-12")
 
-# One run from the state: its name, the cycles in lock before the step, and whether it steps.
+# One run from the state: its name, the cycles in lock before the step, whether it steps, the time of
+# its first reference edge at the PFD, and the cycles it settles for.
 write_run() {
-  local name=$1 in_lock=$2 stepping=$3
-  local at=$((settle_cycles + in_lock + 1))
+  local name=$1 in_lock=$2 stepping=$3 first=$4 settle_count=$5
+  local at=$((settle_count + in_lock + 1))
   local after=$step_cycles
   [ "$stepping" = yes ] || after=0
   local end_time
-  end_time=$(calculate "$first_reference + ($at + $after) * $period + 3e-9")
+  end_time=$(calculate "$first + ($at + $after) * $period + 3e-9")
   local edges
-  edges=$(awk -v first="$first_reference" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
+  edges=$(awk -v first="$first" -v driver="$tdriver" -v period="$period" -v step="$step_ps" \
     -v at="$at" -v stepping="$stepping" -v cycles="$((at + after + 1))" -v vdd="$SIGNOFF_VDD" 'BEGIN {
       printf "0 0"
       for (k = 0; k < cycles; k++) {
@@ -300,7 +362,7 @@ write_run() {
     }')
   {
     deck "$name" ".param band=$band step_end=$end_time icp=$icp" ".csparam step_end=step_end" \
-      ".param in_lock_from=$(calculate "$first_reference + ($settle_cycles + 1) * $period") in_lock_to=$(calculate "$first_reference + $at * $period")" \
+      ".param in_lock_from=$(calculate "$first + ($settle_count + 1) * $period") in_lock_to=$(calculate "$first + $at * $period")" \
       ".csparam in_lock_from=in_lock_from" ".csparam in_lock_to=in_lock_to" \
       "vsource source 0 pwl($edges)" ".include $dir/state.ic"
     sed "s/step\.dat/$name.dat/" "$root/benches/loop/step.sp"
@@ -308,32 +370,57 @@ write_run() {
   } > "$dir/$name.sp"
 }
 
+# LOCK RUN AT SS
+if [ "$lock_cycles" != "$step_lock_cycles" ]; then
+  lock_run=lock
+  lock_reference=$(calculate "$next_edge * 1e-9")
+  write_run lock "$lock_cycles" no "$lock_reference" "$lock_settle_cycles"
+  (run lock) & lock_job=$!
+  background="$background $lock_job"
+fi
+
+# SETTLING FIGURES
+wait "$settling_job" || fail "the settling run failed, see $dir/approach.log and $dir/settle.log"
+for name in approach settle; do
+  cpu_lines+=("# cpu: $name $(awk '{ print $1 + $2 }' "$dir/$name.cpu") s")
+done
+release=$(value release "$dir/approach.log")
+handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
+vlock=$(value vlock_v "$dir/settle.log")
+simulated=$(value settle_length "$dir/settle.log")
+settle_us=$(calculate "($handed + $simulated) * 1e6")
+fine_us=$(calculate "$simulated * 1e6")
+drift=$(value drift_ps "$dir/settle_means.txt")
+
+# STEP RUN
+step_reference=$(calculate "$next_edge * 1e-9 - $(value static_phase_ps "$dir/settle_means.txt") * 1e-12")
 step_cycle=$((settle_cycles + step_lock_cycles + 1))
-step_time=$(calculate "$first_reference + $step_cycle * $period")
-write_run step "$step_lock_cycles" yes
+step_time=$(calculate "$step_reference + $step_cycle * $period")
+write_run step "$step_lock_cycles" yes "$step_reference" "$settle_cycles"
+run step
 if [ "$lock_cycles" = "$step_lock_cycles" ]; then
   lock_run=step
-  run step
+  lock_reference=$step_reference
+  lock_settle_cycles=$settle_cycles
 else
-  lock_run=lock
-  write_run lock "$lock_cycles" no
-  # Each run keeps its CPU time in its own file, since a background run's summary line stays in its subshell.
-  (run lock) & lock_job=$!
-  (run step) & step_job=$!
   wait "$lock_job" || fail "the lock run failed, see $dir/lock.log"
-  wait "$step_job" || fail "the step run failed, see $dir/step.log"
-  for name in lock step; do
-    cpu_lines+=("# cpu: $name $(awk '{ print $1 + $2 }' "$dir/$name.cpu") s")
-  done
+  trap - EXIT
+  cpu_lines+=("# cpu: lock $(awk '{ print $1 + $2 }' "$dir/lock.cpu") s")
 fi
-lock_end=$(calculate "$first_reference + ($settle_cycles + $lock_cycles + 1) * $period")
+lock_end=$(calculate "$lock_reference + ($lock_settle_cycles + $lock_cycles + 1) * $period")
 power=$(value power_mw "$dir/$lock_run.log")
 
 # STATIC PHASE IN LOCK
 # The cycles between the first reference edge and the step, or the end of the lock run
-"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$first_reference + $settle_cycles * $period - 2e-9")" \
+"$measure" phase "$dir/$lock_run.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $lock_settle_cycles * $period - 2e-9")" \
   --to "$(calculate "$lock_end - 2e-9")" --last "$lock_cycles" --spread > "$dir/lock_phase.txt" \
   || fail "the phase measurement of the run in lock failed"
+if [ "$lock_run" = lock ]; then
+  half_cycles=$((lock_cycles / 2))
+  "$measure" phase "$dir/lock.dat" --ref 'v(ref)' --fb 'v(fb)' --level "$level" --from "$(calculate "$lock_reference + $lock_settle_cycles * $period - 2e-9")" \
+    --to "$(calculate "$lock_end - 2e-9")" --last "$half_cycles" --drift > "$dir/lock_halves.txt" \
+    || fail "the halves of the lock run's cycles in lock failed"
+fi
 
 # POWER BY BLOCK
 # Each supply pin's power from the step run's cycles in lock. The spine has no supply of its own: the
@@ -391,13 +478,17 @@ echo "icp = $icp"
 cat "$dir/free_summary.txt"
 echo "# step run: the whole transistor PLL with the extracted rings, started in lock, $settle_cycles cycles to settle and"
 echo "# $step_lock_cycles cycles in lock, then a $step_ps ps reference step and $step_cycles cycles after it, ten past the model's peak"
-[ "$lock_run" = step ] || echo "# lock run: the same from the same state, $settle_cycles cycles to settle and $lock_cycles in lock, with no step"
+[ "$lock_run" = step ] || echo "# lock run: the same from the same state with its reference in phase with fb, $lock_settle_cycles cycles to settle and $lock_cycles in lock, with no step"
 echo "# static_phase_ps: mean PFD error over the $lock_cycles cycles in lock of the $lock_run run, which spread over"
 echo "# $(value spread_ps "$dir/lock_phase.txt") ps"
 lock_mean=$(value static_phase_ps "$dir/lock_phase.txt")
 echo "# the mean PFD error over them is $lock_mean ps, positive where fb lags, and static_phase_ps its size"
 echo "static_phase_ps = $(calculate "($lock_mean < 0 ? 0 - ($lock_mean) : $lock_mean)")"
 echo "static_phase_cycles = $lock_cycles"
+if [ "$lock_run" = lock ]; then
+  echo "# the mean over the last $half_cycles of them less the mean over the $half_cycles before"
+  echo "lock_drift_ps = $(value drift_ps "$dir/lock_halves.txt")"
+fi
 echo "# power over the $lock_cycles cycles in lock, by supply pin; the pins sum to $blocks_total mW."
 echo "# power_spine_mw is the part of the four rings' power that swings the spine's wire ($spine_ff fF, $spine_swing V)"
 echo "power_mw = $power"
