@@ -407,3 +407,15 @@ The failures below were met when the benches first ran the extracted second ring
 **The bandwidth rose to 5.3 MHz at ss with the pump gain of 3.** The gain count measures the ring between vpreset and 0.583 vdd, where the second ring's tuning flattens, and the weighed search puts most lock points below vpreset, where it is steeper. At ss for N = 7 the lock point in band 0 at 0.567 V had a gain of 485 MHz/V while the counts differed by 14 to 15, so code 40 to 43 gave 4.9 to 5.3 MHz and a margin of 40.3 degrees, and at tt 4.11 MHz and 54.3 degrees (model bench by `signoff sim`, commit ea55333). The bandwidth spanned 2.53 to 5.25 MHz over N and the corners, so the pump gain at reset is now 2, which scales every code by two thirds.
 
 **The loop bench's second free run at ff found another operating point.** At ff on the third cell the first free run gave 804.7 MHz at 0.79288 V, 4.7 MHz off the target, and the second, 7 mV lower, 772.3 MHz from an operating point that only source stepping found (loop bench by `signoff sim` at ff, commit 0c1ea11), so the bench failed. The tolerance of the free run was widened from 4 to 8 MHz, since the step run's reference takes the array's own rate. That widens a check rather than mending the cause, which is that each free run finds its operating point afresh. The mend is open: the second run should start from the first run's state.
+
+## Run time on the second ring
+
+**The lock run at ss waited for the settling run.** At ss the 110 cycles in lock followed the block measurements, the approach, the settling run and the free run, one after the other. In the CI run of commit 71b36aa on a clean clone (stopped before its end) the loop bench at ss reached its lock run 609 s after it started, the block measurements having taken 167 s, the approach 125 s, the settling run 238 s and the free run 78 s, and the lock run then set CI's wall time. The free runs need only the band, the pump code and the band's tuning, so they now start at the control voltage where the tuning meets the target as soon as the model's step run has given the code, and the lock run follows them at once with its reference edges in phase with fb. The approach and the settling run go on beside them, and the step run, which takes the settling run's static phase, follows the settling run. The bench's other runs start at a lower priority than the block measurements, the free runs and the lock run at ss. In the loop bench at ss by `signoff sim` on commit 810c0a1 the lock run started 149 s after the bench and the bench ended 1220 s after it started.
+
+**The free runs found their operating point afresh.** The mend of the failure above with the widened tolerance: every free run after the first now goes on from the state of the run before, with the filter's nodes at the corrected vctrl, and the tolerance is 4 MHz again. In the loop bench at ff by `signoff sim` on commit d47f567 the first run gave 804.716 MHz at 0.792880 V and the second, continued at 0.785981 V, 800.082 MHz. The bench allows a third run.
+
+**Steps of 25 ps moved the lock run.** The lock deck and state of the loop bench at ss (`signoff sim` on commit c40b87a) were run by hand for 42 cycles with steps of up to 20 and 25 ps side by side, 25 ps being 50 steps a cycle at 800 MHz. The longer steps cut the run from 603 to 522 CPU seconds. With 20 ps the PFD error went from -34 to -2 ps by cycle 11 and then to -19 ps, as in the whole run, while with 25 ps it swung out to +39 ps and was still at +3 ps at cycle 42, since the rings no longer ran at the rate that the free run had found with 20 ps steps. The lock run keeps 20 ps steps.
+
+**The lock run's mean carried the restart's swing.** Started in phase with fb and settled for 20 cycles, the lock run at ss gave a static phase error of 16.29 ps, but the means of the two halves of its 100 cycles differed by 4.41 ps (`signoff sim` at ss, commit c40b87a). The PFD error came within 3 ps of fb by cycle 11 and then swung out to 19 ps and back to 10 ps over the next 110 cycles, about three times the 36 cycles of the filter's zero, so 20 cycles caught the swing at its height. The 100-cycle mean from cycle 11 differed from that from cycle 21 by 0.5 ps and spans the swing, so the lock run now settles for 10 cycles. On commit 810c0a1 it gave 15.90 ps with 0.53 ps between the halves, in 1069 CPU seconds against 1720 for the longer run on a busier machine.
+
+**The array's search overshot the second ring's bands.** The band walk guessed the next band from a band ratio of 1.08, the first ring's, while the second ring's bands 0 to 3 lie 1.16 to 1.24 apart at 0.85 V (ring bench at tt, ss and ff), and the control steps started from a gain of 450 MHz/V. At ff one sample counted bands 1, 5, 2, 4 and 3 before its control steps. The walk now takes a ratio of 1.2, and the control steps follow a parabola through the latest count, bent by about -950 MHz/V² as the second ring's tuning is between vpreset and the lock point. In the array bench at ff by `signoff sim` on commit e4a8d5f, six of the nine runs took five counts, one took 12 when the counts scattered by more than the tolerance near the lock point, and every run kept its band.
