@@ -358,12 +358,15 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
    * - DR-29
      - Static phase error came from the settling run on the behavioural oscillator.
      - medium
-     - static_phase_error is the size of the mean PFD error over 100 cycles of the transistor run
-       with the four extracted rings, started in lock, before the step, after 20 cycles to settle at
-       ss. At the other corners it is taken over the cycles before the step and says so. The
-       settling run's figure is settle_static_phase_ps.
-     - static_phase_error at ss, 9.5 ps in the sign-off run, against 0.14 ps from the settling
-       run.
+     - static_phase_error is the size of the mean PFD error over 100 cycles of a transistor run
+       with the four extracted rings, started in lock with its reference in phase with fb, after 10
+       cycles to settle at ss, beside the settling run and the step run. lock_drift_ps gives the
+       difference of the means of the two halves of the 100 cycles. At the other corners the mean is
+       taken over the cycles before the step and says so. The settling run's figure is
+       settle_static_phase_ps.
+     - static_phase_error at ss, 9.5 ps in the sign-off run on the first ring, against 0.14 ps from
+       the settling run; 15.9 ps on the second ring with 0.53 ps between the halves, against 10.8 ps
+       from the settling run (CI run of commit c73cdf2).
    * - DR-30
      - A clean clone of the landed project ran CI in 43 minutes and 270 CPU-minutes on another 8-core
        machine, against the README's 1125 s and 104 CPU-minutes, with the loop bench at tt taking 27
@@ -379,9 +382,11 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
      - Not met. On this project's machine the last landing ran CI in 1080 s and 98.9 CPU-minutes,
        commit 32ea6b3 in 2076 s and 111.3 CPU-minutes, and commit bdb7c75, with the second ring, the
        flow bench, the settling run's approach, the joined lane loads and the lock run at ss beside the
-       step run, in 2484 s and 177.4 CPU-minutes. The loop bench at ss sets the wall time with 120 cycles
-       of the whole transistor PLL in lock (1341 CPU seconds). The cost stands in ``signoff/pending`` as
-       ci_time.
+       step run, in 2484 s and 177.4 CPU-minutes. Commit c73cdf2, with the lock run at ss started
+       before the settling run, the free runs continued from each other's state, the array's search
+       and operating point mended for the second ring and the model bench's kicks in two runs, ran CI
+       in 1480 s and 142.9 CPU-minutes, within 30 minutes but at 1.44 times the last landing's CPU
+       time. The CPU time stands in ``signoff/pending`` as ci_time.
    * - DR-31
      - On the second ring the model's lag run ended 30 ns after the control step, before the ring had
        answered, and took the unfinished rise for a lag of 35.4 ns at ss. Run for 60 ns the ring answers

@@ -24,24 +24,24 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit bdb7c75 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with the one failed row in `signoff/pending`. The `signoff sim` runs of one bench at one corner on commits e73daa0 to c3a8fda, which the datasheet and the design review cite, gave the same figures, except the flow's hold slack (0.089 ns there). The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit c73cdf2 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with the one failed row in `signoff/pending`. The `signoff sim` runs of one bench at one corner on commits e73daa0 to c3a8fda, which the datasheet and the design review cite, gave the same figures, except the flow's hold slack (0.089 ns there) and the figures that later changes to the benches moved (Design failures, sections Second ring in the benches and Run time on the second ring). The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | lock_typical and lock_every_corner, largest PFD error over the last ten cycles (loop, settling run) | 100 ps | schematic core, behavioural oscillator fitted to the extracted ring | 12.0 ps | 10.8 ps | 20.3 ps |
 | lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 280.9 ps | 280.8 ps | 280.2 ps |
-| static_phase_error, size of the 100-cycle mean in lock (loop, lock run) | 80 ps at ss | transistor PLL with four extracted rings, started in lock | | 16.8 ps | |
+| static_phase_error, size of the 100-cycle mean in lock (loop, lock run) | 80 ps at ss | transistor PLL with four extracted rings, started in lock | | 15.9 ps | |
 | model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 5.6% | 10.3% | 4.6% |
-| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | transistor PLL with extracted rings | 18.26 mW | 14.52 mW | 22.38 mW |
+| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | transistor PLL with extracted rings | 18.26 mW | 14.52 mW | 22.27 mW |
 | pump code at N = 8 from the logic's gain calibration (loop, pump) | | extracted tuning, Verilated logic | 17, 17 | 36, 31 | 13, 13 |
 | bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 1.73 to 2.88 MHz | 2.04 to 3.74 MHz | 1.87 to 2.40 MHz |
 | phase_margin (model) | at least 55 deg | model | 60.4 deg | **51.6 deg** | 61.0 deg |
-| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps, stretch 6 ps | model estimate | 4.10 ps | 3.34 ps | 4.09 ps |
+| jitter, 10 kHz to 50 MHz (model, estimate) | 8 ps, stretch 6 ps | model estimate | 4.11 ps | 3.41 ps | 3.92 ps |
 | cold_start, to lock asserted, worst N (model) | 20 us | model around the Verilated logic | 17.72 us | 18.01 us | 17.20 us |
 | range_low, slowest band at 0.45 V (ring) | at most 500 MHz | extracted | 233.2 MHz | 200.2 MHz | 287.9 MHz |
 | range_high, fastest band at 1.25 V (ring) | at least 800 MHz | extracted | 1125.1 MHz | 853.8 MHz | 1452.8 MHz |
 | band_overlap (ring) | at least 10% | extracted | 51.5% | 25.4% | 62.4% |
-| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps, stretch 10 ps | extracted rings | 6.12 ps | 7.50 ps | 4.99 ps |
+| skew at 800 MHz, worst of eight mismatch samples (array) | 20 ps, stretch 10 ps | extracted rings | 6.13 ps | 7.47 ps | 4.89 ps |
 | reference spur, settled closed loop at the logic's code (pump) | -35 dBc | schematic core, behavioural oscillator fitted to the extracted ring | -80.4 dBc | -80.7 dBc | -74.9 dBc |
 | flow_violations, flow_setup, flow_hold (flow, no corner) | 0, at least 0 ns, at least 0 ns | routed logic at its slow and fast corners | 0, 0.033 ns, 0.101 ns | | |
 | preset_high_error and preset_return_error, 320 ns after each edge (preset) | 4 mV | schematic | 0.22, 0.88 mV | 0.44, 0.71 mV | 0.14, 0.43 mV |
@@ -50,26 +50,26 @@ Every bench that holds a ring simulates the drawn ring cell, extracted with capa
 | lock_delay_low and lock_delay_high, rising delay (lock_delay) | 350 to 1000 ps | schematic | 786.9 ps | 930.6 ps | 653.5 ps |
 | lock_delay_window, up and dn clear to the sampling edge (lock_delay) | at least 270 ps | schematic | 328.7 ps | 346.0 ps | 295.0 ps |
 
-The row in bold misses and stands in `signoff/pending` with its figure and reason. The lock_delay rows come from the sign-off run of commit 32ea6b3, since that cell has not changed. The flow's area and times are those of `signoff sim signoff/nepsync.toml flow` on commit ea55333 (Control logic flow, section Results). The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run, with a cell of 13849 um². The ring's figure of merit at 1 MHz is -145.25, -148.19 and -142.87 dBc/Hz at tt, ss and ff (model bench), against the aim of -150.
+The row in bold misses and stands in `signoff/pending` with its figure and reason. The flow's area and times are those of `signoff sim signoff/nepsync.toml flow` on commit ea55333 (Control logic flow, section Results). The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run, with a cell of 13849 um². The ring's figure of merit at 1 MHz is -145.16, -147.75 and -143.51 dBc/Hz at tt, ss and ff (model bench), against the aim of -150.
 
-The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before. The whole transistor PLL with four extracted rings then runs from the settled lock point. At ss one run from that state has 20 cycles to settle and 100 cycles in lock, whose mean gives static_phase_error, and a second run beside it from the same state steps the reference by 200 ps after 20 cycles to settle and four in lock. At tt and ff a single run steps after four cycles in lock, whose mean the bench prints as static_phase_ps (14.0 ps at tt, 2.6 ps at ff). The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
+The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before. The whole transistor PLL with four extracted rings runs from the lock point of its free runs, which start at the control voltage where the band's tuning meets 800 MHz and go on from each other's state until the array runs within 4 MHz of the target. At ss a lock run from that state, its reference in phase with fb, settles for 10 cycles and holds 100 in lock, whose mean gives static_phase_error; the means of its two halves differ by 0.53 ps. It runs beside the settling run, and a step run from the same state takes the settling run's static phase and steps the reference by 200 ps after 20 cycles to settle and four in lock. At tt and ff a single run steps after four cycles in lock, whose mean the bench prints as static_phase_ps (14.0 ps at tt, 3.8 ps at ff). The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
 
 | Power by block in lock at 800 MHz (loop) | tt | ss | ff |
 |---|---|---|---|
-| each of the four rings | 3.85 mW | 2.97 mW | 4.80 mW |
+| each of the four rings | 3.85 mW | 2.97 mW | 4.78 mW |
 | of the rings' power, the spine's swing through the coupling gates | 0.71 mW | 0.63 mW | 0.79 mW |
-| tap and feedback buffers | 1.95 mW | 1.78 mW | 2.15 mW |
+| tap and feedback buffers | 1.95 mW | 1.78 mW | 2.14 mW |
 | divider | 0.17 mW | 0.16 mW | 0.18 mW |
 | PFD, pump, filter and the lock detector's delays | 0.45 mW | 0.44 mW | 0.50 mW |
 | bias and preset buffer | 0.29 mW | 0.28 mW | 0.32 mW |
-| whole PLL | 18.26 mW | 14.52 mW | 22.38 mW |
+| whole PLL | 18.26 mW | 14.52 mW | 22.27 mW |
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|
 | band and vctrl of the 800 MHz lock point (loop, settling run) | 1, 0.830 V | 0, 0.806 V | 2, 0.793 V |
-| Kv at the 800 MHz lock point (pump) | 479 MHz/V | 287 MHz/V | 665 MHz/V |
-| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.23 ps | 0.11, 0.33 ps | 0.05, 0.17 ps |
-| skew with ring 0 alone driving the spine, band 7 at 0.85 V (array baseline) | 35.7 ps | 67.8 ps | 22.2 ps |
+| Kv at the 800 MHz lock point (pump) | 478 MHz/V | 285 MHz/V | 660 MHz/V |
+| skew without mismatch, and with one ring 2% fast (array, array_detuned) | 0.06, 0.23 ps | 0.10, 0.33 ps | 0.04, 0.17 ps |
+| skew with ring 0 alone driving the spine, band 7 at 0.85 V (array baseline) | 35.7 ps | 67.8 ps | 22.4 ps |
 | bias current (preset) | 10.20 uA | 10.30 uA | 10.78 uA |
 
 The one-ring baseline runs in band 7, where ring 0 alone can still swing the whole spine, so it compares skews at different frequencies. The baseline at 800 MHz, one oscillator with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (Datasheet, section Sweeps).
@@ -83,8 +83,9 @@ The runs below are `.ci/run` on a clean clone with an empty HOME on this project
 | 11a71c5, the last landing | 1080 s | 98.9 CPU-minutes | SIGNOFF OPEN, the loop bench at ss stopping after its settling run |
 | 32ea6b3 | 2076 s | 111.3 CPU-minutes | SIGNOFF OPEN, every bench run to its end |
 | bdb7c75 | 2484 s | 177.4 CPU-minutes | SIGNOFF OPEN on nepsync (phase_margin at ss), SIGNOFF PASS on the ring cell |
+| c73cdf2 | 1480 s | 142.9 CPU-minutes | SIGNOFF OPEN on nepsync (phase_margin at ss), SIGNOFF PASS on the ring cell |
 
-Against the last landing on the same machine CI now takes 1.79 times the CPU time and 2.3 times the wall time, where the aim was half the CPU time, and its 41 minutes are over the aim of 30. The sign-off run's spec check took 2054 s of it, the planted faults 316 s. The loop bench at ss sets the wall time: after the block measurements, the approach, the settling run and the free run (492 CPU seconds together), its 120 cycles in lock of the whole transistor PLL with four extracted rings took 1341 CPU seconds, with the step run (550) beside it. The second ring's extraction is larger than the first ring's, the loop bench runs at every corner to its end, the flow bench adds 6.4 CPU-minutes, and the array bench's control search at ff needs up to 15 steps. The cuts to the settling run, the lane loads and the step run at ss (Design failures, section Run time) did not offset them. From the CPU time, a machine of two cores would need about an hour and a half. The cost stands in `signoff/pending` as ci_time.
+CI now ends in 25 minutes, within the aim of 30, and takes 1.44 times the CPU time and 1.37 times the wall time of the last landing on the same machine, where the aim was half the CPU time. Against commit bdb7c75 it takes 0.81 times the CPU time and 0.60 times the wall time. The sign-off run's spec check took 1278 s of it, the planted faults 167 s, and the ring cell's configuration runs beside nepsync's. The three loop benches ended within 50 s of each other, 1224 to 1274 s after they started. At ss the lock run, 110 cycles of the whole transistor PLL with four extracted rings (1098 CPU seconds), starts 122 s into the bench, after the block measurements and the free run, with the approach, the settling run and the step run beside it. The other cuts are the array search's guesses from the second ring's bands and tuning, the array deck's operating point found directly at ff, and the model bench's kicks in two runs side by side (Design failures, sections Run time and Run time on the second ring). From the CPU time, a machine of two cores would need about 75 minutes. The CPU time stands in `signoff/pending` as ci_time.
 
 ### Release check
 

@@ -106,17 +106,17 @@ At tt N = 7 the search keeps band 2 (1.73 MHz, 63.1 degrees) or band 1 as the di
 
 ## Results
 
-The README's results table is the datasheet's, from `signoff sim` runs of one bench at one corner on the extracted third cell (commits e73daa0 to c3a8fda), with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit c73cdf2, on the extracted third cell, with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 6.12 ps | 7.50 ps | 4.99 ps | array bench, extracted rings, 800 MHz |
-| skew with ring 0 alone driving the spine | 35.7 ps | 67.8 ps | 22.2 ps | array bench baseline without mismatch, band 7 at 0.85 V |
-| power at 800 MHz, all taps loaded | 18.26 mW | 14.52 mW | 22.38 mW | loop bench, whole transistor PLL with extracted rings |
-| static phase error, mean over the cycles in lock | 14.0 ps over 4 | 16.8 ps over 100 | 2.6 ps over 4 | loop bench, whole transistor PLL with extracted rings |
-| jitter, 10 kHz to 50 MHz | 4.10 ps | 3.34 ps | 4.09 ps | model bench, estimate on the extracted ring |
-| ring figure of merit at 1 MHz | -145.25 dBc/Hz | -148.19 dBc/Hz | -142.87 dBc/Hz | model bench, one ring at its lock point |
-| lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench, sign-off run of commit 32ea6b3 |
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 6.13 ps | 7.47 ps | 4.89 ps | array bench, extracted rings, 800 MHz |
+| skew with ring 0 alone driving the spine | 35.7 ps | 67.8 ps | 22.4 ps | array bench baseline without mismatch, band 7 at 0.85 V |
+| power at 800 MHz, all taps loaded | 18.26 mW | 14.52 mW | 22.27 mW | loop bench, whole transistor PLL with extracted rings |
+| static phase error, mean over the cycles in lock | 14.0 ps over 4 | 15.9 ps over 100 | 3.8 ps over 4 | loop bench, whole transistor PLL with extracted rings |
+| jitter, 10 kHz to 50 MHz | 4.11 ps | 3.41 ps | 3.92 ps | model bench, estimate on the extracted ring |
+| ring figure of merit at 1 MHz | -145.16 dBc/Hz | -147.75 dBc/Hz | -143.51 dBc/Hz | model bench, one ring at its lock point |
+| lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench |
 
 The baseline in this table compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz through its own coupling gate. The baseline at 800 MHz, with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (section Sweeps), and CI's row reads the one in band 7.
 
