@@ -89,7 +89,7 @@ CI now ends in 25 minutes, within the aim of 30, and takes 1.44 times the CPU ti
 
 ### Release check
 
-`signoff run signoff/ring.toml --release` and `signoff run signoff/nepsync.toml --release`, run by hand in the clean clone of commit bdb7c75 after its CI run, printed `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF FAIL nepsync (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 38 of 39 items in 2215 s and failed phase_margin, 51.65 degrees at ss against 55, the one row in `signoff/pending`, which the release bars do not leave open. The three planted faults were caught.
+`signoff run signoff/ring.toml --release` and `signoff run signoff/nepsync.toml --release`, run by hand in the clean clone of commit c73cdf2 after its CI run, printed `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF FAIL nepsync (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 38 of 39 items in 1221 s and failed phase_margin, 51.65 degrees at ss against 55, the one specification row in `signoff/pending`, which the release bars do not leave open. The three planted faults were caught.
 
 ## Commands
 
