@@ -207,12 +207,20 @@ kill_tree() {
 background=""
 trap 'for job in $background; do kill_tree "$job"; done' EXIT
 
-# The approach and settling run go on in the background beside the runs on the whole PLL, and the
-# bench reads their figures from their files once they are done.
+# REFERENCE DRIVER DELAY
+# The kit inverters' delay from the source to the PFD's reference input, in the settling deck, for the
+# approach and for the runs in lock, which place their reference edges before the approach has run
+settling_deck "driver delay" driver.sp ".param trelease=1e-9 tref=0.5e-9 holding=1" > "$dir/driver.sp"
+run driver
+tdriver=$(value tdriver "$dir/driver.log")
+
+# SETTLING IN THE BACKGROUND
+# The approach and settling run go on beside the runs on the whole PLL, and the bench reads their
+# figures from their files once they are done.
 settling() {
   settling_deck "approach" approach.sp \
-    ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" \
-    ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" > "$dir/approach.sp"
+    ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach tdriver=$tdriver" \
+    ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" ".csparam tdriver=tdriver" > "$dir/approach.sp"
   run approach
   release=$(value release "$dir/approach.log")
   reference_delay=$(value reference_delay "$dir/approach.log")
@@ -236,7 +244,6 @@ settling() {
   vlock=$(value vlock_v "$dir/settle.log")
   simulated=$(value settle_length "$dir/settle.log")
   settle_us=$(calculate "($handed + $simulated) * 1e6")
-  fine_us=$(calculate "$simulated * 1e6")
 
   # 100-CYCLE MEANS
   # The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from
@@ -257,26 +264,16 @@ settling() {
 (settling) & settling_job=$!
 background="$background $settling_job"
 
-# REFERENCE DRIVER DELAY
-# The kit inverters' delay from the source to the PFD's reference input, from the start of the approach
-# deck alone, so that the runs in lock can place their reference edges before the approach has run.
-# It runs beside the free runs.
-settling_deck "driver delay" driver.sp \
-  ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach" > "$dir/driver.sp"
-(run driver) & driver_job=$!
-
 # LOCK POINT ON TRANSISTORS
 # The whole transistor PLL with its PFD's reference input tied to fb, so the pump only cancels its own
 # reset pulses and vctrl stays where it is started. The first run starts from rest at the control
 # voltage where the band's tuning meets the target, and the array settles within 30 ns (at tt
 # 799.44 MHz at 21 ns, then 799.19 to 799.30 MHz from 31 to 150 ns), so 60 ns give the frequency over
 # the last eight ring cycles and the state from the last fb period. Where the array runs off the
-# target, up to two more runs go on, each from the state of the run before at a vctrl corrected along
-# the band's tuning. Started from rest instead, a second run at ff found another operating point,
-# 772.3 MHz for a vctrl 7 mV lower, and the rings did not start at all from rest at 0.786 V. Continued
-# there from a run from rest at 0.793 V, they ran at 804.7 MHz as before, 4.5 MHz faster than a run
-# from rest had, so the third run is needed. The step run's reference then takes the array's own rate,
-# so it starts in lock.
+# target, a second run goes on from the first run's state at a vctrl corrected along the band's
+# tuning. Started from rest instead, a second run at ff found another operating point, 772.3 MHz for a
+# vctrl 7 mV lower; continued, it gave 800.1 MHz. The step run's reference then takes the array's own
+# rate, so it starts in lock.
 control=$(echo "$table" | awk -v target="$target_mhz" '
   { control[NR] = $1; frequency[NR] = $2 }
   END {
@@ -285,7 +282,7 @@ control=$(echo "$table" | awk -v target="$target_mhz" '
     printf "%.6f", control[k] + (target - frequency[k]) * (control[k + 1] - control[k]) / (frequency[k + 1] - frequency[k])
   }')
 state_skip=vdd,vload,vdriver,vdd_ring0,vdd_ring1,vdd_ring2,vdd_ring3,vdd_buffer,vdd_divider,vdd_loop,vdd_bias,n0,n1,band0,band1,band2,icp0,icp1,icp2,icp3,icp4,icp5,hold,enable,source
-for iteration in 1 2 3; do
+for iteration in 1 2; do
   {
     if [ "$iteration" = 1 ]; then
       deck "lock point" ".param band=$band control=$control free_time=$free_time icp=$icp enabled=0" ".csparam free_time=free_time"
@@ -303,10 +300,10 @@ for iteration in 1 2 3; do
     'BEGIN { exit !(f - t < tolerance && t - f < tolerance) }'; then
     break
   fi
-  [ "$iteration" != 3 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
+  [ "$iteration" = 1 ] || fail "the array runs at $frequency MHz at vctrl = $control V, off the target of $target_mhz MHz"
   # the filter's nodes take the corrected vctrl from free.sp
   "$measure" state "$dir/state.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/free_start.ic" \
-    --skip "$state_skip" > "$dir/free_start.txt" || fail "no state from free run $iteration"
+    --skip "$state_skip" > "$dir/free_start.txt" || fail "no state from the first free run"
   sed -i -e '/^\.ic v(vctrl)=/d' -e '/^\.ic v(xpll\.xcore\.xfilter\./d' "$dir/free_start.ic"
   control=$(calculate "$control + ($target_mhz - $frequency) * 1e6 / $(table_slope "$control")")
 done
@@ -317,9 +314,6 @@ awk -v v="$control" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
 rm -f "$dir/state.dat"
 next_edge=$(value next_edge_ns "$dir/state.txt")
 period=$(calculate "8 / ($frequency * 1e6)")
-wait "$driver_job" || fail "the driver delay run failed, see $dir/driver.log"
-cpu_lines+=("# cpu: driver $(awk '{ print $1 + $2 }' "$dir/driver.cpu") s")
-tdriver=$(value tdriver "$dir/driver.log")
 
 # RUNS IN LOCK
 # The whole transistor PLL from the lock point's state: the reference edges reach the PFD a given phase
@@ -404,9 +398,9 @@ if [ "$lock_cycles" = "$step_lock_cycles" ]; then
   lock_settle_cycles=$settle_cycles
 else
   wait "$lock_job" || fail "the lock run failed, see $dir/lock.log"
-  trap - EXIT
   cpu_lines+=("# cpu: lock $(awk '{ print $1 + $2 }' "$dir/lock.cpu") s")
 fi
+trap - EXIT
 lock_end=$(calculate "$lock_reference + ($lock_settle_cycles + $lock_cycles + 1) * $period")
 power=$(value power_mw "$dir/$lock_run.log")
 

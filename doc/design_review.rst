@@ -383,7 +383,7 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        commit 32ea6b3 in 2076 s and 111.3 CPU-minutes, and commit bdb7c75, with the second ring, the
        flow bench, the settling run's approach, the joined lane loads and the lock run at ss beside the
        step run, in 2484 s and 177.4 CPU-minutes. Commit c73cdf2, with the lock run at ss started
-       before the settling run, the free runs continued from each other's state, the array's search
+       before the settling run, the second free run continued from the first's state, the array's search
        and operating point mended for the second ring and the model bench's kicks in two runs, ran CI
        in 1480 s and 142.9 CPU-minutes, within 30 minutes but at 1.44 times the last landing's CPU
        time. The CPU time stands in ``signoff/pending`` as ci_time.

@@ -7,28 +7,17 @@ set wr_vecnames
 * RESULTS
 setplot const
 let half = 0
-let tdriver = 0
 let tfeedback = 0
 let first = 0
 let delay = 0
 
-* DRIVER DELAY
-* A short run with a reference edge at 0.5 ns
-tran 10p 2n 0 10p
-let half = v(vdd)[0] / 2
-meas tran tdriver trig v(source) val=$&half rise=1 targ v(ref) val=$&half rise=1
-destroy
-if tdriver <= 0
-  echo "no reference driver delay"
-  quit 1
-end
-
 * FIRST FEEDBACK EDGE
 * With no reference edge the PFD and pump stay idle, so the settling run repeats this run up to its
-* first reference edge.
+* first reference edge. The reference driver's delay tdriver comes from the driver deck.
 alterparam tref = 1
 reset
 tran 10p 12n 0 10p
+let half = v(vdd)[0] / 2
 meas tran tfeedback when v(fb)=$&half rise=1
 destroy
 if tfeedback <= 0

@@ -3,7 +3,7 @@
 set num_threads=1
 
 * DRIVER DELAY
-* The approach deck's first run, a reference edge at 0.5 ns
+* A reference edge at 0.5 ns through the settling deck's kit inverters
 setplot const
 let tdriver = 0
 tran 10p 2n 0 10p

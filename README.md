@@ -52,7 +52,7 @@ Every bench that holds a ring simulates the drawn ring cell, extracted with capa
 
 The row in bold misses and stands in `signoff/pending` with its figure and reason. The flow's area and times are those of `signoff sim signoff/nepsync.toml flow` on commit ea55333 (Control logic flow, section Results). The ring cell alone is signed off by `signoff run signoff/ring.toml` (DRC, LVS, extraction, its own range row and the layout fault), which ended SIGNOFF PASS in the same run, with a cell of 13849 um². The ring's figure of merit at 1 MHz is -145.16, -147.75 and -143.51 dBc/Hz at tt, ss and ff (model bench), against the aim of -150.
 
-The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before. The whole transistor PLL with four extracted rings runs from the lock point of its free runs, which start at the control voltage where the band's tuning meets 800 MHz and go on from each other's state until the array runs within 4 MHz of the target. At ss a lock run from that state, its reference in phase with fb, settles for 10 cycles and holds 100 in lock, whose mean gives static_phase_error; the means of its two halves differ by 0.53 ps. It runs beside the settling run, and a step run from the same state takes the settling run's static phase and steps the reference by 200 ps after 20 cycles to settle and four in lock. At tt and ff a single run steps after four cycles in lock, whose mean the bench prints as static_phase_ps (14.0 ps at tt, 3.8 ps at ff). The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
+The loop's lock rows come from the specification's two runs. The settling run has the transistor PFD, pump, buffers, filter, bias, preset and lock detector delays around a behavioural oscillator and divider fitted to the model bench's tuning at that corner, starts in the preset state with hold released by kit inverters, holds its steps to 20 ps and stops once the mean PFD error of its last 100 cycles has moved less than 2 ps from the 100 before. The whole transistor PLL with four extracted rings runs from the lock point of its free runs, the first from the control voltage where the band's tuning meets 800 MHz and, where the array runs more than 4 MHz off the target, a second from the first's state at a corrected vctrl. At ss a lock run from that state, its reference in phase with fb, settles for 10 cycles and holds 100 in lock, whose mean gives static_phase_error; the means of its two halves differ by 0.53 ps. It runs beside the settling run, and a step run from the same state takes the settling run's static phase and steps the reference by 200 ps after 20 cycles to settle and four in lock. At tt and ff a single run steps after four cycles in lock, whose mean the bench prints as static_phase_ps (14.0 ps at tt, 3.8 ps at ff). The step run ends ten cycles past the model's overshoot peak and gives the count, a correction of the right sign and the step response that the model is compared with. Random jitter is an estimate from .noise and the impulse sensitivity function.
 
 | Power by block in lock at 800 MHz (loop) | tt | ss | ff |
 |---|---|---|---|

@@ -412,7 +412,7 @@ The failures below were met when the benches first ran the extracted second ring
 
 **The lock run at ss waited for the settling run.** At ss the 110 cycles in lock followed the block measurements, the approach, the settling run and the free run, one after the other. In the CI run of commit 71b36aa on a clean clone (stopped before its end) the loop bench at ss reached its lock run 609 s after it started, the block measurements having taken 167 s, the approach 125 s, the settling run 238 s and the free run 78 s, and the lock run then set CI's wall time. The free runs need only the band, the pump code and the band's tuning, so they now start at the control voltage where the tuning meets the target as soon as the model's step run has given the code, and the lock run follows them at once with its reference edges in phase with fb. The approach and the settling run go on beside them, and the step run, which takes the settling run's static phase, follows the settling run. The bench's other runs start at a lower priority than the block measurements, the free runs and the lock run at ss. In the loop bench at ss by `signoff sim` on commit 810c0a1 the lock run started 149 s after the bench and the bench ended 1220 s after it started.
 
-**The free runs found their operating point afresh.** The mend of the failure above with the widened tolerance: every free run after the first now goes on from the state of the run before, with the filter's nodes at the corrected vctrl, and the tolerance is 4 MHz again. In the loop bench at ff by `signoff sim` on commit d47f567 the first run gave 804.716 MHz at 0.792880 V and the second, continued at 0.785981 V, 800.082 MHz. The bench allows a third run.
+**The free runs found their operating point afresh.** The mend of the failure above with the widened tolerance: the second free run now goes on from the first run's state, with the filter's nodes at the corrected vctrl, and the tolerance is 4 MHz again. In the loop bench at ff by `signoff sim` on commit d47f567 the first run gave 804.716 MHz at 0.792880 V and the second, continued at 0.785981 V, 800.082 MHz.
 
 **Steps of 25 ps moved the lock run.** The lock deck and state of the loop bench at ss (`signoff sim` on commit c40b87a) were run by hand for 42 cycles with steps of up to 20 and 25 ps side by side, 25 ps being 50 steps a cycle at 800 MHz. The longer steps cut the run from 603 to 522 CPU seconds. With 20 ps the PFD error went from -34 to -2 ps by cycle 11 and then to -19 ps, as in the whole run, while with 25 ps it swung out to +39 ps and was still at +3 ps at cycle 42, since the rings no longer ran at the rate that the free run had found with 20 ps steps. The lock run keeps 20 ps steps.
 
