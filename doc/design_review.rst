@@ -366,7 +366,7 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        settle_static_phase_ps.
      - static_phase_error at ss, 9.5 ps in the sign-off run on the first ring, against 0.14 ps from
        the settling run; 15.9 ps on the second ring with 0.53 ps between the halves, against 10.8 ps
-       from the settling run (CI run of commit c73cdf2).
+       from the settling run (CI runs of commits c73cdf2 and 8b340a1).
    * - DR-30
      - A clean clone of the landed project ran CI in 43 minutes and 270 CPU-minutes on another 8-core
        machine, against the README's 1125 s and 104 CPU-minutes, with the loop bench at tt taking 27
@@ -385,8 +385,8 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        step run, in 2484 s and 177.4 CPU-minutes. Commit c73cdf2, with the lock run at ss started
        before the settling run, the second free run continued from the first's state, the array's search
        and operating point mended for the second ring and the model bench's kicks in two runs, ran CI
-       in 1480 s and 142.9 CPU-minutes, within 30 minutes but at 1.44 times the last landing's CPU
-       time. The CPU time stands in ``signoff/pending`` as ci_time.
+       in 1480 s and 142.9 CPU-minutes, and commit 8b340a1 in 1222 s and 111.7 CPU-minutes, within 30
+       minutes but at 1.13 times the last landing's CPU time. The CPU time stands in ``signoff/pending`` as ci_time.
    * - DR-31
      - On the second ring the model's lag run ended 30 ns after the control step, before the ring had
        answered, and took the unfinished rise for a lag of 35.4 ns at ss. Run for 60 ns the ring answers

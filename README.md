@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit c73cdf2 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with the one failed row in `signoff/pending`. The `signoff sim` runs of one bench at one corner on commits e73daa0 to c3a8fda, which the datasheet and the design review cite, gave the same figures, except the flow's hold slack (0.089 ns there) and the figures that later changes to the benches moved (Design failures, sections Second ring in the benches and Run time on the second ring). The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
+Every bench that holds a ring simulates the drawn ring cell, extracted with capacitance only; every other block is its schematic with junction areas and estimated wire loads, and the spine is an RC ladder of estimated met4. Each figure below comes from the sign-off run (`signoff run signoff/nepsync.toml`) within `.ci/run` on a clean clone of commit 8b340a1 with an empty HOME, which ran every bench at tt, ss and ff, with eight fixed-seed mismatch samples at each corner for skew, and ended SIGNOFF OPEN with the one failed row in `signoff/pending`. The `signoff sim` runs of one bench at one corner on commits e73daa0 to c3a8fda, which the datasheet and the design review cite, gave the same figures, except the flow's hold slack (0.089 ns there) and the figures that later changes to the benches moved (Design failures, sections Second ring in the benches and Run time on the second ring). The rows and their limits are the specification's, and the last rows of the first table are the project's. signoff prints the rows of the ring benches as met or missed "on the schematic", although each run's `netlists/ring.spice` is the joined extraction, headed "extracted by the project".
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -84,12 +84,13 @@ The runs below are `.ci/run` on a clean clone with an empty HOME on this project
 | 32ea6b3 | 2076 s | 111.3 CPU-minutes | SIGNOFF OPEN, every bench run to its end |
 | bdb7c75 | 2484 s | 177.4 CPU-minutes | SIGNOFF OPEN on nepsync (phase_margin at ss), SIGNOFF PASS on the ring cell |
 | c73cdf2 | 1480 s | 142.9 CPU-minutes | SIGNOFF OPEN on nepsync (phase_margin at ss), SIGNOFF PASS on the ring cell |
+| 8b340a1 | 1222 s | 111.7 CPU-minutes | SIGNOFF OPEN on nepsync (phase_margin at ss), SIGNOFF PASS on the ring cell |
 
-CI now ends in 25 minutes, within the aim of 30, and takes 1.44 times the CPU time and 1.37 times the wall time of the last landing on the same machine, where the aim was half the CPU time. Against commit bdb7c75 it takes 0.81 times the CPU time and 0.60 times the wall time. The sign-off run's spec check took 1278 s of it, the planted faults 167 s, and the ring cell's configuration runs beside nepsync's. The three loop benches ended within 50 s of each other, 1224 to 1274 s after they started. At ss the lock run, 110 cycles of the whole transistor PLL with four extracted rings (1098 CPU seconds), starts 122 s into the bench, after the block measurements and the free run, with the approach, the settling run and the step run beside it. The other cuts are the array search's guesses from the second ring's bands and tuning, the array deck's operating point found directly at ff, and the model bench's kicks in two runs side by side (Design failures, sections Run time and Run time on the second ring). From the CPU time, a machine of two cores would need about 75 minutes. The CPU time stands in `signoff/pending` as ci_time.
+CI on commit 8b340a1 ends in 20 minutes, within the aim of 30, and takes 1.13 times the CPU time and 1.13 times the wall time of the last landing on the same machine, where the aim was half the CPU time. The sign-off run's spec check took 1042 s of it, the planted faults 149 s, and the ring cell's configuration runs beside nepsync's. The three loop benches took 963 to 1039 s. At ss the lock run, 110 cycles of the whole transistor PLL with four extracted rings (798 CPU seconds), starts 99 s into the bench, after the block measurements and the free run, with the approach, the settling run and the step run beside it. The other cuts are the array search's guesses from the second ring's bands and tuning, the array deck's operating point found directly at ff, and the model bench's kicks in two runs side by side (Design failures, sections Run time and Run time on the second ring). The same lock deck took 1098 CPU seconds in the run of c73cdf2, so the machine's own speed moved by about a quarter between the two runs, and c73cdf2 and 8b340a1 differ only in the loop bench's driver delay run and free runs, which changed no figure. From the CPU time, a machine of two cores would need about an hour. The CPU time stands in `signoff/pending` as ci_time.
 
 ### Release check
 
-`signoff run signoff/ring.toml --release` and `signoff run signoff/nepsync.toml --release`, run by hand in the clean clone of commit c73cdf2 after its CI run, printed `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF FAIL nepsync (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 38 of 39 items in 1221 s and failed phase_margin, 51.65 degrees at ss against 55, the one specification row in `signoff/pending`, which the release bars do not leave open. The three planted faults were caught.
+`signoff run signoff/ring.toml --release` and `signoff run signoff/nepsync.toml --release`, run by hand in the clean clone of commit c73cdf2 after its CI run (not repeated for 8b340a1, whose CI figures are the same), printed `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF FAIL nepsync (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 38 of 39 items in 1221 s and failed phase_margin, 51.65 degrees at ss against 55, the one specification row in `signoff/pending`, which the release bars do not leave open. The three planted faults were caught.
 
 ## Commands
 

@@ -106,7 +106,7 @@ At tt N = 7 the search keeps band 2 (1.73 MHz, 63.1 degrees) or band 1 as the di
 
 ## Results
 
-The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit c73cdf2, on the extracted third cell, with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit 8b340a1, on the extracted third cell, with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
