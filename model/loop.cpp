@@ -279,7 +279,6 @@ Loop::Loop(const Parameters& parameters, double divider_phase, const Reference& 
       reference_(reference),
       logic_(std::make_unique<Logic>()),
       filter_state_{parameters.vpreset, parameters.vpreset},
-      lag_(parameters.control_tau),
       ring_voltage_(parameters.vpreset),
       divider_phase_(divider_phase)
 {
@@ -334,7 +333,13 @@ double Loop::vctrl() const
 
 double Loop::ring_control() const
 {
-    return lag_ > 0 ? ring_voltage_ : filter_state_.vctrl;
+    return lag() > 0 ? ring_voltage_ : filter_state_.vctrl;
+}
+
+// Each N locks at its own point, whose starving lines carry their own current.
+double Loop::lag() const
+{
+    return parameters_.control_lag(n());
 }
 
 unsigned Loop::band() const { return logic_->top.band; }
@@ -617,7 +622,7 @@ void Loop::advance(double until)
     }
 
     // Rings' control voltage, behind the lag
-    const RingControl control(trajectory, ring_control(), lag_);
+    const RingControl control(trajectory, ring_control(), lag());
 
     if (running_) {
         const PhaseIntegral integral = disturbance_.pinned_frequency > 0

@@ -163,6 +163,7 @@ public:
     double time() const { return time_; }
     double vctrl() const;
     double ring_control() const;   // the lagged vctrl that sets the frequency
+    double lag() const;            // s, the control lag at the logic's N
     unsigned band() const;
     unsigned ring_enable() const;
     unsigned n() const;
@@ -208,8 +209,7 @@ private:
 
     double time_ = 0;
     FilterState filter_state_;
-    double lag_;                 // s, from vctrl to the rings
-    double ring_voltage_;        // lagged vctrl, used while lag_ > 0
+    double ring_voltage_;        // lagged vctrl, used while the lag is above zero
     int compliance_ = 0;   // +1 or -1 while vctrl is held at the top or bottom limit
 
     // clock

@@ -101,6 +101,7 @@ struct Lock {
     double kv;
     double segment_kv;
     double icp;
+    double lag;             // s, the control lag at this N's lock point
     double bandwidth;
     double margin;
     double pump_duty;
@@ -153,7 +154,7 @@ int figures(const std::vector<std::string>& words)
 
         for (const ColdStart& choice : choices) {
             const unsigned band = choice.band;
-            Lock lock{n, band, choice.code, choice.difference, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0,
+            Lock lock{n, band, choice.code, choice.difference, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0, 0,
                       worst.pump_duty, 0, 0, {}};
             if (!lock_point(parameters.tuning[band], target, parameters.vpreset, lock.vlock)) {
                 std::printf("# N=%u: band %u does not reach %.0f MHz\n", n, band, target / 1e6);
@@ -163,12 +164,13 @@ int figures(const std::vector<std::string>& words)
             lock.kv = parameters.tuning[band].gain_at(lock.vlock);
             lock.segment_kv = parameters.tuning[band].segment_slope(lock.vlock);
             lock.icp = mean_pump(parameters, choice.code);
+            lock.lag = parameters.control_lag(n);
             const LinearLoop linear{lock.icp,
                                     lock.kv,
                                     double(n),
                                     {parameters.resistance, parameters.c1, parameters.c2},
                                     reference_period / 2,
-                                    parameters.control_tau};
+                                    lock.lag};
             lock.bandwidth = linear.bandwidth();
             lock.margin = linear.phase_margin();
             // The ring at its own power and frequency there, at the figure of merit where its noise is measured
@@ -182,8 +184,18 @@ int figures(const std::vector<std::string>& words)
         throw ModelError(options.file + ": no N has a lock point");
 
     // Per-N details
-    std::printf("# corner %s, pump gain k = %u, control_tau_ns %.3g%s\n", parameters.corner.c_str(), k,
-                parameters.control_tau * 1e9, parameters.keys.count("control_tau_ns") ? "" : " (no record)");
+    std::printf("# corner %s, pump gain k = %u, control_tau_ns %.3g%s, the lag at 800 MHz; each N has its own\n",
+                parameters.corner.c_str(), k, parameters.control_tau * 1e9,
+                parameters.keys.count("control_tau_ns") ? "" : " (no record)");
+    for (unsigned n = lag_n_lowest; n <= lag_n_highest; ++n) {
+        const LagPoint& lag = parameters.lag_at_n[n - lag_n_lowest];
+        const auto elsewhere = std::find_if(locks.begin(), locks.end(),
+                                            [&](const Lock& lock) { return lock.n == n && lock.band != lag.band; });
+        if (lag.given && elsewhere != locks.end())
+            std::printf("# N=%u: the lag of %.2f ns is measured in band %u at %.3f V, where the bench's search puts the "
+                        "lock point; a cold start chose band %u, whose loop takes the same lag\n",
+                        n, lag.tau * 1e9, lag.band, lag.vctrl, elsewhere->band);
+    }
     std::printf("# pump code from the logic's gain calibration, counts at vpreset_high_v %.4f V and vpreset_v %.4f V\n",
                 parameters.vpreset_high, parameters.vpreset);
     for (const Lock& lock : locks) {
@@ -194,11 +206,11 @@ int figures(const std::vector<std::string>& words)
         else
             std::snprintf(calibration, sizeof calibration, "no calibration, k x N");
         std::printf("# N=%u: band %u, code %u (%s), vlock %.3f V, Kv %.0f MHz/V (segment %.0f), "
-                    "Icp %.1f uA, bandwidth %.3f MHz, phase margin %.1f deg, cold start %.2f us, pump on %.1f%%, "
-                    "ring %.2f mW and noise %+.2f dB, jitter %.2f ps (estimate)\n",
+                    "Icp %.1f uA, lag %.2f ns, bandwidth %.3f MHz, phase margin %.1f deg, cold start %.2f us, "
+                    "pump on %.1f%%, ring %.2f mW and noise %+.2f dB, jitter %.2f ps (estimate)\n",
                     lock.n, lock.band, lock.code, calibration, lock.vlock, lock.kv / 1e6, lock.segment_kv / 1e6,
-                    lock.icp * 1e6, lock.bandwidth / 1e6, lock.margin, lock.lock_time * 1e6, lock.pump_duty * 100,
-                    lock.ring_power * 1e3, lock.ring_shift_db, lock.noise.jitter * 1e12);
+                    lock.icp * 1e6, lock.lag * 1e9, lock.bandwidth / 1e6, lock.margin, lock.lock_time * 1e6,
+                    lock.pump_duty * 100, lock.ring_power * 1e3, lock.ring_shift_db, lock.noise.jitter * 1e12);
     }
 
     // Worst jitter and its sources
@@ -211,18 +223,37 @@ int figures(const std::vector<std::string>& words)
                 noisiest->n);
     for (std::size_t i = 0; i < noisiest->noise.sources.size(); ++i)
         std::printf("#   %s %.2f ps\n", noisiest->noise.sources[i].c_str(), noisiest->noise.source_jitter[i] * 1e12);
-    std::printf("# ring noise less %.1f dB for %g coupled rings, bias line common to all rings and not reduced\n"
+    std::printf("# ring and line noise less %.1f dB for %g coupled rings with lines of their own, bias line common "
+                "to all rings and not reduced\n"
                 "# reference %.0f dBc/Hz and divider with PFD %.0f dBc/Hz, assumed flat floors\n",
                 10 * std::log10(coupled_ring_count), coupled_ring_count, reference_floor_dbc, divider_floor_dbc);
 
-    // One ring where its noise is measured
+    // One ring where its noise is measured, with its lines and without them
     const RingPoint& ring = parameters.ring_noise_point;
-    std::printf("# one ring at %.1f MHz and %.2f mW of its own, dBc/Hz (estimate):", ring.frequency / 1e6,
+    std::printf("# one ring at %.1f MHz and %.2f mW of its own, dBc/Hz (estimate), with its lines:", ring.frequency / 1e6,
                 ring.power * 1e3);
     for (const CurvePoint& point : parameters.ring_noise)
-        std::printf(" %.2f at %g MHz,", point.y, point.x / 1e6);
-    std::printf(" then %.0f dB/dec\n", ring_far_slope_db);
-    std::printf("# ring noise at other lock points at its figure of merit, 20 log(f / f0) - 10 log(P / P0)\n");
+        std::printf(" %.2f at %g MHz,", whole_ring_dbc(parameters, point.x), point.x / 1e6);
+    std::printf(" then %.0f dB/dec\n# the same, its stages alone:", ring_far_slope_db);
+    for (const CurvePoint& point : parameters.ring_noise)
+        std::printf(" %.2f at %g MHz%s", point.y, point.x / 1e6, &point == &parameters.ring_noise.back() ? "\n" : ",");
+    std::printf("# the same, its lines alone:");
+    for (const CurvePoint& point : parameters.ring_noise)
+        std::printf(" %.2f at %g MHz%s", line_dbc(parameters, point.x), point.x / 1e6,
+                    &point == &parameters.ring_noise.back() ? "\n" : ",");
+    for (std::size_t index = 0; index < parameters.lines.size(); ++index) {
+        const StarvingLine& line = parameters.lines[index];
+        std::printf("# line %zu: %.1f MHz/V, %.2f nV/rtHz at 1 MHz", index + 1, line.gain / 1e6,
+                    log_interpolate(line.noise, 1e6) * 1e9);
+        for (const LineCorrelation& pair : parameters.line_correlations) {
+            if (pair.first == index)
+                std::printf(", correlation with line %zu %.3f at 1 MHz", pair.second + 1, correlation_at(pair, 1e6));
+        }
+        std::printf("\n");
+    }
+    std::printf("# figure of merit of the stages alone %.2f dBc/Hz\n", ring_figure_of_merit(parameters, false));
+    std::printf("# ring noise at other lock points at its figure of merit, 20 log(f / f0) - 10 log(P / P0), the lines' "
+                "with it\n");
 
     // Skew estimate from the coupling relation, where the file has coupling points
     if (parameters.coupling.size() >= 2) {
@@ -361,7 +392,7 @@ int step(const std::vector<std::string>& words)
         throw ModelError(out + ": write failed");
     std::printf("# N=%u, band %u, code %u (difference %u counts), vlock %.4f V, control_tau_ns %.3g, step %.1f ps at "
                 "cycle 10, %u cycles\n",
-                n, band, loop.icp(), loop.gain_difference(), vlock, parameters.control_tau * 1e9, shift * 1e12, cycles);
+                n, band, loop.icp(), loop.gain_difference(), vlock, parameters.control_lag(n) * 1e9, shift * 1e12, cycles);
     std::printf("icp = %u\n", loop.icp());
     return 0;
 }

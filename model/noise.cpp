@@ -1,5 +1,6 @@
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace nepmodel {
@@ -15,6 +16,17 @@ double from_dbc(double dbc)
     return 2 * std::pow(10.0, dbc / 10);   // S_phi = 2 L
 }
 
+// y linear in log x on the segment of the curve that holds x, the end segments extended.
+double log_segment(const std::vector<CurvePoint>& curve, double x)
+{
+    std::size_t k = 0;
+    while (k + 2 < curve.size() && curve[k + 1].x < x)
+        ++k;
+    const CurvePoint& a = curve[k];
+    const CurvePoint& b = curve[k + 1];
+    return a.y + (b.y - a.y) * std::log(x / a.x) / std::log(b.x / a.x);
+}
+
 }  // namespace
 
 // RING
@@ -24,19 +36,51 @@ double ring_dbc(const std::vector<CurvePoint>& curve, double offset)
     const CurvePoint& last = curve.back();
     if (offset >= last.x)
         return last.y + ring_far_slope_db * std::log10(offset / last.x);
-    std::size_t k = 0;
-    while (k + 2 < curve.size() && curve[k + 1].x < offset)
-        ++k;
-    const CurvePoint& a = curve[k];
-    const CurvePoint& b = curve[k + 1];
-    return a.y + (b.y - a.y) * std::log10(offset / a.x) / std::log10(b.x / a.x);
+    return log_segment(curve, offset);
 }
 
-double ring_figure_of_merit(const Parameters& parameters)
+// STARVING LINES
+
+double correlation_at(const LineCorrelation& pair, double offset)
+{
+    const std::vector<CurvePoint>& curve = pair.coefficient;
+    if (offset <= curve.front().x)
+        return curve.front().y;
+    if (offset >= curve.back().x)
+        return curve.back().y;
+    return log_segment(curve, offset);
+}
+
+double line_frequency_noise(const Parameters& parameters, double offset)
+{
+    const std::vector<StarvingLine>& lines = parameters.lines;
+    std::vector<double> amplitude(lines.size());   // Hz/rtHz
+    double total = 0;
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        amplitude[k] = lines[k].gain * log_interpolate(lines[k].noise, offset);
+        total += amplitude[k] * amplitude[k];
+    }
+    for (const LineCorrelation& pair : parameters.line_correlations)
+        total += 2 * correlation_at(pair, offset) * amplitude[pair.first] * amplitude[pair.second];
+    return std::max(total, 0.0);
+}
+
+double line_dbc(const Parameters& parameters, double offset)
+{
+    return 10 * std::log10(line_frequency_noise(parameters, offset) / (2 * offset * offset));
+}
+
+double whole_ring_dbc(const Parameters& parameters, double offset)
+{
+    return 10 * std::log10(std::pow(10.0, ring_dbc(parameters.ring_noise, offset) / 10)
+                           + line_frequency_noise(parameters, offset) / (2 * offset * offset));
+}
+
+double ring_figure_of_merit(const Parameters& parameters, bool with_lines)
 {
     const RingPoint& ring = parameters.ring_noise_point;
-    return ring_dbc(parameters.ring_noise, 1e6) - 20 * std::log10(ring.frequency / 1e6)
-           + 10 * std::log10(ring.power / 1e-3);
+    const double noise = with_lines ? whole_ring_dbc(parameters, 1e6) : ring_dbc(parameters.ring_noise, 1e6);
+    return noise - 20 * std::log10(ring.frequency / 1e6) + 10 * std::log10(ring.power / 1e-3);
 }
 
 double ring_noise_shift_db(const Parameters& parameters, double frequency, double power)
@@ -97,7 +141,7 @@ NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loo
                              double ring_shift_db)
 {
     NoiseEstimate estimate;
-    estimate.sources = {"rings", "bias_line", "pump", "filter_resistor", "reference", "divider_pfd"};
+    estimate.sources = {"rings", "lines", "bias_line", "pump", "filter_resistor", "reference", "divider_pfd"};
     estimate.densities.assign(estimate.sources.size(), {});
 
     const double output = loop.n * reference_frequency;
@@ -116,8 +160,10 @@ NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loo
         const double low_pass = std::norm(gain / (1.0 + gain));
         const double oscillator = std::norm(loop.oscillator(f));   // rad per V of vctrl, through the lag, squared
 
-        // Rings, uncorrelated, and the bias line common to all of them
+        // Rings and their own lines, uncorrelated, and the bias line common to all of them
         const double rings = from_dbc(ring_dbc(parameters.ring_noise, f) + ring_shift_db - array_db) * high_pass;
+        const double lines = line_frequency_noise(parameters, f) / (f * f)
+                             * std::pow(10.0, (ring_shift_db - array_db) / 10) * high_pass;
         const double bias_volts = log_interpolate(parameters.bias_noise, f);
         const double bias = std::pow(parameters.kbias * carrier_ratio * bias_volts / f, 2) * high_pass;
 
@@ -135,7 +181,7 @@ NoiseEstimate estimate_noise(const Parameters& parameters, const LinearLoop& loo
         const double divider_pfd = from_dbc(divider_floor_dbc) * loop.n * loop.n * low_pass;
 
         estimate.offsets.push_back(f);
-        const double row[] = {rings, bias, pump, resistor, reference, divider_pfd};
+        const double row[] = {rings, lines, bias, pump, resistor, reference, divider_pfd};
         for (std::size_t k = 0; k < estimate.sources.size(); ++k)
             estimate.densities[k].push_back(row[k]);
     }

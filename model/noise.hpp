@@ -31,10 +31,12 @@ struct LinearLoop {
 constexpr double jitter_from = 10e3;                    // Hz
 constexpr double jitter_to = 50e6;                      // Hz
 constexpr double coupled_ring_count = 4;                // uncorrelated ring noise falls by 10 log 4
-// ring_noise, kbias and the coupling are measured at the 800 MHz lock point.
-// The bands switch legs of the control current and not the load, so at
-// another lock point the ring keeps its figure of merit: its noise moves by
-// 20 log(f / f0) - 10 log(P / P0) from the point where it was measured.
+// Each ring has starving lines of its own, so their noise falls by the same 10 log 4.
+// ring_noise, the lines, kbias and the coupling are measured at the 800 MHz
+// lock point. The bands switch legs of the control current and not the load,
+// so at another lock point the ring keeps its figure of merit: its noise, the
+// lines' with it, moves by 20 log(f / f0) - 10 log(P / P0) from the point where
+// it was measured.
 // Past the last measured offset it falls at 20 dB a decade.
 constexpr double bench_frequency = 800e6;
 constexpr double ring_far_slope_db = -20;               // per decade, past the last ring_noise offset
@@ -54,9 +56,26 @@ struct NoiseEstimate {
 // and past the last at ring_far_slope_db.
 double ring_dbc(const std::vector<CurvePoint>& curve, double offset);
 
+// STARVING LINES
+// The frequency noise of one ring from its lines in Hz^2/Hz, each line's noise
+// s_k times its gain g_k, added with the correlation rho_jk of each pair:
+//   S_f = sum_j sum_k g_j g_k rho_jk s_j s_k,   rho_kk = 1,
+// so two lines from one source add in amplitude with the signs of their gains.
+// Each density is joined log-log between its frequencies and each correlation
+// linearly in log frequency, held at the ends.
+double line_frequency_noise(const Parameters& parameters, double offset);
+double correlation_at(const LineCorrelation& pair, double offset);
+
+// One ring's phase noise from its lines where its noise is measured,
+// L = 10 log(S_f / (2 f^2)), in dBc/Hz; minus infinity without lines.
+double line_dbc(const Parameters& parameters, double offset);
+
+// The whole ring's phase noise there, its stages' and its lines' added.
+double whole_ring_dbc(const Parameters& parameters, double offset);
+
 // FOM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), in dBc/Hz, of the
-// ring where its noise is measured.
-double ring_figure_of_merit(const Parameters& parameters);
+// ring where its noise is measured, with its lines or of its stages alone.
+double ring_figure_of_merit(const Parameters& parameters, bool with_lines = true);
 
 // Change of the ring's noise in dB from where it is measured to a lock point
 // where the ring runs at frequency with power, at a constant figure of merit.

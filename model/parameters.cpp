@@ -30,6 +30,8 @@ const std::map<std::string, KeyFormat> key_formats = {
     {"divider_delay_ps", {1, false}}, {"coupling", {2, true}},      {"ring_noise", {2, true}},
     {"bias_noise", {2, true}},     {"kbias_hz_per_v", {1, false}},  {"pump_noise", {2, true}},
     {"control_tau_ns", {1, false}}, {"ring_noise_point", {4, false}}, {"ring_power", {3, true}},
+    {"control_tau_at_n", {4, true}}, {"line_gain_hz_per_v", {2, true}}, {"line_noise", {3, true}},
+    {"line_correlation", {4, true}},
 };
 
 void require_positive(double value, const std::string& what, const std::string& source)
@@ -43,6 +45,24 @@ std::string volts(double value)
     char text[32];
     std::snprintf(text, sizeof text, "%g V", value);
     return text;
+}
+
+// A whole number from low to high, or the message.
+unsigned whole_number(double value, unsigned low, unsigned high, const std::string& message)
+{
+    if (value != std::floor(value) || value < low || value > high)
+        throw ModelError(message);
+    return static_cast<unsigned>(value);
+}
+
+// A line's place in the parameters, growing the list to hold it.
+StarvingLine& line_record(Parameters& parameters, double number, const std::string& where)
+{
+    const std::size_t index = whole_number(number, 1, line_count_most, where + "a line number must be a whole number from 1 to "
+                                                                        + std::to_string(line_count_most)) - 1;
+    if (parameters.lines.size() <= index)
+        parameters.lines.resize(index + 1);
+    return parameters.lines[index];
 }
 
 void sort_curve(std::vector<CurvePoint>& curve)
@@ -115,6 +135,13 @@ PumpPoint Parameters::pump_at(double code) const
     const PumpPoint& a = pump[k];
     const PumpPoint& b = pump[k + 1];
     return {code, interpolate(a.code, a.up, b.code, b.up, code), interpolate(a.code, a.down, b.code, b.down, code)};
+}
+
+double Parameters::control_lag(unsigned n) const
+{
+    if (n >= lag_n_lowest && n <= lag_n_highest && lag_at_n[n - lag_n_lowest].given)
+        return lag_at_n[n - lag_n_lowest].tau;
+    return control_tau;
 }
 
 // READING
@@ -202,6 +229,46 @@ void parse_parameters(std::istream& input, const std::string& source, Parameters
             parameters.control_tau = numbers[0] * 1e-9;
             if (parameters.control_tau < 0)
                 throw ModelError(where + "control_tau_ns must not be negative");
+        } else if (key == "control_tau_at_n") {
+            const unsigned n = whole_number(numbers[0], lag_n_lowest, lag_n_highest,
+                                            where + "the N of control_tau_at_n must be a whole number from 5 to 8");
+            LagPoint& lag = parameters.lag_at_n[n - lag_n_lowest];
+            if (lag.given)
+                throw ModelError(where + "control_tau_at_n is given twice for N = " + std::to_string(n));
+            lag.band = whole_number(numbers[1], 0, band_count - 1, where + "the band must be a whole number from 0 to 7");
+            lag.vctrl = numbers[2];
+            lag.tau = numbers[3] * 1e-9;
+            if (lag.tau < 0)
+                throw ModelError(where + "control_tau_at_n must not be negative");
+            lag.given = true;
+        } else if (key == "line_gain_hz_per_v") {
+            StarvingLine& record = line_record(parameters, numbers[0], where);
+            if (record.has_gain)
+                throw ModelError(where + "line_gain_hz_per_v is given twice for line " + fields[1]);
+            record.gain = numbers[1];
+            record.has_gain = true;
+        } else if (key == "line_noise") {
+            StarvingLine& record = line_record(parameters, numbers[0], where);
+            require_positive(numbers[1], where + "line_noise frequency", source);
+            require_positive(numbers[2], where + "line_noise density", source);
+            record.noise.push_back({numbers[1], numbers[2]});
+        } else if (key == "line_correlation") {
+            line_record(parameters, numbers[0], where);
+            line_record(parameters, numbers[1], where);
+            if (!(numbers[0] < numbers[1]))
+                throw ModelError(where + "line_correlation takes the lower line number first");
+            require_positive(numbers[2], where + "line_correlation frequency", source);
+            if (!(std::abs(numbers[3]) <= 1))
+                throw ModelError(where + "a correlation must lie from -1 to 1");
+            const std::size_t first = static_cast<std::size_t>(numbers[0]) - 1;
+            const std::size_t second = static_cast<std::size_t>(numbers[1]) - 1;
+            auto pair = std::find_if(parameters.line_correlations.begin(), parameters.line_correlations.end(),
+                                     [&](const LineCorrelation& c) { return c.first == first && c.second == second; });
+            if (pair == parameters.line_correlations.end()) {
+                parameters.line_correlations.push_back({first, second, {}});
+                pair = parameters.line_correlations.end() - 1;
+            }
+            pair->coefficient.push_back({numbers[2], numbers[3]});
         } else if (key == "coupling") {
             parameters.coupling.push_back({numbers[0], numbers[1] * 1e-12});
         } else if (key == "ring_noise") {
@@ -279,6 +346,10 @@ void order_tables(Parameters& parameters, const std::string& source)
     sort_curve(parameters.ring_noise);
     sort_curve(parameters.bias_noise);
     sort_curve(parameters.pump_noise);
+    for (StarvingLine& line : parameters.lines)
+        sort_curve(line.noise);
+    for (LineCorrelation& pair : parameters.line_correlations)
+        sort_curve(pair.coefficient);
 }
 
 }  // namespace
@@ -353,6 +424,28 @@ void require_noise_keys(const Parameters& parameters, const std::string& source)
         if (power.control.size() < 2 || power.control.front() > curve.control.front() + 1e-9
             || power.control.back() < curve.control.back() - 1e-9)
             throw ModelError(source + ": band " + std::to_string(band) + " lacks the ring's power over its tuning");
+    }
+    for (unsigned n = lag_n_lowest; n <= lag_n_highest; ++n) {
+        if (!parameters.lag_at_n[n - lag_n_lowest].given)
+            throw ModelError(source + ": no control_tau_at_n record for N = " + std::to_string(n));
+    }
+    if (parameters.lines.empty())
+        throw ModelError(source + ": no line_gain_hz_per_v or line_noise record, the ring's starving lines");
+    for (std::size_t k = 0; k < parameters.lines.size(); ++k) {
+        const StarvingLine& line = parameters.lines[k];
+        const std::string name = "line " + std::to_string(k + 1);
+        if (!line.has_gain)
+            throw ModelError(source + ": " + name + " has no line_gain_hz_per_v record");
+        if (line.noise.size() < 2)
+            throw ModelError(source + ": " + name + " has " + std::to_string(line.noise.size())
+                             + " line_noise points, two are needed");
+        for (std::size_t j = k + 1; j < parameters.lines.size(); ++j) {
+            const bool found = std::any_of(parameters.line_correlations.begin(), parameters.line_correlations.end(),
+                                           [&](const LineCorrelation& c) { return c.first == k && c.second == j; });
+            if (!found)
+                throw ModelError(source + ": no line_correlation record for lines " + std::to_string(k + 1) + " and "
+                                 + std::to_string(j + 1));
+        }
     }
     if (parameters.ring_noise.size() < 2)
         throw ModelError(source + ": two ring_noise offsets are needed");

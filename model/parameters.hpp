@@ -63,6 +63,32 @@ struct CurvePoint {
     double y;
 };
 
+// The lag measured at one N's lock point.
+struct LagPoint {
+    bool given = false;
+    unsigned band = 0;
+    double vctrl = 0;   // V
+    double tau = 0;     // s
+};
+
+// A starving line of one ring: the ring's frequency change per volt on it and the line's noise.
+struct StarvingLine {
+    bool has_gain = false;
+    double gain = 0;                  // Hz/V
+    std::vector<CurvePoint> noise;    // Hz, V/rtHz
+};
+
+// Correlation coefficient of the noise of two lines, numbered from 0.
+struct LineCorrelation {
+    std::size_t first;
+    std::size_t second;
+    std::vector<CurvePoint> coefficient;   // Hz, -1 to 1
+};
+
+constexpr unsigned lag_n_lowest = 5;
+constexpr unsigned lag_n_highest = 8;
+constexpr std::size_t line_count_most = 8;
+
 struct Parameters {
     std::string corner;
     double vdd = 0;
@@ -77,7 +103,8 @@ struct Parameters {
     double vpreset = 0;          // V
     double vpreset_high = 0;     // V, the preset level while preset_high is set
     double divider_delay = 0;    // s
-    double control_tau = 0;      // s, lag from vctrl to the ring frequency, zero without a record
+    double control_tau = 0;      // s, lag from vctrl to the ring frequency at 800 MHz, zero without a record
+    std::array<LagPoint, lag_n_highest - lag_n_lowest + 1> lag_at_n;   // the lag at each N's lock point
     std::vector<CurvePoint> coupling;      // detune %, offset s
     std::vector<CurvePoint> ring_noise;    // offset Hz, dBc/Hz
     RingPoint ring_noise_point;            // where ring_noise is measured
@@ -85,10 +112,15 @@ struct Parameters {
     std::vector<CurvePoint> bias_noise;    // Hz, V/rtHz
     double kbias = 0;                      // Hz/V
     std::vector<CurvePoint> pump_noise;    // Hz, A/rtHz
+    std::vector<StarvingLine> lines;       // in the bench's order
+    std::vector<LineCorrelation> line_correlations;
     std::set<std::string> keys;            // keys present
 
     // Up and down currents at a code, linear between the tabulated codes.
     PumpPoint pump_at(double code) const;
+
+    // The lag at N's lock point, or control_tau where N has no record of its own.
+    double control_lag(unsigned n) const;
 };
 
 // Records from one or more files, read in order as one set. Fails on a key it

@@ -254,18 +254,75 @@ void noise_hand_values()
     parameters.pump_noise = {{1e4, 1e-30}, {1e6, 1e-30}};
     const LinearLoop quiet{1e-12, 1e-3, 8, {12e3, 30e-12, 1e-12}, 5e-9, 0};
     const NoiseEstimate estimate = estimate_noise(parameters, quiet, 0.02, 0);
-    check(estimate.sources[0] == "rings" && estimate.sources[1] == "bias_line", "source order");
+    check(estimate.sources[0] == "rings" && estimate.sources[1] == "lines" && estimate.sources[2] == "bias_line",
+          "source order");
     check_near(estimate.source_jitter[0] * 1e12, 35.332, 0.01 * 35.332, "rings within 1%");
-    check_near(estimate.source_jitter[1] * 1e12, 0.19892, 0.01 * 0.19892, "bias line within 1%, not reduced");
+    check_near(estimate.source_jitter[1], 0, 0, "no lines, no line noise");
+    check_near(estimate.source_jitter[2] * 1e12, 0.19892, 0.01 * 0.19892, "bias line within 1%, not reduced");
 
     // Linear in the sensitivity
     parameters.kbias = 4e6;
-    check_near(estimate_noise(parameters, quiet, 0.02, 0).source_jitter[1] / estimate.source_jitter[1], 4, 1e-6,
+    check_near(estimate_noise(parameters, quiet, 0.02, 0).source_jitter[2] / estimate.source_jitter[2], 4, 1e-6,
                "bias line scales with its sensitivity");
 
     // 3.0103 dB more ring noise doubles its variance
     check_near(estimate_noise(parameters, quiet, 0.02, 10 * std::log10(2.0)).source_jitter[0] / estimate.source_jitter[0],
                std::sqrt(2.0), 1e-6, "ring noise shift");
+}
+
+// A line of 10 nV/rtHz and 100 MHz/V gives the ring 1 Hz/rtHz of frequency noise,
+// S_phi = 1 / f^2, less 6 dB for four rings with lines of their own: over 10 kHz
+// to 50 MHz 0.25 x (1/10 kHz - 1/50 MHz) rad^2, 0.99463 ps at 800 MHz. One ring's
+// line noise at 1 MHz is 10 log(1 / (2 x 10^12)) = -123.010 dBc/Hz. Two such lines
+// with gains of opposite sign add in amplitude where their noise is anticorrelated,
+// twice the jitter of one, in power where it is uncorrelated and cancel where it
+// is correlated.
+void line_noise_hand_values()
+{
+    Parameters parameters;
+    parameters.temperature = 27;
+    parameters.ring_noise = {{1e5, -250}, {1e6, -270}};
+    parameters.ring_noise_point = {800e6, 5e-3};
+    parameters.bias_noise = {{1e4, 1e-30}, {1e6, 1e-30}};
+    parameters.pump_noise = {{1e4, 1e-30}, {1e6, 1e-30}};
+    StarvingLine line;
+    line.has_gain = true;
+    line.gain = 1e8;
+    line.noise = {{1e4, 10e-9}, {1e8, 10e-9}};
+    parameters.lines = {line};
+    const LinearLoop quiet{1e-12, 1e-3, 8, {12e3, 30e-12, 1e-12}, 5e-9, 0};
+    const NoiseEstimate one = estimate_noise(parameters, quiet, 0.02, 0);
+    check_near(line_frequency_noise(parameters, 3e5), 1, 1e-9, "frequency noise of one line");
+    check_near(line_dbc(parameters, 1e6), -10 * std::log10(2e12), 1e-9, "one ring's line noise at 1 MHz");
+    check_near(one.source_jitter[1] * 1e12, 0.99463, 0.01 * 0.99463, "one line within 1%");
+    check_near(one.jitter * 1e12, 0.99463, 0.01 * 0.99463, "the line is all of the jitter");
+
+    // The ring's whole noise and its figure of merit take the line in
+    parameters.ring_noise = {{1e5, -103.0103}, {1e6, -123.0103}};
+    check_near(whole_ring_dbc(parameters, 1e6), -123.0103 + 10 * std::log10(2.0), 1e-3, "stages and line alike");
+    check_near(ring_figure_of_merit(parameters) - ring_figure_of_merit(parameters, false), 10 * std::log10(2.0), 1e-3,
+               "figure of merit with the line");
+    parameters.ring_noise = {{1e5, -250}, {1e6, -270}};
+
+    // The ring noise's shift at another lock point moves the lines' as well
+    check_near(estimate_noise(parameters, quiet, 0.02, 10 * std::log10(2.0)).source_jitter[1] / one.source_jitter[1],
+               std::sqrt(2.0), 1e-6, "line noise shift");
+
+    // A second line of the opposite gain
+    line.gain = -1e8;
+    parameters.lines.push_back(line);
+    parameters.line_correlations = {{0, 1, {{1e4, -1}, {1e8, -1}}}};
+    check_near(estimate_noise(parameters, quiet, 0.02, 0).source_jitter[1] / one.source_jitter[1], 2, 1e-6,
+               "anticorrelated lines of opposite gain add in amplitude");
+    parameters.line_correlations = {{0, 1, {{1e4, 0}, {1e8, 0}}}};
+    check_near(estimate_noise(parameters, quiet, 0.02, 0).source_jitter[1] / one.source_jitter[1], std::sqrt(2.0), 1e-6,
+               "uncorrelated lines add in power");
+    parameters.line_correlations = {{0, 1, {{1e4, 1}, {1e8, 1}}}};
+    check_near(line_frequency_noise(parameters, 1e6), 0, 1e-9, "correlated lines of opposite gain cancel");
+    // The correlation is linear in log frequency between its points
+    parameters.line_correlations = {{0, 1, {{1e4, -1}, {1e8, 0}}}};
+    check_near(correlation_at(parameters.line_correlations[0], 1e6), -0.5, 1e-12, "correlation between its points");
+    check_near(line_frequency_noise(parameters, 1e6), 3, 1e-9, "lines at a correlation of -0.5");
 }
 
 // A ring measured at 100 kHz, 1, 10 and 50 MHz is joined log-log and falls at
@@ -314,6 +371,30 @@ void cold_start_locks()
 
     const ColdStart n5 = cold_start(parameters, 5, 0.5, 40e-6);
     check(n5.locked && n5.band == 4, "N = 5 locks in band 4");
+}
+
+// Each N's lag in the linear loop and in the loop around the logic, the lag at
+// 800 MHz where an N has none.
+void lag_at_each_n()
+{
+    Parameters parameters = read_parameters({cases + "/loop.txt"});
+    parameters.control_tau = 12e-9;
+    parameters.lag_at_n[6 - 5] = {true, 2, 0.70, 30e-9};
+    parameters.lag_at_n[8 - 5] = {true, 1, 0.83, 10e-9};
+    parameters.lag_at_n[5 - 5].given = false;
+    check_near(parameters.control_lag(6), 30e-9, 0, "the lag of N = 6");
+    check_near(parameters.control_lag(8), 10e-9, 0, "the lag of N = 8");
+    check_near(parameters.control_lag(5), 12e-9, 0, "the lag at 800 MHz where N = 5 has none");
+
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    check_near(loop.lag(), 10e-9, 0, "the loop at the reset value of N = 8");
+    loop.run_cycles(first_write);
+    loop.write_register(0, 6 - 5);
+    loop.run_cycles(4);
+    check(loop.n() == 6, "N written");
+    check_near(loop.lag(), 30e-9, 0, "the loop at N = 6");
 }
 
 void step_returns()
@@ -417,6 +498,30 @@ void garbled_and_missing_input()
     check_throws([&] { parse("vpreset_high_v 0\n"); }, "inline:1: vpreset_high_v must be positive");
     check_throws([&] { parse("ring_noise_point 0 0.83 800 0\n"); }, "inline:1: ring_noise_point power must be positive");
     check_throws([&] { parse("ring_power 8 0.85 5\n"); }, "the band must be a whole number from 0 to 7");
+    check_throws([&] { parse("control_tau_at_n 9 1 0.8 10\n"); },
+                 "inline:1: the N of control_tau_at_n must be a whole number from 5 to 8");
+    check_throws([&] { parse("control_tau_at_n 6 1 0.8\n"); }, "inline:1: control_tau_at_n takes 4 numbers, found 3");
+    check_throws([&] { parse("control_tau_at_n 6 1 0.8 -2\n"); }, "inline:1: control_tau_at_n must not be negative");
+    check_throws([&] { parse("control_tau_at_n 6 1 0.8 1o\n"); }, "inline:1: '1o' is not a finite number");
+    check_throws([&] { parse("control_tau_at_n 6 9 0.8 10\n"); }, "the band must be a whole number from 0 to 7");
+    check_throws([&] { parse("control_tau_at_n 6 1 0.8 10\ncontrol_tau_at_n 6 2 0.7 11\n"); },
+                 "inline:2: control_tau_at_n is given twice for N = 6");
+    check_throws([&] { parse("line_gain_hz_per_v 0 1e9\n"); }, "inline:1: a line number must be a whole number from 1 to 8");
+    check_throws([&] { parse("line_gain_hz_per_v 1 1e9\nline_gain_hz_per_v 1 2e9\n"); },
+                 "inline:2: line_gain_hz_per_v is given twice for line 1");
+    check_throws([&] { parse("line_noise 1 1e6 -1e-9\n"); }, "inline:1: line_noise density must be positive");
+    check_throws([&] { parse("line_noise 1 1e6\n"); }, "inline:1: line_noise takes 3 numbers, found 2");
+    check_throws([&] { parse("line_correlation 2 1 1e6 0.1\n"); }, "line_correlation takes the lower line number first");
+    check_throws([&] { parse("line_correlation 1 2 1e6 1.5\n"); }, "a correlation must lie from -1 to 1");
+    {
+        std::istringstream input("control_tau_at_n 7 1 0.65 9.9\nline_gain_hz_per_v 2 -1e8\n");
+        Parameters read;
+        parse_parameters(input, "inline", read);
+        check(read.lag_at_n[7 - 5].given && read.lag_at_n[7 - 5].band == 1, "control_tau_at_n read for N = 7");
+        check_near(read.lag_at_n[7 - 5].tau, 9.9e-9, 1e-21, "control_tau_at_n read in ns");
+        check(read.lines.size() == 2 && read.lines[1].has_gain && !read.lines[0].has_gain, "line 2 read in place");
+        check_near(read.lines[1].gain, -1e8, 0, "a line's gain keeps its sign");
+    }
     {
         std::istringstream input("control_tau_ns 30\n");
         Parameters lagged;
@@ -441,6 +546,23 @@ void garbled_and_missing_input()
     short_power.ring_power[3].control.pop_back();
     short_power.ring_power[3].power.pop_back();
     check_throws([&] { require_noise_keys(short_power, "loop.txt"); }, "band 3 lacks the ring's power over its tuning");
+    Parameters no_lag = read_parameters({cases + "/loop.txt"});
+    no_lag.lag_at_n[6 - 5].given = false;
+    check_throws([&] { require_noise_keys(no_lag, "loop.txt"); }, "loop.txt: no control_tau_at_n record for N = 6");
+    Parameters no_lines = read_parameters({cases + "/loop.txt"});
+    no_lines.lines.clear();
+    no_lines.line_correlations.clear();
+    check_throws([&] { require_noise_keys(no_lines, "loop.txt"); }, "loop.txt: no line_gain_hz_per_v or line_noise record");
+    Parameters no_gain = read_parameters({cases + "/loop.txt"});
+    no_gain.lines[1].has_gain = false;
+    check_throws([&] { require_noise_keys(no_gain, "loop.txt"); }, "loop.txt: line 2 has no line_gain_hz_per_v record");
+    Parameters one_point = read_parameters({cases + "/loop.txt"});
+    one_point.lines[0].noise.resize(1);
+    check_throws([&] { require_noise_keys(one_point, "loop.txt"); }, "line 1 has 1 line_noise points, two are needed");
+    Parameters no_correlation = read_parameters({cases + "/loop.txt"});
+    no_correlation.line_correlations.clear();
+    check_throws([&] { require_noise_keys(no_correlation, "loop.txt"); },
+                 "loop.txt: no line_correlation record for lines 1 and 2");
     Parameters no_filter = short_mode;
     no_filter.keys.erase("filter");
     check_throws([&] { require_loop_keys(no_filter, "plant.txt"); }, "plant.txt: no filter record");
@@ -494,6 +616,8 @@ int main(int argc, char** argv)
         {"bandwidth_hand_value", bandwidth_hand_value},
         {"margin_with_lag_hand_value", margin_with_lag_hand_value},
         {"noise_hand_values", noise_hand_values},
+        {"line_noise_hand_values", line_noise_hand_values},
+        {"lag_at_each_n", lag_at_each_n},
         {"ring_noise_curve", ring_noise_curve},
         {"cold_start_locks", cold_start_locks},
         {"step_returns", step_returns},
