@@ -1,7 +1,8 @@
 # Time constant of the ring frequency's first-order response to a control step.
 # Input: time reference stepped, the taps of two like rings of which the second has its control stepped.
 # Variables: level, onset (middle of the step's edge), from (start of the fit, before the onset),
-# least_step (Hz, the smallest step taken for a response).
+# least_step (Hz, the smallest step taken for a response), column (of the stepped ring, 3 unless set),
+# either_sign (set where a falling response is a response too).
 # Each cycle of the stepped ring gives its mean frequency less the reference ring's over the same time.
 # A first-order response f0 + df (1 - exp(-(t - onset) / tau)) averaged over each cycle is fitted by least
 # squares in f0 and df for each tau of a geometric grid, and the tau of the smallest residual is kept.
@@ -14,13 +15,14 @@ function area(x, tau,   s) {
   if (s <= 0) return 0
   return s - tau * (1 - exp(-s / tau))
 }
+BEGIN { if (column == "") column = 3 }
 {
   t = $1
   if (NR > 1) {
     if (previous_reference < level && $2 >= level) reference[++references] = crossing(previous_reference, $2)
-    if (previous_stepped < level && $3 >= level) stepped[++steppeds] = crossing(previous_stepped, $3)
+    if (previous_stepped < level && $column >= level) stepped[++steppeds] = crossing(previous_stepped, $column)
   }
-  previous_time = t; previous_reference = $2; previous_stepped = $3
+  previous_time = t; previous_reference = $2; previous_stepped = $column
 }
 END {
   # REFERENCE FREQUENCY
@@ -73,10 +75,11 @@ END {
   printf "fit: tau %.4g ns, step %.4g MHz, offset %.4g MHz, rms %.4g MHz over %d cycles, %d after the step\n",
     best_tau * 1e9, best_step / 1e6, best_offset / 1e6, rms / 1e6, n, after > "/dev/stderr"
   if (best < 0) { print "no fit" > "/dev/stderr"; exit 1 }
-  if (best_step < least_step) { printf "no frequency step (%.4g MHz)\n", best_step / 1e6 > "/dev/stderr"; exit 1 }
+  size = (either_sign != "" && best_step < 0) ? -best_step : best_step
+  if (size < least_step) { printf "no frequency step (%.4g MHz)\n", best_step / 1e6 > "/dev/stderr"; exit 1 }
   if (best_tau < 1.03 * lowest || best_tau * 1.03 > highest) {
     print "the time constant lies at an end of the search" > "/dev/stderr"; exit 1
   }
-  if (rms > 0.3 * best_step) { print "the response is not first order" > "/dev/stderr"; exit 1 }
+  if (rms > 0.3 * size) { print "the response is not first order" > "/dev/stderr"; exit 1 }
   printf "%.4f %.4f %.4f\n", best_tau * 1e9, best_step / 1e6, rms / 1e6
 }

@@ -1,7 +1,5 @@
 * SUPPLIES
-* The reference ring has a supply of its own, so that its power can be read.
 vdd vdd 0 {vdd}
-vring_reference vdd_reference 0 {vdd}
 vload vload 0 {vdd}
 
 * CONTROLS
@@ -23,18 +21,12 @@ xbias_reference nbias_reference nbias_pump_reference vpreset_ref_reference 0 vdd
 xbias_stepped nbias_stepped nbias_pump_stepped vpreset_ref_stepped 0 vdd 0 bias
 
 * RINGS
-xreference vctrl_reference band0 band1 band2 en spine_reference coupled_reference nbias_reference vdd_reference 0 ring
+xreference vctrl_reference band0 band1 band2 en spine_reference coupled_reference nbias_reference vdd 0 ring
 xshare_reference spine_reference coupled_reference tap_reference vdd vload 0 ring_share
 xstepped vctrl_stepped band0 band1 band2 en spine_stepped coupled_stepped nbias_stepped vdd 0 ring
 xshare_stepped spine_stepped coupled_stepped tap_stepped vdd vload 0 ring_share
 
-* RING WITH ITS BIAS LINE SHIFTED
-* The reference ring's bias line raised by a small step in a source of this bench alone.
-vshift nbias_shifted nbias_reference @SHIFT@
-xshifted vctrl_reference band0 band1 band2 en spine_shifted coupled_shifted nbias_shifted vdd 0 ring
-xshare_shifted spine_shifted coupled_shifted tap_shifted vdd vload 0 ring_share
-
-.save v(tap_reference) v(tap_stepped) v(tap_shifted) i(vring_reference)
+.save v(tap_reference) v(tap_stepped)
 .option method=trap
 .control
 set num_threads=1
@@ -46,9 +38,7 @@ if reached < 0.999 * stop
   echo "lag run stopped at $&reached"
   quit 1
 end
-wrdata lag.txt v(tap_reference) v(tap_stepped)
-wrdata reference.txt v(tap_reference) i(vring_reference)
-wrdata shifted.txt v(tap_shifted)
+wrdata @NAME@.txt v(tap_reference) v(tap_stepped)
 quit 0
 .endc
 .end

@@ -18,6 +18,12 @@ vband2 band2 0 @BAND2@
 * rings and is carried apart.
 vnbias nbias_ring 0 @NBIAS@
 
+* STARVING LINES
+* Quiet sources at the lines' operating points in the ring at the lock point (line_noise.sp), so that the
+* stage noise holds the stages' own devices alone. The lines move every stage together, and their noise
+* is carried apart as one term.
+.include @WORK@/held_lines.spice
+
 * RINGS WITH ONE NODE HELD
 * One copy of the ring for each edge of the node (see the bench script), the node held in turn at the
 * levels it passes through in the cycle. The current in the holding source is read through a noiseless
