@@ -28,5 +28,5 @@ set logscale x
 set format x "10^{%L}"
 set key outside right
 set yrange [-180:-60]
-sources = "rings bias_line pump filter_resistor reference divider_pfd total"
-plot for [column=2:8] noise using 1:column with lines title word(sources, column - 1)
+sources = "rings lines bias_line pump filter_resistor reference divider_pfd total"
+plot for [column=2:9] noise using 1:column with lines title word(sources, column - 1)

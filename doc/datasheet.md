@@ -257,4 +257,4 @@ The control logic nepsync_ctrl is placed and routed on sky130hd by the stock Ope
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-The plots come from the tt runs of the extracted third cell: the ring bench's tuning table in `tests/cases/logic/tuning_tt.txt` (`make tables` on commit e73daa0), and the loop bench's settling run and the model bench by `signoff sim` on commit 0c1ea11. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
+The plots come from the tt runs of the extracted third cell: the ring bench's tuning table in `tests/cases/logic/tuning_tt.txt` (`make tables` on commit e73daa0), the loop bench's settling run by `signoff sim` on commit 0c1ea11, and the model bench by `signoff sim` on commit 848ff7d, whose noise by source shows the rings' starving lines as a source of their own. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.

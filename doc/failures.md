@@ -408,6 +408,12 @@ The failures below were met when the benches first ran the extracted second ring
 
 **The loop bench's second free run at ff found another operating point.** At ff on the third cell the first free run gave 804.7 MHz at 0.79288 V, 4.7 MHz off the target, and the second, 7 mV lower, 772.3 MHz from an operating point that only source stepping found (loop bench by `signoff sim` at ff, commit 0c1ea11), so the bench failed. The tolerance of the free run was widened from 4 to 8 MHz, since the step run's reference takes the array's own rate. That widens a check rather than mending the cause, which is that each free run finds its operating point afresh. The mend is open: the second run should start from the first run's state.
 
+**The model bench counted the starving lines' noise once a node.** Each held-node deck carried the ring's whole control path, so the noise current of every held stage held the lines' noise, and the eight nodes' contributions were added as if independent, where the lines move every stage together. The held-node decks now hold the lines at their operating points, and each line's noise from .noise times the ring's gain to it, from a 5 mV step in series with the line, enters the model as one term, the lines added with their correlation (Loop model, section Starving lines). At tt on commit 848ff7d the ring's stages alone give -99.17 dBc/Hz at 1 MHz and its lines -89.68, the whole ring -89.22 against -92.93 before, its figure of merit -141.45 against -145.16 dBc/Hz and the jitter estimate 5.13 against 4.11 ps. At ss the figure of merit is -146.18 against -147.75 dBc/Hz and the jitter 3.68 against 3.41 ps.
+
+**One control lag stood for every N.** The lag was measured at the 800 MHz lock point alone, and the model applied it at every N, whose lock points lie in other bands at other control voltages. The bench now finds each N's lock point as the logic's search would and measures the lag there. At tt the lags of N = 5 to 8 are 8.82, 9.64, 9.93 and 9.08 ns, at ss 12.21, 12.58, 12.95 and 11.85 ns, and the least margin at ss fell from 51.6 to 50.5 degrees at N = 7 (model bench by `signoff sim`, commit 848ff7d).
+
+**The model bench's lock point did not weigh the slower band.** Its copy of the search compared the two bands' distances alike, while the logic and the other benches weigh the slower band's four times. It kept the same band for 800 MHz at tt and ss either way, so no earlier figure moved, but the lock points of the other N now come from it, and it weighs as the logic does.
+
 ## Run time on the second ring
 
 **The lock run at ss waited for the settling run.** At ss the 110 cycles in lock followed the block measurements, the approach, the settling run and the free run, one after the other. In the CI run of commit 71b36aa on a clean clone (stopped before its end) the loop bench at ss reached its lock run 609 s after it started, the block measurements having taken 167 s, the approach 125 s, the settling run 238 s and the free run 78 s, and the lock run then set CI's wall time. The free runs need only the band, the pump code and the band's tuning, so they now start at the control voltage where the tuning meets the target as soon as the model's step run has given the code, and the lock run follows them at once with its reference edges in phase with fb. The approach and the settling run go on beside them, and the step run, which takes the settling run's static phase, follows the settling run. The bench's other runs start at a lower priority than the block measurements, the free runs and the lock run at ss. In the loop bench at ss by `signoff sim` on commit 810c0a1 the lock run started 149 s after the bench and the bench ended 1220 s after it started.
