@@ -106,11 +106,11 @@ double TemperatureRamp::temperature(double t) const
 // DRIFT WITH THE BAND HELD
 
 Drift drift(const Parameters& parameters, const TemperatureTuning& tuning, const TemperatureRamp& ramp, unsigned n,
-            unsigned trace_cycles)
+            unsigned trace_cycles, const TuningTable* start_table)
 {
     constexpr double start_limit = 60e-6;   // as the model's cold start
     Parameters start = parameters;
-    start.tuning = tuning.at(ramp.start());
+    start.tuning = start_table ? *start_table : tuning.at(ramp.start());
 
     // Cold start at the first temperature
     Loop loop(start);

@@ -23,7 +23,7 @@ const char* const usage =
     "  nepmodel figures PARAMS [--noise FILE]\n"
     "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n"
     "  nepmodel start PARAMS --n N\n"
-    "  nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate C_PER_US [--out FILE]\n";
+    "  nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate C_PER_US [--start-table FILE] [--out FILE]\n";
 
 constexpr unsigned n_lowest = 5;
 constexpr unsigned n_highest = 8;
@@ -31,6 +31,7 @@ constexpr double cold_start_limit = 60e-6;              // three times the speci
 constexpr double divider_phases[] = {0, 0.25, 0.5, 0.75};
 constexpr double skew_detune_pct = 1;                    // assumed ring-to-ring mismatch, each way
 constexpr unsigned step_settle_cycles = 400;
+constexpr double drift_margin = 0.05;                    // V that vctrl keeps inside the window while the die drifts
 
 // OPTIONS
 
@@ -437,7 +438,7 @@ std::vector<double> number_list(const Options& options, const std::string& name)
 
 int drift_run(const std::vector<std::string>& words)
 {
-    const Options options = parse_options(words, {"--n", "--tables", "--ramp", "--rate", "--out"});
+    const Options options = parse_options(words, {"--n", "--tables", "--ramp", "--rate", "--start-table", "--out"});
     const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
     const TemperatureRamp ramp(number_list(options, "--ramp"), number_option(options, "--rate") * 1e6);
     if (!options.values.count("--tables"))
@@ -446,8 +447,14 @@ int drift_run(const std::vector<std::string>& words)
     const Parameters parameters = read_parameters({options.file});
     require_loop_keys(parameters, options.file);
 
+    // A start at another supply than the ramp's
+    TuningTable start_table;
+    const bool own_start = options.values.count("--start-table") > 0;
+    if (own_start)
+        start_table = read_tuning_file(options.values.at("--start-table"));
+
     const unsigned trace_cycles = options.values.count("--out") ? 100 : 0;
-    const Drift result = drift(parameters, tuning, ramp, n, trace_cycles);
+    const Drift result = drift(parameters, tuning, ramp, n, trace_cycles, own_start ? &start_table : nullptr);
     std::printf("# corner %s, N=%u, tables from %g to %g C, ramp %s C at %s C/us\n", parameters.corner.c_str(), n,
                 tuning.lowest(), tuning.highest(), options.values.at("--ramp").c_str(),
                 options.values.at("--rate").c_str());
@@ -457,17 +464,20 @@ int drift_run(const std::vector<std::string>& words)
         std::printf("started = 0\nheld = 0\n");
         return 0;
     }
-    const bool in_window = result.vctrl_low >= result.window_low && result.vctrl_high <= result.window_high;
+    const double margin = std::min(result.vctrl_low - result.window_low, result.window_high - result.vctrl_high);
+    const bool in_window = margin >= drift_margin;
     const bool held = in_window && result.unlocked_cycles == 0 && result.other_band_cycles == 0 && !result.cal_fail
                       && !result.hold;
-    std::printf("# band %u chosen at %g C, lock %.2f us after reset; window %.3f to %.3f V, the band's tabulated span\n",
-                result.band, ramp.start(), result.lock_time * 1e6, result.window_low, result.window_high);
+    std::printf("# band %u chosen at %g C%s, lock %.2f us after reset; window %.3f to %.3f V, the band's tabulated span,"
+                " held with %.0f mV inside it\n",
+                result.band, ramp.start(), own_start ? " on the start table" : "", result.lock_time * 1e6,
+                result.window_low, result.window_high, drift_margin * 1e3);
     std::printf("# during the ramp: %u cycles without lock, %u in another band, hold %d, cal_fail %d\n",
                 result.unlocked_cycles, result.other_band_cycles, result.hold ? 1 : 0, result.cal_fail ? 1 : 0);
-    std::printf("started = 1\nband = %u\nvctrl_low_v = %.4f\nvctrl_high_v = %.4f\nunlocked_cycles = %u\n"
-                "in_window = %d\nheld = %d\n",
-                result.band, result.vctrl_low, result.vctrl_high, result.unlocked_cycles, in_window ? 1 : 0,
-                held ? 1 : 0);
+    std::printf("started = 1\nband = %u\nvctrl_low_v = %.4f\nvctrl_high_v = %.4f\nmargin_mv = %.1f\n"
+                "unlocked_cycles = %u\nin_window = %d\nheld = %d\n",
+                result.band, result.vctrl_low, result.vctrl_high, margin * 1e3, result.unlocked_cycles,
+                in_window ? 1 : 0, held ? 1 : 0);
 
     if (options.values.count("--out")) {
         const std::string path = options.values.at("--out");

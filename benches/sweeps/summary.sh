@@ -17,9 +17,10 @@ case $sweep in
     printf '# corner\tN\tlocked\tband\tlock_time_us\n'
     ;;
   drift)
-    echo "# the band chosen in a cold start at the ramp's first temperature, held over the ramp at 1.71 V"
-    echo "# held: lock every reference cycle, vctrl inside the band's tabulated span, no hold, no cal_fail"
-    printf '# corner\tN\tramp_c\tband\tvctrl_low_v\tvctrl_high_v\tunlocked_cycles\tverdict\n'
+    echo "# the band chosen in a cold start at the ramp's first temperature, held over the ramp at 1.71 V;"
+    echo "# a ramp marked (1.89V) starts cold at 1.89 V"
+    echo "# held: lock every reference cycle, vctrl at least 50 mV inside the band's tabulated span, no hold, no cal_fail"
+    printf '# corner\tN\tramp_c\tband\tvctrl_low_v\tvctrl_high_v\tmargin_mv\tunlocked_cycles\tverdict\n'
     ;;
   spine)
     echo "# the array bench without mismatch on the spine as designed and on the loaded copy"
