@@ -68,7 +68,7 @@ test: unit
 
 # ONE BENCH AT ONE CORNER
 lock: measure model
-	signoff sim $(CONFIG) loop --corner tt
+	LOOP_TRACE=1 signoff sim $(CONFIG) loop --corner tt
 
 bench: measure model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -179,7 +179,7 @@ sweep-spine: measure
 # DATASHEET PLOTS
 # Reads the tt runs left by `make bench BENCH=ring`, `make lock` and `make bench BENCH=model`.
 plots:
-	gnuplot -e 'tuning = "build/signoff/nepsync.sim.ring/spec/ring/tt/tuning.txt"; settle = "build/signoff/nepsync.sim.loop/spec/loop/tt/settle.dat"; noise = "build/signoff/nepsync.sim.model/spec/model/tt/noise.txt"' doc/plots/plots.gp
+	gnuplot -e 'tuning = "build/signoff/nepsync.sim.ring/spec/ring/tt/tuning.txt"; acquisition = "build/signoff/nepsync.sim.loop/spec/loop/tt/acquisition.dat"; acquire = "build/signoff/nepsync.sim.model/spec/model/tt/acquire.dat"; noise = "build/signoff/nepsync.sim.model/spec/model/tt/noise.txt"' doc/plots/plots.gp
 
 clean:
 	rm -rf build

@@ -14,6 +14,9 @@ lead_ps=300
 step_ps=200
 model_cycles=100
 approach=${LOOP_APPROACH:-3e-6}
+# With LOOP_TRACE set the approach keeps vctrl from the release for the datasheet's lock plot
+# (make plots), which costs a larger waveform file and no figure.
+if [ -n "${LOOP_TRACE:-}" ]; then kept=1; else kept=16e-9; fi
 settle=2e-6
 longest=8e-6
 drift_limit_ps=2
@@ -53,6 +56,9 @@ MODEL_PRIORITY=$leading bash "$root/benches/model/measure.sh" "$scope" > "$dir/m
 if [ "$mode" = model ]; then
   "$model" figures "$params" --noise "$dir/noise.txt" > "$dir/model.txt" || fail "the model failed on $params"
   cat "$dir/model.txt"
+  # The cold start at N = 8 cycle by cycle, for the datasheet's lock plot. It gives no figure, so a start
+  # that does not lock is reported here and judged by the cold_start row.
+  "$model" acquire "$params" --n 8 --out "$dir/acquire.dat" 2>&1 | sed 's/^\([^#]\)/# lock plot trace: \1/' || true
   exit 0
 fi
 
@@ -219,8 +225,9 @@ tdriver=$(value tdriver "$dir/driver.log")
 # figures from their files once they are done.
 settling() {
   settling_deck "approach" approach.sp \
-    ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach tdriver=$tdriver" \
-    ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" ".csparam tdriver=tdriver" > "$dir/approach.sp"
+    ".param trelease=1e-9 tref=0.5e-9 holding=1 approach=$approach tdriver=$tdriver kept=$kept" \
+    ".csparam trelease=trelease" ".csparam approach=approach" ".csparam lead=lead" ".csparam tdriver=tdriver" \
+    ".csparam kept=kept" > "$dir/approach.sp"
   run approach
   release=$(value release "$dir/approach.log")
   reference_delay=$(value reference_delay "$dir/approach.log")
@@ -231,6 +238,11 @@ settling() {
   "$measure" state "$dir/approach.dat" --signal fb --level "$level" --lead 4e-9 --out "$dir/handover.ic" \
     --skip vdd,vdriver,icp0,icp1,icp2,icp3,icp4,icp5,release,source,frequency,xfeedback.divided \
     > "$dir/handover.txt" || fail "no state at the end of the approach"
+  if [ -n "${LOOP_TRACE:-}" ]; then
+    awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "vctrl" || $i == "v(vctrl)") column = i; if (!column) exit 1; next }
+      $1 >= next_time { print $1, $column; next_time = $1 + 1e-9 }' "$dir/approach.dat" > "$dir/approach_trace.dat" \
+      || fail "no vctrl in the approach's waveform"
+  fi
   rm -f "$dir/approach.dat"
   handed=$(calculate "$(value state_time_ns "$dir/handover.txt") * 1e-9")
   continued_reference=$(awk -v delay="$reference_delay" -v at="$handed" \
@@ -244,6 +256,17 @@ settling() {
   vlock=$(value vlock_v "$dir/settle.log")
   simulated=$(value settle_length "$dir/settle.log")
   settle_us=$(calculate "($handed + $simulated) * 1e6")
+
+  # ACQUISITION TRACE
+  # vctrl from the release over the approach and the 20 ps run, a point a nanosecond, in us from the release
+  if [ -n "${LOOP_TRACE:-}" ]; then
+    awk -v release="$release" -v handed="$handed" '
+      FNR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; file++
+        if (file == 2) { if (!column) exit 1; next_time = 0 } }
+      file == 1 && $1 < handed { printf "%.6f %s\n", ($1 - release) * 1e6, $2 }
+      file == 2 && FNR > 1 && $1 >= next_time { printf "%.6f %s\n", ($1 + handed - release) * 1e6, $column; next_time = $1 + 1e-9 }' \
+      "$dir/approach_trace.dat" "$dir/settle.dat" > "$dir/acquisition.dat" || fail "no vctrl in the settling run's waveform"
+  fi
 
   # 100-CYCLE MEANS
   # The last 100 cycles against the 100 before, their spread, and the last ten for the lock row, all from

@@ -23,6 +23,7 @@ const char* const usage =
     "  nepmodel figures PARAMS [--noise FILE]\n"
     "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n"
     "  nepmodel start PARAMS --n N\n"
+    "  nepmodel acquire PARAMS --n N --out FILE\n"
     "  nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate C_PER_US [--start-table FILE] [--out FILE]\n";
 
 constexpr unsigned n_lowest = 5;
@@ -415,6 +416,62 @@ int start_up(const std::vector<std::string>& words)
     return 0;
 }
 
+// ACQUISITION
+// The cold start from reset through the preset wait, band search, gain calibration, release and lock,
+// a line each reference cycle, for the datasheet's lock plot. It ends 200 cycles after lock.
+
+int acquire(const std::vector<std::string>& words)
+{
+    const Options options = parse_options(words, {"--n", "--out"});
+    const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
+    if (!options.values.count("--out"))
+        throw ModelError("option --out is required");
+    const std::string out = options.values.at("--out");
+    const Parameters parameters = read_parameters({options.file});
+    require_loop_keys(parameters, options.file);
+
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    if (n != n_highest)
+        loop.write_register(0, n - 5);
+
+    std::ofstream file(out);
+    if (!file)
+        throw ModelError(out + ": cannot write the file");
+    file << "# time_us vctrl_v frequency_mhz band hold lock\n";
+    double release = never;
+    double locked = never;
+    unsigned after_lock = 0;
+    while (after_lock < 200) {
+        if (loop.time() > reset_release + cold_start_limit)
+            throw ModelError("no lock within " + std::to_string(static_cast<int>(cold_start_limit * 1e6))
+                             + " us of reset");
+        if (loop.cal_fail())
+            throw ModelError("cal_fail in band " + std::to_string(loop.band()));
+        loop.run_cycles(1);
+        if (!loop.hold() && release == never)
+            release = loop.time();
+        if (loop.lock() && locked == never)
+            locked = loop.time();
+        if (locked != never)
+            ++after_lock;
+        char text[128];
+        std::snprintf(text, sizeof text, "%.4f %.5f %.3f %u %d %d\n", (loop.time() - reset_release) * 1e6,
+                      loop.vctrl(), loop.frequency() / 1e6, loop.band(), loop.hold() ? 1 : 0, loop.lock() ? 1 : 0);
+        file << text;
+    }
+    if (!file)
+        throw ModelError(out + ": write failed");
+    std::printf("# corner %s, N=%u: band %u, code %u, hold released %.2f us and lock %.2f us after reset\n",
+                parameters.corner.c_str(), n, loop.band(), loop.icp(), (release - reset_release) * 1e6,
+                (locked - reset_release) * 1e6);
+    std::printf("release_us = %.4f\nlock_us = %.4f\n", (release - reset_release) * 1e6,
+                (locked - reset_release) * 1e6);
+    return 0;
+}
+
 // DRIFT
 // The band chosen in a cold start at the ramp's first temperature is held while the die's temperature
 // runs through the turning points, the tuning interpolated between the ring bench's tables.
@@ -514,6 +571,8 @@ int main(int argc, char** argv)
             return step(rest);
         if (words[0] == "start")
             return start_up(rest);
+        if (words[0] == "acquire")
+            return acquire(rest);
         if (words[0] == "drift")
             return drift_run(rest);
         std::fputs(usage, stderr);

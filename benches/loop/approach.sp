@@ -43,9 +43,12 @@ reset
 * APPROACH
 * Steps of up to 100 ps bring the loop near its lock point at a fifth of the cost. They leave it some
 * picoseconds off, so the bench hands the state at the end to a run held to 20 ps steps. Every node is
-* kept over the last 16 ns for that state.
+* kept over the last 16 ns for that state, or over the whole run where kept reaches back past its start.
 let approach_end = delay + approach
-let keep = approach_end - 16e-9
+let keep = approach_end - kept
+if keep < 0
+  let keep = 0
+end
 tran 100p $&approach_end $&keep 100p
 wrdata approach.dat all
 let reached = time[length(time) - 1]

@@ -10,14 +10,28 @@ set ylabel "frequency (MHz)"
 set key outside right
 plot for [band=0:7] tuning using 2:($1 == band ? $3 : 1/0) with linespoints title sprintf("band %d", band)
 
-# LOCK TRANSIENT
-# The approach before the 20 ps run keeps no waveform but its last 16 ns, so the plot shows the settled end.
+# ACQUISITION
+# Above, the loop bench's settling run from the preset state through the release of hold; below, the
+# model's cold start at N = 8 through the band search and gain counts to lock.
 set output "doc/plots/lock_tt.png"
-set title "Control voltage over the 20 ps settling run at tt, from the approach's state (loop bench, behavioural oscillator)"
-set xlabel "time (us)"
+set terminal pngcairo size 720,620 font ",10" noenhanced
+set multiplot layout 2,1
+set title "vctrl from the release of hold at tt (loop bench settling run, transistor core, behavioural oscillator)"
+set xlabel "time from the release (us)"
 set ylabel "vctrl (V)"
 unset key
-plot settle using ($1 * 1e6):4 with lines
+plot acquisition using 1:2 with lines
+set title "Cold start at tt, N = 8 (model bench, model around the logic)"
+set xlabel "time from reset (us)"
+set ylabel "ring frequency (MHz)"
+set y2label "vctrl (V)"
+set y2tics
+set key inside bottom right
+plot acquire using 1:3 with lines title "ring frequency", acquire using 1:2 axes x1y2 with lines title "vctrl"
+unset multiplot
+unset y2tics
+unset y2label
+set terminal pngcairo size 720,440 font ",10" noenhanced
 
 # PHASE NOISE BY SOURCE
 set output "doc/plots/noise_tt.png"
