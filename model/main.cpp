@@ -368,6 +368,16 @@ int step(const std::vector<std::string>& words)
     return 0;
 }
 
+// Reset released and N written, as the user's first write after reset
+void release_reset(Loop& loop, unsigned n)
+{
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    if (n != n_highest)
+        loop.write_register(0, n - 5);
+}
+
 // START-UP
 // The logic from reset through its preset wait, band search and gain calibration on a plant of the
 // ring's tuning, up to the clock edge at which it releases hold. The pump stays parked until then, so
@@ -386,11 +396,7 @@ int start_up(const std::vector<std::string>& words)
         throw ModelError(options.file + ": vpreset_high_v must lie above vpreset_v");
 
     Loop loop(parameters);
-    loop.run_until(reset_release);
-    loop.set_reset(false);
-    loop.run_cycles(first_write);
-    if (n != n_highest)
-        loop.write_register(0, n - 5);
+    release_reset(loop, n);
 
     // Each step ends on a rising clock edge, computed as the loop computes it, so the run stops at the
     // edge that drops hold and the pump never runs.
@@ -431,11 +437,7 @@ int acquire(const std::vector<std::string>& words)
     require_loop_keys(parameters, options.file);
 
     Loop loop(parameters);
-    loop.run_until(reset_release);
-    loop.set_reset(false);
-    loop.run_cycles(first_write);
-    if (n != n_highest)
-        loop.write_register(0, n - 5);
+    release_reset(loop, n);
 
     std::ofstream file(out);
     if (!file)
