@@ -23,7 +23,8 @@ const char* const usage =
     "  nepmodel figures PARAMS [--noise FILE]\n"
     "  nepmodel step PARAMS --n N --band B --step-ps S --out FILE [--cycles C]\n"
     "  nepmodel start PARAMS --n N\n"
-    "  nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate C_PER_US [--out FILE]\n";
+    "  nepmodel acquire PARAMS --n N --out FILE\n"
+    "  nepmodel drift PARAMS --n N --tables LIST --ramp T0,T1,... --rate C_PER_US [--start-table FILE] [--out FILE]\n";
 
 constexpr unsigned n_lowest = 5;
 constexpr unsigned n_highest = 8;
@@ -31,6 +32,7 @@ constexpr double cold_start_limit = 60e-6;              // three times the speci
 constexpr double divider_phases[] = {0, 0.25, 0.5, 0.75};
 constexpr double skew_detune_pct = 1;                    // assumed ring-to-ring mismatch, each way
 constexpr unsigned step_settle_cycles = 400;
+constexpr double drift_margin = 0.05;                    // V that vctrl keeps inside the window while the die drifts
 
 // OPTIONS
 
@@ -397,6 +399,16 @@ int step(const std::vector<std::string>& words)
     return 0;
 }
 
+// Reset released and N written, as the user's first write after reset
+void release_reset(Loop& loop, unsigned n)
+{
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    loop.run_cycles(first_write);
+    if (n != n_highest)
+        loop.write_register(0, n - 5);
+}
+
 // START-UP
 // The logic from reset through its preset wait, band search and gain calibration on a plant of the
 // ring's tuning, up to the clock edge at which it releases hold. The pump stays parked until then, so
@@ -415,11 +427,7 @@ int start_up(const std::vector<std::string>& words)
         throw ModelError(options.file + ": vpreset_high_v must lie above vpreset_v");
 
     Loop loop(parameters);
-    loop.run_until(reset_release);
-    loop.set_reset(false);
-    loop.run_cycles(first_write);
-    if (n != n_highest)
-        loop.write_register(0, n - 5);
+    release_reset(loop, n);
 
     // Each step ends on a rising clock edge, computed as the loop computes it, so the run stops at the
     // edge that drops hold and the pump never runs.
@@ -442,6 +450,58 @@ int start_up(const std::vector<std::string>& words)
     std::printf("band = %u\n", loop.band());
     std::printf("difference = %u\n", loop.gain_difference());
     std::printf("icp = %u\n", loop.icp());
+    return 0;
+}
+
+// ACQUISITION
+// The cold start from reset through the preset wait, band search, gain calibration, release and lock,
+// a line each reference cycle, for the datasheet's lock plot. It ends 200 cycles after lock.
+
+int acquire(const std::vector<std::string>& words)
+{
+    const Options options = parse_options(words, {"--n", "--out"});
+    const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
+    if (!options.values.count("--out"))
+        throw ModelError("option --out is required");
+    const std::string out = options.values.at("--out");
+    const Parameters parameters = read_parameters({options.file});
+    require_loop_keys(parameters, options.file);
+
+    Loop loop(parameters);
+    release_reset(loop, n);
+
+    std::ofstream file(out);
+    if (!file)
+        throw ModelError(out + ": cannot write the file");
+    file << "# time_us vctrl_v frequency_mhz band hold lock\n";
+    double release = never;
+    double locked = never;
+    unsigned after_lock = 0;
+    while (after_lock < 200) {
+        if (loop.time() > reset_release + cold_start_limit)
+            throw ModelError("no lock within " + std::to_string(static_cast<int>(cold_start_limit * 1e6))
+                             + " us of reset");
+        if (loop.cal_fail())
+            throw ModelError("cal_fail in band " + std::to_string(loop.band()));
+        loop.run_cycles(1);
+        if (!loop.hold() && release == never)
+            release = loop.time();
+        if (loop.lock() && locked == never)
+            locked = loop.time();
+        if (locked != never)
+            ++after_lock;
+        char text[128];
+        std::snprintf(text, sizeof text, "%.4f %.5f %.3f %u %d %d\n", (loop.time() - reset_release) * 1e6,
+                      loop.vctrl(), loop.frequency() / 1e6, loop.band(), loop.hold() ? 1 : 0, loop.lock() ? 1 : 0);
+        file << text;
+    }
+    if (!file)
+        throw ModelError(out + ": write failed");
+    std::printf("# corner %s, N=%u: band %u, code %u, hold released %.2f us and lock %.2f us after reset\n",
+                parameters.corner.c_str(), n, loop.band(), loop.icp(), (release - reset_release) * 1e6,
+                (locked - reset_release) * 1e6);
+    std::printf("release_us = %.4f\nlock_us = %.4f\n", (release - reset_release) * 1e6,
+                (locked - reset_release) * 1e6);
     return 0;
 }
 
@@ -468,7 +528,7 @@ std::vector<double> number_list(const Options& options, const std::string& name)
 
 int drift_run(const std::vector<std::string>& words)
 {
-    const Options options = parse_options(words, {"--n", "--tables", "--ramp", "--rate", "--out"});
+    const Options options = parse_options(words, {"--n", "--tables", "--ramp", "--rate", "--start-table", "--out"});
     const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
     const TemperatureRamp ramp(number_list(options, "--ramp"), number_option(options, "--rate") * 1e6);
     if (!options.values.count("--tables"))
@@ -477,8 +537,14 @@ int drift_run(const std::vector<std::string>& words)
     const Parameters parameters = read_parameters({options.file});
     require_loop_keys(parameters, options.file);
 
+    // A start at another supply than the ramp's
+    TuningTable start_table;
+    const bool own_start = options.values.count("--start-table") > 0;
+    if (own_start)
+        start_table = read_tuning_file(options.values.at("--start-table"));
+
     const unsigned trace_cycles = options.values.count("--out") ? 100 : 0;
-    const Drift result = drift(parameters, tuning, ramp, n, trace_cycles);
+    const Drift result = drift(parameters, tuning, ramp, n, trace_cycles, own_start ? &start_table : nullptr);
     std::printf("# corner %s, N=%u, tables from %g to %g C, ramp %s C at %s C/us\n", parameters.corner.c_str(), n,
                 tuning.lowest(), tuning.highest(), options.values.at("--ramp").c_str(),
                 options.values.at("--rate").c_str());
@@ -488,17 +554,20 @@ int drift_run(const std::vector<std::string>& words)
         std::printf("started = 0\nheld = 0\n");
         return 0;
     }
-    const bool in_window = result.vctrl_low >= result.window_low && result.vctrl_high <= result.window_high;
+    const double margin = std::min(result.vctrl_low - result.window_low, result.window_high - result.vctrl_high);
+    const bool in_window = margin >= drift_margin;
     const bool held = in_window && result.unlocked_cycles == 0 && result.other_band_cycles == 0 && !result.cal_fail
                       && !result.hold;
-    std::printf("# band %u chosen at %g C, lock %.2f us after reset; window %.3f to %.3f V, the band's tabulated span\n",
-                result.band, ramp.start(), result.lock_time * 1e6, result.window_low, result.window_high);
+    std::printf("# band %u chosen at %g C%s, lock %.2f us after reset; window %.3f to %.3f V, the band's tabulated span,"
+                " held with %.0f mV inside it\n",
+                result.band, ramp.start(), own_start ? " on the start table" : "", result.lock_time * 1e6,
+                result.window_low, result.window_high, drift_margin * 1e3);
     std::printf("# during the ramp: %u cycles without lock, %u in another band, hold %d, cal_fail %d\n",
                 result.unlocked_cycles, result.other_band_cycles, result.hold ? 1 : 0, result.cal_fail ? 1 : 0);
-    std::printf("started = 1\nband = %u\nvctrl_low_v = %.4f\nvctrl_high_v = %.4f\nunlocked_cycles = %u\n"
-                "in_window = %d\nheld = %d\n",
-                result.band, result.vctrl_low, result.vctrl_high, result.unlocked_cycles, in_window ? 1 : 0,
-                held ? 1 : 0);
+    std::printf("started = 1\nband = %u\nvctrl_low_v = %.4f\nvctrl_high_v = %.4f\nmargin_mv = %.1f\n"
+                "unlocked_cycles = %u\nin_window = %d\nheld = %d\n",
+                result.band, result.vctrl_low, result.vctrl_high, margin * 1e3, result.unlocked_cycles,
+                in_window ? 1 : 0, held ? 1 : 0);
 
     if (options.values.count("--out")) {
         const std::string path = options.values.at("--out");
@@ -535,6 +604,8 @@ int main(int argc, char** argv)
             return step(rest);
         if (words[0] == "start")
             return start_up(rest);
+        if (words[0] == "acquire")
+            return acquire(rest);
         if (words[0] == "drift")
             return drift_run(rest);
         std::fputs(usage, stderr);
