@@ -5,19 +5,21 @@ nepsync preset from power-up
 * Against vpreset it would read the closed gates alone.
 .csparam preset_designed = {0.473*vdd}
 .csparam preset_high_designed = {0.583*vdd}
+.csparam preset_low_designed = {0.363*vdd}
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vground vss 0 0
 
 * GAIN COUNT LEVELS
-* preset_high rises after the preset reading, and each level is read after the logic's wait of
-* 32 reference cycles, 320 ns, with the high level dropped as it is read.
+* preset_high rises after the preset reading and preset_low after the return from it. Each level is
+* read after the logic's wait of 32 reference cycles, 320 ns, and dropped as it is read.
 vpreset_high preset_high 0 pwl(0 0 2.01u 0 2.0101u {vdd} 2.33u {vdd} 2.3301u 0)
+vpreset_low preset_low 0 pwl(0 0 2.66u 0 2.6601u {vdd} 2.98u {vdd} 2.9801u 0)
 
 * BIAS AND PRESET
-xbias nbias_ring nbias_pump vpreset_ref preset_high vdd vss bias
-xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
+xbias nbias_ring nbias_pump nbias_preset vpreset_ref preset_high preset_low vdd vss bias
+xpreset vpreset_ref vpreset nbias_preset vdd vss pump_buffer
 xfilter vctrl vdd vpreset vdd vss loop_filter
 
 * PARKED PUMP
@@ -50,6 +52,7 @@ cnbias_ring nbias_ring vss 150f
 cnbias_pump nbias_pump vss 20f
 cvpreset_ref vpreset_ref vss 5f
 cpreset_high preset_high vss 10f
+cpreset_low preset_low vss 10f
 cout0 out0 vss 5f
 cout1 out1 vss 5f
 cout2 out2 vss 5f
@@ -58,12 +61,14 @@ cout3 out3 vss 5f
 .option method=trap
 .control
 set num_threads=1
-tran 1n 2.7u
+tran 1n 3.35u
 meas tran vctrl_end find v(vctrl) at=2u
 meas tran vpreset_end find v(vpreset) at=2u
 meas tran probe_end find i(vprobe) at=2u
 meas tran vctrl_high find v(vctrl) at=2.33u
 meas tran vctrl_return find v(vctrl) at=2.65u
+meas tran vctrl_low find v(vctrl) at=2.98u
+meas tran vctrl_low_return find v(vctrl) at=3.3u
 
 * GUARDED FIGURES
 * A failed measure leaves its vector undefined, and the test below then fails.
@@ -73,7 +78,11 @@ if vctrl_end > -10
     if probe_end > -1
       if vctrl_high > -10
         if vctrl_return > -10
-          set valid = 1
+          if vctrl_low > -10
+            if vctrl_low_return > -10
+              set valid = 1
+            end
+          end
         end
       end
     end
@@ -95,6 +104,10 @@ let high_error_mv = 1000 * abs(vctrl_high - preset_high_designed)
 let return_error_mv = 1000 * abs(vctrl_return - preset_designed)
 echo "high_error_mv = $&high_error_mv"
 echo "return_error_mv = $&return_error_mv"
+let low_error_mv = 1000 * abs(vctrl_low - preset_low_designed)
+let low_return_error_mv = 1000 * abs(vctrl_low_return - preset_designed)
+echo "low_error_mv = $&low_error_mv"
+echo "low_return_error_mv = $&low_return_error_mv"
 
 * SETTLING AFTER EACH EDGE
 * The last time point at which vctrl lies more than 4 mV from the level it is read against;
@@ -107,6 +120,14 @@ let away_return = time_return * (abs(v(vctrl) - preset_designed) gt 0.004)
 let return_settle_ns = 1e9 * (vecmax(away_return) - 2.3301e-6)
 echo "high_settle_ns = $&high_settle_ns"
 echo "return_settle_ns = $&return_settle_ns"
+let time_low = time * (time ge 2.66e-6) * (time le 2.98e-6)
+let away_low = time_low * (abs(v(vctrl) - preset_low_designed) gt 0.004)
+let low_settle_ns = 1e9 * (vecmax(away_low) - 2.66e-6)
+let time_low_return = time * (time ge 2.9801e-6) * (time le 3.3e-6)
+let away_low_return = time_low_return * (abs(v(vctrl) - preset_designed) gt 0.004)
+let low_return_settle_ns = 1e9 * (vecmax(away_low_return) - 2.9801e-6)
+echo "low_settle_ns = $&low_settle_ns"
+echo "low_return_settle_ns = $&low_return_settle_ns"
 
 * PRESET TIME
 * The time at which vctrl comes within 20 mV of its final value; it is printed only when found.

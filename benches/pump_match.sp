@@ -6,7 +6,7 @@ vground vss 0 0
 vhigh high 0 {vdd}
 
 * BIAS
-xbias nbias_ring nbias_pump vpreset_ref vss vdd vss bias
+xbias nbias_ring nbias_pump nbias_preset vpreset_ref vss vss vdd vss bias
 cnbias_ring nbias_ring vss 150f
 
 * PUMPS

@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * BIAS
-xbias nbias_ring nbias_pump vpreset_ref 0 vdd 0 bias
+xbias nbias_ring nbias_pump nbias_preset vpreset_ref 0 0 vdd 0 bias
 
 * CONTROLS
 vctrl vctrl 0 0.45

@@ -21,7 +21,7 @@ vhold hold 0 0
 vsourcea sourcea 0 pulse(0 {vdd} 1 40p 40p 4.96n 10n)
 xdrivea1 sourcea 0 0 vdriver vdriver sourceab sky130_fd_sc_hd__inv_2
 xdrivea2 sourceab 0 0 vdriver vdriver refa sky130_fd_sc_hd__inv_4
-xcorea refa fba low low low high high low hold 0 vctrla upa dna reference_delayeda feedback_delayeda nbiasa vdd vdd 0 pll_core
+xcorea refa fba low low low high high low hold 0 0 vctrla upa dna reference_delayeda feedback_delayeda nbiasa vdd vdd 0 pll_core
 xarraya vctrla low low low high high high high nbiasa tapa0 tapa1 tapa2 tapa3 fbclka vdd 0 behavioural_array
 + flock={flock} vlock={vlock} kv={kv}
 xdividera fbclka fba vdd 0 behavioural_divider n=8
@@ -30,7 +30,7 @@ xdividera fbclka fba vdd 0 behavioural_divider n=8
 vsourceb sourceb 0 pulse(0 {vdd} 1 40p 40p 4.96n 10n)
 xdriveb1 sourceb 0 0 vdriver vdriver sourcebb sky130_fd_sc_hd__inv_2
 xdriveb2 sourcebb 0 0 vdriver vdriver refb sky130_fd_sc_hd__inv_4
-xcoreb refb fbb low low low high high low hold 0 vctrlb upb dnb reference_delayedb feedback_delayedb nbiasb vdd vdd 0 pll_core
+xcoreb refb fbb low low low high high low hold 0 0 vctrlb upb dnb reference_delayedb feedback_delayedb nbiasb vdd vdd 0 pll_core
 xarrayb vctrlb low low low high high high high nbiasb tapb0 tapb1 tapb2 tapb3 fbclkb vdd 0 behavioural_array
 + flock={flock} vlock={vlock} kv={kv}
 xdividerb fbclkb high high fbb vdd 0 divider

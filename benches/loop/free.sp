@@ -42,7 +42,7 @@ cref ref 0 5f $ stands in for the PFD input
 * PLL WITH ITS LOADS
 * The PFD's reference input is tied to fb, so up and dn rise together and the pump only cancels its
 * reset pulses.
-xpll fb n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 tap0 tap1 tap2 tap3 fb up dn reference_delayed feedback_delayed vctrl
+xpll fb n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 0 tap0 tap1 tap2 tap3 fb up dn reference_delayed feedback_delayed vctrl
 + vdd_ring0 vdd_ring1 vdd_ring2 vdd_ring3 vdd_buffer vdd_divider vdd_loop vdd_bias 0 pll_supplies
 xload0 tap0 vload 0 joined_tap_load
 xload1 tap1 vload 0 joined_tap_load

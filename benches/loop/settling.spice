@@ -27,7 +27,7 @@ xdrive1 source 0 0 vdriver vdriver sourceb sky130_fd_sc_hd__inv_2
 xdrive2 sourceb 0 0 vdriver vdriver ref sky130_fd_sc_hd__inv_4
 
 * LOOP CORE ON TRANSISTORS
-xcore ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold 0 vctrl up dn reference_delayed feedback_delayed nbias vdd vdd 0 pll_core
+xcore ref fb icp0 icp1 icp2 icp3 icp4 icp5 hold 0 0 vctrl up dn reference_delayed feedback_delayed nbias vdd vdd 0 pll_core
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * The frequency node is driven by the tuning table of the chosen band, written above this deck. fb

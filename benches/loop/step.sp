@@ -38,7 +38,7 @@ xdrive1 source 0 0 vdriver vdriver sourceb sky130_fd_sc_hd__inv_2
 xdrive2 sourceb 0 0 vdriver vdriver ref sky130_fd_sc_hd__inv_4
 
 * PLL WITH ITS LOADS
-xpll ref n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 tap0 tap1 tap2 tap3 fb up dn reference_delayed feedback_delayed vctrl
+xpll ref n0 n1 band0 band1 band2 en en en en icp0 icp1 icp2 icp3 icp4 icp5 hold 0 0 tap0 tap1 tap2 tap3 fb up dn reference_delayed feedback_delayed vctrl
 + vdd_ring0 vdd_ring1 vdd_ring2 vdd_ring3 vdd_buffer vdd_divider vdd_loop vdd_bias 0 pll_supplies
 xload0 tap0 vload 0 joined_tap_load
 xload1 tap1 vload 0 joined_tap_load

@@ -12,7 +12,7 @@ renable enable en 1k
 cenable en 0 10f
 
 * REFERENCE RING
-xbias_reference nbias_reference nbias_pump_reference vpreset_reference 0 vdd 0 bias
+xbias_reference nbias_reference nbias_pump_reference nbias_preset_reference vpreset_reference 0 0 vdd 0 bias
 xreference vctrl band0 band1 band2 en spine_reference coupled_reference nbias_reference vdd 0 ring
 xshare_reference spine_reference coupled_reference tap_reference vdd vload 0 ring_share
 
@@ -20,7 +20,7 @@ xshare_reference spine_reference coupled_reference tap_reference vdd vload 0 rin
 * The same ring with its stage nodes brought out, each of the run's nodes kicked in turn by the charges
 * of its kick file.
 .include @WORK@/ring_probe.spice
-xbias_kicked nbias_kicked nbias_pump_kicked vpreset_kicked 0 vdd 0 bias
+xbias_kicked nbias_kicked nbias_pump_kicked nbias_preset_kicked vpreset_kicked 0 0 vdd 0 bias
 xkicked vctrl band0 band1 band2 en spine_kicked coupled_kicked nbias_kicked vdd 0 @PORTS@ ring_probe
 xshare_kicked spine_kicked coupled_kicked tap_kicked vdd vload 0 ring_share
 .include @WORK@/kicks_@PART@.spice

@@ -19,8 +19,8 @@ cenable en 0 10f
 
 * BIAS
 * A bias cell for each ring, so that the step does not reach the reference ring through the bias line.
-xbias_reference nbias_reference nbias_pump_reference vpreset_ref_reference 0 vdd 0 bias
-xbias_stepped nbias_stepped nbias_pump_stepped vpreset_ref_stepped 0 vdd 0 bias
+xbias_reference nbias_reference nbias_pump_reference nbias_preset_reference vpreset_ref_reference 0 0 vdd 0 bias
+xbias_stepped nbias_stepped nbias_pump_stepped nbias_preset_stepped vpreset_ref_stepped 0 0 vdd 0 bias
 
 * RINGS
 xreference vctrl_reference band0 band1 band2 en spine_reference coupled_reference nbias_reference vdd_reference 0 ring

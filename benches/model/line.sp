@@ -2,8 +2,10 @@
 vdd vdd 0 {vdd}
 
 * PRESET LEVEL SELECT
-* Low for the preset level and the noise run, raised to vdd for the upper level of the gain count.
+* Both low for the preset level and the noise run, each raised to vdd in turn for the upper and lower
+* levels of the gain count.
 vselect preset_high 0 0
+vselect_low preset_low 0 0
 
 * AC SOURCE
 * The noise analysis needs an input with an AC value; it is not used.
@@ -13,7 +15,7 @@ rtest test 0 1k
 * PRESET AND RING BIAS LINE
 * The bias cell feeds the preset buffer and the four rings' bias line, with the array's wire on it.
 * The rings are disabled and rest at vpreset, which the preset switches of the filter put on vctrl.
-xbias nbias_ring nbias_preset vpreset_ref preset_high vdd 0 bias
+xbias nbias_ring nbias_pump nbias_preset vpreset_ref preset_high preset_low vdd 0 bias
 xpreset vpreset_ref vpreset nbias_preset vdd 0 pump_buffer
 xfilter_preset vctrl vdd vpreset vdd 0 loop_filter
 xring0 vctrl 0 0 0 0 spine0 out0 nbias_ring vdd 0 ring
@@ -37,6 +39,7 @@ setplot const
 let preset_level = -1
 let line_level = -1
 let preset_high_level = -1
+let preset_low_level = -1
 let supply = -1
 let count = 0
 let point_frequency = 0
@@ -70,6 +73,22 @@ if preset_high_level <= preset_level
   quit 1
 end
 echo "vpreset_high_v = $&preset_high_level"
+
+* LOWER PRESET LEVEL
+alter vselect_low dc = $&supply
+op
+let preset_low_level = v(vpreset)
+destroy
+alter vselect_low dc = 0
+if preset_low_level >= preset_level
+  echo "no lower preset operating point"
+  quit 1
+end
+if preset_low_level <= 0
+  echo "no lower preset operating point"
+  quit 1
+end
+echo "vpreset_low_v = $&preset_low_level"
 
 * BIAS LINE NOISE
 * The default sparse solver, since KLU breaks .noise.

@@ -15,7 +15,7 @@ vcode5 code5 0 {vdd}
 * As in the pump match bench, one pump has up forced on and one dn, each with its own buffer holding the
 * off branch at vctrl. The third has both branches on, as during the reset pulse in lock, and its output
 * current is read through a zero source and a noiseless transresistance of 1 Ohm for .noise.
-xbias_pump nbias_ring_pump nbias_pump vpreset_ref_pump 0 vdd 0 bias
+xbias_pump nbias_ring_pump nbias_pump nbias_preset_pump vpreset_ref_pump 0 0 vdd 0 bias
 cnbias_ring_pump nbias_ring_pump 0 150f
 xpump_up high 0 0 high code0 code1 code2 code3 code4 code5 0 up_ctrl up_buf nbias_pump vdd 0 charge_pump
 xbuffer_up up_ctrl up_buf nbias_pump vdd 0 pump_buffer

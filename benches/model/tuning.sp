@@ -15,7 +15,7 @@ renable enable en 1k
 cenable en 0 10f
 
 * BIAS AND RING
-xbias nbias_ring nbias_pump vpreset_ref 0 vdd 0 bias
+xbias nbias_ring nbias_pump nbias_preset vpreset_ref 0 0 vdd 0 bias
 xring vctrl band0 band1 band2 en spine coupled nbias_ring vdd_ring 0 ring
 xshare spine coupled tap vdd vload 0 ring_share
 

@@ -39,8 +39,8 @@ vicp4 icp4 0 {vdd * (floor(icp / 16) - 2 * floor(icp / 32))}
 vicp5 icp5 0 {vdd * floor(icp / 32)}
 
 * LOOP CORE
-xbias nbias_ring nbias_pump bias_preset vss vdd vss bias
-xpreset vpreset_ref vpreset nbias_pump vdd vss pump_buffer
+xbias nbias_ring nbias_pump nbias_preset bias_preset vss vss vdd vss bias
+xpreset vpreset_ref vpreset nbias_preset vdd vss pump_buffer
 xpfd ref fb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 hold vctrl vbuf nbias_pump vdd vss charge_pump
 xbuffer vctrl vbuf nbias_pump vdd vss pump_buffer

@@ -4,7 +4,7 @@ vground vss 0 0
 vload vload 0 {vdd}
 
 * BIAS
-xbias nbias_ring nbias_pump bias_preset vss vdd vss bias
+xbias nbias_ring nbias_pump nbias_preset bias_preset vss vss vdd vss bias
 cnbias_ring nbias_ring vss 150f $ wire, bias line along the spine
 
 * CONTROLS

@@ -25,6 +25,7 @@ The technique is that of "Clock distribution using coupled oscillators" (Galton,
 | icp0 .. icp5 | in | pump code from the logic's gain calibration, unit 1.1 uA |
 | hold | in | holds vctrl at vpreset and parks the pump |
 | preset_high | in | with hold, moves the preset from 0.473 vdd to 0.583 vdd for the gain count |
+| preset_low | in | with hold, moves the preset from 0.473 vdd to 0.363 vdd for the gain count, preset_high taking priority |
 | tap0 .. tap3 | out | tap clocks, each into eight clkbuf_16 inputs and 80 fF of lane wire |
 | fb | out | divided clock, to the logic's counter |
 | up, dn | out | PFD outputs, to the logic's lock qualifier |
@@ -40,13 +41,13 @@ The logic's ports and registers are in doc/logic.md.
 |---|---|
 | pfd | two resettable flip-flops of hand-sized transistors, a NAND reset with an RC delay, drivers that align each output with its complement |
 | charge_pump | current-steering pump of 1.1 uA units, binary weighted to a six-bit code, whose unit is set by 0.469 vdd across res_high_po segments equal to the filter's resistor |
-| pump_buffer | folded amplifier with nmos and pmos input pairs, the pump's unity-gain buffer and the preset driver |
+| pump_buffer | folded amplifier with nmos and pmos input pairs, the pump's unity-gain buffer and, at twice its bias, the preset driver |
 | loop_filter | 12 kOhm res_high_po, C1 of 30 pF and C2 of 0.5 pF in cap_mim_m3_1, with preset switches on vctrl and on C1 |
 | ring | pseudo-differential four-stage current-starved ring with keepers, lightly starved, with a 3-bit band of 3.5 um MIM units (one, two and four a node) switched to ground at their bottom plates; its current is vctrl across one resistor through a native follower, copied at low ratios from degenerated references into the starving lines; an always-on coupling gate to the spine |
 | spine | 2 um met4 wire, 3 mm in 40 segments, 70 Ohm and 272 fF end to end |
 | tap_buffer | two-stage buffer from the spine side of the coupling gate into the lane loads |
 | divider | three-bit TSPC down counter that loads N - 1 after zero, with a static retiming flip-flop on fb |
-| bias | beta multiplier with start-up, 10 uA copies for the pumps, a filtered line for the idle spine's hold, and vpreset_ref at 0.473 vdd |
+| bias | beta multiplier with start-up, 10 uA copies for the pumps, a 20 uA line for the preset driver, a filtered line for the idle spine's hold, and vpreset_ref at 0.473 vdd, 0.583 vdd with preset_high or 0.363 vdd with preset_low |
 | lock_delay | a poly resistor into a half-size copy of the PFD's reset inverter, then two inverters, so its rising delay tracks the PFD's latency and reset pulse over the corners; two instances delay ref and fb for the lock detector |
 
 ## Ring cell

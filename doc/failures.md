@@ -158,6 +158,8 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **The upper preset level crawled at ss and -40 C.** The filter's standard preset pfets barely conduct near 1 V at 1.71 V and -40 C, so vctrl was still 101 mV short 640 ns after preset_high rose and took 5.49 us to settle. The two preset pfets are now low-threshold devices of 0.35 um, and vctrl settles within 4 mV in 123 ns there.
 
+**The lower preset level rang for 300 ns.** With the preset buffer on the pump's bias line of 10 uA, vctrl slewed down to 0.363 vdd at the buffer's 80 uA sink into the filter's 30 pF, undershot by 70 to 100 mV and rang, since near 0.36 vdd only the buffer's pmos input pair conducts. 320 ns after preset_low rose it lay 5.6, 9.9, 8.3, 4.1 and 1.1 mV from 0.363 vdd at tt, tt and -40 C, ss, ss and -40 C and ff, against 4 mV (`signoff sim signoff/nepsync.toml preset` on the lower tap alone, uncommitted on commit eebca62). One or two RC sections between the taps and the buffer did not mend it. The string's taps have about 95 kOhm of their own, and an RC slow enough to keep the buffer from slewing at ff did not settle within 4 mV in 320 ns at ss. The preset buffer now has a bias line of its own at 20 uA, which doubles each of its currents, and vctrl settles within 4 mV of the lower level in 160 to 238 ns. The bias cell and the preset buffer draw 287 uA at tt against 160 uA before, from an operating point of the two cells alone.
+
 **A slipping loop qualified for lock once.** Pinned at 798 MHz for N = 8 after release, the loop's first clean run lasted up to a whole slip period of 400 samples, which 256 clean samples let through for 1.39 us. Lock now needs 512 clean samples, longer than any run of a loop that slips once in 500 cycles.
 
 **Pinned from reset, the slipping ring never reached the lock detector.** A pinned ring has no gain, so the calibration failed first. The case pins the ring at the release.
