@@ -51,15 +51,16 @@ run() {
 level=$(calculate "$SIGNOFF_VDD / 2")
 vpreset=$(calculate "0.473 * $SIGNOFF_VDD")
 vpreset_high=$(calculate "0.583 * $SIGNOFF_VDD")
+vpreset_low=$(calculate "0.363 * $SIGNOFF_VDD")
 
 # PLANT
-# The ring's settled tuning in every band at the two levels the logic counts at, and the filter.
+# The ring's settled tuning in every band at the three levels the logic counts at, and the filter.
 deck plant plant.sp "$root/benches/loop/loads.spice $here/ring.spice"
 run plant
 filter=$(sed -n 's/^filter \([-+0-9.eE]* [-+0-9.eE]* [-+0-9.eE]*\)$/\1/p' "$dir/plant.log")
 [ -n "$filter" ] || fail "no filter values in $dir/plant.log"
 : > "$dir/plant_tuning.txt"
-for share in 0.473 0.583; do
+for share in 0.363 0.473 0.583; do
   control=$(calculate "$share * $SIGNOFF_VDD")
   for band in 0 1 2 3 4 5 6 7; do
     file=$dir/plant_${share}_$band
@@ -73,7 +74,7 @@ for share in 0.473 0.583; do
 done
 {
   echo "# Plant of the logic's start-up at corner $SIGNOFF_CORNER: the settled frequency of one ring with its loads"
-  echo "# in each band at 0.473 and 0.583 vdd, and the loop filter."
+  echo "# in each band at 0.363, 0.473 and 0.583 vdd, and the loop filter."
   echo "corner $SIGNOFF_CORNER"
   echo "vdd_v $SIGNOFF_VDD"
   echo "temp_c $SIGNOFF_TEMP"
@@ -81,8 +82,9 @@ done
   echo "filter $filter"
   echo "vpreset_v $vpreset"
   echo "vpreset_high_v $vpreset_high"
+  echo "vpreset_low_v $vpreset_low"
 } > "$plant"
-[ "$(grep -c '^tuning ' "$plant")" -eq 16 ] || fail "the plant lacks tuning points"
+[ "$(grep -c '^tuning ' "$plant")" -eq 24 ] || fail "the plant lacks tuning points"
 
 # PUMP CODE
 # The Verilated logic's preset wait, band search and gain calibration on the plant at N = 8.

@@ -48,7 +48,7 @@ set register_inputs [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $register_inputs
 
 # Each control output drives a few gates of its analog block and up to 200 um of wire.
-set analog_outputs [get_ports {n_sel[*] band[*] icp[*] ring_en[*] hold preset_high}]
+set analog_outputs [get_ports {n_sel[*] band[*] icp[*] ring_en[*] hold preset_high preset_low}]
 set register_outputs [get_ports {reg_rdata[*] lock cal_fail}]
 set_load 0.020 $analog_outputs
 set_load 0.010 $register_outputs

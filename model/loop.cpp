@@ -343,6 +343,7 @@ unsigned Loop::n() const { return logic_->top.n_sel + 5u; }
 unsigned Loop::icp() const { return logic_->top.icp; }
 bool Loop::hold() const { return logic_->top.hold; }
 bool Loop::preset_high() const { return logic_->top.preset_high; }
+bool Loop::preset_low() const { return logic_->top.preset_low; }
 bool Loop::lock() const { return logic_->top.lock; }
 bool Loop::cal_fail() const { return logic_->top.cal_fail; }
 unsigned Loop::gain_difference() const { return logic_->top.rootp->nepsync_ctrl__DOT__gain_difference; }
@@ -446,7 +447,12 @@ void Loop::evaluate()
 void Loop::apply_outputs()
 {
     if (hold()) {
-        const double level = preset_high() ? parameters_.vpreset_high : parameters_.vpreset;
+        // The bias cell gives preset_high the priority.
+        const double level = preset_high() ? parameters_.vpreset_high
+                             : preset_low() ? parameters_.vpreset_low
+                                            : parameters_.vpreset;
+        if (preset_high() || preset_low())
+            side_level_ = level;
         filter_state_ = {level, level};
     }
 
@@ -685,6 +691,7 @@ ColdStart cold_start(const Parameters& parameters, unsigned n, double divider_ph
             result.band = loop.band();
             result.code = loop.icp();
             result.difference = loop.gain_difference();
+            result.side_level = loop.side_level();
             result.vctrl_at_lock = loop.vctrl();
             break;
         }
@@ -693,6 +700,7 @@ ColdStart cold_start(const Parameters& parameters, unsigned n, double divider_ph
             result.band = loop.band();
             result.code = loop.icp();
             result.difference = loop.gain_difference();
+            result.side_level = loop.side_level();
             return result;
         }
     }

@@ -169,6 +169,8 @@ public:
     unsigned icp() const;
     bool hold() const;
     bool preset_high() const;
+    bool preset_low() const;
+    double side_level() const { return side_level_; }   // V, the last preset level off vpreset, zero before one
     bool lock() const;
     bool cal_fail() const;
     unsigned gain_difference() const;   // the logic's stored difference of the two preset counts
@@ -210,6 +212,7 @@ private:
     FilterState filter_state_;
     double lag_;                 // s, from vctrl to the rings
     double ring_voltage_;        // lagged vctrl, used while lag_ > 0
+    double side_level_ = 0;      // V, the last preset level off vpreset that the logic raised
     int compliance_ = 0;   // +1 or -1 while vctrl is held at the top or bottom limit
 
     // clock
@@ -255,6 +258,7 @@ struct ColdStart {
     unsigned band = 0;
     unsigned code = 0;           // pump code at lock, or at cal_fail
     unsigned difference = 0;     // the logic's difference of the two preset counts
+    double side_level = 0;       // V, the preset level counted beside vpreset
     double vctrl_at_lock = 0;
     double pump_duty = 0;        // share of a reference period with a pump branch on, in lock
 };

@@ -31,6 +31,7 @@ constexpr double cold_start_limit = 60e-6;              // three times the speci
 constexpr double divider_phases[] = {0, 0.25, 0.5, 0.75};
 constexpr double skew_detune_pct = 1;                    // assumed ring-to-ring mismatch, each way
 constexpr unsigned step_settle_cycles = 400;
+constexpr double gain_window = 256;                      // GAIN_WINDOW of the logic, reference cycles
 
 // OPTIONS
 
@@ -95,6 +96,7 @@ struct Lock {
     unsigned band;
     unsigned code;         // pump code that the logic's calibration chose
     unsigned difference;   // its difference of the two preset counts
+    double side_level;     // V, the preset level counted beside vpreset
     bool locked;
     double lock_time;
     double vlock;
@@ -153,8 +155,9 @@ int figures(const std::vector<std::string>& words)
 
         for (const ColdStart& choice : choices) {
             const unsigned band = choice.band;
-            Lock lock{n, band, choice.code, choice.difference, worst.locked, worst.lock_time, 0, 0, 0, 0, 0, 0,
-                      worst.pump_duty, 0, 0, {}};
+            Lock lock{n,           band, choice.code, choice.difference, choice.side_level, worst.locked,
+                      worst.lock_time, 0,    0,           0,                 0,                 0,
+                      0,               worst.pump_duty, 0, 0, {}};
             if (!lock_point(parameters.tuning[band], target, parameters.vpreset, lock.vlock)) {
                 std::printf("# N=%u: band %u does not reach %.0f MHz\n", n, band, target / 1e6);
                 every_locked = false;
@@ -184,8 +187,9 @@ int figures(const std::vector<std::string>& words)
     // Per-N details
     std::printf("# corner %s, pump gain k = %u, control_tau_ns %.3g%s\n", parameters.corner.c_str(), k,
                 parameters.control_tau * 1e9, parameters.keys.count("control_tau_ns") ? "" : " (no record)");
-    std::printf("# pump code from the logic's gain calibration, counts at vpreset_high_v %.4f V and vpreset_v %.4f V\n",
-                parameters.vpreset_high, parameters.vpreset);
+    std::printf("# pump code from the logic's gain calibration, counts at vpreset_v %.4f V and on the lock point's side "
+                "at vpreset_low_v %.4f V or vpreset_high_v %.4f V\n",
+                parameters.vpreset, parameters.vpreset_low, parameters.vpreset_high);
     for (const Lock& lock : locks) {
         // A stored difference of zero means that no calibration has ended, and the code is still k x N.
         char calibration[64];
@@ -199,6 +203,22 @@ int figures(const std::vector<std::string>& words)
                     lock.n, lock.band, lock.code, calibration, lock.vlock, lock.kv / 1e6, lock.segment_kv / 1e6,
                     lock.icp * 1e6, lock.bandwidth / 1e6, lock.margin, lock.lock_time * 1e6, lock.pump_duty * 100,
                     lock.ring_power * 1e3, lock.ring_shift_db, lock.noise.jitter * 1e12);
+    }
+
+    // Counted gain against the gain at the lock point
+    // The logic's difference is Kv dV x 256 x 10 ns / N, so the gain that it counted is difference x N over
+    // 256 x 10 ns x dV, dV being the step from vpreset to the level counted beside it.
+    for (const Lock& lock : locks) {
+        if (lock.difference == 0 || lock.side_level == 0) {
+            std::printf("# N=%u: band %u, no gain counted\n", lock.n, lock.band);
+            continue;
+        }
+        const double step = lock.side_level - parameters.vpreset;
+        const double counted = lock.difference * lock.n / (gain_window * reference_period * std::abs(step));
+        std::printf("# N=%u: band %u, counted gain %.0f MHz/V at vpreset_v and %s %.4f V, gain at the lock point "
+                    "%.3f V %.0f MHz/V, counted over lock point %.3f\n",
+                    lock.n, lock.band, counted / 1e6, step < 0 ? "vpreset_low_v" : "vpreset_high_v", lock.side_level,
+                    lock.vlock, lock.kv / 1e6, counted / lock.kv);
     }
 
     // Worst jitter and its sources
@@ -376,12 +396,14 @@ int start_up(const std::vector<std::string>& words)
     const Options options = parse_options(words, {"--n"});
     const unsigned n = whole_option(options, "--n", n_lowest, n_highest);
     const Parameters parameters = read_parameters({options.file});
-    for (const char* key : {"corner", "vdd_v", "tuning", "filter", "vpreset_v", "vpreset_high_v"}) {
+    for (const char* key : {"corner", "vdd_v", "tuning", "filter", "vpreset_v", "vpreset_high_v", "vpreset_low_v"}) {
         if (!parameters.keys.count(key))
             throw ModelError(options.file + ": no " + key + " record");
     }
     if (!(parameters.vpreset_high > parameters.vpreset))
         throw ModelError(options.file + ": vpreset_high_v must lie above vpreset_v");
+    if (!(parameters.vpreset_low < parameters.vpreset))
+        throw ModelError(options.file + ": vpreset_low_v must lie below vpreset_v");
 
     Loop loop(parameters);
     loop.run_until(reset_release);
@@ -404,10 +426,12 @@ int start_up(const std::vector<std::string>& words)
         loop.run_until(static_cast<double>(2 * cycle) * reference_period / 2);
     }
 
+    const bool low_side = loop.side_level() < parameters.vpreset;
     std::printf("# corner %s, N=%u: hold released %.2f us after reset, band %u, counts differ by %u between "
-                "vpreset_high_v %.4f V and vpreset_v %.4f V\n",
+                "vpreset_v %.4f V and %s %.4f V\n",
                 parameters.corner.c_str(), n, (loop.time() - reset_release) * 1e6, loop.band(),
-                loop.gain_difference(), parameters.vpreset_high, parameters.vpreset);
+                loop.gain_difference(), parameters.vpreset, low_side ? "vpreset_low_v" : "vpreset_high_v",
+                loop.side_level());
     std::printf("band = %u\n", loop.band());
     std::printf("difference = %u\n", loop.gain_difference());
     std::printf("icp = %u\n", loop.icp());

@@ -27,6 +27,7 @@ const std::map<std::string, KeyFormat> key_formats = {
     {"vdd_v", {1, false}},         {"temp_c", {1, false}},          {"tuning", {3, true}},
     {"pump_ua", {3, true}},        {"pfd_reset_ps", {1, false}},    {"pfd_delay_ps", {1, false}},
     {"filter", {3, false}},        {"vpreset_v", {1, false}},       {"vpreset_high_v", {1, false}},
+    {"vpreset_low_v", {1, false}},
     {"divider_delay_ps", {1, false}}, {"coupling", {2, true}},      {"ring_noise", {2, true}},
     {"bias_noise", {2, true}},     {"kbias_hz_per_v", {1, false}},  {"pump_noise", {2, true}},
     {"control_tau_ns", {1, false}}, {"ring_noise_point", {4, false}}, {"ring_power", {3, true}},
@@ -194,6 +195,9 @@ void parse_parameters(std::istream& input, const std::string& source, Parameters
         } else if (key == "vpreset_high_v") {
             parameters.vpreset_high = numbers[0];
             require_positive(parameters.vpreset_high, where + "vpreset_high_v", source);
+        } else if (key == "vpreset_low_v") {
+            parameters.vpreset_low = numbers[0];
+            require_positive(parameters.vpreset_low, where + "vpreset_low_v", source);
         } else if (key == "divider_delay_ps") {
             parameters.divider_delay = numbers[0] * 1e-12;
             if (parameters.divider_delay < 0)
@@ -330,6 +334,13 @@ void require_loop_keys(const Parameters& parameters, const std::string& source)
                          "calibration needs; the file predates it and must be written again by the model bench");
     if (!(parameters.vpreset_high > parameters.vpreset))
         throw ModelError(source + ": vpreset_high_v " + volts(parameters.vpreset_high) + " must lie above vpreset_v "
+                         + volts(parameters.vpreset));
+    // Files written before the gain count on the lock point's side lack the lower level.
+    if (!parameters.keys.count("vpreset_low_v"))
+        throw ModelError(source + ": no vpreset_low_v record, the preset level with preset_low set that the gain "
+                         "calibration needs; the file predates it and must be written again by its bench");
+    if (!(parameters.vpreset_low < parameters.vpreset))
+        throw ModelError(source + ": vpreset_low_v " + volts(parameters.vpreset_low) + " must lie below vpreset_v "
                          + volts(parameters.vpreset));
 }
 

@@ -76,6 +76,7 @@ struct Parameters {
     double c2 = 0;               // F
     double vpreset = 0;          // V
     double vpreset_high = 0;     // V, the preset level while preset_high is set
+    double vpreset_low = 0;      // V, the preset level while preset_low is set
     double divider_delay = 0;    // s
     double control_tau = 0;      // s, lag from vctrl to the ring frequency, zero without a record
     std::vector<CurvePoint> coupling;      // detune %, offset s

@@ -31,6 +31,7 @@ module nepsync_ctrl #(
   output logic [3:0] ring_en,
   output logic       hold,
   output logic       preset_high,
+  output logic       preset_low,
   output logic       lock,
   output logic       cal_fail
 );
@@ -63,6 +64,7 @@ module nepsync_ctrl #(
   localparam logic [WINDOW_BITS-1:0] TIMEOUT_LAST = WINDOW_BITS'(COUNT_TIMEOUT - 1);
   localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
   localparam logic [COUNT_BITS-1:0] SEARCH_TARGET = COUNT_BITS'(COUNT_WINDOW);
+  localparam logic [COUNT_BITS-1:0] GAIN_TARGET = COUNT_BITS'(GAIN_WINDOW);
   localparam logic [COUNT_BITS-1:0] LOCK_LOW = COUNT_BITS'(LOCK_WINDOW - 1);
   localparam logic [COUNT_BITS-1:0] LOCK_HIGH = COUNT_BITS'(LOCK_WINDOW + 1);
   localparam logic [COUNT_BITS:0] DIFFERENCE_LEAST = (COUNT_BITS + 1)'(GAIN_MIN_DIFFERENCE);
@@ -83,6 +85,7 @@ module nepsync_ctrl #(
     CHECK_COUNT,
     LEVEL_SETTLE,
     LEVEL_COUNT,
+    RETURN_SETTLE,
     GAIN_DIVISION,
     RUN,
     FAILED
@@ -316,10 +319,23 @@ module nepsync_ctrl #(
                             || (count_weighted == other_weighted && !candidate_slower);
 
   // GAIN CALIBRATION
-  logic [COUNT_BITS-1:0] high_count;
-  logic                  high_failed;
+  // The side level is the one on the lock point's side of vpreset: the lower one where the band runs at or
+  // above the target at vpreset.
+  logic                  side_low;        // the side level is the lower one
+  logic [COUNT_BITS-1:0] side_count;
+  logic                  side_failed;
+  logic                  side_counted;
+  logic                  preset_counted;  // the count at vpreset came first, with the band override
+  logic [COUNT_BITS-1:0] preset_count;
   logic                  count_failed;
+  logic [COUNT_BITS-1:0] preset_value;
+  logic                  preset_bad;
+  logic [COUNT_BITS-1:0] faster_count;
+  logic [COUNT_BITS-1:0] slower_count;
   logic                  gain_enough;
+  logic                  gain_failed;
+  logic                  gain_ready;
+  logic                  chosen_fast;     // the chosen band's count at vpreset reached the search target
   logic [COUNT_BITS-1:0] gain_difference;  // kept for later writes of k
   logic                  gain_valid;
   logic                  division_request;
@@ -327,7 +343,18 @@ module nepsync_ctrl #(
 
   // A saturated count says nothing of the gain.
   assign count_failed = count_missed || count_value == COUNT_FULL;
-  assign gain_enough = {1'b0, high_count} >= {1'b0, count_value} + DIFFERENCE_LEAST;
+  // The count at vpreset is the one that ends now, unless it came first.
+  assign preset_value = preset_counted ? preset_count : count_value;
+  assign preset_bad = !preset_counted && count_failed;
+  // The difference is taken so that a ring that tunes gives a positive one on either side.
+  assign faster_count = side_low ? preset_value : side_count;
+  assign slower_count = side_low ? side_count : preset_value;
+  assign gain_enough = {1'b0, faster_count} >= {1'b0, slower_count} + DIFFERENCE_LEAST;
+  assign gain_failed = side_failed || preset_bad || !gain_enough;
+  assign chosen_fast = candidate_nearer ? reaches_target : other_count >= SEARCH_TARGET;
+  // Both counts are in after the last count at vpreset, or after the override's return to vpreset.
+  assign gain_ready = (phase == LEVEL_COUNT && count_done && !preset_high && !preset_low && side_counted)
+                      || (phase == RETURN_SETTLE && sequence_timer == GAIN_SETTLE_LAST);
 
   // SEQUENCE
   logic cal_judged;  // lock judged at the deadline
@@ -339,13 +366,18 @@ module nepsync_ctrl #(
       ring_en <= 4'b0000;
       hold <= 1'b1;
       preset_high <= 1'b0;
+      preset_low <= 1'b0;
       band <= 3'd0;
       search_bit <= 2'd2;
       kept_count <= '0;
       other_band <= 3'd0;
       other_count <= '0;
-      high_count <= '0;
-      high_failed <= 1'b0;
+      side_low <= 1'b0;
+      side_count <= '0;
+      side_failed <= 1'b0;
+      side_counted <= 1'b0;
+      preset_counted <= 1'b0;
+      preset_count <= '0;
       gain_difference <= '0;
       gain_valid <= 1'b0;
       division_request <= 1'b0;
@@ -357,6 +389,7 @@ module nepsync_ctrl #(
       ring_en <= 4'b0000;
       hold <= 1'b1;
       preset_high <= 1'b0;
+      preset_low <= 1'b0;
       band <= override_enable ? override_band : 3'd0;
       division_request <= 1'b0;
       cal_judged <= 1'b0;
@@ -380,8 +413,10 @@ module nepsync_ctrl #(
             if (!ring_en[3]) begin
               ring_en <= {ring_en[2:0], 1'b1};
             end else if (override_enable) begin
+              // No count of the override band exists, so it is counted at vpreset first.
               band <= override_band;
-              preset_high <= 1'b1;
+              preset_counted <= 1'b0;
+              side_counted <= 1'b0;
               phase <= LEVEL_SETTLE;
             end else begin
               band <= 3'b100;
@@ -412,8 +447,12 @@ module nepsync_ctrl #(
               search_bit <= search_bit - 1'b1;
               phase <= SEARCH_SETTLE;
             end else if (search_result == 3'd7) begin
+              // Band 7 was counted last and reached the target, so the lock point lies below vpreset.
               band <= 3'd7;
-              preset_high <= 1'b1;
+              side_low <= 1'b1;
+              preset_low <= 1'b1;
+              preset_counted <= 1'b0;
+              side_counted <= 1'b0;
               phase <= LEVEL_SETTLE;
             end else if (search_result == 3'd0) begin
               // Every bit dropped, so band 0 is counted against band 1, counted last.
@@ -433,7 +472,11 @@ module nepsync_ctrl #(
         CHECK_COUNT: begin
           if (count_done) begin
             if (!candidate_nearer) band <= other_band;
-            preset_high <= 1'b1;
+            side_low <= chosen_fast;
+            preset_low <= chosen_fast;
+            preset_high <= !chosen_fast;
+            preset_counted <= 1'b0;
+            side_counted <= 1'b0;
             phase <= LEVEL_SETTLE;
           end
         end
@@ -447,24 +490,38 @@ module nepsync_ctrl #(
           end
         end
 
-        // The second count is at vpreset, where the loop is released, so no wait follows it.
+        // The last count is at vpreset, where the loop is released, so no wait follows it.
         LEVEL_COUNT: begin
           if (count_done) begin
-            if (preset_high) begin
-              high_count <= count_value;
-              high_failed <= count_failed;
+            if (preset_high || preset_low) begin
+              side_count <= count_value;
+              side_failed <= count_failed;
+              side_counted <= 1'b1;
               preset_high <= 1'b0;
-              phase <= LEVEL_SETTLE;
-            end else if (high_failed || count_failed || !gain_enough) begin
-              cal_fail <= 1'b1;
-              phase <= FAILED;
-            end else begin
-              gain_difference <= high_count - count_value;
-              gain_valid <= 1'b1;
-              division_request <= 1'b1;
-              phase <= GAIN_DIVISION;
+              preset_low <= 1'b0;
+              if (preset_counted) phase <= RETURN_SETTLE;
+              else phase <= LEVEL_SETTLE;
+            end else if (!side_counted) begin
+              // With the band override the count at vpreset comes first and shows the side.
+              if (count_failed) begin
+                cal_fail <= 1'b1;
+                phase <= FAILED;
+              end else begin
+                preset_count <= count_value;
+                preset_counted <= 1'b1;
+                side_low <= count_value >= GAIN_TARGET;
+                preset_low <= count_value >= GAIN_TARGET;
+                preset_high <= count_value < GAIN_TARGET;
+                phase <= LEVEL_SETTLE;
+              end
             end
           end
+        end
+
+        // After the override's side count vctrl settles back at vpreset before the release.
+        RETURN_SETTLE: begin
+          if (sequence_timer == GAIN_SETTLE_LAST) sequence_timer <= '0;
+          else sequence_timer <= sequence_timer + 1'b1;
         end
 
         // An answer that ends in the cycle of the request belongs to an earlier division.
@@ -497,6 +554,18 @@ module nepsync_ctrl #(
 
         default: ;
       endcase
+
+      if (gain_ready) begin
+        if (gain_failed) begin
+          cal_fail <= 1'b1;
+          phase <= FAILED;
+        end else begin
+          gain_difference <= faster_count - slower_count;
+          gain_valid <= 1'b1;
+          division_request <= 1'b1;
+          phase <= GAIN_DIVISION;
+        end
+      end
     end
   end
 

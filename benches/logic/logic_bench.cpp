@@ -18,6 +18,7 @@ constexpr double window_high = 1.25;
 constexpr double count_window = 64;      // COUNT_WINDOW of the logic
 constexpr double gain_window = 256;      // GAIN_WINDOW
 constexpr double gain_scale = 200;       // GAIN_SCALE
+constexpr double gain_settle = 32;       // GAIN_SETTLE
 constexpr unsigned gain_least = 4;       // GAIN_MIN_DIFFERENCE
 constexpr double lock_limit = 20e-6;     // the specification's cold-start lock time
 // cal_fail must come within 20 us of reset, the cold-start time that a user waits for lock.
@@ -46,7 +47,10 @@ Reference at(const Hardware& cell, double duty = 0.5)
 
 // LISTED MISSES
 // Cases that fail and stay in. They print as misses and count neither as failures nor as passes.
-const std::set<std::string> listed_misses = {};
+// The counted gain misses where the lock point lies far beyond the side level or close above vpreset on
+// the present tables' curvature: 0.73 at ss for N=7 (lock point 0.567 V), 0.72 at ss for N=8 (0.820 V)
+// and 1.37 at ss and -40 C for N=8 (1.067 V).
+const std::set<std::string> listed_misses = {"counted_gain ss N=7", "counted_gain ss N=8", "counted_gain ss_cold N=8"};
 
 struct Outcome {
     bool passed;
@@ -105,13 +109,35 @@ bool band_accepted(const TuningTable& tuning, unsigned chosen, double target, do
 }
 
 // GAIN RULE
-// The counts at the two preset levels in the chosen band, each within one of its exact
-// value, so the logic's difference lies within two of the exact one. The code follows from
-// the logic's own difference exactly.
-double exact_difference(const TuningCurve& curve, unsigned n, const Parameters& parameters)
+// The logic counts the chosen band at vpreset and at the preset level on the lock point's side, the
+// lower one where the band runs at or above the target at vpreset. Each count lies within one of its
+// exact value, so the logic's difference lies within two of the exact one, and a band within a count
+// of the target at vpreset may take either side. The code follows from the logic's own difference exactly.
+double side_level(const Parameters& parameters, bool low)
 {
-    const double span = curve.frequency_at(parameters.vpreset_high) - curve.frequency_at(parameters.vpreset);
-    return span / n * gain_window * reference_period;
+    return low ? parameters.vpreset_low : parameters.vpreset_high;
+}
+
+// The faster level's count less the slower one's, so a ring that tunes gives a positive difference.
+double exact_difference(const TuningCurve& curve, unsigned n, const Parameters& parameters, bool low)
+{
+    const double side = curve.frequency_at(side_level(parameters, low));
+    const double preset = curve.frequency_at(parameters.vpreset);
+    return (low ? preset - side : side - preset) / n * gain_window * reference_period;
+}
+
+// The side counted against the rule, from the count at vpreset over the given window: the search's
+// 64 cycles, or the 256 of the override's first count.
+bool side_accepted(const Loop& loop, const Parameters& parameters, double window, std::string& detail)
+{
+    const double target = loop.n() * reference_frequency;
+    const double at_preset = loop.tuning()[loop.band()].frequency_at(parameters.vpreset);
+    const bool rule_low = at_preset >= target;
+    const bool counted_low = loop.side_level() < parameters.vpreset;
+    const bool near = std::abs(at_preset - target) / loop.n() * window * reference_period < 1;
+    detail += std::string(", side ") + (loop.side_level() == 0 ? "none" : counted_low ? "low" : "high") + " (rule "
+              + (rule_low ? "low" : "high") + (near ? ", within a count of the target" : "") + ")";
+    return loop.side_level() != 0 && (counted_low == rule_low || near);
 }
 
 unsigned code_rule(unsigned k, unsigned difference)
@@ -120,17 +146,19 @@ unsigned code_rule(unsigned k, unsigned difference)
     return static_cast<unsigned>(std::clamp(code, 1L, 63L));
 }
 
-bool code_accepted(const Loop& loop, unsigned k, const Parameters& parameters, std::string& detail)
+bool code_accepted(const Loop& loop, unsigned k, const Parameters& parameters, double window, std::string& detail)
 {
-    const double exact = exact_difference(loop.tuning()[loop.band()], loop.n(), parameters);
+    const bool low = loop.side_level() < parameters.vpreset;
+    const double exact = exact_difference(loop.tuning()[loop.band()], loop.n(), parameters, low);
     const unsigned difference = loop.gain_difference();
     const bool counted = std::abs(difference - exact) <= 2;
     const bool coded = difference >= gain_least && loop.icp() == code_rule(k, difference);
     detail += format("code %.0f (rule %.0f), difference %.0f (exact %.1f)", loop.icp(),
                      difference > 0 ? code_rule(k, difference) : 0, difference, exact);
+    const bool sided = side_accepted(loop, parameters, window, detail);
     if (!counted)
         detail += ", difference off by more than two counts";
-    return counted && coded;
+    return sided && counted && coded;
 }
 
 TuningTable scaled(const TuningTable& tuning, double factor)
@@ -154,26 +182,52 @@ void release(Loop& loop, unsigned n)
         loop.write_register(0, n - 5);
 }
 
-// Runs until hold falls, or cal_fail, or for the span; true on the release. preset_high
-// must never be set without hold.
+// Runs until hold falls, or cal_fail, or for the span; true on the release. preset_high and
+// preset_low must never be set without hold, nor together, and one of them is raised once.
 struct Release {
     bool released = false;
-    bool preset_high_seen = false;
-    bool preset_high_alone = false;   // preset_high without hold
-    double calibration = 0;           // s from preset_high set to the release
+    bool side_seen = false;           // preset_high or preset_low
+    bool side_alone = false;          // either without hold
+    bool both = false;                // preset_high and preset_low together
+    unsigned raises = 0;              // rises of either
+    double calibration = 0;           // s from the side level's rise to the release
 };
+
+bool ordered(const Release& release)
+{
+    return release.side_seen && !release.side_alone && !release.both && release.raises == 1;
+}
+
+std::string order_detail(const Release& release)
+{
+    if (!release.side_seen)
+        return ", no side level raised";
+    if (release.side_alone)
+        return ", a side level without hold";
+    if (release.both)
+        return ", preset_high and preset_low together";
+    if (release.raises != 1)
+        return format(", side levels raised %.0f times", release.raises);
+    return "";
+}
 
 Release run_to_release(Loop& loop, double span)
 {
     Release release;
     double raised = never;
+    bool side_was = false;
     const double end = loop.time() + span;
     while (loop.time() < end && !loop.cal_fail()) {
         loop.run_cycles(1);
-        if (loop.preset_high() && raised == never)
+        const bool side = loop.preset_high() || loop.preset_low();
+        if (side && raised == never)
             raised = loop.time();
-        release.preset_high_seen = release.preset_high_seen || loop.preset_high();
-        release.preset_high_alone = release.preset_high_alone || (loop.preset_high() && !loop.hold());
+        if (side && !side_was)
+            ++release.raises;
+        side_was = side;
+        release.side_seen = release.side_seen || side;
+        release.side_alone = release.side_alone || (side && !loop.hold());
+        release.both = release.both || (loop.preset_high() && loop.preset_low());
         if (!loop.hold()) {
             release.released = true;
             release.calibration = loop.time() - raised;
@@ -492,21 +546,30 @@ Outcome lock_regained_case(const Plant& plant, double step)
     return {dropped && regained && kept, detail};
 }
 
-Outcome override_case(const Plant& plant)
+// With the band override no count of the band exists, so the logic counts it at vpreset first, then at the
+// level on the side that count shows, and settles back at vpreset for GAIN_SETTLE cycles before the release.
+Outcome override_case(const Plant& plant, unsigned n, unsigned band)
 {
-    const BandChoice choice = nearer_band(plant.parameters.tuning, 7 * reference_frequency, plant.parameters.vpreset);
     Loop loop(plant.parameters);
-    release(loop, 7);
+    release(loop, n);
     const unsigned k = loop.read_register(2) & 7u;
-    loop.write_register(1, 8 | choice.band);
+    loop.write_register(1, 8 | band);
+    double lowered = never;
+    loop.on_reference_edge = [&](double time) {
+        if (lowered == never && loop.side_level() != 0 && !loop.preset_high() && !loop.preset_low())
+            lowered = time;
+    };
     const Release calibrated = run_to_release(loop, lock_limit);
-    std::string detail = format("override band %.0f at N=7, ", choice.band);
-    const bool coded = calibrated.released && code_accepted(loop, k, plant.parameters, detail);
-    const Outcome lock = check_lock(loop, plant, 7, 2 * lock_limit, reset_release);
-    const bool kept = loop.band() == choice.band;
-    const bool ordered = calibrated.preset_high_seen && !calibrated.preset_high_alone;
-    detail += std::string(ordered ? ", calibrated, " : ", not calibrated, ") + lock.detail;
-    return {coded && ordered && lock.passed && kept, detail};
+    loop.on_reference_edge = nullptr;
+    std::string detail = format("override band %.0f at N=%.0f, ", band, n);
+    const bool coded = calibrated.released && code_accepted(loop, k, plant.parameters, gain_window, detail);
+    const double settled = loop.time() - lowered;
+    const bool waited = calibrated.released && settled >= gain_settle * reference_period;
+    detail += format(", released %.2f us after the side level fell", settled * 1e6);
+    const Outcome lock = check_lock(loop, plant, n, 2 * lock_limit, reset_release);
+    const bool kept = loop.band() == band;
+    detail += order_detail(calibrated) + ", " + lock.detail;
+    return {coded && ordered(calibrated) && waited && lock.passed && kept, detail};
 }
 
 // GAIN CALIBRATION
@@ -520,19 +583,45 @@ Outcome gain_code_case(const Plant& plant, unsigned n)
     if (!calibrated.released)
         return {false, loop.cal_fail() ? "cal_fail in the calibration" : "no release"};
     std::string detail = format("k %.0f, band %.0f, ", k, loop.band());
-    const bool coded = code_accepted(loop, k, plant.parameters, detail);
-    const bool ordered = calibrated.preset_high_seen && !calibrated.preset_high_alone;
-    detail += format(", calibration %.2f us", calibrated.calibration * 1e6);
-    if (!ordered)
-        detail += calibrated.preset_high_seen ? ", preset_high without hold" : ", preset_high never set";
-    return {coded && ordered, detail};
+    const bool coded = code_accepted(loop, k, plant.parameters, count_window, detail);
+    detail += format(", calibration %.2f us", calibrated.calibration * 1e6) + order_detail(calibrated);
+    return {coded && ordered(calibrated), detail};
 }
 
-// Every band's gain above vpreset cut to about 1.5 counts at N=8, its frequency at vpreset kept,
-// so the search is unchanged and the difference falls below GAIN_MIN_DIFFERENCE.
+// COUNTED GAIN
+// The gain that the logic counted, difference x N / (256 x 10 ns x the step to the side level), against
+// the table's gain at the lock point nearest vpreset, within 20%, with the side checked as in the code rule.
+Outcome counted_gain_case(const Plant& plant, unsigned n)
+{
+    Loop loop(plant.parameters);
+    release(loop, n);
+    const Release calibrated = run_to_release(loop, lock_limit);
+    if (!calibrated.released)
+        return {false, loop.cal_fail() ? "cal_fail in the calibration" : "no release"};
+    const TuningCurve& curve = loop.tuning()[loop.band()];
+    const double vpreset = plant.parameters.vpreset;
+    double vlock = 0;
+    if (!lock_point(curve, n * reference_frequency, vpreset, vlock))
+        return {false, format("band %.0f does not reach the target", loop.band())};
+    std::string detail = format("band %.0f, lock point %.3f V ", loop.band(), vlock)
+                         + (vlock < vpreset ? "below" : "above") + " vpreset";
+    const bool sided = side_accepted(loop, plant.parameters, count_window, detail);
+    const double step = std::abs(loop.side_level() - vpreset);
+    const double counted = loop.gain_difference() * n / (gain_window * reference_period * step);
+    const double table = curve.gain_at(vlock);
+    const double ratio = counted / table;
+    detail += format(", counted %.0f MHz/V, at the lock point %.0f MHz/V, ratio %.2f", counted / 1e6, table / 1e6, ratio);
+    return {sided && ratio >= 0.8 && ratio <= 1.2, detail};
+}
+
+// Every band's gain on both sides of vpreset cut to about 1.5 counts at N=8 between vpreset and either
+// side level, its frequency at vpreset kept, so the search is unchanged and the difference falls below
+// GAIN_MIN_DIFFERENCE on whichever side the logic counts.
 TuningTable flattened(const TuningTable& tuning, const Parameters& parameters, double counts)
 {
-    const double slope = counts * 8 / (gain_window * reference_period) / (parameters.vpreset_high - parameters.vpreset);
+    const double rise = counts * 8 / (gain_window * reference_period);
+    const double slope_above = rise / (parameters.vpreset_high - parameters.vpreset);
+    const double slope_below = rise / (parameters.vpreset - parameters.vpreset_low);
     TuningTable result;
     for (std::size_t band = 0; band < band_count; ++band) {
         const TuningCurve& curve = tuning[band];
@@ -541,7 +630,7 @@ TuningTable flattened(const TuningTable& tuning, const Parameters& parameters, d
         for (std::size_t i = 0; i < curve.control.size(); ++i) {
             if (curve.control[i] < parameters.vpreset) {
                 flat.control.push_back(curve.control[i]);
-                flat.frequency.push_back(curve.frequency[i]);
+                flat.frequency.push_back(at_preset + slope_below * (curve.control[i] - parameters.vpreset));
             }
         }
         flat.control.push_back(parameters.vpreset);
@@ -549,7 +638,7 @@ TuningTable flattened(const TuningTable& tuning, const Parameters& parameters, d
         for (std::size_t i = 0; i < curve.control.size(); ++i) {
             if (curve.control[i] > parameters.vpreset) {
                 flat.control.push_back(curve.control[i]);
-                flat.frequency.push_back(at_preset + slope * (curve.control[i] - parameters.vpreset));
+                flat.frequency.push_back(at_preset + slope_above * (curve.control[i] - parameters.vpreset));
             }
         }
     }
@@ -562,9 +651,11 @@ Outcome flat_gain_case(const Plant& plant)
     loop.set_tuning(flattened(plant.parameters.tuning, plant.parameters, 1.5));
     release(loop, 8);
     const Release calibrated = run_to_release(loop, fail_limit);
-    const bool failed = loop.cal_fail() && loop.hold() && !calibrated.released && calibrated.preset_high_seen;
-    std::string detail = format("band %.0f, exact difference %.1f, ", loop.band(),
-                                exact_difference(loop.tuning()[loop.band()], 8, plant.parameters));
+    const bool failed = loop.cal_fail() && loop.hold() && !calibrated.released && calibrated.side_seen;
+    const bool low = loop.side_level() < plant.parameters.vpreset;
+    std::string detail = format("band %.0f, side ", loop.band()) + (low ? "low" : "high")
+                         + format(", exact difference %.1f, ", exact_difference(loop.tuning()[loop.band()], 8,
+                                                                                plant.parameters, low));
     detail += failed ? "cal_fail with hold, never released" : (calibrated.released ? "released" : "no cal_fail");
     detail += format(" at %.2f us", (loop.time() - reset_release) * 1e6);
     return {failed, detail};
@@ -741,6 +832,10 @@ int main(int argc, char** argv)
         for (unsigned n = 5; n <= 8; ++n)
             run("gain_code " + plant.corner + " N=" + std::to_string(n), [&] { return gain_code_case(plant, n); });
     }
+    for (const Plant& plant : plants) {
+        for (unsigned n = 5; n <= 8; ++n)
+            run("counted_gain " + plant.corner + " N=" + std::to_string(n), [&] { return counted_gain_case(plant, n); });
+    }
     run("flat gain", [&] { return flat_gain_case(typical); });
     run("k written while locked", [&] { return gain_write_case(typical); });
 
@@ -766,7 +861,20 @@ int main(int argc, char** argv)
     run("restart after cal_fail", [&] { return restart_after_fail_case(typical); });
     run("loss of lock", [&] { return loss_of_lock_case(typical); });
     run("lock regained after a phase step", [&] { return lock_regained_case(typical, 2e-9); });
-    run("band override", [&] { return override_case(typical); });
+    // The override on the typical table, at the first N whose band by the rule has its lock point below
+    // vpreset and at the first whose lock point lies above.
+    for (const bool below : {true, false}) {
+        const std::string name = std::string("band override, lock point ") + (below ? "below" : "above") + " vpreset";
+        run(name, [&]() -> Outcome {
+            for (unsigned n = 5; n <= 8; ++n) {
+                const double target = n * reference_frequency;
+                const unsigned band = nearer_band(typical.parameters.tuning, target, typical.parameters.vpreset).band;
+                if ((typical.parameters.tuning[band].frequency_at(typical.parameters.vpreset) >= target) == below)
+                    return override_case(typical, n, band);
+            }
+            return {false, "no N of the table has such a lock point"};
+        });
+    }
 
     std::printf("failures = %u\n", failures);
     std::printf("misses = %u\n", misses);

@@ -19,6 +19,7 @@ module reset_test;
   logic [3:0] ring_en;
   logic       hold;
   logic       preset_high;
+  logic       preset_low;
   logic       lock;
   logic       cal_fail;
 
@@ -41,10 +42,11 @@ module reset_test;
   always @(clk) reference_delayed <= #0.787 clk;  // the delay cell at tt
   always @(fb) feedback_delayed <= #0.787 fb;
 
-  // fb runs at 9.3 ns, or 8 ns while preset_high is set, unrelated to clk, with the PFD outputs following it.
-  // The gain calibration thus passes and the sequence goes on to the release and the deadline.
+  // fb runs at 9.3 ns, 8 ns while preset_high is set and 10.6 ns while preset_low is, unrelated to clk, with the
+  // PFD outputs following it. The gain calibration thus passes on either side and the sequence goes on to the
+  // release and the deadline.
   always begin
-    #((preset_high === 1'b1) ? 4.0 : 4.65);
+    #((preset_high === 1'b1) ? 4.0 : (preset_low === 1'b1) ? 5.3 : 4.65);
     if (fb_toggling) begin
       fb = ~fb;
       up = fb;
@@ -66,7 +68,7 @@ module reset_test;
       found += $countbits(reg_rdata, 1'bx, 1'bz);
     end
     reg_addr = 2'd3;
-    found += $countbits({n_sel, band, icp, ring_en, hold, preset_high, lock, cal_fail}, 1'bx, 1'bz);
+    found += $countbits({n_sel, band, icp, ring_en, hold, preset_high, preset_low, lock, cal_fail}, 1'bx, 1'bz);
     if (found != 0) $display("# %0d unknown output bits %s", found, when);
     unknowns += found;
     checks++;

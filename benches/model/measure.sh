@@ -396,6 +396,7 @@ control_tau=$1 lag_frequency_step=$2 lag_rms=$3
   grep '^filter ' "$work/pump.log" || true
   echo "vpreset_v $(value vpreset_v line)"
   echo "vpreset_high_v $(value vpreset_high_v line)"
+  echo "vpreset_low_v $(value vpreset_low_v line)"
   echo "divider_delay_ps $(value divider_delay_ps detector)"
   echo "# first-order lag of the ring frequency after a $(calc "$lag_step * 1000") mV control step at band $lock_band,"
   echo "# vctrl $lock_control V: $lag_frequency_step MHz step, fit residual $lag_rms MHz rms"
@@ -420,7 +421,8 @@ control_tau=$1 lag_frequency_step=$2 lag_rms=$3
 # CHECKS
 # Every key once with its numbers, and every point the mode asks for.
 count() { grep -c "^$1 " "$params.new" || true; }
-for key in corner vdd_v temp_c pfd_reset_ps pfd_delay_ps filter vpreset_v vpreset_high_v divider_delay_ps control_tau_ns; do
+for key in corner vdd_v temp_c pfd_reset_ps pfd_delay_ps filter vpreset_v vpreset_high_v vpreset_low_v divider_delay_ps \
+  control_tau_ns; do
   [ "$(count $key)" -eq 1 ] || fail "no $key"
 done
 awk '/^#/ || NF == 0 { next }
@@ -429,6 +431,8 @@ awk '/^#/ || NF == 0 { next }
   END { if (bad != "") { print "figures missing or not numbers:" bad > "/dev/stderr"; exit 1 } }' \
   "$params.new" || fail "a figure is missing"
 awk '$1 == "filter" && NF != 4 { exit 1 }' "$params.new" || fail "a filter value is missing"
+awk '{ level[$1] = $2 } END { exit !(level["vpreset_low_v"] < level["vpreset_v"] && level["vpreset_v"] < level["vpreset_high_v"]) }' \
+  "$params.new" || fail "the preset levels are out of order"
 [ "$(count pump_ua)" -eq 7 ] || fail "pump currents missing"
 awk '$1 == "tuning" { points[$2]++ } END { for (b in points) if (points[b] < 2) exit 1 }' "$params.new" \
   || fail "a band with a single tuning point"

@@ -64,11 +64,11 @@ if c2 <= 0
 end
 echo "filter $&resistance $&c1 $&c2"
 
-* EVERY BAND AT BOTH PRESET LEVELS
-* The logic counts at vpreset, 0.473 vdd, in its band search and at 0.583 vdd as well in its gain
-* calibration. Each point starts from rest and runs 35 ns in steps of 20 ps, as the model's tuning
+* EVERY BAND AT THE THREE PRESET LEVELS
+* The logic counts at vpreset, 0.473 vdd, in its band search and at 0.363 or 0.583 vdd as well in its
+* gain calibration. Each point starts from rest and runs 35 ns in steps of 20 ps, as the model's tuning
 * points do, and its settled frequency is read from the waveform afterwards.
-foreach share 0.473 0.583
+foreach share 0.363 0.473 0.583
   let control = supply * $share
   alter vtune dc = $&control
   foreach band 0 1 2 3 4 5 6 7

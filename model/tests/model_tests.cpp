@@ -373,6 +373,44 @@ void code_falls_with_gain()
     }
 }
 
+// Every band scaled so that band 1 runs at 810 MHz at vpreset. The search keeps it, its count at vpreset
+// reaches the target, so the logic counts at the lower level, where the plant holds vctrl at vpreset_low_v,
+// and the difference lies within two counts of (f(vpreset) - f(vpreset_low)) / N x 256 x 10 ns.
+void lower_level_counted()
+{
+    Parameters parameters = read_parameters({cases + "/loop.txt"});
+    const double factor = 810e6 / parameters.tuning[1].frequency_at(parameters.vpreset);
+    for (TuningCurve& curve : parameters.tuning) {
+        for (double& frequency : curve.frequency)
+            frequency *= factor;
+    }
+    Loop loop(parameters);
+    loop.run_until(reset_release);
+    loop.set_reset(false);
+    bool low_seen = false;
+    bool high_seen = false;
+    bool held_low = true;
+    double last_held = 0;
+    while (loop.hold() && !loop.cal_fail() && loop.time() < 20e-6) {
+        last_held = loop.vctrl();
+        loop.run_cycles(1);
+        high_seen = high_seen || loop.preset_high();
+        if (loop.preset_low()) {
+            low_seen = true;
+            held_low = held_low && std::abs(loop.vctrl() - parameters.vpreset_low) < 1e-9;
+        }
+    }
+    check(!loop.hold() && loop.band() == 1, "released in band 1");
+    check(low_seen && !high_seen, "the lower level alone counted");
+    check(held_low, "vctrl at vpreset_low_v while preset_low is set");
+    check_near(loop.side_level(), parameters.vpreset_low, 0, "side level");
+    check_near(last_held, parameters.vpreset, 1e-9, "held at vpreset up to the release");
+    const TuningCurve& curve = parameters.tuning[1];
+    const double exact = (curve.frequency_at(parameters.vpreset) - curve.frequency_at(parameters.vpreset_low)) / 8
+                         * 256 * reference_period;
+    check_near(loop.gain_difference(), exact, 2, "difference of the counts");
+}
+
 // A band that cannot reach 800 MHz drives vctrl to the pump's top limit, where it stays.
 void compliance_holds_vctrl()
 {
@@ -445,7 +483,7 @@ void garbled_and_missing_input()
     no_filter.keys.erase("filter");
     check_throws([&] { require_loop_keys(no_filter, "plant.txt"); }, "plant.txt: no filter record");
 
-    // A file from before the gain calibration, and a second level below the first
+    // Files from before the gain calibration and before its lower level, and levels on the wrong side
     check_near(short_mode.vpreset_high, 1.0494, 1e-12, "vpreset_high_v read in V");
     Parameters old_file = short_mode;
     old_file.keys.erase("vpreset_high_v");
@@ -453,6 +491,13 @@ void garbled_and_missing_input()
     Parameters inverted = short_mode;
     inverted.vpreset_high = 0.8;
     check_throws([&] { require_loop_keys(inverted, "inverted.txt"); }, "vpreset_high_v 0.8 V must lie above vpreset_v");
+    check_near(short_mode.vpreset_low, 0.6534, 1e-12, "vpreset_low_v read in V");
+    Parameters no_low = short_mode;
+    no_low.keys.erase("vpreset_low_v");
+    check_throws([&] { require_loop_keys(no_low, "no_low.txt"); }, "no_low.txt: no vpreset_low_v record");
+    Parameters low_above = short_mode;
+    low_above.vpreset_low = 0.9;
+    check_throws([&] { require_loop_keys(low_above, "low.txt"); }, "vpreset_low_v 0.9 V must lie below vpreset_v");
 }
 
 
@@ -498,6 +543,7 @@ int main(int argc, char** argv)
         {"cold_start_locks", cold_start_locks},
         {"step_returns", step_returns},
         {"code_falls_with_gain", code_falls_with_gain},
+        {"lower_level_counted", lower_level_counted},
         {"compliance_holds_vctrl", compliance_holds_vctrl},
         {"garbled_and_missing_input", garbled_and_missing_input},
         {"temperature_tuning_and_ramp", temperature_tuning_and_ramp},

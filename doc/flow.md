@@ -29,7 +29,7 @@ clk and fb carry 100 ps of setup and 50 ps of hold uncertainty for the reference
 | rst_n | no input delay, 4 ns on its wire, no hold check | asynchronous to both clocks and released through synchronisers |
 | reg_we, reg_addr, reg_wdata | 4.0 ns late and 0.5 ns early on clk | the PHY's register block on the same reference keeps 40% of the cycle |
 | reg_rdata, lock, cal_fail | 4.0 ns late and 0 early on clk, 10 fF | read by the same register block |
-| n_sel, band, icp, ring_en, hold, preset_high | 5.0 ns late and 0 early on clk, 20 fF | levels for the divider, rings, pump and preset, which settle for 16 cycles or more after each change |
+| n_sel, band, icp, ring_en, hold, preset_high, preset_low | 5.0 ns late and 0 early on clk, 20 fF | levels for the divider, rings, pump and preset, which settle for 16 cycles or more after each change |
 
 Each input from the analog blocks is driven as by a kit inv_2 and each register input as by a buf_2. The count handshake and the capture of dn cross between unrelated clocks through two-flop synchronisers, so each crossing has a bound of 4 ns on its wire, counted without clock latency, and no hold check.
 
