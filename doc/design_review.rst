@@ -395,11 +395,13 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        gain count measures. With a pump gain of 3 the bandwidth reached 5.25 MHz at ss with a margin of
        40.3 degrees.
      - high
-     - The lag run lasts 80 ns. The pump gain at reset is 2. A gain count below vpreset, or an nstarve
-       line that settles faster, is the next step.
+     - The lag run lasts 80 ns. The pump gain at reset is 2. The logic counts the gain on the lock
+       point's side of vpreset, at 0.363 vdd where the band's count at vpreset reached the target and at
+       0.583 vdd otherwise. An nstarve line that settles faster is the next step.
      - Model bench at every corner by ``signoff sim`` on commit 0c1ea11: bandwidth 1.73 to 3.74 MHz,
-       margin 60.4, 51.6 and 61.0 degrees at tt, ss and ff. The margin at ss stands in
-       ``signoff/pending``.
+       margin 60.4, 51.6 and 61.0 degrees at tt, ss and ff. On commit 0595fd0, with the count on the
+       lock point's side: margin 62.0, 61.1 and 60.15 degrees, bandwidth 1.24 to 2.30 MHz, and
+       bandwidth_low at tt and ss stands in ``signoff/pending``. Logic bench counted gain cases.
    * - DR-32
      - The search kept the nearer of two bands at vpreset, and at ss for N = 7 the nearer, band 1, topped
        out at 692.0 MHz, so the model's cold start ended in cal_fail. The second ring tunes about three

@@ -119,6 +119,7 @@ The project needs the `signoff` command, which judges every bench figure against
 |---|---|---|
 | preset_error | preset.error_mv, vctrl against its designed 0.473 vdd 2 us after the supply ramp | 20 mV |
 | bias_current_low, bias_current_high | preset.ibias_ua, the bias cell's pump line | 8.5 to 12.5 uA |
+| preset_high_error, preset_return_error, preset_low_error, preset_low_return_error, and preset_high_error_cold and preset_low_error_cold at ss and -40 C | preset.high_error_mv, return_error_mv, low_error_mv and low_return_error_mv, vctrl 320 ns after each edge of preset_high and preset_low against 0.583, 0.473 and 0.363 vdd | 4 mV |
 | pump_match | pump_match.match_pct, up and down currents over the control window | 5% |
 | skew_detuned | array_detuned.detuned_skew_ps, one ring's current raised by 2% | 20 ps |
 | divider_count, divider_cases | divider.errors, divider.cases, N = 5 to 8 at 500 MHz and 1.6 GHz | 0 errors, 8 cases |
@@ -144,7 +145,7 @@ The project needs the `signoff` command, which judges every bench figure against
 | ring | one ring with its tap buffer and lane loads, a quarter of the spine and the feedback buffer, 8 bands by 5 control voltages, each from a static state |
 | array | four rings, spine, tap buffers and loads, the shared band and control search to 800 MHz, then skew over 10 cycles at the taps, every edge after the third; without mismatch also the one-ring baseline |
 | array_detuned | the array deck with ring 3's control raised for 2% more frequency |
-| pump | one ring's settled tuning in every band at the two preset levels, on which the model's Verilated logic runs its start-up for the band and pump code (`nepmodel start`); the shared search in that band for the lock point and gain; then the transistor PFD, pump, buffer and filter in a closed loop around the behavioural oscillator and divider fitted to it, from the release of hold; the spur from the control voltage 0.4 to 0.6 us later |
+| pump | one ring's settled tuning in every band at the three preset levels, on which the model's Verilated logic runs its start-up for the band and pump code (`nepmodel start`); the shared search in that band for the lock point and gain; then the transistor PFD, pump, buffer and filter in a closed loop around the behavioural oscillator and divider fitted to it, from the release of hold; the spur from the control voltage 0.4 to 0.6 us later |
 | pump_match | the pump's match over the window and Icp R |
 | ring_range (signoff/ring.toml) | the extracted ring alone with its loads, band 0 at 1.25 V and band 7 at 0.45 V |
 | preset | bias, filter, preset switch and buffer from a supply ramp |

@@ -91,19 +91,19 @@ The drawn ring nodes carry 1.6 to 2.0 times the wire loads that the schematic es
 
 ## Operation
 
-At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer, the slower band's distance weighed four times, since the ring tunes about three times as far below vpreset as above it. With hold still high it then measures the ring's gain in the chosen band. It raises preset_high, which moves vctrl to 0.583 vdd, counts fb over 256 cycles after a wait of 32, lowers it again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet for 512 cycles. up is sampled at the reference delayed by the lock detector's delay cell and dn at fb delayed by a second instance of it (654, 787 and 931 ps at ff, tt and ss), so a sample is clean only while fb lags or leads by less than 295 to 346 ps. In the logic bench's scan a ring slipping once in 14,722 reference cycles or faster, in either direction, never raises lock at any corner's delay, at any reference duty from 10 to 90%. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release, or when a lock lost after that is not regained within 800 cycles. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 2 at reset, and a write of k recomputes the code from the kept difference.
+At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer, the slower band's distance weighed four times, since the ring tunes about three times as far below vpreset as above it. With hold still high it then measures the ring's gain in the chosen band on the lock point's side of vpreset. Where the band's count at vpreset reached the target it raises preset_low, which moves vctrl to 0.363 vdd, and otherwise preset_high, which moves it to 0.583 vdd. It counts fb over 256 cycles after a wait of 32, drops the level again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts, taken positive for a ring that tunes. With the band override the band is counted at vpreset first, and vctrl settles back at vpreset for 32 cycles after the side count. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet for 512 cycles. up is sampled at the reference delayed by the lock detector's delay cell and dn at fb delayed by a second instance of it (654, 787 and 931 ps at ff, tt and ss), so a sample is clean only while fb lags or leads by less than 295 to 346 ps. In the logic bench's scan a ring slipping once in 14,722 reference cycles or faster, in either direction, never raises lock at any corner's delay, at any reference duty from 10 to 90%. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release, or when a lock lost after that is not regained within 800 cycles. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 2 at reset, and a write of k recomputes the code from the kept difference.
 
 ## Loop gain
 
-The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits. The second ring tunes about three times as far below vpreset as above it, and the search keeps lock points mostly below vpreset (section Operation), where the gain is steeper than between the two preset levels that the logic counts. The code round(k x 200 / difference) then puts the bandwidth at 1.7 to 3.7 MHz with the pump gain k = 2 at reset. The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N and corner (model bench by `signoff sim` on commit 0c1ea11, extracted ring, with the measured control lag and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs both codes, and the table gives the worse margin.
+The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits. The second ring tunes about three times as far below vpreset as above it, and the search keeps lock points mostly below vpreset (section Operation), where the gain is steeper. The logic counts the gain on the lock point's side of vpreset, and the code round(k x 200 / difference) then puts the bandwidth at 1.24 to 2.30 MHz with the pump gain k = 2 at reset. The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N and corner (model bench by `signoff sim` on commit 0595fd0, extracted ring, with the measured control lag and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count or the side, the model runs each code, and the table gives the worse margin.
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
-| tt | band 4, 283 MHz/V, code 17, 2.01 MHz, 63.0 deg | band 2, 511 MHz/V, code 15, 2.63 MHz, 61.4 deg | band 1, 656 MHz/V, code 15, 2.88 MHz, 60.4 deg | band 1, 480 MHz/V, code 17, 2.13 MHz, 62.8 deg |
-| ss | band 2, 293 MHz/V, code 27, 3.01 MHz, 56.8 deg | band 1, 384 MHz/V, code 29, 3.48 MHz, 53.5 deg | band 0, 485 MHz/V, code 29, 3.74 MHz, 51.6 deg | band 0, 288 MHz/V, code 31, 2.17 MHz, 61.8 deg |
-| ff | band 6, 403 MHz/V, code 12, 2.16 MHz, 61.4 deg | band 5, 382 MHz/V, code 13, 1.87 MHz, 61.0 deg | band 3, 574 MHz/V, code 12, 2.19 MHz, 61.5 deg | band 2, 668 MHz/V, code 13, 2.40 MHz, 61.5 deg |
+| tt | band 4, 282 MHz/V, code 11, 1.34 MHz, 62.0 deg | band 2, 511 MHz/V, code 10, 1.80 MHz, 63.1 deg | band 1, 656 MHz/V, code 10, 1.96 MHz, 63.1 deg | band 1, 480 MHz/V, code 11, 1.42 MHz, 62.4 deg |
+| ss | band 2, 293 MHz/V, code 15, 1.73 MHz, 63.6 deg | band 1, 384 MHz/V, code 15, 1.89 MHz, 63.1 deg | band 0, 485 MHz/V, code 16, 2.16 MHz, 61.9 deg | band 0, 288 MHz/V, code 33, 2.30 MHz, 61.1 deg |
+| ff | band 6, 402 MHz/V, code 9, 1.66 MHz, 60.1 deg | band 4, 518 MHz/V, code 9, 1.77 MHz, 60.6 deg | band 3, 574 MHz/V, code 9, 1.69 MHz, 60.3 deg | band 2, 668 MHz/V, code 9, 1.72 MHz, 60.4 deg |
 
-At tt N = 7 the search keeps band 2 (1.73 MHz, 63.1 degrees) or band 1 as the divider's phase moves a count, and at ff N = 6 band 5 or band 4, and each locks. The margin misses 55 degrees at ss for N = 6 and 7, at 51.6 degrees, where the bandwidth is highest and the control lag of 11.9 ns takes about 15 degrees, and it stands in `signoff/pending`. With k = 3 the same ring reached 5.25 MHz and 40.3 degrees there (Design failures, section Second ring in the benches).
+At tt N = 7 the search keeps band 2 (code 18, 1.73 MHz, 63.1 degrees) or band 1 as the divider's phase moves a count, and at ff N = 6 band 5 (code 13, 1.87 MHz) or band 4, and each locks. The margin meets 55 degrees at every corner, 60.15 degrees at the least. The bandwidth misses 1.5 MHz at tt for N = 5 and 8 and at ss for N = 8, where the lock point lies within 30 mV of vpreset. There the count on the lower side reads the steeper ring below vpreset, 1.25 and 1.15 times the gain at the lock point at tt and 1.27 to 1.32 times at ss, and the pump gain of 2, set when the count read the flatter ring above vpreset, leaves the code low. The row stands in `signoff/pending`, and the choices of k are in Design failures, section Gain calibration.
 
 ## Results
 

@@ -8,19 +8,23 @@ At reset, and at every restart, hold is asserted (vctrl held at vpreset, pump pa
 
 The band search follows, most significant bit first, with band 0 the fastest. Each step sets the next bit, waits 16 cycles for the rings to settle, and counts fb rising edges over a 64-cycle window. The bit is kept while the count is at least 64, that is while the array with that bit still runs at or above the target at vpreset. The search thus ends on the slowest band b that still reaches the target.
 
-That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The slower band's distance from 64 is weighed four times, and the band whose weighed distance is smaller is kept, a tie going to the faster band. The ring tunes about three times as far below vpreset as above it, so a slower band only a little nearer could top out short of the target, as band 1 did for N = 7 at ss on the second ring, where the model's cold start ended in cal_fail. When b is 7 there is no slower band, and the gain calibration follows at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset.
+That band alone can leave the lock point near the end of the control window (the design review, DR-2), so one more band is counted. For b below 7 this is band b+1, compared with the count that kept b. Where every bit was dropped, band 0 has never been counted, so band 0 is counted and compared with band 1, which the last step counted. The slower band's distance from 64 is weighed four times, and the band whose weighed distance is smaller is kept, a tie going to the faster band. The ring tunes about three times as far below vpreset as above it, so a slower band only a little nearer could top out short of the target, as band 1 did for N = 7 at ss on the second ring, where the model's cold start ended in cal_fail. When b is 7 there is no slower band, and the gain calibration follows at once. With the band override enabled, the search is skipped and the override band is used from the start of the preset, and the gain calibration begins with a count of that band at vpreset (Gain calibration).
 
 ## Gain calibration
 
 The ring's gain Kv at the lock point spreads from 235 to 579 MHz/V over N = 5 to 8 and the corners, and it grows with frequency, so a pump code of k x N left the loop bandwidth at 1.39 to 3.66 MHz (model bench in the sign-off run). The logic therefore measures the gain in the chosen band, whether the search or the override chose it, and scales the pump code by it.
 
-While hold is still asserted, the logic raises preset_high, which moves the preset reference from 0.473 vdd to 0.583 vdd (about 0.85 V and 1.05 V at 1.8 V). After 32 cycles for vctrl and the rings to settle it counts fb over a 256-cycle window, the high count. It then lowers preset_high, waits 32 cycles again and counts over another 256 cycles at vpreset, the low count. The low count comes last because the loop is released from vpreset, so no further wait is needed. The difference of the two counts is Kv dV x 256 x 10 ns / N, and the code is
+While hold is still asserted, the logic counts fb in the chosen band over 256-cycle windows at two preset levels, vpreset and the level on the lock point's side of it. The ring's tuning is curved, so a count between vpreset and a level on the far side reads the wrong part of the curve. The band's count at vpreset from the search decides the side. Where it was at least the window, the band runs at or above the target at vpreset, so its lock point lies below, and the logic raises preset_low, which moves the preset reference from 0.473 vdd to 0.363 vdd (about 0.85 V and 0.65 V at 1.8 V). Otherwise it raises preset_high, which moves it to 0.583 vdd (about 1.05 V). The count is the kept band's own, from the search or from the second band count, and band 7 always takes the lower level, since the search reaches it only with a count at or above the target. After 32 cycles for vctrl and the rings to settle the logic counts at the side level, drops it, waits 32 cycles again and counts at vpreset. The count at vpreset comes last because the loop is released from vpreset, so no further wait is needed and the calibration takes as long as the count at the upper level alone did.
+
+The difference is taken so that a ring that tunes gives a positive one on either side, the count at vpreset less the lower level's, or the upper level's count less the count at vpreset. It is Kv dV x 256 x 10 ns / N, and the code is
 
 icp = clamp(round(k x 200 / difference), 1, 63),
 
-which is k N times the ratio of a nominal gain to the measured one, the nominal gain being about 395 MHz/V for the step of 0.198 V at 1.8 V. The pump current thus stays in proportion to N, scaled by the measured gain. On the ring bench's tables the difference lies between 21 and 36 counts, which with k = 3 gives codes of 17 to 29 (logic bench, and the model's figures on those tables). A small sequential divider forms the quotient, one bit a cycle over 11 cycles, with the rounding done by adding half the difference to the dividend, and the loop is released when it ends. Before the first calibration ends, icp is k x N.
+which is k N times the ratio of a nominal gain to the measured one, the nominal gain being about 395 MHz/V for the step of 0.198 V at 1.8 V, which both side levels make. The pump current thus stays in proportion to N, scaled by the measured gain. On the ring bench's tables the difference lies between 12 and 51 counts, which with k = 2 gives codes of 8 to 33 (logic bench, Verification below). A small sequential divider forms the quotient, one bit a cycle over 11 cycles, with the rounding done by adding half the difference to the dividend, and the loop is released when it ends. Before the first calibration ends, icp is k x N.
 
-A count that timed out or saturated, or a difference below 4 counts, sets cal_fail and leaves hold asserted, so the loop is never released with a code from a ring that does not tune. The difference is kept, and a later write of k recomputes icp from it.
+With the band override no count of the band exists, so the logic counts it at vpreset first, over the 256-cycle window after the same 32 cycles of settling, and that count shows the side as the search's count does, at least 256 meaning the lower level. It then counts at that level, drops it, and holds vctrl at vpreset for another 32 cycles before the release, so that the loop starts from a settled preset as it does after a search. This path is 32 cycles longer than the calibration after a search, and as it skips the search and the second band count it still releases the loop about 3.1 us earlier.
+
+A count that timed out or saturated, or a difference below 4 counts, sets cal_fail and leaves hold asserted, so the loop is never released with a code from a ring that does not tune. With the override a first count at vpreset that timed out or saturated sets cal_fail at once. The difference is kept, and a later write of k recomputes icp from it.
 
 Then hold falls and the loop runs. The logic counts fb over 128-cycle windows back to back and samples up at every rise of reference_delayed and dn at every rise of feedback_delayed.
 
@@ -55,13 +59,15 @@ The budget below counts reference cycles from the release of rst_n, with fb near
 | Ring enables, 4 x 16 | 64 | 0.64 us |
 | Band search, 3 x (16 + 64 + 6) | 258 | 2.58 us |
 | Second band count, 16 + 64 + 6 | 86 | 0.86 us |
-| Gain counts, 2 x (32 + 256 + 6) | 588 | 5.88 us |
+| Gain counts at the side level and at vpreset, 2 x (32 + 256 + 6) | 588 | 5.88 us |
 | Division of the code | about 13 | 0.13 us |
 | Release of the loop | about 1131 | 11.31 us |
 | Lock qualification, once the phase error is inside the window | at least 513 | 5.13 us |
 | cal_fail deadline, after release | 800 | 8.0 us |
 
-The gain calibration takes 6.00 to 6.02 us from the rise of preset_high to the release in the cold starts of the logic bench. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples at the falling reference edge, the logic bench's cold starts on the ring bench's tables locked at 15.96 to 16.61 us, and the model bench gave 16.54, 16.56 and 16.54 us at tt, ss and ff (sign-off run). The narrow window waits for the phase error to fall inside it before the 512 samples count. With both captures and the cell's delays the logic bench's cold starts lock at 16.64 to 17.50 us at 50% duty and the tt delay of 787 ps, and at 16.63 to 17.52 us at 45 and 55% duty with the ff and ss delays of 654 and 931 ps (logic bench, `signoff sim signoff/nepsync.toml logic`). `build/model/nepmodel figures` on the model bench's parameter files of the sign-off run gives 17.08, 18.00 and 17.03 us at tt, ss and ff, worst over N = 5 to 8, inside the 20 us of the cold_start row. The model takes the cell's tt delay and latency at every corner. The model bench itself was not rerun. With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
+The gain calibration takes 6.00 to 6.02 us from the rise of the side level to the release in the cold starts of the logic bench, on either side, as it did with the upper level alone, since the side level is counted first and vpreset last. With the band override the calibration takes about 620 cycles, the first count at vpreset, the count at the side level and 32 cycles back at vpreset, which is 32 more than after a search, whose band search and second band count of about 344 cycles it skips. Before it, the loop model's cold start gave lock at 8.77, 8.79 and 8.77 us at tt, ss and ff, worst over N = 5 to 8 (model bench in the sign-off run). With it and 512 clean samples at the falling reference edge, the logic bench's cold starts on the ring bench's tables locked at 15.96 to 16.61 us, and the model bench gave 16.54, 16.56 and 16.54 us at tt, ss and ff (sign-off run). The narrow window waits for the phase error to fall inside it before the 512 samples count. With both captures and the cell's delays the logic bench's cold starts lock at 16.64 to 17.50 us at 50% duty and the tt delay of 787 ps, and at 16.63 to 17.52 us at 45 and 55% duty with the ff and ss delays of 654 and 931 ps (logic bench, `signoff sim signoff/nepsync.toml logic`). `build/model/nepmodel figures` on the model bench's parameter files of the sign-off run gives 17.08, 18.00 and 17.03 us at tt, ss and ff, worst over N = 5 to 8, inside the 20 us of the cold_start row. The model takes the cell's tt delay and latency at every corner. The model bench itself was not rerun then.
+
+With the count on the lock point's side the sequence up to the release is as long as before, but the codes are lower where the lock point lies below vpreset, since the steeper gain there is now counted, and the loop takes longer to pull in from vpreset. The logic bench's cold starts lock at 16.72 to 18.07 us, against 16.70 to 17.72 us before (`signoff sim signoff/nepsync.toml logic` on commit 0595fd0, and `build/model/logic/logic_bench tests/cases/logic` built from commit eebca62), the longest at tt for N = 7, whose lock point lies 0.2 V below vpreset. The model bench gives 17.95, 18.33 and 17.18 us at tt, ss and ff, worst over N = 5 to 8, against 17.72, 18.01 and 17.20 us in the sign-off run of commit 8b340a1 (`signoff sim signoff/nepsync.toml model` at each corner on commit 0595fd0). The cold start thus grew by up to 0.32 us at ss, within the 20 us of cold_start. With fb dead each search count runs to its time-out (16 + 64 + 32 cycles) and each gain count too (32 + 256 + 32), so cal_fail is set about 1274 cycles after reset without a release, at 12.80 us in the logic bench. The longest path to cal_fail is a loop that is released and never locks, about 1931 cycles, and it came at 19.33 us in the logic bench. A first plan waited 200 cycles for the preset and 64 after each change of the preset level, which put that path at 20.75 us, past the 20 us in which a user waits for lock.
 
 ## Clock-domain crossing
 
@@ -100,8 +106,9 @@ Bits not listed are ignored on write and read as zero.
 | band | out | 3 | shared band code, 0 is the fastest band |
 | icp | out | 6 | pump current code, round(k x 200 / difference) after the gain calibration, k x N before the first |
 | ring_en | out | 4 | ring enables |
-| hold | out | 1 | holds vctrl at vpreset, or at the high level with preset_high, and parks the pump |
+| hold | out | 1 | holds vctrl at vpreset, or at the level that preset_high or preset_low selects, and parks the pump |
 | preset_high | out | 1 | moves the preset reference to 0.583 vdd, only while hold is asserted |
+| preset_low | out | 1 | moves the preset reference to 0.363 vdd, only while hold is asserted and never with preset_high |
 | lock | out | 1 | lock status |
 | cal_fail | out | 1 | calibration failed |
 
@@ -119,8 +126,8 @@ Every output except reg_rdata comes straight from a flop.
 | CLEAN_SAMPLES | 512 | consecutive clean PFD samples for lock |
 | CAL_TIMEOUT | 800 | cycles from release to the lock judgement, and the time a lock lost after it has to return |
 | COUNT_TIMEOUT | 32 | cycles a closed window waits for its answer |
-| GAIN_SETTLE | 32 | wait after each change of the preset level |
-| GAIN_WINDOW | 256 | window of each gain count |
+| GAIN_SETTLE | 32 | wait after each change of the preset level, and at vpreset before the release after the override's side count |
+| GAIN_WINDOW | 256 | window of each gain count, also the target of the override's first count at vpreset |
 | GAIN_SCALE | 200 | the code is k x N where the difference is GAIN_SCALE / N |
 | GAIN_MIN_DIFFERENCE | 4 | smallest difference taken as a tuning ring |
 | K_DEFAULT | 2 | pump gain at reset, held to 1 to 7; 3 put the second ring's bandwidth at up to 5.3 MHz at ss |
@@ -143,7 +150,7 @@ The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 
 
 ## Verification
 
-`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. reference_delayed follows clk and feedback_delayed follows fb 0.787 ns later throughout. While they toggle, fb runs faster with preset_high set, so the gain calibration passes and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` printed `reset_unknowns = 0`. Copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3 before reference_delayed was added, and they were not made again.
+`bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high and preset_low among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. reference_delayed follows clk and feedback_delayed follows fb 0.787 ns later throughout. While they toggle, fb runs at 9.3 ns, at 8 ns with preset_high set and at 10.6 ns with preset_low set, so the gain calibration passes on either side. fb runs above the target at vpreset, so the search keeps band 7, the calibration counts at the lower level, and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` on commit 0595fd0 printed `reset_unknowns = 0`. Copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3 before reference_delayed was added, and they were not made again.
 
 The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 203 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference and feedback_delayed as fb at the PFD's input, each delayed by the cell's delay, at a reference duty of 50% unless a case sets another. The PFD raises up and dn a latency after their input edges and clears them the plant's reset pulse of 200 ps after the later one. The delay and the latency are 787 and 258 ps, the cell's tt figures, unless a case sets the ff pair of 654 and 159 ps or the ss pair of 931 and 385 ps. The latency is the clear time of the cell's bench less that reset pulse, so the plant's window is the circuit's at each corner. The divider bench at tt gives a reset pulse of 195.25 ps (`signoff sim signoff/nepsync.toml divider --corner tt`, run folder `build/signoff/nepsync.sim.divider/spec`), so the PFD's own latency there is about 263 ps, and the plant's is 5 ps shorter because its pulse is 5 ps longer. ss and ff were not run for this.
 
@@ -158,7 +165,7 @@ The lock detector's cases are these, all at N = 8 on the tt plant.
 | ring pinned at 784 MHz after the deadline | lock drops and cal_fail with hold follows 800 cycles later |
 | reference stepped by 2 ns after the deadline | lock drops, returns within 800 cycles, and neither cal_fail nor hold follows |
 
-The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. The list is empty now. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. The run by `signoff sim signoff/nepsync.toml logic` (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 0 misses and 196 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
+The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. It now holds three cases of the counted gain (below). The run by `signoff sim signoff/nepsync.toml logic` on commit 0595fd0 (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 3 misses and 217 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
 
 | Case | Result |
 |---|---|
@@ -167,4 +174,16 @@ The bench keeps a list of cases that fail and stay in. It prints them as MISSED 
 | ring pinned at 784 MHz after the deadline | lock dropped after 0.08 us, cal_fail 8.00 us after the loss |
 | reference stepped by 2 ns | lock dropped after 0.09 us and returned 5.34 us later, no cal_fail |
 
-The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures. The logic's place and route, its constraints and its timing are in the notes Control logic flow.
+The gain calibration's cases check the side on every table and N. A gain code case passes when one side level was raised once, only while hold was, the side follows the rule from the band's frequency at vpreset (either side where the band lies within a count of the target), the difference lies within two counts of the table's and the code follows from it. A counted gain case passes when the gain that the logic counted, difference x N / (256 x 10 ns x 0.11 vdd), lies within 20% of the table's gain at the lock point. Two override cases write the band that the rule gives at the first N of the tt table whose lock point lies below vpreset (band 2 at N = 6) and above it (band 4 at N = 5), and pass when the side and the code follow the rule and the release comes at least 32 cycles after the side level falls.
+
+| Table | Lock points below vpreset, counted over the table's gain | Lock points above vpreset |
+|---|---|---|
+| tt | N = 6, 7, 8: 0.95, 0.86, 1.15 | N = 5: 0.90 |
+| ss | N = 5, 6, 7: 0.99, 0.87, 0.73 | N = 8: 0.72 |
+| ff | N = 5 to 8: 1.05, 0.98, 1.03, 0.99 | none |
+| ff, 125 C, 1.71 V | N = 5 to 8: 1.16, 0.95, 1.08, 1.11 | none |
+| ss, -40 C | N = 5, 6: 1.05, 0.91 | N = 7, 8: 0.87, 1.37 |
+
+Three cases miss and are listed. At ss for N = 7 the lock point at 0.567 V lies 0.24 V below vpreset, beyond the lower level, where the ring is steeper still, and the count reads 349 against 476 MHz/V. At ss for N = 8 the lock point at 0.820 V lies 11 mV above vpreset, within a count of the target, and the upper level reads the flat part above the bend, 199 against 278 MHz/V. At ss and -40 C for N = 8 the lock point at 1.067 V lies beyond the upper level in band 0, the fastest, and the count reads the steeper part below it, 449 against 328 MHz/V. At the upper level alone the same lock points below vpreset would read 0.44 to 0.77 of the table's gain, from the tables' exact counts.
+
+The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures before the count on the lock point's side, and 179 with it (the logic bench built on a patched copy of the logic of commit 0595fd0). The logic's place and route, its constraints and its timing are in the notes Control logic flow.

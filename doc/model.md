@@ -6,7 +6,7 @@ The loop model, `build/model/nepmodel`, is an event-driven simulator of the PLL 
 
 Time advances from one event to the next. The events are the reference edges (the rising edge sets up and clocks the logic, the delayed reference and fb edges clock the logic's capture of up and dn), the divider's output edges, and the end of each pump pulse. Between two events the pump current is constant, so the filter, the rings' control voltage and the oscillator phase are advanced exactly.
 
-The PFD is tristate. A reference edge sets up and an fb edge sets dn, delayed so that up rises `pfd_delay_ps` after dn for simultaneous inputs, and once both are set they clear together `pfd_reset_ps` later. Edges that arrive while the reset is on are lost, as in the flip-flops. The pump sources the up current of the code `icp` while up is set and sinks the down current while dn is set, both taken from the `pump_ua` table and interpolated linearly in the code. While hold is asserted the pump is parked and the filter sits at `vpreset_v`, or at `vpreset_high_v` while preset_high is set as well. The pump's branches are taken to need 0.25 V from either rail, an assumed figure. When vctrl reaches that limit it is held there, and C1 charges towards it through R until the pump's current falls below what C1 draws.
+The PFD is tristate. A reference edge sets up and an fb edge sets dn, delayed so that up rises `pfd_delay_ps` after dn for simultaneous inputs, and once both are set they clear together `pfd_reset_ps` later. Edges that arrive while the reset is on are lost, as in the flip-flops. The pump sources the up current of the code `icp` while up is set and sinks the down current while dn is set, both taken from the `pump_ua` table and interpolated linearly in the code. While hold is asserted the pump is parked and the filter sits at `vpreset_v`, or at `vpreset_high_v` or `vpreset_low_v` while preset_high or preset_low is set as well. The pump's branches are taken to need 0.25 V from either rail, an assumed figure. When vctrl reaches that limit it is held there, and C1 charges towards it through R until the pump's current falls below what C1 draws.
 
 ## Filter
 
@@ -40,7 +40,7 @@ The bandwidth and phase margin come from the open-loop gain of the type-2 charge
 
 $$L(s) = \frac{I_{cp} K_v Z(s)}{N s\,(1 + s \tau_c)} e^{-s T_{ref}/2}, \qquad Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\,(1 + s R C_1 C_2 / (C_1 + C_2))},$$
 
-with Kv in Hz/V, the control lag $\tau_c$ and half a reference period of sampling delay. Icp is the mean of the up and down currents at the pump code that the Verilated logic's gain calibration chose in the cold start at that N, with the logic's reset value of k. The four cold starts of an N can differ by a count in the band search or the gain counts, so each band and code that they chose is evaluated, and its comment line gives the code and the logic's count difference. The band is the one that the Verilated search chooses in the cold start, and Kv is the gain at the lock point in that band, where the band's curve meets N x 100 MHz nearest vpreset. The gain at a tabulated point is the centred difference of its neighbours, interpolated linearly between points, which is the gain that the ring bench reports. The simulated loop uses the slope of the segment that holds v, and both are printed. The bandwidth is the frequency where |L| = 1, lag included, and the phase margin is 180 degrees plus the phase of L there. `figures` prints the lag it used among its comment lines.
+with Kv in Hz/V, the control lag $\tau_c$ and half a reference period of sampling delay. Icp is the mean of the up and down currents at the pump code that the Verilated logic's gain calibration chose in the cold start at that N, with the logic's reset value of k. The four cold starts of an N can differ by a count in the band search or the gain counts, so each band and code that they chose is evaluated, and its comment line gives the code and the logic's count difference. The band is the one that the Verilated search chooses in the cold start, and Kv is the gain at the lock point in that band, where the band's curve meets N x 100 MHz nearest vpreset. The gain at a tabulated point is the centred difference of its neighbours, interpolated linearly between points, which is the gain that the ring bench reports. The simulated loop uses the slope of the segment that holds v, and both are printed. For each band and code a further comment line gives the gain that the logic counted, difference x N / (256 x 10 ns x dV) with dV the step from vpreset to the level it counted beside it, against Kv at the lock point, and their ratio. The bandwidth is the frequency where |L| = 1, lag included, and the phase margin is 180 degrees plus the phase of L there. `figures` prints the lag it used among its comment lines.
 
 ## Random jitter
 
@@ -73,7 +73,7 @@ Coupling points, where a parameter file has them, give the phase offset of one r
 
 ## Cold start
 
-The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search, gain calibration and release, and the loop acquires the remaining frequency error until lock is asserted. The gain calibration holds vctrl at `vpreset_high_v` and then at `vpreset_v` for a count at each and adds about 6.0 us before the release. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails. Such an N's comment line says "no calibration, k x N" where the calibration failed before a difference was kept.
+The cold start begins with rst_n low and the filter at vpreset, as the preset buffer holds it. rst_n is released at 22.5 ns, and N other than the reset value of 8 is written four cycles later, since the logic leaves reset through two flops. The Verilated logic then runs its preset wait, ring enables, band search, gain calibration and release, and the loop acquires the remaining frequency error until lock is asserted. The gain calibration holds vctrl at `vpreset_low_v` or `vpreset_high_v`, on the lock point's side, and then at `vpreset_v` for a count at each and adds about 6.0 us before the release. The run is repeated with the divider started at four phases (0, 1/4, 1/2 and 3/4 of N), and `lock_time_us` is the worst over N = 5 to 8 and those phases, from the release of rst_n. A run that has not locked after 60 us, or that ends in cal_fail, leaves `lock_time_us` out of the output, so its row fails. Such an N's comment line says "no calibration, k x N" where the calibration failed before a difference was kept.
 
 ## Temperature drift
 
@@ -99,8 +99,9 @@ The sweep runs at 0.1 C/us, 1.65 ms for the whole range, which is faster than a 
 | pump_ua | bench `model`, up and down currents at vctrl 0.85 V for each code | pump current, Icp |
 | pfd_reset_ps, pfd_delay_ps | bench `model`, the PFD at zero phase difference | pump pulses |
 | filter | the filter's drawn values at the corner | filter |
-| vpreset_v | bench `model`, the preset buffer's output | hold level, cold start, the low gain count |
-| vpreset_high_v | bench `model`, the preset buffer's output with preset_high set | hold level while preset_high is set, the high gain count |
+| vpreset_v | bench `model`, the preset buffer's output | hold level, cold start, the gain count at vpreset |
+| vpreset_high_v | bench `model`, the preset buffer's output with preset_high set | hold level while preset_high is set, the gain count above vpreset |
+| vpreset_low_v | bench `model`, the preset buffer's output with preset_low set | hold level while preset_low is set, the gain count below vpreset |
 | divider_delay_ps | bench `model`, the divider's clock-to-fb delay | loop delay |
 | coupling | the array with one ring detuned; optional, not written by the model bench | skew estimate |
 | ring_noise | bench `model`, at 100 kHz, 1, 10 and 50 MHz, impulse sensitivity from charge kicks and device noise from .noise (estimate) | jitter, figure of merit |
@@ -110,7 +111,7 @@ The sweep runs at 0.1 C/us, 1.65 ms for the whole range, which is faster than a 
 | pump_noise | bench `model`, .noise of the pump output with its branches on | jitter |
 | control_tau_ns | bench `model`, a small vctrl step on the ring at the lock point; optional, zero when absent | control lag, linearised loop |
 
-The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and `coupling`, five points in every band, the ring's power over each band's tuning and ring noise offsets on either side of 1 MHz, and `step` needs the short mode only. Both need `vpreset_high_v` above `vpreset_v`, and a file written before the gain calibration, which lacks it, is rejected with a message that names the key and says that the model bench must write the file again. A negative lag is rejected.
+The reader rejects a key it does not know, a wrong count of numbers, a number that is not finite, a repeated single key and a band with one point. `figures` needs every key but `control_tau_ns` and `coupling`, five points in every band, the ring's power over each band's tuning and ring noise offsets on either side of 1 MHz, and `step` needs the short mode only. Both need `vpreset_high_v` above `vpreset_v` and `vpreset_low_v` below it, and a file written before the gain calibration or before its lower level, which lacks one of them, is rejected with a message that names the key and says that its bench must write the file again. `start` needs the tuning, the filter and the three preset levels. A negative lag is rejected.
 
 ## Model bench runs
 
@@ -134,11 +135,11 @@ The tuning runs, the lag and the kicks were cut at tt against the longer runs, a
 
 ## Step response
 
-`nepmodel step PARAMS --n N --band B --step-ps S --out FILE` writes the band override and N to the logic, waits for the release after the gain calibration in band B, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the one that the logic's gain calibration chose in band B. The comment line gives it with the count difference, and a line `icp = CODE` gives it alone, so that the loop bench runs its transistor decks at the logic's own code. The calibration counts at `vpreset_high_v` in band B, so the short mode's tuning of that band must reach that voltage, or the table's end value holds the frequency there and the code comes out too high. A calibration that fails stops the command with a message.
+`nepmodel step PARAMS --n N --band B --step-ps S --out FILE` writes the band override and N to the logic, waits for the release after the gain calibration in band B, then places the filter and the rings' control voltage at the lock point in band B and the divider so that the next fb edge meets its reference edge. After 400 cycles of settling the reference edges from cycle 10 of the record come S ps later, and each line of FILE gives the cycle, the reference edge's time from the first recorded edge, and fb minus ref at the PFD inputs. The pump code is the one that the logic's gain calibration chose in band B. The comment line gives it with the count difference, and a line `icp = CODE` gives it alone, so that the loop bench runs its transistor decks at the logic's own code. The calibration counts band B at `vpreset_v` first and then at `vpreset_low_v` or `vpreset_high_v`, on the side that count shows (Control logic, section Gain calibration), so the short mode's tuning of that band must reach both side levels, or the table's end value holds the frequency there and the code comes out too high. A calibration that fails stops the command with a message.
 
 ## Limits of the model
 
-- The preset buffer is taken as ideal, so vctrl and C1 are at vpreset, or at vpreset_high while preset_high is set, whenever hold is asserted. The rings' control voltage follows through the lag, so the settling before each gain count is exercised only as far as the lag reaches.
+- The preset buffer is taken as ideal, so vctrl and C1 are at vpreset, or at vpreset_high while preset_high is set and at vpreset_low while preset_low is set, whenever hold is asserted. preset_high wins where both are set, as in the bias cell. The rings' control voltage follows through the lag, so the settling before each gain count is exercised only as far as the lag reaches.
 - The pump's compliance is a hard limit 0.25 V from either rail, with the full current up to it.
 - The control lag is one pole with the same time constant at every band and control voltage.
 - A band change takes effect at once, so the settling time that the logic allows before each count is not exercised.
@@ -146,14 +147,15 @@ The tuning runs, the lag and the kicks were cut at tt against the longer runs, a
 
 ## Logic bench
 
-The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them; the committed tables come from the schematic ring before it was drawn, since on the extracted ring `make tables` stops at the ss and -40 C crossing, where no band reaches 800 MHz), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high at the designed 0.583 vdd until the model bench's figure is copied in, a PFD reset of 200 ps, the delay cell's delay and the PFD's latency before its reset, 787 and 258 ps at tt, or 654 and 159 ps and 931 and 385 ps in the cases at the ff and ss delays, a control lag of 30 ns). It prints each case as passed, failed or MISSED (a listed miss) in a comment line, then `failures`, `misses` and `cases`.
+The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as the bench `logic`) closes the loop of the Verilated logic around the model. Its plants are the files in `tests/cases/logic`: the ring bench's tuning tables at tt, ss, ff and the crossings of ff with 125 C and 1.71 V and of ss with -40 C (`make tables` remakes them; the committed tables come from the schematic ring before it was drawn, since on the extracted ring `make tables` stops at the ss and -40 C crossing, where no band reaches 800 MHz), with typed plant values (12 kOhm, 30 pF and 1 pF, a pump unit of 1.1 uA with down 2% below up, vpreset at 0.473 vdd, vpreset_high and vpreset_low at the designed 0.583 and 0.363 vdd until the model bench's figures are copied in, a PFD reset of 200 ps, the delay cell's delay and the PFD's latency before its reset, 787 and 258 ps at tt, or 654 and 159 ps and 931 and 385 ps in the cases at the ff and ss delays, a control lag of 30 ns). It prints each case as passed, failed or MISSED (a listed miss) in a comment line, then `failures`, `misses` and `cases`.
 
 | Case | Passes when |
 |---|---|
 | Cold start, N = 5 to 8, every table | lock within 40 us, no cal_fail, the band that the weighed search keeps at vpreset, vctrl at lock within 0.45 to 1.25 V |
 | Target across one band step, eight targets at every table | the same, with the table scaled so that 800 MHz moves between two bands' frequencies at vpreset |
-| Gain code, N = 5 to 8, every table | release with preset_high set only while hold is, the logic's difference within two counts of the table's, and icp = clamp(round(k x 200 / difference), 1, 63) from the logic's difference |
-| Flat gain, every band's gain above vpreset cut to about 1.5 counts at N = 8 | cal_fail with hold, the loop never released |
+| Gain code, N = 5 to 8, every table | release with one side level raised once, never without hold and never both, the side by the rule, the logic's difference within two counts of the table's, and icp = clamp(round(k x 200 / difference), 1, 63) from the logic's difference |
+| Counted gain, N = 5 to 8, every table | the side by the rule, and the gain that the logic counted within 20% of the table's gain at the lock point |
+| Flat gain, every band's gain on both sides of vpreset cut to about 1.5 counts at N = 8 | cal_fail with hold, the loop never released |
 | k written while locked, 5, 0 and 7 in turn | icp by the rule from the kept difference 20 cycles after each write, no hold, lock kept, difference and band unchanged |
 | Ring pinned at 798 MHz for N = 8 and at 620 MHz for N = 6, from the release | cal_fail with hold at the deadline, lock held for less than one slip period |
 | fb held low | cal_fail with hold within 20 us, no lock (it comes at about 12.8 us, at the gain counts) |
@@ -162,8 +164,8 @@ The logic bench (`build/model/logic/logic_bench`, run by `benches/logic.sh` as t
 | N written while locked | hold within four cycles, then lock at the new N in its own band |
 | Restart after cal_fail | cal_fail cleared, then lock |
 | Loss of lock (ring pinned at 784 MHz after lock) | lock dropped within 10 us, then cal_fail with hold 800 cycles later |
-| Band override | gain code by the rule in the written band after a calibration, then lock in that band |
+| Band override, at the first N of the tt table whose band has its lock point below vpreset, and at the first whose lock point lies above | gain code and side by the rule in the written band, the side judged by the 256-cycle count at vpreset, the release at least 32 cycles after the side level falls, then lock in that band |
 
-The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way. The gain rule is checked the same way. The exact difference is (f(vpreset_high) - f(vpreset)) / N x 256 x 10 ns in the chosen band, the logic's difference must lie within two counts of it, and the code must follow from the logic's own difference exactly.
+The band rule is checked from the table. The search keeps the slowest band at or above the target at vpreset, then compares it with the next slower band. Each window count lies within one of its exact value, so two bands within two counts of a tie may go either way. The gain rule is checked the same way. The side is the lower level where the chosen band runs at or above the target at vpreset and the upper one otherwise, and a band within one count of the target in the window that decided it may take either side. The exact difference is (f(vpreset) - f(vpreset_low)) / N x 256 x 10 ns on the lower side and (f(vpreset_high) - f(vpreset)) / N x 256 x 10 ns on the upper one, in the chosen band, the logic's difference must lie within two counts of it, and the code must follow from the logic's own difference exactly. The figures of the gain cases, and the three counted gain cases that miss and are listed, are in the notes on the control logic (Control logic, section Verification).
 
 A ring pinned from reset has no gain and fails the calibration, so the pinned rings are pinned at the release, where the lock detector meets them. A ring at 798 MHz slips one cycle in 4 us, and its first clean run after the release can last up to a whole slip period, so with 256 clean samples it qualified once for 1.39 us. With 512 it never raised lock in the logic bench run of `signoff sim signoff/nepsync.toml logic`, and cal_fail followed at the deadline, 19.31 us after reset.
