@@ -166,6 +166,7 @@ module nepsync_ctrl #(
   logic                  request_sync;
   logic                  count_ack;
   logic [COUNT_BITS-1:0] fb_count;
+  logic                  fb_full;  // fb_count has saturated, kept in a flop off the counter's carry path
 
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
@@ -173,12 +174,18 @@ module nepsync_ctrl #(
       request_sync <= 1'b0;
       count_ack <= 1'b0;
       fb_count <= '0;
+      fb_full <= 1'b0;
     end else begin
       request_meta <= count_request;
       request_sync <= request_meta;
       count_ack <= request_sync;
-      if (request_sync && !count_ack) fb_count <= COUNT_BITS'(1);
-      else if (request_sync && fb_count != COUNT_FULL) fb_count <= fb_count + 1'b1;
+      if (request_sync && !count_ack) begin
+        fb_count <= COUNT_BITS'(1);
+        fb_full <= 1'b0;
+      end else if (request_sync && !fb_full) begin
+        fb_count <= fb_count + 1'b1;
+        fb_full <= fb_count == COUNT_FULL - 1'b1;
+      end
     end
   end
 
@@ -322,14 +329,12 @@ module nepsync_ctrl #(
   // The side level is the one on the lock point's side of vpreset: the lower one where the band runs at or
   // above the target at vpreset.
   logic                  side_low;        // the side level is the lower one
-  logic [COUNT_BITS-1:0] side_count;
-  logic                  side_failed;
-  logic                  side_counted;
-  logic                  preset_counted;  // the count at vpreset came first, with the band override
-  logic [COUNT_BITS-1:0] preset_count;
+  logic                  preset_first;    // the count at vpreset comes first, with the band override
+  logic [COUNT_BITS-1:0] first_count;
+  logic                  first_failed;
+  logic                  first_counted;
   logic                  count_failed;
-  logic [COUNT_BITS-1:0] preset_value;
-  logic                  preset_bad;
+  logic                  first_faster;
   logic [COUNT_BITS-1:0] faster_count;
   logic [COUNT_BITS-1:0] slower_count;
   logic                  gain_enough;
@@ -343,18 +348,15 @@ module nepsync_ctrl #(
 
   // A saturated count says nothing of the gain.
   assign count_failed = count_missed || count_value == COUNT_FULL;
-  // The count at vpreset is the one that ends now, unless it came first.
-  assign preset_value = preset_counted ? preset_count : count_value;
-  assign preset_bad = !preset_counted && count_failed;
-  // The difference is taken so that a ring that tunes gives a positive one on either side.
-  assign faster_count = side_low ? preset_value : side_count;
-  assign slower_count = side_low ? side_count : preset_value;
+  // The difference is taken so that a ring that tunes gives a positive one on either side. The first count
+  // is the side level's after a search and the count at vpreset with the override.
+  assign first_faster = side_low == preset_first;
+  assign faster_count = first_faster ? first_count : count_value;
+  assign slower_count = first_faster ? count_value : first_count;
   assign gain_enough = {1'b0, faster_count} >= {1'b0, slower_count} + DIFFERENCE_LEAST;
-  assign gain_failed = side_failed || preset_bad || !gain_enough;
+  assign gain_failed = first_failed || count_failed || !gain_enough;
   assign chosen_fast = candidate_nearer ? reaches_target : other_count >= SEARCH_TARGET;
-  // Both counts are in after the last count at vpreset, or after the override's return to vpreset.
-  assign gain_ready = (phase == LEVEL_COUNT && count_done && !preset_high && !preset_low && side_counted)
-                      || (phase == RETURN_SETTLE && sequence_timer == GAIN_SETTLE_LAST);
+  assign gain_ready = phase == LEVEL_COUNT && count_done && first_counted;
 
   // SEQUENCE
   logic cal_judged;  // lock judged at the deadline
@@ -373,11 +375,10 @@ module nepsync_ctrl #(
       other_band <= 3'd0;
       other_count <= '0;
       side_low <= 1'b0;
-      side_count <= '0;
-      side_failed <= 1'b0;
-      side_counted <= 1'b0;
-      preset_counted <= 1'b0;
-      preset_count <= '0;
+      preset_first <= 1'b0;
+      first_count <= '0;
+      first_failed <= 1'b0;
+      first_counted <= 1'b0;
       gain_difference <= '0;
       gain_valid <= 1'b0;
       division_request <= 1'b0;
@@ -415,8 +416,8 @@ module nepsync_ctrl #(
             end else if (override_enable) begin
               // No count of the override band exists, so it is counted at vpreset first.
               band <= override_band;
-              preset_counted <= 1'b0;
-              side_counted <= 1'b0;
+              preset_first <= 1'b1;
+              first_counted <= 1'b0;
               phase <= LEVEL_SETTLE;
             end else begin
               band <= 3'b100;
@@ -451,8 +452,8 @@ module nepsync_ctrl #(
               band <= 3'd7;
               side_low <= 1'b1;
               preset_low <= 1'b1;
-              preset_counted <= 1'b0;
-              side_counted <= 1'b0;
+              preset_first <= 1'b0;
+              first_counted <= 1'b0;
               phase <= LEVEL_SETTLE;
             end else if (search_result == 3'd0) begin
               // Every bit dropped, so band 0 is counted against band 1, counted last.
@@ -475,8 +476,8 @@ module nepsync_ctrl #(
             side_low <= chosen_fast;
             preset_low <= chosen_fast;
             preset_high <= !chosen_fast;
-            preset_counted <= 1'b0;
-            side_counted <= 1'b0;
+            preset_first <= 1'b0;
+            first_counted <= 1'b0;
             phase <= LEVEL_SETTLE;
           end
         end
@@ -490,38 +491,38 @@ module nepsync_ctrl #(
           end
         end
 
-        // The last count is at vpreset, where the loop is released, so no wait follows it.
+        // After a search the last count is at vpreset, where the loop is released, so no wait follows it.
+        // With the override the count at vpreset comes first and shows the side, and vctrl settles back at
+        // vpreset after the side count.
         LEVEL_COUNT: begin
-          if (count_done) begin
-            if (preset_high || preset_low) begin
-              side_count <= count_value;
-              side_failed <= count_failed;
-              side_counted <= 1'b1;
+          if (count_done && !first_counted) begin
+            first_count <= count_value;
+            first_failed <= count_failed;
+            first_counted <= 1'b1;
+            if (!preset_first) begin
               preset_high <= 1'b0;
               preset_low <= 1'b0;
-              if (preset_counted) phase <= RETURN_SETTLE;
-              else phase <= LEVEL_SETTLE;
-            end else if (!side_counted) begin
-              // With the band override the count at vpreset comes first and shows the side.
-              if (count_failed) begin
-                cal_fail <= 1'b1;
-                phase <= FAILED;
-              end else begin
-                preset_count <= count_value;
-                preset_counted <= 1'b1;
-                side_low <= count_value >= GAIN_TARGET;
-                preset_low <= count_value >= GAIN_TARGET;
-                preset_high <= count_value < GAIN_TARGET;
-                phase <= LEVEL_SETTLE;
-              end
+              phase <= LEVEL_SETTLE;
+            end else if (count_failed) begin
+              cal_fail <= 1'b1;
+              phase <= FAILED;
+            end else begin
+              side_low <= count_value >= GAIN_TARGET;
+              preset_low <= count_value >= GAIN_TARGET;
+              preset_high <= count_value < GAIN_TARGET;
+              phase <= LEVEL_SETTLE;
             end
           end
         end
 
-        // After the override's side count vctrl settles back at vpreset before the release.
         RETURN_SETTLE: begin
-          if (sequence_timer == GAIN_SETTLE_LAST) sequence_timer <= '0;
-          else sequence_timer <= sequence_timer + 1'b1;
+          if (sequence_timer == GAIN_SETTLE_LAST) begin
+            sequence_timer <= '0;
+            division_request <= 1'b1;
+            phase <= GAIN_DIVISION;
+          end else begin
+            sequence_timer <= sequence_timer + 1'b1;
+          end
         end
 
         // An answer that ends in the cycle of the request belongs to an earlier division.
@@ -555,15 +556,22 @@ module nepsync_ctrl #(
         default: ;
       endcase
 
+      // Both counts are in.
       if (gain_ready) begin
+        preset_high <= 1'b0;
+        preset_low <= 1'b0;
         if (gain_failed) begin
           cal_fail <= 1'b1;
           phase <= FAILED;
         end else begin
           gain_difference <= faster_count - slower_count;
           gain_valid <= 1'b1;
-          division_request <= 1'b1;
-          phase <= GAIN_DIVISION;
+          if (preset_first) begin
+            phase <= RETURN_SETTLE;
+          end else begin
+            division_request <= 1'b1;
+            phase <= GAIN_DIVISION;
+          end
         end
       end
     end
