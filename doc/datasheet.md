@@ -235,7 +235,7 @@ The one-oscillator baseline at 800 MHz (`benches/sweeps/single.sp`) runs ring 0 
 
 ## Control logic
 
-The control logic nepsync_ctrl is placed and routed on sky130hd by the stock OpenROAD flow at its slow and fast corners (Control logic flow). The routed block is 173.8 by 173.8 um, 30,194 um², with 1,387 cells of 13,201 um², 203 of them flops, no routing, antenna or DRC violation, and a worst setup slack of 0.033 ns and hold slack of 0.089 ns at a 5% derate (`signoff sim signoff/nepsync.toml flow` on commit ea55333).
+The control logic nepsync_ctrl is placed and routed on sky130hd by the stock OpenROAD flow at its slow and fast corners (Control logic flow). The routed block is 32,957 um², with 1,527 cells of 14,129 um², 209 of them flops, no routing, antenna or DRC violation, and a worst setup slack of 0.032 ns and hold slack of 0.059 ns at a 5% derate (`signoff sim signoff/nepsync.toml flow` on commit 3188bc2).
 
 ![Routed control logic](plots/flow_ctrl.png)
 

@@ -158,13 +158,15 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **The upper preset level crawled at ss and -40 C.** The filter's standard preset pfets barely conduct near 1 V at 1.71 V and -40 C, so vctrl was still 101 mV short 640 ns after preset_high rose and took 5.49 us to settle. The two preset pfets are now low-threshold devices of 0.35 um, and vctrl settles within 4 mV in 123 ns there.
 
-**The lower preset level rang for 300 ns.** With the preset buffer on the pump's bias line of 10 uA, vctrl slewed down to 0.363 vdd at the buffer's 80 uA sink into the filter's 30 pF, undershot by 70 to 100 mV and rang, since near 0.36 vdd only the buffer's pmos input pair conducts. 320 ns after preset_low rose it lay 5.6, 9.9, 8.3, 4.1 and 1.1 mV from 0.363 vdd at tt, tt and -40 C, ss, ss and -40 C and ff, against 4 mV (`signoff sim signoff/nepsync.toml preset` on the lower tap alone, uncommitted on commit eebca62). One or two RC sections between the taps and the buffer did not mend it. The string's taps have about 95 kOhm of their own, and an RC slow enough to keep the buffer from slewing at ff did not settle within 4 mV in 320 ns at ss. The preset buffer now has a bias line of its own at 20 uA, which doubles each of its currents, and vctrl settles within 4 mV of the lower level in 160 to 238 ns. The bias cell and the preset buffer draw 287 uA at tt against 160 uA before, from an operating point of the two cells alone.
+**The lower preset level rang for 300 ns.** With the preset buffer on the pump's bias line of 10 uA, vctrl slewed down to 0.363 vdd at the buffer's 80 uA sink into the filter's 30 pF, undershot by 70 to 100 mV and rang, since near 0.36 vdd only the buffer's pmos input pair conducts. 320 ns after preset_low rose it lay 5.6, 9.9, 8.3, 4.1 and 1.1 mV from 0.363 vdd at tt, tt and -40 C, ss, ss and -40 C and ff, against 4 mV (`signoff sim signoff/nepsync.toml preset` on the lower tap alone, uncommitted on commit eebca62). One or two RC sections between the taps and the buffer did not mend it. The string's taps have about 95 kOhm of their own, and an RC slow enough to keep the buffer from slewing at ff did not settle within 4 mV in 320 ns at ss. The preset buffer now has a bias line of its own at 20 uA, which doubles each of its currents, and vctrl settles within 4 mV of the lower level in 160 to 238 ns. The bias cell and the preset buffer draw 287 uA at tt against 160 uA before, from an operating point of the two cells alone. At ff with the passives high vctrl had returned from the upper level only to 20.45 mV above vpreset 320 ns after the edge (preset bench at that crossing, commit 0c1ea11), and with the buffer's own line it returns to within 0.004 mV, and the lower level and its return lie within 1.62 and 0.16 mV. At ss with the passives low every level lies within 2.81 mV (`signoff sim benches/sweeps/sweeps.toml preset` at both crossings, commit adb8a75).
 
-**The bandwidth fell below 1.5 MHz with the count on the lock point's side.** Counted on the lock point's side, the steeper gain below vpreset lowers the codes, and the pump gain of 2, set when the count read the flatter ring above vpreset, left the least bandwidth at 1.34, 1.24 and 1.66 MHz at tt, ss and ff, with margins of 62.0, 61.1 and 60.15 degrees and cold starts of 17.95, 18.33 and 17.18 us (model bench by `signoff sim` at each corner, commit 0595fd0). Where the lock point lies within 30 mV of vpreset, at tt for N = 5 and 8 and at ss for N = 8, the search's count can fall on either side of the target, and the lower level reads 1.15 to 1.32 times the gain at the lock point while the upper one at ss for N = 8 reads 0.69 times. Two studies on the same parameter files did not land, each `nepmodel figures` built from a copy of the logic of commit 0595fd0 with one parameter changed. With K_DEFAULT of 3 the bandwidth spans 2.01 to 2.89, 1.84 to 3.38 and 2.32 to 2.79 MHz at tt, ss and ff, and the margin falls to 54.23 degrees at ss for N = 8, where the upper side's difference of 12 counts gives code 50. With K_DEFAULT of 2 and GAIN_SCALE of 250 it spans 1.68 to 2.51, 1.57 to 2.88 and 1.99 to 2.40 MHz with margins of at least 61.80, 57.64 and 61.22 degrees and cold starts of 17.83, 18.14 and 17.16 us. The pump gain is left at 2 until the straighter ring's tables are in, and bandwidth_low stands in `signoff/pending`.
+**The bandwidth fell below 1.5 MHz with the count on the lock point's side.** Counted on the lock point's side, the steeper gain below vpreset lowers the codes, and the pump gain of 2, set when the count read the flatter ring above vpreset, left the least bandwidth at 1.34, 1.24 and 1.66 MHz at tt, ss and ff, with margins of 62.0, 61.1 and 60.15 degrees and cold starts of 17.95, 18.33 and 17.18 us (model bench by `signoff sim` at each corner, commit 0595fd0). Where the lock point lies within 30 mV of vpreset, at tt for N = 5 and 8 and at ss for N = 8, the search's count can fall on either side of the target, and the lower level reads 1.15 to 1.32 times the gain at the lock point while the upper one at ss for N = 8 reads 0.69 times. Two studies on the same parameter files did not land, each `nepmodel figures` built from a copy of the logic of commit 0595fd0 with one parameter changed. With K_DEFAULT of 3 the bandwidth spans 2.01 to 2.89, 1.84 to 3.38 and 2.32 to 2.79 MHz at tt, ss and ff, and the margin falls to 54.23 degrees at ss for N = 8, where the upper side's difference of 12 counts gives code 50. With K_DEFAULT of 2 and GAIN_SCALE of 250 it spans 1.68 to 2.51, 1.57 to 2.88 and 1.99 to 2.40 MHz with margins of at least 61.80, 57.64 and 61.22 degrees and cold starts of 17.83, 18.14 and 17.16 us. At ss and -40 C for N = 8 the lock point at 1.054 V lies beyond the upper level in band 0, where the ring flattens, so the count reads 449 and 465 against 335 MHz/V and the bandwidth stays at 1.19 MHz as before, with a margin of 64.4 degrees (`signoff sim signoff/nepsync.toml model --corner ss --at temp=-40`, commit adb8a75). There K_DEFAULT of 3 gives 1.73 MHz and GAIN_SCALE of 250 gives 1.497 MHz. The pump gain is left at 2 until the straighter ring's tables are in, and bandwidth_low stands in `signoff/pending`.
 
 **A slipping loop qualified for lock once.** Pinned at 798 MHz for N = 8 after release, the loop's first clean run lasted up to a whole slip period of 400 samples, which 256 clean samples let through for 1.39 us. Lock now needs 512 clean samples, longer than any run of a loop that slips once in 500 cycles.
 
 **Pinned from reset, the slipping ring never reached the lock detector.** A pinned ring has no gain, so the calibration failed first. The case pins the ring at the release.
+
+**The routed block missed fb's period with the count on the lock point's side.** The first cut of the logic held the count at vpreset of the band override in a register of its own, 218 flops in all, and the routed block missed its setup by 0.04 ns at the slow corner from reg_addr to reg_rdata and by 0.01 ns in the fb counter (`bash flow/run.sh` on commit 0595fd0). Neither path had changed, but the block's placement had, and the flow of commit ea55333 had met them with 0.033 ns. With one register for the first count on either path the counter missed by 0.05 ns (the same command, uncommitted). The counter's saturation, a comparison of all ten bits ahead of its carry, now sits in a flop set on the edge that brings it to 1023, and the block meets setup with 0.032 ns and hold with 0.059 ns (`signoff sim signoff/nepsync.toml flow`, commit 3188bc2). An Icarus run with fb at 500 MHz read 1023 at both gain counts with the old counter and the new one.
 
 ## Run time
 

@@ -35,20 +35,20 @@ Each input from the analog blocks is driven as by a kit inv_2 and each register 
 
 ## Results
 
-The figures come from `signoff sim signoff/nepsync.toml flow` on commit ea55333, mapped for speed with fb at 3.4 ns, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command, on a machine of 8 cores that ran six simulations beside it.
+The figures come from `signoff sim signoff/nepsync.toml flow` on commit 3188bc2, mapped for speed with fb at 3.4 ns, with the flow's own files in `build/flow`. The times are those of the shell's `time` around that command, on a machine of 8 cores shared with other work. The run of commit ea55333, before the gain count on the lock point's side, gave a setup slack of 0.033 ns, a hold slack of 0.089 ns and 1,387 cells with 203 flops on a die of 30,194 um².
 
 | Figure | Value |
 |---|---|
 | routing violations after detailed routing | 0 |
 | antenna violations after detailed routing | 0 |
 | KLayout DRC errors on the final GDS | 0 |
-| worst setup slack, both corners, 5% derate | 0.033 ns |
-| worst hold slack, both corners, 5% derate | 0.089 ns |
-| die | 173.8 by 173.8 um, 30,194 um² |
-| cell area without fill | 13,201 um² |
-| cells without fill and taps | 1,387, of which 203 flops |
-| wall time on 2 cores | 5 min 6 s |
-| CPU time | 6.2 CPU-minutes of user time and 0.2 of system time |
+| worst setup slack, both corners, 5% derate | 0.032 ns |
+| worst hold slack, both corners, 5% derate | 0.059 ns |
+| die | 32,957 um² |
+| cell area without fill | 14,129 um² |
+| cells without fill and taps | 1,527, of which 209 flops |
+| wall time on 2 cores | 4 min 36 s |
+| CPU time | 6.9 CPU-minutes of user time and 0.1 of system time |
 
 The setup slack is that of the lock window at up and dn. The table below comes from the earlier run of commit 3694edb, mapped for area with fb at 4 ns, whose final database and SPEF were timed at each corner alone in an OpenROAD session. That session is not part of the bench.
 

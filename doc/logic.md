@@ -14,7 +14,7 @@ That band alone can leave the lock point near the end of the control window (the
 
 The ring's gain Kv at the lock point spreads from 235 to 579 MHz/V over N = 5 to 8 and the corners, and it grows with frequency, so a pump code of k x N left the loop bandwidth at 1.39 to 3.66 MHz (model bench in the sign-off run). The logic therefore measures the gain in the chosen band, whether the search or the override chose it, and scales the pump code by it.
 
-While hold is still asserted, the logic counts fb in the chosen band over 256-cycle windows at two preset levels, vpreset and the level on the lock point's side of it. The ring's tuning is curved, so a count between vpreset and a level on the far side reads the wrong part of the curve. The band's count at vpreset from the search decides the side. Where it was at least the window, the band runs at or above the target at vpreset, so its lock point lies below, and the logic raises preset_low, which moves the preset reference from 0.473 vdd to 0.363 vdd (about 0.85 V and 0.65 V at 1.8 V). Otherwise it raises preset_high, which moves it to 0.583 vdd (about 1.05 V). The count is the kept band's own, from the search or from the second band count, and band 7 always takes the lower level, since the search reaches it only with a count at or above the target. After 32 cycles for vctrl and the rings to settle the logic counts at the side level, drops it, waits 32 cycles again and counts at vpreset. The count at vpreset comes last because the loop is released from vpreset, so no further wait is needed and the calibration takes as long as the count at the upper level alone did.
+While hold is still asserted, the logic counts fb in the chosen band over 256-cycle windows at two preset levels, vpreset and the level on the lock point's side of it. The ring's tuning is curved, so a count between vpreset and a level on the far side reads the wrong part of the curve. The band's count at vpreset from the search decides the side. Where it was at least 64, the length of the search window, the band runs at or above the target at vpreset, so its lock point lies below, and the logic raises preset_low, which moves the preset reference from 0.473 vdd to 0.363 vdd (about 0.85 V and 0.65 V at 1.8 V). Otherwise it raises preset_high, which moves it to 0.583 vdd (about 1.05 V). The count is the kept band's own, from the search or from the second band count, and band 7 always takes the lower level, since the search reaches it only with a count at or above the target. After 32 cycles for vctrl and the rings to settle the logic counts at the side level, drops it, waits 32 cycles again and counts at vpreset. The count at vpreset comes last because the loop is released from vpreset, so no further wait is needed and the calibration takes as long as the count at the upper level alone did.
 
 The difference is taken so that a ring that tunes gives a positive one on either side, the count at vpreset less the lower level's, or the upper level's count less the count at vpreset. It is Kv dV x 256 x 10 ns / N, and the code is
 
@@ -71,7 +71,7 @@ With the count on the lock point's side the sequence up to the release is as lon
 
 ## Clock-domain crossing
 
-The fb counter runs on fb and is never sampled while it counts. The reference side raises a request for the length of the window. In the fb domain the request passes two flops, the counter restarts at 1 on the first fb edge that sees it and counts every fb edge while it stays high, and a third flop returns it as the acknowledge. When the request falls, the counter stops one fb edge before the acknowledge falls. The reference side brings the acknowledge in through two flops and reads the count only after it has seen the acknowledge rise and fall again, so the count has been still for at least two reference cycles. Before it raises a new request it waits for an acknowledge still high from an earlier window to fall, so a stale answer can't be taken for a new one. That wait has the same time-out, after which the count reads as zero. Both ends of the window pass the same synchroniser, so the count is exact to one fb edge. The counter saturates at four times the longest window, 1023 for the 256-cycle gain window, so a very fast band can't wrap and look slow. At 220 MHz of fb a gain window counts about 563.
+The fb counter runs on fb and is never sampled while it counts. The reference side raises a request for the length of the window. In the fb domain the request passes two flops, the counter restarts at 1 on the first fb edge that sees it and counts every fb edge while it stays high, and a third flop returns it as the acknowledge. When the request falls, the counter stops one fb edge before the acknowledge falls. The reference side brings the acknowledge in through two flops and reads the count only after it has seen the acknowledge rise and fall again, so the count has been still for at least two reference cycles. Before it raises a new request it waits for an acknowledge still high from an earlier window to fall, so a stale answer can't be taken for a new one. That wait has the same time-out, after which the count reads as zero. Both ends of the window pass the same synchroniser, so the count is exact to one fb edge. The counter saturates at four times the longest window, 1023 for the 256-cycle gain window, so a very fast band can't wrap and look slow. A flop set on the edge that brings the count to 1023 stops it, so the comparison lies off the counter's carry path. At 220 MHz of fb a gain window counts about 563.
 
 The fb domain is reset asynchronously by rst_n. While the request is low each of its flops has its reset value at its input, and the request stays low from reset until the first window, so rst_n may be released on any fb edge. The reference domain leaves reset through two flops, so all of its flops leave reset on the same edge. The PFD output up is captured at the rise of reference_delayed, taken again at the falling clk edge and then at the rising edge. dn is captured at the rise of feedback_delayed and passes two flops on the rising clk edge. The capture flops are reset by the reference domain's reset. Their state at the release does not matter, since the lock qualifier counts nothing before the release of the loop.
 
@@ -152,7 +152,7 @@ The same run holds the duty from 10 to 90% in steps of 5%. At each duty, at 787 
 
 `bash benches/logic/reset.sh` builds the reset test in Icarus into `build/logic/` and prints `reset_unknowns`. The test drives reset from an unknown level, then checks every output, preset_high and preset_low among them, and reg_rdata at all four addresses, for x or z in reset, after release and after writes of several values to every address. It also checks every 250 cycles while the sequence runs to its deadline. All of this is done once with fb and the PFD outputs idle and once with them toggling. reference_delayed follows clk and feedback_delayed follows fb 0.787 ns later throughout. While they toggle, fb runs at 9.3 ns, at 8 ns with preset_high set and at 10.6 ns with preset_low set, so the gain calibration passes on either side. fb runs above the target at vpreset, so the search keeps band 7, the calibration counts at the lower level, and the run goes on through the release to the deadline. The run of `bash benches/logic/reset.sh` on commit 0595fd0 printed `reset_unknowns = 0`. Copies of the logic with the reset value of band, icp or preset_high removed gave 18, 12 and 3 before reference_delayed was added, and they were not made again.
 
-The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 203 flops. The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference and feedback_delayed as fb at the PFD's input, each delayed by the cell's delay, at a reference duty of 50% unless a case sets another. The PFD raises up and dn a latency after their input edges and clears them the plant's reset pulse of 200 ps after the later one. The delay and the latency are 787 and 258 ps, the cell's tt figures, unless a case sets the ff pair of 654 and 159 ps or the ss pair of 931 and 385 ps. The latency is the clear time of the cell's bench less that reset pulse, so the plant's window is the circuit's at each corner. The divider bench at tt gives a reset pulse of 195.25 ps (`signoff sim signoff/nepsync.toml divider --corner tt`, run folder `build/signoff/nepsync.sim.divider/spec`), so the PFD's own latency there is about 263 ps, and the plant's is 5 ps shorter because its pulse is 5 ps longer. ss and ff were not run for this.
+The logic passes `verilator --lint-only -Wall` with no warning, and Yosys synthesis (`read_slang`, `synth -top nepsync_ctrl`, `check -assert`) with no problem and no latch, in 209 flops (commit 3188bc2). The self-checking bench that closes the loop around the model is described in the notes on the loop model (Loop model, section Logic bench). Its plant drives reference_delayed as the reference and feedback_delayed as fb at the PFD's input, each delayed by the cell's delay, at a reference duty of 50% unless a case sets another. The PFD raises up and dn a latency after their input edges and clears them the plant's reset pulse of 200 ps after the later one. The delay and the latency are 787 and 258 ps, the cell's tt figures, unless a case sets the ff pair of 654 and 159 ps or the ss pair of 931 and 385 ps. The latency is the clear time of the cell's bench less that reset pulse, so the plant's window is the circuit's at each corner. The divider bench at tt gives a reset pulse of 195.25 ps (`signoff sim signoff/nepsync.toml divider --corner tt`, run folder `build/signoff/nepsync.sim.divider/spec`), so the PFD's own latency there is about 263 ps, and the plant's is 5 ps shorter because its pulse is 5 ps longer. ss and ff were not run for this.
 
 The lock detector's cases are these, all at N = 8 on the tt plant.
 
