@@ -165,7 +165,7 @@ The lock detector's cases are these, all at N = 8 on the tt plant.
 | ring pinned at 784 MHz after the deadline | lock drops and cal_fail with hold follows 800 cycles later |
 | reference stepped by 2 ns after the deadline | lock drops, returns within 800 cycles, and neither cal_fail nor hold follows |
 
-The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. It now holds three cases of the counted gain (below). The run by `signoff sim signoff/nepsync.toml logic` on commit 0595fd0 (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 3 misses and 217 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
+The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. It now holds three cases of the counted gain (below). The run by `signoff sim signoff/nepsync.toml logic` on commit 0595fd0, and again on commit 3188bc2 with every case line the same (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 3 misses and 217 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
 
 | Case | Result |
 |---|---|
