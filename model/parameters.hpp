@@ -102,6 +102,7 @@ struct Parameters {
     double c2 = 0;               // F
     double vpreset = 0;          // V
     double vpreset_high = 0;     // V, the preset level while preset_high is set
+    double vpreset_low = 0;      // V, the preset level while preset_low is set
     double divider_delay = 0;    // s
     double control_tau = 0;      // s, lag from vctrl to the ring frequency at 800 MHz, zero without a record
     std::array<LagPoint, lag_n_highest - lag_n_lowest + 1> lag_at_n;   // the lag at each N's lock point
