@@ -213,7 +213,7 @@ line_rings() {
   local step=$1 onset=$2 ring supply index ports source
   for ring in reference shifted $(for index in $(line_indices); do printf "line%d " "$index"; done); do
     if [ "$ring" = reference ]; then supply=vdd_reference; else supply=vdd; fi
-    [ "$ring" = shifted ] || echo "xbias_$ring nbias_$ring nbias_pump_$ring vpreset_ref_$ring 0 vdd 0 bias"
+    [ "$ring" = shifted ] || echo "xbias_$ring nbias_$ring nbias_pump_$ring nbias_preset_$ring vpreset_ref_$ring 0 0 vdd 0 bias"
     ports=""
     for index in $(line_indices); do ports="$ports ${ring}_line$index ${ring}_gates$index"; done
     echo "x$ring vctrl band0 band1 band2 en spine_$ring coupled_$ring nbias_$ring $supply 0$(free_ports "$ring")$ports ring_probe"
