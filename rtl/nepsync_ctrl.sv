@@ -12,7 +12,7 @@ module nepsync_ctrl #(
   parameter int GAIN_WINDOW    = 256,
   parameter int GAIN_SCALE     = 200,
   parameter int GAIN_MIN_DIFFERENCE = 4,
-  parameter int K_DEFAULT      = 2
+  parameter int K_DEFAULT      = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -130,7 +130,7 @@ Every output except reg_rdata comes straight from a flop.
 | GAIN_WINDOW | 256 | window of each gain count, also the target of the override's first count at vpreset |
 | GAIN_SCALE | 200 | the code is k x N where the difference is GAIN_SCALE / N |
 | GAIN_MIN_DIFFERENCE | 4 | smallest difference taken as a tuning ring |
-| K_DEFAULT | 2 | pump gain at reset, held to 1 to 7; 3 put the second ring's bandwidth at up to 5.3 MHz at ss |
+| K_DEFAULT | 3 | pump gain at reset, held to 1 to 7; 3 puts the forced control path's bandwidth at 2.0 to 3.3 MHz over N and the corners, where 2 left it at 1.33 MHz at tt |
 
 COUNT_TIMEOUT covers the three fb edges and two reference cycles of the handshake down to an fb of about 10 MHz, far below the slowest band at vpreset divided by 8. Every count parameter must be at least 1.
 
