@@ -40,64 +40,60 @@ xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.07
 
 .subckt ring vctrl band0 band1 band2 en spine out nbias vdd vss
 
-* CONTROL CURRENT
-* The ring current is vctrl over one resistor in every band, so the control
-* current stays high and the band sets the range. The native follower
-* conducts from the bottom of the window at every corner and its slope is
-* near 0.78 across it.
-xvtoi pin vctrl control_source vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, two fingers of 10 um
-xcontrol0 control_source control_middle vss sky130_fd_pr__res_high_po w=0.35 l=14 $ one unit and three in parallel, 17.3 kOhm; 13 kOhm left bands 0 and 1 apart at ss
-xcontrol1 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
-xcontrol2 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
-xcontrol3 control_middle vss vss sky130_fd_pr__res_high_po w=0.35 l=14
+* CONTROL AMPLIFIER
+* The ring current is vctrl over a resistor. The amplifier drives the nstarve
+* line itself and senses it through a replica of the starving fingers, so the
+* line settles with the amplifier's loop and not behind a diode. A native pair
+* works over the whole window, 0.45 to 1.25 V, at 1.71 V, and its drains fold
+* into pfet cascodes so that the line can sit below vctrl.
+xin_plus fold_plus vctrl tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ten fingers of 4 um; the native bins end at L = 0.9 and 0.6 gives a third more gm for the lag at ss
+xin_minus fold_minus force tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight bias units, 90 uA at tt, for 2.7 ns at ss; six left 2.96 ns at the lock point
+xtop_plus fold_plus top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ six top units, 54 uA at tt; five left the folds without current at ss and -40 C
+xtop_minus fold_minus top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xcascode_plus mirror fold_bias fold_plus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_minus drive fold_bias fold_minus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_in mirror mirror mirror_in_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for the fold's pole, degenerated against its flicker noise
+xmirror_in_r mirror_in_source vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmirror_out drive mirror mirror_out_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_out_r mirror_out_source vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdrive drive nstarve sky130_fd_pr__res_generic_po w=1 l=4 $ 200 Ohm, a zero with the line's 2.6 pF, 49 degrees of margin at ff where 37 without
 
-* REFERENCE
-* The follower's source reaches 1.15 V, so its drain must stay near the
-* supply. A sparse low-threshold pfet shifts the reference gate below pin,
-* which sits 0.2 to 0.6 V under vdd instead of a diode's 0.75 V.
-xreference pin pgate reference_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference unit, four fingers of 2.5 um
-xreference_r0 vdd reference_source vss sky130_fd_pr__res_high_po w=0.35 l=14 $ four resistor units in parallel under a pfet unit
-xreference_r1 vdd reference_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xreference_r2 vdd reference_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xreference_r3 vdd reference_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xshift pgate pgate pin pin sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own well, a fortieth of the reference's density
-xshift_sink pgate vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 $ about 1.5 uA
-xshift_cap pin pgate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, ties pin to the gate above the loop's bandwidth
+* AMPLIFIER BIAS
+* One bias unit from the bias cell's ring line. The top sources copy it, and
+* its drop in the xhigh resistor holds the folds about 0.25 V under vdd.
+xtop_diode top_bias top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+xfold_r top_bias fold_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
+xbias_sink fold_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, a copy of the bias cell's diode
 
-* NSTARVE LINE
-* Two pfet units copy the reference into the nstarve diode. The line units
-* are four times the starving finger's length, so their flicker noise falls
-* with their area. The ring is starved lightly. At the top of the window the
-* stages run near their own speed, the nstarve line sets the tuning within a
-* band and the band sets the range. With one line unit each band tuned by only
-* 1.18 at ss, and with three the top fell to 720 MHz.
-xncopy0 ncopy_source0 pgate nstarve vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two reference units, line at twice the reference
-xncopy1 ncopy_source1 pgate nstarve vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xncopy0_r0 vdd ncopy_source0 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy0_r1 vdd ncopy_source0 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy0_r2 vdd ncopy_source0 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy0_r3 vdd ncopy_source0 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy1_r0 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy1_r1 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy1_r2 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xncopy1_r3 vdd ncopy_source1 vss sky130_fd_pr__res_high_po w=0.35 l=14
-xndiode nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two line units, the nfet side starved at the bottom of the window
+* REPLICA
+* A long nfet at the line's gate voltage. Its current, mirrored into the
+* force resistor, closes the loop at vctrl, so the line settles where the
+* replica carries vctrl over the resistor.
+xreplica sense drive vss vss sky130_fd_pr__nfet_01v8 w=12 l=3.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three fingers of 4 um, 70 uA at 0.85 V; at 55 uA the line was noisier than behind the diode
+xsense sense sense sense_source vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short for the loop's pole, wide for room at 1.25 V and ss
+xsense_r0 vdd sense_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8 $ four units in parallel, 0.94 kOhm
+xsense_r1 vdd sense_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xsense_r2 vdd sense_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xsense_r3 vdd sense_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xcopy force sense copy_source vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcopy_r0 vdd copy_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xcopy_r1 vdd copy_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xcopy_r2 vdd copy_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xcopy_r3 vdd copy_source vss sky130_fd_pr__res_high_po w=0.35 l=2.8
 
-* PSTARVE LINE
-* A third reference unit feeds an nfet diode, mirrored one to two into the
-* pstarve diode. Each nfet unit has its own resistor.
-xpcopy pcopy_source pgate nmirror vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one reference unit
-xpcopy_r0 vdd pcopy_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xpcopy_r1 vdd pcopy_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xpcopy_r2 vdd pcopy_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xpcopy_r3 vdd pcopy_source vss sky130_fd_pr__res_high_po w=0.35 l=14
-xnmirror nmirror nmirror nmirror_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
-xnmirror_r nmirror_source vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ one resistor unit under an nfet unit
-xpsink0 pstarve nmirror psink_source0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two mirror units, line at twice the reference
-xpsink1 pstarve nmirror psink_source1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsink0_r psink_source0 vss vss sky130_fd_pr__res_high_po w=0.35 l=14
-xpsink1_r psink_source1 vss vss sky130_fd_pr__res_high_po w=0.35 l=14
-xpdiode pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one line unit, the pfet side nearly unstarved
+* FORCE RESISTOR
+* Mostly n diffusion, whose resistance rises 26% from -40 to 125 C: at a fixed
+* current the ring runs 30% faster hot at the bottom of the window, and this
+* slope cancels most of it. The poly head keeps the diffusion's capacitance
+* off the amplifier's input.
+xforce_r force force_middle vss sky130_fd_pr__res_high_po w=0.35 l=1.62
+xforce_nd force_middle vss vss sky130_fd_pr__res_generic_nd w=0.42 l=33.3
+
+* NSTARVE AND PSTARVE LINES
+* The pstarve line is tied to vss: its fingers run fully on. At the lock
+* point the line had moved under 10 mV over the window and carried 3.8 pF,
+* and tied off it adds no lag and no noise.
 
 * ENABLE
 * Both switch lines are buffered here. A slow disable line once let the b
@@ -131,30 +127,30 @@ xselect_n2 select2 select_early2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0
 * drivers and the keeper into a0n are gated. The keeper into b0n stays on,
 * so a disabled ring rests with every pair complementary and starts at once
 * when enabled.
-xa0 b3n a0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=12 starve_n=36 starve_p=72
-xb0 a3n b0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=12 starve_n=36 starve_p=72
-xka0 b0n a0n pstarve nstarve enable disable vdd vss ring_gated_driver fingers=3 starve_n=9 starve_p=18 $ a quarter of stage 0
-xkb0 a0n b0n pstarve nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
+xa0 b3n a0n vss nstarve enable disable vdd vss ring_gated_driver fingers=12 starve_n=36 starve_p=72
+xb0 a3n b0n vss nstarve enable disable vdd vss ring_gated_driver fingers=12 starve_n=36 starve_p=72
+xka0 b0n a0n vss nstarve enable disable vdd vss ring_gated_driver fingers=3 starve_n=9 starve_p=18 $ a quarter of stage 0
+xkb0 a0n b0n vss nstarve vdd vss ring_driver fingers=3 starve_n=9 starve_p=18
 
 * STAGES 1 TO 3
 * Five fingers, where the node's own devices match its 20 fF of wire. Stage 3
 * has seven, since it drives stage 0.
-xa1 a0n a1n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
-xb1 b0n b1n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
-xa2 a1n a2n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
-xb2 b1n b2n pstarve nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
-xa3 a2n a3n pstarve nstarve vdd vss ring_driver fingers=7 starve_n=21 starve_p=42 $ tapered into stage 0
-xb3 b2n b3n pstarve nstarve vdd vss ring_driver fingers=7 starve_n=21 starve_p=42
+xa1 a0n a1n vss nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xb1 b0n b1n vss nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xa2 a1n a2n vss nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xb2 b1n b2n vss nstarve vdd vss ring_driver fingers=5 starve_n=15 starve_p=30
+xa3 a2n a3n vss nstarve vdd vss ring_driver fingers=7 starve_n=21 starve_p=42 $ tapered into stage 0
+xb3 b2n b3n vss nstarve vdd vss ring_driver fingers=7 starve_n=21 starve_p=42
 
 * KEEPERS
 * One finger, a fifth of stages 1 and 2. Weaker keepers gave a faster ring,
 * and every pair still starts complementary from enable.
-xka1 b1n a1n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
-xkb1 a1n b1n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
-xka2 b2n a2n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
-xkb2 a2n b2n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
-xka3 b3n a3n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
-xkb3 a3n b3n pstarve nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
+xka1 b1n a1n vss nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
+xkb1 a1n b1n vss nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
+xka2 b2n a2n vss nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
+xkb2 a2n b2n vss nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
+xka3 b3n a3n vss nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
+xkb3 a3n b3n vss nstarve vdd vss ring_driver fingers=1 starve_n=3 starve_p=6
 
 * BAND CAPACITORS
 xband_a0 a0n select0 select1 select2 vss ring_band
