@@ -647,23 +647,49 @@ proc bus_strap {net x y} {
     lappend bus_levels($net) $y
 }
 
+# Whether a strap of net from x to its column at height y would meet no
+# other net's strap.
+proc strap_fits {net x y} {
+    global columns bus_straps
+    set column $columns($net)
+    set left [expr {min($x, $column - 0.25)}]
+    set right [expr {max($x, $column + 0.25)}]
+    foreach {other_net other_left other_right other_y} $bus_straps {
+        set apart [expr {abs($other_y - $y)}]
+        if {($other_net ne $net || $apart > 0.001) && $apart < 0.435 && $left < $other_right + 0.14 && $right > $other_left - 0.14} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # A guarded device from the kit, its ring's lower left corner at (x, y), or
 # its lower right corner. Returns {diffusion pitch fingers ring pad type w
 # l}, boxes in the caller's um.
-proc part {type parameters x y {align left}} {
-    set diffusion_type [expr {[string match p* $type] ? "pdiff" : ([string match *nvt $type] ? "mvndiff" : "ndiff")}]
-    set cell [device $type [concat $parameters guard 1] $diffusion_type]
+proc diffusion_of {type} {
+    return [expr {[string match p* $type] ? "pdiff" : ([string match *nvt $type] ? "mvndiff" : "ndiff")}]
+}
+
+# Places a guarded cell by its ring's lower left corner, or its lower right
+# corner; returns the cell's offset and its ring.
+proc guarded_place {cell x y align} {
     lassign [extent $cell li] r1 r2 r3 r4
-    lassign [extent $cell $diffusion_type] d1 d2 d3 d4
     if {$align eq "right"} {
         set x [expr {$x - ($r3 - $r1)}]
     }
     set dx [expr {$x - $r1}]
     set dy [expr {$y - $r2}]
     instance $cell $dx $dy
+    return [list $dx $dy [list $x $y [expr {$r3 + $dx}] [expr {$r4 + $dy}]]]
+}
+
+proc part {type parameters x y {align left}} {
+    set diffusion_type [diffusion_of $type]
+    set cell [device $type [concat $parameters guard 1] $diffusion_type]
+    lassign [extent $cell $diffusion_type] d1 d2 d3 d4
+    lassign [guarded_place $cell $x $y $align] dx dy ring
     set count [dict get $parameters nf]
     set diffusion [list [expr {$d1 + $dx}] [expr {$d2 + $dy}] [expr {$d3 + $dx}] [expr {$d4 + $dy}]]
-    set ring [list $x $y [expr {$r3 + $dx}] [expr {$r4 + $dy}]]
     set pad [expr {[string match p* $type] ? 0.32 : 0.275}]
     return [list $diffusion [expr {($d3 - $d1 - 0.29) / $count}] $count $ring $pad \
         $type [dict get $parameters w] [dict get $parameters l]]
@@ -763,14 +789,14 @@ proc head_link {x1 x2 y} {
     rect m1 [expr {min($x1, $x2) - 0.125}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.125}] [expr {$y + 0.15}]
 }
 
-# REFERENCES
-# The V-to-I, the reference and its three copies with their resistor units,
-# the line mirror and sinks, and the pgate shift with its sink and MIM. Every
-# terminal leaves on a metal 2 strap to the left, to its net's metal 3
-# column in a bus at the cell's left edge; the rows' lines come into the same
-# bus from the left.
-set reference_nets {vdd vss vctrl pin pgate control_source reference_source ncopy_source0
-    ncopy_source1 pcopy_source nmirror nmirror_source psink_source0 psink_source1 pstarve nstarve}
+# CONTROL BLOCK
+# The amplifier, its bias, the replica and the force resistor of the control
+# path. The bus of metal 3 columns runs up the block's middle: the nfets and
+# the force resistor stand left of it, aligned to its left edge, the pfets
+# right of it. Every terminal reaches its net's column on a metal 2 strap,
+# and the rows' lines come into the bus from the left, across the nfets.
+set control_nets {vss nbias mirror_in_source mirror_out_source tail vctrl nstarve drive mirror
+    fold_plus fold_minus force force_middle sense fold_bias top_bias sense_source copy_source vdd}
 array set columns {}
 array set bus_levels {}
 set bus_straps {}
@@ -783,126 +809,215 @@ proc head {x y net ring} {
         rect li [expr {$x - 0.085}] [expr {min($y, $edge)}] [expr {$x + 0.085}] [expr {max($y, $edge)}]
     } else {
         column_via $x $y
-        bus_strap $net [expr {$x + 0.16}] $y
+        bus_strap $net [expr {$x < $::columns($net) ? $x - 0.16 : $x + 0.16}] $y
     }
 }
 
-proc references {name reach} {
-    global editing pins bus_levels bus_straps reference_nets columns
+# A guarded resistor of the kit other than the poly units, upright with its
+# ring's lower left corner at (x, y), or its lower right corner. Returns the
+# x of its contacts, the heights of its lower and upper contacts and its
+# ring.
+proc guarded {type parameters contact x y {align left}} {
+    set cell [device $type $parameters $contact]
+    lassign [extent $cell $contact] c1 c2 c3 c4
+    lassign [guarded_place $cell $x $y $align] dx dy ring
+    return [list [expr {$dx + ($c1 + $c3) / 2.0}] [expr {$dy + $c2 + 0.085}] [expr {$dy + $c4 - 0.085}] $ring]
+}
+
+# The lowest height from y at which a part's straps, to its ring, even and
+# odd columns and gate, meet no other net's strap.
+proc part_clear {type parameters x y align nets} {
+    set diffusion_type [diffusion_of $type]
+    set cell [device $type [concat $parameters guard 1] $diffusion_type]
+    lassign [extent $cell li] r1 r2 r3 r4
+    lassign [extent $cell $diffusion_type] d1 d2 d3 d4
+    set pad [expr {[string match p* $type] ? 0.32 : 0.275}]
+    lassign [strap_offsets $parameters] low half
+    set edge [expr {$align eq "right" ? $x - ($r3 - $r1) : $x + ($r3 - $r1)}]
+    lassign $nets ring even odd gate
+    while 1 {
+        set middle [expr {$y + ($d2 + $d4) / 2.0 - $r2}]
+        set levels [list $ring [expr {$middle - $low}] $even [expr {$middle - $half}] \
+            $odd [expr {$middle + $half}] $gate [expr {$y + $d4 - $r2 + $pad}]]
+        set fits 1
+        foreach {net level} $levels {
+            if {![strap_fits $net $edge $level]} { set fits 0 }
+        }
+        if {$fits} { return $y }
+        set y [expr {$y + 0.05}]
+    }
+}
+
+# Place a stack of parts upwards from height y, aligned to x on the given
+# side; each entry is type, parameters, the nets of even and odd columns,
+# gate and ring. Returns the height above the last part.
+proc part_stack {stack x y align} {
+    set index 0
+    set edge $x
+    set well {}
+    foreach {type parameters even odd gate ring} $stack {
+        set next_type [lindex $stack [expr {$index + 6}]]
+        incr index 6
+        # Up until every strap of the part meets no other net's.
+        set y [part_clear $type $parameters $x $y $align [list $ring $even $odd $gate]]
+        set part [part $type $parameters $x $y $align]
+        set middle [part_middle $part]
+        # Straps inside the ring and the diffusion's contact columns.
+        lassign [strap_offsets $parameters] low half
+        part_ring $part [expr {$middle - $low}] $ring
+        part_strap $part 0 [expr {$middle - $half}] $even
+        part_strap $part 1 [expr {$middle + $half}] $odd
+        part_gate $part above $gate
+        lassign [lindex $part 3] r1 r2 r3 r4
+        set edge [expr {$align eq "right" ? min($edge, $r1) : max($edge, $r3)}]
+        # Pfets next to each other share one well, bridged across the gap.
+        if {[string match p* $type]} {
+            set cell [device $type [concat $parameters guard 1] pdiff]
+            lassign [extent $cell nwell] w1 w2 w3 w4
+            lassign [extent $cell li] l1 l2 l3 l4
+            set this [list [expr {$r1 + $w1 - $l1}] [expr {$r2 + $w2 - $l2}] [expr {$r1 + $w3 - $l1}] [expr {$r2 + $w4 - $l2}]]
+            if {$well ne {}} {
+                rect nwell [expr {min([lindex $well 0], [lindex $this 0])}] [expr {[lindex $well 3] - 0.1}] \
+                    [expr {max([lindex $well 2], [lindex $this 2])}] [expr {[lindex $this 1] + 0.1}]
+            }
+            set well $this
+        } else {
+            set well {}
+        }
+        set shared [expr {[string match p* $type] && [string match p* $next_type]}]
+        set y [expr {$r4 + ([string match p* $type] && !$shared ? ([string match p* $next_type] ? 1.8 : 1.3) : 0.5)}]
+    }
+    return [list $y $edge]
+}
+
+# Heights of a part's ring strap below its middle and of its column straps
+# either side of it, inside its ring and its contact columns.
+proc strap_offsets {parameters} {
+    if {[dict get $parameters w] < 2} {
+        return {0.85 0.25}
+    }
+    return {1.5 0.6}
+}
+
+# Width of the ring of a group of resistor units.
+proc units_width {type length count} {
+    lassign [extent [device $type [list l $length nx $count] xpolycontact] li] r1 r2 r3 r4
+    return [expr {$r3 - $r1}]
+}
+
+proc control {name reach} {
+    global editing pins bus_levels bus_straps control_nets columns
     set here $editing
     edit $name
     array unset bus_levels
     array unset columns
     set bus_straps {}
-    foreach net $reference_nets { set columns($net) [expr {0.55 + 0.8 * [lsearch $reference_nets $net]}] }
-    set x [expr {$columns(nstarve) + 0.85}]
+    set bus_left 0
+    foreach net $control_nets { set columns($net) [expr {$bus_left + 0.55 + 0.8 * [lsearch $control_nets $net]}] }
+    set bus_right [expr {$bus_left + 0.8 * [llength $control_nets] + 0.3}]
+    set left [expr {$bus_left - 0.6}]
+    set right [expr {$bus_right + 0.6}]
 
-    # RESISTOR UNITS
-    # From the left: four units under each of the reference and its three
-    # copies, vdd on their upper heads; then the control resistor, one unit
-    # in series with three in parallel, the mirror's unit and the two sinks'
-    # units.
-    lassign [units res_high_po_0p35 14 23 $x 0.3] xs low high ring
-    foreach group {0 1 2 3} net {reference_source ncopy_source0 ncopy_source1 pcopy_source} step {-0.88 -0.44 0 0.44} {
-        set first [expr {4 * $group}]
-        head_link [lindex $xs $first] [lindex $xs [expr {$first + 3}]] [expr {$low + 0.66}]
-        head [lindex $xs [expr {$first + 3}]] [expr {$low + $step}] $net $ring
+    # NFETS
+    # Above the left resistors, the tallest of which is the mirror's.
+    lassign [extent [device res_high_po_0p35 {l 5 nx 2} xpolycontact] li] r1 r2 r3 r4
+    set units_top [expr {0.3 + $r4 - $r2}]
+    set stack {
+        nfet_01v8 {w 4.5 l 2 nf 4} vss tail nbias vss
+        nfet_03v3_nvt {w 4 l 0.6 nf 10} tail fold_plus vctrl vss
+        nfet_03v3_nvt {w 4 l 0.6 nf 10} tail fold_minus force vss
+        nfet_01v8 {w 4 l 3.5 nf 3} vss sense drive vss
+        nfet_01v8 {w 1 l 0.5 nf 1} mirror_in_source mirror mirror vss
+        nfet_01v8 {w 1 l 0.5 nf 1} mirror_out_source drive mirror vss
+        nfet_01v8 {w 2 l 2 nf 1} vss fold_bias nbias vss
     }
-    head_link [lindex $xs 0] [lindex $xs 15] [expr {$high - 0.66}]
-    head [lindex $xs 0] [expr {$high - 0.44}] vdd $ring
-    head_link [lindex $xs 16] [lindex $xs 19] [expr {$low + 0.66}]
-    head [lindex $xs 16] $high control_source $ring
-    head [lindex $xs 17] $high vss $ring
-    head [lindex $xs 18] $high vss $ring
-    head [lindex $xs 19] $high vss $ring
-    foreach i {20 21 22} net {nmirror_source psink_source0 psink_source1} step {0.44 0.88 -0.88} {
-        head [lindex $xs $i] $low vss $ring
-        head [lindex $xs $i] [expr {$high + $step}] $net $ring
+    lassign [part_stack $stack $left [expr {$units_top + 1.3}] right] y stack_left
+
+    # LINE RESISTOR
+    # drive to nstarve, at the top of the nfets.
+    lassign [guarded res_generic_po {w 1 l 4} pc $left $y right] x low high ring
+    column_via $x $low
+    bus_strap nstarve [expr {$x - 0.16}] $low
+    column_via $x $high
+    bus_strap drive [expr {$x - 0.16}] $high
+    part_ring [list {} {} {} $ring] [expr {($low + $high) / 2.0}] vss
+    set left_top [lindex $ring 3]
+
+    # LEFT RESISTORS
+    # From the bus leftwards: the mirror's two degeneration units, the force
+    # resistor's poly head and the fold bias unit, each in its own ring, with
+    # their straps at heights of their own.
+    set x $left
+    set width [units_width res_high_po_0p35 5 2]
+    lassign [units res_high_po_0p35 5 2 [expr {$x - $width}] 0.3] xs low high ring
+    foreach unit $xs net {mirror_in_source mirror_out_source} step {0.44 -0.44} {
+        head $unit $low vss $ring
+        head $unit [expr {$high + $step}] $net $ring
     }
     part_ring [list {} {} {} $ring] [expr {$low + 1.45}] vss
-    set resistor_ring $ring
+    set x [expr {$x - $width - 0.6}]
+    set width [units_width res_high_po_0p35 1.62 1]
+    lassign [units res_high_po_0p35 1.62 1 [expr {$x - $width}] 0.3] xs low high ring
+    head [lindex $xs 0] [expr {$low + 0.44}] force_middle $ring
+    head [lindex $xs 0] $high force $ring
+    part_ring [list {} {} {} $ring] [expr {$low + 1.45}] vss
+    set x [expr {$x - $width - 0.6}]
+    set width [units_width res_xhigh_po_0p35 3 1]
+    lassign [units res_xhigh_po_0p35 3 1 [expr {$x - $width}] 0.3] xs low high ring
+    head [lindex $xs 0] [expr {$low - 0.44}] fold_bias $ring
+    head [lindex $xs 0] [expr {$high + 0.44}] top_bias $ring
+    part_ring [list {} {} {} $ring] [expr {$low + 1.45}] vss
+    set x [expr {min($x - $width, $stack_left) - 0.6}]
 
-    # SHIFT SINK
-    # 140 um of res_xhigh_po as four units, pgate to ground, right of the
-    # transistors above the resistor units, whose ring its own joins in li.
-    # Its one strap crosses below the transistors' straps.
-    set resistor_top [lindex $ring 3]
-    set width [expr {ceil(([lindex $ring 2] + 0.3) * 10) / 10.0}]
-    lassign [units res_xhigh_po_0p35 35 4 [expr {$x + 8.2}] [expr {$resistor_top + 0.4}]] xs low high ring
-    rect li [lindex $ring 0] [expr {$resistor_top - 0.17}] [expr {[lindex $ring 0] + 0.17}] [expr {[lindex $ring 1] + 0.17}]
-    column_via [lindex $xs 0] [expr {$low - 0.88}]
-    bus_strap pgate [expr {[lindex $xs 0] + 0.16}] [expr {$low - 0.88}]
-    head [lindex $xs 3] $low vss $ring
-    head_link [lindex $xs 1] [lindex $xs 2] [expr {$low + 0.8}]
-    head_link [lindex $xs 0] [lindex $xs 1] $high
-    head_link [lindex $xs 2] [lindex $xs 3] $high
+    # FORCE RESISTOR
+    # The n diffusion upright at the block's left edge, force_middle at its
+    # lower end and its upper end in li to its own ring.
+    lassign [guarded res_generic_nd {w 0.42 l 33.3} ndc $x 0.3 right] x low high ring
+    rect li [expr {$x - 0.085}] $high [expr {$x + 0.085}] [lindex $ring 3]
+    column_via $x $low
+    bus_strap force_middle [expr {$x - 0.16}] $low
+    # Its ring reaches vss at the first height from the top where the
+    # strap meets no other.
+    set y [expr {[lindex $ring 3] - 0.3}]
+    while {![strap_fits vss [lindex $ring 2] $y]} { set y [expr {$y - 0.05}] }
+    part_ring [list {} {} {} $ring] $y vss
 
-    # SHIFT CAPACITOR
-    # Over the resistor units, 1.34 um clear of the bus. Both plates reach
-    # their columns on metal 4, the bottom plate from an island of metal 3
-    # left of the plate.
-    set capacitor [device cap_mim_m3_1 {w 16 l 16} mimcap]
-    lassign [extent $capacitor m3] c1 c2 c3 c4
-    set cx [expr {[lindex $resistor_ring 0] + 0.6 - $c1}]
-    set cy [expr {0.6 - $c2}]
-    instance $capacitor $cx $cy
-    set plate [expr {$cx + $c1}]
-    rect m3 [expr {$plate - 0.8}] 1.6 [expr {$plate + 0.1}] 2.4
-    via3 [expr {$plate - 0.5}] 2.0
-    rect m4 [expr {$columns(pgate) - 0.3}] 1.7 [expr {$plate - 0.3}] 2.3
-    via3 $columns(pgate) 2.0
-    set reaches(pgate) 2.0
-    lassign [extent $capacitor m4] t1 t2 t3 t4
-    rect m4 $columns(pin) 6.7 [expr {$cx + $t1 + 0.3}] 7.3
-    via3 $columns(pin) 7.0
-    set reaches(pin) 7.0
+    # RIGHT RESISTORS
+    # The sense and copy degeneration, four units each, vdd on their lower
+    # heads.
+    lassign [units res_high_po_0p35 2.8 8 $right 0.3] xs low high ring
+    head_link [lindex $xs 0] [lindex $xs 7] [expr {$low - 0.0}]
+    head [lindex $xs 0] $low vdd $ring
+    head_link [lindex $xs 0] [lindex $xs 3] $high
+    head [lindex $xs 0] $high sense_source $ring
+    head_link [lindex $xs 4] [lindex $xs 7] $high
+    head [lindex $xs 7] [expr {$high + 0.5}] copy_source $ring
+    part_ring [list {} {} {} $ring] [expr {$low + 1.45}] vss
 
-    # TRANSISTORS
-    # Stacked above the resistor units and the sink's strap; each ring goes
-    # to its supply.
-    set y [expr {[lindex $resistor_ring 3] + 1.3}]
+    # PFETS
+    # The top sources are each two parts of seven fingers, so that the block
+    # stays narrow.
     set stack {
-        pfet_01v8_lvt {w 2.5 l 1 nf 4} reference_source pin pgate vdd
-        pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source0 nstarve pgate vdd
-        pfet_01v8_lvt {w 2.5 l 1 nf 4} ncopy_source1 nstarve pgate vdd
-        pfet_01v8_lvt {w 2.5 l 1 nf 4} pcopy_source nmirror pgate vdd
-        pfet_01v8_lvt {w 4 l 0.5 nf 8} pin pgate pgate pin
-        nfet_03v3_nvt {w 4 l 0.9 nf 5} control_source pin vctrl vss
-        nfet_01v8 {w 4 l 1 nf 1} nmirror_source nmirror nmirror vss
-        nfet_01v8 {w 4 l 1 nf 1} psink_source0 pstarve nmirror vss
-        nfet_01v8 {w 4 l 1 nf 1} psink_source1 pstarve nmirror vss
+        pfet_01v8_lvt {w 4 l 0.5 nf 4} sense_source sense sense vdd
+        pfet_01v8_lvt {w 4 l 0.5 nf 4} copy_source force sense vdd
+        pfet_01v8_lvt {w 4 l 0.5 nf 1} fold_plus mirror fold_bias vdd
+        pfet_01v8_lvt {w 4 l 0.5 nf 1} fold_minus drive fold_bias vdd
+        pfet_01v8_lvt {w 4 l 1 nf 2} vdd top_bias top_bias vdd
+        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_plus top_bias vdd
+        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_plus top_bias vdd
+        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_minus top_bias vdd
+        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_minus top_bias vdd
     }
-    set index 0
-    foreach {type parameters even odd gate ring} $stack {
-        set next_type [lindex $stack [expr {$index + 6}]]
-        set next_ring [lindex $stack [expr {$index + 11}]]
-        incr index 6
-        set part [part $type $parameters $x $y]
-        set middle [part_middle $part]
-        part_ring $part [expr {$middle - 1.5}] $ring
-        part_strap $part 0 [expr {$middle - 0.6}] $even
-        part_strap $part 1 [expr {$middle + 0.6}] $odd
-        part_gate $part above $gate
-        # The reference and its copies share one well; other wells keep
-        # the well spacing.
-        lassign [lindex $part 3] r1 r2 r3 r4
-        set shared [expr {$ring eq "vdd" && $next_ring eq "vdd"}]
-        if {$shared} {
-            lassign [extent [device $type [concat $parameters guard 1] pdiff] nwell] w1 w2 w3 w4
-            lassign [extent [device $type [concat $parameters guard 1] pdiff] li] l1 l2 l3 l4
-            rect nwell [expr {$r1 + $w1 - $l1}] [expr {$r4 - 0.5}] [expr {$r3 + $w3 - $l3}] [expr {$r4 + 1.1}]
-        }
-        set y [expr {$r4 + ([string match p* $type] && !$shared ? ([string match p* $next_type] ? 1.8 : 1.3) : 0.5)}]
-    }
-    set pins($name,height) $y
+    lassign [part_stack $stack $right [expr {[lindex $ring 3] + 1.3}] left] right_top right_edge
+    set pins($name,height) [expr {max($left_top, $right_top)}]
 
     # BUS
     # A column runs through its straps and the heights that others reach;
-    # vctrl runs down to the cell's edge.
+    # vctrl runs down to the block's bottom.
     dict for {net levels} $reach {
         foreach level $levels { lappend reaches($net) $level }
     }
-    foreach net $reference_nets {
+    foreach net $control_nets {
         set levels {}
         if {[info exists bus_levels($net)]} { set levels $bus_levels($net) }
         if {[info exists reaches($net)]} { set levels [concat $levels $reaches($net)] }
@@ -915,7 +1030,6 @@ proc references {name reach} {
             foreach level $bus_levels($net) { via2 $x $level }
         }
     }
-    set pins($name,width) $width
     edit $here
 }
 
@@ -996,7 +1110,7 @@ while {[llength $band_xs] < 4} {
 }
 set band_end [expr {[lindex $band_xs 3] + $band_width}]
 set minimum [expr {$band_end - $x_a + 0.5}]
-diodes diodes_a 1 2 $minimum
+diodes diodes_a 0 0 $minimum
 diodes diodes_b 0 0 $pins(diodes_a,width)
 instance diodes_a $x_a $top
 instance diodes_b $x_b [expr {-$top}] v
@@ -1133,10 +1247,11 @@ foreach {sign start} [list 1 0 -1 $offset] {
     rect nwell $end [expr {min($low, $high)}] [expr {$end + 0.5}] [expr {max($low, $high)}]
 }
 
-# REFERENCES AND THEIR BUS
+# CONTROL BLOCK AND ITS BUS
 # Each row's lines and supplies at its far end may come across to the bus;
 # the rows meet each other at the trunks. Each net crosses on the first of
-# its lines, row a's before row b's, whose strap meets no other.
+# its lines, row a's before row b's, that meets no other strap. The pstarve
+# lines cross to vss.
 set bottom [expr {-$height}]
 set control_x [expr {max($x_a, $x_b, $band_end + $offset) + 0.8}]
 set crossings {}
@@ -1144,23 +1259,30 @@ dict for {net levels} [row_lines 0] {
     foreach y $levels { lappend crossings $net [expr {$x_a - 0.5}] [expr {$top + $y}] }
     foreach y $levels { lappend crossings $net [expr {$x_b - 0.5}] [expr {-$top - $y}] }
 }
+proc crossing_net {net} { return [expr {$net eq "pstarve" ? "vss" : $net}] }
 set reach {}
 foreach {net x y} $crossings {
-    dict lappend reach $net [expr {$y - $bottom}]
+    dict lappend reach [crossing_net $net] [expr {$y - $bottom}]
 }
-references references $reach
+# The bias line comes over the top of the cell from the left block.
+set nbias_y [expr {$height + 1.45}]
+dict lappend reach nbias [expr {$nbias_y - $bottom}]
+control control $reach
 edit ring
-instance references $control_x $bottom
+set block_left [lindex [extent control li] 0]
+set block_x [expr {$control_x + 0.6 - $block_left}]
+instance control $block_x $bottom
 set shifted {}
 foreach {net left right y} $bus_straps {
-    lappend shifted $net [expr {$left + $control_x}] [expr {$right + $control_x}] [expr {$y + $bottom}]
+    lappend shifted $net [expr {$left + $block_x}] [expr {$right + $block_x}] [expr {$y + $bottom}]
 }
 set bus_straps $shifted
-foreach net $reference_nets { set columns($net) [expr {$control_x + 0.55 + 0.8 * [lsearch $reference_nets $net]}] }
+foreach net $control_nets { set columns($net) [expr {$block_x + 0.55 + 0.8 * [lsearch $control_nets $net]}] }
+set control_columns [array get columns]
 foreach net [dict keys [row_lines 0]] {
     set crossed 0
     foreach {name x y} $crossings {
-        if {$name eq $net && ![catch {bus_strap $net $x $y}]} {
+        if {$name eq $net && ![catch {bus_strap [crossing_net $net] $x $y}]} {
             set crossed 1
             break
         }
@@ -1284,6 +1406,12 @@ foreach net {select0 select1 select2 vdd vss enable disable spine hold_source nb
     riser $columns($net) $bus_levels($net)
 }
 
+# BIAS LINE
+# Over the top of the cell on metal 3, above the spine's column, to the
+# control block's column.
+rect m3 [expr {$columns(nbias) - 0.25}] [tcl::mathfunc::max {*}$bus_levels(nbias)] [expr {$columns(nbias) + 0.25}] [expr {$nbias_y + 0.25}]
+rect m3 [expr {$columns(nbias) - 0.25}] [expr {$nbias_y - 0.25}] [expr {[dict get $control_columns nbias] + 0.25}] [expr {$nbias_y + 0.25}]
+
 foreach net {nbias en band0 band1 band2} {
     rect m3 [expr {$columns($net) - 0.25}] $bottom [expr {$columns($net) + 0.25}] [tcl::mathfunc::min {*}$bus_levels($net)]
 }
@@ -1291,7 +1419,7 @@ foreach net {nbias en band0 band1 band2} {
 # PORTS
 # In the order of spice/ring.spice: vctrl band0 band1 band2 en spine out
 # nbias vdd vss.
-set x [expr {$control_x + 0.55 + 0.8 * [lsearch $reference_nets vctrl]}]
+set x [dict get $control_columns vctrl]
 pin vctrl m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
 foreach net {band0 band1 band2 en} {
     set x $columns($net)

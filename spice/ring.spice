@@ -48,15 +48,15 @@ xswitch2 plate2 select2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.07
 * into pfet cascodes so that the line can sit below vctrl.
 xin_plus fold_plus vctrl tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ten fingers of 4 um; the native bins end at L = 0.9 and 0.6 gives a third more gm for the lag at ss
 xin_minus fold_minus force tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight bias units, 90 uA at tt, for 2.7 ns at ss; six left 2.96 ns at the lock point
-xtop_plus fold_plus top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ six top units, 54 uA at tt; five left the folds without current at ss and -40 C
-xtop_minus fold_minus top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ nine bias units, 100 uA at tt, for 2.9 ns at ss on the drawn cell
+xtop_plus fold_plus top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ seven top units, 12 uA left for each fold at tt; five left none at ss and -40 C
+xtop_minus fold_minus top_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 xcascode_plus mirror fold_bias fold_plus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascode_minus drive fold_bias fold_minus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_in mirror mirror mirror_in_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for the fold's pole, degenerated against its flicker noise
-xmirror_in_r mirror_in_source vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmirror_in_r mirror_in_source vss vss sky130_fd_pr__res_high_po w=0.35 l=5
 xmirror_out drive mirror mirror_out_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_out_r mirror_out_source vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmirror_out_r mirror_out_source vss vss sky130_fd_pr__res_high_po w=0.35 l=5
 xdrive drive nstarve sky130_fd_pr__res_generic_po w=1 l=4 $ 200 Ohm, a zero with the line's 2.6 pF, 49 degrees of margin at ff where 37 without
 
 * AMPLIFIER BIAS
