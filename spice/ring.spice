@@ -57,7 +57,7 @@ xmirror_in mirror mirror mirror_in_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 
 xmirror_in_r mirror_in_source vss vss sky130_fd_pr__res_high_po w=0.35 l=5
 xmirror_out drive mirror mirror_out_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirror_out_r mirror_out_source vss vss sky130_fd_pr__res_high_po w=0.35 l=5
-xdrive drive nstarve sky130_fd_pr__res_generic_po w=1 l=4 $ 200 Ohm, a zero with the line's 2.6 pF, 49 degrees of margin at ff where 37 without
+xdrive drive nstarve sky130_fd_pr__res_generic_po w=1 l=4 $ 200 Ohm, a zero with the line's 2.6 pF, 49 degrees of margin at ff on the schematic where 37 without
 
 * AMPLIFIER BIAS
 * One bias unit from the bias cell's ring line. The top sources copy it, and

@@ -419,3 +419,87 @@ The failures below were met when the benches first ran the extracted second ring
 **The lock run's mean carried the restart's swing.** Started in phase with fb and settled for 20 cycles, the lock run at ss gave a static phase error of 16.29 ps, but the means of the two halves of its 100 cycles differed by 4.41 ps (`signoff sim` at ss, commit c40b87a). The PFD error came within 3 ps of fb by cycle 11 and then swung out to 19 ps and back to 10 ps over the next 110 cycles, about three times the 36 cycles of the filter's zero, so 20 cycles caught the swing at its height. The 100-cycle mean from cycle 11 differed from that from cycle 21 by 0.5 ps and spans the swing, so the lock run now settles for 10 cycles. On commit 810c0a1 it gave 15.90 ps with 0.53 ps between the halves, in 1069 CPU seconds against 1720 for the longer run on a busier machine.
 
 **The array's search overshot the second ring's bands.** The band walk guessed the next band from a band ratio of 1.08, the first ring's, while the second ring's bands 0 to 3 lie 1.16 to 1.24 apart at 0.85 V (ring bench at tt, ss and ff), and the control steps started from a gain of 450 MHz/V. At ff one sample counted bands 1, 5, 2, 4 and 3 before its control steps. The walk now takes a ratio of 1.2, and the control steps follow a parabola through the latest count, bent by about -950 MHz/V² as the second ring's tuning is between vpreset and the lock point. In the array bench at ff by `signoff sim` on commit e4a8d5f, six of the nine runs took five counts, one took 12 when the counts scattered by more than the tolerance near the lock point, and every run kept its band.
+
+## Control path
+
+The control path of the second ring, a native follower into a resistor with a shifted pfet reference copied onto two line diodes, was replaced by an amplifier that drives the nstarve line itself (spice/ring.spice, sections CONTROL AMPLIFIER to NSTARVE AND PSTARVE LINES, and Ring layout, section Control block).
+
+### The first V-to-I
+
+The design review's figures of the control path of commit 8b340a1, kept for comparison: the ring's frequency followed a vctrl step with a lag of 9.1, 11.9 and 7.4 ns at tt, ss and ff (model bench), and that lag cost about 16 degrees at 3.7 MHz, so the phase margin at ss was 51.6 degrees. Band 0 at ss and 125 C gained 539, 326, 176 and 44 MHz/V over the four steps of 0.2 V from 0.45 V. Band 0 at 0.45 V ran at 426.9 MHz at ss and -40 C and at 636.7 MHz at 125 C, 49% more, and a band held from -40 C at ss lost lock near 89 C in the drift sweep. By hand on the joined extraction of 8b340a1 at tt and vctrl 0.83 V, the nstarve diode carried 67 uA, the whole path 155 uA from the ring's supply, and the nstarve line's noise was 21.9 nV/rtHz at 1 MHz.
+
+### Hand calculation
+
+The nstarve line carries about 420 um of starving gates at L = 0.5, 1.8 pF, and about 2.1 pF with wiring and the ring running (the lag of 6.0 ns behind a diode of 0.35 mS at tt, run s_lin1 below); the amplifier's AC runs, with the ring disabled and its starving fingers in deep triode, see 3.0 pF. The ring itself answers a step on a stiff line with a fitted lag of about 1.0 ns at ss (run k20), so 3 ns leaves 2 ns for the line. Behind a diode that needs gm = C / 2 ns, about 1.05 mS; at the line's overdrive of 0.35 to 0.45 V a diode gives about 5 mS/mA, so about 210 uA into it, three times the present diode, and its copies would load the V-to-I's gate line as heavily. An amplifier that drives the line directly and senses it through a replica settles with tau = C / (Gm beta), where beta = dF/dVn = 2 F / Vov, 2.5 to 4 over the window, the gain from the line to the force node; 2 ns needs Gm of 0.3 to 0.45 mS, about 20 uA a side of a native pair in weak inversion. With the line as the dominant pole, the amplifier's unity lies at 50 to 100 MHz, and the nodes behind it must stay above about 300 MHz: the sense diode (gm about 0.4 mS on 0.15 pF), the force node (10 kOhm on 40 fF), the folds (0.2 mS on 50 fF) and the mirror. For the input range, a native nfet at 5 to 20 uA and W/L of 20 needs 0.10 to 0.16 V at ss and -40 C, 0.02 to 0.06 V at ss and 125 C and 0.05 to 0.11 V at ff and -40 C (1.89 V), so at 0.45 V its tail keeps 0.29 V against 0.18 V of saturation, and with its drains folded at 0.25 V under vdd it saturates up to 1.25 V. An lvt pfet pair needs 0.73 to 0.83 V at ss and -40 C, which caps its input at 0.73 V, and an lvt nfet pair 0.54 to 0.60 V, which floors it at 0.72 V.
+
+### Hand runs of the control path
+
+While designing, each run took the joined extraction of the cell of commit 8b340a1 (the build of `make extracted` on 8b340a1), removed its control devices and the wiring of their nets, and added the schematic control block with estimated wire loads, so that the core carried its drawn loads. The ring bench's deck (benches/ring.sp with its fixture) and the model bench's lag deck (benches/model/lag.sp, filled as benches/model/measure.sh fills it, fitted by lag.awk) ran by hand with the sign-off decks' model header in build/ctl. A lag run's lock point follows the model bench's rule, the band nearest the target at vpreset and the control voltage where its tuning meets the target. The AC runs broke the loop at the amplifier's force input. Runs named ext ran the same decks on the joined extraction of the drawn cell.
+
+| Run | Netlist | Figures |
+|---|---|---|
+| s_old_p, s_k1, s_k2.5 | ideal line currents into the nstarve diode, old pstarve path; pstarve on vss; diode and current times 2.5 | lag at tt 6.19, 5.83 and 2.63 ns |
+| s_lin1 | ideal current of 86 uA/V times vctrl, pstarve on vss | lag 6.0 ns at tt, 7.8 and 7.2 ns at ss (800 and 500 MHz), 5.0 ns at ss and -40 C; at ss band 0 at 0.45 V 486.8 MHz at -40 C, 635.6 MHz at 125 C, band 7 146.1 and 199.1 MHz |
+| s_lin3 | the same, diode and current times 3 | lag 2.3 ns at tt, 3.0 and 2.8 ns at ss |
+| v1 | folded native amplifier with resistor loads on the folds | unity 43.6 MHz at tt, lag 3.3 ns |
+| v2 to v5 | pfet top sources | at ss and -40 C the folds kept 0.4 to 3 uA, lag 4.9 ns there |
+| v7 | fixed fold ratio, force resistor all n diffusion | lags 2.0, 2.8 and 1.5 ns at tt, ss and ff with 27 to 32% overshoot; band 0 at 0.45 V at ss -3% from -40 to 125 C; ff, 125 C, 1.89 V latched |
+| v8 | native pair W = 40, L = 0.6 | line noise 33.3 nV/rtHz at 1 MHz, 27 nV of it from the replica of 8 um2 at 30 uA |
+| c9 | replica 70 uA, sense and copy degenerated | lag at ss 2.87 ns at 0.80 V, 3.33 ns at 1.03 V; at ss and 1.25 V beta 0.99 and unity 13.5 MHz |
+| g11z300 | tail 6 units, 300 Ohm between amplifier and line | margin 56 degrees at ff; lag at ss 2.79 ns, 3.04 ns at 1.03 V |
+| f1 | 200 Ohm | ff, -40 C, 1.89 V, res and cap high: six bands at 0.45 V in a slow mode with pairs alike, about 105 MHz |
+| f2 | f1 with one bias unit added to the replica's current | band 0 at 0.45 V +23% and band 7 +29% from -40 to 125 C at ss |
+| f3 | f1 with 25% more current | lag at ss 3.14 and 3.23 ns |
+| s1 | netlist of commit aa4a19d, tail 8 units, 10% more current than f1 | lags 1.74 and 1.64 ns at tt, 2.70 and 2.87 ns at ss, 1.15 and 1.02 ns at ff (800 and 500 MHz); margin 60, 68 and 49 degrees at tt, ss and ff; line noise 21.0 nV/rtHz at 1 MHz; ring 4.05 mW at 809 MHz at tt (model bench) |
+| ext1 | first drawing, tail 8 and top 6 units | lag at ss 2.87 and 3.04 ns; margin 39 degrees at ff |
+| ext2 | drawing of commit b9771d9 | lags below |
+
+### Failures of the control path
+
+**A diode fast enough would cost three times its current.** With ideal line currents into the nstarve diode, tying pstarve to vss took the lag at tt from 6.19 to 5.83 ns (the pstarve line moved by 11 mV over the window and set 10% of the gain), and 2.5 times the diode and its current gave 2.63 ns (s_k1, s_k2.5). At ss the same scaling by 3 gave 3.04 ns (s_lin3), about 175 uA at the lock point before the V-to-I and its copies. The line is driven by the amplifier instead.
+
+**Resistor loads on the folds took the signal.** With 8 kOhm from vdd to each fold, the cascode's 1/gm of 14 kOhm at 7.6 uA took only 38% of the native's current, and the loop's unity was 43.6 MHz at tt (v1). Pfet sources hold the folds.
+
+**Top sources set by a ratio starved the folds at ss and -40 C.** Top units of L = 1 to 2 at 0.25 V under vdd give 20 to 30% less than their diode at 0.8 V, so four top units over a tail of four left the folds 0.4 to 3 uA at ss and -40 C (v2 to v4), and five top units over a tail of eight left none. The folds now have two units each, and the fold bias follows the top diode through an xhigh unit, so the folds sit about 0.25 V under vdd at every corner.
+
+**The force node and the copy at the top of the window.** At ss and 1.25 V the copy pfet of W = 6 left saturation, beta fell to 0.99 and the loop's unity to 13.5 MHz (c9). The sense and copy pfets are W = 16 at L = 0.5 with 0.94 kOhm of degeneration each. The force resistor is mostly n diffusion, whose capacitance stays at its grounded end behind a poly head.
+
+**The replica's noise.** A replica of 8 um2 at 30 uA left 33.3 nV/rtHz on the line at 1 MHz against the diode's 21.9 (v8). The replica is 42 um2 and carries 70 uA at 0.85 V with the copy, and the line has 21.1 nV/rtHz at 1 MHz on the drawn cell.
+
+**Margin at ff and -40 C.** The native pair's gm per current is 1.7 times higher at -40 than at 125 C, so a loop fast enough at ss had 37 degrees at ff (g11). A resistor of 200 Ohm between the amplifier's output and the line, where the replica's gate sits on the amplifier's side, gives a zero with the line's 2.6 pF and 49 degrees on the schematic (s1); 300 Ohm gave 56 degrees but 3.04 ns at ss (g11z300). On the drawn cell it is 40 degrees, and a step at ff overshoots by about 45% and settles within 15 ns (ext2). Open.
+
+**Temperature.** At a fixed current the ring ran 30.6 and 36% faster at 125 C than at -40 C at the bottom of the window at ss (s_lin1), so a current with no slope of its own would miss the 20%. res_high_po rises 9% from -40 to 125 C and n diffusion 26%; the force resistor is n diffusion with a poly head of a tenth of it. A fixed current of one bias unit added to the replica's raised the slope to 23 and 29% (f2), since the bias current rises with temperature.
+
+**The bottom of the window at ff, -40 C, 1.89 V, res and cap high.** With f1's current six bands at 0.45 V ran in a slow mode, about 105 MHz with a0n and b0n alike for half of each cycle, and the ring bench took them for no oscillation. Ten percent more current starts band 7 in its proper mode at 138 MHz on the drawn cell.
+
+**The ring latches at ff, 125 C and 1.89 V.** Disabled at that corner, the ring rests with a0n and b0n near 1.0 V rather than apart, the leakage of the gated stage 0 setting a0n, and on enable stages 0 to 3 settle with each pair alike. The ring bench there left 26 points of 40 at zero on the drawn cell (ff --at temp=125), most of them above 0.65 V, and 33 of 40 on the cell of 8b340a1 with its control path restored as schematic (run old_ffhot189). The cause is the core's start, not the control path. Open.
+
+**The tuning stays curved.** The gain in a band at 0.65 V and at 1.05 V against the gain at 0.85 V (each over 0.45 to 0.85, 0.65 to 1.05 and 0.85 to 1.25 V) was 1.78 and 0.55 in band 0 at ss with a current proportional to vctrl (f1), 1.88 and 0.60 with an offset of one bias unit (f2), and 2.13 and 0.57 with 25% more current (f3); on the drawn cell it is 2.03 and 0.57 at ss, 1.62 and 0.55 in band 1 at tt and 1.32 and 0.68 in band 3 at ff. The ring's frequency flattens as the starving fingers leave saturation at the top of the window, whatever the current's shape, and a window starved at its top would lose band 0's 880 MHz at ss. Out of reach for the control path after the three attempts.
+
+**The drawn wiring was four to sixteen times the estimates.** The schematic carried 3 and 4 fF on the new nodes before the drawing, and the extraction of commit b9771d9 gives 10.8 to 46.8 fF (Ring layout, section Control block). On the first drawing the lag at ss and the 500 MHz lock point was 3.04 ns and the margin at ff 39 degrees (ext1). Nine tail units and seven top units, and the mirror's degeneration at half its length, took the lag to 2.87 ns with the margin at 40 degrees. The miss of the estimates stays recorded; a floorplan that pairs the nets of both sides at one height would shorten the columns.
+
+**The model bench counts the faster line's noise as white.** phase_noise.awk takes each stage's noise at 100 MHz as the white floor and weights it by the impulse sensitivity's rms. Behind the old diode the line's noise had fallen to 3.7 nV/rtHz at 100 MHz; the amplifier's line keeps 22.5 nV/rtHz there, so the bench puts the ring's noise at 1 MHz at -86.57 dBc/Hz and its figure of merit at -138.66 dBc/Hz, against -93.44 and -145.66 for the cell of 8b340a1 in the same hand run (model bench, `bash benches/model/measure.sh full` at tt on each joined netlist). With the nstarve line held by a quiet source at its operating point in the bench's stage noise runs, the rest of the ring gives -99.39 and -99.93 dBc/Hz at 1 MHz. The line's own noise reaches the ring as frequency modulation, (Kvn vn)² / (2 f²), with Kvn = 2.47 and 2.26 GHz/V from the lag runs' steps and the lines' slopes: -88.7 and -89.1 dBc/Hz at 1 MHz, and with the rest -88.3 and -88.8 dBc/Hz. That estimate puts the figure of merit at -140.4 against -141.0 dBc/Hz, 0.6 dB worse, the power included, and it counts the old line's noise 4.6 dB higher than the bench did. The line's noise is 21.1 against 21.9 nV/rtHz at 1 MHz, 16.9 against 14.9 at 10 MHz and 18.4 against 7.1 at 50 MHz (.noise at the line, ring disabled, at each cell's tt lock point). Open.
+
+**Power.** At 0.83 V at tt the control path of the drawn cell takes 266 uA from the ring's supply against 155 uA, about 136 uA in the amplifier's fourteen top units and its bias and 130 uA in the replica and the copy, and the ring takes 4.07 mW at its 800 MHz lock point at tt against 3.84 mW (model bench). Four rings add about 0.9 mW to the PLL's 18.26 mW. Open against the aim of 18 mW.
+
+### Control path on the drawn cell
+
+The ring bench on the joined extraction of commit b9771d9 (`signoff sim`, Ring layout, section Extracted ring) gave the lock points for the lag runs by hand on the same netlist.
+
+| Corner | 800 MHz lock point | Lag | 500 MHz lock point | Lag |
+|---|---|---|---|---|
+| tt | band 1, 0.747 V | 1.74 ns | band 5, 0.918 V | 1.69 ns |
+| ss | band 0, 0.719 V | 2.79 ns | band 3, 0.927 V | 2.87 ns |
+| ff | band 3, 0.904 V | 1.11 ns | band 7, 0.862 V | 0.96 ns |
+
+The fit steps through lags 3% apart, and 3.04 ns is the step after 2.87 ns. The loop's margin on the drawn cell is 54 degrees at tt, 66 at ss, 40 at ff and -40 C (1.89 V), 50 at ss and -40 C and 65 at ff, 125 C and 1.71 V.
+
+| Corner | Band 0, -40 C, 0.45 and 1.25 V | Band 0, 125 C | Band 7, -40 C | Band 7, 125 C | Largest move |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 596.6, 1274.8 MHz | 623.0, 1183.7 MHz | 195.3, 466.4 MHz | 203.1, 454.4 MHz | 7.1% |
+| ss, 1.71 V, res and cap high | 536.1, 975.0 MHz | 567.5, 947.7 MHz | 163.2, 323.7 MHz | 174.2, 333.6 MHz | 6.7% |
+| ff, 1.89 V, res and cap low | 654.3, 1580.2 MHz | 660.9 MHz, latched | 231.3, 634.4 MHz | 229.2, 595.5 MHz | 6.1%, band 0 at 1.25 V latched |
+
+These are `signoff sim` ring runs with `--at temp=-40` or `--at temp=125` on commit b9771d9. Against the first V-to-I's 49% for band 0 at 0.45 V at ss, it moves 5.9%.
+
+The model bench on the drawn cell (`signoff sim signoff/nepsync.toml model --corner X` with MODEL_SLOTS=3, commit b9771d9) gives a least phase margin of 67.3, 61.6 and 65.8 degrees at tt, ss and ff, against 60.4, 51.6 and 61.0 before, and a bandwidth of 2.05 to 3.21, 2.09 to 4.16 and 2.03 to 2.33 MHz. At ss and N = 5 the lock point in band 2 lies at 0.648 V, where the gain is 571 MHz/V, while the logic's count between vpreset and 0.583 vdd sees the flatter part of the tuning, so code 19 puts the bandwidth at 4.16 MHz, over the specification's 4 MHz. The curvature is the cause (failure above); the mend lies in the gain count or the pump gain, outside the control path. Open. The same runs put the jitter at 6.04, 5.18 and 6.08 ps, over the stretch of 6 ps at tt and ff, from the bench's count of the line's noise as white (failure above).

@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The second cell is 156.3 by 88.6 um, 13849 um², which is 0.98 of the first cell's 14146 um² against an aim of one half. It grew from 155.5 by 80.2 um when the band units were raised clear of their switches (section Band plates).
+The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The cell is 164.9 by 89.7 um, 14789 um², which is 1.05 of the first cell's 14146 um² against an aim of one half. It grew from 155.5 by 80.2 um when the band units were raised clear of their switches (section Band plates), and from 156.3 by 88.6 um, 13849 um², when the control block of the amplifier that drives the nstarve line replaced the references (section Control block).
 
 ## Floorplan
 
@@ -14,11 +14,11 @@ The channel carries one metal 3 track for each ring node, in the order a0n, b1n,
 |---|---|---|
 | Band strips, above row a and below row b | per node seven 3.5 by 3.5 um MIM units above their seven unit switches and the three select lines, with nothing drawn under a unit | the lower row holds bit 2's four units, the upper row bit 1's two and, apart, bit 0's one, since a MIM keeps 1.34 um from metal 3 of another net |
 | Left end of the rows | coupling gate, with the tap resistor and the spine rising beside each other on metal 4 through a 4 um gap in the band strip; balance MIM over the starving nfet rows below | the spine and out leave on metal 4 at the top edge, and a3n and b3n reach stage 0's inputs over a shorter track than with the slot after stage 0 |
-| Last cell of row a | the pstarve diode's unit at L = 2 over two starving rows and the nstarve diode's two units | the diodes' gates and drains are the rows' own lines; row b's last cell carries the lines alone, out to the last band switch |
-| Right of the rows | 23 resistor units under the 16 by 16 um shift MIM, then the reference, its three copies in one well, the shift pfet in its own well, the V-to-I follower, the mirror and the two pstarve sinks, with the shift sink beside them | every terminal reaches its net's metal 3 column in a bus on a metal 2 strap; each row line crosses to the same bus at a height where no other strap runs |
-| Left of the rows | metal 3 trunks joining the lines of both rows, the enable and band select buffers, and the spine hold, whose 8 um sink lies under the columns at the channel's height | the switch lines, select lines and supplies meet there; the spine comes round over the top of the band strip on metal 4 |
+| Last cells of the rows | the rows' lines alone, out to the last band switch | the line diodes are gone: the amplifier drives the nstarve line from the control block, and the pstarve lines cross to vss there |
+| Right of the rows | the control block: a bus of 19 metal 3 columns up its middle, the nfets and the force resistor left of it, the pfets right of it (section Control block) | every terminal reaches its net's column on a metal 2 strap, and each row line crosses the nfets to the bus at a height where no other strap runs |
+| Left of the rows | metal 3 trunks joining the lines of both rows, the enable and band select buffers, and the spine hold, whose 8 um sink lies under the columns at the channel's height | the switch lines, select lines and supplies meet there; the spine comes round over the top of the band strip on metal 4, and the bias line runs on metal 3 along the top edge, above the spine's column, to the control block |
 
-In a band block the switches' rings reach the row's far tap in li, their gates drop on metal 1 to the three select lines, and each bit's bottom plates share their metal 3 and come down at one via 2 near their lower edge to the switch drains. Each unit switch is two fingers of 0.5 um whose shared middle column is the plate, with a gate bar below joining the kit's alternating gate contacts. Where the schematic gives one device, the drawing uses fingers of the same total width and length: the V-to-I is five fingers of 4 um, the enable and disable buffers fingers of 1.5 and 3 um, and a unit switch of 3.75 or 1.5 um stands for each inverter finger of a gated driver.
+In a band block the switches' rings reach the row's far tap in li, their gates drop on metal 1 to the three select lines, and each bit's bottom plates share their metal 3 and come down at one via 2 near their lower edge to the switch drains. Each unit switch is two fingers of 0.5 um whose shared middle column is the plate, with a gate bar below joining the kit's alternating gate contacts. Where the schematic gives one device, the drawing uses fingers of the same total width and length: the native pair is ten fingers of 4 um each, every top source two parts of seven fingers of 4 um, the tail four fingers of 4.5 um, the enable and disable buffers fingers of 1.5 and 3 um, and a unit switch of 3.75 or 1.5 um stands for each inverter finger of a gated driver.
 
 ## Node wiring
 
@@ -62,57 +62,87 @@ In band 0 every unit is open, and each unit puts its plate's capacitance to ever
 
 The first column is in parallel with the MIM and costs nothing. plate0 and plate1 gained about 0.5 fF on the longer metal 2 down from the upper row to the switches. Single points on the extracted cell at ss, 125 C and 1.71 V, band 0 at 1.25 V, each with the V-to-I of 13 kOhm, gave 847.4 MHz with the plates as drawn before, 871.3 MHz with the units raised and 883.0 MHz with the split switches (probe runs r13_ss_hot, L42_ss_hot and A1_ss_hot). Raising the units by only 1.6 um, enough to clear the select lines, gave 863.8 MHz (L16_ss_hot). None of these changes moves band 7, which runs with every switch closed.
 
+## Control block
+
+The block right of the rows holds the control path of spice/ring.spice: the folded amplifier with its native pair, its bias, the replica with its mirror into the force resistor, and the 200 Ohm resistor from the amplifier's output to the nstarve line. A bus of 19 metal 3 columns runs up its middle. The nfets stand left of the bus, aligned to it, from the tail and the native pair up to the replica, the mirror, the bias sink and the line resistor, over a row of poly units (the mirror's degeneration, the force resistor's poly head and the fold bias's xhigh unit) and beside the 33.3 um n diffusion of the force resistor, which stands upright at the block's left edge. The pfets stand right of the bus in one well, over the eight degeneration units of the sense and copy pfets. Every terminal reaches its net's column on a metal 2 strap. A part is raised until none of its straps meets another net's strap, and each row line crosses the nfets to the bus at the first of its heights that is free. The bias line comes from the left block over the top edge on metal 3, which raised the cell by 1.1 um.
+
+| Column order, left to right | Why |
+|---|---|
+| vss, nbias, the mirror's sources, tail, vctrl, nstarve | nets of the nfets alone next to them; vctrl runs down to its port at the bottom edge |
+| drive, mirror, fold_plus, fold_minus, force, force_middle, sense, fold_bias, top_bias | nets of both sides in the middle |
+| sense_source, copy_source, vdd | nets of the pfets alone next to them |
+
+The wire loads that the schematic carried before the drawing were guesses of 3 and 4 fF for every new node, and the drawing put four to sixteen times as much on them, far over 1.3 times. The columns of a shared net run 20 to 40 um between its straps on the two sides, beside other columns 0.3 um away, and each strap crosses the columns between its part and its own. The estimate was a miss (Design failures, section Control path). The table is from the extraction of commit b9771d9, each node's capacitance to ground and to every other net.
+
+| Node | Estimate, fF | Extracted, fF | Ratio |
+|---|---|---|---|
+| tail | 3 | 22.4 | 7.5 |
+| fold_plus | 4 | 28.6 | 7.2 |
+| fold_minus | 4 | 27.5 | 6.9 |
+| mirror | 3 | 10.8 | 3.6 |
+| drive | none | 20.7 | |
+| force | 4 | 17.5 | 4.4 |
+| sense | 4 | 18.0 | 4.5 |
+| fold_bias | 3 | 17.9 | 6.0 |
+| top_bias | 3 | 46.8 | 15.6 |
+| sense_source, copy_source | none | 7.7, 9.1 | |
+| force_middle | none | 6.5 | |
+| mirror sources | none | 9.5, 9.6 | |
+| vctrl | | 11.8 | 0.65 of the cell before |
+| nbias | | 50.9 | the line over the top edge |
+| nstarve, rows and block | | 181.2 | 188.6 in the cell before |
+
+With each node's extracted wiring removed in turn, the loop's margin at ff, -40 C and 1.89 V rose from 39 degrees by 8.2 degrees for force, 5.6 for the two folds, 4.8 for mirror, 3.7 for sense and 2.6 for drive (hand AC runs on the extraction of the first drawing, the loop broken at the amplifier's force input). The drawn cell makes up for it with nine tail and seven top units and mirror degeneration of half the length (Design failures, section Control path).
+
 ## Extracted ring
 
-`signoff run signoff/ring.toml` on the cell of commit f790990 ended SIGNOFF PASS: DRC on the kit's full rules, LVS, the extraction, the planted fault and range_high. It simulates the extracted ring with its tap buffer, spine share and lane loads (benches/ring_range.sp).
+`signoff run signoff/ring.toml` on the cell of commit b9771d9 ended SIGNOFF PASS: DRC on the kit's full rules, LVS, the extraction, the planted fault and range_high. It simulates the extracted ring with its tap buffer, spine share and lane loads (benches/ring_range.sp). The cell before, of commit f790990, is in the last two columns.
 
-| Corner | Band 0, 1.25 V | Band 7, 0.45 V |
-|---|---|---|
-| tt | 1124.9 MHz | 233.1 MHz |
-| ss | 853.8 MHz | 199.9 MHz |
-| ff | 1452.8 MHz | 287.6 MHz |
+| Corner | Band 0, 1.25 V | Band 7, 0.45 V | Cell before, band 0 | Cell before, band 7 |
+|---|---|---|---|---|
+| tt | 1235.1 MHz | 204.0 MHz | 1124.9 MHz | 233.1 MHz |
+| ss | 947.6 MHz | 174.1 MHz | 853.8 MHz | 199.9 MHz |
+| ff | 1580.0 MHz | 231.4 MHz | 1452.8 MHz | 287.6 MHz |
 
-The ring bench (`signoff sim signoff/nepsync.toml ring --corner X`, about 105 s a corner) ran the joined extraction of f790990 over eight bands and five control levels.
+The ring bench (`signoff sim signoff/nepsync.toml ring --corner X`, one corner at a time on commit b9771d9) ran the joined extraction over eight bands and five control levels, and every point oscillated.
 
 | Corner | range_low | range_high | band_overlap |
 |---|---|---|---|
-| tt | 233.2 MHz | 1125.1 MHz | 51.5% |
-| ss | 200.2 MHz | 853.8 MHz | 25.4% |
-| ff | 287.9 MHz | 1452.8 MHz | 62.4% |
+| tt | 204.0 MHz | 1235.5 MHz | 64.4% |
+| ss | 174.2 MHz | 947.7 MHz | 55.1% |
+| ff | 231.3 MHz | 1580.3 MHz | 72.0% |
 
 At ss the bands span as follows.
 
 | Band | 0.45 V | 1.25 V |
 |---|---|---|
-| 0 | 636.7 MHz | 853.8 MHz |
-| 1 | 497.7 MHz | 692.0 MHz |
-| 2 | 400.3 MHz | 566.6 MHz |
-| 3 | 334.8 MHz | 479.2 MHz |
-| 4 | 285.2 MHz | 411.2 MHz |
-| 5 | 250.5 MHz | 363.1 MHz |
-| 6 | 221.9 MHz | 323.0 MHz |
-| 7 | 200.2 MHz | 292.3 MHz |
+| 0 | 567.5 MHz | 947.7 MHz |
+| 1 | 437.8 MHz | 777.1 MHz |
+| 2 | 349.9 MHz | 640.6 MHz |
+| 3 | 291.9 MHz | 543.5 MHz |
+| 4 | 248.3 MHz | 467.5 MHz |
+| 5 | 218.0 MHz | 413.5 MHz |
+| 6 | 193.1 MHz | 368.2 MHz |
+| 7 | 174.2 MHz | 333.6 MHz |
 
-At the crossings the ring bench's own deck ran by hand on the same joined netlist, with the sign-off decks' model header for the stated corner (runs x_ss_cold and x_ff_hot in build/hand), and the overlap comes from `nepmeasure tuning`. The two crossings of passives against transistors were run as single points at both ends of every band (runs p_ss_lowrc and p_ff_highrc), and their overlap is the same measure taken from those ends, the least of (top of band k + 1 less the bottom of band k) over band k's span.
+The crossings ran as `signoff sim` with `--at temp=-40` for ss and -40 C and with `--at temp=125 --at vdd=1.71` for ff, 125 C and 1.71 V, and the two crossings of passives against transistors as the corners ff_passives_high and ss_passives_low of benches/sweeps/sweeps.toml, all on commit b9771d9 and the whole bench of 40 points.
 
-| Crossing | Run | Band 0, 1.25 V | Band 7, 0.45 V | Least overlap | Every point oscillates |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V, res and cap high | x_ss_cold, bench | 847.0 MHz | 124.5 MHz | 57.0% | yes, 40 of 40 |
-| ff, 125 C, 1.71 V, res and cap low | x_ff_hot, bench | 1193.9 MHz | 380.2 MHz | 14.6% | yes, 40 of 40 |
-| ss, 125 C, 1.71 V, res and cap low | p_ss_lowrc, band ends | 914.7 MHz | 296.6 MHz | 15.1% | yes, 16 of 16 |
-| ff, -40 C, 1.89 V, res and cap high | p_ff_highrc, band ends | 1260.4 MHz | 178.8 MHz | 56.6% | yes, 16 of 16 |
+| Crossing | Band 0, 1.25 V | Band 7, 0.45 V | Least overlap | Every point oscillates |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V, res and cap high | 975.0 MHz | 163.2 MHz | 53.9% | yes, 40 of 40 |
+| ff, 125 C, 1.71 V, res and cap low | 1279.4 MHz | 249.0 MHz | 67.4% | yes, 40 of 40 |
+| ss, 125 C, 1.71 V, res and cap low | 990.7 MHz | 268.5 MHz | 51.4% | yes, 40 of 40 |
+| ff, -40 C, 1.89 V, res and cap high | 1436.7 MHz | 138.1 MHz | 68.4% | yes, 40 of 40 |
 
-Band 0 at 1.25 V reaches 853.8 MHz at ss and 847.0 MHz at ss and -40 C, against 805.1 MHz and 783.8 MHz for the cell before (the latter a single point, run x0_ss_cold), and is still 26.2 and 33.0 MHz short of the 880 MHz that the design review asks of the extracted cell. Band 7 at ff, 125 C and 0.45 V runs at 380.2 MHz against at most 450 MHz, and the least overlap, 14.6%, is at that crossing between bands 0 and 1. A V-to-I of 13 kOhm gave 883.0 MHz at ss (A1_ss_hot) and 430.5 MHz for band 7 at ff and 125 C, but the ring bench at ss on that cell (commit 66c1197) left band 1's top at 716.0 MHz under band 0's bottom at 724.8 MHz, an overlap of -5.6%, since with more current the stages run near their own speed over most of the window and each band tunes by only 1.22.
-
-At tt and 800 MHz the ring with its references takes 3.88 mW in band 1 at about 0.83 V, against 3.98 mW for the cell before at about 1.02 V (probe runs pw_final_tt and pw_x0_tt, the ring on its own supply).
+Band 0 at 1.25 V reaches 947.7 MHz at ss and 975.0 MHz at ss and -40 C, over the 880 MHz that the design review asks of the extracted cell, against 853.8 and 847.0 MHz for the cell before. With the pstarve fingers fully on, the rise edges no longer wait on the pstarve line, and the force resistor's current at the top of the window reaches the stages' own speed at ss. Band 7 at ff, 125 C and 0.45 V runs at 249.0 MHz against at most 450 MHz. The control path's own figures, its lag, noise and power, are in Design failures, section Control path.
 
 ## Simulation netlist
 
-Magic extracts each starving finger as its own transistor. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back; on this cell it joins 1021 fingers into 127 devices and passes the MIM units and resistors through. `make extracted` writes the extraction to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
+Magic extracts each starving finger as its own transistor. layout/merge_fingers.py joins the fingers that share model, gate, bulk, size and channel nodes into one device with m, giving each junction the mean area and perimeter of the fingers it joins, which ngspice multiplies back; on this cell it joins 1056 fingers into 130 devices and passes the MIM units and resistors, the n diffusion and poly ones among them, through. `make extracted` writes the extraction to build/extracted/ring.spice and the joined netlist to build/extracted/ring_joined.spice, which signoff/nepsync.toml names as the ring's extracted netlist.
 
 ## Area
 
-The rows take 95.0 um of width with the coupling slot and the line diodes, and the band strips 95.3 um with their gap. The references block takes 33.9 um with its fourth control resistor unit and the trunks with the left block 24.8 um, over the cell's 88.6 um of height, of which the raised band units take 8.4 um. The bus columns of the two side blocks hold about a sixth of the cell, and the band strips, with MIM units of 3.5 um, set the rows' width as much as the stages do. A cell of half the first one's area would need the references and buffers under the band strips or in the rows' spare room, where the keepers' slots leave most of their starving rows empty.
+The rows take 95.0 um of width with the coupling slot and their last cells, and the band strips 95.3 um with their gap. The control block takes 42.3 um, against 33.9 um for the references before it, and the trunks with the left block 24.8 um, over the cell's 89.7 um of height, of which the raised band units take 8.4 um and the bias line over the top 1.1 um. Its parts fill only the lower 65 um of the cell's height, since the bus keeps the nfets and the pfets on two sides. The bus columns of the two side blocks hold about a sixth of the cell, and the band strips, with MIM units of 3.5 um, set the rows' width as much as the stages do. A cell of half the first one's area would need the control block and buffers under the band strips or in the rows' spare room, where the keepers' slots leave most of their starving rows empty.
 
 ## Build and check
 
