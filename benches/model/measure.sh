@@ -136,7 +136,7 @@ tuning_read() {
 stage_nodes="a0n a1n a2n a3n"
 stage_inputs="b3n a0n a1n a2n"
 probe_nodes="a0n a1n a2n a3n b3n"
-line_nodes="nstarve pstarve"
+line_nodes="nstarve"
 probe_ring() {
   awk -v nodes="$probe_nodes" -v lines="$line_nodes" '
     BEGIN {
