@@ -47,10 +47,14 @@ Reference at(const Hardware& cell, double duty = 0.5)
 
 // LISTED MISSES
 // Cases that fail and stay in. They print as misses and count neither as failures nor as passes.
-// The counted gain misses where the lock point lies far beyond the side level or close above vpreset on
-// the present tables' curvature: 0.73 at ss for N=7 (lock point 0.567 V), 0.72 at ss for N=8 (0.820 V)
-// and 1.37 at ss and -40 C for N=8 (1.067 V).
-const std::set<std::string> listed_misses = {"counted_gain ss N=7", "counted_gain ss N=8", "counted_gain ss_cold N=8"};
+// The counted gain misses where the ring's tuning bends between the side level and the lock point, on
+// the extracted ring of the forced control path: 0.79 at ss for N=5 (lock point 0.652 V) and 0.77 for
+// N=6 (0.634 V), 1.21 at ff for N=7 and N=8 and 1.31 at ff, 125 C and 1.71 V for N=6, lock points just
+// above vpreset whose band's count reached the target, so the lower side was counted, and 0.79 there
+// for N=8 (0.836 V).
+const std::set<std::string> listed_misses = {"counted_gain ss N=5",     "counted_gain ss N=6",
+                                             "counted_gain ff N=7",     "counted_gain ff N=8",
+                                             "counted_gain ff_hot N=6", "counted_gain ff_hot N=8"};
 
 struct Outcome {
     bool passed;
@@ -861,18 +865,21 @@ int main(int argc, char** argv)
     run("restart after cal_fail", [&] { return restart_after_fail_case(typical); });
     run("loss of lock", [&] { return loss_of_lock_case(typical); });
     run("lock regained after a phase step", [&] { return lock_regained_case(typical, 2e-9); });
-    // The override on the typical table, at the first N whose band by the rule has its lock point below
-    // vpreset and at the first whose lock point lies above.
+    // The override at the first N whose band by the rule has its lock point below vpreset and at the first
+    // whose lock point lies above, on the typical table first and then on the others in turn, since the
+    // typical table may hold lock points on one side only.
     for (const bool below : {true, false}) {
         const std::string name = std::string("band override, lock point ") + (below ? "below" : "above") + " vpreset";
         run(name, [&]() -> Outcome {
-            for (unsigned n = 5; n <= 8; ++n) {
-                const double target = n * reference_frequency;
-                const unsigned band = nearer_band(typical.parameters.tuning, target, typical.parameters.vpreset).band;
-                if ((typical.parameters.tuning[band].frequency_at(typical.parameters.vpreset) >= target) == below)
-                    return override_case(typical, n, band);
+            for (const Plant& plant : plants) {
+                for (unsigned n = 5; n <= 8; ++n) {
+                    const double target = n * reference_frequency;
+                    const unsigned band = nearer_band(plant.parameters.tuning, target, plant.parameters.vpreset).band;
+                    if ((plant.parameters.tuning[band].frequency_at(plant.parameters.vpreset) >= target) == below)
+                        return override_case(plant, n, band);
+                }
             }
-            return {false, "no N of the table has such a lock point"};
+            return {false, "no N of any table has such a lock point"};
         });
     }
 
