@@ -132,6 +132,36 @@ Drift drift(const Parameters& parameters, const TemperatureTuning& tuning, const
     result.window_low = held.control.front();
     result.window_high = held.control.back();
 
+    // Supply change
+    // A start at another supply is held for 10 us, past the logic's judgement of lock, and the supply then
+    // moves to the ramp's over 100 us at the first temperature, the tuning blended linearly between the two
+    // tables. A step in one cycle would move the ring by several percent at once.
+    if (start_table) {
+        constexpr std::uint64_t held_cycles = 1000;
+        constexpr std::uint64_t supply_cycles = 10000;
+        loop.run_cycles(held_cycles);
+        const TuningTable& to = tuning.at(ramp.start());
+        for (std::uint64_t cycle = 1; cycle <= supply_cycles; ++cycle) {
+            TuningTable table = *start_table;
+            const double share = double(cycle) / supply_cycles;
+            for (std::size_t band = 0; band < band_count; ++band) {
+                if (table[band].control != to[band].control)
+                    throw ModelError("the start table has other control voltages than the ramp's tables in band "
+                                     + std::to_string(band));
+                for (std::size_t k = 0; k < table[band].frequency.size(); ++k)
+                    table[band].frequency[k] += share * (to[band].frequency[k] - table[band].frequency[k]);
+            }
+            loop.set_tuning(table);
+            loop.run_cycles(1);
+            result.vctrl_low = std::min(result.vctrl_low, loop.vctrl());
+            result.vctrl_high = std::max(result.vctrl_high, loop.vctrl());
+            if (!loop.lock())
+                ++result.unlocked_cycles;
+            result.cal_fail = result.cal_fail || loop.cal_fail();
+            result.hold = result.hold || loop.hold();
+        }
+    }
+
     // Ramp, the tuning moved every reference cycle
     const double ramp_start = loop.time();
     const auto cycles = static_cast<std::uint64_t>(std::ceil(ramp.duration() / reference_period));

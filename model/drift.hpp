@@ -72,7 +72,7 @@ struct Drift {
 
 // Cold start at N at the ramp's first temperature, then the ramp with the tuning at the die's
 // temperature, updated every reference cycle. A start table, where given, is the tuning of the cold
-// start alone, taken at another supply than the ramp's tables.
+// start, taken at another supply than the ramp's tables, and the supply moves to the ramp's before it.
 Drift drift(const Parameters& parameters, const TemperatureTuning& tuning, const TemperatureRamp& ramp, unsigned n,
             unsigned trace_cycles, const TuningTable* start_table = nullptr);
 

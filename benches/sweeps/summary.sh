@@ -18,7 +18,7 @@ case $sweep in
     ;;
   drift)
     echo "# the band chosen in a cold start at the ramp's first temperature, held over the ramp at 1.71 V;"
-    echo "# a ramp marked (1.89V) starts cold at 1.89 V"
+    echo "# a ramp marked (1.89V) starts cold at 1.89 V, held 10 us, and its supply falls to 1.71 V over 100 us before the ramp"
     echo "# held: lock every reference cycle, vctrl at least 50 mV inside the band's tabulated span, no hold, no cal_fail"
     printf '# corner\tN\tramp_c\tband\tvctrl_low_v\tvctrl_high_v\tmargin_mv\tunlocked_cycles\tverdict\n'
     ;;
