@@ -419,3 +419,67 @@ one bench at one corner run alone; "the sign-off run" is ``signoff run signoff/n
        0.10 ns at the slow corner, so the block is mapped for speed.
      - Flow bench by ``signoff sim`` on commit ea55333: no violation, setup slack 0.033 ns, hold slack
        0.089 ns.
+
+Review of the second ring
+-------------------------
+
+The landed second ring was read again with its netlist and tuning tables, the model bench's lag, gain
+count and noise method, the logic's calibration and the plots, with CI's figures from a clean clone. The
+model bench runs below are ``signoff sim signoff/nepsync.toml model`` at each corner on commit c4f73e1,
+with ``--at temp=-40`` at ss and ``--at temp=125 --at vdd=1.71`` at ff for the two crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - The phase margin at ss was 51.6 degrees at N = 7 and 53.5 at N = 6 against 55. The ring's
+       control path lagged 9.1, 11.9 and 7.4 ns at tt, ss and ff, about 16 degrees at the 3.7 MHz
+       bandwidth of ss: the nstarve line carried about 1.9 pF of starving gates behind a diode of about
+       3.8 kOhm, and the pstarve line 3.8 pF. The lag was measured at the 800 MHz lock point only and
+       applied at every N.
+     - high
+     - A folded amplifier with a native input pair drives the nstarve line itself and senses it through
+       a replica, so the line settles with the amplifier's loop, and the pstarve line is tied to vss
+       (Design failures, section Control path). The model bench measures the lag at each N's lock point
+       and the model uses it.
+     - Model bench: lag 1.74 to 1.84, 2.79 to 2.95 and 1.11 to 1.18 ns at tt, ss and ff over N = 5 to 8,
+       2.07 ns at ss and -40 C and 2.33 to 2.40 ns at ff, 125 C and 1.71 V; least margin 68.3, 65.2 and
+       65.9 degrees, and 67.0 and 65.8 at the crossings.
+   * - DR-35
+     - The gain count read the ring between vpreset and 0.583 vdd while the search put lock points on
+       both sides and the tuning was curved, so at ss for N = 7 the lock point had 2.3 times the counted
+       gain and the bandwidth reached 3.74 MHz. At ss and -40 C N = 8 had 1.19 MHz.
+     - high
+     - The bias cell gives a lower preset level at 0.363 vdd, and the logic counts on the lock point's
+       side of vpreset, the side its band's count at vpreset shows. The pump gain at reset is 3 for the
+       new ring's codes.
+     - Model bench: bandwidth 2.22 to 2.59, 2.74 to 3.31 and 2.05 to 2.33 MHz at tt, ss and ff, 2.48 to
+       3.12 MHz at ss and -40 C and 2.00 to 3.39 MHz at ff, 125 C and 1.71 V, a spread of 1.70. The
+       counted gain lies within 0.73 to 1.25 of the gain at the lock point, outside 20% where the tuning
+       bends between the side level and the lock point; the logic bench lists those six table cases as
+       misses, and the item stands in ``signoff/pending`` as gain_count_agreement.
+   * - DR-36
+     - Band 0 at 0.45 V ran at 426.9 MHz at ss and -40 C and 636.7 MHz at 125 C, 49% more, since the
+       native follower's threshold set the current at the bottom of the window, and a band held from
+       -40 C at ss for N = 6 lost lock near 89 C.
+     - high
+     - The ring current is vctrl over a force resistor of n diffusion with a poly head, with no
+       threshold in series, and the diffusion's rise with temperature offsets the ring's own speed-up.
+     - Ring bench with ``--at temp`` on commit b9771d9: the largest move of band 0 or 7 at either end
+       of the window from -40 to 125 C is 7.1, 6.7 and 6.1% at tt, ss and ff. Drift sweep: see the
+       Sweeps section of the datasheet.
+   * - DR-37
+     - The jitter estimate summed a ring's eight stage nodes in power, each held-node deck carrying the
+       noise of the starving lines, which move every stage together.
+     - high
+     - The held-node decks hold the starving lines quiet, and each ring's line noise is one term, the
+       line's .noise times the ring's frequency gain to the line from a 5 mV step, less 6 dB for four
+       rings with lines of their own.
+     - Model bench: jitter 5.75, 5.44 and 5.92 ps at tt, ss and ff, 4.88 ps at ss and -40 C and 5.31 ps
+       at ff, 125 C and 1.71 V, with the lines as their own source in the noise by source and its plot.

@@ -432,6 +432,16 @@ void step_returns()
 void code_falls_with_gain()
 {
     const Parameters synthetic = read_parameters({cases + "/loop.txt"});
+
+    // Pump gain k, the logic's reset value; one Verilated logic at a time
+    double k = 0;
+    {
+        Loop probe(synthetic);
+        probe.run_until(reset_release);
+        probe.set_reset(false);
+        k = probe.read_register(2) & 7u;
+    }
+
     unsigned last_code = 64;
     for (double stretch : {0.6, 1.0, 1.5}) {
         Parameters parameters = synthetic;
@@ -447,7 +457,7 @@ void code_falls_with_gain()
         const double exact = (curve.frequency_at(parameters.vpreset_high) - curve.frequency_at(parameters.vpreset)) / 8
                              * 256 * reference_period;
         check_near(run.difference, exact, 2, label + ": difference of the counts");
-        const double rule = std::clamp(std::round(2 * 200.0 / run.difference), 1.0, 63.0);
+        const double rule = std::clamp(std::round(k * 200.0 / run.difference), 1.0, 63.0);
         check_near(run.code, rule, 0, label + ": code from the difference");
         check(run.code < last_code, label + ": code below that of the lower gain");
         last_code = run.code;

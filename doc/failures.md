@@ -160,7 +160,7 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **The lower preset level rang for 300 ns.** With the preset buffer on the pump's bias line of 10 uA, vctrl slewed down to 0.363 vdd at the buffer's 80 uA sink into the filter's 30 pF, undershot by 70 to 100 mV and rang, since near 0.36 vdd only the buffer's pmos input pair conducts. 320 ns after preset_low rose it lay 5.6, 9.9, 8.3, 4.1 and 1.1 mV from 0.363 vdd at tt, tt and -40 C, ss, ss and -40 C and ff, against 4 mV (`signoff sim signoff/nepsync.toml preset` on the lower tap alone, uncommitted on commit eebca62). One or two RC sections between the taps and the buffer did not mend it. The string's taps have about 95 kOhm of their own, and an RC slow enough to keep the buffer from slewing at ff did not settle within 4 mV in 320 ns at ss. The preset buffer now has a bias line of its own at 20 uA, which doubles each of its currents, and vctrl settles within 4 mV of the lower level in 160 to 238 ns. The bias cell and the preset buffer draw 287 uA at tt against 160 uA before, from an operating point of the two cells alone. At ff with the passives high vctrl had returned from the upper level only to 20.45 mV above vpreset 320 ns after the edge (preset bench at that crossing, commit 0c1ea11), and with the buffer's own line it returns to within 0.004 mV, and the lower level and its return lie within 1.62 and 0.16 mV. At ss with the passives low every level lies within 2.81 mV (`signoff sim benches/sweeps/sweeps.toml preset` at both crossings, commit adb8a75).
 
-**The bandwidth fell below 1.5 MHz with the count on the lock point's side.** Counted on the lock point's side, the steeper gain below vpreset lowers the codes, and the pump gain of 2, set when the count read the flatter ring above vpreset, left the least bandwidth at 1.34, 1.24 and 1.66 MHz at tt, ss and ff, with margins of 62.0, 61.1 and 60.15 degrees and cold starts of 17.95, 18.33 and 17.18 us (model bench by `signoff sim` at each corner, commit 0595fd0). Where the lock point lies within 30 mV of vpreset, at tt for N = 5 and 8 and at ss for N = 8, the search's count can fall on either side of the target, and the lower level reads 1.15 to 1.32 times the gain at the lock point while the upper one at ss for N = 8 reads 0.69 times. Two studies on the same parameter files did not land, each `nepmodel figures` built from a copy of the logic of commit 0595fd0 with one parameter changed. With K_DEFAULT of 3 the bandwidth spans 2.01 to 2.89, 1.84 to 3.38 and 2.32 to 2.79 MHz at tt, ss and ff, and the margin falls to 54.23 degrees at ss for N = 8, where the upper side's difference of 12 counts gives code 50. With K_DEFAULT of 2 and GAIN_SCALE of 250 it spans 1.68 to 2.51, 1.57 to 2.88 and 1.99 to 2.40 MHz with margins of at least 61.80, 57.64 and 61.22 degrees and cold starts of 17.83, 18.14 and 17.16 us. At ss and -40 C for N = 8 the lock point at 1.054 V lies beyond the upper level in band 0, where the ring flattens, so the count reads 449 and 465 against 335 MHz/V and the bandwidth stays at 1.19 MHz as before, with a margin of 64.4 degrees (`signoff sim signoff/nepsync.toml model --corner ss --at temp=-40`, commit adb8a75). There K_DEFAULT of 3 gives 1.73 MHz and GAIN_SCALE of 250 gives 1.497 MHz. The pump gain is left at 2 until the straighter ring's tables are in, and bandwidth_low stands in `signoff/pending`.
+**The bandwidth fell below 1.5 MHz with the count on the lock point's side.** Counted on the lock point's side, the steeper gain below vpreset lowers the codes, and the pump gain of 2, set when the count read the flatter ring above vpreset, left the least bandwidth at 1.34, 1.24 and 1.66 MHz at tt, ss and ff, with margins of 62.0, 61.1 and 60.15 degrees and cold starts of 17.95, 18.33 and 17.18 us (model bench by `signoff sim` at each corner, commit 0595fd0). Where the lock point lies within 30 mV of vpreset, at tt for N = 5 and 8 and at ss for N = 8, the search's count can fall on either side of the target, and the lower level reads 1.15 to 1.32 times the gain at the lock point while the upper one at ss for N = 8 reads 0.69 times. Two studies on the same parameter files did not land, each `nepmodel figures` built from a copy of the logic of commit 0595fd0 with one parameter changed. With K_DEFAULT of 3 the bandwidth spans 2.01 to 2.89, 1.84 to 3.38 and 2.32 to 2.79 MHz at tt, ss and ff, and the margin falls to 54.23 degrees at ss for N = 8, where the upper side's difference of 12 counts gives code 50. With K_DEFAULT of 2 and GAIN_SCALE of 250 it spans 1.68 to 2.51, 1.57 to 2.88 and 1.99 to 2.40 MHz with margins of at least 61.80, 57.64 and 61.22 degrees and cold starts of 17.83, 18.14 and 17.16 us. At ss and -40 C for N = 8 the lock point at 1.054 V lies beyond the upper level in band 0, where the ring flattens, so the count reads 449 and 465 against 335 MHz/V and the bandwidth stays at 1.19 MHz as before, with a margin of 64.4 degrees (`signoff sim signoff/nepsync.toml model --corner ss --at temp=-40`, commit adb8a75). There K_DEFAULT of 3 gives 1.73 MHz and GAIN_SCALE of 250 gives 1.497 MHz. The pump gain was left at 2 until the forced control path's tables were in. On that ring the codes at k = 2 put the least bandwidth at 1.33, 1.52 and 1.40 MHz at tt, ss and ff (model bench by `signoff sim` on a netlist of the drawn core with the new control path, before its own drawing), so the pump gain at reset is 3 again, and the drawn cell gives 2.22, 2.74 and 2.05 MHz with margins of at least 65 degrees (model bench by `signoff sim` at each corner, commit c4f73e1).
 
 **A slipping loop qualified for lock once.** Pinned at 798 MHz for N = 8 after release, the loop's first clean run lasted up to a whole slip period of 400 samples, which 256 clean samples let through for 1.39 us. Lock now needs 512 clean samples, longer than any run of a loop that slips once in 500 cycles.
 
@@ -396,6 +396,8 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 
 **The phase margin at ss is 51.6 degrees with the pump gain of 2.** The model bench runs of the start sweep (`make sweep-start`, commit 0c1ea11, `signoff sim signoff/nepsync.toml model --corner ss`) gave a bandwidth of 2.04 to 3.74 MHz at ss and a least margin of 51.6 degrees, against at least 55. At N = 7 the lock point in band 0 at 0.567 V has a gain of 485 MHz/V, while the counts differ by 14 to 15, about 200 MHz/V over the step from vpreset to 0.583 vdd, so codes 27 and 29 give 3.51 and 3.74 MHz and 53.3 and 51.6 degrees. N = 6 in band 1 at 0.665 V gives 53.5 degrees at code 29. This is the cause of the pump gain's cut from 3, which reduced the bandwidth but not enough at ss. tt and ff keep 60.4 and 61.0 degrees.
 
+**A supply step at lock broke the cold start at 1.89 V.** The first cut of the drift sweep's start at -40 C and 1.89 V put the ramp's 1.71 V tables on the loop in the cycle after lock, about 2 us before the logic judges lock at its deadline. The ring fell by 7% at once, lock dropped, and at the deadline the logic set cal_fail, so all four cases at tt were lost with vctrl inside the window (`make sweep-drift` on commit e4b59d1). A supply does not step by 0.18 V in 10 ns. The start is now held for 10 us and the supply then falls to 1.71 V over 100 us before the ramp, and every case holds.
+
 ## Second ring in the benches
 
 The failures below were met when the benches first ran the extracted second ring (commit 4a6c2a5, `signoff sim` at ss, one bench at a time).
@@ -490,7 +492,7 @@ While designing, each run took the joined extraction of the cell of commit 8b340
 
 **The drawn wiring was four to sixteen times the estimates.** The schematic carried 3 and 4 fF on the new nodes before the drawing, and the extraction of commit b9771d9 gives 10.8 to 46.8 fF (Ring layout, section Control block). On the first drawing the lag at ss and the 500 MHz lock point was 3.04 ns and the margin at ff 39 degrees (ext1). Nine tail units and seven top units, and the mirror's degeneration at half its length, took the lag to 2.87 ns with the margin at 40 degrees. The miss of the estimates stays recorded; a floorplan that pairs the nets of both sides at one height would shorten the columns.
 
-**The model bench counts the faster line's noise as white.** phase_noise.awk takes each stage's noise at 100 MHz as the white floor and weights it by the impulse sensitivity's rms. Behind the old diode the line's noise had fallen to 3.7 nV/rtHz at 100 MHz; the amplifier's line keeps 22.5 nV/rtHz there, so the bench puts the ring's noise at 1 MHz at -86.57 dBc/Hz and its figure of merit at -138.66 dBc/Hz, against -93.44 and -145.66 for the cell of 8b340a1 in the same hand run (model bench, `bash benches/model/measure.sh full` at tt on each joined netlist). With the nstarve line held by a quiet source at its operating point in the bench's stage noise runs, the rest of the ring gives -99.39 and -99.93 dBc/Hz at 1 MHz. The line's own noise reaches the ring as frequency modulation, (Kvn vn)² / (2 f²), with Kvn = 2.47 and 2.26 GHz/V from the lag runs' steps and the lines' slopes: -88.7 and -89.1 dBc/Hz at 1 MHz, and with the rest -88.3 and -88.8 dBc/Hz. That estimate puts the figure of merit at -140.4 against -141.0 dBc/Hz, 0.6 dB worse, the power included, and it counts the old line's noise 4.6 dB higher than the bench did. The line's noise is 21.1 against 21.9 nV/rtHz at 1 MHz, 16.9 against 14.9 at 10 MHz and 18.4 against 7.1 at 50 MHz (.noise at the line, ring disabled, at each cell's tt lock point). Open.
+**The model bench counts the faster line's noise as white.** phase_noise.awk takes each stage's noise at 100 MHz as the white floor and weights it by the impulse sensitivity's rms. Behind the old diode the line's noise had fallen to 3.7 nV/rtHz at 100 MHz; the amplifier's line keeps 22.5 nV/rtHz there, so the bench puts the ring's noise at 1 MHz at -86.57 dBc/Hz and its figure of merit at -138.66 dBc/Hz, against -93.44 and -145.66 for the cell of 8b340a1 in the same hand run (model bench, `bash benches/model/measure.sh full` at tt on each joined netlist). With the nstarve line held by a quiet source at its operating point in the bench's stage noise runs, the rest of the ring gives -99.39 and -99.93 dBc/Hz at 1 MHz. The line's own noise reaches the ring as frequency modulation, (Kvn vn)² / (2 f²), with Kvn = 2.47 and 2.26 GHz/V from the lag runs' steps and the lines' slopes: -88.7 and -89.1 dBc/Hz at 1 MHz, and with the rest -88.3 and -88.8 dBc/Hz. That estimate puts the figure of merit at -140.4 against -141.0 dBc/Hz, 0.6 dB worse, the power included, and it counts the old line's noise 4.6 dB higher than the bench did. The line's noise is 21.1 against 21.9 nV/rtHz at 1 MHz, 16.9 against 14.9 at 10 MHz and 18.4 against 7.1 at 50 MHz (.noise at the line, ring disabled, at each cell's tt lock point). The model bench now holds the line quiet in its stage runs and adds the line's noise as one term of frequency modulation (Loop model, section Starving lines). On the drawn cell it gives a figure of merit of -140.39, -143.78 and -138.00 dBc/Hz at tt, ss and ff (model bench by `signoff sim`, commit c4f73e1), against -141.45 and -146.18 at tt and ss for the cell of 8b340a1 by the same method (commit 848ff7d), 1.1 and 2.4 dB worse. It stands in `signoff/pending` as ring_figure_of_merit.
 
 **Power.** At 0.83 V at tt the control path of the drawn cell takes 266 uA from the ring's supply against 155 uA, about 136 uA in the amplifier's fourteen top units and its bias and 130 uA in the replica and the copy, and the ring takes 4.07 mW at its 800 MHz lock point at tt against 3.84 mW (model bench). Four rings add about 0.9 mW to the PLL's 18.26 mW. Open against the aim of 18 mW.
 
@@ -514,4 +516,4 @@ The fit steps through lags 3% apart, and 3.04 ns is the step after 2.87 ns. The 
 
 These are `signoff sim` ring runs with `--at temp=-40` or `--at temp=125` on commit b9771d9. Against the first V-to-I's 49% for band 0 at 0.45 V at ss, it moves 5.9%.
 
-The model bench on the drawn cell (`signoff sim signoff/nepsync.toml model --corner X` with MODEL_SLOTS=3, commit b9771d9) gives a least phase margin of 67.3, 61.6 and 65.8 degrees at tt, ss and ff, against 60.4, 51.6 and 61.0 before, and a bandwidth of 2.05 to 3.21, 2.09 to 4.16 and 2.03 to 2.33 MHz. At ss and N = 5 the lock point in band 2 lies at 0.648 V, where the gain is 571 MHz/V, while the logic's count between vpreset and 0.583 vdd sees the flatter part of the tuning, so code 19 puts the bandwidth at 4.16 MHz, over the specification's 4 MHz. The curvature is the cause (failure above); the mend lies in the gain count or the pump gain, outside the control path. Open. The same runs put the jitter at 6.04, 5.18 and 6.08 ps, over the stretch of 6 ps at tt and ff, from the bench's count of the line's noise as white (failure above).
+The model bench on the drawn cell (`signoff sim signoff/nepsync.toml model --corner X` with MODEL_SLOTS=3, commit b9771d9) gives a least phase margin of 67.3, 61.6 and 65.8 degrees at tt, ss and ff, against 60.4, 51.6 and 61.0 before, and a bandwidth of 2.05 to 3.21, 2.09 to 4.16 and 2.03 to 2.33 MHz. At ss and N = 5 the lock point in band 2 lies at 0.648 V, where the gain is 571 MHz/V, while the logic's count between vpreset and 0.583 vdd sees the flatter part of the tuning, so code 19 puts the bandwidth at 4.16 MHz, over the specification's 4 MHz. The curvature is the cause (failure above). With the count on the lock point's side, the line's noise as one term and the pump gain of 3, the model bench on the same cell gives 2.22 to 2.59, 2.74 to 3.31 and 2.05 to 2.33 MHz, least margins of 68.3, 65.2 and 65.9 degrees and jitter of 5.75, 5.44 and 5.92 ps at tt, ss and ff (commit c4f73e1). The runs above on commit b9771d9 had neither the side count nor the line's term, and their jitter of 6.04, 5.18 and 6.08 ps counted the line's noise as white.
