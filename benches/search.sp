@@ -288,17 +288,25 @@ while search_phase < 6
       end
     end
     * SLOPE
-    * From the latest earlier point at least 20 mV away. Counts scatter by
-    * about 0.3 MHz at tt and ss and 1 MHz at ff, so a chord of a few mV
-    * near the lock point at ss gave half the slope and an extra step. The
+    * From the latest earlier point at least 20 mV away, or else from the
+    * farthest earlier point at least 2 mV away. Counts scatter by about
+    * 0.3 MHz at tt and ss and 1 MHz at ff, so a chord of a few mV near the
+    * lock point at ss gave half the slope and an extra step. A fixed slope
+    * where every point lay within 20 mV made the steps at ff swing about
+    * the target for good, since the ring there gains twice that slope. The
     * chord gives the slope halfway to that point, and the bend carries it
     * here.
     let search_slope = 500
+    let search_reach = 0.002
     let search_index = search_points - 1
     while search_index >= 0
-      if abs(search_vctrl - search_history_vctrl[search_index]) >= 0.02
+      let search_distance = abs(search_vctrl - search_history_vctrl[search_index])
+      if search_distance >= search_reach
+        let search_reach = search_distance
         let search_slope = (search_measured - search_history_frequency[search_index])/(search_vctrl - search_history_vctrl[search_index])
         let search_slope = search_slope - 475*(search_vctrl - search_history_vctrl[search_index])
+      end
+      if search_distance >= 0.02
         break
       end
       let search_index = search_index - 1

@@ -101,7 +101,7 @@ CI on commit 8b340a1 ends in 20 minutes, within the aim of 30, and takes 1.13 ti
 | `make extracted` | extracts the ring (`signoff extract signoff/ring.toml ring`) into `build/extracted/ring.spice` and joins its parallel fingers into `build/extracted/ring_joined.spice`, which the benches simulate |
 | `make test` | runs the unit tests of both and the cases of the flow figures, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=ring CORNER=ss` | one bench at one corner while designing |
-| `make lock` | the loop bench at tt (about 15 CPU-minutes) |
+| `make lock` | the loop bench at tt (about 15 CPU-minutes), keeping vctrl from the release of hold for the lock plot |
 | `make tables` | remakes the logic bench's tuning tables in `tests/cases/logic/` from ring bench runs at tt, ss, ff and two crossings |
 | `make flow` | takes the control logic through OpenROAD-flow-scripts on sky130hd into `build/flow`, runs the platform's KLayout DRC on it and prints the flow bench's figures (6.4 CPU-minutes and about 5 minutes on two cores); `$PYTHON_EXE doc/plots/flow.py` draws the routed block's picture |
 | `make sweeps` | the recorded sweeps outside CI, each also a target of its own (`make sweep-tuning`, `sweep-skew`, `sweep-start`, `sweep-drift`, `sweep-spine`, `sweep-single`), with their summaries under `build/sweeps/` (Datasheet, section Sweeps) |

@@ -43,7 +43,7 @@ The logic's ports and registers are in doc/logic.md.
 | charge_pump | current-steering pump of 1.1 uA units, binary weighted to a six-bit code, whose unit is set by 0.469 vdd across res_high_po segments equal to the filter's resistor |
 | pump_buffer | folded amplifier with nmos and pmos input pairs, the pump's unity-gain buffer and, at twice its bias, the preset driver |
 | loop_filter | 12 kOhm res_high_po, C1 of 30 pF and C2 of 0.5 pF in cap_mim_m3_1, with preset switches on vctrl and on C1 |
-| ring | pseudo-differential four-stage current-starved ring with keepers, lightly starved, with a 3-bit band of 3.5 um MIM units (one, two and four a node) switched to ground at their bottom plates; its current is vctrl across one resistor through a native follower, copied at low ratios from degenerated references into the starving lines; an always-on coupling gate to the spine |
+| ring | pseudo-differential four-stage current-starved ring with keepers, lightly starved, with a 3-bit band of 3.5 um MIM units (one, two and four a node) switched to ground at their bottom plates; its current is vctrl across a force resistor, forced by a folded amplifier with a native input pair that drives the nstarve line itself and senses it through a replica; the pstarve line is tied to vss; an always-on coupling gate to the spine |
 | spine | 2 um met4 wire, 3 mm in 40 segments, 70 Ohm and 272 fF end to end |
 | tap_buffer | two-stage buffer from the spine side of the coupling gate into the lane loads |
 | divider | three-bit TSPC down counter that loads N - 1 after zero, with a static retiming flip-flop on fb |
@@ -52,58 +52,61 @@ The logic's ports and registers are in doc/logic.md.
 
 ## Ring cell
 
-The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 156.3 by 88.6 um, 13849 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`, SIGNOFF PASS on commit f790990). Four rings take 0.055 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes. The spine is 3 mm of 2 um met4 above the array, and it stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
+The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 164.9 by 89.7 um, 14789 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`, SIGNOFF PASS on commit b9771d9). Four rings take 0.059 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes. The spine is 3 mm of 2 um met4 above the array, and it stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
 
 ![Ring cell layout](plots/layout_ring.png)
 
-The ring is a pseudo-differential four-stage current-starved ring with keepers. Each ring node carries a 3-bit band of 3.5 um MIM units, one, two and four of them, whose bottom plates a set bit pulls to ground through split nfet switches, so the band sets the range while vctrl tunes within it. The starving devices are twice the minimum length or more and starve lightly, the references are degenerated units copied at ratios of one and two, and the ring's current is vctrl across one resistor of 17.3 kOhm through a native follower in every band. Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`).
+The ring is a pseudo-differential four-stage current-starved ring with keepers. Each ring node carries a 3-bit band of 3.5 um MIM units, one, two and four of them, whose bottom plates a set bit pulls to ground through split nfet switches, so the band sets the range while vctrl tunes within it. The starving devices are twice the minimum length or more and starve lightly. The control path is a folded amplifier with a native nfet input pair, which works over the whole window of 0.45 to 1.25 V at 1.71 V. It drives the nstarve line itself through 200 Ohm and senses the line through a long replica of the starving fingers, whose current a degenerated pfet mirror puts into the force resistor, so that the ring's current follows vctrl across that resistor with no threshold in series. The force resistor is mostly n diffusion, whose rise with temperature offsets the ring's own speed-up when hot, and the pstarve line is tied to vss, since it moved by about 10 mV over the window and carried 3.8 pF. Every bench of signoff/nepsync.toml that holds a ring simulates the extracted cell, with capacitance only, from build/extracted/ring_joined.spice (`make extracted`).
 
-The table compares the schematic, which since the drawing carries no wire loads, with the extracted cell. Without its wiring the schematic runs about 1.7 times as fast at the top of band 0, and at ss its bands no longer overlap. The ring rows come from the ring bench by `signoff sim` on commit 0c1ea11, the schematic with `--schematic`. The lock point, skew and power come from the array, pump, loop and model benches by `signoff sim` on the extracted cell at commits ea55333 (array) and 0c1ea11 (pump, loop, model). They were not run on the schematic.
+The ring rows come from the ring bench by `signoff sim` on commit b9771d9, the lag, power and noise from the model bench by `signoff sim` on commit c4f73e1, both on the extracted cell. The schematic carries no wire loads since the drawing, and it was not run for this table.
 
-| Figure | Schematic tt | Schematic ss | Schematic ff | Extracted tt | Extracted ss | Extracted ff |
-|---|---|---|---|---|---|---|
-| band 7 at 0.45 V (ring bench) | 303.2 MHz | 253.8 MHz | 387.9 MHz | 233.2 MHz | 200.2 MHz | 287.9 MHz |
-| band 0 at 1.25 V (ring bench) | 1863.4 MHz | 1430.6 MHz | 2539.3 MHz | 1125.1 MHz | 853.8 MHz | 1452.8 MHz |
-| band overlap (ring bench) | 25.8% | -8.5% | 45.0% | 51.5% | 25.4% | 62.4% |
-| band, vctrl and Kv at the 800 MHz lock point (pump) | | | | 1, 0.774 V, 479 MHz/V | 0, 0.742 V, 287 MHz/V | 2, 0.733 V, 665 MHz/V |
-| skew, worst of eight mismatch samples (array) | | | | 6.12 ps | 7.50 ps | 4.99 ps |
-| one ring's power at 800 MHz (model) | | | | 3.84 mW | 2.97 mW | 4.79 mW |
-| one ring's noise at 1 MHz (model, estimate) | | | | -93.02 dBc/Hz | -94.84 dBc/Hz | -91.57 dBc/Hz |
-| figure of merit at 1 MHz (model) | | | | -145.25 dBc/Hz | -148.19 dBc/Hz | -142.87 dBc/Hz |
-| control lag (model) | | | | 9.1 ns | 11.9 ns | 7.4 ns |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band 7 at 0.45 V (ring bench) | 204.0 MHz | 174.2 MHz | 231.3 MHz |
+| band 0 at 1.25 V (ring bench) | 1235.5 MHz | 947.7 MHz | 1580.2 MHz |
+| band overlap (ring bench) | 64.4% | 55.1% | 72.0% |
+| band, vctrl and Kv at the 800 MHz lock point (model) | 1, 0.742 V, 830 MHz/V | 0, 0.713 V, 623 MHz/V | 3, 0.895 V, 719 MHz/V |
+| control lag over N = 5 to 8 (model) | 1.74 to 1.84 ns | 2.79 to 2.95 ns | 1.11 to 1.18 ns |
+| largest move of band 0 or 7 at 0.45 or 1.25 V from -40 to 125 C (ring bench) | 7.1% | 6.7% | 6.1%, band 0 at 1.25 V latched at 125 C |
+| one ring's power at its 800 MHz lock point (loop bench at tt) | 4.03 mW | | |
+| figure of merit at 1 MHz, the line counted as one term (model, estimate) | -140.39 dBc/Hz | -143.78 dBc/Hz | -138.00 dBc/Hz |
 
-Band by band at ss the extracted cell gives the following (ring bench, commit 0c1ea11).
+Band by band at ss the extracted cell gives the following (ring bench by `make tables` on commit c4f73e1).
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0.45 V | 636.7 MHz | 497.7 MHz | 400.3 MHz | 334.8 MHz | 285.2 MHz | 250.5 MHz | 221.9 MHz | 200.2 MHz |
-| 1.25 V | 853.8 MHz | 692.0 MHz | 566.6 MHz | 479.2 MHz | 411.2 MHz | 363.1 MHz | 323.0 MHz | 292.3 MHz |
+| 0.45 V | 567.5 MHz | 437.8 MHz | 349.9 MHz | 291.9 MHz | 248.3 MHz | 218.0 MHz | 193.1 MHz | 174.2 MHz |
+| 1.25 V | 947.7 MHz | 777.1 MHz | 640.6 MHz | 543.5 MHz | 467.5 MHz | 413.5 MHz | 368.2 MHz | 333.6 MHz |
 
-The drawn ring nodes carry 1.6 to 2.0 times the wire loads that the schematic estimated before the drawing, and the band plates 7.5 to 8.6 times, so band 0 at 1.25 V reaches 853.8 MHz at ss and 847.0 MHz at ss and -40 C against the 880 MHz that the design review asks of the extracted cell. That shortfall stands in `signoff/pending` as ring_range_budget after three drawn attempts (Design failures, section Second ring layout). Every mismatch sample still finds a band at 800 MHz at every corner. The second ring answers a control step after about 4 ns and settles over some 10 ns more, against 3 to 4 ns for the first, which costs phase margin at ss (section Loop gain).
-
-| Node | Estimated, fF | Extracted, fF | Of the MIM units, fF | Drawn wiring, fF |
-|---|---|---|---|---|
-| a0n, b0n | 26 | 45.1, 47.0 | 11.9, 16.0 | 33.2, 31.0 |
-| a1n, b1n | 20 | 34.7, 35.0 | 11.9 | 22.8, 23.1 |
-| a2n, b2n | 20 | 33.3, 32.5 | 11.9 | 21.4, 20.6 |
-| a3n, b3n | 20 | 39.8, 40.0 | 11.9 | 27.9, 28.1 |
-| band plates 0, 1, 2 | 0.5, 1, 2 | 4.3, 7.8, 15.0 | | |
+Band 0 at 1.25 V reaches 947.7 MHz at ss and 975.0 MHz at ss and -40 C, over the 880 MHz that the design review asks of the extracted cell. The tuning within a band stays curved, since the ring flattens as its starving fingers leave saturation at the top of the window. In the lock band the gain at 0.65 V is 1.19 to 2.25 times, and at 1.05 V 0.52 to 0.78 times, the gain at 0.85 V over the corners and crossings (Design failures, section Control path). The drawn ring nodes and the control block's nodes are listed with their estimates in Ring layout, sections Node wiring and Control block. At ff, 125 C and 1.89 V the ring latches, a fault of the core's start that the cell before had too, and it stands in `signoff/pending` as ring_start_ff_hot_high.
 
 ## Operation
 
-At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer, the slower band's distance weighed four times, since the ring tunes about three times as far below vpreset as above it. With hold still high it then measures the ring's gain in the chosen band on the lock point's side of vpreset. Where the band's count at vpreset reached the target it raises preset_low, which moves vctrl to 0.363 vdd, and otherwise preset_high, which moves it to 0.583 vdd. It counts fb over 256 cycles after a wait of 32, drops the level again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts, taken positive for a ring that tunes. With the band override the band is counted at vpreset first, and vctrl settles back at vpreset for 32 cycles after the side count. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet for 512 cycles. up is sampled at the reference delayed by the lock detector's delay cell and dn at fb delayed by a second instance of it (654, 787 and 931 ps at ff, tt and ss), so a sample is clean only while fb lags or leads by less than 295 to 346 ps. In the logic bench's scan a ring slipping once in 14,722 reference cycles or faster, in either direction, never raises lock at any corner's delay, at any reference duty from 10 to 90%. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release, or when a lock lost after that is not regained within 800 cycles. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 2 at reset, and a write of k recomputes the code from the kept difference.
+At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 reference cycles, enables the rings 16 cycles apart and searches the band by counting fb over 64-cycle windows, most significant bit first, then compares the result with the next slower band and keeps the nearer, the slower band's distance weighed four times, since the ring tunes further below vpreset than above it. With hold still high it then measures the ring's gain in the chosen band on the lock point's side of vpreset. Where the band's count at vpreset reached the target it raises preset_low, which moves vctrl to 0.363 vdd, and otherwise preset_high, which moves it to 0.583 vdd. It counts fb over 256 cycles after a wait of 32, drops the level again and counts over another 256 cycles at vpreset. The pump code is round(k x 200 / difference) for the difference of the two counts, taken positive for a ring that tunes. With the band override the band is counted at vpreset first, and vctrl settles back at vpreset for 32 cycles after the side count. It then releases hold, and lock is asserted once a 128-cycle count is within one and the PFD has been quiet for 512 cycles. up is sampled at the reference delayed by the lock detector's delay cell and dn at fb delayed by a second instance of it (654, 787 and 931 ps at ff, tt and ss), so a sample is clean only while fb lags or leads by less than 295 to 346 ps. In the logic bench's scan a ring slipping once in 14,722 reference cycles or faster, in either direction, never raises lock at any corner's delay, at any reference duty from 10 to 90%. cal_fail is set, and the loop held at vpreset, when lock is not held 8 us after release, or when a lock lost after that is not regained within 800 cycles. A write of N, of the band override or of the restart bit reruns the sequence with the registers kept. The pump gain k is 3 at reset, and a write of k recomputes the code from the kept difference.
 
 ## Loop gain
 
-The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits. The second ring tunes about three times as far below vpreset as above it, and the search keeps lock points mostly below vpreset (section Operation), where the gain is steeper. The logic counts the gain on the lock point's side of vpreset, and the code round(k x 200 / difference) then puts the bandwidth at 1.24 to 2.30 MHz with the pump gain k = 2 at reset. The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N and corner (model bench by `signoff sim` on commit 0595fd0, extracted ring, with the measured control lag and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count or the side, the model runs each code, and the table gives the worse margin.
+The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits, and the tuning is steeper below vpreset than above. The logic counts the gain on the lock point's side of vpreset, and the code round(k x 200 / difference) with the pump gain k = 3 at reset puts the bandwidth at 2.00 to 3.39 MHz over N, the corners and the two crossings, a spread of 1.70. The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N (model bench by `signoff sim` on commit c4f73e1, extracted ring, with the control lag measured at each N's lock point and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs each code, and the table gives the one with the lower margin.
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
-| tt | band 4, 282 MHz/V, code 11, 1.34 MHz, 62.0 deg | band 2, 511 MHz/V, code 10, 1.80 MHz, 63.1 deg | band 1, 656 MHz/V, code 10, 1.96 MHz, 63.1 deg | band 1, 480 MHz/V, code 11, 1.42 MHz, 62.4 deg |
-| ss | band 2, 293 MHz/V, code 15, 1.73 MHz, 63.6 deg | band 1, 384 MHz/V, code 15, 1.89 MHz, 63.1 deg | band 0, 485 MHz/V, code 16, 2.16 MHz, 61.9 deg | band 0, 288 MHz/V, code 33, 2.30 MHz, 61.1 deg |
-| ff | band 6, 402 MHz/V, code 9, 1.66 MHz, 60.1 deg | band 4, 518 MHz/V, code 9, 1.77 MHz, 60.6 deg | band 3, 574 MHz/V, code 9, 1.69 MHz, 60.3 deg | band 2, 668 MHz/V, code 9, 1.72 MHz, 60.4 deg |
+| tt | band 4, 511 MHz/V, code 11, 2.35 MHz, 68.5 deg | band 3, 535 MHz/V, code 12, 2.24 MHz, 68.4 deg | band 2, 618 MHz/V, code 12, 2.22 MHz, 68.4 deg | band 1, 830 MHz/V, code 12, 2.59 MHz, 68.3 deg |
+| ss | band 2, 571 MHz/V, code 14, 3.11 MHz, 65.8 deg | band 1, 683 MHz/V, code 15, 3.31 MHz, 65.2 deg | band 1, 353 MHz/V, code 33, 3.23 MHz, 65.5 deg | band 0, 623 MHz/V, code 18, 2.74 MHz, 67.3 deg |
+| ff | band 7, 512 MHz/V, code 10, 2.29 MHz, 66.6 deg | band 5, 626 MHz/V, code 10, 2.33 MHz, 66.7 deg | band 4, 636 MHz/V, code 10, 2.05 MHz, 65.9 deg | band 3, 719 MHz/V, code 11, 2.21 MHz, 66.4 deg |
+| ss, -40 C | band 2, 523 MHz/V, code 13, 2.64 MHz, 68.3 deg | band 1, 696 MHz/V, code 13, 2.92 MHz, 67.6 deg | band 1, 377 MHz/V, code 30, 3.12 MHz, 67.0 deg | band 0, 728 MHz/V, code 14, 2.48 MHz, 68.7 deg |
+| ff, 125 C, 1.71 V | band 5, 536 MHz/V, code 11, 2.41 MHz, 66.6 deg | band 4, 485 MHz/V, code 12, 2.00 MHz, 65.9 deg | band 3, 499 MHz/V, code 22, 3.14 MHz, 66.2 deg | band 2, 568 MHz/V, code 24, 3.39 MHz, 65.8 deg |
 
-At tt N = 7 the search keeps band 2 (code 18, 1.73 MHz, 63.1 degrees) or band 1 as the divider's phase moves a count, and at ff N = 6 band 5 (code 13, 1.87 MHz) or band 4, and each locks. The margin meets 55 degrees at every corner, 60.15 degrees at the least. The bandwidth misses 1.5 MHz at tt for N = 5 and 8 and at ss for N = 8, where the lock point lies within 30 mV of vpreset. There the count on the lower side reads the steeper ring below vpreset, 1.25 and 1.15 times the gain at the lock point at tt and 1.27 to 1.32 times at ss, and the pump gain of 2, set when the count read the flatter ring above vpreset, leaves the code low. The row stands in `signoff/pending`, and the choices of k are in Design failures, section Gain calibration.
+At ff, 125 C and 1.71 V N = 7 locks in band 2 or band 3 as the divider's phase moves a count, and band 2 gives 2.65 MHz and 66.6 degrees. The margin is 65.2 degrees at the least, where the specification asks 55. The control lag is 1.74 to 1.84, 2.79 to 2.95 and 1.11 to 1.18 ns at tt, ss and ff, 2.07 ns at ss and -40 C and 2.33 to 2.40 ns at ff, 125 C and 1.71 V.
+
+| Counted gain over the gain at the lock point | N = 5 | N = 6 | N = 7 | N = 8 |
+|---|---|---|---|---|
+| tt | 1.02 | 1.13 | 1.14 | 0.97 |
+| ss | 0.80 | 0.75 to 0.76 | 0.74 to 0.78 | 0.90 |
+| ff | 1.10 | 1.08 | 1.18 to 1.20 | 1.19 |
+| ss, -40 C | 0.93 | 0.82 | 0.77 to 0.85 | 0.96 |
+| ff, 125 C, 1.71 V | 1.04 | 1.25 | 0.79 to 0.94 | 0.73 to 0.79 |
+
+The count misses the lock point's gain by more than 20% where the tuning bends between the side level and the lock point, below the lower level at ss or just above vpreset where the band's count at vpreset still reached the target and the lower side was counted. That stands in `signoff/pending` as gain_count_agreement, and the bandwidth rows hold with it.
 
 ## Results
 
@@ -123,29 +126,29 @@ The baseline in this table compares skews at different frequencies, because one 
 
 ## Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges. The ring bench ran on the extracted third cell by hand at the two temperature and supply crossings and, at its two band ends only, at the passive crossings (doc/layout.md, runs x_ss_cold, x_ff_hot, p_ss_lowrc and p_ff_highrc on commit f790990). The preset bench ran by `signoff sim signoff/nepsync.toml preset --corner C --at temp=T --at vdd=V`, and at the passive crossings by `signoff sim benches/sweeps/sweeps.toml preset` with the corners that turn the kit's res and cap headers against the transistors, on commit 0c1ea11. The pump_match, PFD and divider figures come from the first ring's runs, since those blocks did not change.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges. The ring bench ran on the extracted cell of commit b9771d9 by `signoff sim signoff/nepsync.toml ring` with `--at temp` and `--at vdd`, and at the passive crossings by `signoff sim benches/sweeps/sweeps.toml ring`, whose corners turn the kit's res and cap headers against the transistors. The preset bench ran at ss and -40 C and at the passive crossings on commit adb8a75, with its preset driver on its own 20 uA line, and at ff, 125 C and 1.71 V on commit 0c1ea11, before that line. The bias currents are those of commit 0c1ea11, whose beta multiplier has not changed since. The model bench's figures at the two temperature crossings are in section Loop gain. The pump_match, PFD and divider figures come from the first ring's runs, since those blocks did not change.
 
-| Crossing | Ring: band 7 at 0.45 V, band 0 at 1.25 V, least overlap | Preset return error, bias current | pump_match, Icp R | PFD reset, delay match | Divider |
+| Crossing | Ring: band 7 at 0.45 V, band 0 at 1.25 V, least overlap | Preset return errors, bias current | pump_match, Icp R | PFD reset, delay match | Divider |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.71 V | 124.5 MHz, 847.0 MHz, 57.0% | 1.22 mV, **6.81 uA** | 2.17%, 0.290 vdd | 224.8 ps, 1.95 ps | 0 errors of 8 |
-| ff, 125 C, 1.71 V | 380.2 MHz, 1193.9 MHz, 14.6% | 0.51 mV, **16.08 uA** | 2.90%, 0.295 vdd | 189.8 ps, 1.83 ps | 0 errors of 8 |
-| ss with res and cap low, 125 C, 1.71 V | 296.6 MHz, 914.7 MHz, 15.1% (band ends) | 0.79 mV, **16.43 uA** | 2.77%, 0.292 vdd | 210.2 ps, 4.17 ps | 0 errors of 8 |
-| ff with res and cap high, -40 C, 1.89 V | 178.8 MHz, 1260.4 MHz, 56.6% (band ends) | **20.45 mV**, **7.14 uA** | 2.48%, 0.293 vdd | 184.0 ps, 0.32 ps | 0 errors of 8 |
+| ss, -40 C, 1.71 V | 163.2 MHz, 975.0 MHz, 53.9% | within 1.99 mV, **6.81 uA** | 2.17%, 0.290 vdd | 224.8 ps, 1.95 ps | 0 errors of 8 |
+| ff, 125 C, 1.71 V | 249.0 MHz, 1279.4 MHz, 67.4% | 0.51 mV from the high level, **16.08 uA** | 2.90%, 0.295 vdd | 189.8 ps, 1.83 ps | 0 errors of 8 |
+| ss with res and cap low, 125 C, 1.71 V | 268.5 MHz, 990.7 MHz, 51.4% | within 2.81 mV, **16.43 uA** | 2.77%, 0.292 vdd | 210.2 ps, 4.17 ps | 0 errors of 8 |
+| ff with res and cap high, -40 C, 1.89 V | 138.1 MHz, 1436.7 MHz, 68.4% | 0.004 mV from the high level and 1.62 mV from the low, **7.14 uA** | 2.48%, 0.293 vdd | 184.0 ps, 0.32 ps | 0 errors of 8 |
 
-Every ring point oscillated at every crossing, band 7 stays under 450 MHz at the hot fast crossing, and band 0 passes 800 MHz at the cold slow one. The bias current leaves the 8.5 to 12.5 uA of the project's rows at all four crossings, and vctrl returns from the high preset level 20.45 mV above vpreset at ff with the passives high. Both stand in `signoff/pending` as crossing_bias_current and crossing_preset_return. No block stopped working at a crossing.
+Every ring point oscillated at these four crossings, band 7 stays under 450 MHz at the hot fast one, and band 0 passes 880 MHz at the cold slow one. The bias current leaves the 8.5 to 12.5 uA of the project's rows at all four crossings, as on the earlier cells, and stands in `signoff/pending` as crossing_bias_current. No block stopped working at a crossing. At ff, 125 C and 1.89 V, which is not one of the crossings above, the ring latches (section Ring cell).
 
 ## Sweeps
 
 The sweeps that CI has no room for are make targets. Each writes a summary with the command of every run under `build/sweeps/`, failures as well as passes, and simulates the ring that the sign-off configuration names through its ports alone, so each runs unchanged on a new ring. `SWEEP_CORNERS` (tt ss ff), `TUNING_CASES`, `SKEW_SAMPLES` (50), `SKEW_SEED` (20261) and `DRIFT_RATE` (0.1 C/us) narrow or widen a sweep, and `SWEEP_JOBS` (1) sets the cores of each `signoff sim`. `SWEEP_OPTIONS` adds options to every `signoff sim`, say `--schematic` for a ring not drawn yet.
 
-Every figure below comes from a run of each target at these defaults on commit 0c1ea11, after `make all`, with no `SWEEP_OPTIONS`, so every run simulated the extracted third cell of the second ring (Ring layout, section "Extracted ring"). Each summary names the joined extraction by the hash 57c6f62024. The skew sweep ran on two cores in two calls, tt and then ss with ff, which together are the default run. The times are the shell's `time` on this project's machine of 8 cores, with other simulations running beside the sweeps.
+The drift sweep ran on commit ac54653, on the extracted cell of the forced control path, with `SWEEP_JOBS=3`, taking the model bench's parameters from the `signoff sim` runs of commit c4f73e1, and its summary names the joined extraction by the hash 4a3dd3bb01. Every other figure below comes from a run of each target at these defaults on commit 0c1ea11, after `make all`, with no `SWEEP_OPTIONS`, so those runs simulated the extracted third cell of the second ring before its control path was replaced, and they were not run again on the present cell. Each of their summaries names the joined extraction by the hash 57c6f62024. The skew sweep ran on two cores in two calls, tt and then ss with ff, which together are the default run. The times are the shell's `time` on this project's machine of 8 cores, with other simulations running beside the sweeps.
 
 | Target | What it runs | Command | Wall time | CPU time |
 |---|---|---|---|---|
 | `make sweep-tuning` | the ring bench at tt, ss and ff and at ss with -40 C, ff with 125 C and 1.71 V, ff with res and cap high and ss with res and cap low; the tables in `build/sweeps/tuning/` | `make sweep-tuning` | 14.6 min | 13.7 min |
 | `make sweep-skew` | the array bench over 50 mismatch samples at each corner from seed 20261, with percentiles and a text histogram | `make sweep-skew SWEEP_CORNERS=tt SWEEP_JOBS=2`, then `make sweep-skew SWEEP_CORNERS="ss ff" SWEEP_JOBS=2` | 9.4 min at tt, 71.3 min at ss and ff | 17.1 min at tt, 137.8 min at ss and ff |
 | `make sweep-start` | the model bench at each corner, then the model's cold start at N = 5 to 8, worst of four divider phases, on its parameters | `make sweep-start` | 13.1 min | 12.4 min |
-| `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, and the band chosen at 125 C over a ramp to -40 C and back, at N = 5 to 8 | `make sweep-drift`, after the start sweep, whose model bench runs it takes | 30.5 min | 30.0 min |
+| `make sweep-drift` | the ring bench at -40, 0, 40, 85 and 125 C at 1.71 V and at -40 C and 1.89 V at each corner, and the model holding the band chosen at -40 C over a ramp to 125 C and back, the band chosen at 125 C over a ramp to -40 C and back, and the band chosen at -40 C and 1.89 V over a fall of the supply to 1.71 V and a ramp to 125 C, at N = 5 to 8 | `make sweep-drift SWEEP_JOBS=3` with the model bench's parameters of commit c4f73e1 in place | about 40 min for the 18 ring runs beside other work, read from the run folders' times; 4.1 min for the model's 36 cases alone | 4.1 min for the model's cases; the ring runs were not timed |
 | `make sweep-spine` | the array bench without mismatch on the spine as designed and on a copy with twice its capacitance and half as much resistance again, at each corner | `make sweep-spine` | 8.2 min | 7.8 min |
 | `make sweep-single` | one ring driving the whole spine at 800 MHz through a driver of the four coupling paths' total drive, at each corner | `make sweep-single` | 4.1 min | 4.1 min |
 
@@ -185,22 +188,22 @@ No sample fell short of 800 MHz. The worst, 9.26 ps at ss, is under the limit of
 
 Every N locked at every corner within the 20 us of cold_start. The model bench runs that the start sweep makes also judge the loop, and at ss the phase margin misses its 55 degrees at N = 6 and 7, where the lock points lie below vpreset and the gain count reads the ring's gain low (Design failures, section "Sweeps").
 
-| Drift at 1.71 V and 0.1 C/us (`make sweep-drift`) | Band chosen at -40 C, vctrl over the ramp to 125 C and back | Band chosen at 125 C, vctrl over the ramp to -40 C and back |
-|---|---|---|
-| tt, N = 5 | 3, 0.595 to 0.881 V, held | 4, 0.905 to 1.239 V, held |
-| tt, N = 6 | 2, 0.627 to 0.919 V, held | 2, 0.627 to 0.919 V, held |
-| tt, N = 7 | 1, 0.579 to 0.843 V, held | 1, 0.579 to 0.843 V, held |
-| tt, N = 8 | 0, 0.474 to 0.729 V, held | 1, 0.860 to 1.135 V, held |
-| ss, N = 5 | 1, 0.455 to 0.743 V, held | 2, 0.721 to 1.047 V, held |
-| ss, N = 6 | **0, down to 0.250 V, lost near 89 C** | 1, 0.671 to 0.986 V, held |
-| ss, N = 7 | 0, 0.567 to 0.829 V, held | 0, 0.567 to 0.829 V, held |
-| ss, N = 8 | 0, 0.820 to 1.067 V, held | 0, 0.820 to 1.067 V, held |
-| ff, N = 5 | 5, 0.567 to 0.821 V, held | 6, 0.776 to 1.030 V, held |
-| ff, N = 6 | 3, 0.482 to 0.739 V, held | 4, 0.704 to 0.961 V, held |
-| ff, N = 7 | 2, 0.498 to 0.749 V, held | 3, 0.768 to 1.003 V, held |
-| ff, N = 8 | 2, 0.752 to 0.979 V, held | 2, 0.752 to 0.979 V, held |
+| Drift at 1.71 V and 0.1 C/us (`make sweep-drift`, commit ac54653) | Band chosen at -40 C, vctrl over the ramp to 125 C and back | Band chosen at 125 C, over the ramp to -40 C and back | Band chosen at -40 C and 1.89 V, over the fall to 1.71 V and the ramp to 125 C |
+|---|---|---|---|
+| tt, N = 5 | 4, 0.818 to 0.838 V | 4, 0.818 to 0.838 V | 5, 0.864 to 1.120 V |
+| tt, N = 6 | 3, 0.885 to 0.910 V | 3, 0.885 to 0.910 V | 3, 0.790 to 0.911 V |
+| tt, N = 7 | 2, 0.885 to 0.904 V | 2, 0.885 to 0.904 V | 2, 0.786 to 0.904 V |
+| tt, N = 8 | 1, 0.799 to 0.809 V | 1, 0.799 to 0.809 V | 1, 0.734 to 0.809 V |
+| ss, N = 5 | 2, 0.652 to 0.706 V | 2, 0.652 to 0.706 V | 3, 0.786 to 1.002 V |
+| ss, N = 6 | 1, 0.635 to 0.668 V | 1, 0.635 to 0.668 V | 2, 0.793 to 1.035 V |
+| ss, N = 7 | 1, 0.845 to 0.873 V | 1, 0.845 to 0.873 V | 1, 0.741 to 0.874 V |
+| ss, N = 8 | 0, 0.708 to 0.721 V | 0, 0.708 to 0.721 V | 0, 0.644 to 0.721 V |
+| ff, N = 5 | 6, 0.828 to 0.845 V | 6, 0.828 to 0.845 V | 7, 0.862 to 1.024 V |
+| ff, N = 6 | 4, 0.798 to 0.817 V | 4, 0.798 to 0.817 V | 5, 0.849 to 1.013 V |
+| ff, N = 7 | 3, 0.821 to 0.842 V | 3, 0.821 to 0.842 V | 4, 0.905 to 1.173 V |
+| ff, N = 8 | 2, 0.811 to 0.836 V | 2, 0.811 to 0.836 V | 3, 0.904 to 1.194 V |
 
-23 of the 24 cases held. At ss the cold start at -40 C for N = 6 kept band 0, whose lock point at 0.664 V left the bottom of the window near 89 C as the die warmed, so lock was lost and the logic set cal_fail, while the start at 125 C chose band 1, which spans 600 MHz over the whole range (Design failures, section "Sweeps"). N = 8 at ss, which missed both ways on the first ring, holds in band 0. The cases nearest the window's ends are tt with N = 5 from 125 C, up to 1.239 V, and tt with N = 8 from -40 C, down to 0.474 V.
+Every one of the 36 cases held: lock on every reference cycle, no hold, no cal_fail, and vctrl at least 50 mV inside the window throughout. With the current forced through the diffusion resistor the lock point of a held band moves by 10 to 54 mV over the temperature range, against 0.25 to 0.33 V on the cell before, where a start at -40 C at ss for N = 6 lost lock near 89 C. The least margin, 55.9 mV, is the start at -40 C and 1.89 V at ff for N = 8, which keeps band 3 and rises to 1.194 V as the supply falls to 1.71 V. That start is held for 10 us, past the logic's judgement of lock, and the supply then falls over 100 us, the tuning blended linearly between the table at 1.89 V and the ramp's first.
 
 | Spine (`make sweep-spine`), array bench without mismatch | tt | ss | ff |
 |---|---|---|---|
@@ -227,7 +230,7 @@ The passive crossings come from `benches/sweeps/sweeps.toml`, which includes the
 
 The skew sweep's seeds are 202610001 upwards, which CI's seeds of 1 to 8 never meet. A sample that finds no band at 800 MHz stays in the count as a miss with its reason. At 50 samples and three corners the sweep is 153 array runs, 50 samples and the run without mismatch at each corner, and took 155 CPU minutes in all, 17.1 of them at tt.
 
-The drift sweep is the design review's case of band drift. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (Loop model, section "Temperature drift"). A case holds when lock stays asserted on every reference cycle of the ramp and vctrl stays inside 0.45 to 1.25 V in the band chosen at the start. The band is chosen at 1.71 V at either end of the temperature range. A band chosen at -40 C and 1.89 V that then warms at 1.71 V needs a sixth table and was not run.
+The drift sweep is the design review's case of band drift. The model takes its pump, filter, preset and delays from the model bench at the corner and its tuning from the five ring bench tables, interpolated in temperature as the die's temperature runs at 0.1 C/us (Loop model, section "Temperature drift"). The band is chosen at 1.71 V at either end of the temperature range, or at -40 C and 1.89 V from a sixth table. A case holds when lock stays asserted on every reference cycle and vctrl stays at least 50 mV inside 0.45 to 1.25 V in the band chosen at the start.
 
 The loaded spine is a copy of the spine cell under `build/sweeps/spine/` with each segment's length in squares raised by half and each capacitor doubled, run through a copy of the sign-off configuration that names it. It stands for a routed neighbour on each side, taken as capacitance to ground. The array bench's own one-ring baseline runs ring 0 alone through its coupling gate in band 7 at 0.85 V, well below 800 MHz.
 
@@ -258,4 +261,4 @@ The control logic nepsync_ctrl is placed and routed on sky130hd by the stock Ope
 
 ![Phase noise by source at tt](plots/noise_tt.png)
 
-The plots come from the tt runs of the extracted third cell: the ring bench's tuning table in `tests/cases/logic/tuning_tt.txt` (`make tables` on commit e73daa0), the loop bench's settling run by `signoff sim` on commit 0c1ea11, and the model bench by `signoff sim` on commit 848ff7d, whose noise by source shows the rings' starving lines as a source of their own. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches.
+The plots come from the tt runs of the extracted cell of the forced control path: the ring bench's tuning table in `tests/cases/logic/tuning_tt.txt` (`make tables` on commit c4f73e1), the loop bench's settling run from the release of hold (`make lock`, which sets LOOP_TRACE so that the approach keeps vctrl over its whole run, on commit c4f73e1), and the model bench (`signoff sim signoff/nepsync.toml model --corner tt` on commit c4f73e1), whose cold start at N = 8 gives the lower half of the acquisition plot and whose noise by source shows the rings' starving lines as a source of their own. `make plots` redraws them with `doc/plots/plots.gp` from the `signoff sim` runs of the three benches, and `$PYTHON_EXE doc/plots/layout.py` draws the cell from its GDS.

@@ -517,3 +517,7 @@ The fit steps through lags 3% apart, and 3.04 ns is the step after 2.87 ns. The 
 These are `signoff sim` ring runs with `--at temp=-40` or `--at temp=125` on commit b9771d9. Against the first V-to-I's 49% for band 0 at 0.45 V at ss, it moves 5.9%.
 
 The model bench on the drawn cell (`signoff sim signoff/nepsync.toml model --corner X` with MODEL_SLOTS=3, commit b9771d9) gives a least phase margin of 67.3, 61.6 and 65.8 degrees at tt, ss and ff, against 60.4, 51.6 and 61.0 before, and a bandwidth of 2.05 to 3.21, 2.09 to 4.16 and 2.03 to 2.33 MHz. At ss and N = 5 the lock point in band 2 lies at 0.648 V, where the gain is 571 MHz/V, while the logic's count between vpreset and 0.583 vdd sees the flatter part of the tuning, so code 19 puts the bandwidth at 4.16 MHz, over the specification's 4 MHz. The curvature is the cause (failure above). With the count on the lock point's side, the line's noise as one term and the pump gain of 3, the model bench on the same cell gives 2.22 to 2.59, 2.74 to 3.31 and 2.05 to 2.33 MHz, least margins of 68.3, 65.2 and 65.9 degrees and jitter of 5.75, 5.44 and 5.92 ps at tt, ss and ff (commit c4f73e1). The runs above on commit b9771d9 had neither the side count nor the line's term, and their jitter of 6.04, 5.18 and 6.08 ps counted the line's noise as white.
+
+## Benches on the forced control path
+
+**The search swung about the target at ff.** In the CI run of commit 7949ce9 on a clean clone, the shared band and control search of the array, array_detuned and pump benches stepped at ff between about 798.6 and 801.4 MHz for 24 counts and gave up, so skew, skew_detuned and spur had no figure at ff. Every point after the first lay within 20 mV of the others, so each step took the fixed slope of 500 MHz/V while the ring gains about 780 MHz/V there, and each step overshot by as much as it corrected. The slope now comes from the farthest earlier point at least 2 mV away where none lies 20 mV away. In `signoff sim` at ff on the mended search the array's nominal run met the target in five control counts, and skew, skew_detuned and spur gave 4.41 ps over eight samples, 0.19 ps and -79.5 dBc.
