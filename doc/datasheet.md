@@ -110,16 +110,17 @@ The count misses the lock point's gain by more than 20% where the tuning bends b
 
 ## Results
 
-The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit 8b340a1, on the extracted third cell, with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The README's results table is the datasheet's, from the sign-off run within `.ci/run` on a clean clone of commit cd5f423, on the extracted cell of the forced control path, with the power of each block. Every figure there names its bench, and whether it comes from the model, the schematic or the extracted ring. Random jitter is an estimate from .noise and the impulse sensitivity function of charge kicks in one transient, with the starving line's noise as one term through the ring's gain to the line, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 6.13 ps | 7.47 ps | 4.89 ps | array bench, extracted rings, 800 MHz |
-| skew with ring 0 alone driving the spine | 35.7 ps | 67.8 ps | 22.4 ps | array bench baseline without mismatch, band 7 at 0.85 V |
-| power at 800 MHz, all taps loaded | 18.26 mW | 14.52 mW | 22.27 mW | loop bench, whole transistor PLL with extracted rings |
-| static phase error, mean over the cycles in lock | 14.0 ps over 4 | 15.9 ps over 100 | 3.8 ps over 4 | loop bench, whole transistor PLL with extracted rings |
-| jitter, 10 kHz to 50 MHz | 4.11 ps | 3.41 ps | 3.92 ps | model bench, estimate on the extracted ring |
-| ring figure of merit at 1 MHz | -145.16 dBc/Hz | -147.75 dBc/Hz | -143.51 dBc/Hz | model bench, one ring at its lock point |
+| skew at 800 MHz, coupled rings, worst of eight mismatch samples | 5.52 ps | 6.50 ps | 4.41 ps | array bench, extracted rings, 800 MHz |
+| skew with ring 0 alone driving the spine | 35.8 ps | 67.3 ps | 22.0 ps | array bench baseline without mismatch, band 7 at 0.85 V |
+| power at 800 MHz, all taps loaded | 19.19 mW | 15.41 mW | 25.57 mW | loop bench, whole transistor PLL with extracted rings |
+| static phase error, mean over the cycles in lock | 10.3 ps over 4 | 13.9 ps over 100 | 6.0 ps over 4 | loop bench, whole transistor PLL with extracted rings |
+| bandwidth over N = 5 to 8, least phase margin | 2.22 to 2.59 MHz, 68.3 deg | 2.74 to 3.31 MHz, 65.3 deg | 2.05 to 2.33 MHz, 65.9 deg | model bench |
+| jitter, 10 kHz to 50 MHz | 5.75 ps | 5.44 ps | 5.92 ps | model bench, estimate on the extracted ring |
+| ring figure of merit at 1 MHz | -140.39 dBc/Hz | -143.78 dBc/Hz | -138.00 dBc/Hz | model bench, one ring at its lock point, its line counted as one term |
 | lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench |
 
 The baseline in this table compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz through its own coupling gate. The baseline at 800 MHz, with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (section Sweeps), and CI's row reads the one in band 7.

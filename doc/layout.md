@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The cell is 164.9 by 89.7 um, 14789 um², which is 1.05 of the first cell's 14146 um² against an aim of one half. It grew from 155.5 by 80.2 um when the band units were raised clear of their switches (section Band plates), and from 156.3 by 88.6 um, 13849 um², when the control block of the amplifier that drives the nstarve line replaced the references (section Control block).
+The ring cell of spice/ring.spice is drawn by layout/ring.tcl in Magic. Every transistor, resistor and MIM comes from the kit's own generators, and hand-drawn rectangles, contacts and vias join them. The script places every part at a position that it states or that follows from the part below, and searches for none (section Script). The cell is 164.9 by 89.7 um, 14789 um², which is 1.05 of the first cell's 14146 um² against an aim of one half. It grew from 155.5 by 80.2 um when the band units were raised clear of their switches (section Band plates), and from 156.3 by 88.6 um, 13849 um², when the control block of the amplifier that drives the nstarve line replaced the references (section Control block).
 
 ## Floorplan
 
@@ -64,7 +64,7 @@ The first column is in parallel with the MIM and costs nothing. plate0 and plate
 
 ## Control block
 
-The block right of the rows holds the control path of spice/ring.spice: the folded amplifier with its native pair, its bias, the replica with its mirror into the force resistor, and the 200 Ohm resistor from the amplifier's output to the nstarve line. A bus of 19 metal 3 columns runs up its middle. The nfets stand left of the bus, aligned to it, from the tail and the native pair up to the replica, the mirror, the bias sink and the line resistor, over a row of poly units (the mirror's degeneration, the force resistor's poly head and the fold bias's xhigh unit) and beside the 33.3 um n diffusion of the force resistor, which stands upright at the block's left edge. The pfets stand right of the bus in one well, over the eight degeneration units of the sense and copy pfets. Every terminal reaches its net's column on a metal 2 strap. A part is raised until none of its straps meets another net's strap, and each row line crosses the nfets to the bus at the first of its heights that is free. The bias line comes from the left block over the top edge on metal 3, which raised the cell by 1.1 um.
+The block right of the rows holds the control path of spice/ring.spice: the folded amplifier with its native pair, its bias, the replica with its mirror into the force resistor, and the 200 Ohm resistor from the amplifier's output to the nstarve line. A bus of 19 metal 3 columns runs up its middle. The nfets stand left of the bus, aligned to it, from the tail and the native pair up to the replica, the mirror, the bias sink and the line resistor, over a row of poly units (the mirror's degeneration, the force resistor's poly head and the fold bias's xhigh unit) and beside the 33.3 um n diffusion of the force resistor, which stands upright at the block's left edge. The pfets stand right of the bus in one well, over the eight degeneration units of the sense and copy pfets. Every terminal reaches its net's column on a metal 2 strap. Each part stands 0.5 um above the ring of the part below it, where no strap of one side meets a strap of the other, and each row net crosses the nfets to the bus on one line of row a: pstarve on its second line, to vss, vdd on the well tap, nstarve on its first line and vss on the far tap. The bias line comes from the left block over the top edge on metal 3, which raised the cell by 1.1 um.
 
 | Column order, left to right | Why |
 |---|---|
@@ -143,6 +143,12 @@ Magic extracts each starving finger as its own transistor. layout/merge_fingers.
 ## Area
 
 The rows take 95.0 um of width with the coupling slot and their last cells, and the band strips 95.3 um with their gap. The control block takes 42.3 um, against 33.9 um for the references before it, and the trunks with the left block 24.8 um, over the cell's 89.7 um of height, of which the raised band units take 8.4 um and the bias line over the top 1.1 um. Its parts fill only the lower 65 um of the cell's height, since the bus keeps the nfets and the pfets on two sides. The bus columns of the two side blocks hold about a sixth of the cell, and the band strips, with MIM units of 3.5 um, set the rows' width as much as the stages do. A cell of half the first one's area would need the control block and buffers under the band strips or in the rows' spare room, where the keepers' slots leave most of their starving rows empty.
+
+## Script
+
+layout/ring.tcl is 1,053 lines. The script before it, 1,444 lines, raised each part of the control block until its straps met no other net's, tried each row line in turn for the crossing to the bus, and checked every stub and strap against the others. Those searches are gone: the heights they found are written into the script, as the rule of 0.5 um above the part below and as the crossing lines above, and LVS alone now finds a short. The drawing is unchanged. A layer by layer XOR in KLayout of ring.gds from the two scripts was empty and their labels agree, so the extraction and every figure of the cell before carry over.
+
+A drawing of a few hundred lines, and a cell of half the first cell's area, are still open (`signoff/pending`, ring_drawing_short). The cell is 14789 um² against an aim of 7073 um². The rows take 95.0 by 60.4 um, and their starving rows are about half filled, since each slot's width is set by its inverter, its switches or the band strip beside it. The band strips take 2630 um², the control block about 3700 um² and the trunks with the left block about 2200 um². With no band strip and the two side blocks at half their size, the cell would still hold about 8700 um². Half the area would need the band units over the rows and the rows filled, which changes the wiring of every ring node and so every figure of the ring; a script of a few hundred lines would need the same regular floorplan of unit rows.
 
 ## Build and check
 

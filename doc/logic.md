@@ -165,7 +165,7 @@ The lock detector's cases are these, all at N = 8 on the tt plant.
 | ring pinned at 784 MHz after the deadline | lock drops and cal_fail with hold follows 800 cycles later |
 | reference stepped by 2 ns after the deadline | lock drops, returns within 800 cycles, and neither cal_fail nor hold follows |
 
-The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. It now holds three cases of the counted gain (below). The run by `signoff sim signoff/nepsync.toml logic` on commit 0595fd0, and again on commit 3188bc2 with every case line the same (run folder `build/signoff/nepsync.sim.logic/spec`) gave 0 failures, 3 misses and 217 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
+The bench keeps a list of cases that fail and stay in. It prints them as MISSED and counts them as misses, neither failures nor passes. It held the fast ring slipping once in 1,000 cycles at 45 and 55% duty until dn was captured at feedback_delayed, and those two cases are in the bench at every delay. It now holds six cases of the counted gain (below). The run by `signoff sim signoff/nepsync.toml logic` on commit 913476a gave 0 failures, 6 misses and 217 cases, with `reset_unknowns = 0`, and logic_bench, logic_cases and logic_reset met.
 
 | Case | Result |
 |---|---|
@@ -176,14 +176,16 @@ The bench keeps a list of cases that fail and stay in. It prints them as MISSED 
 
 The gain calibration's cases check the side on every table and N. A gain code case passes when one side level was raised once, only while hold was, the side follows the rule from the band's frequency at vpreset (either side where the band lies within a count of the target), the difference lies within two counts of the table's and the code follows from it. A counted gain case passes when the gain that the logic counted, difference x N / (256 x 10 ns x 0.11 vdd), lies within 20% of the table's gain at the lock point. Two override cases write the band that the rule gives at the first N of the tt table whose lock point lies below vpreset (band 2 at N = 6) and above it (band 4 at N = 5), and pass when the side and the code follow the rule and the release comes at least 32 cycles after the side level falls.
 
+The tables are those of the ring with the forced control path (`make tables` on commit c4f73e1).
+
 | Table | Lock points below vpreset, counted over the table's gain | Lock points above vpreset |
 |---|---|---|
-| tt | N = 6, 7, 8: 0.95, 0.86, 1.15 | N = 5: 0.90 |
-| ss | N = 5, 6, 7: 0.99, 0.87, 0.73 | N = 8: 0.72 |
-| ff | N = 5 to 8: 1.05, 0.98, 1.03, 0.99 | none |
-| ff, 125 C, 1.71 V | N = 5 to 8: 1.16, 0.95, 1.08, 1.11 | none |
-| ss, -40 C | N = 5, 6: 1.05, 0.91 | N = 7, 8: 0.87, 1.37 |
+| tt | N = 5 to 8: 1.02, 1.14, 1.15, 0.99 | none |
+| ss | N = 5, 6, 8: 0.79, 0.77, 0.92 | N = 7: 0.82 |
+| ff | N = 5, 6: 1.11, 1.09 | N = 7, 8: 1.21, 1.21 |
+| ff, 125 C, 1.71 V | N = 5, 7: 1.03, 0.94 | N = 6, 8: 1.31, 0.79 |
+| ss, -40 C | N = 5, 6, 8: 0.95, 0.84, 0.97 | N = 7: 0.84 |
 
-Three cases miss and are listed. At ss for N = 7 the lock point at 0.567 V lies 0.24 V below vpreset, beyond the lower level, where the ring is steeper still, and the count reads 349 against 476 MHz/V. At ss for N = 8 the lock point at 0.820 V lies 11 mV above vpreset, within a count of the target, and the upper level reads the flat part above the bend, 199 against 278 MHz/V. At ss and -40 C for N = 8 the lock point at 1.067 V lies beyond the upper level in band 0, the fastest, and the count reads the steeper part below it, 449 against 328 MHz/V. At the upper level alone the same lock points below vpreset would read 0.44 to 0.77 of the table's gain, from the tables' exact counts.
+Six cases miss and are listed. At ss for N = 5 and 6 the lock points at 0.652 and 0.634 V lie just above the lower level, where the ring is steeper than over the step, and the count reads 0.79 and 0.77 of their gain. At ff for N = 7 and 8 and at ff, 125 C and 1.71 V for N = 6 the lock points lie 10 to 20 mV above vpreset, where the band's count at vpreset still reaches the target within a count, so the lower side is counted and reads the steeper ring below vpreset, 1.21 and 1.31 times the gain. At ff, 125 C and 1.71 V for N = 8 the upper level reads the flatter part above the lock point at 0.836 V, 0.79 of its gain. On the tables of the cell before, three other cases missed for the same causes, and those pass now.
 
 The same bench on a copy with the planted fault search_comparison, the search's comparison turned round, gave 139 failures before the count on the lock point's side, and 179 with it (the logic bench built on a patched copy of the logic of commit 0595fd0). The logic's place and route, its constraints and its timing are in the notes Control logic flow.
