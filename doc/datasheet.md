@@ -52,7 +52,7 @@ The logic's ports and registers are in doc/logic.md.
 
 ## Ring cell
 
-The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 164.9 by 89.7 um, 14789 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`, SIGNOFF PASS on commit b9771d9). Four rings take 0.059 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes. The spine is 3 mm of 2 um met4 above the array, and it stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
+The ring is drawn by layout/ring.tcl from the kit's device generators and hand-drawn wiring (doc/layout.md). The cell is 164.9 by 89.7 um, 14789 um², with zero DRC errors on the kit's full rules and an LVS match against spice/ring.spice (`signoff run signoff/ring.toml`, SIGNOFF PASS on commit b9771d9 and in the CI run of commit a5194b6, whose script draws the same cell without searches). Four rings take 0.059 mm². The tap buffers and the feedback buffer are not drawn, so the array's area is known only as that and their schematic sizes. The spine is 3 mm of 2 um met4 above the array, and it stays an RC ladder of estimated met4 resistance and capacitance in every bench, not an extracted wire.
 
 ![Ring cell layout](plots/layout_ring.png)
 
