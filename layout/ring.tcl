@@ -391,8 +391,8 @@ proc coupling {name reach} {
     rect m4 [expr {$turn_x - 0.35}] [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] $reach
     set pins($name,spine) [expr {$turn_x + 0.15}]
     set pins($name,tap) 2.4
-    set pins($name,width) 10.5
-    template 10.5 1
+    set pins($name,width) $::couple_width
+    template $::couple_width 1
     edit $here
 }
 
@@ -692,14 +692,14 @@ proc control {name reach} {
     # poly head and the fold bias unit, each in its own ring.
     set x $left
     foreach {type length count heads} {
-        res_high_po_0p35 5 2 {vss {mirror_in_source 0.44} vss {mirror_out_source -0.44}}
-        res_high_po_0p35 1.62 1 {{force_middle 0.44} {force 0}}
-        res_xhigh_po_0p35 3 1 {{fold_bias -0.44} {top_bias 0.44}}
+        res_high_po_0p35 5 2 {vss 0 mirror_in_source 0.44 vss 0 mirror_out_source -0.44}
+        res_high_po_0p35 1.62 1 {force_middle 0.44 force 0}
+        res_xhigh_po_0p35 3 1 {fold_bias -0.44 top_bias 0.44}
     } {
         lassign [units $type $length $count $x 0.3 right] xs low high ring
-        foreach unit $xs {lower upper} $heads {
-            if {$lower eq "vss"} { head $unit $low vss $ring } else { head $unit [expr {$low + [lindex $lower 1]}] [lindex $lower 0] $ring }
-            head $unit [expr {$high + [lindex $upper 1]}] [lindex $upper 0] $ring
+        foreach unit $xs {lower lower_step upper upper_step} $heads {
+            head $unit [expr {$low + $lower_step}] $lower $ring
+            head $unit [expr {$high + $upper_step}] $upper $ring
         }
         part_ring $ring [expr {$low + 1.45}] vss
         set next [lindex $ring 0]
@@ -709,8 +709,8 @@ proc control {name reach} {
 
     # FORCE RESISTOR
     # The n diffusion upright at the block's left edge, its upper end in li
-    # to its own ring. The ring reaches vss at the first height from the top
-    # that no other strap takes.
+    # to its own ring. Its ring reaches vss at 35 um, clear of the nfets'
+    # straps.
     lassign [guarded res_generic_nd {w 0.42 l 33.3} ndc $x 0.3 right] x low high ring
     vline li $x $high [lindex $ring 3] 0.085
     column_via $x $low
@@ -766,6 +766,9 @@ edit ring
 # is offset so that its stubs never share an x with row a's.
 set channel 8.4
 set offset 1.5
+# The coupling slot is wide enough for the balance MIM below it, clear of
+# the neighbours' metal 3.
+set couple_width 10.5
 set top [expr {$channel / 2.0}]
 set band_y [expr {$top + $level(height)}]
 set height [expr {$band_y + $band_height}]
@@ -785,7 +788,7 @@ foreach slot {
     lassign $slot name_a kind_a fingers_a n_a p_a name_b kind_b fingers_b n_b p_b
     if {$kind_a eq "coupling"} {
         coupling coupling [expr {$height - 0.3 - $top}]
-        balance balance 10.5
+        balance balance $couple_width
         set cell_a coupling
         set cell_b balance
     } else {

@@ -142,13 +142,22 @@ Magic extracts each starving finger as its own transistor. layout/merge_fingers.
 
 ## Area
 
-The rows take 95.0 um of width with the coupling slot and their last cells, and the band strips 95.3 um with their gap. The control block takes 42.3 um, against 33.9 um for the references before it, and the trunks with the left block 24.8 um, over the cell's 89.7 um of height, of which the raised band units take 8.4 um and the bias line over the top 1.1 um. Its parts fill only the lower 65 um of the cell's height, since the bus keeps the nfets and the pfets on two sides. The bus columns of the two side blocks hold about a sixth of the cell, and the band strips, with MIM units of 3.5 um, set the rows' width as much as the stages do. A cell of half the first one's area would need the control block and buffers under the band strips or in the rows' spare room, where the keepers' slots leave most of their starving rows empty.
+The rows take 95.0 um of width with the coupling slot and their last cells, and the band strips 95.3 um with their gap. The control block takes 42.3 um, against 33.9 um for the references before it, and the trunks with the left block 24.8 um, over the cell's 89.7 um of height, of which the raised band units take 8.4 um and the bias line over the top 1.1 um. Its parts fill only the lower 65 um of the cell's height, since the bus keeps the nfets and the pfets on two sides. The bus columns of the two side blocks hold about a sixth of the cell, and the band strips, with MIM units of 3.5 um, set the rows' width as much as the stages do. The rows' starving rows are about half filled, since each slot's width is set by its inverter, its switches or the band strip beside it.
+
+| Part | Area |
+|---|---|
+| rows, 95.0 by 60.4 um | 5738 um² |
+| band strips | 2630 um² |
+| control block | about 3700 um² |
+| trunks and left block | about 2200 um² |
+
+With no band strip and the two side blocks at half their size, the cell would still hold about 8700 um² against the aim of 7073 um². Half the area would need the band units over the rows and the rows filled, which changes the wiring of every ring node and so every figure of the ring. It stands in `signoff/pending` as ring_drawing_short.
 
 ## Script
 
-layout/ring.tcl is 1,053 lines. The script before it, 1,444 lines, raised each part of the control block until its straps met no other net's, tried each row line in turn for the crossing to the bus, and checked every stub and strap against the others. Those searches are gone: the heights they found are written into the script, as the rule of 0.5 um above the part below and as the crossing lines above, and LVS alone now finds a short. The drawing is unchanged. A layer by layer XOR in KLayout of ring.gds from the two scripts was empty and their labels agree, so the extraction and every figure of the cell before carry over. The CI run of commit a5194b6 on a clean clone, with the new script, ended SIGNOFF PASS on the ring cell and on nepsync with the same sign-off figures as commit cd5f423.
+layout/ring.tcl is 1,056 lines. The script before it, 1,444 lines, raised each part of the control block until its straps met no other net's, tried each row line in turn for the crossing to the bus, and checked every stub and strap against the others. Those searches are gone. The heights they found are written into the script, as the rule of 0.5 um above the part below and as the crossing lines above, and LVS alone now finds a short. The drawing is unchanged. A layer by layer XOR in KLayout of ring.gds from the two scripts was empty and their labels agree, so the extraction and every figure of the cell before carry over. The CI run of commit a5194b6 on a clean clone, with the new script, ended SIGNOFF PASS on the ring cell and on nepsync with the same sign-off figures as commit cd5f423.
 
-A drawing of a few hundred lines, and a cell of half the first cell's area, are still open (`signoff/pending`, ring_drawing_short). The cell is 14789 um² against an aim of 7073 um². The rows take 95.0 by 60.4 um, and their starving rows are about half filled, since each slot's width is set by its inverter, its switches or the band strip beside it. The band strips take 2630 um², the control block about 3700 um² and the trunks with the left block about 2200 um². With no band strip and the two side blocks at half their size, the cell would still hold about 8700 um². Half the area would need the band units over the rows and the rows filled, which changes the wiring of every ring node and so every figure of the ring; a script of a few hundred lines would need the same regular floorplan of unit rows.
+A script of a few hundred lines is still open with the area (section Area). The length left comes from the drawing itself, with rows of fingers at two pitches, gated and plain drivers and two side blocks of parts, and a shorter script needs the regular floorplan that half the area needs.
 
 ## Build and check
 
