@@ -162,6 +162,8 @@ No swap broke the loop once the benches ran. The failures below were met on the 
 
 **The bandwidth fell below 1.5 MHz with the count on the lock point's side.** Counted on the lock point's side, the steeper gain below vpreset lowers the codes, and the pump gain of 2, set when the count read the flatter ring above vpreset, left the least bandwidth at 1.34, 1.24 and 1.66 MHz at tt, ss and ff, with margins of 62.0, 61.1 and 60.15 degrees and cold starts of 17.95, 18.33 and 17.18 us (model bench by `signoff sim` at each corner, commit 0595fd0). Where the lock point lies within 30 mV of vpreset, at tt for N = 5 and 8 and at ss for N = 8, the search's count can fall on either side of the target, and the lower level reads 1.15 to 1.32 times the gain at the lock point while the upper one at ss for N = 8 reads 0.69 times. Two studies on the same parameter files did not land, each `nepmodel figures` built from a copy of the logic of commit 0595fd0 with one parameter changed. With K_DEFAULT of 3 the bandwidth spans 2.01 to 2.89, 1.84 to 3.38 and 2.32 to 2.79 MHz at tt, ss and ff, and the margin falls to 54.23 degrees at ss for N = 8, where the upper side's difference of 12 counts gives code 50. With K_DEFAULT of 2 and GAIN_SCALE of 250 it spans 1.68 to 2.51, 1.57 to 2.88 and 1.99 to 2.40 MHz with margins of at least 61.80, 57.64 and 61.22 degrees and cold starts of 17.83, 18.14 and 17.16 us. At ss and -40 C for N = 8 the lock point at 1.054 V lies beyond the upper level in band 0, where the ring flattens, so the count reads 449 and 465 against 335 MHz/V and the bandwidth stays at 1.19 MHz as before, with a margin of 64.4 degrees (`signoff sim signoff/nepsync.toml model --corner ss --at temp=-40`, commit adb8a75). There K_DEFAULT of 3 gives 1.73 MHz and GAIN_SCALE of 250 gives 1.497 MHz. The pump gain was left at 2 until the forced control path's tables were in. On that ring the codes at k = 2 put the least bandwidth at 1.33, 1.52 and 1.40 MHz at tt, ss and ff (model bench by `signoff sim` on a netlist of the drawn core with the new control path, before its own drawing), so the pump gain at reset is 3 again, and the drawn cell gives 2.22, 2.74 and 2.05 MHz with margins of at least 65 degrees (model bench by `signoff sim` at each corner, commit c4f73e1).
 
+**The counted gain misses the lock point's gain by up to 27%.** Counted on the lock point's side of vpreset, the gain is 0.73 to 1.25 times the gain at the lock point over N = 5 to 8 at tt, ss, ff and the two crossings (model bench by `signoff sim`, commit c4f73e1, Datasheet, section Loop gain), against 20% each way. The cause is the curved tuning (section Control path, note The tuning stays curved). Where the lock point lies below the lower level at ss, or just above vpreset while the count took the lower side, the ring bends between the level and the lock point. No fix is drawn. The pump gain of 3 keeps the bandwidth at 2.00 to 3.39 MHz and the margin at 65.2 degrees at least, the logic bench lists the six table cases that miss, and the miss stands in `signoff/pending` as gain_count_agreement.
+
 **A slipping loop qualified for lock once.** Pinned at 798 MHz for N = 8 after release, the loop's first clean run lasted up to a whole slip period of 400 samples, which 256 clean samples let through for 1.39 us. Lock now needs 512 clean samples, longer than any run of a loop that slips once in 500 cycles.
 
 **Pinned from reset, the slipping ring never reached the lock detector.** A pinned ring has no gain, so the calibration failed first. The case pins the ring at the release.

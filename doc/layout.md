@@ -155,7 +155,7 @@ With no band strip and the two side blocks at half their size, the cell would st
 
 ## Script
 
-layout/ring.tcl is 1,056 lines. The script before it, 1,444 lines, raised each part of the control block until its straps met no other net's, tried each row line in turn for the crossing to the bus, and checked every stub and strap against the others. Those searches are gone. The heights they found are written into the script, as the rule of 0.5 um above the part below and as the crossing lines above, and LVS alone now finds a short. The drawing is unchanged. A layer by layer XOR in KLayout of ring.gds from the two scripts was empty and their labels agree, so the extraction and every figure of the cell before carry over. The CI run of commit a5194b6 on a clean clone, with the new script, ended SIGNOFF PASS on the ring cell and on nepsync with the same sign-off figures as commit cd5f423.
+layout/ring.tcl is 1,056 lines. The script before it, 1,444 lines, raised each part of the control block until its straps met no other net's, tried each row line in turn for the crossing to the bus, and checked every stub and strap against the others. Those searches are gone. The heights they found are written into the script, as the rule of 0.5 um above the part below and as the crossing lines above, and LVS alone now finds a short. The drawing is unchanged. A layer by layer XOR in KLayout of ring.gds from the two scripts was empty and their labels agree, so the extraction and every figure of the cell before carry over. The CI runs of commits a5194b6 and 7728d95 on clean clones, with the new script, ended SIGNOFF PASS on the ring cell and on nepsync with the same sign-off figures as commit cd5f423, and the script of 7728d95 gives an empty XOR against the script before the change as well.
 
 A script of a few hundred lines is still open with the area (section Area). The length left comes from the drawing itself, with rows of fingers at two pitches, gated and plain drivers and two side blocks of parts, and a shorter script needs the regular floorplan that half the area needs.
 
