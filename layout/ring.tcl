@@ -1,10 +1,12 @@
 # The ring cell of spice/ring.spice, drawn from the kit's device generators.
 
 # PAINT
-# Coordinates are in um and land on the 5 nm grid.
+# Coordinates are in um on the 5 nm grid, corners in either order.
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    lassign [lsort -real [list $x1 $x2]] left right
+    lassign [lsort -real [list $y1 $y2]] low high
+    box values [grid $left]um [grid $low]um [grid $right]um [grid $high]um
     paint $layer
 }
 proc centred {layer x y half_x half_y} {
@@ -16,12 +18,10 @@ proc mcon {x y} { centred mcon $x $y 0.085 0.085 }
 proc via1 {x y} { centred via1 $x $y 0.13 0.13 }
 proc via2 {x y} { centred via2 $x $y 0.14 0.14 }
 proc via3 {x y} {
-    centred m3 $x $y 0.2 0.2
-    centred m4 $x $y 0.2 0.2
+    foreach layer {m3 m4} { centred $layer $x $y 0.2 0.2 }
     centred via3 $x $y 0.16 0.16
 }
-# Via 1 on a contact column, whose metal 1 is narrower than the via, or
-# missing where the column is li only.
+# Metal 1 of a contact column is narrower than via 1.
 proc column_via {x y {from m1}} {
     if {$from eq "li"} { mcon $x $y }
     centred m1 $x $y 0.13 0.16
@@ -32,10 +32,11 @@ proc via2_pad {x y} {
     centred m3 $x $y 0.2 0.2
     via2 $x $y
 }
+proc lowest {values} { return [tcl::mathfunc::min {*}$values] }
+proc highest {values} { return [tcl::mathfunc::max {*}$values] }
 proc riser {x levels} {
-    set low [tcl::mathfunc::min {*}$levels]
-    set high [tcl::mathfunc::max {*}$levels]
-    rect m3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {max($high + 0.25, $low + 0.75)}]
+    set low [lowest $levels]
+    rect m3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {max([highest $levels] + 0.25, $low + 0.75)}]
     foreach y $levels { via2 $x $y }
 }
 proc pin {name layer x1 y1 x2 y2} {
@@ -45,9 +46,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # CELLS
-# Every cell is created afresh in memory, so that a .mag file of an earlier
-# run is never read in its place. Magic's own idea of the cell being drawn
-# follows the last selection, so the script keeps its own.
+# Cells are created afresh, so that no .mag file of an earlier run is read.
+# Magic's edit cell follows the last selection, so the script keeps its own.
 set editing {}
 set drawn {}
 proc edit {name} {
@@ -60,41 +60,37 @@ proc edit {name} {
     load $name -silent
     select clear
 }
-proc extent {cell layer} {
-    global editing
-    set here $editing
-    load $cell -silent
-    box values -1000um -1000um 1000um 1000um
-    select clear
-    select area $layer
-    set bounds [lmap value [select bbox] {expr {$value * 0.005}}]
+proc within {name body} {
+    set here $::editing
+    edit $name
+    uplevel 1 $body
     edit $here
+}
+proc extent {cell layer} {
+    within $cell {
+        box values -1000um -1000um 1000um 1000um
+        select area $layer
+        set bounds [lmap value [select bbox] {expr {$value * 0.005}}]
+    }
     return $bounds
 }
-# A kit device, drawn once by its generator; returns its cell.
 proc device {type parameters} {
-    global editing drawn
     set name [string map {. p} "${type}_[join $parameters _]"]
-    if {$name ni $drawn} {
-        set here $editing
-        edit $name
-        sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters]
-        edit $here
+    if {$name ni $::drawn} {
+        within $name { sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters] }
     }
     return $name
 }
-proc instance {cell x y {flip {}}} {
+proc instance {cell x y {flip {}} {x0 0} {y0 0}} {
     box values 0 0 0 0
-    getcell $cell {*}$flip child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell {*}$flip child ${x0}um ${y0}um parent [grid $x]um [grid $y]um
     select clear
 }
 
 # FINGER ROWS
-# A row is one kit device of count fingers, its diffusion's lower left corner
-# at (x, y). Contact column j is at x + 0.145 + j * pitch, gate i halfway
-# between columns i and i + 1. The poly contacts go on the side given,
-# except at L = 0.15, where the kit alternates them and the columns stay on
-# li, which couples less to their neighbours than metal 1.
+# A row's diffusion starts at (x, y), contact column j at x + 0.145 + j * pitch
+# and gate i between columns i and i + 1. At L = 0.15 the kit alternates the
+# poly contacts, and the columns stay on li, which couples less than metal 1.
 proc row_cell {type w l count side} {
     set sides [expr {$side eq "below" ? {topc 0 botc 1} : {topc 1 botc 0}}]
     if {$l < 0.2} { lappend sides viasrc 0 viadrn 0 }
@@ -105,32 +101,26 @@ proc row_pitch {type w l count} {
     return [expr {($x2 - $x1 - 0.29) / $count}]
 }
 proc row_width {type w l count} { return [expr {0.29 + $count * [row_pitch $type $w $l $count]}] }
-# Places a row and returns {pitch right_edge}.
+# Returns {pitch right_edge}.
 proc fingers {type w l count x y {side below}} {
     set cell [row_cell $type $w $l $count $side]
-    lassign [extent $cell [string index $type 0]diff] x1 y1
-    box values 0 0 0 0
-    getcell $cell child ${x1}um ${y1}um parent [grid $x]um [grid $y]um
-    select clear
+    instance $cell $x $y {} {*}[lrange [extent $cell [string index $type 0]diff] 0 1]
     set step [row_pitch $type $w $l $count]
     return [list $step [expr {$x + 0.29 + $count * $step}]]
 }
 proc column {x step j} { return [expr {$x + 0.145 + $j * $step}] }
 proc gate {x step i} { return [expr {$x + 0.145 + ($i + 0.5) * $step}] }
-# Poly and li across the poly contacts on one side of a row, and metal 1
-# over them unless the bar is li only. Returns the contacts' height.
+# Poly and li across the poly contacts on one side, metal 1 over them unless
+# the bar is li only. Returns the contacts' height.
 proc gate_bar {type w l count step x y side {metal 1}} {
     set pad [expr {[string match p* $type] ? 0.32 : 0.275}]
     set half [expr {max($l, 0.33) / 2.0}]
     set first [expr {[gate $x $step 0] - $half}]
     set last [expr {[gate $x $step [expr {$count - 1}]] + $half}]
-    if {$side eq "below"} {
-        set level [expr {$y - $pad}]
-        rect poly $first [expr {$level - 0.165}] $last [expr {$y - 0.075}]
-    } else {
-        set level [expr {$y + $w + $pad}]
-        rect poly $first [expr {$y + $w + 0.075}] $last [expr {$level + 0.165}]
-    }
+    set outward [expr {$side eq "below" ? -1 : 1}]
+    set edge [expr {$outward < 0 ? $y : $y + $w}]
+    set level [expr {$edge + $outward * $pad}]
+    rect poly $first [expr {$edge + $outward * 0.075}] $last [expr {$level + $outward * 0.165}]
     hline li $first $last $level 0.085
     if {$metal} {
         hline m1 $first $last $level 0.115
@@ -138,15 +128,19 @@ proc gate_bar {type w l count step x y side {metal 1}} {
     }
     return $level
 }
-# Vias from a gate bar to the metal 2 line at its height.
+# Vias from a gate bar to metal 2, on every other gate and the last.
 proc gate_taps {count step x level} {
-    set taps {}
-    for {set i 0} {$i < $count} {incr i 2} { lappend taps $i }
-    if {$count % 2 == 0} { lappend taps [expr {$count - 1}] }
-    foreach i $taps {
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 && $i < $count - 1} continue
         centred m1 [gate $x $step $i] $level 0.16 0.13
         via1 [gate $x $step $i] $level
     }
+}
+# A row whose gate bar on the given side reaches metal 2; returns {pitch right_edge}.
+proc tapped_row {type w l count x y side} {
+    set row [fingers ${type}_01v8 $w $l $count $x $y]
+    gate_taps $count [lindex $row 0] $x [gate_bar $type $w $l $count [lindex $row 0] $x $y $side]
+    return $row
 }
 # Metal 2 strap across the columns of one parity.
 proc strap {count step x parity level height left right {from m1}} {
@@ -160,45 +154,37 @@ proc strap {count step x parity level height left right {from m1}} {
 }
 # Shares fingers among rows, larger shares first.
 proc share {total rows} {
-    set shares {}
     for {set k 0} {$k < $rows} {incr k} { lappend shares [expr {($total + $rows - 1 - $k) / $rows}] }
     return $shares
 }
-# A tap rail, contacted up to metal 1 or metal 2.
 proc tap {diffusion contact y left right top} {
     hline $diffusion $left $right $y 0.235
-    hline $contact [expr {$left + 0.1}] [expr {$right - 0.1}] $y 0.085
-    hline li $left $right $y 0.085
-    hline mcon [expr {$left + 0.1}] [expr {$right - 0.1}] $y 0.085
-    hline m1 $left $right $y 0.15
-    if {$top eq "m2"} {
-        hline via1 [expr {$left + 0.1}] [expr {$right - 0.1}] $y 0.13
-        hline m2 $left $right $y 0.15
+    foreach layer [list $contact li mcon m1 via1 m2] half {0.085 0.085 0.085 0.15 0.13 0.15} inset {0.1 0 0.1 0 0.1 0} {
+        if {$top eq "m1" && $layer eq "via1"} break
+        hline $layer [expr {$left + $inset}] [expr {$right - $inset}] $y $half
     }
+}
+# A stub on metal 2 from a via down to the cell's edge.
+proc stub {x y} {
+    column_via $x $y
+    rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y + 0.16}]
 }
 
 # ROW TEMPLATE
-# From the channel side every cell of the driver rows holds a substrate tap,
-# the push and pull rows of the inverter and its switches, three starving
-# pfet rows, the well tap, two starving nfet rows and a far substrate tap.
 # Supplies and starving gates run the full width on metal 2, so that cells
-# abut into a row. The near tap has metal 1 only, since the stubs cross it.
-# The first starving row keeps clear of the tall pfet switch's upper
-# contacts, which the kit alternates above and below.
+# abut into rows. The first starving row clears the tall pfet switch's upper
+# contacts.
 array set level {ptap 0.5 push 1.7 pull 4.4 ntap 18.55 ptap_far 25.45 height 26.0}
 set p_rows {9.6 12.5 15.4}
 set n_rows {19.45 22.35}
-# Heights of each net's lines along a row.
 proc row_lines {gated} {
     global level p_rows n_rows
     set lines [dict create pstarve {} vdd [list $level(ntap)] nstarve {} vss [list $level(ptap_far) $level(ptap)]]
-    foreach y $p_rows {
-        dict lappend lines pstarve [expr {$y - 0.32}]
-        dict lappend lines vdd [expr {$y + 1.55}]
-    }
-    foreach y $n_rows {
-        dict lappend lines nstarve [expr {$y - 0.275}]
-        dict lappend lines vss [expr {$y + 1.55}]
+    foreach {net rows gate supply} [list pstarve $p_rows 0.32 vdd nstarve $n_rows 0.275 vss] {
+        foreach y $rows {
+            dict lappend lines $net [expr {$y - $gate}]
+            dict lappend lines $supply [expr {$y + 1.55}]
+        }
     }
     if {$gated} {
         dict set lines disable [list [expr {$level(pull) - 0.32}]]
@@ -208,10 +194,9 @@ proc row_lines {gated} {
 }
 proc template {width gated} {
     global level p_rows n_rows
-    dict for {net levels} [row_lines $gated] {
-        if {$net in {pstarve nstarve enable disable}} {
-            foreach y $levels { hline m2 0 $width $y 0.15 }
-        }
+    set lines [row_lines $gated]
+    foreach net {pstarve nstarve disable enable} {
+        if {[dict exists $lines $net]} { foreach y [dict get $lines $net] { hline m2 0 $width $y 0.15 } }
     }
     foreach y [concat $p_rows $n_rows] { rect m2 0 [expr {$y + 1.3}] $width [expr {$y + 1.8}] }
     tap nsd nsc $level(ntap) 0 $width m2
@@ -222,7 +207,7 @@ proc template {width gated} {
 
 # OUTPUT
 # Drain links run from the pull row through the push row to a bar below it,
-# where the stub leaves on metal 2. Returns the stub's x.
+# where the stub leaves. Returns the stub's x.
 proc drains {count step x} {
     global level
     set y [expr {$level(push) - 0.66}]
@@ -233,8 +218,7 @@ proc drains {count step x} {
         mcon $drain [expr {$level(push) + 0.5}]
     }
     hline m1 [expr {[column $x $step 0] - 0.115}] [expr {$drain + 0.115}] $y 0.14
-    column_via $drain $y
-    rect m2 [expr {$drain - 0.15}] 0 [expr {$drain + 0.15}] [expr {$y + 0.16}]
+    stub $drain $y
     return $drain
 }
 
@@ -242,188 +226,155 @@ proc drains {count step x} {
 # The inverter sits at the channel, so that in and out leave on short stubs.
 # The top node rises on metal 3 at the left, the bottom node at the right.
 proc driver {name fingers starve_n starve_p gated {minimum 0}} {
-    global level editing pins p_rows n_rows
-    set here $editing
-    edit $name
-    set x 1.2
-    set top_x 0.65
-    set right $x
-    foreach count [share $starve_p 3] { set right [expr {max($right, $x + [row_width pfet_01v8 2 0.5 $count])}] }
-    foreach count [share $starve_n 2] { set right [expr {max($right, $x + [row_width nfet_01v8 2 0.5 $count])}] }
-    # A gated driver's inverter sits at its right end, nearer the next stage.
-    set inverter_x $x
-    set block [row_width pfet_01v8 2.5 0.15 $fingers]
-    if {$gated} {
-        set switch_width [row_width pfet_01v8 3.75 0.15 $fingers]
-        set switch_x [expr {max($x, $right - $block - 0.5 - $switch_width)}]
-        set inverter_x [expr {$switch_x + $switch_width + 0.5}]
-    }
-    set edge [expr {$inverter_x + $block}]
-    set in_x [expr {$edge + 0.5}]
-    set bottom_x [expr {max($right, $edge, $in_x) + 0.6}]
-    set width [expr {max(ceil(($bottom_x + 0.2) * 10) / 10.0, $minimum)}]
+    global level pins p_rows n_rows
+    within $name {
+        set x 1.2
+        set top_x 0.65
+        set right [expr {$x + max([row_width pfet_01v8 2 0.5 [lindex [share $starve_p 3] 0]], [row_width nfet_01v8 2 0.5 [lindex [share $starve_n 2] 0]])}]
+        # A gated driver's inverter sits at its right end, nearer the next stage.
+        set inverter_x $x
+        set block [row_width pfet_01v8 2.5 0.15 $fingers]
+        if {$gated} {
+            set switch_width [row_width pfet_01v8 3.75 0.15 $fingers]
+            set switch_x [expr {max($x, $right - $block - 0.5 - $switch_width)}]
+            set inverter_x [expr {$switch_x + $switch_width + 0.5}]
+        }
+        set edge [expr {$inverter_x + $block}]
+        set in_x [expr {$edge + 0.5}]
+        set bottom_x [expr {max($right, $in_x) + 0.6}]
+        set width [expr {max(ceil(($bottom_x + 0.2) * 10) / 10.0, $minimum)}]
+        set top_left [expr {$top_x - 0.25}]
+        set bottom_right [expr {$bottom_x + 0.25}]
 
-    # STARVING ROWS
-    set top_levels {}
-    set bottom_levels {}
-    foreach type {pfet nfet} rows [list $p_rows $n_rows] total [list $starve_p $starve_n] {
-        foreach y $rows count [share $total [llength $rows]] {
-            lassign [fingers ${type}_01v8 2 0.5 $count $x $y below] step row_edge
-            gate_taps $count $step $x [gate_bar $type 2 0.5 $count $step $x $y below]
-            strap $count $step $x 0 [expr {$y + 1.55}] 0.5 $x $row_edge
-            if {$type eq "pfet"} {
-                strap $count $step $x 1 [expr {$y + 0.45}] 0.5 [expr {$top_x - 0.25}] $row_edge
-                lappend top_levels [expr {$y + 0.45}]
-            } else {
-                strap $count $step $x 1 [expr {$y + 0.45}] 0.5 $x [expr {$bottom_x + 0.25}]
-                lappend bottom_levels [expr {$y + 0.45}]
+        # STARVING ROWS
+        foreach type {pfet nfet} rows [list $p_rows $n_rows] total [list $starve_p $starve_n] node {top bottom} {
+            foreach y $rows count [share $total [llength $rows]] {
+                lassign [tapped_row $type 2 0.5 $count $x $y below] step row_edge
+                strap $count $step $x 0 [expr {$y + 1.55}] 0.5 $x $row_edge
+                set span [expr {$node eq "top" ? "$top_left $row_edge" : "$x $bottom_right"}]
+                strap $count $step $x 1 [expr {$y + 0.45}] 0.5 {*}$span
+                lappend levels($node) [expr {$y + 0.45}]
             }
         }
+
+        # SWITCHES
+        # Their gate bars face each other where the switch lines cross.
+        set pull_y $level(pull)
+        set push_y $level(push)
+        if {$gated} {
+            set x $switch_x
+            lassign [tapped_row pfet 3.75 0.15 $fingers $x $pull_y below] step switch_edge
+            strap $fingers $step $x 0 [expr {$pull_y + 0.75}] 0.3 $top_left $switch_edge li
+            tapped_row nfet 1.5 0.15 $fingers $x $push_y above
+            strap $fingers $step $x 0 [expr {$push_y + 0.19}] 0.3 $x $bottom_right li
+            set source_left [expr {[column $x $step 1] - 0.16}]
+            strap $fingers $step $x 1 [expr {$pull_y + 1.75}] 0.3 $source_left $edge li
+            strap $fingers $step $x 1 [expr {$push_y + 0.81}] 0.3 $source_left $edge li
+            lappend levels(top) [expr {$pull_y + 0.75}]
+            lappend levels(bottom) [expr {$push_y + 0.19}]
+            set top_left $inverter_x
+            set bottom_right $edge
+        } else {
+            lappend levels(top) [expr {$pull_y + 1.75}]
+            lappend levels(bottom) [expr {$push_y + 0.81}]
+        }
+
+        # INVERTER
+        # Pull and push fingers line up under one poly sheet.
+        set x $inverter_x
+        set step [lindex [fingers pfet_01v8 2.5 0.15 $fingers $x $pull_y] 0]
+        fingers nfet_01v8 1 0.15 $fingers $x $push_y above
+        set first [expr {[gate $x $step 0] - 0.165}]
+        rect poly $first [expr {$push_y + 1.075}] [expr {[gate $x $step [expr {$fingers - 1}]] + 0.165}] [expr {$pull_y - 0.075}]
+        strap $fingers $step $x 1 [expr {$pull_y + 1.75}] 0.3 $top_left $edge li
+        strap $fingers $step $x 1 [expr {$push_y + 0.81}] 0.3 $x $bottom_right li
+        set pins($name,out) [drains $fingers $step $x]
+
+        # INPUT
+        # A li bar over the push row's contacts turns down on metal 1.
+        set bar [expr {$push_y + 1.275}]
+        hline li $first [expr {$in_x + 0.2}] $bar 0.085
+        mcon $in_x $bar
+        rect m1 [expr {$in_x - 0.15}] [expr {$push_y - 0.82}] [expr {$in_x + 0.15}] [expr {$bar + 0.16}]
+        stub $in_x [expr {$push_y - 0.66}]
+        set pins($name,in) $in_x
+
+        riser $top_x $levels(top)
+        riser $bottom_x $levels(bottom)
+        template $width $gated
+        set pins($name,width) $width
     }
-
-    # SWITCHES
-    # Their gate bars face each other in the inverter's gap, where the
-    # enable and disable lines cross the row.
-    set pull_y $level(pull)
-    set push_y $level(push)
-    set top_left [expr {$top_x - 0.25}]
-    set bottom_right [expr {$bottom_x + 0.25}]
-    if {$gated} {
-        set x $switch_x
-        lassign [fingers pfet_01v8 3.75 0.15 $fingers $x $pull_y] step switch_edge
-        gate_taps $fingers $step $x [gate_bar pfet 3.75 0.15 $fingers $step $x $pull_y below]
-        strap $fingers $step $x 0 [expr {$pull_y + 0.75}] 0.3 $top_left $switch_edge li
-        lappend top_levels [expr {$pull_y + 0.75}]
-        fingers nfet_01v8 1.5 0.15 $fingers $x $push_y
-        gate_taps $fingers $step $x [gate_bar nfet 1.5 0.15 $fingers $step $x $push_y above]
-        strap $fingers $step $x 0 [expr {$push_y + 0.19}] 0.3 $x $bottom_right li
-        lappend bottom_levels [expr {$push_y + 0.19}]
-        set source_left [expr {[column $x $step 1] - 0.16}]
-        strap $fingers $step $x 1 [expr {$pull_y + 1.75}] 0.3 $source_left $edge li
-        strap $fingers $step $x 1 [expr {$push_y + 0.81}] 0.3 $source_left $edge li
-        set top_left $inverter_x
-        set bottom_right $edge
-    }
-
-    # INVERTER
-    # Pull and push fingers line up, so that one poly sheet between them
-    # takes the input and metal 1 links join the drains.
-    set x $inverter_x
-    set step [lindex [fingers pfet_01v8 2.5 0.15 $fingers $x $pull_y] 0]
-    fingers nfet_01v8 1 0.15 $fingers $x $push_y above
-    set first [expr {[gate $x $step 0] - 0.165}]
-    set last [expr {[gate $x $step [expr {$fingers - 1}]] + 0.165}]
-    rect poly $first [expr {$push_y + 1.075}] $last [expr {$pull_y - 0.075}]
-    strap $fingers $step $x 1 [expr {$pull_y + 1.75}] 0.3 $top_left $edge li
-    strap $fingers $step $x 1 [expr {$push_y + 0.81}] 0.3 $x $bottom_right li
-    if {!$gated} {
-        lappend top_levels [expr {$pull_y + 1.75}]
-        lappend bottom_levels [expr {$push_y + 0.81}]
-    }
-
-    set pins($name,out) [drains $fingers $step $x]
-
-    # INPUT
-    # A li bar over the push row's contacts on the poly sheet leaves to the
-    # right and turns down on metal 1 past the push row.
-    set y [expr {$push_y - 0.66}]
-    set bar [expr {$push_y + 1.275}]
-    hline li $first [expr {$in_x + 0.2}] $bar 0.085
-    mcon $in_x $bar
-    rect m1 [expr {$in_x - 0.15}] [expr {$y - 0.16}] [expr {$in_x + 0.15}] [expr {$bar + 0.16}]
-    via1 $in_x $y
-    rect m2 [expr {$in_x - 0.15}] 0 [expr {$in_x + 0.15}] [expr {$y + 0.16}]
-    set pins($name,in) $in_x
-
-    riser $top_x $top_levels
-    riser $bottom_x $bottom_levels
-    template $width $gated
-    set pins($name,width) $width
-    edit $here
 }
 
 # COUPLING GATE
-# The always-on pass gate from a0n to the spine, with the tap resistor on
-# metal 4 above it. The pfet's gate bar drops in li to the near tap under
-# the switch lines, which the cell carries between stage 0's gated drivers;
-# the nfet's bar leaves right and up to a supply strap.
+# The pass gate from a0n to the spine, the tap resistor on metal 4 above it.
+# The pfet's gate bar drops to the near tap, the nfet's rises to a supply strap.
 proc coupling {name reach} {
-    global level editing pins p_rows
-    set here $editing
-    edit $name
-    set x 1.2
-    set pull_y $level(pull)
-    set push_y $level(push)
-    lassign [fingers pfet_01v8 2 0.15 8 $x $pull_y] step edge
-    fingers nfet_01v8 1 0.15 8 $x $push_y
-    set vdd_x [expr {$edge + 0.5}]
-    set spine_x [expr {$edge + 1.3}]
-    set y [gate_bar pfet 2 0.15 8 $step $x $pull_y below 0]
-    hline li 0.5 [expr {$x + 0.5}] $y 0.085
-    rect li 0.565 $level(ptap) 0.735 $y
-    set y [gate_bar nfet 1 0.15 8 $step $x $push_y above 0]
-    hline li [expr {$edge - 0.5}] [expr {$vdd_x + 0.2}] $y 0.085
-    mcon $vdd_x $y
-    centred m1 $vdd_x $y 0.16 0.16
-    via1 $vdd_x $y
-    centred m2 $vdd_x $y 0.19 0.16
-    via2 $vdd_x $y
-    riser $vdd_x [list $y [expr {[lindex $p_rows 0] + 1.55}]]
+    global level pins p_rows couple_width
+    within $name {
+        set x 1.2
+        set pull_y $level(pull)
+        set push_y $level(push)
+        lassign [fingers pfet_01v8 2 0.15 8 $x $pull_y] step edge
+        fingers nfet_01v8 1 0.15 8 $x $push_y
+        set vdd_x [expr {$edge + 0.5}]
+        set spine_x [expr {$edge + 1.3}]
+        set y [gate_bar pfet 2 0.15 8 $step $x $pull_y below 0]
+        hline li 0.5 [expr {$x + 0.5}] $y 0.085
+        rect li 0.565 $level(ptap) 0.735 $y
+        set y [gate_bar nfet 1 0.15 8 $step $x $push_y above 0]
+        hline li [expr {$edge - 0.5}] [expr {$vdd_x + 0.2}] $y 0.085
+        mcon $vdd_x $y
+        centred m1 $vdd_x $y 0.16 0.16
+        via1 $vdd_x $y
+        centred m2 $vdd_x $y 0.19 0.16
+        riser $vdd_x [list $y [expr {[lindex $p_rows 0] + 1.55}]]
 
-    # A0N AND SPINE
-    set pins($name,out) [drains 8 $step $x]
-    strap 8 $step $x 1 [expr {$pull_y + 1.5}] 0.3 $x [expr {$spine_x + 0.25}] li
-    strap 8 $step $x 1 [expr {$push_y + 0.81}] 0.3 $x [expr {$spine_x + 0.25}] li
-    # The spine turns on metal 3 above the supply riser, so that it leaves
-    # beside the tap in a narrow gap of the band strip.
-    set spine_y [expr {[lindex $p_rows 0] + 2.65}]
-    set turn_x 4.15
-    riser $spine_x [list [expr {$push_y + 0.81}] [expr {$pull_y + 1.5}]]
-    vline m3 $spine_x [expr {$pull_y + 1.5}] [expr {$spine_y + 0.25}] 0.25
-    hline m3 [expr {$turn_x - 0.25}] [expr {$spine_x + 0.25}] $spine_y 0.25
-    via3 $turn_x $spine_y
+        # A0N AND SPINE
+        # The spine turns above the supply riser to leave beside the tap.
+        set pins($name,out) [drains 8 $step $x]
+        foreach y [list [expr {$pull_y + 1.5}] [expr {$push_y + 0.81}]] { strap 8 $step $x 1 $y 0.3 $x [expr {$spine_x + 0.25}] li }
+        set spine_y [expr {[lindex $p_rows 0] + 2.65}]
+        set turn_x 4.15
+        riser $spine_x [list [expr {$push_y + 0.81}] [expr {$pull_y + 1.5}]]
+        vline m3 $spine_x [expr {$pull_y + 1.5}] [expr {$spine_y + 0.25}] 0.25
+        hline m3 [expr {$turn_x - 0.25}] [expr {$spine_x + 0.25}] $spine_y 0.25
+        via3 $turn_x $spine_y
 
-    # TAP RESISTOR
-    set center [expr {$spine_y + 5.35}]
-    instance [device res_generic_m4 {w 2 l 10}] 2.4 $center
-    rect m4 1.4 [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] [expr {$center - 5}]
-    rect m4 1.4 [expr {$center + 5}] 3.4 $reach
-    rect m4 [expr {$turn_x - 0.35}] [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] $reach
-    set pins($name,spine) [expr {$turn_x + 0.15}]
-    set pins($name,tap) 2.4
-    set pins($name,width) $::couple_width
-    template $::couple_width 1
-    edit $here
+        # TAP RESISTOR
+        set centre [expr {$spine_y + 5.35}]
+        instance [device res_generic_m4 {w 2 l 10}] 2.4 $centre
+        rect m4 1.4 [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] [expr {$centre - 5}]
+        rect m4 1.4 [expr {$centre + 5}] 3.4 $reach
+        rect m4 [expr {$turn_x - 0.35}] [expr {$spine_y - 0.35}] [expr {$turn_x + 0.35}] $reach
+        array set pins [list $name,spine [expr {$turn_x + 0.15}] $name,tap 2.4 $name,width $couple_width]
+        template $couple_width 1
+    }
 }
 
 # BALANCE LOAD
 # The MIM on b0n sits over the starving nfet rows, its bottom plate on their
 # ground straps, and its top plate comes down on metal 4 to the channel.
 proc balance {name width} {
-    global editing pins n_rows
-    set here $editing
-    edit $name
-    set capacitor [device cap_mim_m3_1 {w 5.9 l 5.9}]
-    set x [expr {1.5 - [lindex [extent $capacitor m3] 0]}]
-    set y [expr {[lindex $n_rows 0] + 2.3}]
-    instance $capacitor $x $y
-    set plate [expr {$x + ([lindex [extent $capacitor mimcap] 2] + [lindex [extent $capacitor via3] 0]) / 2.0}]
-    foreach row $n_rows { via2 $plate [expr {$row + 1.55}] }
-    lassign [extent $capacitor m4] x1 y1
-    set pins($name,top) [expr {$x + $x1 + 1.0}]
-    vline m4 $pins($name,top) 0 [expr {$y + $y1 + 0.5}] 0.5
-    template $width 1
-    edit $here
+    global pins n_rows
+    within $name {
+        set capacitor [device cap_mim_m3_1 {w 5.9 l 5.9}]
+        set x [expr {1.5 - [lindex [extent $capacitor m3] 0]}]
+        set y [expr {[lindex $n_rows 0] + 2.3}]
+        instance $capacitor $x $y
+        set plate [expr {$x + ([lindex [extent $capacitor mimcap] 2] + [lindex [extent $capacitor via3] 0]) / 2.0}]
+        foreach row $n_rows { via2 $plate [expr {$row + 1.55}] }
+        lassign [extent $capacitor m4] x1 y1
+        set pins($name,top) [expr {$x + $x1 + 1.0}]
+        vline m4 $pins($name,top) 0 [expr {$y + $y1 + 0.5}] 0.5
+        set pins($name,width) $width
+        template $width 1
+    }
 }
 
 # BAND CAPACITORS
-# One node's seven MIM units above their seven unit switches, beyond the
-# row's far tap. The units stand clear of the switches and the select lines,
-# whose coupling an open unit would put on its node. The lower row holds bit
-# 2's four units, the upper row bit 1's two and, apart, bit 0's one, since a
-# MIM keeps 1.34 um from metal 3 of another net. Each bit's bottom plates
-# share their metal 3 and come down at one via to the switch drains, and a
-# metal 4 bar between the rows joins the top plates.
+# One node's units stand clear of their switches and the select lines. Bit
+# 0's unit stands apart, since a MIM keeps 1.34 um from another net's metal 3.
 set select_levels {0.3 0.75 1.2}
 set band_unit 3.5
 set band_width 22.6
@@ -432,72 +383,60 @@ set band_height [expr {9.6 + $band_lift}]
 # Top plate columns of the lower row, where a riser from the channel lands.
 set band_columns {1.95 7.31 12.67 18.03}
 proc band {name} {
-    global editing select_levels band_unit band_lift
-    set here $editing
-    edit $name
-
-    # SWITCHES
-    # Two fingers of 0.5 um about the plate's middle column halve the
-    # junction that an open unit puts on its node. The switches' rings
-    # reach the far tap in li, and a li strap takes each source column to
-    # its ring. The kit's upper gate contact alone is under metal 1's least
-    # area.
-    set switch [device nfet_01v8 {w 0.5 l 0.15 nf 2 guard 1 topc 0 botc 1}]
-    lassign [extent $switch li] r1 r2 r3
-    set centre [expr {1.65 - $r2}]
-    foreach bit {1 1 2 2 2 2 0} i {0 1 2 3 4 5 6} {
-        set x [expr {0.3 - $r1 + $i * 3.0}]
-        instance $switch $x $centre
-        rect li [expr {$x + $r1}] -0.635 [expr {$x + $r1 + 0.17}] [expr {$centre + $r2 + 0.17}]
-        rect m1 [expr {$x + 0.095}] [expr {$centre + 0.41}] [expr {$x + 0.425}] [expr {$centre + 0.7}]
-        hline li [expr {$x + $r1}] [expr {$x - 0.395}] $centre 0.085
-        hline li [expr {$x + 0.395}] [expr {$x + $r3}] $centre 0.085
-        set gate_y [gate_bar nfet_01v8 0.5 0.15 2 0.48 [expr {$x - 0.625}] [expr {$centre - 0.25}] below]
-        rect m1 [expr {$x - 0.13}] [expr {[lindex $select_levels $bit] - 0.16}] [expr {$x + 0.13}] $gate_y
-        via1 $x [lindex $select_levels $bit]
-        column_via $x $centre
-        lappend drains($bit) $x
-    }
-
-    # UNITS
-    # A top plate reaches the bar on metal 4 clear of its bottom plate's via
-    # 3 column at the right. Metal 4 beside a plate over 3 um wide keeps
-    # 0.4 um.
-    set unit [device cap_mim_m3_1 [list w $band_unit l $band_unit]]
-    set half [expr {$band_unit / 2.0 + 0.93}]
-    set lower [expr {$band_unit / 2.0 + 0.3 + $band_lift}]
-    set upper [expr {$lower + $band_unit + 1.75}]
-    set bar [expr {$lower + $band_unit / 2.0 + 0.54}]
-    set reach [expr {$band_unit / 2.0 - 0.195}]
-    foreach {bit column cy} [list 2 1 $lower 2 3 $lower 2 5 $lower 2 7 $lower 1 1 $upper 1 3 $upper 0 0 $upper] {
-        set cx [expr {$column ? $column * $half : 18.0}]
-        instance $unit $cx $cy
-        set left [expr {$cx - $half + 0.395}]
-        set right [expr {$cx - $half + 0.2 + $band_unit - 0.195}]
-        if {$cy < $upper} {
-            rect m4 $left [expr {$cy + $reach}] $right $bar
-        } else {
-            rect m4 $left [expr {$bar + 0.55}] $right [expr {$cy - $reach}]
+    global select_levels band_unit band_lift
+    within $name {
+        # SWITCHES
+        # Two fingers about the plate's middle column halve its junction. The
+        # kit's upper gate contact alone is under metal 1's least area.
+        set switch [device nfet_01v8 {w 0.5 l 0.15 nf 2 guard 1 topc 0 botc 1}]
+        lassign [extent $switch li] r1 r2 r3
+        set centre [expr {1.65 - $r2}]
+        foreach bit {1 1 2 2 2 2 0} i {0 1 2 3 4 5 6} {
+            set x [expr {0.3 - $r1 + $i * 3.0}]
+            instance $switch $x $centre
+            rect li [expr {$x + $r1}] -0.635 [expr {$x + $r1 + 0.17}] [expr {$centre + $r2 + 0.17}]
+            rect m1 [expr {$x + 0.095}] [expr {$centre + 0.41}] [expr {$x + 0.425}] [expr {$centre + 0.7}]
+            hline li [expr {$x + $r1}] [expr {$x - 0.395}] $centre 0.085
+            hline li [expr {$x + 0.395}] [expr {$x + $r3}] $centre 0.085
+            set gate_y [gate_bar nfet_01v8 0.5 0.15 2 0.48 [expr {$x - 0.625}] [expr {$centre - 0.25}] below]
+            rect m1 [expr {$x - 0.13}] [expr {[lindex $select_levels $bit] - 0.16}] [expr {$x + 0.13}] $gate_y
+            via1 $x [lindex $select_levels $bit]
+            column_via $x $centre
+            lappend drains($bit) $x
         }
-        set spot($bit) [expr {$cx + ($band_unit - 0.22) / 2.0}]
-        set height($bit) [expr {$cy - 1.5}]
-    }
-    rect m4 0 $bar [expr {8 * $half}] [expr {$bar + 0.55}]
 
-    # PLATES
-    foreach bit {1 2 0} spot_x [list [expr {$half + ($band_unit - 0.22) / 2.0}] [expr {3 * $half + ($band_unit - 0.22) / 2.0}] $spot(0)] {
-        set xs [concat $drains($bit) $spot_x]
-        hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $centre 0.15
-        vline m2 $spot_x [expr {min($height($bit), $centre) - 0.19}] [expr {max($height($bit), $centre) + 0.19}] 0.15
-        via2 $spot_x $height($bit)
+        # UNITS
+        # Top plates reach the bar clear of the bottom plate's via 3 column.
+        set unit [device cap_mim_m3_1 [list w $band_unit l $band_unit]]
+        set half [expr {$band_unit / 2.0 + 0.93}]
+        set lower [expr {$band_unit / 2.0 + 0.3 + $band_lift}]
+        set upper [expr {$lower + $band_unit + 1.75}]
+        set bar [expr {$lower + $band_unit / 2.0 + 0.54}]
+        set reach [expr {$band_unit / 2.0 - 0.195}]
+        foreach {bit column cy} [list 2 1 $lower 2 3 $lower 2 5 $lower 2 7 $lower 1 1 $upper 1 3 $upper 0 0 $upper] {
+            set cx [expr {$column ? $column * $half : 18.0}]
+            instance $unit $cx $cy
+            set toward [expr {$cy < $upper ? 1 : -1}]
+            rect m4 [expr {$cx - $half + 0.395}] [expr {$cy + $toward * $reach}] [expr {$cx - $half + 0.005 + $band_unit}] [expr {$toward > 0 ? $bar : $bar + 0.55}]
+            set spot($bit) [expr {$cx + ($band_unit - 0.22) / 2.0}]
+            set height($bit) [expr {$cy - 1.5}]
+        }
+        rect m4 0 $bar [expr {8 * $half}] [expr {$bar + 0.55}]
+
+        # PLATES
+        # Each bit's bottom plates share their metal 3 and come down at one via.
+        foreach bit {1 2 0} spot_x [list [expr {$half + ($band_unit - 0.22) / 2.0}] [expr {3 * $half + ($band_unit - 0.22) / 2.0}] $spot(0)] {
+            set xs [concat $drains($bit) $spot_x]
+            hline m2 [expr {[lowest $xs] - 0.16}] [expr {[highest $xs] + 0.16}] $centre 0.15
+            vline m2 $spot_x [expr {min($height($bit), $centre) - 0.19}] [expr {max($height($bit), $centre) + 0.19}] 0.15
+            via2 $spot_x $height($bit)
+        }
     }
-    edit $here
 }
 
 # BLOCK PARTS
-# A part is a kit device in its own guard ring, placed by the ring's lower
-# left or lower right corner. Its terminals reach the metal 3 columns of a
-# bus on metal 2 straps. A part is {diffusion pitch fingers ring pad type w l}.
+# A part is a guarded kit device placed by a lower corner of its ring, kept
+# as {diffusion pitch fingers ring pad type w l}.
 proc guarded_place {cell x y align} {
     lassign [extent $cell li] r1 r2 r3 r4
     if {$align eq "right"} { set x [expr {$x - ($r3 - $r1)}] }
@@ -519,30 +458,21 @@ proc part {type parameters x y {align left}} {
 proc bus_strap {net x y} {
     global columns bus_levels
     set column $columns($net)
-    if {$column < $x} {
-        hline m2 [expr {$column - 0.25}] $x $y 0.15
-    } else {
-        hline m2 $x [expr {$column + 0.25}] $y 0.15
-    }
+    hline m2 [expr {$column < $x ? $column - 0.25 : $x}] [expr {$column < $x ? $x : $column + 0.25}] $y 0.15
     via2 $column $y
     lappend bus_levels($net) $y
 }
-# The columns of one parity.
 proc part_strap {part parity y net} {
-    global columns
     lassign $part diffusion step count
-    set vias {}
     for {set j $parity} {$j <= $count} {incr j 2} {
         lappend vias [column [lindex $diffusion 0] $step $j]
         column_via [lindex $vias end] $y
     }
-    bus_strap $net [expr {$columns($net) < [lindex $vias 0] ? [lindex $vias end] + 0.16 : [lindex $vias 0] - 0.16}] $y
+    bus_strap $net [expr {$::columns($net) < [lindex $vias 0] ? [lindex $vias end] + 0.16 : [lindex $vias 0] - 0.16}] $y
 }
-# The gate contacts on one side. The kit draws them in metal 1 on every
-# finger, except at L = 0.15 with several fingers, where a gate bar joins
-# its alternating contacts.
+# The kit draws the gate contacts in metal 1 on every finger, except at
+# L = 0.15 with several fingers, where a gate bar joins them.
 proc part_gate {part side net} {
-    global columns
     lassign $part diffusion step count ring pad type w l
     lassign $diffusion x1 y1 x2 y2
     if {$count > 1 && $l < 0.26} { gate_bar $type $w $l $count $step $x1 $y1 $side }
@@ -550,44 +480,33 @@ proc part_gate {part side net} {
     set first [gate $x1 $step 0]
     set last [gate $x1 $step [expr {$count - 1}]]
     hline m1 [expr {$first - 0.16}] [expr {$last + 0.16}] $y 0.13
-    if {$columns($net) < $first} {
-        via1 $first $y
-        bus_strap $net [expr {$first + 0.16}] $y
-    } else {
-        via1 $last $y
-        bus_strap $net [expr {$last - 0.16}] $y
-    }
+    set toward [expr {$::columns($net) < $first ? -1 : 1}]
+    set x [expr {$toward < 0 ? $first : $last}]
+    via1 $x $y
+    bus_strap $net [expr {$x - $toward * 0.16}] $y
 }
-# The guard ring, li, on the side facing the bus.
+# The guard ring's li on the side facing the bus.
 proc part_ring {ring y net} {
-    global columns
     lassign $ring x1 y1 x2 y2
-    if {$columns($net) < $x1} {
-        mcon [expr {$x1 + 0.085}] $y
-        hline m1 [expr {$x1 - 0.03}] [expr {$x1 + 0.29}] $y 0.16
-        via1 [expr {$x1 + 0.13}] $y
-        bus_strap $net [expr {$x1 + 0.29}] $y
-    } else {
-        mcon [expr {$x2 - 0.085}] $y
-        hline m1 [expr {$x2 - 0.29}] [expr {$x2 + 0.03}] $y 0.16
-        via1 [expr {$x2 - 0.13}] $y
-        bus_strap $net [expr {$x2 - 0.29}] $y
-    }
+    set inward [expr {$::columns($net) < $x1 ? 1 : -1}]
+    set x [expr {$inward > 0 ? $x1 + 0.13 : $x2 - 0.13}]
+    mcon [expr {$x - $inward * 0.045}] $y
+    centred m1 $x $y 0.16 0.16
+    via1 $x $y
+    bus_strap $net [expr {$x + $inward * 0.16}] $y
 }
-# Li from the first contact column to the ring, for a source on the ring's net.
+# Li from the first column to the ring, for a source on the ring's net.
 proc part_source {part} {
     lassign $part diffusion step count ring
-    lassign $diffusion x1 y1 x2 y2
-    hline li [lindex $ring 0] [expr {[column $x1 $step 0] + 0.085}] [expr {($y1 + $y2) / 2.0}] 0.085
+    hline li [lindex $ring 0] [expr {[column [lindex $diffusion 0] $step 0] + 0.085}] [part_middle $part] 0.085
 }
 proc part_middle {part} {
     lassign [lindex $part 0] x1 y1 x2 y2
     return [expr {($y1 + $y2) / 2.0}]
 }
-# A stack of parts upwards from y, each 0.5 um above the last ring, aligned
-# to x on the given side; each entry is type, parameters and the nets of
-# even and odd columns, gate and ring. Neighbouring pfets share one well,
-# bridged across the gap. Returns the stack's top and its far edge.
+# Parts upwards from y, each 0.5 um above the last ring, as type, parameters
+# and the nets of even and odd columns, gate and ring. Neighbouring pfets
+# share one well. Returns the stack's top and its far edge.
 proc part_stack {stack x y align} {
     set edge $x
     set well {}
@@ -601,19 +520,18 @@ proc part_stack {stack x y align} {
         part_gate $part above $gate
         lassign [lindex $part 3] r1 r2 r3 r4
         set edge [expr {$align eq "right" ? min($edge, $r1) : max($edge, $r3)}]
+        set this {}
         if {[string match p* $type]} {
             set cell [device $type [concat $parameters guard 1]]
             lassign [extent $cell nwell] w1 w2 w3 w4
             lassign [extent $cell li] l1 l2
             set this [list [expr {$r1 + $w1 - $l1}] [expr {$r2 + $w2 - $l2}] [expr {$r1 + $w3 - $l1}] [expr {$r2 + $w4 - $l2}]]
-            if {$well ne {}} {
-                rect nwell [expr {min([lindex $well 0], [lindex $this 0])}] [expr {[lindex $well 3] - 0.1}] \
-                    [expr {max([lindex $well 2], [lindex $this 2])}] [expr {[lindex $this 1] + 0.1}]
-            }
-            set well $this
-        } else {
-            set well {}
         }
+        if {$well ne {} && $this ne {}} {
+            rect nwell [expr {min([lindex $well 0], [lindex $this 0])}] [expr {[lindex $well 3] - 0.1}] \
+                [expr {max([lindex $well 2], [lindex $this 2])}] [expr {[lindex $this 1] + 0.1}]
+        }
+        set well $this
         set y [expr {$r4 + 0.5}]
     }
     return [list $y $edge]
@@ -624,7 +542,6 @@ proc units {type length count x y {align left}} {
     set cell [device $type [list l $length nx $count]]
     lassign [extent $cell xpolycontact] c1 c2 c3 c4
     lassign [guarded_place $cell $x $y $align] dx dy ring
-    set xs {}
     for {set i 0} {$i < $count} {incr i} { lappend xs [expr {$dx + $c1 + 0.175 + $i * 0.83}] }
     return [list $xs [expr {$dy + $c2 + 1.08}] [expr {$dy + $c4 - 1.08}] $ring]
 }
@@ -632,8 +549,7 @@ proc units {type length count x y {align left}} {
 proc head {x y net ring} {
     if {$net eq "vss"} {
         lassign $ring r1 r2 r3 r4
-        set edge [expr {$y > ($r2 + $r4) / 2.0 ? $r4 - 0.17 : $r2 + 0.17}]
-        rect li [expr {$x - 0.085}] [expr {min($y, $edge)}] [expr {$x + 0.085}] [expr {max($y, $edge)}]
+        vline li $x $y [expr {$y > ($r2 + $r4) / 2.0 ? $r4 - 0.17 : $r2 + 0.17}] 0.085
     } else {
         column_via $x $y
         bus_strap $net [expr {$x < $::columns($net) ? $x - 0.16 : $x + 0.16}] $y
@@ -650,180 +566,160 @@ proc guarded {type parameters contact x y {align left}} {
 }
 
 # CONTROL BLOCK
-# The amplifier, its bias, the replica and the force resistor. A bus of
-# metal 3 columns runs up the block's middle, nets of the nfets alone at its
-# left, of the pfets alone at its right. The nfets and the force resistor
-# stand left of it, the pfets right of it. Each part stands 0.5 um above the
-# last, and no two straps at one height cross.
+# Nfets stand left of the bus and pfets right of it, and the nets of one side
+# alone take the columns on that side.
 set control_nets {vss nbias mirror_in_source mirror_out_source tail vctrl nstarve drive mirror
     fold_plus fold_minus force force_middle sense fold_bias top_bias sense_source copy_source vdd}
 proc control {name reach} {
-    global editing pins bus_levels columns control_nets
-    set here $editing
-    edit $name
-    array unset bus_levels
-    foreach net $control_nets { set columns($net) [expr {0.55 + 0.8 * [lsearch $control_nets $net]}] }
-    set left -0.6
-    set right [expr {0.8 * [llength $control_nets] + 0.9}]
+    global bus_levels columns control_nets
+    within $name {
+        array unset bus_levels
+        foreach net $control_nets { set columns($net) [expr {0.55 + 0.8 * [lsearch $control_nets $net]}] }
+        set left -0.6
+        set right [expr {0.8 * [llength $control_nets] + 0.9}]
 
-    # NFETS
-    # Above the left resistors, the tallest of which is the mirror's.
-    lassign [extent [device res_high_po_0p35 {l 5 nx 2}] li] r1 r2 r3 r4
-    lassign [part_stack {
-        nfet_01v8 {w 4.5 l 2 nf 4} vss tail nbias vss
-        nfet_03v3_nvt {w 4 l 0.6 nf 10} tail fold_plus vctrl vss
-        nfet_03v3_nvt {w 4 l 0.6 nf 10} tail fold_minus force vss
-        nfet_01v8 {w 4 l 3.5 nf 3} vss sense drive vss
-        nfet_01v8 {w 1 l 0.5 nf 1} mirror_in_source mirror mirror vss
-        nfet_01v8 {w 1 l 0.5 nf 1} mirror_out_source drive mirror vss
-        nfet_01v8 {w 2 l 2 nf 1} vss fold_bias nbias vss
-    } $left [expr {0.3 + $r4 - $r2 + 1.3}] right] y stack_left
+        # NFETS
+        # Above the left resistors, the tallest of which is the mirror's.
+        lassign [extent [device res_high_po_0p35 {l 5 nx 2}] li] r1 r2 r3 r4
+        lassign [part_stack {
+            nfet_01v8 {w 4.5 l 2 nf 4} vss tail nbias vss
+            nfet_03v3_nvt {w 4 l 0.6 nf 10} tail fold_plus vctrl vss
+            nfet_03v3_nvt {w 4 l 0.6 nf 10} tail fold_minus force vss
+            nfet_01v8 {w 4 l 3.5 nf 3} vss sense drive vss
+            nfet_01v8 {w 1 l 0.5 nf 1} mirror_in_source mirror mirror vss
+            nfet_01v8 {w 1 l 0.5 nf 1} mirror_out_source drive mirror vss
+            nfet_01v8 {w 2 l 2 nf 1} vss fold_bias nbias vss
+        } $left [expr {0.3 + $r4 - $r2 + 1.3}] right] y stack_left
 
-    # LINE RESISTOR
-    lassign [guarded res_generic_po {w 1 l 4} pc $left $y right] x low high ring
-    column_via $x $low
-    bus_strap nstarve [expr {$x - 0.16}] $low
-    column_via $x $high
-    bus_strap drive [expr {$x - 0.16}] $high
-    part_ring $ring [expr {($low + $high) / 2.0}] vss
-
-    # LEFT RESISTORS
-    # From the bus leftwards the mirror's degeneration, the force resistor's
-    # poly head and the fold bias unit, each in its own ring.
-    set x $left
-    foreach {type length count heads} {
-        res_high_po_0p35 5 2 {vss 0 mirror_in_source 0.44 vss 0 mirror_out_source -0.44}
-        res_high_po_0p35 1.62 1 {force_middle 0.44 force 0}
-        res_xhigh_po_0p35 3 1 {fold_bias -0.44 top_bias 0.44}
-    } {
-        lassign [units $type $length $count $x 0.3 right] xs low high ring
-        foreach unit $xs {lower lower_step upper upper_step} $heads {
-            head $unit [expr {$low + $lower_step}] $lower $ring
-            head $unit [expr {$high + $upper_step}] $upper $ring
+        # LINE RESISTOR
+        lassign [guarded res_generic_po {w 1 l 4} pc $left $y right] x low high ring
+        foreach net {nstarve drive} y [list $low $high] {
+            column_via $x $y
+            bus_strap $net [expr {$x - 0.16}] $y
         }
+        part_ring $ring [expr {($low + $high) / 2.0}] vss
+
+        # LEFT RESISTORS
+        # The mirror's degeneration, the force head and the fold bias unit.
+        set x $left
+        foreach {type length count heads} {
+            res_high_po_0p35 5 2 {vss 0 mirror_in_source 0.44 vss 0 mirror_out_source -0.44}
+            res_high_po_0p35 1.62 1 {force_middle 0.44 force 0}
+            res_xhigh_po_0p35 3 1 {fold_bias -0.44 top_bias 0.44}
+        } {
+            lassign [units $type $length $count $x 0.3 right] xs low high ring
+            foreach unit $xs {lower lower_step upper upper_step} $heads {
+                head $unit [expr {$low + $lower_step}] $lower $ring
+                head $unit [expr {$high + $upper_step}] $upper $ring
+            }
+            part_ring $ring [expr {$low + 1.45}] vss
+            set next [lindex $ring 0]
+            set x [expr {$next - 0.6}]
+        }
+
+        # FORCE RESISTOR
+        # Its ring reaches vss at 35 um, clear of the nfets' straps.
+        lassign [guarded res_generic_nd {w 0.42 l 33.3} ndc [expr {min($next, $stack_left) - 0.6}] 0.3 right] x low high ring
+        vline li $x $high [lindex $ring 3] 0.085
+        column_via $x $low
+        bus_strap force_middle [expr {$x - 0.16}] $low
+        part_ring $ring 35.0 vss
+
+        # RIGHT RESISTORS
+        # The sense and copy degeneration, four units each, vdd on their lower heads.
+        lassign [units res_high_po_0p35 2.8 8 $right 0.3] xs low high ring
+        head_link [lindex $xs 0] [lindex $xs 7] $low
+        head [lindex $xs 0] $low vdd $ring
+        head_link [lindex $xs 0] [lindex $xs 3] $high
+        head [lindex $xs 0] $high sense_source $ring
+        head_link [lindex $xs 4] [lindex $xs 7] $high
+        head [lindex $xs 7] [expr {$high + 0.5}] copy_source $ring
         part_ring $ring [expr {$low + 1.45}] vss
-        set next [lindex $ring 0]
-        set x [expr {$next - 0.6}]
+
+        # PFETS
+        # Each top source is two parts, so that the block stays narrow.
+        part_stack {
+            pfet_01v8_lvt {w 4 l 0.5 nf 4} sense_source sense sense vdd
+            pfet_01v8_lvt {w 4 l 0.5 nf 4} copy_source force sense vdd
+            pfet_01v8_lvt {w 4 l 0.5 nf 1} fold_plus mirror fold_bias vdd
+            pfet_01v8_lvt {w 4 l 0.5 nf 1} fold_minus drive fold_bias vdd
+            pfet_01v8_lvt {w 4 l 1 nf 2} vdd top_bias top_bias vdd
+            pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_plus top_bias vdd
+            pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_plus top_bias vdd
+            pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_minus top_bias vdd
+            pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_minus top_bias vdd
+        } $right [expr {[lindex $ring 3] + 1.3}] left
+
+        # BUS
+        # vctrl runs down to the block's bottom.
+        foreach net $control_nets {
+            set levels {}
+            if {[info exists bus_levels($net)]} { set levels $bus_levels($net) }
+            if {[dict exists $reach $net]} { lappend levels {*}[dict get $reach $net] }
+            if {$levels eq {}} continue
+            set low [expr {$net eq "vctrl" ? 0.25 : [lowest $levels]}]
+            vline m3 $columns($net) [expr {$low - 0.25}] [expr {[highest $levels] + 0.25}] 0.25
+        }
     }
-    set x [expr {min($next, $stack_left) - 0.6}]
-
-    # FORCE RESISTOR
-    # The n diffusion upright at the block's left edge, its upper end in li
-    # to its own ring. Its ring reaches vss at 35 um, clear of the nfets'
-    # straps.
-    lassign [guarded res_generic_nd {w 0.42 l 33.3} ndc $x 0.3 right] x low high ring
-    vline li $x $high [lindex $ring 3] 0.085
-    column_via $x $low
-    bus_strap force_middle [expr {$x - 0.16}] $low
-    part_ring $ring 35.0 vss
-
-    # RIGHT RESISTORS
-    # The sense and copy degeneration, four units each, vdd on their lower heads.
-    lassign [units res_high_po_0p35 2.8 8 $right 0.3] xs low high ring
-    head_link [lindex $xs 0] [lindex $xs 7] $low
-    head [lindex $xs 0] $low vdd $ring
-    head_link [lindex $xs 0] [lindex $xs 3] $high
-    head [lindex $xs 0] $high sense_source $ring
-    head_link [lindex $xs 4] [lindex $xs 7] $high
-    head [lindex $xs 7] [expr {$high + 0.5}] copy_source $ring
-    part_ring $ring [expr {$low + 1.45}] vss
-
-    # PFETS
-    # The top sources are each two parts of seven fingers, so that the block
-    # stays narrow.
-    lassign [part_stack {
-        pfet_01v8_lvt {w 4 l 0.5 nf 4} sense_source sense sense vdd
-        pfet_01v8_lvt {w 4 l 0.5 nf 4} copy_source force sense vdd
-        pfet_01v8_lvt {w 4 l 0.5 nf 1} fold_plus mirror fold_bias vdd
-        pfet_01v8_lvt {w 4 l 0.5 nf 1} fold_minus drive fold_bias vdd
-        pfet_01v8_lvt {w 4 l 1 nf 2} vdd top_bias top_bias vdd
-        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_plus top_bias vdd
-        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_plus top_bias vdd
-        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_minus top_bias vdd
-        pfet_01v8_lvt {w 4 l 1 nf 7} vdd fold_minus top_bias vdd
-    } $right [expr {[lindex $ring 3] + 1.3}] left]
-
-    # BUS
-    # A column runs through its straps and the heights that the rows reach;
-    # vctrl runs down to the block's bottom.
-    foreach net $control_nets {
-        set levels {}
-        if {[info exists bus_levels($net)]} { set levels $bus_levels($net) }
-        if {[dict exists $reach $net]} { lappend levels {*}[dict get $reach $net] }
-        if {$levels eq {}} continue
-        set low [expr {$net eq "vctrl" ? 0.25 : [tcl::mathfunc::min {*}$levels]}]
-        vline m3 $columns($net) [expr {$low - 0.25}] [expr {[tcl::mathfunc::max {*}$levels] + 0.25}] 0.25
-    }
-    edit $here
 }
 
 # RING
 edit ring
 
 # DRIVER ROWS
-# Row a lies above the channel and row b, flipped, below it. Stages run 0, 1,
-# 3, 2 from the left, so that no node crosses more than one stage, and row b
-# is offset so that its stubs never share an x with row a's.
+# Stages run 0, 1, 3, 2, so that no node crosses more than one stage, and row
+# b is offset so that no stub of it shares an x with row a's. The coupling
+# slot holds the balance MIM clear of the neighbours' metal 3.
 set channel 8.4
 set offset 1.5
-# The coupling slot is wide enough for the balance MIM below it, clear of
-# the neighbours' metal 3.
 set couple_width 10.5
 set top [expr {$channel / 2.0}]
 set band_y [expr {$top + $level(height)}]
 set height [expr {$band_y + $band_height}]
+coupling coupling [expr {$height - 0.3 - $top}]
+balance balance $couple_width
 set x_a 0
 set x_b $offset
-foreach slot {
-    {couple coupling - - - balance balance - - -}
-    {a0 gated_driver 12 36 72 b0 gated_driver 12 36 72}
-    {ka0 gated_driver 3 9 18 kb0 driver 3 9 18}
-    {a1 driver 5 15 30 b1 driver 5 15 30}
-    {ka1 driver 1 3 6 kb1 driver 1 3 6}
-    {a3 driver 7 21 42 b3 driver 7 21 42}
-    {ka3 driver 1 3 6 kb3 driver 1 3 6}
-    {a2 driver 5 15 30 b2 driver 5 15 30}
-    {ka2 driver 1 3 6 kb2 driver 1 3 6}
+foreach {name_a cell_a name_b cell_b} {
+    couple coupling balance balance
+    a0 gated_driver_12_36_72 b0 gated_driver_12_36_72
+    ka0 gated_driver_3_9_18 kb0 driver_3_9_18
+    a1 driver_5_15_30 b1 driver_5_15_30
+    ka1 driver_1_3_6 kb1 driver_1_3_6
+    a3 driver_7_21_42 b3 driver_7_21_42
+    ka3 driver_1_3_6 kb3 driver_1_3_6
+    a2 driver_5_15_30 b2 driver_5_15_30
+    ka2 driver_1_3_6 kb2 driver_1_3_6
 } {
-    lassign $slot name_a kind_a fingers_a n_a p_a name_b kind_b fingers_b n_b p_b
-    if {$kind_a eq "coupling"} {
-        coupling coupling [expr {$height - 0.3 - $top}]
-        balance balance $couple_width
-        set cell_a coupling
-        set cell_b balance
-    } else {
-        set cell_a ${kind_a}_${fingers_a}_${n_a}_${p_a}
-        set cell_b ${kind_b}_${fingers_b}_${n_b}_${p_b}
-        if {![info exists pins($cell_a,width)]} { driver $cell_a $fingers_a $n_a $p_a [expr {$kind_a eq "gated_driver"}] }
-        if {![info exists pins($cell_b,width)]} { driver $cell_b $fingers_b $n_b $p_b [expr {$kind_b eq "gated_driver"}] $pins($cell_a,width) }
+    foreach cell [list $cell_a $cell_b] matched {0 1} {
+        if {![info exists pins($cell,width)]} {
+            lassign [lrange [split $cell _] end-2 end] fingers starve_n starve_p
+            driver $cell $fingers $starve_n $starve_p [string match gated* $cell] [expr {$matched ? $pins($cell_a,width) : 0}]
+        }
     }
-    set width $pins($cell_a,width)
     instance $cell_a $x_a $top
     instance $cell_b $x_b [expr {-$top}] v
     set place($name_a) [list $x_a $cell_a 1]
     set place($name_b) [list $x_b $cell_b -1]
-    set x_a [expr {$x_a + $width}]
-    set x_b [expr {$x_b + $width}]
+    set x_a [expr {$x_a + $pins($cell_a,width)}]
+    set x_b [expr {$x_b + $pins($cell_a,width)}]
 }
 
 # BAND STRIPS
-# The strips start right of the gap where the tap resistor and the spine
-# rise, 0.4 um clear of their wide metal 4. The rows' last cells, their
-# lines alone, reach past the last switch, whose ring needs the far tap.
+# The strips clear the tap's and spine's metal 4 by 0.4 um. The rows' last
+# cells reach past the last switch, whose ring needs the far tap.
 band band
 set couple_x [lindex $place(couple) 0]
-set band_xs {}
-foreach i {0 1 2 3} { lappend band_xs [expr {$couple_x + $pins(coupling,spine) + 0.6 + $i * $band_width}] }
-set band_end [expr {[lindex $band_xs 3] + $band_width}]
+set band_start [expr {$couple_x + $pins(coupling,spine) + 0.6}]
+set band_end [expr {$band_start + 4 * $band_width}]
 set end_width [expr {$band_end - $x_a + 0.5}]
-edit row_end
-template $end_width 0
-edit ring
+within row_end { template $end_width 0 }
 instance row_end $x_a $top
 instance row_end $x_b [expr {-$top}] v
 set x_a [expr {$x_a + $end_width}]
 set x_b [expr {$x_b + $end_width}]
-foreach node_a {a0n a1n a3n a2n} node_b {b0n b1n b3n b2n} x $band_xs {
+foreach node_a {a0n a1n a3n a2n} node_b {b0n b1n b3n b2n} i {0 1 2 3} {
+    set x [expr {$band_start + $i * $band_width}]
     instance band $x $band_y
     instance band [expr {$x + $offset}] [expr {-$band_y}] v
     set strip($node_a) $x
@@ -831,11 +727,9 @@ foreach node_a {a0n a1n a3n a2n} node_b {b0n b1n b3n b2n} x $band_xs {
 }
 
 # CHANNEL
-# Each ring node runs on its own metal 3 track, in order of phase, 45 degrees
-# apart, so that no track runs beside one that swings against it. Stubs come
-# down from row a and up from row b on metal 2, the balance load on metal 4,
-# and each node's band strip on a metal 4 riser over its row from the top
-# plate column nearest the track's middle, clear of the balance load.
+# Tracks run in order of phase, so that no track runs beside one that swings
+# against it. Each band strip comes down on a metal 4 riser from the top plate
+# column nearest the track's middle, clear of the balance load.
 set tracks {a0n b1n a2n b3n b0n a1n b2n a3n}
 set nodes {
     a0n {a0 out ka0 out couple out a1 in kb0 in}
@@ -858,11 +752,7 @@ foreach node $tracks {
             rect m4 [expr {$x - 0.5}] [expr {-$top}] [expr {$x + 0.5}] [expr {$y + 0.2}]
             via3 $x $y
         } else {
-            if {$side > 0} {
-                rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
-            } else {
-                rect m2 [expr {$x - 0.15}] [expr {-$top}] [expr {$x + 0.15}] $y
-            }
+            rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$side * $top}]
             via2_pad $x $y
         }
     }
@@ -871,26 +761,22 @@ foreach node $tracks {
     foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
         if {$right - $left < 0.6} { hline m2 $left $right $y 0.19 }
     }
-    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set middle [expr {([lowest $xs] + [highest $xs]) / 2.0}]
+    set side [expr {[string index $node 0] eq "a" ? 1 : -1}]
     set best {}
     foreach column $band_columns {
         set x [expr {$strip($node) + $column}]
-        if {[string index $node 0] eq "b" && abs($x - [lindex $place(balance) 0] - $pins(balance,top)) < 1.5} continue
+        if {$side < 0 && abs($x - [lindex $place(balance) 0] - $pins(balance,top)) < 1.5} continue
         if {$best eq {} || abs($x - $middle) < abs($best - $middle)} { set best $x }
     }
     lappend xs $best
     via3 $best $y
-    if {[string index $node 0] eq "a"} {
-        vline m4 $best [expr {$y - 0.2}] [expr {$band_y + 2.9 + $band_lift}] 0.25
-    } else {
-        vline m4 $best [expr {-$band_y - 2.9 - $band_lift}] [expr {$y + 0.2}] 0.25
-    }
-    hline m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y 0.2
+    vline m4 $best [expr {$y - $side * 0.2}] [expr {$side * ($band_y + 2.9 + $band_lift)}] 0.25
+    hline m3 [expr {[lowest $xs] - 0.2}] [expr {[highest $xs] + 0.2}] $y 0.2
 }
 
 # ROW ENDS
-# Metal 3 trunks left of the rows join each net's lines of both rows. The
-# well and the taps end half a micron past the rows.
+# Metal 3 trunks join each net's lines of both rows.
 set trunk_x -0.6
 dict for {net levels} [row_lines 1] {
     set ys {}
@@ -911,26 +797,23 @@ dict for {net levels} [row_lines 1] {
 foreach {sign start end} [list 1 0 $x_a -1 $offset $x_b] {
     set low [expr {$sign * ($top + $level(pull) - 0.5)}]
     set high [expr {$sign * ($top + $level(ntap) + 0.45)}]
-    rect nwell -0.5 [expr {min($low, $high)}] $start [expr {max($low, $high)}]
-    rect nwell $end [expr {min($low, $high)}] [expr {$end + 0.5}] [expr {max($low, $high)}]
+    rect nwell -0.5 $low $start $high
+    rect nwell $end $low [expr {$end + 0.5}] $high
 }
 
 # CONTROL BLOCK IN THE CELL
-# Each bus column of a row net reaches every line of that net at the rows'
-# far end; the net crosses to the bus on the row a line given, the pstarve
-# lines to vss.
+# A row net crosses to the bus on the row a line given, pstarve to vss. The
+# bias line comes over the top of the cell from the left block.
 set bottom [expr {-$height}]
 set reach {}
 dict for {net levels} [row_lines 0] {
     set net [expr {$net eq "pstarve" ? "vss" : $net}]
     foreach y $levels { dict lappend reach $net [expr {$top + $y - $bottom}] [expr {-$top - $y - $bottom}] }
 }
-# The bias line comes over the top of the cell from the left block.
 set nbias_y [expr {$height + 1.45}]
 dict lappend reach nbias [expr {$nbias_y - $bottom}]
 control control $reach
-edit ring
-set block_x [expr {max($x_a, $x_b, $band_end + $offset) + 0.8 + 0.6 - [lindex [extent control li] 0]}]
+set block_x [expr {max($x_a, $x_b, $band_end + $offset) + 1.4 - [lindex [extent control li] 0]}]
 instance control $block_x $bottom
 foreach net $control_nets { set columns($net) [expr {$block_x + 0.55 + 0.8 * [lsearch $control_nets $net]}] }
 array set control_columns [array get columns]
@@ -939,10 +822,8 @@ foreach {net y} [list vss [expr {[lindex $p_rows 1] - 0.32}] vdd $level(ntap) ns
 }
 
 # LEFT BLOCK
-# Left of the trunks the enable buffers drive the switch lines, the select
-# buffers the band strips, and the hold sink reaches the spine on metal 4
-# above the band strips. The block has its own columns; those of the trunks'
-# nets join the trunks across the channel's height, where no row line runs.
+# The block's columns of the trunks' nets join the trunks at the channel's
+# height, where no row line runs.
 set left_nets {select0 select1 select2 vdd vss enable disable spine hold_source nbias enable_early en
     band0 band1 band2 select_early0 select_early1 select_early2}
 array unset columns
@@ -976,23 +857,17 @@ foreach {type parameters input output supply} $buffers {
     set y [clear_of_ties $y [expr {[dict get $parameters w] + 1.9}]]
     set part [part $type $parameters $x $y right]
     set middle [part_middle $part]
-    if {[dict get $parameters nf] == 1} {
-        part_source $part
-        part_strap $part 1 $middle $output
-        part_ring [lindex $part 3] [expr {$middle - 0.5}] $supply
-    } else {
-        part_strap $part 0 [expr {$middle - 0.55}] $supply
-        part_strap $part 1 [expr {$middle + 0.3}] $output
-        part_ring [lindex $part 3] [expr {$middle - 1.0}] $supply
-    }
+    set single [expr {[dict get $parameters nf] == 1}]
+    if {$single} { part_source $part } else { part_strap $part 0 [expr {$middle - 0.55}] $supply }
+    part_strap $part 1 [expr {$middle + ($single ? 0 : 0.3)}] $output
+    part_ring [lindex $part 3] [expr {$middle - ($single ? 0.5 : 1.0)}] $supply
     part_gate $part above $input
     set y [expr {[lindex $part 3 3] + 0.5}]
 }
 
 # SPINE HOLD
-# The switch's gate contact is below, its drain strap above the diffusion.
 # The sink's 8 um channel lies under the columns at the channel's height,
-# where no other strap crosses, and its ring meets the vss tie.
+# where no other strap crosses.
 set part [part nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0} $x [clear_of_ties $y 2.0] right]
 set middle [part_middle $part]
 set drain [column [lindex $part 0 0] [lindex $part 1] 1]
@@ -1014,23 +889,20 @@ foreach net {vdd vss enable disable} y {-1.5 -0.5 0.5 1.5} {
 }
 
 # SPINE
-# From the coupling gate up through the gap in the band strip and back over
-# the strips on metal 4, above the tap's output.
+# Up through the gap in the band strip and back over it on metal 4.
 set spine_x [expr {$couple_x + $pins(coupling,spine)}]
 set spine_y [expr {$height + 0.3}]
 rect m4 [expr {$spine_x - 0.5}] [expr {$height - 1.0}] [expr {$spine_x + 0.2}] [expr {$spine_y + 0.3}]
 hline m4 [expr {$columns(spine) - 0.3}] [expr {$spine_x + 0.2}] $spine_y 0.3
 via3 $columns(spine) $spine_y
-vline m3 $columns(spine) [expr {[tcl::mathfunc::min {*}$bus_levels(spine)] - 0.25}] [expr {$spine_y + 0.25}] 0.25
+vline m3 $columns(spine) [expr {[lowest $bus_levels(spine)] - 0.25}] [expr {$spine_y + 0.25}] 0.25
 foreach net $left_nets { riser $columns($net) $bus_levels($net) }
 
 # BIAS LINE
 # Over the top of the cell on metal 3, above the spine's column.
-vline m3 $columns(nbias) [tcl::mathfunc::max {*}$bus_levels(nbias)] [expr {$nbias_y + 0.25}] 0.25
+vline m3 $columns(nbias) [highest $bus_levels(nbias)] [expr {$nbias_y + 0.25}] 0.25
 hline m3 [expr {$columns(nbias) - 0.25}] [expr {$control_columns(nbias) + 0.25}] $nbias_y 0.25
-foreach net {nbias en band0 band1 band2} {
-    vline m3 $columns($net) $bottom [tcl::mathfunc::min {*}$bus_levels($net)] 0.25
-}
+foreach net {nbias en band0 band1 band2} { vline m3 $columns($net) $bottom [lowest $bus_levels($net)] 0.25 }
 
 # PORTS
 # In the order of spice/ring.spice.
@@ -1044,7 +916,7 @@ pin out m4 [expr {$x - 1}] [expr {$height - 0.8}] [expr {$x + 1}] [expr {$height
 set x $columns(nbias)
 pin nbias m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
 foreach net {vdd vss} {
-    set y [expr {-$top - [tcl::mathfunc::max {*}[dict get [row_lines 1] $net]]}]
+    set y [expr {-$top - [highest [dict get [row_lines 1] $net]]}]
     pin $net m3 [expr {$trunks($net) - 0.25}] [expr {$y - 0.25}] [expr {$trunks($net) + 0.25}] [expr {$y + 0.25}]
 }
 

@@ -388,6 +388,8 @@ The failures below were met while drawing the second ring's cell (doc/layout.md)
 
 **The third attempt at the top range fell short at ss.** After the first drawing at 513.8 MHz and the resized one at 805.1 MHz, band 0 at 1.25 V on the extracted cell was aimed at 880 MHz at ss and at ss and -40 C. The open band units were the largest load that only band 0 carries, through each plate's capacitance to everything but its node, 11.1 to 11.4 fF on plate2 with the select lines and switches under it, and the switches' drain junctions. The units now stand clear of the switches and select lines, and each switch is two fingers about a shared plate column (Ring layout, section Band plates). A V-to-I of 13 kOhm with those plates gave 883.0 MHz at ss and 893.9 MHz at ss and -40 C as single points, with band 7 at ff, 125 C and 0.45 V at 430.5 MHz, but the ring bench at ss (commit 66c1197) gave band_overlap -5.6%. With that current the stages run near their own speed over most of the window, band 0 tuned only from 724.8 to 880.9 MHz and band 1 ended at 716.0 MHz. The resistor is 17.3 kOhm, one unit in series with three in parallel, and the cell of f790990 gives 853.8 MHz at ss (ring bench, overlap 25.4%), 847.0 MHz at ss and -40 C (hand run x_ss_cold), 380.2 MHz for band 7 at ff and 125 C with the least overlap 14.6% (x_ff_hot), at 3.88 mW a ring at 800 MHz at tt against 3.98 mW before. The cell grew from 155.5 by 80.2 um to 156.3 by 88.6 um. 880 MHz stays open. The top of band 0 now needs more speed from the stages themselves at the same current, not more current, since the window's top already sits where the lines barely starve them.
 
+**The drawing script stays long.** The short drawing was tried twice on the same cell. Writing the placement searches out as the heights they found took the script from 1,444 to 1,056 lines, and drawing with fewer procedures took it to 928 (Ring layout, section Script), against a few hundred. Both rewrites leave the geometry as it was, and the geometry is the cause: finger rows at two pitches, gated and plain drivers of five widths, and two side blocks of parts on buses of 19 and 18 columns each need placements of their own. No fix is drawn. A short script needs the regular floorplan, with the band units over filled rows, that half the area needs as well (Ring layout, section Area).
+
 ## Sweeps
 
 **The held band leaves the window at ss for N = 8.** In the drift sweep at ss on the first ring (`make sweep-drift SWEEP_CORNERS=ss`), a cold start at -40 C and 1.71 V found no band at 800 MHz and ended in cal_fail, and the band 0 that a start at 125 C chose at 1.23 V left the window as the die cooled. vctrl reached 1.34 V near 67 C, where lock was lost, and the logic held the loop with cal_fail. Band 0 at 1.25 V gives 805.5 MHz at 125 C and 765.6 MHz at -40 C at ss, so no band spans 800 MHz over the temperature range. The cause is the ring's range, and the fix is the second ring's target of at least 880 MHz in band 0 at 1.25 V at ss at either temperature. N = 5 to 7 held at ss, and every case held at tt. On the extracted third cell of the second ring both cases of N = 8 at ss held in band 0, with vctrl from 0.820 to 1.067 V, since band 0 at 1.25 V now gives 846.8 MHz at -40 C and 853.8 MHz at 125 C (`make sweep-drift`, commit 0c1ea11).
