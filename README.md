@@ -94,8 +94,9 @@ The runs below are `.ci/run` on a clean clone with an empty HOME, with the shell
 | cd5f423 | 1722 s | 163.8 CPU-minutes | SIGNOFF PASS on nepsync and on the ring cell |
 | a5194b6, the drawing script without searches | 1812 s | 170.5 CPU-minutes | SIGNOFF PASS on nepsync and on the ring cell, every sign-off figure as on cd5f423 |
 | 7728d95, the same drawing with the script's review mends | 1930 s | 179.9 CPU-minutes | SIGNOFF PASS on nepsync and on the ring cell, every sign-off figure as on cd5f423 |
+| 6ebc001, the same drawing from a script of 928 lines | 1575 s | 149.7 CPU-minutes | SIGNOFF PASS on nepsync and on the ring cell, every sign-off figure as on cd5f423 |
 
-CI on commit cd5f423 ends in 28.7 minutes, within the aim of 30, and takes 163.8 CPU-minutes, within the aim of about 200, so a machine of two cores would need about 82 minutes. That is 1.47 times the CPU time and 1.41 times the wall time of the last landing on the same machine. Commit a5194b6 draws the same ring cell from a script without searches (Ring layout, section Script), and its CI run gave the same figures in 1812 s and 170.5 CPU-minutes, 1.04 times the CPU time of cd5f423 on the same machine, where the drawing and every deck are unchanged. Commit 7728d95, whose script draws the same cell again, took 1930 s and 179.9 CPU-minutes, 1.10 times cd5f423's CPU time with nothing that runs changed, which is the spread of this machine between runs. The sign-off run's spec check took 1410 s of it and the planted faults 272 s, and the ring cell's configuration runs beside nepsync's. The three loop benches took 1237 to 1406 s. At ss the lock run, 110 cycles of the whole transistor PLL with four extracted rings, took 1058 CPU seconds against 798 on the last landing, and the model bench, which now measures the control lag at each N and the starving line's noise and gain, took 497 to 594 CPU seconds of block runs a corner, run three times more by the filter_resistor fault.
+CI on commit cd5f423 ends in 28.7 minutes, within the aim of 30, and takes 163.8 CPU-minutes, within the aim of about 200, so a machine of two cores would need about 82 minutes. That is 1.47 times the CPU time and 1.41 times the wall time of the last landing on the same machine. Commit a5194b6 draws the same ring cell from a script without searches (Ring layout, section Script), and its CI run gave the same figures in 1812 s and 170.5 CPU-minutes, 1.04 times the CPU time of cd5f423 on the same machine, where the drawing and every deck are unchanged. Commit 7728d95, whose script draws the same cell again, took 1930 s and 179.9 CPU-minutes, 1.10 times cd5f423's CPU time with nothing that runs changed, which is the spread of this machine between runs. Commit 6ebc001 draws the same cell from a shorter script, whose extracted netlist is byte for byte the one before, and took 1575 s and 149.7 CPU-minutes, 0.91 times cd5f423's CPU time, again with nothing that runs changed. The sign-off run's spec check took 1410 s of it and the planted faults 272 s, and the ring cell's configuration runs beside nepsync's. The three loop benches took 1237 to 1406 s. At ss the lock run, 110 cycles of the whole transistor PLL with four extracted rings, took 1058 CPU seconds against 798 on the last landing, and the model bench, which now measures the control lag at each N and the starving line's noise and gain, took 497 to 594 CPU seconds of block runs a corner, run three times more by the filter_resistor fault.
 
 ### Release check
 

@@ -157,7 +157,7 @@ With no band strip and the two side blocks at half their size, the cell would st
 
 layout/ring.tcl is 928 lines. The first script, 1,444 lines, raised each part of the control block until its straps met no other net's, tried each row line in turn for the crossing to the bus, and checked every stub and strap against the others. The script of 1,056 lines that followed writes the heights those searches found into the drawing, as the rule of 0.5 um above the part below and as the crossing lines, and leaves shorts to LVS. The present script draws the same cell again with fewer procedures: a rectangle takes its corners in either order, so that one call draws a shape above or below a row, one procedure draws inside a cell and returns to the cell before, the stubs and the finger rows with their gate taps, drawn out in several places before, take one procedure each, and the branches for the two sides of a bus or a row are gone. Its comments name steps and give the reasons for unusual values, and the floorplan's reasons stand in this note.
 
-Each of the two rewrites was checked against the script before it. A layer by layer XOR in KLayout of the ring.gds files from the two scripts was empty and their labels agree. For the present script the extracted netlist after layout/merge_fingers.py (`make extracted`) is byte for byte that of the script of 1,056 lines, so the extraction and every figure of the cell carry over. `signoff run signoff/ring.toml` on it ended SIGNOFF PASS, with the layout fault rewritten for the new script and caught by LVS.
+Each of the two rewrites was checked against the script before it. A layer by layer XOR in KLayout of the ring.gds files from the two scripts was empty and their labels agree. For the present script the extracted netlist after layout/merge_fingers.py (`make extracted`) is byte for byte that of the script of 1,056 lines, so the extraction and every figure of the cell carry over. `signoff run signoff/ring.toml` on it ended SIGNOFF PASS, with the layout fault rewritten for the new script and caught by LVS. The CI run of commit 6ebc001 on a clean clone ended SIGNOFF PASS on the ring cell and on nepsync with every sign-off figure as on commit cd5f423.
 
 A script of a few hundred lines is still open with the area (section Area). The length left comes from the drawing itself, with rows of fingers at two pitches, gated and plain drivers and two side blocks of parts, and a shorter script needs the regular floorplan that half the area needs.
 
