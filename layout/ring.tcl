@@ -762,16 +762,16 @@ foreach node $tracks {
         if {$right - $left < 0.6} { hline m2 $left $right $y 0.19 }
     }
     set middle [expr {([lowest $xs] + [highest $xs]) / 2.0}]
-    set side [expr {[string index $node 0] eq "a" ? 1 : -1}]
+    set row [expr {[string index $node 0] eq "a" ? 1 : -1}]
     set best {}
     foreach column $band_columns {
         set x [expr {$strip($node) + $column}]
-        if {$side < 0 && abs($x - [lindex $place(balance) 0] - $pins(balance,top)) < 1.5} continue
+        if {$row < 0 && abs($x - [lindex $place(balance) 0] - $pins(balance,top)) < 1.5} continue
         if {$best eq {} || abs($x - $middle) < abs($best - $middle)} { set best $x }
     }
     lappend xs $best
     via3 $best $y
-    vline m4 $best [expr {$y - $side * 0.2}] [expr {$side * ($band_y + 2.9 + $band_lift)}] 0.25
+    vline m4 $best [expr {$y - $row * 0.2}] [expr {$row * ($band_y + 2.9 + $band_lift)}] 0.25
     hline m3 [expr {[lowest $xs] - 0.2}] [expr {[highest $xs] + 0.2}] $y 0.2
 }
 

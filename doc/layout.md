@@ -159,7 +159,7 @@ layout/ring.tcl is 928 lines. The first script, 1,444 lines, raised each part of
 
 Each of the two rewrites was checked against the script before it. A layer by layer XOR in KLayout of the ring.gds files from the two scripts was empty and their labels agree. For the present script the extracted netlist after layout/merge_fingers.py (`make extracted`) is byte for byte that of the script of 1,056 lines, so the extraction and every figure of the cell carry over. `signoff run signoff/ring.toml` on it ended SIGNOFF PASS, with the layout fault rewritten for the new script and caught by LVS. The CI run of commit 6ebc001 on a clean clone ended SIGNOFF PASS on the ring cell and on nepsync with every sign-off figure as on commit cd5f423.
 
-A script of a few hundred lines is still open with the area (section Area). The length left comes from the drawing itself, with rows of fingers at two pitches, gated and plain drivers and two side blocks of parts, and a shorter script needs the regular floorplan that half the area needs.
+A script of a few hundred lines is still open with the area (section Area), for the cause given in Design failures, section Second ring layout.
 
 ## Build and check
 
