@@ -86,7 +86,7 @@ At reset the logic holds vctrl and C1 at vpreset (0.473 vdd), waits 120 referenc
 
 ## Loop gain
 
-The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits, and the tuning is steeper below vpreset than above. The logic counts the gain on the lock point's side of vpreset, and the code round(k x 200 / difference) with the pump gain k = 3 at reset puts the bandwidth at 2.00 to 3.39 MHz over N, the corners and the two crossings, a spread of 1.70. The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N (model bench by `signoff sim` on commit c4f73e1, extracted ring, with the control lag measured at each N's lock point and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs each code, and the table gives the one with the lower margin.
+The band moves the ring's load and not its current, so a band's gain at the lock point follows where in the window vctrl sits, and the tuning is steeper below vpreset than above. The logic counts the gain on the lock point's side of vpreset, and the code round(k x 200 / difference) with the pump gain k = 3 at reset puts the bandwidth at 2.00 to 3.39 MHz over N, the corners and the two crossings, a spread of 1.70, at the four divider start phases that the model runs (0, 1/4, 1/2 and 3/4 of N). The table gives the band, the gain at the lock point, the code, the bandwidth and the margin at each N (model bench by `signoff sim` on commit c4f73e1, extracted ring, with the control lag measured at each N's lock point and C2 of 0.5 pF). Where the divider's phase at the start moves the difference by a count, the model runs each code, and the table gives the one with the lower margin.
 
 | Corner | N = 5 | N = 6 | N = 7 | N = 8 |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ At ff, 125 C and 1.71 V N = 7 locks in band 2 or band 3 as the divider's phase m
 | ss, -40 C | 0.93 | 0.82 | 0.77 to 0.85 | 0.96 |
 | ff, 125 C, 1.71 V | 1.04 | 1.25 | 0.79 to 0.94 | 0.73 to 0.79 |
 
-The count misses the lock point's gain by more than 20% where the tuning bends between the side level and the lock point, below the lower level at ss or just above vpreset where the band's count at vpreset still reached the target and the lower side was counted. That stands in `signoff/pending` as gain_count_agreement, and the bandwidth rows hold with it.
+The count misses the lock point's gain by more than 20% where the tuning bends between the side level and the lock point, below the lower level at ss or just above vpreset where the band's count at vpreset still reached the target and the lower side was counted. The table's counted gains, 0.73 to 1.25 of the gain at the lock point, hold for the same four start phases. Where a band's lock point lies within a count of vpreset, on either side of it, the band's count at vpreset lies within a count of the search target, and another start phase of the divider can change which side is counted. The code then moves, up or down, by the ratio of the two sides' gains, and the bandwidth with it can land well below or above the table's. That stands in `signoff/pending` as gain_count_agreement, and the bandwidth rows hold with it at the start phases that the model runs.
 
 ## Results
 
@@ -116,12 +116,14 @@ The README's results table is the datasheet's, from the sign-off run within `.ci
 |---|---|---|---|---|
 | skew at 800 MHz, coupled rings, worst of eight mismatch samples | 5.52 ps | 6.50 ps | 4.41 ps | array bench, extracted rings, 800 MHz |
 | skew with ring 0 alone driving the spine | 35.8 ps | 67.3 ps | 22.0 ps | array bench baseline without mismatch, band 7 at 0.85 V |
-| power at 800 MHz, all taps loaded | 19.19 mW | 15.41 mW | 25.57 mW | loop bench, whole transistor PLL with extracted rings |
+| power at 800 MHz, all taps loaded, analog blocks without the control logic and the lane loads | 19.19 mW | 15.41 mW | 25.57 mW | loop bench, whole transistor PLL with extracted rings |
 | static phase error, mean over the cycles in lock | 10.3 ps over 4 | 13.9 ps over 100 | 6.0 ps over 4 | loop bench, whole transistor PLL with extracted rings |
 | bandwidth over N = 5 to 8, least phase margin | 2.22 to 2.59 MHz, 68.3 deg | 2.74 to 3.31 MHz, 65.3 deg | 2.05 to 2.33 MHz, 65.9 deg | model bench |
 | jitter, 10 kHz to 50 MHz | 5.75 ps | 5.44 ps | 5.92 ps | model bench, estimate on the extracted ring |
 | ring figure of merit at 1 MHz | -140.39 dBc/Hz | -143.78 dBc/Hz | -138.00 dBc/Hz | model bench, one ring at its lock point, its line counted as one term |
 | lock detector delay and window | 787, 329 ps | 931, 346 ps | 654, 295 ps | lock_delay bench |
+
+The power row counts the PLL's analog blocks on transistors. It leaves out the lane buffers' own draw, which the loop bench puts on a supply of its own, and the control logic nepsync_ctrl, which draws 2.61 mW at the flow's slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V) and 3.80 mW at its fast corner (ff, -40 C, 1.95 V) by the report_power of the flow's finish step, in `make flow` on commit e10cf3a. That report runs clk and reference_delayed at 100 MHz and fb and feedback_delayed at their constraint of 3.4 ns (294 MHz), with the tool's default switching activity.
 
 The baseline in this table compares skews at different frequencies, because one ring cannot swing the whole spine at 800 MHz through its own coupling gate. The baseline at 800 MHz, with a driver of the four coupling paths' total drive, is the sweep `make sweep-single` (section Sweeps), and CI's row reads the one in band 7.
 

@@ -88,6 +88,8 @@ For timing, fb is a clock of its own, asynchronous to clk. The paths from the re
 
 Bits not listed are ignored on write and read as zero.
 
+Writes are ignored until the third reference cycle after rst_n rises. The register block is reset by the reference domain's reset, which leaves reset through two flops, so a write at either of the first two clk edges after rst_n rises is lost with no status to show it. A lost write of N leaves the logic calibrating at the reset N of 8.
+
 ## Ports
 
 | Port | Direction | Width | Meaning |
