@@ -32,7 +32,7 @@ Every bench that holds a ring simulates the drawn ring cell, extracted with capa
 | lock_start, PFD error at the first edge after release (loop, settling run) | at least 250 ps | same | 281.0 ps | 280.8 ps | 280.3 ps |
 | static_phase_error, size of the 100-cycle mean in lock (loop, lock run) | 80 ps at ss | transistor PLL with four extracted rings, started in lock | | 13.9 ps | |
 | model_agreement, 200 ps step (loop, step run against the model) | 20% | transistor PLL with extracted rings, and model | 9.3% | 11.3% | 4.9% |
-| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | the analog blocks of the transistor PLL with extracted rings, without the control logic, which draws 2.61 mW in the flow's report at its slow corner (below), and without the lane loads | 19.19 mW | 15.41 mW | 25.57 mW |
+| power in lock at 800 MHz, all taps loaded (loop) | 20 mW at tt | analog blocks of the transistor PLL with extracted rings, without the control logic (2.61 mW at the flow's slow corner, below) and the lane buffers' own draw | 19.19 mW | 15.41 mW | 25.57 mW |
 | pump code at N = 8 from the logic's gain calibration (pump) | | extracted tuning, Verilated logic | 12 | 18 | 11 |
 | bandwidth_low and bandwidth_high, over N = 5 to 8 (model) | 1.5 to 4 MHz | model | 2.22 to 2.59 MHz | 2.74 to 3.31 MHz | 2.05 to 2.33 MHz |
 | phase_margin (model) | at least 55 deg | model | 68.3 deg | 65.3 deg | 65.9 deg |
@@ -64,11 +64,11 @@ The loop's lock rows come from the specification's two runs. The settling run ha
 | divider | 0.17 mW | 0.16 mW | 0.18 mW |
 | PFD, pump, filter and the lock detector's delays | 0.43 mW | 0.40 mW | 0.50 mW |
 | bias and preset buffer | 0.52 mW | 0.49 mW | 0.58 mW |
-| analog blocks of the PLL, without the control logic and the lane loads | 19.19 mW | 15.41 mW | 25.57 mW |
+| analog blocks of the PLL, without the control logic and the lane buffers' own draw | 19.19 mW | 15.41 mW | 25.57 mW |
 
 The analog blocks meet the specification's 20 mW at tt, over the aim of 18 mW: the rings' control amplifiers and replicas add about 0.7 mW over four rings and the preset driver's own line about 0.2 mW.
 
-The figures leave out two draws that an integrator budgets beside them. At each tap the loop bench loads one clkbuf_16 on a supply of its own, with seven more clkbuf_16 inputs and 80 fF of lane wire as capacitance. The tap buffers' drive into these lane loads is counted, and the lane buffers' own draw is not. The control logic nepsync_ctrl is not in the transistor PLL. Routed by `make flow` on commit e10cf3a (1,528 cells, 209 of them flops), it draws 2.61 mW at the flow's slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V) and 3.80 mW at its fast corner (ff, -40 C, 1.95 V), by the report_power of the flow's finish step. That report runs clk and reference_delayed at 100 MHz and fb and feedback_delayed at their constraint of 3.4 ns (294 MHz), with the tool's default switching activity, since the project gives none. In lock at 800 MHz fb runs at 100 to 160 MHz.
+The figures leave out two draws that an integrator budgets beside them. At each tap the loop bench loads one clkbuf_16 on a supply of its own, with seven more clkbuf_16 inputs and 80 fF of lane wire as capacitance. The tap buffers' drive into these lane loads is counted, and the lane buffers' own draw is not. The control logic nepsync_ctrl, routed by `make flow` on commit e10cf3a (1,528 cells, 209 of them flops), draws 2.61 mW at the flow's slow corner (sky130_fd_sc_hd ss, 100 C, 1.60 V) and 3.80 mW at its fast corner (ff, -40 C, 1.95 V), by the report_power of the flow's finish step. That report runs clk and reference_delayed at 100 MHz and fb and feedback_delayed at their constraint of 3.4 ns (294 MHz), with the tool's default switching activity, since the project gives none. In lock at 800 MHz fb runs at 100 to 160 MHz.
 
 | Further figure | tt | ss | ff |
 |---|---|---|---|

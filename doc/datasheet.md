@@ -116,7 +116,7 @@ The README's results table is the datasheet's, from the sign-off run within `.ci
 |---|---|---|---|---|
 | skew at 800 MHz, coupled rings, worst of eight mismatch samples | 5.52 ps | 6.50 ps | 4.41 ps | array bench, extracted rings, 800 MHz |
 | skew with ring 0 alone driving the spine | 35.8 ps | 67.3 ps | 22.0 ps | array bench baseline without mismatch, band 7 at 0.85 V |
-| power at 800 MHz, all taps loaded, analog blocks without the control logic and the lane loads | 19.19 mW | 15.41 mW | 25.57 mW | loop bench, whole transistor PLL with extracted rings |
+| power at 800 MHz, all taps loaded, analog blocks without the control logic and the lane buffers' own draw | 19.19 mW | 15.41 mW | 25.57 mW | loop bench, whole transistor PLL with extracted rings |
 | static phase error, mean over the cycles in lock | 10.3 ps over 4 | 13.9 ps over 100 | 6.0 ps over 4 | loop bench, whole transistor PLL with extracted rings |
 | bandwidth over N = 5 to 8, least phase margin | 2.22 to 2.59 MHz, 68.3 deg | 2.74 to 3.31 MHz, 65.3 deg | 2.05 to 2.33 MHz, 65.9 deg | model bench |
 | jitter, 10 kHz to 50 MHz | 5.75 ps | 5.44 ps | 5.92 ps | model bench, estimate on the extracted ring |
